@@ -1,0 +1,4 @@
+#pragma once
+namespace decor::app {
+int main(int argc, char** argv);
+}

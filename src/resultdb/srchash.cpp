@@ -26,8 +26,10 @@ std::string hash_sources(const std::string& root, const std::vector<std::string>
   std::string all;
   for (const auto& rel : files) {
     std::ifstream in(fs::path(root) / rel, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read source file: " + rel);
     std::ostringstream ss;
     ss << in.rdbuf();
+    if (in.bad()) throw std::runtime_error("cannot read source file: " + rel);
     const std::string body = ss.str();
     all += rel + '\n' + std::to_string(body.size()) + '\n' + body;
   }

@@ -39,6 +39,11 @@ struct Pin {
   std::optional<double> max_transition, max_capacitance;                  // ns, pF
   std::string function;          // outputs
   std::string related_power_pin = "VPWR", related_ground_pin = "VGND";
+  // Integrated clock gates (dlclkp, sdlclkp): "clock", "enable", "test" or "out" gives
+  // clock_gate_<role>_pin : "true"; empty: none.
+  std::string clock_gate_role;
+  std::string state_function;    // outputs of a statetable cell: "(CLK*M0)"
+  std::string internal_node;     // direction internal: the statetable's node ("M0")
   std::vector<TimingGroup> timing;
 };
 
@@ -57,6 +62,13 @@ struct Ff {
   std::string next_state, clocked_on, clear, preset;
 };
 
+// statetable ("CLK GATE","M0") { table : "L L : - : L,L H : - : H,H - : - : N"; }
+struct Statetable {
+  std::string inputs;            // "CLK GATE"
+  std::string internal;          // "M0"
+  std::string table;             // rows separated by commas, as the kit writes them
+};
+
 struct Cell {
   std::string name;
   double area = 0;
@@ -65,6 +77,8 @@ struct Cell {
   std::vector<Pin> pins;
   std::optional<Latch> latch;
   std::optional<Ff> ff;
+  std::optional<Statetable> statetable;
+  std::string clock_gating_integrated_cell;  // "latch_posedge", "latch_posedge_precontrol"
 };
 
 // The corner a library is written for.

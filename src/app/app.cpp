@@ -1,10 +1,406 @@
+// The decor command: corners, char, lib, merge (architecture section 3, app/).
 #include "app/app.h"
 
+#include <fmt/format.h>
+#include <spawn.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <CLI/CLI.hpp>
+#include <chrono>
+#include <cstdlib>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
+#include <sstream>
+#include <nlohmann/json.hpp>
+#include <thread>
+#include <toml++/toml.hpp>
+
+#include "bench/characterise.h"
+#include "bench/deck.h"
+#include "bench/runner.h"
+#include "config/cellspec.h"
+#include "kit/corners.h"
+#include "kit/lef.h"
+#include "kit/liberty.h"
+#include "liberty/writer.h"
+#include "report/corners_report.h"
+#include "resultdb/resultdb.h"
+#include "spice/session.h"
+
+extern char** environ;
+
+namespace fs = std::filesystem;
 
 namespace decor::app {
+
+namespace {
+
+constexpr int kExitRestart = 3;   // a worker that reached its count of points
+
+std::string pdk_root() {
+  const char* r = std::getenv("PDK_ROOT");
+  return r && *r ? r : "/opt/pdk";
+}
+
+std::string shell_line(const std::string& cmd) {
+  std::string out;
+  if (FILE* p = popen(cmd.c_str(), "r")) {
+    char buf[256];
+    while (fgets(buf, sizeof buf, p)) out += buf;
+    pclose(p);
+  }
+  while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
+  return out;
+}
+
+// Run id = UTC time + git commit + core count (architecture section 5). DECOR_RUN_ID, when set by
+// make, gives all workers of one run the same id.
+std::string run_id() {
+  if (const char* e = std::getenv("DECOR_RUN_ID"); e && *e) return e;
+  std::time_t t = std::time(nullptr);
+  char ts[32];
+  std::strftime(ts, sizeof ts, "%Y-%m-%dT%H:%M:%SZ", std::gmtime(&t));
+  std::string commit = shell_line("git rev-parse --short=12 HEAD 2>/dev/null");
+  if (commit.empty()) commit = "no-git";
+  return fmt::format("{}-{}-{}cores", ts, commit, std::thread::hardware_concurrency());
+}
+
+std::string lib_dir(const std::string& pdk, const std::string& library) {
+  return fmt::format("{}/{}/libs.ref/{}/lib", pdk_root(), pdk, library);
+}
+
+// The kit's version record: the PDK's node information file, hashed with the library's name.
+std::string kit_record(const std::string& pdk, const std::string& library) {
+  const std::string info = fmt::format("{}/{}/.config/nodeinfo.json", pdk_root(), pdk);
+  std::string text;
+  try {
+    text = bench::read_text(info);
+  } catch (const std::exception&) {
+    throw std::runtime_error("the kit has no version record: " + info);
+  }
+  return pdk + "/" + library + "/" + resultdb::xxh128_hex(text);
+}
+
+struct CornerRow {
+  std::string name, process, role, index_corner;
+  double vdd = 0, temp = 0;
+};
+
+CornerRow find_corner(const std::string& corners_file, const std::string& name) {
+  toml::table t;
+  try {
+    t = toml::parse_file(corners_file);
+  } catch (const toml::parse_error& e) {
+    throw std::runtime_error(fmt::format("{}:{}: {}", corners_file, e.source().begin.line, e.description()));
+  }
+  if (auto arr = t["corner"].as_array())
+    for (auto& n : *arr) {
+      auto* c = n.as_table();
+      if (!c || (*c)["name"].value_or(std::string()) != name) continue;
+      CornerRow r;
+      r.name = name;
+      r.process = (*c)["process"].value_or(std::string());
+      r.role = (*c)["role"].value_or(std::string());
+      r.index_corner = (*c)["index_corner"].value_or(std::string());
+      r.vdd = (*c)["vdd"].value_or(0.0);
+      r.temp = (*c)["temp"].value_or(0.0);
+      if (r.process.empty() || r.index_corner.empty() || !(r.vdd > 0))
+        throw std::runtime_error(corners_file + ": corner " + name + " is incomplete");
+      return r;
+    }
+  throw std::runtime_error(corners_file + ": no corner " + name + " (run decor corners first)");
+}
+
+int cmd_corners(const std::string& config_path, const std::string& out, const std::string& report) {
+  auto cfg = config::read_corner_config(config_path);
+  const std::string dir = lib_dir(cfg.pdk, cfg.library);
+  auto shipped = kit::scan_shipped(dir, cfg.library);
+  std::vector<kit::Target> targets;
+  for (const auto& t : cfg.targets) targets.push_back({t.process, t.vdd, t.temp, t.origin});
+  auto run = kit::resolve_corners(shipped, cfg.correlation, targets);
+  for (const auto& c : run)
+    if (c.extrapolated)
+      std::cerr << fmt::format("decor: warning: corner {} at {} C is outside -40..125 C; its models "
+                               "are extrapolated\n", c.name, c.temp);
+  // Rewritten only when it changes, so make does not redo the workers for nothing.
+  const std::string toml_text = report::corners_toml(run);
+  std::string old;
+  try { old = bench::read_text(out); } catch (const std::exception&) {}
+  if (old != toml_text) liberty::write_file_atomic(out, toml_text);
+  const std::string label = fmt::format("$PDK_ROOT/{}/libs.ref/{}/lib", cfg.pdk, cfg.library);
+  liberty::write_file_atomic(report, report::corners_markdown(shipped, run, label, run_id()));
+  for (const auto& c : run) std::cout << c.name << "\n";
+  return 0;
+}
+
+long peak_rss_kb() {
+  struct rusage ru {};
+  getrusage(RUSAGE_SELF, &ru);
+  return ru.ru_maxrss;
+}
+
+struct CharArgs {
+  std::string cell, corner, corners_file = "build/corners.toml", run_root = "build/run",
+              out_root = "build/cells", config_dir = "config", option_set = "fast";
+  int restart_after = 4000;
+};
+
+// One worker process: characterises the cell at the corner, through the cache.
+int worker(const CharArgs& a) {
+  const auto corner = find_corner(a.corners_file, a.corner);
+  auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
+  const std::string cell_file = fmt::format("{}/cells/{}.toml", a.config_dir, a.cell);
+  if (!fs::exists(cell_file)) throw std::runtime_error("no declaration " + cell_file);
+  auto decl = config::read_cell(cell_file);
+  const std::string dir = lib_dir(ccfg.pdk, ccfg.library);
+  const std::string index_lib = fmt::format("{}/{}__{}.lib", dir, ccfg.library, corner.index_corner);
+  auto shipped_lib = kit::parse_liberty_file(index_lib);
+  const kit::Group* shipped_cell = shipped_lib.child("cell", a.cell);
+  if (!shipped_cell) throw std::runtime_error(index_lib + ": no cell " + a.cell);
+  auto header = kit::read_header(shipped_lib);
+  const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), ccfg.pdk, ccfg.library);
+  auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", a.cell);
+  auto size = kit::lef_macro_size(libref + "/lef/" + ccfg.library + ".lef", a.cell);
+
+  const std::string tmpl = bench::read_text("templates/cell_tran.sp");
+  const std::string deck = bench::cell_deck(tmpl, decl, ports, corner.name, corner.process,
+                                            corner.vdd, corner.temp, a.option_set);
+  const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, a.corner, a.cell);
+  fs::create_directories(run_dir);
+  bench::RunnerSetup rs;
+  rs.cell = a.cell;
+  rs.corner = a.corner;
+  rs.process = corner.process;
+  rs.option_set = a.option_set;
+  rs.vdd = corner.vdd;
+  rs.temp = corner.temp;
+  rs.pdk_root = pdk_root();
+  rs.deck_text = deck;
+  rs.kit_record = kit_record(ccfg.pdk, ccfg.library);
+  rs.run_id = run_id();
+  rs.db_path = run_dir + "/results.sqlite";
+  rs.restart_after = a.restart_after;
+  bench::Runner runner(rs);
+
+  bench::CharSetup cs;
+  cs.decl = decl;
+  cs.shipped_cell = shipped_cell;
+  cs.th = bench::thresholds(header);
+  cs.vdd = corner.vdd;
+  cs.area = size.area();
+  cs.ports = ports;
+  auto t0 = std::chrono::steady_clock::now();
+  bench::CharResult res;
+  try {
+    res = bench::characterise(runner, cs);
+  } catch (const bench::RestartNeeded&) {
+    std::cerr << fmt::format("decor: {} {}: restarting the session after {} points\n", a.cell,
+                             a.corner, runner.simulated());
+    return kExitRestart;
+  }
+  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+
+  // Per-bench counts for the run table (reports/benchmark.md).
+  nlohmann::json stats;
+  stats["cell"] = a.cell;
+  stats["corner"] = a.corner;
+  stats["run_id"] = rs.run_id;
+  stats["simulated"] = runner.simulated();
+  stats["cached"] = runner.cached();
+  stats["sim_seconds"] = runner.sim_seconds();
+  stats["load_seconds"] = runner.load_seconds();
+  stats["wall_seconds"] = wall;
+  stats["peak_rss_kb"] = peak_rss_kb();
+  {
+    std::map<std::string, int> per_bench;
+    for (const auto& row : resultdb::ResultDb(rs.db_path).all()) per_bench[row.bench]++;
+    stats["points_per_bench"] = per_bench;
+  }
+  const std::string out_lib = fmt::format("{}/{}/{}.lib", a.out_root, a.corner, a.cell);
+  const std::string missing = fmt::format("{}/{}/{}.missing", a.out_root, a.corner, a.cell);
+  fs::create_directories(fs::path(out_lib).parent_path());
+  fs::remove(out_lib);
+  fs::remove(missing);
+  if (!res.failures.empty()) {
+    std::string text = fmt::format("{} at {} is left out of the library (run {}):\n", a.cell, a.corner,
+                                   rs.run_id);
+    for (const auto& f : res.failures) text += fmt::format("  {}: {}\n", f.arc, f.reason);
+    liberty::write_file_atomic(missing, text);
+    std::cerr << text;
+    stats["failures"] = res.failures.size();
+  } else {
+    std::vector<std::string> comment = {
+        fmt::format("DECOR: {} at {} ({} process, {} V, {} C), from ngspice runs of the kit's netlist",
+                    a.cell, a.corner, corner.process, corner.vdd, corner.temp),
+        fmt::format("with the kit's combined device models; grid indices of the kit's {} tables.",
+                    corner.index_corner),
+        fmt::format("Run {}.", rs.run_id)};
+    for (const auto& n : res.notes) comment.push_back(n);
+    liberty::CornerFacts cf{corner.name, corner.vdd, corner.temp, 1.0};
+    auto hdr = kit::parse_liberty_header(index_lib);
+    const std::string text = liberty::write_library(
+        hdr, cf, fmt::format("{}__{}", ccfg.library, corner.name), {res.cell}, comment);
+    liberty::write_cell_file(out_lib, text);
+    stats["failures"] = 0;
+  }
+  liberty::write_file_atomic(run_dir + "/stats.json", stats.dump(2) + "\n");
+  std::cout << fmt::format("{} {}: {} simulated, {} cached, {:.1f} s simulator, {:.1f} s load, {}\n",
+                           a.cell, a.corner, runner.simulated(), runner.cached(), runner.sim_seconds(),
+                           runner.load_seconds(),
+                           res.failures.empty() ? "written" : "LEFT OUT");
+  return 0;
+}
+
+// The driver: runs workers in fresh processes until one finishes (a worker stops after a fixed
+// count of points, R12, and the next resumes from the result file).
+int cmd_char(const CharArgs& a, bool as_worker, int max_restarts) {
+  if (as_worker) return worker(a);
+  std::vector<std::string> args = {"/proc/self/exe", "char", "--worker", "--cell", a.cell,
+                                   "--corner", a.corner, "--corners", a.corners_file,
+                                   "--run-root", a.run_root, "--out-root", a.out_root,
+                                   "--config-dir", a.config_dir, "--option-set", a.option_set,
+                                   "--restart-after", std::to_string(a.restart_after)};
+  const std::string exe = fs::read_symlink("/proc/self/exe").string();
+  args[0] = exe;
+  for (int round = 0; round <= max_restarts; ++round) {
+    std::vector<char*> argv;
+    for (auto& s : args) argv.push_back(s.data());
+    argv.push_back(nullptr);
+    pid_t pid;
+    if (posix_spawn(&pid, exe.c_str(), nullptr, nullptr, argv.data(), environ) != 0)
+      throw std::runtime_error("cannot start a worker");
+    int status = 0;
+    waitpid(pid, &status, 0);
+    if (WIFEXITED(status) && WEXITSTATUS(status) == kExitRestart) continue;
+    if (WIFEXITED(status)) return WEXITSTATUS(status);
+    std::cerr << "decor: worker ended by signal " << WTERMSIG(status) << "\n";
+    return 1;
+  }
+  std::cerr << fmt::format("decor: {} {}: more than {} restarts\n", a.cell, a.corner, max_restarts);
+  return 1;
+}
+
+// Re-runs one stored point in a fresh session, without the cache: the benchmark's probe of one
+// bench kind's slowest point. Prints the simulator seconds, the load seconds and the peak RSS.
+int cmd_replay(const std::string& db_path, const std::string& key, const CharArgs& a) {
+  resultdb::ResultDb db(db_path);
+  auto row = db.get(key);
+  if (!row) throw std::runtime_error(db_path + ": no point " + key);
+  const auto corner = find_corner(a.corners_file, row->corner);
+  auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
+  auto decl = config::read_cell(fmt::format("{}/cells/{}.toml", a.config_dir, row->cell));
+  const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), ccfg.pdk, ccfg.library);
+  auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", row->cell);
+  std::string deck = bench::cell_deck(bench::read_text("templates/cell_tran.sp"), decl, ports,
+                                      corner.name, corner.process, corner.vdd, corner.temp,
+                                      row->option_set);
+  for (size_t at; (at = deck.find("{PDK_ROOT}")) != std::string::npos;) deck.replace(at, 10, pdk_root());
+  auto point = nlohmann::json::parse(row->point);
+  auto& ses = spice::Session::get();
+  auto t0 = std::chrono::steady_clock::now();
+  ses.load(bench::split_lines(deck));
+  const double load = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  std::vector<std::string> alters = point.at("alters").get<std::vector<std::string>>();
+  const std::string tran = point.at("tran").get<std::string>();
+  double t_stop = 0;
+  {
+    std::istringstream ss(tran);
+    std::string w, step;
+    ss >> w >> step >> t_stop;
+  }
+  auto r = ses.run(alters, tran, t_stop);
+  nlohmann::json j;
+  j["key"] = key;
+  j["cell"] = row->cell;
+  j["corner"] = row->corner;
+  j["bench"] = row->bench;
+  j["converged"] = r.converged;
+  j["error"] = r.error;
+  j["sim_seconds"] = r.seconds;
+  j["stored_sim_seconds"] = row->sim_seconds;
+  j["load_seconds"] = load;
+  j["peak_rss_kb"] = peak_rss_kb();
+  j["time_points"] = r.vectors.has("time") ? r.vectors.at("time").size() : 0;
+  std::cout << j.dump() << "\n";
+  return r.converged ? 0 : 1;
+}
+
+int cmd_lib(const std::string& corner, const std::string& out, const std::vector<std::string>& inputs,
+            const std::string& config_dir) {
+  auto ccfg = config::read_corner_config(config_dir + "/corners.toml");
+  if (inputs.empty()) throw std::runtime_error("decor lib: no per-cell library to merge for " + corner);
+  const std::string text = liberty::merge_libraries(inputs, fmt::format("{}__{}", ccfg.library, corner));
+  liberty::write_file_atomic(out, text);
+  return 0;
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
-  std::cerr << "decor: no subcommand yet\n";
+  CLI::App app{"decor: re-characterises sky130_fd_sc_hd cells at PVT corners the kit does not ship"};
+  app.require_subcommand(1);
+
+  std::string cfg = "config/corners.toml", out = "build/corners.toml", report = "reports/corners.md";
+  auto* corners = app.add_subcommand("corners", "resolve the PVT list against the kit's shipped corners");
+  corners->add_option("--config", cfg);
+  corners->add_option("--out", out);
+  corners->add_option("--report", report);
+
+  CharArgs ca;
+  bool as_worker = false;
+  int max_restarts = 50;
+  auto* chr = app.add_subcommand("char", "characterise one cell at one corner (one worker, one run folder)");
+  chr->add_option("--cell", ca.cell)->required();
+  chr->add_option("--corner", ca.corner)->required();
+  chr->add_option("--corners", ca.corners_file);
+  chr->add_option("--run-root", ca.run_root);
+  chr->add_option("--out-root", ca.out_root);
+  chr->add_option("--config-dir", ca.config_dir);
+  chr->add_option("--option-set", ca.option_set);
+  chr->add_option("--restart-after", ca.restart_after, "points a session runs before it restarts");
+  chr->add_option("--max-restarts", max_restarts);
+  chr->add_flag("--worker", as_worker, "run as the worker process itself");
+
+  std::string lib_corner, lib_out, lib_config = "config";
+  std::vector<std::string> lib_inputs;
+  auto* lib = app.add_subcommand("lib", "merge the per-cell libraries of one corner");
+  lib->add_option("--corner", lib_corner)->required();
+  lib->add_option("-o,--out", lib_out)->required();
+  lib->add_option("--config-dir", lib_config);
+  lib->add_option("inputs", lib_inputs);
+
+  std::string merge_out;
+  std::vector<std::string> merge_inputs;
+  auto* merge = app.add_subcommand("merge", "gather the run folders' result files into one");
+  merge->add_option("-o,--out", merge_out)->required();
+  merge->add_option("inputs", merge_inputs)->required();
+
+  std::string replay_db, replay_key;
+  auto* replay = app.add_subcommand("replay", "re-run one stored point in a fresh session, no cache");
+  replay->add_option("--db", replay_db)->required();
+  replay->add_option("--key", replay_key)->required();
+  replay->add_option("--corners", ca.corners_file);
+  replay->add_option("--config-dir", ca.config_dir);
+
+  CLI11_PARSE(app, argc, argv);
+  try {
+    if (*corners) return cmd_corners(cfg, out, report);
+    if (*chr) return cmd_char(ca, as_worker, max_restarts);
+    if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
+    if (*replay) return cmd_replay(replay_db, replay_key, ca);
+    if (*merge) {
+      resultdb::merge(merge_inputs, merge_out);
+      return 0;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "decor: " << e.what() << "\n";
+    return 1;
+  }
   return 2;
 }
+
 }  // namespace decor::app

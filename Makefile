@@ -1,0 +1,62 @@
+# DECOR's main job: the library at every corner (architecture sections 1 and 7).
+#   make            build decor, resolve the corners, characterise every cell of config/cells.toml at
+#                   every corner (one worker a (cell, corner), one run folder each), merge per corner
+#   make test       build and run the GoogleTest suite
+#   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
+# Workers run under make -j N, N = min(cores, memory / peak worker RSS); one ngspice thread each.
+
+BUILD   ?= build
+CMAKE_DIR ?= $(BUILD)/cmake
+DECOR   := $(CMAKE_DIR)/decor
+NPROC   := $(shell nproc)
+# Peak worker RSS measured by the benchmark (reports/benchmark.md) is under 300 MB; memory allows
+# far more workers than cores on a 24 GB machine, so cores bound N.
+MEM_KB  := $(shell awk '/MemAvailable/ {print $$2}' /proc/meminfo)
+JOBS    ?= $(shell n=$(NPROC); m=$$(( $(MEM_KB) / 300000 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
+CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
+RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
+export DECOR_RUN_ID := $(RUN_ID)
+
+.PHONY: all decor libs test cell clean corners
+all: decor
+	$(DECOR) corners
+	$(MAKE) --no-print-directory -j $(JOBS) libs
+
+# A CMake build folder made elsewhere (signoff's fault copy of the project) is not reused.
+decor:
+	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
+	  echo "$(CMAKE_DIR) was configured for another folder; configuring afresh"; rm -rf $(CMAKE_DIR); fi
+	cmake -S . -B $(CMAKE_DIR) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(CMAKE_DIR) -j $(NPROC) $(DECOR_TARGETS)
+
+corners: decor
+	$(DECOR) corners
+
+# The corners come from build/corners.toml, which `decor corners` writes.
+CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(BUILD)/corners.toml 2>/dev/null)
+
+define cell_rule
+$(BUILD)/cells/$(1)/$(2).done: config/cells/$(2).toml $(DECOR) $(BUILD)/corners.toml
+	$(DECOR) char --cell $(2) --corner $(1)
+	@touch $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(corner),$(cell)))))
+
+# A corner's library holds every cell written there; a cell left out has a .missing file instead.
+$(BUILD)/lib/%.lib: $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).done)
+	$(DECOR) lib --corner $* -o $@ $(wildcard $(BUILD)/cells/$*/*.lib)
+
+libs: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+	@for c in $(CORNERS); do for m in $(BUILD)/cells/$$c/*.missing; do [ -f $$m ] && cat $$m; done; done; true
+
+# One (cell, corner) and its corner's library: what a planted fault's build remakes (R10).
+cell:
+	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor"
+	$(DECOR) corners
+	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL)
+
+test: decor
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)
+
+clean:
+	rm -rf $(BUILD)

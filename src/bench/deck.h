@@ -1,0 +1,22 @@
+// Rendering of SPICE deck templates (templates/*.sp): {name} fields filled from a map. An unknown
+// field, or a field the map leaves unused, is an error naming the template.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace decor::bench {
+
+std::string render(const std::string& template_text, const std::map<std::string, std::string>& fields,
+                   const std::string& template_name, bool keep_pdk_root = true);
+std::string read_text(const std::string& path);
+std::vector<std::string> split_lines(const std::string& text);
+
+// The ports of a cell's subcircuit in the kit's netlist, in order; throws naming the file when the
+// cell is not there.
+std::vector<std::string> subckt_ports(const std::string& netlist_path, const std::string& cell);
+
+// The option sets (architecture step 6): "fast" for characterisation, "golden" for the ring.
+std::string option_text(const std::string& option_set);
+
+}  // namespace decor::bench

@@ -1,0 +1,123 @@
+#include "bench/runner.h"
+
+#include <fmt/format.h>
+
+#include <chrono>
+#include <cstdlib>
+#include <fstream>
+
+#include "bench/deck.h"
+
+namespace decor::bench {
+
+std::vector<std::string> Point::alters() const {
+  std::vector<std::string> a;
+  for (const auto& [pin, pwl] : sources)
+    a.push_back(fmt::format("alter @v{}[pwl] = {}", pin, pwl.vector_text()));
+  for (const auto& [pin, c] : loads) a.push_back(fmt::format("alter c{} = {:.6e}", pin, c));
+  return a;
+}
+
+std::string Point::tran() const {
+  // tstep = tmax: ngspice returns a point at least every tmax.
+  return fmt::format("tran {:.4e} {:.9e} 0 {:.4e}", t_max, t_stop, t_max);
+}
+
+nlohmann::json Point::describe() const {
+  nlohmann::json j;
+  j["bench"] = bench;
+  j["request"] = request;
+  j["alters"] = alters();
+  j["tran"] = tran();
+  return j;
+}
+
+std::string ngspice_version() { return spice::Session::get().version(); }
+
+Runner::Runner(RunnerSetup setup) : s_(std::move(setup)) {
+  db_ = std::make_unique<resultdb::ResultDb>(s_.db_path);
+  ngspice_version_ = ngspice_version();
+}
+
+std::string Runner::key_of(const Point& p) const {
+  resultdb::KeyParts k;
+  k.deck_text = s_.deck_text;
+  std::string state;
+  for (const auto& a : p.alters()) state += a + "\n";
+  state += p.tran() + "\n";
+  k.point_state = state;
+  k.request = p.bench + "\n" + p.request;
+  k.option_set = s_.option_set + "\n" + option_text(s_.option_set);
+  k.ngspice_version = ngspice_version_;
+  k.kit_record = s_.kit_record;
+  k.code_hash = resultdb::built_code_hash();
+  return resultdb::cache_key(k);
+}
+
+void Runner::ensure_loaded() {
+  auto& ses = spice::Session::get();
+  if (ses.loaded()) return;
+  auto t0 = std::chrono::steady_clock::now();
+  std::string text = s_.deck_text;
+  for (size_t at; (at = text.find("{PDK_ROOT}")) != std::string::npos;)
+    text.replace(at, 10, s_.pdk_root);
+  ses.load(split_lines(text));
+  load_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+PointResult Runner::run(const Point& p, const MeasureFn& measure) {
+  PointResult r;
+  const std::string key = key_of(p);
+  if (auto row = db_->get(key)) {
+    ++cached_;
+    r.cached = true;
+    r.ok = row->converged;
+    if (row->converged) {
+      r.values = nlohmann::json::parse(row->values);
+    } else {
+      r.error = nlohmann::json::parse(row->values).value("error", "stored as not converged");
+    }
+    return r;
+  }
+  if (s_.restart_after > 0 && simulated_ >= s_.restart_after) throw RestartNeeded();
+  ensure_loaded();
+  auto res = spice::Session::get().run(p.alters(), p.tran(), p.t_stop);
+  ++simulated_;
+  sim_seconds_ += res.seconds;
+  resultdb::Row row;
+  row.key = key;
+  row.cell = s_.cell;
+  row.corner = s_.corner;
+  row.bench = p.bench;
+  row.point = p.describe().dump();
+  row.option_set = s_.option_set;
+  row.converged = res.converged;
+  row.sim_seconds = res.seconds;
+  row.run_id = s_.run_id;
+  if (const char* dump = std::getenv("DECOR_DUMP_DIR"); dump && *dump) {
+    // Debugging aid: the point's vectors as CSV (never committed).
+    std::ofstream out(fmt::format("{}/{}.csv", dump, key));
+    out << "# " << p.describe().dump() << "\n";
+    std::vector<std::string> names;
+    for (const auto& [n, v] : res.vectors.v) names.push_back(n);
+    for (size_t i = 0; i < names.size(); ++i) out << (i ? "," : "") << names[i];
+    out << "\n";
+    const size_t n = res.vectors.v.empty() ? 0 : res.vectors.v.begin()->second.size();
+    for (size_t k = 0; k < n; ++k) {
+      for (size_t i = 0; i < names.size(); ++i) out << (i ? "," : "") << res.vectors.v.at(names[i])[k];
+      out << "\n";
+    }
+  }
+  if (res.converged) {
+    r.values = measure(res.vectors);
+    r.ok = true;
+    row.values = r.values.dump();
+  } else {
+    r.error = res.error;
+    row.values = nlohmann::json{{"error", res.error}}.dump();
+  }
+  db_->put(row);
+  return r;
+}
+
+}  // namespace decor::bench

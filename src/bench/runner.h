@@ -1,0 +1,81 @@
+// One worker's points: each point's complete state (every source's PWL, every load, the tran
+// command) is applied by alter, run once, measured, and stored under its cache key (architecture
+// section 5). A point already stored under its key is read back, never simulated again.
+#pragma once
+#include <functional>
+#include <map>
+#include <memory>
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+#include "bench/stimulus.h"
+#include "resultdb/resultdb.h"
+#include "spice/session.h"
+
+namespace decor::bench {
+
+struct Point {
+  std::string bench;                    // bench kind: delay, gate_delay, setup, hold, pulse, cap
+  std::string request;                  // watched output, edges and criterion, in words
+  std::map<std::string, Pwl> sources;   // every signal input
+  std::map<std::string, double> loads;  // every signal output, farads
+  double t_stop = 0, t_max = 0;         // seconds
+
+  std::vector<std::string> alters() const;
+  std::string tran() const;
+  nlohmann::json describe() const;
+};
+
+// Turns the returned vectors into the point's measured values (JSON); a value that cannot be
+// measured is written as null, never as a number.
+using MeasureFn = std::function<nlohmann::json(const spice::Vectors&)>;
+
+struct PointResult {
+  bool ok = false;
+  std::string error;
+  nlohmann::json values;
+  bool cached = false;
+};
+
+struct RunnerSetup {
+  std::string cell, corner, process, option_set = "fast";
+  double vdd = 0, temp = 0;
+  std::string pdk_root;                 // filled into the deck at load time, not hashed
+  std::string deck_text;                // rendered, with {PDK_ROOT} still in it (hashed)
+  std::string kit_record;
+  std::string run_id;
+  std::string db_path;
+  int restart_after = 0;                // points simulated before the worker restarts (0: never)
+};
+
+// Thrown when the worker has simulated its fixed count of points; the driver starts a new process,
+// which resumes from the result file.
+struct RestartNeeded : std::runtime_error {
+  RestartNeeded() : std::runtime_error("restart after a fixed count of points") {}
+};
+
+class Runner {
+ public:
+  explicit Runner(RunnerSetup setup);
+  PointResult run(const Point& p, const MeasureFn& measure);
+  int simulated() const { return simulated_; }
+  int cached() const { return cached_; }
+  double sim_seconds() const { return sim_seconds_; }
+  double load_seconds() const { return load_seconds_; }
+  std::string key_of(const Point& p) const;
+  const RunnerSetup& setup() const { return s_; }
+
+ private:
+  void ensure_loaded();
+  RunnerSetup s_;
+  std::unique_ptr<resultdb::ResultDb> db_;
+  std::string ngspice_version_;
+  int simulated_ = 0, cached_ = 0;
+  double sim_seconds_ = 0, load_seconds_ = 0;
+};
+
+// ngspice's version line without loading a circuit (for the key).
+std::string ngspice_version();
+
+}  // namespace decor::bench

@@ -1,0 +1,56 @@
+// Cell declarations (config/cells/<cell>.toml): pins, function, the storage group and the arcs, in
+// Liberty's names. Errors name the file and line.
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace decor::config {
+
+struct PinDecl {
+  std::string name, direction, function;
+  bool clock = false;
+};
+
+struct ArcDecl {
+  std::string bench;          // delay, gate_delay, setup, hold, pulse_width, capacitance
+  std::string pin;            // the constrained or output pin
+  std::string related_pin;
+  std::string timing_type;    // combinational, rising_edge, setup_falling, hold_falling, min_pulse_width
+  std::string timing_sense;   // for delay arcs
+  std::string output;         // the watched output (constraints) or the driven output
+  std::string data;           // the data pin a gate/pulse bench writes through
+  std::string level;          // pulse: "high" or "low"
+  std::map<std::string, int> side;  // side pins held (delay benches)
+  std::string origin;         // FILE:LINE
+};
+
+struct CellDecl {
+  std::string name;           // full name: sky130_fd_sc_hd__dlxtp_1
+  std::string footprint;
+  std::string kind;           // latch, ff, comb
+  std::map<std::string, std::string> storage;   // latch: data_in, enable; ff: next_state, ...
+  std::vector<PinDecl> pins;
+  std::vector<ArcDecl> arcs;
+  double constraint_load_pf = 0;   // load on the watched output in constraint benches
+  double aux_slew_ns = 0;          // slew of edges that are not measured
+  double cap_slew_ns = 0;          // slew of the capacitance bench's ramps
+  std::string file;
+};
+
+CellDecl read_cell(const std::string& path);
+
+// config/cells.toml: the cell list.
+std::vector<std::string> read_cell_list(const std::string& path);
+
+// config/corners.toml: the PVT list.
+struct CornerConfig {
+  std::string pdk, library;
+  std::vector<std::string> correlation;    // always-run shipped corners
+  struct T { std::string process; double vdd, temp; std::string origin; };
+  std::vector<T> targets;
+};
+CornerConfig read_corner_config(const std::string& path);
+
+}  // namespace decor::config

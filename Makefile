@@ -17,10 +17,13 @@ CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all decor libs test cell clean corners
-all: decor
+.PHONY: all deps decor libs test cell clean corners
+all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
+
+deps:
+	@tools/install-deps.sh
 
 # A CMake build folder made elsewhere (signoff's fault copy of the project) is not reused.
 decor:
@@ -55,7 +58,7 @@ cell:
 	$(DECOR) corners
 	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL)
 
-test: decor
+test: deps decor
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)
 
 clean:

@@ -1,0 +1,727 @@
+#!/usr/bin/env python3
+"""DECOR benchmark (design review R8; architecture section 7): counted run table, 2-core runs of each
+bench kind's slowest point, a fresh 2-core run of the whole cell, and the projection for the
+specification's six cells at the three locked corners. Writes reports/benchmark.md.
+
+Run from the project's root after `make` has characterised the measured cell at every corner:
+
+    python3 bench/benchmark.py                 # everything (about 10 minutes on 2 cores)
+    python3 bench/benchmark.py --no-replay --no-fresh   # tables and projection from stored runs only
+
+Standard library only. Nothing under build/ is written or removed: fresh runs go to a temporary
+folder that is removed afterwards (--keep leaves it).
+"""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import shutil
+import sqlite3
+import subprocess
+import sys
+import tempfile
+import time
+
+try:
+    import tomllib
+except ImportError:  # Python < 3.11
+    tomllib = None
+
+KINDS = ["delay", "gate_delay", "setup_reference", "setup", "hold", "pulse_reference", "pulse",
+         "capacitance"]
+# The specification's six cells (CI's fixed, named set; architecture section 7).
+SPEC_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtp_1",
+              "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
+BUDGET_MIN = 25.0        # the issue's budget for the library on 2 cores
+CI_BUDGET_MIN = 45.0     # all of .ci/run on 2 cores (architecture section 7)
+SPEC_LIMIT_MIN = 60.0    # what the specification allows
+
+
+# ------------------------------------------------------------------------------------------ helpers
+
+def sh(cmd):
+    try:
+        return subprocess.run(cmd, capture_output=True, text=True, check=False).stdout.rstrip()
+    except OSError:
+        return ""
+
+
+def utc_now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+
+
+def loadavg():
+    try:
+        with open("/proc/loadavg") as f:
+            return " ".join(f.read().split()[:3])
+    except OSError:
+        return "n/a"
+
+
+def read_toml(path):
+    with open(path, "rb") as f:
+        data = f.read()
+    if tomllib:
+        return tomllib.loads(data.decode())
+    raise SystemExit("benchmark: Python 3.11 or later is needed (tomllib)")
+
+
+def fmt_s(x, nd=2):
+    return "-" if x is None else f"{x:.{nd}f}"
+
+
+def md_table(head, rows, align=None):
+    align = align or ["l"] + ["r"] * (len(head) - 1)
+    out = ["| " + " | ".join(head) + " |",
+           "|" + "|".join(("---:" if a == "r" else ":---") for a in align) + "|"]
+    for r in rows:
+        out.append("| " + " | ".join(str(c) for c in r) + " |")
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------- 1. counted run table
+
+def load_rows(db, run_id=None):
+    con = sqlite3.connect(f"file:{db}?mode=ro", uri=True)
+    try:
+        q = "SELECT key, bench, converged, sim_seconds, run_id FROM results"
+        rows = con.execute(q).fetchall()
+    finally:
+        con.close()
+    return [dict(key=r[0], bench=r[1], converged=r[2], sim=r[3] or 0.0, run_id=r[4]) for r in rows]
+
+
+def counted_run(run_root, cell, corner):
+    """Rows of the latest simulating run of (cell, corner) and its stats.json.
+
+    A results file keeps rows of every run whose keys differ (another code hash, another deck); the
+    counted run is the one stats.json names when that run simulated, else the latest run id found in
+    the file (a fully cached rerun writes stats.json but no rows)."""
+    d = os.path.join(run_root, corner, cell)
+    db, sj = os.path.join(d, "results.sqlite"), os.path.join(d, "stats.json")
+    if not os.path.exists(db):
+        return None
+    stats = json.load(open(sj)) if os.path.exists(sj) else {}
+    rows = load_rows(db)
+    ids = sorted({r["run_id"] for r in rows})
+    rid = stats.get("run_id") if stats.get("run_id") in ids else (ids[-1] if ids else None)
+    used = [r for r in rows if r["run_id"] == rid]
+    per = {}
+    for k in KINDS + sorted({r["bench"] for r in used} - set(KINDS)):
+        rs = [r for r in used if r["bench"] == k]
+        if not rs:
+            continue
+        s = sum(r["sim"] for r in rs)
+        slow = max(rs, key=lambda r: r["sim"])
+        per[k] = dict(n=len(rs), sum=s, mean=s / len(rs), max=slow["sim"], slow_key=slow["key"],
+                      failed=sum(1 for r in rs if not r["converged"]))
+    stats_from_run = stats.get("run_id") == rid and stats.get("simulated", 0) > 0
+    return dict(corner=corner, db=db, run_id=rid, rows=len(used), other_rows=len(rows) - len(used),
+                other_ids=[i for i in ids if i != rid], per=per, stats=stats,
+                stats_from_run=stats_from_run)
+
+
+# ------------------------------------------------------------------ process runs with rusage
+
+def run_group(cmds, outdir, tag, env=None):
+    """Starts every command at once, reaps each with os.wait4: wall, CPU seconds, peak RSS (the
+    process and the children it waited for), stdout."""
+    procs = {}
+    for i, cmd in enumerate(cmds):
+        out = open(os.path.join(outdir, f"{tag}-{i}.out"), "w")
+        err = open(os.path.join(outdir, f"{tag}-{i}.err"), "w")
+        t0 = time.monotonic()
+        p = subprocess.Popen(cmd, stdout=out, stderr=err, env=env)
+        procs[p.pid] = dict(i=i, p=p, t0=t0, out=out, err=err)
+    res = [None] * len(cmds)
+    while procs:
+        pid, status, ru = os.wait4(-1, 0)
+        if pid not in procs:
+            continue
+        e = procs.pop(pid)
+        t1 = time.monotonic()
+        e["p"].returncode = os.waitstatus_to_exitcode(status)
+        e["out"].close()
+        e["err"].close()
+        text = open(e["out"].name).read()
+        res[e["i"]] = dict(rc=e["p"].returncode, wall=t1 - e["t0"], cpu=ru.ru_utime + ru.ru_stime,
+                           maxrss_kb=ru.ru_maxrss, stdout=text,
+                           stderr=open(e["err"].name).read()[-2000:])
+    return res
+
+
+def pinned(cores, cmd):
+    return ["taskset", "-c", cores] + cmd
+
+
+# --------------------------------------------------------------- 2. slowest point per bench kind
+
+def replay_slowest(decor, run, cores, tmp):
+    kinds = [k for k in KINDS if k in run["per"]]
+    jobs = {k: [decor, "replay", "--db", run["db"], "--key", run["per"][k]["slow_key"]] for k in kinds}
+    out = {k: {} for k in kinds}
+
+    def parse(r):
+        try:
+            return json.loads(r["stdout"].strip().splitlines()[-1])
+        except (ValueError, IndexError):
+            return {}
+
+    # Two at a time, both cores busy as in CI.
+    for a in range(0, len(kinds), 2):
+        pair = kinds[a:a + 2]
+        rs = run_group([pinned(cores, jobs[k]) for k in pair], tmp, f"pair{a}")
+        for k, r in zip(pair, rs):
+            out[k]["pair"] = dict(r, j=parse(r), partner=[x for x in pair if x != k])
+    # Once alone.
+    for k in kinds:
+        r = run_group([pinned(cores, jobs[k])], tmp, f"alone-{k}")[0]
+        out[k]["alone"] = dict(r, j=parse(r))
+    return out
+
+
+# ------------------------------------------------------------------ 3. fresh whole-cell runs
+
+def fresh_char(decor, cell, corners, corners_file, cores, tmp, tag, env):
+    cmds, dirs = [], []
+    for c in corners:
+        root = os.path.join(tmp, f"{tag}-{c}")
+        dirs.append(root)
+        cmds.append(pinned(cores, [decor, "char", "--cell", cell, "--corner", c, "--corners",
+                                   corners_file, "--run-root", os.path.join(root, "run"),
+                                   "--out-root", os.path.join(root, "cells")]))
+    rs = run_group(cmds, tmp, tag, env=env)
+    out = []
+    for c, root, r in zip(corners, dirs, rs):
+        sj = os.path.join(root, "run", c, cell, "stats.json")
+        db = os.path.join(root, "run", c, cell, "results.sqlite")
+        stats = json.load(open(sj)) if os.path.exists(sj) else {}
+        per = {}
+        if os.path.exists(db):
+            for row in load_rows(db):
+                d = per.setdefault(row["bench"], dict(n=0, sum=0.0))
+                d["n"] += 1
+                d["sum"] += row["sim"]
+        lib_ok = os.path.exists(os.path.join(root, "cells", c, cell + ".lib"))
+        out.append(dict(r, corner=c, stats=stats, per=per, lib_written=lib_ok))
+    return out
+
+
+# --------------------------------------------------------------- 4. the kit's arc structure
+
+TOK = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def cell_block(text, cell):
+    m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text)
+    if not m:
+        return None
+    j, depth = m.end(), 1
+    while depth:
+        ch = text[j]
+        if ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+        elif ch == '"':
+            j = text.index('"', j + 1)
+        j += 1
+    return text[m.start():j]
+
+
+def parse_groups(text):
+    """A small Liberty group reader: groups with simple and complex attributes."""
+    toks = [t for t in TOK.findall(text) if not t.startswith("/*") and t != "\\\n"]
+    root = dict(type="root", name="", attrs={}, kids=[])
+    stack, i, n = [root], 0, len(toks)
+    while i < n:
+        t = toks[i]
+        if t == "}":
+            stack.pop()
+            i += 1
+        elif t == ";":
+            i += 1
+        elif i + 1 < n and toks[i + 1] == ":":
+            k, vals = i + 2, []
+            while toks[k] != ";":
+                vals.append(toks[k].strip('"'))
+                k += 1
+            stack[-1]["attrs"][t] = " ".join(vals)
+            i = k + 1
+        elif i + 1 < n and toks[i + 1] == "(":
+            k, args = i + 2, []
+            while toks[k] != ")":
+                if toks[k] != ",":
+                    args.append(toks[k].strip('"'))
+                k += 1
+            k += 1
+            if k < n and toks[k] == "{":
+                g = dict(type=t, name=",".join(args), attrs={}, kids=[])
+                stack[-1]["kids"].append(g)
+                stack.append(g)
+                i = k + 1
+            else:
+                stack[-1]["attrs"][t] = args
+                i = k
+        else:
+            i += 1
+    return root["kids"][0]
+
+
+def dims(table):
+    def n(a):
+        v = table["attrs"].get(a)
+        return len(v[0].split(",")) if v else 0
+    return n("index_1"), n("index_2")
+
+
+def arc_structure(cell_group):
+    """Counts what the benches characterise, from the kit's groups (indices only, never values)."""
+    s = dict(delay7=0, edge7=0, setup_tables=0, hold_tables=0, ref_tables=0, pulse_tables=0,
+             input_pins=0, groups=[])
+    setup_like = set()
+    hold_like = []
+    for pin in cell_group["kids"]:
+        if pin["type"] != "pin":
+            continue
+        if pin["attrs"].get("direction") == "input":
+            s["input_pins"] += 1
+        for t in pin["kids"]:
+            if t["type"] != "timing":
+                continue
+            tt = t["attrs"].get("timing_type", "combinational")
+            rel = t["attrs"].get("related_pin", "")
+            when = t["attrs"].get("when", "")
+            tabs = [k for k in t["kids"] if k["type"].endswith(("_rise", "_fall", "_transition",
+                                                                "_constraint"))]
+            if any(k["type"] == "cell_rise" or k["type"] == "cell_fall" for k in tabs) and \
+                    any(dims(k) == (7, 7) for k in tabs):
+                if tt.startswith("combinational"):
+                    s["delay7"] += 1
+                    kind = "delay"
+                else:
+                    s["edge7"] += 1
+                    kind = "gate_delay"
+                s["groups"].append((pin["name"], rel, tt, kind, len(tabs)))
+            elif tt.startswith(("setup", "recovery", "hold", "removal")):
+                ct = [k for k in tabs if k["type"].endswith("_constraint") and dims(k) == (3, 3)]
+                edge = tt.split("_", 1)[1] if "_" in tt else ""
+                for k in ct:
+                    sig = (pin["name"], rel, edge, when, k["type"])
+                    if tt.startswith(("setup", "recovery")):
+                        s["setup_tables"] += 1
+                        setup_like.add(sig)
+                    else:
+                        s["hold_tables"] += 1
+                        hold_like.append(sig)
+                s["groups"].append((pin["name"], rel, tt, "setup" if tt.startswith(("setup", "recovery"))
+                                    else "hold", len(ct)))
+            elif tt == "min_pulse_width":
+                pt = [k for k in tabs if k["type"].endswith("_constraint")]
+                s["pulse_tables"] += len(pt)
+                s["groups"].append((pin["name"], rel, tt, "pulse", len(pt)))
+    # One reference table set per constrained (pin, related pin, edge, when, table); a hold table with
+    # a setup twin shares its references (the same points, read from the cache).
+    s["ref_tables"] = len(setup_like) + sum(1 for h in hold_like if h not in setup_like)
+    return s
+
+
+# units of each bench kind for a cell's structure
+def units(s):
+    return dict(delay=s["delay7"], gate_delay=s["edge7"], setup_reference=s["ref_tables"],
+                setup=s["setup_tables"], hold=s["hold_tables"], pulse_reference=s["pulse_tables"],
+                pulse=s["pulse_tables"], capacitance=s["input_pins"])
+
+
+UNIT_NAME = dict(delay="7x7 group (combinational)", gate_delay="7x7 group (edge, clear, preset)",
+                 setup_reference="reference table set", setup="3x3 setup/recovery table",
+                 hold="3x3 hold/removal table", pulse_reference="pulse-width table",
+                 pulse="pulse-width table", capacitance="input pin")
+
+
+def lpt_makespan(jobs, cores):
+    load = [0.0] * cores
+    for j in sorted(jobs, reverse=True):
+        load[load.index(min(load))] += j
+    return max(load)
+
+
+# ------------------------------------------------------------------------------------- main
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1", help="the measured cell")
+    ap.add_argument("--corners-file", default="build/corners.toml")
+    ap.add_argument("--config-dir", default="config")
+    ap.add_argument("--run-root", default="build/run")
+    ap.add_argument("--decor", default="build/cmake/decor")
+    ap.add_argument("--slow-corner", default="ss_125C_1v60")
+    ap.add_argument("--busy-corner", default="tt_085C_1v50",
+                    help="the second worker of the both-cores-busy fresh run")
+    ap.add_argument("--cores", default="0,1", help="taskset core list of the 2-core runs")
+    ap.add_argument("--no-replay", action="store_true")
+    ap.add_argument("--no-fresh", action="store_true")
+    ap.add_argument("--no-busy", action="store_true", help="skip the both-cores-busy fresh run")
+    ap.add_argument("--keep", action="store_true", help="keep the temporary run folder")
+    ap.add_argument("--report", default="reports/benchmark.md")
+    ap.add_argument("--json", default=None, help="also write the raw figures as JSON here")
+    a = ap.parse_args()
+
+    machine_cores = os.cpu_count()
+    ncores = len(a.cores.split(","))
+    commit = sh(["git", "rev-parse", "--short=12", "HEAD"]) or "no-git"
+    dirty = [l for l in sh(["git", "status", "--porcelain"]).splitlines()
+             if not l[3:].startswith(("bench/", "reports/"))]
+    bench_run_id = f"{utc_now()}-{commit}-{machine_cores}cores"
+    load_before = loadavg()
+    t_start = time.monotonic()
+
+    corners = [c for c in read_toml(a.corners_file)["corner"]]
+    corner_names = [c["name"] for c in corners]
+    ccfg = read_toml(os.path.join(a.config_dir, "corners.toml"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    index_corner = corners[0].get("index_corner", "tt_025C_1v80")
+    restart_after = 4000
+    m = re.search(r"restart_after\s*=\s*(\d+)", open("src/app/app.cpp").read()) \
+        if os.path.exists("src/app/app.cpp") else None
+    if m:
+        restart_after = int(m.group(1))
+
+    # 1. counted run table
+    runs = {}
+    for c in corner_names:
+        r = counted_run(a.run_root, a.cell, c)
+        if r:
+            runs[c] = r
+    if a.slow_corner not in runs:
+        raise SystemExit(f"benchmark: no results for {a.cell} at {a.slow_corner}; run make first")
+    print(f"benchmark {bench_run_id}: counted runs at {', '.join(runs)}", flush=True)
+
+    tmp = tempfile.mkdtemp(prefix="decor-bench-")
+    env = dict(os.environ, DECOR_RUN_ID=bench_run_id)
+    replay = fresh_alone = fresh_busy = None
+    try:
+        # 2. slowest point of each kind at the slow corner
+        if not a.no_replay:
+            print("replaying the slowest point of each bench kind (pairs, then alone)", flush=True)
+            replay = replay_slowest(a.decor, runs[a.slow_corner], a.cores, tmp)
+        # 3. fresh whole-cell run(s)
+        if not a.no_fresh:
+            print(f"fresh run of {a.cell} at {a.slow_corner}, alone on cores {a.cores}", flush=True)
+            fresh_alone = fresh_char(a.decor, a.cell, [a.slow_corner], a.corners_file, a.cores, tmp,
+                                     "alone", env)[0]
+            if not a.no_busy and a.busy_corner in corner_names:
+                print(f"fresh run at {a.slow_corner} and {a.busy_corner} together on cores {a.cores}",
+                      flush=True)
+                fresh_busy = fresh_char(a.decor, a.cell, [a.slow_corner, a.busy_corner],
+                                        a.corners_file, a.cores, tmp, "busy", env)
+    finally:
+        if a.keep:
+            print(f"kept {tmp}")
+        else:
+            shutil.rmtree(tmp, ignore_errors=True)
+    load_after = loadavg()
+    bench_wall = time.monotonic() - t_start
+
+    # 4. projection
+    lib_path = os.path.join(pdk_root, ccfg["pdk"], "libs.ref", ccfg["library"], "lib",
+                            f"{ccfg['library']}__{index_corner}.lib")
+    lib_label = f"$PDK_ROOT/{ccfg['pdk']}/libs.ref/{ccfg['library']}/lib/{ccfg['library']}__{index_corner}.lib"
+    text = open(lib_path).read()
+    struct = {}
+    for cell in SPEC_CELLS:
+        blk = cell_block(text, cell)
+        if blk is None:
+            raise SystemExit(f"benchmark: {lib_label} has no cell {cell}")
+        struct[cell] = arc_structure(parse_groups(blk))
+    meas_units = units(struct[a.cell]) if a.cell in struct else None
+    if meas_units is None:
+        raise SystemExit("benchmark: the measured cell is not one of the specification's cells")
+
+    # Rates per unit and seconds per run, per corner, from the counted runs.
+    rate, mean = {}, {}
+    for c, r in runs.items():
+        rate[c], mean[c] = {}, {}
+        for k in KINDS:
+            n = r["per"].get(k, {}).get("n", 0)
+            u = meas_units[k]
+            rate[c][k] = n / u if u else 0.0
+            mean[c][k] = r["per"].get(k, {}).get("mean", 0.0)
+    # Per-worker costs outside the simulator, from the fresh 2-core run when it exists.
+    if fresh_alone and fresh_alone["stats"]:
+        st = fresh_alone["stats"]
+        per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
+        fixed = fresh_alone["wall"] - (st["wall_seconds"] - st["load_seconds"])
+        fixed_src = f"fresh 2-core run at {a.slow_corner}: process wall minus the characterisation loop"
+    else:
+        st = runs[a.slow_corner]["stats"]
+        per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
+        fixed = st["load_seconds"]
+        fixed_src = f"stored run at {a.slow_corner}: load seconds only (no process start)"
+
+    proj = {}   # (cell, corner) -> dict(runs per kind, sim seconds per kind, total)
+    for cell in SPEC_CELLS:
+        u = units(struct[cell])
+        for c in runs:
+            rk = {k: rate[c][k] * u[k] for k in KINDS}
+            sk = {k: rk[k] * mean[c][k] for k in KINDS}
+            nruns = sum(rk.values())
+            total = sum(sk.values()) + nruns * per_run_over + fixed * max(1, math.ceil(nruns / restart_after))
+            proj[(cell, c)] = dict(runs=rk, sim=sk, nruns=nruns, total=total)
+    worker_secs = [v["total"] for v in proj.values()]
+    total_cpu = sum(worker_secs)
+    ideal = total_cpu / ncores
+    makespan = lpt_makespan(worker_secs, ncores)
+    by_kind = {k: sum(v["sim"][k] for v in proj.values()) for k in KINDS}
+    runs_by_kind = {k: sum(v["runs"][k] for v in proj.values()) for k in KINDS}
+    total_runs = sum(runs_by_kind.values())
+    # 2-core factor: the same points at the slow corner, fresh with both cores busy, against stored.
+    factor = None
+    if fresh_busy:
+        fb = [f for f in fresh_busy if f["corner"] == a.slow_corner][0]
+        if fb["stats"].get("sim_seconds") and runs[a.slow_corner]["per"]:
+            stored = sum(v["sum"] for v in runs[a.slow_corner]["per"].values())
+            factor = fb["stats"]["sim_seconds"] / stored
+    if factor:
+        sim_part = sum(by_kind.values())
+        scaled_secs = [v["total"] + (factor - 1) * sum(v["sim"].values()) for v in proj.values()]
+        scaled_makespan = lpt_makespan(scaled_secs, ncores)
+    else:
+        scaled_makespan = None
+
+    # ---------------------------------------------------------------------------- report
+    L = []
+    w = L.append
+    w("# DECOR benchmark: run table, 2-core runs and projection (design review R8)")
+    w("")
+    w(f"Benchmark run `{bench_run_id}` (UTC time, commit, the machine's core count), written by "
+      f"`python3 bench/benchmark.py`.")
+    w(f"Machine: {machine_cores} cores; the 2-core runs are pinned with `taskset -c {a.cores}`. "
+      f"Load average before / after: {load_before} / {load_after} (other work on the machine was "
+      f"not stopped, so it may share cores {a.cores}). Benchmark wall time {bench_wall / 60:.1f} min.")
+    if dirty:
+        w(f"The work tree differed from the commit in {len(dirty)} path(s) outside bench/ and reports/ "
+          f"({', '.join(l[3:] for l in dirty[:4])}{', ...' if len(dirty) > 4 else ''}); the binary is "
+          f"`{a.decor}` as built.")
+    w("")
+    w("Measured cell: " + a.cell + ". Counted runs (stored by `make`): " +
+      "; ".join(f"{c} run `{r['run_id']}`" for c, r in runs.items()) + ".")
+    w("")
+    w("## 1. Counted run table")
+    w("")
+    w("Points (transient runs) and simulator seconds per bench kind, from each corner's "
+      "results.sqlite (rows of the counted run only). Seconds are the wall time of each `tran` as the "
+      "worker measured it under `make` (unpinned, beside the other corners' workers).")
+    w("")
+    head = ["bench kind"] + [f"{c} n" for c in runs] + [f"{c} sum s" for c in runs] + \
+           [f"{c} mean s" for c in runs]
+    rows = []
+    for k in KINDS:
+        rows.append([k] + [runs[c]["per"].get(k, {}).get("n", 0) for c in runs] +
+                    [fmt_s(runs[c]["per"].get(k, {}).get("sum")) for c in runs] +
+                    [fmt_s(runs[c]["per"].get(k, {}).get("mean"), 3) for c in runs])
+    rows.append(["**all**"] + [runs[c]["rows"] for c in runs] +
+                [fmt_s(sum(v["sum"] for v in runs[c]["per"].values())) for c in runs] +
+                [fmt_s(sum(v["sum"] for v in runs[c]["per"].values()) / max(1, runs[c]["rows"]), 3)
+                 for c in runs])
+    w(md_table(head, rows))
+    w("")
+    rows = []
+    for c, r in runs.items():
+        s = r["stats"]
+        fail = sum(v["failed"] for v in r["per"].values())
+        if r["stats_from_run"]:
+            rows.append([c, s.get("simulated"), s.get("cached"), fmt_s(s.get("load_seconds")),
+                         fmt_s(s.get("wall_seconds"), 1), f"{s.get('peak_rss_kb', 0) / 1024:.0f}", fail,
+                         r["other_rows"]])
+        else:
+            rows.append([c, f"{s.get('simulated', 0)} (rerun)", s.get("cached"),
+                         "- (cached rerun)", fmt_s(s.get("wall_seconds"), 1),
+                         "- (cached rerun)", fail, r["other_rows"]])
+    w(md_table(["corner", "simulated", "cache hits", "load s", "worker wall s", "peak RSS MB",
+                "not converged", "rows of older runs (not counted)"], rows))
+    w("")
+    for c, r in runs.items():
+        if not r["stats_from_run"]:
+            w(f"At {c} the latest stats.json (`{r['stats'].get('run_id')}`) is a fully cached rerun: "
+              f"its load seconds and RSS are not a simulating worker's; the counted rows are run "
+              f"`{r['run_id']}`.")
+    w("Cache hits inside a fresh run are repeated points: the hold tables read the setup tables' "
+      "reference points.")
+    w("")
+
+    w(f"## 2. Slowest point of each bench kind at {a.slow_corner}, 2 cores")
+    w("")
+    if replay:
+        w(f"Each kind's row with the largest stored sim_seconds, re-run by `decor replay` (fresh "
+          f"process and session, no cache) under `taskset -c {a.cores}`: two at a time (both cores "
+          f"busy) and once alone. RSS is the process's peak (ru_maxrss).")
+        w("")
+        rows = []
+        for k, v in replay.items():
+            p, al = v["pair"], v["alone"]
+            rows.append([k, fmt_s(runs[a.slow_corner]["per"][k]["max"], 3),
+                         fmt_s(p["j"].get("sim_seconds"), 3), fmt_s(al["j"].get("sim_seconds"), 3),
+                         fmt_s(p["j"].get("load_seconds")), fmt_s(al["j"].get("load_seconds")),
+                         fmt_s(p["wall"], 1), fmt_s(al["wall"], 1),
+                         f"{max(p['maxrss_kb'], al['maxrss_kb']) / 1024:.0f}",
+                         al["j"].get("time_points", "-"),
+                         "yes" if p["j"].get("converged") and al["j"].get("converged") else "NO"])
+        w(md_table(["bench kind", "stored s", "sim s (pair)", "sim s (alone)", "load s (pair)",
+                    "load s (alone)", "process wall s (pair)", "process wall s (alone)",
+                    "peak RSS MB", "time points", "converged"], rows))
+        w("")
+        pairs = sorted({tuple(sorted([k] + v["pair"]["partner"])) for k, v in replay.items()})
+        w("Pairs run together: " + "; ".join(" + ".join(p) for p in pairs) + ".")
+    else:
+        w("Not run (--no-replay).")
+    w("")
+
+    w(f"## 3. Fresh run of the whole cell, 2 cores, empty cache")
+    w("")
+    if fresh_alone:
+        rows = []
+
+        def frow(label, f):
+            s = f["stats"]
+            return [label, f["corner"], s.get("simulated", "-"), fmt_s(s.get("sim_seconds"), 1),
+                    fmt_s(s.get("load_seconds")), fmt_s(s.get("wall_seconds"), 1), fmt_s(f["wall"], 1),
+                    fmt_s(f["cpu"], 1), f"{s.get('peak_rss_kb', 0) / 1024:.0f}",
+                    f"{f['maxrss_kb'] / 1024:.0f}",
+                    "written" if f["lib_written"] and f["rc"] == 0 else f"rc {f['rc']}, left out"]
+        rows.append(frow("alone", fresh_alone))
+        for f in fresh_busy or []:
+            rows.append(frow("both cores busy", f))
+        w(f"`taskset -c {a.cores} {a.decor} char --cell {a.cell} --corner ...` into a temporary run "
+          f"folder (removed afterwards), run id `{bench_run_id}`. Alone: one worker; both cores busy: "
+          f"{a.slow_corner} and {a.busy_corner} started together on the same two cores.")
+        w("")
+        w(md_table(["run", "corner", "simulated", "sim s", "load s", "loop wall s", "process wall s",
+                    "process CPU s", "worker peak RSS MB", "process tree peak RSS MB", "Liberty"], rows))
+        w("")
+        stored = runs[a.slow_corner]
+        st_sum = sum(v["sum"] for v in stored["per"].values())
+        w(f"Stored run at {a.slow_corner}: {stored['rows']} points, {st_sum:.1f} s simulator. "
+          f"Process wall minus the characterisation loop (model load plus start-up: reading the kit's "
+          f"Liberty, LEF and netlist) is {fixed:.1f} s a worker; other loop overhead "
+          f"{per_run_over * 1000:.1f} ms a point.")
+        mism = {k: (fresh_alone["per"].get(k, {}).get("n", 0), stored["per"].get(k, {}).get("n", 0))
+                for k in KINDS}
+        mism = {k: v for k, v in mism.items() if v[0] != v[1]}
+        if mism:
+            w("Point counts of the fresh run differ from the stored run (the binary or declarations "
+              "changed since): " + ", ".join(f"{k} {x} vs {y}" for k, (x, y) in mism.items()) + ".")
+        else:
+            w("The fresh run simulated the same number of points per kind as the stored run.")
+        if factor:
+            w(f"With both cores busy the same points took {factor:.2f}x the stored simulator seconds.")
+    else:
+        w("Not run (--no-fresh).")
+    w("")
+
+    w("## 4. Projection: the specification's six cells at three corners on 2 cores")
+    w("")
+    w(f"Arc structure from the kit's {lib_label} (indices and group kinds only): 7x7 timing groups "
+      f"(combinational -> delay bench; rising_edge, clear and the like -> gate_delay bench), 3x3 "
+      f"constraint tables (setup/recovery, hold/removal; a group holds one table an edge), reference "
+      f"sets (one a setup-side table; a hold table with a setup twin shares it), min_pulse_width "
+      f"tables, input pins (capacitance).")
+    w("")
+    rows = []
+    for cell in SPEC_CELLS:
+        s = struct[cell]
+        rows.append([cell.replace("sky130_fd_sc_hd__", ""), s["delay7"], s["edge7"], s["setup_tables"],
+                     s["hold_tables"], s["ref_tables"], s["pulse_tables"], s["input_pins"]])
+    w(md_table(["cell", "7x7 comb.", "7x7 edge", "setup/recov. tables", "hold/remov. tables",
+                "reference sets", "pulse tables", "input pins"], rows))
+    w("")
+    w(f"Runs per unit, measured on {a.cell} at each corner (count / the cell's units):")
+    w("")
+    rows = [[k, UNIT_NAME[k]] + [fmt_s(rate[c][k], 1) for c in runs] + [fmt_s(mean[c][k], 3) for c in runs]
+            for k in KINDS]
+    w(md_table(["bench kind", "unit"] + [f"runs/unit {c}" for c in runs] + [f"mean s {c}" for c in runs],
+               rows, ["l", "l"] + ["r"] * (2 * len(runs))))
+    w("")
+    rows = []
+    for cell in SPEC_CELLS:
+        rows.append([cell.replace("sky130_fd_sc_hd__", "")] +
+                    [f"{proj[(cell, c)]['nruns']:.0f}" for c in runs] +
+                    [fmt_s(proj[(cell, c)]["total"] / 60, 1) for c in runs])
+    rows.append(["**all**"] + [f"{sum(proj[(x, c)]['nruns'] for x in SPEC_CELLS):.0f}" for c in runs] +
+                [fmt_s(sum(proj[(x, c)]["total"] for x in SPEC_CELLS) / 60, 1) for c in runs])
+    w(md_table(["cell"] + [f"runs {c}" for c in runs] + [f"worker min {c}" for c in runs], rows))
+    w("")
+    w(f"A worker's minutes are its runs times the corner's mean seconds per kind, plus "
+      f"{per_run_over * 1000:.1f} ms a run of loop overhead, plus {fixed:.1f} s a session ({fixed_src}); "
+      f"a session restarts after {restart_after} points.")
+    w("")
+    rows = [[k, f"{runs_by_kind[k]:.0f}", fmt_s(by_kind[k] / 60, 1),
+             f"{100 * by_kind[k] / max(1e-9, sum(by_kind.values())):.0f}%"] for k in KINDS]
+    w(md_table(["bench kind", "runs (18 workers)", "simulator min", "share"], rows))
+    w("")
+    verdict = "fits" if makespan / 60 <= BUDGET_MIN else "does NOT fit"
+    top = max(by_kind, key=by_kind.get)
+    top2 = sorted(by_kind, key=by_kind.get, reverse=True)[:2]
+    w(f"**Total: {total_runs:.0f} runs, {total_cpu / 60:.1f} worker-minutes; on {ncores} cores "
+      f"{ideal / 60:.1f} min if perfectly shared, {makespan / 60:.1f} min as 18 workers under "
+      f"`make -j {ncores}` (longest first). Budget {BUDGET_MIN:.0f} min: {verdict}"
+      + (f", over by {makespan / 60 - BUDGET_MIN:.1f} min ({100 * (makespan / 60 / BUDGET_MIN - 1):.0f}%)"
+         if makespan / 60 > BUDGET_MIN else f", {BUDGET_MIN - makespan / 60:.1f} min to spare") + ".**")
+    w(f"The costliest kinds: {top2[0]} ({100 * by_kind[top2[0]] / sum(by_kind.values()):.0f}% of "
+      f"simulator time) and {top2[1]} ({100 * by_kind[top2[1]] / sum(by_kind.values()):.0f}%).")
+    if scaled_makespan:
+        w(f"Scaled by the measured both-cores-busy factor {factor:.2f} (section 3) on simulator time: "
+          f"{scaled_makespan / 60:.1f} min.")
+    w("")
+    w(f"CI context (architecture section 7): all of `.ci/run` (packages, build, GoogleTest, `make`, "
+      f"`decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at "
+      f"2-3 minutes each) must finish in {CI_BUDGET_MIN:.0f} min on 2 cores, under the "
+      f"{SPEC_LIMIT_MIN:.0f} the specification allows; the {BUDGET_MIN:.0f} min here is the library's "
+      f"share, leaving {CI_BUDGET_MIN - BUDGET_MIN:.0f} min for the rest. The macro's combinational set "
+      f"(R11) is not in this projection.")
+    w("")
+    w("## 5. What was run and what was not; where the projection is weakest")
+    w("")
+    w("Run: the counted table from the stored results of `make`; " +
+      ("the replays of section 2; " if replay else "no replays; ") +
+      ("the fresh runs of section 3; " if fresh_alone else "no fresh run; ") +
+      "the kit's Liberty read for arc structure. Not run: the five other cells (no declarations or "
+      "benches exist for them yet), `decor verify`'s unseen points (about 9 a delay table and 2 a "
+      "constraint table), grid refinement (R9), the ring's sample, signoff, the compile.")
+    w("")
+    w("- Flop, clock-gate and reset benches do not exist yet; their runs per table and seconds per run "
+      "are the latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and "
+      "its setup search watches CLK->Q pushout, so windows are longer than the latch's.")
+    w("- The clear arc (RESET_B->Q) has one output edge but is costed as a two-edge 7x7 table; "
+      "recovery/removal tables (one edge) are costed as one constraint table each.")
+    w("- Constraint searches dominate: runs per 3x3 table are bisection steps to 1 ps with bracket "
+      "widening; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more.")
+    w("- Per-run seconds were stored by workers sharing an 8-core machine with other work; the "
+      "both-cores-busy factor of section 3 is one sample of one cell.")
+    for c, r in runs.items():
+        if not r["stats_from_run"]:
+            w(f"- The {c} counted run (`{r['run_id']}`) is not the one its stats.json names; its "
+              f"worker's load seconds and RSS were not recorded.")
+    w("")
+    os.makedirs(os.path.dirname(a.report) or ".", exist_ok=True)
+    with open(a.report, "w") as f:
+        f.write("\n".join(L))
+    print(f"wrote {a.report}")
+    if a.json:
+        raw = dict(run_id=bench_run_id, runs={c: {k: v for k, v in r.items() if k != "db"} for c, r in runs.items()},
+                   projection={f"{c}|{k}": v for (c, k), v in proj.items()}, makespan=makespan,
+                   ideal=ideal, factor=factor,
+                   replay={k: {m: {x: y for x, y in v[m].items() if x not in ("stdout", "stderr")}
+                               for m in v} for k, v in (replay or {}).items()},
+                   fresh=[{x: y for x, y in f.items() if x not in ("stdout", "stderr")}
+                          for f in ([fresh_alone] if fresh_alone else []) + (fresh_busy or [])])
+        with open(a.json, "w") as f:
+            json.dump(raw, f, indent=1)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# DECOR
+
+DECOR re-characterises sky130_fd_sc_hd cells at PVT corners that the kit does not ship, from its
+own ngspice runs (libngspice's shared API), and writes Liberty (NLDM) that OpenSTA and Yosys read.
+It follows the Memory Characterization Flow of the report on SRAM memory characterisation (cell
+list, PVT list, measure scripts, deck templates, a work folder a worker, a result database).
+
+Today it characterises `sky130_fd_sc_hd__dlxtp_1` (the register file's read-side latch) at the three
+corners that the locked sign-off limits name: `tt_025C_1v80` (shipped by the kit, run for
+correlation), `tt_085C_1v50` and `ss_125C_1v60` (not shipped). What is not built yet is listed, with
+its reason, in `signoff/pending`.
+
+## Two commands
+
+On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
+sky130A kit under `$PDK_ROOT` and `signoff`), from the project's root:
+
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib
+    make test     # builds and passes the GoogleTest suite (ctest)
+
+Each installs the Debian packages it needs first (`tools/install-deps.sh`, apt-get as root).
+`make` runs `decor corners` (resolves `config/corners.toml` against the kit's shipped corners and
+writes `build/corners.toml` and `reports/corners.md`), then one worker a (cell, corner) under
+`make -j N`, each in its own run folder `build/run/<corner>/<cell>/` with its own result file and
+cache, then merges each corner into `build/lib/<corner>.lib`. A rerun of an unchanged point reads
+the cache. A cell whose arc fails is left out at that corner, with `build/cells/<corner>/<cell>.missing`
+naming the arc and the reason.
+
+CI runs `.ci/run`: installs, `make test`, `make` afresh, `signoff run signoff/decor.toml`, prints
+`signoff/pending`, and fails on a FAIL or ERROR verdict or when a pending row names an accuracy check.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help`); it is the project's sign-off and
+its checks are not re-implemented here. `signoff run signoff/decor.toml` judges the written Liberty:
+OpenSTA and Yosys read it with no warning, delays and slews agree with fresh ngspice runs, the
+correlation corner's median against the kit's tables, the committed samples equal the rebuilt ones,
+and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is signed off**;
+`SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+`signoff/decor.limits.toml` is the specification's locked part and is kept equal to the lock.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `src/kit/` | Liberty reader, shipped-corner scan, LEF size |
+| `src/config/` | cell list, PVT list and cell declarations (TOML) |
+| `src/spice/` | the ngspice session: load once, alter, tran, vectors, convergence |
+| `src/bench/` | deck rendering, stimuli, cached point runner, the benches of section 4 |
+| `src/measure/`, `src/search/` | crossings, delay, slew, glitch, charge; bisection for constraints |
+| `src/resultdb/` | SQLite result files, cache key |
+| `src/liberty/` | the Liberty writer and merge |
+| `src/report/`, `src/app/` | reports; the `decor` command |
+| `templates/` | SPICE deck templates |
+| `config/` | `cells.toml`, `corners.toml`, `cells/<cell>.toml` |
+| `signoff/` | sign-off configuration, the locked limits' copy, `pending` |
+| `tests/` | unit tests; `cases/` own inputs; `fixtures/` files from elsewhere; `faults/` planted patches |
+| `bench/` | the benchmark (not a test); `reports/benchmark.md` |
+| `lib/` | small committed Liberty samples, compared with the rebuilt ones by signoff |
+| `reports/`, `docs/` | short reports; the project's review table |
+
+## Method (architecture section 4)
+
+Delay 50% to 50%, slew 20% to 80%, inputs as straight rail-to-rail ramps of slew / 0.6. Constraints
+by bisection to 1 ps with a watched output: setup against GATE's closing edge (Q takes the new value
+within 1.10x its delay and keeps it), hold (Q keeps its old value, no glitch above 10% of the swing),
+GATE min_pulse_width with the ramp bound (slew / 0.6). The Liberty header comment states the
+criteria of each file.

@@ -17,7 +17,7 @@ CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs test cell clean corners
+.PHONY: all deps decor libs test cell clean corners structure
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -57,6 +57,11 @@ cell:
 	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor"
 	$(DECOR) corners
 	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL)
+
+# Every written corner's timing groups against the kit's cells; fails on a group that is missing
+# and not listed in signoff/pending.
+structure:
+	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
 test: deps decor
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)

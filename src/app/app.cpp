@@ -28,6 +28,7 @@
 #include "kit/liberty.h"
 #include "liberty/writer.h"
 #include "report/corners_report.h"
+#include "report/structure.h"
 #include "resultdb/resultdb.h"
 #include "spice/session.h"
 
@@ -329,6 +330,46 @@ int cmd_replay(const std::string& db_path, const std::string& key, const CharArg
   return r.converged ? 0 : 1;
 }
 
+// The written libraries' timing groups against the kit's cells (second review, case 3), and every
+// cell of the list written or left out with its reason.
+int cmd_structure(const std::vector<std::string>& libs, const std::string& pending_path,
+                  const std::string& config_dir, const std::string& cells_root) {
+  auto ccfg = config::read_corner_config(config_dir + "/corners.toml");
+  auto cells = config::read_cell_list(config_dir + "/cells.toml");
+  auto pending = report::pending_keys(pending_path);
+  if (libs.empty()) throw std::runtime_error("decor structure: no library given");
+  int failures = 0;
+  for (const auto& path : libs) {
+    auto written = kit::parse_liberty_file(path);
+    auto hdr = kit::read_header(written);
+    // The grids and groups are those of the correlation corner's kit file.
+    const std::string corner = hdr.operating_conditions;
+    std::string index_corner;
+    try {
+      index_corner = find_corner("build/corners.toml", corner).index_corner;
+    } catch (const std::exception&) {
+      index_corner = ccfg.correlation.empty() ? corner : ccfg.correlation.front();
+    }
+    const std::string kit_file =
+        fmt::format("{}/{}__{}.lib", lib_dir(ccfg.pdk, ccfg.library), ccfg.library, index_corner);
+    auto shipped = kit::parse_liberty_file(kit_file);
+    for (const auto& f : report::compare_structure(written, shipped, pending)) {
+      std::cout << fmt::format("{} {}: {}\n", f.fails ? "FAIL" : "note", corner, f.text);
+      failures += f.fails;
+    }
+    for (const auto& cell : cells) {
+      if (written.child("cell", cell)) continue;
+      const bool left_out = fs::exists(fmt::format("{}/{}/{}.missing", cells_root, corner, cell));
+      std::cout << fmt::format("{} {}: cell {} is not in the library{}\n", left_out ? "note" : "FAIL",
+                               corner, cell, left_out ? " (left out; its .missing file gives the arc and error)" : "");
+      failures += !left_out;
+    }
+  }
+  std::cout << fmt::format("structure: {} failure(s) in {} librar{}\n", failures, libs.size(),
+                           libs.size() == 1 ? "y" : "ies");
+  return failures ? 1 : 0;
+}
+
 int cmd_lib(const std::string& corner, const std::string& out, const std::vector<std::string>& inputs,
             const std::string& config_dir) {
   auto ccfg = config::read_corner_config(config_dir + "/corners.toml");
@@ -386,12 +427,21 @@ int main(int argc, char** argv) {
   replay->add_option("--corners", ca.corners_file);
   replay->add_option("--config-dir", ca.config_dir);
 
+  std::vector<std::string> st_libs;
+  std::string st_pending = "signoff/pending", st_cells = "build/cells";
+  auto* structure = app.add_subcommand("structure", "compare the written timing groups with the kit's cells");
+  structure->add_option("libs", st_libs)->required();
+  structure->add_option("--pending", st_pending);
+  structure->add_option("--config-dir", ca.config_dir);
+  structure->add_option("--cells-root", st_cells);
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*corners) return cmd_corners(cfg, out, report);
     if (*chr) return cmd_char(ca, as_worker, max_restarts);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
+    if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells);
     if (*merge) {
       resultdb::merge(merge_inputs, merge_out);
       return 0;

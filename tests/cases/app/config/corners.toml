@@ -1,0 +1,16 @@
+# The PVT list (the report's Measure.Setup). `decor corners` resolves it against the kit's shipped
+# corners and writes build/corners.toml and reports/corners.md.
+pdk = "sky130A"
+library = "sky130_fd_sc_hd"
+# Always run for correlation with the kit's own tables.
+correlation = ["tt_025C_1v80"]
+
+[[target]]
+process = "tt"
+vdd = 1.50
+temp = 85
+
+[[target]]
+process = "ss"
+vdd = 1.60
+temp = 125

@@ -73,6 +73,22 @@ def fmt_s(x, nd=2):
     return "-" if x is None else f"{x:.{nd}f}"
 
 
+def shown_args():
+    """The command's options as run, without output paths (no machine path in the report)."""
+    out, skip = [], False
+    for x in sys.argv[1:]:
+        if skip:
+            skip = False
+            continue
+        if x in ("--json", "--report"):
+            skip = True
+            continue
+        if x.startswith(("--json=", "--report=")):
+            continue
+        out.append(x)
+    return (" " + " ".join(out)) if out else ""
+
+
 def md_table(head, rows, align=None):
     align = align or ["l"] + ["r"] * (len(head) - 1)
     out = ["| " + " | ".join(head) + " |",
@@ -365,6 +381,8 @@ def main():
     ap.add_argument("--no-replay", action="store_true")
     ap.add_argument("--no-fresh", action="store_true")
     ap.add_argument("--no-busy", action="store_true", help="skip the both-cores-busy fresh run")
+    ap.add_argument("--repeat", type=int, default=1,
+                    help="fresh runs (alone, then both cores busy) repeated this many times")
     ap.add_argument("--keep", action="store_true", help="keep the temporary run folder")
     ap.add_argument("--report", default="reports/benchmark.md")
     ap.add_argument("--json", default=None, help="also write the raw figures as JSON here")
@@ -376,13 +394,23 @@ def main():
     dirty = [l for l in sh(["git", "status", "--porcelain"]).splitlines()
              if not l[3:].startswith(("bench/", "reports/"))]
     bench_run_id = f"{utc_now()}-{commit}-{machine_cores}cores"
+    bin_time = datetime.datetime.fromtimestamp(os.path.getmtime(a.decor), datetime.timezone.utc) \
+        .strftime("modified %Y-%m-%dT%H:%M:%SZ")
     load_before = loadavg()
+    topo = []
+    for c in a.cores.split(","):
+        try:
+            topo.append(open(f"/sys/devices/system/cpu/cpu{c}/topology/thread_siblings_list").read().strip())
+        except OSError:
+            topo.append("?")
     t_start = time.monotonic()
 
     corners = [c for c in read_toml(a.corners_file)["corner"]]
     corner_names = [c["name"] for c in corners]
     ccfg = read_toml(os.path.join(a.config_dir, "corners.toml"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("benchmark: PDK_ROOT is not set (the kit's Liberty gives the arc structure)")
     index_corner = corners[0].get("index_corner", "tt_025C_1v80")
     restart_after = 4000
     m = re.search(r"restart_after\s*=\s*(\d+)", open("src/app/app.cpp").read()) \
@@ -402,7 +430,8 @@ def main():
 
     tmp = tempfile.mkdtemp(prefix="decor-bench-")
     env = dict(os.environ, DECOR_RUN_ID=bench_run_id)
-    replay = fresh_alone = fresh_busy = None
+    replay = None
+    alones, busies = [], []   # one entry a repetition; a busy entry is a list of workers
     try:
         # 2. slowest point of each kind at the slow corner
         if not a.no_replay:
@@ -410,14 +439,16 @@ def main():
             replay = replay_slowest(a.decor, runs[a.slow_corner], a.cores, tmp)
         # 3. fresh whole-cell run(s)
         if not a.no_fresh:
-            print(f"fresh run of {a.cell} at {a.slow_corner}, alone on cores {a.cores}", flush=True)
-            fresh_alone = fresh_char(a.decor, a.cell, [a.slow_corner], a.corners_file, a.cores, tmp,
-                                     "alone", env)[0]
-            if not a.no_busy and a.busy_corner in corner_names:
-                print(f"fresh run at {a.slow_corner} and {a.busy_corner} together on cores {a.cores}",
-                      flush=True)
-                fresh_busy = fresh_char(a.decor, a.cell, [a.slow_corner, a.busy_corner],
-                                        a.corners_file, a.cores, tmp, "busy", env)
+            for rep_i in range(1, a.repeat + 1):
+                print(f"[{rep_i}/{a.repeat}] fresh run of {a.cell} at {a.slow_corner}, alone on cores "
+                      f"{a.cores}", flush=True)
+                alones.append(fresh_char(a.decor, a.cell, [a.slow_corner], a.corners_file, a.cores,
+                                         tmp, f"alone{rep_i}", env)[0])
+                if not a.no_busy and a.busy_corner in corner_names:
+                    print(f"[{rep_i}/{a.repeat}] fresh run at {a.slow_corner} and {a.busy_corner} "
+                          f"together on cores {a.cores}", flush=True)
+                    busies.append(fresh_char(a.decor, a.cell, [a.slow_corner, a.busy_corner],
+                                             a.corners_file, a.cores, tmp, f"busy{rep_i}", env))
     finally:
         if a.keep:
             print(f"kept {tmp}")
@@ -451,11 +482,15 @@ def main():
             rate[c][k] = n / u if u else 0.0
             mean[c][k] = r["per"].get(k, {}).get("mean", 0.0)
     # Per-worker costs outside the simulator, from the fresh 2-core run when it exists.
-    if fresh_alone and fresh_alone["stats"]:
-        st = fresh_alone["stats"]
-        per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
-        fixed = fresh_alone["wall"] - (st["wall_seconds"] - st["load_seconds"])
-        fixed_src = f"fresh 2-core run at {a.slow_corner}: process wall minus the characterisation loop"
+    fresh_alone = alones[0] if alones else None
+    measured = [f for b in busies for f in b if f["stats"]] or [f for f in alones if f["stats"]]
+    if measured:
+        # The costliest of the fresh runs, both cores busy when that run exists (as under make -j 2).
+        per_run_over = max(max(0.0, f["stats"]["wall_seconds"] - f["stats"]["load_seconds"] -
+                               f["stats"]["sim_seconds"]) / max(1, f["stats"]["simulated"]) for f in measured)
+        fixed = max(f["wall"] - (f["stats"]["wall_seconds"] - f["stats"]["load_seconds"]) for f in measured)
+        fixed_src = ("fresh 2-core runs with both cores busy" if busies else "fresh 2-core run alone") + \
+            ": process wall minus the loop, the larger"
     else:
         st = runs[a.slow_corner]["stats"]
         per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
@@ -479,18 +514,18 @@ def main():
     runs_by_kind = {k: sum(v["runs"][k] for v in proj.values()) for k in KINDS}
     total_runs = sum(runs_by_kind.values())
     # 2-core factor: the same points at the slow corner, fresh with both cores busy, against stored.
-    factor = None
-    if fresh_busy:
-        fb = [f for f in fresh_busy if f["corner"] == a.slow_corner][0]
-        if fb["stats"].get("sim_seconds") and runs[a.slow_corner]["per"]:
-            stored = sum(v["sum"] for v in runs[a.slow_corner]["per"].values())
-            factor = fb["stats"]["sim_seconds"] / stored
-    if factor:
-        sim_part = sum(by_kind.values())
-        scaled_secs = [v["total"] + (factor - 1) * sum(v["sim"].values()) for v in proj.values()]
-        scaled_makespan = lpt_makespan(scaled_secs, ncores)
-    else:
-        scaled_makespan = None
+    factors = []   # one a repetition
+    for b in busies:
+        fresh_sum = stored_sum = 0.0
+        for fb in b:
+            if fb["stats"].get("sim_seconds") and fb["corner"] in runs:
+                fresh_sum += fb["stats"]["sim_seconds"]
+                stored_sum += sum(v["sum"] for v in runs[fb["corner"]]["per"].values())
+        if stored_sum:
+            factors.append(fresh_sum / stored_sum)
+
+    def scaled(fac):
+        return lpt_makespan([v["total"] + (fac - 1) * sum(v["sim"].values()) for v in proj.values()], ncores)
 
     # ---------------------------------------------------------------------------- report
     L = []
@@ -498,14 +533,16 @@ def main():
     w("# DECOR benchmark: run table, 2-core runs and projection (design review R8)")
     w("")
     w(f"Benchmark run `{bench_run_id}` (UTC time, commit, the machine's core count), written by "
-      f"`python3 bench/benchmark.py`.")
+      f"`python3 bench/benchmark.py{shown_args()}`.")
     w(f"Machine: {machine_cores} cores; the 2-core runs are pinned with `taskset -c {a.cores}`. "
       f"Load average before / after: {load_before} / {load_after} (other work on the machine was "
-      f"not stopped, so it may share cores {a.cores}). Benchmark wall time {bench_wall / 60:.1f} min.")
+      f"not stopped, so it may share cores {a.cores}). Thread siblings of the pinned cores as the "
+      f"system shows them: {'; '.join(topo)} (no shared physical core visible; how the virtual "
+      f"cores map to the host is not). Benchmark wall time {bench_wall / 60:.1f} min.")
     if dirty:
         w(f"The work tree differed from the commit in {len(dirty)} path(s) outside bench/ and reports/ "
           f"({', '.join(l[3:] for l in dirty[:4])}{', ...' if len(dirty) > 4 else ''}); the binary is "
-          f"`{a.decor}` as built.")
+          f"`{a.decor}` as built ({bin_time}).")
     w("")
     w("Measured cell: " + a.cell + ". Counted runs (stored by `make`): " +
       "; ".join(f"{c} run `{r['run_id']}`" for c, r in runs.items()) + ".")
@@ -549,6 +586,10 @@ def main():
             w(f"At {c} the latest stats.json (`{r['stats'].get('run_id')}`) is a fully cached rerun: "
               f"its load seconds and RSS are not a simulating worker's; the counted rows are run "
               f"`{r['run_id']}`.")
+    w("Mean simulator seconds a run over all kinds: " +
+      ", ".join(f"{sum(v['sum'] for v in r['per'].values()) / max(1, r['rows']):.3f} s at {c}"
+                for c, r in runs.items()) +
+      "; the architecture's cost model (section 7) set about 0.12 s a run as the target.")
     w("Cache hits inside a fresh run are repeated points: the hold tables read the setup tables' "
       "reference points.")
     w("")
@@ -575,7 +616,12 @@ def main():
                     "peak RSS MB", "time points", "converged"], rows))
         w("")
         pairs = sorted({tuple(sorted([k] + v["pair"]["partner"])) for k, v in replay.items()})
-        w("Pairs run together: " + "; ".join(" + ".join(p) for p in pairs) + ".")
+        diffs = [v["pair"]["j"].get("sim_seconds", 0) / v["alone"]["j"]["sim_seconds"] - 1
+                 for v in replay.values() if v["alone"]["j"].get("sim_seconds")]
+        w("Pairs run together: " + "; ".join(" + ".join(p) for p in pairs) + ". One sample each, "
+          f"on a machine that was not quiet: pair against alone ranged from {100 * min(diffs):+.0f}% "
+          f"to {100 * max(diffs):+.0f}%, both signs, so single points do not resolve a 2-core effect; "
+          "section 3 does, over whole workers.")
     else:
         w("Not run (--no-replay).")
     w("")
@@ -592,9 +638,11 @@ def main():
                     fmt_s(f["cpu"], 1), f"{s.get('peak_rss_kb', 0) / 1024:.0f}",
                     f"{f['maxrss_kb'] / 1024:.0f}",
                     "written" if f["lib_written"] and f["rc"] == 0 else f"rc {f['rc']}, left out"]
-        rows.append(frow("alone", fresh_alone))
-        for f in fresh_busy or []:
-            rows.append(frow("both cores busy", f))
+        for i, al in enumerate(alones):
+            tag = f" #{i + 1}" if len(alones) > 1 else ""
+            rows.append(frow("alone" + tag, al))
+            for f in (busies[i] if i < len(busies) else []):
+                rows.append(frow("both cores busy" + tag, f))
         w(f"`taskset -c {a.cores} {a.decor} char --cell {a.cell} --corner ...` into a temporary run "
           f"folder (removed afterwards), run id `{bench_run_id}`. Alone: one worker; both cores busy: "
           f"{a.slow_corner} and {a.busy_corner} started together on the same two cores.")
@@ -616,8 +664,27 @@ def main():
               "changed since): " + ", ".join(f"{k} {x} vs {y}" for k, (x, y) in mism.items()) + ".")
         else:
             w("The fresh run simulated the same number of points per kind as the stored run.")
-        if factor:
-            w(f"With both cores busy the same points took {factor:.2f}x the stored simulator seconds.")
+        sims = [al["stats"].get("sim_seconds", 0) for al in alones]
+        if len(sims) > 1:
+            w(f"The same fresh worker alone took {min(sims):.1f} to {max(sims):.1f} s simulator over "
+              f"{len(sims)} repetitions: run-to-run spread on this machine is "
+              f"{100 * (max(sims) / min(sims) - 1):.0f}%.")
+        ratios = []
+        for al, b in zip(alones, busies):
+            fb = [f for f in b if f["corner"] == al["corner"]]
+            if fb and al["stats"].get("sim_seconds"):
+                ratios.append(fb[0]["stats"]["sim_seconds"] / al["stats"]["sim_seconds"])
+        if ratios:
+            allb = [f for b in busies for f in b]
+            w(f"Both cores busy against alone at {a.slow_corner}, simulator seconds: " +
+              ", ".join(f"{r:.2f}x" for r in ratios) + ". CPU seconds over wall seconds of the busy "
+              f"workers: {min(100 * f['cpu'] / f['wall'] for f in allb):.0f}% to "
+              f"{max(100 * f['cpu'] / f['wall'] for f in allb):.0f}% (the rest is waiting: result-file "
+              f"writes, or other work on the two cores).")
+        if factors:
+            w(f"Fresh with both cores busy against stored, the same points at "
+              f"{' and '.join(f['corner'] for f in busies[0])}: " +
+              ", ".join(f"{x:.2f}x" for x in factors) + " the simulator seconds.")
     else:
         w("Not run (--no-fresh).")
     w("")
@@ -670,11 +737,27 @@ def main():
       f"`make -j {ncores}` (longest first). Budget {BUDGET_MIN:.0f} min: {verdict}"
       + (f", over by {makespan / 60 - BUDGET_MIN:.1f} min ({100 * (makespan / 60 / BUDGET_MIN - 1):.0f}%)"
          if makespan / 60 > BUDGET_MIN else f", {BUDGET_MIN - makespan / 60:.1f} min to spare") + ".**")
+    w(f"The architecture's count (section 7) was about 19,000 runs before unseen points; this "
+      f"count is {total_runs:.0f}.")
     w(f"The costliest kinds: {top2[0]} ({100 * by_kind[top2[0]] / sum(by_kind.values()):.0f}% of "
       f"simulator time) and {top2[1]} ({100 * by_kind[top2[1]] / sum(by_kind.values()):.0f}%).")
-    if scaled_makespan:
-        w(f"Scaled by the measured both-cores-busy factor {factor:.2f} (section 3) on simulator time: "
-          f"{scaled_makespan / 60:.1f} min.")
+    rs_ = runs[a.slow_corner]["per"]
+    if "setup" in rs_ and meas_units["setup"]:
+        searches = 9 * meas_units["setup"]   # 3x3 points a table, one search a point
+        w(f"A constraint search (one point of a 3x3 table, one edge) took "
+          f"{rs_['setup']['n'] / searches:.1f} runs for setup and {rs_.get('hold', {}).get('n', 0) / (9 * max(1, meas_units['hold'])):.1f} "
+          f"for hold at {a.slow_corner} (bisection to 1 ps with bracket checks and a probe).")
+    if factors:
+        lo, hi = scaled(min(factors)), scaled(max(factors))
+        w(f"With the simulator seconds scaled by the fresh-versus-stored factor of section 3 "
+          f"({min(factors):.2f}x to {max(factors):.2f}x, both cores busy): {lo / 60:.1f} to "
+          f"{hi / 60:.1f} min on {ncores} cores: "
+          + ("fits in some repetitions and not in others, so the projection is within this "
+             "machine's noise of the budget." if lo / 60 <= BUDGET_MIN < hi / 60 else
+             ("over the budget in every repetition." if lo / 60 > BUDGET_MIN else
+              "within the budget in every repetition" +
+              ("; the stored means and these differ by more than the margin, so the verdict rests "
+               "on which run's seconds are taken." if makespan / 60 > BUDGET_MIN else "."))))
     w("")
     w(f"CI context (architecture section 7): all of `.ci/run` (packages, build, GoogleTest, `make`, "
       f"`decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at "
@@ -687,7 +770,8 @@ def main():
     w("")
     w("Run: the counted table from the stored results of `make`; " +
       ("the replays of section 2; " if replay else "no replays; ") +
-      ("the fresh runs of section 3; " if fresh_alone else "no fresh run; ") +
+      (f"the fresh runs of section 3 ({len(alones)} alone, {len(busies)} with both cores busy); "
+       if alones else "no fresh run; ") +
       "the kit's Liberty read for arc structure. Not run: the five other cells (no declarations or "
       "benches exist for them yet), `decor verify`'s unseen points (about 9 a delay table and 2 a "
       "constraint table), grid refinement (R9), the ring's sample, signoff, the compile.")
@@ -699,8 +783,9 @@ def main():
       "recovery/removal tables (one edge) are costed as one constraint table each.")
     w("- Constraint searches dominate: runs per 3x3 table are bisection steps to 1 ps with bracket "
       "widening; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more.")
-    w("- Per-run seconds were stored by workers sharing an 8-core machine with other work; the "
-      "both-cores-busy factor of section 3 is one sample of one cell.")
+    w(f"- Per-run seconds were stored by workers under `make` on the {machine_cores}-core machine, "
+      f"unpinned, beside other work; the fresh-versus-stored factor of section 3 is "
+      f"{len(factors)} sample(s) of one cell.")
     for c, r in runs.items():
         if not r["stats_from_run"]:
             w(f"- The {c} counted run (`{r['run_id']}`) is not the one its stats.json names; its "
@@ -713,11 +798,11 @@ def main():
     if a.json:
         raw = dict(run_id=bench_run_id, runs={c: {k: v for k, v in r.items() if k != "db"} for c, r in runs.items()},
                    projection={f"{c}|{k}": v for (c, k), v in proj.items()}, makespan=makespan,
-                   ideal=ideal, factor=factor,
+                   ideal=ideal, factors=factors,
                    replay={k: {m: {x: y for x, y in v[m].items() if x not in ("stdout", "stderr")}
                                for m in v} for k, v in (replay or {}).items()},
                    fresh=[{x: y for x, y in f.items() if x not in ("stdout", "stderr")}
-                          for f in ([fresh_alone] if fresh_alone else []) + (fresh_busy or [])])
+                          for f in alones + [f for b in busies for f in b]])
         with open(a.json, "w") as f:
             json.dump(raw, f, indent=1)
     return 0

@@ -33,8 +33,9 @@ refinement, is in the pending row of the unseen-point gate.
 ---------------------------------------
 
 A declaration that leaves out an arc (a removal check, one ``when`` state of a scan hold) gives a
-Liberty file that reads cleanly, that signoff's arcs check does not miss (it judges what is written),
-and that ``decor verify`` cannot test (it builds benches from what is written). Status: fixed.
+Liberty file that OpenSTA and Yosys read cleanly; signoff's liberty check only notes a missing arc
+for a library of kind models, its arcs check judges the groups that are written, and ``decor
+verify`` builds its benches from the written groups, so nothing would fail. Status: fixed.
 ``decor structure`` (``src/report/structure.cpp``, run by ``make structure`` in CI) compares each
 written cell's timing groups (pin, related_pin, timing_type, when) and their tables with the kit's
 cell of the correlation corner, structure only, and fails on a group or table that is missing and not

@@ -29,6 +29,10 @@ constexpr double kLead = 0.05 * kNs;   // time before the first ramp starts
 // The maximum step is at most a fifth of the fastest measured edge (section 2.2). A rerun sets it to
 // this share of that bound, so that a slightly faster edge on the finer rerun still meets it.
 constexpr double kStepShare = 0.8;
+// A constraint search after the first point of a table starts from a bracket of this half width
+// around the neighbouring point's value (architecture section 7); an end that does not behave is
+// widened by doubling as for any bracket (R3), so a jump between grid points is still followed.
+constexpr double kSeedHalfWidth = 100 * kPs;
 
 bool is_supply(const std::string& p) {
   return p == "VPWR" || p == "VPB" || p == "KAPWR" || p == "VPWRIN" || p == "LOWLVPWR";
@@ -497,6 +501,10 @@ bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin
     for (size_t i = 0; i < ni; ++i) {
       for (size_t j = 0; j < nj; ++j) {
         ConstraintCase k{e, g.index_1[i] * kNs, g.index_2[j] * kNs};
+        // The neighbour: the previous constrained slew in this row, else the row above's first.
+        std::optional<double> seed;
+        if (j > 0) seed = (e == Edge::Rise ? T.rise : T.fall)(i, j - 1) * kNs;
+        else if (i > 0) seed = (e == Edge::Rise ? T.rise : T.fall)(i - 1, 0) * kNs;
         const std::string where = fmt::format("{} slews {} / {} ns", e == Edge::Rise ? "rise" : "fall",
                                               g.index_1[i], g.index_2[j]);
         RefDelay ref = reference(c, a, k);
@@ -527,6 +535,7 @@ bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin
             return search::Probe{search::Outcome::Pass, ""};
           };
           q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
+          if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
         } else {
           f = [&](double y) {
             Point p = plan_hold(c, a, k, y, ref.d, ref.q_slew, tmax);
@@ -538,6 +547,7 @@ bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin
             return search::Probe{search::Outcome::Pass, ""};
           };
           q = constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far);
+          if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
         }
         auto res = search::bisect(f, q);
         if (!res.ok) {
@@ -699,9 +709,9 @@ bool capacitance(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
     measure::Wave wi{v.at("time"), v.at(branch)};
     json j;
     // The source's branch current is positive into its + terminal: charge delivered to the pin on
-    // a rise is minus its integral.
-    j["q1"] = -measure::integral(wi, t1 - r / 2, t2 - r / 2);
-    j["q2"] = -measure::integral(wi, t2 - r / 2, std::min(t2 + r / 2 + tail, wi.t.back()));
+    // a rise is minus its integral. Each edge is integrated over its ramp (architecture section 4).
+    j["q1"] = -measure::integral(wi, t1 - r / 2, t1 + r / 2);
+    j["q2"] = -measure::integral(wi, t2 - r / 2, t2 + r / 2);
     j["vdd"] = vdd;
     return j;
   });
@@ -751,7 +761,7 @@ std::vector<std::string> criteria_text() {
       "  where that bound passes it is the value.",
       "Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by",
       "  doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).",
-      "Capacitance: charge delivered by the pin's source over a ramp, over the swing; rise and fall.",
+      "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.",
   };
 }
 

@@ -394,7 +394,6 @@ TEST(RunnerCache, FailedPointIsReadBackAsAnError) {
   bench::Point p;
   p.bench = "delay";
   p.request = "load on a capacitor that is not there";
-  const measure::Thresholds th;
   p.sources.emplace("1", bench::Pwl(0.0));
   p.loads["nosuch"] = 1e-12;
   p.t_stop = 1e-9;

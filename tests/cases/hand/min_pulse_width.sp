@@ -71,7 +71,7 @@ C2F q2f 0 0.0034215700p
 CBR qbr 0 0.0034215700p
 CBF qbf 0 0.0034215700p
 
-.tran 1p 9.0n 0 1p
+.tran 2p 9.0n 0 2p
 * GATE's rising 50% time of each pulse.
 .meas tran tg1 WHEN v(g1)={vdd/2} RISE=1
 .meas tran tgp WHEN v(gp)={vdd/2} RISE=1

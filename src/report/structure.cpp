@@ -53,7 +53,7 @@ std::vector<StructureFinding> compare_structure(const kit::Group& written, const
   for (const auto* cell : written.children("cell")) {
     const kit::Group* kit_cell = shipped.child("cell", cell->name());
     if (!kit_cell) {
-      out.push_back({"decor:notbuilt:structure/" + cell->name(),
+      out.push_back({"notbuilt:structure:" + cell->name(),
                      fmt::format("{}: the kit has no cell {} to compare with", cell->where(), cell->name()),
                      true});
       continue;
@@ -61,7 +61,7 @@ std::vector<StructureFinding> compare_structure(const kit::Group& written, const
     auto mine = timing_groups(*cell);
     auto theirs = timing_groups(*kit_cell);
     for (const auto& [key, tables] : theirs) {
-      const std::string row = "decor:notbuilt:structure/" + key;
+      const std::string row = "notbuilt:structure:" + key;
       auto it = mine.find(key);
       if (it == mine.end()) {
         const bool listed = pending.count(row) != 0;

@@ -13,7 +13,7 @@
 namespace decor::report {
 
 struct StructureFinding {
-  std::string key;       // decor:notbuilt:structure/CELL/PIN/RELATED/TYPE[/WHEN][:TABLE]
+  std::string key;       // notbuilt:structure:CELL/PIN/RELATED/TYPE[/WHEN][:TABLE]
   std::string text;
   bool fails = false;    // missing and not pending
 };

@@ -47,7 +47,7 @@ TEST(Structure, MissingTimingGroupFails) {
       "      }\n";
   auto f = report::compare_structure(written_without(group), kit_lib(), {});
   ASSERT_EQ(failures(f), 1);
-  EXPECT_EQ(f[0].key, "decor:notbuilt:structure/c1/D/GATE/setup_falling");
+  EXPECT_EQ(f[0].key, "notbuilt:structure:c1/D/GATE/setup_falling");
 }
 
 TEST(Structure, PendingRowListsTheMissingGroup) {
@@ -57,7 +57,7 @@ TEST(Structure, PendingRowListsTheMissingGroup) {
       "        fall_constraint (\"vio\") { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, 4\"); }\n"
       "      }\n";
   auto f = report::compare_structure(written_without(group), kit_lib(),
-                                     {"decor:notbuilt:structure/c1/D/GATE/setup_falling"});
+                                     {"notbuilt:structure:c1/D/GATE/setup_falling"});
   EXPECT_EQ(failures(f), 0);
   ASSERT_EQ(f.size(), 1u);
 }
@@ -67,7 +67,7 @@ TEST(Structure, MissingTableFails) {
       written_without("        cell_fall (\"del\") { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, 4\"); }\n"),
       kit_lib(), {});
   ASSERT_EQ(failures(f), 1);
-  EXPECT_EQ(f[0].key, "decor:notbuilt:structure/c1/Q/D/combinational:cell_fall");
+  EXPECT_EQ(f[0].key, "notbuilt:structure:c1/Q/D/combinational:cell_fall");
 }
 
 TEST(Structure, WhenIsPartOfTheGroup) {
@@ -92,9 +92,9 @@ TEST(Structure, PendingKeysSkipCommentsAndBlankLines) {
   const auto path = std::filesystem::temp_directory_path() / "decor_structure_pending";
   {
     std::ofstream out(path);
-    out << "# comment\n\n  \ndecor:notbuilt:x   reason words\nother:key reason\n";
+    out << "# comment\n\n  \nnotbuilt:x   reason words\nother:key reason\n";
   }
   auto keys = report::pending_keys(path.string());
-  EXPECT_EQ(keys, (std::set<std::string>{"decor:notbuilt:x", "other:key"}));
+  EXPECT_EQ(keys, (std::set<std::string>{"notbuilt:x", "other:key"}));
   std::filesystem::remove(path);
 }

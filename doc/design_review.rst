@@ -55,7 +55,10 @@ Tests: ``CacheKey.*``, ``HashSources.*`` and the code-hash test in ``tests/unit/
 -------------------------------------------
 
 The plan's cost model counted characterisation runs only. Status: fixed for what is built; open for
-what is not. ``.ci/run`` prints the time of each of its sections, and ``reports/benchmark.md`` gives
-the measured seconds per run of each bench kind, model loads and the projection for the six cells;
-the part of the budget that belongs to unbuilt steps (refinement, verify, the ring sample, path
-benches, the other faults) is named there as not measured.
+what is not. ``.ci/run`` prints the time at which each of its sections starts (install, build and
+tests, the library, the structure check, sign-off with its planted fault), so every CI log carries
+the whole budget as run; ``reports/benchmark.md`` gives the measured seconds per run of each bench
+kind, model loads, worker memory and the projection of the library for the six cells. The parts of
+the budget that belong to steps not built yet (refinement, verify, the ring sample, path benches,
+the other faults, the combinational set) are named there as not measured; each comes with its own
+measured cost when it is built.

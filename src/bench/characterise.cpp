@@ -607,7 +607,7 @@ bool pulse_table(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
   for (size_t i = 0; i < g.index_1.size(); ++i) {
     const double slew = g.index_1[i] * kNs;
     const double r = rt(c, slew);
-    double worst = 0;
+    std::vector<double> per_edge;
     for (Edge e : {Edge::Rise, Edge::Fall}) {
       const std::string where = fmt::format("{} data, slew {} ns", measure::edge_name(e), g.index_1[i]);
       // Reference: a wide pulse.
@@ -653,9 +653,9 @@ bool pulse_table(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
       q.fail_end_is_bound = true;
       auto res = search::bisect(f, q);
       if (!res.ok) { failures.push_back({arc_name(a), where + ": " + res.reason}); return false; }
-      worst = std::max(worst, res.value);
+      per_edge.push_back(res.value);
     }
-    vals(i, 0) = worst / kNs;
+    vals(i, 0) = pulse_width_value(per_edge) / kNs;
   }
   liberty::TimingGroup tg;
   tg.related_pin = a.related_pin;
@@ -734,6 +734,16 @@ bool capacitance(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
 }
 
 }  // namespace
+
+double pulse_width_value(const std::vector<double>& per_data_edge) {
+  if (per_data_edge.empty()) throw std::invalid_argument("pulse width: no data edge was searched");
+  double worst = per_data_edge.front();
+  for (double v : per_data_edge) {
+    if (!std::isfinite(v)) throw std::invalid_argument("pulse width: a non-finite value");
+    worst = std::max(worst, v);
+  }
+  return worst;
+}
 
 measure::Thresholds thresholds(const kit::HeaderFacts& h) {
   measure::Thresholds t;

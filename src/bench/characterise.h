@@ -42,6 +42,11 @@ std::string cell_deck(const std::string& template_text, const config::CellDecl& 
                       const std::string& process, double vdd, double temp,
                       const std::string& option_set);
 
+// The pulse width written for a pin: the greatest over the data edges searched (rising and falling
+// data each need the pulse; the header's min_pulse_width_mode is "max"). Throws on an empty list
+// or a non-finite value.
+double pulse_width_value(const std::vector<double>& per_data_edge);
+
 // Thresholds from a shipped header.
 measure::Thresholds thresholds(const kit::HeaderFacts& h);
 

@@ -520,3 +520,13 @@ TEST(DeckRender, PinNotInTheNetlistFailsNamingTheDeclaration) {
                                    "sky130_fd_sc_hd.spice", "sky130_fd_sc_hd__nokit_1"),
                std::runtime_error);
 }
+
+// The pulse width is the greatest over the data edges: unequal values in both orders, and an empty
+// or garbled list fails.
+TEST(PulseWidthValue, GreatestOfTheDataEdgesInBothOrders) {
+  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({122e-12, 131e-12}), 131e-12);
+  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({131e-12, 122e-12}), 131e-12);
+  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({2.5e-9}), 2.5e-9);
+  EXPECT_THROW(decor::bench::pulse_width_value({}), std::invalid_argument);
+  EXPECT_THROW(decor::bench::pulse_width_value({1e-10, std::nan("")}), std::invalid_argument);
+}

@@ -1,6 +1,6 @@
 # Corners
 
-Written by `decor corners` (run 2026-12-20T18:18:22Z-f99261cf240e-8cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
+Written by `decor corners` (run 2026-12-20T18:47:01Z-f1937bb1c1e1-8cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
 
 ## Corners run
 

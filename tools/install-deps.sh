@@ -19,5 +19,5 @@ for tool in ngspice sta yosys signoff; do
   command -v "$tool" >/dev/null || { echo "missing tool (not a Debian package): $tool" >&2; exit 1; }
 done
 pkg-config --exists ngspice || { echo "missing libngspice (pkg-config ngspice)" >&2; exit 1; }
-[ -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd" ] || {
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd" ] || {
   echo "missing the sky130A kit under \$PDK_ROOT" >&2; exit 1; }

@@ -1,6 +1,7 @@
 // The decor command: corners, char, lib, merge (architecture section 3, app/).
 #include "app/app.h"
 
+#include <stdexcept>
 #include <fmt/format.h>
 #include <spawn.h>
 #include <sys/resource.h>
@@ -44,7 +45,7 @@ constexpr int kExitRestart = 3;   // a worker that reached its count of points
 
 std::string pdk_root() {
   const char* r = std::getenv("PDK_ROOT");
-  return r && *r ? r : "/opt/pdk";
+  return (r && *r) ? r : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit");
 }
 
 std::string shell_line(const std::string& cmd) {

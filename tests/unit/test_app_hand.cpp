@@ -11,6 +11,7 @@
 // core); the others wait for the lock and rerun `decor char`, which then reads every point from its
 // result file (the cache key holds the deck, the point, the option set, ngspice's version, the kit
 // record and the keyed sources' hash, so a changed build simulates again).
+#include <stdexcept>
 #include <fcntl.h>
 #include <gtest/gtest.h>
 #include <sys/file.h>
@@ -49,7 +50,7 @@ const char* kCorner = "tt_025C_1v80";
 
 std::string pdk_root() {
   const char* r = std::getenv("PDK_ROOT");
-  return r && *r ? r : "/opt/pdk";
+  return (r && *r) ? r : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit");
 }
 
 std::string read(const fs::path& p) {

@@ -40,7 +40,7 @@ std::string src(const std::string& rel) { return std::string(DECOR_SOURCE_DIR) +
 
 std::string pdk_root() {
   const char* r = std::getenv("PDK_ROOT");
-  return r && *r ? r : "/opt/pdk";
+  return (r && *r) ? r : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit");
 }
 
 class TempDir {

@@ -1,5 +1,6 @@
 // Liberty reader (src/kit/liberty.*): syntax, errors with file:line, header facts, and the kit's
 // own tt_025C_1v80 file read through it.
+#include <stdexcept>
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -20,7 +21,7 @@ std::string cases() { return std::string(DECOR_SOURCE_DIR) + "/tests/cases/kit";
 
 std::string kit_lib_dir() {
   const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lib";
+  return std::string((root && *root) ? root : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit")) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib";
 }
 
 std::string tt_file() { return kit_lib_dir() + "/sky130_fd_sc_hd__tt_025C_1v80.lib"; }

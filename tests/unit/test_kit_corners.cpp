@@ -1,4 +1,5 @@
 // Shipped-corner scan and target resolution (src/kit/corners.*; architecture step 1, review R5).
+#include <stdexcept>
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -18,7 +19,7 @@ std::string cases() { return std::string(DECOR_SOURCE_DIR) + "/tests/cases/kit";
 
 std::string pdk_root() {
   const char* root = std::getenv("PDK_ROOT");
-  return root && *root ? root : "/opt/pdk";
+  return (root && *root) ? root : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit");
 }
 
 std::string kit_lib_dir() { return pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib"; }

@@ -1,5 +1,6 @@
 // The Liberty writer: a hand-made latch written at tt_085C_1v50 with the kit's real header, read
 // back by DECOR's reader, OpenSTA and Yosys; the refusals; the per-cell file limit; the merge.
+#include <stdexcept>
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -31,7 +32,7 @@ namespace {
 
 std::string kit_lib() {
   const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") +
+  return std::string((root && *root) ? root : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit")) +
          "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 

@@ -13,7 +13,7 @@ its reason, in `signoff/pending`.
 ## Two commands
 
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
-sky130A kit under `$PDK_ROOT` and `signoff`), from the project's root:
+sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
     make          # the main job: the library at every corner, in build/lib/<corner>.lib
     make test     # builds and passes the GoogleTest suite (ctest)

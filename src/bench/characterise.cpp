@@ -81,10 +81,6 @@ json num_or_null(const std::optional<double>& v) { return v ? json(*v) : json(nu
 
 // ---------------------------------------------------------------- delay and slew (7x7) benches
 
-struct DelaySample {
-  std::optional<double> d_rise, s_rise, d_fall, s_fall;
-};
-
 struct TwoEdgePlan {
   Point p;
   double t_in1 = 0, t_in2 = 0;      // 50% times of the measured input edges
@@ -176,14 +172,12 @@ const kit::Group* shipped_timing(const CharSetup& s, const std::string& pin,
 
 struct Grid {
   std::string template_name;
-  std::vector<std::string> variables;
   std::vector<double> index_1, index_2;   // library units (ns, pF)
 };
 
 // The index values of a shipped table (indices only, never values).
 Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::string& table) {
-  const kit::Group* t = shipped_timing(s, a.output.empty() || a.bench == "pulse_width" ? a.pin : a.pin,
-                                       a.related_pin, a.timing_type);
+  const kit::Group* t = shipped_timing(s, a.pin, a.related_pin, a.timing_type);
   if (!t) throw std::runtime_error(fmt::format("{}: the kit's cell has no timing group {}/{}/{}",
                                                a.origin, a.pin, a.related_pin, a.timing_type));
   const kit::Group* g = t->child(table);
@@ -219,7 +213,6 @@ struct DelayTables {
 TwoEdgePlan plan_delay(const Ctx& c, const config::ArcDecl& a, double slew, double load,
                        double settle, double tmax) {
   TwoEdgePlan plan;
-  const bool negative = a.timing_sense == "negative_unate";
   plan.p = base_point(c, "delay",
                       fmt::format("{} -> {} {} with {}; output edges 50%/20-80%", a.related_pin,
                                   a.pin, a.timing_sense, json(a.side).dump()),
@@ -236,7 +229,6 @@ TwoEdgePlan plan_delay(const Ctx& c, const config::ArcDecl& a, double slew, doub
   plan.p.loads[a.pin] = load;
   plan.p.t_stop = plan.t_in2 + r / 2 + settle;
   plan.p.t_max = tmax;
-  (void)negative;
   return plan;
 }
 
@@ -277,7 +269,7 @@ TwoEdgePlan plan_gate(const Ctx& c, const config::ArcDecl& a, double slew, doubl
 
 // A 7x7 table set. The first edge measured is the related input's rise (both benches); for the
 // gate bench the first output edge is a rise (data 1 written first).
-bool delay_tables(Ctx& c, const config::ArcDecl& a, liberty::Cell& cell, liberty::Pin& outpin,
+bool delay_tables(Ctx& c, const config::ArcDecl& a, liberty::Pin& outpin,
                   std::vector<ArcFailure>& failures) {
   Grid g = shipped_grid(c.S, a, "cell_rise");
   const size_t ni = g.index_1.size(), nj = g.index_2.size();
@@ -338,7 +330,6 @@ bool delay_tables(Ctx& c, const config::ArcDecl& a, liberty::Cell& cell, liberty
                {"fall_transition", make_table(g, T.s_fall)},
                {"rise_transition", make_table(g, T.s_rise)}};
   outpin.timing.push_back(tg);
-  (void)cell;
   return true;
 }
 
@@ -357,6 +348,16 @@ struct RefDelay {
   double d = 0;          // data -> output delay with data far before the closing edge
   double q_slew = 0;
 };
+
+// The enable (related pin) closes at t_close; the data (constrained pin) leaves v_old at t_data.
+void close_and_change(const Ctx& c, const config::ArcDecl& a, const ConstraintCase& k,
+                      double t_close, double t_data, double v_old, Point& p) {
+  Pwl g(c.vdd), d(v_old);
+  g.ramp(t_close, 0.0, k.s_rel, c.th, c.vdd);
+  d.ramp(t_data, c.vdd - v_old, k.s_con, c.th, c.vdd);
+  p.sources.at(a.related_pin) = g;
+  p.sources.at(a.pin) = d;
+}
 
 // Setup-style point: data at offset x before the closing edge (x > 0: before).
 // Watched: the output reaches the new value within kPushout * reference and keeps it after close.
@@ -379,11 +380,7 @@ SetupPoint plan_setup(const Ctx& c, const config::ArcDecl& a, const ConstraintCa
                                 a.pin, measure::edge_name(k.data_edge), a.related_pin, a.output,
                                 kPushout),
                     {{a.related_pin, 1}, {a.pin, v_old > 0 ? 1 : 0}});
-  Pwl g(c.vdd), d(v_old);
-  g.ramp(sp.t_close, 0.0, k.s_rel, c.th, c.vdd);
-  d.ramp(sp.t_data, c.vdd - v_old, k.s_con, c.th, c.vdd);
-  sp.p.sources.at(a.related_pin) = g;
-  sp.p.sources.at(a.pin) = d;
+  close_and_change(c, a, k, sp.t_close, sp.t_data, v_old, sp.p);
   sp.p.t_stop = std::max(sp.t_data + kPushout * d_ref, sp.t_close + rr / 2) + 0.3 * kNs + 3 * q_slew;
   sp.p.t_max = tmax;
   return sp;
@@ -450,11 +447,7 @@ Point plan_hold(const Ctx& c, const config::ArcDecl& a, const ConstraintCase& k,
                                    a.pin, measure::edge_name(k.data_edge), a.related_pin, a.output,
                                    kGlitch),
                        {{a.related_pin, 1}, {a.pin, v_old > 0 ? 1 : 0}});
-  Pwl g(c.vdd), d(v_old);
-  g.ramp(t_close, 0.0, k.s_rel, c.th, c.vdd);
-  d.ramp(t_data, c.vdd - v_old, k.s_con, c.th, c.vdd);
-  p.sources.at(a.related_pin) = g;
-  p.sources.at(a.pin) = d;
+  close_and_change(c, a, k, t_close, t_data, v_old, p);
   p.t_stop = std::max(t_data + rc / 2, t_close + rr / 2) + kPushout * d_ref + 0.3 * kNs + 3 * q_slew;
   p.t_max = tmax;
   return p;
@@ -535,7 +528,6 @@ bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin
             return search::Probe{search::Outcome::Pass, ""};
           };
           q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
-          if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
         } else {
           f = [&](double y) {
             Point p = plan_hold(c, a, k, y, ref.d, ref.q_slew, tmax);
@@ -547,8 +539,9 @@ bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin
             return search::Probe{search::Outcome::Pass, ""};
           };
           q = constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far);
-          if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
         }
+        // Both pass on the larger offset: the seeded bracket is the same for setup and hold.
+        if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
         auto res = search::bisect(f, q);
         if (!res.ok) {
           failures.push_back({arc_name(a), where + ": " + res.reason});
@@ -855,7 +848,7 @@ CharResult characterise(Runner& runner, const CharSetup& s) {
   for (const auto& a : s.decl.arcs) {
     try {
       if (a.bench == "delay" || a.bench == "gate_delay") {
-        delay_tables(c, a, cell, pin_of(a.pin), out.failures);
+        delay_tables(c, a, pin_of(a.pin), out.failures);
         Grid g = shipped_grid(s, a, "cell_rise");
         max_slew = std::max(max_slew, g.index_1.back());
         max_load = std::max(max_load, g.index_2.back());

@@ -1,4 +1,4 @@
-# DECOR's main job: the library at every corner (architecture sections 1 and 7).
+# DECOR's main job: the library at every corner.
 #   make            build decor, resolve the corners, characterise every cell of config/cells.toml at
 #                   every corner (one worker a (cell, corner), one run folder each), merge per corner
 #   make test       build and run the GoogleTest suite
@@ -9,8 +9,7 @@ BUILD   ?= build
 CMAKE_DIR ?= $(BUILD)/cmake
 DECOR   := $(CMAKE_DIR)/decor
 NPROC   := $(shell nproc)
-# Peak worker RSS measured by the benchmark (reports/benchmark.md) is under 300 MB; memory allows
-# far more workers than cores on a 24 GB machine, so cores bound N.
+# peak worker RSS from reports/benchmark.md is under 300 MB
 MEM_KB  := $(shell awk '/MemAvailable/ {print $$2}' /proc/meminfo)
 JOBS    ?= $(shell n=$(NPROC); m=$$(( $(MEM_KB) / 300000 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
@@ -25,7 +24,8 @@ all: deps decor
 deps:
 	@tools/install-deps.sh
 
-# A CMake build folder made elsewhere (signoff's fault copy of the project) is not reused.
+# A CMake folder configured for another tree (a copy of the project) is configured afresh; ccache
+# then serves every object that the copy did not change.
 decor:
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  echo "$(CMAKE_DIR) was configured for another folder; configuring afresh"; rm -rf $(CMAKE_DIR); fi
@@ -35,7 +35,7 @@ decor:
 corners: decor
 	$(DECOR) corners
 
-# The corners come from build/corners.toml, which `decor corners` writes.
+# corners from build/corners.toml, which `decor corners` writes
 CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(BUILD)/corners.toml 2>/dev/null)
 
 define cell_rule
@@ -45,18 +45,25 @@ $(BUILD)/cells/$(1)/$(2).done: config/cells/$(2).toml $(DECOR) $(BUILD)/corners.
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(corner),$(cell)))))
 
-# A corner's library holds every cell written there; a cell left out has a .missing file instead.
+# a corner's library: every cell written there; a cell left out has a .missing file instead
 $(BUILD)/lib/%.lib: $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).done)
 	$(DECOR) lib --corner $* -o $@ $(wildcard $(BUILD)/cells/$*/*.lib)
 
 libs: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 	@for c in $(CORNERS); do for m in $(BUILD)/cells/$$c/*.missing; do [ -f $$m ] && cat $$m; done; done; true
 
-# One (cell, corner) and its corner's library: what a planted fault's build remakes (R10).
+# One (cell, corner) and its corner's library: what a planted fault's build remakes. Prints the
+# seconds of the compile and of the cell, and this build folder's ccache hits and misses.
 cell:
-	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor"
-	$(DECOR) corners
-	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL)
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor" || exit 1; \
+	t1=$$(date +%s); \
+	if command -v ccache >/dev/null && [ -f $(CMAKE_DIR)/ccache-stats.log ]; then \
+	  echo "ccache, this build folder:"; CCACHE_STATSLOG=$(CMAKE_DIR)/ccache-stats.log ccache --show-log-stats -v; fi; \
+	$(DECOR) corners >/dev/null || exit 1; \
+	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL) || exit 1; \
+	t2=$$(date +%s); \
+	echo "make cell: compile $$((t1 - t0)) s, characterisation and merge $$((t2 - t1)) s"
 
 # Every written corner's timing groups against the kit's cells; fails on a group that is missing
 # and not listed in signoff/pending.

@@ -1,64 +1,195 @@
-Second review of the plan: cases and what became of them
-========================================================
+DECOR design review table
+=========================
 
-The second review read the plan and the specification; nothing was simulated there. Each case
-below is stated briefly in this project's words, with its status and where it now lives. A case that
-held for the plan stays as a row of the project's own configuration: a test, a check run by CI, or
-a row of ``signoff/pending`` whose description carries the rule.
+Every finding of the three reviews of the plan, in one table: the architecture review (R1-R12), the
+second review (cases 1-5) and the review of the cache key and planted-fault builds (F1-F5). Each row
+gives the failing case, its severity, the fix (or the reason for none) and the test or run that
+covers it. Tests are GoogleTest names (``Suite.Test``) under ``tests/unit/``; runs are steps of
+``.ci/run``. A row whose part is not built names its row of ``signoff/pending``.
 
-1. Pass rules of clock-gating and DE constraints, per data edge
----------------------------------------------------------------
+Severity: **high**, a wrong value could be written or a check could pass wrongly; **medium**, the
+flow stops, slows or costs beyond its budget, or a value is less accurate than it could be;
+**low**, a report or message is wrong.
 
-The plan's hold rule ("the output keeps its old value; no crossing passes") and its gating setup
-rule ("a whole GCLK pulse") read as if one rule served both data edges. For a clock gate, GATE
-falling just after CLK rises must still give the whole pulse that GATE = 1 chose, and GATE falling
-before CLK must give no pulse; on edfxtp_1, DE falling after CLK with D unlike Q must let Q change.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-Status: not built yet for the clock gates and edfxtp_1. The rule, the expected output per data edge
-(the sampled value appears with at most 10% pushout, or the output stays still with no glitch above
-10% of the swing), is written into the pending rows of dlclkp_1, sdlclkp_2 and edfxtp_1. For the
-latch that is built (dlxtp_1), each data edge has its own expectation already: setup, rise and fall,
-Q takes the new value and keeps it after GATE closes; hold, rise and fall, Q keeps the value stored
-at the close. Both edges are searched and written as rise_constraint and fall_constraint.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - dlxtp_1 setup at slews 0.01/0.01: Q follows D before GATE falls, so the closing edge launches
+       no Q edge and "CLK->Q pushout" has nothing to measure; hold and removal pass only when Q does
+       not move.
+     - high
+     - Each check names its watched output: latch setup by D->Q pushout (at most 1.10x the far-data
+       delay) with Q kept after GATE falls; hold by Q keeping its old value with no glitch above 10%
+       of the swing; GATE pulse width by Q taking D within 1.10x the wide-pulse delay
+       (``src/bench/constraint.cpp``, ``src/bench/pulse.cpp``).
+     - ``HandSetup.SetupFallingRiseAgainstTheClosingEdge``, ``HandHold.HoldFallingRiseKeepsTheOldValue``,
+       ``HandPulse.MinPulseWidthOfGate`` (plain ``ngspice -b`` decks, ±10 ps around the value);
+       planted fault ``latch_setup_opening_edge`` in every ``signoff run``. Flop, recovery/removal
+       and gating rules: pending (``notbuilt:cell:*``).
+   * - R2
+     - A worker resumes from its cache and the next point sends only its own alters, running at the
+       previous slew or side state; a fault copy replays clean cached values.
+     - high
+     - Every point re-applies its complete state (every PWL, every load, the tran command); the key
+       hashes deck, state, request, option set, ngspice version, kit record and the keyed sources,
+       with no absolute path.
+     - ``RunnerCache.PointAfterCachedPointEqualsPointAfterFreshLoad``, ``RunnerKey.*``,
+       ``CacheKey.*``, ``HashSources.*``, ``SourceHash.*``, ``WorkerRestart.*``
+   * - R3
+     - CLK or GATE pulse width at slew 1.5 ns: no full-swing pulse is narrower than the 2.5 ns ramp,
+       so the fail end never fails; seeded brackets miss jumps between grid points.
+     - high
+     - The ramp bound is the value where it passes, and the pass end must pass too; a failing end
+       widens by doubling at most 4 times within a window; a probe 5 ps to the passing side must
+       pass. A bound that passes while a wider pulse fails is an error, not a value.
+     - ``Bisect.*`` (widening just past the limit, the window edge, the bound with the pass end
+       failing, passing after one widening and at the limit, both orientations, the probe, the
+       iteration count just past); GATE pulse width at 1.5 ns is 2.5 ns in
+       ``HandPulse.MinPulseWidthOfGate``
+   * - R4
+     - The SCE ``when`` fault changes bench and label together, so a check built from the
+       declaration agrees with it.
+     - high
+     - ``decor verify`` reads the written Liberty and builds benches from the written groups.
+     - not built: ``notbuilt:gate:unseen-points``, ``notbuilt:fault:sce_when_inverted``
+   * - R5
+     - Every shipped hd file says ``process : 1.0``; ss 1.60 V 100 C would miss ss_100C_1v60 and
+       tt 1.65 V 100 C would match ff_100C_1v65; the ``_ccsnoise`` files repeat corners.
+     - medium
+     - Process from the name prefix, checked against the file name; twins merged; a target matches
+       at the same process within 1 mV and 0.5 C. The corner report states the -40..125 C range
+       rule and marks each corner.
+     - ``ScanShipped.*``, ``ResolveCorners.*``, ``CornerName.*``, ``CornersReport.*`` (the sentence
+       with all corners inside; -41/126 C yes, -40/125 C no)
+   * - R6
+     - Leakage by ``.op`` cannot choose the stored state (dfrtp_4, Q and !Q with equal inputs).
+     - medium
+     - Write the state by a transient, then measure; refuse the value unless Q matches.
+     - not built: ``notbuilt:arc:leakage_power``
+   * - R7
+     - Internal power subtracted C*V^2 on every output edge: 3.6x low for sdfxtp_1.
+     - medium
+     - Half of C*V^2 on each output edge; a hand figure.
+     - not built: ``notbuilt:arc:internal_power``
+   * - R8
+     - About 19,000 runs at 0.4 s on 2 cores: CI over 60 minutes.
+     - high
+     - Counted run table and 2-core benchmark; 45-minute budget; CI's set a fixed named list.
+     - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
+       ``.ci/run`` prints each section's start time
+   * - R9
+     - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
+     - medium
+     - At most 2 rounds and 9 points an axis, then the arc is left out and listed.
+     - not built: ``notbuilt:gate:grid-refinement``
+   * - R10
+     - Each planted fault rebuilt the whole library in signoff's copy.
+     - medium
+     - A fault's build is ``make cell CELL=... CORNER=tt_025C_1v80``; keys hold no absolute path.
+     - ``signoff/decor.toml`` ``[[fault]]`` build lines; ``DeckRender.RenderedDeckHoldsNoAbsolutePath``
+   * - R11
+     - abc maps to any cell of the library; the full ring about 2 hours; a whole-macro transient
+       about 10 minutes.
+     - medium
+     - Named combinational set; ring outside CI with a named sample; path benches of the path's
+       cells only.
+     - not built: ``notbuilt:cell:combinational-set``, ``notbuilt:step:second-ring``,
+       ``notbuilt:gate:whole-paths``
+   * - R12
+     - ngspice keeps every transient: about 20 GB for 8 workers.
+     - medium
+     - Only measured nets saved, ``destroy all`` after each point, a restart after a fixed count,
+       ``-j`` from measured peak memory.
+     - ``SessionVectors.OnlySavedNetsComeBack``, ``WorkerRestart.*``; Makefile ``JOBS``
+   * - case 1
+     - Clock-gate and DE constraints: one pass rule cannot serve both data edges (GATE falling after
+       CLK must keep the pulse GATE = 1 chose; DE falling after CLK with D unlike Q must let Q
+       change).
+     - high
+     - The rule is set per data edge: the sampled value appears within 10% pushout, or the output
+       stays still with no glitch above 10%. The latch has its own rule per edge already.
+     - latch: the hand tests of R1; clock gates and edfxtp_1: pending rows ``notbuilt:cell:*``
+       carry the rule
+   * - case 2
+     - After refinement, checking only the first, middle and last intervals can skip the half of a
+       refined interval that still misses.
+     - medium
+     - After each refinement the middle of every interval on both axes, crossed, is checked.
+     - not built: ``notbuilt:gate:unseen-points``
+   * - case 3
+     - An arc left out of the declaration gives a Liberty file that every check reads cleanly.
+     - high
+     - ``decor structure`` compares the written timing groups and tables with the kit's cell and
+       fails on one that is missing and not pending.
+     - ``Structure.*``; ``make structure`` in ``.ci/run``
+   * - case 4
+     - The key hashed ``measure/`` and ``search/`` but not ``spice/``, where convergence is judged.
+     - high
+     - The key hashes every source that can change a value (see F3) and the request text.
+     - ``SourceHash.EveryValueChangingFolderIsKeyedAndTheWriterIsNot``, ``CacheKey.*``
+   * - case 5
+     - The CI budget counted characterisation runs only.
+     - medium
+     - ``.ci/run`` prints each section's start time; ``reports/benchmark.md`` budgets the library,
+       the planted faults' parts and the sign-off section; parts not built are named as not
+       measured.
+     - every CI log; ``reports/benchmark.md``
+   * - F1
+     - A per-kind key could not bring the latch fault under 2 minutes: the latch patch changes the
+       setup plan that setup and hold share, so most runs re-simulate anyway.
+     - medium
+     - Per-kind key dropped; each fault budgeted from its measured parts (copy, build, simulation,
+       signoff's check).
+     - ``reports/benchmark.md`` section 6 (named runs)
+   * - F2
+     - A shared compile cache gave no hits in signoff's copy: another folder, ``-g``, ``nproc``
+       reads 1 there.
+     - medium
+     - ccache as the launcher in CMake, ``CCACHE_BASEDIR`` each tree's own root,
+       ``-ffile-prefix-map`` and ``CCACHE_NOHASHDIR``, the cache outside the tree, ccache installed
+       by ``tools/install-deps.sh``, the source hash in one generated file.
+     - each fault's ``build.log`` (printed by ``.ci/run``): the compile cache's hits and misses
+       and ``make cell``'s compile seconds
+   * - F3
+     - Helpers shared by two bench kinds, and the kit reader's thresholds, fell outside every
+       per-kind hash.
+     - high
+     - One hash of every source that can change a value: all of ``src/`` but the writer, the
+       reports and the command line, plus the templates.
+     - ``SourceHash.EveryValueChangingFolderIsKeyedAndTheWriterIsNot``,
+       ``SourceHash.OneByteOfMeasureOrKitChangesTheHash``, ``SourceHash.BuiltCodeHashIsTheHashOfTheSourceTree``
+   * - F4
+     - Pulse-width points were measured by the setup bench's measurement: a change there would
+       re-key setup and hold only.
+     - high
+     - Dropped with the per-kind key. One file a bench kind (``delay``, ``constraint``, ``pulse``,
+       ``capacitance``); what two kinds share (the output-takes measurement, the reference step,
+       the search request) is in ``src/bench/common.*``; a kind never includes another kind's file.
+     - the source layout; the one hash of F3
+   * - F5
+     - The fastest output slew of the delay tables set the first step of constraint and pulse
+       references, so a table's values and keys depended on run order.
+     - medium
+     - A reference's first step is a fifth of its own fastest input edge, capped at a fifth of the
+       declaration's auxiliary slew, then made finer from its own output slew. At the three locked
+       corners this moved one row of the setup rise table by 0.78 ps (within the 1 ps bisection
+       resolution) and nothing else.
+     - ``TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable`` (equal keys and
+       values)
 
-2. Unseen points after refinement
----------------------------------
+Limits named in the code
+------------------------
 
-Checking only the first, middle and last intervals after a point is added can skip the half of the
-refined interval that still misses. Status: not built yet (grid refinement and ``decor verify`` come
-with issue 3). The rule, to check the middle of every interval on both axes, crossed, after each
-refinement, is in the pending row of the unseen-point gate.
-
-3. A timing arc that was never declared
----------------------------------------
-
-A declaration that leaves out an arc (a removal check, one ``when`` state of a scan hold) gives a
-Liberty file that OpenSTA and Yosys read cleanly; signoff's liberty check only notes a missing arc
-for a library of kind models, its arcs check judges the groups that are written, and ``decor
-verify`` builds its benches from the written groups, so nothing would fail. Status: fixed.
-``decor structure`` (``src/report/structure.cpp``, run by ``make structure`` in CI) compares each
-written cell's timing groups (pin, related_pin, timing_type, when) and their tables with the kit's
-cell of the correlation corner, structure only, and fails on a group or table that is missing and not
-listed in ``signoff/pending``, and on a cell of the list that is neither written nor left out with
-its reason. Tests: ``Structure.*`` in ``tests/unit/test_report_structure.cpp``.
-
-4. Cached results and a fix to the convergence check
-----------------------------------------------------
-
-The key hashed ``measure/`` and ``search/`` but not ``spice/``, where convergence is judged, so a
-false "converged" could be replayed after the fix. Status: fixed. The key hashes the sources of
-``measure/``, ``search/``, ``spice/``, ``bench/`` and ``templates/`` (generated at build time by
-``tools/srchash.cpp``) and the point's request text (bench kind, watched output, edges, criterion).
-Tests: ``CacheKey.*``, ``HashSources.*`` and the code-hash test in ``tests/unit/test_bench.cpp``.
-
-5. The CI budget left out work that CI runs
--------------------------------------------
-
-The plan's cost model counted characterisation runs only. Status: fixed for what is built; open for
-what is not. ``.ci/run`` prints the time at which each of its sections starts (install, build and
-tests, the library, the structure check, sign-off with its planted fault), so every CI log carries
-the whole budget as run; ``reports/benchmark.md`` gives the measured seconds per run of each bench
-kind, model loads, worker memory and the projection of the library for the six cells. The parts of
-the budget that belong to steps not built yet (refinement, verify, the ring sample, path benches,
-the other faults, the combinational set) are named there as not measured; each comes with its own
-measured cost when it is built.
+- A per-(cell, corner) Liberty file of at most 50 KB (architecture step 4), refused by the writer
+  past it.
+- A temperature outside -40 to 125 C is an extrapolation of the kit's characterised range
+  (architecture step 1); ``decor corners`` warns and the corner report marks it.
+- The criteria (10% pushout, 10% of the swing, bisection to 1 ps, 4 doublings, a 5 ps probe) are
+  those of architecture section 4, restated in each written library's header comment.

@@ -1,4 +1,4 @@
-// decor: the command (architecture section 3, app/).
+// decor: the command.
 #include "app/app.h"
 
 int main(int argc, char** argv) { return decor::app::main(argc, argv); }

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Installs the Debian packages DECOR builds with (architecture section 3), only those missing.
+# Installs the Debian packages DECOR builds with, only those missing.
 # Tools that are not Debian packages come with this kind of machine: libngspice 45 (the machine's
 # own build, the one signoff simulates with), OpenSTA (sta), Yosys, the sky130A kit, signoff.
 set -euo pipefail
 pkgs="cmake ninja-build g++ pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev libsqlite3-dev
-      libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev sqlite3 util-linux"
+      libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev sqlite3 util-linux ccache"
 missing=""
 for p in $pkgs; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || missing="$missing $p"

@@ -1,5 +1,4 @@
-// Build-time generator: writes a C++ file holding the hash of DECOR's keyed sources.
-// Usage: decor-srchash ROOT OUT.cpp FOLDER...
+// Build-time generator of the keyed source hash: decor-srchash ROOT OUT.cpp FOLDER...
 #include <fstream>
 #include <iostream>
 

@@ -1,8 +1,8 @@
 library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
-     * with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T18:18:45Z-f99261cf240e-8cores.
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-20T21:55:40Z-ef09fee432ef-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -160,7 +160,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.2284993490, 0.3347493490, 0.4136555990", \
-                        "0.1495930990, 0.2527180990, 0.3277180990", \
+                        "0.1495930990, 0.2527180990, 0.3269368490", \
                         "0.1636555990, 0.2527180990, 0.3152180990");
                 }
             }

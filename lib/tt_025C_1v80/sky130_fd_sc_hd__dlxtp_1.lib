@@ -1,8 +1,8 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
-     * with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T18:18:45Z-f99261cf240e-8cores.
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-20T21:55:40Z-ef09fee432ef-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -161,7 +161,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1453287760, 0.1914225260, 0.1773600260", \
                         "0.0687662760, 0.1117350260, 0.0961100260", \
-                        "0.0289225260, 0.0648600260, 0.0453287760");
+                        "0.0289225260, 0.0640787760, 0.0445475260");
                 }
             }
             timing () {

@@ -1,8 +1,8 @@
 library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
-     * with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T18:18:45Z-f99261cf240e-8cores.
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-20T21:55:40Z-ef09fee432ef-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -161,7 +161,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.2097005208, 0.3097005208, 0.3792317708", \
                         "0.1261067708, 0.2214192708, 0.2862630208", \
-                        "0.1339192708, 0.2151692708, 0.2667317708");
+                        "0.1339192708, 0.2143880208, 0.2659505208");
                 }
             }
             timing () {

@@ -1,4 +1,4 @@
-// The decor command: corners, char, lib, merge (architecture section 3, app/).
+// The decor command: corners, char, point, lib, merge, replay, structure.
 #include "app/app.h"
 
 #include <stdexcept>
@@ -9,12 +9,15 @@
 #include <unistd.h>
 
 #include <CLI/CLI.hpp>
+#include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdlib>
 #include <ctime>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <memory>
 #include <sstream>
 #include <nlohmann/json.hpp>
 #include <thread>
@@ -59,8 +62,8 @@ std::string shell_line(const std::string& cmd) {
   return out;
 }
 
-// Run id = UTC time + git commit + core count (architecture section 5). DECOR_RUN_ID, when set by
-// make, gives all workers of one run the same id.
+// run id: UTC time, git commit, core count; DECOR_RUN_ID, set by make, gives all workers of one
+// run the same id
 std::string run_id() {
   if (const char* e = std::getenv("DECOR_RUN_ID"); e && *e) return e;
   std::time_t t = std::time(nullptr);
@@ -75,7 +78,7 @@ std::string lib_dir(const std::string& pdk, const std::string& library) {
   return fmt::format("{}/{}/libs.ref/{}/lib", pdk_root(), pdk, library);
 }
 
-// The kit's version record: the PDK's node information file, hashed with the library's name.
+// kit version record: the node information file's hash, with the library's name
 std::string kit_record(const std::string& pdk, const std::string& library) {
   const std::string info = fmt::format("{}/{}/.config/nodeinfo.json", pdk_root(), pdk);
   std::string text;
@@ -126,9 +129,9 @@ int cmd_corners(const std::string& config_path, const std::string& out, const st
   auto run = kit::resolve_corners(shipped, cfg.correlation, targets);
   for (const auto& c : run)
     if (c.extrapolated)
-      std::cerr << fmt::format("decor: warning: corner {} at {} C is outside -40..125 C; its models "
-                               "are extrapolated\n", c.name, c.temp);
-  // Rewritten only when it changes, so make does not redo the workers for nothing.
+      std::cerr << fmt::format("decor: warning: corner {} at {} C is outside {}..{} C; its models "
+                               "are extrapolated\n", c.name, c.temp, kit::kTempLow, kit::kTempHigh);
+  // Rewrite only on a change: make would otherwise redo every worker.
   const std::string toml_text = report::corners_toml(run);
   std::string old;
   try { old = bench::read_text(out); } catch (const std::exception&) {}
@@ -149,56 +152,152 @@ struct CharArgs {
   std::string cell, corner, corners_file = "build/corners.toml", run_root = "build/run",
               out_root = "build/cells", config_dir = "config", option_set = "fast";
   int restart_after = 4000;
+  int progress_every = 50;
+  std::vector<std::string> arcs;   // empty: every declared arc
 };
 
-// One worker process: characterises the cell at the corner, through the cache.
-int worker(const CharArgs& a) {
-  const auto corner = find_corner(a.corners_file, a.corner);
-  auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
-  const std::string cell_file = fmt::format("{}/cells/{}.toml", a.config_dir, a.cell);
+// Everything a worker needs for one (cell, corner): the declaration, the kit's cell at the index
+// corner, the runner's setup. Not movable: the char setup points into the kit's library.
+struct WorkerSetup {
+  CornerRow corner;
+  config::CornerConfig ccfg;
+  std::string index_lib;
+  kit::Group shipped_lib;
+  bench::CharSetup cs;
+  bench::RunnerSetup rs;
+  WorkerSetup() = default;
+  WorkerSetup(const WorkerSetup&) = delete;
+  WorkerSetup& operator=(const WorkerSetup&) = delete;
+};
+
+// The declared arcs named by `names` (pin/related_pin/timing_type), in the declaration's order; an
+// unknown name is an error that lists the declared ones.
+std::vector<config::ArcDecl> select_arcs(const config::CellDecl& decl, const std::vector<std::string>& names) {
+  if (names.empty()) return decl.arcs;
+  for (const auto& n : names) {
+    bool found = false;
+    for (const auto& a : decl.arcs) found = found || bench::arc_name(a) == n;
+    if (!found) {
+      std::string known;
+      for (const auto& a : decl.arcs) known += " " + bench::arc_name(a);
+      throw std::runtime_error(fmt::format("{}: no arc {}; declared:{}", decl.file, n, known));
+    }
+  }
+  std::vector<config::ArcDecl> out;
+  for (const auto& a : decl.arcs)
+    if (std::find(names.begin(), names.end(), bench::arc_name(a)) != names.end()) out.push_back(a);
+  return out;
+}
+
+std::unique_ptr<WorkerSetup> prepare_worker(const CharArgs& a, const std::string& cell,
+                                            const std::string& corner_name) {
+  auto w = std::make_unique<WorkerSetup>();
+  w->corner = find_corner(a.corners_file, corner_name);
+  w->ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
+  const std::string cell_file = fmt::format("{}/cells/{}.toml", a.config_dir, cell);
   if (!fs::exists(cell_file)) throw std::runtime_error("no declaration " + cell_file);
   auto decl = config::read_cell(cell_file);
-  const std::string dir = lib_dir(ccfg.pdk, ccfg.library);
-  const std::string index_lib = fmt::format("{}/{}__{}.lib", dir, ccfg.library, corner.index_corner);
-  auto shipped_lib = kit::parse_liberty_file(index_lib);
-  const kit::Group* shipped_cell = shipped_lib.child("cell", a.cell);
-  if (!shipped_cell) throw std::runtime_error(index_lib + ": no cell " + a.cell);
-  auto header = kit::read_header(shipped_lib);
-  const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), ccfg.pdk, ccfg.library);
-  auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", a.cell);
-  auto size = kit::lef_macro_size(libref + "/lef/" + ccfg.library + ".lef", a.cell);
+  decl.arcs = select_arcs(decl, a.arcs);
+  const std::string dir = lib_dir(w->ccfg.pdk, w->ccfg.library);
+  w->index_lib = fmt::format("{}/{}__{}.lib", dir, w->ccfg.library, w->corner.index_corner);
+  w->shipped_lib = kit::parse_liberty_file(w->index_lib);
+  const kit::Group* shipped_cell = w->shipped_lib.child("cell", cell);
+  if (!shipped_cell) throw std::runtime_error(w->index_lib + ": no cell " + cell);
+  auto header = kit::read_header(w->shipped_lib);
+  const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), w->ccfg.pdk, w->ccfg.library);
+  auto ports = bench::subckt_ports(libref + "/spice/" + w->ccfg.library + ".spice", cell);
+  auto size = kit::lef_macro_size(libref + "/lef/" + w->ccfg.library + ".lef", cell);
 
   const std::string tmpl = bench::read_text("templates/cell_tran.sp");
+  const auto& corner = w->corner;
   const std::string deck = bench::cell_deck(tmpl, decl, ports, corner.name, corner.process,
                                             corner.vdd, corner.temp, a.option_set);
-  const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, a.corner, a.cell);
+  const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, corner_name, cell);
   fs::create_directories(run_dir);
-  bench::RunnerSetup rs;
-  rs.cell = a.cell;
-  rs.corner = a.corner;
+  auto& rs = w->rs;
+  rs.cell = cell;
+  rs.corner = corner_name;
   rs.process = corner.process;
   rs.option_set = a.option_set;
   rs.vdd = corner.vdd;
   rs.temp = corner.temp;
   rs.pdk_root = pdk_root();
   rs.deck_text = deck;
-  rs.kit_record = kit_record(ccfg.pdk, ccfg.library);
+  rs.kit_record = kit_record(w->ccfg.pdk, w->ccfg.library);
   rs.run_id = run_id();
   rs.db_path = run_dir + "/results.sqlite";
   rs.restart_after = a.restart_after;
-  bench::Runner runner(rs);
 
-  bench::CharSetup cs;
+  auto& cs = w->cs;
   cs.decl = decl;
   cs.shipped_cell = shipped_cell;
   cs.th = bench::thresholds(header);
   cs.vdd = corner.vdd;
   cs.area = size.area();
   cs.ports = ports;
+  return w;
+}
+
+// progress line
+std::string progress_line(const std::string& cell, const std::string& corner, const bench::Runner& r,
+                          const bench::Progress& p) {
+  std::string kinds;
+  for (const auto& [bench, planned] : p.planned) {
+    auto it = p.done.find(bench);
+    kinds += fmt::format("{} {} {}/{}", kinds.empty() ? "" : ",", bench,
+                         it == p.done.end() ? 0 : it->second, planned);
+  }
+  return fmt::format("decor: {} {}: {} points ({} simulated, {} from the cache); entries done:{}",
+                     cell, corner, r.simulated() + r.cached(), r.simulated(), r.cached(), kinds);
+}
+
+// The tables of the selected arcs: pin, related_pin, timing_type, and each table's indices and
+// values (library units); pin capacitances by name.
+nlohmann::json partial_tables(const liberty::Cell& cell, const std::vector<std::string>& arcs,
+                              const std::string& run) {
+  nlohmann::json j;
+  j["cell"] = cell.name;
+  j["arcs"] = arcs;
+  j["run_id"] = run;
+  j["timing"] = nlohmann::json::array();
+  for (const auto& p : cell.pins) {
+    for (const auto& tg : p.timing) {
+      nlohmann::json g;
+      g["pin"] = p.name;
+      g["related_pin"] = tg.related_pin;
+      g["timing_type"] = tg.timing_type;
+      for (const auto& nt : tg.tables) {
+        // row-major, as Liberty prints them
+        std::vector<double> rows;
+        for (Eigen::Index i = 0; i < nt.table.values.rows(); ++i)
+          for (Eigen::Index k = 0; k < nt.table.values.cols(); ++k) rows.push_back(nt.table.values(i, k));
+        g["tables"][nt.name] = {{"index_1", nt.table.index_1}, {"index_2", nt.table.index_2}, {"values", rows}};
+      }
+      j["timing"].push_back(g);
+    }
+    if (p.rise_capacitance) j["capacitance"][p.name] = {{"rise_capacitance", *p.rise_capacitance},
+                                                        {"fall_capacitance", *p.fall_capacitance}};
+  }
+  return j;
+}
+
+// one worker process: the cell at the corner, through the cache
+int worker(const CharArgs& a) {
+  auto w = prepare_worker(a, a.cell, a.corner);
+  const auto& corner = w->corner;
+  const auto& rs = w->rs;
+  const auto& ccfg = w->ccfg;
+  const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, a.corner, a.cell);
+  bench::Runner runner(rs);
+  bench::Progress progress;
+  if (a.progress_every > 0)
+    runner.on_every(a.progress_every, [&](const bench::Runner& r) {
+      std::cerr << progress_line(a.cell, a.corner, r, progress) << "\n";
+    });
   auto t0 = std::chrono::steady_clock::now();
   bench::CharResult res;
   try {
-    res = bench::characterise(runner, cs);
+    res = bench::characterise(runner, w->cs, &progress);
   } catch (const bench::RestartNeeded&) {
     std::cerr << fmt::format("decor: {} {}: restarting the session after {} points\n", a.cell,
                              a.corner, runner.simulated());
@@ -206,7 +305,7 @@ int worker(const CharArgs& a) {
   }
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 
-  // Per-bench counts for the run table (reports/benchmark.md).
+  // per-bench counts for the run table
   nlohmann::json stats;
   stats["cell"] = a.cell;
   stats["corner"] = a.corner;
@@ -225,8 +324,10 @@ int worker(const CharArgs& a) {
   const std::string out_lib = fmt::format("{}/{}/{}.lib", a.out_root, a.corner, a.cell);
   const std::string missing = fmt::format("{}/{}/{}.missing", a.out_root, a.corner, a.cell);
   fs::create_directories(fs::path(out_lib).parent_path());
+  const std::string partial = fmt::format("{}/{}/{}.partial.json", a.out_root, a.corner, a.cell);
   fs::remove(out_lib);
   fs::remove(missing);
+  fs::remove(partial);
   if (!res.failures.empty()) {
     std::string text = fmt::format("{} at {} is left out of the library (run {}):\n", a.cell, a.corner,
                                    rs.run_id);
@@ -234,16 +335,21 @@ int worker(const CharArgs& a) {
     liberty::write_file_atomic(missing, text);
     std::cerr << text;
     stats["failures"] = res.failures.size();
+  } else if (!a.arcs.empty()) {
+    // a partial cell is no Liberty cell (the writer needs every arc of a latch or flop): its
+    // tables are written as JSON
+    liberty::write_file_atomic(partial, partial_tables(res.cell, a.arcs, rs.run_id).dump(1) + "\n");
+    stats["failures"] = 0;
   } else {
     std::vector<std::string> comment = {
         fmt::format("DECOR: {} at {} ({} process, {} V, {} C), from ngspice runs of the kit's netlist",
                     a.cell, a.corner, corner.process, corner.vdd, corner.temp),
-        fmt::format("with the kit's combined device models; grid indices of the kit's {} tables.",
+        fmt::format("  with the kit's combined device models; grid indices of the kit's {} tables.",
                     corner.index_corner),
         fmt::format("Run {}.", rs.run_id)};
     for (const auto& n : res.notes) comment.push_back(n);
     liberty::CornerFacts cf{corner.name, corner.vdd, corner.temp, 1.0};
-    auto hdr = kit::parse_liberty_header(index_lib);
+    auto hdr = kit::parse_liberty_header(w->index_lib);
     const std::string text = liberty::write_library(
         hdr, cf, fmt::format("{}__{}", ccfg.library, corner.name), {res.cell}, comment);
     liberty::write_cell_file(out_lib, text);
@@ -257,15 +363,81 @@ int worker(const CharArgs& a) {
   return 0;
 }
 
-// The driver: runs workers in fresh processes until one finishes (a worker stops after a fixed
-// count of points, R12, and the next resumes from the result file).
+// Entries of arcs at given index values ("ARC@X1[,X2]", library units), one JSON line each, from
+// one session.
+int cmd_point(const CharArgs& a, const std::vector<std::string>& entries) {
+  struct Entry {
+    std::string arc;
+    std::vector<double> at;
+  };
+  std::vector<Entry> todo;
+  CharArgs args = a;
+  args.restart_after = 0;
+  for (const auto& e : entries) {
+    const auto at_sign = e.find('@');
+    if (at_sign == std::string::npos)
+      throw std::runtime_error("decor point: entry '" + e + "' is not ARC@X1[,X2]");
+    Entry en{e.substr(0, at_sign), {}};
+    std::stringstream ss(e.substr(at_sign + 1));
+    for (std::string x; std::getline(ss, x, ',');) {
+      size_t used = 0;
+      double v = 0;
+      try {
+        v = std::stod(x, &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used == 0 || used != x.size() || !std::isfinite(v))
+        throw std::runtime_error("decor point: entry '" + e + "': '" + x + "' is not a number");
+      en.at.push_back(v);
+    }
+    if (en.at.empty() || en.at.size() > 2)
+      throw std::runtime_error("decor point: entry '" + e + "' needs one or two index values");
+    todo.push_back(en);
+    if (std::find(args.arcs.begin(), args.arcs.end(), en.arc) == args.arcs.end()) args.arcs.push_back(en.arc);
+  }
+  auto w = prepare_worker(args, a.cell, a.corner);
+  bench::Runner runner(w->rs);
+  int failed = 0;
+  for (const auto& en : todo) {
+    const config::ArcDecl* arc = nullptr;
+    for (const auto& d : w->cs.decl.arcs)
+      if (bench::arc_name(d) == en.arc) arc = &d;
+    auto res = bench::characterise_point(runner, w->cs, *arc, en.at[0], en.at.size() > 1 ? en.at[1] : 0.0);
+    if (!res.ok) {
+      std::cerr << fmt::format("decor: {} {} {} at {}: {}\n", a.cell, a.corner, en.arc,
+                               nlohmann::json(en.at).dump(), res.error);
+      ++failed;
+      continue;
+    }
+    nlohmann::json j;
+    j["cell"] = a.cell;
+    j["corner"] = a.corner;
+    j["arc"] = en.arc;
+    j["at"] = en.at;
+    j["values"] = res.values;
+    j["run_id"] = w->rs.run_id;
+    std::cout << j.dump() << "\n";
+  }
+  std::cerr << fmt::format("decor point: {} simulated, {} cached, {} failed\n", runner.simulated(),
+                           runner.cached(), failed);
+  return failed ? 1 : 0;
+}
+
+// Driver: runs workers in fresh processes until one finishes. A worker stops after a fixed count of
+// points to bound ngspice's memory; the next resumes from the result file.
 int cmd_char(const CharArgs& a, bool as_worker, int max_restarts) {
   if (as_worker) return worker(a);
   std::vector<std::string> args = {"/proc/self/exe", "char", "--worker", "--cell", a.cell,
                                    "--corner", a.corner, "--corners", a.corners_file,
                                    "--run-root", a.run_root, "--out-root", a.out_root,
                                    "--config-dir", a.config_dir, "--option-set", a.option_set,
-                                   "--restart-after", std::to_string(a.restart_after)};
+                                   "--restart-after", std::to_string(a.restart_after),
+                                   "--progress-every", std::to_string(a.progress_every)};
+  for (const auto& arc : a.arcs) {
+    args.push_back("--arc");
+    args.push_back(arc);
+  }
   const std::string exe = fs::read_symlink("/proc/self/exe").string();
   args[0] = exe;
   for (int round = 0; round <= max_restarts; ++round) {
@@ -286,8 +458,8 @@ int cmd_char(const CharArgs& a, bool as_worker, int max_restarts) {
   return 1;
 }
 
-// Re-runs one stored point in a fresh session, without the cache: the benchmark's probe of one
-// bench kind's slowest point. Prints the simulator seconds, the load seconds and the peak RSS.
+// one stored point in a fresh session, no cache (the benchmark's probe): simulator and load
+// seconds, peak RSS
 int cmd_replay(const std::string& db_path, const std::string& key, const CharArgs& a) {
   resultdb::ResultDb db(db_path);
   auto row = db.get(key);
@@ -331,8 +503,7 @@ int cmd_replay(const std::string& db_path, const std::string& key, const CharArg
   return r.converged ? 0 : 1;
 }
 
-// The written libraries' timing groups against the kit's cells (second review, case 3), and every
-// cell of the list written or left out with its reason.
+// written timing groups against the kit's cells; every listed cell written or left out
 int cmd_structure(const std::vector<std::string>& libs, const std::string& pending_path,
                   const std::string& config_dir, const std::string& cells_root) {
   auto ccfg = config::read_corner_config(config_dir + "/corners.toml");
@@ -343,7 +514,7 @@ int cmd_structure(const std::vector<std::string>& libs, const std::string& pendi
   for (const auto& path : libs) {
     auto written = kit::parse_liberty_file(path);
     auto hdr = kit::read_header(written);
-    // The grids and groups are those of the correlation corner's kit file.
+    // grids and groups of the index corner's kit file
     const std::string corner = hdr.operating_conditions;
     std::string index_corner;
     try {
@@ -405,7 +576,20 @@ int main(int argc, char** argv) {
   chr->add_option("--option-set", ca.option_set);
   chr->add_option("--restart-after", ca.restart_after, "points a session runs before it restarts");
   chr->add_option("--max-restarts", max_restarts);
+  chr->add_option("--progress-every", ca.progress_every, "points between progress lines on stderr (0: none)");
+  chr->add_option("--arc", ca.arcs, "only this arc (pin/related_pin/timing_type); repeatable");
   chr->add_flag("--worker", as_worker, "run as the worker process itself");
+
+  CharArgs pa;
+  pa.run_root = "build/run-points";
+  std::vector<std::string> point_entries;
+  auto* pnt = app.add_subcommand("point", "entries of arcs at given index values (ns, pF), as JSON lines");
+  pnt->add_option("--cell", pa.cell)->required();
+  pnt->add_option("--corner", pa.corner)->required();
+  pnt->add_option("--entry", point_entries, "pin/related_pin/timing_type@index_1[,index_2]; repeatable")->required();
+  pnt->add_option("--corners", pa.corners_file);
+  pnt->add_option("--run-root", pa.run_root);
+  pnt->add_option("--config-dir", pa.config_dir);
 
   std::string lib_corner, lib_out, lib_config = "config";
   std::vector<std::string> lib_inputs;
@@ -440,6 +624,7 @@ int main(int argc, char** argv) {
   try {
     if (*corners) return cmd_corners(cfg, out, report);
     if (*chr) return cmd_char(ca, as_worker, max_restarts);
+    if (*pnt) return cmd_point(pa, point_entries);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
     if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells);

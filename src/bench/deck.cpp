@@ -77,8 +77,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
 }
 
 std::string option_text(const std::string& set) {
-  // fast: ngspice's defaults with gmin lowered for leakage-level currents; the maximum step is set
-  // per point from the fastest measured edge (architecture section 2, step 2).
+  // fast: ngspice's defaults, gmin lowered for leakage-level currents; the step is set per point
   if (set == "fast") return "gmin=1e-15";
   if (set == "golden") return "gmin=1e-15 method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7";
   throw std::runtime_error("unknown option set " + set);

@@ -1,5 +1,4 @@
-// Rendering of SPICE deck templates (templates/*.sp): {name} fields filled from a map. An unknown
-// field, or a field the map leaves unused, is an error naming the template.
+// SPICE deck templates: {name} fields filled from a map; an unknown or unused field is an error.
 #pragma once
 #include <map>
 #include <string>
@@ -12,11 +11,10 @@ std::string render(const std::string& template_text, const std::map<std::string,
 std::string read_text(const std::string& path);
 std::vector<std::string> split_lines(const std::string& text);
 
-// The ports of a cell's subcircuit in the kit's netlist, in order; throws naming the file when the
-// cell is not there.
+// ports of a cell's subcircuit in the kit's netlist, in order; throws naming the file
 std::vector<std::string> subckt_ports(const std::string& netlist_path, const std::string& cell);
 
-// The option sets (architecture step 6): "fast" for characterisation, "golden" for the ring.
+// option sets: "fast" for characterisation, "golden" for the second ring
 std::string option_text(const std::string& option_set);
 
 }  // namespace decor::bench

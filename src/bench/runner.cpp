@@ -19,7 +19,7 @@ std::vector<std::string> Point::alters() const {
 }
 
 std::string Point::tran() const {
-  // tstep = tmax: ngspice returns a point at least every tmax.
+  // tstep = tmax: ngspice returns a point at least every tmax
   return fmt::format("tran {:.4e} {:.9e} 0 {:.4e}", t_max, t_stop, t_max);
 }
 
@@ -65,6 +65,10 @@ void Runner::ensure_loaded() {
   load_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
 
+void Runner::tick() {
+  if (every_ > 0 && progress_ && (simulated_ + cached_) % every_ == 0) progress_(*this);
+}
+
 PointResult Runner::run(const Point& p, const MeasureFn& measure) {
   PointResult r;
   const std::string key = key_of(p);
@@ -77,6 +81,7 @@ PointResult Runner::run(const Point& p, const MeasureFn& measure) {
     } else {
       r.error = nlohmann::json::parse(row->values).value("error", "stored as not converged");
     }
+    tick();
     return r;
   }
   if (s_.restart_after > 0 && simulated_ >= s_.restart_after) throw RestartNeeded();
@@ -95,7 +100,7 @@ PointResult Runner::run(const Point& p, const MeasureFn& measure) {
   row.sim_seconds = res.seconds;
   row.run_id = s_.run_id;
   if (const char* dump = std::getenv("DECOR_DUMP_DIR"); dump && *dump) {
-    // Debugging aid: the point's vectors as CSV (never committed).
+    // debugging aid: the point's vectors as CSV
     std::ofstream out(fmt::format("{}/{}.csv", dump, key));
     out << "# " << p.describe().dump() << "\n";
     std::vector<std::string> names;
@@ -117,6 +122,7 @@ PointResult Runner::run(const Point& p, const MeasureFn& measure) {
     row.values = nlohmann::json{{"error", res.error}}.dump();
   }
   db_->put(row);
+  tick();
   return r;
 }
 

@@ -1,6 +1,6 @@
-// One worker's points: each point's complete state (every source's PWL, every load, the tran
-// command) is applied by alter, run once, measured, and stored under its cache key (architecture
-// section 5). A point already stored under its key is read back, never simulated again.
+// One worker's points through the cache. Each point applies its complete state by alter (every
+// source's PWL, every load) and its tran command, is measured, and is stored under its key; a
+// point already stored under its key is read back, never simulated again.
 #pragma once
 #include <functional>
 #include <map>
@@ -27,8 +27,7 @@ struct Point {
   nlohmann::json describe() const;
 };
 
-// Turns the returned vectors into the point's measured values (JSON); a value that cannot be
-// measured is written as null, never as a number.
+// vectors to the point's values (JSON); a value that cannot be measured is null, never a number
 using MeasureFn = std::function<nlohmann::json(const spice::Vectors&)>;
 
 struct PointResult {
@@ -49,8 +48,7 @@ struct RunnerSetup {
   int restart_after = 0;                // points simulated before the worker restarts (0: never)
 };
 
-// Thrown when the worker has simulated its fixed count of points; the driver starts a new process,
-// which resumes from the result file.
+// worker reached its count of points; the driver starts a new process on the same result file
 struct RestartNeeded : std::runtime_error {
   RestartNeeded() : std::runtime_error("restart after a fixed count of points") {}
 };
@@ -65,17 +63,25 @@ class Runner {
   double load_seconds() const { return load_seconds_; }
   std::string key_of(const Point& p) const;
   const RunnerSetup& setup() const { return s_; }
+  // fn after every `every` points, simulated or cached
+  void on_every(int every, std::function<void(const Runner&)> fn) {
+    every_ = every;
+    progress_ = std::move(fn);
+  }
 
  private:
   void ensure_loaded();
   RunnerSetup s_;
   std::unique_ptr<resultdb::ResultDb> db_;
   std::string ngspice_version_;
+  void tick();
   int simulated_ = 0, cached_ = 0;
   double sim_seconds_ = 0, load_seconds_ = 0;
+  int every_ = 0;
+  std::function<void(const Runner&)> progress_;
 };
 
-// ngspice's version line without loading a circuit (for the key).
+// ngspice's version line, for the key
 std::string ngspice_version();
 
 }  // namespace decor::bench

@@ -23,7 +23,7 @@ Pwl& Pwl::ramp(double t_mid, double level, double slew, const measure::Threshold
   const double t0 = t_mid - r * frac;
   const double t1 = t0 + r;
   const double last = pts_.empty() ? 0.0 : pts_.back().first;
-  // A ramp may start exactly where the previous one ended (a pulse at the ramp bound, R3).
+  // A ramp may start exactly where the previous one ended: a pulse at its ramp bound.
   const double eps = 1e-16;
   if (t0 < last - eps || t0 <= 0) throw std::invalid_argument(fmt::format(
       "Pwl::ramp: ramp starting at {:.4g} s overlaps the previous point at {:.4g} s", t0, last));

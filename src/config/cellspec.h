@@ -1,5 +1,4 @@
-// Cell declarations (config/cells/<cell>.toml): pins, function, the storage group and the arcs, in
-// Liberty's names. Errors name the file and line.
+// config/ declarations: cells, the cell list, the corners
 #pragma once
 #include <map>
 #include <optional>
@@ -39,12 +38,14 @@ struct CellDecl {
   std::string file;
 };
 
+// config/cells/<cell>.toml: pins, storage group and arcs in Liberty's names
+// Each reader throws std::runtime_error naming the file, and the line when there is one.
 CellDecl read_cell(const std::string& path);
 
-// config/cells.toml: the cell list.
+// config/cells.toml: the cell list
 std::vector<std::string> read_cell_list(const std::string& path);
 
-// config/corners.toml: the PVT list.
+// config/corners.toml: the PVT list
 struct CornerConfig {
   std::string pdk, library;
   std::vector<std::string> correlation;    // always-run shipped corners

@@ -1,5 +1,4 @@
-// Step 1 of the architecture: the kit's shipped corners (design review R5) and the targets'
-// resolution against them.
+// shipped-corner scan and target resolution
 #include "kit/corners.h"
 
 #include <algorithm>
@@ -21,7 +20,7 @@ bool ends_with(const std::string& s, const std::string& tail) {
   return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
 }
 
-// A fixed-point rendering with trailing zeros removed down to min_decimals.
+// fixed point, trailing zeros cut down to min_decimals
 std::string fixed(double v, int decimals, int min_decimals) {
   std::string s = fmt::format("{:.{}f}", v, decimals);
   std::size_t dot = s.find('.');
@@ -32,8 +31,7 @@ std::string fixed(double v, int decimals, int min_decimals) {
   return s;
 }
 
-// The message for a Liberty folder that does not exist, naming the kit when the path has the
-// kit's shape PDK_ROOT/KIT/libs.ref/LIBRARY/lib.
+// missing-folder message, naming the absent kit or library
 std::string missing_folder(const fs::path& dir, std::string library) {
   fs::path p = dir.lexically_normal();
   if (p.filename().empty()) p = p.parent_path();
@@ -64,17 +62,16 @@ bool same_corner(const std::string& pa, double va, double ta, const std::string&
   return pa == pb && std::fabs(va - vb) < kVddTolerance && std::fabs(ta - tb) < kTempTolerance;
 }
 
-bool extrapolated(double temp) { return temp < -40.0 || temp > 125.0; }
-
 }  // namespace
+
+bool outside_temp_range(double temp) { return temp < kTempLow || temp > kTempHigh; }
 
 std::string corner_name(const std::string& process, double vdd, double temp) {
   if (process.empty()) throw std::runtime_error("corner_name: empty process");
   if (!std::isfinite(vdd) || vdd <= 0 || !std::isfinite(temp))
     throw std::runtime_error(fmt::format("corner_name: bad vdd {} or temperature {}", vdd, temp));
-  // The kit's form: temperature as 3 characters (025C, 100C, n40C), vdd as XvYY (1v80). Values the
-  // form cannot hold exactly keep their extra digits (1v6011, 100p51C) so that no corner takes
-  // the name of a different one.
+  // kit's form: 025C, 100C, n40C; 1v80
+  // Keep digits the form cannot hold (1v6011, 100p51C): rounded, two corners could share a name.
   std::string t = fixed(std::fabs(temp), 3, 0);
   std::size_t dot = t.find('.');
   std::string whole = t.substr(0, dot);
@@ -132,7 +129,7 @@ std::vector<ShippedCorner> scan_shipped(const std::string& lib_dir, const std::s
         throw std::runtime_error(fmt::format("{}: operating_conditions {}: process prefix {} is "
                                              "not lower-case letters",
                                              oc_where, cname, process));
-    // The file's own corner: LIBRARY__NAME.lib or LIBRARY__NAME_ccsnoise.lib.
+    // file's corner: LIBRARY__NAME.lib or LIBRARY__NAME_ccsnoise.lib
     std::string stem = n.substr(prefix.size(), n.size() - prefix.size() - 4);
     bool twin = false;
     std::string file_corner = stem;
@@ -195,7 +192,7 @@ std::vector<Corner> resolve_corners(const std::vector<ShippedCorner>& shipped,
       throw std::runtime_error(fmt::format("shipped corner {} has no file", s.name));
     c.shipped_file = s.files.front();
     c.index_corner = s.name;
-    c.extrapolated = extrapolated(s.temp);
+    c.extrapolated = outside_temp_range(s.temp);
     return c;
   };
   auto have = [&out](const std::string& name) {
@@ -245,9 +242,8 @@ std::vector<Corner> resolve_corners(const std::vector<ShippedCorner>& shipped,
       if (!have(match->name)) out.push_back(from_shipped(*match));
       continue;
     }
-    // A target equal to one already listed appears once. One within the tolerances of a listed
-    // target but not equal to it would be the same corner under two names: an error, whichever
-    // comes first.
+    // Drop a target equal to a listed one; refuse one within the tolerances but unequal, in
+    // either order: it would be one corner under two names.
     const Corner* same = nullptr;
     for (const Corner& c : out)
       if (same_corner(t.process, t.vdd, t.temp, c.process, c.vdd, c.temp)) same = &c;
@@ -270,7 +266,7 @@ std::vector<Corner> resolve_corners(const std::vector<ShippedCorner>& shipped,
     c.temp = t.temp;
     c.role = "target";
     c.index_corner = always_correlation.front();
-    c.extrapolated = extrapolated(t.temp);
+    c.extrapolated = outside_temp_range(t.temp);
     if (have(c.name))
       throw std::runtime_error(fmt::format("{}: target {} {} V {} C would be named {}, the name of "
                                            "a different corner",

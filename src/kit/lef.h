@@ -1,4 +1,4 @@
-// The kit's LEF: a macro's SIZE, for the cell's area (a layout fact, not a characterised one).
+// cell area from the kit's LEF: a layout fact, not characterised
 #pragma once
 #include <string>
 
@@ -7,6 +7,6 @@ struct MacroSize {
   double width = 0, height = 0;   // microns
   double area() const { return width * height; }
 };
-// Throws std::runtime_error naming the file (and line) when the macro or its SIZE is missing or garbled.
+// Throws std::runtime_error naming the file (and line) for a missing or garbled macro SIZE.
 MacroSize lef_macro_size(const std::string& lef_path, const std::string& macro);
 }  // namespace decor::kit

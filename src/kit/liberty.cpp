@@ -1,17 +1,5 @@
-// Liberty reader: a hand-written tokenizer and recursive-descent parser.
-//
-// Accepted syntax (the subset that the kit's files and DECOR's written files use):
-//   type ( args ) { statements }       group; args are words or quoted strings, comma separated
-//   name : value ;                     simple attribute; ';' may be left out at the end of a line
-//   name ( v1, v2, ... ) ;             complex attribute (define(...) is one); ';' required, so
-//                                      that a group missing its '{' is caught at its own line
-//   /* ... */                          comment
-//   backslash-newline                  continuation (whitespace; inside a string it is removed)
-//   "..."                              string; a raw newline inside one is an error, as in OpenSTA
-//   words                              names and numbers; a bus range din[31:0] is one word
-// Everything else is an error "FILE:LINE: what". A group nested in a group of its own type
-// (cell in cell, pin in pin, timing in timing) never occurs in Liberty; it is reported as a '}'
-// missing from the outer one, at the line that opened it.
+// Liberty reader: a hand-written tokenizer and a recursive-descent parser for the subset that the
+// kit's files and DECOR's written files use. Anything else is an error "FILE:LINE: what".
 #include "kit/liberty.h"
 
 #include <cctype>
@@ -29,6 +17,14 @@
 namespace decor::kit {
 namespace {
 
+// accepted syntax
+//   type ( args ) { statements }       group; args are words or quoted strings, comma separated
+//   name : value ;                     simple attribute; ';' may be left out at the end of a line
+//   name ( v1, v2, ... ) ;             complex attribute (define(...) is one); ';' required
+//   /* ... */                          comment
+//   backslash-newline                  continuation (whitespace; inside a string it is removed)
+//   "..."                              string; a raw newline inside one is an error, as in OpenSTA
+//   words                              names and numbers; a bus range din[31:0] is one word
 enum class Tok { Word, String, LParen, RParen, LBrace, RBrace, Colon, Semi, Comma, End };
 
 struct Token {
@@ -42,7 +38,7 @@ struct Token {
   std::string str() const { return has_owned ? owned : std::string(text); }
 };
 
-// Thrown by the lexer in header mode when it reaches the end of a partial buffer.
+// header mode: end of a partial buffer, read more
 struct NeedMore {};
 
 const char* tok_name(Tok k) {
@@ -105,7 +101,7 @@ class Lexer {
   int line() const { return line_; }
 
  private:
-  // backslash, optional blanks or CR, newline: returns the position after the newline, or null.
+  // backslash, blanks or CR, newline: the position after the newline, or null
   const char* continuation(const char* q) const {
     ++q;
     while (q < end_ && (*q == ' ' || *q == '\t' || *q == '\r')) ++q;
@@ -118,7 +114,7 @@ class Lexer {
     t.has_owned = false;
     t.owned.clear();
     t.nl_before = false;
-    // Whitespace, comments, continuations.
+    // whitespace, comments, continuations
     for (;;) {
       if (p_ == end_) {
         if (partial_) throw NeedMore{};
@@ -183,7 +179,7 @@ class Lexer {
       if (*p_ == ']') in_bus = false;
       if (*p_ == '/' && p_ + 1 < end_ && p_[1] == '*') break;
       if (*p_ == '\\' && p_ != s) {
-        // A continuation ends the word.
+        // a continuation ends the word
         if (continuation(p_)) break;
       }
       ++p_;
@@ -207,7 +203,7 @@ class Lexer {
       if (c == '\n') fail(start, "unterminated string: end of line before the closing '\"'");
       if (c == '\\') {
         if (const char* after = continuation(p_)) {
-          // Join: keep what came before, drop the backslash and the newline.
+          // join: drop the backslash and the newline
           if (!t.has_owned) {
             t.owned.assign(s, p_);
             t.has_owned = true;
@@ -219,7 +215,7 @@ class Lexer {
           s = p_;
           continue;
         }
-        // An escaped character stays as written (backslash and character).
+        // escaped character kept as written
         if (p_ + 1 >= end_) {
           if (partial_) throw NeedMore{};
           fail(start, "unterminated string: end of file before the closing '\"'");
@@ -288,7 +284,7 @@ class Parser {
   }
 
  private:
-  // The arguments after '(' up to and including ')'.
+  // arguments after '(', through ')'
   std::vector<std::string> args(const std::string& owner) {
     std::vector<std::string> out;
     Token t = lx_.next();
@@ -306,7 +302,7 @@ class Parser {
     }
   }
 
-  // An optional ';' after an attribute: required unless a newline, a '}' or the end follows.
+  // ';' after an attribute, optional before a newline, a '}' or the end
   void terminator(const std::string& name) {
     const Token& t = lx_.peek();
     if (t.kind == Tok::Semi) {
@@ -318,7 +314,7 @@ class Parser {
                                  describe(t)));
   }
 
-  // Statements up to the group's '}'. Returns false when header mode stopped at a cell.
+  // statements up to the group's '}'; false when header mode stops at a cell
   bool body(Group& g, std::vector<Open>& stack) {
     for (;;) {
       Token t = lx_.next();
@@ -358,6 +354,8 @@ class Parser {
           c.names = std::move(vals);
           c.line = t.line;
           c.file = file_;
+          // Report a group inside one of its own type (cell in cell, pin in pin) as a '}' missing
+          // from the outer one, at its opening line: Liberty never nests them.
           for (const Open& o : stack) {
             if (o.type == c.type)
               lx_.fail(o.line, fmt::format("group {} ({}) is not closed: a '}}' is missing before "
@@ -369,8 +367,8 @@ class Parser {
           stack.pop_back();
           g.groups.push_back(std::move(c));
         } else {
-          // A complex attribute ends with ';'. Without one, a group whose '{' is missing would
-          // read as an attribute and the error would surface far below; so it is required here.
+          // Require ';' after a complex attribute: without it a group missing its '{' reads as
+          // an attribute and the error surfaces far below.
           if (after.kind != Tok::Semi)
             lx_.fail(t.line, fmt::format("{} ({}): expected '{{' (a group) or ';' (an attribute) "
                                          "after ')', found {} at line {}",
@@ -612,7 +610,7 @@ HeaderFacts read_header(const Group& lib) {
   if (h.slew_lower_threshold_pct_rise >= h.slew_upper_threshold_pct_rise ||
       h.slew_lower_threshold_pct_fall >= h.slew_upper_threshold_pct_fall)
     throw LibertyError(fmt::format("{}: slew lower threshold is not below the upper one", lib.where()));
-  // Liberty's default when the attribute is absent is 1.0 (what OpenSTA uses too).
+  // absent: 1.0, Liberty's default and OpenSTA's
   if (std::optional<double> d = lib.number("slew_derate_from_library")) {
     if (*d <= 0 || *d > 1)
       throw LibertyError(fmt::format("{}:{}: slew_derate_from_library : {} is outside (0, 1]",
@@ -623,7 +621,7 @@ HeaderFacts read_header(const Group& lib) {
   if (const Group* w = lib.child("normalized_driver_waveform"))
     h.driver_waveform_name = w->value("driver_waveform_name");
 
-  // The operating conditions: the default one if named, else the only one.
+  // operating conditions: the named default, else the only one
   std::vector<const Group*> ocs = lib.children("operating_conditions");
   const Group* oc = nullptr;
   std::string dflt = lib.value("default_operating_conditions");

@@ -1,6 +1,5 @@
-// Liberty reader: groups, simple attributes and complex attributes, with file:line on every item.
-// Reads the kit's shipped files (header facts, the cells' index values, pins and arcs) and DECOR's
-// own written files (decor verify reads the written library through it).
+// Liberty reader: groups, simple and complex attributes, each with its file and line. It reads the
+// kit's shipped files and DECOR's written ones; the header scan stops at the first cell.
 #pragma once
 #include <map>
 #include <optional>
@@ -10,14 +9,14 @@
 
 namespace decor::kit {
 
-// A garbled file: the message starts with "FILE:LINE: ".
+// garbled file; the message starts with "FILE:LINE: "
 struct LibertyError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
 // name : value ;            -> simple, values = {value}
 // name ( v1, v2, ... ) ;    -> complex, values = {v1, v2, ...}
-// Quotes are removed from values; a quoted list "0.1, 0.2" stays one value (see numbers()).
+// Quotes are removed, but a quoted list "0.1, 0.2" stays one value: split it with numbers().
 struct Attr {
   std::string name;
   std::vector<std::string> values;
@@ -37,23 +36,23 @@ struct Group {
   const Attr* attr(const std::string& n) const;                 // first with that name, or null
   std::string value(const std::string& n, const std::string& dflt = "") const;  // simple value
   std::optional<double> number(const std::string& n) const;     // simple value as a number
+  // Keep the group alive while these are used: they point into it.
   std::vector<const Group*> children(const std::string& type) const;
   const Group* child(const std::string& type, const std::string& name = "") const;
-  // "FILE:LINE" of this group, for messages.
+  // FILE:LINE, for messages
   std::string where() const;
 };
 
-// Splits a Liberty number list ("0.01, 0.02" or several such strings) into numbers;
-// throws LibertyError naming where on anything that is not a number.
+// number list ("0.01, 0.02", or several such strings) split into numbers
+// Throws LibertyError naming `where` for anything that is not a number.
 std::vector<double> numbers(const Attr& a, const std::string& where);
 
 Group parse_liberty_text(const std::string& text, const std::string& filename);
 Group parse_liberty_file(const std::string& path);
-// Reads only the library group's attributes and its groups up to the first cell group (fast scan
-// of a 170,000-line file); cells are not read.
+// library group up to its first cell, which is not read (a kit file runs to 170,000 lines)
 Group parse_liberty_header(const std::string& path);
 
-// The facts of a shipped header that DECOR's benches and writer use.
+// shipped header facts for the benches and the writer
 struct Template {
   std::string name;
   std::string kind;                   // lu_table_template or power_lut_template

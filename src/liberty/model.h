@@ -1,4 +1,4 @@
-// What DECOR measured for one cell at one corner, in Liberty's own names; the writer's input.
+// one cell at one corner in Liberty's names: the writer's input
 #pragma once
 #include <Eigen/Dense>
 #include <optional>
@@ -7,7 +7,7 @@
 
 namespace decor::liberty {
 
-// An NLDM table. 2-D: rows follow index_1, columns index_2. 1-D: index_2 empty, one column.
+// NLDM table: rows follow index_1, columns index_2; 1-D: index_2 empty, one column
 struct Table {
   std::string template_name;     // a template of the header (del_1_7_7, vio_3_3_1, constraint_3_0_1)
   std::vector<double> index_1, index_2;
@@ -39,8 +39,7 @@ struct Pin {
   std::optional<double> max_transition, max_capacitance;                  // ns, pF
   std::string function;          // outputs
   std::string related_power_pin = "VPWR", related_ground_pin = "VGND";
-  // Integrated clock gates (dlclkp, sdlclkp): "clock", "enable", "test" or "out" gives
-  // clock_gate_<role>_pin : "true"; empty: none.
+  // clock gates: "clock", "enable", "test" or "out" -> clock_gate_<role>_pin : "true"
   std::string clock_gate_role;
   std::string state_function;    // outputs of a statetable cell: "(CLK*M0)"
   std::string internal_node;     // direction internal: the statetable's node ("M0")
@@ -81,7 +80,7 @@ struct Cell {
   std::string clock_gating_integrated_cell;  // "latch_posedge", "latch_posedge_precontrol"
 };
 
-// The corner a library is written for.
+// corner of the library
 struct CornerFacts {
   std::string name;              // tt_085C_1v50
   double vdd = 0, temp = 0, process = 1.0;

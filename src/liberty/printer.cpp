@@ -10,8 +10,8 @@ namespace decor::liberty {
 
 namespace {
 
-// Attributes whose values are names or Boolean expressions: quoted even when they look like a
-// number (function : "1" of a tie cell).
+// always quoted: names and Boolean expressions, even one that looks like a number (function :
+// "1" of a tie cell)
 const std::set<std::string>& always_quoted() {
   static const std::set<std::string> s = {
       "index_1",        "index_2",          "index_3",          "values",
@@ -96,7 +96,7 @@ void print_group(std::string& out, const kit::Group& g, int depth,
     out += pad(depth + 1) + a.name + "(";
     for (std::size_t i = 0; i < a.values.size(); ++i) {
       if (i) {
-        // Rows of a table go one a line, continued with a backslash as the kit writes them.
+        // table rows one a line, backslash-continued as the kit writes them
         if (a.name == "values")
           out += ", \\\n" + pad(depth + 2);
         else
@@ -129,8 +129,8 @@ std::vector<std::string> read_header_comment(const std::string& text) {
     if (nl == std::string::npos) break;
     s = nl + 1;
   }
-  // The first piece is what follows "/*" on its line and the last what precedes "*/": the block's
-  // frame, empty in what print_group writes.
+  // Skip the first and last pieces: they hold what shares a line with "/*" and "*/", the block's
+  // frame, empty as print_group writes it.
   for (std::size_t i = 1; i + 1 < raw.size(); ++i) {
     std::string l = raw[i];
     const auto q = l.find_first_not_of(" \t");

@@ -9,6 +9,7 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <optional>
 #include <set>
@@ -45,7 +46,7 @@ kit::Group group(const std::string& type, std::vector<std::string> names) {
   return g;
 }
 
-// What the writer checks a table against: the header's templates and its voltage names.
+// header's templates and voltage names, to check tables against
 struct HeaderIndex {
   std::map<std::string, std::pair<std::string, int>> templates;  // name -> (kind, variables)
   std::set<std::string> voltages;
@@ -60,9 +61,9 @@ double header_number(const kit::Group& lib, const std::string& name) {
   return *v;
 }
 
-// normalized_driver_waveform with its values regenerated from its own indices: the time at which a
-// straight ramp whose index slew is s (the threshold-to-threshold time times slew_derate) reaches
-// the normalized voltage v is v * s / ((upper - lower) / 100 * derate).
+// normalized_driver_waveform, values regenerated from its indices
+// A straight ramp of index slew s (threshold-to-threshold time times slew_derate) reaches the
+// normalized voltage v at v * s / ((upper - lower) / 100 * derate).
 kit::Group regenerate_driver_waveform(const kit::Group& lib, const kit::Group& w) {
   const double lo_r = header_number(lib, "slew_lower_threshold_pct_rise");
   const double hi_r = header_number(lib, "slew_upper_threshold_pct_rise");
@@ -115,7 +116,7 @@ int variable_count(const kit::Group& t) {
   return n;
 }
 
-// The library group without cells, at the corner.
+// library group at the corner, no cells
 kit::Group build_header(const kit::Group& shipped, const CornerFacts& corner,
                         const std::string& library_name, HeaderIndex& index) {
   if (shipped.type != "library")
@@ -129,8 +130,8 @@ kit::Group build_header(const kit::Group& shipped, const CornerFacts& corner,
   if (!(corner.vdd > 0))
     throw std::invalid_argument("liberty writer: corner " + corner.name + " has voltage " + vdd);
 
-  // Attributes that the kit's own tool declared with define(NAME, library, TYPE): no other reader
-  // knows them, and their define() statements are not written.
+  // Drop attributes the kit's own tool declared with define(NAME, library, TYPE): no other reader
+  // knows them, and the define() statements are not written.
   std::set<std::string> tool_only = {"simulation"};
   for (const auto& a : shipped.attrs)
     if (a.name == "define" && a.values.size() == 3 && a.values[1] == "library")
@@ -266,8 +267,7 @@ void add_number(kit::Group& g, const std::string& name, const std::optional<doub
   if (v) g.attrs.push_back(simple(name, format_number(*v, where + " " + name)));
 }
 
-// The pin an enable or clock expression names when it is one pin, possibly inverted ("!GATE_N");
-// empty for anything else.
+// the one pin of an enable or clock expression, possibly inverted ("!GATE_N"), else empty
 std::string single_pin(const std::string& expr) {
   std::string s;
   for (char ch : expr)
@@ -279,7 +279,7 @@ std::string single_pin(const std::string& expr) {
   return s;
 }
 
-// Whether the Boolean expression `f` names `id` as a whole word.
+// `f` names `id` as a whole word
 bool names_word(const std::string& f, const std::string& id) {
   auto word = [](char ch) { return std::isalnum(static_cast<unsigned char>(ch)) || ch == '_'; };
   for (std::size_t at = f.find(id); at != std::string::npos; at = f.find(id, at + 1)) {
@@ -290,8 +290,8 @@ bool names_word(const std::string& f, const std::string& id) {
   return false;
 }
 
-// A latch or flip-flop output needs its arc from the enable or clock pin: without it OpenSTA warns
-// ("no latch enable found") and a path through the cell has no launch.
+// Refuse a latch or flip-flop output without its arc from the enable or clock pin: OpenSTA warns
+// "no latch enable found" and a path through the cell has no launch.
 void check_sequential_arcs(const Cell& c) {
   std::string en, iq, iqn, what;
   if (c.latch) {
@@ -327,7 +327,7 @@ kit::Group cell_group(const Cell& c, const HeaderIndex& index) {
   g.attrs.push_back(simple("area", format_number(c.area, where + " area")));
   add_if(g, "cell_footprint", c.footprint);
   add_if(g, "clock_gating_integrated_cell", c.clock_gating_integrated_cell);
-  // The inputs of every bench are the header's ramp; the cell says so, as the kit's cells do.
+  // driver waveform: the benches drive the header's ramp, and the kit's cells say so too
   add_if(g, "driver_waveform_fall", index.driver_waveform);
   add_if(g, "driver_waveform_rise", index.driver_waveform);
 
@@ -423,7 +423,7 @@ kit::Group cell_group(const Cell& c, const HeaderIndex& index) {
   return g;
 }
 
-// The first difference between two header groups (cells left out), or nothing.
+// first difference of two headers, cells left out
 std::optional<std::string> header_difference(const kit::Group& a, const kit::Group& b,
                                              const std::string& path, bool top) {
   const std::string at = path.empty() ? "" : path + ": ";
@@ -470,6 +470,54 @@ std::optional<std::string> header_difference(const kit::Group& a, const kit::Gro
     if (auto d = header_difference(*ga[i], *gb[i], sub, false)) return d;
   }
   return std::nullopt;
+}
+
+// comment items
+// A line continues the one above when it starts with a blank or the line above lacks a final
+// period; a lower-case start is no sign ("min_pulse_width: ..." starts an item).
+std::vector<std::vector<std::string>> comment_items(const std::vector<std::string>& lines) {
+  std::vector<std::vector<std::string>> items;
+  for (const auto& l : lines) {
+    const std::string* above = items.empty() ? nullptr : &items.back().back();
+    const bool continues = above && !above->empty() && !l.empty() &&
+                           (l[0] == ' ' || above->back() != '.');
+    if (continues)
+      items.back().push_back(l);
+    else
+      items.push_back({l});
+  }
+  return items;
+}
+
+// merged header comment: per input its cells and own items, then the common items once
+// A single input keeps its comment as written.
+std::vector<std::string> merged_comment(const std::vector<std::vector<std::string>>& comments,
+                                        const std::vector<std::string>& headings) {
+  if (comments.size() == 1) return comments.front();
+  std::vector<std::vector<std::vector<std::string>>> items;
+  for (const auto& c : comments) items.push_back(comment_items(c));
+  std::set<std::vector<std::string>> common(items[0].begin(), items[0].end());
+  for (std::size_t i = 1; i < items.size(); ++i) {
+    const std::set<std::vector<std::string>> here(items[i].begin(), items[i].end());
+    for (auto it = common.begin(); it != common.end();)
+      it = here.count(*it) ? std::next(it) : common.erase(it);
+  }
+  auto indent = [](std::vector<std::string>& out, const std::vector<std::string>& item) {
+    for (const auto& l : item) out.push_back(l.empty() ? l : "  " + l);
+  };
+  std::vector<std::string> out;
+  for (std::size_t i = 0; i < items.size(); ++i) {
+    out.push_back(headings[i] + ":");
+    for (const auto& item : items[i])
+      if (!common.count(item)) indent(out, item);
+  }
+  if (!common.empty()) {
+    out.push_back("Every cell:");
+    std::set<std::vector<std::string>> written;
+    for (const auto& item : items[0])
+      if (common.count(item) && written.insert(item).second) indent(out, item);
+  }
+  return out;
 }
 
 std::string read_text(const std::string& path) {
@@ -556,7 +604,10 @@ std::string merge_libraries(const std::vector<std::string>& paths,
   for (const auto& g : libs[0].groups)
     if (g.type != "cell") merged.groups.push_back(g);
   std::map<std::string, std::string> owner;
+  std::vector<std::string> headings;
+  std::vector<std::vector<std::string>> comments;
   for (std::size_t i = 0; i < libs.size(); ++i) {
+    std::string heading;
     for (const auto& g : libs[i].groups) {
       if (g.type != "cell") continue;
       const auto [it, fresh] = owner.emplace(g.name(), paths[i]);
@@ -564,10 +615,13 @@ std::string merge_libraries(const std::vector<std::string>& paths,
         throw std::runtime_error("liberty merge: cell " + g.name() + " is in both " + it->second +
                                  " and " + paths[i]);
       merged.groups.push_back(g);
+      heading += (heading.empty() ? "" : ", ") + g.name();
     }
+    headings.push_back(heading.empty() ? "no cell" : heading);
+    comments.push_back(read_header_comment(read_text(paths[i])));
   }
   std::string out;
-  print_group(out, merged, 0, read_header_comment(read_text(paths[0])));
+  print_group(out, merged, 0, merged_comment(comments, headings));
   return out;
 }
 

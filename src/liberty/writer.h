@@ -1,5 +1,6 @@
-// The Liberty writer (architecture step 4): a header matched to the kit's shipped one, at the
-// corner's operating conditions, then the cells. Output is written to a temporary file and renamed.
+// Liberty writer: a header matched to the kit's shipped one at the corner's operating conditions,
+// then the cells. Files are written through a temporary file and a rename, one a (cell, corner),
+// and the merge joins one corner's files into its library.
 #pragma once
 #include <string>
 #include <vector>
@@ -9,16 +10,15 @@
 
 namespace decor::liberty {
 
-// Largest file of one (cell, corner) that the writer accepts (architecture step 4).
+// largest file of one (cell, corner)
 constexpr std::size_t kMaxCellFileBytes = 50 * 1024;
 
-// The library text. `shipped_header` is the kit's library group read by kit::parse_liberty_header
-// (units, thresholds, templates, driver waveform); `comment` lines go in the header comment (the
-// run id, the constraint criteria, what was measured and how).
-// The header keeps the shipped library group's attributes in their order except define(), the wire
-// loads and the attributes that only the kit's own tool read; operating_conditions, the nom_*
-// attributes, default_operating_conditions and voltage_map are the corner's; the templates are
-// re-emitted as read and normalized_driver_waveform's values are regenerated from its indices.
+// library text from the kit's header (kit::parse_liberty_header) and the cells
+// `comment` lines go in the header comment: run id, criteria, what was measured and how.
+// The shipped attributes keep their order, less define(), the wire loads and those only the kit's
+// own tool read; operating_conditions, nom_*, default_operating_conditions and voltage_map are the
+// corner's; templates stay as read; normalized_driver_waveform's values are regenerated from its
+// indices.
 // Throws std::invalid_argument for a non-finite number, a table whose values' shape differs from
 // its indices, a template the header does not define, a count of indices that differs from the
 // template's count of variables, an index that does not rise, a pg_pin whose voltage_name the
@@ -27,15 +27,17 @@ std::string write_library(const kit::Group& shipped_header, const CornerFacts& c
                           const std::string& library_name, const std::vector<Cell>& cells,
                           const std::vector<std::string>& comment);
 
-// Writes text to path through a temporary file and a rename. Throws std::runtime_error.
+// through a temporary file and a rename; throws std::runtime_error
 void write_file_atomic(const std::string& path, const std::string& text);
 
-// The file of one (cell, corner): refuses (std::runtime_error naming the size and the limit) a text
-// longer than kMaxCellFileBytes, else write_file_atomic.
+// file of one (cell, corner), by write_file_atomic
+// Throws std::runtime_error naming the size and the limit for a text over kMaxCellFileBytes.
 void write_cell_file(const std::string& path, const std::string& text);
 
-// Merges per-cell libraries of one corner into one library: the headers must be equal (error
-// naming both files otherwise); cells keep the inputs' order. Returns the merged text.
+// one corner's per-cell libraries merged into one library's text, cells in the inputs' order
+// The header comment names each input's cells over its own lines, then gives the lines common to
+// all once; a single input keeps its comment. Throws std::runtime_error for a missing or garbled
+// input, a cell in two inputs, or headers that differ (naming both files).
 std::string merge_libraries(const std::vector<std::string>& paths, const std::string& library_name);
 
 }  // namespace decor::liberty

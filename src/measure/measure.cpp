@@ -10,8 +10,7 @@ namespace decor::measure {
 
 namespace {
 
-// Throws std::invalid_argument unless w is non-empty, t and v have the same size, every value is
-// finite and t is strictly increasing.
+// non-empty, equal sizes, finite, time increasing
 void check_wave(const Wave& w, const char* who) {
   const std::string fn(who);
   if (w.t.empty() || w.v.empty()) throw std::invalid_argument(fn + ": empty wave");
@@ -32,8 +31,8 @@ void check_finite(double x, const char* who, const char* what) {
     throw std::invalid_argument(std::string(who) + ": " + what + " is not a number");
 }
 
-// Throws unless [t0, t1] is an ordered interval inside the simulated span of w: a statement over
-// time that was not simulated cannot be decided.
+// interval inside the simulated span
+// Throw rather than clamp: time that was not simulated decides nothing.
 void check_span(const Wave& w, double t0, double t1, const char* who) {
   if (!std::isfinite(t0) || !std::isfinite(t1))
     throw std::invalid_argument(std::string(who) + ": interval end is not finite");
@@ -42,13 +41,13 @@ void check_span(const Wave& w, double t0, double t1, const char* who) {
     throw std::invalid_argument(std::string(who) + ": interval outside the simulated time");
 }
 
-// Linear interpolation inside segment i (t[i]..t[i+1]); the caller checked the wave.
+// interpolation inside segment i
 double interp(const Wave& w, std::size_t i, double t) {
   const double t0 = w.t[i], t1 = w.t[i + 1];
   return w.v[i] + (w.v[i + 1] - w.v[i]) * (t - t0) / (t1 - t0);
 }
 
-// Crossing of `level` in direction `edge` inside segment i, if the segment crosses it.
+// crossing inside segment i
 std::optional<double> segment_cross(const Wave& w, std::size_t i, double level, Edge edge) {
   const double a = w.v[i], b = w.v[i + 1];
   const bool crosses = edge == Edge::Rise ? (a < level && b >= level) : (a > level && b <= level);
@@ -57,7 +56,7 @@ std::optional<double> segment_cross(const Wave& w, std::size_t i, double level, 
   return w.t[i] + (level - a) / (b - a) * (w.t[i + 1] - w.t[i]);
 }
 
-// All crossings in [t_from, t_to], in time order, visited by `visit`; stops when it returns false.
+// crossings in time order, until visit returns false
 template <class Visit>
 void each_cross(const Wave& w, double level, Edge edge, double t_from, double t_to, Visit visit) {
   for (std::size_t i = 0; i + 1 < w.t.size(); ++i) {
@@ -69,7 +68,7 @@ void each_cross(const Wave& w, double level, Edge edge, double t_from, double t_
   }
 }
 
-// Level of a threshold fraction; throws unless 0 < frac < 1.
+// threshold level, frac in (0, 1)
 double level_of(double frac, double vdd, const char* what) {
   if (!(frac > 0.0 && frac < 1.0))
     throw std::invalid_argument(std::string("threshold ") + what + " must lie in (0, 1)");
@@ -105,11 +104,6 @@ std::optional<double> last_cross(const Wave& w, double level, Edge edge, double 
   return found;
 }
 
-// The edge is found by its delay-threshold crossing t_mid. Each slew threshold is then searched
-// on the same edge: a threshold that the edge passes before the delay threshold (for a rise, one
-// at or below it) is the last crossing at or before t_mid, any other is the first crossing at or
-// after t_mid. A partial edge that turns back across the delay threshold before it reaches the
-// far slew threshold is not an edge; the search goes on after it.
 std::optional<EdgeTimes> output_edge(const Wave& w, Edge edge, double vdd, const Thresholds& th,
                                      double t_from) {
   check_wave(w, "output_edge");
@@ -123,13 +117,16 @@ std::optional<EdgeTimes> output_edge(const Wave& w, Edge edge, double vdd, const
   const double upper = level_of(rise ? th.slew_upper_rise : th.slew_upper_fall, vdd, "slew_upper");
   if (!(lower < upper)) throw std::invalid_argument("output_edge: slew_lower not below slew_upper");
 
-  // Whether the edge reaches `level` no later than the delay threshold.
+  // slew thresholds on the same edge
+  // Search a threshold the edge passes before t_mid backwards from t_mid: t_from may lie after the
+  // output's lower crossing (a slow input's mid point).
   auto before_mid = [&](double level) { return rise ? level <= mid : level >= mid; };
   auto find_on_edge = [&](double level, double t_mid) -> std::optional<double> {
     if (before_mid(level)) return last_cross(w, level, edge, w.t.front(), t_mid);
     return cross(w, level, edge, t_mid);
   };
 
+  // edge by its delay-threshold crossing
   double from = t_from;
   while (true) {
     const auto t_mid = cross(w, mid, edge, from);
@@ -137,14 +134,13 @@ std::optional<EdgeTimes> output_edge(const Wave& w, Edge edge, double vdd, const
     const auto t_lower = find_on_edge(lower, *t_mid);
     const auto t_upper = find_on_edge(upper, *t_mid);
     if (!t_lower || !t_upper) {
-      // A slew threshold that comes after t_mid was never reached: no full edge follows, unless
-      // the wave turned back across the delay threshold and a later edge completes.
+      // incomplete: next edge after a turn back
       const auto back = cross(w, mid, opposite(edge), *t_mid);
       if (!back) return std::nullopt;
       from = *back;
       continue;
     }
-    // The part of the edge after t_mid must not turn back across the delay threshold.
+    // runt turning back before the far threshold
     const double t_far = std::max(*t_lower, *t_upper);
     const auto back = cross(w, mid, opposite(edge), *t_mid);
     if (back && *back < t_far) {
@@ -174,7 +170,7 @@ double max_excursion(const Wave& w, double level, double t_from, double t_to) {
   check_wave(w, "max_excursion");
   check_finite(level, "max_excursion", "level");
   check_span(w, t_from, t_to, "max_excursion");
-  // The wave is piecewise linear, so its extremes lie at the samples or at the interval ends.
+  // extremes at samples or interval ends
   double worst = std::max(std::fabs(value_at(w, t_from) - level), std::fabs(value_at(w, t_to) - level));
   for (std::size_t i = 0; i < w.t.size(); ++i) {
     if (w.t[i] <= t_from) continue;
@@ -197,7 +193,7 @@ double value_at(const Wave& w, double t) {
   check_finite(t, "value_at", "t");
   if (t <= w.t.front()) return w.v.front();
   if (t >= w.t.back()) return w.v.back();
-  // First sample strictly after t; t lies in the segment that ends there.
+  // segment ending at the first sample after t
   const auto it = std::upper_bound(w.t.begin(), w.t.end(), t);
   const std::size_t i = static_cast<std::size_t>(it - w.t.begin()) - 1;
   if (w.t[i] == t) return w.v[i];

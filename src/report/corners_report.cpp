@@ -2,6 +2,9 @@
 
 #include <fmt/format.h>
 
+#include <cmath>
+#include <stdexcept>
+
 namespace decor::report {
 
 std::string corners_markdown(const std::vector<kit::ShippedCorner>& shipped,
@@ -11,14 +14,31 @@ std::string corners_markdown(const std::vector<kit::ShippedCorner>& shipped,
   s += fmt::format("Written by `decor corners` (run {}) from config/corners.toml and the headers of "
                    "the kit's files in {}.\n\n",
                    run_id, lib_dir_label);
-  s += "## Corners run\n\n| corner | process | V | C | role | grid indices from | note |\n"
+  s += fmt::format("## Corners run\n\nA temperature outside {:g} to {:g} C is an extrapolation of "
+                   "the kit's characterised range; the column extrapolation says whether a corner "
+                   "is one.\n\n",
+                   kit::kTempLow, kit::kTempHigh);
+  s += "| corner | process | V | C | role | grid indices from | extrapolation |\n"
        "|---|---|---|---|---|---|---|\n";
   for (const auto& c : run) {
-    std::string note;
-    if (c.extrapolated) note = "temperature outside -40..125 C: an extrapolation of the models";
+    if (!std::isfinite(c.temp))
+      throw std::invalid_argument(fmt::format("corners report: corner {} has temperature {}",
+                                              c.name, c.temp));
+    const bool outside = kit::outside_temp_range(c.temp);
+    // flag against temperature: build/corners.toml carries the flag, this table the temperature
+    if (c.extrapolated != outside)
+      throw std::invalid_argument(fmt::format(
+          "corners report: corner {} at {:g} C is marked extrapolated = {}, but {:g} C is {} "
+          "{:g}..{:g} C",
+          c.name, c.temp, c.extrapolated, c.temp, outside ? "outside" : "inside", kit::kTempLow,
+          kit::kTempHigh));
+    const std::string extrapolation =
+        outside ? fmt::format("yes: {:g} C is outside {:g}..{:g} C", c.temp, kit::kTempLow,
+                              kit::kTempHigh)
+                : "no";
     s += fmt::format("| {} | {} | {:.2f} | {:g} | {} | {} | {} |\n", c.name, c.process, c.vdd, c.temp,
                      c.role == "correlation" ? "correlation (the kit ships it)" : "target (not shipped)",
-                     c.index_corner, note);
+                     c.index_corner, extrapolation);
   }
   s += "\n## Shipped corners found\n\n| corner | process | V | C | files |\n|---|---|---|---|---|\n";
   for (const auto& c : shipped) {

@@ -1,3 +1,4 @@
+// reports/corners.md and build/corners.toml from the resolved corners
 #pragma once
 #include <string>
 #include <vector>
@@ -5,11 +6,12 @@
 #include "kit/corners.h"
 
 namespace decor::report {
-// reports/corners.md: the shipped corners found, the corners that are run and their role, and
-// which temperatures are extrapolations (outside -40..125 C).
+// reports/corners.md: corners run with role and extrapolation, shipped corners found
+// Throws std::invalid_argument for a corner whose temperature is not finite or whose extrapolated
+// flag disagrees with its temperature.
 std::string corners_markdown(const std::vector<kit::ShippedCorner>& shipped,
                              const std::vector<kit::Corner>& run, const std::string& lib_dir_label,
                              const std::string& run_id);
-// build/corners.toml: the resolved list that make and the workers read.
+// build/corners.toml: the list that make and the workers read
 std::string corners_toml(const std::vector<kit::Corner>& run);
 }  // namespace decor::report

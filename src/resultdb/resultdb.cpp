@@ -1,5 +1,5 @@
-// Result files (architecture section 5): one SQLite file per run folder, written by one worker,
-// every put its own transaction; merge gathers them; the cache key is xxh3-128 of labelled parts.
+// Result files: one SQLite file per run folder, written by one worker, each put its own
+// transaction. merge gathers them; the cache key is xxh3-128 of length-prefixed labelled parts.
 #include "resultdb/resultdb.h"
 
 #include <sqlite3.h>
@@ -23,7 +23,7 @@ namespace fs = std::filesystem;
 namespace decor::resultdb {
 namespace {
 
-// The columns of `results`, in this order, for the schema check of an opened file.
+// schema check columns, in order
 const char* const kColumns[] = {"key",    "cell",       "corner",    "bench",       "point",
                                 "vals",   "option_set", "converged", "sim_seconds", "run_id"};
 
@@ -49,7 +49,7 @@ constexpr int kBusyTimeoutMs = 10000;
   throw std::runtime_error(msg);
 }
 
-// A prepared statement, finalised on every path out.
+// prepared statement, finalised on every path
 class Stmt {
  public:
   Stmt(sqlite3* db, const char* sql, const std::string& file) {
@@ -78,9 +78,7 @@ void exec(sqlite3* db, const char* sql, const std::string& file) {
   }
 }
 
-// Opens path read-write. create: the file may be made and the table added; otherwise the file
-// must exist and hold the table, and is left in its journal mode. journal: the journal_mode to
-// set ("WAL", "DELETE"), or nullptr to leave it.
+// open read-write; create: make file and table; journal: mode to set, or nullptr
 sqlite3* open_db(const std::string& path, bool create, const char* journal) {
   if (!create && !fs::is_regular_file(path)) fail(path, "no such file");
   sqlite3* db = nullptr;
@@ -91,20 +89,20 @@ sqlite3* open_db(const std::string& path, bool create, const char* journal) {
     fail(path, msg);
   }
   try {
-    // A file whose permissions forbid writing opens read-only; a result file must take puts.
-    // (An input of merge is only read, and may be read-only.)
+    // Refuse a read-only open: SQLite falls back to it where permissions forbid writing, and a
+    // result file must take puts. An input of merge may be read-only.
     if (create && sqlite3_db_readonly(db, "main") != 0) fail(path, "not writable");
     sqlite3_busy_timeout(db, kBusyTimeoutMs);
-    // The first statement reads the header: a file that is not SQLite fails here.
+    // Read the header now: a file that is not SQLite fails only at its first statement.
     exec(db, "SELECT count(*) FROM sqlite_master", path);
     if (journal) {
       const std::string jm = std::string("PRAGMA journal_mode=") + journal;
       exec(db, jm.c_str(), path);
-      // WAL with synchronous=NORMAL: a commit survives a killed process (not a power cut).
+      // synchronous=NORMAL with WAL: a commit survives a killed process, not a power cut.
       exec(db, "PRAGMA synchronous=NORMAL", path);
     }
     if (create) exec(db, kCreate, path);
-    // Schema check: the table exists with exactly the expected columns, in order.
+    // schema check
     Stmt st(db, "PRAGMA table_info(results)", path);
     size_t n = 0;
     int rc;
@@ -141,8 +139,7 @@ bool is_key(const std::string& k) {
   return true;
 }
 
-// Reads the current row of a kSelect statement; a row that does not hold a complete, well-formed
-// result is an error naming the file and key.
+// current row of kSelect; errors name file and key
 Row read_row(sqlite3_stmt* st, const std::string& file) {
   Row r;
   r.key = column_text(st, 0, file, "key");
@@ -206,8 +203,8 @@ std::vector<Row> read_all(sqlite3* db, const std::string& file) {
   return rows;
 }
 
-// Two rows of one key agree when every measured field is equal; run_id and sim_seconds say who
-// computed the row and how long it took, and may differ between two runs of the same point.
+// equal results
+// Ignore run_id and sim_seconds: two runs of the same point differ in them.
 bool same_result(const Row& a, const Row& b) {
   return a.key == b.key && a.cell == b.cell && a.corner == b.corner && a.bench == b.bench &&
          a.point == b.point && a.values == b.values && a.option_set == b.option_set &&
@@ -242,7 +239,7 @@ std::optional<Row> ResultDb::get(const std::string& key) const {
 void ResultDb::put(const Row& row) {
   check_row(row, path_);
   Stmt st(db_, kInsert, path_);
-  // Autocommit: the statement is its own transaction, on disk when put returns.
+  // autocommit, on disk at return
   insert_row(db_, st.get(), row, path_);
 }
 
@@ -250,7 +247,7 @@ std::vector<Row> ResultDb::all() const { return read_all(db_, path_); }
 
 void merge(const std::vector<std::string>& inputs, const std::string& out) {
   if (inputs.empty()) throw std::runtime_error("merge into " + out + ": no input files");
-  // key -> (row, the file it came from); the first file's row is kept.
+  // key -> (row, its file); first file's row kept
   std::map<std::string, std::pair<Row, std::string>> rows;
   for (const auto& in : inputs) {
     if (!fs::is_regular_file(in)) throw std::runtime_error("merge: input file missing: " + in);
@@ -275,8 +272,8 @@ void merge(const std::vector<std::string>& inputs, const std::string& out) {
     }
   }
 
-  // Written to a temporary file beside out, then renamed over it: out is either the old file or
-  // the complete new one. The temporary file uses a rollback journal so that it is one file.
+  // Write a temporary file beside out and rename it over out: out is either the old file or the
+  // complete new one. The temporary file uses a rollback journal so that it is one file.
   static std::atomic<unsigned> counter{0};
   const auto stamp = std::chrono::steady_clock::now().time_since_epoch().count();
   const std::string tmp = out + ".tmp-" + std::to_string(::getpid()) + "-" +
@@ -299,8 +296,7 @@ void merge(const std::vector<std::string>& inputs, const std::string& out) {
       throw;
     }
     if (sqlite3_close(db) != SQLITE_OK) fail(tmp, "cannot close");
-    // A write-ahead log or journal left beside an old out belongs to that file; were it left, it
-    // would be replayed into the new one.
+    // Remove a log or journal left beside the old out: it would be replayed into the new one.
     for (const char* suffix : {"-wal", "-shm", "-journal"}) {
       std::error_code ec;
       fs::remove(out + suffix, ec);
@@ -316,8 +312,8 @@ void merge(const std::vector<std::string>& inputs, const std::string& out) {
 }
 
 std::string key_text(const KeyParts& k) {
-  // Each part: its label, its length in bytes, a newline, the bytes, a newline. The lengths make
-  // the text unambiguous: no content of one part can pass for another part's.
+  // label, byte length, newline, bytes, newline
+  // The lengths keep one part's content from passing for another part's.
   const std::pair<const char*, const std::string*> parts[] = {
       {"deck_text", &k.deck_text},   {"point_state", &k.point_state},
       {"request", &k.request},       {"option_set", &k.option_set},

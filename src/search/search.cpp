@@ -40,7 +40,7 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
   res.value = pass;
   res.fail_side = fail;
 
-  // One simulation; anything but Pass or Fail ends the search with the reason.
+  // one simulation
   std::string error;
   auto eval = [&](double x, Outcome& out) {
     ++res.simulations;
@@ -61,27 +61,19 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
   };
   auto clamp = [&](double x) { return std::min(std::max(x, req.window_lo), req.window_hi); };
 
-  // 1. Both ends of the bracket.
+  // bracket ends
   Outcome at_pass = Outcome::Error, at_fail = Outcome::Error;
   if (!eval(pass, at_pass)) return give_up(error);
   if (!eval(fail, at_fail)) return give_up(error);
 
-  if (at_pass == Outcome::Fail && at_fail == Outcome::Pass)
+  // inverted bracket, no bound
+  const bool inverted = at_pass == Outcome::Fail && at_fail == Outcome::Pass;
+  if (inverted && !req.fail_end_is_bound)
     return give_up("bracket inverted: pass end x=" + fmt_x(pass) + " fails and fail end x=" +
                    fmt_x(fail) + " passes");
 
-  // 2. A fail end that is a hard bound and passes is the value.
-  if (req.fail_end_is_bound && at_fail == Outcome::Pass) {
-    res.ok = true;
-    res.at_bound = true;
-    res.value = fail;
-    res.fail_side = fail;
-    return res;
-  }
-
-  // 3. Widen an end that does not behave: double its distance to the other (anchor) end, within
-  // the window. The last position that misbehaved is on the other side of the threshold, so it
-  // becomes the other end of the bracket.
+  // widening by doubling
+  // The last misbehaving position becomes the other end: it lies across the threshold.
   auto widen = [&](double& end, double& other, Outcome wanted, const char* name) -> bool {
     const double anchor = other;
     Outcome got = wanted == Outcome::Pass ? Outcome::Fail : Outcome::Pass;
@@ -102,12 +94,34 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
     }
     return true;
   };
+
+  // bound passes, pass end fails
+  // Widen the pass end as the general rule does, and fail as not monotonic if it then passes: a
+  // bound is the value only when both ends pass.
+  if (inverted) {
+    const double bound = fail, pass_failed = pass;
+    if (!widen(pass, fail, Outcome::Pass, "pass")) return give_up(error);
+    return give_up("not monotonic: fail end bound x=" + fmt_x(bound) + " passes and pass end x=" +
+                   fmt_x(pass_failed) + " fails (passes at x=" + fmt_x(pass) + " after " +
+                   std::to_string(res.widenings) + " widenings)");
+  }
+
+  // bound passes, pass end passes
+  if (req.fail_end_is_bound && at_fail == Outcome::Pass) {
+    res.ok = true;
+    res.at_bound = true;
+    res.value = fail;
+    res.fail_side = fail;
+    return res;
+  }
+
+  // misbehaving ends
   if (at_pass == Outcome::Fail && !widen(pass, fail, Outcome::Pass, "pass"))
     return give_up(error);
   if (at_fail == Outcome::Pass && !widen(fail, pass, Outcome::Fail, "fail"))
     return give_up(error);
 
-  // 4. Bisection, bounded by a count of steps.
+  // bisection
   while (std::fabs(pass - fail) > req.resolution) {
     if (res.iterations >= req.max_iterations)
       return give_up("iteration limit " + std::to_string(req.max_iterations) + " reached");
@@ -118,7 +132,7 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
     (got == Outcome::Pass ? pass : fail) = mid;
   }
 
-  // 5. Monotonicity: a point a fixed step to the passing side (kept in the window) must pass.
+  // monotonicity probe
   const double dir = pass > fail ? 1.0 : -1.0;
   const double x_probe = clamp(pass + dir * req.probe_step);
   Outcome got = Outcome::Error;

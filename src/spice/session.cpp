@@ -37,7 +37,7 @@ int cb_init(pvecinfoall v, int, void* self) {
 }
 int cb_bg(NG_BOOL, int, void*) { return 0; }
 
-// Strips the "stdout " / "stderr " prefix that the shared library puts before each line.
+// shared library's stream prefix
 std::string strip_stream(const std::string& s) {
   if (s.rfind("stdout ", 0) == 0) return s.substr(7);
   if (s.rfind("stderr ", 0) == 0) return s.substr(7);
@@ -77,7 +77,7 @@ bool is_error_line(const std::string& raw) {
 Session::Session() {
   int rc = ngSpice_Init(cb_char, cb_stat, cb_exit, cb_data, cb_init, cb_bg, this);
   if (rc != 0) throw std::runtime_error("ngSpice_Init failed");
-  // One thread a run (architecture section 7); nothing from HOME is relied on.
+  // One thread a run: workers run in parallel under make -j.
   command("set num_threads=1");
 }
 
@@ -133,7 +133,7 @@ void Session::load(const std::vector<std::string>& deck_lines) {
     if (is_error_line(l)) errors += strip_stream(l) + "\n";
   if (rc != 0 || !errors.empty() || exited_)
     throw std::runtime_error("ngspice could not load the deck:\n" + errors);
-  // The circuit must exist: a deck whose load failed silently has no current circuit.
+  // Check a circuit exists: a load can fail silently and leave none.
   if (!ngSpice_CurPlot()) throw std::runtime_error("ngspice loaded no circuit");
   loaded_ = true;
 }
@@ -163,7 +163,7 @@ RunResult Session::run(const std::vector<std::string>& alters, const std::string
   ++points_run_;
   auto tv = r.vectors.v.find("time");
   r.t_end = (tv != r.vectors.v.end() && !tv->second.empty()) ? tv->second.back() : 0.0;
-  // The plot of this point is not kept (R12).
+  // Destroy the plot: kept plots would grow a worker's memory with every point.
   lines_.clear();
   ngSpice_Command(const_cast<char*>("destroy all"));
   if (exited_) {

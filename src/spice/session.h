@@ -1,7 +1,7 @@
-// One ngspice session through libngspice's shared API (architecture section 2, step 2).
-// A process holds one session: models and netlist loaded once (ngSpice_Circ); each point sets its
-// whole state by alter and runs tran (ngSpice_Command); vectors arrive through SendData; the plot is
-// destroyed after each point; convergence is checked on every point.
+// One ngspice session a process, through libngspice's shared API. Models and netlist load once
+// (ngSpice_Circ); each point sets its whole state by alter and runs tran (ngSpice_Command).
+// Vectors arrive through SendData and each point's plot is destroyed once read. Convergence is
+// judged on every point.
 #pragma once
 #include <map>
 #include <string>
@@ -17,38 +17,37 @@ struct Vectors {
 
 struct RunResult {
   bool converged = false;
-  std::string error;          // why not: the simulator's error lines, or "stopped at t=... of ..."
+  std::string error;          // simulator error lines, or "stopped at t=... of ..."
   Vectors vectors;
-  double seconds = 0;         // simulator wall time of this point
+  double seconds = 0;         // wall time of this point
   double t_end = 0;           // last time point reached
 };
 
 class Session {
  public:
-  // The process's one session (ngSpice_Init is called once).
+  // the process's one session
   static Session& get();
 
-  // Loads the circuit (every line of the deck, the title first). Throws std::runtime_error with the
-  // simulator's messages when the load fails. A second load in one process is allowed (tests) but is
-  // slower; workers load once.
+  // whole deck, title first; errors carry the simulator's lines
+  // A second load in one process works (tests) but is slower: workers load once.
   void load(const std::vector<std::string>& deck_lines);
 
-  // Runs one point: the alter commands, then `tran_command` (ending at t_stop), then reads the
-  // vectors and destroys the plot. An alter or tran that prints an error, a tran that returns
-  // non-zero, or a run that does not reach t_stop gives converged = false with the reason.
+  // one point: alters, tran, vectors, plot destroyed
+  // Not converged, with the reason: an alter or tran that prints an error, a tran returning
+  // non-zero, or a run stopping short of t_stop.
   RunResult run(const std::vector<std::string>& alters, const std::string& tran_command,
                 double t_stop);
 
-  // A raw command; returns the lines it printed. Throws when it reports an error.
+  // raw command, printed lines returned; an error line throws
   std::vector<std::string> command(const std::string& cmd);
 
-  // ngspice's version line ("ngspice-45 : Circuit level simulation program").
+  // version line, "ngspice-45 : ..."
   std::string version();
 
   int points_run() const { return points_run_; }
   bool loaded() const { return loaded_; }
 
-  // Callbacks (public for the C trampolines).
+  // callbacks, public for the C trampolines
   void on_char(const char* line);
   void on_init_data(void* info);
   void on_data(void* values, int count);
@@ -64,7 +63,7 @@ class Session {
   int points_run_ = 0;
 };
 
-// True when a line the simulator printed reports an error that voids a run.
+// printed line that voids a run
 bool is_error_line(const std::string& line);
 
 }  // namespace decor::spice

@@ -1,17 +1,7 @@
-// Each constraint definition of dlxtp_1, and its pin capacitance, against a second simulation timed
-// by hand at one grid point (R1, R3; architecture section 4). The values come from a library this
-// test makes with the decor command (`decor corners`, then `decor char` of dlxtp_1 at tt_025C_1v80,
-// working directory the project root), read with kit::parse_liberty_file. The second simulations
-// are plain `ngspice -b` decks in tests/cases/hand/, written independently of src/bench: the kit's
-// combined models and netlist, .temp 25, Q loaded by 0.0034215700 pF, straight ramps rail to rail
-// in slew / 0.6, times written in the deck from the value under test, results read from .meas lines.
-//
-// The library is made in one folder next to the decor binary (test_app_hand.library/), under a file lock:
-// ctest runs each test in its own process, and the first one characterises (100 to 130 s at one
-// core); the others wait for the lock and rerun `decor char`, which then reads every point from its
-// result file (the cache key holds the deck, the point, the option set, ngspice's version, the kit
-// record and the keyed sources' hash, so a changed build simulates again).
-#include <stdexcept>
+// Constraint definitions and pin capacitance of dlxtp_1 against second simulations timed by hand.
+// The values under test come from `decor point` at tt_025C_1v80 (only the entries checked, one
+// session); the hand decks in tests/cases/hand/ are plain `ngspice -b` runs that share no code
+// with src/bench.
 #include <fcntl.h>
 #include <gtest/gtest.h>
 #include <sys/file.h>
@@ -26,27 +16,38 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <nlohmann/json.hpp>
 #include <optional>
 #include <random>
 #include <regex>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
-#include "kit/liberty.h"
-
 namespace fs = std::filesystem;
-using decor::kit::Group;
 
 namespace {
 
 constexpr double kVdd = 1.8;
 constexpr double kNs = 1e-9;
 constexpr double kPs = 1e-12;
-constexpr double kPushout = 1.10;    // the criteria of architecture section 4
+constexpr double kPushout = 1.10;    // criteria of the library header
 constexpr double kGlitch = 0.10;
 const char* kCell = "sky130_fd_sc_hd__dlxtp_1";
 const char* kCorner = "tt_025C_1v80";
+
+// entries under test: arc@index values, as `decor point` takes them
+const char* kEntries[] = {
+    "D/GATE/setup_falling@0.01,0.01",
+    "D/GATE/hold_falling@0.01,0.01",
+    "Q/D/combinational@0.01,0.0034215700",
+    "Q/GATE/rising_edge@0.01,0.0034215700",
+    "GATE/GATE/min_pulse_width@0.01",
+    "GATE/GATE/min_pulse_width@1.5",
+    "D//capacitance@0",
+    "GATE//capacitance@0",
+};
 
 std::string pdk_root() {
   const char* r = std::getenv("PDK_ROOT");
@@ -68,16 +69,25 @@ int shell(const std::string& cmd) {
   return WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
 }
 
-// ---- the library under test
+// ---- the values under test
 
-struct Library {
-  std::optional<Group> lib;
+struct Points {
+  std::map<std::string, std::map<std::string, double>> values;   // entry -> table -> value
   std::string error;
+  double at(const std::string& entry, const std::string& table) const {
+    auto e = values.find(entry);
+    if (e == values.end()) throw std::runtime_error("decor point gave no entry " + entry);
+    auto t = e->second.find(table);
+    if (t == e->second.end()) throw std::runtime_error("decor point gave no " + table + " for " + entry);
+    return t->second;
+  }
 };
 
-Library make_library() {
-  Library out;
-  const fs::path t = fs::path(DECOR_BINARY).parent_path() / "test_app_hand.library";
+// One folder next to the decor binary, under a file lock: ctest runs each test in its own process;
+// the first simulates, the others read every point from its result file.
+Points make_points() {
+  Points out;
+  const fs::path t = fs::path(DECOR_BINARY).parent_path() / "test_app_hand.points";
   fs::create_directories(t);
   const int fd = ::open((t / "lock").c_str(), O_CREAT | O_RDWR, 0644);
   if (fd < 0 || ::flock(fd, LOCK_EX) != 0) {
@@ -91,19 +101,31 @@ Library make_library() {
   if (rc != 0) {
     out.error = "decor corners failed: " + read(t / "corners.log");
   } else {
-    rc = shell(cd + decor + " char --cell " + kCell + " --corner " + kCorner + " --run-root " +
-               quote((t / "run").string()) + " --out-root " + quote((t / "cells").string()) +
-               " --corners " + quote((t / "corners.toml").string()) + " >" +
-               quote((t / "char.log").string()) + " 2>&1");
-    const fs::path lib = t / "cells" / kCorner / (std::string(kCell) + ".lib");
-    if (rc != 0 || !fs::exists(lib)) {
-      out.error = "decor char failed (" + std::to_string(rc) + "): " + read(t / "char.log");
+    std::string entries;
+    for (const char* e : kEntries) entries += " --entry " + quote(e);
+    rc = shell(cd + decor + " point --cell " + kCell + " --corner " + kCorner + " --run-root " +
+               quote((t / "run").string()) + " --corners " + quote((t / "corners.toml").string()) +
+               entries + " >" + quote((t / "point.json").string()) + " 2>" +
+               quote((t / "point.log").string()));
+    if (rc != 0) {
+      out.error = "decor point failed (" + std::to_string(rc) + "): " + read(t / "point.log");
     } else {
       try {
-        out.lib = decor::kit::parse_liberty_file(lib.string());
-        std::cout << "decor char: " << read(t / "char.log");
+        std::istringstream ss(read(t / "point.json"));
+        for (std::string line; std::getline(ss, line);) {
+          const auto j = nlohmann::json::parse(line);
+          std::string at;
+          for (const auto& x : j.at("at")) {
+            char b[32];
+            std::snprintf(b, sizeof b, "%.10g", x.get<double>());
+            at += (at.empty() ? "" : ",") + std::string(b);
+          }
+          auto& v = out.values[j.at("arc").get<std::string>() + "@" + at];
+          for (const auto& [k, x] : j.at("values").items()) v[k] = x.get<double>();
+        }
+        std::cout << "decor point: " << read(t / "point.log");
       } catch (const std::exception& e) {
-        out.error = e.what();
+        out.error = std::string("decor point output: ") + e.what();
       }
     }
   }
@@ -112,58 +134,9 @@ Library make_library() {
   return out;
 }
 
-// Made once per test process.
-const Library& library() {
-  static const Library lib = make_library();
-  return lib;
-}
-
-const Group* cell_of(const Group& lib) { return lib.child("cell", kCell); }
-
-const Group* pin_of(const Group& lib, const std::string& pin) {
-  const Group* c = cell_of(lib);
-  return c ? c->child("pin", pin) : nullptr;
-}
-
-const Group* timing_of(const Group& lib, const std::string& pin, const std::string& related,
-                       const std::string& type) {
-  const Group* p = pin_of(lib, pin);
-  if (!p) return nullptr;
-  for (const Group* t : p->children("timing"))
-    if (t->value("related_pin") == related && t->value("timing_type") == type) return t;
-  return nullptr;
-}
-
-// values[row][col] of a table, with its index values checked (library units: ns, pF).
-double table_at(const Group& lib, const std::string& pin, const std::string& related,
-                const std::string& type, const std::string& table, size_t i, double idx1,
-                std::optional<size_t> j = std::nullopt, double idx2 = 0) {
-  const Group* t = timing_of(lib, pin, related, type);
-  if (!t) throw std::runtime_error("no timing " + pin + "/" + related + "/" + type);
-  const Group* g = t->child(table);
-  if (!g) throw std::runtime_error("no " + table + " in " + t->where());
-  const auto i1 = decor::kit::numbers(*g->attr("index_1"), g->where());
-  if (i >= i1.size() || std::abs(i1[i] - idx1) > 1e-9)
-    throw std::runtime_error(table + ": index_1 is not " + std::to_string(idx1) + " at " + g->where());
-  size_t cols = 1, col = 0;
-  if (j) {
-    const auto i2 = decor::kit::numbers(*g->attr("index_2"), g->where());
-    if (*j >= i2.size() || std::abs(i2[*j] - idx2) > 1e-9)
-      throw std::runtime_error(table + ": index_2 is not " + std::to_string(idx2) + " at " + g->where());
-    cols = i2.size();
-    col = *j;
-  }
-  const auto v = decor::kit::numbers(*g->attr("values"), g->where());
-  if (v.size() != i1.size() * cols) throw std::runtime_error(table + ": values of the wrong size at " + g->where());
-  return v[i * cols + col];
-}
-
-double pin_number(const Group& lib, const std::string& pin, const std::string& attr) {
-  const Group* p = pin_of(lib, pin);
-  if (!p) throw std::runtime_error("no pin " + pin);
-  auto v = p->number(attr);
-  if (!v) throw std::runtime_error("pin " + pin + " has no " + attr);
-  return *v;
+const Points& points() {
+  static const Points p = make_points();
+  return p;
 }
 
 // ---- the hand decks
@@ -248,10 +221,9 @@ Meas run_deck(const std::string& name, const std::map<std::string, std::string>&
   return m;
 }
 
-#define LIBRARY_OR_FAIL(lib)                                   \
-  const Library& lib##_made = library();                       \
-  ASSERT_TRUE(lib##_made.lib.has_value()) << lib##_made.error; \
-  const Group& lib = *lib##_made.lib
+#define POINTS_OR_FAIL(pts)              \
+  const Points& pts = points();          \
+  ASSERT_TRUE(pts.error.empty()) << pts.error
 
 }  // namespace
 
@@ -259,12 +231,12 @@ Meas run_deck(const std::string& name, const std::map<std::string, std::string>&
 // GATE's closing 50% point is stored (Q within 1.10x the reference D->Q delay, kept after the close);
 // S - 10 ps is not. A setup measured against the opening edge, or off by a factor of 2, fails here.
 TEST(HandSetup, SetupFallingRiseAgainstTheClosingEdge) {
-  LIBRARY_OR_FAIL(lib);
-  const double s = table_at(lib, "D", "GATE", "setup_falling", "rise_constraint", 0, 0.01, 0, 0.01);
+  POINTS_OR_FAIL(pts);
+  const double s = pts.at("D/GATE/setup_falling@0.01,0.01", "rise_constraint");
   std::cout << "setup_falling rise_constraint (0.01, 0.01) = " << s << " ns\n";
   const Meas m = run_deck("setup_falling.sp", {{"SETUP_NS", num(s)}});
   const double d_ref = m.at("d_ref");
-  // Pass side.
+  // pass side
   ASSERT_TRUE(m.has("d_pass")) << "Q never rose with D " << s * 1e3 + 10 << " ps before the close";
   const double d_pass = m.at("d_pass");
   std::cout << "reference D->Q " << d_ref / kPs << " ps; S+10 ps: D->Q " << d_pass / kPs
@@ -282,8 +254,8 @@ TEST(HandSetup, SetupFallingRiseAgainstTheClosingEdge) {
   EXPECT_FALSE(f_in_time && f_kept) << "D " << s * 1e3 - 10 << " ps before the close was stored in time";
   // The reference is the D->Q arc of the delay bench at the same slew and load: cell_rise and
   // rise_transition of Q/D at (0.01 ns, 0.0034215700 pF), within 3% (a swapped edge is 50% off).
-  const double cr = table_at(lib, "Q", "D", "combinational", "cell_rise", 0, 0.01, 2, 0.0034215700);
-  const double rt = table_at(lib, "Q", "D", "combinational", "rise_transition", 0, 0.01, 2, 0.0034215700);
+  const double cr = pts.at("Q/D/combinational@0.01,0.00342157", "cell_rise");
+  const double rt = pts.at("Q/D/combinational@0.01,0.00342157", "rise_transition");
   std::cout << "cell_rise Q/D " << cr << " ns, hand " << d_ref / kNs << " ns; rise_transition " << rt
             << " ns, hand " << m.at("s_ref") / kNs << " ns\n";
   EXPECT_NEAR(d_ref / kNs, cr, 0.03 * cr);
@@ -293,8 +265,8 @@ TEST(HandSetup, SetupFallingRiseAgainstTheClosingEdge) {
 // hold_falling rise_constraint H at slews 0.01/0.01: D rising H + 10 ps after the closing edge
 // leaves Q low (no excursion above 10% of 1.8 V); at H - 10 ps Q moves above 10%.
 TEST(HandHold, HoldFallingRiseKeepsTheOldValue) {
-  LIBRARY_OR_FAIL(lib);
-  const double h = table_at(lib, "D", "GATE", "hold_falling", "rise_constraint", 0, 0.01, 0, 0.01);
+  POINTS_OR_FAIL(pts);
+  const double h = pts.at("D/GATE/hold_falling@0.01,0.01", "rise_constraint");
   std::cout << "hold_falling rise_constraint (0.01, 0.01) = " << h << " ns\n";
   const Meas m = run_deck("hold_falling.sp", {{"HOLD_NS", num(h)}});
   // The deck placed D where the value says (50% to 50%).
@@ -310,9 +282,9 @@ TEST(HandHold, HoldFallingRiseKeepsTheOldValue) {
 // D) within 1.10x the wide-pulse GATE->Q delay and keeps it; W - 10 ps does not for at least one D
 // edge. At slew 1.5 ns the value is the ramp bound 1.5 / 0.6 = 2.5 ns, and that pulse stores.
 TEST(HandPulse, MinPulseWidthOfGate) {
-  LIBRARY_OR_FAIL(lib);
-  const double w1 = table_at(lib, "GATE", "GATE", "min_pulse_width", "rise_constraint", 0, 0.01);
-  const double w3 = table_at(lib, "GATE", "GATE", "min_pulse_width", "rise_constraint", 2, 1.5);
+  POINTS_OR_FAIL(pts);
+  const double w1 = pts.at("GATE/GATE/min_pulse_width@0.01", "rise_constraint");
+  const double w3 = pts.at("GATE/GATE/min_pulse_width@1.5", "rise_constraint");
   std::cout << "min_pulse_width GATE: " << w1 << " ns at slew 0.01, " << w3 << " ns at slew 1.5\n";
   EXPECT_NEAR(w3, 1.5 / 0.6, 1e-9);
   EXPECT_GT(w1, 0.01 / 0.6);   // not at its own ramp bound
@@ -320,7 +292,7 @@ TEST(HandPulse, MinPulseWidthOfGate) {
   EXPECT_NEAR(m.at("wp"), w1 * kNs + 10 * kPs, 0.05 * kPs);
   EXPECT_NEAR(m.at("wn"), w1 * kNs - 10 * kPs, 0.05 * kPs);
   EXPECT_NEAR(m.at("wb"), 2.5 * kNs, 0.05 * kPs);
-  // Reference GATE->Q delays after a wide pulse.
+  // reference GATE->Q delays after a wide pulse
   const double r1r = m.at("tq1r") - m.at("tg1"), r1f = m.at("tq1f") - m.at("tg1");
   const double r2r = m.at("tq2r") - m.at("tg2"), r2f = m.at("tq2f") - m.at("tg2");
   // "Stores and propagates": Q crosses 50% the new way within 1.10x the reference, never crosses
@@ -352,8 +324,8 @@ TEST(HandPulse, MinPulseWidthOfGate) {
   EXPECT_EQ(stores("br", "tgb", r2r, true), "") << "2.5 ns at slew 1.5, D rising";
   EXPECT_EQ(stores("bf", "tgb", r2f, false), "") << "2.5 ns at slew 1.5, D falling";
   // The wide-pulse delays are the GATE->Q rising_edge arc at (0.01 ns, 0.0034215700 pF): within 3%.
-  const double cr = table_at(lib, "Q", "GATE", "rising_edge", "cell_rise", 0, 0.01, 2, 0.0034215700);
-  const double cf = table_at(lib, "Q", "GATE", "rising_edge", "cell_fall", 0, 0.01, 2, 0.0034215700);
+  const double cr = pts.at("Q/GATE/rising_edge@0.01,0.00342157", "cell_rise");
+  const double cf = pts.at("Q/GATE/rising_edge@0.01,0.00342157", "cell_fall");
   std::cout << "GATE->Q cell_rise " << cr << " ns (hand " << r1r / kNs << "), cell_fall " << cf
             << " ns (hand " << r1f / kNs << ")\n";
   EXPECT_NEAR(r1r / kNs, cr, 0.03 * cr);
@@ -363,8 +335,8 @@ TEST(HandPulse, MinPulseWidthOfGate) {
 // Pin capacitance: charge that D's source delivers over its rise ramp (slew 0.1224745 ns), over
 // the 1.8 V swing, with the latch closed; within 3% of rise_capacitance (a factor of 2 is 50% off).
 TEST(HandCapacitance, DRiseChargeOverTheRamp) {
-  LIBRARY_OR_FAIL(lib);
-  const double c_lib = pin_number(lib, "D", "rise_capacitance");
+  POINTS_OR_FAIL(pts);
+  const double c_lib = pts.at("D//capacitance@0", "rise_capacitance");
   const Meas m = run_deck("capacitance.sp", {});
   const double c_hand = -m.at("qd_rise") / kVdd / 1e-12;
   const double c_tail = -m.at("qd_rise_tail") / kVdd / 1e-12;
@@ -377,13 +349,13 @@ TEST(HandCapacitance, DRiseChargeOverTheRamp) {
 // The other capacitance figures by the same definition (charge over the ramp alone): D fall,
 // GATE rise, GATE fall, each within 3%.
 TEST(HandCapacitance, FallAndGateChargeOverTheRamp) {
-  LIBRARY_OR_FAIL(lib);
+  POINTS_OR_FAIL(pts);
   const Meas m = run_deck("capacitance.sp", {});
   struct Case { const char* pin; const char* attr; const char* q; double sign; };
   for (const Case& k : {Case{"D", "fall_capacitance", "qd_fall", 1.0},
                         Case{"GATE", "rise_capacitance", "qg_rise", -1.0},
                         Case{"GATE", "fall_capacitance", "qg_fall", 1.0}}) {
-    const double c_lib = pin_number(lib, k.pin, k.attr);
+    const double c_lib = pts.at(std::string(k.pin) + "//capacitance@0", k.attr);
     const double c_hand = k.sign * m.at(k.q) / kVdd / 1e-12;
     const double c_tail = k.sign * m.at(std::string(k.q) + "_tail") / kVdd / 1e-12;
     std::cout << k.pin << " " << k.attr << " " << c_lib << " pF; hand, over the ramp " << c_hand

@@ -1,6 +1,5 @@
-// A worker restarts its session after a fixed count of points (R12) and the next process resumes
-// from the result file: the library equals the one of a run without restarts (architecture
-// section 8, a killed worker). Runs the decor binary on a reduced declaration of dlxtp_1
+// A worker restarted after a fixed count of points resumes from its result file with the values of
+// a run without restarts. Runs the decor binary on a reduced declaration of dlxtp_1
 // (tests/cases/app/config: the two capacitance benches).
 #include <gtest/gtest.h>
 

@@ -1,10 +1,8 @@
-// The runner, its cache and deck rendering (src/bench/runner.*, deck.*; architecture section 5, R2):
-// point B after a cached point A equals point B after a fresh load; a cached value is never
-// answered for another corner or option set; a change to the keyed sources changes the key; a
-// template with an unknown field fails naming it; the rendered deck holds no absolute path.
+// The runner, its cache key and deck rendering.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
@@ -17,6 +15,7 @@
 #include <string>
 
 #include "bench/characterise.h"
+#include "bench/pulse.h"
 #include "bench/deck.h"
 #include "bench/runner.h"
 #include "config/cellspec.h"
@@ -168,7 +167,7 @@ double num(const json& j, const char* k) {
 
 }  // namespace
 
-// ---- R2: point B after a cached point A equals point B after a fresh load
+// ---- point B after a cached point A equals point B after a fresh load
 
 TEST(RunnerCache, PointAfterCachedPointEqualsPointAfterFreshLoad) {
   TempDir tmp;
@@ -234,7 +233,7 @@ TEST(RunnerCache, PointAfterCachedPointEqualsPointAfterFreshLoad) {
   EXPECT_LT(num(b1, "d_fall"), 0.5 * kNs);
 
   // The check can fail: B's D alter alone, sent after A's complete state, runs at A's GATE and
-  // load and gives another answer (the fault R2 describes).
+  // load and gives another answer.
   auto& ses = spice::Session::get();
   auto full_a = ses.run(a.p.alters(), a.p.tran(), a.p.t_stop);
   ASSERT_TRUE(full_a.converged) << full_a.error;
@@ -417,39 +416,58 @@ TEST(RunnerCache, FailedPointIsReadBackAsAnError) {
 
 // ---- the keyed sources: a change of one byte changes the hash; the build's hash is the tree's
 
-TEST(SourceHash, OneByteOfMeasureChangesTheHash) {
+std::vector<std::string> keyed_folders() {
+  std::vector<std::string> out;
+  std::string list = DECOR_KEYED_FOLDER_LIST;
+  for (size_t at = 0; at <= list.size();) {
+    const size_t comma = std::min(list.find(',', at), list.size());
+    if (comma > at) out.push_back(list.substr(at, comma - at));
+    at = comma + 1;
+  }
+  return out;
+}
+
+TEST(SourceHash, EveryValueChangingFolderIsKeyedAndTheWriterIsNot) {
+  const auto folders = keyed_folders();
+  for (const char* f : {"src/kit", "src/config", "src/measure", "src/search", "src/resultdb",
+                        "src/spice", "src/bench", "templates"})
+    EXPECT_NE(std::find(folders.begin(), folders.end(), f), folders.end()) << f << " is not keyed";
+  for (const char* f : {"src/liberty", "src/report", "src/app"})
+    EXPECT_EQ(std::find(folders.begin(), folders.end(), f), folders.end()) << f << " is keyed";
+}
+
+TEST(SourceHash, OneByteOfMeasureOrKitChangesTheHash) {
   TempDir tmp;
-  const std::vector<std::string> folders = {"src/measure", "src/search", "src/spice", "src/bench",
-                                            "templates"};
+  const auto folders = keyed_folders();
   for (const auto& f : folders) {
     fs::create_directories(tmp.path() / f);
     fs::copy(src(f), tmp.path() / f, fs::copy_options::recursive);
   }
   const std::string real = resultdb::hash_sources(DECOR_SOURCE_DIR, folders);
   const std::string copy = resultdb::hash_sources(tmp.path().string(), folders);
-  // No absolute path enters the hash: the copy elsewhere hashes the same.
+  // no absolute path enters the hash
   EXPECT_EQ(copy, real);
-  const fs::path m = tmp.path() / "src/measure/measure.cpp";
-  std::string text = bench::read_text(m.string());
-  ASSERT_GT(text.size(), 100u);
-  const size_t at = text.size() / 2;
-  const char old = text[at];
-  text[at] = old == 'x' ? 'y' : 'x';
-  { std::ofstream(m, std::ios::binary) << text; }
-  const std::string changed = resultdb::hash_sources(tmp.path().string(), folders);
-  EXPECT_NE(changed, real);
-  text[at] = old;
-  { std::ofstream(m, std::ios::binary) << text; }
-  EXPECT_EQ(resultdb::hash_sources(tmp.path().string(), folders), real);
-  // A file added to search/ changes it too; a missing folder is an error.
+  for (const char* rel : {"src/measure/measure.cpp", "src/kit/liberty.cpp"}) {
+    const fs::path m = tmp.path() / rel;
+    std::string text = bench::read_text(m.string());
+    ASSERT_GT(text.size(), 100u);
+    const size_t at = text.size() / 2;
+    const char old = text[at];
+    text[at] = old == 'x' ? 'y' : 'x';
+    { std::ofstream(m, std::ios::binary) << text; }
+    EXPECT_NE(resultdb::hash_sources(tmp.path().string(), folders), real) << rel;
+    text[at] = old;
+    { std::ofstream(m, std::ios::binary) << text; }
+    EXPECT_EQ(resultdb::hash_sources(tmp.path().string(), folders), real) << rel;
+  }
+  // an added file changes it too; a missing folder is an error
   { std::ofstream(tmp.path() / "src/search/extra.h") << "// extra\n"; }
   EXPECT_NE(resultdb::hash_sources(tmp.path().string(), folders), real);
   EXPECT_THROW(resultdb::hash_sources(tmp.path().string(), {"src/nosuch"}), std::runtime_error);
 }
 
 TEST(SourceHash, BuiltCodeHashIsTheHashOfTheSourceTree) {
-  const std::string tree = resultdb::hash_sources(
-      DECOR_SOURCE_DIR, {"src/measure", "src/search", "src/spice", "src/bench", "templates"});
+  const std::string tree = resultdb::hash_sources(DECOR_SOURCE_DIR, keyed_folders());
   EXPECT_EQ(std::string(resultdb::built_code_hash()), tree)
       << "the binary was built from other sources than the tree holds";
 }

@@ -1,5 +1,4 @@
-// Liberty reader (src/kit/liberty.*): syntax, errors with file:line, header facts, and the kit's
-// own tt_025C_1v80 file read through it.
+// Liberty reader: syntax, errors at FILE:LINE, header facts, the kit's tt_025C_1v80 file
 #include <stdexcept>
 #include <gtest/gtest.h>
 
@@ -26,7 +25,7 @@ std::string kit_lib_dir() {
 
 std::string tt_file() { return kit_lib_dir() + "/sky130_fd_sc_hd__tt_025C_1v80.lib"; }
 
-// Runs f, which must throw LibertyError; returns its message.
+// message of the LibertyError that f must throw
 std::string error_of(const std::function<void()>& f) {
   try {
     f();
@@ -40,7 +39,7 @@ std::string error_of(const std::function<void()>& f) {
   return "";
 }
 
-// The message must start with "FILE:LINE: ".
+// message starts with "FILE:LINE: "
 void expect_at(const std::string& msg, const std::string& file, int line) {
   std::string head = file + ":" + std::to_string(line) + ": ";
   EXPECT_EQ(msg.rfind(head, 0), 0u) << "message: " << msg << "\nexpected to start with: " << head;
@@ -65,7 +64,7 @@ TEST(LibertySyntax, AcceptedConstructs) {
   EXPECT_EQ(lib.file, f);
   EXPECT_EQ(lib.where(), f + ":4");
 
-  // define(...) is a complex attribute with its three values.
+  // define(...): complex, three values
   const Attr* d = lib.attr("define");
   ASSERT_NE(d, nullptr);
   EXPECT_TRUE(d->complex);
@@ -74,7 +73,7 @@ TEST(LibertySyntax, AcceptedConstructs) {
   ASSERT_NE(lib.attr("define_group"), nullptr);
   EXPECT_EQ(lib.attr("define_group")->values.size(), 2u);
 
-  // A simple attribute with no ';' at the end of its line, and one with a bare word.
+  // no ';' at the end of the line; a bare word
   EXPECT_EQ(lib.value("time_unit"), "1ns");
   EXPECT_FALSE(lib.attr("time_unit")->complex);
   EXPECT_EQ(lib.attr("time_unit")->line, 7);
@@ -82,7 +81,7 @@ TEST(LibertySyntax, AcceptedConstructs) {
   EXPECT_EQ(lib.attr("voltage_unit")->line, 8);
   EXPECT_EQ(lib.value("bus_naming_style"), "%s[%d]");
 
-  // Complex attributes with bare and quoted values.
+  // complex, bare and quoted values
   const Attr* cap = lib.attr("capacitive_load_unit");
   ASSERT_NE(cap, nullptr);
   EXPECT_TRUE(cap->complex);
@@ -91,7 +90,7 @@ TEST(LibertySyntax, AcceptedConstructs) {
   ASSERT_NE(fl, nullptr);
   EXPECT_EQ(fl->values, (std::vector<std::string>{"1", "23.2746"}));
 
-  // A comment between a value and its ';', and a continuation after ':'.
+  // comment before ';', continuation after ':'
   EXPECT_EQ(lib.number("revision"), 1.0);
   EXPECT_EQ(lib.number("nom_temperature"), 25.0);
   EXPECT_EQ(lib.attr("nom_temperature")->line, 13);
@@ -113,19 +112,19 @@ TEST(LibertySyntax, AcceptedConstructs) {
   EXPECT_TRUE(t.names.empty());
   EXPECT_EQ(t.line, 28);
   const Group& cr = only_child(t, "cell_rise", "del_2_2");
-  // A continuation inside a string joins the two lines.
+  // continuation inside a string
   const Attr* i1 = cr.attr("index_1");
   ASSERT_NE(i1, nullptr);
   EXPECT_EQ(i1->values.size(), 1u);
   EXPECT_EQ(numbers(*i1, cr.where()), (std::vector<double>{0.01, 0.5}));
   EXPECT_EQ(i1->line, 31);
   EXPECT_EQ(cr.attr("index_2")->line, 33);  // the line count went on past the continuation
-  // values over two strings joined by a continuation: two values, four numbers.
+  // values over two continued strings: two values, four numbers
   const Attr* v = cr.attr("values");
   ASSERT_NE(v, nullptr);
   EXPECT_EQ(v->values, (std::vector<std::string>{"0.1, 0.2", "0.3, 0.4"}));
   EXPECT_EQ(numbers(*v, cr.where()), (std::vector<double>{0.1, 0.2, 0.3, 0.4}));
-  // A bus range keeps its ':' inside the name.
+  // bus range keeps its ':'
   const Group& bus = only_child(cell, "bus", "D");
   EXPECT_EQ(only_child(bus, "pin", "D[3:0]").value("direction"), "input");
   EXPECT_EQ(bus.line, 39);
@@ -161,7 +160,7 @@ TEST(LibertyErrors, UnterminatedStringAtItsOpeningLine) {
   std::string m = error_of([&] { parse_liberty_file(f); });
   expect_at(m, f, 5);
   EXPECT_NE(m.find("unterminated string"), std::string::npos) << m;
-  // At the end of the file too.
+  // at the end of the file too
   m = error_of([] { parse_liberty_text("library (x) {\n  a : \"b", "eof.lib"); });
   expect_at(m, "eof.lib", 2);
   EXPECT_NE(m.find("unterminated string"), std::string::npos) << m;
@@ -196,7 +195,7 @@ TEST(LibertyErrors, EndOfFileInsideAGroup) {
 }
 
 TEST(LibertyErrors, SmallCases) {
-  // Each: text, line of the error.
+  // text, line of the error
   const std::vector<std::pair<std::string, int>> bad = {
       {"", 1},                                            // empty file
       {"/* only a comment */\n", 2},                      // no library group
@@ -271,7 +270,7 @@ TEST(LibertyHeader, StopsAtTheFirstCell) {
   EXPECT_TRUE(h.children("cell").empty());
   EXPECT_NE(h.child("operating_conditions", "tt_025C_1v80"), nullptr);
   EXPECT_EQ(h.value("slew_upper_threshold_pct_rise"), "80.00000000");
-  // The whole file holds a garbled second cell, which the header scan does not read.
+  // garbled second cell, not read by the header scan
   std::string m = error_of([&] { parse_liberty_file(f); });
   expect_at(m, f, 59);
 }
@@ -325,7 +324,7 @@ TEST(LibertyHeader, BadTemplateIndexAtItsLine) {
 TEST(LibertyHeader, OtherMissingOrBadFacts) {
   std::ifstream in(cases() + "/header_small.lib");
   std::string good((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-  // The header only: up to the first cell, then the library's '}'.
+  // header only: up to the first cell, then the library's '}'
   good = good.substr(0, good.find("\n    cell (")) + "\n}\n";
   ASSERT_NO_THROW(read_header(parse_liberty_text(good, "h.lib")));
   auto with = [&](const std::string& from, const std::string& to) {
@@ -354,7 +353,7 @@ TEST(LibertyHeader, OtherMissingOrBadFacts) {
     std::string m = error_of([&] { read_header(parse_liberty_text(t, "h.lib")); });
     EXPECT_EQ(m.rfind("h.lib:", 0), 0u) << "edit " << from << " -> " << to << " gave: " << m;
   }
-  // Liberty's default when slew_derate_from_library is absent is 1.0.
+  // slew_derate_from_library absent: 1.0
   HeaderFacts h = read_header(
       parse_liberty_text(with("slew_derate_from_library : 1.0000000000;", ""), "h.lib"));
   EXPECT_EQ(h.slew_derate_from_library, 1.0);
@@ -364,8 +363,7 @@ TEST(LibertyHeader, OtherMissingOrBadFacts) {
 }
 
 TEST(LibertyHeader, HeaderLongerThanTheFirstRead) {
-  // A header of several hundred KB (a long comment and a long string across the first read's
-  // boundary) is read whole before the first cell; the cell after it is garbled and not read.
+  // several hundred KB of header across the first read; garbled cell after it, not read
   std::string text = "library (long) {\n  /*";
   text += std::string(100000, 'c');
   text += "*/\n  note : \"";
@@ -379,7 +377,7 @@ TEST(LibertyHeader, HeaderLongerThanTheFirstRead) {
   Group h = parse_liberty_header(path.string());
   EXPECT_EQ(h.number("last"), 7.0);
   EXPECT_EQ(numbers(*h.attr("note"), h.where()).size(), 30001u);
-  // Without a cell, the scan reads to the end and checks it.
+  // no cell: read to the end and checked
   {
     std::ofstream out(path);
     out << "library (x) {\n  a : 1;\n" << std::string(200000, ' ') << "\n}\n}\n";
@@ -397,7 +395,7 @@ TEST(LibertyHeader, HeaderLongerThanTheFirstRead) {
 // ---- the kit's own file ----
 
 TEST(LibertyKit, HeaderFactsOfTt025C1v80) {
-  // Speed is the benchmark's business, never a timed test: here only that no cell was read.
+  // Time nothing here, only check that no cell was read: speed is the benchmark's business.
   Group lib = parse_liberty_header(tt_file());
   EXPECT_TRUE(lib.children("cell").empty());
   HeaderFacts h = read_header(lib);
@@ -444,7 +442,7 @@ TEST(LibertyKit, HeaderFactsOfTt025C1v80) {
 TEST(LibertyKit, WholeTt025C1v80AndDlxtp1) {
   Group lib = parse_liberty_file(tt_file());
   EXPECT_GT(lib.children("cell").size(), 400u);
-  // The whole file and the header scan agree on the header.
+  // whole file and header scan agree
   EXPECT_EQ(read_header(lib).templates.size(),
             read_header(parse_liberty_header(tt_file())).templates.size());
 
@@ -464,7 +462,7 @@ TEST(LibertyKit, WholeTt025C1v80AndDlxtp1) {
   for (const Group* t : q.children("timing")) {
     related.push_back(t->value("related_pin"));
     types.push_back(t->value("timing_type"));
-    // Every delay table of the arc reads as 7 x 7 numbers on the del_1_7_7 template.
+    // every delay table: 7 x 7 on del_1_7_7
     for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
       const Group* tb = t->child(table);
       ASSERT_NE(tb, nullptr) << table;
@@ -476,7 +474,7 @@ TEST(LibertyKit, WholeTt025C1v80AndDlxtp1) {
   EXPECT_EQ(related, (std::vector<std::string>{"D", "GATE"}));
   EXPECT_EQ(types, (std::vector<std::string>{"combinational", "rising_edge"}));
 
-  // D's constraint arcs against GATE's falling edge.
+  // D's constraint arcs against GATE's falling edge
   const Group& d = only_child(cell, "pin", "D");
   std::vector<std::string> dtypes;
   for (const Group* t : d.children("timing")) {

@@ -1,4 +1,4 @@
-// Shipped-corner scan and target resolution (src/kit/corners.*; architecture step 1, review R5).
+// shipped-corner scan and target resolution
 #include <stdexcept>
 #include <gtest/gtest.h>
 
@@ -48,7 +48,7 @@ const ShippedCorner* find(const std::vector<ShippedCorner>& v, const std::string
   return nullptr;
 }
 
-// The real kit's shipped list, read once.
+// the real kit's shipped list, read once
 const std::vector<ShippedCorner>& kit() {
   static const std::vector<ShippedCorner> k = scan_shipped(kit_lib_dir(), kLib);
   return k;
@@ -58,7 +58,7 @@ const std::vector<std::string> kAlways = {"tt_025C_1v80"};
 
 Target target(const std::string& p, double v, double t) { return Target{p, v, t, "test"}; }
 
-// Resolves one target against the real kit; returns the corner made of it (the last one).
+// one target resolved against the real kit: the last corner
 Corner resolve_one(const std::string& p, double v, double t) {
   std::vector<Corner> r = resolve_corners(kit(), kAlways, {target(p, v, t)});
   if (r.empty()) throw std::runtime_error("no corners");
@@ -116,7 +116,7 @@ TEST(ScanShipped, OwnFolderWithATwin) {
   EXPECT_EQ(ss->temp, 100.0);
   EXPECT_EQ(ss->files.size(), 1u);
   ASSERT_NE(find(s, "tt_025C_1v80"), nullptr);
-  // Another library's prefix lists nothing here.
+  // another library's prefix lists nothing
   std::string m = error_of([&] { scan_shipped(dir, "sky130_fd_sc_hdll"); });
   EXPECT_TRUE(contains(m, "no sky130_fd_sc_hdll__*.lib")) << m;
 }
@@ -192,7 +192,7 @@ TEST(ScanShipped, KitCorners) {
   ASSERT_NE(tt, nullptr);
   EXPECT_EQ(tt->vdd, 1.8);
   EXPECT_EQ(tt->temp, 25.0);
-  // Every shipped file says process : 1.0; the scan takes the process from the name.
+  // every shipped file says process : 1.0; the process comes from the name
   HeaderFacts h = read_header(parse_liberty_header(find(s, "ss_100C_1v60")->files[0]));
   EXPECT_EQ(h.process, 1.0);
   EXPECT_EQ(find(s, "ss_100C_1v60")->process, "ss");
@@ -221,13 +221,13 @@ TEST(ResolveCorners, Tt165V100CDoesNotMatchFf) {
   EXPECT_EQ(c.process, "tt");
   EXPECT_TRUE(c.shipped_file.empty());
   EXPECT_EQ(c.index_corner, "tt_025C_1v80");
-  // The same voltage and temperature with process ff is the shipped ff corner.
+  // same V and T with process ff: the shipped ff corner
   EXPECT_EQ(resolve_one("ff", 1.65, 100).name, "ff_100C_1v65");
   EXPECT_EQ(resolve_one("ff", 1.65, 100).role, "correlation");
 }
 
 TEST(ResolveCorners, VoltageTolerance) {
-  // Just past 1 mV on each side: a target; just inside: the shipped corner.
+  // just past 1 mV on each side: a target; just inside: the shipped corner
   for (double v : {1.6011, 1.5989}) {
     Corner c = resolve_one("ss", v, 100);
     EXPECT_EQ(c.role, "target") << v;
@@ -266,7 +266,7 @@ TEST(ResolveCorners, Extrapolation) {
   EXPECT_EQ(resolve_one("tt", 1.8, -55).name, "tt_n55C_1v80");
 }
 
-TEST(ResolveCorners, ArchitectureTargets) {
+TEST(ResolveCorners, ConfiguredTargets) {
   std::vector<Corner> r =
       resolve_corners(kit(), kAlways, {target("tt", 1.50, 85), target("ss", 1.60, 125)});
   ASSERT_EQ(r.size(), 3u);
@@ -281,7 +281,7 @@ TEST(ResolveCorners, ArchitectureTargets) {
 }
 
 TEST(ResolveCorners, DuplicatesAppearOnce) {
-  // A target equal to the always-run corner, before and after another target.
+  // target equal to the always-run corner, before and after another
   for (const auto& ts : {std::vector<Target>{target("tt", 1.8, 25), target("tt", 1.5, 85)},
                          std::vector<Target>{target("tt", 1.5, 85), target("tt", 1.8, 25)}}) {
     std::vector<Corner> r = resolve_corners(kit(), kAlways, ts);
@@ -289,7 +289,7 @@ TEST(ResolveCorners, DuplicatesAppearOnce) {
     EXPECT_EQ(r[0].name, "tt_025C_1v80");
     EXPECT_EQ(r[1].name, "tt_085C_1v50");
   }
-  // The same target twice, and a shipped corner reached twice.
+  // same target twice; a shipped corner reached twice
   std::vector<Corner> r = resolve_corners(
       kit(), {"tt_025C_1v80", "tt_025C_1v80"},
       {target("tt", 1.5, 85), target("tt", 1.5, 85), target("ss", 1.6, 100),
@@ -300,8 +300,7 @@ TEST(ResolveCorners, DuplicatesAppearOnce) {
 }
 
 TEST(ResolveCorners, NearlyEqualTargetsAreAnErrorInBothOrders) {
-  // Two targets within the tolerances of each other but not equal would be one corner with two
-  // names; neither order picks one.
+  // within the tolerances but unequal: one corner under two names, an error in both orders
   for (const auto& ts : {std::vector<Target>{target("tt", 1.5, 85), target("tt", 1.5004, 85)},
                          std::vector<Target>{target("tt", 1.5004, 85), target("tt", 1.5, 85)}}) {
     std::string m = error_of([&] { resolve_corners(kit(), kAlways, ts); });
@@ -322,7 +321,7 @@ TEST(ResolveCorners, Errors) {
   EXPECT_TRUE(contains(m, "test:")) << m;
   m = error_of([] { resolve_corners(kit(), kAlways, {target("tt", 1.5, std::nan(""))}); });
   EXPECT_TRUE(contains(m, "test:")) << m;
-  // With no always-run corner, a target equal to a shipped one still resolves.
+  // no always-run corner: a target equal to a shipped one still resolves
   std::vector<Corner> r = resolve_corners(kit(), {}, {target("ss", 1.6, 100)});
   ASSERT_EQ(r.size(), 1u);
   EXPECT_EQ(r[0].name, "ss_100C_1v60");
@@ -336,8 +335,8 @@ TEST(ResolveCorners, TwinCornerUsesThePlainFile) {
 }
 
 TEST(ResolveCorners, TargetMatchingTwoShippedCornersInBothOrders) {
-  // Hand-made shipped lists (no kit has two corners 1.5 mV apart): a target within the tolerance
-  // of both is an error, whichever is listed first; one just outside the first matches the second.
+  // hand-made shipped lists: no kit has two corners 1.5 mV apart
+  // within both tolerances: an error in either order; just outside the first: the second
   ShippedCorner a{"ss_100C_1v60", "ss", 1.600, 100, {"a.lib"}};
   ShippedCorner b{"ss_100C_1v6015", "ss", 1.6015, 100, {"b.lib"}};
   for (const auto& shipped : {std::vector<ShippedCorner>{a, b}, std::vector<ShippedCorner>{b, a}}) {

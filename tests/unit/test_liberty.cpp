@@ -1,5 +1,5 @@
-// The Liberty writer: a hand-made latch written at tt_085C_1v50 with the kit's real header, read
-// back by DECOR's reader, OpenSTA and Yosys; the refusals; the per-cell file limit; the merge.
+// Liberty writer: hand-made cells on the kit's header, read back by DECOR, OpenSTA and Yosys;
+// refusals, the per-cell file limit, the merge and its header comment.
 #include <stdexcept>
 #include <gtest/gtest.h>
 #include <sys/wait.h>
@@ -52,7 +52,7 @@ fs::path scratch() {
   return p;
 }
 
-// Removes the scratch folder after the last test.
+// scratch folder removed after the last test
 struct RemoveScratch : ::testing::Environment {
   void TearDown() override {
     std::error_code ec;
@@ -69,8 +69,7 @@ const std::vector<double> kLoad7 = {0.0005,    0.00130797, 0.00342157, 0.0089506
                                     0.0234143, 0.0612504,  0.160227};
 const std::vector<double> kSlew3 = {0.01, 0.5, 1.5};
 
-// Made-up values: every entry, and so every corner of the table, differs; `base` keeps tables
-// apart; some constraint tables go negative.
+// made-up values, every entry different; `base` keeps tables apart, some constraints negative
 Table table(const std::string& tmpl, const std::vector<double>& i1, const std::vector<double>& i2,
             double base) {
   Table t;
@@ -94,8 +93,7 @@ std::vector<liberty::PgPin> pg_pins() {
           {"VPWR", "primary_power", "VPWR", "VPB", ""}};
 }
 
-// A latch shaped like sky130_fd_sc_hd__dlxtp_1: D, GATE, Q; D->Q combinational 7x7, D setup_falling
-// against GATE 3x3, GATE min_pulse_width 1-D.
+// latch shaped like sky130_fd_sc_hd__dlxtp_1: D->Q 7x7, D setup_falling 3x3, GATE pulse 1-D
 Cell dlxtp() {
   Cell c;
   c.name = "sky130_fd_sc_hd__dlxtp_1";
@@ -145,7 +143,7 @@ Cell dlxtp() {
                  {"cell_fall", table("del_1_7_7", kSlew7, kLoad7, 0.1987654321)},
                  {"rise_transition", table("del_1_7_7", kSlew7, kLoad7, 0.0234567891)},
                  {"fall_transition", table("del_1_7_7", kSlew7, kLoad7, 0.0165432198)}};
-  // The enable arc: without it OpenSTA finds no latch enable for D -> Q.
+  // enable arc: without it OpenSTA finds no latch enable for D -> Q
   liberty::TimingGroup open;
   open.related_pin = "GATE";
   open.timing_type = "rising_edge";
@@ -159,7 +157,7 @@ Cell dlxtp() {
   return c;
 }
 
-// An inverter-shaped cell, the second cell of the merge.
+// inverter-shaped cell, second of the merge
 Cell inv() {
   Cell c;
   c.name = "sky130_fd_sc_hd__inv_1";
@@ -188,8 +186,7 @@ Cell inv() {
   return c;
 }
 
-// A clock gate shaped like sky130_fd_sc_hd__dlclkp_1: a statetable with internal node M0, the
-// clock-gate pin roles, GCLK by state_function.
+// clock gate shaped like sky130_fd_sc_hd__dlclkp_1: statetable, node M0, pin roles
 Cell dlclkp() {
   Cell c;
   c.name = "sky130_fd_sc_hd__dlclkp_1";
@@ -286,8 +283,7 @@ std::vector<std::string> lines_with(const std::string& text, const std::vector<s
   return hits;
 }
 
-// OpenSTA reads `file`; returns the cells it listed. Fails the test on a missing binary, a
-// warning or an error.
+// cells OpenSTA lists from `file`; a missing binary, a warning or an error fails the test
 std::vector<std::string> sta_reads(const std::string& file) {
   if (!on_path("sta")) {
     ADD_FAILURE() << "OpenSTA's sta is not on PATH";
@@ -311,7 +307,7 @@ void yosys_reads(const std::string& file, const std::vector<std::string>& cells)
     ADD_FAILURE() << "yosys is not on PATH";
     return;
   }
-  // Cells read as blackbox modules; "=" lets a selection hold them.
+  // Select with "=": the cells read as blackbox modules, which a plain selection leaves out.
   std::string script = "read_liberty -lib " + file + "; select -assert-mod-count " +
                        std::to_string(cells.size()) + " =*";
   for (const auto& c : cells) script += "; select -assert-mod-count 1 =" + c;
@@ -458,13 +454,13 @@ TEST(LibertyWriter, HeaderIsTheCorner) {
     ASSERT_NE(a, nullptr) << g;
     EXPECT_EQ(num(a->values.at(1)), 0.0) << g;
   }
-  // What DECOR does not characterise, and what only the kit's tool read, is gone.
+  // gone: what DECOR does not characterise and what only the kit's tool read
   EXPECT_TRUE(lib.children("wire_load").empty());
   for (const char* a : {"define", "default_wire_load", "default_wire_load_mode", "simulation",
                         "driver_model", "default_arc_mode", "min_pulse_width_mode",
                         "switching_power_split_model"})
     EXPECT_EQ(lib.attr(a), nullptr) << a;
-  // The shipped library's own attributes stay, in their order.
+  // shipped attributes kept in their order
   std::vector<std::string> kept, want;
   for (const auto& a : lib.attrs) kept.push_back(a.name);
   for (const char* a : {"technology", "delay_model", "time_unit", "capacitive_load_unit",
@@ -479,7 +475,7 @@ TEST(LibertyWriter, HeaderIsTheCorner) {
   const kit::Attr* cap = lib.attr("capacitive_load_unit");
   ASSERT_NE(cap, nullptr);
   EXPECT_EQ(cap->values, (std::vector<std::string>{"1.0000000000", "pf"}));
-  // The templates are the shipped ones, and the reader's header facts come out at the corner.
+  // shipped templates; header facts at the corner
   const kit::HeaderFacts facts = kit::read_header(lib);
   const kit::HeaderFacts kit_facts = kit::read_header(shipped());
   EXPECT_EQ(facts.operating_conditions, "tt_085C_1v50");
@@ -493,7 +489,7 @@ TEST(LibertyWriter, HeaderIsTheCorner) {
     EXPECT_EQ(facts.templates[i].variables, kit_facts.templates[i].variables);
     EXPECT_EQ(facts.templates[i].index, kit_facts.templates[i].index);
   }
-  // The comment block stands right after the library's opening line.
+  // comment block right after the library's opening line
   EXPECT_EQ(liberty::read_header_comment(text), kComment);
 }
 
@@ -623,7 +619,7 @@ TEST(LibertyFiles, CellFileLimit) {
   EXPECT_EQ(fs::file_size(p_at), liberty::kMaxCellFileBytes);
   for (const auto& e : fs::directory_iterator(scratch() / "limit"))
     EXPECT_EQ(e.path().filename().string().find(".tmp."), std::string::npos) << e.path();
-  // The written latch at its corner is under the limit.
+  // written latch under the limit
   EXPECT_LT(write_one(dlxtp(), kTT).size(), liberty::kMaxCellFileBytes);
 }
 
@@ -644,11 +640,132 @@ TEST(LibertyMerge, TwoCellsOneLibrary) {
   ASSERT_EQ(cells.size(), 2u);
   EXPECT_EQ(cells[0]->name(), "sky130_fd_sc_hd__dlxtp_1");
   EXPECT_EQ(cells[1]->name(), "sky130_fd_sc_hd__inv_1");
-  EXPECT_EQ(liberty::read_header_comment(text), kComment);
+  // the same comment in both: each cell named, the lines kept once
+  EXPECT_EQ(liberty::read_header_comment(text),
+            (std::vector<std::string>{"sky130_fd_sc_hd__dlxtp_1:", "sky130_fd_sc_hd__inv_1:",
+                                      "Every cell:", "  " + kComment[0], "  " + kComment[1]}));
   const std::string merged = save("merged_tt.lib", text);
   EXPECT_EQ(sta_reads(merged),
             (std::vector<std::string>{"sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__inv_1"}));
   yosys_reads(merged, {"sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__inv_1"});
+}
+
+namespace {
+
+// per-cell library at kTT with its own header comment
+std::string save_with(const Cell& c, const std::vector<std::string>& comment) {
+  return save("merge_comment_" + c.name + ".lib",
+              liberty::write_library(shipped(), kTT, "decor_test_tt_085C_1v50", {c}, comment));
+}
+
+std::vector<std::string> decor_lines(const std::string& cell, const std::string& run) {
+  return {"DECOR: " + cell + " at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs",
+          "with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.",
+          "Run " + run + "."};
+}
+
+std::vector<std::string> cat(std::vector<std::string> a, const std::vector<std::string>& b) {
+  a.insert(a.end(), b.begin(), b.end());
+  return a;
+}
+
+std::vector<std::string> indented(const std::vector<std::string>& v) {
+  std::vector<std::string> out;
+  for (const auto& l : v) out.push_back("  " + l);
+  return out;
+}
+
+std::size_t occurrences(const std::vector<std::string>& v, const std::string& line) {
+  std::size_t n = 0;
+  for (const auto& l : v) n += l == line;
+  return n;
+}
+
+const std::string kDelayLine = "Delay: 50% of the input to 50% of the output.";
+const std::vector<std::string> kSetupItem = {
+    "Setup (latch, against the closing edge): the output takes the new value",
+    "  within 1.10x its delay and keeps it after the close."};
+const std::string kHoldLine = "Hold: the output keeps its old value.";
+const std::string kPulseLine = "min_pulse_width: the narrowest full-swing pulse that propagates.";
+
+}  // namespace
+
+TEST(LibertyMerge, CommentNamesEveryCellInBothOrders) {
+  const std::string dl = "sky130_fd_sc_hd__dlxtp_1", in = "sky130_fd_sc_hd__inv_1";
+  const std::string a =
+      save_with(dlxtp(), cat(cat(decor_lines(dl, "R-A"), {kDelayLine}), kSetupItem));
+  const std::string b = save_with(inv(), cat(decor_lines(in, "R-B"), {kDelayLine}));
+  const std::vector<std::string> block_a =
+      cat(cat({dl + ":"}, indented(decor_lines(dl, "R-A"))), indented(kSetupItem));
+  const std::vector<std::string> block_b = cat({in + ":"}, indented(decor_lines(in, "R-B")));
+  const std::vector<std::string> every = {"Every cell:", "  " + kDelayLine};
+  {
+    const std::string text = liberty::merge_libraries({a, b}, "decor_tt_085C_1v50");
+    const auto comment = liberty::read_header_comment(text);
+    EXPECT_EQ(comment, cat(cat(block_a, block_b), every));
+    const kit::Group lib = kit::parse_liberty_text(text, "ab.lib");
+    const auto cells = lib.children("cell");
+    ASSERT_EQ(cells.size(), 2u);
+    EXPECT_EQ(cells[0]->name(), dl);
+    EXPECT_EQ(cells[1]->name(), in);
+  }
+  {
+    const std::string text = liberty::merge_libraries({b, a}, "decor_tt_085C_1v50");
+    const auto comment = liberty::read_header_comment(text);
+    EXPECT_EQ(comment, cat(cat(block_b, block_a), every));
+    // a continuation under a differing line stays with it, though its own text is shared
+    EXPECT_EQ(occurrences(comment, "  " + decor_lines(dl, "")[1]), 2u);
+    EXPECT_EQ(occurrences(comment, "  " + kDelayLine), 1u);
+    const kit::Group lib = kit::parse_liberty_text(text, "ba.lib");
+    const auto cells = lib.children("cell");
+    ASSERT_EQ(cells.size(), 2u);
+    EXPECT_EQ(cells[0]->name(), in);
+    EXPECT_EQ(cells[1]->name(), dl);
+  }
+}
+
+TEST(LibertyMerge, CommentKeepsASharedRunLineOnce) {
+  const std::string dl = "sky130_fd_sc_hd__dlxtp_1", in = "sky130_fd_sc_hd__inv_1";
+  const std::string a = save_with(dlxtp(), decor_lines(dl, "R-1"));
+  const std::string b = save_with(inv(), decor_lines(in, "R-1"));
+  const auto comment =
+      liberty::read_header_comment(liberty::merge_libraries({a, b}, "decor_tt_085C_1v50"));
+  const std::vector<std::string> want = {dl + ":",
+                                         "  " + decor_lines(dl, "R-1")[0],
+                                         "  " + decor_lines(dl, "R-1")[1],
+                                         in + ":",
+                                         "  " + decor_lines(in, "R-1")[0],
+                                         "  " + decor_lines(in, "R-1")[1],
+                                         "Every cell:",
+                                         "  Run R-1."};
+  EXPECT_EQ(comment, want);
+}
+
+TEST(LibertyMerge, CommentLineInAllButOneInputStaysPerCell) {
+  // hold line in two of three inputs, just short of common; lower-case pulse line in all three
+  const std::string dl = "sky130_fd_sc_hd__dlxtp_1", in = "sky130_fd_sc_hd__inv_1",
+                    cg = "sky130_fd_sc_hd__dlclkp_1";
+  const std::string a = save_with(dlxtp(), {"Cell " + dl + ".", kDelayLine, kHoldLine, kPulseLine});
+  const std::string b = save_with(inv(), {"Cell " + in + ".", kDelayLine, kPulseLine});
+  const std::string c =
+      save_with(dlclkp(), {"Cell " + cg + ".", kHoldLine, kPulseLine, kDelayLine});
+  const std::vector<std::string> every = {"Every cell:", "  " + kDelayLine, "  " + kPulseLine};
+  const std::vector<std::string> block_a = {dl + ":", "  Cell " + dl + ".", "  " + kHoldLine};
+  const std::vector<std::string> block_b = {in + ":", "  Cell " + in + "."};
+  const std::vector<std::string> block_c = {cg + ":", "  Cell " + cg + ".", "  " + kHoldLine};
+  EXPECT_EQ(liberty::read_header_comment(liberty::merge_libraries({a, b, c}, "x")),
+            cat(cat(cat(block_a, block_b), block_c), every));
+  EXPECT_EQ(liberty::read_header_comment(liberty::merge_libraries({c, b, a}, "x")),
+            cat(cat(cat(block_c, block_b), block_a),
+                {"Every cell:", "  " + kPulseLine, "  " + kDelayLine}));
+}
+
+TEST(LibertyMerge, InputWithoutACommentIsStillNamed) {
+  const std::string dl = "sky130_fd_sc_hd__dlxtp_1", in = "sky130_fd_sc_hd__inv_1";
+  const std::string a = save_with(dlxtp(), decor_lines(dl, "R-1"));
+  const std::string b = save_with(inv(), {});
+  const auto comment = liberty::read_header_comment(liberty::merge_libraries({b, a}, "x"));
+  EXPECT_EQ(comment, cat({in + ":", dl + ":"}, indented(decor_lines(dl, "R-1"))));
 }
 
 TEST(LibertyMerge, OneFileReprintsItsText) {

@@ -1,4 +1,4 @@
-// Measurements on hand-made piecewise-linear waves whose crossings are known exactly.
+// Measurements on hand-made piecewise-linear waves with exact crossings
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -15,18 +15,18 @@ namespace {
 
 constexpr double ns = 1e-9;
 constexpr double VDD = 1.8;
-constexpr double EPS = 1e-18;  // time tolerance: far below any sample spacing used here
+constexpr double EPS = 1e-18;  // time tolerance, far below the sample spacing
 
-// 0 V until 1 ns, a straight ramp to VDD at 2 ns, VDD until 3 ns.
+// ramp 0 to VDD over 1..2 ns
 Wave rise_ramp() { return Wave{{0, 1 * ns, 2 * ns, 3 * ns}, {0, 0, VDD, VDD}}; }
-// VDD until 1 ns, a straight ramp to 0 at 3 ns, 0 until 4 ns.
+// ramp VDD to 0 over 1..3 ns
 Wave fall_ramp() { return Wave{{0, 1 * ns, 3 * ns, 4 * ns}, {VDD, VDD, 0, 0}}; }
-// Rise 1..2 ns, fall 5..6 ns, rise 9..11 ns (the second rise is twice as slow).
+// rise 1..2 ns, fall 5..6 ns, slower rise 9..11 ns
 Wave two_rises() {
   return Wave{{0, 1 * ns, 2 * ns, 5 * ns, 6 * ns, 9 * ns, 11 * ns, 12 * ns},
               {0, 0, VDD, VDD, 0, 0, VDD, VDD}};
 }
-// Flat at 0 V with a triangular glitch of height h (signed) centred at tc, 0.2 ns wide.
+// 0 V with a 0.2 ns triangle of signed height h at tc
 Wave glitch_at(double tc, double h) {
   return Wave{{0, tc - 0.1 * ns, tc, tc + 0.1 * ns, 10 * ns}, {0, 0, h, 0, 0}};
 }
@@ -55,13 +55,13 @@ TEST(Cross, WrongDirectionOrNoCrossingIsNullopt) {
 }
 
 TEST(Cross, RiseGoesFromBelowToAtOrAbove) {
-  // A sample exactly at the level, reached from below: the crossing is that sample.
+  // sample at the level, reached from below
   const Wave at{{0, 1 * ns, 2 * ns}, {0, 0.9, 1.8}};
   EXPECT_DOUBLE_EQ(*cross(at, 0.9, Edge::Rise), 1 * ns);
-  // Starting at the level is not a crossing from below.
+  // start at the level
   const Wave from_level{{0, 1 * ns}, {0.9, 1.8}};
   EXPECT_FALSE(cross(from_level, 0.9, Edge::Rise).has_value());
-  // A fall goes from above to at or below.
+  // fall to the level
   const Wave down{{0, 1 * ns, 2 * ns}, {1.8, 0.9, 0}};
   EXPECT_DOUBLE_EQ(*cross(down, 0.9, Edge::Fall), 1 * ns);
 }
@@ -124,8 +124,7 @@ TEST(OutputEdge, PicksTheEdgeAfterTFrom) {
 }
 
 TEST(OutputEdge, TFromBetweenLowerCrossingAndMidKeepsTheSameEdge) {
-  // The output's 20% point precedes t_from (a slow input's mid point): the lower crossing is
-  // still that of this edge, not one found after t_from.
+  // 20% point before t_from, a slow input's mid point
   const Thresholds th;
   const Wave w = two_rises();
   const auto r = output_edge(w, Edge::Rise, VDD, th, 1.3 * ns);
@@ -140,18 +139,18 @@ TEST(OutputEdge, TFromBetweenLowerCrossingAndMidKeepsTheSameEdge) {
 
 TEST(OutputEdge, IncompleteEdgeIsNullopt) {
   const Thresholds th;
-  // Rises to 70% and stays: no 80% crossing.
+  // no 80% crossing
   const Wave part{{0, 1 * ns, 2 * ns, 3 * ns}, {0, 0, 0.7 * VDD, 0.7 * VDD}};
   EXPECT_FALSE(output_edge(part, Edge::Rise, VDD, th, 0).has_value());
-  // Starts at 30%: no 20% crossing on this edge.
+  // no 20% crossing
   const Wave high_start{{0, 1 * ns, 2 * ns}, {0.3 * VDD, 0.3 * VDD, VDD}};
   EXPECT_FALSE(output_edge(high_start, Edge::Rise, VDD, th, 0).has_value());
-  // No edge at all.
+  // no edge
   EXPECT_FALSE(output_edge(rise_ramp(), Edge::Fall, VDD, th, 0).has_value());
 }
 
 TEST(OutputEdge, RuntThatTurnsBackIsSkipped) {
-  // A runt to 60% at 1..2..3 ns, back to 0, then a full rise 5..6 ns.
+  // runt to 60%, then a full rise 5..6 ns
   const Thresholds th;
   const Wave w{{0, 1 * ns, 2 * ns, 3 * ns, 5 * ns, 6 * ns, 7 * ns},
                {0, 0, 0.6 * VDD, 0, 0, VDD, VDD}};
@@ -191,9 +190,9 @@ TEST(StaysAt, GlitchJustAboveAndJustBelowTheLimit) {
   EXPECT_FALSE(stays_at(glitch_at(5 * ns, 0.11 * swing), 0, swing, 0.1, 0, 10 * ns));
   EXPECT_TRUE(stays_at(glitch_at(5 * ns, 0.09 * swing), 0, swing, 0.1, 0, 10 * ns));
   EXPECT_TRUE(stays_at(glitch_at(5 * ns, 0.1 * swing), 0, swing, 0.1, 0, 10 * ns));  // at the limit
-  // A glitch below the level counts by its size.
+  // glitch below the level
   EXPECT_FALSE(stays_at(glitch_at(5 * ns, -0.11 * swing), 0, swing, 0.1, 0, 10 * ns));
-  // Around a high level.
+  // around a high level
   Wave high = glitch_at(5 * ns, 0);
   for (auto& v : high.v) v = VDD;
   high.v[2] = VDD - 0.11 * swing;
@@ -206,10 +205,10 @@ TEST(StaysAt, OnlyTheWindowCounts) {
   const Wave w = glitch_at(5 * ns, 0.5 * VDD);
   EXPECT_TRUE(stays_at(w, 0, VDD, 0.1, 0, 4.8 * ns));
   EXPECT_TRUE(stays_at(w, 0, VDD, 0.1, 5.2 * ns, 10 * ns));
-  // A window that starts on the glitch's falling side takes the interpolated value there.
+  // window starting on the glitch's falling side
   EXPECT_NEAR(max_excursion(w, 0, 5.05 * ns, 10 * ns), 0.25 * VDD, 1e-12);
   EXPECT_FALSE(stays_at(w, 0, VDD, 0.1, 5.05 * ns, 10 * ns));
-  // A window outside the simulated time cannot be decided.
+  // window outside the simulated time
   EXPECT_THROW(stays_at(w, 0, VDD, 0.1, 0, 11 * ns), std::invalid_argument);
   EXPECT_THROW(stays_at(w, 0, VDD, 0.1, 6 * ns, 5 * ns), std::invalid_argument);
   EXPECT_THROW(stays_at(w, 0, 0.0, 0.1, 0, 10 * ns), std::invalid_argument);
@@ -217,15 +216,15 @@ TEST(StaysAt, OnlyTheWindowCounts) {
 }
 
 TEST(MaxExcursion, LargestOfTwoUnequalGlitchesInBothOrders) {
-  // Bigger first.
+  // bigger first
   const Wave a{{0, 1 * ns, 1.1 * ns, 1.2 * ns, 3 * ns, 3.1 * ns, 3.2 * ns, 5 * ns},
                {0, 0, 0.4, 0, 0, 0.25, 0, 0}};
   EXPECT_DOUBLE_EQ(max_excursion(a, 0, 0, 5 * ns), 0.4);
-  // Bigger second.
+  // bigger second
   const Wave b{{0, 1 * ns, 1.1 * ns, 1.2 * ns, 3 * ns, 3.1 * ns, 3.2 * ns, 5 * ns},
                {0, 0, 0.25, 0, 0, 0.4, 0, 0}};
   EXPECT_DOUBLE_EQ(max_excursion(b, 0, 0, 5 * ns), 0.4);
-  // A negative excursion larger than a positive one, both orders.
+  // larger negative excursion, both orders
   const Wave c{{0, 1 * ns, 2 * ns, 3 * ns}, {0, 0.3, -0.5, 0}};
   EXPECT_DOUBLE_EQ(max_excursion(c, 0, 0, 3 * ns), 0.5);
   const Wave d{{0, 1 * ns, 2 * ns, 3 * ns}, {0, -0.5, 0.3, 0}};
@@ -244,12 +243,12 @@ TEST(ValueAt, InterpolatesAndClamps) {
 }
 
 TEST(Integral, KnownTriangle) {
-  // 1 mA peak triangle, 2 ns wide: 1 pC.
+  // 1 mA peak, 2 ns wide: 1 pC
   const Wave tri{{0, 1 * ns, 2 * ns}, {0, 1e-3, 0}};
   EXPECT_NEAR(integral(tri, 0, 2 * ns), 1e-12, 1e-24);
-  // The middle half: 1 pC less two corner triangles of 0.125 pC.
+  // middle half: 1 pC less two 0.125 pC corners
   EXPECT_NEAR(integral(tri, 0.5 * ns, 1.5 * ns), 0.75e-12, 1e-24);
-  // Inside one segment: from 0.25 to 0.75 ns the current rises 0.25..0.75 mA: 0.25 pC.
+  // inside one segment: 0.25 pC
   EXPECT_NEAR(integral(tri, 0.25 * ns, 0.75 * ns), 0.25e-12, 1e-24);
   EXPECT_DOUBLE_EQ(integral(tri, 1 * ns, 1 * ns), 0.0);
   EXPECT_THROW(integral(tri, 1.5 * ns, 0.5 * ns), std::invalid_argument);

@@ -1,4 +1,4 @@
-// The timing-group structure check (second review, case 3): written cells against the kit's.
+// timing-group structure: written cells against the kit's
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -15,7 +15,7 @@ kit::Group kit_lib() {
   return kit::parse_liberty_file(std::string(DECOR_SOURCE_DIR) + "/tests/cases/structure/kit.lib");
 }
 
-// The kit-like cell with `drop` (a line's text) removed from its text.
+// kit-like library with the text `drop` removed
 kit::Group written_without(const std::string& drop) {
   std::ifstream in(std::string(DECOR_SOURCE_DIR) + "/tests/cases/structure/kit.lib");
   std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
@@ -71,7 +71,7 @@ TEST(Structure, MissingTableFails) {
 }
 
 TEST(Structure, WhenIsPartOfTheGroup) {
-  // The written group without its `when` is another group: the kit's SCE group is missing.
+  // without its when: another group, and the kit's SCE group missing
   auto f = report::compare_structure(written_without("        when : \"SCE\";\n"), kit_lib(), {});
   EXPECT_EQ(failures(f), 1);
   bool extra_noted = false;

@@ -1,4 +1,4 @@
-// Result files, merge, the cache key and the source hash (architecture section 5, R2).
+// Result files, merge, cache key and source hash
 #include <gtest/gtest.h>
 #include <sqlite3.h>
 #include <sys/wait.h>
@@ -23,7 +23,7 @@ using namespace decor::resultdb;
 
 namespace {
 
-// A fresh folder under the system temp folder, removed with its contents at the end of the test.
+// fresh temporary folder, removed at the end
 class TempDir {
  public:
   TempDir() {
@@ -36,7 +36,7 @@ class TempDir {
   }
   ~TempDir() {
     std::error_code ec;
-    // Restore write permission in case a test removed it, so the removal succeeds.
+    // Restore write permission first: a test may have removed it.
     fs::permissions(dir_, fs::perms::owner_all, fs::perm_options::add, ec);
     fs::remove_all(dir_, ec);
   }
@@ -82,7 +82,7 @@ void expect_same(const Row& a, const Row& b) {
   EXPECT_EQ(a.run_id, b.run_id);
 }
 
-// Expects f to throw std::runtime_error whose message holds every one of names.
+// runtime_error naming every one of names
 void expect_error_naming(const std::function<void()>& f, const std::vector<std::string>& names) {
   try {
     f();
@@ -93,7 +93,7 @@ void expect_error_naming(const std::function<void()>& f, const std::vector<std::
   }
 }
 
-// Runs one SQL statement on a file directly (to build files the class would not write).
+// direct SQL, for files the class would not write
 void raw_sql(const std::string& file, const std::string& sql) {
   sqlite3* db = nullptr;
   ASSERT_EQ(sqlite3_open(file.c_str(), &db), SQLITE_OK);
@@ -184,7 +184,7 @@ TEST(ResultDb, ReopenReadsBack) {
 }
 
 TEST(ResultDb, PutIsVisibleToASecondConnectionBeforeClose) {
-  // Each put is committed at once: another connection sees it while the writer stays open.
+  // second connection, writer still open
   TempDir d;
   const std::string f = d.file("r.sqlite");
   ResultDb writer(f);
@@ -197,7 +197,7 @@ TEST(ResultDb, PutIsVisibleToASecondConnectionBeforeClose) {
 }
 
 TEST(ResultDb, KilledWriterKeepsWhatItPut) {
-  // A child process puts two rows and is killed with SIGKILL before it closes the file.
+  // child killed with SIGKILL before close
   TempDir d;
   const std::string f = d.file("r.sqlite");
   const Row a = sample_row("a"), b = sample_row("b");
@@ -287,7 +287,7 @@ TEST(ResultDb, PutRejectsMalformedRows) {
   const std::string f = d.file("r.sqlite");
   ResultDb db(f);
   Row r = sample_row("a");
-  // Key: 31 digits, 33 digits, upper case: each just past the 32-lowercase-hex rule.
+  // keys just past the 32-lowercase-hex rule
   Row k31 = r; k31.key = r.key.substr(0, 31);
   Row k33 = r; k33.key = r.key + "0";
   Row kup = r; kup.key = std::string(32, 'A');
@@ -298,7 +298,7 @@ TEST(ResultDb, PutRejectsMalformedRows) {
   for (const Row* bad : {&k31, &k33, &kup, &nan, &neg, &pt, &vals})
     expect_error_naming([&] { db.put(*bad); }, {f});
   EXPECT_TRUE(db.all().empty());
-  Row zero = r; zero.sim_seconds = 0.0;  // the limit itself is accepted
+  Row zero = r; zero.sim_seconds = 0.0;  // the limit itself
   db.put(zero);
   EXPECT_EQ(db.all().size(), 1u);
 }
@@ -312,7 +312,7 @@ TEST(Merge, TwoFilesWithAnOverlap) {
   fs::create_directories(fs::path(f2).parent_path());
   const Row a = sample_row("a"), b = sample_row("b"), c = sample_row("c");
   Row b2 = b;
-  b2.run_id = "another run";  // the same result computed by another run
+  b2.run_id = "another run";  // same result, another run
   b2.sim_seconds = 1.5;
   { ResultDb db(f1); db.put(a); db.put(b); }
   { ResultDb db(f2); db.put(b2); db.put(c); }
@@ -324,7 +324,7 @@ TEST(Merge, TwoFilesWithAnOverlap) {
   auto ga = m.get(a.key), gb = m.get(b.key), gc = m.get(c.key);
   ASSERT_TRUE(ga && gb && gc);
   expect_same(*ga, a);
-  expect_same(*gb, b);  // the first file's row is kept
+  expect_same(*gb, b);  // first file's row kept
   expect_same(*gc, c);
 }
 
@@ -339,7 +339,7 @@ TEST(Merge, ReplacesALeftoverOutput) {
   EXPECT_FALSE(m.get(old.key).has_value());
   ASSERT_TRUE(m.get(a.key).has_value());
   EXPECT_EQ(m.all().size(), 1u);
-  // No temporary file is left beside the output.
+  // no temporary file left
   for (const auto& e : fs::directory_iterator(d.path()))
     EXPECT_EQ(e.path().filename().string().find(".tmp-"), std::string::npos) << e.path();
 }
@@ -384,7 +384,7 @@ TEST(Merge, MissingInputFailsNamingIt) {
   const std::string f1 = d.file("in.sqlite"), missing = d.file("missing.sqlite");
   { ResultDb db(f1); db.put(sample_row("a")); }
   expect_error_naming([&] { merge({f1, missing}, d.file("out.sqlite")); }, {missing});
-  EXPECT_FALSE(fs::exists(missing));  // merge does not create its inputs
+  EXPECT_FALSE(fs::exists(missing));  // inputs not created
   EXPECT_FALSE(fs::exists(d.file("out.sqlite")));
 }
 
@@ -422,13 +422,12 @@ TEST(CacheKey, IsThirtyTwoLowercaseHexDigits) {
   const std::string k = cache_key(sample_parts());
   ASSERT_EQ(k.size(), 32u);
   for (char c : k) EXPECT_TRUE((c >= '0' && c <= '9') || (c >= 'a' && c <= 'f')) << k;
-  EXPECT_EQ(k, cache_key(sample_parts()));  // the same parts give the same key
+  EXPECT_EQ(k, cache_key(sample_parts()));  // same parts, same key
   EXPECT_EQ(k, xxh128_hex(key_text(sample_parts())));
 }
 
 TEST(CacheKey, XxhOfKnownInputs) {
-  // XXH3-128 of the empty input: high64 99aa06d3014798d8, low64 6001c324468d497f (xxHash's
-  // published test vector for seed 0).
+  // xxHash's test vector: empty input, seed 0, high64 then low64
   EXPECT_EQ(xxh128_hex(""), "99aa06d3014798d86001c324468d497f");
   EXPECT_NE(xxh128_hex("a"), xxh128_hex("b"));
 }
@@ -454,7 +453,7 @@ TEST(CacheKey, KitRecordChangesKey) { expect_field_changes_key(&KeyParts::kit_re
 TEST(CacheKey, CodeHashChangesKey) { expect_field_changes_key(&KeyParts::code_hash); }
 
 TEST(CacheKey, OneCharacterChangeInPointStateChangesKey) {
-  // A point at another slew differs by one digit of one alter.
+  // another slew, one digit
   KeyParts a = sample_parts(), b = sample_parts();
   b.point_state = "alter vslew=2.5e-11\nalter cload=5e-4\ntran 1p 4n";
   EXPECT_NE(cache_key(a), cache_key(b));
@@ -467,7 +466,7 @@ TEST(CacheKey, MovingACharacterBetweenPartsChangesKey) {
                                     &KeyParts::code_hash};
   const KeyParts base = sample_parts();
   for (size_t i = 0; i + 1 < std::size(order); ++i) {
-    // The last character of part i moves to the front of part i+1: the concatenation is equal.
+    // last character of part i to the front of part i+1
     KeyParts k = base;
     std::string& from = k.*order[i];
     std::string& to = k.*order[i + 1];
@@ -475,7 +474,7 @@ TEST(CacheKey, MovingACharacterBetweenPartsChangesKey) {
     to.insert(to.begin(), from.back());
     from.pop_back();
     EXPECT_NE(cache_key(base), cache_key(k)) << "part " << i;
-    // And the first character of part i+1 moves to the end of part i.
+    // first character of part i+1 to the end of part i
     KeyParts m = base;
     std::string& f2 = m.*order[i];
     std::string& t2 = m.*order[i + 1];
@@ -486,7 +485,7 @@ TEST(CacheKey, MovingACharacterBetweenPartsChangesKey) {
 }
 
 TEST(CacheKey, PartCannotForgeAnotherPartsLabel) {
-  // A part whose text imitates the serialisation of the next part: the lengths keep it apart.
+  // part imitating the next part's label
   KeyParts a;
   a.deck_text = "x";
   a.point_state = "y";

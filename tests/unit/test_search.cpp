@@ -1,7 +1,8 @@
-// Bisection for constraint values against synthetic predicates (no simulator).
+// Bisection against synthetic predicates, no simulator
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 #include <string>
 
@@ -16,14 +17,14 @@ constexpr double ps = 1e-12;
 Probe pass() { return Probe{Outcome::Pass, ""}; }
 Probe fail() { return Probe{Outcome::Fail, "pushout"}; }
 
-// Passes at and above `thr` (as a setup time does).
+// passes at and above thr, as setup
 auto above(double thr, int* calls = nullptr) {
   return [thr, calls](double x) {
     if (calls) ++*calls;
     return x >= thr ? pass() : fail();
   };
 }
-// Passes at and below `thr` (as a hold time measured the other way does).
+// passes at and below thr
 auto below(double thr) {
   return [thr](double x) { return x <= thr ? pass() : fail(); };
 }
@@ -72,7 +73,7 @@ TEST(Bisect, FindsThresholdPassBelowFail) {
 }
 
 TEST(Bisect, PassEndNeedingTwoWideningsIsFound) {
-  // Fail end 0, pass end 10 ps: 20 ps fails, 40 ps passes.
+  // 20 ps fails, 40 ps passes
   const Result r = bisect(above(35 * ps), req(10 * ps, 0));
   ASSERT_TRUE(r.ok) << r.reason;
   EXPECT_EQ(r.widenings, 2);
@@ -81,26 +82,26 @@ TEST(Bisect, PassEndNeedingTwoWideningsIsFound) {
 }
 
 TEST(Bisect, PassEndNeedingFiveWideningsFailsAfterFour) {
-  // 20, 40, 80, 160 ps fail; 320 ps would pass but is a fifth widening.
+  // 20 to 160 ps fail; 320 ps is a fifth widening
   const Result r = bisect(above(300 * ps), req(10 * ps, 0));
   EXPECT_FALSE(r.ok);
   EXPECT_EQ(r.widenings, 4);
   EXPECT_TRUE(starts_with(r.reason, "pass end fails after 4 widenings")) << r.reason;
   EXPECT_EQ(r.simulations, 2 + 4);
-  // Four widenings suffice when the threshold is at 160 ps.
+  // threshold at 160 ps: four widenings
   const Result ok = bisect(above(160 * ps), req(10 * ps, 0));
   ASSERT_TRUE(ok.ok) << ok.reason;
   EXPECT_EQ(ok.widenings, 4);
 }
 
 TEST(Bisect, FailEndNeedingWideningIsFound) {
-  // Pass end 100 ps, fail end 90 ps, threshold 65 ps: 80 passes, 60 fails.
+  // threshold 65 ps: 80 passes, 60 fails
   const Result r = bisect(above(65 * ps), req(100 * ps, 90 * ps));
   ASSERT_TRUE(r.ok) << r.reason;
   EXPECT_EQ(r.widenings, 2);
   EXPECT_GE(r.value, 65 * ps);
   EXPECT_LE(r.value - 65 * ps, 1 * ps);
-  // The same, pass side below.
+  // pass side below
   const Result s = bisect(below(-65 * ps), req(-100 * ps, -90 * ps));
   ASSERT_TRUE(s.ok) << s.reason;
   EXPECT_EQ(s.widenings, 2);
@@ -114,7 +115,7 @@ TEST(Bisect, FailEndPassingAfterAllWideningsFails) {
 }
 
 TEST(Bisect, WideningClampsAtTheWindow) {
-  // Window ends at 30 ps: 10 fails, 20 fails, 40 is clamped to 30, which passes.
+  // 40 ps clamped to the 30 ps edge
   Request q = req(10 * ps, 0);
   q.window_lo = 0;
   q.window_hi = 30 * ps;
@@ -123,7 +124,7 @@ TEST(Bisect, WideningClampsAtTheWindow) {
   EXPECT_EQ(r.widenings, 2);
   EXPECT_LE(r.value, 30 * ps);
   EXPECT_LE(r.value - 25 * ps, 1 * ps);
-  // Threshold beyond the window: 30 ps fails, the edge is reached, the search stops early.
+  // threshold beyond the window edge
   const Result s = bisect(above(35 * ps), q);
   EXPECT_FALSE(s.ok);
   EXPECT_EQ(s.widenings, 2);
@@ -132,7 +133,7 @@ TEST(Bisect, WideningClampsAtTheWindow) {
 }
 
 TEST(Bisect, FailEndIsBoundPassingIsTheValue) {
-  // Pulse width: pass end 2 ns, fail end the ramp bound 1 ns, and every width passes.
+  // ramp bound 1 ns, every width passes
   Request q = req(2000 * ps, 1000 * ps);
   q.fail_end_is_bound = true;
   const Result r = bisect(above(0), q);
@@ -142,7 +143,7 @@ TEST(Bisect, FailEndIsBoundPassingIsTheValue) {
   EXPECT_EQ(r.widenings, 0);
   EXPECT_EQ(r.iterations, 0);
   EXPECT_EQ(r.simulations, 2);
-  // The bound fails: an ordinary search, not at the bound.
+  // bound fails: ordinary search
   const Result s = bisect(above(1500 * ps), q);
   ASSERT_TRUE(s.ok) << s.reason;
   EXPECT_FALSE(s.at_bound);
@@ -150,20 +151,170 @@ TEST(Bisect, FailEndIsBoundPassingIsTheValue) {
 }
 
 TEST(Bisect, InvertedBracketFails) {
-  // Pass end fails and fail end passes: nothing is widened, not even for a bound.
+  // no bound: error, nothing widened
   Request q = req(0, 500 * ps);
   const Result r = bisect(above(100 * ps), q);
   EXPECT_FALSE(r.ok);
   EXPECT_TRUE(starts_with(r.reason, "bracket inverted")) << r.reason;
+  EXPECT_EQ(r.widenings, 0);
+  EXPECT_EQ(r.simulations, 2);
+  // as a bound: pass end never passes
   q.fail_end_is_bound = true;
   const Result s = bisect(above(100 * ps), q);
   EXPECT_FALSE(s.ok);
   EXPECT_FALSE(s.at_bound);
+  EXPECT_TRUE(starts_with(s.reason, "pass end fails after 4 widenings")) << s.reason;
+}
+
+TEST(Bisect, InvertedBracketWithoutBoundFailsInBothOrientations) {
+  // pass_x > fail_x
+  const Result a = bisect(below(100 * ps), req(500 * ps, 0));
+  EXPECT_FALSE(a.ok);
+  EXPECT_EQ(a.reason, "bracket inverted: pass end x=5e-10 fails and fail end x=0 passes");
+  EXPECT_EQ(a.widenings, 0);
+  // pass_x < fail_x
+  const Result b = bisect(above(100 * ps), req(0, 500 * ps));
+  EXPECT_FALSE(b.ok);
+  EXPECT_EQ(b.reason, "bracket inverted: pass end x=0 fails and fail end x=5e-10 passes");
+  EXPECT_EQ(b.widenings, 0);
+}
+
+namespace {
+
+// passes at the bound and from far on; up: pass side above
+auto bound_and_beyond(double bound, double far, bool up, int* calls = nullptr) {
+  return [=](double x) {
+    if (calls) ++*calls;
+    const bool at_bound_side = up ? x <= bound : x >= bound;
+    const bool beyond = up ? x >= far : x <= far;
+    return at_bound_side || beyond ? pass() : fail();
+  };
+}
+
+// bound 1 ns, pass end 2 ns, unclamped window
+Request bound_req(bool up) {
+  Request q = up ? req(2000 * ps, 1000 * ps) : req(-2000 * ps, -1000 * ps);
+  q.window_lo = -100000 * ps;
+  q.window_hi = 100000 * ps;
+  q.fail_end_is_bound = true;
+  return q;
+}
+
+}  // namespace
+
+TEST(Bisect, BoundPassesPassEndNeverPasses) {
+  // widenings to 3, 5, 9, 17 ns fail
+  for (const bool up : {true, false}) {
+    const double s = up ? 1.0 : -1.0;
+    int calls = 0;
+    const Result r =
+        bisect(bound_and_beyond(s * 1000 * ps, s * 1e6 * ps, up, &calls), bound_req(up));
+    EXPECT_FALSE(r.ok) << "up " << up;
+    EXPECT_FALSE(r.at_bound) << "up " << up;
+    EXPECT_EQ(r.reason, "pass end fails after 4 widenings") << "up " << up;
+    EXPECT_EQ(r.widenings, 4) << "up " << up;
+    EXPECT_EQ(r.simulations, 2 + 4) << "up " << up;
+    EXPECT_EQ(r.simulations, calls) << "up " << up;
+  }
+}
+
+TEST(Bisect, BoundPassesPassEndPassesAfterOneWidening) {
+  // 1 ns passes, 2 ns fails, 3 ns passes
+  for (const bool up : {true, false}) {
+    const double s = up ? 1.0 : -1.0;
+    const Result r = bisect(bound_and_beyond(s * 1000 * ps, s * 3000 * ps, up), bound_req(up));
+    EXPECT_FALSE(r.ok) << "up " << up;
+    EXPECT_FALSE(r.at_bound) << "up " << up;
+    EXPECT_EQ(r.widenings, 1) << "up " << up;
+    EXPECT_EQ(r.simulations, 3) << "up " << up;
+    EXPECT_TRUE(starts_with(r.reason, "not monotonic: ")) << r.reason;
+    const std::string m = up ? "" : "-";
+    EXPECT_NE(r.reason.find("bound x=" + m + "1e-09 passes"), std::string::npos) << r.reason;
+    EXPECT_NE(r.reason.find("pass end x=" + m + "2e-09 fails"), std::string::npos) << r.reason;
+    EXPECT_NE(r.reason.find("passes at x=" + m + "3e-09"), std::string::npos) << r.reason;
+  }
+}
+
+TEST(Bisect, BoundPassesPassEndPassingAtWideningLimitAndJustPast) {
+  for (const bool up : {true, false}) {
+    const double s = up ? 1.0 : -1.0;
+    // fourth widening to 17 ns passes
+    const Result at = bisect(bound_and_beyond(s * 1000 * ps, s * 17000 * ps, up), bound_req(up));
+    EXPECT_FALSE(at.ok) << "up " << up;
+    EXPECT_EQ(at.widenings, 4) << "up " << up;
+    EXPECT_TRUE(starts_with(at.reason, "not monotonic: ")) << at.reason;
+    // fifth widening to 33 ns
+    const Result past = bisect(bound_and_beyond(s * 1000 * ps, s * 33000 * ps, up), bound_req(up));
+    EXPECT_FALSE(past.ok) << "up " << up;
+    EXPECT_EQ(past.widenings, 4) << "up " << up;
+    EXPECT_EQ(past.reason, "pass end fails after 4 widenings") << "up " << up;
+    // one allowed, two needed
+    Request q = bound_req(up);
+    q.max_widen = 1;
+    const Result one = bisect(bound_and_beyond(s * 1000 * ps, s * 5000 * ps, up), q);
+    EXPECT_FALSE(one.ok) << "up " << up;
+    EXPECT_EQ(one.widenings, 1) << "up " << up;
+    EXPECT_EQ(one.reason, "pass end fails after 1 widenings") << "up " << up;
+    // none allowed
+    q.max_widen = 0;
+    const Result none = bisect(bound_and_beyond(s * 1000 * ps, s * 3000 * ps, up), q);
+    EXPECT_FALSE(none.ok) << "up " << up;
+    EXPECT_EQ(none.widenings, 0) << "up " << up;
+    EXPECT_EQ(none.simulations, 2) << "up " << up;
+    EXPECT_EQ(none.reason, "pass end fails after 0 widenings") << "up " << up;
+  }
+}
+
+TEST(Bisect, BoundPassesPassEndStopsAtTheWindowEdge) {
+  // 5 ns clamped to the 4 ns edge
+  Request q = bound_req(true);
+  q.window_hi = 4000 * ps;
+  const Result r = bisect(bound_and_beyond(1000 * ps, 1e6 * ps, true), q);
+  EXPECT_FALSE(r.ok);
+  EXPECT_EQ(r.widenings, 2);
+  EXPECT_TRUE(starts_with(r.reason, "pass end fails after 2 widenings (at the window edge"))
+      << r.reason;
+}
+
+TEST(Bisect, BoundAndPassEndPassingIsTheBoundInBothOrientations) {
+  for (const bool up : {true, false}) {
+    const double s = up ? 1.0 : -1.0;
+    // every x passes
+    const Result r = bisect(up ? std::function<Probe(double)>(above(-1e6 * ps)) : below(1e6 * ps),
+                            bound_req(up));
+    ASSERT_TRUE(r.ok) << r.reason;
+    EXPECT_TRUE(r.at_bound);
+    EXPECT_DOUBLE_EQ(r.value, s * 1000 * ps);
+    EXPECT_EQ(r.widenings, 0);
+    EXPECT_EQ(r.simulations, 2);
+    // the bound fails: an ordinary search
+    const Result b = bisect(up ? std::function<Probe(double)>(above(1500 * ps)) : below(-1500 * ps),
+                            bound_req(up));
+    ASSERT_TRUE(b.ok) << b.reason;
+    EXPECT_FALSE(b.at_bound);
+    EXPECT_LE(std::fabs(b.value - s * 1500 * ps), 1 * ps);
+  }
+}
+
+TEST(Bisect, BoundPassesAndWideningErrs) {
+  auto f = [](double x) {
+    if (x <= 1000 * ps) return pass();
+    if (x > 2500 * ps) return Probe{Outcome::Error, "timestep too small"};
+    return fail();
+  };
+  const Result r = bisect(f, bound_req(true));
+  EXPECT_FALSE(r.ok);
+  EXPECT_EQ(r.reason, "simulation error at x=3e-09: timestep too small");
+}
+
+TEST(Bisect, BoundOutsideTheWindowThrows) {
+  Request q = bound_req(true);
+  q.window_lo = 1500 * ps;
+  EXPECT_THROW(bisect(above(0), q), std::invalid_argument);
 }
 
 TEST(Bisect, NonMonotonicProbeFails) {
-  // Passes above 100 ps except a failing band 103..108 ps just above it; the bisection converges
-  // to 100 ps and the probe 5 ps beyond lands in the band.
+  // failing band 103 to 108 ps, hit by the probe
   auto f = [](double x) {
     if (x < 100 * ps) return fail();
     if (x > 103 * ps && x < 108 * ps) return fail();
@@ -178,7 +329,7 @@ TEST(Bisect, NonMonotonicProbeFails) {
 }
 
 TEST(Bisect, IterationLimitJustPast) {
-  // 500 ps down to 1 ps needs 9 steps.
+  // 500 ps to 1 ps in 9 steps
   Request q = req(500 * ps, 0);
   q.max_iterations = 9;
   const Result r = bisect(above(123.4 * ps), q);
@@ -192,14 +343,14 @@ TEST(Bisect, IterationLimitJustPast) {
 }
 
 TEST(Bisect, ErrorFromF) {
-  // At an end.
+  // at an end
   auto err_at_fail = [](double x) {
     return x == 0 ? Probe{Outcome::Error, "timestep too small"} : pass();
   };
   const Result a = bisect(err_at_fail, req(500 * ps, 0));
   EXPECT_FALSE(a.ok);
   EXPECT_EQ(a.reason, "simulation error at x=0: timestep too small");
-  // During bisection.
+  // during bisection
   auto err_mid = [](double x) {
     if (x >= 200 * ps && x < 300 * ps) return Probe{Outcome::Error, "no convergence"};
     return x >= 100 * ps ? pass() : fail();
@@ -207,7 +358,7 @@ TEST(Bisect, ErrorFromF) {
   const Result b = bisect(err_mid, req(500 * ps, 0));
   EXPECT_FALSE(b.ok);
   EXPECT_TRUE(starts_with(b.reason, "simulation error at x=2.5e-10: no convergence")) << b.reason;
-  // During widening.
+  // during widening
   auto err_widen = [](double x) {
     if (x > 15 * ps) return Probe{Outcome::Error, "singular matrix"};
     return fail();
@@ -215,7 +366,7 @@ TEST(Bisect, ErrorFromF) {
   const Result c = bisect(err_widen, req(10 * ps, 0));
   EXPECT_FALSE(c.ok);
   EXPECT_EQ(c.reason, "simulation error at x=2e-11: singular matrix");
-  // At the probe.
+  // at the probe
   auto err_probe = [](double x) {
     if (x > 102 * ps && x < 110 * ps) return Probe{Outcome::Error, "aborted"};
     return x >= 100 * ps ? pass() : fail();

@@ -1,7 +1,4 @@
-// The ngspice session (src/spice/session.*, architecture section 2 step 2, R12): a point that does
-// not converge is an error and never a value; a tran that stops short of its t_stop is not
-// converged; an alter naming no device is an error; only the saved nets come back.
-// Decks: tests/cases/spice/ (no kit needed). Run in-process through Session::get().
+// ngspice session in process, on the decks of tests/cases/spice/
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -36,7 +33,7 @@ std::string lower(std::string s) {
   return s;
 }
 
-// Value of a returned vector at time t, by linear interpolation.
+// vector value at t, interpolated
 double at_time(const decor::spice::Vectors& v, const std::string& name, double t) {
   const auto& tt = v.at("time");
   const auto& y = v.at(name);
@@ -57,7 +54,7 @@ TEST(SessionConvergence, TimestepTooSmallIsNotConvergedWithTheReason) {
   const RunResult r = s.run({}, "tran 1e-12 2e-9 0 1e-12", 2e-9);
   EXPECT_FALSE(r.converged);
   EXPECT_NE(lower(r.error).find("timestep too small"), std::string::npos) << r.error;
-  // The aborted run stopped well before its t_stop; whatever it returned is not a value.
+  // aborted well before t_stop
   EXPECT_LT(r.t_end, 2e-9);
 }
 
@@ -75,16 +72,16 @@ TEST(SessionConvergence, SessionStillRunsAfterAFailedPoint) {
 TEST(SessionConvergence, TranStoppingBeforeTStopIsNotConverged) {
   auto& s = Session::get();
   s.load(deck_lines("rc_saved.sp"));
-  // The tran stops at 1 ns; the point asked for 2 ns.
+  // tran to 1 ns, point to 2 ns
   const RunResult r = s.run({}, "tran 1e-11 1e-9 0 1e-11", 2e-9);
   EXPECT_FALSE(r.converged);
   EXPECT_NE(r.error.find("stopped at"), std::string::npos) << r.error;
   EXPECT_NEAR(r.t_end, 1e-9, 1e-15);
-  // Just past the limit: a t_stop 1e-6 (relative) beyond the tran's stop is still short.
+  // just past the limit: 1e-6 relative short
   const RunResult r2 = s.run({}, "tran 1e-11 1e-9 0 1e-11", 1e-9 * (1 + 1e-6));
   EXPECT_FALSE(r2.converged);
   EXPECT_NE(r2.error.find("stopped at"), std::string::npos) << r2.error;
-  // The same tran with its own stop time converges.
+  // the tran's own stop time
   const RunResult ok = s.run({}, "tran 1e-11 1e-9 0 1e-11", 1e-9);
   EXPECT_TRUE(ok.converged) << ok.error;
 }
@@ -99,7 +96,7 @@ TEST(SessionConvergence, AlterNamingNoDeviceIsAnError) {
   const RunResult cap = s.run({"alter cnosuch = 1e-15"}, "tran 1e-11 1e-9 0 1e-11", 1e-9);
   EXPECT_FALSE(cap.converged);
   EXPECT_NE(lower(cap.error).find("cnosuch"), std::string::npos) << cap.error;
-  // The same alters naming the deck's own devices are accepted.
+  // the deck's own devices
   const RunResult ok = s.run({"alter @v1[pwl] = [ 0 0 1e-12 1 ]", "alter c1 = 1e-12"},
                              "tran 1e-11 1e-9 0 1e-11", 1e-9);
   EXPECT_TRUE(ok.converged) << ok.error;
@@ -114,7 +111,7 @@ TEST(SessionCommand, RawCommandReportingAnErrorThrows) {
 
 TEST(SessionLoad, GarbledDeckFailsToLoad) {
   auto& s = Session::get();
-  // A resistor with no value and an unknown element letter.
+  // resistor without value, unknown element
   EXPECT_THROW(s.load({"* garbled", "R1 a", "Q9 a b c nomodel", ".end"}), std::runtime_error);
 }
 
@@ -173,9 +170,9 @@ TEST(SessionVectors, OnlySavedNetsComeBack) {
   EXPECT_EQ(r.vectors.at("out").size(), n);
   EXPECT_EQ(r.vectors.at("v1#branch").size(), n);
   EXPECT_NEAR(r.t_end, 2e-9, 1e-15);
-  // Hand values: v(out) = 1 - exp(-t / tau) (the 1 ps step shifts it by 0.5 ps); V1's branch
-  // current is positive into its + terminal, so it is minus what V1 delivers:
-  // -((1 - v(out)) / 1k + 1 V / 2k).
+  // hand values
+  // v(out) = 1 - exp(-t / tau), shifted 0.5 ps by the 1 ps step. V1's branch current is positive
+  // into its + terminal, so it is minus what V1 delivers: -((1 - v(out)) / 1k + 1 V / 2k).
   EXPECT_NEAR(at_time(r.vectors, "out", 1e-9), 1 - std::exp(-1.0), 0.005 * (1 - std::exp(-1.0)));
   const double i_hand = -(std::exp(-2e-9 / kTau) / 1e3 + 0.5e-3);
   EXPECT_NEAR(at_time(r.vectors, "v1#branch", 2e-9), i_hand, 0.005 * std::abs(i_hand));
@@ -184,12 +181,12 @@ TEST(SessionVectors, OnlySavedNetsComeBack) {
 TEST(SessionVectors, AlterChangesTheNextPointOnly) {
   auto& s = Session::get();
   s.load(deck_lines("rc_saved.sp"));
-  // 2 V step and C1 halved: tau = 0.5 ns, v(out)(1 ns) = 2 (1 - e^-2).
+  // 2 V step, C1 halved: v(out)(1 ns) = 2 (1 - e^-2)
   const RunResult a = s.run({"alter @v1[pwl] = [ 0 0 1e-12 2 ]", "alter c1 = 0.5e-12"},
                             "tran 1e-11 2e-9 0 1e-11", 2e-9);
   ASSERT_TRUE(a.converged) << a.error;
   EXPECT_NEAR(at_time(a.vectors, "out", 1e-9), 2 * (1 - std::exp(-2.0)), 0.01);
-  // The next point re-applies the deck's own state and gets the deck's own answer.
+  // deck's own state re-applied
   const RunResult b = s.run({"alter @v1[pwl] = [ 0 0 1e-12 1 ]", "alter c1 = 1e-12"},
                             "tran 1e-11 2e-9 0 1e-11", 2e-9);
   ASSERT_TRUE(b.converged) << b.error;
@@ -198,7 +195,7 @@ TEST(SessionVectors, AlterChangesTheNextPointOnly) {
 }
 
 TEST(SessionVersion, VersionLineNamesNgspice) {
-  // The version line enters every cache key (architecture section 5).
+  // part of every cache key
   const std::string v = Session::get().version();
   EXPECT_EQ(v.rfind("ngspice-", 0), 0u) << v;
 }

@@ -1,21 +1,15 @@
-* Hand bench: sky130_fd_sc_hd__dlxtp_1 setup_falling rise_constraint (D rising, GATE closing),
-* GATE slew 0.01 ns, D slew 0.01 ns, Q loaded by 0.0034215700 pF, tt, 25 C, 1.8 V.
-* Written for tests/unit/test_app_hand.cpp, which fills @SETUP_NS@ with the value under test (the
-* written library's rise_constraint at the first grid point) and $PDK_ROOT with the kit's root,
-* then runs `ngspice -b` and reads the .meas lines.
-* Three copies of the cell share one GATE, which falls through 50% at tc (the closing edge):
-*   XR: D rises 2 ns before the close (the reference D->Q delay, latch open);
-*   XP: D rises setup + 10 ps before the close (must be stored: Q within 1.10x the reference
-*       delay, and Q stays high after the close);
-*   XF: D rises setup - 10 ps before the close (must not be: Q misses, is pushed out more than
-*       10%, or falls back).
-* Inputs are straight ramps rail to rail in slew / 0.6 (the header's "ramp" driver waveform).
+* Hand bench: sky130_fd_sc_hd__dlxtp_1 setup_falling rise_constraint, tt 25 C 1.8 V
+* A second simulation for tests/unit/test_app_hand.cpp, which fills @SETUP_NS@ (the written
+* rise_constraint at the first grid point, GATE and D slew 0.01 ns) and $PDK_ROOT, runs `ngspice -b`
+* and reads the .meas lines. Three copies share one GATE closing through 50% at tc; D rises; Q is
+* loaded by 0.0034215700 pF.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .temp 25
 
 .param vdd = 1.8
 .param setup = {@SETUP_NS@ * 1e-9}
+* ramps rail to rail in slew / 0.6, the header's "ramp" driver waveform
 .param rg = {0.01e-9 / 0.6}
 .param rd = {0.01e-9 / 0.6}
 .param tc = 2.5e-9
@@ -30,6 +24,9 @@ VDR dr 0 PWL(0 0 {tref - rd/2} 0 {tref + rd/2} {vdd})
 VDP dp 0 PWL(0 0 {tpass - rd/2} 0 {tpass + rd/2} {vdd})
 VDF df 0 PWL(0 0 {tfail - rd/2} 0 {tfail + rd/2} {vdd})
 * subcircuit ports: D GATE VGND VNB VPB VPWR Q
+* XR: D rises 2 ns before the close, the reference D->Q delay with the latch open
+* XP: D rises setup + 10 ps before, stored: Q within 1.10x the reference, high after the close
+* XF: D rises setup - 10 ps before, not stored: Q misses, is pushed out over 10%, or falls back
 XR dr g vgnd vgnd vpwr vpwr qr sky130_fd_sc_hd__dlxtp_1
 XP dp g vgnd vgnd vpwr vpwr qp sky130_fd_sc_hd__dlxtp_1
 XF df g vgnd vgnd vpwr vpwr qf sky130_fd_sc_hd__dlxtp_1
@@ -38,18 +35,17 @@ CP qp 0 0.0034215700p
 CF qf 0 0.0034215700p
 
 .tran 1p 4.5n 0 1p
-* D->Q at 50%: reference, pass side, fail side (a missing line means Q never rose).
+* D->Q at 50%: reference, pass side, fail side; a missing line means Q never rose
 .meas tran d_ref TRIG v(dr) VAL={vdd/2} RISE=1 TARG v(qr) VAL={vdd/2} RISE=1
 .meas tran d_pass TRIG v(dp) VAL={vdd/2} RISE=1 TARG v(qp) VAL={vdd/2} RISE=1
 .meas tran d_fail TRIG v(df) VAL={vdd/2} RISE=1 TARG v(qf) VAL={vdd/2} RISE=1
-* Q keeps the value after the close: lowest Q from 0.3 ns after the close to the end, and Q at
-* the end; a 50% fall of Q (a missing line means none).
+* Q kept after the close: lowest Q from 0.3 ns after it, Q at the end, a 50% fall if any
 .meas tran qp_min MIN v(qp) FROM={tc + 0.3e-9} TO=4.5e-9
 .meas tran qf_min MIN v(qf) FROM={tc + 0.3e-9} TO=4.5e-9
 .meas tran qp_end FIND v(qp) AT=4.49e-9
 .meas tran qf_end FIND v(qf) AT=4.49e-9
 .meas tran qp_back WHEN v(qp)={vdd/2} FALL=1
 .meas tran qf_back WHEN v(qf)={vdd/2} FALL=1
-* The reference Q edge's 20-80% time (rise_transition of D->Q at slew 0.01 ns and this load).
+* reference Q 20-80% time, the rise_transition at slew 0.01 ns and this load
 .meas tran s_ref TRIG v(qr) VAL={0.2*vdd} RISE=1 TARG v(qr) VAL={0.8*vdd} RISE=1
 .end

@@ -1,0 +1,124 @@
+#include "bench/common.h"
+
+#include <fmt/format.h>
+
+#include <cctype>
+#include <stdexcept>
+
+#include "bench/stimulus.h"
+
+namespace decor::bench {
+
+using measure::Edge;
+using nlohmann::json;
+
+Ctx make_ctx(Runner& runner, const CharSetup& s, Progress* progress) {
+  Ctx c{runner, s, s.vdd, s.th, s.decl.aux_slew_ns * kNs, s.decl.constraint_load_pf * kPf, {}, {}, progress};
+  for (const auto& p : s.decl.pins) (p.direction == "input" ? c.inputs : c.outputs).push_back(p.name);
+  return c;
+}
+
+void count_done(const Ctx& c, const std::string& bench) {
+  if (c.progress) ++c.progress->done[bench];
+}
+
+measure::Wave wave(const spice::Vectors& v, const std::string& net) {
+  return measure::Wave{v.at("time"), v.at(net)};
+}
+
+std::string lower(std::string s) {
+  for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+  return s;
+}
+
+json num_or_null(const std::optional<double>& v) { return v ? json(*v) : json(nullptr); }
+
+Point base_point(const Ctx& c, const std::string& bench, const std::string& request,
+                 const std::map<std::string, int>& levels) {
+  Point p;
+  p.bench = bench;
+  p.request = request;
+  for (const auto& in : c.inputs) {
+    auto it = levels.find(in);
+    p.sources.emplace(in, Pwl(it != levels.end() && it->second ? c.vdd : 0.0));
+  }
+  for (const auto& out : c.outputs) p.loads[out] = c.cload;
+  return p;
+}
+
+double rt(const Ctx& c, double slew) { return ramp_time(slew, c.th, Edge::Rise); }
+
+namespace {
+const kit::Group* shipped_timing(const CharSetup& s, const std::string& pin,
+                                 const std::string& related, const std::string& type) {
+  if (!s.shipped_cell) return nullptr;
+  for (const auto* p : s.shipped_cell->children("pin")) {
+    if (p->name() != pin) continue;
+    for (const auto* t : p->children("timing"))
+      if (t->value("related_pin") == related && t->value("timing_type") == type) return t;
+  }
+  return nullptr;
+}
+}  // namespace
+
+Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::string& table) {
+  const kit::Group* t = shipped_timing(s, a.pin, a.related_pin, a.timing_type);
+  if (!t) throw std::runtime_error(fmt::format("{}: the kit's cell has no timing group {}/{}/{}",
+                                               a.origin, a.pin, a.related_pin, a.timing_type));
+  const kit::Group* g = t->child(table);
+  if (!g) throw std::runtime_error(fmt::format("{}: the kit's group has no {}", t->where(), table));
+  Grid grid;
+  grid.template_name = g->name();
+  if (auto* i1 = g->attr("index_1")) grid.index_1 = kit::numbers(*i1, g->where());
+  if (auto* i2 = g->attr("index_2")) grid.index_2 = kit::numbers(*i2, g->where());
+  return grid;
+}
+
+liberty::Table make_table(const Grid& g, const Eigen::MatrixXd& v) {
+  liberty::Table t;
+  t.template_name = g.template_name;
+  t.index_1 = g.index_1;
+  t.index_2 = g.index_2;
+  t.values = v;
+  return t;
+}
+
+std::string arc_name(const config::ArcDecl& a) {
+  return a.pin + "/" + a.related_pin + "/" + (a.timing_type.empty() ? a.bench : a.timing_type);
+}
+
+MeasureFn take_measure(const Ctx& c, const std::string& in, const std::string& out,
+                       Edge out_edge, double t_from, double t_stop) {
+  const double vdd = c.vdd;
+  const auto th = c.th;
+  const std::string in_net = lower(in), out_net = lower(out);
+  return [=](const spice::Vectors& v) {
+    auto wo = wave(v, out_net);
+    json j;
+    if (!in_net.empty()) j["t_data"] = num_or_null(measure::input_mid(wave(v, in_net), out_edge, vdd, th, 0.0));
+    auto to = measure::cross(wo, vdd * (out_edge == Edge::Rise ? th.output_rise : th.output_fall),
+                             out_edge, t_from);
+    j["t_out"] = num_or_null(to);
+    j["q_end"] = measure::value_at(wo, t_stop);
+    j["back"] = to ? json(measure::cross(wo, vdd * 0.5, measure::opposite(out_edge), *to).has_value())
+                   : json(nullptr);
+    auto oe = to ? measure::output_edge(wo, out_edge, vdd, th, t_from) : std::nullopt;
+    j["s_out"] = oe ? json(oe->slew) : json(nullptr);
+    return j;
+  };
+}
+
+search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi) {
+  search::Request q;
+  q.pass_x = pass_x;
+  q.fail_x = fail_x;
+  q.resolution = 1 * kPs;
+  q.window_lo = window_lo;
+  q.window_hi = window_hi;
+  q.max_widen = 4;
+  q.max_iterations = 40;
+  q.probe_step = 5 * kPs;
+  return q;
+}
+
+}  // namespace decor::bench

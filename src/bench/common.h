@@ -1,0 +1,145 @@
+// Shared by the bench kinds: the worker's context, the kit's grids, base points, the measurement
+// of an output taking a value, and the bisection request of a constraint. A kind's file uses these
+// and never another kind's file.
+#pragma once
+#include <Eigen/Dense>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "bench/runner.h"
+#include "config/cellspec.h"
+#include "kit/liberty.h"
+#include "liberty/model.h"
+#include "measure/measure.h"
+#include "search/search.h"
+
+namespace decor::bench {
+
+constexpr double kNs = 1e-9;
+constexpr double kPf = 1e-12;
+constexpr double kPs = 1e-12;
+constexpr double kPushout = 1.10;      // output edge at most 10% later than the reference
+constexpr double kGlitch = 0.10;       // no excursion above 10% of the swing
+constexpr double kLead = 0.05 * kNs;   // before the first ramp starts
+constexpr int kStepRetries = 3;
+// A rerun sets the step to this share of a fifth of the fastest edge, so that a slightly faster
+// edge on the finer rerun still meets the bound.
+constexpr double kStepShare = 0.8;
+
+struct CharSetup {
+  config::CellDecl decl;
+  const kit::Group* shipped_cell = nullptr;   // the kit's cell at the index corner: indices only
+  measure::Thresholds th;
+  double vdd = 0;
+  double area = 0;                            // from the kit's LEF
+  std::vector<std::string> ports;             // the subcircuit's ports in order
+};
+
+struct ArcFailure {
+  std::string arc;       // pin/related_pin/timing_type/table
+  std::string reason;
+};
+
+// Entries done against those planned, per bench kind, for the progress line.
+struct Progress {
+  std::map<std::string, int> planned, done;
+};
+
+struct Ctx {
+  Runner& R;
+  const CharSetup& S;
+  double vdd;
+  measure::Thresholds th;
+  double aux;      // slew of edges that no table indexes, seconds
+  double cload;    // load on watched outputs, farads
+  std::vector<std::string> inputs, outputs;
+  Progress* progress = nullptr;
+};
+
+Ctx make_ctx(Runner& runner, const CharSetup& s, Progress* progress = nullptr);
+void count_done(const Ctx& c, const std::string& bench);
+
+measure::Wave wave(const spice::Vectors& v, const std::string& net);
+std::string lower(std::string s);
+nlohmann::json num_or_null(const std::optional<double>& v);
+
+// Every input constant at its level (0 unless given), every output at the constraint load.
+Point base_point(const Ctx& c, const std::string& bench, const std::string& request,
+                 const std::map<std::string, int>& levels = {});
+
+// Rail-to-rail time of an input of index slew s.
+double rt(const Ctx& c, double slew);
+
+struct Grid {
+  std::string template_name;
+  std::vector<double> index_1, index_2;   // library units (ns, pF)
+};
+
+// The index values of a shipped table (indices only, never values).
+Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::string& table);
+liberty::Table make_table(const Grid& g, const Eigen::MatrixXd& v);
+std::string arc_name(const config::ArcDecl& a);
+
+// The watched output's first `out_edge` crossing at or after t_from (t_out, its slew s_out), whether
+// it crosses back (back), and its value at t_stop (q_end). With `in` given, that input's 50% time
+// of the same edge (t_data).
+MeasureFn take_measure(const Ctx& c, const std::string& in, const std::string& out,
+                       measure::Edge out_edge, double t_from, double t_stop);
+
+// The output's delay with the data far from the event, and its slew, both in seconds.
+struct Reference {
+  bool ok = false;
+  std::string error;
+  double d = 0;
+  double q_slew = 0;
+  double tmax = 0;       // the step the reference settled on
+};
+
+// A reference point laid out for a maximum step: the point, its measurement, and the time its
+// delay counts from (nullopt: the measured t_data).
+struct ReferencePlan {
+  Point p;
+  MeasureFn measure;
+  std::optional<double> t_from;
+};
+
+// Runs a reference with the step first at a fifth of the point's fastest input edge, capped at a
+// fifth of the auxiliary slew (the output's slew is not known yet), then made finer until it is at
+// most a fifth of the output's own slew. Nothing measured at another point enters.
+template <class PlanFn>
+Reference run_reference(const Ctx& c, double fastest_input, PlanFn plan) {
+  double tmax = std::min(fastest_input, c.aux) / 5.0;
+  for (int attempt = 0; attempt <= kStepRetries; ++attempt) {
+    ReferencePlan rp = plan(tmax);
+    auto r = c.R.run(rp.p, rp.measure);
+    if (!r.ok) return {false, "reference: " + r.error};
+    const nlohmann::json& v = r.values;
+    if (v["t_out"].is_null() || v["s_out"].is_null() || (!rp.t_from && v["t_data"].is_null()))
+      return {false, "reference: the output never took the data"};
+    Reference ref;
+    ref.d = v["t_out"].get<double>() - (rp.t_from ? *rp.t_from : v["t_data"].get<double>());
+    ref.q_slew = v["s_out"].get<double>();
+    if (tmax > ref.q_slew / 5.0) {
+      tmax = kStepShare * std::min(fastest_input, ref.q_slew) / 5.0;
+      continue;
+    }
+    ref.ok = true;
+    ref.tmax = tmax;
+    return ref;
+  }
+  return {false, "reference: step did not converge within the retry count"};
+}
+
+// one searched entry, in seconds, or the reason it has none
+struct SearchedValue {
+  bool ok = false;
+  double value = 0;
+  std::string reason;
+};
+
+// Bisection to 1 ps with 4 doublings at most and a 5 ps probe.
+search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi);
+
+}  // namespace decor::bench

@@ -1,0 +1,23 @@
+// min_pulse_width of an enable: the narrowest full-swing pulse after which the cell still stores
+// the data and propagates it within 10% pushout, for both data edges; the ramp bound (slew / 0.6)
+// is the value where it passes.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "bench/common.h"
+
+namespace decor::bench {
+
+// The pulse width at index slew `slew` (seconds, need not be a grid value): the greatest over the
+// data edges.
+SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew);
+
+bool pulse_table(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
+                 std::vector<ArcFailure>& failures);
+
+// The greatest of the per-data-edge widths (min_pulse_width_mode "max"). Throws on an empty list
+// or a non-finite value.
+double pulse_width_value(const std::vector<double>& per_data_edge);
+
+}  // namespace decor::bench

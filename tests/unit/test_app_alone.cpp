@@ -1,0 +1,211 @@
+// A table run alone equals the same table inside the cell: equal keys and equal values. Also the
+// command's arc selection, point entries and progress line.
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <string>
+#include <thread>
+
+#include <nlohmann/json.hpp>
+#include "resultdb/resultdb.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const char* kCell = "sky130_fd_sc_hd__dlxtp_1";
+const char* kCorner = "tt_025C_1v80";
+
+std::string read(const fs::path& p) {
+  std::ifstream in(p);
+  std::ostringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+struct Outcome {
+  int status = -1;
+  std::string out, err;
+};
+
+Outcome run_decor(const std::string& args, const fs::path& dir, const std::string& tag) {
+  const fs::path o = dir / (tag + ".out"), e = dir / (tag + ".err");
+  const std::string cmd = std::string("cd '") + DECOR_SOURCE_DIR + "' && '" + DECOR_BINARY + "' " + args +
+                          " >'" + o.string() + "' 2>'" + e.string() + "'";
+  const int rc = std::system(cmd.c_str());
+  return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, read(o), read(e)};
+}
+
+class Folder {
+ public:
+  explicit Folder(const std::string& name)
+      : dir_(fs::temp_directory_path() / (name + "-" + std::to_string(::getpid()))) {
+    fs::remove_all(dir_);
+    fs::create_directories(dir_);
+  }
+  ~Folder() {
+    std::error_code ec;
+    fs::remove_all(dir_, ec);
+  }
+  const fs::path& path() const { return dir_; }
+  std::string corners() {
+    const std::string f = (dir_ / "corners.toml").string();
+    Outcome r = run_decor("corners --out '" + f + "' --report '" + (dir_ / "corners.md").string() + "'", dir_, "corners");
+    EXPECT_EQ(r.status, 0) << r.err;
+    return f;
+  }
+
+ private:
+  fs::path dir_;
+};
+
+// key -> values of the rows of the given bench kinds
+std::map<std::string, std::string> rows(const fs::path& db, const std::set<std::string>& benches) {
+  std::map<std::string, std::string> out;
+  for (const auto& r : decor::resultdb::ResultDb(db.string()).all())
+    if (benches.count(r.bench)) out[r.key] = r.values;
+  return out;
+}
+
+// the tables of one timing group in a partial run's JSON
+nlohmann::json tables(const fs::path& partial, const std::string& pin, const std::string& related,
+                      const std::string& type) {
+  const auto j = nlohmann::json::parse(read(partial));
+  for (const auto& g : j.at("timing"))
+    if (g.at("pin") == pin && g.at("related_pin") == related && g.at("timing_type") == type)
+      return g.at("tables");
+  return nlohmann::json();
+}
+
+}  // namespace
+
+// The delay table used to set the first step of the setup and pulse references; now each point
+// depends on its own edges only.
+TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
+  Folder f("decor-alone");
+  const std::string corners = f.corners();
+  const std::string common = std::string("char --cell ") + kCell + " --corner " + kCorner +
+                             " --corners '" + corners + "' --progress-every 0";
+  auto run = [&](const std::string& tag, const std::string& arcs) {
+    return run_decor(common + " --run-root '" + (f.path() / tag / "run").string() + "' --out-root '" +
+                         (f.path() / tag / "cells").string() + "'" + arcs,
+                     f.path(), tag);
+  };
+  // three separate run folders, run side by side
+  Outcome o_whole, o_setup, o_pulse;
+  {
+    std::thread t1([&] { o_whole = run("whole", " --arc Q/D/combinational --arc D/GATE/setup_falling"
+                                                " --arc GATE/GATE/min_pulse_width"); });
+    std::thread t2([&] { o_setup = run("setup", " --arc D/GATE/setup_falling"); });
+    std::thread t3([&] { o_pulse = run("pulse", " --arc GATE/GATE/min_pulse_width"); });
+    t1.join();
+    t2.join();
+    t3.join();
+  }
+  for (const Outcome* o : {&o_whole, &o_setup, &o_pulse}) ASSERT_EQ(o->status, 0) << o->err;
+  const fs::path whole = f.path() / "whole", setup = f.path() / "setup", pulse = f.path() / "pulse";
+  const std::string db = std::string("run/") + kCorner + "/" + kCell + "/results.sqlite";
+  const std::string lib = std::string("cells/") + kCorner + "/" + kCell + ".partial.json";
+
+  const auto whole_setup = rows(whole / db, {"setup", "setup_reference"});
+  const auto whole_pulse = rows(whole / db, {"pulse", "pulse_reference"});
+  ASSERT_GT(whole_setup.size(), 18u);
+  ASSERT_GT(whole_pulse.size(), 6u);
+  EXPECT_GT(rows(whole / db, {"delay"}).size(), 48u) << "the delay table did not run first";
+  EXPECT_TRUE(whole_setup == rows(setup / db, {"setup", "setup_reference"}))
+      << "setup keys or values differ between the table alone and after the delay table";
+  EXPECT_TRUE(whole_pulse == rows(pulse / db, {"pulse", "pulse_reference"}))
+      << "pulse keys or values differ between the table alone and after the delay table";
+
+  const auto ws = tables(whole / lib, "D", "GATE", "setup_falling");
+  ASSERT_EQ(ws.size(), 2u);
+  EXPECT_EQ(ws.at("rise_constraint").at("values").size(), 9u);
+  EXPECT_EQ(ws, tables(setup / lib, "D", "GATE", "setup_falling"));
+  const auto wp = tables(whole / lib, "GATE", "GATE", "min_pulse_width");
+  ASSERT_EQ(wp.size(), 1u);
+  EXPECT_EQ(wp, tables(pulse / lib, "GATE", "GATE", "min_pulse_width"));
+  // a partial run writes no Liberty
+  EXPECT_FALSE(fs::exists(setup / "cells" / kCorner / (std::string(kCell) + ".lib")));
+}
+
+TEST(ArcSelection, UnknownArcFailsListingTheDeclaredOnes) {
+  Folder f("decor-arcsel");
+  const std::string corners = f.corners();
+  Outcome r = run_decor(std::string("char --cell ") + kCell + " --corner " + kCorner + " --corners '" + corners +
+                    "' --run-root '" + (f.path() / "run").string() + "' --out-root '" +
+                    (f.path() / "cells").string() + "' --arc D/GATE/setup_rising",
+                f.path(), "char");
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.err.find("no arc D/GATE/setup_rising; declared: Q/D/combinational"), std::string::npos) << r.err;
+  EXPECT_FALSE(fs::exists(f.path() / "cells" / kCorner / (std::string(kCell) + ".lib")));
+}
+
+TEST(PointEntries, GarbledOrMissingEntriesFailBeforeAnySimulation) {
+  Folder f("decor-pointbad");
+  const std::string corners = f.corners();
+  const std::string common = std::string("point --cell ") + kCell + " --corner " + kCorner +
+                             " --corners '" + corners + "' --run-root '" + (f.path() / "run").string() + "'";
+  struct Case { const char* entry; const char* says; };
+  for (const Case& k : {Case{"D/GATE/setup_falling", "is not ARC@X1[,X2]"},
+                        Case{"D/GATE/setup_falling@0.01,x", "'x' is not a number"},
+                        Case{"D/GATE/setup_falling@0.01,0.01ns", "'0.01ns' is not a number"},
+                        Case{"D/GATE/setup_falling@", "needs one or two index values"},
+                        Case{"D/GATE/setup_falling@1,2,3", "needs one or two index values"},
+                        Case{"D/GATE/setup_rising@0.01,0.01", "no arc D/GATE/setup_rising"}}) {
+    Outcome r = run_decor(common + " --entry '" + k.entry + "'", f.path(), "point");
+    EXPECT_NE(r.status, 0) << k.entry;
+    EXPECT_NE(r.err.find(k.says), std::string::npos) << k.entry << ": " << r.err;
+    EXPECT_TRUE(r.out.empty()) << k.entry;
+    EXPECT_FALSE(fs::exists(f.path() / "run" / kCorner / kCell / "results.sqlite")) << k.entry;
+  }
+  Outcome none = run_decor(common, f.path(), "none");
+  EXPECT_NE(none.status, 0);
+}
+
+// one line every N points, naming the cell, the corner, the points and cache hits, and the
+// entries done against planned per bench kind; nothing in the result file differs
+TEST(ProgressLine, OneLineEveryCountOfPoints) {
+  Folder f("decor-progress");
+  const std::string corners = (f.path() / "corners.toml").string();
+  Outcome c = run_decor("corners --config tests/cases/app/config/corners.toml --out '" + corners + "' --report '" +
+                    (f.path() / "corners.md").string() + "'", f.path(), "corners");
+  ASSERT_EQ(c.status, 0) << c.err;
+  const std::string common = std::string("char --cell ") + kCell + " --corner " + kCorner +
+                             " --config-dir tests/cases/app/config --corners '" + corners + "'";
+  auto run = [&](const std::string& tag, int every) {
+    Outcome r = run_decor(common + " --progress-every " + std::to_string(every) + " --run-root '" +
+                      (f.path() / tag / "run").string() + "' --out-root '" + (f.path() / tag / "cells").string() + "'",
+                  f.path(), tag);
+    EXPECT_EQ(r.status, 0) << r.err;
+    return r;
+  };
+  Outcome one = run("one", 1);
+  const std::regex line("decor: sky130_fd_sc_hd__dlxtp_1 tt_025C_1v80: ([0-9]+) points \\(([0-9]+) simulated, "
+                        "([0-9]+) from the cache\\); entries done: capacitance ([0-9]+)/2\n");
+  std::vector<std::smatch> found;
+  for (std::sregex_iterator it(one.err.begin(), one.err.end(), line), end; it != end; ++it) found.push_back(*it);
+  ASSERT_EQ(found.size(), 2u) << one.err;
+  EXPECT_EQ(found[0][1], "1");
+  EXPECT_EQ(found[0][4], "0");
+  EXPECT_EQ(found[1][1], "2");
+  EXPECT_EQ(found[1][4], "1");
+  Outcome two = run("two", 2);
+  EXPECT_EQ(std::count(two.err.begin(), two.err.end(), '\n'), 1) << two.err;
+  Outcome none = run("none", 0);
+  EXPECT_EQ(none.err.find("entries done"), std::string::npos) << none.err;
+  // a rerun reads both points from the cache and says so
+  Outcome again = run_decor(common + " --progress-every 1 --run-root '" + (f.path() / "one/run").string() +
+                        "' --out-root '" + (f.path() / "again/cells").string() + "'", f.path(), "again");
+  EXPECT_NE(again.err.find("2 points (0 simulated, 2 from the cache)"), std::string::npos) << again.err;
+  // the result files hold the same rows whatever the progress count
+  const std::string db = std::string("run/") + kCorner + "/" + kCell + "/results.sqlite";
+  EXPECT_EQ(rows(f.path() / "one" / db, {"capacitance"}), rows(f.path() / "none" / db, {"capacitance"}));
+}

@@ -26,8 +26,26 @@ cache, then merges each corner into `build/lib/<corner>.lib`. A rerun of an unch
 the cache. A cell whose arc fails is left out at that corner, with `build/cells/<corner>/<cell>.missing`
 naming the arc and the reason.
 
-CI runs `.ci/run`: installs, `make test`, `make` afresh, `signoff run signoff/decor.toml`, prints
-`signoff/pending`, and fails on a FAIL or ERROR verdict or when a pending row names an accuracy check.
+`make` prints, for each worker, a progress line on stderr every 50 points: the cell, the corner,
+the points so far and how many came from the cache, and the table entries done against those
+planned per bench kind.
+
+One table, or one entry, can be characterised alone:
+
+    build/cmake/decor char --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 --arc D/GATE/setup_falling \
+        --out-root build/partial      # the selected tables as JSON (a partial cell is no Liberty cell)
+    build/cmake/decor point --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 \
+        --entry D/GATE/setup_falling@0.01,0.5 --entry Q/D/combinational@0.2,0.01   # index values in ns, pF
+
+A point's state depends on its own edges only, so a table run alone gives the keys and values it
+has inside the whole cell.
+
+CI runs `.ci/run`: installs, `make test`, `make` afresh, `make structure`, `signoff run
+signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a FAIL
+or ERROR verdict or when a pending row names an accuracy check. The build uses ccache when it is
+installed (`tools/install-deps.sh` installs it), with the cache in ccache's own folder outside the
+tree, so that a planted fault's copy of the project recompiles only the patched file and the
+source hash.
 
 ## Sign-off
 
@@ -46,7 +64,7 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 | `src/kit/` | Liberty reader, shipped-corner scan, LEF size |
 | `src/config/` | cell list, PVT list and cell declarations (TOML) |
 | `src/spice/` | the ngspice session: load once, alter, tran, vectors, convergence |
-| `src/bench/` | deck rendering, stimuli, cached point runner, the benches of section 4 |
+| `src/bench/` | deck rendering, stimuli, cached point runner; one file a bench kind (`delay`, `constraint`, `pulse`, `capacitance`) beside the shared `common` part; `characterise` runs a cell |
 | `src/measure/`, `src/search/` | crossings, delay, slew, glitch, charge; bisection for constraints |
 | `src/resultdb/` | SQLite result files, cache key |
 | `src/liberty/` | the Liberty writer and merge |
@@ -57,7 +75,8 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 | `tests/` | unit tests; `cases/` own inputs; `fixtures/` files from elsewhere; `faults/` planted patches |
 | `bench/` | the benchmark (not a test); `reports/benchmark.md` |
 | `lib/` | small committed Liberty samples, compared with the rebuilt ones by signoff |
-| `reports/`, `docs/` | short reports; the project's review table |
+| `reports/` | short reports (corners, benchmark) |
+| `doc/` | `design_review.rst`, the review table: every finding, its severity, fix and covering test or run |
 
 ## Method (architecture section 4)
 

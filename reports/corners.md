@@ -1,14 +1,16 @@
 # Corners
 
-Written by `decor corners` (run 2026-12-20T18:47:01Z-f1937bb1c1e1-8cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
+Written by `decor corners` (run 2026-12-20T21:54:58Z-ef09fee432ef-6cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
 
 ## Corners run
 
-| corner | process | V | C | role | grid indices from | note |
+A temperature outside -40 to 125 C is an extrapolation of the kit's characterised range; the column extrapolation says whether a corner is one.
+
+| corner | process | V | C | role | grid indices from | extrapolation |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | tt | 1.80 | 25 | correlation (the kit ships it) | tt_025C_1v80 |  |
-| tt_085C_1v50 | tt | 1.50 | 85 | target (not shipped) | tt_025C_1v80 |  |
-| ss_125C_1v60 | ss | 1.60 | 125 | target (not shipped) | tt_025C_1v80 |  |
+| tt_025C_1v80 | tt | 1.80 | 25 | correlation (the kit ships it) | tt_025C_1v80 | no |
+| tt_085C_1v50 | tt | 1.50 | 85 | target (not shipped) | tt_025C_1v80 | no |
+| ss_125C_1v60 | ss | 1.60 | 125 | target (not shipped) | tt_025C_1v80 | no |
 
 ## Shipped corners found
 

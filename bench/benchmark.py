@@ -367,6 +367,117 @@ def lpt_makespan(jobs, cores):
 
 # ------------------------------------------------------------------------------------- main
 
+# ------------------------------------------------------------------ CI runs: sign-off and faults
+
+SECTION_RE = re.compile(r"^== (.*) \(at (\d+) s\)$")
+
+
+def ci_run_figures(clone, log):
+    """Figures of one `.ci/run`: section start times from its output, and each planted fault's
+    parts from signoff's folder in the clone (file times, build.log's own lines)."""
+    sections, total = [], None
+    with open(log) as f:
+        for line in f:
+            line = line.rstrip("\n")
+            m = SECTION_RE.match(line)
+            if m:
+                sections.append((m.group(1), int(m.group(2))))
+            m = re.match(r"^CI: (\d+) s$", line)
+            if m:
+                total = int(m.group(1))
+    if total is None:
+        raise SystemExit(f"{log}: no 'CI: N s' line (the run did not end)")
+    spans = {}
+    for i, (name, at) in enumerate(sections):
+        end = sections[i + 1][1] if i + 1 < len(sections) else total
+        spans[name] = end - at
+    out = os.path.join(clone, "build", "signoff", "decor")
+    with open(os.path.join(out, "report.json")) as f:
+        report = json.load(f)
+    faults_s = report["checks"]["faults"]["seconds"]
+    report_t = os.stat(os.path.join(out, "report.json")).st_mtime
+    start = report_t - faults_s
+    faults = []
+    for name in sorted(os.listdir(os.path.join(out, "faults"))):
+        d = os.path.join(out, "faults", name)
+        t = {k: os.stat(os.path.join(d, k)).st_mtime for k in ("patch.log.cmd", "patch.log", "build.log", "run.log")}
+        build_text = open(os.path.join(d, "build.log")).read()
+        fig = dict(name=name, copy=t["patch.log.cmd"] - start, patch=t["patch.log"] - t["patch.log.cmd"],
+                   build=t["build.log"] - t["patch.log"], check=t["run.log"] - t["build.log"],
+                   total=t["run.log"] - start, compile=None, cell=None, derived=False,
+                   hits=None, misses=None, sim=None, load=None, runs=None)
+        m = re.search(r"make cell: compile (\d+) s, characterisation and merge (\d+) s", build_text)
+        if m:
+            fig["compile"], fig["cell"] = int(m.group(1)), int(m.group(2))
+        m = re.search(r": (\d+) simulated, \d+ cached, ([\d.]+) s simulator, ([\d.]+) s load", build_text)
+        if m:
+            fig["runs"], fig["sim"], fig["load"] = int(m.group(1)), float(m.group(2)), float(m.group(3))
+            if fig["compile"] is None:
+                fig["cell"] = fig["sim"] + fig["load"]
+                fig["compile"] = fig["build"] - fig["cell"]
+                fig["derived"] = True
+        m = re.search(r"^  Hits:\s+(\d+) / (\d+)", build_text, re.M)
+        if m:
+            fig["hits"] = f"{m.group(1)} of {m.group(2)}"
+        m = re.search(r"^  Misses:\s+(\d+) / (\d+)", build_text, re.M)
+        if m:
+            fig["misses"] = f"{m.group(1)} of {m.group(2)}"
+        faults.append(fig)
+    run_id = None
+    libs = os.path.join(clone, "build", "lib")
+    for f_ in sorted(os.listdir(libs)) if os.path.isdir(libs) else []:
+        m = re.search(r"\* Run (\S+)\.", open(os.path.join(libs, f_)).read())
+        if m:
+            run_id = m.group(1)
+            break
+    return dict(run_id=run_id, total=total, sections=spans, faults=faults, faults_check=faults_s)
+
+
+def ci_section(runs):
+    L = ["## 6. CI on 2 cores: the sign-off section and each planted fault's parts", ""]
+    L.append("Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -c 0,1` on "
+             "this 8-core machine while other work used the other cores. Section times are the spans "
+             "between the section lines `.ci/run` prints. A fault's parts come from signoff's folder "
+             "in the clone (`build/signoff/decor/faults/NAME/`): copy is from the start of the faults "
+             "check (report.json's time less its seconds) to the patch command; build is `make cell` "
+             "(compile, then the cell at tt_025C_1v80 and the merge); check is signoff's own run in "
+             "the copy. File times have a 1 s resolution. Recorded by `python3 bench/benchmark.py "
+             "--ci-run LABEL=CLONE:LOG`, kept in reports/ci-runs.json.")
+    L.append("")
+    head = ["run", "commit run id", ".ci/run s", "build and tests s", "library s", "sign-off s"]
+    rows = []
+    for label, r in runs.items():
+        sp = r["sections"]
+        def sec(prefix):
+            for k, v in sp.items():
+                if k.startswith(prefix):
+                    return str(v)
+            return "not run"
+        rows.append([label, f"`{r['run_id']}`", str(r["total"]), sec("build and unit tests"),
+                     sec("the library"), sec("sign-off")])
+    L.append(md_table(head, rows))
+    L.append("")
+    head = ["run", "fault", "total s", "copy s", "patch s", "build s", "of which compile s",
+            "of which cell and merge s", "runs of the cell", "compile cache hits", "misses", "check s"]
+    rows = []
+    for label, r in runs.items():
+        for f_ in r["faults"]:
+            rows.append([label, f_["name"], f"{f_['total']:.0f}", f"{f_['copy']:.0f}", f"{f_['patch']:.0f}",
+                         f"{f_['build']:.0f}",
+                         (f"{f_['compile']:.0f}" + (" (derived)" if f_["derived"] else "")) if f_["compile"] is not None else "not recorded",
+                         f"{f_['cell']:.0f}" if f_["cell"] is not None else "not recorded",
+                         str(f_["runs"]) if f_["runs"] is not None else "not recorded",
+                         f_["hits"] or "no compile cache", f_["misses"] or "-", f"{f_['check']:.0f}"])
+    L.append(md_table(head, rows))
+    L.append("")
+    if any(f_["derived"] for r in runs.values() for f_ in r["faults"]):
+        L.append("(derived): that build printed no compile time; it is the build span less the cell's "
+                 "simulator and load seconds from its `decor char` line, so it also holds the worker's "
+                 "start-up and the merge.")
+        L.append("")
+    return L
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1", help="the measured cell")
@@ -386,7 +497,37 @@ def main():
     ap.add_argument("--keep", action="store_true", help="keep the temporary run folder")
     ap.add_argument("--report", default="reports/benchmark.md")
     ap.add_argument("--json", default=None, help="also write the raw figures as JSON here")
+    ap.add_argument("--ci-run", action="append", default=[], metavar="LABEL=CLONE:LOG",
+                    help="record a clean clone's .ci/run (its folder and saved output) in reports/ci-runs.json")
+    ap.add_argument("--ci-runs", default="reports/ci-runs.json")
+    ap.add_argument("--ci-section-only", action="store_true",
+                    help="rewrite only section 6 of the report from reports/ci-runs.json")
     a = ap.parse_args()
+
+    # recorded CI runs: section 6
+    ci_runs = {}
+    if os.path.exists(a.ci_runs):
+        with open(a.ci_runs) as f:
+            ci_runs = json.load(f)
+    for spec in a.ci_run:
+        label, _, where = spec.partition("=")
+        clone, _, log = where.partition(":")
+        if not (label and clone and log):
+            raise SystemExit(f"--ci-run {spec}: not LABEL=CLONE:LOG")
+        ci_runs[label] = ci_run_figures(clone, log)
+    if a.ci_run:
+        with open(a.ci_runs, "w") as f:
+            json.dump(ci_runs, f, indent=1)
+            f.write("\n")
+    if a.ci_section_only:
+        with open(a.report) as f:
+            text = f.read()
+        cut = text.find("## 6. CI on 2 cores")
+        body = (text if cut < 0 else text[:cut]).rstrip("\n") + "\n\n"
+        with open(a.report, "w") as f:
+            f.write(body + "\n".join(ci_section(ci_runs)))
+        print(f"wrote section 6 of {a.report}")
+        return 0
 
     machine_cores = os.cpu_count()
     ncores = len(a.cores.split(","))
@@ -791,6 +932,8 @@ def main():
             w(f"- The {c} counted run (`{r['run_id']}`) is not the one its stats.json names; its "
               f"worker's load seconds and RSS were not recorded.")
     w("")
+    if ci_runs:
+        L += ci_section(ci_runs)
     os.makedirs(os.path.dirname(a.report) or ".", exist_ok=True)
     with open(a.report, "w") as f:
         f.write("\n".join(L))

@@ -2,8 +2,8 @@
 * Loaded once a session. Each point re-applies every PWL and load by alter, then runs tran: no
 * state carries over from the point before.
 * The kit root is filled in at load time: the hashed deck holds no absolute path.
-.lib "{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" {process}
-.include "{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.lib "{PDK_ROOT}/{pdk}/libs.tech/combined/sky130.lib.spice" {process}
+.include "{PDK_ROOT}/{pdk}/libs.ref/{library}/spice/{library}.spice"
 .temp {temp}
 .options {options}
 * supplies and wells at the corner's voltage

@@ -44,7 +44,8 @@ namespace decor::app {
 
 namespace {
 
-constexpr int kExitRestart = 3;   // a worker that reached its count of points
+constexpr int kExitRestart = 3;      // a worker that reached its count of points
+constexpr int kExitLoadFailed = 4;   // the models or netlist did not load: never restarted
 
 std::string pdk_root() {
   const char* r = std::getenv("PDK_ROOT");
@@ -120,13 +121,45 @@ CornerRow find_corner(const std::string& corners_file, const std::string& name) 
   throw std::runtime_error(corners_file + ": no corner " + name + " (run decor corners first)");
 }
 
+// the folders below `dir` that hold `inside`, for an error message
+std::string folders_holding(const fs::path& dir, const std::string& inside) {
+  std::vector<std::string> names;
+  std::error_code ec;
+  for (const auto& e : fs::directory_iterator(dir, ec))
+    if (e.is_directory() && fs::exists(e.path() / inside)) names.push_back(e.path().filename().string());
+  std::sort(names.begin(), names.end());
+  std::string s;
+  for (const auto& n : names) s += (s.empty() ? "" : ", ") + n;
+  return s.empty() ? "none" : s;
+}
+
+// The kit, its library and its model sections, each named where the configuration names it.
+void check_kit(const config::CornerConfig& cfg, const std::vector<kit::Corner>& run,
+               const std::vector<config::CornerConfig::T>& targets) {
+  const fs::path root = pdk_root();
+  if (!fs::is_directory(root / cfg.pdk / "libs.ref"))
+    throw std::runtime_error(fmt::format("{}: kit '{}' is not in $PDK_ROOT (kits there: {})", cfg.pdk_origin,
+                                         cfg.pdk, folders_holding(root, "libs.ref")));
+  if (!fs::is_directory(root / cfg.pdk / "libs.ref" / cfg.library / "lib"))
+    throw std::runtime_error(fmt::format("{}: library '{}' is not shipped by kit {} (libraries: {})",
+                                         cfg.library_origin, cfg.library, cfg.pdk,
+                                         folders_holding(root / cfg.pdk / "libs.ref", "lib")));
+  const std::string models = (root / cfg.pdk / "libs.tech/combined/sky130.lib.spice").string();
+  const std::string label = fmt::format("$PDK_ROOT/{}/libs.tech/combined/sky130.lib.spice", cfg.pdk);
+  const auto sections = kit::model_sections(models);
+  for (const auto& t : targets) kit::check_process(t.process, sections, t.origin, label);
+  for (const auto& c : run) kit::check_process(c.process, sections, "corner " + c.name, label);
+}
+
 int cmd_corners(const std::string& config_path, const std::string& out, const std::string& report) {
   auto cfg = config::read_corner_config(config_path);
+  check_kit(cfg, {}, cfg.targets);
   const std::string dir = lib_dir(cfg.pdk, cfg.library);
   auto shipped = kit::scan_shipped(dir, cfg.library);
   std::vector<kit::Target> targets;
   for (const auto& t : cfg.targets) targets.push_back({t.process, t.vdd, t.temp, t.origin});
   auto run = kit::resolve_corners(shipped, cfg.correlation, targets);
+  check_kit(cfg, run, {});
   for (const auto& c : run)
     if (c.extrapolated)
       std::cerr << fmt::format("decor: warning: corner {} at {} C is outside {}..{} C; its models "
@@ -210,7 +243,7 @@ std::unique_ptr<WorkerSetup> prepare_worker(const CharArgs& a, const std::string
 
   const std::string tmpl = bench::read_text("templates/cell_tran.sp");
   const auto& corner = w->corner;
-  const std::string deck = bench::cell_deck(tmpl, decl, ports, corner.name, corner.process,
+  const std::string deck = bench::cell_deck(tmpl, w->ccfg.pdk, w->ccfg.library, decl, ports, corner.name, corner.process,
                                             corner.vdd, corner.temp, a.option_set);
   const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, corner_name, cell);
   fs::create_directories(run_dir);
@@ -302,6 +335,10 @@ int worker(const CharArgs& a) {
     std::cerr << fmt::format("decor: {} {}: restarting the session after {} points\n", a.cell,
                              a.corner, runner.simulated());
     return kExitRestart;
+  } catch (const spice::LoadFailed& e) {
+    std::cerr << fmt::format("decor: {} {}: ngspice did not load the models and netlist: {}\n", a.cell,
+                             a.corner, e.what());
+    return kExitLoadFailed;
   }
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 
@@ -399,25 +436,31 @@ int cmd_point(const CharArgs& a, const std::vector<std::string>& entries) {
   auto w = prepare_worker(args, a.cell, a.corner);
   bench::Runner runner(w->rs);
   int failed = 0;
-  for (const auto& en : todo) {
-    const config::ArcDecl* arc = nullptr;
-    for (const auto& d : w->cs.decl.arcs)
-      if (bench::arc_name(d) == en.arc) arc = &d;
-    auto res = bench::characterise_point(runner, w->cs, *arc, en.at[0], en.at.size() > 1 ? en.at[1] : 0.0);
-    if (!res.ok) {
-      std::cerr << fmt::format("decor: {} {} {} at {}: {}\n", a.cell, a.corner, en.arc,
-                               nlohmann::json(en.at).dump(), res.error);
-      ++failed;
-      continue;
+  try {
+    for (const auto& en : todo) {
+      const config::ArcDecl* arc = nullptr;
+      for (const auto& d : w->cs.decl.arcs)
+        if (bench::arc_name(d) == en.arc) arc = &d;
+      auto res = bench::characterise_point(runner, w->cs, *arc, en.at[0], en.at.size() > 1 ? en.at[1] : 0.0);
+      if (!res.ok) {
+        std::cerr << fmt::format("decor: {} {} {} at {}: {}\n", a.cell, a.corner, en.arc,
+                                 nlohmann::json(en.at).dump(), res.error);
+        ++failed;
+        continue;
+      }
+      nlohmann::json j;
+      j["cell"] = a.cell;
+      j["corner"] = a.corner;
+      j["arc"] = en.arc;
+      j["at"] = en.at;
+      j["values"] = res.values;
+      j["run_id"] = w->rs.run_id;
+      std::cout << j.dump() << "\n";
     }
-    nlohmann::json j;
-    j["cell"] = a.cell;
-    j["corner"] = a.corner;
-    j["arc"] = en.arc;
-    j["at"] = en.at;
-    j["values"] = res.values;
-    j["run_id"] = w->rs.run_id;
-    std::cout << j.dump() << "\n";
+  } catch (const spice::LoadFailed& e) {
+    std::cerr << fmt::format("decor: {} {}: ngspice did not load the models and netlist: {}\n", a.cell,
+                             a.corner, e.what());
+    return kExitLoadFailed;
   }
   std::cerr << fmt::format("decor point: {} simulated, {} cached, {} failed\n", runner.simulated(),
                            runner.cached(), failed);
@@ -469,7 +512,7 @@ int cmd_replay(const std::string& db_path, const std::string& key, const CharArg
   auto decl = config::read_cell(fmt::format("{}/cells/{}.toml", a.config_dir, row->cell));
   const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), ccfg.pdk, ccfg.library);
   auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", row->cell);
-  std::string deck = bench::cell_deck(bench::read_text("templates/cell_tran.sp"), decl, ports,
+  std::string deck = bench::cell_deck(bench::read_text("templates/cell_tran.sp"), ccfg.pdk, ccfg.library, decl, ports,
                                       corner.name, corner.process, corner.vdd, corner.temp,
                                       row->option_set);
   for (size_t at; (at = deck.find("{PDK_ROOT}")) != std::string::npos;) deck.replace(at, 10, pdk_root());

@@ -72,7 +72,8 @@ std::vector<std::string> criteria_text() {
   };
 }
 
-std::string cell_deck(const std::string& template_text, const config::CellDecl& decl,
+std::string cell_deck(const std::string& template_text, const std::string& pdk,
+                      const std::string& library, const config::CellDecl& decl,
                       const std::vector<std::string>& ports, const std::string& corner,
                       const std::string& process, double vdd, double temp,
                       const std::string& option_set) {
@@ -104,6 +105,8 @@ std::string cell_deck(const std::string& template_text, const config::CellDecl& 
   auto trim = [](std::string s) { while (!s.empty() && s.back() == '\n') s.pop_back(); return s; };
   return render(template_text,
                 {{"bench_set", "benches"},
+                 {"pdk", pdk},
+                 {"library", library},
                  {"cell", decl.name},
                  {"corner", corner},
                  {"process", process},
@@ -172,6 +175,8 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress) 
       }
     } catch (const RestartNeeded&) {
       throw;
+    } catch (const spice::LoadFailed&) {
+      throw;
     } catch (const std::exception& e) {
       out.failures.push_back({arc_name(a), e.what()});
     }
@@ -221,6 +226,8 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
       out.error = "unknown bench " + a.bench;
     }
   } catch (const RestartNeeded&) {
+    throw;
+  } catch (const spice::LoadFailed&) {
     throw;
   } catch (const std::exception& e) {
     out.error = e.what();

@@ -34,7 +34,8 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& setup, const co
 
 // The session's deck for a cell: sources for every signal input, loads on every output, the
 // measured nets saved (inputs, outputs, the inputs' source currents).
-std::string cell_deck(const std::string& template_text, const config::CellDecl& decl,
+std::string cell_deck(const std::string& template_text, const std::string& pdk,
+                      const std::string& library, const config::CellDecl& decl,
                       const std::vector<std::string>& ports, const std::string& corner,
                       const std::string& process, double vdd, double temp,
                       const std::string& option_set);

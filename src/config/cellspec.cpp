@@ -120,6 +120,8 @@ CornerConfig read_corner_config(const std::string& path) {
   CornerConfig c;
   c.pdk = req_str(path, t, "pdk");
   c.library = req_str(path, t, "library");
+  c.pdk_origin = where(path, *t.get("pdk"));
+  c.library_origin = where(path, *t.get("library"));
   if (auto arr = t["correlation"].as_array())
     for (auto& n : *arr) c.correlation.push_back(n.value_or(std::string()));
   if (auto arr = t["target"].as_array())

@@ -48,6 +48,7 @@ std::vector<std::string> read_cell_list(const std::string& path);
 // config/corners.toml: the PVT list
 struct CornerConfig {
   std::string pdk, library;
+  std::string pdk_origin, library_origin;   // FILE:LINE of each key
   std::vector<std::string> correlation;    // always-run shipped corners
   struct T { std::string process; double vdd, temp; std::string origin; };
   std::vector<T> targets;

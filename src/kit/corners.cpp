@@ -2,9 +2,12 @@
 #include "kit/corners.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -279,6 +282,31 @@ std::vector<Corner> resolve_corners(const std::vector<ShippedCorner>& shipped,
     out.push_back(std::move(c));
   }
   return out;
+}
+
+std::vector<std::string> model_sections(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read the kit's model library " + path);
+  std::vector<std::string> out;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream ss(line);
+    std::string word, name, extra;
+    if (!(ss >> word)) continue;
+    for (auto& ch : word) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    if (word != ".lib" || !(ss >> name) || (ss >> extra)) continue;
+    if (std::find(out.begin(), out.end(), name) == out.end()) out.push_back(name);
+  }
+  if (in.bad()) throw std::runtime_error("cannot read the kit's model library " + path);
+  return out;
+}
+
+void check_process(const std::string& process, const std::vector<std::string>& sections,
+                   const std::string& origin, const std::string& label) {
+  if (std::find(sections.begin(), sections.end(), process) != sections.end()) return;
+  std::string list;
+  for (const auto& s : sections) list += (list.empty() ? "" : ", ") + s;
+  throw std::runtime_error(fmt::format("{}: process '{}' is not a section of {} (sections: {})", origin,
+                                       process, label, list.empty() ? "none" : list));
 }
 
 }  // namespace decor::kit

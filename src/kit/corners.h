@@ -48,6 +48,15 @@ constexpr double kTempHigh = 125.0;
 // inclusive: -40 and 125 C are inside
 bool outside_temp_range(double temp);
 
+// sections a SPICE model library defines (".lib NAME" lines, not ".lib FILE NAME" includes), in
+// file order; throws naming a missing or unreadable file
+std::vector<std::string> model_sections(const std::string& path);
+
+// Throws "ORIGIN: process 'P' is not a section of LABEL (sections: ...)" unless `process` is one of
+// `sections`.
+void check_process(const std::string& process, const std::vector<std::string>& sections,
+                   const std::string& origin, const std::string& label);
+
 // always-run correlation corners first, then the targets
 std::vector<Corner> resolve_corners(const std::vector<ShippedCorner>& shipped,
                                     const std::vector<std::string>& always_correlation,

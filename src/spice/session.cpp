@@ -119,6 +119,9 @@ std::vector<std::string> Session::command(const std::string& cmd) {
 }
 
 void Session::load(const std::vector<std::string>& deck_lines) {
+  if (!fatal_.empty())
+    throw LoadFailed("ngspice: an earlier load ended in a fatal error (" + fatal_ +
+                     "); no second load in this process");
   if (loaded_) command("remcirc");
   loaded_ = false;
   std::vector<std::string> owned = deck_lines;
@@ -128,13 +131,17 @@ void Session::load(const std::vector<std::string>& deck_lines) {
   ptrs.push_back(nullptr);
   lines_.clear();
   int rc = ngSpice_Circ(ptrs.data());
-  std::string errors;
+  std::vector<std::string> errors;
   for (const auto& l : lines_)
-    if (is_error_line(l)) errors += strip_stream(l) + "\n";
-  if (rc != 0 || !errors.empty() || exited_)
-    throw std::runtime_error("ngspice could not load the deck:\n" + errors);
+    if (is_error_line(l)) errors.push_back(strip_stream(l));
+  if (rc != 0 || !errors.empty() || exited_) {
+    std::string first = errors.empty() ? "ngspice_Circ returned " + std::to_string(rc) : errors.front();
+    while (!first.empty() && (first.back() == '\n' || first.back() == ' ')) first.pop_back();
+    if (exited_) fatal_ = first;
+    throw LoadFailed(first + (errors.size() > 1 ? fmt::format(" (and {} more error lines)", errors.size() - 1) : ""));
+  }
   // Check a circuit exists: a load can fail silently and leave none.
-  if (!ngSpice_CurPlot()) throw std::runtime_error("ngspice loaded no circuit");
+  if (!ngSpice_CurPlot()) throw LoadFailed("ngspice loaded no circuit");
   loaded_ = true;
 }
 

@@ -4,6 +4,7 @@
 // judged on every point.
 #pragma once
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -23,13 +24,20 @@ struct RunResult {
   double t_end = 0;           // last time point reached
 };
 
+// A deck that did not load; what() is the simulator's first error line. A worker ends on it: a
+// load that failed once fails again.
+struct LoadFailed : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
 class Session {
  public:
   // the process's one session
   static Session& get();
 
-  // whole deck, title first; errors carry the simulator's lines
-  // A second load in one process works (tests) but is slower: workers load once.
+  // whole deck, title first; a second load works but is slower, so workers load once
+  // Throws LoadFailed. After a fatal error (ngspice's exit callback) every later load in the
+  // process throws too: the shared library's state is not trusted again.
   void load(const std::vector<std::string>& deck_lines);
 
   // one point: alters, tran, vectors, plot destroyed
@@ -59,6 +67,7 @@ class Session {
   std::vector<std::string> names_;      // vector names of the current plot
   std::map<std::string, std::vector<double>> data_;
   bool exited_ = false;
+  std::string fatal_;                   // first error line of a load that ended in a fatal error
   bool loaded_ = false;
   int points_run_ = 0;
 };

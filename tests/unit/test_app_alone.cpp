@@ -180,32 +180,36 @@ TEST(ProgressLine, OneLineEveryCountOfPoints) {
   ASSERT_EQ(c.status, 0) << c.err;
   const std::string common = std::string("char --cell ") + kCell + " --corner " + kCorner +
                              " --config-dir tests/cases/app/config --corners '" + corners + "'";
+  // one simulating run; the others read its result file, so only one loads the models
+  const std::string run_root = (f.path() / "run").string();
   auto run = [&](const std::string& tag, int every) {
-    Outcome r = run_decor(common + " --progress-every " + std::to_string(every) + " --run-root '" +
-                      (f.path() / tag / "run").string() + "' --out-root '" + (f.path() / tag / "cells").string() + "'",
-                  f.path(), tag);
+    Outcome r = run_decor(common + " --progress-every " + std::to_string(every) + " --run-root '" + run_root +
+                              "' --out-root '" + (f.path() / tag / "cells").string() + "'",
+                          f.path(), tag);
     EXPECT_EQ(r.status, 0) << r.err;
     return r;
   };
+  const std::string db = run_root + "/" + kCorner + "/" + kCell + "/results.sqlite";
   Outcome one = run("one", 1);
+  const auto stored = rows(db, {"capacitance"});
+  ASSERT_EQ(stored.size(), 2u);
   const std::regex line("decor: sky130_fd_sc_hd__dlxtp_1 tt_025C_1v80: ([0-9]+) points \\(([0-9]+) simulated, "
                         "([0-9]+) from the cache\\); entries done: capacitance ([0-9]+)/2\n");
   std::vector<std::smatch> found;
   for (std::sregex_iterator it(one.err.begin(), one.err.end(), line), end; it != end; ++it) found.push_back(*it);
   ASSERT_EQ(found.size(), 2u) << one.err;
   EXPECT_EQ(found[0][1], "1");
+  EXPECT_EQ(found[0][2], "1");
   EXPECT_EQ(found[0][4], "0");
   EXPECT_EQ(found[1][1], "2");
   EXPECT_EQ(found[1][4], "1");
+  // a rerun reads both points from the cache and says so
+  Outcome again = run("again", 1);
+  EXPECT_NE(again.err.find("2 points (0 simulated, 2 from the cache)"), std::string::npos) << again.err;
   Outcome two = run("two", 2);
   EXPECT_EQ(std::count(two.err.begin(), two.err.end(), '\n'), 1) << two.err;
   Outcome none = run("none", 0);
   EXPECT_EQ(none.err.find("entries done"), std::string::npos) << none.err;
-  // a rerun reads both points from the cache and says so
-  Outcome again = run_decor(common + " --progress-every 1 --run-root '" + (f.path() / "one/run").string() +
-                        "' --out-root '" + (f.path() / "again/cells").string() + "'", f.path(), "again");
-  EXPECT_NE(again.err.find("2 points (0 simulated, 2 from the cache)"), std::string::npos) << again.err;
-  // the result files hold the same rows whatever the progress count
-  const std::string db = std::string("run/") + kCorner + "/" + kCell + "/results.sqlite";
-  EXPECT_EQ(rows(f.path() / "one" / db, {"capacitance"}), rows(f.path() / "none" / db, {"capacitance"}));
+  // the result file is the same whatever the progress count
+  EXPECT_EQ(rows(db, {"capacitance"}), stored);
 }

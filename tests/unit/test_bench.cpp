@@ -69,7 +69,7 @@ std::string dlxtp_deck(const std::string& process = "tt", double vdd = 1.8, doub
   const auto decl = config::read_cell(src("config/cells/") + kCell + ".toml");
   const auto ports = bench::subckt_ports(
       pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kCell);
-  return bench::cell_deck(bench::read_text(src("templates/cell_tran.sp")), decl, ports, corner,
+  return bench::cell_deck(bench::read_text(src("templates/cell_tran.sp")), "sky130A", "sky130_fd_sc_hd", decl, ports, corner,
                           process, vdd, temp, option_set);
 }
 
@@ -490,7 +490,7 @@ TEST(DeckRender, UnknownFieldFailsNamingTheTemplate) {
   const auto ports = bench::subckt_ports(
       pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kCell);
   try {
-    bench::cell_deck(tmpl, decl, ports, "tt_025C_1v80", "tt", 1.8, 25, "fast");
+    bench::cell_deck(tmpl, "sky130A", "sky130_fd_sc_hd", decl, ports, "tt_025C_1v80", "tt", 1.8, 25, "fast");
     FAIL() << "an unknown field was rendered";
   } catch (const std::runtime_error& e) {
     const std::string m = e.what();
@@ -528,7 +528,7 @@ TEST(DeckRender, PinNotInTheNetlistFailsNamingTheDeclaration) {
       pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kCell);
   decl.pins.push_back({"NOKIT", "input", ""});
   try {
-    bench::cell_deck(bench::read_text(src("templates/cell_tran.sp")), decl, ports, "tt_025C_1v80",
+    bench::cell_deck(bench::read_text(src("templates/cell_tran.sp")), "sky130A", "sky130_fd_sc_hd", decl, ports, "tt_025C_1v80",
                      "tt", 1.8, 25, "fast");
     FAIL() << "a pin that is no port was accepted";
   } catch (const std::runtime_error& e) {

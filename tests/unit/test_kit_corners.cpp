@@ -348,3 +348,38 @@ TEST(ResolveCorners, TargetMatchingTwoShippedCornersInBothOrders) {
     EXPECT_EQ(r[0].shipped_file, "b.lib");
   }
 }
+
+// ---- model library sections
+
+TEST(ModelSections, SectionsAreDefinitionsNotIncludesInFileOrder) {
+  const auto s = model_sections(std::string(DECOR_SOURCE_DIR) + "/tests/cases/kit/models/sections.lib.spice");
+  EXPECT_EQ(s, (std::vector<std::string>{"tt", "ss", "ff_mm"}));
+}
+
+TEST(ModelSections, TheKitsCombinedLibraryHoldsItsProcesses) {
+  const char* r = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(r && *r) << "PDK_ROOT is not set";
+  const auto s = model_sections(std::string(r) + "/sky130A/libs.tech/combined/sky130.lib.spice");
+  for (const char* p : {"tt", "ss", "ff", "sf", "fs"})
+    EXPECT_NE(std::find(s.begin(), s.end(), p), s.end()) << p;
+  EXPECT_EQ(std::find(s.begin(), s.end(), "xx"), s.end());
+}
+
+TEST(ModelSections, MissingFileFailsAndGarbledFileHasNoSection) {
+  std::string m = error_of([] { model_sections(std::string(DECOR_SOURCE_DIR) + "/tests/cases/kit/models/nosuch.lib.spice"); });
+  EXPECT_TRUE(contains(m, "nosuch.lib.spice")) << m;
+  const auto g = model_sections(std::string(DECOR_SOURCE_DIR) + "/tests/cases/kit/models/garbled.lib.spice");
+  EXPECT_TRUE(g.empty());
+  m = error_of([&] { check_process("tt", g, "test:3", "garbled.lib.spice"); });
+  EXPECT_TRUE(contains(m, "test:3: process 'tt' is not a section of garbled.lib.spice (sections: none)")) << m;
+}
+
+TEST(CheckProcess, KnownPassesUnknownFailsListingTheSections) {
+  const std::vector<std::string> s{"tt", "ss", "ff"};
+  EXPECT_NO_THROW(check_process("ss", s, "test:1", "lib"));
+  std::string m = error_of([&] { check_process("xx", s, "test:7", "lib"); });
+  EXPECT_TRUE(contains(m, "test:7: process 'xx' is not a section of lib (sections: tt, ss, ff)")) << m;
+  // a prefix or a longer name is not the section
+  EXPECT_THROW(check_process("t", s, "test:1", "lib"), std::runtime_error);
+  EXPECT_THROW(check_process("tt_mm", s, "test:1", "lib"), std::runtime_error);
+}

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -113,6 +115,48 @@ TEST(SessionLoad, GarbledDeckFailsToLoad) {
   auto& s = Session::get();
   // resistor without value, unknown element
   EXPECT_THROW(s.load({"* garbled", "R1 a", "Q9 a b c nomodel", ".end"}), std::runtime_error);
+}
+
+// A model section the library lacks ends in ngspice's fatal error: the first load fails with the
+// simulator's own line, and the process refuses any later load. Run in a child process, since the
+// shared library is not trusted after it.
+// child process body: 0 when both loads fail as they should
+[[noreturn]] void missing_section_child() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) {
+    std::fprintf(stderr, "PDK_ROOT is not set\n");
+    std::exit(2);
+  }
+  auto& s = Session::get();
+  std::string first, second;
+  try {
+    s.load({"* missing section", std::string(".lib \"") + root + "/sky130A/libs.tech/combined/sky130.lib.spice\" xx",
+            "R1 a 0 1k", "V1 a 0 1", ".end"});
+  } catch (const decor::spice::LoadFailed& e) {
+    first = e.what();
+  }
+  try {
+    s.load(deck_lines("rc_saved.sp"));
+  } catch (const decor::spice::LoadFailed& e) {
+    second = e.what();
+  }
+  std::fprintf(stderr, "first: %s\nsecond: %s\n", first.c_str(), second.c_str());
+  const bool ok = first.find("section definition xx not found") != std::string::npos &&
+                  second.find("an earlier load ended in a fatal error") != std::string::npos && !s.loaded();
+  std::exit(ok ? 0 : 1);
+}
+
+TEST(SessionLoad, MissingModelSectionFailsAtOnceAndNoLoadFollows) {
+  GTEST_FLAG_SET(death_test_style, "threadsafe");
+  EXPECT_EXIT(missing_section_child(), ::testing::ExitedWithCode(0), "first: .*section definition xx not found");
+}
+
+// a load that fails without a fatal error does not stop the next one
+TEST(SessionLoad, GarbledDeckThenGoodDeckLoads) {
+  auto& s = Session::get();
+  EXPECT_THROW(s.load({"* garbled", "R1 a", "Q9 a b c nomodel", ".end"}), decor::spice::LoadFailed);
+  EXPECT_NO_THROW(s.load(deck_lines("rc_saved.sp")));
+  EXPECT_TRUE(s.loaded());
 }
 
 // ---- is_error_line

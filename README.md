@@ -26,6 +26,12 @@ cache, then merges each corner into `build/lib/<corner>.lib`. A rerun of an unch
 the cache. A cell whose arc fails is left out at that corner, with `build/cells/<corner>/<cell>.missing`
 naming the arc and the reason.
 
+`decor corners` refuses, with the file and line of `config/corners.toml`, a kit that `$PDK_ROOT`
+does not hold, a library the kit does not ship, a voltage of zero or below, and a process that is
+no section of the kit's model library (`libs.tech/combined/sky130.lib.spice`), listing what there
+is. A worker whose models or netlist do not load ends at once with ngspice's own error line and a
+non-zero status; it is not restarted, and no second load follows a fatal error in one process.
+
 `make` prints, for each worker, a progress line on stderr every 50 points: the cell, the corner,
 the points so far and how many came from the cache, and the table entries done against those
 planned per bench kind.

@@ -127,3 +127,19 @@ Run: the counted table from the stored results of `make`; the replays of section
 - The clear arc (RESET_B->Q) has one output edge but is costed as a two-edge 7x7 table; recovery/removal tables (one edge) are costed as one constraint table each.
 - Constraint searches dominate: runs per 3x3 table are bisection steps to 1 ps with bracket widening; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more.
 - Per-run seconds were stored by workers under `make` on the 8-core machine, unpinned, beside other work; the fresh-versus-stored factor of section 3 is 1 sample(s) of one cell.
+
+## 6. CI on 2 cores: the sign-off section and each planted fault's parts
+
+Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -c 0,1` on this 8-core machine while other work used the other cores. Section times are the spans between the section lines `.ci/run` prints. A fault's parts come from signoff's folder in the clone (`build/signoff/decor/faults/NAME/`): copy is from the start of the faults check (report.json's time less its seconds) to the patch command; build is `make cell` (compile, then the cell at tt_025C_1v80 and the merge); check is signoff's own run in the copy. File times have a 1 s resolution. Recorded by `python3 bench/benchmark.py --ci-run LABEL=CLONE:LOG`, kept in reports/ci-runs.json.
+
+| run | commit run id | .ci/run s | build and tests s | library s | sign-off s |
+|:---|---:|---:|---:|---:|---:|
+| before (ef09fee) | `2026-12-20T21:34:26Z-ef09fee432ef-2cores` | 700 | 205 | 199 | 290 |
+| after (b4465ce) | `2026-12-20T22:01:52Z-b4465ceaa85a-2cores` | 654 | 278 | 178 | 198 |
+
+| run | fault | total s | copy s | patch s | build s | of which compile s | of which cell and merge s | runs of the cell | compile cache hits | misses | check s |
+|:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| before (ef09fee) | latch_setup_opening_edge | 281 | 0 | 0 | 276 | 121 (derived) | 156 | 631 | no compile cache | - | 5 |
+| after (b4465ce) | latch_setup_opening_edge | 189 | 1 | 0 | 183 | 14 | 169 | 643 | 26 of 28 | 2 of 28 | 5 |
+
+(derived): that build printed no compile time; it is the build span less the cell's simulator and load seconds from its `decor char` line, so it also holds the worker's start-up and the merge.

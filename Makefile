@@ -16,7 +16,7 @@ CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs test cell clean corners structure
+.PHONY: all deps decor libs test cell clean corners structure verify accuracy
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -69,6 +69,19 @@ cell:
 # and not listed in signoff/pending.
 structure:
 	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+
+# Every written library against fresh ngspice runs between its grid points; fails on a missed gate
+# or an arc left out that signoff/pending does not list.
+verify:
+	@rm -f $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json)
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json)
+
+$(BUILD)/verify/%.json: $(BUILD)/lib/%.lib
+	$(DECOR) verify $<
+
+# reports/accuracy.md and reports/accuracy.png from the refinement checks and verify's runs
+accuracy:
+	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json $(BUILD)/verify/$(corner).random.json)
 
 test: deps decor
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)

@@ -31,7 +31,7 @@ except ImportError:  # Python < 3.11
     tomllib = None
 
 KINDS = ["delay", "gate_delay", "setup_reference", "setup", "hold", "pulse_reference", "pulse",
-         "capacitance"]
+         "capacitance", "verify"]
 # The specification's six cells (CI's fixed, named set; architecture section 7).
 SPEC_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtp_1",
               "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
@@ -176,7 +176,7 @@ def pinned(cores, cmd):
 # --------------------------------------------------------------- 2. slowest point per bench kind
 
 def replay_slowest(decor, run, cores, tmp):
-    kinds = [k for k in KINDS if k in run["per"]]
+    kinds = [k for k in KINDS if k in run["per"] and k != "verify"]   # verify's rows are in another file
     jobs = {k: [decor, "replay", "--db", run["db"], "--key", run["per"][k]["slow_key"]] for k in kinds}
     out = {k: {} for k in kinds}
 
@@ -349,13 +349,15 @@ def arc_structure(cell_group):
 def units(s):
     return dict(delay=s["delay7"], gate_delay=s["edge7"], setup_reference=s["ref_tables"],
                 setup=s["setup_tables"], hold=s["hold_tables"], pulse_reference=s["pulse_tables"],
-                pulse=s["pulse_tables"], capacitance=s["input_pins"])
+                pulse=s["pulse_tables"], capacitance=s["input_pins"],
+                verify=s["delay7"] + s["edge7"] + s["setup_tables"] + s["hold_tables"] + s["pulse_tables"])
 
 
 UNIT_NAME = dict(delay="7x7 group (combinational)", gate_delay="7x7 group (edge, clear, preset)",
                  setup_reference="reference table set", setup="3x3 setup/recovery table",
                  hold="3x3 hold/removal table", pulse_reference="pulse-width table",
-                 pulse="pulse-width table", capacitance="input pin")
+                 pulse="pulse-width table", capacitance="input pin",
+                 verify="table group checked by decor verify (7x7 group, constraint table, pulse table)")
 
 
 def lpt_makespan(jobs, cores):
@@ -484,6 +486,7 @@ def main():
     ap.add_argument("--corners-file", default="build/corners.toml")
     ap.add_argument("--config-dir", default="config")
     ap.add_argument("--run-root", default="build/run")
+    ap.add_argument("--verify-root", default="build/verify-run", help="decor verify's run folders")
     ap.add_argument("--decor", default="build/cmake/decor")
     ap.add_argument("--slow-corner", default="ss_125C_1v60")
     ap.add_argument("--busy-corner", default="tt_085C_1v50",
@@ -565,6 +568,15 @@ def main():
         r = counted_run(a.run_root, a.cell, c)
         if r:
             runs[c] = r
+            # decor verify's own runs of the written library, all of its benches as one kind
+            v = counted_run(a.verify_root, a.cell, c)
+            if v and v["per"]:
+                n = sum(x["n"] for x in v["per"].values())
+                tot = sum(x["sum"] for x in v["per"].values())
+                slow = max(v["per"].values(), key=lambda x: x["max"])
+                r["per"]["verify"] = dict(n=n, sum=tot, mean=tot / n, max=slow["max"], slow_key=slow["slow_key"],
+                                          failed=sum(x["failed"] for x in v["per"].values()),
+                                          run_id=v["run_id"])
     if a.slow_corner not in runs:
         raise SystemExit(f"benchmark: no results for {a.cell} at {a.slow_corner}; run make first")
     print(f"benchmark {bench_run_id}: counted runs at {', '.join(runs)}", flush=True)
@@ -661,7 +673,7 @@ def main():
         for fb in b:
             if fb["stats"].get("sim_seconds") and fb["corner"] in runs:
                 fresh_sum += fb["stats"]["sim_seconds"]
-                stored_sum += sum(v["sum"] for v in runs[fb["corner"]]["per"].values())
+                stored_sum += sum(v["sum"] for k, v in runs[fb["corner"]]["per"].items() if k != "verify")
         if stored_sum:
             factors.append(fresh_sum / stored_sum)
 
@@ -692,7 +704,11 @@ def main():
     w("")
     w("Points (transient runs) and simulator seconds per bench kind, from each corner's "
       "results.sqlite (rows of the counted run only). Seconds are the wall time of each `tran` as the "
-      "worker measured it under `make` (unpinned, beside the other corners' workers).")
+      "worker measured it under `make` (unpinned, beside the other corners' workers). The constraint "
+      "and pulse kinds hold the grid refinement's entries and unseen-point checks; the row verify is "
+      "`decor verify`'s own run folder (" + ", ".join(
+          f"{c} run `{r['per']['verify']['run_id']}`" for c, r in runs.items() if "verify" in r["per"]) +
+      "), counted apart from the all row.")
     w("")
     head = ["bench kind"] + [f"{c} n" for c in runs] + [f"{c} sum s" for c in runs] + \
            [f"{c} mean s" for c in runs]
@@ -701,10 +717,11 @@ def main():
         rows.append([k] + [runs[c]["per"].get(k, {}).get("n", 0) for c in runs] +
                     [fmt_s(runs[c]["per"].get(k, {}).get("sum")) for c in runs] +
                     [fmt_s(runs[c]["per"].get(k, {}).get("mean"), 3) for c in runs])
-    rows.append(["**all**"] + [runs[c]["rows"] for c in runs] +
-                [fmt_s(sum(v["sum"] for v in runs[c]["per"].values())) for c in runs] +
-                [fmt_s(sum(v["sum"] for v in runs[c]["per"].values()) / max(1, runs[c]["rows"]), 3)
-                 for c in runs])
+    def char_sum(c):
+        return sum(v["sum"] for k, v in runs[c]["per"].items() if k != "verify")
+    rows.append(["**all of char**"] + [runs[c]["rows"] for c in runs] +
+                [fmt_s(char_sum(c)) for c in runs] +
+                [fmt_s(char_sum(c) / max(1, runs[c]["rows"]), 3) for c in runs])
     w(md_table(head, rows))
     w("")
     rows = []
@@ -792,13 +809,13 @@ def main():
                     "process CPU s", "worker peak RSS MB", "process tree peak RSS MB", "Liberty"], rows))
         w("")
         stored = runs[a.slow_corner]
-        st_sum = sum(v["sum"] for v in stored["per"].values())
+        st_sum = sum(v["sum"] for k, v in stored["per"].items() if k != "verify")
         w(f"Stored run at {a.slow_corner}: {stored['rows']} points, {st_sum:.1f} s simulator. "
           f"Process wall minus the characterisation loop (model load plus start-up: reading the kit's "
           f"Liberty, LEF and netlist) is {fixed:.1f} s a worker; other loop overhead "
           f"{per_run_over * 1000:.1f} ms a point.")
         mism = {k: (fresh_alone["per"].get(k, {}).get("n", 0), stored["per"].get(k, {}).get("n", 0))
-                for k in KINDS}
+                for k in KINDS if k != "verify"}
         mism = {k: v for k, v in mism.items() if v[0] != v[1]}
         if mism:
             w("Point counts of the fresh run differ from the stored run (the binary or declarations "
@@ -913,9 +930,10 @@ def main():
       ("the replays of section 2; " if replay else "no replays; ") +
       (f"the fresh runs of section 3 ({len(alones)} alone, {len(busies)} with both cores busy); "
        if alones else "no fresh run; ") +
-      "the kit's Liberty read for arc structure. Not run: the five other cells (no declarations or "
-      "benches exist for them yet), `decor verify`'s unseen points (about 9 a delay table and 2 a "
-      "constraint table), grid refinement (R9), the ring's sample, signoff, the compile.")
+      "the kit's Liberty read for arc structure; `decor verify`'s stored runs and the refinement "
+      "entries in the counted table. Not run: the five other cells (no declarations or benches exist "
+      "for them yet), the ring's sample, signoff, the compile. Refinement and verify are projected "
+      "from the measured cell's own rates: a cell whose tables curve more refines more.")
     w("")
     w("- Flop, clock-gate and reset benches do not exist yet; their runs per table and seconds per run "
       "are the latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and "

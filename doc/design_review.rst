@@ -57,8 +57,11 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - The SCE ``when`` fault changes bench and label together, so a check built from the
        declaration agrees with it.
      - high
-     - ``decor verify`` reads the written Liberty and builds benches from the written groups.
-     - not built: ``notbuilt:gate:unseen-points``, ``notbuilt:fault:sce_when_inverted``
+     - ``decor verify`` reads the written Liberty with the kit reader and builds each bench from
+       the written group (related_pin, timing_type, ``when``, the latch group), never from the
+       declarations, in run folders of its own (``src/app/verify.cpp``).
+     - ``WrittenArcs.*``, ``Verify.*``; ``make verify`` in ``.ci/run``. The SCE fault: pending
+       (``notbuilt:fault:sce_when_inverted``)
    * - R5
      - Every shipped hd file says ``process : 1.0``; ss 1.60 V 100 C would miss ss_100C_1v60 and
        tt 1.65 V 100 C would match ff_100C_1v65; the ``_ccsnoise`` files repeat corners.
@@ -87,8 +90,14 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium
-     - At most 2 rounds and 9 points an axis, then the arc is left out and listed.
-     - not built: ``notbuilt:gate:grid-refinement``
+     - Every table is checked between its grid points while it is characterised; a table that
+       misses gains the middle of each failing interval on both axes (a pulse width's interval
+       that ends on the ramp bound gains the bound's knee), at most 2 rounds and 9 points an axis;
+       a table that still misses leaves its arc out, listed in ``build/cells/<corner>/<cell>.left-out``
+       and required on ``signoff/pending`` as ``missed:arc:...`` by ``decor verify``
+       (``src/bench/unseen.cpp``).
+     - ``RefineGrid.*``, ``Verify.LeftOutArcsAndThePendingListAgreeBothWays``,
+       ``Structure.MissedArcRowOfTheCornerListsTheMissingGroup``; ``reports/accuracy.md``
    * - R10
      - Each planted fault rebuilt the whole library in signoff's copy.
      - medium
@@ -121,8 +130,11 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - After refinement, checking only the first, middle and last intervals can skip the half of a
        refined interval that still misses.
      - medium
-     - After each refinement the middle of every interval on both axes, crossed, is checked.
-     - not built: ``notbuilt:gate:unseen-points``
+     - After each refinement the middle of every interval on both axes, crossed, is checked; on
+       the kit's grid the middles of the first, central and last intervals, crossed. ``decor
+       verify`` takes every interval for a table whose grid differs from its template's.
+     - ``Verify.UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate``; the refinement rounds in
+       ``reports/accuracy.md``
    * - case 3
      - An arc left out of the declaration gives a Liberty file that every check reads cleanly.
      - high

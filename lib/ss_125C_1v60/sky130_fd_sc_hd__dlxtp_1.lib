@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T21:55:40Z-ef09fee432ef-6cores.
+     * Run 2026-12-20T22:30:37Z-b8b735544f17-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -16,6 +16,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -157,11 +158,14 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "-0.2748535156, -0.1139160156, 0.0501464844");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2284993490, 0.3347493490, 0.4136555990", \
-                        "0.1495930990, 0.2527180990, 0.3269368490", \
-                        "0.1636555990, 0.2527180990, 0.3152180990");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.2284993490, 0.2972493490, 0.3183430990, 0.3347493490, 0.3824055990, 0.3995930990, 0.4136555990", \
+                        "0.1847493490, 0.2542805990, 0.2743977865, 0.2908040365, 0.3392415365, 0.3560384115, 0.3701009115", \
+                        "0.1644368490, 0.2327962240, 0.2538899740, 0.2702962240, 0.3171712240, 0.3343587240, 0.3484212240", \
+                        "0.1495930990, 0.2167805990, 0.2363118490, 0.2527180990, 0.2980305990, 0.3136555990, 0.3269368490", \
+                        "0.1519368490, 0.2148274740, 0.2327962240, 0.2476399740, 0.2892415365, 0.3040852865, 0.3158040365", \
+                        "0.1636555990, 0.2214680990, 0.2386555990, 0.2527180990, 0.2909993490, 0.3042805990, 0.3152180990");
                 }
             }
             timing () {
@@ -175,11 +179,14 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.2856282552, 0.1223470052, -0.0432779948");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2131184896, -0.3217122396, -0.4021809896", \
-                        "-0.1209309896, -0.2295247396, -0.3068684896", \
-                        "-0.0670247396, -0.1748372396, -0.2506184896");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.2131184896, -0.2842122396, -0.3217122396, -0.3701497396, -0.3873372396, -0.4021809896", \
+                        "-0.1685872396, -0.2396809896, -0.2779622396, -0.3263997396, -0.3435872396, -0.3584309896", \
+                        "-0.1451497396, -0.2158528646, -0.2541341146, -0.3025716146, -0.3197591146, -0.3338216146", \
+                        "-0.1209309896, -0.1920247396, -0.2295247396, -0.2763997396, -0.2928059896, -0.3068684896", \
+                        "-0.0920247396, -0.1629231771, -0.1996419271, -0.2459309896, -0.2623372396, -0.2748372396", \
+                        "-0.0670247396, -0.1381184896, -0.1748372396, -0.2217122396, -0.2373372396, -0.2506184896");
                 }
             }
         }
@@ -197,8 +204,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2002604167, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1201562500, 0.5000000000, 1.5000000000");
+                    values("0.2002604167, 0.2031901042, 0.8333333333, 2.5000000000");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T21:55:40Z-ef09fee432ef-6cores.
+     * Run 2026-12-20T22:30:37Z-b8b735544f17-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -16,6 +16,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -150,36 +151,47 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0376627604, 0.1853190104, 0.3540690104", \
-                        "-0.1193684896, 0.0259440104, 0.1907877604", \
-                        "-0.2873372396, -0.1451497396, 0.0157877604");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.0376627604, 0.1275065104, 0.1853190104, 0.2775065104, 0.3540690104", \
+                        "-0.0146809896, 0.0737955729, 0.1316080729, 0.2222330729, 0.2987955729", \
+                        "-0.0568684896, 0.0316080729, 0.0884440104, 0.1788736979, 0.2546549479", \
+                        "-0.0904622396, -0.0021809896, 0.0548502604, 0.1446940104, 0.2204752604", \
+                        "-0.1193684896, -0.0310872396, 0.0259440104, 0.1150065104, 0.1907877604", \
+                        "-0.2873372396, -0.2006184896, -0.1451497396, -0.0576497396, 0.0157877604");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1453287760, 0.1914225260, 0.1773600260", \
-                        "0.0687662760, 0.1117350260, 0.0961100260", \
-                        "0.0289225260, 0.0640787760, 0.0445475260");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1453287760, 0.1828287760, 0.1914225260, 0.1898600260, 0.1843912760, 0.1773600260", \
+                        "0.1070475260, 0.1445475260, 0.1531412760, 0.1523600260, 0.1463053385, 0.1392740885", \
+                        "0.0882975260, 0.1254069010, 0.1340006510, 0.1324381510, 0.1269694010, 0.1199381510", \
+                        "0.0687662760, 0.1039225260, 0.1117350260, 0.1093912760, 0.1031412760, 0.0961100260", \
+                        "0.0461100260, 0.0785319010, 0.0855631510, 0.0806803385, 0.0752115885, 0.0673990885", \
+                        "0.0289225260, 0.0586100260, 0.0640787760, 0.0586100260, 0.0523600260, 0.0445475260");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0302571615, -0.1802571615, -0.3497884115", \
-                        "0.1252115885, -0.0216634115, -0.1872884115", \
-                        "0.2931803385, 0.1494303385, -0.0130696615");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2724446615, -0.3497884115", \
+                        "0.0220865885, -0.0679524740, -0.1265462240, -0.2179524740, -0.2952962240", \
+                        "0.0634928385, -0.0259602865, -0.0841634115, -0.1753743490, -0.2511555990", \
+                        "0.0970865885, 0.0066569010, -0.0503743490, -0.1409993490, -0.2167805990", \
+                        "0.1252115885, 0.0353678385, -0.0216634115, -0.1115071615, -0.1872884115", \
+                        "0.2931803385, 0.2048990885, 0.1494303385, 0.0611490885, -0.0130696615");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1379231771, -0.1847981771, -0.1707356771", \
-                        "-0.0472981771, -0.0933919271, -0.0769856771", \
-                        "0.0441080729, -0.0019856771, 0.0167643229");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1379231771, -0.1762044271, -0.1847981771, -0.1832356771, -0.1707356771", \
+                        "-0.0762044271, -0.1142903646, -0.1228841146, -0.1213216146, -0.1080403646", \
+                        "-0.0472981771, -0.0847981771, -0.0933919271, -0.0910481771, -0.0769856771", \
+                        "-0.0012044271, -0.0387044271, -0.0465169271, -0.0435872396, -0.0279622396", \
+                        "0.0441080729, 0.0066080729, -0.0019856771, 0.0011393229, 0.0167643229");
                 }
             }
         }
@@ -197,8 +209,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1221354167, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0732812500, 0.5000000000, 1.5000000000");
+                    values("0.1221354167, 0.1221354167, 0.8333333333, 2.5000000000");
                 }
             }
         }

@@ -23,6 +23,8 @@
 #include <thread>
 #include <toml++/toml.hpp>
 
+#include "app/env.h"
+#include "app/verify.h"
 #include "bench/characterise.h"
 #include "bench/deck.h"
 #include "bench/runner.h"
@@ -47,79 +49,6 @@ namespace {
 constexpr int kExitRestart = 3;      // a worker that reached its count of points
 constexpr int kExitLoadFailed = 4;   // the models or netlist did not load: never restarted
 
-std::string pdk_root() {
-  const char* r = std::getenv("PDK_ROOT");
-  return (r && *r) ? r : throw std::runtime_error("PDK_ROOT is not set: the folder that holds the sky130A kit");
-}
-
-std::string shell_line(const std::string& cmd) {
-  std::string out;
-  if (FILE* p = popen(cmd.c_str(), "r")) {
-    char buf[256];
-    while (fgets(buf, sizeof buf, p)) out += buf;
-    pclose(p);
-  }
-  while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
-  return out;
-}
-
-// run id: UTC time, git commit, core count; DECOR_RUN_ID, set by make, gives all workers of one
-// run the same id
-std::string run_id() {
-  if (const char* e = std::getenv("DECOR_RUN_ID"); e && *e) return e;
-  std::time_t t = std::time(nullptr);
-  char ts[32];
-  std::strftime(ts, sizeof ts, "%Y-%m-%dT%H:%M:%SZ", std::gmtime(&t));
-  std::string commit = shell_line("git rev-parse --short=12 HEAD 2>/dev/null");
-  if (commit.empty()) commit = "no-git";
-  return fmt::format("{}-{}-{}cores", ts, commit, std::thread::hardware_concurrency());
-}
-
-std::string lib_dir(const std::string& pdk, const std::string& library) {
-  return fmt::format("{}/{}/libs.ref/{}/lib", pdk_root(), pdk, library);
-}
-
-// kit version record: the node information file's hash, with the library's name
-std::string kit_record(const std::string& pdk, const std::string& library) {
-  const std::string info = fmt::format("{}/{}/.config/nodeinfo.json", pdk_root(), pdk);
-  std::string text;
-  try {
-    text = bench::read_text(info);
-  } catch (const std::exception&) {
-    throw std::runtime_error("the kit has no version record: " + info);
-  }
-  return pdk + "/" + library + "/" + resultdb::xxh128_hex(text);
-}
-
-struct CornerRow {
-  std::string name, process, role, index_corner;
-  double vdd = 0, temp = 0;
-};
-
-CornerRow find_corner(const std::string& corners_file, const std::string& name) {
-  toml::table t;
-  try {
-    t = toml::parse_file(corners_file);
-  } catch (const toml::parse_error& e) {
-    throw std::runtime_error(fmt::format("{}:{}: {}", corners_file, e.source().begin.line, e.description()));
-  }
-  if (auto arr = t["corner"].as_array())
-    for (auto& n : *arr) {
-      auto* c = n.as_table();
-      if (!c || (*c)["name"].value_or(std::string()) != name) continue;
-      CornerRow r;
-      r.name = name;
-      r.process = (*c)["process"].value_or(std::string());
-      r.role = (*c)["role"].value_or(std::string());
-      r.index_corner = (*c)["index_corner"].value_or(std::string());
-      r.vdd = (*c)["vdd"].value_or(0.0);
-      r.temp = (*c)["temp"].value_or(0.0);
-      if (r.process.empty() || r.index_corner.empty() || !(r.vdd > 0))
-        throw std::runtime_error(corners_file + ": corner " + name + " is incomplete");
-      return r;
-    }
-  throw std::runtime_error(corners_file + ": no corner " + name + " (run decor corners first)");
-}
 
 // the folders below `dir` that hold `inside`, for an error message
 std::string folders_holding(const fs::path& dir, const std::string& inside) {
@@ -186,6 +115,7 @@ struct CharArgs {
               out_root = "build/cells", config_dir = "config", option_set = "fast";
   int restart_after = 4000;
   int progress_every = 50;
+  bool refine = true;              // unseen-point checks and grid refinement
   std::vector<std::string> arcs;   // empty: every declared arc
 };
 
@@ -314,6 +244,30 @@ nlohmann::json partial_tables(const liberty::Cell& cell, const std::vector<std::
   return j;
 }
 
+// The refinement rounds' unseen-point checks, one stage a round, in the accuracy report's form.
+nlohmann::json refine_json(const bench::CharResult& res, const std::string& cell, const std::string& corner,
+                           const std::string& run) {
+  std::map<int, nlohmann::json> stages;
+  for (const auto& r : res.checks) {
+    auto& st = stages[r.round];
+    if (st.is_null()) {
+      st["corner"] = corner;
+      st["run_id"] = run;
+      st["library"] = "(during characterisation)";
+      st["stage"] = fmt::format("refinement round {}", r.round);
+      st["tables"] = nlohmann::json::array();
+      st["left_out"] = nlohmann::json::array();
+    }
+    st["tables"].push_back(bench::unseen_json(r.table, cell, r.pin, r.related_pin, r.timing_type));
+  }
+  nlohmann::json out = nlohmann::json::array();
+  for (auto& [round, st] : stages) out.push_back(st);
+  if (!out.empty())
+    for (const auto& l : res.left_out)
+      out.back()["left_out"].push_back({{"cell", cell}, {"arc", l.arc}, {"worst", l.worst}, {"reason", l.reason}});
+  return out;
+}
+
 // one worker process: the cell at the corner, through the cache
 int worker(const CharArgs& a) {
   auto w = prepare_worker(a, a.cell, a.corner);
@@ -330,7 +284,9 @@ int worker(const CharArgs& a) {
   auto t0 = std::chrono::steady_clock::now();
   bench::CharResult res;
   try {
-    res = bench::characterise(runner, w->cs, &progress);
+    bench::CharOptions opt;
+    opt.refine = a.refine;
+    res = bench::characterise(runner, w->cs, &progress, opt);
   } catch (const bench::RestartNeeded&) {
     std::cerr << fmt::format("decor: {} {}: restarting the session after {} points\n", a.cell,
                              a.corner, runner.simulated());
@@ -362,9 +318,17 @@ int worker(const CharArgs& a) {
   const std::string missing = fmt::format("{}/{}/{}.missing", a.out_root, a.corner, a.cell);
   fs::create_directories(fs::path(out_lib).parent_path());
   const std::string partial = fmt::format("{}/{}/{}.partial.json", a.out_root, a.corner, a.cell);
-  fs::remove(out_lib);
-  fs::remove(missing);
-  fs::remove(partial);
+  const std::string left_out = fmt::format("{}/{}/{}.left-out", a.out_root, a.corner, a.cell);
+  const std::string checks = fmt::format("{}/{}/{}.refine.json", a.out_root, a.corner, a.cell);
+  for (const auto& f : {out_lib, missing, partial, left_out, checks}) fs::remove(f);
+  liberty::write_file_atomic(checks, refine_json(res, a.cell, a.corner, rs.run_id).dump(1) + "\n");
+  if (!res.left_out.empty()) {
+    std::string text;
+    for (const auto& l : res.left_out)
+      text += fmt::format("{}/{}/{} {} worst {:.1f} ps: {}\n", a.cell, a.corner, l.arc, l.table, l.worst * 1e3, l.reason);
+    liberty::write_file_atomic(left_out, text);
+    std::cerr << "decor: left out of the library:\n" << text;
+  }
   if (!res.failures.empty()) {
     std::string text = fmt::format("{} at {} is left out of the library (run {}):\n", a.cell, a.corner,
                                    rs.run_id);
@@ -481,6 +445,7 @@ int cmd_char(const CharArgs& a, bool as_worker, int max_restarts) {
     args.push_back("--arc");
     args.push_back(arc);
   }
+  if (!a.refine) args.push_back("--no-refine");
   const std::string exe = fs::read_symlink("/proc/self/exe").string();
   args[0] = exe;
   for (int round = 0; round <= max_restarts; ++round) {
@@ -568,7 +533,7 @@ int cmd_structure(const std::vector<std::string>& libs, const std::string& pendi
     const std::string kit_file =
         fmt::format("{}/{}__{}.lib", lib_dir(ccfg.pdk, ccfg.library), ccfg.library, index_corner);
     auto shipped = kit::parse_liberty_file(kit_file);
-    for (const auto& f : report::compare_structure(written, shipped, pending)) {
+    for (const auto& f : report::compare_structure(written, shipped, pending, corner)) {
       std::cout << fmt::format("{} {}: {}\n", f.fails ? "FAIL" : "note", corner, f.text);
       failures += f.fails;
     }
@@ -621,6 +586,9 @@ int main(int argc, char** argv) {
   chr->add_option("--max-restarts", max_restarts);
   chr->add_option("--progress-every", ca.progress_every, "points between progress lines on stderr (0: none)");
   chr->add_option("--arc", ca.arcs, "only this arc (pin/related_pin/timing_type); repeatable");
+  bool no_refine = false;
+  chr->add_flag("--no-refine", no_refine, "tables on the kit's grid only: no unseen-point check, no refinement "
+                                          "(never what make writes)");
   chr->add_flag("--worker", as_worker, "run as the worker process itself");
 
   CharArgs pa;
@@ -663,11 +631,31 @@ int main(int argc, char** argv) {
   structure->add_option("--config-dir", ca.config_dir);
   structure->add_option("--cells-root", st_cells);
 
+  VerifyArgs va;
+  auto* verify = app.add_subcommand("verify", "written libraries against fresh ngspice runs between grid points");
+  verify->add_option("libs", va.libs)->required();
+  verify->add_option("--corners", va.corners_file);
+  verify->add_option("--config-dir", va.config_dir);
+  verify->add_option("--run-root", va.run_root);
+  verify->add_option("--out", va.out_dir);
+  verify->add_option("--cells-root", va.cells_root);
+  verify->add_option("--pending", va.pending);
+
+  std::vector<std::string> acc_inputs;
+  std::string acc_md = "reports/accuracy.md", acc_png = "reports/accuracy.png";
+  auto* accuracy = app.add_subcommand("accuracy", "error histograms of the unseen-point checks");
+  accuracy->add_option("inputs", acc_inputs)->required();
+  accuracy->add_option("--md", acc_md);
+  accuracy->add_option("--png", acc_png);
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*corners) return cmd_corners(cfg, out, report);
+    ca.refine = !no_refine;
     if (*chr) return cmd_char(ca, as_worker, max_restarts);
     if (*pnt) return cmd_point(pa, point_entries);
+    if (*verify) return cmd_verify(va);
+    if (*accuracy) return cmd_accuracy(acc_inputs, acc_md, acc_png);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
     if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells);

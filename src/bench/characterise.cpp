@@ -120,7 +120,57 @@ std::string cell_deck(const std::string& template_text, const std::string& pdk,
                 "templates/cell_tran.sp");
 }
 
-CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress) {
+namespace {
+
+// The tables of one set on its grid, by the arc's bench kind.
+std::string measure_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
+  if (is_delay(a)) return delay_grid(c, a, t, memo);
+  if (is_constraint(a)) {
+    const std::string name = t.tables.begin()->first;
+    return constraint_grid(c, a, name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall, t, memo);
+  }
+  if (a.bench == "pulse_width") return pulse_grid(c, a, t, memo);
+  return "no tables for bench " + a.bench;
+}
+
+// One table set through its refinement rounds. Empty on success (t holds the final tables, pass
+// says whether they met their bounds), else why a table could not be measured.
+std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, const CharOptions& o,
+                       std::vector<CheckRecord>& log, bool& pass, double& worst, std::string& worst_table) {
+  Memo memo;
+  pass = true;
+  for (int round = 0;; ++round) {
+    const std::string err = measure_set(c, a, t, memo);
+    if (!err.empty()) return err;
+    if (!o.refine) return "";
+    UnseenCheck chk = check_unseen(c, a, t, round == 0 ? PointRule::Picked : PointRule::EveryInterval, memo);
+    if (!chk.error.empty()) return chk.error;
+    worst = 0;
+    for (const auto& u : chk.tables) {
+      log.push_back({round, a.pin, a.related_pin, a.timing_type, u});
+      if (!u.pass && u.worst >= worst) {
+        worst = u.worst;
+        worst_table = u.table;
+      }
+    }
+    pass = chk.pass();
+    if (pass || round >= o.max_rounds) return "";
+    TableSet refined;
+    if (!refine_grid(c, a, t, chk, o.max_points, refined)) return "";
+    // entries the refined grid adds
+    if (c.progress) {
+      const size_t before = t.index_1.size() * std::max<size_t>(1, t.index_2.size());
+      const size_t after = refined.index_1.size() * std::max<size_t>(1, refined.index_2.size());
+      c.progress->planned[a.bench] += static_cast<int>(after - before);
+    }
+    for (const auto& [name, m] : t.tables) refined.tables[name];
+    t = refined;
+  }
+}
+
+}  // namespace
+
+CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, const CharOptions& o) {
   CharResult out;
   Ctx c = make_ctx(runner, s, progress);
   liberty::Cell& cell = out.cell;
@@ -161,18 +211,63 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress) 
   double max_slew = 0, max_load = 0;
   for (const auto& a : s.decl.arcs) {
     try {
+      if (a.bench == "capacitance") {
+        capacitance(c, a, pin_of(a.pin), out.failures);
+        continue;
+      }
+      // table sets: the four delay tables together; each constraint edge alone; the pulse table
+      const std::string first = is_delay(a) ? "cell_rise" : "rise_constraint";
+      Grid g = shipped_grid(s, a, first);
+      std::vector<TableSet> sets;
+      auto set_of = [&](std::vector<std::string> names) {
+        TableSet t;
+        t.template_name = g.template_name;
+        t.index_1 = g.index_1;
+        t.index_2 = g.index_2;
+        for (const auto& n : names) t.tables[n];
+        sets.push_back(t);
+      };
       if (is_delay(a)) {
-        delay_tables(c, a, pin_of(a.pin), out.failures);
-        Grid g = shipped_grid(s, a, "cell_rise");
+        set_of({"cell_rise", "cell_fall", "rise_transition", "fall_transition"});
         max_slew = std::max(max_slew, g.index_1.back());
         max_load = std::max(max_load, g.index_2.back());
       } else if (is_constraint(a)) {
-        constraint_tables(c, a, pin_of(a.pin), out.failures);
+        set_of({constraint_table_name(Edge::Rise)});
+        set_of({constraint_table_name(Edge::Fall)});
       } else if (a.bench == "pulse_width") {
-        pulse_table(c, a, pin_of(a.pin), out.failures);
-      } else if (a.bench == "capacitance") {
-        capacitance(c, a, pin_of(a.pin), out.failures);
+        set_of({pulse_table_name(a)});
+      } else {
+        throw std::runtime_error(a.origin + ": unknown bench " + a.bench);
       }
+      liberty::TimingGroup tg;
+      tg.related_pin = a.related_pin;
+      tg.timing_type = a.timing_type;
+      if (is_delay(a)) tg.timing_sense = a.timing_sense;
+      if (a.bench == "pulse_width") tg.related_output_pin = a.output;
+      bool failed = false, missed = false;
+      for (auto& t : sets) {
+        bool pass = true;
+        double worst = 0;
+        std::string worst_table;
+        const std::string err = refine_set(c, a, t, o, out.checks, pass, worst, worst_table);
+        if (!err.empty()) {
+          out.failures.push_back({arc_name(a), err});
+          failed = true;
+          break;
+        }
+        if (!pass) {
+          out.left_out.push_back({arc_name(a), worst_table, worst,
+                                  fmt::format("worst unseen error {:.1f} ps after {} rounds of refinement",
+                                              worst * 1e3, o.max_rounds)});
+          missed = true;
+        }
+        for (const auto& [name, m] : t.tables) tg.tables.push_back({name, make_table(t, name)});
+      }
+      if (failed || missed) continue;
+      // Liberty's order: fall tables before rise, cell before transition
+      std::sort(tg.tables.begin(), tg.tables.end(),
+                [](const liberty::NamedTable& x, const liberty::NamedTable& y) { return x.name < y.name; });
+      pin_of(a.pin).timing.push_back(tg);
     } catch (const RestartNeeded&) {
       throw;
     } catch (const spice::LoadFailed&) {
@@ -192,6 +287,9 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress) 
   out.notes.push_back(fmt::format("Constraint and pulse-width benches load the watched output with {} pF;",
                                   s.decl.constraint_load_pf));
   out.notes.push_back(fmt::format("  edges no table indexes have a slew of {} ns.", s.decl.aux_slew_ns));
+  if (o.refine)
+    out.notes.push_back(fmt::format("Tables are checked between grid points and gain index points where they miss "
+                                    "(at most {} rounds, {} points an axis).", o.max_rounds, o.max_points));
   return out;
 }
 

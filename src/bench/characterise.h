@@ -6,20 +6,45 @@
 #include <vector>
 
 #include "bench/common.h"
+#include "bench/unseen.h"
 #include "kit/liberty.h"
 #include "liberty/model.h"
 
 namespace decor::bench {
 
+// one table's unseen-point check in one round of refinement (round 0: the kit's grid)
+struct CheckRecord {
+  int round = 0;
+  std::string pin, related_pin, timing_type;
+  UnseenTable table;
+};
+
+// an arc whose tables still miss after the last round: not written
+struct LeftOut {
+  std::string arc;        // pin/related_pin/timing_type
+  std::string table;
+  double worst = 0;       // ns
+  std::string reason;
+};
+
 struct CharResult {
   liberty::Cell cell;
   std::vector<ArcFailure> failures;
   std::vector<std::string> notes;   // the header comment's criteria and loads
+  std::vector<CheckRecord> checks;
+  std::vector<LeftOut> left_out;
+};
+
+struct CharOptions {
+  bool refine = true;      // unseen-point check and grid refinement of every table
+  int max_rounds = 2;      // refinement rounds after the kit's grid
+  size_t max_points = 9;   // points an axis
 };
 
 // `progress`, when given, gets the entries planned per bench kind before the first point and one
 // more done as each entry ends.
-CharResult characterise(Runner& runner, const CharSetup& setup, Progress* progress = nullptr);
+CharResult characterise(Runner& runner, const CharSetup& setup, Progress* progress = nullptr,
+                        const CharOptions& options = {});
 
 // One entry of an arc at index values x1 (input or related slew, ns) and x2 (load in pF or
 // constrained slew in ns; unused by pulse width and capacitance), which need not be grid values.

@@ -83,6 +83,15 @@ liberty::Table make_table(const Grid& g, const Eigen::MatrixXd& v) {
   return t;
 }
 
+liberty::Table make_table(const TableSet& t, const std::string& name) {
+  liberty::Table out;
+  out.template_name = t.template_name;
+  out.index_1 = t.index_1;
+  out.index_2 = t.index_2;
+  out.values = t.tables.at(name);
+  return out;
+}
+
 std::string arc_name(const config::ArcDecl& a) {
   return a.pin + "/" + a.related_pin + "/" + (a.timing_type.empty() ? a.bench : a.timing_type);
 }

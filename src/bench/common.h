@@ -139,6 +139,19 @@ struct SearchedValue {
   std::string reason;
 };
 
+// The tables one kind measures together on one grid, in library units (ns, pF); index_2 empty
+// for a one-dimensional table.
+struct TableSet {
+  std::string template_name;
+  std::vector<double> index_1, index_2;
+  std::map<std::string, Eigen::MatrixXd> tables;
+};
+
+// entries measured so far, by index values: each table's value
+using Memo = std::map<std::pair<double, double>, std::map<std::string, double>>;
+
+liberty::Table make_table(const TableSet& t, const std::string& name);
+
 // Bisection to 1 ps with 4 doublings at most and a 5 ps probe.
 search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi);
 

@@ -151,37 +151,31 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
   return {true, res.value, ""};
 }
 
-bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
-                       std::vector<ArcFailure>& failures) {
-  Grid g = shipped_grid(c.S, a, "rise_constraint");
+std::string constraint_table_name(Edge e) { return std::string(measure::edge_name(e)) + "_constraint"; }
+
+std::string constraint_grid(const Ctx& c, const config::ArcDecl& a, Edge e, TableSet& t, Memo& memo) {
   // index_1: related pin transition; index_2: constrained pin transition
-  const size_t ni = g.index_1.size(), nj = g.index_2.size();
-  Eigen::MatrixXd rise(ni, nj), fall(ni, nj);
-  for (Edge e : {Edge::Rise, Edge::Fall}) {
-    Eigen::MatrixXd& T = e == Edge::Rise ? rise : fall;
-    for (size_t i = 0; i < ni; ++i) {
-      for (size_t j = 0; j < nj; ++j) {
+  const size_t ni = t.index_1.size(), nj = t.index_2.size();
+  const std::string name = constraint_table_name(e);
+  Eigen::MatrixXd& T = t.tables[name] = Eigen::MatrixXd(ni, nj);
+  for (size_t i = 0; i < ni; ++i) {
+    for (size_t j = 0; j < nj; ++j) {
+      const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
+      if (!memo.count(at)) {
         // seed: the previous constrained slew in this row, else the row above's first
         std::optional<double> seed;
         if (j > 0) seed = T(i, j - 1) * kNs;
         else if (i > 0) seed = T(i - 1, 0) * kNs;
-        auto res = constraint_entry(c, a, e, g.index_1[i] * kNs, g.index_2[j] * kNs, seed);
-        if (!res.ok) {
-          failures.push_back({arc_name(a), fmt::format("{} slews {} / {} ns: {}", measure::edge_name(e),
-                                                       g.index_1[i], g.index_2[j], res.reason)});
-          return false;
-        }
-        T(i, j) = res.value / kNs;
+        auto res = constraint_entry(c, a, e, t.index_1[i] * kNs, t.index_2[j] * kNs, seed);
+        if (!res.ok)
+          return fmt::format("{} slews {} / {} ns: {}", measure::edge_name(e), t.index_1[i], t.index_2[j], res.reason);
+        memo[at] = {{name, res.value / kNs}};
         count_done(c, a.bench);
       }
+      T(i, j) = memo.at(at).at(name);
     }
   }
-  liberty::TimingGroup tg;
-  tg.related_pin = a.related_pin;
-  tg.timing_type = a.timing_type;
-  tg.tables = {{"fall_constraint", make_table(g, fall)}, {"rise_constraint", make_table(g, rise)}};
-  pin.timing.push_back(tg);
-  return true;
+  return "";
 }
 
 }  // namespace decor::bench

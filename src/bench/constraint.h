@@ -15,7 +15,12 @@ namespace decor::bench {
 SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, measure::Edge data_edge,
                                  double s_rel, double s_con, std::optional<double> seed);
 
-bool constraint_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
-                       std::vector<ArcFailure>& failures);
+// The table of one data edge (rise_constraint or fall_constraint) on t's grid; entries already
+// in `memo` are reused. Empty on success, else the reason.
+std::string constraint_grid(const Ctx& c, const config::ArcDecl& a, measure::Edge data_edge, TableSet& t,
+                            Memo& memo);
+
+// rise_constraint or fall_constraint
+std::string constraint_table_name(measure::Edge data_edge);
 
 }  // namespace decor::bench

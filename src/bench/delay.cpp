@@ -149,51 +149,51 @@ std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, dou
   return "output did not settle or the step did not converge within the retry count";
 }
 
-bool delay_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& outpin,
-                  std::vector<ArcFailure>& failures) {
-  Grid g = shipped_grid(c.S, a, "cell_rise");
-  const size_t ni = g.index_1.size(), nj = g.index_2.size();
-  Eigen::MatrixXd d_rise(ni, nj), d_fall(ni, nj), s_rise(ni, nj), s_fall(ni, nj);
+std::map<std::string, double> delay_values(const DelayEntry& e) {
+  return {{"cell_rise", e.d_rise / kNs}, {"cell_fall", e.d_fall / kNs},
+          {"rise_transition", e.s_rise / kNs}, {"fall_transition", e.s_fall / kNs}};
+}
+
+std::string delay_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
+  const size_t ni = t.index_1.size(), nj = t.index_2.size();
+  for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    t.tables[name] = Eigen::MatrixXd(ni, nj);
+  auto& d_rise = t.tables["cell_rise"];
+  auto& d_fall = t.tables["cell_fall"];
+  auto& s_rise = t.tables["rise_transition"];
+  auto& s_fall = t.tables["fall_transition"];
   for (size_t j = 0; j < nj; ++j) {
     for (size_t i = 0; i < ni; ++i) {
-      const double slew = g.index_1[i] * kNs, load = g.index_2[j] * kPf;
-      // hint from the previous slew at this load, else the previous load
-      DelayHint hint;
-      if (i > 0) {
-        hint.out_slew = std::min(s_rise(i - 1, j), s_fall(i - 1, j)) * kNs;
-        hint.settle = 3 * (std::max(d_rise(i - 1, j), d_fall(i - 1, j)) +
-                           std::max(s_rise(i - 1, j), s_fall(i - 1, j))) * kNs;
-      } else if (j > 0) {
-        hint.out_slew = std::min(s_rise(0, j - 1), s_fall(0, j - 1)) * kNs;
-        const double ratio = g.index_2[j] / g.index_2[j - 1];
-        hint.settle = 3 * ratio *
-                      (std::max(d_rise(0, j - 1), d_fall(0, j - 1)) +
-                       std::max(s_rise(0, j - 1), s_fall(0, j - 1))) * kNs;
+      const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
+      if (!memo.count(at)) {
+        const double slew = t.index_1[i] * kNs, load = t.index_2[j] * kPf;
+        // hint from the previous slew at this load, else the previous load
+        DelayHint hint;
+        if (i > 0) {
+          hint.out_slew = std::min(s_rise(i - 1, j), s_fall(i - 1, j)) * kNs;
+          hint.settle = 3 * (std::max(d_rise(i - 1, j), d_fall(i - 1, j)) +
+                             std::max(s_rise(i - 1, j), s_fall(i - 1, j))) * kNs;
+        } else if (j > 0) {
+          hint.out_slew = std::min(s_rise(0, j - 1), s_fall(0, j - 1)) * kNs;
+          const double ratio = t.index_2[j] / t.index_2[j - 1];
+          hint.settle = 3 * ratio *
+                        (std::max(d_rise(0, j - 1), d_fall(0, j - 1)) +
+                         std::max(s_rise(0, j - 1), s_fall(0, j - 1))) * kNs;
+        }
+        DelayEntry e;
+        const std::string err = delay_entry(c, a, slew, load, hint, e);
+        if (!err.empty()) return fmt::format("slew {} ns load {} pF: {}", t.index_1[i], t.index_2[j], err);
+        memo[at] = delay_values(e);
+        count_done(c, a.bench);
       }
-      DelayEntry e;
-      const std::string err = delay_entry(c, a, slew, load, hint, e);
-      if (!err.empty()) {
-        failures.push_back({arc_name(a), fmt::format("slew {} ns load {} pF: {}", g.index_1[i],
-                                                     g.index_2[j], err)});
-        return false;
-      }
-      d_rise(i, j) = e.d_rise / kNs;
-      d_fall(i, j) = e.d_fall / kNs;
-      s_rise(i, j) = e.s_rise / kNs;
-      s_fall(i, j) = e.s_fall / kNs;
-      count_done(c, a.bench);
+      const auto& v = memo.at(at);
+      d_rise(i, j) = v.at("cell_rise");
+      d_fall(i, j) = v.at("cell_fall");
+      s_rise(i, j) = v.at("rise_transition");
+      s_fall(i, j) = v.at("fall_transition");
     }
   }
-  liberty::TimingGroup tg;
-  tg.related_pin = a.related_pin;
-  tg.timing_type = a.timing_type;
-  tg.timing_sense = a.timing_sense;
-  tg.tables = {{"cell_fall", make_table(g, d_fall)},
-               {"cell_rise", make_table(g, d_rise)},
-               {"fall_transition", make_table(g, s_fall)},
-               {"rise_transition", make_table(g, s_rise)}};
-  outpin.timing.push_back(tg);
-  return true;
+  return "";
 }
 
 }  // namespace decor::bench

@@ -24,7 +24,11 @@ struct DelayHint {
 std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, double load,
                         const DelayHint& hint, DelayEntry& out);
 
-bool delay_tables(const Ctx& c, const config::ArcDecl& a, liberty::Pin& outpin,
-                  std::vector<ArcFailure>& failures);
+// The four tables on t's grid: cell_rise, cell_fall, rise_transition, fall_transition. Entries
+// already in `memo` are reused. Empty on success, else the reason.
+std::string delay_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo);
+
+// the entry's four values by table name, library units
+std::map<std::string, double> delay_values(const DelayEntry& e);
 
 }  // namespace decor::bench

@@ -85,26 +85,24 @@ SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew) {
   return {true, pulse_width_value(per_edge), ""};
 }
 
-bool pulse_table(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
-                 std::vector<ArcFailure>& failures) {
-  Grid g = shipped_grid(c.S, a, "rise_constraint");
-  Eigen::MatrixXd vals(g.index_1.size(), 1);
-  for (size_t i = 0; i < g.index_1.size(); ++i) {
-    auto res = pulse_entry(c, a, g.index_1[i] * kNs);
-    if (!res.ok) {
-      failures.push_back({arc_name(a), res.reason});
-      return false;
+std::string pulse_table_name(const config::ArcDecl& a) {
+  return a.level == "low" ? "fall_constraint" : "rise_constraint";
+}
+
+std::string pulse_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
+  const std::string name = pulse_table_name(a);
+  Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
+  for (size_t i = 0; i < t.index_1.size(); ++i) {
+    const auto at = std::make_pair(t.index_1[i], 0.0);
+    if (!memo.count(at)) {
+      auto res = pulse_entry(c, a, t.index_1[i] * kNs);
+      if (!res.ok) return res.reason;
+      memo[at] = {{name, res.value / kNs}};
+      count_done(c, a.bench);
     }
-    vals(i, 0) = res.value / kNs;
-    count_done(c, a.bench);
+    vals(i, 0) = memo.at(at).at(name);
   }
-  liberty::TimingGroup tg;
-  tg.related_pin = a.related_pin;
-  tg.timing_type = a.timing_type;
-  tg.related_output_pin = a.output;
-  tg.tables = {{a.level == "low" ? "fall_constraint" : "rise_constraint", make_table(g, vals)}};
-  pin.timing.push_back(tg);
-  return true;
+  return "";
 }
 
 double pulse_width_value(const std::vector<double>& per_data_edge) {

@@ -13,8 +13,12 @@ namespace decor::bench {
 // data edges.
 SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew);
 
-bool pulse_table(const Ctx& c, const config::ArcDecl& a, liberty::Pin& pin,
-                 std::vector<ArcFailure>& failures);
+// rise_constraint (a high pulse) or fall_constraint (a low one)
+std::string pulse_table_name(const config::ArcDecl& a);
+
+// The one-dimensional table on t's index_1; entries already in `memo` are reused. Empty on
+// success, else the reason.
+std::string pulse_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo);
 
 // The greatest of the per-data-edge widths (min_pulse_width_mode "max"). Throws on an empty list
 // or a non-finite value.

@@ -48,7 +48,7 @@ std::set<std::string> pending_keys(const std::string& path) {
 }
 
 std::vector<StructureFinding> compare_structure(const kit::Group& written, const kit::Group& shipped,
-                                                const std::set<std::string>& pending) {
+                                                const std::set<std::string>& pending, const std::string& corner) {
   std::vector<StructureFinding> out;
   for (const auto* cell : written.children("cell")) {
     const kit::Group* kit_cell = shipped.child("cell", cell->name());
@@ -64,7 +64,13 @@ std::vector<StructureFinding> compare_structure(const kit::Group& written, const
       const std::string row = "notbuilt:structure:" + key;
       auto it = mine.find(key);
       if (it == mine.end()) {
-        const bool listed = pending.count(row) != 0;
+        // missed:arc:CELL/CORNER/PIN/RELATED/TYPE
+        std::string missed;
+        if (!corner.empty()) {
+          const auto slash = key.find('/');
+          missed = "missed:arc:" + key.substr(0, slash) + "/" + corner + key.substr(slash);
+        }
+        const bool listed = pending.count(row) != 0 || (!missed.empty() && pending.count(missed) != 0);
         out.push_back({row, fmt::format("timing group {} is missing{}", key,
                                         listed ? " (listed in signoff/pending)" : ""), !listed});
         continue;

@@ -20,8 +20,11 @@ struct StructureFinding {
 // Throws std::runtime_error naming the file when it cannot be read.
 std::set<std::string> pending_keys(const std::string& path);
 
-// written cells against the shipped cells of the same name
+// Written cells against the shipped cells of the same name. A missing group is also accepted when
+// the pending list holds missed:arc:CELL/CORNER/PIN/RELATED/TYPE, an arc left out because it
+// missed its accuracy gate.
 std::vector<StructureFinding> compare_structure(const kit::Group& written, const kit::Group& shipped,
-                                                const std::set<std::string>& pending);
+                                                const std::set<std::string>& pending,
+                                                const std::string& corner = "");
 
 }  // namespace decor::report

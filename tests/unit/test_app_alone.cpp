@@ -88,12 +88,13 @@ nlohmann::json tables(const fs::path& partial, const std::string& pin, const std
 }  // namespace
 
 // The delay table used to set the first step of the setup and pulse references; now each point
-// depends on its own edges only.
+// depends on its own edges only. Run on the kit's grids (--no-refine): refinement keeps its entries
+// per table and adds none that another table reads.
 TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
   Folder f("decor-alone");
   const std::string corners = f.corners();
   const std::string common = std::string("char --cell ") + kCell + " --corner " + kCorner +
-                             " --corners '" + corners + "' --progress-every 0";
+                             " --corners '" + corners + "' --progress-every 0 --no-refine";
   auto run = [&](const std::string& tag, const std::string& arcs) {
     return run_decor(common + " --run-root '" + (f.path() / tag / "run").string() + "' --out-root '" +
                          (f.path() / tag / "cells").string() + "'" + arcs,

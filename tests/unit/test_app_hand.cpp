@@ -42,6 +42,7 @@ const char* kEntries[] = {
     "D/GATE/setup_falling@0.01,0.01",
     "D/GATE/hold_falling@0.01,0.01",
     "Q/D/combinational@0.01,0.0034215700",
+    "Q/D/combinational@0.2,0.02",
     "Q/GATE/rising_edge@0.01,0.0034215700",
     "GATE/GATE/min_pulse_width@0.01",
     "GATE/GATE/min_pulse_width@1.5",
@@ -363,4 +364,22 @@ TEST(HandCapacitance, FallAndGateChargeOverTheRamp) {
               << " pF (" << (c_tail / c_lib - 1) * 100 << "%)\n";
     EXPECT_NEAR(c_hand, c_lib, 0.03 * c_lib) << k.pin << " " << k.attr;
   }
+}
+
+// D->Q at an unseen point (D slew 0.2 ns, Q load 0.02 pF): every delay and transition within 2% of
+// a plain deck's. Rise and fall differ by far more than 2% here, so a swapped edge fails, and so
+// does a factor of 2.
+TEST(HandDelay, UnseenPointAgainstAPlainDeck) {
+  POINTS_OR_FAIL(pts);
+  const Meas m = run_deck("delay_unseen.sp", {});
+  struct Case { const char* table; const char* meas; };
+  for (const Case& k : {Case{"cell_rise", "d_rise"}, Case{"cell_fall", "d_fall"},
+                        Case{"rise_transition", "s_rise"}, Case{"fall_transition", "s_fall"}}) {
+    const double v = pts.at("Q/D/combinational@0.2,0.02", k.table);
+    const double hand = m.at(k.meas) / kNs;
+    std::cout << k.table << ": decor point " << v << " ns, plain deck " << hand << " ns ("
+              << (v / hand - 1) * 100 << "%)\n";
+    EXPECT_NEAR(v, hand, 0.02 * hand) << k.table;
+  }
+  EXPECT_GT(std::abs(m.at("d_rise") / m.at("d_fall") - 1), 0.1) << "rise and fall too close to tell a swap";
 }

@@ -62,6 +62,23 @@ TEST(Structure, PendingRowListsTheMissingGroup) {
   ASSERT_EQ(f.size(), 1u);
 }
 
+// an arc left out because it missed its accuracy gate, listed for its corner only
+TEST(Structure, MissedArcRowOfTheCornerListsTheMissingGroup) {
+  const std::string group =
+      "      timing () {\n        related_pin : \"GATE\";\n        timing_type : \"setup_falling\";\n"
+      "        rise_constraint (\"vio\") { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, 4\"); }\n"
+      "        fall_constraint (\"vio\") { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, 4\"); }\n"
+      "      }\n";
+  const std::set<std::string> pending = {"missed:arc:c1/tt_025C_1v80/D/GATE/setup_falling"};
+  EXPECT_EQ(failures(report::compare_structure(written_without(group), kit_lib(), pending, "tt_025C_1v80")), 0);
+  // another corner's row does not list it, nor does a row without a corner
+  EXPECT_EQ(failures(report::compare_structure(written_without(group), kit_lib(), pending, "ss_125C_1v60")), 1);
+  EXPECT_EQ(failures(report::compare_structure(written_without(group), kit_lib(), pending)), 1);
+  EXPECT_EQ(failures(report::compare_structure(written_without(group), kit_lib(),
+                                               {"missed:arc:c1/tt_025C_1v80/D/GATE/hold_falling"}, "tt_025C_1v80")),
+            1);
+}
+
 TEST(Structure, MissingTableFails) {
   auto f = report::compare_structure(
       written_without("        cell_fall (\"del\") { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, 2\", \"3, 4\"); }\n"),

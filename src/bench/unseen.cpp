@@ -1,0 +1,222 @@
+#include "bench/unseen.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+#include <set>
+
+#include "bench/constraint.h"
+#include "bench/delay.h"
+#include "bench/pulse.h"
+#include "table/table.h"
+
+namespace decor::bench {
+
+using measure::Edge;
+
+namespace {
+
+constexpr double kDelayPct = 5.0;
+constexpr double kDelayAbsNs = 0.002;
+constexpr double kConstraintAbsNs = 0.008;
+
+bool is_delay(const config::ArcDecl& a) { return a.bench == "delay" || a.bench == "gate_delay"; }
+
+std::vector<double> axis_points(const std::vector<double>& index, PointRule rule) {
+  return rule == PointRule::Picked ? table::picked_midpoints(index) : table::interval_midpoints(index);
+}
+
+table::Table as_table(const TableSet& t, const std::string& name) {
+  const Eigen::MatrixXd& m = t.tables.at(name);
+  if (t.index_2.empty()) {
+    std::vector<double> v(static_cast<size_t>(m.rows()));
+    for (Eigen::Index i = 0; i < m.rows(); ++i) v[static_cast<size_t>(i)] = m(i, 0);
+    return table::Table(t.index_1, v);
+  }
+  return table::Table(t.index_1, t.index_2, m);
+}
+
+// entry at (x1, x2) for every table of the set: no hint from the grid; a constraint search
+// starts from the table's value
+std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& t, double x1, double x2,
+                        std::map<std::string, double>& out) {
+  if (is_delay(a)) {
+    DelayEntry e;
+    const std::string err = delay_entry(c, a, x1 * kNs, x2 * kPf, DelayHint{}, e);
+    if (err.empty()) out = delay_values(e);
+    return err;
+  }
+  if (a.bench == "setup" || a.bench == "hold") {
+    for (const auto& [name, m] : t.tables) {
+      const Edge e = name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall;
+      // bracket centred on the table's own value; its ends are checked like any other
+      auto r = constraint_entry(c, a, e, x1 * kNs, x2 * kNs, table::lookup(as_table(t, name), x1, x2) * kNs);
+      if (!r.ok) return r.reason;
+      out[name] = r.value / kNs;
+    }
+    return "";
+  }
+  if (a.bench == "pulse_width") {
+    auto r = pulse_entry(c, a, x1 * kNs);
+    if (!r.ok) return r.reason;
+    out[pulse_table_name(a)] = r.value / kNs;
+    return "";
+  }
+  return "no unseen-point check for bench " + a.bench;
+}
+
+
+// interval of `index` holding x (x strictly inside the grid)
+size_t interval_of(const std::vector<double>& index, double x) {
+  size_t i = 0;
+  while (i + 2 < index.size() && x >= index[i + 1]) ++i;
+  return i;
+}
+
+}  // namespace
+
+bool UnseenCheck::pass() const {
+  if (!error.empty()) return false;
+  for (const auto& t : tables)
+    if (!t.pass) return false;
+  return true;
+}
+
+std::string table_class(const config::ArcDecl& a, const std::string& table) {
+  if (table == "cell_rise" || table == "cell_fall") return "delay";
+  if (table == "rise_transition" || table == "fall_transition") return "slew";
+  if (a.bench == "pulse_width") return "min_pulse_width";
+  if (a.bench == "setup") return a.timing_type.rfind("recovery", 0) == 0 ? "recovery" : "setup";
+  if (a.bench == "hold") return a.timing_type.rfind("removal", 0) == 0 ? "removal" : "hold";
+  return a.bench;
+}
+
+UnseenCheck check_unseen(const Ctx& c, const config::ArcDecl& a, const TableSet& t, PointRule rule,
+                         Memo& memo) {
+  const auto p1 = axis_points(t.index_1, rule);
+  const auto p2 = t.index_2.empty() ? std::vector<double>{0.0} : axis_points(t.index_2, rule);
+  std::vector<std::pair<double, double>> points;
+  for (double x1 : p1)
+    for (double x2 : p2) points.emplace_back(x1, x2);
+  return check_points(c, a, t, points, memo);
+}
+
+std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, std::mt19937& rng) {
+  std::vector<std::pair<double, double>> out;
+  std::uniform_real_distribution<double> u1(t.index_1.front(), t.index_1.back());
+  for (int k = 0; k < n; ++k) {
+    const double x1 = u1(rng);
+    double x2 = 0;
+    if (!t.index_2.empty()) x2 = std::uniform_real_distribution<double>(t.index_2.front(), t.index_2.back())(rng);
+    out.emplace_back(x1, x2);
+  }
+  return out;
+}
+
+UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet& t,
+                         const std::vector<std::pair<double, double>>& points, Memo& memo) {
+  UnseenCheck out;
+  for (const auto& [name, m] : t.tables) {
+    UnseenTable u;
+    u.table = name;
+    u.cls = table_class(a, name);
+    u.pct = (u.cls == "delay" || u.cls == "slew") ? kDelayPct : 0.0;
+    u.abs_ns = (u.cls == "delay" || u.cls == "slew") ? kDelayAbsNs : kConstraintAbsNs;
+    u.grid.push_back(t.index_1.size());
+    if (!t.index_2.empty()) u.grid.push_back(t.index_2.size());
+    out.tables.push_back(u);
+  }
+  for (const auto& [x1, x2] : points) {
+    const auto at = std::make_pair(x1, x2);
+    if (!memo.count(at)) {
+      std::map<std::string, double> v;
+      const std::string err = fresh_entry(c, a, t, x1, x2, v);
+      if (!err.empty()) {
+        out.error = fmt::format("unseen point {} / {}: {}", x1, x2, err);
+        return out;
+      }
+      memo[at] = v;
+    }
+    const auto& v = memo.at(at);
+    for (auto& u : out.tables) {
+      UnseenPoint p;
+      p.x1 = x1;
+      p.x2 = t.index_2.empty() ? 0.0 : x2;
+      p.table = table::lookup(as_table(t, u.table), x1, x2);
+      p.simulated = v.at(u.table);
+      p.within = u.pct > 0 ? table::within(p.table, p.simulated, u.pct, u.abs_ns)
+                           : table::within_abs(p.table, p.simulated, u.abs_ns);
+      u.worst = std::max(u.worst, std::abs(p.table - p.simulated));
+      u.pass = u.pass && p.within;
+      u.points.push_back(p);
+    }
+  }
+  return out;
+}
+
+bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, const UnseenCheck& check,
+                 size_t max_points, TableSet& refined) {
+  std::set<double> add1, add2;
+  for (const auto& u : check.tables) {
+    const Eigen::MatrixXd& m = t.tables.at(u.table);
+    for (const auto& p : u.points) {
+      if (p.within) continue;
+      const size_t i = interval_of(t.index_1, p.x1);
+      if (t.index_2.empty()) {
+        const double lo = t.index_1[i], hi = t.index_1[i + 1];
+        double x = 0.5 * (lo + hi);
+        // an interval that ends on the ramp bound: its knee, where the bound meets the lower value
+        if (a.bench == "pulse_width") {
+          const double bound_hi = rt(c, hi * kNs) / kNs, bound_lo = rt(c, lo * kNs) / kNs;
+          const bool hi_on_bound = std::abs(m(static_cast<Eigen::Index>(i + 1), 0) - bound_hi) < 1e-9;
+          const bool lo_above = m(static_cast<Eigen::Index>(i), 0) > bound_lo + 1e-9;
+          const double knee = m(static_cast<Eigen::Index>(i), 0) * (hi / bound_hi);
+          if (hi_on_bound && lo_above && knee > lo && knee < hi) x = knee;
+        }
+        add1.insert(x);
+        continue;
+      }
+      const size_t j = interval_of(t.index_2, p.x2);
+      add1.insert(0.5 * (t.index_1[i] + t.index_1[i + 1]));
+      add2.insert(0.5 * (t.index_2[j] + t.index_2[j + 1]));
+    }
+  }
+  auto grow = [&](const std::vector<double>& index, const std::set<double>& add) {
+    std::vector<double> out = index;
+    for (double x : add) {
+      if (out.size() >= max_points) break;
+      if (std::find(out.begin(), out.end(), x) == out.end()) out.push_back(x);
+    }
+    std::sort(out.begin(), out.end());
+    return out;
+  };
+  refined = t;
+  refined.index_1 = grow(t.index_1, add1);
+  if (!t.index_2.empty()) refined.index_2 = grow(t.index_2, add2);
+  refined.tables.clear();
+  return refined.index_1.size() != t.index_1.size() || refined.index_2.size() != t.index_2.size();
+}
+
+nlohmann::json unseen_json(const UnseenTable& u, const std::string& cell, const std::string& pin,
+                           const std::string& related_pin, const std::string& timing_type) {
+  nlohmann::json j;
+  j["cell"] = cell;
+  j["pin"] = pin;
+  j["related_pin"] = related_pin;
+  j["timing_type"] = timing_type;
+  j["table"] = u.table;
+  j["class"] = u.cls;
+  j["bound"] = {{"pct", u.pct}, {"abs_ns", u.abs_ns}};
+  j["grid"] = u.grid;
+  j["points"] = nlohmann::json::array();
+  for (const auto& p : u.points)
+    j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"simulated", p.simulated},
+                           {"error", p.table - p.simulated}, {"within", p.within}});
+  j["worst"] = u.worst;
+  j["pass"] = u.pass;
+  return j;
+}
+
+}  // namespace decor::bench

@@ -1,0 +1,145 @@
+// Grid refinement: where a table gains index points after its unseen-point check missed.
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <string>
+
+#include "bench/unseen.h"
+
+namespace fs = std::filesystem;
+using namespace decor;
+
+namespace {
+
+// a runner is needed only to build a context; nothing is simulated here
+struct Fixture {
+  fs::path db = fs::temp_directory_path() / ("decor-refine-" + std::to_string(::getpid()) + ".sqlite");
+  bench::RunnerSetup rs;
+  std::unique_ptr<bench::Runner> runner;
+  bench::CharSetup cs;
+  std::unique_ptr<bench::Ctx> c;
+  Fixture() {
+    rs.cell = "c";
+    rs.corner = "tt_025C_1v80";
+    rs.db_path = db.string();
+    runner = std::make_unique<bench::Runner>(rs);
+    cs.vdd = 1.8;   // thresholds 20/80%, derate 1: the ramp bound is slew / 0.6
+    c = std::make_unique<bench::Ctx>(bench::make_ctx(*runner, cs));
+  }
+  ~Fixture() {
+    std::error_code ec;
+    for (const char* tail : {"", "-wal", "-shm"}) fs::remove(db.string() + tail, ec);
+  }
+};
+
+bench::TableSet grid2(std::vector<double> i1, std::vector<double> i2) {
+  bench::TableSet t;
+  t.template_name = "vio_3_3_1";
+  t.index_1 = i1;
+  t.index_2 = i2;
+  Eigen::MatrixXd m(static_cast<Eigen::Index>(i1.size()), static_cast<Eigen::Index>(i2.size()));
+  for (Eigen::Index r = 0; r < m.rows(); ++r)
+    for (Eigen::Index k = 0; k < m.cols(); ++k) m(r, k) = 0.1 * r + 0.01 * k * k;
+  t.tables["rise_constraint"] = m;
+  return t;
+}
+
+bench::UnseenCheck check_with(std::vector<bench::UnseenPoint> pts, const std::string& table = "rise_constraint") {
+  bench::UnseenCheck c;
+  bench::UnseenTable u;
+  u.table = table;
+  u.cls = "setup";
+  u.abs_ns = 0.008;
+  u.points = pts;
+  for (const auto& p : pts) u.pass = u.pass && p.within;
+  c.tables.push_back(u);
+  return c;
+}
+
+bench::UnseenPoint pt(double x1, double x2, bool within) {
+  bench::UnseenPoint p;
+  p.x1 = x1;
+  p.x2 = x2;
+  p.within = within;
+  return p;
+}
+
+config::ArcDecl arc(const std::string& bench) {
+  config::ArcDecl a;
+  a.bench = bench;
+  a.pin = "D";
+  a.related_pin = "GATE";
+  return a;
+}
+
+}  // namespace
+
+TEST(RefineGrid, FailingPointSplitsItsIntervalOnBothAxes) {
+  Fixture f;
+  const auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  bench::TableSet r;
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({pt(0.255, 1.0, false), pt(1.0, 0.255, true)}), 9, r));
+  EXPECT_EQ(r.index_1, (std::vector<double>{0.01, 0.255, 0.5, 1.5}));
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.5, 1.0, 1.5}));
+  EXPECT_TRUE(r.tables.empty());
+  EXPECT_EQ(r.template_name, "vio_3_3_1");
+}
+
+TEST(RefineGrid, TwoMissesInOneIntervalAddOnePoint) {
+  Fixture f;
+  const auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  bench::TableSet r;
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("hold"), t, check_with({pt(0.255, 0.255, false), pt(0.255, 1.0, false)}), 9, r));
+  EXPECT_EQ(r.index_1, (std::vector<double>{0.01, 0.255, 0.5, 1.5}));
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5, 1.0, 1.5}));
+}
+
+TEST(RefineGrid, NothingAddedWhenEveryPointPasses) {
+  Fixture f;
+  const auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  bench::TableSet r;
+  EXPECT_FALSE(bench::refine_grid(*f.c, arc("setup"), t, check_with({pt(0.255, 1.0, true)}), 9, r));
+  EXPECT_EQ(r.index_1, t.index_1);
+  EXPECT_EQ(r.index_2, t.index_2);
+}
+
+// 8 points: one more fits, the second does not; 9 points: nothing is added
+TEST(RefineGrid, AnAxisStopsAtNinePoints) {
+  Fixture f;
+  const std::vector<double> eight = {0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0};
+  auto t = grid2(eight, {0.01, 0.5});
+  bench::TableSet r;
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({pt(0.5, 0.255, false), pt(6.5, 0.255, false)}), 9, r));
+  EXPECT_EQ(r.index_1.size(), 9u);
+  EXPECT_EQ(r.index_1[1], 0.5);
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5}));
+  const auto nine = grid2({0, 1, 2, 3, 4, 5, 6, 7, 8}, {0, 1, 2, 3, 4, 5, 6, 7, 8});
+  EXPECT_FALSE(bench::refine_grid(*f.c, arc("setup"), nine, check_with({pt(0.5, 0.5, false)}), 9, r));
+}
+
+// An interval whose upper end sits on the ramp bound (slew / 0.6) and whose lower end lies above
+// its own bound gains the knee, where the bound reaches the lower value: 0.12 * 0.6 = 0.072 ns.
+TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
+  Fixture f;
+  bench::TableSet t;
+  t.index_1 = {0.01, 0.5, 1.5};
+  Eigen::MatrixXd m(3, 1);
+  m << 0.12, 0.5 / 0.6, 1.5 / 0.6;
+  t.tables["rise_constraint"] = m;
+  bench::TableSet r;
+  auto a = arc("pulse_width");
+  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
+  ASSERT_EQ(r.index_1.size(), 4u);
+  EXPECT_NEAR(r.index_1[1], 0.072, 1e-12);
+  EXPECT_TRUE(r.index_2.empty());
+  // both ends on the bound, or neither: the middle
+  m << 0.01 / 0.6, 0.5 / 0.6, 1.5 / 0.6;
+  t.tables["rise_constraint"] = m;
+  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
+  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
+  m << 0.12, 0.9, 2.6;
+  t.tables["rise_constraint"] = m;
+  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
+  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
+}

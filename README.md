@@ -46,8 +46,29 @@ One table, or one entry, can be characterised alone:
 A point's state depends on its own edges only, so a table run alone gives the keys and values it
 has inside the whole cell.
 
-CI runs `.ci/run`: installs, `make test`, `make` afresh, `make structure`, `signoff run
-signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a FAIL
+## Accuracy between grid points
+
+While a table is characterised, `decor char` checks it at points between its grid points against
+fresh entries: the middles of the first, central and last intervals of each axis, crossed. Delays
+and slews must agree within 5% or 2 ps, whichever is larger; setup, hold and min_pulse_width within
+8 ps. A table that misses gains the middle of each failing interval on both axes (a pulse width's
+interval that ends on the ramp bound gains the bound's knee) and is checked again at the middle of
+every interval, at most 2 rounds and 9 points an axis. An arc whose table still misses is left out
+of the written library and named with its error in `build/cells/<corner>/<cell>.left-out`; it must
+then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE`.
+
+    make verify      # decor verify: every written library against fresh ngspice runs
+    make accuracy    # reports/accuracy.md and reports/accuracy.png
+
+`decor verify` reads the written Liberty with the kit reader and builds each bench from the written
+group (related_pin, timing_type, `when`, the latch group), never from `config/cells/`, in run folders
+of its own; it fails on a table that misses its bound, on an arc left out that the pending list does
+not hold, and on a `missed:arc:` row whose arc was written. `decor accuracy` turns the refinement
+rounds and verify's runs into error histograms per arc class and corner.
+
+CI runs `.ci/run`: installs, `make test`, `make` afresh, `make structure`, `make verify`, `make
+accuracy`, `signoff run signoff/decor.toml`, the planted faults' compile-cache summary,
+`signoff/pending`; it fails on a FAIL
 or ERROR verdict or when a pending row names an accuracy check. The build uses ccache when it is
 installed (`tools/install-deps.sh` installs it), with the cache in ccache's own folder outside the
 tree, so that a planted fault's copy of the project recompiles only the patched file and the

@@ -902,9 +902,9 @@ def main():
     rs_ = runs[a.slow_corner]["per"]
     if "setup" in rs_ and meas_units["setup"]:
         searches = 9 * meas_units["setup"]   # 3x3 points a table, one search a point
-        w(f"A constraint search (one point of a 3x3 table, one edge) took "
-          f"{rs_['setup']['n'] / searches:.1f} runs for setup and {rs_.get('hold', {}).get('n', 0) / (9 * max(1, meas_units['hold'])):.1f} "
-          f"for hold at {a.slow_corner} (bisection to 1 ps with bracket checks and a probe).")
+        w(f"Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks "
+          f"included: {rs_['setup']['n'] / searches:.1f} for setup and {rs_.get('hold', {}).get('n', 0) / (9 * max(1, meas_units['hold'])):.1f} "
+          f"for hold at {a.slow_corner}; one search is bisection to 1 ps with bracket checks and a probe.")
     if factors:
         lo, hi = scaled(min(factors)), scaled(max(factors))
         w(f"With the simulator seconds scaled by the fresh-versus-stored factor of section 3 "

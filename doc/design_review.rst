@@ -86,7 +86,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - high
      - Counted run table and 2-core benchmark; 45-minute budget; CI's set a fixed named list.
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
-       ``.ci/run`` prints each section's start time
+       ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
+       six-cell projection is 54 min on 2 cores against the library's 25 min: pending as
+       ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium

@@ -74,15 +74,6 @@ Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::strin
   return grid;
 }
 
-liberty::Table make_table(const Grid& g, const Eigen::MatrixXd& v) {
-  liberty::Table t;
-  t.template_name = g.template_name;
-  t.index_1 = g.index_1;
-  t.index_2 = g.index_2;
-  t.values = v;
-  return t;
-}
-
 liberty::Table make_table(const TableSet& t, const std::string& name) {
   liberty::Table out;
   out.template_name = t.template_name;

@@ -79,7 +79,6 @@ struct Grid {
 
 // The index values of a shipped table (indices only, never values).
 Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::string& table);
-liberty::Table make_table(const Grid& g, const Eigen::MatrixXd& v);
 std::string arc_name(const config::ArcDecl& a);
 
 // The watched output's first `out_edge` crossing at or after t_from (t_out, its slew s_out), whether

@@ -14,57 +14,33 @@
 #include <string>
 #include <thread>
 
+#include "decor_run.h"
+
 #include <nlohmann/json.hpp>
 #include "resultdb/resultdb.h"
 
 namespace fs = std::filesystem;
+using decor_test::Folder;
+using decor_test::Outcome;
+using decor_test::read;
+using decor_test::run_decor;
 
 namespace {
 
 const char* kCell = "sky130_fd_sc_hd__dlxtp_1";
 const char* kCorner = "tt_025C_1v80";
 
-std::string read(const fs::path& p) {
-  std::ifstream in(p);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-struct Outcome {
-  int status = -1;
-  std::string out, err;
-};
-
-Outcome run_decor(const std::string& args, const fs::path& dir, const std::string& tag) {
-  const fs::path o = dir / (tag + ".out"), e = dir / (tag + ".err");
-  const std::string cmd = std::string("cd '") + DECOR_SOURCE_DIR + "' && '" + DECOR_BINARY + "' " + args +
-                          " >'" + o.string() + "' 2>'" + e.string() + "'";
-  const int rc = std::system(cmd.c_str());
-  return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, read(o), read(e)};
-}
-
-class Folder {
+// a folder with a corner list of its own
+class CornerFolder : public Folder {
  public:
-  explicit Folder(const std::string& name)
-      : dir_(fs::temp_directory_path() / (name + "-" + std::to_string(::getpid()))) {
-    fs::remove_all(dir_);
-    fs::create_directories(dir_);
-  }
-  ~Folder() {
-    std::error_code ec;
-    fs::remove_all(dir_, ec);
-  }
-  const fs::path& path() const { return dir_; }
+  using Folder::Folder;
   std::string corners() {
-    const std::string f = (dir_ / "corners.toml").string();
-    Outcome r = run_decor("corners --out '" + f + "' --report '" + (dir_ / "corners.md").string() + "'", dir_, "corners");
+    const std::string f = (path() / "corners.toml").string();
+    Outcome r = run_decor("corners --out '" + f + "' --report '" + (path() / "corners.md").string() + "'", path(),
+                          "corners");
     EXPECT_EQ(r.status, 0) << r.err;
     return f;
   }
-
- private:
-  fs::path dir_;
 };
 
 // key -> values of the rows of the given bench kinds
@@ -91,7 +67,7 @@ nlohmann::json tables(const fs::path& partial, const std::string& pin, const std
 // depends on its own edges only. Run on the kit's grids (--no-refine): refinement keeps its entries
 // per table and adds none that another table reads.
 TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
-  Folder f("decor-alone");
+  CornerFolder f("decor-alone");
   const std::string corners = f.corners();
   const std::string common = std::string("char --cell ") + kCell + " --corner " + kCorner +
                              " --corners '" + corners + "' --progress-every 0 --no-refine";
@@ -138,7 +114,7 @@ TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
 }
 
 TEST(ArcSelection, UnknownArcFailsListingTheDeclaredOnes) {
-  Folder f("decor-arcsel");
+  CornerFolder f("decor-arcsel");
   const std::string corners = f.corners();
   Outcome r = run_decor(std::string("char --cell ") + kCell + " --corner " + kCorner + " --corners '" + corners +
                     "' --run-root '" + (f.path() / "run").string() + "' --out-root '" +
@@ -150,7 +126,7 @@ TEST(ArcSelection, UnknownArcFailsListingTheDeclaredOnes) {
 }
 
 TEST(PointEntries, GarbledOrMissingEntriesFailBeforeAnySimulation) {
-  Folder f("decor-pointbad");
+  CornerFolder f("decor-pointbad");
   const std::string corners = f.corners();
   const std::string common = std::string("point --cell ") + kCell + " --corner " + kCorner +
                              " --corners '" + corners + "' --run-root '" + (f.path() / "run").string() + "'";

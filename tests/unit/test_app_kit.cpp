@@ -10,46 +10,15 @@
 #include <sstream>
 #include <string>
 
+#include "decor_run.h"
+
 namespace fs = std::filesystem;
+using decor_test::Folder;
+using decor_test::Outcome;
+using decor_test::read;
+using decor_test::run_decor;
 
 namespace {
-
-std::string read(const fs::path& p) {
-  std::ifstream in(p);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-struct Outcome {
-  int status = -1;
-  std::string err;
-};
-
-Outcome run_decor(const std::string& args, const fs::path& dir) {
-  const fs::path e = dir / "err";
-  const std::string cmd = std::string("cd '") + DECOR_SOURCE_DIR + "' && '" + DECOR_BINARY + "' " + args +
-                          " >/dev/null 2>'" + e.string() + "'";
-  const int rc = std::system(cmd.c_str());
-  return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, read(e)};
-}
-
-class Folder {
- public:
-  explicit Folder(const std::string& name)
-      : dir_(fs::temp_directory_path() / (name + "-" + std::to_string(::getpid()))) {
-    fs::remove_all(dir_);
-    fs::create_directories(dir_);
-  }
-  ~Folder() {
-    std::error_code ec;
-    fs::remove_all(dir_, ec);
-  }
-  const fs::path& path() const { return dir_; }
-
- private:
-  fs::path dir_;
-};
 
 // line number of the first line of `file` holding `text`
 int line_of(const std::string& file, const std::string& text) {

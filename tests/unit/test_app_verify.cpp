@@ -11,46 +11,22 @@
 #include <string>
 
 #include "app/verify.h"
+#include "decor_run.h"
 #include "kit/liberty.h"
 
 namespace fs = std::filesystem;
+using decor_test::Outcome;
+using decor_test::read;
 
 namespace {
 
 std::string src(const std::string& rel) { return std::string(DECOR_SOURCE_DIR) + "/" + rel; }
 
-std::string read(const fs::path& p) {
-  std::ifstream in(p);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-struct Outcome {
-  int status = -1;
-  std::string out, err;
-};
-
-class Folder {
+// a folder with its own corners, run root, output and cells root for decor verify
+class VerifyFolder : public decor_test::Folder {
  public:
-  explicit Folder(const std::string& name)
-      : dir_(fs::temp_directory_path() / (name + "-" + std::to_string(::getpid()))) {
-    fs::remove_all(dir_);
-    fs::create_directories(dir_);
-  }
-  ~Folder() {
-    std::error_code ec;
-    fs::remove_all(dir_, ec);
-  }
-  const fs::path& path() const { return dir_; }
-  // decor in the project root, with this folder's corners, run root, output and cells root
-  Outcome decor(const std::string& args) const {
-    const fs::path o = dir_ / "out", e = dir_ / "err";
-    const std::string cmd = std::string("cd '") + DECOR_SOURCE_DIR + "' && '" + DECOR_BINARY + "' " + args +
-                            " >'" + o.string() + "' 2>'" + e.string() + "'";
-    const int rc = std::system(cmd.c_str());
-    return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, read(o), read(e)};
-  }
+  using Folder::Folder;
+  Outcome decor(const std::string& args) const { return decor_test::run_decor(args, dir_); }
   std::string verify(const std::string& lib, const std::string& pending) const {
     return "verify '" + lib + "' --corners '" + (dir_ / "corners.toml").string() + "' --run-root '" +
            (dir_ / "run").string() + "' --out '" + (dir_ / "verify").string() + "' --cells-root '" +
@@ -67,7 +43,7 @@ class Folder {
   }
 
  private:
-  fs::path dir_;
+  const fs::path& dir_ = path();
 };
 
 
@@ -126,7 +102,7 @@ TEST(WrittenArcs, TimingTypeWithNoBenchFails) {
 }
 
 TEST(Verify, GarbledGroupFailsWithFileLine) {
-  Folder f("decor-verify-garbled");
+  VerifyFolder f("decor-verify-garbled");
   f.corners();
   const std::string lib = src("tests/cases/verify/garbled_group.lib");
   Outcome r = f.decor(f.verify(lib, src("signoff/pending")));
@@ -137,7 +113,7 @@ TEST(Verify, GarbledGroupFailsWithFileLine) {
 
 // an arc left out must stand on the pending list, and a listed arc must not be written
 TEST(Verify, LeftOutArcsAndThePendingListAgreeBothWays) {
-  Folder f("decor-verify-leftout");
+  VerifyFolder f("decor-verify-leftout");
   f.corners();
   const std::string lib = src("tests/cases/verify/no_timing.lib");
   fs::create_directories(f.path() / "cells" / "tt_025C_1v80");
@@ -165,7 +141,7 @@ TEST(Verify, LeftOutArcsAndThePendingListAgreeBothWays) {
 // The pulse-width table on the kit's three slews misses at 0.255 ns (the ramp bound's knee lies
 // inside the first interval); the refined table with the knee meets the 8 ps gate.
 TEST(Verify, UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate) {
-  Folder f("decor-verify-pulse");
+  VerifyFolder f("decor-verify-pulse");
   f.corners();
   Outcome miss = f.decor(f.verify(src("tests/cases/verify/pulse_kit_grid.lib"), src("signoff/pending")));
   EXPECT_NE(miss.status, 0) << miss.out << miss.err;

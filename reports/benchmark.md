@@ -1,66 +1,67 @@
 # DECOR benchmark: run table, 2-core runs and projection (design review R8)
 
-Benchmark run `2026-12-20T18:34:43Z-f1937bb1c1e1-8cores` (UTC time, commit, the machine's core count), written by `python3 bench/benchmark.py`.
-Machine: 8 cores; the 2-core runs are pinned with `taskset -c 0,1`. Load average before / after: 0.25 0.57 0.87 / 3.43 2.01 1.39 (other work on the machine was not stopped, so it may share cores 0,1). Thread siblings of the pinned cores as the system shows them: 0; 1 (no shared physical core visible; how the virtual cores map to the host is not). Benchmark wall time 4.1 min.
+Benchmark run `2026-12-20T22:42:23Z-54524947cbce-8cores` (UTC time, commit, the machine's core count), written by `python3 bench/benchmark.py --cores 2,3`.
+Machine: 8 cores; the 2-core runs are pinned with `taskset -c 2,3`. Load average before / after: 2.55 2.75 2.65 / 3.97 3.83 3.28 (other work on the machine was not stopped, so it may share cores 2,3). Thread siblings of the pinned cores as the system shows them: 2; 3 (no shared physical core visible; how the virtual cores map to the host is not). Benchmark wall time 7.9 min.
 
-Measured cell: sky130_fd_sc_hd__dlxtp_1. Counted runs (stored by `make`): tt_025C_1v80 run `2026-12-20T18:18:45Z-f99261cf240e-8cores`; tt_085C_1v50 run `2026-12-20T18:18:45Z-f99261cf240e-8cores`; ss_125C_1v60 run `2026-12-20T18:18:45Z-f99261cf240e-8cores`.
+Measured cell: sky130_fd_sc_hd__dlxtp_1. Counted runs (stored by `make`): tt_025C_1v80 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`; tt_085C_1v50 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`; ss_125C_1v60 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`.
 
 ## 1. Counted run table
 
-Points (transient runs) and simulator seconds per bench kind, from each corner's results.sqlite (rows of the counted run only). Seconds are the wall time of each `tran` as the worker measured it under `make` (unpinned, beside the other corners' workers).
+Points (transient runs) and simulator seconds per bench kind, from each corner's results.sqlite (rows of the counted run only). Seconds are the wall time of each `tran` as the worker measured it under `make` (unpinned, beside the other corners' workers). The constraint and pulse kinds hold the grid refinement's entries and unseen-point checks; the row verify is `decor verify`'s own run folder (tt_025C_1v80 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`, tt_085C_1v50 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`, ss_125C_1v60 run `2026-12-20T22:30:37Z-b8b735544f17-6cores`), counted apart from the all row.
 
 | bench kind | tt_025C_1v80 n | tt_085C_1v50 n | ss_125C_1v60 n | tt_025C_1v80 sum s | tt_085C_1v50 sum s | ss_125C_1v60 sum s | tt_025C_1v80 mean s | tt_085C_1v50 mean s | ss_125C_1v60 mean s |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| delay | 58 | 56 | 58 | 8.68 | 9.61 | 10.28 | 0.150 | 0.172 | 0.177 |
-| gate_delay | 59 | 59 | 57 | 12.12 | 13.87 | 11.89 | 0.205 | 0.235 | 0.209 |
-| setup_reference | 18 | 18 | 18 | 7.28 | 6.49 | 6.11 | 0.404 | 0.360 | 0.339 |
-| setup | 214 | 214 | 216 | 22.46 | 21.27 | 23.19 | 0.105 | 0.099 | 0.107 |
-| hold | 214 | 217 | 217 | 25.46 | 25.12 | 26.02 | 0.119 | 0.116 | 0.120 |
-| pulse_reference | 6 | 6 | 6 | 2.57 | 1.66 | 2.05 | 0.428 | 0.277 | 0.341 |
-| pulse | 36 | 36 | 36 | 5.79 | 4.44 | 5.18 | 0.161 | 0.123 | 0.144 |
-| capacitance | 2 | 2 | 2 | 0.08 | 0.04 | 0.09 | 0.040 | 0.022 | 0.043 |
-| **all** | 607 | 608 | 610 | 84.44 | 82.51 | 84.80 | 0.139 | 0.136 | 0.139 |
+| delay | 83 | 80 | 82 | 9.80 | 10.39 | 10.34 | 0.118 | 0.130 | 0.126 |
+| gate_delay | 84 | 83 | 81 | 15.35 | 13.94 | 12.92 | 0.183 | 0.168 | 0.159 |
+| setup_reference | 225 | 116 | 103 | 28.86 | 14.31 | 13.83 | 0.128 | 0.123 | 0.134 |
+| setup | 1370 | 1182 | 1041 | 70.40 | 53.63 | 50.12 | 0.051 | 0.045 | 0.048 |
+| hold | 1084 | 1042 | 899 | 69.46 | 62.07 | 61.60 | 0.064 | 0.060 | 0.069 |
+| pulse_reference | 29 | 23 | 23 | 3.04 | 3.45 | 2.99 | 0.105 | 0.150 | 0.130 |
+| pulse | 68 | 68 | 92 | 4.52 | 6.95 | 6.04 | 0.066 | 0.102 | 0.066 |
+| capacitance | 2 | 2 | 2 | 0.05 | 0.04 | 0.05 | 0.023 | 0.022 | 0.024 |
+| verify | 1215 | 1061 | 958 | 56.33 | 35.91 | 38.29 | 0.046 | 0.034 | 0.040 |
+| **all of char** | 2945 | 2596 | 2323 | 201.47 | 164.79 | 157.88 | 0.068 | 0.063 | 0.068 |
 
 | corner | simulated | cache hits | load s | worker wall s | peak RSS MB | not converged | rows of older runs (not counted) |
 |:---|---:|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 607 | 18 | 7.09 | 91.9 | 110 | 0 | 1466 |
-| tt_085C_1v50 | 608 | 18 | 6.31 | 89.1 | 110 | 0 | 737 |
-| ss_125C_1v60 | 610 | 18 | 6.03 | 91.1 | 110 | 0 | 737 |
+| tt_025C_1v80 | 2945 | 175 | 6.10 | 208.8 | 110 | 0 | 2945 |
+| tt_085C_1v50 | 2596 | 99 | 5.69 | 171.7 | 110 | 0 | 2596 |
+| ss_125C_1v60 | 2323 | 86 | 5.33 | 164.3 | 110 | 0 | 2323 |
 
-Mean simulator seconds a run over all kinds: 0.139 s at tt_025C_1v80, 0.136 s at tt_085C_1v50, 0.139 s at ss_125C_1v60; the architecture's cost model (section 7) set about 0.12 s a run as the target.
+Mean simulator seconds a run over all kinds: 0.088 s at tt_025C_1v80, 0.077 s at tt_085C_1v50, 0.084 s at ss_125C_1v60; the architecture's cost model (section 7) set about 0.12 s a run as the target.
 Cache hits inside a fresh run are repeated points: the hold tables read the setup tables' reference points.
 
 ## 2. Slowest point of each bench kind at ss_125C_1v60, 2 cores
 
-Each kind's row with the largest stored sim_seconds, re-run by `decor replay` (fresh process and session, no cache) under `taskset -c 0,1`: two at a time (both cores busy) and once alone. RSS is the process's peak (ru_maxrss).
+Each kind's row with the largest stored sim_seconds, re-run by `decor replay` (fresh process and session, no cache) under `taskset -c 2,3`: two at a time (both cores busy) and once alone. RSS is the process's peak (ru_maxrss).
 
 | bench kind | stored s | sim s (pair) | sim s (alone) | load s (pair) | load s (alone) | process wall s (pair) | process wall s (alone) | peak RSS MB | time points | converged |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| delay | 1.601 | 1.406 | 1.180 | 4.14 | 5.33 | 5.6 | 6.5 | 83 | 14023 | yes |
-| gate_delay | 1.508 | 1.446 | 1.253 | 5.72 | 7.18 | 7.2 | 8.4 | 83 | 14287 | yes |
-| setup_reference | 0.537 | 0.284 | 0.352 | 5.46 | 4.89 | 5.8 | 5.3 | 82 | 3253 | yes |
-| setup | 0.291 | 0.160 | 0.155 | 5.21 | 5.23 | 5.4 | 5.4 | 82 | 1548 | yes |
-| hold | 0.356 | 0.262 | 0.160 | 4.80 | 5.77 | 5.1 | 5.9 | 82 | 1782 | yes |
-| pulse_reference | 0.474 | 0.396 | 0.282 | 4.73 | 4.62 | 5.1 | 4.9 | 82 | 3051 | yes |
-| pulse | 0.393 | 0.225 | 0.248 | 4.93 | 7.06 | 5.2 | 7.3 | 82 | 2623 | yes |
-| capacitance | 0.046 | 0.027 | 0.041 | 5.05 | 5.57 | 5.1 | 5.6 | 82 | 217 | yes |
+| delay | 1.307 | 1.838 | 1.886 | 7.07 | 7.19 | 8.9 | 9.1 | 83 | 14023 | yes |
+| gate_delay | 1.353 | 1.302 | 2.095 | 6.63 | 6.97 | 8.0 | 9.1 | 83 | 14287 | yes |
+| setup_reference | 0.545 | 0.526 | 0.574 | 8.35 | 7.73 | 8.9 | 8.3 | 83 | 3253 | yes |
+| setup | 0.253 | 0.225 | 0.126 | 8.35 | 6.04 | 8.6 | 6.2 | 83 | 1247 | yes |
+| hold | 0.355 | 0.293 | 0.242 | 8.62 | 6.89 | 8.9 | 7.2 | 83 | 1885 | yes |
+| pulse_reference | 0.351 | 0.399 | 0.354 | 8.17 | 10.02 | 8.6 | 10.4 | 83 | 2207 | yes |
+| pulse | 0.225 | 0.223 | 0.133 | 7.07 | 7.06 | 7.3 | 7.2 | 83 | 1392 | yes |
+| capacitance | 0.025 | 0.033 | 0.038 | 7.79 | 5.94 | 7.9 | 6.0 | 83 | 217 | yes |
 
-Pairs run together: capacitance + pulse; delay + gate_delay; hold + pulse_reference; setup + setup_reference. One sample each, on a machine that was not quiet: pair against alone ranged from -36% to +64%, both signs, so single points do not resolve a 2-core effect; section 3 does, over whole workers.
+Pairs run together: capacitance + pulse; delay + gate_delay; hold + pulse_reference; setup + setup_reference. One sample each, on a machine that was not quiet: pair against alone ranged from -38% to +78%, both signs, so single points do not resolve a 2-core effect; section 3 does, over whole workers.
 
 ## 3. Fresh run of the whole cell, 2 cores, empty cache
 
-`taskset -c 0,1 build/cmake/decor char --cell sky130_fd_sc_hd__dlxtp_1 --corner ...` into a temporary run folder (removed afterwards), run id `2026-12-20T18:34:43Z-f1937bb1c1e1-8cores`. Alone: one worker; both cores busy: ss_125C_1v60 and tt_085C_1v50 started together on the same two cores.
+`taskset -c 2,3 build/cmake/decor char --cell sky130_fd_sc_hd__dlxtp_1 --corner ...` into a temporary run folder (removed afterwards), run id `2026-12-20T22:42:23Z-54524947cbce-8cores`. Alone: one worker; both cores busy: ss_125C_1v60 and tt_085C_1v50 started together on the same two cores.
 
 | run | corner | simulated | sim s | load s | loop wall s | process wall s | process CPU s | worker peak RSS MB | process tree peak RSS MB | Liberty |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| alone | ss_125C_1v60 | 610 | 81.8 | 5.66 | 87.7 | 87.9 | 87.1 | 110 | 110 | written |
-| both cores busy | ss_125C_1v60 | 610 | 79.0 | 4.71 | 84.0 | 84.2 | 83.3 | 110 | 110 | written |
-| both cores busy | tt_085C_1v50 | 608 | 78.1 | 5.41 | 83.8 | 84.1 | 84.0 | 110 | 110 | written |
+| alone | ss_125C_1v60 | 2323 | 186.9 | 5.91 | 194.1 | 194.3 | 189.6 | 110 | 110 | written |
+| both cores busy | ss_125C_1v60 | 2323 | 173.2 | 8.13 | 182.5 | 182.7 | 179.7 | 110 | 110 | written |
+| both cores busy | tt_085C_1v50 | 2596 | 173.9 | 8.14 | 183.2 | 183.5 | 183.4 | 110 | 110 | written |
 
-Stored run at ss_125C_1v60: 610 points, 84.8 s simulator. Process wall minus the characterisation loop (model load plus start-up: reading the kit's Liberty, LEF and netlist) is 5.6 s a worker; other loop overhead 0.5 ms a point.
+Stored run at ss_125C_1v60: 2323 points, 157.9 s simulator. Process wall minus the characterisation loop (model load plus start-up: reading the kit's Liberty, LEF and netlist) is 8.4 s a worker; other loop overhead 0.5 ms a point.
 The fresh run simulated the same number of points per kind as the stored run.
-Both cores busy against alone at ss_125C_1v60, simulator seconds: 0.97x. CPU seconds over wall seconds of the busy workers: 99% to 100% (the rest is waiting: result-file writes, or other work on the two cores).
-Fresh with both cores busy against stored, the same points at ss_125C_1v60 and tt_085C_1v50: 0.94x the simulator seconds.
+Both cores busy against alone at ss_125C_1v60, simulator seconds: 0.93x. CPU seconds over wall seconds of the busy workers: 98% to 100% (the rest is waiting: result-file writes, or other work on the two cores).
+Fresh with both cores busy against stored, the same points at ss_125C_1v60 and tt_085C_1v50: 1.08x the simulator seconds.
 
 ## 4. Projection: the specification's six cells at three corners on 2 cores
 
@@ -79,49 +80,51 @@ Runs per unit, measured on sky130_fd_sc_hd__dlxtp_1 at each corner (count / the 
 
 | bench kind | unit | runs/unit tt_025C_1v80 | runs/unit tt_085C_1v50 | runs/unit ss_125C_1v60 | mean s tt_025C_1v80 | mean s tt_085C_1v50 | mean s ss_125C_1v60 |
 |:---|:---|---:|---:|---:|---:|---:|---:|
-| delay | 7x7 group (combinational) | 58.0 | 56.0 | 58.0 | 0.150 | 0.172 | 0.177 |
-| gate_delay | 7x7 group (edge, clear, preset) | 59.0 | 59.0 | 57.0 | 0.205 | 0.235 | 0.209 |
-| setup_reference | reference table set | 9.0 | 9.0 | 9.0 | 0.404 | 0.360 | 0.339 |
-| setup | 3x3 setup/recovery table | 107.0 | 107.0 | 108.0 | 0.105 | 0.099 | 0.107 |
-| hold | 3x3 hold/removal table | 107.0 | 108.5 | 108.5 | 0.119 | 0.116 | 0.120 |
-| pulse_reference | pulse-width table | 6.0 | 6.0 | 6.0 | 0.428 | 0.277 | 0.341 |
-| pulse | pulse-width table | 36.0 | 36.0 | 36.0 | 0.161 | 0.123 | 0.144 |
-| capacitance | input pin | 1.0 | 1.0 | 1.0 | 0.040 | 0.022 | 0.043 |
+| delay | 7x7 group (combinational) | 83.0 | 80.0 | 82.0 | 0.118 | 0.130 | 0.126 |
+| gate_delay | 7x7 group (edge, clear, preset) | 84.0 | 83.0 | 81.0 | 0.183 | 0.168 | 0.159 |
+| setup_reference | reference table set | 112.5 | 58.0 | 51.5 | 0.128 | 0.123 | 0.134 |
+| setup | 3x3 setup/recovery table | 685.0 | 591.0 | 520.5 | 0.051 | 0.045 | 0.048 |
+| hold | 3x3 hold/removal table | 542.0 | 521.0 | 449.5 | 0.064 | 0.060 | 0.069 |
+| pulse_reference | pulse-width table | 29.0 | 23.0 | 23.0 | 0.105 | 0.150 | 0.130 |
+| pulse | pulse-width table | 68.0 | 68.0 | 92.0 | 0.066 | 0.102 | 0.066 |
+| capacitance | input pin | 1.0 | 1.0 | 1.0 | 0.023 | 0.022 | 0.024 |
+| verify | table group checked by decor verify (7x7 group, constraint table, pulse table) | 173.6 | 151.6 | 136.9 | 0.046 | 0.034 | 0.040 |
 
 | cell | runs tt_025C_1v80 | runs tt_085C_1v50 | runs ss_125C_1v60 | worker min tt_025C_1v80 | worker min tt_085C_1v50 | worker min ss_125C_1v60 |
 |:---|---:|---:|---:|---:|---:|---:|
-| dlclkp_1 | 548 | 549 | 553 | 1.3 | 1.2 | 1.3 |
-| sdlclkp_2 | 995 | 999 | 1005 | 2.2 | 2.1 | 2.2 |
-| dlxtp_1 | 607 | 608 | 610 | 1.5 | 1.5 | 1.5 |
-| sdfxtp_1 | 1485 | 1494 | 1498 | 3.3 | 3.2 | 3.3 |
-| edfxtp_1 | 1038 | 1044 | 1046 | 2.4 | 2.3 | 2.4 |
-| dfrtp_4 | 916 | 920 | 920 | 2.3 | 2.2 | 2.2 |
-| **all** | 5589 | 5614 | 5632 | 13.1 | 12.5 | 13.0 |
+| dlclkp_1 | 3902 | 3422 | 3063 | 4.1 | 3.2 | 3.1 |
+| sdlclkp_2 | 7277 | 6370 | 5655 | 7.6 | 5.9 | 5.7 |
+| dlxtp_1 | 4160 | 3657 | 3281 | 4.6 | 3.5 | 3.4 |
+| sdfxtp_1 | 10923 | 9563 | 8497 | 11.5 | 8.9 | 8.7 |
+| edfxtp_1 | 7548 | 6615 | 5905 | 8.0 | 6.2 | 6.0 |
+| dfrtp_4 | 6390 | 5619 | 5080 | 6.9 | 5.5 | 5.3 |
+| **all** | 40200 | 35246 | 31481 | 42.6 | 33.1 | 32.3 |
 
-A worker's minutes are its runs times the corner's mean seconds per kind, plus 0.5 ms a run of loop overhead, plus 5.6 s a session (fresh 2-core runs with both cores busy: process wall minus the loop, the larger); a session restarts after 4000 points.
+A worker's minutes are its runs times the corner's mean seconds per kind, plus 0.5 ms a run of loop overhead, plus 8.4 s a session (fresh 2-core runs with both cores busy: process wall minus the loop, the larger); a session restarts after 4000 points.
 
 | bench kind | runs (18 workers) | simulator min | share |
 |:---|---:|---:|---:|
-| delay | 516 | 1.4 | 4% |
-| gate_delay | 875 | 3.2 | 9% |
-| setup_reference | 567 | 3.5 | 9% |
-| setup | 6762 | 11.7 | 32% |
-| hold | 6804 | 13.4 | 36% |
-| pulse_reference | 180 | 1.0 | 3% |
-| pulse | 1080 | 2.6 | 7% |
+| delay | 735 | 1.5 | 1% |
+| gate_delay | 1240 | 3.5 | 3% |
+| setup_reference | 4662 | 10.0 | 10% |
+| setup | 37726 | 30.5 | 30% |
+| hold | 31762 | 33.8 | 33% |
+| pulse_reference | 750 | 1.6 | 2% |
+| pulse | 2280 | 2.9 | 3% |
 | capacitance | 51 | 0.0 | 0% |
+| verify | 27720 | 18.6 | 18% |
 
-**Total: 16835 runs, 38.7 worker-minutes; on 2 cores 19.3 min if perfectly shared, 19.5 min as 18 workers under `make -j 2` (longest first). Budget 25 min: fits, 5.5 min to spare.**
-The architecture's count (section 7) was about 19,000 runs before unseen points; this count is 16835.
-The costliest kinds: hold (36% of simulator time) and setup (32%).
-A constraint search (one point of a 3x3 table, one edge) took 12.0 runs for setup and 12.1 for hold at ss_125C_1v60 (bisection to 1 ps with bracket checks and a probe).
-With the simulator seconds scaled by the fresh-versus-stored factor of section 3 (0.94x to 0.94x, both cores busy): 18.3 to 18.3 min on 2 cores: within the budget in every repetition.
+**Total: 106927 runs, 108.1 worker-minutes; on 2 cores 54.1 min if perfectly shared, 54.1 min as 18 workers under `make -j 2` (longest first). Budget 25 min: does NOT fit, over by 29.1 min (116%).**
+The architecture's count (section 7) was about 19,000 runs before unseen points; this count is 106927.
+The costliest kinds: hold (33% of simulator time) and setup (30%).
+Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks included: 57.8 for setup and 49.9 for hold at ss_125C_1v60; one search is bisection to 1 ps with bracket checks and a probe.
+With the simulator seconds scaled by the fresh-versus-stored factor of section 3 (1.08x to 1.08x, both cores busy): 58.0 to 58.0 min on 2 cores: over the budget in every repetition.
 
 CI context (architecture section 7): all of `.ci/run` (packages, build, GoogleTest, `make`, `decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at 2-3 minutes each) must finish in 45 min on 2 cores, under the 60 the specification allows; the 25 min here is the library's share, leaving 20 min for the rest. The macro's combinational set (R11) is not in this projection.
 
 ## 5. What was run and what was not; where the projection is weakest
 
-Run: the counted table from the stored results of `make`; the replays of section 2; the fresh runs of section 3 (1 alone, 1 with both cores busy); the kit's Liberty read for arc structure. Not run: the five other cells (no declarations or benches exist for them yet), `decor verify`'s unseen points (about 9 a delay table and 2 a constraint table), grid refinement (R9), the ring's sample, signoff, the compile.
+Run: the counted table from the stored results of `make`; the replays of section 2; the fresh runs of section 3 (1 alone, 1 with both cores busy); the kit's Liberty read for arc structure; `decor verify`'s stored runs and the refinement entries in the counted table. Not run: the five other cells (no declarations or benches exist for them yet), the ring's sample, signoff, the compile. Refinement and verify are projected from the measured cell's own rates: a cell whose tables curve more refines more.
 
 - Flop, clock-gate and reset benches do not exist yet; their runs per table and seconds per run are the latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and its setup search watches CLK->Q pushout, so windows are longer than the latch's.
 - The clear arc (RESET_B->Q) has one output edge but is costed as a two-edge 7x7 table; recovery/removal tables (one edge) are costed as one constraint table each.

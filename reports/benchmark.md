@@ -139,10 +139,12 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -
 |:---|---:|---:|---:|---:|---:|
 | before (ef09fee) | `2026-12-20T21:34:26Z-ef09fee432ef-2cores` | 700 | 205 | 199 | 290 |
 | after (b4465ce) | `2026-12-20T22:01:52Z-b4465ceaa85a-2cores` | 654 | 278 | 178 | 198 |
+| issues 3 and 13 (5452494) | `2026-12-20T22:48:51Z-54524947cbce-2cores` | 1313 | 390 | 306 | 507 |
 
 | run | fault | total s | copy s | patch s | build s | of which compile s | of which cell and merge s | runs of the cell | compile cache hits | misses | check s |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | before (ef09fee) | latch_setup_opening_edge | 281 | 0 | 0 | 276 | 121 (derived) | 156 | 631 | no compile cache | - | 5 |
 | after (b4465ce) | latch_setup_opening_edge | 189 | 1 | 0 | 183 | 14 | 169 | 643 | 26 of 28 | 2 of 28 | 5 |
+| issues 3 and 13 (5452494) | latch_setup_opening_edge | 498 | 1 | 0 | 493 | 12 | 480 | 2646 | 30 of 32 | 2 of 32 | 5 |
 
 (derived): that build printed no compile time; it is the build span less the cell's simulator and load seconds from its `decor char` line, so it also holds the worker's start-up and the merge.

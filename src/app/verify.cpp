@@ -280,17 +280,25 @@ int cmd_verify(const VerifyArgs& a) {
       std::set<std::string> left;
       if (fs::exists(lo_path)) {
         std::istringstream ss(bench::read_text(lo_path));
+        // CELL/CORNER/PIN/RELATED/TYPE TABLE worst X ps: REASON, as decor char writes it
+        const std::regex form(R"(^(\S+) (\S+) worst ([-+0-9.eE]+) ps: (.*)$)");
+        const std::string own = fmt::format("{}/{}/", decl.name, corner);
+        int n = 0;
         for (std::string line; std::getline(ss, line);) {
-          std::istringstream ls(line);
-          std::string arc;
-          ls >> arc;
+          ++n;
+          std::smatch m;
+          if (!std::regex_match(line, m, form) || m[1].str().rfind(own, 0) != 0)
+            throw std::runtime_error(fmt::format("{}:{}: not \"{}PIN/RELATED/TYPE TABLE worst X ps: REASON\"",
+                                                 lo_path, n, own));
+          const std::string arc = m[1];
           left.insert(arc);
           const std::string key = "missed:arc:" + arc;
           if (!pending.count(key)) {
             std::cout << fmt::format("FAIL {}: left out but not on {}: {}\n", corner, a.pending, line);
             ++misses;
           }
-          run["left_out"].push_back({{"cell", decl.name}, {"arc", arc}, {"worst", 0.0}, {"reason", line}});
+          run["left_out"].push_back({{"cell", decl.name}, {"arc", arc.substr(own.size())},
+                                     {"worst", std::stod(m[3]) / 1e3}, {"reason", m[4].str()}});
         }
       }
       const std::string prefix = fmt::format("missed:arc:{}/{}/", decl.name, corner);
@@ -339,11 +347,8 @@ int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, 
     else
       add(j, path);
   }
-  std::sort(order.begin(), order.end(), [](const auto& x, const auto& y) {
-    // corners in name order; refinement rounds before verify
-    return x.first != y.first ? x.first < y.first : (x.second == "verify") < (y.second == "verify") ||
-                                                       ((x.second == "verify") == (y.second == "verify") && x.second < y.second);
-  });
+  // corners in name order; within a corner, stages in name order
+  std::sort(order.begin(), order.end());
   std::vector<nlohmann::json> runs;
   for (const auto& k : order) runs.push_back(merged.at(k));
   const fs::path work = fs::path("build") / "accuracy";

@@ -43,7 +43,8 @@ std::string table_class(const config::ArcDecl& a, const std::string& table);
 
 // Every table of the set at each unseen point of the rule, from fresh entries: no hint from the
 // grid, and a constraint search bracketed around the table's own value (its ends are checked, so
-// the bracket moves the path of the search, not its result). Each entry is stored in `memo` too.
+// the bracket moves the search's path and its result only within the 1 ps resolution). Each entry
+// is stored in `memo` too.
 UnseenCheck check_unseen(const Ctx& c, const config::ArcDecl& a, const TableSet& t, PointRule rule,
                          Memo& memo);
 

@@ -132,10 +132,20 @@ TEST(Verify, LeftOutArcsAndThePendingListAgreeBothWays) {
       << arc << " rise_constraint worst 9.1 ps: worst unseen error 9.1 ps after 2 rounds of refinement\n";
   r = f.decor(f.verify(lib, listed));
   EXPECT_EQ(r.status, 0) << r.out << r.err;
+  // the error of the arc left out reaches the report's input
+  const std::string j = read(f.path() / "verify" / "tt_025C_1v80.json");
+  EXPECT_NE(j.find("\"arc\": \"D/GATE/setup_falling\""), std::string::npos) << j;
+  EXPECT_NE(j.find("\"worst\": 0.0091"), std::string::npos) << j;
   // left out and not listed
   r = f.decor(f.verify(lib, empty));
   EXPECT_NE(r.status, 0);
   EXPECT_NE(r.out.find("left out but not on"), std::string::npos) << r.out;
+  // a garbled line of the left-out file fails with its file and line
+  std::ofstream(f.path() / "cells" / "tt_025C_1v80" / (std::string(kCell) + ".left-out"))
+      << arc << " rise_constraint worst 9.1 ps: ok\n" << arc << " rise_constraint 9.1\n";
+  r = f.decor(f.verify(lib, listed));
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.err.find(".left-out:2: not"), std::string::npos) << r.err;
 }
 
 // The pulse-width table on the kit's three slews misses at 0.255 ns (the ramp bound's knee lies

@@ -70,18 +70,22 @@ cell:
 structure:
 	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-# Every written library against fresh ngspice runs between its grid points; fails on a missed gate
-# or an arc left out that signoff/pending does not list.
+# Every written library against fresh ngspice runs between its grid points, one process a (cell,
+# corner); fails on a missed gate or an arc left out that signoff/pending does not list.
+VERIFIED = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json))
 verify:
-	@rm -f $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json)
-	$(MAKE) --no-print-directory -j $(JOBS) $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json)
+	@rm -rf $(BUILD)/verify
+	$(MAKE) --no-print-directory -j $(JOBS) $(VERIFIED)
 
-$(BUILD)/verify/%.json: $(BUILD)/lib/%.lib
-	$(DECOR) verify $<
+define verify_rule
+$(BUILD)/verify/$(1)/$(2).json: $(BUILD)/lib/$(1).lib
+	$(DECOR) verify $$< --cell $(2) --out $(BUILD)/verify/$(1)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call verify_rule,$(corner),$(cell)))))
 
 # reports/accuracy.md and reports/accuracy.png from the refinement checks and verify's runs
 accuracy:
-	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(foreach corner,$(CORNERS),$(BUILD)/verify/$(corner).json $(BUILD)/verify/$(corner).random.json)
+	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(wildcard $(BUILD)/verify/*/*.json)
 
 test: deps decor
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""DECOR benchmark (design review R8; architecture section 7): counted run table, 2-core runs of each
-bench kind's slowest point, a fresh 2-core run of the whole cell, and the projection for the
-specification's six cells at the three locked corners. Writes reports/benchmark.md.
+"""DECOR benchmark (design review R8; architecture section 7): counted run tables of every listed
+cell, 2-core runs of each bench kind's slowest point, a fresh 2-core run of the latch, and the
+projection for the specification's six cells at the three locked corners (measured cells from their
+own runs, the others from the latch's rates). Writes reports/benchmark.md.
 
-Run from the project's root after `make` has characterised the measured cell at every corner:
+Run from the project's root after `make` has characterised the cells of config/cells.toml:
 
-    python3 bench/benchmark.py                 # everything (about 10 minutes on 2 cores)
+    python3 bench/benchmark.py --cores 4,5     # everything (about 12 minutes on 2 cores)
     python3 bench/benchmark.py --no-replay --no-fresh   # tables and projection from stored runs only
 
 Standard library only. Nothing under build/ is written or removed: fresh runs go to a temporary
@@ -30,8 +31,10 @@ try:
 except ImportError:  # Python < 3.11
     tomllib = None
 
-KINDS = ["delay", "gate_delay", "setup_reference", "setup", "hold", "pulse_reference", "pulse",
-         "capacitance", "verify"]
+CHAR_KINDS = ["delay", "gate_delay", "setup_reference", "setup", "hold", "pulse_reference", "pulse",
+              "gating_reference", "gating_setup", "gating_hold", "gating_pulse_reference", "gating_pulse",
+              "capacitance"]
+KINDS = CHAR_KINDS + ["verify"]
 # The specification's six cells (CI's fixed, named set; architecture section 7).
 SPEC_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtp_1",
               "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
@@ -110,12 +113,30 @@ def load_rows(db, run_id=None):
     return [dict(key=r[0], bench=r[1], converged=r[2], sim=r[3] or 0.0, run_id=r[4]) for r in rows]
 
 
-def counted_run(run_root, cell, corner):
-    """Rows of the latest simulating run of (cell, corner) and its stats.json.
+def run_ids(db):
+    con = sqlite3.connect(f"file:{db}?mode=ro", uri=True)
+    try:
+        return {r[0] for r in con.execute("SELECT DISTINCT run_id FROM results")}
+    finally:
+        con.close()
 
-    A results file keeps rows of every run whose keys differ (another code hash, another deck); the
-    counted run is the one stats.json names when that run simulated, else the latest run id found in
-    the file (a fully cached rerun writes stats.json but no rows)."""
+
+def latest_run_id(run_root, cells, corners):
+    """The newest run id stored for any listed (cell, corner): the make's (ids start with UTC time)."""
+    ids = set()
+    for cell in cells:
+        for c in corners:
+            db = os.path.join(run_root, c, cell, "results.sqlite")
+            if os.path.exists(db):
+                ids |= run_ids(db)
+    return max(ids) if ids else None
+
+
+def counted_run(run_root, cell, corner, run_id=None):
+    """Rows of run run_id of (cell, corner) (None: the latest in the file) and its stats.json.
+
+    A results file keeps rows of every run whose keys differ (another code hash, another deck); only
+    the named run's rows are counted. None when the file holds no row of that run."""
     d = os.path.join(run_root, corner, cell)
     db, sj = os.path.join(d, "results.sqlite"), os.path.join(d, "stats.json")
     if not os.path.exists(db):
@@ -123,8 +144,10 @@ def counted_run(run_root, cell, corner):
     stats = json.load(open(sj)) if os.path.exists(sj) else {}
     rows = load_rows(db)
     ids = sorted({r["run_id"] for r in rows})
-    rid = stats.get("run_id") if stats.get("run_id") in ids else (ids[-1] if ids else None)
+    rid = run_id if run_id is not None else (ids[-1] if ids else None)
     used = [r for r in rows if r["run_id"] == rid]
+    if not used:
+        return None
     per = {}
     for k in KINDS + sorted({r["bench"] for r in used} - set(KINDS)):
         rs = [r for r in used if r["bench"] == k]
@@ -135,7 +158,7 @@ def counted_run(run_root, cell, corner):
         per[k] = dict(n=len(rs), sum=s, mean=s / len(rs), max=slow["sim"], slow_key=slow["key"],
                       failed=sum(1 for r in rs if not r["converged"]))
     stats_from_run = stats.get("run_id") == rid and stats.get("simulated", 0) > 0
-    return dict(corner=corner, db=db, run_id=rid, rows=len(used), other_rows=len(rows) - len(used),
+    return dict(cell=cell, corner=corner, db=db, run_id=rid, rows=len(used), other_rows=len(rows) - len(used),
                 other_ids=[i for i in ids if i != rid], per=per, stats=stats,
                 stats_from_run=stats_from_run)
 
@@ -175,9 +198,42 @@ def pinned(cores, cmd):
 
 # --------------------------------------------------------------- 2. slowest point per bench kind
 
-def replay_slowest(decor, run, cores, tmp):
-    kinds = [k for k in KINDS if k in run["per"] and k != "verify"]   # verify's rows are in another file
-    jobs = {k: [decor, "replay", "--db", run["db"], "--key", run["per"][k]["slow_key"]] for k in kinds}
+def slowest_points(runs, cells, corner):
+    """Each bench kind's row with the largest stored sim_seconds at corner, over the cells."""
+    slow = {}
+    for cell in cells:
+        r = runs.get(cell, {}).get(corner)
+        if not r:
+            continue
+        for k, v in r["per"].items():
+            if k == "verify":   # verify's rows are in another file
+                continue
+            if k not in slow or v["max"] > slow[k]["max"]:
+                slow[k] = dict(cell=cell, db=r["db"], key=v["slow_key"], max=v["max"])
+    order = [k for k in KINDS if k in slow] + sorted(set(slow) - set(KINDS))
+    return {k: slow[k] for k in order}
+
+
+def copy_db(src, dst):
+    """A copy of a results file read read-only (decor replay opens its file for writing)."""
+    s = sqlite3.connect(f"file:{src}?mode=ro", uri=True)
+    d = sqlite3.connect(dst)
+    try:
+        s.backup(d)
+    finally:
+        d.close()
+        s.close()
+
+
+def replay_slowest(decor, slow, cores, tmp):
+    kinds = list(slow)
+    copies = {}
+    for k in kinds:
+        src = slow[k]["db"]
+        if src not in copies:
+            copies[src] = os.path.join(tmp, f"replay-{len(copies)}.sqlite")
+            copy_db(src, copies[src])
+    jobs = {k: [decor, "replay", "--db", copies[slow[k]["db"]], "--key", slow[k]["key"]] for k in kinds}
     out = {k: {} for k in kinds}
 
     def parse(r):
@@ -186,12 +242,18 @@ def replay_slowest(decor, run, cores, tmp):
         except (ValueError, IndexError):
             return {}
 
-    # Two at a time, both cores busy as in CI.
+    # Two at a time, both cores busy as in CI; an odd last kind runs beside the first kind again
+    # (that partner's figures are not kept).
     for a in range(0, len(kinds), 2):
         pair = kinds[a:a + 2]
-        rs = run_group([pinned(cores, jobs[k]) for k in pair], tmp, f"pair{a}")
+        cmds = [pinned(cores, jobs[k]) for k in pair]
+        filler = len(pair) == 1 and len(kinds) > 1
+        if filler:
+            cmds.append(pinned(cores, jobs[kinds[0]]))
+        rs = run_group(cmds, tmp, f"pair{a}")
         for k, r in zip(pair, rs):
-            out[k]["pair"] = dict(r, j=parse(r), partner=[x for x in pair if x != k])
+            partner = [x for x in pair if x != k] or ([kinds[0]] if filler else [])
+            out[k]["pair"] = dict(r, j=parse(r), partner=partner)
     # Once alone.
     for k in kinds:
         r = run_group([pinned(cores, jobs[k])], tmp, f"alone-{k}")[0]
@@ -345,18 +407,24 @@ def arc_structure(cell_group):
     return s
 
 
-# units of each bench kind for a cell's structure
+# units of each bench kind for a cell's structure; the clock gate's searches count against the
+# same kit tables as the latch's (its setup_rising/hold_rising tables on the enable pins)
 def units(s):
     return dict(delay=s["delay7"], gate_delay=s["edge7"], setup_reference=s["ref_tables"],
                 setup=s["setup_tables"], hold=s["hold_tables"], pulse_reference=s["pulse_tables"],
-                pulse=s["pulse_tables"], capacitance=s["input_pins"],
+                pulse=s["pulse_tables"], gating_reference=s["ref_tables"], gating_setup=s["setup_tables"],
+                gating_hold=s["hold_tables"], gating_pulse_reference=s["pulse_tables"],
+                gating_pulse=s["pulse_tables"], capacitance=s["input_pins"],
                 verify=s["delay7"] + s["edge7"] + s["setup_tables"] + s["hold_tables"] + s["pulse_tables"])
 
 
 UNIT_NAME = dict(delay="7x7 group (combinational)", gate_delay="7x7 group (edge, clear, preset)",
                  setup_reference="reference table set", setup="3x3 setup/recovery table",
                  hold="3x3 hold/removal table", pulse_reference="pulse-width table",
-                 pulse="pulse-width table", capacitance="input pin",
+                 pulse="pulse-width table", gating_reference="reference table set",
+                 gating_setup="3x3 setup table (enable pin)", gating_hold="3x3 hold table (enable pin)",
+                 gating_pulse_reference="pulse-width table", gating_pulse="pulse-width table",
+                 capacitance="input pin",
                  verify="table group checked by decor verify (7x7 group, constraint table, pulse table)")
 
 
@@ -480,13 +548,31 @@ def ci_section(runs):
     return L
 
 
+def side_state_counts(config_dir, cell):
+    """Side states a delay arc measures per entry, from the cell's declaration."""
+    try:
+        decl = read_toml(os.path.join(config_dir, "cells", cell + ".toml"))
+    except OSError:
+        return []
+    return [len(x.get("side_states", [])) or 1 for x in decl.get("arc", []) if x.get("bench") == "delay"]
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1", help="the measured cell")
+    ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1",
+                    help="the cell of the fresh runs and the source of the projected cells' rates")
+    ap.add_argument("--run-id", default=None, help="the make's run id (default: the newest stored)")
     ap.add_argument("--corners-file", default="build/corners.toml")
     ap.add_argument("--config-dir", default="config")
     ap.add_argument("--run-root", default="build/run")
     ap.add_argument("--verify-root", default="build/verify-run", help="decor verify's run folders")
+    ap.add_argument("--verify-run-id", default=None,
+                    help="a finished verify run of the rate cell whose rates the projection takes when this "
+                         "make has none (default: none; verify is then left out of the projection)")
     ap.add_argument("--decor", default="build/cmake/decor")
     ap.add_argument("--slow-corner", default="ss_125C_1v60")
     ap.add_argument("--busy-corner", default="tt_085C_1v50",
@@ -552,6 +638,7 @@ def main():
     corners = [c for c in read_toml(a.corners_file)["corner"]]
     corner_names = [c["name"] for c in corners]
     ccfg = read_toml(os.path.join(a.config_dir, "corners.toml"))
+    cell_list = read_toml(os.path.join(a.config_dir, "cells.toml"))["cells"]
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("benchmark: PDK_ROOT is not set (the kit's Liberty gives the arc structure)")
@@ -562,14 +649,20 @@ def main():
     if m:
         restart_after = int(m.group(1))
 
-    # 1. counted run table
-    runs = {}
-    for c in corner_names:
-        r = counted_run(a.run_root, a.cell, c)
-        if r:
-            runs[c] = r
+    # 1. counted run tables: every listed cell with rows of the make's run id
+    make_id = a.run_id or latest_run_id(a.run_root, cell_list, corner_names)
+    if make_id is None:
+        raise SystemExit(f"benchmark: no results under {a.run_root}; run make first")
+    runs = {}        # cell -> corner -> counted run
+    verify_ok = {}   # cell -> corner -> verify run of the same run id
+    for cell in cell_list:
+        for c in corner_names:
+            r = counted_run(a.run_root, cell, c, make_id)
+            if not r:
+                continue
+            runs.setdefault(cell, {})[c] = r
             # decor verify's own runs of the written library, all of its benches as one kind
-            v = counted_run(a.verify_root, a.cell, c)
+            v = counted_run(a.verify_root, cell, c, make_id)
             if v and v["per"]:
                 n = sum(x["n"] for x in v["per"].values())
                 tot = sum(x["sum"] for x in v["per"].values())
@@ -577,19 +670,24 @@ def main():
                 r["per"]["verify"] = dict(n=n, sum=tot, mean=tot / n, max=slow["max"], slow_key=slow["slow_key"],
                                           failed=sum(x["failed"] for x in v["per"].values()),
                                           run_id=v["run_id"])
-    if a.slow_corner not in runs:
-        raise SystemExit(f"benchmark: no results for {a.cell} at {a.slow_corner}; run make first")
-    print(f"benchmark {bench_run_id}: counted runs at {', '.join(runs)}", flush=True)
+                verify_ok.setdefault(cell, {})[c] = True
+    measured = [c for c in cell_list if c in runs]
+    unlisted = [c for c in cell_list if c not in runs]
+    if a.cell not in runs or a.slow_corner not in runs[a.cell]:
+        raise SystemExit(f"benchmark: no results of run {make_id} for {a.cell} at {a.slow_corner}; run make first")
+    print(f"benchmark {bench_run_id}: make run {make_id}: " +
+          "; ".join(f"{short(x)} at {', '.join(runs[x])}" for x in measured), flush=True)
 
     tmp = tempfile.mkdtemp(prefix="decor-bench-")
     env = dict(os.environ, DECOR_RUN_ID=bench_run_id)
     replay = None
+    slow_pts = slowest_points(runs, measured, a.slow_corner)
     alones, busies = [], []   # one entry a repetition; a busy entry is a list of workers
     try:
-        # 2. slowest point of each kind at the slow corner
+        # 2. slowest point of each kind at the slow corner, over the measured cells
         if not a.no_replay:
             print("replaying the slowest point of each bench kind (pairs, then alone)", flush=True)
-            replay = replay_slowest(a.decor, runs[a.slow_corner], a.cores, tmp)
+            replay = replay_slowest(a.decor, slow_pts, a.cores, tmp)
         # 3. fresh whole-cell run(s)
         if not a.no_fresh:
             for rep_i in range(1, a.repeat + 1):
@@ -616,77 +714,131 @@ def main():
     lib_label = f"$PDK_ROOT/{ccfg['pdk']}/libs.ref/{ccfg['library']}/lib/{ccfg['library']}__{index_corner}.lib"
     text = open(lib_path).read()
     struct = {}
-    for cell in SPEC_CELLS:
+    for cell in SPEC_CELLS + [x for x in measured if x not in SPEC_CELLS]:
         blk = cell_block(text, cell)
         if blk is None:
             raise SystemExit(f"benchmark: {lib_label} has no cell {cell}")
         struct[cell] = arc_structure(parse_groups(blk))
-    meas_units = units(struct[a.cell]) if a.cell in struct else None
-    if meas_units is None:
-        raise SystemExit("benchmark: the measured cell is not one of the specification's cells")
+    src = a.cell
+    src_units = units(struct[src])
+    pcorners = list(runs[src])   # the projection's corners: where the rate source has a counted run
 
-    # Rates per unit and seconds per run, per corner, from the counted runs.
+    # Rates per unit and seconds per run of the rate source, per corner, from its counted runs.
     rate, mean = {}, {}
-    for c, r in runs.items():
+    for c in pcorners:
+        r = runs[src][c]
         rate[c], mean[c] = {}, {}
-        for k in KINDS:
+        for k in CHAR_KINDS:
             n = r["per"].get(k, {}).get("n", 0)
-            u = meas_units[k]
-            rate[c][k] = n / u if u else 0.0
+            rate[c][k] = n / src_units[k] if src_units[k] else 0.0
             mean[c][k] = r["per"].get(k, {}).get("mean", 0.0)
+    # verify's rates: the source cell's verify run of this make, else the named finished one
+    vsrc = {}
+    for c in pcorners:
+        v = runs[src][c]["per"].get("verify")
+        if v:
+            vsrc[c] = dict(n=v["n"], sum=v["sum"], run_id=v["run_id"], same=True)
+        elif a.verify_run_id:
+            vr = counted_run(a.verify_root, src, c, a.verify_run_id)
+            if vr and vr["per"]:
+                vsrc[c] = dict(n=sum(x["n"] for x in vr["per"].values()),
+                               sum=sum(x["sum"] for x in vr["per"].values()), run_id=vr["run_id"], same=False)
+        rate[c]["verify"] = vsrc[c]["n"] / src_units["verify"] if c in vsrc else 0.0
+        mean[c]["verify"] = vsrc[c]["sum"] / vsrc[c]["n"] if c in vsrc else 0.0
+
     # Per-worker costs outside the simulator, from the fresh 2-core run when it exists.
     fresh_alone = alones[0] if alones else None
-    measured = [f for b in busies for f in b if f["stats"]] or [f for f in alones if f["stats"]]
-    if measured:
+    fr_measured = [f for b in busies for f in b if f["stats"]] or [f for f in alones if f["stats"]]
+    if fr_measured:
         # The costliest of the fresh runs, both cores busy when that run exists (as under make -j 2).
         per_run_over = max(max(0.0, f["stats"]["wall_seconds"] - f["stats"]["load_seconds"] -
-                               f["stats"]["sim_seconds"]) / max(1, f["stats"]["simulated"]) for f in measured)
-        fixed = max(f["wall"] - (f["stats"]["wall_seconds"] - f["stats"]["load_seconds"]) for f in measured)
+                               f["stats"]["sim_seconds"]) / max(1, f["stats"]["simulated"]) for f in fr_measured)
+        fixed = max(f["wall"] - (f["stats"]["wall_seconds"] - f["stats"]["load_seconds"]) for f in fr_measured)
         fixed_src = ("fresh 2-core runs with both cores busy" if busies else "fresh 2-core run alone") + \
             ": process wall minus the loop, the larger"
     else:
-        st = runs[a.slow_corner]["stats"]
+        sc = next((c for c in [a.slow_corner] + pcorners if runs[src][c]["stats_from_run"]), None)
+        if sc is None:
+            raise SystemExit(f"benchmark: no stats.json of run {make_id} for {src} and no fresh run")
+        st = runs[src][sc]["stats"]
         per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
         fixed = st["load_seconds"]
-        fixed_src = f"stored run at {a.slow_corner}: load seconds only (no process start)"
+        fixed_src = f"stored run of {short(src)} at {sc}: load seconds only (no process start)"
 
-    proj = {}   # (cell, corner) -> dict(runs per kind, sim seconds per kind, total)
-    for cell in SPEC_CELLS:
-        u = units(struct[cell])
-        for c in runs:
-            rk = {k: rate[c][k] * u[k] for k in KINDS}
-            sk = {k: rk[k] * mean[c][k] for k in KINDS}
-            nruns = sum(rk.values())
-            total = sum(sk.values()) + nruns * per_run_over + fixed * max(1, math.ceil(nruns / restart_after))
-            proj[(cell, c)] = dict(runs=rk, sim=sk, nruns=nruns, total=total)
-    worker_secs = [v["total"] for v in proj.values()]
-    total_cpu = sum(worker_secs)
+    def worker_secs(sim, nruns):
+        return sim + nruns * per_run_over + fixed * max(1, math.ceil(nruns / restart_after))
+
+    def project(rt):
+        pr = {}   # (cell, corner) -> runs and simulator seconds per kind, worker seconds, source
+        for cell in SPEC_CELLS:
+            u = units(struct[cell])
+            for c in pcorners:
+                own = runs.get(cell, {}).get(c)
+                if own:
+                    rk = {k: v["n"] for k, v in own["per"].items() if k != "verify"}
+                    sk = {k: v["sum"] for k, v in own["per"].items() if k != "verify"}
+                else:
+                    rk = {k: rt[c][k] * u[k] for k in CHAR_KINDS if rt[c][k] * u[k]}
+                    sk = {k: rk[k] * mean[c][k] for k in rk}
+                nruns = sum(rk.values())
+                if own and "verify" in own["per"]:
+                    vr, vs, vmeas = own["per"]["verify"]["n"], own["per"]["verify"]["sum"], True
+                else:
+                    vr = rt[c]["verify"] * u["verify"]
+                    vs, vmeas = vr * mean[c]["verify"], False
+                pr[(cell, c)] = dict(runs=rk, sim=sk, nruns=nruns, total=worker_secs(sum(sk.values()), nruns),
+                                     measured=bool(own), vruns=vr, vsim=vs, vmeasured=vmeas)
+        return pr
+
+    def spans(pr):
+        # make: one worker a (cell, corner); make verify: one `decor verify` a corner's library, after make
+        vw = {c: worker_secs(sum(pr[(x, c)]["vsim"] for x in SPEC_CELLS),
+                             sum(pr[(x, c)]["vruns"] for x in SPEC_CELLS))
+              for c in pcorners if any(pr[(x, c)]["vruns"] for x in SPEC_CELLS)}
+        cm = lpt_makespan([v["total"] for v in pr.values()], ncores)
+        vm = lpt_makespan(list(vw.values()), ncores) if vw else 0.0
+        return vw, cm, vm
+
+    proj = project(rate)
+    char_workers = [v["total"] for v in proj.values()]
+    vworkers, char_make, ver_make = spans(proj)
+    makespan = char_make + ver_make
+    total_cpu = sum(char_workers) + sum(vworkers.values())
     ideal = total_cpu / ncores
-    makespan = lpt_makespan(worker_secs, ncores)
-    by_kind = {k: sum(v["sim"][k] for v in proj.values()) for k in KINDS}
-    runs_by_kind = {k: sum(v["runs"][k] for v in proj.values()) for k in KINDS}
+    all_kinds = [k for k in CHAR_KINDS if any(k in v["runs"] for v in proj.values())] + \
+        sorted({k for v in proj.values() for k in v["runs"]} - set(CHAR_KINDS))
+    by_kind = {k: sum(v["sim"].get(k, 0.0) for v in proj.values()) for k in all_kinds}
+    runs_by_kind = {k: sum(v["runs"].get(k, 0.0) for v in proj.values()) for k in all_kinds}
+    by_kind["verify"] = sum(v["vsim"] for v in proj.values())
+    runs_by_kind["verify"] = sum(v["vruns"] for v in proj.values())
     total_runs = sum(runs_by_kind.values())
-    # 2-core factor: the same points at the slow corner, fresh with both cores busy, against stored.
+    # 2-core factor: the same points, fresh with both cores busy, against stored.
     factors = []   # one a repetition
     for b in busies:
         fresh_sum = stored_sum = 0.0
         for fb in b:
-            if fb["stats"].get("sim_seconds") and fb["corner"] in runs:
+            if fb["stats"].get("sim_seconds") and fb["corner"] in runs[src]:
                 fresh_sum += fb["stats"]["sim_seconds"]
-                stored_sum += sum(v["sum"] for k, v in runs[fb["corner"]]["per"].items() if k != "verify")
+                stored_sum += sum(v["sum"] for k, v in runs[src][fb["corner"]]["per"].items() if k != "verify")
         if stored_sum:
             factors.append(fresh_sum / stored_sum)
 
     def scaled(fac):
-        return lpt_makespan([v["total"] + (fac - 1) * sum(v["sim"].values()) for v in proj.values()], ncores)
+        cm = lpt_makespan([v["total"] + (fac - 1) * sum(v["sim"].values()) for v in proj.values()], ncores)
+        vm = lpt_makespan([t + (fac - 1) * sum(proj[(x, c)]["vsim"] for x in SPEC_CELLS)
+                           for c, t in vworkers.items()], ncores) if vworkers else 0.0
+        return cm + vm
+
+    def char_sum(cell, c):
+        return sum(v["sum"] for k, v in runs[cell][c]["per"].items() if k != "verify")
 
     # ---------------------------------------------------------------------------- report
     L = []
     w = L.append
     w("# DECOR benchmark: run table, 2-core runs and projection (design review R8)")
     w("")
-    w(f"Benchmark run `{bench_run_id}` (UTC time, commit, the machine's core count), written by "
-      f"`python3 bench/benchmark.py{shown_args()}`.")
+    w(f"Generated by `python3 bench/benchmark.py{shown_args()}`; not edited by hand. Benchmark run "
+      f"`{bench_run_id}` (UTC time, commit, the machine's core count).")
     w(f"Machine: {machine_cores} cores; the 2-core runs are pinned with `taskset -c {a.cores}`. "
       f"Load average before / after: {load_before} / {load_after} (other work on the machine was "
       f"not stopped, so it may share cores {a.cores}). Thread siblings of the pinned cores as the "
@@ -697,57 +849,94 @@ def main():
           f"({', '.join(l[3:] for l in dirty[:4])}{', ...' if len(dirty) > 4 else ''}); the binary is "
           f"`{a.decor}` as built ({bin_time}).")
     w("")
-    w("Measured cell: " + a.cell + ". Counted runs (stored by `make`): " +
-      "; ".join(f"{c} run `{r['run_id']}`" for c, r in runs.items()) + ".")
+    w(f"Counted runs: `make`'s run `{make_id}`. Measured cells (rows of that run): " +
+      "; ".join(f"{x} at {', '.join(runs[x])}" for x in measured) + "." +
+      (f" Listed in config/cells.toml without rows of that run: {', '.join(unlisted)}." if unlisted else ""))
     w("")
-    w("## 1. Counted run table")
+    w("## 1. Counted run tables")
     w("")
-    w("Points (transient runs) and simulator seconds per bench kind, from each corner's "
-      "results.sqlite (rows of the counted run only). Seconds are the wall time of each `tran` as the "
-      "worker measured it under `make` (unpinned, beside the other corners' workers). The constraint "
-      "and pulse kinds hold the grid refinement's entries and unseen-point checks; the row verify is "
-      "`decor verify`'s own run folder (" + ", ".join(
-          f"{c} run `{r['per']['verify']['run_id']}`" for c, r in runs.items() if "verify" in r["per"]) +
-      "), counted apart from the all row.")
+    vnote = [f"{short(x)} at {c}" for x in measured for c in runs[x] if "verify" in runs[x][c]["per"]]
+    w("Points (transient runs) and simulator seconds per bench kind, from each (cell, corner)'s "
+      "results.sqlite, rows of the counted run only. Seconds are the wall time of each `tran` as the "
+      "worker measured it under `make` (unpinned, beside the other workers). The constraint, gating and "
+      "pulse kinds hold the grid refinement's entries and unseen-point checks. The clock gates' kinds: "
+      "gating_reference (the enable held high, the clock's whole GCLK pulse), gating_setup and "
+      "gating_hold (the enable against CLK's rising edge, GCLK watched for a whole pulse or no glitch), "
+      "gating_pulse_reference and gating_pulse (the narrowest CLK pulses). The row verify is `decor "
+      "verify`'s own run folder for the same run id, counted apart from the all row: " +
+      (", ".join(vnote) + "." if vnote else
+       "not run for this make (" + a.verify_root.rstrip("/").split("/")[-1] + " holds no rows of run "
+       f"`{make_id}`)."))
     w("")
-    head = ["bench kind"] + [f"{c} n" for c in runs] + [f"{c} sum s" for c in runs] + \
-           [f"{c} mean s" for c in runs]
+    for cell in measured:
+        cr = runs[cell]
+        cs = list(cr)
+        kinds = [k for k in CHAR_KINDS if any(k in r["per"] for r in cr.values())] + \
+            sorted({k for r in cr.values() for k in r["per"]} - set(KINDS))
+        w(f"### {cell}")
+        w("")
+        head = ["bench kind"] + [f"{c} n" for c in cs] + [f"{c} sum s" for c in cs] + [f"{c} mean s" for c in cs]
+        rows = []
+        for k in kinds:
+            rows.append([k] + [cr[c]["per"].get(k, {}).get("n", 0) for c in cs] +
+                        [fmt_s(cr[c]["per"].get(k, {}).get("sum")) for c in cs] +
+                        [fmt_s(cr[c]["per"].get(k, {}).get("mean"), 3) for c in cs])
+        rows.append(["verify"] + [cr[c]["per"]["verify"]["n"] if "verify" in cr[c]["per"]
+                                  else "not run for this make" for c in cs] +
+                    [fmt_s(cr[c]["per"].get("verify", {}).get("sum")) for c in cs] +
+                    [fmt_s(cr[c]["per"].get("verify", {}).get("mean"), 3) for c in cs])
+        rows.append(["**all of char**"] + [cr[c]["rows"] for c in cs] + [fmt_s(char_sum(cell, c)) for c in cs] +
+                    [fmt_s(char_sum(cell, c) / max(1, cr[c]["rows"]), 3) for c in cs])
+        w(md_table(head, rows))
+        w("")
+        ss = side_state_counts(a.config_dir, cell)
+        if any(n > 1 for n in ss):
+            w(f"The delay arc measures {', '.join(str(n) for n in ss)} side states an entry (its "
+              f"declaration's side_states): a 7x7 group is {', '.join(str(49 * n) for n in ss)} points "
+              f"before refinement.")
+            w("")
     rows = []
-    for k in KINDS:
-        rows.append([k] + [runs[c]["per"].get(k, {}).get("n", 0) for c in runs] +
-                    [fmt_s(runs[c]["per"].get(k, {}).get("sum")) for c in runs] +
-                    [fmt_s(runs[c]["per"].get(k, {}).get("mean"), 3) for c in runs])
-    def char_sum(c):
-        return sum(v["sum"] for k, v in runs[c]["per"].items() if k != "verify")
-    rows.append(["**all of char**"] + [runs[c]["rows"] for c in runs] +
-                [fmt_s(char_sum(c)) for c in runs] +
-                [fmt_s(char_sum(c) / max(1, runs[c]["rows"]), 3) for c in runs])
-    w(md_table(head, rows))
+    for cell in measured:
+        for c, r in runs[cell].items():
+            s = r["stats"]
+            fail = sum(v["failed"] for k, v in r["per"].items() if k != "verify")
+            if r["stats_from_run"]:
+                last = "" if s.get("simulated") == r["rows"] else " (last session)"
+                rows.append([short(cell), c, f"{s.get('simulated')}{last}", s.get("cached"),
+                             fmt_s(s.get("load_seconds")), fmt_s(s.get("sim_seconds"), 1) + last,
+                             fmt_s(s.get("wall_seconds"), 1) + last,
+                             f"{s.get('peak_rss_kb', 0) / 1024:.0f}", fail, r["other_rows"]])
+            else:
+                rows.append([short(cell), c, "- (no stats.json of this run)", "-", "-", "-", "-", "-", fail,
+                             r["other_rows"]])
+    w("Each worker's stats.json (the same run id):")
     w("")
-    rows = []
-    for c, r in runs.items():
-        s = r["stats"]
-        fail = sum(v["failed"] for v in r["per"].values())
-        if r["stats_from_run"]:
-            rows.append([c, s.get("simulated"), s.get("cached"), fmt_s(s.get("load_seconds")),
-                         fmt_s(s.get("wall_seconds"), 1), f"{s.get('peak_rss_kb', 0) / 1024:.0f}", fail,
-                         r["other_rows"]])
-        else:
-            rows.append([c, f"{s.get('simulated', 0)} (rerun)", s.get("cached"),
-                         "- (cached rerun)", fmt_s(s.get("wall_seconds"), 1),
-                         "- (cached rerun)", fail, r["other_rows"]])
-    w(md_table(["corner", "simulated", "cache hits", "load s", "worker wall s", "peak RSS MB",
-                "not converged", "rows of older runs (not counted)"], rows))
+    w(md_table(["cell", "corner", "simulated", "cache hits", "load s", "sim s", "worker wall s", "peak RSS MB",
+                "not converged", "rows of other runs (not counted)"], rows, ["l", "l"] + ["r"] * 8))
     w("")
-    for c, r in runs.items():
-        if not r["stats_from_run"]:
-            w(f"At {c} the latest stats.json (`{r['stats'].get('run_id')}`) is a fully cached rerun: "
-              f"its load seconds and RSS are not a simulating worker's; the counted rows are run "
-              f"`{r['run_id']}`.")
+    for cell in measured:
+        for c, r in runs[cell].items():
+            if r["stats"] and not r["stats_from_run"]:
+                w(f"{short(cell)} at {c}: stats.json names run `{r['stats'].get('run_id')}`, not the counted one.")
+            elif r["stats_from_run"] and r["stats"].get("simulated") != r["rows"]:
+                w(f"{short(cell)} at {c}: the worker restarted its session after {restart_after} points; "
+                  f"stats.json holds the last session only ({r['stats'].get('simulated')} simulated, its "
+                  f"cache hits are the earlier sessions' points), the results file {r['rows']} rows of the "
+                  f"run. The counted rows are the whole worker's.")
+    cells_root = os.path.join(os.path.dirname(a.run_root.rstrip("/")) or ".", "cells")
+    left = []
+    for cell in measured:
+        for c in runs[cell]:
+            lf = os.path.join(cells_root, c, cell + ".left-out")
+            if os.path.exists(lf):
+                left += [l.strip() for l in open(lf) if l.strip()]
+    if left:
+        w("Tables the workers left out of the library (their runs are counted above): " +
+          "; ".join(f"`{l}`" for l in left) + ".")
     w("Mean simulator seconds a run over all kinds: " +
-      ", ".join(f"{sum(v['sum'] for v in r['per'].values()) / max(1, r['rows']):.3f} s at {c}"
-                for c, r in runs.items()) +
-      "; the architecture's cost model (section 7) set about 0.12 s a run as the target.")
+      "; ".join(f"{short(x)} " + ", ".join(f"{char_sum(x, c) / max(1, runs[x][c]['rows']):.3f} s at {c}"
+                                           for c in runs[x]) for x in measured) +
+      ". The architecture's cost model (section 7) set about 0.12 s a run as the target.")
     w("Cache hits inside a fresh run are repeated points: the hold tables read the setup tables' "
       "reference points.")
     w("")
@@ -755,31 +944,37 @@ def main():
     w(f"## 2. Slowest point of each bench kind at {a.slow_corner}, 2 cores")
     w("")
     if replay:
-        w(f"Each kind's row with the largest stored sim_seconds, re-run by `decor replay` (fresh "
-          f"process and session, no cache) under `taskset -c {a.cores}`: two at a time (both cores "
-          f"busy) and once alone. RSS is the process's peak (ru_maxrss).")
+        w(f"Each kind's row with the largest stored sim_seconds at {a.slow_corner} over the measured cells "
+          f"({', '.join(short(x) for x in measured if a.slow_corner in runs[x])}), re-run by `decor replay` "
+          f"(fresh process and session, no cache; from a copy of the results file) under "
+          f"`taskset -c {a.cores}`: two at a time (both cores busy) and once alone. RSS is the process's "
+          f"peak (ru_maxrss).")
         w("")
         rows = []
         for k, v in replay.items():
             p, al = v["pair"], v["alone"]
-            rows.append([k, fmt_s(runs[a.slow_corner]["per"][k]["max"], 3),
+            rows.append([k, short(slow_pts[k]["cell"]), fmt_s(slow_pts[k]["max"], 3),
                          fmt_s(p["j"].get("sim_seconds"), 3), fmt_s(al["j"].get("sim_seconds"), 3),
                          fmt_s(p["j"].get("load_seconds")), fmt_s(al["j"].get("load_seconds")),
                          fmt_s(p["wall"], 1), fmt_s(al["wall"], 1),
                          f"{max(p['maxrss_kb'], al['maxrss_kb']) / 1024:.0f}",
                          al["j"].get("time_points", "-"),
                          "yes" if p["j"].get("converged") and al["j"].get("converged") else "NO"])
-        w(md_table(["bench kind", "stored s", "sim s (pair)", "sim s (alone)", "load s (pair)",
+        w(md_table(["bench kind", "cell", "stored s", "sim s (pair)", "sim s (alone)", "load s (pair)",
                     "load s (alone)", "process wall s (pair)", "process wall s (alone)",
-                    "peak RSS MB", "time points", "converged"], rows))
+                    "peak RSS MB", "time points", "converged"], rows, ["l", "l"] + ["r"] * 10))
         w("")
         pairs = sorted({tuple(sorted([k] + v["pair"]["partner"])) for k, v in replay.items()})
         diffs = [v["pair"]["j"].get("sim_seconds", 0) / v["alone"]["j"]["sim_seconds"] - 1
                  for v in replay.values() if v["alone"]["j"].get("sim_seconds")]
-        w("Pairs run together: " + "; ".join(" + ".join(p) for p in pairs) + ". One sample each, "
-          f"on a machine that was not quiet: pair against alone ranged from {100 * min(diffs):+.0f}% "
-          f"to {100 * max(diffs):+.0f}%, both signs, so single points do not resolve a 2-core effect; "
-          "section 3 does, over whole workers.")
+        w("Pairs run together: " + "; ".join(" + ".join(p) for p in pairs) +
+          (f" ({list(replay)[-1]} beside a second {list(replay)[0]}, whose figures are not kept)"
+           if len(replay) % 2 and len(replay) > 1 else "") + ". One sample each, on a machine that was "
+          f"not quiet: pair against alone ranged from {100 * min(diffs):+.0f}% to {100 * max(diffs):+.0f}%; "
+          "single points do not resolve a 2-core effect, section 3 does, over whole workers.")
+        bad = [k for k, v in replay.items() if v["alone"]["rc"] or v["pair"]["rc"]]
+        if bad:
+            w("Replays that failed (exit status not 0): " + ", ".join(bad) + ".")
     else:
         w("Not run (--no-replay).")
     w("")
@@ -803,19 +998,19 @@ def main():
                 rows.append(frow("both cores busy" + tag, f))
         w(f"`taskset -c {a.cores} {a.decor} char --cell {a.cell} --corner ...` into a temporary run "
           f"folder (removed afterwards), run id `{bench_run_id}`. Alone: one worker; both cores busy: "
-          f"{a.slow_corner} and {a.busy_corner} started together on the same two cores.")
+          f"{a.slow_corner} and {a.busy_corner} started together on the same two cores. The latch stays "
+          f"the measured cell here; the clock gates were not run fresh.")
         w("")
         w(md_table(["run", "corner", "simulated", "sim s", "load s", "loop wall s", "process wall s",
                     "process CPU s", "worker peak RSS MB", "process tree peak RSS MB", "Liberty"], rows))
         w("")
-        stored = runs[a.slow_corner]
-        st_sum = sum(v["sum"] for k, v in stored["per"].items() if k != "verify")
-        w(f"Stored run at {a.slow_corner}: {stored['rows']} points, {st_sum:.1f} s simulator. "
-          f"Process wall minus the characterisation loop (model load plus start-up: reading the kit's "
-          f"Liberty, LEF and netlist) is {fixed:.1f} s a worker; other loop overhead "
-          f"{per_run_over * 1000:.1f} ms a point.")
+        stored = runs[src][a.slow_corner]
+        w(f"Stored run of {short(src)} at {a.slow_corner}: {stored['rows']} points, "
+          f"{char_sum(src, a.slow_corner):.1f} s simulator. Process wall minus the characterisation loop "
+          f"(model load plus start-up: reading the kit's Liberty, LEF and netlist) is {fixed:.1f} s a "
+          f"worker; other loop overhead {per_run_over * 1000:.1f} ms a point.")
         mism = {k: (fresh_alone["per"].get(k, {}).get("n", 0), stored["per"].get(k, {}).get("n", 0))
-                for k in KINDS if k != "verify"}
+                for k in CHAR_KINDS}
         mism = {k: v for k, v in mism.items() if v[0] != v[1]}
         if mism:
             w("Point counts of the fresh run differ from the stored run (the binary or declarations "
@@ -858,58 +1053,195 @@ def main():
     rows = []
     for cell in SPEC_CELLS:
         s = struct[cell]
-        rows.append([cell.replace("sky130_fd_sc_hd__", ""), s["delay7"], s["edge7"], s["setup_tables"],
-                     s["hold_tables"], s["ref_tables"], s["pulse_tables"], s["input_pins"]])
+        rows.append([short(cell), s["delay7"], s["edge7"], s["setup_tables"], s["hold_tables"], s["ref_tables"],
+                     s["pulse_tables"], s["input_pins"]])
     w(md_table(["cell", "7x7 comb.", "7x7 edge", "setup/recov. tables", "hold/remov. tables",
                 "reference sets", "pulse tables", "input pins"], rows))
     w("")
-    w(f"Runs per unit, measured on {a.cell} at each corner (count / the cell's units):")
+    meas_spec = [x for x in SPEC_CELLS if x in runs]
+    proj_spec = [x for x in SPEC_CELLS if x not in runs]
+    part = [(x, c) for x in meas_spec for c in pcorners if not proj[(x, c)]["measured"]]
+
+    def side_rate(cell, c, ks, unit):
+        n = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in ks)
+        u = units(struct[cell])[unit]
+        return n / u if u else None
+
+    def side_mean(cell, c, ks):
+        n = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in ks)
+        s = sum(runs[cell][c]["per"].get(k, {}).get("sum", 0.0) for k in ks)
+        return s / n if n else None
+
+    SETUP_K, HOLD_K = ["setup", "gating_setup"], ["hold", "gating_hold"]
+    REF_K = ["setup_reference", "gating_reference"]
+    PULSE_K = ["pulse_reference", "pulse", "gating_pulse_reference", "gating_pulse"]
+    w(f"**Measured rows** ({', '.join(short(x) for x in meas_spec)}): each cell's own counted runs and "
+      f"stored simulator seconds at each corner, run `{make_id}` (section 1); nothing is scaled from "
+      f"another cell. **Projected rows** ({', '.join(short(x) for x in proj_spec) or 'none'}): no "
+      f"declarations or benches exist for them yet; their runs are {short(src)}'s runs per table unit "
+      f"times the kit's arc structure above, at {short(src)}'s mean seconds per run at each corner." +
+      (" Corners of measured cells without rows of this run are projected the same way: " +
+       ", ".join(f"{short(x)} at {c}" for x, c in part) + "." if part else ""))
     w("")
-    rows = [[k, UNIT_NAME[k]] + [fmt_s(rate[c][k], 1) for c in runs] + [fmt_s(mean[c][k], 3) for c in runs]
-            for k in KINDS]
-    w(md_table(["bench kind", "unit"] + [f"runs/unit {c}" for c in runs] + [f"mean s {c}" for c in runs],
-               rows, ["l", "l"] + ["r"] * (2 * len(runs))))
+    rows = []
+    for cell in measured:
+        if cell not in struct:
+            continue
+        s = struct[cell]
+        for c in runs[cell]:
+            dn = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in ("delay", "gate_delay"))
+            du = s["delay7"] + s["edge7"]
+            pn = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in PULSE_K)
+            rows.append([short(cell), c, fmt_s(dn / du if du else None, 1),
+                         fmt_s(side_rate(cell, c, SETUP_K, "setup"), 1), fmt_s(side_rate(cell, c, HOLD_K, "hold"), 1),
+                         fmt_s(side_rate(cell, c, REF_K, "setup_reference"), 1),
+                         fmt_s(pn / s["pulse_tables"] if s["pulse_tables"] else None, 1),
+                         fmt_s(side_mean(cell, c, SETUP_K), 3), fmt_s(side_mean(cell, c, HOLD_K), 3)])
+    w("Runs per kit table unit of the measured cells (the latch's setup/hold kinds and the clock gates' "
+      "gating kinds side by side):")
+    w("")
+    w(md_table(["cell", "corner", "delay runs / 7x7 group", "setup-side runs / table", "hold-side runs / table",
+                "reference runs / set", "pulse runs / table (reference and search)", "mean s setup-side",
+                "mean s hold-side"], rows, ["l", "l"] + ["r"] * 7))
+    w("")
+    gates = [x for x in measured if any(k.startswith("gating_") for r in runs[x].values() for k in r["per"])]
+    c0 = a.slow_corner
+
+    def con_rate(cell):
+        if c0 not in runs[cell]:
+            return None
+        n = sum(runs[cell][c0]["per"].get(k, {}).get("n", 0) for k in SETUP_K + HOLD_K)
+        u = struct[cell]["setup_tables"] + struct[cell]["hold_tables"]
+        return n / u if u else None
+    gate_rates = [(short(x), con_rate(x)) for x in gates if con_rate(x) is not None]
+    src_rate = con_rate(src)
+    w(f"Rate source for the projected flops: {short(src)}, the latch, not a clock gate. A flop's setup and "
+      f"hold searches judge CLK->Q pushout at the capturing edge, as the latch's D-against-GATE searches "
+      f"judge Q pushout; the clock gate's judge GCLK for a whole pulse or none, a different criterion "
+      f"with its own bracket behaviour. Constraint runs a 3x3 table at {c0}: "
+      f"{short(src)} {fmt_s(src_rate, 1)}" +
+      "".join(f", {n} {fmt_s(r_, 1)}" for n, r_ in gate_rates) + " (setup and hold together)" +
+      (f"; the latch's is the larger, so the choice is also the cautious one." if gate_rates and src_rate
+       and all(src_rate >= r_ for _, r_ in gate_rates) else
+       ("; a clock gate's is larger here, so the latch's rates may understate the flops." if gate_rates else ".")))
+    w("")
+    w(f"The rate source's runs per unit at each corner (count / {short(src)}'s units), used for the "
+      f"projected rows only:")
+    w("")
+    src_kinds = [k for k in CHAR_KINDS if src_units[k] and any(rate[c][k] for c in pcorners)] + \
+        (["verify"] if vsrc else [])
+    rows = [[k, UNIT_NAME[k]] + [fmt_s(rate[c][k], 1) for c in pcorners] + [fmt_s(mean[c][k], 3) for c in pcorners]
+            for k in src_kinds]
+    w(md_table(["bench kind", "unit"] + [f"runs/unit {c}" for c in pcorners] + [f"mean s {c}" for c in pcorners],
+               rows, ["l", "l"] + ["r"] * (2 * len(pcorners))))
+    w("")
+    vids = sorted({v["run_id"] for v in vsrc.values()})
+    vsame = all(v["same"] for v in vsrc.values()) and vsrc
+    if vsrc:
+        w("The verify row's rates are " + (f"{short(src)}'s verify run of this make." if vsame else
+          f"{short(src)}'s verify run {', '.join(f'`{i}`' for i in vids)} (named by --verify-run-id: a "
+          f"finished run of an earlier make's library, since verify was not run for this make), applied "
+          f"to every cell, measured ones included: no cell's verify runs are measured for run `{make_id}`.") +
+          (" Corners without a verify run: " + ", ".join(c for c in pcorners if c not in vsrc) + "."
+           if len(vsrc) < len(pcorners) else ""))
+    else:
+        w(f"Verify was not run for this make and no other verify run was named (--verify-run-id): verify "
+          f"is left out of the projection, which therefore holds `make` alone.")
     w("")
     rows = []
     for cell in SPEC_CELLS:
-        rows.append([cell.replace("sky130_fd_sc_hd__", "")] +
-                    [f"{proj[(cell, c)]['nruns']:.0f}" for c in runs] +
-                    [fmt_s(proj[(cell, c)]["total"] / 60, 1) for c in runs])
-    rows.append(["**all**"] + [f"{sum(proj[(x, c)]['nruns'] for x in SPEC_CELLS):.0f}" for c in runs] +
-                [fmt_s(sum(proj[(x, c)]["total"] for x in SPEC_CELLS) / 60, 1) for c in runs])
-    w(md_table(["cell"] + [f"runs {c}" for c in runs] + [f"worker min {c}" for c in runs], rows))
+        m_ = [proj[(cell, c)]["measured"] for c in pcorners]
+        label = "measured" if all(m_) else ("projected" if not any(m_) else "measured, partly projected")
+        vm_ = [proj[(cell, c)]["vmeasured"] for c in pcorners]
+        rows.append([short(cell), label] +
+                    [f"{proj[(cell, c)]['nruns']:.0f}" + ("" if proj[(cell, c)]["measured"] or not any(m_) else " (proj.)")
+                     for c in pcorners] +
+                    [fmt_s(proj[(cell, c)]["total"] / 60, 1) for c in pcorners] +
+                    [f"{sum(proj[(cell, c)]['vruns'] for c in pcorners):.0f}",
+                     "measured" if all(vm_) else "projected"])
+    rows.append(["**all**", ""] + [f"{sum(proj[(x, c)]['nruns'] for x in SPEC_CELLS):.0f}" for c in pcorners] +
+                [fmt_s(sum(proj[(x, c)]["total"] for x in SPEC_CELLS) / 60, 1) for c in pcorners] +
+                [f"{sum(v['vruns'] for v in proj.values()):.0f}", ""])
+    w(md_table(["cell", "char rows"] + [f"char runs {c}" for c in pcorners] +
+               [f"worker min {c}" for c in pcorners] + ["verify runs (3 corners)", "verify rows"],
+               rows, ["l", "l"] + ["r"] * (2 * len(pcorners) + 1) + ["l"]))
     w("")
-    w(f"A worker's minutes are its runs times the corner's mean seconds per kind, plus "
+    w(f"A worker's minutes are its runs' simulator seconds (measured rows: the stored sum; projected "
+      f"rows: runs times {short(src)}'s mean seconds per kind at the corner), plus "
       f"{per_run_over * 1000:.1f} ms a run of loop overhead, plus {fixed:.1f} s a session ({fixed_src}); "
-      f"a session restarts after {restart_after} points.")
+      f"a session restarts after {restart_after} points. `make verify` runs one `decor verify` a "
+      f"corner's library after `make`: its runs are costed as {len(vworkers)} workers of one session each.")
+    cmp_ = []
+    for cell in meas_spec:
+        for c in pcorners:
+            r = runs[cell].get(c)
+            if r and r["stats_from_run"] and r["stats"].get("simulated") == r["rows"]:
+                cmp_.append(f"{short(cell)} {c} {proj[(cell, c)]['total'] / 60:.1f} / "
+                            f"{r['stats']['wall_seconds'] / 60:.1f}")
+    if cmp_:
+        w("Measured rows, modelled worker minutes against the stored worker's wall minutes (stats.json; "
+          "no process start-up in it; workers that restarted their session are left out, their "
+          "stats.json holds the last session only): " + "; ".join(cmp_) + ".")
     w("")
+    kinds_shown = list(by_kind)
     rows = [[k, f"{runs_by_kind[k]:.0f}", fmt_s(by_kind[k] / 60, 1),
-             f"{100 * by_kind[k] / max(1e-9, sum(by_kind.values())):.0f}%"] for k in KINDS]
-    w(md_table(["bench kind", "runs (18 workers)", "simulator min", "share"], rows))
+             f"{100 * by_kind[k] / max(1e-9, sum(by_kind.values())):.0f}%"] for k in kinds_shown]
+    w(md_table(["bench kind", f"runs ({len(proj)} char workers, {len(vworkers)} verify)", "simulator min",
+                "share"], rows))
     w("")
     verdict = "fits" if makespan / 60 <= BUDGET_MIN else "does NOT fit"
-    top = max(by_kind, key=by_kind.get)
     top2 = sorted(by_kind, key=by_kind.get, reverse=True)[:2]
     w(f"**Total: {total_runs:.0f} runs, {total_cpu / 60:.1f} worker-minutes; on {ncores} cores "
-      f"{ideal / 60:.1f} min if perfectly shared, {makespan / 60:.1f} min as 18 workers under "
-      f"`make -j {ncores}` (longest first). Budget {BUDGET_MIN:.0f} min: {verdict}"
+      f"{ideal / 60:.1f} min if perfectly shared, {makespan / 60:.1f} min as {len(proj)} char workers under "
+      f"`make -j {ncores}` ({char_make / 60:.1f} min, longest first)" +
+      (f" then {len(vworkers)} verify workers under `make verify` ({ver_make / 60:.1f} min)" if vworkers else
+       " (verify left out)") + f". Budget {BUDGET_MIN:.0f} min: {verdict}"
       + (f", over by {makespan / 60 - BUDGET_MIN:.1f} min ({100 * (makespan / 60 / BUDGET_MIN - 1):.0f}%)"
          if makespan / 60 > BUDGET_MIN else f", {BUDGET_MIN - makespan / 60:.1f} min to spare") + ".**")
+    w(f"Of the worker-minutes, the measured rows ({', '.join(short(x) for x in meas_spec)}) hold "
+      f"{sum(proj[(x, c)]['total'] for x in meas_spec for c in pcorners) / 60:.1f} of char, the projected rows "
+      f"{sum(proj[(x, c)]['total'] for x in proj_spec for c in pcorners) / 60:.1f}" +
+      ((f", verify {sum(vworkers.values()) / 60:.1f}" +
+        (" (all projected)." if not any(v["vmeasured"] for v in proj.values()) else ".")) if vworkers else
+       "; verify is not in the total.") +
+      f" Without verify (the library section of `.ci/run` alone) the 2-core span is {char_make / 60:.1f} min.")
+    alt = []
+    for g in gates:
+        if g in struct and all(c in runs[g] for c in pcorners):
+            rt2 = {c: dict(rate[c]) for c in pcorners}
+            for c in pcorners:
+                rt2[c]["setup"] = side_rate(g, c, SETUP_K, "setup") or 0.0
+                rt2[c]["hold"] = side_rate(g, c, HOLD_K, "hold") or 0.0
+            _, cm2, vm2 = spans(project(rt2))
+            alt.append((g, cm2 + vm2))
+    if alt and proj_spec:
+        w(f"Sensitivity to the rate source: with the projected rows' setup and hold runs a table taken "
+          f"from a clock gate's gating_setup and gating_hold instead ({short(src)}'s seconds a run kept), "
+          f"the 2-core span is " + "; ".join(f"{m / 60:.1f} min with {short(g)}'s" for g, m in alt) +
+          f", against {makespan / 60:.1f} min with {short(src)}'s.")
     w(f"The architecture's count (section 7) was about 19,000 runs before unseen points; this "
       f"count is {total_runs:.0f}.")
-    w(f"The costliest kinds: {top2[0]} ({100 * by_kind[top2[0]] / sum(by_kind.values()):.0f}% of "
-      f"simulator time) and {top2[1]} ({100 * by_kind[top2[1]] / sum(by_kind.values()):.0f}%).")
-    rs_ = runs[a.slow_corner]["per"]
-    if "setup" in rs_ and meas_units["setup"]:
-        searches = 9 * meas_units["setup"]   # 3x3 points a table, one search a point
+    if len(top2) == 2:
+        w(f"The costliest kinds: {top2[0]} ({100 * by_kind[top2[0]] / sum(by_kind.values()):.0f}% of "
+          f"simulator time) and {top2[1]} ({100 * by_kind[top2[1]] / sum(by_kind.values()):.0f}%).")
+    ent = []
+    for cell in measured:
+        if c0 not in runs[cell] or cell not in struct:
+            continue
+        s, p_ = struct[cell], runs[cell][c0]["per"]
+        sn = sum(p_.get(k, {}).get("n", 0) for k in SETUP_K)
+        hn = sum(p_.get(k, {}).get("n", 0) for k in HOLD_K)
+        if s["setup_tables"] and s["hold_tables"]:
+            ent.append(f"{short(cell)} {sn / (9 * s['setup_tables']):.1f} setup, {hn / (9 * s['hold_tables']):.1f} hold")
+    if ent:
         w(f"Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks "
-          f"included: {rs_['setup']['n'] / searches:.1f} for setup and {rs_.get('hold', {}).get('n', 0) / (9 * max(1, meas_units['hold'])):.1f} "
-          f"for hold at {a.slow_corner}; one search is bisection to 1 ps with bracket checks and a probe.")
+          f"included, at {c0}: " + "; ".join(ent) + ". One search is bisection to 1 ps with bracket checks "
+          f"and a probe.")
     if factors:
         lo, hi = scaled(min(factors)), scaled(max(factors))
         w(f"With the simulator seconds scaled by the fresh-versus-stored factor of section 3 "
-          f"({min(factors):.2f}x to {max(factors):.2f}x, both cores busy): {lo / 60:.1f} to "
-          f"{hi / 60:.1f} min on {ncores} cores: "
+          f"({min(factors):.2f}x to {max(factors):.2f}x, both cores busy; measured on {short(src)}, applied to "
+          f"every row): {lo / 60:.1f} to {hi / 60:.1f} min on {ncores} cores: "
           + ("fits in some repetitions and not in others, so the projection is within this "
              "machine's noise of the budget." if lo / 60 <= BUDGET_MIN < hi / 60 else
              ("over the budget in every repetition." if lo / 60 > BUDGET_MIN else
@@ -921,34 +1253,46 @@ def main():
       f"`decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at "
       f"2-3 minutes each) must finish in {CI_BUDGET_MIN:.0f} min on 2 cores, under the "
       f"{SPEC_LIMIT_MIN:.0f} the specification allows; the {BUDGET_MIN:.0f} min here is the library's "
-      f"share, leaving {CI_BUDGET_MIN - BUDGET_MIN:.0f} min for the rest. The macro's combinational set "
-      f"(R11) is not in this projection.")
+      f"share (`make` and `make verify`), leaving {CI_BUDGET_MIN - BUDGET_MIN:.0f} min for the rest. "
+      f"The macro's combinational set (R11) is not in this projection.")
     w("")
     w("## 5. What was run and what was not; where the projection is weakest")
     w("")
-    w("Run: the counted table from the stored results of `make`; " +
-      ("the replays of section 2; " if replay else "no replays; ") +
-      (f"the fresh runs of section 3 ({len(alones)} alone, {len(busies)} with both cores busy); "
-       if alones else "no fresh run; ") +
-      "the kit's Liberty read for arc structure; `decor verify`'s stored runs and the refinement "
-      "entries in the counted table. Not run: the five other cells (no declarations or benches exist "
-      "for them yet), the ring's sample, signoff, the compile. Refinement and verify are projected "
-      "from the measured cell's own rates: a cell whose tables curve more refines more.")
+    w(f"Run: the counted tables from the stored results of `make` run `{make_id}` "
+      f"({', '.join(short(x) for x in measured)}); " +
+      (f"the replays of section 2 ({len(replay)} kinds, pairs and alone); " if replay else "no replays; ") +
+      (f"the fresh runs of section 3 ({short(a.cell)}: {len(alones)} alone, {len(busies)} with both cores "
+       f"busy); " if alones else "no fresh run; ") +
+      "the kit's Liberty read for arc structure. Not run: `decor verify` for this make " +
+      ("(its rows here are measured)" if any(v["vmeasured"] for v in proj.values()) else
+       ("(verify is projected from an earlier make's verify run of the latch)" if vsrc else
+        "(verify is left out of the projection)")) +
+      f"; fresh runs of the clock gates; {', '.join(short(x) for x in proj_spec) or 'no other cell'} "
+      "(no declarations or benches exist for them yet); the ring's sample, signoff, the compile.")
     w("")
-    w("- Flop, clock-gate and reset benches do not exist yet; their runs per table and seconds per run "
-      "are the latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and "
-      "its setup search watches CLK->Q pushout, so windows are longer than the latch's.")
+    w(f"- Measured: {', '.join(short(x) for x in meas_spec)} at {', '.join(pcorners)}, char only. "
+      f"Projected: {', '.join(short(x) for x in proj_spec) or 'none'} at every corner" +
+      ((", and verify for every cell" + ("." if not any(v["vmeasured"] for v in proj.values())
+                                         else " without its own verify run.")) if vworkers else
+       "; verify is left out."))
+    w("- Flop and reset benches do not exist yet; their runs per table and seconds per run are the "
+      "latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and its setup "
+      "search watches CLK->Q pushout, so windows are longer than the latch's.")
     w("- The clear arc (RESET_B->Q) has one output edge but is costed as a two-edge 7x7 table; "
       "recovery/removal tables (one edge) are costed as one constraint table each.")
     w("- Constraint searches dominate: runs per 3x3 table are bisection steps to 1 ps with bracket "
       "widening; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more.")
+    if vworkers:
+        w("- Verify is projected per checked table group at the latch's rate; the clock gates' checks "
+          "(GCLK pulses) and the flops' may take more or fewer runs a group.")
     w(f"- Per-run seconds were stored by workers under `make` on the {machine_cores}-core machine, "
       f"unpinned, beside other work; the fresh-versus-stored factor of section 3 is "
-      f"{len(factors)} sample(s) of one cell.")
-    for c, r in runs.items():
-        if not r["stats_from_run"]:
-            w(f"- The {c} counted run (`{r['run_id']}`) is not the one its stats.json names; its "
-              f"worker's load seconds and RSS were not recorded.")
+      f"{len(factors)} sample(s) of one cell, the latch.")
+    for cell in measured:
+        for c, r in runs[cell].items():
+            if not r["stats_from_run"]:
+                w(f"- {short(cell)} at {c}: the counted run (`{r['run_id']}`) has no stats.json of its own; "
+                  f"its worker's load seconds and RSS were not recorded.")
     w("")
     if ci_runs:
         L += ci_section(ci_runs)
@@ -957,8 +1301,11 @@ def main():
         f.write("\n".join(L))
     print(f"wrote {a.report}")
     if a.json:
-        raw = dict(run_id=bench_run_id, runs={c: {k: v for k, v in r.items() if k != "db"} for c, r in runs.items()},
-                   projection={f"{c}|{k}": v for (c, k), v in proj.items()}, makespan=makespan,
+        raw = dict(run_id=bench_run_id, make_run_id=make_id,
+                   runs={x: {c: {k: v for k, v in r.items() if k != "db"} for c, r in cr.items()}
+                         for x, cr in runs.items()},
+                   projection={f"{x}|{c}": v for (x, c), v in proj.items()}, verify_workers=vworkers,
+                   makespan=makespan, char_makespan=char_make, verify_makespan=ver_make,
                    ideal=ideal, factors=factors,
                    replay={k: {m: {x: y for x, y in v[m].items() if x not in ("stdout", "stderr")}
                                for m in v} for k, v in (replay or {}).items()},

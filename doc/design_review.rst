@@ -31,8 +31,12 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        (``src/bench/constraint.cpp``, ``src/bench/pulse.cpp``).
      - ``HandSetup.SetupFallingRiseAgainstTheClosingEdge``, ``HandHold.HoldFallingRiseKeepsTheOldValue``,
        ``HandPulse.MinPulseWidthOfGate`` (plain ``ngspice -b`` decks, ±10 ps around the value);
-       planted fault ``latch_setup_opening_edge`` in every ``signoff run``. Flop, recovery/removal
-       and gating rules: pending (``notbuilt:cell:*``).
+       planted fault ``latch_setup_opening_edge`` in every ``signoff run``. Clock gates: GCLK
+       watched (``src/bench/gating.cpp``), ``HandGate.*`` (dlclkp_1's setup, hold and CLK pulse
+       widths against hand-timed decks), ``GatingRule.*`` (a runt fails; each limit just inside
+       and just past), ``GatingPoint.*`` (an enable changing while CLK is high is no setup),
+       planted fault ``gating_hold_as_setup``. Flop and recovery/removal rules: pending
+       (``notbuilt:cell:*``).
    * - R2
      - A worker resumes from its cache and the next point sends only its own alters, running at the
        previous slew or side state; a fault copy replays clean cached values.
@@ -58,9 +62,11 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        declaration agrees with it.
      - high
      - ``decor verify`` reads the written Liberty with the kit reader and builds each bench from
-       the written group (related_pin, timing_type, ``when``, the latch group), never from the
-       declarations, in run folders of its own (``src/app/verify.cpp``).
-     - ``WrittenArcs.*``, ``Verify.*``; ``make verify`` in ``.ci/run``. The SCE fault: pending
+       the written group (related_pin, timing_type, ``when``, the latch group; for a clock gate
+       the roles of its pins and its statetable, which give the side states of CLK->GCLK and the
+       side pins under which each enable decides), never from the declarations, in run folders of
+       its own (``src/app/verify.cpp``, ``src/kit/statetable.cpp``).
+     - ``WrittenArcs.*``, ``Statetable.*``, ``Verify.*``; ``make verify`` in ``.ci/run``. The SCE fault: pending
        (``notbuilt:fault:sce_when_inverted``)
    * - R5
      - Every shipped hd file says ``process : 1.0``; ss 1.60 V 100 C would miss ss_100C_1v60 and
@@ -87,8 +93,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - Counted run table and 2-core benchmark; 45-minute budget; CI's set a fixed named list.
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
-       six-cell projection is 54 min on 2 cores against the library's 25 min: pending as
-       ``unmet:budget:library-projection``
+       six-cell projection is 57.0 min on 2 cores against the library's 25 min (benchmark run
+       ``2026-12-21T01:02:22Z-72155deee5e7-8cores``, the latch and both clock gates at their own
+       counts): pending as ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium
@@ -104,7 +111,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - Each planted fault rebuilt the whole library in signoff's copy.
      - medium
      - A fault's build is ``make cell CELL=... CORNER=tt_025C_1v80``; keys hold no absolute path.
-     - ``signoff/decor.toml`` ``[[fault]]`` build lines; ``DeckRender.RenderedDeckHoldsNoAbsolutePath``
+     - ``signoff/decor.toml`` ``[[fault]]`` build lines (``latch_setup_opening_edge`` remakes
+       dlxtp_1, ``gating_hold_as_setup`` remakes dlclkp_1, each at tt_025C_1v80);
+       ``DeckRender.RenderedDeckHoldsNoAbsolutePath``
    * - R11
      - abc maps to any cell of the library; the full ring about 2 hours; a whole-macro transient
        about 10 minutes.
@@ -126,8 +135,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - high
      - The rule is set per data edge: the sampled value appears within 10% pushout, or the output
        stays still with no glitch above 10%. The latch has its own rule per edge already.
-     - latch: the hand tests of R1; clock gates and edfxtp_1: pending rows ``notbuilt:cell:*``
-       carry the rule
+     - latch: the hand tests of R1; clock gates: ``HandGate.*``, ``GatingRule.*``,
+       ``GatingPoint.*`` (an enable rising must give a whole GCLK pulse, falling no GCLK above 10%;
+       hold keeps the pulse the old enable chose); edfxtp_1: the pending row
+       ``notbuilt:cell:sky130_fd_sc_hd__edfxtp_1`` carries the rule
    * - case 2
      - After refinement, checking only the first, middle and last intervals can skip the half of a
        refined interval that still misses.
@@ -184,7 +195,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        re-key setup and hold only.
      - high
      - Dropped with the per-kind key. One file a bench kind (``delay``, ``constraint``, ``pulse``,
-       ``capacitance``); what two kinds share (the output-takes measurement, the reference step,
+       ``capacitance``, ``gating``); what two kinds share (the output-takes measurement, the reference step,
        the search request) is in ``src/bench/common.*``; a kind never includes another kind's file.
      - the source layout; the one hash of F3
    * - F5

@@ -349,6 +349,9 @@ int worker(const CharArgs& a) {
                     corner.index_corner),
         fmt::format("Run {}.", rs.run_id)};
     for (const auto& n : res.notes) comment.push_back(n);
+    for (const auto& l : res.left_out)
+      comment.push_back(fmt::format("Left out: {} ({} worst {:.1f} ps between grid points after refinement).", l.arc,
+                                    l.table, l.worst * 1e3));
     liberty::CornerFacts cf{corner.name, corner.vdd, corner.temp, 1.0};
     auto hdr = kit::parse_liberty_header(w->index_lib);
     const std::string text = liberty::write_library(
@@ -640,6 +643,7 @@ int main(int argc, char** argv) {
   verify->add_option("--out", va.out_dir);
   verify->add_option("--cells-root", va.cells_root);
   verify->add_option("--pending", va.pending);
+  verify->add_option("--cell", va.cell, "only this cell of each library");
 
   std::vector<std::string> acc_inputs;
   std::string acc_md = "reports/accuracy.md", acc_png = "reports/accuracy.png";

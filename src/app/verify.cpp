@@ -1,8 +1,10 @@
 #include "app/verify.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
+#include <cctype>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -17,6 +19,7 @@
 #include "bench/characterise.h"
 #include "bench/deck.h"
 #include "bench/unseen.h"
+#include "kit/statetable.h"
 #include "liberty/printer.h"
 #include "liberty/writer.h"
 #include "report/accuracy.h"
@@ -53,7 +56,223 @@ std::map<std::string, int> when_levels(const std::string& when, const std::set<s
   return out;
 }
 
+// Clock-gating integrated cell: the pins' clock_gate_*_pin roles and the statetable tell every bench.
+// Assignments of the enable and test pins run in ascending binary order with the statetable's
+// first such input as the most significant bit: "CLK GATE SCE" gives {GATE=0,SCE=0},
+// {GATE=0,SCE=1}, {GATE=1,SCE=0}, {GATE=1,SCE=1}.
+struct ClockGate {
+  std::string clock, enable, out, node_pin;
+  std::vector<std::string> tests;
+  std::vector<std::string> others;   // enable and test pins in the statetable's order
+  kit::Statetable st;
+  int open = 0;                      // the clock level at which the node follows the others
+};
+
+std::string clock_gate_role(const kit::Group& pin) {
+  std::string role;
+  for (const char* r : {"clock", "enable", "test", "out", "obs"}) {
+    const std::string n = fmt::format("clock_gate_{}_pin", r);
+    const kit::Attr* a = pin.attr(n);
+    if (!a) continue;
+    const std::string v = pin.value(n);
+    const int line = a->line;
+    if (v == "false") continue;
+    if (v != "true")
+      throw std::runtime_error(fmt::format("{}:{}: {} : \"{}\" is neither true nor false", pin.file, line, n, v));
+    if (!role.empty())
+      throw std::runtime_error(fmt::format("{}: pin {} is both the clock gate's {} and {} pin", pin.where(), pin.name(),
+                                           role, r));
+    role = r;
+  }
+  if (role == "obs")
+    throw std::runtime_error(fmt::format("{}: an observability pin (clock_gate_obs_pin) is not built", pin.where()));
+  return role;
+}
+
+// levels of `names` for the k-th assignment, the first name the most significant bit
+std::map<std::string, int> assignment(const std::vector<std::string>& names, unsigned k) {
+  std::map<std::string, int> out;
+  for (size_t i = 0; i < names.size(); ++i) out[names[i]] = static_cast<int>((k >> (names.size() - 1 - i)) & 1u);
+  return out;
+}
+
+// the node's next value with the clock at `clk`, the others at `levels`
+int gate_next(const ClockGate& g, int clk, std::map<std::string, int> levels, int current) {
+  levels[g.clock] = clk;
+  return g.st.next_named(levels, current);
+}
+
+// the first assignment of the enable and test pins other than `pin` under which `pin` decides
+// the node at the open clock level
+std::map<std::string, int> deciding_side(const ClockGate& g, const std::string& pin, const std::string& where) {
+  std::vector<std::string> rest;
+  for (const auto& o : g.others)
+    if (o != pin) rest.push_back(o);
+  for (unsigned k = 0; k < (1u << rest.size()); ++k) {
+    auto side = assignment(rest, k);
+    auto lo = side, hi = side;
+    lo[pin] = 0;
+    hi[pin] = 1;
+    if (gate_next(g, g.open, lo, 0) != gate_next(g, g.open, hi, 0)) return side;
+  }
+  throw std::runtime_error(fmt::format("{}: {} decides {} under no state of the other pins ({})", where, pin,
+                                       g.st.node, g.st.where));
+}
+
+ClockGate clock_gate_of(const kit::Group& cell) {
+  const std::string kind = cell.value("clock_gating_integrated_cell");
+  const auto tables = cell.children("statetable");
+  if (tables.size() != 1)
+    throw std::runtime_error(fmt::format("{}: clock_gating_integrated_cell \"{}\" with {} statetable groups, not one",
+                                         cell.where(), kind, tables.size()));
+  if (cell.child("latch") || cell.child("ff"))
+    throw std::runtime_error(fmt::format("{}: a clock gate with a latch or ff group besides its statetable",
+                                         cell.where()));
+  ClockGate g;
+  g.st = kit::parse_statetable(*tables.front());
+  std::map<std::string, const kit::Group*> by_name;
+  for (const auto* p : cell.children("pin")) {
+    by_name[p->name()] = p;
+    const std::string role = clock_gate_role(*p);
+    auto one = [&](std::string& slot) {
+      if (!slot.empty())
+        throw std::runtime_error(fmt::format("{}: a second clock_gate_{}_pin: {} besides {}", p->where(), role,
+                                             p->name(), slot));
+      slot = p->name();
+    };
+    if (role == "clock") one(g.clock);
+    else if (role == "enable") one(g.enable);
+    else if (role == "out") one(g.out);
+    else if (role == "test") g.tests.push_back(p->name());
+    if (p->value("direction") == "internal" && p->value("internal_node") == g.st.node) g.node_pin = p->name();
+  }
+  for (const auto& [slot, role] : {std::pair{g.clock, "clock"}, {g.enable, "enable"}, {g.out, "out"}})
+    if (slot.empty())
+      throw std::runtime_error(fmt::format("{}: clock gate with no pin of clock_gate_{}_pin : \"true\"",
+                                           cell.where(), role));
+  if (g.node_pin.empty())
+    throw std::runtime_error(fmt::format("{}: no internal pin holds the statetable's node {}", cell.where(),
+                                         g.st.node));
+  // the statetable's inputs are exactly the clock, enable and test pins
+  std::set<std::string> roles(g.tests.begin(), g.tests.end());
+  roles.insert(g.clock);
+  roles.insert(g.enable);
+  const std::set<std::string> inputs(g.st.inputs.begin(), g.st.inputs.end());
+  if (inputs != roles)
+    throw std::runtime_error(fmt::format("{}: statetable inputs \"{}\" are not the clock, enable and test pins",
+                                         g.st.where, tables.front()->names.front()));
+  for (const auto& n : g.st.inputs)
+    if (n != g.clock) g.others.push_back(n);
+  // The bench takes GCLK = CLK AND node (the node high passes the clock): only that form is built.
+  const kit::Group& outp = *by_name.at(g.out);
+  const std::string sf = outp.value("state_function");
+  std::string bare;
+  for (char ch : sf)
+    if (!std::isspace(static_cast<unsigned char>(ch)) && ch != '(' && ch != ')') bare += ch;
+  std::set<std::string> ands;
+  for (const char* op : {"*", "&"})
+    for (const auto& [a, b] : {std::pair{g.clock, g.node_pin}, {g.node_pin, g.clock}}) ands.insert(a + op + b);
+  if (!ands.count(bare))
+    throw std::runtime_error(fmt::format("{}: state_function \"{}\" of {} is not {}*{} (the clock pin and the node)",
+                                         outp.where(), sf, g.out, g.clock, g.node_pin));
+  // open level: the node follows the others there, whatever its current value; shut: it keeps it
+  std::vector<int> open_levels;
+  for (int clk = 0; clk <= 1; ++clk) {
+    std::set<int> seen;
+    bool keeps = true;
+    for (unsigned k = 0; k < (1u << g.others.size()); ++k)
+      for (int cur = 0; cur <= 1; ++cur) {
+        const int v = gate_next(g, clk, assignment(g.others, k), cur);
+        seen.insert(v);
+        keeps = keeps && v == cur;
+      }
+    if (keeps) continue;
+    if (seen.size() < 2)
+      throw std::runtime_error(fmt::format("{}: with {}={} the node {} is stuck at {}", g.st.where, g.clock, clk,
+                                           g.st.node, *seen.begin()));
+    for (unsigned k = 0; k < (1u << g.others.size()); ++k)
+      if (gate_next(g, clk, assignment(g.others, k), 0) != gate_next(g, clk, assignment(g.others, k), 1))
+        throw std::runtime_error(fmt::format("{}: with {}={} the node {} depends on its own value", g.st.where,
+                                             g.clock, clk, g.st.node));
+    open_levels.push_back(clk);
+  }
+  if (open_levels.size() != 1)
+    throw std::runtime_error(fmt::format("{}: the node {} follows the other inputs at {} clock level(s), not one",
+                                         g.st.where, g.st.node, open_levels.size()));
+  g.open = open_levels.front();
+  // an AND gate passes the clock high, so its latch must be open while the clock is low
+  if (kind.rfind("latch_posedge", 0) != 0 || g.open != 0)
+    throw std::runtime_error(fmt::format("{}: clock_gating_integrated_cell \"{}\" with the latch open at {}={}: only "
+                                         "latch_posedge open at clock low is built",
+                                         cell.where(), kind, g.clock, g.open));
+  return g;
+}
+
+// a timing group's pin, related pin, type, sense and place; the related pin must be a pin
+WrittenArc group_arc(const kit::Group& cell, const kit::Group& pin, const kit::Group& t,
+                     const std::set<std::string>& pins) {
+  WrittenArc w;
+  w.timing = &t;
+  config::ArcDecl& a = w.arc;
+  a.pin = pin.name();
+  a.related_pin = t.value("related_pin");
+  a.timing_type = t.value("timing_type", "combinational");
+  a.timing_sense = t.value("timing_sense");
+  a.origin = t.where();
+  if (!pins.count(a.related_pin))
+    throw std::runtime_error(fmt::format("{}: related_pin '{}' is no pin of {}", a.origin, a.related_pin, cell.name()));
+  return w;
+}
+
+std::vector<WrittenArc> clock_gate_arcs(const kit::Group& cell) {
+  const ClockGate g = clock_gate_of(cell);
+  std::set<std::string> pins;
+  for (const auto* p : cell.children("pin")) pins.insert(p->name());
+  const std::set<std::string> others(g.others.begin(), g.others.end());
+  const std::string closing = g.open == 0 ? "rising" : "falling";
+  std::vector<WrittenArc> out;
+  for (const auto* p : cell.children("pin")) {
+    for (const auto* t : p->children("timing")) {
+      WrittenArc w = group_arc(cell, *p, *t, pins);
+      config::ArcDecl& a = w.arc;
+      if (t->attr("when"))
+        throw std::runtime_error(fmt::format("{}: a when on a clock gate's {} group is not built", a.origin,
+                                             a.timing_type));
+      if (a.timing_type == "combinational" && a.pin == g.out && a.related_pin == g.clock) {
+        a.bench = "delay";
+        for (unsigned k = 0; k < (1u << g.others.size()); ++k) {
+          const auto s = assignment(g.others, k);
+          if (gate_next(g, g.open, s, 0) == 1) a.side_states.push_back(s);
+        }
+        if (a.side_states.empty())
+          throw std::runtime_error(fmt::format("{}: no state of {} passes the clock ({})", a.origin,
+                                               fmt::join(g.others, ", "), g.st.where));
+        a.side = a.side_states.front();
+      } else if ((a.timing_type == "setup_" + closing || a.timing_type == "hold_" + closing) && others.count(a.pin) &&
+                 a.related_pin == g.clock) {
+        a.bench = a.timing_type.rfind("setup", 0) == 0 ? "clock_gate_setup" : "clock_gate_hold";
+        a.output = g.out;
+        a.side = deciding_side(g, a.pin, a.origin);
+      } else if (a.timing_type == "min_pulse_width" && a.pin == g.clock && a.related_pin == g.clock) {
+        a.bench = "clock_gate_pulse";
+        a.output = t->value("related_output_pin");
+        if (a.output != g.out)
+          throw std::runtime_error(fmt::format("{}: min_pulse_width related_output_pin \"{}\" is not the clock gate's "
+                                               "out pin {}", a.origin, a.output, g.out));
+        a.data = g.enable;
+        a.side = deciding_side(g, g.enable, a.origin);
+      } else {
+        throw std::runtime_error(fmt::format("{}: no clock gate bench for timing_type {} from {} to {}", a.origin,
+                                             a.timing_type, a.related_pin, a.pin));
+      }
+      out.push_back(w);
+    }
+  }
+  return out;
+}
+
 std::vector<WrittenArc> arcs_of(const kit::Group& cell) {
+  if (cell.attr("clock_gating_integrated_cell")) return clock_gate_arcs(cell);
   std::set<std::string> pins;
   std::map<std::string, std::string> function;
   for (const auto* p : cell.children("pin")) {
@@ -77,16 +296,8 @@ std::vector<WrittenArc> arcs_of(const kit::Group& cell) {
   std::vector<WrittenArc> out;
   for (const auto* p : cell.children("pin")) {
     for (const auto* t : p->children("timing")) {
-      WrittenArc w;
-      w.timing = t;
+      WrittenArc w = group_arc(cell, *p, *t, pins);
       config::ArcDecl& a = w.arc;
-      a.pin = p->name();
-      a.related_pin = t->value("related_pin");
-      a.timing_type = t->value("timing_type", "combinational");
-      a.timing_sense = t->value("timing_sense");
-      a.origin = t->where();
-      if (!pins.count(a.related_pin))
-        throw std::runtime_error(fmt::format("{}: related_pin '{}' is no pin of {}", a.origin, a.related_pin, cell.name()));
       const std::string when = t->value("when");
       if (!when.empty()) a.side = when_levels(when, pins, a.origin);
       const bool from_enable = latch && a.related_pin == enable;
@@ -174,6 +385,35 @@ double comment_number(const std::string& comment, const std::string& pattern, co
 
 }  // namespace
 
+std::string cell_comment(const std::vector<std::string>& lines, const std::string& cell) {
+  auto heading = [](const std::string& l) { return !l.empty() && l[0] != ' ' && l.back() == ':'; };
+  auto names = [&](const std::string& l) {
+    std::set<std::string> out;
+    std::stringstream ss(l.substr(0, l.size() - 1));
+    for (std::string n; std::getline(ss, n, ',');) {
+      while (!n.empty() && n.front() == ' ') n.erase(n.begin());
+      out.insert(n);
+    }
+    return out;
+  };
+  bool sections = false;
+  for (const auto& l : lines) sections = sections || (heading(l) && (l == "Every cell:" || names(l).count(cell)));
+  std::string out;
+  if (!sections) {
+    for (const auto& l : lines) out += l + "\n";
+    return out;
+  }
+  bool in = false;
+  for (const auto& l : lines) {
+    if (heading(l)) {
+      in = l == "Every cell:" || names(l).count(cell);
+      continue;
+    }
+    if (in) out += l + "\n";
+  }
+  return out;
+}
+
 std::vector<config::ArcDecl> written_arcs(const kit::Group& cell) {
   std::vector<config::ArcDecl> out;
   for (const auto& w : arcs_of(cell)) out.push_back(w.arc);
@@ -193,10 +433,7 @@ int cmd_verify(const VerifyArgs& a) {
     const auto hdr = kit::read_header(lib);
     const std::string corner = hdr.operating_conditions;
     const CornerRow cr = find_corner(a.corners_file, corner);
-    std::string comment;
-    for (const auto& l : liberty::read_header_comment(text)) comment += l + "\n";
-    const double load_pf = comment_number(comment, R"(load the watched output with ([-+0-9.eE]+) pF)", path);
-    const double aux_ns = comment_number(comment, R"(a slew of ([-+0-9.eE]+) ns)", path);
+    const auto comment_lines = liberty::read_header_comment(text);
     nlohmann::json run;
     run["corner"] = corner;
     run["run_id"] = run_id();
@@ -208,14 +445,36 @@ int cmd_verify(const VerifyArgs& a) {
     nlohmann::json score = run;
     score["stage"] = fmt::format("random points, a score (seed {})", kScoreSeed);
     std::mt19937 rng(kScoreSeed);
+    bool found = a.cell.empty();
     for (const auto* cell : lib.children("cell")) {
+      if (!a.cell.empty() && cell->name() != a.cell) continue;
+      found = true;
       const auto arcs = arcs_of(*cell);
       config::CellDecl decl;
       decl.name = cell->name();
       decl.file = path;
-      decl.constraint_load_pf = load_pf;
-      decl.aux_slew_ns = aux_ns;
-      for (const auto* p : cell->children("pin")) decl.pins.push_back({p->name(), p->value("direction"), "", false});
+      // the cell's own section of a merged library's comment, with the common one
+      const std::string comment = cell_comment(comment_lines, cell->name());
+      decl.constraint_load_pf =
+          comment_number(comment, R"(load the watched output with ([-+0-9.eE]+) pF)", path + " (" + cell->name() + ")");
+      decl.aux_slew_ns = comment_number(comment, R"(a slew of ([-+0-9.eE]+) ns)", path + " (" + cell->name() + ")");
+      // internal pins (a statetable's node) are no ports of the netlist
+      for (const auto* p : cell->children("pin")) {
+        if (p->value("direction") == "internal") continue;
+        config::PinDecl pd;
+        pd.name = p->name();
+        pd.direction = p->value("direction");
+        pd.clock = p->value("clock") == "true";
+        pd.clock_gate = clock_gate_role(*p);
+        pd.state_function = p->value("state_function");
+        decl.pins.push_back(pd);
+      }
+      if (cell->attr("clock_gating_integrated_cell")) {
+        const auto* st = cell->child("statetable");
+        decl.kind = "clock_gate";
+        decl.clock_gating_integrated_cell = cell->value("clock_gating_integrated_cell");
+        decl.statetable = config::StatetableDecl{st->names.at(0), st->names.at(1), st->value("table")};
+      }
       for (const auto& w : arcs) decl.arcs.push_back(w.arc);
       const auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", decl.name);
       bench::RunnerSetup rs;
@@ -308,9 +567,17 @@ int cmd_verify(const VerifyArgs& a) {
           ++misses;
         }
     }
+    if (!found) {
+      // a cell left out at this corner has its .missing file instead of a Liberty cell
+      const std::string missing = fmt::format("{}/{}/{}.missing", a.cells_root, corner, a.cell);
+      if (!fs::exists(missing))
+        throw std::runtime_error(fmt::format("{}: no cell {}, and no {}", path, a.cell, missing));
+      std::cout << fmt::format("note {}: {} is left out of this library ({})\n", corner, a.cell, missing);
+    }
     fs::create_directories(a.out_dir);
-    liberty::write_file_atomic(fmt::format("{}/{}.json", a.out_dir, corner), run.dump(1) + "\n");
-    liberty::write_file_atomic(fmt::format("{}/{}.random.json", a.out_dir, corner), score.dump(1) + "\n");
+    const std::string stem = a.cell.empty() ? corner : a.cell;
+    liberty::write_file_atomic(fmt::format("{}/{}.json", a.out_dir, stem), run.dump(1) + "\n");
+    liberty::write_file_atomic(fmt::format("{}/{}.random.json", a.out_dir, stem), score.dump(1) + "\n");
   }
   std::cout << fmt::format("verify: {} miss(es) in {} librar{}\n", misses, a.libs.size(),
                            a.libs.size() == 1 ? "y" : "ies");
@@ -362,7 +629,7 @@ int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, 
   report::accuracy_png(plotted.empty() ? runs : plotted, png, work.string());
   std::string text = report::accuracy_markdown(runs, fs::path(png).filename().string());
   text = "<!-- Written by `decor accuracy` (make accuracy) from build/cells/*/*.refine.json and "
-         "build/verify/*.json; not edited. -->\n" + text;
+         "build/verify/*/*.json; not edited. -->\n" + text;
   liberty::write_file_atomic(md, text);
   std::cout << "wrote " << md << " and " << png << "\n";
   return 0;

@@ -10,6 +10,7 @@
 #include "bench/constraint.h"
 #include "bench/deck.h"
 #include "bench/delay.h"
+#include "bench/gating.h"
 #include "bench/pulse.h"
 
 namespace decor::bench {
@@ -25,6 +26,14 @@ bool is_ground(const std::string& p) { return p == "VGND" || p == "VNB" || p == 
 
 bool is_delay(const config::ArcDecl& a) { return a.bench == "delay" || a.bench == "gate_delay"; }
 bool is_constraint(const config::ArcDecl& a) { return a.bench == "setup" || a.bench == "hold"; }
+bool is_gating(const config::ArcDecl& a) {
+  return a.bench == "clock_gate_setup" || a.bench == "clock_gate_hold" || a.bench == "clock_gate_pulse";
+}
+// the kit's clock gates carry only the low pulse's table; both take its indices
+std::string first_table(const config::ArcDecl& a) {
+  if (a.bench == "delay" || a.bench == "gate_delay") return "cell_rise";
+  return a.bench == "clock_gate_pulse" ? "fall_constraint" : "rise_constraint";
+}
 
 // entries a table set holds: one a grid point and data edge
 int planned_entries(const CharSetup& s, const config::ArcDecl& a) {
@@ -32,9 +41,9 @@ int planned_entries(const CharSetup& s, const config::ArcDecl& a) {
     Grid g = shipped_grid(s, a, "cell_rise");
     return static_cast<int>(g.index_1.size() * g.index_2.size());
   }
-  if (is_constraint(a)) {
-    Grid g = shipped_grid(s, a, "rise_constraint");
-    return static_cast<int>(2 * g.index_1.size() * g.index_2.size());
+  if (is_constraint(a) || is_gating(a)) {
+    Grid g = shipped_grid(s, a, first_table(a));
+    return static_cast<int>(2 * g.index_1.size() * std::max<size_t>(1, g.index_2.size()));
   }
   if (a.bench == "pulse_width") return static_cast<int>(shipped_grid(s, a, "rise_constraint").index_1.size());
   return 1;
@@ -56,20 +65,42 @@ measure::Thresholds thresholds(const kit::HeaderFacts& h) {
   return t;
 }
 
-std::vector<std::string> criteria_text() {
-  return {
+std::vector<std::string> criteria_text(const config::CellDecl& decl) {
+  std::vector<std::string> out = {
       "Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.",
       "Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.",
-      "Setup (latch, against the closing edge): the output takes the new value within 1.10x its",
-      "  delay with the data far before the close (10% pushout) and keeps it after the close.",
-      "Hold: the output keeps its old value with no glitch above 10% of the swing.",
-      "min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates",
+  };
+  bool states = false;
+  for (const auto& a : decl.arcs) states = states || a.side_states.size() > 1;
+  if (states)
+    out.push_back("A delay arc with several side states takes, in each entry of each table, the slowest of them.");
+  const std::vector<std::string> pulse_bound = {
       "  with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and",
-      "  where that bound passes it is the value.",
+      "  where that bound passes it is the value."};
+  if (decl.kind == "clock_gate") {
+    out.insert(out.end(), {
+        "Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable",
+        "  rising before the edge must give a whole GCLK pulse (GCLK 50% within 1.10x the CLK->GCLK",
+        "  delay with the enable held high, not back through 50%, within 10% of the rail at the end);",
+        "  falling, no GCLK above 10% of the swing. Hold keeps the pulse the old enable chose.",
+        "min_pulse_width of CLK: high, the enable high, a whole GCLK pulse that ends low; low, the",
+        "  enable changed while CLK is high, the latch takes it (a whole GCLK pulse after CLK rises, or",
+        "  none above 10% of the swing); both with the ramp bound below.",
+        "  No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is",
+        "  the value."});
+  } else {
+    out.insert(out.end(), {
+        "Setup (latch, against the closing edge): the output takes the new value within 1.10x its",
+        "  delay with the data far before the close (10% pushout) and keeps it after the close.",
+        "Hold: the output keeps its old value with no glitch above 10% of the swing.",
+        "min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates"});
+    out.insert(out.end(), pulse_bound.begin(), pulse_bound.end());
+  }
+  out.insert(out.end(), {
       "Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by",
       "  doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).",
-      "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.",
-  };
+      "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall."});
+  return out;
 }
 
 std::string cell_deck(const std::string& template_text, const std::string& pdk,
@@ -79,7 +110,8 @@ std::string cell_deck(const std::string& template_text, const std::string& pdk,
                       const std::string& option_set) {
   std::string supplies, sources, loads, saves;
   std::set<std::string> declared;
-  for (const auto& p : decl.pins) declared.insert(p.name);
+  for (const auto& p : decl.pins)
+    if (p.direction != "internal") declared.insert(p.name);
   for (const auto& port : ports) {
     if (is_supply(port)) {
       supplies += fmt::format("V{0} {0} 0 {1}\n", port, vdd);
@@ -90,6 +122,7 @@ std::string cell_deck(const std::string& template_text, const std::string& pdk,
     }
   }
   for (const auto& p : decl.pins) {
+    if (p.direction == "internal") continue;
     if (std::find(ports.begin(), ports.end(), p.name) == ports.end())
       throw std::runtime_error(decl.file + ": pin " + p.name + " is not a port of the netlist");
     if (p.direction == "input") {
@@ -130,6 +163,7 @@ std::string measure_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, Mem
     return constraint_grid(c, a, name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall, t, memo);
   }
   if (a.bench == "pulse_width") return pulse_grid(c, a, t, memo);
+  if (is_gating(a)) return gating_grid(c, a, t.tables.begin()->first, t, memo);
   return "no tables for bench " + a.bench;
 }
 
@@ -187,12 +221,20 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
     l.enable = s.decl.storage.at("enable");
     cell.latch = l;
   }
+  if (s.decl.kind == "clock_gate") {
+    cell.clock_gating_integrated_cell = s.decl.clock_gating_integrated_cell;
+    const auto& st = s.decl.statetable.value();
+    cell.statetable = liberty::Statetable{st.inputs, st.internal, st.table};
+  }
   for (const auto& p : s.decl.pins) {
     liberty::Pin lp;
     lp.name = p.name;
     lp.direction = p.direction;
     lp.clock = p.clock;
     lp.function = p.function;
+    lp.clock_gate_role = p.clock_gate;
+    lp.state_function = p.state_function;
+    lp.internal_node = p.internal_node;
     cell.pins.push_back(lp);
   }
   auto pin_of = [&](const std::string& n) -> liberty::Pin& {
@@ -216,8 +258,7 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
         continue;
       }
       // table sets: the four delay tables together; each constraint edge alone; the pulse table
-      const std::string first = is_delay(a) ? "cell_rise" : "rise_constraint";
-      Grid g = shipped_grid(s, a, first);
+      Grid g = shipped_grid(s, a, first_table(a));
       std::vector<TableSet> sets;
       auto set_of = [&](std::vector<std::string> names) {
         TableSet t;
@@ -231,7 +272,7 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
         set_of({"cell_rise", "cell_fall", "rise_transition", "fall_transition"});
         max_slew = std::max(max_slew, g.index_1.back());
         max_load = std::max(max_load, g.index_2.back());
-      } else if (is_constraint(a)) {
+      } else if (is_constraint(a) || is_gating(a)) {
         set_of({constraint_table_name(Edge::Rise)});
         set_of({constraint_table_name(Edge::Fall)});
       } else if (a.bench == "pulse_width") {
@@ -243,7 +284,7 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
       tg.related_pin = a.related_pin;
       tg.timing_type = a.timing_type;
       if (is_delay(a)) tg.timing_sense = a.timing_sense;
-      if (a.bench == "pulse_width") tg.related_output_pin = a.output;
+      if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") tg.related_output_pin = a.output;
       bool failed = false, missed = false;
       for (auto& t : sets) {
         bool pass = true;
@@ -279,11 +320,11 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
   for (auto& p : cell.pins) {
     if (p.direction == "input") {
       if (max_slew > 0) p.max_transition = max_slew;
-    } else if (max_load > 0) {
+    } else if (p.direction == "output" && max_load > 0) {
       p.max_capacitance = max_load;
     }
   }
-  out.notes = criteria_text();
+  out.notes = criteria_text(s.decl);
   out.notes.push_back(fmt::format("Constraint and pulse-width benches load the watched output with {} pF;",
                                   s.decl.constraint_load_pf));
   out.notes.push_back(fmt::format("  edges no table indexes have a slew of {} ns.", s.decl.aux_slew_ns));
@@ -311,6 +352,24 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
           break;
         }
         out.values[std::string(measure::edge_name(e)) + "_constraint"] = r.value / kNs;
+      }
+    } else if (a.bench == "clock_gate_setup" || a.bench == "clock_gate_hold") {
+      for (Edge e : {Edge::Rise, Edge::Fall}) {
+        auto r = gating_entry(c, a, e, x1 * kNs, x2 * kNs, std::nullopt);
+        if (!r.ok) {
+          out.error = fmt::format("{}: {}", measure::edge_name(e), r.reason);
+          break;
+        }
+        out.values[constraint_table_name(e)] = r.value / kNs;
+      }
+    } else if (a.bench == "clock_gate_pulse") {
+      for (bool high : {true, false}) {
+        auto r = gating_pulse_entry(c, a, high, x1 * kNs);
+        if (!r.ok) {
+          out.error = r.reason;
+          break;
+        }
+        out.values[high ? "rise_constraint" : "fall_constraint"] = r.value / kNs;
       }
     } else if (a.bench == "pulse_width") {
       auto r = pulse_entry(c, a, x1 * kNs);

@@ -67,7 +67,7 @@ std::string cell_deck(const std::string& template_text, const std::string& pdk,
 
 measure::Thresholds thresholds(const kit::HeaderFacts& h);
 
-// The criteria as written in the Liberty header comment.
-std::vector<std::string> criteria_text();
+// The criteria of the cell's kind as written in the Liberty header comment.
+std::vector<std::string> criteria_text(const config::CellDecl& decl);
 
 }  // namespace decor::bench

@@ -14,7 +14,10 @@ using nlohmann::json;
 
 Ctx make_ctx(Runner& runner, const CharSetup& s, Progress* progress) {
   Ctx c{runner, s, s.vdd, s.th, s.decl.aux_slew_ns * kNs, s.decl.constraint_load_pf * kPf, {}, {}, progress};
-  for (const auto& p : s.decl.pins) (p.direction == "input" ? c.inputs : c.outputs).push_back(p.name);
+  for (const auto& p : s.decl.pins) {
+    if (p.direction == "input") c.inputs.push_back(p.name);
+    else if (p.direction == "output") c.outputs.push_back(p.name);
+  }
   return c;
 }
 
@@ -81,6 +84,28 @@ liberty::Table make_table(const TableSet& t, const std::string& name) {
   out.index_2 = t.index_2;
   out.values = t.tables.at(name);
   return out;
+}
+
+std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
+                          Memo& memo, const SearchedEntry& entry) {
+  const size_t ni = t.index_1.size(), nj = t.index_2.size();
+  Eigen::MatrixXd& T = t.tables[name] = Eigen::MatrixXd(ni, nj);
+  for (size_t i = 0; i < ni; ++i) {
+    for (size_t j = 0; j < nj; ++j) {
+      const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
+      if (!memo.count(at)) {
+        std::optional<double> seed;
+        if (j > 0) seed = T(i, j - 1) * kNs;
+        else if (i > 0) seed = T(i - 1, 0) * kNs;
+        auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, seed);
+        if (!res.ok) return fmt::format("{} slews {} / {} ns: {}", name, t.index_1[i], t.index_2[j], res.reason);
+        memo[at] = {{name, res.value / kNs}};
+        count_done(c, a.bench);
+      }
+      T(i, j) = memo.at(at).at(name);
+    }
+  }
+  return "";
 }
 
 std::string arc_name(const config::ArcDecl& a) {

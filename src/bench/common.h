@@ -3,6 +3,7 @@
 // and never another kind's file.
 #pragma once
 #include <Eigen/Dense>
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -150,6 +151,14 @@ struct TableSet {
 using Memo = std::map<std::pair<double, double>, std::map<std::string, double>>;
 
 liberty::Table make_table(const TableSet& t, const std::string& name);
+
+// A searched 2-D table `name` (index_1 related slew, index_2 constrained slew, ns) on t's grid,
+// entry by entry through `entry(s_rel, s_con, seed)` in seconds; the seed is the previous entry of
+// the row, else the first of the row above. Entries already in `memo` are reused. Empty on
+// success, else the reason.
+using SearchedEntry = std::function<SearchedValue(double, double, std::optional<double>)>;
+std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
+                          Memo& memo, const SearchedEntry& entry);
 
 // Bisection to 1 ps with 4 doublings at most and a 5 ps probe.
 search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi);

@@ -154,28 +154,9 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
 std::string constraint_table_name(Edge e) { return std::string(measure::edge_name(e)) + "_constraint"; }
 
 std::string constraint_grid(const Ctx& c, const config::ArcDecl& a, Edge e, TableSet& t, Memo& memo) {
-  // index_1: related pin transition; index_2: constrained pin transition
-  const size_t ni = t.index_1.size(), nj = t.index_2.size();
-  const std::string name = constraint_table_name(e);
-  Eigen::MatrixXd& T = t.tables[name] = Eigen::MatrixXd(ni, nj);
-  for (size_t i = 0; i < ni; ++i) {
-    for (size_t j = 0; j < nj; ++j) {
-      const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
-      if (!memo.count(at)) {
-        // seed: the previous constrained slew in this row, else the row above's first
-        std::optional<double> seed;
-        if (j > 0) seed = T(i, j - 1) * kNs;
-        else if (i > 0) seed = T(i - 1, 0) * kNs;
-        auto res = constraint_entry(c, a, e, t.index_1[i] * kNs, t.index_2[j] * kNs, seed);
-        if (!res.ok)
-          return fmt::format("{} slews {} / {} ns: {}", measure::edge_name(e), t.index_1[i], t.index_2[j], res.reason);
-        memo[at] = {{name, res.value / kNs}};
-        count_done(c, a.bench);
-      }
-      T(i, j) = memo.at(at).at(name);
-    }
-  }
-  return "";
+  return searched_grid(c, a, constraint_table_name(e), t, memo, [&](double s_rel, double s_con, std::optional<double> seed) {
+    return constraint_entry(c, a, e, s_rel, s_con, seed);
+  });
 }
 
 }  // namespace decor::bench

@@ -104,10 +104,8 @@ TwoEdgePlan plan_gate(const Ctx& c, const config::ArcDecl& a, double slew, doubl
   return plan;
 }
 
-}  // namespace
-
-std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, double load,
-                        const DelayHint& hint, DelayEntry& out) {
+std::string one_state_entry(const Ctx& c, const config::ArcDecl& a, double slew, double load,
+                            const DelayHint& hint, DelayEntry& out) {
   const bool gate = a.bench == "gate_delay";
   // first output edge: a rise, except a negative-unate delay arc
   const Edge out_first = (!gate && a.timing_sense == "negative_unate") ? Edge::Fall : Edge::Rise;
@@ -147,6 +145,30 @@ std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, dou
     return "";
   }
   return "output did not settle or the step did not converge within the retry count";
+}
+
+}  // namespace
+
+std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, double load,
+                        const DelayHint& hint, DelayEntry& out) {
+  if (a.side_states.empty()) return one_state_entry(c, a, slew, load, hint, out);
+  // each table's entry: the slowest of the side states
+  bool first = true;
+  for (const auto& state : a.side_states) {
+    config::ArcDecl one = a;
+    one.side = state;
+    DelayEntry e;
+    const std::string err = one_state_entry(c, one, slew, load, hint, e);
+    if (!err.empty()) return fmt::format("side state {}: {}", json(state).dump(), err);
+    out = first ? e : slowest(out, e);
+    first = false;
+  }
+  return "";
+}
+
+DelayEntry slowest(const DelayEntry& a, const DelayEntry& b) {
+  return {std::max(a.d_rise, b.d_rise), std::max(a.d_fall, b.d_fall), std::max(a.s_rise, b.s_rise),
+          std::max(a.s_fall, b.s_fall)};
 }
 
 std::map<std::string, double> delay_values(const DelayEntry& e) {

@@ -19,14 +19,17 @@ struct DelayHint {
   double out_slew = 0;
 };
 
-// The entry at input slew `slew` and load `load` (seconds, farads), which need not be grid values.
-// Empty on success, else the reason.
+// The entry at input slew `slew` and load `load` (seconds, farads), which need not be grid values;
+// with side states, each figure the slowest of them. Empty on success, else the reason.
 std::string delay_entry(const Ctx& c, const config::ArcDecl& a, double slew, double load,
                         const DelayHint& hint, DelayEntry& out);
 
 // The four tables on t's grid: cell_rise, cell_fall, rise_transition, fall_transition. Entries
 // already in `memo` are reused. Empty on success, else the reason.
 std::string delay_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo);
+
+// Each figure the larger of the two side states' (the slowest state, table by table).
+DelayEntry slowest(const DelayEntry& a, const DelayEntry& b);
 
 // the entry's four values by table name, library units
 std::map<std::string, double> delay_values(const DelayEntry& e);

@@ -56,12 +56,16 @@ std::string Runner::key_of(const Point& p) const {
 
 void Runner::ensure_loaded() {
   auto& ses = spice::Session::get();
-  if (ses.loaded()) return;
-  auto t0 = std::chrono::steady_clock::now();
   std::string text = s_.deck_text;
   for (size_t at; (at = text.find("{PDK_ROOT}")) != std::string::npos;)
     text.replace(at, 10, s_.pdk_root);
-  ses.load(split_lines(text));
+  const auto lines = split_lines(text);
+  // another runner of this process (another cell) may have loaded its own circuit
+  std::string joined;
+  for (const auto& l : lines) joined += l + "\n";
+  if (ses.loaded() && ses.loaded_deck() == joined) return;
+  auto t0 = std::chrono::steady_clock::now();
+  ses.load(lines);
   load_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
 

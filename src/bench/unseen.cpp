@@ -9,6 +9,7 @@
 
 #include "bench/constraint.h"
 #include "bench/delay.h"
+#include "bench/gating.h"
 #include "bench/pulse.h"
 #include "table/table.h"
 
@@ -48,11 +49,22 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
     if (err.empty()) out = delay_values(e);
     return err;
   }
-  if (a.bench == "setup" || a.bench == "hold") {
+  const bool latch = a.bench == "setup" || a.bench == "hold";
+  if (latch || a.bench == "clock_gate_setup" || a.bench == "clock_gate_hold") {
     for (const auto& [name, m] : t.tables) {
       const Edge e = name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall;
       // bracket centred on the table's own value; its ends are checked like any other
-      auto r = constraint_entry(c, a, e, x1 * kNs, x2 * kNs, table::lookup(as_table(t, name), x1, x2) * kNs);
+      const double seed = table::lookup(as_table(t, name), x1, x2) * kNs;
+      auto r = latch ? constraint_entry(c, a, e, x1 * kNs, x2 * kNs, seed)
+                     : gating_entry(c, a, e, x1 * kNs, x2 * kNs, seed);
+      if (!r.ok) return r.reason;
+      out[name] = r.value / kNs;
+    }
+    return "";
+  }
+  if (a.bench == "clock_gate_pulse") {
+    for (const auto& [name, m] : t.tables) {
+      auto r = gating_pulse_entry(c, a, name == "rise_constraint", x1 * kNs);
       if (!r.ok) return r.reason;
       out[name] = r.value / kNs;
     }
@@ -87,7 +99,9 @@ bool UnseenCheck::pass() const {
 std::string table_class(const config::ArcDecl& a, const std::string& table) {
   if (table == "cell_rise" || table == "cell_fall") return "delay";
   if (table == "rise_transition" || table == "fall_transition") return "slew";
-  if (a.bench == "pulse_width") return "min_pulse_width";
+  if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") return "min_pulse_width";
+  if (a.bench == "clock_gate_setup") return "setup";
+  if (a.bench == "clock_gate_hold") return "hold";
   if (a.bench == "setup") return a.timing_type.rfind("recovery", 0) == 0 ? "recovery" : "setup";
   if (a.bench == "hold") return a.timing_type.rfind("removal", 0) == 0 ? "removal" : "hold";
   return a.bench;
@@ -168,7 +182,7 @@ bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, cons
         const double lo = t.index_1[i], hi = t.index_1[i + 1];
         double x = 0.5 * (lo + hi);
         // an interval that ends on the ramp bound: its knee, where the bound meets the lower value
-        if (a.bench == "pulse_width") {
+        if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") {
           const double bound_hi = rt(c, hi * kNs) / kNs, bound_lo = rt(c, lo * kNs) / kNs;
           const bool hi_on_bound = std::abs(m(static_cast<Eigen::Index>(i + 1), 0) - bound_hi) < 1e-9;
           const bool lo_above = m(static_cast<Eigen::Index>(i), 0) > bound_lo + 1e-9;

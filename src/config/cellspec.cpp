@@ -46,6 +46,16 @@ CellDecl read_cell(const std::string& path) {
   c.constraint_load_pf = req_num(path, t, "constraint_load_pf");
   c.aux_slew_ns = req_num(path, t, "aux_slew_ns");
   c.cap_slew_ns = req_num(path, t, "cap_slew_ns");
+  if (c.kind != "latch" && c.kind != "ff" && c.kind != "comb" && c.kind != "clock_gate")
+    throw std::runtime_error(fmt::format("{}: kind '{}' is none of latch, ff, comb, clock_gate",
+                                         where(path, *t.get("kind")), c.kind));
+  if (c.kind == "clock_gate") {
+    c.clock_gating_integrated_cell = req_str(path, t, "clock_gating_integrated_cell");
+    auto* st = t["statetable"].as_table();
+    if (!st) throw std::runtime_error(path + ": a clock_gate needs its [statetable]");
+    c.statetable = StatetableDecl{req_str(path, *st, "inputs"), req_str(path, *st, "internal"),
+                                  req_str(path, *st, "table")};
+  }
   if (auto st = t["storage"].as_table())
     for (auto& [k, v] : *st) {
       auto s = v.value<std::string>();
@@ -60,10 +70,16 @@ CellDecl read_cell(const std::string& path) {
     PinDecl p;
     p.name = req_str(path, *pt, "name");
     p.direction = req_str(path, *pt, "direction");
-    if (p.direction != "input" && p.direction != "output")
-      throw std::runtime_error(where(path, *pt) + ": direction must be input or output");
+    if (p.direction != "input" && p.direction != "output" && p.direction != "internal")
+      throw std::runtime_error(where(path, *pt) + ": direction must be input, output or internal");
     p.function = (*pt)["function"].value_or(std::string());
     p.clock = (*pt)["clock"].value_or(false);
+    p.clock_gate = (*pt)["clock_gate"].value_or(std::string());
+    if (!p.clock_gate.empty() && p.clock_gate != "clock" && p.clock_gate != "enable" &&
+        p.clock_gate != "test" && p.clock_gate != "out")
+      throw std::runtime_error(where(path, *pt) + ": clock_gate must be clock, enable, test or out");
+    p.state_function = (*pt)["state_function"].value_or(std::string());
+    p.internal_node = (*pt)["internal_node"].value_or(std::string());
     c.pins.push_back(p);
   }
   auto has_pin = [&](const std::string& n) {
@@ -73,8 +89,9 @@ CellDecl read_cell(const std::string& path) {
   };
   auto arcs = t["arc"].as_array();
   if (!arcs) throw std::runtime_error(path + ": no [[arc]]");
-  static const std::vector<std::string> kBenches = {"delay", "gate_delay", "setup", "hold",
-                                                    "pulse_width", "capacitance"};
+  static const std::vector<std::string> kBenches = {
+      "delay", "gate_delay", "setup", "hold", "pulse_width", "capacitance",
+      "clock_gate_setup", "clock_gate_hold", "clock_gate_pulse"};
   for (auto& n : *arcs) {
     auto* at = n.as_table();
     if (!at) throw std::runtime_error(where(path, n) + ": [[arc]] must be a table");
@@ -90,8 +107,29 @@ CellDecl read_cell(const std::string& path) {
     a.output = (*at)["output"].value_or(std::string());
     a.data = (*at)["data"].value_or(std::string());
     a.level = (*at)["level"].value_or(std::string());
-    if (auto side = (*at)["side"].as_table())
-      for (auto& [k, v] : *side) a.side[std::string(k.str())] = static_cast<int>(v.value_or(0));
+    auto levels = [&](const toml::table& tb) {
+      std::map<std::string, int> m;
+      for (auto& [k, v] : tb) {
+        auto x = v.value<int64_t>();
+        if (!x || (*x != 0 && *x != 1))
+          throw std::runtime_error(where(path, v) + ": level of " + std::string(k.str()) + " must be 0 or 1");
+        if (!has_pin(std::string(k.str())))
+          throw std::runtime_error(a.origin + ": side names no pin '" + std::string(k.str()) + "'");
+        m[std::string(k.str())] = static_cast<int>(*x);
+      }
+      return m;
+    };
+    if (auto side = (*at)["side"].as_table()) a.side = levels(*side);
+    if (auto states = (*at)["side_states"].as_array()) {
+      for (auto& n2 : *states) {
+        auto* tb = n2.as_table();
+        if (!tb) throw std::runtime_error(where(path, n2) + ": side_states holds tables of levels");
+        a.side_states.push_back(levels(*tb));
+      }
+      if (a.side_states.empty()) throw std::runtime_error(a.origin + ": side_states is empty");
+      if (!a.side.empty()) throw std::runtime_error(a.origin + ": side and side_states together");
+      a.side = a.side_states.front();
+    }
     for (const auto* name : {&a.pin, &a.related_pin, &a.output, &a.data})
       if (!name->empty() && !has_pin(*name))
         throw std::runtime_error(a.origin + ": arc names no pin '" + *name + "'");

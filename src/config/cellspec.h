@@ -8,12 +8,22 @@
 namespace decor::config {
 
 struct PinDecl {
-  std::string name, direction, function;
+  std::string name, direction, function;   // direction: input, output, internal
   bool clock = false;
+  std::string clock_gate;        // clock gates: clock, enable, test or out
+  std::string state_function;    // a statetable cell's output: "(CLK*M0)"
+  std::string internal_node;     // an internal pin: the statetable's node
+};
+
+// statetable ("CLK GATE","M0") { table : "..."; } as Liberty writes it
+struct StatetableDecl {
+  std::string inputs, internal, table;
 };
 
 struct ArcDecl {
-  std::string bench;          // delay, gate_delay, setup, hold, pulse_width, capacitance
+  // delay, gate_delay, setup, hold, pulse_width, capacitance; clock gates: clock_gate_setup,
+  // clock_gate_hold, clock_gate_pulse
+  std::string bench;
   std::string pin;            // the constrained or output pin
   std::string related_pin;
   std::string timing_type;    // combinational, rising_edge, setup_falling, hold_falling, min_pulse_width
@@ -21,14 +31,18 @@ struct ArcDecl {
   std::string output;         // the watched output (constraints) or the driven output
   std::string data;           // the data pin a gate/pulse bench writes through
   std::string level;          // pulse: "high" or "low"
-  std::map<std::string, int> side;  // side pins held (delay benches)
+  std::map<std::string, int> side;  // side pins held
+  // delay: side states to measure, each entry the slowest of them; empty: `side` alone
+  std::vector<std::map<std::string, int>> side_states;
   std::string origin;         // FILE:LINE
 };
 
 struct CellDecl {
   std::string name;           // full name: sky130_fd_sc_hd__dlxtp_1
   std::string footprint;
-  std::string kind;           // latch, ff, comb
+  std::string kind;           // latch, ff, comb, clock_gate
+  std::string clock_gating_integrated_cell;     // clock_gate: latch_posedge, latch_posedge_precontrol
+  std::optional<StatetableDecl> statetable;
   std::map<std::string, std::string> storage;   // latch: data_in, enable; ff: next_state, ...
   std::vector<PinDecl> pins;
   std::vector<ArcDecl> arcs;

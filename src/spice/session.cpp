@@ -124,6 +124,7 @@ void Session::load(const std::vector<std::string>& deck_lines) {
                      "); no second load in this process");
   if (loaded_) command("remcirc");
   loaded_ = false;
+  deck_.clear();
   std::vector<std::string> owned = deck_lines;
   if (owned.empty() || lower(owned.back()) != ".end") owned.push_back(".end");
   std::vector<char*> ptrs;
@@ -143,6 +144,7 @@ void Session::load(const std::vector<std::string>& deck_lines) {
   // Check a circuit exists: a load can fail silently and leave none.
   if (!ngSpice_CurPlot()) throw LoadFailed("ngspice loaded no circuit");
   loaded_ = true;
+  for (const auto& l : deck_lines) deck_ += l + "\n";
 }
 
 RunResult Session::run(const std::vector<std::string>& alters, const std::string& tran_command,

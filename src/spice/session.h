@@ -54,6 +54,8 @@ class Session {
 
   int points_run() const { return points_run_; }
   bool loaded() const { return loaded_; }
+  // the deck of the circuit loaded now, its lines joined by newlines; empty when none is
+  const std::string& loaded_deck() const { return deck_; }
 
   // callbacks, public for the C trampolines
   void on_char(const char* line);
@@ -69,6 +71,7 @@ class Session {
   bool exited_ = false;
   std::string fatal_;                   // first error line of a load that ended in a fatal error
   bool loaded_ = false;
+  std::string deck_;
   int points_run_ = 0;
 };
 

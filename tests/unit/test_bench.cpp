@@ -526,7 +526,10 @@ TEST(DeckRender, PinNotInTheNetlistFailsNamingTheDeclaration) {
   auto decl = config::read_cell(src("config/cells/") + kCell + ".toml");
   const auto ports = bench::subckt_ports(
       pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kCell);
-  decl.pins.push_back({"NOKIT", "input", ""});
+  config::PinDecl extra;
+  extra.name = "NOKIT";
+  extra.direction = "input";
+  decl.pins.push_back(extra);
   try {
     bench::cell_deck(bench::read_text(src("templates/cell_tran.sp")), "sky130A", "sky130_fd_sc_hd", decl, ports, "tt_025C_1v80",
                      "tt", 1.8, 25, "fast");

@@ -16,6 +16,7 @@
 #include <string>
 #include <vector>
 
+#include "command.h"
 #include "kit/liberty.h"
 #include "liberty/model.h"
 #include "liberty/printer.h"
@@ -251,22 +252,8 @@ std::string write_one(const Cell& c, const CornerFacts& corner) {
   return liberty::write_library(shipped(), corner, "decor_test_" + corner.name, {c}, kComment);
 }
 
-struct Run {
-  int status = -1;
-  std::string output;
-};
-
-Run run(const std::string& cmd) {
-  Run r;
-  FILE* f = ::popen((cmd + " 2>&1").c_str(), "r");
-  if (!f) return r;
-  std::array<char, 4096> buf{};
-  std::size_t n;
-  while ((n = std::fread(buf.data(), 1, buf.size(), f)) > 0) r.output.append(buf.data(), n);
-  const int st = ::pclose(f);
-  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-  return r;
-}
+using decor_test::Run;
+using decor_test::run;
 
 bool on_path(const std::string& tool) { return run("command -v " + tool).status == 0; }
 

@@ -1,0 +1,281 @@
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    /*
+     * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
+     * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
+     * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
+     *   rising before the edge must give a whole GCLK pulse (GCLK 50% within 1.10x the CLK->GCLK
+     *   delay with the enable held high, not back through 50%, within 10% of the rail at the end);
+     *   falling, no GCLK above 10% of the swing. Hold keeps the pulse the old enable chose.
+     * min_pulse_width of CLK: high, the enable high, a whole GCLK pulse that ends low; low, the
+     *   enable changed while CLK is high, the latch takes it (a whole GCLK pulse after CLK rises, or
+     *   none above 10% of the swing); both with the ramp bound below.
+     *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
+     *   the value.
+     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
+     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
+     * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
+     *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     */
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.0000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.0000000000;
+        tree_type : "balanced_tree";
+    }
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666667", \
+            "0.0000000000, 0.0192088333, 0.0384176667", \
+            "0.0000000000, 0.0442774167, 0.0885548333", \
+            "0.0000000000, 0.1020620833, 0.2041241667", \
+            "0.0000000000, 0.2352590000, 0.4705180000", \
+            "0.0000000000, 0.4166666667, 0.8333333333", \
+            "0.0000000000, 0.5422856667, 1.0845713333", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    cell ("sky130_fd_sc_hd__dlclkp_1") {
+        area : 17.5168000000;
+        cell_footprint : "sky130_fd_sc_hd__dlclkp";
+        clock_gating_integrated_cell : "latch_posedge";
+        driver_waveform_fall : "ramp";
+        driver_waveform_rise : "ramp";
+        statetable ("CLK GATE","M0") {
+            table : "L L : - : L,L H : - : H,H - : - : N";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            clock_gate_clock_pin : "true";
+            capacitance : 0.0024281686;
+            rise_capacitance : 0.0024987193;
+            fall_capacitance : 0.0023576179;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "GCLK";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0932031250, 0.1049218750, 0.5000000000, 1.5000000000");
+                    values("0.1553385417, 0.1748697917, 0.1797526042, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0551171875, 0.5000000000, 1.5000000000");
+                    values("0.0918619792, 0.0938151042, 0.8333333333, 2.5000000000");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : "input";
+            clock : "false";
+            clock_gate_enable_pin : "true";
+            capacitance : 0.0012164436;
+            rise_capacitance : 0.0012665953;
+            fall_capacitance : 0.0011662919;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1128580729, 0.2644205729, 0.4761393229", \
+                        "0.0527018229, 0.2066080729, 0.4183268229", \
+                        "0.0425455729, 0.2011393229, 0.4136393229");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0866536458, 0.1186848958, 0.1429036458, 0.1600911458, 0.1725911458, 0.1913411458, 0.2030598958, 0.2100911458, 0.2147786458", \
+                        "0.0569661458, 0.0903157552, 0.1129720052, 0.1295247396, 0.1420247396, 0.1597981771, 0.1707356771, 0.1775716146, 0.1806966146", \
+                        "0.0569661458, 0.0874348958, 0.1091145833, 0.1247395833, 0.1372395833, 0.1536458333, 0.1638020833, 0.1700520833, 0.1723958333", \
+                        "0.0725911458, 0.1022786458, 0.1225911458, 0.1374348958, 0.1483723958, 0.1647786458, 0.1741536458, 0.1796223958, 0.1819661458", \
+                        "0.1819661458, 0.2093098958, 0.2288411458, 0.2436848958, 0.2538411458, 0.2694661458, 0.2796223958, 0.2843098958, 0.2858723958");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.1024739583, -0.2516927083, -0.4501302083", \
+                        "-0.0376302083, -0.1930989583, -0.4055989583", \
+                        "-0.0282552083, -0.1884114583, -0.4024739583");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.0386718750, -0.1207031250, -0.1519531250", \
+                        "-0.0394531250, -0.1003906250, -0.1214843750", \
+                        "-0.0996093750, -0.1550781250, -0.1691406250");
+                }
+            }
+        }
+        pin ("GCLK") {
+            direction : "output";
+            clock_gate_out_pin : "true";
+            max_capacitance : 0.1529030000;
+            state_function : "(CLK*M0)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0652487848, 0.0707465152, 0.0813303277, 0.1021934103, 0.1487258034, 0.2654190267, 0.5674249260", \
+                        "0.0707673047, 0.0762610760, 0.0867990304, 0.1076698746, 0.1541994014, 0.2708856164, 0.5728878370", \
+                        "0.0841861608, 0.0896729336, 0.1002151187, 0.1210545008, 0.1675525904, 0.2842290790, 0.5862327676", \
+                        "0.1160374526, 0.1214727900, 0.1320041490, 0.1529723519, 0.1995746223, 0.3158393745, 0.6178297409", \
+                        "0.1771325954, 0.1836717354, 0.1954433540, 0.2176581194, 0.2653253932, 0.3833177200, 0.6834505929", \
+                        "0.2745583794, 0.2833841732, 0.2985436780, 0.3239192577, 0.3737222479, 0.4922429153, 0.7899752788", \
+                        "0.4313908128, 0.4434299554, 0.4639304895, 0.4963497162, 0.5511376469, 0.6708268947, 0.9751611337");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0619089897, 0.0701067550, 0.0879191901, 0.1293758391, 0.2330117505, 0.4998685556, 1.1916743994", \
+                        "0.0656602252, 0.0738769090, 0.0917188092, 0.1331473586, 0.2367996747, 0.5036620125, 1.1954617385", \
+                        "0.0735253951, 0.0817293088, 0.0995056644, 0.1410244516, 0.2447556713, 0.5116694226, 1.2034843958", \
+                        "0.0900665208, 0.0984870630, 0.1164143356, 0.1578639359, 0.2617673637, 0.5291629532, 1.2210821516", \
+                        "0.1154480641, 0.1245357567, 0.1431861423, 0.1850785814, 0.2893920773, 0.5571167331, 1.2499376623", \
+                        "0.1429223639, 0.1539379342, 0.1745677443, 0.2174436630, 0.3216946698, 0.5904266212, 1.2784774776", \
+                        "0.1522663696, 0.1671836275, 0.1934160394, 0.2401584025, 0.3447412672, 0.6126816093, 1.3060876311");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0117800941, 0.0154926262, 0.0240813815, 0.0453506045, 0.1017988372, 0.2535367474, 0.6504697261", \
+                        "0.0118278710, 0.0156246122, 0.0243579110, 0.0454805352, 0.1018462127, 0.2535531708, 0.6504728274", \
+                        "0.0118374623, 0.0156660839, 0.0244703881, 0.0460247756, 0.1020210987, 0.2536098289, 0.6504995186", \
+                        "0.0119959380, 0.0157128513, 0.0243995282, 0.0461103473, 0.1022947449, 0.2539698534, 0.6506739531", \
+                        "0.0163359562, 0.0199512703, 0.0281412686, 0.0482515349, 0.1043065700, 0.2551871687, 0.6517935631", \
+                        "0.0245516680, 0.0288967392, 0.0369538385, 0.0554988963, 0.1080827649, 0.2575762406, 0.6541726727", \
+                        "0.0372918528, 0.0429987751, 0.0528029061, 0.0709409321, 0.1181403491, 0.2623722875, 0.6536218438");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0165550939, 0.0244874581, 0.0450004007, 0.0999925957, 0.2458256939, 0.6256168246, 1.6114687013", \
+                        "0.0165321439, 0.0246134709, 0.0451066406, 0.1000317652, 0.2458360422, 0.6256169919, 1.6114711635", \
+                        "0.0166582529, 0.0246337804, 0.0450762795, 0.1001374649, 0.2459158032, 0.6256515229, 1.6114662878", \
+                        "0.0176167605, 0.0255770450, 0.0456948200, 0.1003285490, 0.2460354392, 0.6258034537, 1.6115267852", \
+                        "0.0202849799, 0.0280834130, 0.0477830895, 0.1014554281, 0.2464094241, 0.6262696148, 1.6119331833", \
+                        "0.0270274284, 0.0344896474, 0.0527472575, 0.1038250293, 0.2474565801, 0.6271326831, 1.6129044557", \
+                        "0.0390594940, 0.0481228914, 0.0655365517, 0.1111163355, 0.2494000653, 0.6274157448, 1.6135001674");
+                }
+            }
+        }
+        pin ("M0") {
+            direction : "internal";
+            internal_node : "M0";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+}

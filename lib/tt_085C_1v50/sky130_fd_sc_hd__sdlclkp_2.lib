@@ -1,0 +1,328 @@
+library ("sky130_fd_sc_hd__tt_085C_1v50") {
+    /*
+     * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
+     * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
+     * A delay arc with several side states takes, in each entry of each table, the slowest of them.
+     * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
+     *   rising before the edge must give a whole GCLK pulse (GCLK 50% within 1.10x the CLK->GCLK
+     *   delay with the enable held high, not back through 50%, within 10% of the rail at the end);
+     *   falling, no GCLK above 10% of the swing. Hold keeps the pulse the old enable chose.
+     * min_pulse_width of CLK: high, the enable high, a whole GCLK pulse that ends low; low, the
+     *   enable changed while CLK is high, the latch takes it (a whole GCLK pulse after CLK rises, or
+     *   none above 10% of the swing); both with the ramp bound below.
+     *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
+     *   the value.
+     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
+     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
+     * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
+     *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     */
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "tt_085C_1v50";
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.5000000000);
+    voltage_map("LOWLVPWR", 1.5000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.5000000000);
+    voltage_map("VPWR", 1.5000000000);
+    voltage_map("VPWRIN", 1.5000000000);
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 85.0000000000;
+    nom_voltage : 1.5000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    operating_conditions ("tt_085C_1v50") {
+        voltage : 1.5000000000;
+        process : 1.0000000000;
+        temperature : 85.0000000000;
+        tree_type : "balanced_tree";
+    }
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666667", \
+            "0.0000000000, 0.0192088333, 0.0384176667", \
+            "0.0000000000, 0.0442774167, 0.0885548333", \
+            "0.0000000000, 0.1020620833, 0.2041241667", \
+            "0.0000000000, 0.2352590000, 0.4705180000", \
+            "0.0000000000, 0.4166666667, 0.8333333333", \
+            "0.0000000000, 0.5422856667, 1.0845713333", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    cell ("sky130_fd_sc_hd__sdlclkp_2") {
+        area : 20.0192000000;
+        cell_footprint : "sky130_fd_sc_hd__sdlclkp";
+        clock_gating_integrated_cell : "latch_posedge_precontrol";
+        driver_waveform_fall : "ramp";
+        driver_waveform_rise : "ramp";
+        statetable ("CLK GATE SCE","M0") {
+            table : "L L L : - : L,L L H : - : H,L H L : - : H,L H H : - : H,H - - : - : N";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            clock_gate_clock_pin : "true";
+            capacitance : 0.0023661538;
+            rise_capacitance : 0.0024476826;
+            fall_capacitance : 0.0022846249;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "GCLK";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1160546875, 0.5000000000, 1.5000000000");
+                    values("0.1934244792, 0.2061197917, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0855859375, 0.1014062500, 0.5000000000, 1.5000000000");
+                    values("0.1426432292, 0.1690104167, 0.1768229167, 0.8333333333, 2.5000000000");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : "input";
+            clock : "false";
+            clock_gate_enable_pin : "true";
+            capacitance : 0.0011370364;
+            rise_capacitance : 0.0012569813;
+            fall_capacitance : 0.0010170914;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3882649740, 0.5468587240, 0.6734212240", \
+                        "0.1398274740, 0.1873860677, 0.2405110677, 0.3420735677, 0.5019368490, 0.6284993490", \
+                        "0.1140462240, 0.1609212240, 0.2136555990, 0.3159993490, 0.4753743490, 0.6019368490", \
+                        "0.0929524740, 0.1403157552, 0.1934407552, 0.2950032552, 0.4550618490, 0.5824055990", \
+                        "0.0757649740, 0.1234212240, 0.1765462240, 0.2781087240, 0.4374837240, 0.5648274740", \
+                        "0.0476399740, 0.0961751302, 0.1493001302, 0.2500813802, 0.4089680990, 0.5370930990", \
+                        "0.0265462240, 0.0749837240, 0.1277180990, 0.2277180990, 0.3872884115, 0.5152180990", \
+                        "0.0093587240, 0.0576985677, 0.1108235677, 0.2100423177, 0.3693196615, 0.4966634115", \
+                        "-0.0047037760, 0.0437337240, 0.0968587240, 0.1960774740, 0.3538899740, 0.4820149740");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1162760417, 0.2022135417, 0.2608072917, 0.3451822917, 0.4061197917", \
+                        "0.0467447917, 0.1295572917, 0.1858072917, 0.2668619792, 0.3254557292", \
+                        "0.0287760417, 0.1100260417, 0.1623697917, 0.2389322917, 0.2944010417", \
+                        "0.0248697917, 0.1037760417, 0.1537760417, 0.2264322917, 0.2787760417");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1446289062, -0.1915039062, -0.2438476562, -0.3399414062, -0.4844726562, -0.5930664063", \
+                        "-0.1125976562, -0.1597167969, -0.2128417969, -0.3104980469, -0.4604980469, -0.5753417969", \
+                        "-0.0922851562, -0.1399414062, -0.1924804687, -0.2924804687, -0.4448242188, -0.5651367187", \
+                        "-0.0610351562, -0.1086914062, -0.1618164062, -0.2618164062, -0.4172851563, -0.5407226563", \
+                        "-0.0172851562, -0.0657226562, -0.1194335937, -0.2186523437, -0.3750976562, -0.5008789062", \
+                        "0.0116210938, -0.0375976562, -0.0907226562, -0.1883789062, -0.3454101562, -0.4719726562");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0512044271, -0.1363606771, -0.1660481771, -0.1918294271, -0.2699544271, -0.3238606771", \
+                        "-0.0183919271, -0.0980794271, -0.1258138021, -0.1484700521, -0.2211263021, -0.2719075521", \
+                        "-0.0058919271, -0.0847981771, -0.1113606771, -0.1340169271, -0.2035481771, -0.2535481771", \
+                        "0.0050455729, -0.0732747396, -0.0990559896, -0.1209309896, -0.1885091146, -0.2373372396", \
+                        "0.0066080729, -0.0715169271, -0.0968098958, -0.1186848958, -0.1858723958, -0.2343098958", \
+                        "0.0058268229, -0.0715169271, -0.0965169271, -0.1183919271, -0.1847981771, -0.2324544271");
+                }
+            }
+        }
+        pin ("SCE") {
+            direction : "input";
+            clock : "false";
+            clock_gate_test_pin : "true";
+            capacitance : 0.0011799153;
+            rise_capacitance : 0.0012320131;
+            fall_capacitance : 0.0011278175;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1605794271, -0.3488606771, -0.4879231771, -0.5972981771", \
+                        "-0.1082356771, -0.3004231771, -0.4478841146, -0.5650716146", \
+                        "-0.0769856771, -0.2699544271, -0.4207356771, -0.5410481771", \
+                        "-0.0340169271, -0.2269856771, -0.3801106771, -0.5027669271", \
+                        "-0.0043294271, -0.1980794271, -0.3512044271, -0.4738606771");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0574707031, -0.1473144531, -0.1809082031, -0.2090332031, -0.2957519531, -0.3582519531", \
+                        "-0.0246582031, -0.1107910156, -0.1404785156, -0.1670410156, -0.2482910156, -0.3068847656", \
+                        "-0.0121582031, -0.0973144531, -0.1270019531, -0.1520019531, -0.2316894531, -0.2895019531", \
+                        "-0.0051269531, -0.0902832031, -0.1193847656, -0.1443847656, -0.2221191406, -0.2791503906", \
+                        "-0.0012207031, -0.0855957031, -0.1152832031, -0.1395019531, -0.2164550781, -0.2730957031", \
+                        "0.0003417969, -0.0840332031, -0.1131347656, -0.1381347656, -0.2139160156, -0.2701660156", \
+                        "-0.0004394531, -0.0840332031, -0.1129394531, -0.1371582031, -0.2137207031, -0.2684082031");
+                }
+            }
+        }
+        pin ("GCLK") {
+            direction : "output";
+            clock_gate_out_pin : "true";
+            max_capacitance : 0.3012180000;
+            state_function : "(CLK*M0)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014530800, 0.0042228600, 0.0122723000, 0.0356652000, 0.1036480000, 0.3012180000");
+                    values("0.1220690991, 0.1287786042, 0.1427775035, 0.1704135184, 0.2296468310, 0.3822633031, 0.8194348350", \
+                        "0.1279862753, 0.1346702351, 0.1486821996, 0.1763377507, 0.2355792904, 0.3881882479, 0.8253502332", \
+                        "0.1422326073, 0.1489014405, 0.1628487599, 0.1903873315, 0.2496353381, 0.4022268438, 0.8393820154", \
+                        "0.1756189602, 0.1822998868, 0.1962375949, 0.2238273533, 0.2828950647, 0.4354112278, 0.8725460908", \
+                        "0.2534448878, 0.2601056251, 0.2740281312, 0.3016547107, 0.3610962804, 0.5128148010, 0.9497072867", \
+                        "0.4004234749, 0.4090985804, 0.4262359330, 0.4575938103, 0.5204591416, 0.6753402043, 1.1086116882", \
+                        "0.6307453614, 0.6430670528, 0.6669423670, 0.7078096845, 0.7796723660, 0.9391176942, 1.3812858052");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014530800, 0.0042228600, 0.0122723000, 0.0356652000, 0.1036480000, 0.3012180000");
+                    values("0.1154688650, 0.1246410423, 0.1449251046, 0.1903062763, 0.3057960609, 0.6328114176, 1.5803359949", \
+                        "0.1206283202, 0.1297875188, 0.1500680723, 0.1954499216, 0.3109519162, 0.6379676608, 1.5854790740", \
+                        "0.1309464972, 0.1401363593, 0.1604548281, 0.2059027128, 0.3213710088, 0.6483908236, 1.5958953096", \
+                        "0.1542677871, 0.1634207383, 0.1836774664, 0.2290863361, 0.3448750411, 0.6718392264, 1.6193703229", \
+                        "0.2049022752, 0.2145044243, 0.2353583800, 0.2810540769, 0.3966066452, 0.7241508637, 1.6716900855", \
+                        "0.2918153051, 0.3029009052, 0.3260828448, 0.3743250553, 0.4912666709, 0.8192945981, 1.7659679691", \
+                        "0.4189947514, 0.4337425402, 0.4627815751, 0.5169969806, 0.6366607217, 0.9647723378, 1.9176461974");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014530800, 0.0042228600, 0.0122723000, 0.0356652000, 0.1036480000, 0.3012180000");
+                    values("0.0210173864, 0.0249394168, 0.0342287703, 0.0573877034, 0.1215883721, 0.3167561340, 0.8984912887", \
+                        "0.0211573017, 0.0251186370, 0.0343836770, 0.0574953904, 0.1216151916, 0.3167688852, 0.8984957013", \
+                        "0.0211208496, 0.0251991315, 0.0345605542, 0.0579298539, 0.1218458222, 0.3168130782, 0.8985069652", \
+                        "0.0212269977, 0.0251058934, 0.0345766153, 0.0584021719, 0.1233097753, 0.3169065775, 0.8986341063", \
+                        "0.0215692124, 0.0255263798, 0.0351764373, 0.0586400569, 0.1223362371, 0.3192822933, 0.8992214743", \
+                        "0.0322403871, 0.0362700029, 0.0453345544, 0.0673379516, 0.1287383958, 0.3209156017, 0.9030690380", \
+                        "0.0526178316, 0.0576257533, 0.0681418415, 0.0894642127, 0.1461400628, 0.3303236436, 0.9048140951");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014530800, 0.0042228600, 0.0122723000, 0.0356652000, 0.1036480000, 0.3012180000");
+                    values("0.0257485391, 0.0328584027, 0.0513610830, 0.1028790019, 0.2586796371, 0.7225332420, 2.0734407412", \
+                        "0.0259582847, 0.0329855106, 0.0515006107, 0.1029123177, 0.2586910904, 0.7225332227, 2.0734426200", \
+                        "0.0257997496, 0.0330379875, 0.0516718182, 0.1030104687, 0.2587446974, 0.7225599833, 2.0734501867", \
+                        "0.0258153299, 0.0329671522, 0.0515299698, 0.1032877174, 0.2591325576, 0.7227035277, 2.0734669986", \
+                        "0.0281647833, 0.0353105530, 0.0534914449, 0.1040986555, 0.2589683193, 0.7233665277, 2.0737655936", \
+                        "0.0347810595, 0.0418398500, 0.0599208714, 0.1093248537, 0.2614825651, 0.7237261006, 2.0744469227", \
+                        "0.0506459015, 0.0586989031, 0.0759462337, 0.1213507962, 0.2668253494, 0.7257954313, 2.0768752944");
+                }
+            }
+        }
+        pin ("M0") {
+            direction : "internal";
+            internal_node : "M0";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+}

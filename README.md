@@ -5,7 +5,8 @@ own ngspice runs (libngspice's shared API), and writes Liberty (NLDM) that OpenS
 It follows the Memory Characterization Flow of the report on SRAM memory characterisation (cell
 list, PVT list, measure scripts, deck templates, a work folder a worker, a result database).
 
-Today it characterises `sky130_fd_sc_hd__dlxtp_1` (the register file's read-side latch) at the three
+Today it characterises `sky130_fd_sc_hd__dlxtp_1` (the register file's read-side latch) and the
+per-row clock gates `sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_2` at the three
 corners that the locked sign-off limits name: `tt_025C_1v80` (shipped by the kit, run for
 correlation), `tt_085C_1v50` and `ss_125C_1v60` (not shipped). What is not built yet is listed, with
 its reason, in `signoff/pending`.
@@ -88,15 +89,16 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 
 | folder | holds |
 |---|---|
-| `src/kit/` | Liberty reader, shipped-corner scan, LEF size |
+| `src/kit/` | Liberty reader, statetable, shipped-corner scan, LEF size |
 | `src/config/` | cell list, PVT list and cell declarations (TOML) |
 | `src/spice/` | the ngspice session: load once, alter, tran, vectors, convergence |
-| `src/bench/` | deck rendering, stimuli, cached point runner; one file a bench kind (`delay`, `constraint`, `pulse`, `capacitance`) beside the shared `common` part; `characterise` runs a cell |
+| `src/bench/` | deck rendering, stimuli, cached point runner; one file a bench kind (`delay`, `constraint`, `pulse`, `capacitance`, `gating`) beside the shared `common` part; `characterise` runs a cell |
 | `src/measure/`, `src/search/` | crossings, delay, slew, glitch, charge; bisection for constraints |
 | `src/resultdb/` | SQLite result files, cache key |
 | `src/liberty/` | the Liberty writer and merge |
 | `src/report/`, `src/app/` | reports; the `decor` command |
 | `templates/` | SPICE deck templates |
+| `sta/` | OpenSTA Tcl: `clock_gating.tcl` finds the gating checks of a written clock gate driving a flop's clock |
 | `config/` | `cells.toml`, `corners.toml`, `cells/<cell>.toml` |
 | `signoff/` | sign-off configuration, the locked limits' copy, `pending` |
 | `tests/` | unit tests; `cases/` own inputs; `fixtures/` files from elsewhere; `faults/` planted patches |
@@ -110,5 +112,20 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 Delay 50% to 50%, slew 20% to 80%, inputs as straight rail-to-rail ramps of slew / 0.6. Constraints
 by bisection to 1 ps with a watched output: setup against GATE's closing edge (Q takes the new value
 within 1.10x its delay and keeps it), hold (Q keeps its old value, no glitch above 10% of the swing),
-GATE min_pulse_width with the ramp bound (slew / 0.6). The Liberty header comment states the
-criteria of each file.
+GATE min_pulse_width with the ramp bound (slew / 0.6). Clock gates, against CLK's rising edge (which
+closes their latch), by data edge: an enable that rises before the edge must give a whole GCLK pulse
+(GCLK within 1.10x the CLK->GCLK delay with the enable held high, never back through 50%, within 10%
+of the rail at the end of the window), one that falls must give no GCLK above 10% of the swing; hold
+keeps the pulse that the old enable chose. CLK min_pulse_width of a clock gate, high (the enable
+high: a whole GCLK pulse that ends low) and low (the enable changed while CLK is high: the latch
+takes it during the low pulse); CLK->GCLK in the slowest state of the enables that lets GCLK follow
+CLK (sdlclkp_2: each entry the slowest of GATE, SCE and both). The Liberty header comment states
+the criteria of each file.
+
+OpenSTA reads a written clock gate as one: `sta/clock_gating.tcl` (run by the test
+`StaGating.*`) times a gate driving a flop's clock and finds "clock gating-check end-point" setup
+and hold checks at the written table's values. When the project's file and the kit's library both
+hold the gate, OpenSTA 3.1.0 links the cell of the library read first but took the checks' values
+from the cell of the one read last (seen on a made-up gate cell); the script reads the kit's library
+first and the project's file last, moves the gate instance onto the project's cell and checks
+which file the instance's cell came from.

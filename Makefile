@@ -49,7 +49,10 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(co
 $(BUILD)/lib/%.lib: $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).done)
 	$(DECOR) lib --corner $* -o $@ $(wildcard $(BUILD)/cells/$*/*.lib)
 
-libs: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+# workers in the cell list's order, each cell at every corner, then each corner's library: the
+# list puts the longest cells first, so that no long worker starts last
+DONE = $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/cells/$(corner)/$(cell).done))
+libs: $(DONE) $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 	@for c in $(CORNERS); do for m in $(BUILD)/cells/$$c/*.missing; do [ -f $$m ] && cat $$m; done; done; true
 
 # One (cell, corner) and its corner's library: what a planted fault's build remakes. Prints the

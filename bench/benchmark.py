@@ -791,10 +791,10 @@ def main():
         return pr
 
     def spans(pr):
-        # make: one worker a (cell, corner); make verify: one `decor verify` a corner's library, after make
-        vw = {c: worker_secs(sum(pr[(x, c)]["vsim"] for x in SPEC_CELLS),
-                             sum(pr[(x, c)]["vruns"] for x in SPEC_CELLS))
-              for c in pcorners if any(pr[(x, c)]["vruns"] for x in SPEC_CELLS)}
+        # make: one worker a (cell, corner); make verify: one `decor verify --cell` a (cell, corner),
+        # after make
+        vw = {(x, c): worker_secs(pr[(x, c)]["vsim"], pr[(x, c)]["vruns"])
+              for x in SPEC_CELLS for c in pcorners if pr[(x, c)]["vruns"]}
         cm = lpt_makespan([v["total"] for v in pr.values()], ncores)
         vm = lpt_makespan(list(vw.values()), ncores) if vw else 0.0
         return vw, cm, vm
@@ -825,8 +825,7 @@ def main():
 
     def scaled(fac):
         cm = lpt_makespan([v["total"] + (fac - 1) * sum(v["sim"].values()) for v in proj.values()], ncores)
-        vm = lpt_makespan([t + (fac - 1) * sum(proj[(x, c)]["vsim"] for x in SPEC_CELLS)
-                           for c, t in vworkers.items()], ncores) if vworkers else 0.0
+        vm = lpt_makespan([t + (fac - 1) * proj[k]["vsim"] for k, t in vworkers.items()], ncores) if vworkers else 0.0
         return cm + vm
 
     def char_sum(cell, c):
@@ -1169,8 +1168,8 @@ def main():
     w(f"A worker's minutes are its runs' simulator seconds (measured rows: the stored sum; projected "
       f"rows: runs times {short(src)}'s mean seconds per kind at the corner), plus "
       f"{per_run_over * 1000:.1f} ms a run of loop overhead, plus {fixed:.1f} s a session ({fixed_src}); "
-      f"a session restarts after {restart_after} points. `make verify` runs one `decor verify` a "
-      f"corner's library after `make`: its runs are costed as {len(vworkers)} workers of one session each.")
+      f"a session restarts after {restart_after} points. `make verify` runs one `decor verify --cell` a "
+      f"(cell, corner) after `make`: its runs are costed as {len(vworkers)} workers of one session each.")
     cmp_ = []
     for cell in meas_spec:
         for c in pcorners:
@@ -1304,7 +1303,8 @@ def main():
         raw = dict(run_id=bench_run_id, make_run_id=make_id,
                    runs={x: {c: {k: v for k, v in r.items() if k != "db"} for c, r in cr.items()}
                          for x, cr in runs.items()},
-                   projection={f"{x}|{c}": v for (x, c), v in proj.items()}, verify_workers=vworkers,
+                   projection={f"{x}|{c}": v for (x, c), v in proj.items()},
+                   verify_workers={f"{x}|{c}": v for (x, c), v in vworkers.items()},
                    makespan=makespan, char_makespan=char_make, verify_makespan=ver_make,
                    ideal=ideal, factors=factors,
                    replay={k: {m: {x: y for x, y in v[m].items() if x not in ("stdout", "stderr")}

@@ -65,8 +65,12 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        the written group (related_pin, timing_type, ``when``, the latch group; for a clock gate
        the roles of its pins and its statetable, which give the side states of CLK->GCLK and the
        side pins under which each enable decides), never from the declarations, in run folders of
-       its own (``src/app/verify.cpp``, ``src/kit/statetable.cpp``).
-     - ``WrittenArcs.*``, ``Statetable.*``, ``Verify.*``; ``make verify`` in ``.ci/run``. The SCE fault: pending
+       its own (``src/app/verify.cpp``, ``src/kit/statetable.cpp``). A merged library holds several
+       cells: each cell's bench load comes from its own part of the header comment (the first
+       cell's was read for all before), and ``make verify`` runs one process a (cell, corner), since
+       a runner whose circuit is not the one loaded in the process now loads its own.
+     - ``WrittenArcs.*``, ``Statetable.*``, ``Verify.*``, ``VerifyComment.*``,
+       ``RunnerCells.EachRunnerLoadsItsOwnCircuit``; ``make verify`` in ``.ci/run``. The SCE fault: pending
        (``notbuilt:fault:sce_when_inverted``)
    * - R5
      - Every shipped hd file says ``process : 1.0``; ss 1.60 V 100 C would miss ss_100C_1v60 and
@@ -91,10 +95,15 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - About 19,000 runs at 0.4 s on 2 cores: CI over 60 minutes.
      - high
      - Counted run table and 2-core benchmark; 45-minute budget; CI's set a fixed named list.
+       Brackets seeded from the entries before them on the grid (extrapolated along the row, 50 ps
+       half width) and, at an unseen point, from the table's own value (25 ps half width): one run
+       of dlxtp_1 and of dlclkp_1 at tt_025C_1v80 took 10% fewer runs (2945 to 2639, 1714 to 1544)
+       with the same refinement and values within 0.69 ps.
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
+       ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
-       six-cell projection is 57.0 min on 2 cores against the library's 25 min (benchmark run
-       ``2026-12-21T01:02:22Z-72155deee5e7-8cores``, the latch and both clock gates at their own
+       six-cell projection is 59.4 min on 2 cores against the library's 25 min (benchmark run
+       ``2026-12-21T01:43:36Z-97fe2f329048-8cores``, the latch and both clock gates at their own
        counts): pending as ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -181,18 +181,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1709635417, 0.3295572917, 0.5483072917", \
-                        "0.0498697917, 0.2084635417, 0.4256510417", \
-                        "-0.0649739583, 0.1006510417, 0.3186197917");
+                    values("0.1709635417, 0.3295572917, 0.5485305060", \
+                        "0.0498697917, 0.2084635417, 0.4258742560", \
+                        "-0.0644478104, 0.1003959396, 0.3188430060");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1424804688, 0.1838867188, 0.2221679688, 0.2557617188, 0.2846679688, 0.3768554688, 0.4440429688", \
-                        "0.0948242188, 0.1366210938, 0.1756835938, 0.2088867188, 0.2377929688, 0.3299804688, 0.3963867188", \
-                        "0.0737304688, 0.1151367188, 0.1518554688, 0.1831054688, 0.2112304688, 0.3004882813, 0.3661132813", \
-                        "0.0596679688, 0.1002929688, 0.1338867188, 0.1627929688, 0.1893554688, 0.2745117188, 0.3370117188", \
-                        "0.0706054688, 0.1088867188, 0.1409179688, 0.1682617188, 0.1916992188, 0.2698242188, 0.3291992188");
+                    values("0.1424804688, 0.1838867188, 0.2221679688, 0.2557617188, 0.2846679688, 0.3762814892, 0.4435965402", \
+                        "0.0948242188, 0.1366210938, 0.1760742188, 0.2088867188, 0.2377929688, 0.3299964126, 0.3964186065", \
+                        "0.0737304688, 0.1147460938, 0.1518554688, 0.1834960938, 0.2112304688, 0.3003328284, 0.3659976881", \
+                        "0.0596679688, 0.0999023438, 0.1338867188, 0.1631835938, 0.1893554688, 0.2744319994, 0.3368363361", \
+                        "0.0703503667, 0.1090222417, 0.1406628667, 0.1676159917, 0.1914441167, 0.2700793208, 0.3291992188");
                 }
             }
             timing () {
@@ -201,16 +201,16 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1514648437, -0.3077148437, -0.5131835938", \
-                        "-0.0288085937, -0.1897460937, -0.4061523437", \
-                        "0.0829101563, -0.0842773437, -0.3022460937");
+                    values("-0.1514648437, -0.3077148437, -0.5133111448", \
+                        "-0.0288085937, -0.1897460937, -0.4056899713", \
+                        "0.0832290338, -0.0839584662, -0.3017199458");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0705729167, -0.2096354167, -0.3565104167", \
-                        "-0.0268229167, -0.1447916667, -0.2752604167", \
-                        "-0.0174479167, -0.1291666667, -0.2440104167");
+                    values("-0.0705729167, -0.2096354167, -0.3567176871", \
+                        "-0.0268229167, -0.1447916667, -0.2746067177", \
+                        "-0.0172247024, -0.1297247024, -0.2444727891");
                 }
             }
         }

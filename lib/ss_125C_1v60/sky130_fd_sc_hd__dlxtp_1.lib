@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T22:30:37Z-b8b735544f17-6cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -153,19 +153,19 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0860839844, 0.2478027344, 0.4173339844", \
-                        "-0.0959472656, 0.0665527344, 0.2337402344", \
-                        "-0.2748535156, -0.1139160156, 0.0501464844");
+                    values("0.0860839844, 0.2478027344, 0.4169034997", \
+                        "-0.0959472656, 0.0665527344, 0.2333416374", \
+                        "-0.2744708626, -0.1135333626, 0.0500667650");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2284993490, 0.2972493490, 0.3183430990, 0.3347493490, 0.3824055990, 0.3995930990, 0.4136555990", \
-                        "0.1847493490, 0.2542805990, 0.2743977865, 0.2908040365, 0.3392415365, 0.3560384115, 0.3701009115", \
-                        "0.1644368490, 0.2327962240, 0.2538899740, 0.2702962240, 0.3171712240, 0.3343587240, 0.3484212240", \
-                        "0.1495930990, 0.2167805990, 0.2363118490, 0.2527180990, 0.2980305990, 0.3136555990, 0.3269368490", \
-                        "0.1519368490, 0.2148274740, 0.2327962240, 0.2476399740, 0.2892415365, 0.3040852865, 0.3158040365", \
-                        "0.1636555990, 0.2214680990, 0.2386555990, 0.2527180990, 0.2909993490, 0.3042805990, 0.3152180990");
+                    values("0.2284993490, 0.2972493490, 0.3183430990, 0.3347493490, 0.3823737112, 0.3991546423, 0.4133048337", \
+                        "0.1847493490, 0.2542805990, 0.2743001302, 0.2911946615, 0.3390581819, 0.3560314360, 0.3698796902", \
+                        "0.1644368490, 0.2327962240, 0.2536946615, 0.2699055990, 0.3171592661, 0.3345360996, 0.3487879331", \
+                        "0.1495930990, 0.2171712240, 0.2368977865, 0.2527180990, 0.2979189918, 0.3142694382, 0.3272397826", \
+                        "0.1521122316, 0.2147796423, 0.2328320977, 0.2477595530, 0.2892016768, 0.3036727386, 0.3158000505", \
+                        "0.1635599357, 0.2215398464, 0.2388110518, 0.2526224357, 0.2910562914, 0.3040232192, 0.3148513898");
                 }
             }
             timing () {
@@ -174,19 +174,19 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0667154948, -0.2339029948, -0.4065592448", \
-                        "0.1082845052, -0.0565592448, -0.2253092448", \
-                        "0.2856282552, 0.1223470052, -0.0432779948");
+                    values("-0.0667154948, -0.2339029948, -0.4063519744", \
+                        "0.1082845052, -0.0565592448, -0.2257875611", \
+                        "0.2857398624, 0.1216773624, -0.0428315662");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("-0.2131184896, -0.2842122396, -0.3217122396, -0.3701497396, -0.3873372396, -0.4021809896", \
-                        "-0.1685872396, -0.2396809896, -0.2779622396, -0.3263997396, -0.3435872396, -0.3584309896", \
-                        "-0.1451497396, -0.2158528646, -0.2541341146, -0.3025716146, -0.3197591146, -0.3338216146", \
-                        "-0.1209309896, -0.1920247396, -0.2295247396, -0.2763997396, -0.2928059896, -0.3068684896", \
-                        "-0.0920247396, -0.1629231771, -0.1996419271, -0.2459309896, -0.2623372396, -0.2748372396", \
-                        "-0.0670247396, -0.1381184896, -0.1748372396, -0.2217122396, -0.2373372396, -0.2506184896");
+                    values("-0.2131184896, -0.2842122396, -0.3217122396, -0.3701178518, -0.3872894080, -0.4019258875", \
+                        "-0.1685872396, -0.2396809896, -0.2779622396, -0.3263997396, -0.3435174851, -0.3582914807", \
+                        "-0.1451497396, -0.2158528646, -0.2537434896, -0.3024440636, -0.3197631006, -0.3339571375", \
+                        "-0.1209309896, -0.1916341146, -0.2295247396, -0.2763837957, -0.2927820738, -0.3066133875", \
+                        "-0.0918174692, -0.1629949245, -0.1997973799, -0.2458672141, -0.2618708812, -0.2755307983", \
+                        "-0.0671682345, -0.1383456898, -0.1749807345, -0.2216211317, -0.2371288303, -0.2504749947");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -21,6 +21,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: SCE/CLK/setup_rising (fall_constraint worst 9.4 ps between grid points after refinement).
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint worst 16.1 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -169,22 +171,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1965983073, 0.2419108073, 0.2926920573, 0.3880045573, 0.5356608073, 0.6528483073", \
-                        "0.1473795573, 0.1928385417, 0.2436197917, 0.3397135417, 0.4884928385, 0.6064615885", \
-                        "0.1176920573, 0.1637858073, 0.2143717448, 0.3112467448, 0.4594889323, 0.5768717448", \
-                        "0.0950358073, 0.1412760417, 0.1928385417, 0.2889322917, 0.4369303385, 0.5541178385", \
-                        "0.0770670573, 0.1231608073, 0.1747233073, 0.2708170573, 0.4184733073, 0.5356608073", \
-                        "0.0239420573, 0.0700358073, 0.1212076823, 0.2157389323, 0.3635904948, 0.4807779948", \
-                        "-0.0112141927, 0.0356608073, 0.0864420573, 0.1794108073, 0.3262858073, 0.4434733073");
+                    values("0.1965983073, 0.2419108073, 0.2926920573, 0.3880045573, 0.5356448634, 0.6528483073", \
+                        "0.1473795573, 0.1928385417, 0.2437662760, 0.3401529948, 0.4891963621, 0.6062084795", \
+                        "0.1176920573, 0.1631510417, 0.2143717448, 0.3110514323, 0.4595128481, 0.5767561517", \
+                        "0.0950358073, 0.1412272135, 0.1928873698, 0.2891764323, 0.4368765280, 0.5541078736", \
+                        "0.0770670573, 0.1232584635, 0.1745279948, 0.2708170573, 0.4188878481, 0.5357564706", \
+                        "0.0240377206, 0.0700378003, 0.1213073315, 0.2160338940, 0.3637140598, 0.4809254757", \
+                        "-0.0114055192, 0.0353758105, 0.0868366683, 0.1800007308, 0.3263814706, 0.4432819808");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1419108073, 0.1887858073, 0.2278483073, 0.2598795573, 0.2887858073, 0.3786295573, 0.4442545573", \
-                        "0.0934733073, 0.1403971354, 0.1794596354, 0.2119303385, 0.2400553385, 0.3298990885, 0.3963053385", \
-                        "0.0708170573, 0.1176920573, 0.1553873698, 0.1866373698, 0.2131998698, 0.3001139323, 0.3649576823", \
-                        "0.0536295573, 0.0997233073, 0.1356608073, 0.1653483073, 0.1903483073, 0.2723795573, 0.3333170573", \
-                        "0.0473795573, 0.0926920573, 0.1270670573, 0.1559733073, 0.1794108073, 0.2551920573, 0.3122233073");
+                    values("0.1419108073, 0.1887858073, 0.2278483073, 0.2598795573, 0.2887858073, 0.3787730522, 0.4447807053", \
+                        "0.0934733073, 0.1403971354, 0.1795084635, 0.2119791667, 0.2405436198, 0.3305707244, 0.3963790790", \
+                        "0.0708170573, 0.1177408854, 0.1553873698, 0.1860026042, 0.2133951823, 0.3002733711, 0.3644953098", \
+                        "0.0536295573, 0.0997721354, 0.1358561198, 0.1649088542, 0.1903483073, 0.2726506032, 0.3334286644", \
+                        "0.0476824910, 0.0922625691, 0.1275653035, 0.1558367878, 0.1797137410, 0.2556703736, 0.3116652716");
                 }
             }
             timing () {
@@ -193,22 +195,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1543131510, -0.1996256510, -0.2496256510, -0.3418131510, -0.4808756510, -0.5879069010", \
-                        "-0.1168131510, -0.1625162760, -0.2132975260, -0.3070475260, -0.4476725260, -0.5578287760", \
-                        "-0.0933756510, -0.1394694010, -0.1902506510, -0.2855631510, -0.4273600260, -0.5390787760", \
-                        "-0.0597819010, -0.1058756510, -0.1574381510, -0.2519694010, -0.3957194010, -0.5090006510", \
-                        "-0.0136881510, -0.0597819010, -0.1113444010, -0.2050944010, -0.3498209635, -0.4654459635", \
-                        "0.0191243490, -0.0285319010, -0.0785319010, -0.1715006510, -0.3160319010, -0.4324381510");
+                    values("-0.1543131510, -0.1996256510, -0.2496256510, -0.3418131510, -0.4815134061, -0.5877474623", \
+                        "-0.1168131510, -0.1625162760, -0.2129069010, -0.3066569010, -0.4479834317, -0.5572787123", \
+                        "-0.0933756510, -0.1398600260, -0.1902506510, -0.2855631510, -0.4273281383, -0.5394056255", \
+                        "-0.0597819010, -0.1062662760, -0.1574381510, -0.2519694010, -0.3956715694, -0.5090325388", \
+                        "-0.0130982276, -0.0603638526, -0.1113683169, -0.2049509061, -0.3498448794, -0.4650513526", \
+                        "0.0190765173, -0.0281891077, -0.0791935720, -0.1715484827, -0.3162778923, -0.4324540949");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0705729167, -0.1557291667, -0.1869791667, -0.2143229167, -0.2986979167, -0.3596354167", \
-                        "-0.0385416667, -0.1203776042, -0.1486979167, -0.1729166667, -0.2512369792, -0.3082682292", \
-                        "-0.0276041667, -0.1088541667, -0.1361979167, -0.1596354167, -0.2346354167, -0.2901041667", \
-                        "-0.0190104167, -0.0985026042, -0.1258463542, -0.1485026042, -0.2205729167, -0.2735026042", \
-                        "-0.0174479167, -0.0963541667, -0.1237955729, -0.1464518229, -0.2175455729, -0.2698893229", \
-                        "-0.0174479167, -0.0963541667, -0.1229166667, -0.1455729167, -0.2166666667, -0.2682291667");
+                    values("-0.0705729167, -0.1557291667, -0.1873697917, -0.2143229167, -0.2993356718, -0.3592527636", \
+                        "-0.0385416667, -0.1203776042, -0.1486979167, -0.1731119792, -0.2511213861, -0.3080370429", \
+                        "-0.0276041667, -0.1088541667, -0.1361979167, -0.1596354167, -0.2349861820, -0.2900244473", \
+                        "-0.0189147534, -0.0986022534, -0.1259460034, -0.1486022534, -0.2207961310, -0.2737776361", \
+                        "-0.0169137968, -0.0966012968, -0.1239450468, -0.1466012968, -0.2178823873, -0.2704134779", \
+                        "-0.0172565901, -0.0961628401, -0.1231159651, -0.1461628401, -0.2167942177, -0.2686118197");
                 }
             }
         }
@@ -228,21 +230,21 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1714029948, -0.3479654948, -0.4784342448, -0.5792154948", \
-                        "-0.0768717448, -0.2573404948, -0.3948404948, -0.5018717448", \
-                        "-0.0307779948, -0.2112467448, -0.3501139323, -0.4594889323", \
-                        "0.0012532552, -0.1792154948, -0.3174967448, -0.4276529948");
+                    values("-0.1714029948, -0.3479654948, -0.4781313111, -0.5793908774", \
+                        "-0.0768717448, -0.2573404948, -0.3946172805, -0.5022065662", \
+                        "-0.0304112856, -0.2108800356, -0.3501099463, -0.4596523570", \
+                        "0.0012054236, -0.1792633264, -0.3173213621, -0.4272543979");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0785481771, -0.1699544271, -0.2043294271, -0.2347981771, -0.3293294271, -0.3980794271", \
-                        "-0.0465169271, -0.1349934896, -0.1672200521, -0.1945638021, -0.2824544271, -0.3480794271", \
-                        "-0.0355794271, -0.1230794271, -0.1551106771, -0.1816731771, -0.2668294271, -0.3308919271", \
-                        "-0.0301106771, -0.1168294271, -0.1478841146, -0.1744466146, -0.2582356771, -0.3207356771", \
-                        "-0.0269856771, -0.1129231771, -0.1441731771, -0.1707356771, -0.2531575521, -0.3152669271", \
-                        "-0.0254231771, -0.1113606771, -0.1422200521, -0.1687825521, -0.2512044271, -0.3113606771", \
-                        "-0.0254231771, -0.1105794271, -0.1418294271, -0.1683919271, -0.2496419271, -0.3097981771");
+                    values("-0.0785481771, -0.1699544271, -0.2047200521, -0.2347981771, -0.3286597842, -0.3982069781", \
+                        "-0.0465169271, -0.1349934896, -0.1672200521, -0.1947591146, -0.2824145674, -0.3481950202", \
+                        "-0.0355794271, -0.1230794271, -0.1551106771, -0.1816731771, -0.2674352944, -0.3306049373", \
+                        "-0.0298874628, -0.1166062128, -0.1478362830, -0.1751601031, -0.2581240699, -0.3207755368", \
+                        "-0.0268900138, -0.1128275138, -0.1440775138, -0.1706400138, -0.2538630687, -0.3152031516", \
+                        "-0.0254550648, -0.1113925648, -0.1422718697, -0.1684636745, -0.2511605814, -0.3119824883", \
+                        "-0.0252318506, -0.1111693506, -0.1416381006, -0.1682006006, -0.2500564679, -0.3099735597");
                 }
             }
         }

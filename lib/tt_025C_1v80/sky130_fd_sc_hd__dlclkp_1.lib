@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -181,18 +181,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1128580729, 0.2644205729, 0.4761393229", \
-                        "0.0527018229, 0.2066080729, 0.4183268229", \
-                        "0.0425455729, 0.2011393229, 0.4136393229");
+                    values("0.1128580729, 0.2644205729, 0.4760755474", \
+                        "0.0527018229, 0.2066080729, 0.4183587107", \
+                        "0.0432152158, 0.2010277158, 0.4137190423");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0866536458, 0.1186848958, 0.1429036458, 0.1600911458, 0.1725911458, 0.1913411458, 0.2030598958, 0.2100911458, 0.2147786458", \
-                        "0.0569661458, 0.0903157552, 0.1129720052, 0.1295247396, 0.1420247396, 0.1597981771, 0.1707356771, 0.1775716146, 0.1806966146", \
-                        "0.0569661458, 0.0874348958, 0.1091145833, 0.1247395833, 0.1372395833, 0.1536458333, 0.1638020833, 0.1700520833, 0.1723958333", \
-                        "0.0725911458, 0.1022786458, 0.1225911458, 0.1374348958, 0.1483723958, 0.1647786458, 0.1741536458, 0.1796223958, 0.1819661458", \
-                        "0.1819661458, 0.2093098958, 0.2288411458, 0.2436848958, 0.2538411458, 0.2694661458, 0.2796223958, 0.2843098958, 0.2858723958");
+                    values("0.0866536458, 0.1186848958, 0.1429036458, 0.1600911458, 0.1725911458, 0.1910700999, 0.2034903805, 0.2104419111, 0.2143800489", \
+                        "0.0569661458, 0.0903157552, 0.1127278646, 0.1294759115, 0.1423177083, 0.1598300648, 0.1710924213, 0.1775476988, 0.1808779762", \
+                        "0.0569661458, 0.0879720052, 0.1091145833, 0.1247884115, 0.1370442708, 0.1534624787, 0.1636944622, 0.1700201956, 0.1723759035", \
+                        "0.0725911458, 0.1020345052, 0.1223958333, 0.1372884115, 0.1483723958, 0.1647427721, 0.1740420387, 0.1794350553, 0.1819342581", \
+                        "0.1813921662, 0.2092730256, 0.2288531037, 0.2437456819, 0.2540484162, 0.2696056548, 0.2796861713, 0.2842979379, 0.2859202275");
                 }
             }
             timing () {
@@ -201,16 +201,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1024739583, -0.2516927083, -0.4501302083", \
-                        "-0.0376302083, -0.1930989583, -0.4055989583", \
-                        "-0.0282552083, -0.1884114583, -0.4024739583");
+                    values("-0.1024739583, -0.2516927083, -0.4499707696", \
+                        "-0.0376302083, -0.1930989583, -0.4056946216", \
+                        "-0.0279522747, -0.1881085247, -0.4024580145");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0386718750, -0.1207031250, -0.1519531250", \
-                        "-0.0394531250, -0.1003906250, -0.1214843750", \
-                        "-0.0996093750, -0.1550781250, -0.1691406250");
+                    values("-0.0386718750, -0.1207031250, -0.1521763393", \
+                        "-0.0394531250, -0.1003906250, -0.1208466199", \
+                        "-0.0996412628, -0.1551100128, -0.1690927934");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T22:30:37Z-b8b735544f17-6cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -153,22 +153,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.0376627604, 0.1275065104, 0.1853190104, 0.2775065104, 0.3540690104", \
-                        "-0.0146809896, 0.0737955729, 0.1316080729, 0.2222330729, 0.2987955729", \
-                        "-0.0568684896, 0.0316080729, 0.0884440104, 0.1788736979, 0.2546549479", \
-                        "-0.0904622396, -0.0021809896, 0.0548502604, 0.1446940104, 0.2204752604", \
-                        "-0.1193684896, -0.0310872396, 0.0259440104, 0.1150065104, 0.1907877604", \
-                        "-0.2873372396, -0.2006184896, -0.1451497396, -0.0576497396, 0.0157877604");
+                    values("0.0376627604, 0.1275065104, 0.1853190104, 0.2773949033, 0.3538457961", \
+                        "-0.0146809896, 0.0737955729, 0.1318033854, 0.2228429262, 0.2990387170", \
+                        "-0.0568684896, 0.0316080729, 0.0884440104, 0.1787381750, 0.2549698395", \
+                        "-0.0904622396, -0.0021809896, 0.0548502604, 0.1446780665, 0.2204433727", \
+                        "-0.1193684896, -0.0310872396, 0.0259440104, 0.1148470716, 0.1904688829", \
+                        "-0.2867154284, -0.1999966784, -0.1445279284, -0.0580323926, 0.0159631431");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1453287760, 0.1828287760, 0.1914225260, 0.1898600260, 0.1843912760, 0.1773600260", \
-                        "0.1070475260, 0.1445475260, 0.1531412760, 0.1523600260, 0.1463053385, 0.1392740885", \
-                        "0.0882975260, 0.1254069010, 0.1340006510, 0.1324381510, 0.1269694010, 0.1199381510", \
-                        "0.0687662760, 0.1039225260, 0.1117350260, 0.1093912760, 0.1031412760, 0.0961100260", \
-                        "0.0461100260, 0.0785319010, 0.0855631510, 0.0806803385, 0.0752115885, 0.0673990885", \
-                        "0.0289225260, 0.0586100260, 0.0640787760, 0.0586100260, 0.0523600260, 0.0445475260");
+                    values("0.1453287760, 0.1828287760, 0.1914225260, 0.1902107913, 0.1849174240, 0.1776789036", \
+                        "0.1070475260, 0.1445475260, 0.1531412760, 0.1519295413, 0.1464707563, 0.1394494712", \
+                        "0.0882975260, 0.1254069010, 0.1336100260, 0.1325657021, 0.1265747901, 0.1198026281", \
+                        "0.0687662760, 0.1035319010, 0.1117350260, 0.1089448475, 0.1036435082, 0.0963013526", \
+                        "0.0460940822, 0.0785319010, 0.0851884699, 0.0806962824, 0.0753251887, 0.0676103449", \
+                        "0.0289225260, 0.0590165949, 0.0640787760, 0.0587847579, 0.0522314989, 0.0444199750");
                 }
             }
             timing () {
@@ -177,21 +177,21 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2724446615, -0.3497884115", \
-                        "0.0220865885, -0.0679524740, -0.1265462240, -0.2179524740, -0.2952962240", \
-                        "0.0634928385, -0.0259602865, -0.0841634115, -0.1753743490, -0.2511555990", \
-                        "0.0970865885, 0.0066569010, -0.0503743490, -0.1409993490, -0.2167805990", \
-                        "0.1252115885, 0.0353678385, -0.0216634115, -0.1115071615, -0.1872884115", \
-                        "0.2931803385, 0.2048990885, 0.1494303385, 0.0611490885, -0.0130696615");
+                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2723808859, -0.3504421104", \
+                        "0.0220865885, -0.0679524740, -0.1267415365, -0.2185942150, -0.2948218936", \
+                        "0.0634928385, -0.0259602865, -0.0841634115, -0.1754739982, -0.2511595849", \
+                        "0.0970865885, 0.0066569010, -0.0501790365, -0.1411707456, -0.2165374548", \
+                        "0.1252115885, 0.0355631510, -0.0216634115, -0.1113796104, -0.1870333094", \
+                        "0.2932760018, 0.2051900643, 0.1487447518, 0.0614201345, -0.0134044829");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1379231771, -0.1762044271, -0.1847981771, -0.1832356771, -0.1707356771", \
-                        "-0.0762044271, -0.1142903646, -0.1228841146, -0.1213216146, -0.1080403646", \
-                        "-0.0472981771, -0.0847981771, -0.0933919271, -0.0910481771, -0.0769856771", \
-                        "-0.0012044271, -0.0387044271, -0.0465169271, -0.0435872396, -0.0279622396", \
-                        "0.0441080729, 0.0066080729, -0.0019856771, 0.0011393229, 0.0167643229");
+                    values("-0.1379231771, -0.1762044271, -0.1847981771, -0.1835864424, -0.1703051924", \
+                        "-0.0762044271, -0.1142903646, -0.1226888021, -0.1212937128, -0.1081798735", \
+                        "-0.0472981771, -0.0853841146, -0.0933919271, -0.0909844016, -0.0773045546", \
+                        "-0.0008058301, -0.0388080623, -0.0471227944, -0.0430690636, -0.0280778327", \
+                        "0.0439008025, 0.0066798204, -0.0021929475, 0.0015743630, 0.0162381750");
                 }
             }
         }

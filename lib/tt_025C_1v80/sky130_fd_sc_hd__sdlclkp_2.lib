@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -182,18 +182,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1208333333, 0.3083333333, 0.5513020833", \
-                        "0.0716145833, 0.2606770833, 0.5083333333", \
-                        "0.0778645833, 0.2645833333, 0.5153645833");
+                    values("0.1208333333, 0.3083333333, 0.5511426446", \
+                        "0.0716145833, 0.2606770833, 0.5082376701", \
+                        "0.0774181548, 0.2649181548, 0.5155399660");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0826660156, 0.1428222656, 0.1600097656, 0.1725097656, 0.1912597656, 0.2021972656, 0.2092285156, 0.2123535156", \
-                        "0.0506347656, 0.1107910156, 0.1267089844, 0.1392089844, 0.1562988281, 0.1672363281, 0.1729980469, 0.1761230469", \
-                        "0.0459472656, 0.1027832031, 0.1176269531, 0.1293457031, 0.1457519531, 0.1555175781, 0.1602050781, 0.1625488281", \
-                        "0.0553222656, 0.1092285156, 0.1240722656, 0.1350097656, 0.1498535156, 0.1584472656, 0.1631347656, 0.1646972656", \
-                        "0.1467285156, 0.2006347656, 0.2139160156, 0.2248535156, 0.2389160156, 0.2475097656, 0.2514160156, 0.2529785156");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0826660156, 0.1428222656, 0.1604003906, 0.1725097656, 0.2018465003, 0.2087023677, 0.2128956075", \
+                        "0.0506347656, 0.1107910156, 0.1266601563, 0.1394042969, 0.1672024474, 0.1729272959, 0.1763083945", \
+                        "0.0459472656, 0.1027832031, 0.1179199219, 0.1291503906, 0.1549037388, 0.1607491629, 0.1626883371", \
+                        "0.0553222656, 0.1098144531, 0.1237792969, 0.1350097656, 0.1583037707, 0.1629195233, 0.1648248166", \
+                        "0.1471749442, 0.2001046317, 0.2140694754, 0.2245186942, 0.2477808115, 0.2515993702, 0.2526755820");
                 }
             }
             timing () {
@@ -202,19 +202,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0956380208, -0.2737630208, -0.3932942708, -0.4878255208", \
-                        "-0.0722005208, -0.2573567708, -0.3889973958, -0.4944661458", \
-                        "-0.0636067708, -0.2503255208, -0.3854817708, -0.4940755208", \
-                        "-0.0729817708, -0.2589192708, -0.3956380208, -0.5073567708");
+                    values("-0.0956380208, -0.2737630208, -0.3930232249, -0.4880646790", \
+                        "-0.0722005208, -0.2573567708, -0.3890093537, -0.4948806866", \
+                        "-0.0636067708, -0.2503255208, -0.3853861076, -0.4938841943", \
+                        "-0.0724556229, -0.2591743729, -0.3957974596, -0.5074205463");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0352539062, -0.0946289062, -0.1102539062, -0.1219726562, -0.1500976562", \
-                        "-0.0243164062, -0.0766601562, -0.0901367187, -0.0995117187, -0.1221679687", \
-                        "-0.0305664062, -0.0813476562, -0.0938476562, -0.1032226562, -0.1243164062", \
-                        "-0.0532226562, -0.1040039062, -0.1149414062, -0.1235351562, -0.1438476562", \
-                        "-0.0829101562, -0.1321289062, -0.1438476562, -0.1524414062, -0.1711914062");
+                    values("-0.0352539062, -0.0946289062, -0.1102539062, -0.1219726562, -0.1497309471", \
+                        "-0.0243164062, -0.0766601562, -0.0901367187, -0.0989257812, -0.1222357302", \
+                        "-0.0305664062, -0.0813476562, -0.0942382812, -0.1032226562, -0.1241569675", \
+                        "-0.0531269930, -0.1039082430, -0.1152363680, -0.1234394930, -0.1437838807", \
+                        "-0.0827188297, -0.1327188297, -0.1436563297, -0.1522500797, -0.1707130899");
                 }
             }
         }
@@ -234,19 +234,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1327962240, 0.3023274740, 0.5273274740", \
-                        "0.0835774740, 0.2562337240, 0.4882649740", \
-                        "0.0898274740, 0.2624837240, 0.4968587240");
+                    values("0.1327962240, 0.3023274740, 0.5272158668", \
+                        "0.0835774740, 0.2562337240, 0.4882809178", \
+                        "0.0901622954, 0.2628185454, 0.4972094893");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0872233073, 0.1536295573, 0.1723795573, 0.1872233073, 0.2090983073, 0.2231608073, 0.2333170573, 0.2395670573", \
-                        "0.0551920573, 0.1208170573, 0.1394694010, 0.1535319010, 0.1745279948, 0.1885904948, 0.1974772135, 0.2029459635", \
-                        "0.0505045573, 0.1131998698, 0.1303873698, 0.1444498698, 0.1647623698, 0.1776529948, 0.1854654948, 0.1901529948", \
-                        "0.0590983073, 0.1208170573, 0.1372233073, 0.1505045573, 0.1692545573, 0.1809733073, 0.1887858073, 0.1926920573", \
-                        "0.0997233073, 0.1596842448, 0.1760904948, 0.1885904948, 0.2073404948, 0.2186686198, 0.2256998698, 0.2296061198", \
-                        "0.1512858073, 0.2114420573, 0.2278483073, 0.2403483073, 0.2583170573, 0.2700358073, 0.2778483073, 0.2817545573");
+                    values("0.0872233073, 0.1536295573, 0.1727701823, 0.1872233073, 0.2089069808, 0.2237507308, 0.2331257308, 0.2389611899", \
+                        "0.0551920573, 0.1208170573, 0.1395182292, 0.1535319010, 0.1746754757, 0.1887878003, 0.1975708838, 0.2032289674", \
+                        "0.0505045573, 0.1131998698, 0.1304850260, 0.1446451823, 0.1641684604, 0.1774576823, 0.1852781542, 0.1907389323", \
+                        "0.0590983073, 0.1202311198, 0.1375162760, 0.1505045573, 0.1691987537, 0.1810370828, 0.1889691619, 0.1925166746", \
+                        "0.0992928226, 0.1596962027, 0.1758353928, 0.1880683328, 0.2067835166, 0.2183656861, 0.2260416057, 0.2299130394", \
+                        "0.1517003481, 0.2113224782, 0.2278522933, 0.2399815981, 0.2584852815, 0.2703445979, 0.2775164143, 0.2810849144");
                 }
             }
             timing () {
@@ -255,19 +255,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1076009115, -0.2701009115, -0.3826009115, -0.4732259115", \
-                        "-0.0833821615, -0.2529134115, -0.3759602865, -0.4759602865", \
-                        "-0.0755696615, -0.2474446615, -0.3724446615, -0.4755696615", \
-                        "-0.0849446615, -0.2576009115, -0.3841634115, -0.4904134115");
+                    values("-0.1076009115, -0.2701009115, -0.3827922380, -0.4736085645", \
+                        "-0.0833821615, -0.2529134115, -0.3752707138, -0.4757530161", \
+                        "-0.0755696615, -0.2474446615, -0.3720460645, -0.4755537176", \
+                        "-0.0851997635, -0.2570747635, -0.3840199166, -0.4898713196");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0398111979, -0.1054361979, -0.1234049479, -0.1366861979, -0.1788736979", \
-                        "-0.0288736979, -0.0882486979, -0.1034830729, -0.1152018229, -0.1519205729", \
-                        "-0.0351236979, -0.0929361979, -0.1077799479, -0.1194986979, -0.1538736979", \
-                        "-0.0577799479, -0.1152018229, -0.1292643229, -0.1402018229, -0.1730143229", \
-                        "-0.0874674479, -0.1437174479, -0.1585611979, -0.1687174479, -0.1999674479");
+                    values("-0.0398111979, -0.1054361979, -0.1234049479, -0.1366861979, -0.1789215295", \
+                        "-0.0288736979, -0.0882486979, -0.1034830729, -0.1155924479, -0.1519444887", \
+                        "-0.0351236979, -0.0929361979, -0.1077799479, -0.1194986979, -0.1534113255", \
+                        "-0.0576842847, -0.1151061597, -0.1297545972, -0.1404967847, -0.1730382387", \
+                        "-0.0872761214, -0.1439167464, -0.1581745589, -0.1685261214, -0.1999674479");
                 }
             }
         }

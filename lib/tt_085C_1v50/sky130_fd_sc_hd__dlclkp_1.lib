@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -181,21 +181,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1612792969, 0.2534667969, 0.2964355469, 0.3362792969, 0.4714355469, 0.5831542969", \
-                        "0.0909667969, 0.1819824219, 0.2249511719, 0.2647949219, 0.3999511719, 0.5101074219", \
-                        "0.0667480469, 0.1589355469, 0.2009277344, 0.2415527344, 0.3770996094, 0.4872558594", \
-                        "0.0464355469, 0.1386230469, 0.1808105469, 0.2214355469, 0.3573730469, 0.4683105469", \
-                        "-0.0168457031, 0.0786621094, 0.1214355469, 0.1620605469, 0.2987792969, 0.4104980469", \
-                        "-0.0582519531, 0.0394042969, 0.0831542969, 0.1237792969, 0.2604980469, 0.3722167969");
+                    values("0.1612792969, 0.2534667969, 0.2964355469, 0.3362792969, 0.4707818479, 0.5832659040", \
+                        "0.0909667969, 0.1819824219, 0.2251464844, 0.2651855469, 0.3998116629, 0.5102588887", \
+                        "0.0667480469, 0.1585449219, 0.2009277344, 0.2409667969, 0.3770677216, 0.4873873964", \
+                        "0.0464355469, 0.1382324219, 0.1810058594, 0.2214355469, 0.3575484295, 0.4676409040", \
+                        "-0.0169413664, 0.0786621094, 0.1214355469, 0.1618652344, 0.2985162229, 0.4101672114", \
+                        "-0.0582519531, 0.0397949219, 0.0833496094, 0.1237792969, 0.2606734295, 0.3718341438");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1236816406, 0.1650878906, 0.2033691406, 0.2346191406, 0.2619628906, 0.3479003906, 0.4104003906", \
-                        "0.0775878906, 0.1200195313, 0.1575195313, 0.1886230469, 0.2159667969, 0.3019042969, 0.3636230469", \
-                        "0.0588378906, 0.1002441406, 0.1348144531, 0.1652832031, 0.1918457031, 0.2742675781, 0.3344238281", \
-                        "0.0471191406, 0.0877441406, 0.1205566406, 0.1479003906, 0.1721191406, 0.2518066406, 0.3088378906", \
-                        "0.0682128906, 0.1072753906, 0.1377441406, 0.1643066406, 0.1861816406, 0.2596191406, 0.3143066406");
+                    values("0.1236816406, 0.1650878906, 0.2033691406, 0.2346191406, 0.2619628906, 0.3479482223, 0.4105757733", \
+                        "0.0775878906, 0.1200195313, 0.1569824219, 0.1884765625, 0.2160644531, 0.3013243383, 0.3631467235", \
+                        "0.0588378906, 0.0997070313, 0.1348144531, 0.1652343750, 0.1912597656, 0.2744150590, 0.3341328524", \
+                        "0.0471191406, 0.0879882813, 0.1207519531, 0.1480468750, 0.1721191406, 0.2511688855, 0.3092524314", \
+                        "0.0682128906, 0.1067382813, 0.1379394531, 0.1644531250, 0.1861816406, 0.2596350845, 0.3144341916");
                 }
             }
             timing () {
@@ -204,16 +204,16 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1440592448, -0.3167154948, -0.5495279948", \
-                        "-0.0268717448, -0.2034342448, -0.4495279948", \
-                        "0.0754720052, -0.1081217448, -0.3549967448");
+                    values("-0.1440592448, -0.3167154948, -0.5495439387", \
+                        "-0.0268717448, -0.2034342448, -0.4489221274", \
+                        "0.0755676685, -0.1080260815, -0.3553634540");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0574707031, -0.1926269531, -0.3285644531", \
+                    values("-0.0574707031, -0.1926269531, -0.3286122848", \
                         "-0.0184082031, -0.1332519531, -0.2527832031", \
-                        "-0.0184082031, -0.1270019531, -0.2332519531");
+                        "-0.0183763154, -0.1277513154, -0.2329968511");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-20T22:30:37Z-b8b735544f17-6cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -153,19 +153,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0576009115, 0.2310384115, 0.4201009115", \
-                        "-0.1275553385, 0.0435384115, 0.2286946615", \
-                        "-0.3205240885, -0.1517740885, 0.0279134115");
+                    values("0.0576009115, 0.2310384115, 0.4201487431", \
+                        "-0.1275553385, 0.0435384115, 0.2286468298", \
+                        "-0.3202689865, -0.1515189865, 0.0280250186");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2097005208, 0.2753255208, 0.2940755208, 0.3097005208, 0.3339192708, 0.3526692708, 0.3675130208, 0.3792317708", \
-                        "0.1636067708, 0.2300130208, 0.2483723958, 0.2639973958, 0.2885091146, 0.3072591146, 0.3222005208, 0.3339192708", \
-                        "0.1417317708, 0.2073567708, 0.2261067708, 0.2417317708, 0.2659505208, 0.2843098958, 0.2983723958, 0.3100911458", \
-                        "0.1261067708, 0.1893880208, 0.2073567708, 0.2214192708, 0.2448567708, 0.2620442708, 0.2753255208, 0.2862630208", \
-                        "0.1261067708, 0.1841145833, 0.2005208333, 0.2138020833, 0.2341145833, 0.2501302083, 0.2618489583, 0.2712239583", \
-                        "0.1339192708, 0.1870442708, 0.2026692708, 0.2143880208, 0.2331380208, 0.2472005208, 0.2581380208, 0.2659505208");
+                    values("0.2097005208, 0.2753255208, 0.2940755208, 0.3097005208, 0.3337757759, 0.3525098321, 0.3673376382, 0.3794071535", \
+                        "0.1636067708, 0.2300130208, 0.2483723958, 0.2636067708, 0.2884792198, 0.3071016688, 0.3215508078, 0.3336561969", \
+                        "0.1417317708, 0.2073567708, 0.2261067708, 0.2417317708, 0.2658070259, 0.2843497555, 0.2989862351, 0.3105614902", \
+                        "0.1261067708, 0.1893880208, 0.2069661458, 0.2214192708, 0.2446654443, 0.2617891688, 0.2757878933, 0.2862470770", \
+                        "0.1254690157, 0.1839710884, 0.2007221248, 0.2135669111, 0.2343120108, 0.2494366497, 0.2614362885, 0.2712438882", \
+                        "0.1336322810, 0.1866656037, 0.2022447651, 0.2141010310, 0.2336099921, 0.2474354490, 0.2581359058, 0.2666042198");
                 }
             }
             timing () {
@@ -174,19 +174,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0433593750, -0.2207031250, -0.4121093750", \
-                        "0.1386718750, -0.0355468750, -0.2214843750", \
-                        "0.3316406250, 0.1589843750, -0.0222656250");
+                    values("-0.0433593750, -0.2207031250, -0.4115353954", \
+                        "0.1386718750, -0.0355468750, -0.2215640944", \
+                        "0.3320392219, 0.1593829719, -0.0218829719");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("-0.1971679688, -0.2635742188, -0.2831054688, -0.2987304688, -0.3424804688, -0.3573242188, -0.3698242188", \
-                        "-0.1502929688, -0.2174804688, -0.2370117188, -0.2526367188, -0.2971679688, -0.3115234375, -0.3240234375", \
-                        "-0.1252929688, -0.1924804688, -0.2120117188, -0.2276367188, -0.2708007813, -0.2856445313, -0.2973632813", \
-                        "-0.0987304688, -0.1659179688, -0.1846679688, -0.2002929688, -0.2424804688, -0.2565429688, -0.2674804688", \
-                        "-0.0627929688, -0.1297851563, -0.1485351563, -0.1641601563, -0.2051757813, -0.2192382813, -0.2293945313", \
-                        "-0.0299804688, -0.0971679688, -0.1159179688, -0.1307617188, -0.1729492188, -0.1862304688, -0.1971679688");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1971679688, -0.2635742188, -0.2834960938, -0.2987304688, -0.3423529177, -0.3692821269", \
+                        "-0.1502929688, -0.2174804688, -0.2370117188, -0.2526367188, -0.2968809790, -0.3239377392", \
+                        "-0.1252929688, -0.1924804688, -0.2120117188, -0.2276367188, -0.2707250478, -0.2974071269", \
+                        "-0.0987304688, -0.1659179688, -0.1846679688, -0.2002929688, -0.2423210300, -0.2677196269", \
+                        "-0.0632712851, -0.1299246652, -0.1484076052, -0.1637655453, -0.2054348693, -0.2299166932", \
+                        "-0.0298688616, -0.0965222417, -0.1157864318, -0.1314313616, -0.1729869634, -0.1972955198");
                 }
             }
         }

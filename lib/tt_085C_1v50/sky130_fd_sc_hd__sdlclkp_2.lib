@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T00:37:46Z-72155deee5e7-3cores.
+     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -21,6 +21,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: SCE/CLK/setup_rising (fall_constraint worst 8.6 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -180,25 +181,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3882649740, 0.5468587240, 0.6734212240", \
-                        "0.1398274740, 0.1873860677, 0.2405110677, 0.3420735677, 0.5019368490, 0.6284993490", \
-                        "0.1140462240, 0.1609212240, 0.2136555990, 0.3159993490, 0.4753743490, 0.6019368490", \
-                        "0.0929524740, 0.1403157552, 0.1934407552, 0.2950032552, 0.4550618490, 0.5824055990", \
-                        "0.0757649740, 0.1234212240, 0.1765462240, 0.2781087240, 0.4374837240, 0.5648274740", \
-                        "0.0476399740, 0.0961751302, 0.1493001302, 0.2500813802, 0.4089680990, 0.5370930990", \
-                        "0.0265462240, 0.0749837240, 0.1277180990, 0.2277180990, 0.3872884115, 0.5152180990", \
-                        "0.0093587240, 0.0576985677, 0.1108235677, 0.2100423177, 0.3693196615, 0.4966634115", \
-                        "-0.0047037760, 0.0437337240, 0.0968587240, 0.1960774740, 0.3538899740, 0.4820149740");
+                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3882649740, 0.5470659944, 0.6738038770", \
+                        "0.1398274740, 0.1873860677, 0.2404134115, 0.3425618490, 0.5019647507, 0.6285551525", \
+                        "0.1140462240, 0.1608235677, 0.2136555990, 0.3156087240, 0.4755816194, 0.6020564280", \
+                        "0.0929524740, 0.1404134115, 0.1933430990, 0.2952962240, 0.4551056946, 0.5821026653", \
+                        "0.0757649740, 0.1232259115, 0.1769368490, 0.2781087240, 0.4377069382, 0.5652739025", \
+                        "0.0267056627, 0.0744615620, 0.1281724995, 0.2277818745, 0.3871688324, 0.5153057903", \
+                        "-0.0053574750, 0.0439609242, 0.0973769000, 0.1954237750, 0.3541131882, 0.4817439280");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1162760417, 0.2022135417, 0.2608072917, 0.3451822917, 0.4061197917", \
-                        "0.0467447917, 0.1295572917, 0.1858072917, 0.2668619792, 0.3254557292", \
-                        "0.0287760417, 0.1100260417, 0.1623697917, 0.2389322917, 0.2944010417", \
-                        "0.0248697917, 0.1037760417, 0.1537760417, 0.2264322917, 0.2787760417");
+                    values("0.1162760417, 0.2022135417, 0.2608072917, 0.3452301233, 0.4065502764", \
+                        "0.0467447917, 0.1295572917, 0.1858072917, 0.2669656144, 0.3254676871", \
+                        "0.0287760417, 0.1100260417, 0.1623697917, 0.2387250213, 0.2943850978", \
+                        "0.0252046131, 0.1041108631, 0.1541108631, 0.2264641794, 0.2789035927");
                 }
             }
             timing () {
@@ -207,22 +206,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1446289062, -0.1915039062, -0.2438476562, -0.3399414062, -0.4844726562, -0.5930664063", \
-                        "-0.1125976562, -0.1597167969, -0.2128417969, -0.3104980469, -0.4604980469, -0.5753417969", \
-                        "-0.0922851562, -0.1399414062, -0.1924804687, -0.2924804687, -0.4448242188, -0.5651367187", \
-                        "-0.0610351562, -0.1086914062, -0.1618164062, -0.2618164062, -0.4172851563, -0.5407226563", \
-                        "-0.0172851562, -0.0657226562, -0.1194335937, -0.2186523437, -0.3750976562, -0.5008789062", \
-                        "0.0116210938, -0.0375976562, -0.0907226562, -0.1883789062, -0.3454101562, -0.4719726562");
+                    values("-0.1446289062, -0.1915039062, -0.2438476562, -0.3399414062, -0.4844886001, -0.5932258450", \
+                        "-0.1125976562, -0.1597167969, -0.2123046875, -0.3104492187, -0.4599629305, -0.5758828922", \
+                        "-0.0922851562, -0.1401855469, -0.1924804687, -0.2918945312, -0.4449597417, -0.5652124522", \
+                        "-0.0610351562, -0.1089355469, -0.1620117187, -0.2618164063, -0.4170619420, -0.5411053093", \
+                        "-0.0175721460, -0.0662537867, -0.1194854114, -0.2182736767, -0.3753408004, -0.5011579241", \
+                        "0.0119080835, -0.0375548071, -0.0907864318, -0.1888731665, -0.3453001760, -0.4720683195");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0512044271, -0.1363606771, -0.1660481771, -0.1918294271, -0.2699544271, -0.3238606771", \
-                        "-0.0183919271, -0.0980794271, -0.1258138021, -0.1484700521, -0.2211263021, -0.2719075521", \
-                        "-0.0058919271, -0.0847981771, -0.1113606771, -0.1340169271, -0.2035481771, -0.2535481771", \
-                        "0.0050455729, -0.0732747396, -0.0990559896, -0.1209309896, -0.1885091146, -0.2373372396", \
-                        "0.0066080729, -0.0715169271, -0.0968098958, -0.1186848958, -0.1858723958, -0.2343098958", \
-                        "0.0058268229, -0.0715169271, -0.0965169271, -0.1183919271, -0.1847981771, -0.2324544271");
+                    values("-0.0512044271, -0.1363606771, -0.1664388021, -0.1918294271, -0.2704646312, -0.3241317230", \
+                        "-0.0183919271, -0.0980794271, -0.1258138021, -0.1488606771, -0.2211342740, -0.2723141210", \
+                        "-0.0058919271, -0.0847981771, -0.1109700521, -0.1340169271, -0.2038670546, -0.2533090189", \
+                        "0.0044078178, -0.0731312447, -0.0994007759, -0.1209828072, -0.1884014934, -0.2373890572", \
+                        "0.0064326903, -0.0711063722, -0.0966923097, -0.1183719972, -0.1858504730, -0.2337976988", \
+                        "0.0061138127, -0.0714252498, -0.0969135310, -0.1181049373, -0.1850692230, -0.2325500903");
                 }
             }
         }
@@ -242,22 +241,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1605794271, -0.3488606771, -0.4879231771, -0.5972981771", \
-                        "-0.1082356771, -0.3004231771, -0.4478841146, -0.5650716146", \
-                        "-0.0769856771, -0.2699544271, -0.4207356771, -0.5410481771", \
-                        "-0.0340169271, -0.2269856771, -0.3801106771, -0.5027669271", \
-                        "-0.0043294271, -0.1980794271, -0.3512044271, -0.4738606771");
+                    values("-0.1605794271, -0.3488606771, -0.4878594016, -0.5971706261", \
+                        "-0.1082356771, -0.3004231771, -0.4478681707, -0.5656256643", \
+                        "-0.0769856771, -0.2699544271, -0.4207675648, -0.5411119526", \
+                        "-0.0335226669, -0.2272726669, -0.3796164169, -0.5022726669", \
+                        "-0.0048236873, -0.1985736873, -0.3509652689, -0.4744506006");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0574707031, -0.1473144531, -0.1809082031, -0.2090332031, -0.2957519531, -0.3582519531", \
-                        "-0.0246582031, -0.1107910156, -0.1404785156, -0.1670410156, -0.2482910156, -0.3068847656", \
-                        "-0.0121582031, -0.0973144531, -0.1270019531, -0.1520019531, -0.2316894531, -0.2895019531", \
-                        "-0.0051269531, -0.0902832031, -0.1193847656, -0.1443847656, -0.2221191406, -0.2791503906", \
-                        "-0.0012207031, -0.0855957031, -0.1152832031, -0.1395019531, -0.2164550781, -0.2730957031", \
-                        "0.0003417969, -0.0840332031, -0.1131347656, -0.1381347656, -0.2139160156, -0.2701660156", \
-                        "-0.0004394531, -0.0840332031, -0.1129394531, -0.1371582031, -0.2137207031, -0.2684082031");
+                    values("-0.0574707031, -0.1473144531, -0.1805175781, -0.2090332031, -0.2957360092, -0.3581881776", \
+                        "-0.0246582031, -0.1107910156, -0.1404785156, -0.1670410156, -0.2481395488, -0.3073630820", \
+                        "-0.0121582031, -0.0973144531, -0.1273925781, -0.1520019531, -0.2313546317, -0.2889598613", \
+                        "-0.0048718511, -0.0900281011, -0.1194595026, -0.1442034040, -0.2220394212, -0.2787816885", \
+                        "-0.0018584582, -0.0856475207, -0.1150420520, -0.1397490832, -0.2166025590, -0.2730717873", \
+                        "-0.0004075654, -0.0841966279, -0.1133101483, -0.1377361687, -0.2142548230, -0.2696797274", \
+                        "-0.0001524633, -0.0839415258, -0.1133360571, -0.1376524633, -0.2134656011, -0.2690459582");
                 }
             }
         }

@@ -86,6 +86,21 @@ liberty::Table make_table(const TableSet& t, const std::string& name) {
   return out;
 }
 
+std::optional<Seed> grid_seed(const Eigen::MatrixXd& T, const std::vector<double>& index_1,
+                              const std::vector<double>& index_2, size_t i, size_t j) {
+  // value at x on the line through (x0, v0) and (x1, v1)
+  auto line = [](double x0, double v0, double x1, double v1, double x) { return v1 + (v1 - v0) * (x - x1) / (x1 - x0); };
+  const auto I = [](size_t k) { return static_cast<Eigen::Index>(k); };
+  double centre = 0;
+  if (j >= 2) centre = line(index_2[j - 2], T(I(i), I(j - 2)), index_2[j - 1], T(I(i), I(j - 1)), index_2[j]);
+  else if (j == 1 && i >= 1) centre = T(I(i), 0) + T(I(i - 1), 1) - T(I(i - 1), 0);
+  else if (j == 1) centre = T(I(i), 0);
+  else if (i >= 2) centre = line(index_1[i - 2], T(I(i - 2), 0), index_1[i - 1], T(I(i - 1), 0), index_1[i]);
+  else if (i == 1) centre = T(0, 0);
+  else return std::nullopt;
+  return Seed{centre * kNs, kGridSeedHalfWidth};
+}
+
 std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                           Memo& memo, const SearchedEntry& entry) {
   const size_t ni = t.index_1.size(), nj = t.index_2.size();
@@ -94,10 +109,7 @@ std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::str
     for (size_t j = 0; j < nj; ++j) {
       const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
       if (!memo.count(at)) {
-        std::optional<double> seed;
-        if (j > 0) seed = T(i, j - 1) * kNs;
-        else if (i > 0) seed = T(i - 1, 0) * kNs;
-        auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, seed);
+        auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, grid_seed(T, t.index_1, t.index_2, i, j));
         if (!res.ok) return fmt::format("{} slews {} / {} ns: {}", name, t.index_1[i], t.index_2[j], res.reason);
         memo[at] = {{name, res.value / kNs}};
         count_done(c, a.bench);

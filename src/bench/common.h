@@ -132,6 +132,16 @@ Reference run_reference(const Ctx& c, double fastest_input, PlanFn plan) {
   return {false, "reference: step did not converge within the retry count"};
 }
 
+// The first bracket of a search: its centre and half width, seconds. An end that does not behave
+// is widened by doubling like any other, so a jump between grid points is still followed.
+struct Seed {
+  double centre = 0, half_width = 0;
+};
+// centre extrapolated from the entries before it on the grid
+constexpr double kGridSeedHalfWidth = 50 * kPs;
+// centre at the table's own value between its grid points (an unseen-point check)
+constexpr double kTableSeedHalfWidth = 25 * kPs;
+
 // one searched entry, in seconds, or the reason it has none
 struct SearchedValue {
   bool ok = false;
@@ -153,10 +163,12 @@ using Memo = std::map<std::pair<double, double>, std::map<std::string, double>>;
 liberty::Table make_table(const TableSet& t, const std::string& name);
 
 // A searched 2-D table `name` (index_1 related slew, index_2 constrained slew, ns) on t's grid,
-// entry by entry through `entry(s_rel, s_con, seed)` in seconds; the seed is the previous entry of
-// the row, else the first of the row above. Entries already in `memo` are reused. Empty on
-// success, else the reason.
-using SearchedEntry = std::function<SearchedValue(double, double, std::optional<double>)>;
+// entry by entry through `entry(s_rel, s_con, seed)` in seconds; the seed is extrapolated along the
+// row from the entries before it, else down the first column (grid_seed). Entries already in `memo`
+// are reused. Empty on success, else the reason.
+using SearchedEntry = std::function<SearchedValue(double, double, std::optional<Seed>)>;
+std::optional<Seed> grid_seed(const Eigen::MatrixXd& T, const std::vector<double>& index_1,
+                              const std::vector<double>& index_2, size_t i, size_t j);
 std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                           Memo& memo, const SearchedEntry& entry);
 

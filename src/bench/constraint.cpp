@@ -13,10 +13,6 @@ using nlohmann::json;
 
 namespace {
 
-// Half width of a bracket seeded from the neighbouring entry. An end that does not behave is
-// widened by doubling like any other, so a jump between grid points is still followed.
-constexpr double kSeedHalfWidth = 100 * kPs;
-
 struct ConstraintCase {
   Edge data_edge;
   double s_rel, s_con;   // seconds
@@ -104,7 +100,7 @@ MeasureFn hold_measure(const Ctx& c, const config::ArcDecl& a, double v_old, dou
 }  // namespace
 
 SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, double s_rel,
-                                 double s_con, std::optional<double> seed) {
+                                 double s_con, std::optional<Seed> seed) {
   const ConstraintCase k{e, s_rel, s_con};
   const bool setup = a.bench == "setup";
   Reference ref = setup_reference(c, a, k);
@@ -145,7 +141,7 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
     q = constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far);
   }
   // setup and hold both pass on the larger offset, so one seeded bracket serves both
-  if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
+  if (seed) q = constraint_request(seed->centre + seed->half_width, seed->centre - seed->half_width, -4 * far, 4 * far);
   auto res = search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
   return {true, res.value, ""};
@@ -154,7 +150,7 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
 std::string constraint_table_name(Edge e) { return std::string(measure::edge_name(e)) + "_constraint"; }
 
 std::string constraint_grid(const Ctx& c, const config::ArcDecl& a, Edge e, TableSet& t, Memo& memo) {
-  return searched_grid(c, a, constraint_table_name(e), t, memo, [&](double s_rel, double s_con, std::optional<double> seed) {
+  return searched_grid(c, a, constraint_table_name(e), t, memo, [&](double s_rel, double s_con, std::optional<Seed> seed) {
     return constraint_entry(c, a, e, s_rel, s_con, seed);
   });
 }

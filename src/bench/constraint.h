@@ -11,9 +11,9 @@
 namespace decor::bench {
 
 // The constraint of one data edge at related slew s_rel and constrained slew s_con (seconds, need
-// not be grid values). `seed`: the neighbouring entry's value, centre of the first bracket.
+// not be grid values). `seed`: the first bracket, else one from far before to just after the edge.
 SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, measure::Edge data_edge,
-                                 double s_rel, double s_con, std::optional<double> seed);
+                                 double s_rel, double s_con, std::optional<Seed> seed);
 
 // The table of one data edge (rise_constraint or fall_constraint) on t's grid; entries already
 // in `memo` are reused. Empty on success, else the reason.

@@ -13,9 +13,6 @@ using nlohmann::json;
 
 namespace {
 
-// Half width of a bracket seeded from the neighbouring entry; an end that does not behave is
-// widened by doubling like any other.
-constexpr double kSeedHalfWidth = 100 * kPs;
 constexpr double kGap = 0.15 * kNs;   // between events that no table indexes
 
 // The reference: the enable held high from the start (the node holds 1), the clock rising at
@@ -184,7 +181,7 @@ search::Probe gating_probe(const Ctx& c, const config::ArcDecl& a, Edge e, doubl
 }
 
 SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, Edge e, double s_rel, double s_con,
-                           std::optional<double> seed) {
+                           std::optional<Seed> seed) {
   const bool hold = a.bench == "clock_gate_hold";
   const Prepared pr = prepare(c, a, s_rel, s_con);
   if (!pr.ref.ok) return {false, 0, pr.ref.error};
@@ -193,7 +190,7 @@ SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, Edge e, doubl
   // both pass on the larger offset: setup with the enable early, hold with it late
   auto f = [&](double x) { return probe_at(c, a, e, hold, s_rel, s_con, x, pr); };
   search::Request q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
-  if (seed) q = constraint_request(*seed + kSeedHalfWidth, *seed - kSeedHalfWidth, -4 * far, 4 * far);
+  if (seed) q = constraint_request(seed->centre + seed->half_width, seed->centre - seed->half_width, -4 * far, 4 * far);
   auto res = search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
   return {true, res.value, ""};
@@ -342,7 +339,7 @@ std::string gating_grid(const Ctx& c, const config::ArcDecl& a, const std::strin
     return "";
   }
   const Edge e = table == "rise_constraint" ? Edge::Rise : Edge::Fall;
-  return searched_grid(c, a, table, t, memo, [&](double s_rel, double s_con, std::optional<double> seed) {
+  return searched_grid(c, a, table, t, memo, [&](double s_rel, double s_con, std::optional<Seed> seed) {
     return gating_entry(c, a, e, s_rel, s_con, seed);
   });
 }

@@ -37,7 +37,7 @@ search::Probe gating_probe(const Ctx& c, const config::ArcDecl& a, measure::Edge
 
 // The constraint of one data edge at related slew s_rel and constrained slew s_con (seconds).
 SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, measure::Edge data_edge,
-                           double s_rel, double s_con, std::optional<double> seed);
+                           double s_rel, double s_con, std::optional<Seed> seed);
 
 // The clock's narrowest high (rise_constraint) or low (fall_constraint) pulse at index slew `slew`.
 SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew);

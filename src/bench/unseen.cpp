@@ -54,7 +54,7 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
     for (const auto& [name, m] : t.tables) {
       const Edge e = name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall;
       // bracket centred on the table's own value; its ends are checked like any other
-      const double seed = table::lookup(as_table(t, name), x1, x2) * kNs;
+      const Seed seed{table::lookup(as_table(t, name), x1, x2) * kNs, kTableSeedHalfWidth};
       auto r = latch ? constraint_entry(c, a, e, x1 * kNs, x2 * kNs, seed)
                      : gating_entry(c, a, e, x1 * kNs, x2 * kNs, seed);
       if (!r.ok) return r.reason;

@@ -143,3 +143,29 @@ TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
   ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
   EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
 }
+
+// The first bracket of a grid entry: extrapolated along its row from the two entries before it,
+// along the row above's slope for the second column, down the first column from the two rows
+// above; none for the first entry. A table whose entries all differ; unequal index steps.
+TEST(GridSeed, ExtrapolatesFromTheEntriesBeforeIt) {
+  const std::vector<double> i1 = {0.01, 0.5, 1.5}, i2 = {0.01, 0.2, 1.0};
+  Eigen::MatrixXd T(3, 3);
+  T << 0.10, 0.13, 0.30,
+       0.20, 0.26, 0.61,
+       0.50, 0.57, 0.90;
+  EXPECT_FALSE(bench::grid_seed(T, i1, i2, 0, 0).has_value());
+  const double ns = 1e-9;
+  // row 0, column 1: no row above: the entry before it
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 0, 1)->centre, 0.10 * ns, 1e-15);
+  // row 0, column 2: the line through (0.01, 0.10) and (0.2, 0.13) at 1.0
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 0, 2)->centre, (0.13 + 0.03 * 0.8 / 0.19) * ns, 1e-15);
+  // row 1, column 0: the entry above
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 1, 0)->centre, 0.10 * ns, 1e-15);
+  // row 2, column 0: the line through (0.01, 0.10) and (0.5, 0.20) at 1.5
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 0)->centre, (0.20 + 0.10 * 1.0 / 0.49) * ns, 1e-15);
+  // row 2, column 1: its first entry plus the row above's step
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 1)->centre, (0.50 + 0.06) * ns, 1e-15);
+  // the last interval of the row: (0.2, 0.57) and ... from (0.01, 0.50), (0.2, 0.57) at 1.0
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 2)->centre, (0.57 + 0.07 * 0.8 / 0.19) * ns, 1e-15);
+  EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 2)->half_width, bench::kGridSeedHalfWidth);
+}

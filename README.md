@@ -62,8 +62,9 @@ then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE`.
     make accuracy    # reports/accuracy.md and reports/accuracy.png
 
 `decor verify` reads the written Liberty with the kit reader and builds each bench from the written
-group (related_pin, timing_type, `when`, the latch group), never from `config/cells/`, in run folders
-of its own; it fails on a table that misses its bound, on an arc left out that the pending list does
+group (related_pin, timing_type, `when`, the latch group; a clock gate's pin roles and statetable),
+never from `config/cells/`, in run folders of its own, one process a (cell, corner) under `make
+verify` (`--cell`); each cell's bench load comes from its own part of the merged header comment; it fails on a table that misses its bound, on an arc left out that the pending list does
 not hold, and on a `missed:arc:` row whose arc was written. `decor accuracy` turns the refinement
 rounds and verify's runs into error histograms per arc class and corner.
 

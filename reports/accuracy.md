@@ -1,25 +1,25 @@
-<!-- Written by `decor accuracy` (make accuracy) from build/cells/*/*.refine.json and build/verify/*.json; not edited. -->
+<!-- Written by `decor accuracy` (make accuracy) from build/cells/*/*.refine.json and build/verify/*/*.json; not edited. -->
 # Accuracy of the written tables at unseen points
 
 Each written table is simulated with ngspice at points between its grid points and compared with its bilinear interpolation there; error is table minus simulated, given here as |error| in ps. A table is over its bound when its own check failed (delay and slew: 5% or the absolute bound, whichever is larger; constraints: the absolute bound).
 
 Runs:
 
-- ss_125C_1v60, random points, a score (seed 1): run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/ss_125C_1v60.lib
-- ss_125C_1v60, refinement round 0: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- ss_125C_1v60, refinement round 1: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- ss_125C_1v60, refinement round 2: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- ss_125C_1v60, verify: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/ss_125C_1v60.lib
-- tt_025C_1v80, random points, a score (seed 1): run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/tt_025C_1v80.lib
-- tt_025C_1v80, refinement round 0: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_025C_1v80, refinement round 1: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_025C_1v80, refinement round 2: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_025C_1v80, verify: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/tt_025C_1v80.lib
-- tt_085C_1v50, random points, a score (seed 1): run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/tt_085C_1v50.lib
-- tt_085C_1v50, refinement round 0: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_085C_1v50, refinement round 1: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_085C_1v50, refinement round 2: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library (during characterisation)
-- tt_085C_1v50, verify: run 2026-12-20T22:30:37Z-b8b735544f17-6cores, library build/lib/tt_085C_1v50.lib
+- ss_125C_1v60, random points, a score (seed 1): run 2026-12-21T01:41:38Z-97fe2f329048-8cores, library build/lib/ss_125C_1v60.lib
+- ss_125C_1v60, refinement round 0: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- ss_125C_1v60, refinement round 1: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- ss_125C_1v60, refinement round 2: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- ss_125C_1v60, verify: run 2026-12-21T01:41:38Z-97fe2f329048-8cores, library build/lib/ss_125C_1v60.lib
+- tt_025C_1v80, random points, a score (seed 1): run 2026-12-21T01:38:15Z-97fe2f329048-8cores, library build/lib/tt_025C_1v80.lib
+- tt_025C_1v80, refinement round 0: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_025C_1v80, refinement round 1: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_025C_1v80, refinement round 2: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_025C_1v80, verify: run 2026-12-21T01:38:15Z-97fe2f329048-8cores, library build/lib/tt_025C_1v80.lib
+- tt_085C_1v50, random points, a score (seed 1): run 2026-12-21T01:38:56Z-97fe2f329048-8cores, library build/lib/tt_085C_1v50.lib
+- tt_085C_1v50, refinement round 0: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_085C_1v50, refinement round 1: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_085C_1v50, refinement round 2: run 2026-12-21T01:27:50Z-97fe2f329048-6cores, library (during characterisation)
+- tt_085C_1v50, verify: run 2026-12-21T01:38:56Z-97fe2f329048-8cores, library build/lib/tt_085C_1v50.lib
 
 ![|error| histograms per arc class and corner](accuracy.png)
 
@@ -29,21 +29,21 @@ Runs:
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 8 | 60.99 | 18.29 | 0 |
-| slew | 4 | 8 | 3.28 | 0.67 | 0 |
-| setup | 2 | 4 | 7.81 | 3.13 | 0 |
-| hold | 2 | 4 | 8.59 | 3.12 | 1 |
-| min_pulse_width | 1 | 2 | 0.00 | 0.00 | 0 |
+| delay | 8 | 16 | 60.99 | 8.38 | 0 |
+| slew | 8 | 16 | 3.94 | 1.06 | 0 |
+| setup | 6 | 12 | 8.59 | 3.13 | 1 |
+| hold | 8 | 16 | 8.59 | 2.34 | 2 |
+| min_pulse_width | 3 | 6 | 3.38 | 0.00 | 0 |
 
 ### ss_125C_1v60, refinement round 0
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 36.41 | 2.44 | 0 |
-| slew | 4 | 36 | 3.15 | 0.08 | 0 |
-| setup | 2 | 8 | 14.84 | 4.30 | 1 |
-| hold | 2 | 8 | 14.84 | 5.08 | 1 |
-| min_pulse_width | 1 | 2 | 91.80 | 45.90 | 1 |
+| delay | 8 | 72 | 36.41 | 2.27 | 0 |
+| slew | 8 | 72 | 3.15 | 0.16 | 0 |
+| setup | 8 | 32 | 18.75 | 5.86 | 6 |
+| hold | 8 | 32 | 14.84 | 4.69 | 5 |
+| min_pulse_width | 5 | 10 | 109.86 | 32.96 | 5 |
 
 ### ss_125C_1v60, refinement round 1
 
@@ -51,9 +51,9 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 1 | 16 | 9.38 | 1.56 | 1 |
-| hold | 1 | 16 | 8.59 | 1.95 | 1 |
-| min_pulse_width | 1 | 3 | 3.42 | 1.46 | 0 |
+| setup | 6 | 70 | 13.28 | 5.08 | 6 |
+| hold | 5 | 59 | 10.94 | 3.91 | 4 |
+| min_pulse_width | 5 | 15 | 16.11 | 3.42 | 3 |
 
 ### ss_125C_1v60, refinement round 2
 
@@ -61,39 +61,39 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 1 | 30 | 6.25 | 1.56 | 0 |
-| hold | 1 | 25 | 7.81 | 1.56 | 0 |
-| min_pulse_width | 0 | 0 | - | - | 0 |
+| setup | 6 | 157 | 9.37 | 2.34 | 1 |
+| hold | 4 | 105 | 7.81 | 1.56 | 0 |
+| min_pulse_width | 3 | 13 | 16.11 | 1.95 | 1 |
 
 ### ss_125C_1v60, verify
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 36.41 | 2.44 | 0 |
-| slew | 4 | 36 | 3.15 | 0.08 | 0 |
-| setup | 2 | 34 | 6.25 | 1.95 | 0 |
-| hold | 2 | 29 | 7.81 | 1.56 | 0 |
-| min_pulse_width | 1 | 3 | 3.42 | 1.46 | 0 |
+| delay | 8 | 72 | 36.41 | 2.27 | 0 |
+| slew | 8 | 72 | 3.15 | 0.16 | 0 |
+| setup | 6 | 116 | 7.81 | 2.34 | 0 |
+| hold | 8 | 126 | 7.81 | 2.34 | 0 |
+| min_pulse_width | 3 | 10 | 7.32 | 1.71 | 0 |
 
 ### tt_025C_1v80, random points, a score (seed 1)
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 8 | 11.29 | 4.54 | 0 |
-| slew | 4 | 8 | 1.10 | 0.53 | 0 |
-| setup | 2 | 4 | 3.91 | 1.17 | 0 |
-| hold | 2 | 4 | 7.81 | 2.73 | 0 |
-| min_pulse_width | 1 | 2 | 0.00 | 0.00 | 0 |
+| delay | 8 | 16 | 11.29 | 4.54 | 0 |
+| slew | 8 | 16 | 1.80 | 0.41 | 0 |
+| setup | 8 | 16 | 10.16 | 1.95 | 1 |
+| hold | 8 | 16 | 7.81 | 1.56 | 0 |
+| min_pulse_width | 5 | 10 | 10.32 | 0.00 | 1 |
 
 ### tt_025C_1v80, refinement round 0
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 10.11 | 1.73 | 0 |
-| slew | 4 | 36 | 1.30 | 0.05 | 0 |
-| setup | 2 | 8 | 11.72 | 5.47 | 2 |
-| hold | 2 | 8 | 14.06 | 6.25 | 2 |
-| min_pulse_width | 1 | 2 | 52.73 | 26.37 | 1 |
+| delay | 8 | 72 | 12.03 | 1.89 | 0 |
+| slew | 8 | 72 | 2.31 | 0.15 | 0 |
+| setup | 8 | 32 | 16.41 | 5.47 | 5 |
+| hold | 8 | 32 | 14.06 | 4.69 | 6 |
+| min_pulse_width | 5 | 10 | 69.34 | 18.80 | 5 |
 
 ### tt_025C_1v80, refinement round 1
 
@@ -101,9 +101,9 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 2 | 25 | 13.28 | 2.34 | 2 |
-| hold | 2 | 25 | 14.06 | 3.12 | 1 |
-| min_pulse_width | 1 | 3 | 2.93 | 0.00 | 0 |
+| setup | 5 | 65 | 13.28 | 3.13 | 5 |
+| hold | 6 | 61 | 14.06 | 3.91 | 3 |
+| min_pulse_width | 5 | 15 | 9.77 | 0.98 | 1 |
 
 ### tt_025C_1v80, refinement round 2
 
@@ -111,39 +111,39 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 2 | 45 | 7.81 | 1.56 | 0 |
-| hold | 1 | 20 | 7.81 | 1.95 | 0 |
-| min_pulse_width | 0 | 0 | - | - | 0 |
+| setup | 5 | 136 | 7.81 | 1.56 | 0 |
+| hold | 3 | 52 | 7.81 | 1.95 | 0 |
+| min_pulse_width | 1 | 4 | 2.93 | 1.46 | 0 |
 
 ### tt_025C_1v80, verify
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 10.11 | 1.73 | 0 |
-| slew | 4 | 36 | 1.30 | 0.05 | 0 |
-| setup | 2 | 45 | 7.81 | 1.56 | 0 |
-| hold | 2 | 36 | 7.81 | 1.56 | 0 |
-| min_pulse_width | 1 | 3 | 2.93 | 0.00 | 0 |
+| delay | 8 | 72 | 12.03 | 1.89 | 0 |
+| slew | 8 | 72 | 2.31 | 0.15 | 0 |
+| setup | 8 | 148 | 7.81 | 1.56 | 0 |
+| hold | 8 | 94 | 7.81 | 2.34 | 0 |
+| min_pulse_width | 5 | 16 | 7.32 | 0.73 | 0 |
 
 ### tt_085C_1v50, random points, a score (seed 1)
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 8 | 36.81 | 7.80 | 0 |
-| slew | 4 | 8 | 2.31 | 0.58 | 0 |
-| setup | 2 | 4 | 7.03 | 3.52 | 0 |
-| hold | 2 | 4 | 8.59 | 3.12 | 1 |
-| min_pulse_width | 1 | 2 | 0.00 | 0.00 | 0 |
+| delay | 8 | 16 | 36.81 | 2.17 | 0 |
+| slew | 8 | 16 | 2.63 | 0.37 | 0 |
+| setup | 6 | 12 | 7.03 | 2.73 | 0 |
+| hold | 8 | 16 | 8.59 | 1.95 | 1 |
+| min_pulse_width | 5 | 10 | 9.89 | 0.00 | 1 |
 
 ### tt_085C_1v50, refinement round 0
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 25.53 | 2.42 | 0 |
-| slew | 4 | 36 | 2.70 | 0.09 | 0 |
-| setup | 2 | 8 | 14.84 | 3.91 | 1 |
-| hold | 2 | 8 | 14.84 | 5.47 | 1 |
-| min_pulse_width | 1 | 2 | 81.54 | 40.77 | 1 |
+| delay | 8 | 72 | 25.53 | 2.08 | 0 |
+| slew | 8 | 72 | 2.80 | 0.20 | 0 |
+| setup | 8 | 32 | 18.75 | 6.64 | 7 |
+| hold | 8 | 32 | 14.84 | 5.08 | 5 |
+| min_pulse_width | 5 | 10 | 103.03 | 28.32 | 5 |
 
 ### tt_085C_1v50, refinement round 1
 
@@ -151,9 +151,9 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 1 | 16 | 10.16 | 1.95 | 1 |
-| hold | 1 | 16 | 8.59 | 1.95 | 1 |
-| min_pulse_width | 1 | 3 | 3.42 | 0.00 | 0 |
+| setup | 7 | 79 | 14.84 | 5.47 | 6 |
+| hold | 5 | 62 | 10.94 | 3.13 | 4 |
+| min_pulse_width | 5 | 15 | 13.18 | 2.93 | 2 |
 
 ### tt_085C_1v50, refinement round 2
 
@@ -161,19 +161,19 @@ Runs:
 |---|---:|---:|---:|---:|---:|
 | delay | 0 | 0 | - | - | 0 |
 | slew | 0 | 0 | - | - | 0 |
-| setup | 1 | 35 | 6.25 | 2.34 | 0 |
-| hold | 1 | 30 | 7.81 | 1.56 | 0 |
-| min_pulse_width | 0 | 0 | - | - | 0 |
+| setup | 6 | 164 | 8.59 | 2.34 | 1 |
+| hold | 4 | 105 | 7.81 | 1.56 | 0 |
+| min_pulse_width | 2 | 8 | 4.39 | 1.46 | 0 |
 
 ### tt_085C_1v50, verify
 
 | class | tables | points | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|
-| delay | 4 | 36 | 25.53 | 2.42 | 0 |
-| slew | 4 | 36 | 2.70 | 0.09 | 0 |
-| setup | 2 | 39 | 6.25 | 2.34 | 0 |
-| hold | 2 | 34 | 7.81 | 1.56 | 0 |
-| min_pulse_width | 1 | 3 | 3.42 | 0.00 | 0 |
+| delay | 8 | 72 | 25.53 | 2.08 | 0 |
+| slew | 8 | 72 | 2.80 | 0.20 | 0 |
+| setup | 6 | 130 | 7.81 | 2.34 | 0 |
+| hold | 8 | 129 | 7.81 | 2.34 | 0 |
+| min_pulse_width | 5 | 17 | 6.35 | 2.44 | 0 |
 
 ## Histograms of |error|
 
@@ -182,42 +182,42 @@ Points per |error| bin in ps; a value on an edge counts in the upper bin. Each b
 ### ss_125C_1v60, random points, a score (seed 1)
 
 ```text
-delay: 4 tables, 8 points, worst 60.99 ps, median 18.29 ps
-  [0,1)          2  ####################
+delay: 8 tables, 16 points, worst 60.99 ps, median 8.38 ps
+  [0,1)          4  ################################
   [1,2)          0
-  [2,4)          0
-  [4,8)          0
-  [8,16)         2  ####################
-  [16,inf)       4  ########################################
+  [2,4)          1  ########
+  [4,8)          2  ################
+  [8,16)         5  ########################################
+  [16,inf)       4  ################################
 
-slew: 4 tables, 8 points, worst 3.28 ps, median 0.67 ps
-  [0,1)          4  ########################################
+slew: 8 tables, 16 points, worst 3.94 ps, median 1.06 ps
+  [0,1)          8  ########################################
+  [1,2)          4  ####################
+  [2,4)          4  ####################
+  [4,8)          0
+  [8,16)         0
+  [16,inf)       0
+
+setup: 6 tables, 12 points, worst 8.59 ps, median 3.13 ps
+  [0,1)          3  ##############################
   [1,2)          2  ####################
   [2,4)          2  ####################
-  [4,8)          0
-  [8,16)         0
+  [4,8)          4  ########################################
+  [8,16)         1  ##########
   [16,inf)       0
 
-setup: 2 tables, 4 points, worst 7.81 ps, median 3.13 ps
-  [0,1)          1  ####################
-  [1,2)          1  ####################
-  [2,4)          0
-  [4,8)          2  ########################################
-  [8,16)         0
+hold: 8 tables, 16 points, worst 8.59 ps, median 2.34 ps
+  [0,1)          4  ################################
+  [1,2)          3  ########################
+  [2,4)          5  ########################################
+  [4,8)          2  ################
+  [8,16)         2  ################
   [16,inf)       0
 
-hold: 2 tables, 4 points, worst 8.59 ps, median 3.12 ps
-  [0,1)          1  ####################
+min_pulse_width: 3 tables, 6 points, worst 3.38 ps, median 0.00 ps
+  [0,1)          5  ########################################
   [1,2)          0
-  [2,4)          2  ########################################
-  [4,8)          0
-  [8,16)         1  ####################
-  [16,inf)       0
-
-min_pulse_width: 1 table, 2 points, worst 0.00 ps, median 0.00 ps
-  [0,1)          2  ########################################
-  [1,2)          0
-  [2,4)          0
+  [2,4)          1  ########
   [4,8)          0
   [8,16)         0
   [16,inf)       0
@@ -226,87 +226,87 @@ min_pulse_width: 1 table, 2 points, worst 0.00 ps, median 0.00 ps
 ### ss_125C_1v60, refinement round 0
 
 ```text
-delay: 4 tables, 36 points, worst 36.41 ps, median 2.44 ps
-  [0,1)         11  ########################################
-  [1,2)          3  ###########
-  [2,4)          8  #############################
-  [4,8)         10  ####################################
-  [8,16)         1  ####
-  [16,inf)       3  ###########
+delay: 8 tables, 72 points, worst 36.41 ps, median 2.27 ps
+  [0,1)         23  ########################################
+  [1,2)         11  ###################
+  [2,4)          9  ################
+  [4,8)         15  ##########################
+  [8,16)        11  ###################
+  [16,inf)       3  #####
 
-slew: 4 tables, 36 points, worst 3.15 ps, median 0.08 ps
-  [0,1)         34  ########################################
-  [1,2)          1  #
-  [2,4)          1  #
+slew: 8 tables, 72 points, worst 3.15 ps, median 0.16 ps
+  [0,1)         63  ########################################
+  [1,2)          6  ####
+  [2,4)          3  ##
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 8 points, worst 14.84 ps, median 4.30 ps
-  [0,1)          1  #############
-  [1,2)          0
-  [2,4)          3  ########################################
-  [4,8)          1  #############
-  [8,16)         3  ########################################
-  [16,inf)       0
+setup: 8 tables, 32 points, worst 18.75 ps, median 5.86 ps
+  [0,1)          2  #########
+  [1,2)          2  #########
+  [2,4)          9  ########################################
+  [4,8)          8  ####################################
+  [8,16)         9  ########################################
+  [16,inf)       2  #########
 
-hold: 2 tables, 8 points, worst 14.84 ps, median 5.08 ps
+hold: 8 tables, 32 points, worst 14.84 ps, median 4.69 ps
   [0,1)          0
-  [1,2)          1  #############
-  [2,4)          2  ###########################
-  [4,8)          3  ########################################
-  [8,16)         2  ###########################
+  [1,2)          4  ############
+  [2,4)          8  #########################
+  [4,8)         13  ########################################
+  [8,16)         7  ######################
   [16,inf)       0
 
-min_pulse_width: 1 table, 2 points, worst 91.80 ps, median 45.90 ps
-  [0,1)          1  ########################################
+min_pulse_width: 5 tables, 10 points, worst 109.86 ps, median 32.96 ps
+  [0,1)          5  ########################################
   [1,2)          0
   [2,4)          0
   [4,8)          0
   [8,16)         0
-  [16,inf)       1  ########################################
+  [16,inf)       5  ########################################
 ```
 
 ### ss_125C_1v60, verify
 
 ```text
-delay: 4 tables, 36 points, worst 36.41 ps, median 2.44 ps
-  [0,1)         11  ########################################
-  [1,2)          3  ###########
-  [2,4)          8  #############################
-  [4,8)         10  ####################################
-  [8,16)         1  ####
-  [16,inf)       3  ###########
+delay: 8 tables, 72 points, worst 36.41 ps, median 2.27 ps
+  [0,1)         23  ########################################
+  [1,2)         11  ###################
+  [2,4)          9  ################
+  [4,8)         15  ##########################
+  [8,16)        11  ###################
+  [16,inf)       3  #####
 
-slew: 4 tables, 36 points, worst 3.15 ps, median 0.08 ps
-  [0,1)         34  ########################################
-  [1,2)          1  #
-  [2,4)          1  #
+slew: 8 tables, 72 points, worst 3.15 ps, median 0.16 ps
+  [0,1)         63  ########################################
+  [1,2)          6  ####
+  [2,4)          3  ##
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 34 points, worst 6.25 ps, median 1.95 ps
-  [0,1)          9  ##############################
-  [1,2)          8  ###########################
-  [2,4)         12  ########################################
-  [4,8)          5  #################
+setup: 6 tables, 116 points, worst 7.81 ps, median 2.34 ps
+  [0,1)         27  #########################
+  [1,2)         22  ####################
+  [2,4)         43  ########################################
+  [4,8)         24  ######################
   [8,16)         0
   [16,inf)       0
 
-hold: 2 tables, 29 points, worst 7.81 ps, median 1.56 ps
-  [0,1)          9  ########################################
-  [1,2)          9  ########################################
-  [2,4)          5  ######################
-  [4,8)          6  ###########################
+hold: 8 tables, 126 points, worst 7.81 ps, median 2.34 ps
+  [0,1)         37  ########################################
+  [1,2)         24  ##########################
+  [2,4)         34  #####################################
+  [4,8)         31  ##################################
   [8,16)         0
   [16,inf)       0
 
-min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 1.46 ps
-  [0,1)          1  ########################################
-  [1,2)          1  ########################################
-  [2,4)          1  ########################################
-  [4,8)          0
+min_pulse_width: 3 tables, 10 points, worst 7.32 ps, median 1.71 ps
+  [0,1)          4  ########################################
+  [1,2)          2  ####################
+  [2,4)          3  ##############################
+  [4,8)          1  ##########
   [8,16)         0
   [16,inf)       0
 ```
@@ -314,131 +314,131 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 1.46 ps
 ### tt_025C_1v80, random points, a score (seed 1)
 
 ```text
-delay: 4 tables, 8 points, worst 11.29 ps, median 4.54 ps
-  [0,1)          1  #############
-  [1,2)          1  #############
-  [2,4)          2  ###########################
-  [4,8)          1  #############
-  [8,16)         3  ########################################
+delay: 8 tables, 16 points, worst 11.29 ps, median 4.54 ps
+  [0,1)          3  ########################
+  [1,2)          2  ################
+  [2,4)          3  ########################
+  [4,8)          3  ########################
+  [8,16)         5  ########################################
   [16,inf)       0
 
-slew: 4 tables, 8 points, worst 1.10 ps, median 0.53 ps
+slew: 8 tables, 16 points, worst 1.80 ps, median 0.41 ps
+  [0,1)         14  ########################################
+  [1,2)          2  ######
+  [2,4)          0
+  [4,8)          0
+  [8,16)         0
+  [16,inf)       0
+
+setup: 8 tables, 16 points, worst 10.16 ps, median 1.95 ps
   [0,1)          7  ########################################
   [1,2)          1  ######
-  [2,4)          0
-  [4,8)          0
+  [2,4)          5  #############################
+  [4,8)          2  ###########
+  [8,16)         1  ######
+  [16,inf)       0
+
+hold: 8 tables, 16 points, worst 7.81 ps, median 1.56 ps
+  [0,1)          6  ########################################
+  [1,2)          3  ####################
+  [2,4)          1  #######
+  [4,8)          6  ########################################
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 4 points, worst 3.91 ps, median 1.17 ps
-  [0,1)          2  ########################################
-  [1,2)          1  ####################
-  [2,4)          1  ####################
-  [4,8)          0
-  [8,16)         0
-  [16,inf)       0
-
-hold: 2 tables, 4 points, worst 7.81 ps, median 2.73 ps
-  [0,1)          1  ########################################
-  [1,2)          1  ########################################
-  [2,4)          1  ########################################
-  [4,8)          1  ########################################
-  [8,16)         0
-  [16,inf)       0
-
-min_pulse_width: 1 table, 2 points, worst 0.00 ps, median 0.00 ps
-  [0,1)          2  ########################################
+min_pulse_width: 5 tables, 10 points, worst 10.32 ps, median 0.00 ps
+  [0,1)          8  ########################################
   [1,2)          0
-  [2,4)          0
+  [2,4)          1  #####
   [4,8)          0
-  [8,16)         0
+  [8,16)         1  #####
   [16,inf)       0
 ```
 
 ### tt_025C_1v80, refinement round 0
 
 ```text
-delay: 4 tables, 36 points, worst 10.11 ps, median 1.73 ps
-  [0,1)         13  ########################################
-  [1,2)         10  ###############################
-  [2,4)          4  ############
-  [4,8)          8  #########################
-  [8,16)         1  ###
+delay: 8 tables, 72 points, worst 12.03 ps, median 1.89 ps
+  [0,1)         25  ########################################
+  [1,2)         18  #############################
+  [2,4)          8  #############
+  [4,8)         17  ###########################
+  [8,16)         4  ######
   [16,inf)       0
 
-slew: 4 tables, 36 points, worst 1.30 ps, median 0.05 ps
-  [0,1)         35  ########################################
-  [1,2)          1  #
-  [2,4)          0
+slew: 8 tables, 72 points, worst 2.31 ps, median 0.15 ps
+  [0,1)         63  ########################################
+  [1,2)          8  #####
+  [2,4)          1  #
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 8 points, worst 11.72 ps, median 5.47 ps
-  [0,1)          1  #############
-  [1,2)          1  #############
-  [2,4)          2  ###########################
-  [4,8)          1  #############
-  [8,16)         3  ########################################
+setup: 8 tables, 32 points, worst 16.41 ps, median 5.47 ps
+  [0,1)          6  ########################
+  [1,2)          2  ########
+  [2,4)          5  ####################
+  [4,8)         10  ########################################
+  [8,16)         8  ################################
+  [16,inf)       1  ####
+
+hold: 8 tables, 32 points, worst 14.06 ps, median 4.69 ps
+  [0,1)          6  ########################
+  [1,2)          1  ####
+  [2,4)          8  ################################
+  [4,8)         10  ########################################
+  [8,16)         7  ############################
   [16,inf)       0
 
-hold: 2 tables, 8 points, worst 14.06 ps, median 6.25 ps
-  [0,1)          1  #############
-  [1,2)          2  ###########################
-  [2,4)          0
-  [4,8)          2  ###########################
-  [8,16)         3  ########################################
-  [16,inf)       0
-
-min_pulse_width: 1 table, 2 points, worst 52.73 ps, median 26.37 ps
-  [0,1)          1  ########################################
+min_pulse_width: 5 tables, 10 points, worst 69.34 ps, median 18.80 ps
+  [0,1)          5  ########################################
   [1,2)          0
   [2,4)          0
   [4,8)          0
   [8,16)         0
-  [16,inf)       1  ########################################
+  [16,inf)       5  ########################################
 ```
 
 ### tt_025C_1v80, verify
 
 ```text
-delay: 4 tables, 36 points, worst 10.11 ps, median 1.73 ps
-  [0,1)         13  ########################################
-  [1,2)         10  ###############################
-  [2,4)          4  ############
-  [4,8)          8  #########################
-  [8,16)         1  ###
+delay: 8 tables, 72 points, worst 12.03 ps, median 1.89 ps
+  [0,1)         25  ########################################
+  [1,2)         18  #############################
+  [2,4)          8  #############
+  [4,8)         17  ###########################
+  [8,16)         4  ######
   [16,inf)       0
 
-slew: 4 tables, 36 points, worst 1.30 ps, median 0.05 ps
-  [0,1)         35  ########################################
-  [1,2)          1  #
-  [2,4)          0
+slew: 8 tables, 72 points, worst 2.31 ps, median 0.15 ps
+  [0,1)         63  ########################################
+  [1,2)          8  #####
+  [2,4)          1  #
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 45 points, worst 7.81 ps, median 1.56 ps
-  [0,1)         17  ########################################
-  [1,2)         10  ########################
-  [2,4)          7  ################
-  [4,8)         11  ##########################
+setup: 8 tables, 148 points, worst 7.81 ps, median 1.56 ps
+  [0,1)         41  ########################################
+  [1,2)         36  ###################################
+  [2,4)         39  ######################################
+  [4,8)         32  ###############################
   [8,16)         0
   [16,inf)       0
 
-hold: 2 tables, 36 points, worst 7.81 ps, median 1.56 ps
-  [0,1)         12  #####################################
-  [1,2)          8  #########################
-  [2,4)          3  #########
-  [4,8)         13  ########################################
+hold: 8 tables, 94 points, worst 7.81 ps, median 2.34 ps
+  [0,1)         31  ##################################
+  [1,2)         13  ##############
+  [2,4)         14  ################
+  [4,8)         36  ########################################
   [8,16)         0
   [16,inf)       0
 
-min_pulse_width: 1 table, 3 points, worst 2.93 ps, median 0.00 ps
-  [0,1)          2  ########################################
-  [1,2)          0
-  [2,4)          1  ####################
-  [4,8)          0
+min_pulse_width: 5 tables, 16 points, worst 7.32 ps, median 0.73 ps
+  [0,1)          9  ########################################
+  [1,2)          2  #########
+  [2,4)          3  #############
+  [4,8)          2  #########
   [8,16)         0
   [16,inf)       0
 ```
@@ -446,131 +446,131 @@ min_pulse_width: 1 table, 3 points, worst 2.93 ps, median 0.00 ps
 ### tt_085C_1v50, random points, a score (seed 1)
 
 ```text
-delay: 4 tables, 8 points, worst 36.81 ps, median 7.80 ps
-  [0,1)          3  ########################################
-  [1,2)          1  #############
-  [2,4)          0
-  [4,8)          0
-  [8,16)         1  #############
-  [16,inf)       3  ########################################
-
-slew: 4 tables, 8 points, worst 2.31 ps, median 0.58 ps
+delay: 8 tables, 16 points, worst 36.81 ps, median 2.17 ps
   [0,1)          7  ########################################
-  [1,2)          0
+  [1,2)          1  ######
   [2,4)          1  ######
-  [4,8)          0
-  [8,16)         0
-  [16,inf)       0
+  [4,8)          2  ###########
+  [8,16)         2  ###########
+  [16,inf)       3  #################
 
-setup: 2 tables, 4 points, worst 7.03 ps, median 3.52 ps
-  [0,1)          1  ####################
-  [1,2)          1  ####################
-  [2,4)          0
-  [4,8)          2  ########################################
-  [8,16)         0
-  [16,inf)       0
-
-hold: 2 tables, 4 points, worst 8.59 ps, median 3.12 ps
-  [0,1)          1  ####################
+slew: 8 tables, 16 points, worst 2.63 ps, median 0.37 ps
+  [0,1)         13  ########################################
   [1,2)          0
-  [2,4)          2  ########################################
-  [4,8)          0
-  [8,16)         1  ####################
-  [16,inf)       0
-
-min_pulse_width: 1 table, 2 points, worst 0.00 ps, median 0.00 ps
-  [0,1)          2  ########################################
-  [1,2)          0
-  [2,4)          0
+  [2,4)          3  #########
   [4,8)          0
   [8,16)         0
+  [16,inf)       0
+
+setup: 6 tables, 12 points, worst 7.03 ps, median 2.73 ps
+  [0,1)          3  ########################################
+  [1,2)          3  ########################################
+  [2,4)          3  ########################################
+  [4,8)          3  ########################################
+  [8,16)         0
+  [16,inf)       0
+
+hold: 8 tables, 16 points, worst 8.59 ps, median 1.95 ps
+  [0,1)          3  ########################
+  [1,2)          5  ########################################
+  [2,4)          4  ################################
+  [4,8)          3  ########################
+  [8,16)         1  ########
+  [16,inf)       0
+
+min_pulse_width: 5 tables, 10 points, worst 9.89 ps, median 0.00 ps
+  [0,1)          8  ########################################
+  [1,2)          0
+  [2,4)          0
+  [4,8)          1  #####
+  [8,16)         1  #####
   [16,inf)       0
 ```
 
 ### tt_085C_1v50, refinement round 0
 
 ```text
-delay: 4 tables, 36 points, worst 25.53 ps, median 2.42 ps
-  [0,1)         12  ########################################
-  [1,2)          3  ##########
-  [2,4)          8  ###########################
-  [4,8)          9  ##############################
-  [8,16)         2  #######
-  [16,inf)       2  #######
+delay: 8 tables, 72 points, worst 25.53 ps, median 2.08 ps
+  [0,1)         23  ########################################
+  [1,2)         12  #####################
+  [2,4)         10  #################
+  [4,8)         14  ########################
+  [8,16)        11  ###################
+  [16,inf)       2  ###
 
-slew: 4 tables, 36 points, worst 2.70 ps, median 0.09 ps
-  [0,1)         33  ########################################
-  [1,2)          2  ##
-  [2,4)          1  #
+slew: 8 tables, 72 points, worst 2.80 ps, median 0.20 ps
+  [0,1)         63  ########################################
+  [1,2)          6  ####
+  [2,4)          3  ##
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 8 points, worst 14.84 ps, median 3.91 ps
-  [0,1)          1  #############
+setup: 8 tables, 32 points, worst 18.75 ps, median 6.64 ps
+  [0,1)          4  ################
   [1,2)          0
-  [2,4)          3  ########################################
-  [4,8)          1  #############
-  [8,16)         3  ########################################
-  [16,inf)       0
+  [2,4)          8  ################################
+  [4,8)          8  ################################
+  [8,16)        10  ########################################
+  [16,inf)       2  ########
 
-hold: 2 tables, 8 points, worst 14.84 ps, median 5.47 ps
+hold: 8 tables, 32 points, worst 14.84 ps, median 5.08 ps
   [0,1)          0
-  [1,2)          1  #############
-  [2,4)          2  ###########################
-  [4,8)          3  ########################################
-  [8,16)         2  ###########################
+  [1,2)          2  #######
+  [2,4)         10  ####################################
+  [4,8)         11  ########################################
+  [8,16)         9  #################################
   [16,inf)       0
 
-min_pulse_width: 1 table, 2 points, worst 81.54 ps, median 40.77 ps
-  [0,1)          1  ########################################
+min_pulse_width: 5 tables, 10 points, worst 103.03 ps, median 28.32 ps
+  [0,1)          5  ########################################
   [1,2)          0
   [2,4)          0
   [4,8)          0
   [8,16)         0
-  [16,inf)       1  ########################################
+  [16,inf)       5  ########################################
 ```
 
 ### tt_085C_1v50, verify
 
 ```text
-delay: 4 tables, 36 points, worst 25.53 ps, median 2.42 ps
-  [0,1)         12  ########################################
-  [1,2)          3  ##########
-  [2,4)          8  ###########################
-  [4,8)          9  ##############################
-  [8,16)         2  #######
-  [16,inf)       2  #######
+delay: 8 tables, 72 points, worst 25.53 ps, median 2.08 ps
+  [0,1)         23  ########################################
+  [1,2)         12  #####################
+  [2,4)         10  #################
+  [4,8)         14  ########################
+  [8,16)        11  ###################
+  [16,inf)       2  ###
 
-slew: 4 tables, 36 points, worst 2.70 ps, median 0.09 ps
-  [0,1)         33  ########################################
-  [1,2)          2  ##
-  [2,4)          1  #
+slew: 8 tables, 72 points, worst 2.80 ps, median 0.20 ps
+  [0,1)         63  ########################################
+  [1,2)          6  ####
+  [2,4)          3  ##
   [4,8)          0
   [8,16)         0
   [16,inf)       0
 
-setup: 2 tables, 39 points, worst 6.25 ps, median 2.34 ps
-  [0,1)          9  #####################
-  [1,2)          7  ################
-  [2,4)         17  ########################################
-  [4,8)          6  ##############
+setup: 6 tables, 130 points, worst 7.81 ps, median 2.34 ps
+  [0,1)         35  ###################################
+  [1,2)         27  ###########################
+  [2,4)         40  ########################################
+  [4,8)         28  ############################
   [8,16)         0
   [16,inf)       0
 
-hold: 2 tables, 34 points, worst 7.81 ps, median 1.56 ps
-  [0,1)         12  ########################################
-  [1,2)          9  ##############################
-  [2,4)          7  #######################
-  [4,8)          6  ####################
+hold: 8 tables, 129 points, worst 7.81 ps, median 2.34 ps
+  [0,1)         41  ########################################
+  [1,2)         23  ######################
+  [2,4)         35  ##################################
+  [4,8)         30  #############################
   [8,16)         0
   [16,inf)       0
 
-min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
-  [0,1)          2  ########################################
+min_pulse_width: 5 tables, 17 points, worst 6.35 ps, median 2.44 ps
+  [0,1)          8  ########################################
   [1,2)          0
-  [2,4)          1  ####################
-  [4,8)          0
+  [2,4)          6  ##############################
+  [4,8)          3  ###############
   [8,16)         0
   [16,inf)       0
 ```
@@ -581,6 +581,16 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.38 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 10.82 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 13.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.56 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.07 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x7 | 1.56 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 2.34 | 8 ps | pass |
@@ -594,11 +604,31 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 8.39 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.64 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 2.42 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 1.56 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.07 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 6.97 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.94 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.21 | 5% or 2 ps | pass |
 
 ### ss_125C_1v60, refinement round 0
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.43 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.67 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.47 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.76 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 17.19 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 65.92 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 109.86 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 18.66 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 36.41 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 3.15 | 5% or 2 ps | pass |
@@ -612,26 +642,74 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 14.84 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 4.69 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 91.80 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 15.00 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.62 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.23 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 2.02 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 14.06 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 18.75 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 11.72 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 13.28 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 14.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 77.15 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 95.70 | 8 ps | MISS |
 
 ### ss_125C_1v60, refinement round 1
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 7.32 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.25 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 5x5 | 9.38 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 8.59 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.42 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 9.37 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 4x4 | 13.28 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 9.37 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 4x5 | 9.38 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 4x4 | 13.28 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 16.11 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 16.11 | 8 ps | MISS |
 
 ### ss_125C_1v60, refinement round 2
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.91 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x7 | 6.25 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 9.37 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 4.88 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 6 | 16.11 | 8 ps | MISS |
 
 ### ss_125C_1v60, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 7.32 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.43 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.67 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.47 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.76 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x7 | 6.25 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 5.47 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
@@ -645,13 +723,33 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 6.40 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.29 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.30 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 15.00 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.62 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.23 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 2.02 | 5% or 2 ps | pass |
 
 ### tt_025C_1v80, random points, a score (seed 1)
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.70 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 9.94 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 0.25 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.57 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x6 | 0.78 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 6x5 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 6x5 | 3.12 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 1.56 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 6x5 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
@@ -663,11 +761,35 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 5.50 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 0.84 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.69 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.32 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.56 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 8.13 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 5.78 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.80 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.12 | 5% or 2 ps | pass |
 
 ### tt_025C_1v80, refinement round 0
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 8.67 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 6.05 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.10 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.53 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 15.62 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 37.60 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 69.34 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 4.70 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 6.81 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 0.86 | 5% or 2 ps | pass |
@@ -681,29 +803,70 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 14.06 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 9.37 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 52.73 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 12.03 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.88 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.31 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.96 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 16.41 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 11.72 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 14.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 12.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 41.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 54.69 | 8 ps | MISS |
 
 ### tt_025C_1v80, refinement round 1
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.46 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.77 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 5x5 | 8.59 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 4x4 | 13.28 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 4x4 | 14.06 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.93 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 4x4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.86 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.32 | 8 ps | pass |
 
 ### tt_025C_1v80, refinement round 2
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 2.93 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x6 | 7.03 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 6x5 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 6x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
 
 ### tt_025C_1v80, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.46 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 2.93 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 8.67 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 6.05 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.10 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.53 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x6 | 7.03 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 6x5 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
@@ -717,14 +880,38 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 10.11 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.30 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.11 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.86 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.32 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 4x4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 12.03 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.88 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.31 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.96 | 5% or 2 ps | pass |
 
 ### tt_085C_1v50, random points, a score (seed 1)
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.13 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x6 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 0.62 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 5.82 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.51 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.05 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 1.56 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 7.03 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x7 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 2.34 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 8.59 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 14.50 | 5% or 2 ps | pass |
@@ -735,11 +922,33 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 36.81 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 0.92 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.89 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 1.56 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.61 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.31 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.63 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.20 | 5% or 2 ps | pass |
 
 ### tt_085C_1v50, refinement round 0
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.46 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 8.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.39 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.83 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 16.41 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 9.37 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 56.64 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 103.03 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 9.47 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 25.53 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 2.70 | 5% or 2 ps | pass |
@@ -753,29 +962,77 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 14.84 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 4.69 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 81.54 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 14.77 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 9.72 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.80 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 2.25 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 3x3 | 14.06 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 18.75 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 13.28 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 14.06 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 62.99 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 88.38 | 8 ps | MISS |
 
 ### tt_085C_1v50, refinement round 1
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.16 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 4x4 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.39 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.74 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 5x5 | 10.16 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 8.59 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.42 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 4x4 | 14.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 4x5 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 4x4 | 14.06 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 4x4 | 10.94 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 13.18 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.35 | 8 ps | pass |
 
 ### tt_085C_1v50, refinement round 2
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 6.25 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.39 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 5x6 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 8.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 3.91 | 8 ps | pass |
 
 ### tt_085C_1v50, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.39 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.39 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 7.03 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 11.46 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 8.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.39 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.83 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 7.03 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 4.69 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x7 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 4.69 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.42 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 9.47 | 5% or 2 ps | pass |
@@ -786,7 +1043,26 @@ min_pulse_width: 1 table, 3 points, worst 3.42 ps, median 0.00 ps
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 11.49 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.86 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 1.08 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.35 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 7x6 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 7.81 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 14.77 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 9.72 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.80 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 2.25 | 5% or 2 ps | pass |
 
 ## Left out
 
-No arc was left out.
+| corner | stage | cell | arc | worst (ps) | reason |
+|---|---|---|---|---:|---|
+| ss_125C_1v60 | refinement round 2 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 9.37 | worst unseen error 9.4 ps after 2 rounds of refinement |
+| ss_125C_1v60 | refinement round 2 | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 16.11 | worst unseen error 16.1 ps after 2 rounds of refinement |
+| ss_125C_1v60 | verify | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 9.40 | worst unseen error 9.4 ps after 2 rounds of refinement |
+| ss_125C_1v60 | verify | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 16.10 | worst unseen error 16.1 ps after 2 rounds of refinement |
+| tt_085C_1v50 | refinement round 2 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 8.59 | worst unseen error 8.6 ps after 2 rounds of refinement |
+| tt_085C_1v50 | verify | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 8.60 | worst unseen error 8.6 ps after 2 rounds of refinement |

@@ -1,6 +1,6 @@
 # Corners
 
-Written by `decor corners` (run 2026-12-21T00:36:38Z-72155deee5e7-3cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
+Written by `decor corners` (run 2026-12-21T01:26:39Z-97fe2f329048-6cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
 
 ## Corners run
 

@@ -75,10 +75,10 @@ structure:
 
 # Every written library against fresh ngspice runs between its grid points, one process a (cell,
 # corner); fails on a missed gate or an arc left out that signoff/pending does not list.
-VERIFIED = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json))
+VERIFY_RUNS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json))
 verify:
 	@rm -rf $(BUILD)/verify
-	$(MAKE) --no-print-directory -j $(JOBS) $(VERIFIED)
+	$(MAKE) --no-print-directory -j $(JOBS) $(VERIFY_RUNS)
 
 define verify_rule
 $(BUILD)/verify/$(1)/$(2).json: $(BUILD)/lib/$(1).lib

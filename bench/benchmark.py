@@ -496,7 +496,7 @@ def ci_run_figures(clone, log):
     run_id = None
     libs = os.path.join(clone, "build", "lib")
     for f_ in sorted(os.listdir(libs)) if os.path.isdir(libs) else []:
-        m = re.search(r"\* Run (\S+)\.", open(os.path.join(libs, f_)).read())
+        m = re.search(r"\*\s+Run (\S+)\.", open(os.path.join(libs, f_)).read())
         if m:
             run_id = m.group(1)
             break

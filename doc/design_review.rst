@@ -102,9 +102,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
        ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
-       six-cell projection is 59.4 min on 2 cores against the library's 25 min (benchmark run
-       ``2026-12-21T01:43:36Z-97fe2f329048-8cores``, the latch and both clock gates at their own
-       counts): pending as ``unmet:budget:library-projection``
+       six-cell projection is 53.6 min on 2 cores against the library's 25 min (benchmark run
+       ``2026-12-21T02:49:23Z-b18c62672863-8cores`` on CI's make run, the latch and both clock
+       gates at their own counts): pending as ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium

@@ -514,8 +514,8 @@ int cmd_verify(const VerifyArgs& a) {
             throw std::runtime_error(fmt::format("{}: {}: {}", w.arc.origin, bench::arc_name(w.arc), chk.error));
           for (const auto& u : chk.tables) {
             run["tables"].push_back(bench::unseen_json(u, decl.name, w.arc.pin, w.arc.related_pin, w.arc.timing_type));
-            std::cout << fmt::format("{} {} {} {} {}x{}: worst {:.2f} ps over {} points, bound {}{}\n",
-                                     u.pass ? "pass" : "MISS", corner, bench::arc_name(w.arc), u.table,
+            std::cout << fmt::format("{} {} {} {} {} {}x{}: worst {:.2f} ps over {} points, bound {}{}\n",
+                                     u.pass ? "pass" : "MISS", corner, decl.name, bench::arc_name(w.arc), u.table,
                                      t.index_1.size(), std::max<size_t>(1, t.index_2.size()), u.worst * 1e3,
                                      u.points.size(),
                                      u.pct > 0 ? fmt::format("{}% or {} ps", u.pct, u.abs_ns * 1e3)
@@ -528,8 +528,8 @@ int cmd_verify(const VerifyArgs& a) {
             throw std::runtime_error(fmt::format("{}: {}: {}", w.arc.origin, bench::arc_name(w.arc), sc.error));
           for (const auto& u : sc.tables) {
             score["tables"].push_back(bench::unseen_json(u, decl.name, w.arc.pin, w.arc.related_pin, w.arc.timing_type));
-            std::cout << fmt::format("score {} {} {}: worst {:.2f} ps at {} random points{}\n", corner,
-                                     bench::arc_name(w.arc), u.table, u.worst * 1e3, u.points.size(),
+            std::cout << fmt::format("score {} {} {} {}: worst {:.2f} ps at {} random points{}\n", corner,
+                                     decl.name, bench::arc_name(w.arc), u.table, u.worst * 1e3, u.points.size(),
                                      u.pass ? "" : " (over the bound; a score, not a gate)");
           }
         }

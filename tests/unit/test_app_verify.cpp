@@ -190,11 +190,15 @@ TEST(Verify, UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate) {
   f.corners();
   Outcome miss = f.decor(f.verify(src("tests/cases/verify/pulse_kit_grid.lib"), src("signoff/pending")));
   EXPECT_NE(miss.status, 0) << miss.out << miss.err;
-  EXPECT_NE(miss.out.find("MISS tt_025C_1v80 GATE/GATE/min_pulse_width rise_constraint 3x1"), std::string::npos)
+  EXPECT_NE(miss.out.find("MISS tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 GATE/GATE/min_pulse_width rise_constraint 3x1"), std::string::npos)
       << miss.out;
   Outcome pass = f.decor(f.verify(src("tests/cases/verify/pulse_refined.lib"), src("signoff/pending")));
   EXPECT_EQ(pass.status, 0) << pass.out << pass.err;
-  EXPECT_NE(pass.out.find("pass tt_025C_1v80 GATE/GATE/min_pulse_width rise_constraint 4x1"), std::string::npos)
+  EXPECT_NE(pass.out.find("pass tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 GATE/GATE/min_pulse_width rise_constraint 4x1"), std::string::npos)
+      << pass.out;
+  // the score line names the cell too
+  EXPECT_NE(pass.out.find("score tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 GATE/GATE/min_pulse_width rise_constraint"),
+            std::string::npos)
       << pass.out;
   const auto j = read(f.path() / "verify" / "tt_025C_1v80.json");
   EXPECT_NE(j.find("\"stage\": \"verify\""), std::string::npos);

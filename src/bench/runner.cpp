@@ -37,6 +37,11 @@ std::string ngspice_version() { return spice::Session::get().version(); }
 Runner::Runner(RunnerSetup setup) : s_(std::move(setup)) {
   db_ = std::make_unique<resultdb::ResultDb>(s_.db_path);
   ngspice_version_ = ngspice_version();
+  std::string text = s_.deck_text;
+  for (size_t at; (at = text.find("{PDK_ROOT}")) != std::string::npos;)
+    text.replace(at, 10, s_.pdk_root);
+  deck_lines_ = split_lines(text);
+  for (const auto& l : deck_lines_) deck_joined_ += l + "\n";
 }
 
 std::string Runner::key_of(const Point& p) const {
@@ -56,16 +61,10 @@ std::string Runner::key_of(const Point& p) const {
 
 void Runner::ensure_loaded() {
   auto& ses = spice::Session::get();
-  std::string text = s_.deck_text;
-  for (size_t at; (at = text.find("{PDK_ROOT}")) != std::string::npos;)
-    text.replace(at, 10, s_.pdk_root);
-  const auto lines = split_lines(text);
   // another runner of this process (another cell) may have loaded its own circuit
-  std::string joined;
-  for (const auto& l : lines) joined += l + "\n";
-  if (ses.loaded() && ses.loaded_deck() == joined) return;
+  if (ses.loaded() && ses.loaded_deck() == deck_joined_) return;
   auto t0 = std::chrono::steady_clock::now();
-  ses.load(lines);
+  ses.load(deck_lines_);
   load_seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
 

@@ -74,6 +74,8 @@ class Runner {
   RunnerSetup s_;
   std::unique_ptr<resultdb::ResultDb> db_;
   std::string ngspice_version_;
+  std::vector<std::string> deck_lines_;   // the deck with the kit root filled in
+  std::string deck_joined_;               // its lines joined, as the session reports a loaded deck
   void tick();
   int simulated_ = 0, cached_ = 0;
   double sim_seconds_ = 0, load_seconds_ = 0;

@@ -1,6 +1,8 @@
 # DECOR's main job: the library at every corner.
-#   make            build decor, resolve the corners, characterise every cell of config/cells.toml at
-#                   every corner (one worker a (cell, corner), one run folder each), merge per corner
+#   make            build decor, resolve the corners, characterise every cell of config/cells.toml's
+#                   list `cells` at every corner (one worker a (cell, corner), one run folder each),
+#                   merge per corner
+#   make SET=ci     the same for CI's set, the list `ci` (what .ci/run characterises)
 #   make test       build and run the GoogleTest suite
 #   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
 # Workers run under make -j N, N = min(cores, memory / peak worker RSS); one ngspice thread each.
@@ -12,11 +14,16 @@ NPROC   := $(shell nproc)
 # peak worker RSS from reports/benchmark.md is under 300 MB
 MEM_KB  := $(shell awk '/MemAvailable/ {print $$2}' /proc/meminfo)
 JOBS    ?= $(shell n=$(NPROC); m=$$(( $(MEM_KB) / 300000 )); [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
-CELLS   := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
+# SET names a list of config/cells.toml: cells (the library, the default) or ci (CI's set)
+SET     ?= cells
+CELLS   := $(shell sed -n 's/^$(SET) = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
+ifeq ($(strip $(CELLS)),)
+$(error config/cells.toml holds no list "$(SET)")
+endif
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs test cell clean corners structure verify accuracy
+.PHONY: all deps decor libs test cell clean corners structure verify verify-cell accuracy
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -73,8 +80,10 @@ cell:
 structure:
 	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 
-# Every written library against fresh ngspice runs between its grid points, one process a (cell,
-# corner); fails on a missed gate or an arc left out that signoff/pending does not list.
+# Every written library against ngspice runs between its grid points, one process a (cell,
+# corner); fails on a missed gate or an arc left out that signoff/pending does not list. A point
+# whose key (deck, complete state, request, options, versions, source hash) decor char already
+# stored is read from char's result file, opened read only; every other point is simulated.
 VERIFY_RUNS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json))
 verify:
 	@rm -rf $(BUILD)/verify
@@ -82,9 +91,13 @@ verify:
 
 define verify_rule
 $(BUILD)/verify/$(1)/$(2).json: $(BUILD)/lib/$(1).lib
-	$(DECOR) verify $$< --cell $(2) --out $(BUILD)/verify/$(1)
+	$(DECOR) verify $$< --cell $(2) --out $(BUILD)/verify/$(1) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/cells --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call verify_rule,$(corner),$(cell)))))
+
+# One (cell, corner) of the written library: what the planted SCE fault's entry runs.
+verify-cell:
+	$(DECOR) verify $(BUILD)/lib/$(CORNER).lib --cell $(CELL) --out $(BUILD)/verify-cell/$(CORNER) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/cells --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
 
 # reports/accuracy.md and reports/accuracy.png from the refinement checks and verify's runs
 accuracy:

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """DECOR benchmark (design review R8; architecture section 7): counted run tables of every listed
-cell, 2-core runs of each bench kind's slowest point, a fresh 2-core run of the latch, and the
-projection for the specification's six cells at the three locked corners (measured cells from their
-own runs, the others from the latch's rates). Writes reports/benchmark.md.
+cell (char's and verify's own runs), 2-core runs of each bench kind's slowest point, a fresh 2-core
+run of one cell, and the projection for the specification's six cells at the three locked corners
+(measured cells from their own runs, the rest from a measured flop's rates). Writes
+reports/benchmark.md.
 
-Run from the project's root after `make` has characterised the cells of config/cells.toml:
+Run from the project's root after `make` (and `make verify`) for the cells of config/cells.toml:
 
-    python3 bench/benchmark.py --cores 4,5     # everything (about 12 minutes on 2 cores)
-    python3 bench/benchmark.py --no-replay --no-fresh   # tables and projection from stored runs only
+    python3 bench/benchmark.py --cores 6,7 --run-id MAKE_RUN --verify-run-id VERIFY_RUN
+    python3 bench/benchmark.py --no-replay --no-fresh --report /tmp/b.md   # stored runs only
 
-Standard library only. Nothing under build/ is written or removed: fresh runs go to a temporary
-folder that is removed afterwards (--keep leaves it).
+Standard library only. Nothing under build/ is written or removed: results files are opened
+read-only, replays read a copy, fresh runs go to a temporary folder that is removed afterwards
+(--keep leaves it).
 """
 
 import argparse
@@ -33,7 +35,10 @@ except ImportError:  # Python < 3.11
 
 CHAR_KINDS = ["delay", "gate_delay", "setup_reference", "setup", "hold", "pulse_reference", "pulse",
               "gating_reference", "gating_setup", "gating_hold", "gating_pulse_reference", "gating_pulse",
+              "flop_delay", "flop_reference", "flop_setup", "flop_hold", "flop_pulse_reference", "flop_pulse",
               "capacitance"]
+# the flip-flops' kinds (src/bench/flop.cpp, base_point / p.bench)
+FLOP_KINDS = ["flop_delay", "flop_reference", "flop_setup", "flop_hold", "flop_pulse_reference", "flop_pulse"]
 KINDS = CHAR_KINDS + ["verify"]
 # The specification's six cells (CI's fixed, named set; architecture section 7).
 SPEC_CELLS = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtp_1",
@@ -407,14 +412,17 @@ def arc_structure(cell_group):
     return s
 
 
-# units of each bench kind for a cell's structure; the clock gate's searches count against the
-# same kit tables as the latch's (its setup_rising/hold_rising tables on the enable pins)
+# units of each bench kind for a cell's structure; the clock gate's and the flops' searches count
+# against the same kit tables as the latch's (setup_rising/hold_rising tables of the enable pins, or
+# of the flop's data pins against CLK), the flops' CLK->Q against the kit's rising_edge groups
 def units(s):
     return dict(delay=s["delay7"], gate_delay=s["edge7"], setup_reference=s["ref_tables"],
                 setup=s["setup_tables"], hold=s["hold_tables"], pulse_reference=s["pulse_tables"],
                 pulse=s["pulse_tables"], gating_reference=s["ref_tables"], gating_setup=s["setup_tables"],
                 gating_hold=s["hold_tables"], gating_pulse_reference=s["pulse_tables"],
-                gating_pulse=s["pulse_tables"], capacitance=s["input_pins"],
+                gating_pulse=s["pulse_tables"], flop_delay=s["edge7"], flop_reference=s["ref_tables"],
+                flop_setup=s["setup_tables"], flop_hold=s["hold_tables"], flop_pulse_reference=s["pulse_tables"],
+                flop_pulse=s["pulse_tables"], capacitance=s["input_pins"],
                 verify=s["delay7"] + s["edge7"] + s["setup_tables"] + s["hold_tables"] + s["pulse_tables"])
 
 
@@ -424,6 +432,9 @@ UNIT_NAME = dict(delay="7x7 group (combinational)", gate_delay="7x7 group (edge,
                  pulse="pulse-width table", gating_reference="reference table set",
                  gating_setup="3x3 setup table (enable pin)", gating_hold="3x3 hold table (enable pin)",
                  gating_pulse_reference="pulse-width table", gating_pulse="pulse-width table",
+                 flop_delay="7x7 group (edge, clear, preset)", flop_reference="reference table set",
+                 flop_setup="3x3 setup/recovery table", flop_hold="3x3 hold/removal table",
+                 flop_pulse_reference="pulse-width table", flop_pulse="pulse-width table",
                  capacitance="input pin",
                  verify="table group checked by decor verify (7x7 group, constraint table, pulse table)")
 
@@ -554,7 +565,20 @@ def side_state_counts(config_dir, cell):
         decl = read_toml(os.path.join(config_dir, "cells", cell + ".toml"))
     except OSError:
         return []
-    return [len(x.get("side_states", [])) or 1 for x in decl.get("arc", []) if x.get("bench") == "delay"]
+    return [len(x.get("side_states", [])) or 1 for x in decl.get("arc", [])
+            if x.get("bench") in ("delay", "flop_delay")]
+
+
+def declared_flop_tables(config_dir, cell):
+    """A flop's declared setup and hold tables: each flop_setup / flop_hold arc gives a
+    rise_constraint and a fall_constraint table (one a data edge; src/bench/flop.cpp)."""
+    try:
+        decl = read_toml(os.path.join(config_dir, "cells", cell + ".toml"))
+    except OSError:
+        return None
+    arcs = decl.get("arc", [])
+    return dict(setup=2 * sum(1 for x in arcs if x.get("bench") == "flop_setup"),
+                hold=2 * sum(1 for x in arcs if x.get("bench") == "flop_hold"))
 
 
 def short(cell):
@@ -563,16 +587,19 @@ def short(cell):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1",
-                    help="the cell of the fresh runs and the source of the projected cells' rates")
+    ap.add_argument("--cell", default="sky130_fd_sc_hd__dlxtp_1", help="the cell of the fresh runs (section 3)")
+    ap.add_argument("--rate-cell", default="sky130_fd_sc_hd__edfxtp_1",
+                    help="the measured cell whose runs per kit table unit and seconds per run the projected "
+                         "cells take (a flop: the projected dfrtp_4 is one)")
     ap.add_argument("--run-id", default=None, help="the make's run id (default: the newest stored)")
     ap.add_argument("--corners-file", default="build/corners.toml")
     ap.add_argument("--config-dir", default="config")
     ap.add_argument("--run-root", default="build/run")
     ap.add_argument("--verify-root", default="build/verify-run", help="decor verify's run folders")
     ap.add_argument("--verify-run-id", default=None,
-                    help="a finished verify run of the rate cell whose rates the projection takes when this "
-                         "make has none (default: none; verify is then left out of the projection)")
+                    help="decor verify's run (make verify) whose own rows are counted; rows it copied from "
+                         "char's results keep char's run id and are not its cost (default: the newest run "
+                         "id in the verify run folders that started after the make's)")
     ap.add_argument("--decor", default="build/cmake/decor")
     ap.add_argument("--slow-corner", default="ss_125C_1v60")
     ap.add_argument("--busy-corner", default="tt_085C_1v50",
@@ -653,8 +680,19 @@ def main():
     make_id = a.run_id or latest_run_id(a.run_root, cell_list, corner_names)
     if make_id is None:
         raise SystemExit(f"benchmark: no results under {a.run_root}; run make first")
+    # decor verify's run: a separate make, so a run id of its own. A point whose key char already
+    # stored is copied from char's results file into verify's (src/bench/runner.cpp): the copy keeps
+    # char's run id and sim_seconds, so only the rows of verify's own run id are verify's cost.
+    verify_id = a.verify_run_id
+    if verify_id is None:
+        later = set()
+        for cell in cell_list:
+            for c in corner_names:
+                db = os.path.join(a.verify_root, c, cell, "results.sqlite")
+                if os.path.exists(db):
+                    later |= {i for i in run_ids(db) if i and i > make_id}
+        verify_id = max(later) if later else None
     runs = {}        # cell -> corner -> counted run
-    verify_ok = {}   # cell -> corner -> verify run of the same run id
     for cell in cell_list:
         for c in corner_names:
             r = counted_run(a.run_root, cell, c, make_id)
@@ -662,19 +700,25 @@ def main():
                 continue
             runs.setdefault(cell, {})[c] = r
             # decor verify's own runs of the written library, all of its benches as one kind
-            v = counted_run(a.verify_root, cell, c, make_id)
+            v = counted_run(a.verify_root, cell, c, verify_id) if verify_id else None
             if v and v["per"]:
                 n = sum(x["n"] for x in v["per"].values())
                 tot = sum(x["sum"] for x in v["per"].values())
                 slow = max(v["per"].values(), key=lambda x: x["max"])
                 r["per"]["verify"] = dict(n=n, sum=tot, mean=tot / n, max=slow["max"], slow_key=slow["slow_key"],
                                           failed=sum(x["failed"] for x in v["per"].values()),
-                                          run_id=v["run_id"])
-                verify_ok.setdefault(cell, {})[c] = True
+                                          run_id=v["run_id"],
+                                          by_kind={k: (x["n"], x["sum"]) for k, x in v["per"].items()})
+                vrows = load_rows(v["db"])
+                r["verify_copied"] = sum(1 for x in vrows if x["run_id"] == make_id)
+                r["verify_other"] = len(vrows) - v["rows"] - r["verify_copied"]
     measured = [c for c in cell_list if c in runs]
     unlisted = [c for c in cell_list if c not in runs]
-    if a.cell not in runs or a.slow_corner not in runs[a.cell]:
-        raise SystemExit(f"benchmark: no results of run {make_id} for {a.cell} at {a.slow_corner}; run make first")
+    if not a.no_fresh and (a.cell not in runs or a.slow_corner not in runs[a.cell]):
+        raise SystemExit(f"benchmark: no results of run {make_id} for {a.cell} at {a.slow_corner} (the fresh "
+                         f"run's stored twin); run make first, or --no-fresh")
+    if a.rate_cell not in runs:
+        raise SystemExit(f"benchmark: no results of run {make_id} for the rate cell {a.rate_cell} (--rate-cell)")
     print(f"benchmark {bench_run_id}: make run {make_id}: " +
           "; ".join(f"{short(x)} at {', '.join(runs[x])}" for x in measured), flush=True)
 
@@ -719,32 +763,29 @@ def main():
         if blk is None:
             raise SystemExit(f"benchmark: {lib_label} has no cell {cell}")
         struct[cell] = arc_structure(parse_groups(blk))
-    src = a.cell
+    src = a.rate_cell
+    fc = a.cell       # the fresh runs' cell
     src_units = units(struct[src])
     pcorners = list(runs[src])   # the projection's corners: where the rate source has a counted run
 
+    def rates_of(cell):
+        """Runs per kit table unit and mean seconds per run of a measured cell, per corner and kind,
+        from its counted runs; verify's from its own rows of verify's run (none: 0)."""
+        u = units(struct[cell])
+        rt, mn = {}, {}
+        for c in pcorners:
+            r = runs[cell][c]
+            rt[c], mn[c] = {}, {}
+            for k in CHAR_KINDS + ["verify"]:
+                n = r["per"].get(k, {}).get("n", 0)
+                rt[c][k] = n / u[k] if u[k] else 0.0
+                mn[c][k] = r["per"].get(k, {}).get("mean", 0.0)
+        return rt, mn
+
     # Rates per unit and seconds per run of the rate source, per corner, from its counted runs.
-    rate, mean = {}, {}
-    for c in pcorners:
-        r = runs[src][c]
-        rate[c], mean[c] = {}, {}
-        for k in CHAR_KINDS:
-            n = r["per"].get(k, {}).get("n", 0)
-            rate[c][k] = n / src_units[k] if src_units[k] else 0.0
-            mean[c][k] = r["per"].get(k, {}).get("mean", 0.0)
-    # verify's rates: the source cell's verify run of this make, else the named finished one
-    vsrc = {}
-    for c in pcorners:
-        v = runs[src][c]["per"].get("verify")
-        if v:
-            vsrc[c] = dict(n=v["n"], sum=v["sum"], run_id=v["run_id"], same=True)
-        elif a.verify_run_id:
-            vr = counted_run(a.verify_root, src, c, a.verify_run_id)
-            if vr and vr["per"]:
-                vsrc[c] = dict(n=sum(x["n"] for x in vr["per"].values()),
-                               sum=sum(x["sum"] for x in vr["per"].values()), run_id=vr["run_id"], same=False)
-        rate[c]["verify"] = vsrc[c]["n"] / src_units["verify"] if c in vsrc else 0.0
-        mean[c]["verify"] = vsrc[c]["sum"] / vsrc[c]["n"] if c in vsrc else 0.0
+    rate, mean = rates_of(src)
+    # verify's rates: the source cell's own rows of verify's run
+    vsrc = {c: runs[src][c]["per"]["verify"] for c in pcorners if "verify" in runs[src][c]["per"]}
 
     # Per-worker costs outside the simulator, from the fresh 2-core run when it exists.
     fresh_alone = alones[0] if alones else None
@@ -757,18 +798,23 @@ def main():
         fixed_src = ("fresh 2-core runs with both cores busy" if busies else "fresh 2-core run alone") + \
             ": process wall minus the loop, the larger"
     else:
-        sc = next((c for c in [a.slow_corner] + pcorners if runs[src][c]["stats_from_run"]), None)
+        # a stored worker of one session (its stats.json covers the whole run): the fresh runs'
+        # cell first, then the rate source, then the others
+        cand = [(x, c) for x in [fc, src] + measured if x in runs
+                for c in [a.slow_corner] + list(runs[x]) if c in runs[x]]
+        sx, sc = next(((x, c) for x, c in cand if runs[x][c]["stats_from_run"] and
+                       runs[x][c]["stats"].get("simulated") == runs[x][c]["rows"]), (None, None))
         if sc is None:
-            raise SystemExit(f"benchmark: no stats.json of run {make_id} for {src} and no fresh run")
-        st = runs[src][sc]["stats"]
+            raise SystemExit(f"benchmark: no stats.json of run {make_id} of a whole worker and no fresh run")
+        st = runs[sx][sc]["stats"]
         per_run_over = max(0.0, st["wall_seconds"] - st["load_seconds"] - st["sim_seconds"]) / max(1, st["simulated"])
         fixed = st["load_seconds"]
-        fixed_src = f"stored run of {short(src)} at {sc}: load seconds only (no process start)"
+        fixed_src = f"stored run of {short(sx)} at {sc}: load seconds only (no process start)"
 
     def worker_secs(sim, nruns):
         return sim + nruns * per_run_over + fixed * max(1, math.ceil(nruns / restart_after))
 
-    def project(rt):
+    def project(rt, mn):
         pr = {}   # (cell, corner) -> runs and simulator seconds per kind, worker seconds, source
         for cell in SPEC_CELLS:
             u = units(struct[cell])
@@ -779,13 +825,13 @@ def main():
                     sk = {k: v["sum"] for k, v in own["per"].items() if k != "verify"}
                 else:
                     rk = {k: rt[c][k] * u[k] for k in CHAR_KINDS if rt[c][k] * u[k]}
-                    sk = {k: rk[k] * mean[c][k] for k in rk}
+                    sk = {k: rk[k] * mn[c][k] for k in rk}
                 nruns = sum(rk.values())
                 if own and "verify" in own["per"]:
                     vr, vs, vmeas = own["per"]["verify"]["n"], own["per"]["verify"]["sum"], True
                 else:
                     vr = rt[c]["verify"] * u["verify"]
-                    vs, vmeas = vr * mean[c]["verify"], False
+                    vs, vmeas = vr * mn[c]["verify"], False
                 pr[(cell, c)] = dict(runs=rk, sim=sk, nruns=nruns, total=worker_secs(sum(sk.values()), nruns),
                                      measured=bool(own), vruns=vr, vsim=vs, vmeasured=vmeas)
         return pr
@@ -799,7 +845,7 @@ def main():
         vm = lpt_makespan(list(vw.values()), ncores) if vw else 0.0
         return vw, cm, vm
 
-    proj = project(rate)
+    proj = project(rate, mean)
     char_workers = [v["total"] for v in proj.values()]
     vworkers, char_make, ver_make = spans(proj)
     makespan = char_make + ver_make
@@ -817,9 +863,9 @@ def main():
     for b in busies:
         fresh_sum = stored_sum = 0.0
         for fb in b:
-            if fb["stats"].get("sim_seconds") and fb["corner"] in runs[src]:
+            if fb["stats"].get("sim_seconds") and fb["corner"] in runs[fc]:
                 fresh_sum += fb["stats"]["sim_seconds"]
-                stored_sum += sum(v["sum"] for k, v in runs[src][fb["corner"]]["per"].items() if k != "verify")
+                stored_sum += sum(v["sum"] for k, v in runs[fc][fb["corner"]]["per"].items() if k != "verify")
         if stored_sum:
             factors.append(fresh_sum / stored_sum)
 
@@ -848,24 +894,43 @@ def main():
           f"({', '.join(l[3:] for l in dirty[:4])}{', ...' if len(dirty) > 4 else ''}); the binary is "
           f"`{a.decor}` as built ({bin_time}).")
     w("")
-    w(f"Counted runs: `make`'s run `{make_id}`. Measured cells (rows of that run): " +
+    w(f"Counted runs: `make`'s run `{make_id}`" +
+      (f"; `make verify`'s run `{verify_id}`" if verify_id else "; no verify run after it") +
+      ". Measured cells (rows of the make's run): " +
       "; ".join(f"{x} at {', '.join(runs[x])}" for x in measured) + "." +
       (f" Listed in config/cells.toml without rows of that run: {', '.join(unlisted)}." if unlisted else ""))
     w("")
     w("## 1. Counted run tables")
     w("")
     vnote = [f"{short(x)} at {c}" for x in measured for c in runs[x] if "verify" in runs[x][c]["per"]]
+    vmiss = [f"{short(x)} at {c}" for x in measured for c in runs[x] if "verify" not in runs[x][c]["per"]]
+    vroot = a.verify_root.rstrip("/").split("/")[-1]
     w("Points (transient runs) and simulator seconds per bench kind, from each (cell, corner)'s "
       "results.sqlite, rows of the counted run only. Seconds are the wall time of each `tran` as the "
-      "worker measured it under `make` (unpinned, beside the other workers). The constraint, gating and "
-      "pulse kinds hold the grid refinement's entries and unseen-point checks. The clock gates' kinds: "
-      "gating_reference (the enable held high, the clock's whole GCLK pulse), gating_setup and "
+      "worker measured it under `make` (unpinned, beside the other workers). The constraint, gating, "
+      "flop and pulse kinds hold the grid refinement's entries and unseen-point checks. The clock gates' "
+      "kinds: gating_reference (the enable held high, the clock's whole GCLK pulse), gating_setup and "
       "gating_hold (the enable against CLK's rising edge, GCLK watched for a whole pulse or no glitch), "
-      "gating_pulse_reference and gating_pulse (the narrowest CLK pulses). The row verify is `decor "
-      "verify`'s own run folder for the same run id, counted apart from the all row: " +
-      (", ".join(vnote) + "." if vnote else
-       "not run for this make (" + a.verify_root.rstrip("/").split("/")[-1] + " holds no rows of run "
-       f"`{make_id}`)."))
+      "gating_pulse_reference and gating_pulse (the narrowest CLK pulses). The flops' kinds: flop_delay "
+      "(CLK->Q after an init edge, Q rising and falling in one run, each side state of the arc), "
+      "flop_reference (the data edge far before or after CLK: the reference CLK->Q and Q slew of a CLK "
+      "slew and data edge), flop_setup and flop_hold (the data pin against CLK's rising edge, Q judged "
+      "for CLK->Q pushout within 1.10x the reference or for staying still), flop_pulse_reference and "
+      "flop_pulse (CLK's narrowest high and low pulses, per data edge).")
+    if verify_id:
+        w(f"The row verify is `decor verify`'s run `{verify_id}` ({vroot}), counted apart from the all row: "
+          f"only the points verify simulated itself, its rows of that run id. A point whose key char "
+          f"had stored is copied from char's results file into verify's (src/bench/runner.cpp) with "
+          f"char's run id and sim_seconds; those copies cost verify no simulation and are shown apart "
+          f"(verify, read from char), not counted. Verify rows of this run: " +
+          ("every measured (cell, corner)" if vnote and not vmiss else (", ".join(vnote) if vnote else "none")) +
+          "." +
+          (f" No verify rows of this run: {', '.join(vmiss)}." if vmiss else "") +
+          (f" The verify run started before the make's run `{make_id}`: it checked an earlier library."
+           if verify_id < make_id else ""))
+    else:
+        w(f"Verify was not run after this make ({vroot} holds no run id later than `{make_id}`; "
+          f"--verify-run-id names one).")
     w("")
     for cell in measured:
         cr = runs[cell]
@@ -880,17 +945,21 @@ def main():
             rows.append([k] + [cr[c]["per"].get(k, {}).get("n", 0) for c in cs] +
                         [fmt_s(cr[c]["per"].get(k, {}).get("sum")) for c in cs] +
                         [fmt_s(cr[c]["per"].get(k, {}).get("mean"), 3) for c in cs])
-        rows.append(["verify"] + [cr[c]["per"]["verify"]["n"] if "verify" in cr[c]["per"]
-                                  else "not run for this make" for c in cs] +
+        rows.append(["verify (own runs)"] + [cr[c]["per"]["verify"]["n"] if "verify" in cr[c]["per"]
+                                             else "not run" for c in cs] +
                     [fmt_s(cr[c]["per"].get("verify", {}).get("sum")) for c in cs] +
                     [fmt_s(cr[c]["per"].get("verify", {}).get("mean"), 3) for c in cs])
+        if any("verify" in cr[c]["per"] for c in cs):
+            rows.append(["verify, read from char (not counted)"] +
+                        [cr[c].get("verify_copied", "-") if "verify" in cr[c]["per"] else "-" for c in cs] +
+                        ["-" for c in cs] + ["-" for c in cs])
         rows.append(["**all of char**"] + [cr[c]["rows"] for c in cs] + [fmt_s(char_sum(cell, c)) for c in cs] +
                     [fmt_s(char_sum(cell, c) / max(1, cr[c]["rows"]), 3) for c in cs])
         w(md_table(head, rows))
         w("")
         ss = side_state_counts(a.config_dir, cell)
         if any(n > 1 for n in ss):
-            w(f"The delay arc measures {', '.join(str(n) for n in ss)} side states an entry (its "
+            w(f"The delay (or CLK->Q) arc measures {', '.join(str(n) for n in ss)} side states an entry (its "
               f"declaration's side_states): a 7x7 group is {', '.join(str(49 * n) for n in ss)} points "
               f"before refinement.")
             w("")
@@ -922,6 +991,11 @@ def main():
                   f"stats.json holds the last session only ({r['stats'].get('simulated')} simulated, its "
                   f"cache hits are the earlier sessions' points), the results file {r['rows']} rows of the "
                   f"run. The counted rows are the whole worker's.")
+    vother = [f"{short(x)} at {c} {runs[x][c]['verify_other']}" for x in measured for c in runs[x]
+              if runs[x][c].get("verify_other")]
+    if vother:
+        w("Rows of other runs in verify's results files (earlier verify runs or an earlier make's copies; "
+          "not counted): " + "; ".join(vother) + ".")
     cells_root = os.path.join(os.path.dirname(a.run_root.rstrip("/")) or ".", "cells")
     left = []
     for cell in measured:
@@ -997,15 +1071,16 @@ def main():
                 rows.append(frow("both cores busy" + tag, f))
         w(f"`taskset -c {a.cores} {a.decor} char --cell {a.cell} --corner ...` into a temporary run "
           f"folder (removed afterwards), run id `{bench_run_id}`. Alone: one worker; both cores busy: "
-          f"{a.slow_corner} and {a.busy_corner} started together on the same two cores. The latch stays "
-          f"the measured cell here; the clock gates were not run fresh.")
+          f"{a.slow_corner} and {a.busy_corner} started together on the same two cores. Only "
+          f"{short(a.cell)} is run fresh; " + (", ".join(short(x) for x in measured if x != a.cell) or "no other cell") +
+          " were not.")
         w("")
         w(md_table(["run", "corner", "simulated", "sim s", "load s", "loop wall s", "process wall s",
                     "process CPU s", "worker peak RSS MB", "process tree peak RSS MB", "Liberty"], rows))
         w("")
-        stored = runs[src][a.slow_corner]
-        w(f"Stored run of {short(src)} at {a.slow_corner}: {stored['rows']} points, "
-          f"{char_sum(src, a.slow_corner):.1f} s simulator. Process wall minus the characterisation loop "
+        stored = runs[fc][a.slow_corner]
+        w(f"Stored run of {short(fc)} at {a.slow_corner}: {stored['rows']} points, "
+          f"{char_sum(fc, a.slow_corner):.1f} s simulator. Process wall minus the characterisation loop "
           f"(model load plus start-up: reading the kit's Liberty, LEF and netlist) is {fixed:.1f} s a "
           f"worker; other loop overhead {per_run_over * 1000:.1f} ms a point.")
         mism = {k: (fresh_alone["per"].get(k, {}).get("n", 0), stored["per"].get(k, {}).get("n", 0))
@@ -1044,7 +1119,8 @@ def main():
     w("## 4. Projection: the specification's six cells at three corners on 2 cores")
     w("")
     w(f"Arc structure from the kit's {lib_label} (indices and group kinds only): 7x7 timing groups "
-      f"(combinational -> delay bench; rising_edge, clear and the like -> gate_delay bench), 3x3 "
+      f"(combinational -> delay bench; rising_edge, clear and the like -> the latch's gate_delay or the "
+      f"flops' flop_delay bench), 3x3 "
       f"constraint tables (setup/recovery, hold/removal; a group holds one table an edge), reference "
       f"sets (one a setup-side table; a hold table with a setup twin shares it), min_pulse_width "
       f"tables, input pins (capacitance).")
@@ -1071,14 +1147,20 @@ def main():
         s = sum(runs[cell][c]["per"].get(k, {}).get("sum", 0.0) for k in ks)
         return s / n if n else None
 
-    SETUP_K, HOLD_K = ["setup", "gating_setup"], ["hold", "gating_hold"]
-    REF_K = ["setup_reference", "gating_reference"]
-    PULSE_K = ["pulse_reference", "pulse", "gating_pulse_reference", "gating_pulse"]
+    SETUP_K, HOLD_K = ["setup", "gating_setup", "flop_setup"], ["hold", "gating_hold", "flop_hold"]
+    REF_K = ["setup_reference", "gating_reference", "flop_reference"]
+    PULSE_K = ["pulse_reference", "pulse", "gating_pulse_reference", "gating_pulse", "flop_pulse_reference",
+               "flop_pulse"]
+    DELAY_K = ["delay", "gate_delay", "flop_delay"]
+    flops = [x for x in measured if any(k in FLOP_KINDS for r in runs[x].values() for k in r["per"])]
     w(f"**Measured rows** ({', '.join(short(x) for x in meas_spec)}): each cell's own counted runs and "
       f"stored simulator seconds at each corner, run `{make_id}` (section 1); nothing is scaled from "
       f"another cell. **Projected rows** ({', '.join(short(x) for x in proj_spec) or 'none'}): no "
-      f"declarations or benches exist for them yet; their runs are {short(src)}'s runs per table unit "
-      f"times the kit's arc structure above, at {short(src)}'s mean seconds per run at each corner." +
+      f"declaration exists for {'it' if len(proj_spec) == 1 else 'them'} yet" +
+      (", nor the reset benches (RESET_B->Q clear, recovery/removal, RESET_B's pulse width)"
+       if "sky130_fd_sc_hd__dfrtp_4" in proj_spec else "") +
+      f"; their runs are {short(src)}'s runs per kit table unit times the kit's arc structure above, at "
+      f"{short(src)}'s mean seconds per run of each kind at each corner." +
       (" Corners of measured cells without rows of this run are projected the same way: " +
        ", ".join(f"{short(x)} at {c}" for x, c in part) + "." if part else ""))
     w("")
@@ -1088,7 +1170,7 @@ def main():
             continue
         s = struct[cell]
         for c in runs[cell]:
-            dn = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in ("delay", "gate_delay"))
+            dn = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in DELAY_K)
             du = s["delay7"] + s["edge7"]
             pn = sum(runs[cell][c]["per"].get(k, {}).get("n", 0) for k in PULSE_K)
             rows.append([short(cell), c, fmt_s(dn / du if du else None, 1),
@@ -1096,33 +1178,73 @@ def main():
                          fmt_s(side_rate(cell, c, REF_K, "setup_reference"), 1),
                          fmt_s(pn / s["pulse_tables"] if s["pulse_tables"] else None, 1),
                          fmt_s(side_mean(cell, c, SETUP_K), 3), fmt_s(side_mean(cell, c, HOLD_K), 3)])
-    w("Runs per kit table unit of the measured cells (the latch's setup/hold kinds and the clock gates' "
-      "gating kinds side by side):")
+    w("Runs per kit table unit of the measured cells (the latch's setup/hold kinds, the clock gates' "
+      "gating kinds and the flops' flop kinds side by side):")
     w("")
     w(md_table(["cell", "corner", "delay runs / 7x7 group", "setup-side runs / table", "hold-side runs / table",
                 "reference runs / set", "pulse runs / table (reference and search)", "mean s setup-side",
                 "mean s hold-side"], rows, ["l", "l"] + ["r"] * 7))
     w("")
-    gates = [x for x in measured if any(k.startswith("gating_") for r in runs[x].values() for k in r["per"])]
     c0 = a.slow_corner
 
     def con_rate(cell):
-        if c0 not in runs[cell]:
+        if c0 not in runs[cell] or cell not in struct:
             return None
         n = sum(runs[cell][c0]["per"].get(k, {}).get("n", 0) for k in SETUP_K + HOLD_K)
         u = struct[cell]["setup_tables"] + struct[cell]["hold_tables"]
         return n / u if u else None
-    gate_rates = [(short(x), con_rate(x)) for x in gates if con_rate(x) is not None]
     src_rate = con_rate(src)
-    w(f"Rate source for the projected flops: {short(src)}, the latch, not a clock gate. A flop's setup and "
-      f"hold searches judge CLK->Q pushout at the capturing edge, as the latch's D-against-GATE searches "
-      f"judge Q pushout; the clock gate's judge GCLK for a whole pulse or none, a different criterion "
-      f"with its own bracket behaviour. Constraint runs a 3x3 table at {c0}: "
-      f"{short(src)} {fmt_s(src_rate, 1)}" +
-      "".join(f", {n} {fmt_s(r_, 1)}" for n, r_ in gate_rates) + " (setup and hold together)" +
-      (f"; the latch's is the larger, so the choice is also the cautious one." if gate_rates and src_rate
-       and all(src_rate >= r_ for _, r_ in gate_rates) else
-       ("; a clock gate's is larger here, so the latch's rates may understate the flops." if gate_rates else ".")))
+    others = [x for x in measured if x != src and con_rate(x) is not None]
+    src_flop = src in flops
+    other_flops = [x for x in flops if x != src]
+    ss_of = {x: max(side_state_counts(a.config_dir, x) or [1]) for x in flops}
+    why = []
+    dfr = "sky130_fd_sc_hd__dfrtp_4" in proj_spec
+    if not proj_spec:
+        why.append(f"No cell is projected: {short(src)}'s rates below serve verify rows without a run only.")
+    elif src_flop and dfr:
+        why.append(f"Rate source for the projected cells ({', '.join(short(x) for x in proj_spec) or 'none'}): "
+                   f"{short(src)}, a measured flop, not the latch. dfrtp_4 is a rising-edge flop: its CLK->Q, "
+                   f"setup, hold and pulse-width tables are the flop benches' work (flop_delay: an init edge "
+                   f"stores the start value, then both Q edges in one run; flop_setup and flop_hold: the data "
+                   f"pin against CLK's rising edge, Q judged for CLK->Q pushout within 1.10x the reference at "
+                   f"the capturing edge or for staying still; flop_pulse: CLK's high and low pulses), with "
+                   f"their own windows, references and brackets; the latch's D-against-GATE benches and the "
+                   f"clock gates' GCLK benches are not these.")
+        for o in other_flops:
+            if ss_of.get(src, 1) < ss_of.get(o, 1):
+                why.append(f"{short(src)} rather than {short(o)}: {short(src)}'s CLK->Q arc measures "
+                           f"{ss_of[src]} side state{'s' if ss_of[src] > 1 else ''} an entry, {short(o)}'s "
+                           f"{ss_of[o]} (every state in which one "
+                           f"input decides the next state), and dfrtp_4's D decides it alone with RESET_B high, "
+                           f"one state as in {short(src)}.")
+            else:
+                why.append(f"{short(src)} is named by --rate-cell; {short(o)} is the other measured flop "
+                           f"(CLK->Q side states an entry: {short(src)} {ss_of.get(src, 1)}, {short(o)} "
+                           f"{ss_of.get(o, 1)}).")
+        dec = []
+        for x in [src] + other_flops:
+            d = declared_flop_tables(a.config_dir, x)
+            if d and struct.get(x) and struct[x]["setup_tables"] and struct[x]["hold_tables"]:
+                dec.append(f"{short(x)} declares {d['setup']} setup and {d['hold']} hold tables for the kit's "
+                           f"{struct[x]['setup_tables']} and {struct[x]['hold_tables']} "
+                           f"({d['setup'] / struct[x]['setup_tables']:.2f}x and "
+                           f"{d['hold'] / struct[x]['hold_tables']:.2f}x)")
+        if dec:
+            why.append("Per kit table unit a flop's rates carry the tables its declaration splits by `when` "
+                       "(a select or enable pin decides the next state only in some states of the other pins, and "
+                       "is declared once for each such state): " + "; ".join(dec) +
+                       ". A dfrtp_4 declared one table a kit table would take fewer runs than these rates give.")
+    elif src_flop:
+        why.append(f"Rate source for the projected cells ({', '.join(short(x) for x in proj_spec)}): "
+                   f"{short(src)}, a measured flop.")
+    else:
+        why.append(f"Rate source for the projected cells: {short(src)} (named by --rate-cell), not a flop: "
+                   f"the projected cells' tables are other benches' work, so these rates stand in for benches "
+                   f"{short(src)} does not run.")
+    why.append(f"Constraint runs a kit 3x3 table at {c0}, setup and hold together: {short(src)} "
+               f"{fmt_s(src_rate, 1)}" + "".join(f", {short(x)} {fmt_s(con_rate(x), 1)}" for x in others) + ".")
+    w(" ".join(why))
     w("")
     w(f"The rate source's runs per unit at each corner (count / {short(src)}'s units), used for the "
       f"projected rows only:")
@@ -1134,18 +1256,18 @@ def main():
     w(md_table(["bench kind", "unit"] + [f"runs/unit {c}" for c in pcorners] + [f"mean s {c}" for c in pcorners],
                rows, ["l", "l"] + ["r"] * (2 * len(pcorners))))
     w("")
-    vids = sorted({v["run_id"] for v in vsrc.values()})
-    vsame = all(v["same"] for v in vsrc.values()) and vsrc
+    vmeas_cells = [x for x in meas_spec if all(proj[(x, c)]["vmeasured"] for c in pcorners)]
     if vsrc:
-        w("The verify row's rates are " + (f"{short(src)}'s verify run of this make." if vsame else
-          f"{short(src)}'s verify run {', '.join(f'`{i}`' for i in vids)} (named by --verify-run-id: a "
-          f"finished run of an earlier make's library, since verify was not run for this make), applied "
-          f"to every cell, measured ones included: no cell's verify runs are measured for run `{make_id}`.") +
-          (" Corners without a verify run: " + ", ".join(c for c in pcorners if c not in vsrc) + "."
-           if len(vsrc) < len(pcorners) else ""))
+        w(f"The verify row's rates are {short(src)}'s own runs of verify's run `{verify_id}` (rows read from "
+          f"char's results not counted), per table group verify checks; they serve the projected rows and "
+          f"measured (cell, corner)s without verify rows of that run. Verify measured: "
+          f"{', '.join(short(x) for x in vmeas_cells) or 'none'}." +
+          (" Corners without a verify run of the rate source: " + ", ".join(c for c in pcorners if c not in vsrc) +
+           "." if len(vsrc) < len(pcorners) else ""))
     else:
-        w(f"Verify was not run for this make and no other verify run was named (--verify-run-id): verify "
-          f"is left out of the projection, which therefore holds `make` alone.")
+        w(f"The rate source has no verify rows of " + (f"verify's run `{verify_id}`" if verify_id else
+          "a verify run after this make") + ": the projected rows' verify is left out, and verify is counted "
+          f"only where measured ({', '.join(short(x) for x in vmeas_cells) or 'nowhere'}).")
     w("")
     rows = []
     for cell in SPEC_CELLS:
@@ -1157,7 +1279,9 @@ def main():
                      for c in pcorners] +
                     [fmt_s(proj[(cell, c)]["total"] / 60, 1) for c in pcorners] +
                     [f"{sum(proj[(cell, c)]['vruns'] for c in pcorners):.0f}",
-                     "measured" if all(vm_) else "projected"])
+                     "measured" if all(vm_) else
+                     ("-" if not any(proj[(cell, c)]["vruns"] for c in pcorners) else
+                      ("projected" if not any(vm_) else "measured, partly projected"))])
     rows.append(["**all**", ""] + [f"{sum(proj[(x, c)]['nruns'] for x in SPEC_CELLS):.0f}" for c in pcorners] +
                 [fmt_s(sum(proj[(x, c)]["total"] for x in SPEC_CELLS) / 60, 1) for c in pcorners] +
                 [f"{sum(v['vruns'] for v in proj.values()):.0f}", ""])
@@ -1169,7 +1293,8 @@ def main():
       f"rows: runs times {short(src)}'s mean seconds per kind at the corner), plus "
       f"{per_run_over * 1000:.1f} ms a run of loop overhead, plus {fixed:.1f} s a session ({fixed_src}); "
       f"a session restarts after {restart_after} points. `make verify` runs one `decor verify --cell` a "
-      f"(cell, corner) after `make`: its runs are costed as {len(vworkers)} workers of one session each.")
+      f"(cell, corner) after `make`: its own runs (points read from char's results are not simulated) are "
+      f"costed as {len(vworkers)} workers of one session each.")
     cmp_ = []
     for cell in meas_spec:
         for c in pcorners:
@@ -1200,24 +1325,29 @@ def main():
     w(f"Of the worker-minutes, the measured rows ({', '.join(short(x) for x in meas_spec)}) hold "
       f"{sum(proj[(x, c)]['total'] for x in meas_spec for c in pcorners) / 60:.1f} of char, the projected rows "
       f"{sum(proj[(x, c)]['total'] for x in proj_spec for c in pcorners) / 60:.1f}" +
-      ((f", verify {sum(vworkers.values()) / 60:.1f}" +
-        (" (all projected)." if not any(v["vmeasured"] for v in proj.values()) else ".")) if vworkers else
+      ((f", verify {sum(vworkers.values()) / 60:.1f} (measured "
+        f"{sum(t for k, t in vworkers.items() if proj[k]['vmeasured']) / 60:.1f}, projected "
+        f"{sum(t for k, t in vworkers.items() if not proj[k]['vmeasured']) / 60:.1f}).") if vworkers else
        "; verify is not in the total.") +
       f" Without verify (the library section of `.ci/run` alone) the 2-core span is {char_make / 60:.1f} min.")
-    alt = []
-    for g in gates:
+    alt = []   # every other measured cell as the rate source: its runs per unit and seconds per run
+    for g in other_flops + [x for x in measured if x not in flops and x != src]:
         if g in struct and all(c in runs[g] for c in pcorners):
-            rt2 = {c: dict(rate[c]) for c in pcorners}
-            for c in pcorners:
-                rt2[c]["setup"] = side_rate(g, c, SETUP_K, "setup") or 0.0
-                rt2[c]["hold"] = side_rate(g, c, HOLD_K, "hold") or 0.0
-            _, cm2, vm2 = spans(project(rt2))
-            alt.append((g, cm2 + vm2))
+            p2 = project(*rates_of(g))
+            _, cm2, vm2 = spans(p2)
+            alt.append((g, cm2 + vm2, sum(p2[(x, c)]["nruns"] for x in proj_spec for c in pcorners)))
+
+    def role(g):
+        return "the other flop" if g in flops else ("the latch" if any(
+            k in ("setup", "hold") for r in runs[g].values() for k in r["per"]) else "a clock gate")
     if alt and proj_spec:
-        w(f"Sensitivity to the rate source: with the projected rows' setup and hold runs a table taken "
-          f"from a clock gate's gating_setup and gating_hold instead ({short(src)}'s seconds a run kept), "
-          f"the 2-core span is " + "; ".join(f"{m / 60:.1f} min with {short(g)}'s" for g, m in alt) +
-          f", against {makespan / 60:.1f} min with {short(src)}'s.")
+        w(f"Sensitivity to the rate source: {', '.join(short(x) for x in proj_spec)} at another measured "
+          f"cell's runs per kit table unit and seconds per run (its verify rate too), everything else "
+          f"kept: the 2-core span is " +
+          "; ".join(f"{m / 60:.1f} min with {short(g)}'s ({role(g)}; {n:.0f} char runs of the projected rows)"
+                    for g, m, n in alt) +
+          f"; against {makespan / 60:.1f} min with {short(src)}'s "
+          f"({sum(proj[(x, c)]['nruns'] for x in proj_spec for c in pcorners):.0f} char runs).")
     w(f"The architecture's count (section 7) was about 19,000 runs before unseen points; this "
       f"count is {total_runs:.0f}.")
     if len(top2) == 2:
@@ -1234,12 +1364,15 @@ def main():
             ent.append(f"{short(cell)} {sn / (9 * s['setup_tables']):.1f} setup, {hn / (9 * s['hold_tables']):.1f} hold")
     if ent:
         w(f"Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks "
-          f"included, at {c0}: " + "; ".join(ent) + ". One search is bisection to 1 ps with bracket checks "
-          f"and a probe.")
+          f"included, at {c0}: " + "; ".join(ent) + ". A grid entry's search checks both bracket ends, "
+          f"narrows the bracket to 1 ps by halving or by Brent's method on the measured margins, and ends "
+          f"with a probe to the passing side; a setup or hold table's gate points between grid points are "
+          f"first checked against the 8 ps bound by two runs (the table value plus and minus 8 ps) and "
+          f"searched to 1 ps only where that bracket fails.")
     if factors:
         lo, hi = scaled(min(factors)), scaled(max(factors))
         w(f"With the simulator seconds scaled by the fresh-versus-stored factor of section 3 "
-          f"({min(factors):.2f}x to {max(factors):.2f}x, both cores busy; measured on {short(src)}, applied to "
+          f"({min(factors):.2f}x to {max(factors):.2f}x, both cores busy; measured on {short(fc)}, applied to "
           f"every row): {lo / 60:.1f} to {hi / 60:.1f} min on {ncores} cores: "
           + ("fits in some repetitions and not in others, so the projection is within this "
              "machine's noise of the budget." if lo / 60 <= BUDGET_MIN < hi / 60 else
@@ -1257,41 +1390,51 @@ def main():
     w("")
     w("## 5. What was run and what was not; where the projection is weakest")
     w("")
+    vmeas_any = any(v["vmeasured"] for v in proj.values())
     w(f"Run: the counted tables from the stored results of `make` run `{make_id}` "
-      f"({', '.join(short(x) for x in measured)}); " +
+      f"({', '.join(short(x) for x in measured)})" +
+      (f" and of `make verify` run `{verify_id}` (verify's own runs)" if vmeas_any else "") + "; " +
       (f"the replays of section 2 ({len(replay)} kinds, pairs and alone); " if replay else "no replays; ") +
       (f"the fresh runs of section 3 ({short(a.cell)}: {len(alones)} alone, {len(busies)} with both cores "
        f"busy); " if alones else "no fresh run; ") +
-      "the kit's Liberty read for arc structure. Not run: `decor verify` for this make " +
-      ("(its rows here are measured)" if any(v["vmeasured"] for v in proj.values()) else
-       ("(verify is projected from an earlier make's verify run of the latch)" if vsrc else
-        "(verify is left out of the projection)")) +
-      f"; fresh runs of the clock gates; {', '.join(short(x) for x in proj_spec) or 'no other cell'} "
-      "(no declarations or benches exist for them yet); the ring's sample, signoff, the compile.")
+      "the kit's Liberty read for arc structure. Not run: " +
+      ("" if vmeas_any else "`decor verify` after this make (verify is " +
+       ("projected from the rate source's verify rows); " if vsrc else "left out of the projection); ")) +
+      f"fresh runs of {', '.join(short(x) for x in measured if x != a.cell) or 'no other cell'}; "
+      f"{', '.join(short(x) for x in proj_spec) or 'no other cell'} (no declaration" +
+      (", no reset benches" if "sky130_fd_sc_hd__dfrtp_4" in proj_spec else "") +
+      "); the ring's sample, signoff, the compile.")
     w("")
-    w(f"- Measured: {', '.join(short(x) for x in meas_spec)} at {', '.join(pcorners)}, char only. "
-      f"Projected: {', '.join(short(x) for x in proj_spec) or 'none'} at every corner" +
-      ((", and verify for every cell" + ("." if not any(v["vmeasured"] for v in proj.values())
-                                         else " without its own verify run.")) if vworkers else
-       "; verify is left out."))
-    w("- Flop and reset benches do not exist yet; their runs per table and seconds per run are the "
-      "latch's. A flop's CLK->Q point needs a full clock cycle before the measured edge and its setup "
-      "search watches CLK->Q pushout, so windows are longer than the latch's.")
-    w("- The clear arc (RESET_B->Q) has one output edge but is costed as a two-edge 7x7 table; "
-      "recovery/removal tables (one edge) are costed as one constraint table each.")
-    w("- Constraint searches dominate: runs per 3x3 table are bisection steps to 1 ps with bracket "
-      "widening; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more.")
+    vproj = sorted({short(x) for (x, c), v in proj.items() if v["vruns"] and not v["vmeasured"]})
+    w(f"- Measured: {', '.join(short(x) for x in meas_spec)} at {', '.join(pcorners)}, char" +
+      (f" and verify ({', '.join(short(x) for x in vmeas_cells)})" if vmeas_cells else " only") +
+      f". Projected: {', '.join(short(x) for x in proj_spec) or 'none'} at every corner" +
+      ((f", and verify of {', '.join(vproj)}." if vproj else ".") if vworkers else "; verify is left out."))
+    if "sky130_fd_sc_hd__dfrtp_4" in proj_spec:
+        w(f"- dfrtp_4's CLK->Q, setup, hold and CLK pulse-width tables take {short(src)}'s flop bench rates; "
+          f"its reset benches do not exist yet: the clear arc (RESET_B->Q) is costed as one more flop_delay "
+          f"7x7 group (it has one output edge, the group two), recovery/removal tables as flop_setup / "
+          f"flop_hold tables, RESET_B's pulse width as a flop_pulse table. Its output is the _4 drive: "
+          f"CLK->Q windows at its loads may differ from the _1 flops'.")
+    w("- Constraint searches dominate: a grid entry's runs are its bracket checks, the narrowing to 1 ps "
+      "(halving or Brent's method on the measured margins) and the probe, plus widening where an end "
+      "misbehaves; a cell whose brackets widen more (R3: dfrtp_4 recovery jumps) will take more. Gate "
+      "points between grid points cost two runs where the table value plus and minus 8 ps brackets the "
+      "threshold, a search where it does not.")
     if vworkers:
-        w("- Verify is projected per checked table group at the latch's rate; the clock gates' checks "
-          "(GCLK pulses) and the flops' may take more or fewer runs a group.")
+        w("- Verify counts only the points it simulated; the points it read from char's results (copied "
+          "rows keep char's run id and seconds) cost it no simulation, so its runs depend on how many of "
+          "its keys char had stored." +
+          (f" The projected verify rows take {short(src)}'s rate per checked table group." if vproj else ""))
     w(f"- Per-run seconds were stored by workers under `make` on the {machine_cores}-core machine, "
       f"unpinned, beside other work; the fresh-versus-stored factor of section 3 is "
-      f"{len(factors)} sample(s) of one cell, the latch.")
+      f"{len(factors)} sample(s) of one cell, {short(fc)}.")
     for cell in measured:
         for c, r in runs[cell].items():
             if not r["stats_from_run"]:
-                w(f"- {short(cell)} at {c}: the counted run (`{r['run_id']}`) has no stats.json of its own; "
-                  f"its worker's load seconds and RSS were not recorded.")
+                w(f"- {short(cell)} at {c}: the counted run (`{r['run_id']}`) has no stats.json of its own "
+                  f"(the worker had not finished when this was read, or wrote none): its rows may be a part "
+                  f"of the worker's, and its load seconds and RSS were not recorded.")
     w("")
     if ci_runs:
         L += ci_section(ci_runs)
@@ -1300,7 +1443,7 @@ def main():
         f.write("\n".join(L))
     print(f"wrote {a.report}")
     if a.json:
-        raw = dict(run_id=bench_run_id, make_run_id=make_id,
+        raw = dict(run_id=bench_run_id, make_run_id=make_id, verify_run_id=verify_id, rate_cell=src,
                    runs={x: {c: {k: v for k, v in r.items() if k != "db"} for c, r in cr.items()}
                          for x, cr in runs.items()},
                    projection={f"{x}|{c}": v for (x, c), v in proj.items()},

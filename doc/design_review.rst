@@ -35,8 +35,13 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        watched (``src/bench/gating.cpp``), ``HandGate.*`` (dlclkp_1's setup, hold and CLK pulse
        widths against hand-timed decks), ``GatingRule.*`` (a runt fails; each limit just inside
        and just past), ``GatingPoint.*`` (an enable changing while CLK is high is no setup),
-       planted fault ``gating_hold_as_setup``. Flop and recovery/removal rules: pending
-       (``notbuilt:cell:*``).
+       planted fault ``gating_hold_as_setup``. Flip-flops (``src/bench/flop.cpp``): every point
+       starts with an init edge that stores Q0; setup and hold by CLK->Q pushout (at most 1.10x
+       the reference with the data 2 ns before the ramps) where the sampled value differs from
+       Q0, else Q still; ``HandFlopSetup.DRiseAgainstClockRise``, ``HandFlopHold.DFallKeepsQ``,
+       ``HandFlopHold.EnableFallingJustAfterClockLetsQRise``, ``HandFlopDelay.ClockToQSlowestSideState``
+       (plain ``ngspice -b`` decks at the value ±3 ps and at half or twice it), ``FlopRule.*``,
+       ``FlopCase.*``, ``FlopPoint.*``. Recovery and removal: pending (``notbuilt:arc:recovery_removal``).
    * - R2
      - A worker resumes from its cache and the next point sends only its own alters, running at the
        previous slew or side state; a fault copy replays clean cached values.
@@ -55,7 +60,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        pass. A bound that passes while a wider pulse fails is an error, not a value.
      - ``Bisect.*`` (widening just past the limit, the window edge, the bound with the pass end
        failing, passing after one widening and at the limit, both orientations, the probe, the
-       iteration count just past); GATE pulse width at 1.5 ns is 2.5 ns in
+       iteration count just past); ``Interpolate.*`` (steps placed by Brent's method on the
+       measured margins stay within one step of halving, a misleading or garbled margin);
+       ``CheckOnly.*`` (a check against the bound: the threshold between the ends stops after two
+       runs, just past either end is searched to 1 ps); GATE pulse width at 1.5 ns is 2.5 ns in
        ``HandPulse.MinPulseWidthOfGate``
    * - R4
      - The SCE ``when`` fault changes bench and label together, so a check built from the
@@ -70,8 +78,16 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        cell's was read for all before), and ``make verify`` runs one process a (cell, corner), since
        a runner whose circuit is not the one loaded in the process now loads its own.
      - ``WrittenArcs.*``, ``Statetable.*``, ``Verify.*``, ``VerifyComment.*``,
-       ``RunnerCells.EachRunnerLoadsItsOwnCircuit``; ``make verify`` in ``.ci/run``. The SCE fault: pending
-       (``notbuilt:fault:sce_when_inverted``)
+       ``RunnerCells.EachRunnerLoadsItsOwnCircuit``; ``make verify`` in ``.ci/run``. Flip-flops:
+       verify derives CLK->Q's side states and a ``when``'s levels from the written ff group
+       (``WrittenArcs.TheScanFlopsGroupsGiveTheBenchesOfItsDeclaration``, ``WrittenArcs.TheEnableFlopsGroupsGiveTheBenchesOfItsDeclaration``, ``WrittenArcs.FlopsThatCannotBeBuiltFailWithFileLine``). Verify reads a point that ``decor
+       char`` stored under the same key from char's result file, opened read only; a bench that
+       differs, such as a written ``when`` that disagrees with what was measured, has another key
+       and is simulated (``RunnerReadOnly.*``, ``Verify.ReadsTheCharacterisationsResultsAndSimulatesNoPointTheyHold``). The SCE fault ``sce_when_inverted``: the
+       writer labels SCE's setup group measured under ``!D&SCD`` as ``D&!SCD`` (the group of ``D&!SCD`` is left out at tt_025C_1v80, so the label is the only one of its name); its entry runs
+       ``make verify-cell`` on sdfxtp_1 at tt_025C_1v80, and ``SceStates.TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound``
+       first shows the two states apart (17.6 ps in fall_constraint at 0.5/0.5 ns, 3.9 ps in
+       rise_constraint, one ``decor point`` run of the test)
    * - R5
      - Every shipped hd file says ``process : 1.0``; ss 1.60 V 100 C would miss ss_100C_1v60 and
        tt 1.65 V 100 C would match ff_100C_1v65; the ``_ccsnoise`` files repeat corners.
@@ -99,8 +115,17 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        half width) and, at an unseen point, from the table's own value (25 ps half width): one run
        of dlxtp_1 and of dlclkp_1 at tt_025C_1v80 took 10% fewer runs (2945 to 2639, 1714 to 1544)
        with the same refinement and values within 0.69 ps.
+       Points between grid points: a setup or hold point is checked by two runs at the table's value
+       plus and minus 8 ps and searched only where that fails; steps inside a bracket by halving or
+       Brent's method on the measured margins; a flop's reference CLK->Q is one a CLK slew (its data
+       edge at the auxiliary slew). CI's set (``config/cells.toml``, list ``ci``) is the latch and
+       the two clock gates: in make run ``2026-12-21T07:50:32Z-70e4fb631ded-8cores`` (7 workers on 8
+       cores) the flip-flops took 83.9 (sdfxtp_1) and 56.5 (edfxtp_1) simulator minutes over the
+       three corners against 29.4 for the other three cells together, so the library alone would
+       take over an hour on 2 cores, past the 60 minutes that all of ``.ci/run`` may take; the flip-flops are built by ``make`` and signed off by
+       ``signoff/decor-release.toml`` outside CI (pending as ``unmet:budget:ci-set``).
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
-       ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``;
+       ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``, ``CheckOnly.*``, ``Interpolate.*``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
        six-cell projection is 53.6 min on 2 cores against the library's 25 min (benchmark run
        ``2026-12-21T02:49:23Z-b18c62672863-8cores`` on CI's make run, the latch and both clock
@@ -113,9 +138,13 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        that ends on the ramp bound gains the bound's knee), at most 2 rounds and 9 points an axis;
        a table that still misses leaves its arc out, listed in ``build/cells/<corner>/<cell>.left-out``
        and required on ``signoff/pending`` as ``missed:arc:...`` by ``decor verify``
-       (``src/bench/unseen.cpp``).
+       (``src/bench/unseen.cpp``). A setup or hold point of the check is first judged by two runs
+       at the table's value plus and minus 8 ps; where they bracket the threshold it is within the
+       bound and not searched further (no error figure; counted apart in ``reports/accuracy.md``),
+       else it is searched to 1 ps and its error decides refinement.
      - ``RefineGrid.*``, ``Verify.LeftOutArcsAndThePendingListAgreeBothWays``,
-       ``Structure.MissedArcRowOfTheCornerListsTheMissingGroup``; ``reports/accuracy.md``
+       ``Structure.MissedArcRowOfTheCornerListsTheMissingGroup``, ``CheckOnly.*``,
+       ``AccuracyChecked.*``; ``reports/accuracy.md``
    * - R10
      - Each planted fault rebuilt the whole library in signoff's copy.
      - medium
@@ -146,8 +175,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        stays still with no glitch above 10%. The latch has its own rule per edge already.
      - latch: the hand tests of R1; clock gates: ``HandGate.*``, ``GatingRule.*``,
        ``GatingPoint.*`` (an enable rising must give a whole GCLK pulse, falling no GCLK above 10%;
-       hold keeps the pulse the old enable chose); edfxtp_1: the pending row
-       ``notbuilt:cell:sky130_fd_sc_hd__edfxtp_1`` carries the rule
+       hold keeps the pulse the old enable chose); flip-flops: the sampled value against the stored
+       start value Q0 sets the rule per data edge (``FlopCase.*`` on every arc of both flops);
+       edfxtp_1's DE falling just after CLK with D unlike Q must let Q rise:
+       ``HandFlopHold.EnableFallingJustAfterClockLetsQRise``
    * - case 2
      - After refinement, checking only the first, middle and last intervals can skip the half of a
        refined interval that still misses.
@@ -161,8 +192,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - An arc left out of the declaration gives a Liberty file that every check reads cleanly.
      - high
      - ``decor structure`` compares the written timing groups and tables with the kit's cell and
-       fails on one that is missing and not pending.
-     - ``Structure.*``; ``make structure`` in ``.ci/run``
+       fails on one that is missing and not pending. A kit group without a ``when`` (the flops'
+       constraints) is covered by written groups whose ``when`` states together hold every state in
+       which the pin decides the next state; an uncovered state is named.
+     - ``Structure.*``, ``StructureFlops.*``; ``make structure`` in ``.ci/run``
    * - case 4
      - The key hashed ``measure/`` and ``search/`` but not ``spice/``, where convergence is judged.
      - high
@@ -204,7 +237,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        re-key setup and hold only.
      - high
      - Dropped with the per-kind key. One file a bench kind (``delay``, ``constraint``, ``pulse``,
-       ``capacitance``, ``gating``); what two kinds share (the output-takes measurement, the reference step,
+       ``capacitance``, ``gating``, ``flop``); what two kinds share (the output-takes measurement, the reference step,
        the search request) is in ``src/bench/common.*``; a kind never includes another kind's file.
      - the source layout; the one hash of F3
    * - F5
@@ -225,5 +258,7 @@ Limits named in the code
   past it.
 - A temperature outside -40 to 125 C is an extrapolation of the kit's characterised range
   (architecture step 1); ``decor corners`` warns and the corner report marks it.
-- The criteria (10% pushout, 10% of the swing, bisection to 1 ps, 4 doublings, a 5 ps probe) are
-  those of architecture section 4, restated in each written library's header comment.
+- The criteria (10% pushout, 10% of the swing, a 1 ps bracket, 4 doublings, a 5 ps probe) are
+  those of architecture section 4, restated in each written library's header comment. The bracket
+  is narrowed by halving or by Brent's method on the measured margins (at most one step more than
+  halving); architecture section 4 says bisection.

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -14,8 +14,13 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -179,20 +184,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1709635417, 0.3295572917, 0.5485305060", \
-                        "0.0498697917, 0.2084635417, 0.4258742560", \
-                        "-0.0644478104, 0.1003959396, 0.3188430060");
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1709635417, 0.2155616016, 0.2553385417, 0.2935529817, 0.3297260417, 0.4500274342, 0.5482623937", \
+                        "0.0976251231, 0.1422231830, 0.1819666514, 0.2205575680, 0.2554586809, 0.3747474003, 0.4714536649", \
+                        "0.0717876455, 0.1173357054, 0.1564727343, 0.1942555895, 0.2301588602, 0.3504757285, 0.4465741705", \
+                        "0.0502072611, 0.0944770463, 0.1345487894, 0.1724458068, 0.2089697611, 0.3292135018, 0.4260208072", \
+                        "-0.0181759402, 0.0282617025, 0.0684493452, 0.1072342153, 0.1439727915, 0.2649383387, 0.3626563528", \
+                        "-0.0642715986, -0.0162305475, 0.0245623581, 0.0640245890, 0.1008559525, 0.2210133414, 0.3189806835");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1424804688, 0.1838867188, 0.2221679688, 0.2557617188, 0.2846679688, 0.3762814892, 0.4435965402", \
-                        "0.0948242188, 0.1366210938, 0.1760742188, 0.2088867188, 0.2377929688, 0.3299964126, 0.3964186065", \
-                        "0.0737304688, 0.1147460938, 0.1518554688, 0.1834960938, 0.2112304688, 0.3003328284, 0.3659976881", \
-                        "0.0596679688, 0.0999023438, 0.1338867188, 0.1631835938, 0.1893554688, 0.2744319994, 0.3368363361", \
-                        "0.0703503667, 0.1090222417, 0.1406628667, 0.1676159917, 0.1914441167, 0.2700793208, 0.3291992188");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1432465670, 0.1844401643, 0.2229458510, 0.2555394575, 0.2848722839, 0.3770740681, 0.4120742191, 0.4434770664", \
+                        "0.0948090670, 0.1367885228, 0.1754627951, 0.2085627304, 0.2376813113, 0.3293069745, 0.3653977017, 0.3961268132", \
+                        "0.0737207120, 0.1147501679, 0.1514409612, 0.1829722327, 0.2111918256, 0.3004379921, 0.3357973469, 0.3656341586", \
+                        "0.0595501200, 0.0996295758, 0.1334545725, 0.1628206286, 0.1891203515, 0.2741695304, 0.3076336261, 0.3366378636", \
+                        "0.0587282055, 0.0978576613, 0.1300130152, 0.1577810489, 0.1820000793, 0.2625808882, 0.2946389070, 0.3230285593", \
+                        "0.0706615871, 0.1091866373, 0.1404443001, 0.1679373410, 0.1913852466, 0.2702341414, 0.3015441791, 0.3295140926");
                 }
             }
             timing () {
@@ -201,9 +210,9 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1514648437, -0.3077148437, -0.5133111448", \
-                        "-0.0288085937, -0.1897460937, -0.4056899713", \
-                        "0.0832290338, -0.0839584662, -0.3017199458");
+                    values("-0.1516523433, -0.3076732161, -0.5135099449", \
+                        "-0.0286737312, -0.1895663456, -0.4054186199", \
+                        "0.0829619902, -0.0841806242, -0.3015956802");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -11,12 +11,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/GATE/hold_falling (rise_constraint worst 9.0 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -153,40 +159,19 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0860839844, 0.2478027344, 0.4169034997", \
-                        "-0.0959472656, 0.0665527344, 0.2333416374", \
-                        "-0.2744708626, -0.1135333626, 0.0500667650");
+                    values("0.0865180273, 0.2473214564, 0.4174162773", \
+                        "-0.0957523679, 0.0666287356, 0.2341360424", \
+                        "-0.2747397893, -0.1139709446, 0.0503247386");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2284993490, 0.2972493490, 0.3183430990, 0.3347493490, 0.3823737112, 0.3991546423, 0.4133048337", \
-                        "0.1847493490, 0.2542805990, 0.2743001302, 0.2911946615, 0.3390581819, 0.3560314360, 0.3698796902", \
-                        "0.1644368490, 0.2327962240, 0.2536946615, 0.2699055990, 0.3171592661, 0.3345360996, 0.3487879331", \
-                        "0.1495930990, 0.2171712240, 0.2368977865, 0.2527180990, 0.2979189918, 0.3142694382, 0.3272397826", \
-                        "0.1521122316, 0.2147796423, 0.2328320977, 0.2477595530, 0.2892016768, 0.3036727386, 0.3158000505", \
-                        "0.1635599357, 0.2215398464, 0.2388110518, 0.2526224357, 0.2910562914, 0.3040232192, 0.3148513898");
-                }
-            }
-            timing () {
-                related_pin : "GATE";
-                timing_type : "hold_falling";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0667154948, -0.2339029948, -0.4063519744", \
-                        "0.1082845052, -0.0565592448, -0.2257875611", \
-                        "0.2857398624, 0.1216773624, -0.0428315662");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("-0.2131184896, -0.2842122396, -0.3217122396, -0.3701178518, -0.3872894080, -0.4019258875", \
-                        "-0.1685872396, -0.2396809896, -0.2779622396, -0.3263997396, -0.3435174851, -0.3582914807", \
-                        "-0.1451497396, -0.2158528646, -0.2537434896, -0.3024440636, -0.3197631006, -0.3339571375", \
-                        "-0.1209309896, -0.1916341146, -0.2295247396, -0.2763837957, -0.2927820738, -0.3066133875", \
-                        "-0.0918174692, -0.1629949245, -0.1997973799, -0.2458672141, -0.2618708812, -0.2755307983", \
-                        "-0.0671682345, -0.1383456898, -0.1749807345, -0.2216211317, -0.2371288303, -0.2504749947");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.2288634017, 0.2977858839, 0.3182592297, 0.3349876420, 0.3618739736, 0.3823515974, 0.3992712211, 0.4140677242", \
+                        "0.1847811927, 0.2546536749, 0.2748416040, 0.2914715331, 0.3182051207, 0.3390350225, 0.3562856984, 0.3699783743", \
+                        "0.1641767648, 0.2337057550, 0.2535301951, 0.2700597505, 0.2971573969, 0.3174214931, 0.3341275894, 0.3486808885", \
+                        "0.1504586350, 0.2165644589, 0.2364287156, 0.2525133413, 0.2778940060, 0.2975114957, 0.3135709854, 0.3271935311", \
+                        "0.1520523824, 0.2148705022, 0.2328376961, 0.2476029718, 0.2714158910, 0.2894039302, 0.3041877050, 0.3157028667", \
+                        "0.1637773065, 0.2214664214, 0.2387065279, 0.2527327261, 0.2740265954, 0.2908610298, 0.3038432940, 0.3147790006");
                 }
             }
         }
@@ -204,8 +189,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1201562500, 0.5000000000, 1.5000000000");
-                    values("0.2002604167, 0.2031901042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1204445223, 0.5000000000, 1.5000000000");
+                    values("0.2007408705, 0.2026939955, 0.8333333333, 2.5000000000");
                 }
             }
         }

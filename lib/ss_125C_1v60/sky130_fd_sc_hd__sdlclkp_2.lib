@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -15,13 +15,17 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: SCE/CLK/setup_rising (fall_constraint worst 9.4 ps between grid points after refinement).
      * Left out: CLK/CLK/min_pulse_width (fall_constraint worst 16.1 ps between grid points after refinement).
      */
     technology("cmos");
@@ -169,24 +173,26 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1965983073, 0.2419108073, 0.2926920573, 0.3880045573, 0.5356448634, 0.6528483073", \
-                        "0.1473795573, 0.1928385417, 0.2437662760, 0.3401529948, 0.4891963621, 0.6062084795", \
-                        "0.1176920573, 0.1631510417, 0.2143717448, 0.3110514323, 0.4595128481, 0.5767561517", \
-                        "0.0950358073, 0.1412272135, 0.1928873698, 0.2891764323, 0.4368765280, 0.5541078736", \
-                        "0.0770670573, 0.1232584635, 0.1745279948, 0.2708170573, 0.4188878481, 0.5357564706", \
-                        "0.0240377206, 0.0700378003, 0.1213073315, 0.2160338940, 0.3637140598, 0.4809254757", \
-                        "-0.0114055192, 0.0353758105, 0.0868366683, 0.1800007308, 0.3263814706, 0.4432819808");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1965983073, 0.2419108073, 0.2926920573, 0.3419108073, 0.3880045573, 0.5362985624, 0.6528483073", \
+                        "0.1473795573, 0.1932760417, 0.2430787760, 0.2933424479, 0.3396998698, 0.4890700866, 0.6064090535", \
+                        "0.1176920573, 0.1635885417, 0.2141217448, 0.2646549479, 0.3105514323, 0.4596027716, 0.5767982435", \
+                        "0.0950358073, 0.1417135417, 0.1922975260, 0.2428815104, 0.2887779948, 0.4374808009, 0.5541523570", \
+                        "0.0770670573, 0.1229635417, 0.1742779948, 0.2248111979, 0.2708170573, 0.4187523251, 0.5357564706", \
+                        "0.0466461389, 0.0933238733, 0.1446891077, 0.1944918420, 0.2403883264, 0.3878711070, 0.5048851376", \
+                        "0.0238463940, 0.0705241284, 0.1211198315, 0.1709342847, 0.2160495190, 0.3634745828, 0.4808613813", \
+                        "0.0049528991, 0.0516306335, 0.1022146179, 0.1512361023, 0.1963513366, 0.3430484030, 0.4608392193", \
+                        "-0.0114055192, 0.0360534651, 0.0866491683, 0.1349011214, 0.1800007308, 0.3265807690, 0.4432819808");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1419108073, 0.1887858073, 0.2278483073, 0.2598795573, 0.2887858073, 0.3787730522, 0.4447807053", \
-                        "0.0934733073, 0.1403971354, 0.1795084635, 0.2119791667, 0.2405436198, 0.3305707244, 0.3963790790", \
-                        "0.0708170573, 0.1177408854, 0.1553873698, 0.1860026042, 0.2133951823, 0.3002733711, 0.3644953098", \
-                        "0.0536295573, 0.0997721354, 0.1358561198, 0.1649088542, 0.1903483073, 0.2726506032, 0.3334286644", \
-                        "0.0476824910, 0.0922625691, 0.1275653035, 0.1558367878, 0.1797137410, 0.2556703736, 0.3116652716");
+                    values("0.1423379454, 0.1885609589, 0.2272506585, 0.2601026172, 0.2885352702, 0.3788869257, 0.4445464911", \
+                        "0.0931191954, 0.1409343514, 0.1792920867, 0.2121125481, 0.2407241824, 0.3303548421, 0.3961519009", \
+                        "0.0711455355, 0.1179524415, 0.1550032664, 0.1867727181, 0.2138609973, 0.3001537518, 0.3651428464", \
+                        "0.0536936383, 0.0995505443, 0.1355348692, 0.1651268569, 0.1904721123, 0.2721544353, 0.3338386477", \
+                        "0.0477868891, 0.0926937951, 0.1273706154, 0.1555382983, 0.1794639761, 0.2551415271, 0.3123877796");
                 }
             }
             timing () {
@@ -195,22 +201,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1543131510, -0.1996256510, -0.2496256510, -0.3418131510, -0.4815134061, -0.5877474623", \
-                        "-0.1168131510, -0.1625162760, -0.2129069010, -0.3066569010, -0.4479834317, -0.5572787123", \
-                        "-0.0933756510, -0.1398600260, -0.1902506510, -0.2855631510, -0.4273281383, -0.5394056255", \
-                        "-0.0597819010, -0.1062662760, -0.1574381510, -0.2519694010, -0.3956715694, -0.5090325388", \
-                        "-0.0130982276, -0.0603638526, -0.1113683169, -0.2049509061, -0.3498448794, -0.4650513526", \
-                        "0.0190765173, -0.0281891077, -0.0791935720, -0.1715484827, -0.3162778923, -0.4324540949");
+                    values("-0.1541265476, -0.1996600096, -0.2499861606, -0.3414231464, -0.4814885088, -0.5878098511", \
+                        "-0.1166471479, -0.1622197189, -0.2136247488, -0.3071022326, -0.4478726077, -0.5576782351", \
+                        "-0.0939022350, -0.1394748060, -0.1908639323, -0.2854894369, -0.4270402116, -0.5395473462", \
+                        "-0.0592448200, -0.1057673910, -0.1571565173, -0.2515311165, -0.3953084442, -0.5094617713", \
+                        "-0.0135154016, -0.0600379726, -0.1114270989, -0.2045472598, -0.3499469707, -0.4647941146", \
+                        "0.0193557503, -0.0281168207, -0.0785559470, -0.1711241961, -0.3164302405, -0.4318707988");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.0705729167, -0.1557291667, -0.1873697917, -0.2143229167, -0.2993356718, -0.3592527636", \
-                        "-0.0385416667, -0.1203776042, -0.1486979167, -0.1731119792, -0.2511213861, -0.3080370429", \
+                        "-0.0385416667, -0.1197916667, -0.1486354167, -0.1727916667, -0.2510761054, -0.3082667942", \
                         "-0.0276041667, -0.1088541667, -0.1361979167, -0.1596354167, -0.2349861820, -0.2900244473", \
-                        "-0.0189147534, -0.0986022534, -0.1259460034, -0.1486022534, -0.2207961310, -0.2737776361", \
-                        "-0.0169137968, -0.0966012968, -0.1239450468, -0.1466012968, -0.2178823873, -0.2704134779", \
-                        "-0.0172565901, -0.0961628401, -0.1231159651, -0.1461628401, -0.2167942177, -0.2686118197");
+                        "-0.0219122024, -0.1023809524, -0.1293340774, -0.1523809524, -0.2259409014, -0.2799696003", \
+                        "-0.0189147534, -0.0986647534, -0.1252585034, -0.1487272534, -0.2202993197, -0.2733764881", \
+                        "-0.0174798044, -0.0964485544, -0.1234329294, -0.1465110544, -0.2177196003, -0.2701781463", \
+                        "-0.0172565901, -0.0962253401, -0.1232097151, -0.1461628401, -0.2164115646, -0.2686118197");
                 }
             }
         }
@@ -226,25 +233,49 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2136881510, 0.2629069010, 0.3082194010, 0.3519694010, 0.3941569010, 0.5327570286, 0.6421479725", \
+                        "0.1636881510, 0.2135104167, 0.2586451823, 0.3029596354, 0.3449303385, 0.4849893309, 0.5953608232", \
+                        "0.1347819010, 0.1838229167, 0.2293522135, 0.2741002604, 0.3161100260, 0.4563284572, 0.5663172964", \
+                        "0.1121256510, 0.1619479167, 0.2078639323, 0.2522174479, 0.2942272135, 0.4340972709, 0.5442798283", \
+                        "0.0941569010, 0.1431979167, 0.1895084635, 0.2334752604, 0.2754069010, 0.4160877046, 0.5265548602", \
+                        "0.0411275643, 0.0909498299, 0.1360845956, 0.1804167065, 0.2216238175, 0.3624723572, 0.4736333968", \
+                        "0.0064655745, 0.0570690901, 0.1018171370, 0.1457839339, 0.1869343245, 0.3267701026, 0.4380503959");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1505999014, 0.1989595058, 0.2417782886, 0.2773777503, 0.3082093359, 0.4076200658, 0.4806424930", \
+                        "0.1021624014, 0.1511445576, 0.1929786348, 0.2292586380, 0.2603062279, 0.3587272399, 0.4321482520", \
+                        "0.0792382985, 0.1282204548, 0.1691617421, 0.2036164891, 0.2340851856, 0.3295601420, 0.4015992078", \
+                        "0.0617474230, 0.1107295793, 0.1506626166, 0.1830897663, 0.2114642836, 0.3030056564, 0.3713855442", \
+                        "0.0554158346, 0.1029438659, 0.1420982207, 0.1740826960, 0.2011197271, 0.2877638784, 0.3515996099");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1714029948, -0.3479654948, -0.4781313111, -0.5793908774", \
-                        "-0.0768717448, -0.2573404948, -0.3946172805, -0.5022065662", \
-                        "-0.0304112856, -0.2108800356, -0.3501099463, -0.4596523570", \
-                        "0.0012054236, -0.1792633264, -0.3173213621, -0.4272543979");
+                    values("-0.1708333333, -0.3485526412, -0.4783363736, -0.5787624985", \
+                        "-0.0761645589, -0.2574418667, -0.3945013700, -0.5023955562", \
+                        "-0.0305137686, -0.2111122981, -0.3494956994, -0.4591060002", \
+                        "0.0018456778, -0.1784816301, -0.3173136040, -0.4276637448");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.0785481771, -0.1699544271, -0.2047200521, -0.2347981771, -0.3286597842, -0.3982069781", \
-                        "-0.0465169271, -0.1349934896, -0.1672200521, -0.1947591146, -0.2824145674, -0.3481950202", \
+                        "-0.0465169271, -0.1347981771, -0.1663763021, -0.1948294271, -0.2828396312, -0.3481935852", \
                         "-0.0355794271, -0.1230794271, -0.1551106771, -0.1816731771, -0.2674352944, -0.3306049373", \
-                        "-0.0298874628, -0.1166062128, -0.1478362830, -0.1751601031, -0.2581240699, -0.3207755368", \
-                        "-0.0268900138, -0.1128275138, -0.1440775138, -0.1706400138, -0.2538630687, -0.3152031516", \
-                        "-0.0254550648, -0.1113925648, -0.1422718697, -0.1684636745, -0.2511605814, -0.3119824883", \
-                        "-0.0252318506, -0.1111693506, -0.1416381006, -0.1682006006, -0.2500564679, -0.3099735597");
+                        "-0.0298874628, -0.1166062128, -0.1482468378, -0.1744187128, -0.2586212000, -0.3209486873", \
+                        "-0.0268900138, -0.1126712638, -0.1446243888, -0.1711087638, -0.2534270036, -0.3150979220", \
+                        "-0.0254550648, -0.1112363148, -0.1424081898, -0.1688925648, -0.2510952115, -0.3114228582", \
+                        "-0.0252318506, -0.1110131006, -0.1421849756, -0.1682006006, -0.2501680750, -0.3099735597");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -14,8 +14,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -181,18 +186,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1128580729, 0.2644205729, 0.4760755474", \
-                        "0.0527018229, 0.2066080729, 0.4183587107", \
-                        "0.0432152158, 0.2010277158, 0.4137190423");
+                    values("0.1124423797, 0.2640048797, 0.4764411042", \
+                        "0.0528046746, 0.2062888036, 0.4182521905", \
+                        "0.0429372740, 0.2010323429, 0.4134540239");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0866536458, 0.1186848958, 0.1429036458, 0.1600911458, 0.1725911458, 0.1910700999, 0.2034903805, 0.2104419111, 0.2143800489", \
-                        "0.0569661458, 0.0903157552, 0.1127278646, 0.1294759115, 0.1423177083, 0.1598300648, 0.1710924213, 0.1775476988, 0.1808779762", \
-                        "0.0569661458, 0.0879720052, 0.1091145833, 0.1247884115, 0.1370442708, 0.1534624787, 0.1636944622, 0.1700201956, 0.1723759035", \
-                        "0.0725911458, 0.1020345052, 0.1223958333, 0.1372884115, 0.1483723958, 0.1647427721, 0.1740420387, 0.1794350553, 0.1819342581", \
-                        "0.1813921662, 0.2092730256, 0.2288531037, 0.2437456819, 0.2540484162, 0.2696056548, 0.2796861713, 0.2842979379, 0.2859202275");
+                    values("0.0866405335, 0.1188642911, 0.1428905335, 0.1599039555, 0.1731344169, 0.1914587353, 0.2031902368, 0.2101837824, 0.2148350957", \
+                        "0.0572872906, 0.0898197257, 0.1132047363, 0.1295932594, 0.1425260385, 0.1602408323, 0.1707879193, 0.1774327084, 0.1810033432", \
+                        "0.0565738549, 0.0880980400, 0.1093739807, 0.1250572659, 0.1371741064, 0.1537026076, 0.1636645690, 0.1695304935, 0.1722409322", \
+                        "0.0731004404, 0.1020601779, 0.1225002119, 0.1370201313, 0.1488205320, 0.1645098035, 0.1743349268, 0.1791023490, 0.1818682315", \
+                        "0.1819496419, 0.2098884651, 0.2296639318, 0.2431400130, 0.2542386419, 0.2699054656, 0.2797973428, 0.2841328074, 0.2858048158");
                 }
             }
             timing () {
@@ -201,16 +206,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1024739583, -0.2516927083, -0.4499707696", \
-                        "-0.0376302083, -0.1930989583, -0.4056946216", \
-                        "-0.0279522747, -0.1881085247, -0.4024580145");
+                    values("-0.1022481114, -0.2514668614, -0.4493168996", \
+                        "-0.0372356114, -0.1936543614, -0.4052372243", \
+                        "-0.0278678085, -0.1885490585, -0.4019628377");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0386718750, -0.1207031250, -0.1521763393", \
-                        "-0.0394531250, -0.1003906250, -0.1208466199", \
-                        "-0.0996412628, -0.1551100128, -0.1690927934");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    values("-0.0386718750, -0.0933593750, -0.1089843750, -0.1207031250, -0.1521763393", \
+                        "-0.0300781250, -0.0746093750, -0.0868281250, -0.0967031250, -0.1202841199", \
+                        "-0.0394531250, -0.0808593750, -0.0921875000, -0.1003906250, -0.1208466199", \
+                        "-0.0668128189, -0.1071487564, -0.1163792251, -0.1232659439, -0.1406128827", \
+                        "-0.0996412628, -0.1391959503, -0.1480357940, -0.1551100128, -0.1690927934");
                 }
             }
         }

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -11,8 +11,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -151,47 +156,49 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.0376627604, 0.1275065104, 0.1853190104, 0.2773949033, 0.3538457961", \
-                        "-0.0146809896, 0.0737955729, 0.1318033854, 0.2228429262, 0.2990387170", \
-                        "-0.0568684896, 0.0316080729, 0.0884440104, 0.1787381750, 0.2549698395", \
-                        "-0.0904622396, -0.0021809896, 0.0548502604, 0.1446780665, 0.2204433727", \
-                        "-0.1193684896, -0.0310872396, 0.0259440104, 0.1148470716, 0.1904688829", \
-                        "-0.2867154284, -0.1999966784, -0.1445279284, -0.0580323926, 0.0159631431");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0378520833, 0.1274241394, 0.1858213917, 0.2775346763, 0.3171413186, 0.3543745720", \
+                        "-0.0139807858, 0.0741026278, 0.1318860415, 0.2226363755, 0.2617615425, 0.2988560350", \
+                        "-0.0573050544, 0.0314327400, 0.0886159900, 0.1793519797, 0.2184699745, 0.2554129693", \
+                        "-0.0903569623, -0.0020974596, 0.0549120430, 0.1446427778, 0.1832581452, 0.2203428524", \
+                        "-0.1188729167, -0.0306134140, 0.0257894509, 0.1151298816, 0.1535500969, 0.1907187724", \
+                        "-0.2118665673, -0.1245570646, -0.0684975620, 0.0199255175, 0.0580591474, 0.0941302775", \
+                        "-0.2869573529, -0.2005978503, -0.1449490813, -0.0575414350, -0.0200876118, 0.0159293707");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1453287760, 0.1828287760, 0.1914225260, 0.1902107913, 0.1849174240, 0.1776789036", \
-                        "0.1070475260, 0.1445475260, 0.1531412760, 0.1519295413, 0.1464707563, 0.1394494712", \
-                        "0.0882975260, 0.1254069010, 0.1336100260, 0.1325657021, 0.1265747901, 0.1198026281", \
-                        "0.0687662760, 0.1035319010, 0.1117350260, 0.1089448475, 0.1036435082, 0.0963013526", \
-                        "0.0460940822, 0.0785319010, 0.0851884699, 0.0806962824, 0.0753251887, 0.0676103449", \
-                        "0.0289225260, 0.0590165949, 0.0640787760, 0.0587847579, 0.0522314989, 0.0444199750");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1453525306, 0.1828525306, 0.1881525306, 0.1911244801, 0.1902060097, 0.1846493301, 0.1776836087", \
+                        "0.1069025306, 0.1444025306, 0.1503813147, 0.1538803486, 0.1522755497, 0.1471350679, 0.1399412014", \
+                        "0.0882469997, 0.1257469997, 0.1310469997, 0.1338012485, 0.1326673006, 0.1267728223, 0.1199833528", \
+                        "0.0691195091, 0.1043963315, 0.1091460315, 0.1113640984, 0.1089918453, 0.1039828141, 0.0966275459", \
+                        "0.0464326438, 0.0785842307, 0.0835764830, 0.0856218658, 0.0808784281, 0.0753935756, 0.0677468175", \
+                        "0.0296951233, 0.0583443766, 0.0626319366, 0.0641581918, 0.0586726718, 0.0522187811, 0.0449146380");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2723808859, -0.3504421104", \
-                        "0.0220865885, -0.0679524740, -0.1267415365, -0.2185942150, -0.2948218936", \
-                        "0.0634928385, -0.0259602865, -0.0841634115, -0.1754739982, -0.2511595849", \
-                        "0.0970865885, 0.0066569010, -0.0501790365, -0.1411707456, -0.2165374548", \
-                        "0.1252115885, 0.0355631510, -0.0216634115, -0.1113796104, -0.1870333094", \
-                        "0.2932760018, 0.2051900643, 0.1487447518, 0.0614201345, -0.0134044829");
-                }
-                rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1379231771, -0.1762044271, -0.1847981771, -0.1835864424, -0.1703051924", \
-                        "-0.0762044271, -0.1142903646, -0.1226888021, -0.1212937128, -0.1081798735", \
-                        "-0.0472981771, -0.0853841146, -0.0933919271, -0.0909844016, -0.0773045546", \
-                        "-0.0008058301, -0.0388080623, -0.0471227944, -0.0430690636, -0.0280778327", \
-                        "0.0439008025, 0.0066798204, -0.0021929475, 0.0015743630, 0.0162381750");
+                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2725243808, -0.3504421104", \
+                        "0.0634928385, -0.0263509115, -0.0841634115, -0.1748489982, -0.2514720849", \
+                        "0.1252115885, 0.0353678385, -0.0216634115, -0.1114912176, -0.1870333094", \
+                        "0.2175744712, 0.1283922327, 0.0720224942, -0.0164552885, -0.0908705712", \
+                        "0.2932760018, 0.2048750133, 0.1487447518, 0.0615369478, -0.0134044829");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1379231771, -0.1644856771, -0.1762044271, -0.1847981771, -0.1835864424, -0.1701364424", \
+                        "-0.0762044271, -0.1035481771, -0.1144856771, -0.1230794271, -0.1214077753, -0.1078486235", \
+                        "-0.0472981771, -0.0746419271, -0.0848164906, -0.0933919271, -0.0905803179, -0.0773045546", \
+                        "-0.0233814846, -0.0509165150, -0.0612640454, -0.0694591062, -0.0658712199, -0.0513458337", \
+                        "-0.0008058301, -0.0278156281, -0.0387455623, -0.0469977944, -0.0435265845, -0.0283366246", \
+                        "0.0217698244, -0.0054223799, -0.0162083341, -0.0244989926, -0.0211062039, -0.0059946651", \
+                        "0.0439008025, 0.0167085983, 0.0059610704, -0.0021929475, 0.0014786997, 0.0162381750");
                 }
             }
         }
@@ -209,8 +216,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0732812500, 0.5000000000, 1.5000000000");
-                    values("0.1221354167, 0.1221354167, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0734088604, 0.5000000000, 1.5000000000");
+                    values("0.1223481007, 0.1223481007, 0.8333333333, 2.5000000000");
                 }
             }
         }

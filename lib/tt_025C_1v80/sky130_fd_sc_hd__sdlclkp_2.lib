@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -15,8 +15,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -161,8 +166,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     values("0.1260416667, 0.1406901042, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0598046875, 0.5000000000, 1.5000000000");
-                    values("0.0996744792, 0.1113932292, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0597379843, 0.5000000000, 1.5000000000");
+                    values("0.0995633071, 0.1112820571, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -188,33 +193,34 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0826660156, 0.1428222656, 0.1604003906, 0.1725097656, 0.2018465003, 0.2087023677, 0.2128956075", \
-                        "0.0506347656, 0.1107910156, 0.1266601563, 0.1394042969, 0.1672024474, 0.1729272959, 0.1763083945", \
-                        "0.0459472656, 0.1027832031, 0.1179199219, 0.1291503906, 0.1549037388, 0.1607491629, 0.1626883371", \
-                        "0.0553222656, 0.1098144531, 0.1237792969, 0.1350097656, 0.1583037707, 0.1629195233, 0.1648248166", \
-                        "0.1471749442, 0.2001046317, 0.2140694754, 0.2245186942, 0.2477808115, 0.2515993702, 0.2526755820");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0825177282, 0.1433707310, 0.1603938662, 0.1728820437, 0.1911252550, 0.2022240982, 0.2087890157, 0.2122216375", \
+                        "0.0512411741, 0.1101005990, 0.1265063044, 0.1387561071, 0.1568874844, 0.1671296744, 0.1727894646, 0.1758901237", \
+                        "0.0459677282, 0.1022626346, 0.1182007874, 0.1290732428, 0.1460958567, 0.1553705529, 0.1602580238, 0.1625994423", \
+                        "0.0546229845, 0.1099096409, 0.1242845794, 0.1352277820, 0.1494948485, 0.1587743431, 0.1628102014, 0.1651507485", \
+                        "0.1467449361, 0.2005237228, 0.2139365015, 0.2250657757, 0.2391461110, 0.2472354092, 0.2521996822, 0.2530526366");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0956380208, -0.2737630208, -0.3930232249, -0.4880646790", \
-                        "-0.0722005208, -0.2573567708, -0.3890093537, -0.4948806866", \
-                        "-0.0636067708, -0.2503255208, -0.3853861076, -0.4938841943", \
-                        "-0.0724556229, -0.2591743729, -0.3957974596, -0.5074205463");
+                    values("-0.0957649205, -0.2742818209, -0.3929919233, -0.4878207757", \
+                        "-0.0717149205, -0.2567626602, -0.3888329580, -0.4940973550", \
+                        "-0.0635926729, -0.2507527829, -0.3854824869, -0.4944764527", \
+                        "-0.0628158337, -0.2499759437, -0.3860022469, -0.4970285501", \
+                        "-0.0729350247, -0.2591122275, -0.3956459880, -0.5076675244");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     values("-0.0352539062, -0.0946289062, -0.1102539062, -0.1219726562, -0.1497309471", \
-                        "-0.0243164062, -0.0766601562, -0.0901367187, -0.0989257812, -0.1222357302", \
+                        "-0.0243164062, -0.0766601562, -0.0892929687, -0.0995820312, -0.1218556282", \
                         "-0.0305664062, -0.0813476562, -0.0942382812, -0.1032226562, -0.1241569675", \
-                        "-0.0531269930, -0.1039082430, -0.1152363680, -0.1234394930, -0.1437838807", \
-                        "-0.0827188297, -0.1327188297, -0.1436563297, -0.1522500797, -0.1707130899");
+                        "-0.0531269930, -0.1031894930, -0.1149394930, -0.1235644930, -0.1434465083", \
+                        "-0.0827188297, -0.1327813297, -0.1437500797, -0.1522500797, -0.1707130899");
                 }
             }
         }
@@ -241,12 +247,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0872233073, 0.1536295573, 0.1727701823, 0.1872233073, 0.2089069808, 0.2237507308, 0.2331257308, 0.2389611899", \
-                        "0.0551920573, 0.1208170573, 0.1395182292, 0.1535319010, 0.1746754757, 0.1887878003, 0.1975708838, 0.2032289674", \
-                        "0.0505045573, 0.1131998698, 0.1304850260, 0.1446451823, 0.1641684604, 0.1774576823, 0.1852781542, 0.1907389323", \
-                        "0.0590983073, 0.1202311198, 0.1375162760, 0.1505045573, 0.1691987537, 0.1810370828, 0.1889691619, 0.1925166746", \
-                        "0.0992928226, 0.1596962027, 0.1758353928, 0.1880683328, 0.2067835166, 0.2183656861, 0.2260416057, 0.2299130394", \
-                        "0.1517003481, 0.2113224782, 0.2278522933, 0.2399815981, 0.2584852815, 0.2703445979, 0.2775164143, 0.2810849144");
+                    values("0.0873817116, 0.1529908690, 0.1729046941, 0.1873817116, 0.2093048968, 0.2232497000, 0.2328595917, 0.2389688523", \
+                        "0.0558037675, 0.1204629249, 0.1391125962, 0.1535215394, 0.1745832244, 0.1883024764, 0.1972811033, 0.2031654903", \
+                        "0.0498817116, 0.1131349574, 0.1311979749, 0.1443447017, 0.1641270524, 0.1773567844, 0.1855278048, 0.1902074678", \
+                        "0.0591082181, 0.1203449639, 0.1376329007, 0.1506681882, 0.1692048156, 0.1808580697, 0.1883167396, 0.1926083854", \
+                        "0.0996452443, 0.1594267325, 0.1759057487, 0.1882421803, 0.2066369879, 0.2191427189, 0.2256352552, 0.2302499044", \
+                        "0.1514072111, 0.2111886993, 0.2273736554, 0.2405233127, 0.2583723077, 0.2703524528, 0.2778327566, 0.2812524815");
                 }
             }
             timing () {
@@ -255,19 +261,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1076009115, -0.2701009115, -0.3827922380, -0.4736085645", \
-                        "-0.0833821615, -0.2529134115, -0.3752707138, -0.4757530161", \
-                        "-0.0755696615, -0.2474446615, -0.3720460645, -0.4755537176", \
-                        "-0.0851997635, -0.2570747635, -0.3840199166, -0.4898713196");
+                    values("-0.1073693477, -0.2693323005, -0.3827588200, -0.4739093000", \
+                        "-0.0833193477, -0.2528741815, -0.3754185990, -0.4753213924", \
+                        "-0.0755326196, -0.2469359947, -0.3718373978, -0.4752968010", \
+                        "-0.0846097050, -0.2574054429, -0.3846776243, -0.4899516973");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0398111979, -0.1054361979, -0.1234049479, -0.1366861979, -0.1789215295", \
-                        "-0.0288736979, -0.0882486979, -0.1034830729, -0.1155924479, -0.1519444887", \
-                        "-0.0351236979, -0.0929361979, -0.1077799479, -0.1194986979, -0.1534113255", \
-                        "-0.0576842847, -0.1151061597, -0.1297545972, -0.1404967847, -0.1730382387", \
-                        "-0.0872761214, -0.1439167464, -0.1581745589, -0.1685261214, -0.1999674479");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0398111979, -0.1054361979, -0.1234049479, -0.1366861979, -0.1682391316, -0.1789215295", \
+                        "-0.0288736979, -0.0882486979, -0.1036393229, -0.1151236979, -0.1424674479, -0.1518424479", \
+                        "-0.0351236979, -0.0929361979, -0.1077799479, -0.1194986979, -0.1454553306, -0.1534113255", \
+                        "-0.0576842847, -0.1146061597, -0.1297858472, -0.1402780347, -0.1651345398, -0.1731861979", \
+                        "-0.0720895780, -0.1290114530, -0.1434098905, -0.1539020780, -0.1784894505, -0.1858893229", \
+                        "-0.0872761214, -0.1441979964, -0.1585964339, -0.1685261214, -0.1926492081, -0.1999674479");
                 }
             }
         }

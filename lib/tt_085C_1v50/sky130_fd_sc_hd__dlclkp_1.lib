@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -14,8 +14,13 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -180,22 +185,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1612792969, 0.2534667969, 0.2964355469, 0.3362792969, 0.4707818479, 0.5832659040", \
-                        "0.0909667969, 0.1819824219, 0.2251464844, 0.2651855469, 0.3998116629, 0.5102588887", \
-                        "0.0667480469, 0.1585449219, 0.2009277344, 0.2409667969, 0.3770677216, 0.4873873964", \
-                        "0.0464355469, 0.1382324219, 0.1810058594, 0.2214355469, 0.3575484295, 0.4676409040", \
-                        "-0.0169413664, 0.0786621094, 0.1214355469, 0.1618652344, 0.2985162229, 0.4101672114", \
-                        "-0.0582519531, 0.0397949219, 0.0833496094, 0.1237792969, 0.2606734295, 0.3718341438");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1618489583, 0.2097424844, 0.2535444265, 0.2967338685, 0.3362364583, 0.4709090188, 0.5827543155", \
+                        "0.0910952491, 0.1389887752, 0.1823060727, 0.2255495673, 0.2651504459, 0.3997037865, 0.5095407448", \
+                        "0.0666257634, 0.1145192895, 0.1587304504, 0.2011046500, 0.2416790302, 0.3766349298, 0.4871855734", \
+                        "0.0462239583, 0.0950674844, 0.1381274893, 0.1811874942, 0.2211149158, 0.3576793380, 0.4679304197", \
+                        "-0.0170035023, 0.0334922428, 0.0786879879, 0.1215139755, 0.1619265018, 0.2989123005, 0.4102866181", \
+                        "-0.0575454294, -0.0063735546, 0.0391629530, 0.0831931279, 0.1238505440, 0.2603853103, 0.3723482101");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1236816406, 0.1650878906, 0.2033691406, 0.2346191406, 0.2619628906, 0.3479482223, 0.4105757733", \
-                        "0.0775878906, 0.1200195313, 0.1569824219, 0.1884765625, 0.2160644531, 0.3013243383, 0.3631467235", \
-                        "0.0588378906, 0.0997070313, 0.1348144531, 0.1652343750, 0.1912597656, 0.2744150590, 0.3341328524", \
-                        "0.0471191406, 0.0879882813, 0.1207519531, 0.1480468750, 0.1721191406, 0.2511688855, 0.3092524314", \
-                        "0.0682128906, 0.1067382813, 0.1379394531, 0.1644531250, 0.1861816406, 0.2596350845, 0.3144341916");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1233843727, 0.1656367368, 0.2026654170, 0.2348944911, 0.2617224660, 0.3485740853, 0.3811746351, 0.4107949529", \
+                        "0.0773202818, 0.1202593656, 0.1569390671, 0.1887269818, 0.2161290352, 0.3018013012, 0.3343801633, 0.3628807405", \
+                        "0.0592255077, 0.1001073527, 0.1354773218, 0.1653601421, 0.1912427223, 0.2743367145, 0.3065076832, 0.3346241506", \
+                        "0.0478615882, 0.0877934333, 0.1201676229, 0.1478328964, 0.1729408604, 0.2513385926, 0.2824985753, 0.3088393511", \
+                        "0.0510955478, 0.0910273928, 0.1226168803, 0.1484892398, 0.1713436006, 0.2461630956, 0.2751826434, 0.3013978440", \
+                        "0.0681010411, 0.1069939975, 0.1379244482, 0.1637463604, 0.1862342724, 0.2603425087, 0.2890277781, 0.3142101210");
                 }
             }
             timing () {
@@ -204,9 +210,9 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1440592448, -0.3167154948, -0.5495439387", \
-                        "-0.0268717448, -0.2034342448, -0.4489221274", \
-                        "0.0755676685, -0.1080260815, -0.3553634540");
+                    values("-0.1437254159, -0.3160274800, -0.5491221781", \
+                        "-0.0268311448, -0.2029119184, -0.4488104361", \
+                        "0.0757100328, -0.1083313655, -0.3547796814");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");

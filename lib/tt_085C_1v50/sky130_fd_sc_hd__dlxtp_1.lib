@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -11,8 +11,13 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -153,19 +158,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0576009115, 0.2310384115, 0.4201487431", \
-                        "-0.1275553385, 0.0435384115, 0.2286468298", \
-                        "-0.3202689865, -0.1515189865, 0.0280250186");
+                    values("0.0579214438, 0.2312835418, 0.4207946775", \
+                        "-0.1272790626, 0.0442488805, 0.2288198670", \
+                        "-0.3201437198, -0.1511581516, 0.0283239787");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2097005208, 0.2753255208, 0.2940755208, 0.3097005208, 0.3337757759, 0.3525098321, 0.3673376382, 0.3794071535", \
-                        "0.1636067708, 0.2300130208, 0.2483723958, 0.2636067708, 0.2884792198, 0.3071016688, 0.3215508078, 0.3336561969", \
-                        "0.1417317708, 0.2073567708, 0.2261067708, 0.2417317708, 0.2658070259, 0.2843497555, 0.2989862351, 0.3105614902", \
-                        "0.1261067708, 0.1893880208, 0.2069661458, 0.2214192708, 0.2446654443, 0.2617891688, 0.2757878933, 0.2862470770", \
-                        "0.1254690157, 0.1839710884, 0.2007221248, 0.2135669111, 0.2343120108, 0.2494366497, 0.2614362885, 0.2712438882", \
-                        "0.1336322810, 0.1866656037, 0.2022447651, 0.2141010310, 0.2336099921, 0.2474354490, 0.2581359058, 0.2666042198");
+                    values("0.2100980811, 0.2748128172, 0.2937201853, 0.3091480811, 0.3338368072, 0.3528047994, 0.3670053628, 0.3789003657", \
+                        "0.1640891769, 0.2296104593, 0.2490962908, 0.2640992767, 0.2888977233, 0.3071742558, 0.3223845409, 0.3337665894", \
+                        "0.1418308490, 0.2074170848, 0.2264973847, 0.2415390059, 0.2657954469, 0.2840990067, 0.2988445666, 0.3101487107", \
+                        "0.1262447963, 0.1888167589, 0.2069161650, 0.2217367963, 0.2443968063, 0.2619806505, 0.2758905343, 0.2868107837", \
+                        "0.1254994587, 0.1840895261, 0.2002038122, 0.2132736247, 0.2343891168, 0.2498866332, 0.2620832251, 0.2709967561", \
+                        "0.1338986450, 0.1866674561, 0.2023437269, 0.2144778668, 0.2331246986, 0.2475338672, 0.2585935848, 0.2664004150");
                 }
             }
             timing () {
@@ -179,14 +184,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                         "0.3320392219, 0.1593829719, -0.0218829719");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1971679688, -0.2635742188, -0.2834960938, -0.2987304688, -0.3423529177, -0.3692821269", \
-                        "-0.1502929688, -0.2174804688, -0.2370117188, -0.2526367188, -0.2968809790, -0.3239377392", \
-                        "-0.1252929688, -0.1924804688, -0.2120117188, -0.2276367188, -0.2707250478, -0.2974071269", \
-                        "-0.0987304688, -0.1659179688, -0.1846679688, -0.2002929688, -0.2423210300, -0.2677196269", \
-                        "-0.0632712851, -0.1299246652, -0.1484076052, -0.1637655453, -0.2054348693, -0.2299166932", \
-                        "-0.0298688616, -0.0965222417, -0.1157864318, -0.1314313616, -0.1729869634, -0.1972955198");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1971679688, -0.2377929688, -0.2635742188, -0.2831054688, -0.2987304688, -0.3423529177, -0.3691133769", \
+                        "-0.1502929688, -0.1924804688, -0.2174804688, -0.2371054688, -0.2528242188, -0.2966698820, -0.3241092953", \
+                        "-0.1252929688, -0.1666992188, -0.1924804688, -0.2120117188, -0.2276367188, -0.2709641103, -0.2978852519", \
+                        "-0.0987304688, -0.1401367188, -0.1659179688, -0.1846679688, -0.2002929688, -0.2423210300, -0.2677196269", \
+                        "-0.0632712851, -0.1046775351, -0.1299965402, -0.1481155453, -0.1639092953, -0.2049939996, -0.2296724539", \
+                        "-0.0463229432, -0.0878483259, -0.1130358024, -0.1319732790, -0.1468357555, -0.1887489251, -0.2134745947", \
+                        "-0.0297001116, -0.0712254943, -0.0964253667, -0.1161564892, -0.1312626116, -0.1726715298, -0.1969400724");
                 }
             }
         }
@@ -204,8 +210,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1078515625, 0.5000000000, 1.5000000000");
-                    values("0.1797526042, 0.1797526042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1074127503, 0.5000000000, 1.5000000000");
+                    values("0.1790212506, 0.1790212506, 0.8333333333, 2.5000000000");
                 }
             }
         }

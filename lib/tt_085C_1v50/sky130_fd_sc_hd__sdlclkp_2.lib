@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T01:27:50Z-97fe2f329048-6cores.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -15,13 +15,17 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by
-     *   doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: SCE/CLK/setup_rising (fall_constraint worst 8.6 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -162,8 +166,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                     values("0.1934244792, 0.2061197917, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0855859375, 0.1014062500, 0.5000000000, 1.5000000000");
-                    values("0.1426432292, 0.1690104167, 0.1768229167, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0855859375, 0.1010340625, 0.5000000000, 1.5000000000");
+                    values("0.1426432292, 0.1683901042, 0.1762026042, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -181,23 +185,27 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3882649740, 0.5470659944, 0.6738038770", \
-                        "0.1398274740, 0.1873860677, 0.2404134115, 0.3425618490, 0.5019647507, 0.6285551525", \
-                        "0.1140462240, 0.1608235677, 0.2136555990, 0.3156087240, 0.4755816194, 0.6020564280", \
-                        "0.0929524740, 0.1404134115, 0.1933430990, 0.2952962240, 0.4551056946, 0.5821026653", \
-                        "0.0757649740, 0.1232259115, 0.1769368490, 0.2781087240, 0.4377069382, 0.5652739025", \
-                        "0.0267056627, 0.0744615620, 0.1281724995, 0.2277818745, 0.3871688324, 0.5153057903", \
-                        "-0.0053574750, 0.0439609242, 0.0973769000, 0.1954237750, 0.3541131882, 0.4817439280");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3390462240, 0.3882649740, 0.5469703311, 0.6738038770", \
+                        "0.1398274740, 0.1878548177, 0.2405696615, 0.2934251302, 0.3423743490, 0.5023233286, 0.6286785581", \
+                        "0.1140462240, 0.1612923177, 0.2144055990, 0.2667376302, 0.3155462240, 0.4757024740, 0.6025838515", \
+                        "0.0929524740, 0.1401985677, 0.1936946615, 0.2464095052, 0.2952180990, 0.4553781755, 0.5819445020", \
+                        "0.0757649740, 0.1230110677, 0.1769055990, 0.2292376302, 0.2781087240, 0.4377388260, 0.5652739025", \
+                        "0.0477196933, 0.0957470371, 0.1492431308, 0.2011767246, 0.2499853183, 0.4096127360, 0.5372089036", \
+                        "0.0265462240, 0.0745735677, 0.1279849995, 0.1798339312, 0.2278612750, 0.3871724995, 0.5152070424", \
+                        "0.0092790046, 0.0580875983, 0.1108024421, 0.1627360358, 0.2099821296, 0.3690590051, 0.4968858806", \
+                        "-0.0053574750, 0.0442323687, 0.0968625505, 0.1479302322, 0.1954237750, 0.3541187198, 0.4817439280");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1162760417, 0.2022135417, 0.2608072917, 0.3452301233, 0.4065502764", \
-                        "0.0467447917, 0.1295572917, 0.1858072917, 0.2669656144, 0.3254676871", \
-                        "0.0287760417, 0.1100260417, 0.1623697917, 0.2387250213, 0.2943850978", \
-                        "0.0252046131, 0.1041108631, 0.1541108631, 0.2264641794, 0.2789035927");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1169835712, 0.2018956216, 0.2335066617, 0.2604959052, 0.3458213351, 0.3776785806, 0.4065032196", \
+                        "0.0690941342, 0.1546717743, 0.1864484195, 0.2130372042, 0.2975128563, 0.3294386090, 0.3574341674", \
+                        "0.0465849832, 0.1299553649, 0.1601606342, 0.1854467861, 0.2667869349, 0.2986648661, 0.3259004058", \
+                        "0.0283964167, 0.1097502985, 0.1378485621, 0.1620432829, 0.2388053474, 0.2690495747, 0.2950258448", \
+                        "0.0197302631, 0.0996300198, 0.1270901925, 0.1499268394, 0.2233785984, 0.2518642759, 0.2773754121", \
+                        "0.0253634958, 0.1042352970, 0.1315579651, 0.1538236938, 0.2259943554, 0.2545404644, 0.2796315560");
                 }
             }
             timing () {
@@ -206,22 +214,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1446289062, -0.1915039062, -0.2438476562, -0.3399414062, -0.4844886001, -0.5932258450", \
-                        "-0.1125976562, -0.1597167969, -0.2123046875, -0.3104492187, -0.4599629305, -0.5758828922", \
-                        "-0.0922851562, -0.1401855469, -0.1924804687, -0.2918945312, -0.4449597417, -0.5652124522", \
-                        "-0.0610351562, -0.1089355469, -0.1620117187, -0.2618164063, -0.4170619420, -0.5411053093", \
-                        "-0.0175721460, -0.0662537867, -0.1194854114, -0.2182736767, -0.3753408004, -0.5011579241", \
-                        "0.0119080835, -0.0375548071, -0.0907864318, -0.1888731665, -0.3453001760, -0.4720683195");
+                    values("-0.1450800938, -0.1918442571, -0.2437891286, -0.3399355252, -0.4845901610, -0.5929555097", \
+                        "-0.1123754510, -0.1594144751, -0.2123433618, -0.3108007299, -0.4601716342, -0.5752947778", \
+                        "-0.0919550938, -0.1399441179, -0.1928335843, -0.2917378894, -0.4448334839, -0.5652262676", \
+                        "-0.0605690187, -0.1085580429, -0.1623975092, -0.2617496996, -0.4167916422, -0.5404932012", \
+                        "-0.0177019461, -0.0656909702, -0.1195304366, -0.2184869799, -0.3747293985, -0.5007976304", \
+                        "0.0119025631, -0.0376884611, -0.0899259274, -0.1884574666, -0.3450396982, -0.4723554864");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.0512044271, -0.1363606771, -0.1664388021, -0.1918294271, -0.2704646312, -0.3241317230", \
-                        "-0.0183919271, -0.0980794271, -0.1258138021, -0.1488606771, -0.2211342740, -0.2723141210", \
+                        "-0.0183919271, -0.0980794271, -0.1257513021, -0.1487356771, -0.2206744526, -0.2723007281", \
                         "-0.0058919271, -0.0847981771, -0.1109700521, -0.1340169271, -0.2038670546, -0.2533090189", \
-                        "0.0044078178, -0.0731312447, -0.0994007759, -0.1209828072, -0.1884014934, -0.2373890572", \
-                        "0.0064326903, -0.0711063722, -0.0966923097, -0.1183719972, -0.1858504730, -0.2337976988", \
-                        "0.0061138127, -0.0714252498, -0.0969135310, -0.1181049373, -0.1850692230, -0.2325500903");
+                        "0.0013944250, -0.0775118250, -0.1036837000, -0.1251680750, -0.1943040763, -0.2431275776", \
+                        "0.0044078178, -0.0729749947, -0.0991664009, -0.1206703072, -0.1881288531, -0.2372200521", \
+                        "0.0058587107, -0.0715241018, -0.0969342581, -0.1184381643, -0.1851363467, -0.2338657791", \
+                        "0.0061138127, -0.0712689998, -0.0966791560, -0.1181049373, -0.1844633557, -0.2325500903");
                 }
             }
         }
@@ -237,26 +246,50 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2034342448, 0.2549967448, 0.3034342448, 0.3503092448, 0.3964029948, 0.5486032499, 0.6706855203", \
+                        "0.1557779948, 0.2080846354, 0.2564850260, 0.3041979167, 0.3487858073, 0.5026521976, 0.6252685879", \
+                        "0.1292154948, 0.1815221354, 0.2302545573, 0.2774244792, 0.3226998698, 0.4762473825, 0.5992464259", \
+                        "0.1089029948, 0.1604283854, 0.2096100260, 0.2572291667, 0.3025045573, 0.4567744871, 0.5797944170", \
+                        "0.0917154948, 0.1432408854, 0.1927545573, 0.2399244792, 0.2854654948, 0.4400971912, 0.5636861581", \
+                        "0.0426561836, 0.0949628242, 0.1441444648, 0.1911347391, 0.2365625133, 0.3907320000, 0.5152139866", \
+                        "0.0113742958, 0.0644621864, 0.1131946083, 0.1603645302, 0.2051242958, 0.3589109667, 0.4833449591");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1231394507, 0.2131877176, 0.2474603726, 0.2769035604, 0.3703327146, 0.4374903442", \
+                        "0.0762644507, 0.1663127176, 0.2004999516, 0.2294112362, 0.3224164795, 0.3894782279", \
+                        "0.0528100421, 0.1415847390, 0.1745656808, 0.2023237892, 0.2920565900, 0.3577393907", \
+                        "0.0346395505, 0.1224059975, 0.1529113258, 0.1796563943, 0.2651516091, 0.3275999728", \
+                        "0.0316188070, 0.1167809122, 0.1471699451, 0.1721152810, 0.2531979931, 0.3130632107");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1605794271, -0.3488606771, -0.4878594016, -0.5971706261", \
-                        "-0.1082356771, -0.3004231771, -0.4478681707, -0.5656256643", \
-                        "-0.0769856771, -0.2699544271, -0.4207675648, -0.5411119526", \
-                        "-0.0335226669, -0.2272726669, -0.3796164169, -0.5022726669", \
-                        "-0.0048236873, -0.1985736873, -0.3509652689, -0.4744506006");
+                    values("-0.1605530795, -0.3483431366, -0.4883122708, -0.5971427078", \
+                        "-0.1084775976, -0.3003006547, -0.4482981415, -0.5651987578", \
+                        "-0.0762276748, -0.2697453564, -0.4207703784, -0.5417613651", \
+                        "-0.0339269223, -0.2274446039, -0.3800451325, -0.5023797638", \
+                        "-0.0041350121, -0.1986026937, -0.3511994261, -0.4742711148");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.0574707031, -0.1473144531, -0.1805175781, -0.2090332031, -0.2957360092, -0.3581881776", \
-                        "-0.0246582031, -0.1107910156, -0.1404785156, -0.1670410156, -0.2481395488, -0.3073630820", \
+                        "-0.0246582031, -0.1105957031, -0.1404160156, -0.1671113281, -0.2479467873, -0.3069072465", \
                         "-0.0121582031, -0.0973144531, -0.1273925781, -0.1520019531, -0.2313546317, -0.2889598613", \
-                        "-0.0048718511, -0.0900281011, -0.1194595026, -0.1442034040, -0.2220394212, -0.2787816885", \
-                        "-0.0018584582, -0.0856475207, -0.1150420520, -0.1397490832, -0.2166025590, -0.2730717873", \
-                        "-0.0004075654, -0.0841966279, -0.1133101483, -0.1377361687, -0.2142548230, -0.2696797274", \
-                        "-0.0001524633, -0.0839415258, -0.1133360571, -0.1376524633, -0.2134656011, -0.2690459582");
+                        "-0.0048718511, -0.0900281011, -0.1193249761, -0.1439343511, -0.2223252950, -0.2788412388", \
+                        "-0.0018584582, -0.0854912707, -0.1148076770, -0.1394365832, -0.2165252312, -0.2729027822", \
+                        "-0.0004075654, -0.0840403779, -0.1133567841, -0.1379856904, -0.2137594467, -0.2700019531", \
+                        "-0.0001524633, -0.0837852758, -0.1131016821, -0.1376524633, -0.2136409837, -0.2690459582");
                 }
             }
         }

@@ -644,6 +644,8 @@ int main(int argc, char** argv) {
   verify->add_option("--cells-root", va.cells_root);
   verify->add_option("--pending", va.pending);
   verify->add_option("--cell", va.cell, "only this cell of each library");
+  verify->add_option("--char-run-root", va.char_run_root,
+                     "decor char's run folders, read only: a point stored there is not simulated again");
 
   std::vector<std::string> acc_inputs;
   std::string acc_md = "reports/accuracy.md", acc_png = "reports/accuracy.png";

@@ -19,6 +19,7 @@
 #include "bench/characterise.h"
 #include "bench/deck.h"
 #include "bench/unseen.h"
+#include "kit/function.h"
 #include "kit/statetable.h"
 #include "liberty/printer.h"
 #include "liberty/writer.h"
@@ -271,8 +272,183 @@ std::vector<WrittenArc> clock_gate_arcs(const kit::Group& cell) {
   return out;
 }
 
+// Flip-flop: the ff group ("IQ","IQ_N") { clocked_on; next_state } and the pins' functions tell
+// every bench. Only a rising-edge flop with no clear or preset is built.
+struct Flop {
+  std::string iq, iq_n, clock, next_text;
+  kit::Function next;
+  std::string stored_out;             // the output whose function is iq
+  std::vector<std::string> inputs;    // the non-clock inputs in the cell's pin order
+  std::set<std::string> pins;         // inputs and outputs, for a when
+  std::map<std::string, std::string> function;   // an output's function
+};
+
+Flop flop_of(const kit::Group& cell) {
+  const kit::Group& ff = *cell.child("ff");
+  if (cell.child("latch") || cell.child("statetable"))
+    throw std::runtime_error(fmt::format("{}: an ff group besides a latch or statetable", cell.where()));
+  if (cell.children("ff").size() != 1)
+    throw std::runtime_error(fmt::format("{}: {} ff groups, not one", cell.where(), cell.children("ff").size()));
+  Flop f;
+  if (ff.names.size() != 2 || ff.names[0].empty() || ff.names[1].empty())
+    throw std::runtime_error(fmt::format("{}: ff group with {} name(s), not the two (\"IQ\",\"IQ_N\")", ff.where(),
+                                         ff.names.size()));
+  f.iq = ff.names[0];
+  f.iq_n = ff.names[1];
+  for (const char* n : {"clear", "preset", "clear_preset_var1", "clear_preset_var2"})
+    if (ff.attr(n))
+      throw std::runtime_error(fmt::format("{}: an ff group with {} is not built", ff.where(), n));
+  f.clock = ff.value("clocked_on");
+  f.next_text = ff.value("next_state");
+  if (f.clock.empty() || f.next_text.empty())
+    throw std::runtime_error(fmt::format("{}: ff group without {}", ff.where(),
+                                         f.clock.empty() ? "clocked_on" : "next_state"));
+  std::set<std::string> inputs;
+  for (const auto* p : cell.children("pin")) {
+    const std::string dir = p->value("direction");
+    if (dir == "input") {
+      inputs.insert(p->name());
+      if (p->name() != f.clock) f.inputs.push_back(p->name());
+    } else if (dir == "output") {
+      const std::string fn = p->value("function");
+      f.function[p->name()] = fn;
+      if (fn == f.iq) {
+        if (!f.stored_out.empty())
+          throw std::runtime_error(fmt::format("{}: a second output with function \"{}\": {} besides {}", p->where(),
+                                               fn, p->name(), f.stored_out));
+        f.stored_out = p->name();
+      }
+    } else {
+      throw std::runtime_error(fmt::format("{}: pin {} of direction \"{}\" on a flip-flop is not built", p->where(),
+                                           p->name(), dir));
+    }
+    f.pins.insert(p->name());
+  }
+  if (!inputs.count(f.clock))
+    throw std::runtime_error(fmt::format("{}: clocked_on \"{}\" is not one input pin (only a flop clocked on the "
+                                         "rising edge of a pin is built)", ff.where(), f.clock));
+  f.next = kit::Function::parse(f.next_text, ff.where() + ": next_state");
+  for (const auto& n : f.next.names())
+    if (n == f.clock || (n != f.iq && !inputs.count(n)))
+      throw std::runtime_error(fmt::format("{}: next_state \"{}\" names {}, {}", ff.where(), f.next_text, n,
+                                           n == f.clock ? "the clock" : "neither a data input nor " + f.iq));
+  if (f.stored_out.empty())
+    throw std::runtime_error(fmt::format("{}: no output pin has function \"{}\"", cell.where(), f.iq));
+  return f;
+}
+
+// A side state of the flop: the levels of every non-clock input but `pin`, under which `pin`
+// decides next_state whatever IQ holds.
+struct FlopState {
+  std::string pin;
+  std::map<std::string, int> levels;
+};
+
+// For each non-clock input P in pin order, each assignment of the others in binary order (the first
+// in pin order the most significant bit) under which P decides next_state whatever IQ holds.
+std::vector<FlopState> deciding_states(const Flop& f) {
+  std::vector<FlopState> out;
+  for (const auto& pin : f.inputs) {
+    std::vector<std::string> rest;
+    for (const auto& o : f.inputs)
+      if (o != pin) rest.push_back(o);
+    for (unsigned k = 0; k < (1u << rest.size()); ++k) {
+      auto s = assignment(rest, k);
+      if (kit::decides(f.next, pin, s)) out.push_back({pin, s});
+    }
+  }
+  return out;
+}
+
+std::vector<WrittenArc> flop_arcs(const kit::Group& cell) {
+  const Flop f = flop_of(cell);
+  const auto states = deciding_states(f);
+  std::set<std::string> pins;
+  for (const auto* p : cell.children("pin")) pins.insert(p->name());
+  std::vector<WrittenArc> out;
+  for (const auto* p : cell.children("pin")) {
+    for (const auto* t : p->children("timing")) {
+      WrittenArc w = group_arc(cell, *p, *t, pins);
+      config::ArcDecl& a = w.arc;
+      const bool has_when = t->attr("when") != nullptr;
+      const std::string when = t->value("when");
+      const bool from_clock = a.related_pin == f.clock;
+      const bool data_pin = std::find(f.inputs.begin(), f.inputs.end(), a.pin) != f.inputs.end();
+      auto no_when = [&] {
+        if (has_when)
+          throw std::runtime_error(fmt::format("{}: a when on a flip-flop's {} group is not built", a.origin,
+                                               a.timing_type));
+      };
+      auto first_state = [&]() -> const FlopState& {
+        if (states.empty())
+          throw std::runtime_error(fmt::format("{}: no input decides next_state \"{}\" whatever {} holds", a.origin,
+                                               f.next_text, f.iq));
+        return states.front();
+      };
+      if (a.timing_type == "falling_edge" && from_clock) {
+        throw std::runtime_error(fmt::format("{}: falling_edge from {} to {}: a flop clocked on the falling edge "
+                                             "is not built", a.origin, a.related_pin, a.pin));
+      } else if (a.timing_type == "rising_edge" && from_clock && a.pin == f.stored_out) {
+        no_when();
+        a.bench = "flop_delay";
+        first_state();
+        for (const auto& s : states) a.side_states.push_back(s.levels);
+        a.side = a.side_states.front();
+      } else if ((a.timing_type == "setup_rising" || a.timing_type == "hold_rising") && from_clock && data_pin) {
+        a.bench = a.timing_type == "setup_rising" ? "flop_setup" : "flop_hold";
+        a.output = f.stored_out;
+        if (has_when) {
+          a.when = when;
+          a.side = kit::when_levels(when, f.pins, a.origin);
+        }
+        // the when in next_state's names: an output's level read through its function as IQ
+        std::map<std::string, int> levels;
+        for (const auto& [n, v] : a.side) {
+          if (n == f.clock || n == a.pin)
+            throw std::runtime_error(fmt::format("{}: when \"{}\" names {}, the {}", a.origin, when, n,
+                                                 n == f.clock ? "clock" : "constrained pin"));
+          auto fn = f.function.find(n);
+          if (fn == f.function.end()) {
+            levels[n] = v;
+          } else if (fn->second == f.iq || fn->second == f.iq_n) {
+            const int iq = fn->second == f.iq ? v : 1 - v;
+            if (levels.count(f.iq) && levels.at(f.iq) != iq)
+              throw std::runtime_error(fmt::format("{}: when \"{}\" gives {} both levels", a.origin, when, f.iq));
+            levels[f.iq] = iq;
+          } else {
+            throw std::runtime_error(fmt::format("{}: when \"{}\" names output {}, whose function \"{}\" is neither "
+                                                 "{} nor {}", a.origin, when, n, fn->second, f.iq, f.iq_n));
+          }
+        }
+        if (!kit::decides(f.next, a.pin, levels))
+          throw std::runtime_error(fmt::format("{}: {} does not decide next_state \"{}\" under {}", a.origin, a.pin,
+                                               f.next_text,
+                                               has_when ? fmt::format("when \"{}\"", when)
+                                                        : std::string("every state of the other inputs (no when)")));
+      } else if (a.timing_type == "min_pulse_width" && a.pin == f.clock && from_clock) {
+        no_when();
+        a.bench = "flop_pulse";
+        a.output = f.stored_out;
+        if (t->attr("related_output_pin") && t->value("related_output_pin") != f.stored_out)
+          throw std::runtime_error(fmt::format("{}: min_pulse_width related_output_pin \"{}\" is not {}, the output "
+                                               "of {}", a.origin, t->value("related_output_pin"), f.stored_out,
+                                               f.iq));
+        const FlopState& s = first_state();
+        a.data = s.pin;
+        a.side = s.levels;
+      } else {
+        throw std::runtime_error(fmt::format("{}: no flop bench for timing_type {} from {} to {}", a.origin,
+                                             a.timing_type, a.related_pin, a.pin));
+      }
+      out.push_back(w);
+    }
+  }
+  return out;
+}
+
 std::vector<WrittenArc> arcs_of(const kit::Group& cell) {
   if (cell.attr("clock_gating_integrated_cell")) return clock_gate_arcs(cell);
+  if (cell.child("ff")) return flop_arcs(cell);
   std::set<std::string> pins;
   std::map<std::string, std::string> function;
   for (const auto* p : cell.children("pin")) {
@@ -334,6 +510,42 @@ std::vector<WrittenArc> arcs_of(const kit::Group& cell) {
     }
   }
   return out;
+}
+
+// The cell as its written groups tell it: pins (internal ones, a statetable's node, are no ports
+// of the netlist), kind and storage group, the arcs of arcs_of. The benches' loads and slews come
+// from the header comment, not from here.
+config::CellDecl decl_of(const kit::Group& cell, const std::vector<WrittenArc>& arcs, const std::string& file) {
+  config::CellDecl decl;
+  decl.name = cell.name();
+  decl.file = file;
+  for (const auto* p : cell.children("pin")) {
+    if (p->value("direction") == "internal") continue;
+    config::PinDecl pd;
+    pd.name = p->name();
+    pd.direction = p->value("direction");
+    pd.clock = p->value("clock") == "true";
+    pd.clock_gate = clock_gate_role(*p);
+    pd.state_function = p->value("state_function");
+    pd.function = p->value("function");
+    decl.pins.push_back(pd);
+  }
+  if (const auto* ff = cell.child("ff")) {
+    // arcs_of has read the group: two names, clocked_on and next_state
+    decl.kind = "ff";
+    decl.storage = {{"iq", ff->names.at(0)},
+                    {"iq_n", ff->names.at(1)},
+                    {"clocked_on", ff->value("clocked_on")},
+                    {"next_state", ff->value("next_state")}};
+  }
+  if (cell.attr("clock_gating_integrated_cell")) {
+    const auto* st = cell.child("statetable");
+    decl.kind = "clock_gate";
+    decl.clock_gating_integrated_cell = cell.value("clock_gating_integrated_cell");
+    decl.statetable = config::StatetableDecl{st->names.at(0), st->names.at(1), st->value("table")};
+  }
+  for (const auto& w : arcs) decl.arcs.push_back(w.arc);
+  return decl;
 }
 
 // one written table as a set of its own
@@ -420,6 +632,10 @@ std::vector<config::ArcDecl> written_arcs(const kit::Group& cell) {
   return out;
 }
 
+config::CellDecl written_cell(const kit::Group& cell, const std::string& file) {
+  return decl_of(cell, arcs_of(cell), file);
+}
+
 int cmd_verify(const VerifyArgs& a) {
   if (a.libs.empty()) throw std::runtime_error("decor verify: no library given");
   auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
@@ -427,6 +643,7 @@ int cmd_verify(const VerifyArgs& a) {
   const std::string tmpl = bench::read_text("templates/cell_tran.sp");
   const std::string libref = fmt::format("{}/{}/libs.ref/{}", pdk_root(), ccfg.pdk, ccfg.library);
   int misses = 0;
+  int simulated = 0, from_own = 0, from_char = 0;
   for (const auto& path : a.libs) {
     const std::string text = bench::read_text(path);
     kit::Group lib = kit::parse_liberty_text(text, path);
@@ -450,32 +667,12 @@ int cmd_verify(const VerifyArgs& a) {
       if (!a.cell.empty() && cell->name() != a.cell) continue;
       found = true;
       const auto arcs = arcs_of(*cell);
-      config::CellDecl decl;
-      decl.name = cell->name();
-      decl.file = path;
+      config::CellDecl decl = decl_of(*cell, arcs, path);
       // the cell's own section of a merged library's comment, with the common one
       const std::string comment = cell_comment(comment_lines, cell->name());
       decl.constraint_load_pf =
           comment_number(comment, R"(load the watched output with ([-+0-9.eE]+) pF)", path + " (" + cell->name() + ")");
       decl.aux_slew_ns = comment_number(comment, R"(a slew of ([-+0-9.eE]+) ns)", path + " (" + cell->name() + ")");
-      // internal pins (a statetable's node) are no ports of the netlist
-      for (const auto* p : cell->children("pin")) {
-        if (p->value("direction") == "internal") continue;
-        config::PinDecl pd;
-        pd.name = p->name();
-        pd.direction = p->value("direction");
-        pd.clock = p->value("clock") == "true";
-        pd.clock_gate = clock_gate_role(*p);
-        pd.state_function = p->value("state_function");
-        decl.pins.push_back(pd);
-      }
-      if (cell->attr("clock_gating_integrated_cell")) {
-        const auto* st = cell->child("statetable");
-        decl.kind = "clock_gate";
-        decl.clock_gating_integrated_cell = cell->value("clock_gating_integrated_cell");
-        decl.statetable = config::StatetableDecl{st->names.at(0), st->names.at(1), st->value("table")};
-      }
-      for (const auto& w : arcs) decl.arcs.push_back(w.arc);
       const auto ports = bench::subckt_ports(libref + "/spice/" + ccfg.library + ".spice", decl.name);
       bench::RunnerSetup rs;
       rs.cell = decl.name;
@@ -491,6 +688,8 @@ int cmd_verify(const VerifyArgs& a) {
       const std::string run_dir = fmt::format("{}/{}/{}", a.run_root, corner, decl.name);
       fs::create_directories(run_dir);
       rs.db_path = run_dir + "/results.sqlite";
+      if (!a.char_run_root.empty())
+        rs.read_only_db = fmt::format("{}/{}/{}/results.sqlite", a.char_run_root, corner, decl.name);
       bench::Runner runner(rs);
       bench::CharSetup cs;
       cs.decl = decl;
@@ -500,7 +699,7 @@ int cmd_verify(const VerifyArgs& a) {
       const bench::Ctx c = bench::make_ctx(runner, cs);
       for (const auto& w : arcs) {
         std::vector<bench::TableSet> sets;
-        if (w.arc.bench == "delay" || w.arc.bench == "gate_delay") {
+        if (w.arc.bench == "delay" || w.arc.bench == "gate_delay" || w.arc.bench == "flop_delay") {
           sets.push_back(table_set(*w.timing, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}));
         } else {
           for (const char* n : {"rise_constraint", "fall_constraint"})
@@ -514,10 +713,13 @@ int cmd_verify(const VerifyArgs& a) {
             throw std::runtime_error(fmt::format("{}: {}: {}", w.arc.origin, bench::arc_name(w.arc), chk.error));
           for (const auto& u : chk.tables) {
             run["tables"].push_back(bench::unseen_json(u, decl.name, w.arc.pin, w.arc.related_pin, w.arc.timing_type));
-            std::cout << fmt::format("{} {} {} {} {} {}x{}: worst {:.2f} ps over {} points, bound {}{}\n",
+            // points checked against the bound only have no error: the worst is over the searched ones
+            std::cout << fmt::format("{} {} {} {} {} {}x{}: worst {:.2f} ps over {} points{}, bound {}{}\n",
                                      u.pass ? "pass" : "MISS", corner, decl.name, bench::arc_name(w.arc), u.table,
                                      t.index_1.size(), std::max<size_t>(1, t.index_2.size()), u.worst * 1e3,
-                                     u.points.size(),
+                                     u.points.size() - u.checked,
+                                     u.checked ? fmt::format(" and {} more within it by a bracket at the bound", u.checked)
+                                               : std::string(),
                                      u.pct > 0 ? fmt::format("{}% or {} ps", u.pct, u.abs_ns * 1e3)
                                                : fmt::format("{} ps", u.abs_ns * 1e3),
                                      u.pass ? "" : " (the gate is missed)");
@@ -560,6 +762,13 @@ int cmd_verify(const VerifyArgs& a) {
                                      {"worst", std::stod(m[3]) / 1e3}, {"reason", m[4].str()}});
         }
       }
+      simulated += runner.simulated();
+      from_own += runner.cached() - runner.read_only_hits();
+      from_char += runner.read_only_hits();
+      std::cout << fmt::format("points {} {}: {} simulated, {} from this run folder, {} from the characterisation's "
+                               "results{}\n", corner, decl.name, runner.simulated(),
+                               runner.cached() - runner.read_only_hits(), runner.read_only_hits(),
+                               rs.read_only_db.empty() ? " (none read)" : " (" + rs.read_only_db + ")");
       const std::string prefix = fmt::format("missed:arc:{}/{}/", decl.name, corner);
       for (const auto& key : pending)
         if (key.rfind(prefix, 0) == 0 && !left.count(key.substr(11))) {
@@ -579,8 +788,10 @@ int cmd_verify(const VerifyArgs& a) {
     liberty::write_file_atomic(fmt::format("{}/{}.json", a.out_dir, stem), run.dump(1) + "\n");
     liberty::write_file_atomic(fmt::format("{}/{}.random.json", a.out_dir, stem), score.dump(1) + "\n");
   }
-  std::cout << fmt::format("verify: {} miss(es) in {} librar{}\n", misses, a.libs.size(),
-                           a.libs.size() == 1 ? "y" : "ies");
+  std::cout << fmt::format("verify: {} miss(es) in {} librar{}; points: {} simulated, {} from this run folder, {} "
+                           "from the characterisation's results{}\n",
+                           misses, a.libs.size(), a.libs.size() == 1 ? "y" : "ies", simulated, from_own, from_char,
+                           a.char_run_root.empty() ? " (none read)" : " (" + a.char_run_root + ")");
   return misses ? 1 : 0;
 }
 

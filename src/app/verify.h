@@ -17,6 +17,11 @@ namespace decor::app {
 // pin, a garbled statetable, an out pin that is not clock AND node, a `when`).
 std::vector<config::ArcDecl> written_arcs(const kit::Group& cell);
 
+// The cell as decor verify builds its benches from the written groups: pins with their direction,
+// clock and function (no internal pin), kind, storage (a flip-flop's iq, iq_n, clocked_on,
+// next_state) or statetable, and written_arcs. The benches' load and slew are not set here.
+config::CellDecl written_cell(const kit::Group& cell, const std::string& file);
+
 // The header comment's lines for `cell`, newline-joined: in a merged library its own section
 // ("CELL:" or a heading that lists it) and the common one ("Every cell:"); else every line.
 std::string cell_comment(const std::vector<std::string>& lines, const std::string& cell);
@@ -26,12 +31,17 @@ struct VerifyArgs {
   std::string cell;   // only this cell (one ngspice circuit a process); empty: every cell
   std::string corners_file = "build/corners.toml", config_dir = "config", run_root = "build/verify-run",
               out_dir = "build/verify", cells_root = "build/cells", pending = "signoff/pending";
+  // decor char's run folders: each (corner, cell)'s CHAR_RUN_ROOT/<corner>/<cell>/results.sqlite is
+  // read, never written, and a point stored there under the same key is taken from it instead of
+  // simulated (a missing file is an error). Empty: every point is simulated.
+  std::string char_run_root;
 };
 
 // 0 when every written table meets its bound and every arc left out stands on the pending list
 // with its error (and no listed arc was written); 1 otherwise. Writes OUT_DIR/<corner>.json, or
 // with a cell OUT_DIR/<cell>.json (a cell left out at the corner, with its .missing file, gives a run
-// with no tables), and the random points' score beside it (.random.json).
+// with no tables), and the random points' score beside it (.random.json). The last line counts the
+// points simulated, read from the own run folder and read from decor char's results.
 int cmd_verify(const VerifyArgs& a);
 
 // reports/accuracy.md and its plot from the refinement checks and the verify runs

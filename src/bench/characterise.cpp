@@ -10,8 +10,10 @@
 #include "bench/constraint.h"
 #include "bench/deck.h"
 #include "bench/delay.h"
+#include "bench/flop.h"
 #include "bench/gating.h"
 #include "bench/pulse.h"
+#include "kit/function.h"
 
 namespace decor::bench {
 
@@ -24,14 +26,23 @@ bool is_supply(const std::string& p) {
 }
 bool is_ground(const std::string& p) { return p == "VGND" || p == "VNB" || p == "VSS"; }
 
-bool is_delay(const config::ArcDecl& a) { return a.bench == "delay" || a.bench == "gate_delay"; }
-bool is_constraint(const config::ArcDecl& a) { return a.bench == "setup" || a.bench == "hold"; }
-bool is_gating(const config::ArcDecl& a) {
-  return a.bench == "clock_gate_setup" || a.bench == "clock_gate_hold" || a.bench == "clock_gate_pulse";
+// delay tables: the latch's and gates' delay kinds and the flop's CLK->Q
+bool is_delay(const config::ArcDecl& a) {
+  return a.bench == "delay" || a.bench == "gate_delay" || a.bench == "flop_delay";
 }
-// the kit's clock gates carry only the low pulse's table; both take its indices
+bool is_constraint(const config::ArcDecl& a) { return a.bench == "setup" || a.bench == "hold"; }
+bool is_flop_constraint(const config::ArcDecl& a) {
+  return a.bench == "flop_setup" || a.bench == "flop_hold" || a.bench == "flop_pulse";
+}
+// kinds with a rise_constraint and a fall_constraint set of their own: the clock gates' and the flop's
+bool is_gating(const config::ArcDecl& a) {
+  return a.bench == "clock_gate_setup" || a.bench == "clock_gate_hold" || a.bench == "clock_gate_pulse" ||
+         is_flop_constraint(a);
+}
+// the kit's clock gates carry only the low pulse's table; both take its indices (the kit's flop
+// pulse group has both, rise_constraint first)
 std::string first_table(const config::ArcDecl& a) {
-  if (a.bench == "delay" || a.bench == "gate_delay") return "cell_rise";
+  if (is_delay(a)) return "cell_rise";
   return a.bench == "clock_gate_pulse" ? "fall_constraint" : "rise_constraint";
 }
 
@@ -88,6 +99,50 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
         "  none above 10% of the swing); both with the ramp bound below.",
         "  No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is",
         "  the value."});
+  } else if (decl.kind == "ff") {
+    out.insert(out.end(), {
+        "Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK",
+        "  rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's",
+        fmt::format("  own levels when they do, else the nearest levels that do), stays high {:g} ns and falls;",
+                    kFlopInitHigh / kNs),
+        "  the inputs then move to the point's levels. Inputs a when leaves free are held low.",
+        "CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that",
+        fmt::format("  stores 0 and moves to store 1 (its ramp ending {0:g} ns before CLK's starts; Q rises), then",
+                    kFlopDataLead / kNs),
+        "  back before the next rise (Q falls); each entry of each table the slowest of the side states:"});
+    for (const auto& a : decl.arcs) {
+      if (a.bench != "flop_delay") continue;
+      std::vector<std::string> order;
+      for (const auto& p : decl.pins) order.push_back(p.name);
+      std::string states;
+      for (const auto& st : a.side_states.empty() ? std::vector<std::map<std::string, int>>{a.side} : a.side_states) {
+        std::string free;
+        for (const auto& p : decl.pins)
+          if (p.direction == "input" && p.name != a.related_pin && !st.count(p.name)) free = p.name;
+        const std::string item = fmt::format("{} ({} toggles)", kit::when_text(st, order), free);
+        if (states.size() + item.size() > 80) {
+          out.push_back("    " + states);
+          states.clear();
+        }
+        states += (states.empty() ? "" : ", ") + item;
+      }
+      if (!states.empty()) out.push_back("    " + states + ".");
+    }
+    out.insert(out.end(), {
+        "Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,",
+        "  Q0 the when's Q, else the value the old levels store. The sampled value is what the new",
+        "  levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must",
+        "  take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail",
+        "  at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:",
+        "  the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either",
+        "  edge as far after CLK, the first that changes Q; that edge ramps at the slew below.",
+        "min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:",
+        fmt::format("  high, the data set {:g} ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q",
+                    kFlopDataLead / kNs),
+        "  and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x",
+        "  the wide-low-pulse CLK->Q after CLK rises and keeps it.",
+        "  No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is",
+        "  the value."});
   } else {
     out.insert(out.end(), {
         "Setup (latch, against the closing edge): the output takes the new value within 1.10x its",
@@ -97,8 +152,13 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
     out.insert(out.end(), pulse_bound.begin(), pulse_bound.end());
   }
   out.insert(out.end(), {
-      "Constraints are searched by bisection to 1 ps, brackets checked at both ends and widened by",
-      "  doubling at most 4 times, with a probe 5 ps to the passing side (monotonicity).",
+      "Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling",
+      "  at most 4 times, then halving, or Brent's method on the measured margin (pushout or",
+      "  excursion against its limit) where both ends have one, with at most one step more than",
+      "  halving; then a probe 5 ps to the passing side (monotonicity).",
+      "Between grid points, a setup or hold table is checked at the gate's points against its 8 ps",
+      "  bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,",
+      "  the point is searched to 1 ps, and its error decides refinement.",
       "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall."});
   return out;
 }
@@ -157,6 +217,8 @@ namespace {
 
 // The tables of one set on its grid, by the arc's bench kind.
 std::string measure_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
+  if (a.bench == "flop_delay") return flop_delay_grid(c, a, t, memo);
+  if (is_flop_constraint(a)) return flop_constraint_grid(c, a, t.tables.begin()->first, t, memo);
   if (is_delay(a)) return delay_grid(c, a, t, memo);
   if (is_constraint(a)) {
     const std::string name = t.tables.begin()->first;
@@ -221,6 +283,14 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
     l.enable = s.decl.storage.at("enable");
     cell.latch = l;
   }
+  if (s.decl.kind == "ff") {
+    liberty::Ff ff;
+    ff.iq = s.decl.storage.at("iq");
+    ff.iqn = s.decl.storage.at("iq_n");
+    ff.next_state = s.decl.storage.at("next_state");
+    ff.clocked_on = s.decl.storage.at("clocked_on");
+    cell.ff = ff;
+  }
   if (s.decl.kind == "clock_gate") {
     cell.clock_gating_integrated_cell = s.decl.clock_gating_integrated_cell;
     const auto& st = s.decl.statetable.value();
@@ -283,8 +353,10 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
       liberty::TimingGroup tg;
       tg.related_pin = a.related_pin;
       tg.timing_type = a.timing_type;
+      tg.when = a.when;
       if (is_delay(a)) tg.timing_sense = a.timing_sense;
-      if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") tg.related_output_pin = a.output;
+      if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse" || a.bench == "flop_pulse")
+        tg.related_output_pin = a.output;
       bool failed = false, missed = false;
       for (auto& t : sets) {
         bool pass = true;
@@ -339,7 +411,29 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
   PointOutcome out;
   const Ctx c = make_ctx(runner, s);
   try {
-    if (is_delay(a)) {
+    if (a.bench == "flop_delay") {
+      FlopDelay e;
+      out.error = flop_delay_entry(c, a, x1 * kNs, x2 * kPf, FlopDelayHint{}, e);
+      out.values = flop_delay_values(e);
+    } else if (a.bench == "flop_setup" || a.bench == "flop_hold") {
+      for (Edge e : {Edge::Rise, Edge::Fall}) {
+        auto r = flop_constraint_entry(c, a, e, x1 * kNs, x2 * kNs, std::nullopt);
+        if (!r.ok) {
+          out.error = fmt::format("{}: {}", measure::edge_name(e), r.reason);
+          break;
+        }
+        out.values[constraint_table_name(e)] = r.value / kNs;
+      }
+    } else if (a.bench == "flop_pulse") {
+      for (bool high : {true, false}) {
+        auto r = flop_pulse_entry(c, a, high, x1 * kNs);
+        if (!r.ok) {
+          out.error = r.reason;
+          break;
+        }
+        out.values[high ? "rise_constraint" : "fall_constraint"] = r.value / kNs;
+      }
+    } else if (is_delay(a)) {
       DelayEntry e;
       out.error = delay_entry(c, a, x1 * kNs, x2 * kPf, DelayHint{}, e);
       out.values = {{"cell_rise", e.d_rise / kNs}, {"cell_fall", e.d_fall / kNs},

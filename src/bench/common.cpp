@@ -121,7 +121,9 @@ std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::str
 }
 
 std::string arc_name(const config::ArcDecl& a) {
-  return a.pin + "/" + a.related_pin + "/" + (a.timing_type.empty() ? a.bench : a.timing_type);
+  const std::string name = a.pin + "/" + a.related_pin + "/" + (a.timing_type.empty() ? a.bench : a.timing_type);
+  // groups of one pin, related pin and type that differ by their when (SCE/CLK/setup_rising/D&!SCD)
+  return a.when.empty() ? name : name + "/" + a.when;
 }
 
 MeasureFn take_measure(const Ctx& c, const std::string& in, const std::string& out,
@@ -143,6 +145,28 @@ MeasureFn take_measure(const Ctx& c, const std::string& in, const std::string& o
     j["s_out"] = oe ? json(oe->slew) : json(nullptr);
     return j;
   };
+}
+
+search::Request seeded_request(const Seed& seed, double far) {
+  search::Request q = constraint_request(seed.centre + seed.half_width, seed.centre - seed.half_width, -4 * far, 4 * far);
+  q.check_only = seed.check_only;
+  return q;
+}
+
+std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
+                            Memo& memo, const SearchedColumnEntry& entry) {
+  Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
+  for (size_t i = 0; i < t.index_1.size(); ++i) {
+    const auto at = std::make_pair(t.index_1[i], 0.0);
+    if (!memo.count(at)) {
+      auto res = entry(t.index_1[i] * kNs);
+      if (!res.ok) return res.reason;
+      memo[at] = {{name, res.value / kNs}};
+      count_done(c, a.bench);
+    }
+    vals(static_cast<Eigen::Index>(i), 0) = memo.at(at).at(name);
+  }
+  return "";
 }
 
 search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi) {

@@ -80,6 +80,7 @@ struct Grid {
 
 // The index values of a shipped table (indices only, never values).
 Grid shipped_grid(const CharSetup& s, const config::ArcDecl& a, const std::string& table);
+// PIN/RELATED/TYPE, and /WHEN for a group with a when
 std::string arc_name(const config::ArcDecl& a);
 
 // The watched output's first `out_edge` crossing at or after t_from (t_out, its slew s_out), whether
@@ -136,6 +137,9 @@ Reference run_reference(const Ctx& c, double fastest_input, PlanFn plan) {
 // is widened by doubling like any other, so a jump between grid points is still followed.
 struct Seed {
   double centre = 0, half_width = 0;
+  // the gate's check at an unseen point: the ends are the table's value plus and minus the bound;
+  // where they bracket the threshold the search stops there (search::Request::check_only)
+  bool check_only = false;
 };
 // centre extrapolated from the entries before it on the grid
 constexpr double kGridSeedHalfWidth = 50 * kPs;
@@ -147,6 +151,7 @@ struct SearchedValue {
   bool ok = false;
   double value = 0;
   std::string reason;
+  bool checked = false;   // a check_only seed's ends bracketed the threshold: no value to 1 ps
 };
 
 // The tables one kind measures together on one grid, in library units (ns, pF); index_2 empty
@@ -174,5 +179,16 @@ std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::str
 
 // Bisection to 1 ps with 4 doublings at most and a 5 ps probe.
 search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi);
+
+// The request of a seeded search: the seed's centre plus and minus its half width, within -4 far
+// to 4 far (both kinds pass on the larger offset); a check_only seed makes a check against the
+// bound (search::Request::check_only).
+search::Request seeded_request(const Seed& seed, double far);
+
+// A searched 1-D table `name` (index_1 the slew, ns) on t's grid, entry by entry through
+// `entry(slew)` in seconds; entries already in `memo` are reused. Empty on success, else the reason.
+using SearchedColumnEntry = std::function<SearchedValue(double)>;
+std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
+                            Memo& memo, const SearchedColumnEntry& entry);
 
 }  // namespace decor::bench

@@ -122,10 +122,10 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
       if (v["t_out"].is_null()) return search::Probe{search::Outcome::Fail, "output never took the data"};
       const double d = v["t_out"].get<double>() - v["t_data"].get<double>();
       if (d > kPushout * ref.d)
-        return search::Probe{search::Outcome::Fail, fmt::format("pushout {:.3g}", d / ref.d)};
+        return search::Probe{search::Outcome::Fail, fmt::format("pushout {:.3g}", d / ref.d), kPushout - d / ref.d};
       if (v["back"].get<bool>() || std::abs(v["q_end"].get<double>() - v_new) > kGlitch * c.vdd)
         return search::Probe{search::Outcome::Fail, "output lost the value after the close"};
-      return search::Probe{search::Outcome::Pass, ""};
+      return search::Probe{search::Outcome::Pass, "", kPushout - d / ref.d};
     };
     q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
   } else {
@@ -135,16 +135,16 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
       if (!r.ok) return search::Probe{search::Outcome::Error, r.error};
       const double ex = r.values["excursion"].get<double>();
       if (ex > kGlitch * c.vdd)
-        return search::Probe{search::Outcome::Fail, fmt::format("excursion {:.3g} V", ex)};
-      return search::Probe{search::Outcome::Pass, ""};
+        return search::Probe{search::Outcome::Fail, fmt::format("excursion {:.3g} V", ex), kGlitch * c.vdd - ex};
+      return search::Probe{search::Outcome::Pass, "", kGlitch * c.vdd - ex};
     };
     q = constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far);
   }
   // setup and hold both pass on the larger offset, so one seeded bracket serves both
-  if (seed) q = constraint_request(seed->centre + seed->half_width, seed->centre - seed->half_width, -4 * far, 4 * far);
+  if (seed) q = seeded_request(*seed, far);
   auto res = search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
-  return {true, res.value, ""};
+  return {true, res.value, "", res.checked};
 }
 
 std::string constraint_table_name(Edge e) { return std::string(measure::edge_name(e)) + "_constraint"; }

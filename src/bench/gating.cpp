@@ -134,16 +134,17 @@ search::Probe judge_whole_pulse(const GclkSeen& g, double d_ref, double vdd) {
   if (!g.t_clk) return {Outcome::Error, "no clock edge in the window"};
   if (!g.t_out) return {Outcome::Fail, "no pulse"};
   const double d = *g.t_out - *g.t_clk;
-  if (d > kPushout * d_ref) return {Outcome::Fail, fmt::format("pushout {:.3g}", d / d_ref)};
+  if (d > kPushout * d_ref) return {Outcome::Fail, fmt::format("pushout {:.3g}", d / d_ref), kPushout - d / d_ref};
   if (g.back) return {Outcome::Fail, "runt: fell back through 50%"};
   if (g.end < (1 - kGlitch) * vdd) return {Outcome::Fail, fmt::format("ends at {:.3g} V", g.end)};
-  return {Outcome::Pass, ""};
+  return {Outcome::Pass, "", kPushout - d / d_ref};
 }
 
 search::Probe judge_no_pulse(const GclkSeen& g, double vdd) {
   using search::Outcome;
-  if (g.excursion > kGlitch * vdd) return {Outcome::Fail, fmt::format("pulse or runt of {:.3g} V", g.excursion)};
-  return {Outcome::Pass, ""};
+  if (g.excursion > kGlitch * vdd)
+    return {Outcome::Fail, fmt::format("pulse or runt of {:.3g} V", g.excursion), kGlitch * vdd - g.excursion};
+  return {Outcome::Pass, "", kGlitch * vdd - g.excursion};
 }
 
 namespace {
@@ -190,10 +191,10 @@ SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, Edge e, doubl
   // both pass on the larger offset: setup with the enable early, hold with it late
   auto f = [&](double x) { return probe_at(c, a, e, hold, s_rel, s_con, x, pr); };
   search::Request q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
-  if (seed) q = constraint_request(seed->centre + seed->half_width, seed->centre - seed->half_width, -4 * far, 4 * far);
+  if (seed) q = seeded_request(*seed, far);
   auto res = search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
-  return {true, res.value, ""};
+  return {true, res.value, "", res.checked};
 }
 
 namespace {
@@ -303,10 +304,11 @@ SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool hi
         // the pulse ends inside the window: out must reach the rail, then end low
         if (!g.t_clk) return search::Probe{search::Outcome::Error, "no clock edge in the window"};
         if (!g.t_out) return search::Probe{search::Outcome::Fail, "no pulse"};
-        if (*g.t_out - *g.t_clk > kPushout * ref.d) return search::Probe{search::Outcome::Fail, "pushout"};
+        if (*g.t_out - *g.t_clk > kPushout * ref.d)
+          return search::Probe{search::Outcome::Fail, "pushout", kPushout - (*g.t_out - *g.t_clk) / ref.d};
         if (g.excursion < (1 - kGlitch) * c.vdd) return search::Probe{search::Outcome::Fail, "runt"};
         if (g.end > kGlitch * c.vdd) return search::Probe{search::Outcome::Fail, "out did not end low"};
-        return search::Probe{search::Outcome::Pass, ""};
+        return search::Probe{search::Outcome::Pass, "", kPushout - (*g.t_out - *g.t_clk) / ref.d};
       }
       return judge_whole_pulse(g, ref.d, c.vdd);
     };
@@ -325,18 +327,7 @@ SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool hi
 std::string gating_grid(const Ctx& c, const config::ArcDecl& a, const std::string& table, TableSet& t, Memo& memo) {
   if (a.bench == "clock_gate_pulse") {
     const bool high = table == "rise_constraint";
-    Eigen::MatrixXd& vals = t.tables[table] = Eigen::MatrixXd(t.index_1.size(), 1);
-    for (size_t i = 0; i < t.index_1.size(); ++i) {
-      const auto at = std::make_pair(t.index_1[i], 0.0);
-      if (!memo.count(at)) {
-        auto res = gating_pulse_entry(c, a, high, t.index_1[i] * kNs);
-        if (!res.ok) return res.reason;
-        memo[at] = {{table, res.value / kNs}};
-        count_done(c, a.bench);
-      }
-      vals(static_cast<Eigen::Index>(i), 0) = memo.at(at).at(table);
-    }
-    return "";
+    return searched_column(c, a, table, t, memo, [&](double slew) { return gating_pulse_entry(c, a, high, slew); });
   }
   const Edge e = table == "rise_constraint" ? Edge::Rise : Edge::Fall;
   return searched_grid(c, a, table, t, memo, [&](double s_rel, double s_con, std::optional<Seed> seed) {

@@ -69,10 +69,10 @@ SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew) {
       const json& v = res.values;
       if (v["t_out"].is_null()) return search::Probe{search::Outcome::Fail, "output never took the data"};
       const double d = v["t_out"].get<double>() - pp.t_rise;
-      if (d > kPushout * ref.d) return search::Probe{search::Outcome::Fail, "pushout"};
+      if (d > kPushout * ref.d) return search::Probe{search::Outcome::Fail, "pushout", kPushout - d / ref.d};
       if (v["back"].get<bool>() || std::abs(v["q_end"].get<double>() - v_new) > kGlitch * c.vdd)
         return search::Probe{search::Outcome::Fail, "output did not keep the value"};
-      return search::Probe{search::Outcome::Pass, ""};
+      return search::Probe{search::Outcome::Pass, "", kPushout - d / ref.d};
     };
     // no full-swing pulse is narrower than its ramp: that is the fail end, and the value where it
     // passes
@@ -90,19 +90,7 @@ std::string pulse_table_name(const config::ArcDecl& a) {
 }
 
 std::string pulse_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
-  const std::string name = pulse_table_name(a);
-  Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
-  for (size_t i = 0; i < t.index_1.size(); ++i) {
-    const auto at = std::make_pair(t.index_1[i], 0.0);
-    if (!memo.count(at)) {
-      auto res = pulse_entry(c, a, t.index_1[i] * kNs);
-      if (!res.ok) return res.reason;
-      memo[at] = {{name, res.value / kNs}};
-      count_done(c, a.bench);
-    }
-    vals(i, 0) = memo.at(at).at(name);
-  }
-  return "";
+  return searched_column(c, a, pulse_table_name(a), t, memo, [&](double slew) { return pulse_entry(c, a, slew); });
 }
 
 double pulse_width_value(const std::vector<double>& per_data_edge) {

@@ -4,7 +4,9 @@
 
 #include <chrono>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
+#include <system_error>
 
 #include "bench/deck.h"
 
@@ -36,6 +38,13 @@ std::string ngspice_version() { return spice::Session::get().version(); }
 
 Runner::Runner(RunnerSetup setup) : s_(std::move(setup)) {
   db_ = std::make_unique<resultdb::ResultDb>(s_.db_path);
+  if (!s_.read_only_db.empty()) {
+    std::error_code ec;
+    if (std::filesystem::equivalent(s_.read_only_db, s_.db_path, ec))
+      throw std::runtime_error(fmt::format("result file {}: the read-only result file is the runner's own file {}",
+                                           s_.read_only_db, s_.db_path));
+    read_only_db_ = std::make_unique<resultdb::ResultDb>(s_.read_only_db, resultdb::ResultDb::Access::ReadOnly);
+  }
   ngspice_version_ = ngspice_version();
   std::string text = s_.deck_text;
   for (size_t at; (at = text.find("{PDK_ROOT}")) != std::string::npos;)
@@ -75,14 +84,23 @@ void Runner::tick() {
 PointResult Runner::run(const Point& p, const MeasureFn& measure) {
   PointResult r;
   const std::string key = key_of(p);
-  if (auto row = db_->get(key)) {
+  auto stored = db_->get(key);
+  if (!stored && read_only_db_) {
+    // another run's result under the same key: copied as it is (its run id names that run)
+    stored = read_only_db_->get(key);
+    if (stored) {
+      db_->put(*stored);
+      ++read_only_hits_;
+    }
+  }
+  if (stored) {
     ++cached_;
     r.cached = true;
-    r.ok = row->converged;
-    if (row->converged) {
-      r.values = nlohmann::json::parse(row->values);
+    r.ok = stored->converged;
+    if (stored->converged) {
+      r.values = nlohmann::json::parse(stored->values);
     } else {
-      r.error = nlohmann::json::parse(row->values).value("error", "stored as not converged");
+      r.error = nlohmann::json::parse(stored->values).value("error", "stored as not converged");
     }
     tick();
     return r;

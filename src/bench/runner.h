@@ -1,6 +1,8 @@
 // One worker's points through the cache. Each point applies its complete state by alter (every
 // source's PWL, every load) and its tran command, is measured, and is stored under its key; a
-// point already stored under its key is read back, never simulated again.
+// point already stored under its key is read back, never simulated again. A second result file
+// (another run's, e.g. decor char's for decor verify) may be read too: never written, opened
+// read-only; a point found there under its key is copied into the runner's own file.
 #pragma once
 #include <functional>
 #include <map>
@@ -45,6 +47,10 @@ struct RunnerSetup {
   std::string kit_record;
   std::string run_id;
   std::string db_path;
+  // another run's result file, read only (SQLITE_OPEN_READONLY): a point whose key is not in
+  // db_path is looked up there and, when found, copied into db_path. Empty: none. A missing file,
+  // or the file of db_path itself, is an error.
+  std::string read_only_db;
   int restart_after = 0;                // points simulated before the worker restarts (0: never)
 };
 
@@ -58,7 +64,8 @@ class Runner {
   explicit Runner(RunnerSetup setup);
   PointResult run(const Point& p, const MeasureFn& measure);
   int simulated() const { return simulated_; }
-  int cached() const { return cached_; }
+  int cached() const { return cached_; }   // read back: from the own file or the read-only one
+  int read_only_hits() const { return read_only_hits_; }   // of cached(), from the read-only file
   double sim_seconds() const { return sim_seconds_; }
   double load_seconds() const { return load_seconds_; }
   std::string key_of(const Point& p) const;
@@ -73,11 +80,12 @@ class Runner {
   void ensure_loaded();
   RunnerSetup s_;
   std::unique_ptr<resultdb::ResultDb> db_;
+  std::unique_ptr<resultdb::ResultDb> read_only_db_;
   std::string ngspice_version_;
   std::vector<std::string> deck_lines_;   // the deck with the kit root filled in
   std::string deck_joined_;               // its lines joined, as the session reports a loaded deck
   void tick();
-  int simulated_ = 0, cached_ = 0;
+  int simulated_ = 0, cached_ = 0, read_only_hits_ = 0;
   double sim_seconds_ = 0, load_seconds_ = 0;
   int every_ = 0;
   std::function<void(const Runner&)> progress_;

@@ -9,6 +9,7 @@
 
 #include "bench/constraint.h"
 #include "bench/delay.h"
+#include "bench/flop.h"
 #include "bench/gating.h"
 #include "bench/pulse.h"
 #include "table/table.h"
@@ -24,6 +25,9 @@ constexpr double kDelayAbsNs = 0.002;
 constexpr double kConstraintAbsNs = 0.008;
 
 bool is_delay(const config::ArcDecl& a) { return a.bench == "delay" || a.bench == "gate_delay"; }
+bool is_pulse(const config::ArcDecl& a) {
+  return a.bench == "pulse_width" || a.bench == "clock_gate_pulse" || a.bench == "flop_pulse";
+}
 
 std::vector<double> axis_points(const std::vector<double>& index, PointRule rule) {
   return rule == PointRule::Picked ? table::picked_midpoints(index) : table::interval_midpoints(index);
@@ -40,9 +44,47 @@ table::Table as_table(const TableSet& t, const std::string& name) {
 }
 
 // entry at (x1, x2) for every table of the set: no hint from the grid; a constraint search
-// starts from the table's value
+// starts from the table's value. With `check`, a setup or hold table is first checked against its
+// bound: runs at the table's value plus and minus the bound; where they bracket the threshold the
+// table's name goes to `checked` and its value is not searched further; where they do not, the
+// threshold lies outside the bound, and the name goes to `missed`: the value searched from there
+// can come back on the bound itself (within the 1 ps resolution), where rounding would decide.
 std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& t, double x1, double x2,
-                        std::map<std::string, double>& out) {
+                        bool check, std::map<std::string, double>& out, std::set<std::string>& checked,
+                        std::set<std::string>& missed) {
+  auto seed_of = [&](const std::string& name) {
+    const double v = table::lookup(as_table(t, name), x1, x2) * kNs;
+    return check ? Seed{v, kConstraintAbsNs * kNs, true} : Seed{v, kTableSeedHalfWidth};
+  };
+  if (a.bench == "flop_delay") {
+    FlopDelay e;
+    const std::string err = flop_delay_entry(c, a, x1 * kNs, x2 * kPf, FlopDelayHint{}, e);
+    if (err.empty()) out = flop_delay_values(e);
+    return err;
+  }
+  if (a.bench == "flop_setup" || a.bench == "flop_hold") {
+    for (const auto& [name, m] : t.tables) {
+      const Edge e = name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall;
+      // bracket centred on the table's own value; its ends are checked like any other
+      auto r = flop_constraint_entry(c, a, e, x1 * kNs, x2 * kNs, seed_of(name));
+      if (!r.ok) return r.reason;
+      if (r.checked) {
+        checked.insert(name);
+      } else {
+        out[name] = r.value / kNs;
+        if (check) missed.insert(name);
+      }
+    }
+    return "";
+  }
+  if (a.bench == "flop_pulse") {
+    for (const auto& [name, m] : t.tables) {
+      auto r = flop_pulse_entry(c, a, name == "rise_constraint", x1 * kNs);
+      if (!r.ok) return r.reason;
+      out[name] = r.value / kNs;
+    }
+    return "";
+  }
   if (is_delay(a)) {
     DelayEntry e;
     const std::string err = delay_entry(c, a, x1 * kNs, x2 * kPf, DelayHint{}, e);
@@ -54,11 +96,15 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
     for (const auto& [name, m] : t.tables) {
       const Edge e = name == constraint_table_name(Edge::Rise) ? Edge::Rise : Edge::Fall;
       // bracket centred on the table's own value; its ends are checked like any other
-      const Seed seed{table::lookup(as_table(t, name), x1, x2) * kNs, kTableSeedHalfWidth};
-      auto r = latch ? constraint_entry(c, a, e, x1 * kNs, x2 * kNs, seed)
-                     : gating_entry(c, a, e, x1 * kNs, x2 * kNs, seed);
+      auto r = latch ? constraint_entry(c, a, e, x1 * kNs, x2 * kNs, seed_of(name))
+                     : gating_entry(c, a, e, x1 * kNs, x2 * kNs, seed_of(name));
       if (!r.ok) return r.reason;
-      out[name] = r.value / kNs;
+      if (r.checked) {
+        checked.insert(name);
+      } else {
+        out[name] = r.value / kNs;
+        if (check) missed.insert(name);
+      }
     }
     return "";
   }
@@ -99,9 +145,9 @@ bool UnseenCheck::pass() const {
 std::string table_class(const config::ArcDecl& a, const std::string& table) {
   if (table == "cell_rise" || table == "cell_fall") return "delay";
   if (table == "rise_transition" || table == "fall_transition") return "slew";
-  if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") return "min_pulse_width";
-  if (a.bench == "clock_gate_setup") return "setup";
-  if (a.bench == "clock_gate_hold") return "hold";
+  if (is_pulse(a)) return "min_pulse_width";
+  if (a.bench == "clock_gate_setup" || a.bench == "flop_setup") return "setup";
+  if (a.bench == "clock_gate_hold" || a.bench == "flop_hold") return "hold";
   if (a.bench == "setup") return a.timing_type.rfind("recovery", 0) == 0 ? "recovery" : "setup";
   if (a.bench == "hold") return a.timing_type.rfind("removal", 0) == 0 ? "removal" : "hold";
   return a.bench;
@@ -114,7 +160,7 @@ UnseenCheck check_unseen(const Ctx& c, const config::ArcDecl& a, const TableSet&
   std::vector<std::pair<double, double>> points;
   for (double x1 : p1)
     for (double x2 : p2) points.emplace_back(x1, x2);
-  return check_points(c, a, t, points, memo);
+  return check_points(c, a, t, points, memo, true);
 }
 
 std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, std::mt19937& rng) {
@@ -130,7 +176,7 @@ std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, s
 }
 
 UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet& t,
-                         const std::vector<std::pair<double, double>>& points, Memo& memo) {
+                         const std::vector<std::pair<double, double>>& points, Memo& memo, bool check) {
   UnseenCheck out;
   for (const auto& [name, m] : t.tables) {
     UnseenTable u;
@@ -144,24 +190,36 @@ UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet&
   }
   for (const auto& [x1, x2] : points) {
     const auto at = std::make_pair(x1, x2);
+    std::set<std::string> checked, missed;
+    std::map<std::string, double> fresh;
     if (!memo.count(at)) {
-      std::map<std::string, double> v;
-      const std::string err = fresh_entry(c, a, t, x1, x2, v);
+      const std::string err = fresh_entry(c, a, t, x1, x2, check, fresh, checked, missed);
       if (!err.empty()) {
         out.error = fmt::format("unseen point {} / {}: {}", x1, x2, err);
         return out;
       }
-      memo[at] = v;
+      // only whole entries serve as grid entries later
+      if (checked.empty()) memo[at] = fresh;
     }
-    const auto& v = memo.at(at);
+    const auto& v = memo.count(at) ? memo.at(at) : fresh;
     for (auto& u : out.tables) {
       UnseenPoint p;
       p.x1 = x1;
       p.x2 = t.index_2.empty() ? 0.0 : x2;
       p.table = table::lookup(as_table(t, u.table), x1, x2);
+      if (checked.count(u.table)) {
+        // within the bound by the bracket; no simulated value to report
+        p.checked = true;
+        p.simulated = p.table;
+        p.within = true;
+        ++u.checked;
+        u.points.push_back(p);
+        continue;
+      }
       p.simulated = v.at(u.table);
-      p.within = u.pct > 0 ? table::within(p.table, p.simulated, u.pct, u.abs_ns)
-                           : table::within_abs(p.table, p.simulated, u.abs_ns);
+      // a point whose check at the bound failed is outside it, whatever its searched value rounds to
+      p.within = !missed.count(u.table) && (u.pct > 0 ? table::within(p.table, p.simulated, u.pct, u.abs_ns)
+                                                      : table::within_abs(p.table, p.simulated, u.abs_ns));
       u.worst = std::max(u.worst, std::abs(p.table - p.simulated));
       u.pass = u.pass && p.within;
       u.points.push_back(p);
@@ -182,7 +240,7 @@ bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, cons
         const double lo = t.index_1[i], hi = t.index_1[i + 1];
         double x = 0.5 * (lo + hi);
         // an interval that ends on the ramp bound: its knee, where the bound meets the lower value
-        if (a.bench == "pulse_width" || a.bench == "clock_gate_pulse") {
+        if (is_pulse(a)) {
           const double bound_hi = rt(c, hi * kNs) / kNs, bound_lo = rt(c, lo * kNs) / kNs;
           const bool hi_on_bound = std::abs(m(static_cast<Eigen::Index>(i + 1), 0) - bound_hi) < 1e-9;
           const bool lo_above = m(static_cast<Eigen::Index>(i), 0) > bound_lo + 1e-9;
@@ -225,9 +283,14 @@ nlohmann::json unseen_json(const UnseenTable& u, const std::string& cell, const 
   j["bound"] = {{"pct", u.pct}, {"abs_ns", u.abs_ns}};
   j["grid"] = u.grid;
   j["points"] = nlohmann::json::array();
-  for (const auto& p : u.points)
-    j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"simulated", p.simulated},
-                           {"error", p.table - p.simulated}, {"within", p.within}});
+  for (const auto& p : u.points) {
+    if (p.checked)
+      j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"checked", true},
+                             {"bracket_ns", u.abs_ns}, {"within", p.within}});
+    else
+      j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"simulated", p.simulated},
+                             {"error", p.table - p.simulated}, {"within", p.within}});
+  }
   j["worst"] = u.worst;
   j["pass"] = u.pass;
   return j;

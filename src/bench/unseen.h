@@ -20,6 +20,9 @@ struct UnseenPoint {
   double x1 = 0, x2 = 0;          // library units
   double table = 0, simulated = 0;
   bool within = false;
+  // a setup or hold point checked against the bound only: two runs at the table's value plus and
+  // minus the bound bracketed the threshold; simulated holds the table's value, not a measurement
+  bool checked = false;
 };
 
 struct UnseenTable {
@@ -28,6 +31,8 @@ struct UnseenTable {
   double pct = 0, abs_ns = 0;     // bound: max(pct% of the simulated value, abs_ns)
   std::vector<size_t> grid;       // points on each axis
   std::vector<UnseenPoint> points;
+  size_t checked = 0;             // points checked against the bound only
+
   double worst = 0;               // largest |table - simulated|, ns
   bool pass = true;
 };
@@ -42,15 +47,20 @@ struct UnseenCheck {
 std::string table_class(const config::ArcDecl& a, const std::string& table);
 
 // Every table of the set at each unseen point of the rule, from fresh entries: no hint from the
-// grid, and a constraint search bracketed around the table's own value (its ends are checked, so
-// the bracket moves the search's path and its result only within the 1 ps resolution). Each entry
-// is stored in `memo` too.
+// grid. A setup or hold table is checked against its bound first (check_points with `check`); a
+// point whose bracket does not hold, and every other kind, is searched, a constraint from a bracket
+// around the table's own value (its ends are checked, so the bracket moves the search's path and
+// its result only within the 1 ps resolution). Each whole entry is stored in `memo` too.
 UnseenCheck check_unseen(const Ctx& c, const config::ArcDecl& a, const TableSet& t, PointRule rule,
                          Memo& memo);
 
-// the same at the given points
+// The same at the given points. With `check` (the gate: check_unseen sets it), a setup or hold
+// table's point is first checked against the bound (8 ps): runs at the table's value plus and
+// minus the bound; where they bracket the threshold the point is within (UnseenPoint::checked) and
+// is not searched further; otherwise it is searched to 1 ps from there and has its error. Without
+// `check` (verify's random points, a score) every point is searched to 1 ps.
 UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet& t,
-                         const std::vector<std::pair<double, double>>& points, Memo& memo);
+                         const std::vector<std::pair<double, double>>& points, Memo& memo, bool check = false);
 
 // n points drawn uniformly inside the table's index range (a score, never a gate)
 std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, std::mt19937& rng);

@@ -22,7 +22,8 @@ struct StatetableDecl {
 
 struct ArcDecl {
   // delay, gate_delay, setup, hold, pulse_width, capacitance; clock gates: clock_gate_setup,
-  // clock_gate_hold, clock_gate_pulse
+  // clock_gate_hold, clock_gate_pulse; flip-flops (kind ff): flop_delay, flop_setup, flop_hold,
+  // flop_pulse
   std::string bench;
   std::string pin;            // the constrained or output pin
   std::string related_pin;
@@ -31,7 +32,9 @@ struct ArcDecl {
   std::string output;         // the watched output (constraints) or the driven output
   std::string data;           // the data pin a gate/pulse bench writes through
   std::string level;          // pulse: "high" or "low"
-  std::map<std::string, int> side;  // side pins held
+  std::string when;           // the Liberty when as written ("D&!SCD"); its literals are in `side`
+  // side pins held; with a `when`, its literals, which may name an output (the stored state)
+  std::map<std::string, int> side;
   // delay: side states to measure, each entry the slowest of them; empty: `side` alone
   std::vector<std::map<std::string, int>> side_states;
   std::string origin;         // FILE:LINE
@@ -54,6 +57,12 @@ struct CellDecl {
 
 // config/cells/<cell>.toml: pins, storage group and arcs in Liberty's names
 // Each reader throws std::runtime_error naming the file, and the line when there is one.
+// A flip-flop (kind ff) needs storage keys iq, iq_n, clocked_on (an input pin with clock = true)
+// and next_state (a Liberty function of input pins and iq); each output's function is iq or iq_n.
+// Its flop_* arcs are checked against next_state: a flop_delay side state names every non-clock
+// input but one, which decides next_state whatever IQ holds; a flop_setup or flop_hold pin, and a
+// flop_pulse data pin, decides next_state under the arc's levels (an output's level read through
+// its function as IQ).
 CellDecl read_cell(const std::string& path);
 
 // config/cells.toml: the cell list

@@ -109,6 +109,18 @@ AccuracyTable parse_table(const json& t, const std::string& origin, const std::s
     num(p, "x1", origin, at);
     if (a.grid.size() == 2) num(p, "x2", origin, at);
     const double table = num(p, "table", origin, at);
+    if (p.contains("checked")) {
+      if (!boolean(p, "checked", origin, at)) bad(origin, at + ".checked", "is false; leave it out instead");
+      if (!boolean(p, "within", origin, at)) bad(origin, at + ".within", "is false for a point checked against the bound");
+      const double half = num(p, "bracket_ns", origin, at);
+      if (!(half > 0) || half > a.bound_abs_ns + kSameNs)
+        bad(origin, at + ".bracket_ns",
+            fmt::format("is {} ns, not within the table's bound of {} ns", half, a.bound_abs_ns));
+      if (p.contains("simulated") || p.contains("error"))
+        bad(origin, at, "a point checked against the bound has no simulated value or error");
+      ++a.checked;
+      continue;
+    }
     const double simulated = num(p, "simulated", origin, at);
     const double error = num(p, "error", origin, at);
     boolean(p, "within", origin, at);
@@ -345,6 +357,7 @@ AccuracyStats accuracy_stats(const AccuracyRun& run, ArcClass c) {
     if (t.cls == c) {
       ++s.tables;
       s.over += !t.pass;
+      s.checked += t.checked;
     }
   const std::vector<double> v = abs_errors(run, c);
   s.points = v.size();
@@ -362,7 +375,11 @@ std::string accuracy_markdown_parsed(const std::vector<AccuracyRun>& runs, const
   s += "Each written table is simulated with ngspice at points between its grid points and compared "
        "with its bilinear interpolation there; error is table minus simulated, given here as |error| "
        "in ps. A table is over its bound when its own check failed (delay and slew: 5% or the "
-       "absolute bound, whichever is larger; constraints: the absolute bound).\n\n";
+       "absolute bound, whichever is larger; constraints: the absolute bound). A constraint point "
+       "of the gate may be checked against the bound only: two runs at the table value plus and "
+       "minus the bound bracket the simulated threshold, which is then within the bound but not "
+       "searched to 1 ps, so it has no error figure; such points are counted apart. A point whose "
+       "bracket does not hold is searched to 1 ps and has its error.\n\n";
   s += "Runs:\n\n";
   for (const auto& r : runs)
     s += fmt::format("- {}, {}: run {}, library {}\n", r.corner, r.stage, r.run_id, r.library);
@@ -375,12 +392,22 @@ std::string accuracy_markdown_parsed(const std::vector<AccuracyRun>& runs, const
          "|---|---:|---:|---:|---:|---:|\n";
     for (ArcClass c : kArcClasses) {
       const AccuracyStats st = accuracy_stats(r, c);
-      if (st.points == 0)
+      if (st.tables == 0)
         s += fmt::format("| {} | 0 | 0 | - | - | 0 |\n", arc_class_name(c));
+      else if (st.points == 0)
+        s += fmt::format("| {} | {} | 0 | - | - | {} |\n", arc_class_name(c), st.tables, st.over);
       else
         s += fmt::format("| {} | {} | {} | {:.2f} | {:.2f} | {} |\n", arc_class_name(c), st.tables,
                          st.points, st.worst_ps, st.median_ps, st.over);
     }
+    std::string checked;
+    for (ArcClass c : kArcClasses) {
+      const AccuracyStats st = accuracy_stats(r, c);
+      if (st.checked) checked += fmt::format("{}{} {}", checked.empty() ? "" : ", ", arc_class_name(c), st.checked);
+    }
+    if (!checked.empty())
+      s += fmt::format("\nPoints checked against the bound only (within it, no error figure; not in the counts "
+                       "above): {}.\n", checked);
   }
 
   s += "\n## Histograms of |error|\n\nPoints per |error| bin in ps; a value on an edge counts in the "
@@ -395,8 +422,13 @@ std::string accuracy_markdown_parsed(const std::vector<AccuracyRun>& runs, const
       const AccuracyStats st = accuracy_stats(r, c);
       s += first ? "" : "\n";
       first = false;
-      if (st.points == 0) {
+      if (st.tables == 0) {
         s += fmt::format("{}: no tables\n", arc_class_name(c));
+        continue;
+      }
+      if (st.points == 0) {
+        s += fmt::format("{}: {} table{}, every point checked against the bound only ({})\n", arc_class_name(c),
+                         st.tables, st.tables == 1 ? "" : "s", st.checked);
         continue;
       }
       s += fmt::format("{}: {} table{}, {} points, worst {:.2f} ps, median {:.2f} ps\n", arc_class_name(c),

@@ -32,7 +32,10 @@ struct AccuracyTable {
   double bound_pct = 0;       // of the simulated value
   double bound_abs_ns = 0;    // the bound is the larger of the two
   std::vector<int> grid;      // points on each axis of the written table
-  std::vector<double> errors_ns;  // table minus simulated, one a point
+  std::vector<double> errors_ns;  // table minus simulated, one a point searched to 1 ps
+  // points checked against the bound only: the table value plus and minus the bound bracketed the
+  // simulated threshold, which was not searched further (a constraint within its bound)
+  std::size_t checked = 0;
   double worst_ns = 0;        // largest |error|
   bool pass = false;          // as the check wrote it
 };
@@ -52,6 +55,7 @@ struct AccuracyRun {
 struct AccuracyStats {
   std::size_t tables = 0, points = 0;
   std::size_t over = 0;        // tables with pass = false
+  std::size_t checked = 0;     // points checked against the bound only (no error figure)
   double worst_ps = 0;         // largest |error| over all points; 0 without points
   double median_ps = 0;        // median |error| over all points; 0 without points
   std::array<std::size_t, kErrorBins> bins{};
@@ -59,7 +63,9 @@ struct AccuracyStats {
 
 // Throws std::runtime_error naming `origin` and the field for a missing or mistyped field, an
 // unknown class, a table without points, or numbers that disagree with each other (error against
-// table minus simulated, worst against the points) by more than 1 fs.
+// table minus simulated, worst against the points) by more than 1 fs. A point with "checked": true
+// carries no simulated value or error; it must be within, and its bracket ("bracket_ns") must not
+// exceed the table's absolute bound.
 AccuracyRun parse_accuracy_run(const nlohmann::json& j, const std::string& origin);
 // Throws std::runtime_error naming the file when it cannot be read or is not JSON.
 nlohmann::json read_accuracy_json(const std::string& path);

@@ -78,11 +78,13 @@ void exec(sqlite3* db, const char* sql, const std::string& file) {
   }
 }
 
-// open read-write; create: make file and table; journal: mode to set, or nullptr
-sqlite3* open_db(const std::string& path, bool create, const char* journal) {
+// open read-write; create: make file and table; journal: mode to set, or nullptr; read_only: open
+// with SQLITE_OPEN_READONLY (no create, no journal mode)
+sqlite3* open_db(const std::string& path, bool create, const char* journal, bool read_only = false) {
   if (!create && !fs::is_regular_file(path)) fail(path, "no such file");
   sqlite3* db = nullptr;
-  const int flags = SQLITE_OPEN_READWRITE | (create ? SQLITE_OPEN_CREATE : 0) | SQLITE_OPEN_NOMUTEX;
+  const int flags = (read_only ? SQLITE_OPEN_READONLY : SQLITE_OPEN_READWRITE) | (create ? SQLITE_OPEN_CREATE : 0) |
+                    SQLITE_OPEN_NOMUTEX;
   if (sqlite3_open_v2(path.c_str(), &db, flags, nullptr) != SQLITE_OK) {
     std::string msg = std::string("cannot open: ") + (db ? sqlite3_errmsg(db) : "out of memory");
     sqlite3_close(db);
@@ -218,8 +220,11 @@ void remove_quiet(const std::string& p) {
 
 }  // namespace
 
-ResultDb::ResultDb(const std::string& path) : path_(path) {
-  db_ = open_db(path, /*create=*/true, "WAL");
+ResultDb::ResultDb(const std::string& path, Access access) : path_(path), access_(access) {
+  if (access == Access::ReadOnly)
+    db_ = open_db(path, /*create=*/false, nullptr, /*read_only=*/true);
+  else
+    db_ = open_db(path, /*create=*/true, "WAL");
 }
 
 ResultDb::~ResultDb() { sqlite3_close(db_); }
@@ -237,6 +242,7 @@ std::optional<Row> ResultDb::get(const std::string& key) const {
 }
 
 void ResultDb::put(const Row& row) {
+  if (read_only()) fail(path_, "put: the file is opened read-only (key " + row.key + ")");
   check_row(row, path_);
   Stmt st(db_, kInsert, path_);
   // autocommit, on disk at return

@@ -21,21 +21,28 @@ struct Row {
 
 class ResultDb {
  public:
-  // opens or creates; errors name the file
-  explicit ResultDb(const std::string& path);
+  enum class Access {
+    ReadWrite,   // opened or created, takes puts
+    ReadOnly,    // an existing file, opened with SQLITE_OPEN_READONLY: never written, no write lock
+  };
+  // opens or creates (ReadWrite), or opens an existing file (ReadOnly: a missing file is an
+  // error); errors name the file
+  explicit ResultDb(const std::string& path, Access access = Access::ReadWrite);
   ~ResultDb();
   ResultDb(const ResultDb&) = delete;
   ResultDb& operator=(const ResultDb&) = delete;
 
   std::optional<Row> get(const std::string& key) const;
-  // Commit each put at once: a killed worker keeps what it wrote.
+  // Commit each put at once: a killed worker keeps what it wrote. A read-only file refuses.
   void put(const Row& row);
+  bool read_only() const { return access_ == Access::ReadOnly; }
   std::vector<Row> all() const;
   const std::string& path() const { return path_; }
 
  private:
   sqlite3* db_ = nullptr;
   std::string path_;
+  Access access_ = Access::ReadWrite;
 };
 
 // gather inputs into a new out

@@ -1,9 +1,11 @@
 // Bisection for constraint values (setup, hold, pulse width). Both bracket ends are simulated; an
 // end that misbehaves is widened outward by doubling, a bounded number of times within a window.
-// The bracket is then bisected to a resolution, and a probe a fixed step to the passing side
-// checks monotonicity. Every limit is a count, never a time.
+// The bracket is then narrowed to a resolution, by halving or, where the probes carry margins, by
+// Brent's interpolation on them (bounded to one step more than halving needs), and a probe a fixed
+// step to the passing side checks monotonicity. Every limit is a count, never a time.
 #pragma once
 #include <functional>
+#include <optional>
 #include <string>
 
 namespace decor::search {
@@ -13,6 +15,11 @@ enum class Outcome { Pass, Fail, Error };
 struct Probe {
   Outcome outcome = Outcome::Error;
   std::string reason;      // why it failed or erred
+  // How far the point lies from the pass/fail threshold: > 0 on the passing side, < 0 on the
+  // failing side, one unit within a search (e.g. 1.10 - delay/reference, or 0.1*vdd - excursion in
+  // volts); absent where no figure exists (the output never took the data). 0 is taken on either
+  // side; a margin that is not finite or has the wrong sign for the outcome fails the search.
+  std::optional<double> margin = std::nullopt;
 };
 
 // either orientation: pass_x above or below fail_x
@@ -23,13 +30,21 @@ struct Request {
   double window_lo = -1e-8;  // physical window for every end
   double window_hi = 1e-8;
   int max_widen = 4;         // doublings per end
-  int max_iterations = 40;   // bisection steps
+  int max_iterations = 40;   // steps inside the bracket
   double probe_step = 5e-12; // monotonicity probe to the passing side
+  // Place the steps after the first by Brent's interpolation on the probes' margins where both
+  // ends have one; false: every step at the midpoint (pure bisection).
+  bool interpolate = true;
   // Set where nothing lies beyond the fail end (the pulse-width ramp bound: no full-swing pulse is
   // narrower than its ramp). The bound is never widened. It is the value (at_bound) only when it
   // and the pass end both pass; with the pass end failing, that end is widened, and a pass found
   // there fails the search as not monotonic.
   bool fail_end_is_bound = false;
+  // A check of an expected value against a bound: pass_x and fail_x are the value plus and minus
+  // the bound. Where the pass end passes and the fail end fails, the threshold lies between them
+  // and the search stops there (Result::checked), with no step inside and no probe. Otherwise it
+  // goes on as any search does (widening, steps, probe), and gives the value to the resolution.
+  bool check_only = false;
 };
 
 struct Result {
@@ -38,8 +53,10 @@ struct Result {
   double fail_side = 0;      // failing end of the final bracket
   int simulations = 0;       // calls of f
   int widenings = 0;
-  int iterations = 0;
+  int iterations = 0;        // steps inside the bracket, interpolated ones included
   bool at_bound = false;     // value is the fail end's bound
+  bool checked = false;      // check_only, and both ends behaved: the threshold lies between
+                             // fail_side and value, not searched to the resolution
   std::string reason;        // e.g. "pass end fails after 4 widenings", "not monotonic: ..."
 };
 

@@ -376,3 +376,72 @@ TEST(AccuracyPng, GnuplotMissingOrFailingThrows) {
   }
   EXPECT_FALSE(fs::exists(png));
 }
+
+// Constraint points checked against the bound only: counted apart, no error figure
+
+namespace {
+
+nlohmann::json checked_run(nlohmann::json point) {
+  nlohmann::json t = {{"cell", "sky130_fd_sc_hd__sdfxtp_1"}, {"pin", "D"}, {"related_pin", "CLK"},
+                      {"timing_type", "setup_rising"}, {"table", "rise_constraint"}, {"class", "setup"},
+                      {"bound", {{"pct", 0}, {"abs_ns", 0.008}}}, {"grid", {3, 3}}, {"pass", true}};
+  t["points"] = nlohmann::json::array(
+      {{{"x1", 0.25}, {"x2", 0.25}, {"table", 0.1}, {"simulated", 0.097}, {"error", 0.003}, {"within", true}},
+       point});
+  t["worst"] = 0.003;
+  return {{"corner", "tt_025C_1v80"}, {"run_id", "r"}, {"library", "l"}, {"stage", "verify"},
+          {"tables", {t}}, {"left_out", nlohmann::json::array()}};
+}
+
+nlohmann::json checked_point() {
+  return {{"x1", 1.0}, {"x2", 1.0}, {"table", 0.2}, {"checked", true}, {"bracket_ns", 0.008}, {"within", true}};
+}
+
+}  // namespace
+
+TEST(AccuracyChecked, CountedApartFromTheErrors) {
+  const auto r = report::parse_accuracy_run(checked_run(checked_point()), "in");
+  ASSERT_EQ(r.tables.size(), 1u);
+  EXPECT_EQ(r.tables[0].checked, 1u);
+  EXPECT_EQ(r.tables[0].errors_ns.size(), 1u);
+  const auto st = report::accuracy_stats(r, ArcClass::setup);
+  EXPECT_EQ(st.points, 1u);
+  EXPECT_EQ(st.checked, 1u);
+  EXPECT_NEAR(st.worst_ps, 3.0, 1e-9);
+  const std::string md = report::accuracy_markdown({checked_run(checked_point())}, "a.png");
+  EXPECT_NE(md.find("Points checked against the bound only (within it, no error figure; not in the counts "
+                    "above): setup 1."),
+            std::string::npos)
+      << md;
+}
+
+TEST(AccuracyChecked, AllPointsCheckedStillCountsTheTable) {
+  auto run = checked_run(checked_point());
+  run["tables"][0]["points"].erase(0);
+  run["tables"][0]["worst"] = 0.0;
+  const std::string md = report::accuracy_markdown({run}, "a.png");
+  EXPECT_NE(md.find("| setup | 1 | 0 | - | - | 0 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("setup: 1 table, every point checked against the bound only (1)"), std::string::npos) << md;
+}
+
+TEST(AccuracyChecked, GarbledCheckedPointsFail) {
+  auto with = [](const char* key, nlohmann::json v) {
+    auto p = checked_point();
+    p[key] = v;
+    return checked_run(p);
+  };
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(with("within", false), "in"); }).find("within"),
+            std::string::npos);
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(with("checked", false), "in"); }).find("checked"),
+            std::string::npos);
+  // a bracket just past the table's bound, and none at all
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(with("bracket_ns", 0.0081), "in"); }).find("bracket_ns"),
+            std::string::npos);
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(with("bracket_ns", 0.0), "in"); }).find("bracket_ns"),
+            std::string::npos);
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(with("simulated", 0.2), "in"); }).find("no simulated"),
+            std::string::npos);
+  auto p = checked_point();
+  p.erase("bracket_ns");
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(checked_run(p), "in"); }).find("bracket_ns"), std::string::npos);
+}

@@ -1,0 +1,387 @@
+library ("sky130_fd_sc_hd__ss_125C_1v60") {
+    /*
+     * DECOR: sky130_fd_sc_hd__edfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
+     * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
+     * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
+     *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
+     *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
+     *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
+     *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
+     *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
+     *     DE (D toggles).
+     * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
+     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
+     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
+     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
+     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
+     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
+     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
+     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
+     *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
+     *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
+     *   the value.
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
+     * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
+     * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
+     *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
+     */
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "ss_125C_1v60";
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.6000000000);
+    voltage_map("LOWLVPWR", 1.6000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.6000000000);
+    voltage_map("VPWR", 1.6000000000);
+    voltage_map("VPWRIN", 1.6000000000);
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 125.0000000000;
+    nom_voltage : 1.6000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    operating_conditions ("ss_125C_1v60") {
+        voltage : 1.6000000000;
+        process : 1.0000000000;
+        temperature : 125.0000000000;
+        tree_type : "balanced_tree";
+    }
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666667", \
+            "0.0000000000, 0.0192088333, 0.0384176667", \
+            "0.0000000000, 0.0442774167, 0.0885548333", \
+            "0.0000000000, 0.1020620833, 0.2041241667", \
+            "0.0000000000, 0.2352590000, 0.4705180000", \
+            "0.0000000000, 0.4166666667, 0.8333333333", \
+            "0.0000000000, 0.5422856667, 1.0845713333", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    cell ("sky130_fd_sc_hd__edfxtp_1") {
+        area : 30.0288000000;
+        cell_footprint : "sky130_fd_sc_hd__edfxtp";
+        driver_waveform_fall : "ramp";
+        driver_waveform_rise : "ramp";
+        ff ("IQ","IQ_N") {
+            next_state : "(D&DE) | (IQ&!DE)";
+            clocked_on : "CLK";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0011871763;
+            rise_capacitance : 0.0012460339;
+            fall_capacitance : 0.0011283186;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "Q";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1507260665, 0.5000000000, 1.5000000000");
+                    values("0.2512101109, 0.2588468096, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.2010156250, 0.5000000000, 1.5000000000");
+                    values("0.3350260417, 0.3360026042, 0.8333333333, 2.5000000000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            clock : "false";
+            capacitance : 0.0008365568;
+            rise_capacitance : 0.0008556777;
+            fall_capacitance : 0.0008174359;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "DE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2630307274, 0.3071149785, 0.3564224065, 0.4556036008, 0.6164929265, 0.7426700202", \
+                        "0.2056900967, 0.2514393292, 0.3011030073, 0.4004303634, 0.5620905540, 0.6892415064", \
+                        "0.1658487595, 0.2106479920, 0.2605653238, 0.3604478692, 0.5225919956, 0.6494206667", \
+                        "0.1378101853, 0.1816594178, 0.2318992569, 0.3314289352, 0.4929606320, 0.6198282150", \
+                        "0.1138119774, 0.1586112099, 0.2085285417, 0.3078149897, 0.4688776767, 0.5956735045", \
+                        "0.0745965044, 0.1193957370, 0.1688128918, 0.2676472016, 0.4281682335, 0.5547997603", \
+                        "0.0429179784, 0.0877172110, 0.1375279284, 0.2357933687, 0.3961390831, 0.5225820423", \
+                        "0.0166936823, 0.0614929148, 0.1119269672, 0.2091724006, 0.3687242333, 0.4946998729", \
+                        "-0.0058381048, 0.0399111278, 0.0897218452, 0.1871566575, 0.3458857450, 0.4720544624");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1426613600, 0.3085925408, 0.5006478730", \
+                        "0.0779639761, 0.2376451569, 0.4135251178", \
+                        "0.0512284988, 0.2082596796, 0.3752275369");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "DE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.2102701823, -0.2548014323, -0.3040201823, -0.4040201823, -0.5643518149, -0.6900533456", \
+                        "-0.1587076823, -0.2039596354, -0.2538990885, -0.3545592448, -0.5153194489, -0.6417046530", \
+                        "-0.1251139323, -0.1703658854, -0.2204342448, -0.3204420573, -0.4807896338, -0.6067622104", \
+                        "-0.0993326823, -0.1438033854, -0.1945240885, -0.2944029948, -0.4541164833, -0.5794549718", \
+                        "-0.0774576823, -0.1227096354, -0.1727779948, -0.2719889323, -0.4314914833, -0.5572727333", \
+                        "-0.0414085751, -0.0866605283, -0.1365999814, -0.2356976376, -0.3945311901, -0.5205522425", \
+                        "-0.0130125292, -0.0582644824, -0.1081690981, -0.2064506670, -0.3648377973, -0.4904124277", \
+                        "0.0114772667, -0.0345559364, -0.0844953896, -0.1820305458, -0.3394844745, -0.4649071532", \
+                        "0.0318694861, -0.0141637170, -0.0640683328, -0.1610992639, -0.3184965723, -0.4439755394");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.1305175781, -0.2953613281, -0.4833396445", \
+                        "-0.0727050781, -0.2312988281, -0.4057407924", \
+                        "-0.0476891342, -0.2039391342, -0.3704729353");
+                }
+            }
+        }
+        pin ("DE") {
+            direction : "input";
+            clock : "false";
+            capacitance : 0.0023678350;
+            rise_capacitance : 0.0024440966;
+            fall_capacitance : 0.0022915733;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1977376302, 0.2539876302, 0.3008626302, 0.3461751302, 0.3891438802, 0.5364015333, 0.6547688802", \
+                        "0.1243001302, 0.1727376302, 0.2199173177, 0.2647532552, 0.3077220052, 0.4549796583, 0.5731397348", \
+                        "0.1008626302, 0.1485188802, 0.1938313802, 0.2391438802, 0.2821126302, 0.4288162335, 0.5473948368", \
+                        "0.0805501302, 0.1282063802, 0.1730423177, 0.2178782552, 0.2602376302, 0.4081330384, 0.5261655639", \
+                        "0.0179544669, 0.0664046423, 0.1117298177, 0.1552483923, 0.1972044669, 0.3434537511, 0.4615780352", \
+                        "-0.0250142831, 0.0242171423, 0.0690404044, 0.1130824166, 0.1546732169, 0.2994315859, 0.4174761506");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1451046190, 0.1879534341, 0.2280351451, 0.2638643107, 0.2958858690, 0.4006361067, 0.4817850992", \
+                        "0.1101468643, 0.1531290276, 0.1926416346, 0.2289025189, 0.2603852001, 0.3629359397, 0.4430696513", \
+                        "0.0967543769, 0.1397365402, 0.1784219694, 0.2140024144, 0.2452670921, 0.3469280216, 0.4256972421", \
+                        "0.0873821138, 0.1303642771, 0.1696128074, 0.2043121429, 0.2352336478, 0.3364072107, 0.4138428656", \
+                        "0.0807950090, 0.1228271723, 0.1624626015, 0.1975474129, 0.2277023807, 0.3284672423, 0.4054634180", \
+                        "0.0544310863, 0.0964632495, 0.1351486788, 0.1695882196, 0.2003884580, 0.2992481082, 0.3746392221");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "D&!Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1818511613, -0.2851114477, -0.3291646952, -0.3725956668, -0.5181056770, -0.6341708347", \
+                        "-0.1361183989, -0.2403286852, -0.2855703492, -0.3282074161, -0.4734549124, -0.5895976969", \
+                        "-0.1135681307, -0.2085606537, -0.2538262962, -0.2964259865, -0.4422242945, -0.5586271616", \
+                        "-0.0900678625, -0.1831957888, -0.2284408838, -0.2712725847, -0.4168361718, -0.5345460293", \
+                        "-0.0703011613, -0.1632523951, -0.2078619141, -0.2498740079, -0.3963519419, -0.5131935720", \
+                        "-0.0090893393, -0.1029905731, -0.1463021361, -0.1880131057, -0.3332619613, -0.4511133375", \
+                        "0.0330219696, -0.0615312642, -0.1047737181, -0.1465508770, -0.2905251802, -0.4075081843");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.1333658854, -0.2833658854, -0.4660508344", \
+                        "-0.0755533854, -0.2224283854, -0.3987357834", \
+                        "-0.0505374415, -0.1966311915, -0.3697817017");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1372550259, -0.2742160066, -0.3436798210, -0.4407424715, -0.5149549132", \
+                        "-0.1132801722, -0.2320975496, -0.3018649270, -0.3983908667, -0.4730089178", \
+                        "-0.1156833420, -0.2220007194, -0.2924200968, -0.3889739802, -0.4627654827", \
+                        "-0.1135590259, -0.2136264033, -0.2838263255, -0.3812887449, -0.4553258485", \
+                        "-0.1055400762, -0.2056074536, -0.2722727227, -0.3688514445, -0.4427863253", \
+                        "-0.0971699850, -0.1977336275, -0.2637559375, -0.3600453457, -0.4348367539", \
+                        "-0.0911581748, -0.1917218172, -0.2578600473, -0.3540822046, -0.4280275271", \
+                        "-0.0868592364, -0.1874228789, -0.2535416106, -0.3496613610, -0.4232857762");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.2461588542, -0.2922526042, -0.3211588542, -0.3602213542, -0.4102532419, -0.4437832164", \
+                        "-0.1617838542, -0.2086588542, -0.2375651042, -0.2758463542, -0.3259786884, -0.3597047725", \
+                        "-0.1149088542, -0.1610026042, -0.1891276042, -0.2281901042, -0.2782219919, -0.3117200787", \
+                        "-0.0504955889, -0.0973705889, -0.1255037202, -0.1637931016, -0.2138096963, -0.2474200409", \
+                        "-0.0268827062, -0.0746605283, -0.1021258503, -0.1406502445, -0.1903652070, -0.2236739195", \
+                        "-0.0064267113, -0.0534232834, -0.0822160927, -0.1204892113, -0.1704726167, -0.2032698236");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.1712140000;
+            function : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.3647186070, 0.3848448962, 0.4216306549, 0.4862263729, 0.5987251216, 0.8218773685, 1.3614611517", \
+                        "0.3700213984, 0.3901595729, 0.4269435154, 0.4915426610, 0.6040446331, 0.8272004627, 1.3667800572", \
+                        "0.3818108459, 0.4018191698, 0.4384970533, 0.5031080435, 0.6156515713, 0.8388150058, 1.3783836911", \
+                        "0.4083563748, 0.4284441031, 0.4648484207, 0.5293804139, 0.6419546045, 0.8651703468, 1.4046866910", \
+                        "0.4578622033, 0.4779274897, 0.5145415141, 0.5790670033, 0.6915115310, 0.9199424763, 1.4592195110", \
+                        "0.5353500178, 0.5554558045, 0.5920503113, 0.6566070447, 0.7697627411, 0.9920613363, 1.5435171960", \
+                        "0.6477078743, 0.6678088992, 0.7045391312, 0.7688297874, 0.8822386103, 1.1055805573, 1.6765134371");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.2455837630, 0.2605367376, 0.2908364303, 0.3554727707, 0.5079528203, 0.8996332759, 1.9343539112", \
+                        "0.2507868194, 0.2657534920, 0.2960500190, 0.3606827155, 0.5131571623, 0.9048777042, 1.9395551026", \
+                        "0.2631726439, 0.2781944800, 0.3085509828, 0.3731586033, 0.5256019248, 0.9173938060, 1.9519736130", \
+                        "0.2919007168, 0.3068750663, 0.3373087849, 0.4028131255, 0.5550955255, 0.9469681834, 1.9813894081", \
+                        "0.3433976719, 0.3584222959, 0.3890317799, 0.4544979713, 0.6075408827, 1.0047756534, 2.0388842041", \
+                        "0.4200131011, 0.4350840231, 0.4656701762, 0.5308052883, 0.6864385125, 1.0921337642, 2.1258038142", \
+                        "0.5258716719, 0.5408570825, 0.5713131627, 0.6367443339, 0.7903356278, 1.1839740236, 2.2632428438");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.0530345943, 0.0646807989, 0.0876555550, 0.1329347623, 0.2266327550, 0.4727461435, 1.1712227976", \
+                        "0.0531075782, 0.0647551615, 0.0877452536, 0.1329874980, 0.2266517051, 0.4727578968, 1.1712228424", \
+                        "0.0531982736, 0.0649943232, 0.0880568648, 0.1332682594, 0.2268606430, 0.4728129075, 1.1712402788", \
+                        "0.0532169346, 0.0647616707, 0.0882863801, 0.1344851897, 0.2274021417, 0.4731689086, 1.1713085123", \
+                        "0.0532219967, 0.0649677843, 0.0882443703, 0.1353595889, 0.2287825302, 0.4740406409, 1.1717636125", \
+                        "0.0532837839, 0.0652198034, 0.0885118816, 0.1343477425, 0.2294102641, 0.4768302487, 1.1724673480", \
+                        "0.0533884069, 0.0650977149, 0.0884277413, 0.1344007613, 0.2313868150, 0.4779504144, 1.1753331565");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.0318381523, 0.0441525812, 0.0734077615, 0.1492472273, 0.3525697693, 0.9038522068, 2.3694821135", \
+                        "0.0320566028, 0.0442902367, 0.0734708112, 0.1492724730, 0.3525810021, 0.9038530085, 2.3694856078", \
+                        "0.0322088877, 0.0449975626, 0.0736242502, 0.1493409236, 0.3526359172, 0.9038740734, 2.3694912147", \
+                        "0.0325307132, 0.0444437885, 0.0739957369, 0.1497973089, 0.3527127811, 0.9039437138, 2.3695211784", \
+                        "0.0325339711, 0.0446644166, 0.0746940020, 0.1504551519, 0.3528762310, 0.9041635975, 2.3694497830", \
+                        "0.0321274222, 0.0450268282, 0.0747092092, 0.1498125343, 0.3529597283, 0.9051964755, 2.3700759526", \
+                        "0.0325345019, 0.0444387662, 0.0739962016, 0.1503947945, 0.3537313298, 0.9049463321, 2.3737038318");
+                }
+            }
+        }
+    }
+}

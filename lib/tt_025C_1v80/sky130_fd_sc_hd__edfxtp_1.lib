@@ -1,0 +1,360 @@
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    /*
+     * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
+     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
+     * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
+     * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
+     *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
+     *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
+     *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
+     *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
+     *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
+     *     DE (D toggles).
+     * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
+     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
+     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
+     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
+     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
+     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
+     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
+     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
+     *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
+     *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
+     *   the value.
+     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
+     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
+     *   excursion against its limit) where both ends have one, with at most one step more than
+     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
+     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
+     *   the point is searched to 1 ps, and its error decides refinement.
+     * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
+     * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
+     *   edges no table indexes have a slew of 0.05 ns.
+     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/CLK/setup_rising/DE (rise_constraint worst 9.5 ps between grid points after refinement).
+     * Left out: DE/CLK/setup_rising/D&!Q (rise_constraint worst 8.9 ps between grid points after refinement).
+     */
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.0000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.00000000;
+    slew_upper_threshold_pct_rise : 80.00000000;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.0000000000;
+        tree_type : "balanced_tree";
+    }
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
+        index_2("0.0000000000, 0.5000000000, 1.0000000000");
+        driver_waveform_name : "ramp";
+        values("0.0000000000, 0.0083333333, 0.0166666667", \
+            "0.0000000000, 0.0192088333, 0.0384176667", \
+            "0.0000000000, 0.0442774167, 0.0885548333", \
+            "0.0000000000, 0.1020620833, 0.2041241667", \
+            "0.0000000000, 0.2352590000, 0.4705180000", \
+            "0.0000000000, 0.4166666667, 0.8333333333", \
+            "0.0000000000, 0.5422856667, 1.0845713333", \
+            "0.0000000000, 1.2500000000, 2.5000000000");
+    }
+    cell ("sky130_fd_sc_hd__edfxtp_1") {
+        area : 30.0288000000;
+        cell_footprint : "sky130_fd_sc_hd__edfxtp";
+        driver_waveform_fall : "ramp";
+        driver_waveform_rise : "ramp";
+        ff ("IQ","IQ_N") {
+            next_state : "(D&DE) | (IQ&!DE)";
+            clocked_on : "CLK";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0012491010;
+            rise_capacitance : 0.0013199877;
+            fall_capacitance : 0.0011782144;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "Q";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0943755554, 0.5000000000, 1.5000000000");
+                    values("0.1572925924, 0.1687621543, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1148987500, 0.5000000000, 1.5000000000");
+                    values("0.1914979167, 0.1914979167, 0.8333333333, 2.5000000000");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            clock : "false";
+            capacitance : 0.0007908664;
+            rise_capacitance : 0.0007335066;
+            fall_capacitance : 0.0008482263;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "DE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1356445313, -0.1809570313, -0.2317382813, -0.3254882813, -0.4707210619, -0.5855807557", \
+                        "-0.1051757813, -0.1509648438, -0.2030039063, -0.2961445313, -0.4409149394, -0.5567790976", \
+                        "-0.0895507813, -0.1353398438, -0.1869257813, -0.2811757813, -0.4258664700, -0.5432134088", \
+                        "-0.0786132813, -0.1251835938, -0.1772226562, -0.2703632812, -0.4154117506, -0.5338977200", \
+                        "-0.0715820313, -0.1181523438, -0.1697382813, -0.2629882813, -0.4087631537, -0.5262695313", \
+                        "-0.0592893017, -0.1060324458, -0.1574630899, -0.2509493782, -0.3956439716, -0.5145573150", \
+                        "-0.0619359853, -0.1086791295, -0.1608734853, -0.2525609853, -0.3974908323, -0.5173728476");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0650065104, -0.1361002604, -0.1583658854, -0.1759440104, -0.2180039594, -0.2375033216", \
+                        "-0.0462565104, -0.1134440104, -0.1329127604, -0.1484752604, -0.1869956686, -0.2044223267", \
+                        "-0.0493815104, -0.1150065104, -0.1337565104, -0.1486002604, -0.1857494951, -0.2026500053", \
+                        "-0.0564765359, -0.1221015359, -0.1400702859, -0.1549140359, -0.1907378561, -0.2078116762", \
+                        "-0.0662501329, -0.1321798204, -0.1495196641, -0.1637345079, -0.1990980283, -0.2159666507", \
+                        "-0.0783674798, -0.1435159173, -0.1612463861, -0.1750706048, -0.2093403752, -0.2264226456", \
+                        "-0.0909312553, -0.1560796928, -0.1738101616, -0.1878062553, -0.2214956686, -0.2378540869");
+                }
+            }
+        }
+        pin ("DE") {
+            direction : "input";
+            clock : "false";
+            capacitance : 0.0024548813;
+            rise_capacitance : 0.0024990414;
+            fall_capacitance : 0.0024107211;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "D&!Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.1285151682, -0.2993162725, -0.5359985520", \
+                        "-0.0688642936, -0.2422379801, -0.4870435586", \
+                        "-0.0613876565, -0.2357113430, -0.4808095823");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0667154948, -0.1268717448, -0.1475748698, -0.1635904948, -0.2063041428, -0.2269195764", \
+                        "-0.0479654948, -0.1073404948, -0.1256608073, -0.1408561198, -0.1802215535, -0.2000557371", \
+                        "-0.0503092448, -0.1096842448, -0.1276529948, -0.1424967448, -0.1812084795, -0.2009469999", \
+                        "-0.0581695764, -0.1167633264, -0.1351227014, -0.1495758264, -0.1877253800, -0.2071249336", \
+                        "-0.0679431734, -0.1263572359, -0.1454080171, -0.1597712984, -0.1973031861, -0.2156864769", \
+                        "-0.0800605203, -0.1384745828, -0.1567441141, -0.1711073953, -0.2078903991, -0.2274859030", \
+                        "-0.0926083519, -0.1510224144, -0.1692919457, -0.1840146019, -0.2214508264, -0.2400892193");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    values("0.0951985677, 0.1928548177, 0.2244954427, 0.2514485677, 0.4203261187", \
+                        "0.0795735677, 0.1717610677, 0.2038001302, 0.2303704427, 0.3980522029", \
+                        "0.0819173177, 0.1725423177, 0.2037923177, 0.2303548177, 0.3981322412", \
+                        "0.0957087718, 0.1862243968, 0.2174197093, 0.2447087718, 0.4123267565", \
+                        "0.1180939759, 0.2086096009, 0.2398049134, 0.2665314759, 0.4343088993");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1891680454, 0.2292972772, 0.2382180454, 0.2398827160, 0.2382690658, 0.2332692693, 0.2267675289", \
+                        "0.1517872306, 0.1919164624, 0.2014006593, 0.2028085686, 0.2004678086, 0.1955887127, 0.1891350727", \
+                        "0.1357488092, 0.1768280410, 0.1855905627, 0.1873626809, 0.1853566007, 0.1800869877, 0.1740772200", \
+                        "0.1262909412, 0.1657374813, 0.1753407915, 0.1770740877, 0.1745822583, 0.1700739290, 0.1635490996", \
+                        "0.1184127617, 0.1588093018, 0.1684127617, 0.1701302824, 0.1674166699, 0.1626865574, 0.1560482367", \
+                        "0.1079287268, 0.1483252669, 0.1574624029, 0.1589090906, 0.1565760369, 0.1518025672, 0.1450125975", \
+                        "0.1146493133, 0.1550458534, 0.1646493133, 0.1660527525, 0.1636029444, 0.1589128373, 0.1521424178");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.0909548083, -0.1884195970, -0.2472048083, -0.4153011093", \
+                        "-0.0784548083, -0.1687195970, -0.2276383568, -0.3955445781", \
+                        "-0.0928747062, -0.1835414805, -0.2417628328, -0.4095703290", \
+                        "-0.1154446042, -0.2061113784, -0.2646281527, -0.4315843741");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    values("-0.1578613281, -0.1977050781, -0.2035644531, -0.2070800781, -0.1950265067", \
+                        "-0.1117675781, -0.1523925781, -0.1587519531, -0.1619863281, -0.1501081393", \
+                        "-0.0945800781, -0.1344238281, -0.1402832031, -0.1437988281, -0.1317452567", \
+                        "-0.0823511240, -0.1230776865, -0.1293784678, -0.1325542490, -0.1204528460", \
+                        "-0.0849659200, -0.1256924825, -0.1319932637, -0.1349659200, -0.1229442363");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.1712140000;
+            function : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.2162359505, 0.2296692641, 0.2539502882, 0.2956528461, 0.3669939249, 0.5095123402, 0.8542531943", \
+                        "0.2206976834, 0.2341082999, 0.2583715812, 0.3000721159, 0.3714291312, 0.5139482417, 0.8586878018", \
+                        "0.2303124794, 0.2437104514, 0.2678594487, 0.3093316501, 0.3807598223, 0.5232829624, 0.8680006412", \
+                        "0.2485342539, 0.2619228458, 0.2861024322, 0.3276861820, 0.3988221142, 0.5414447261, 0.8861147384", \
+                        "0.2745099059, 0.2878965413, 0.3120943981, 0.3537592021, 0.4240660593, 0.5738513915, 0.9182187984", \
+                        "0.3044707960, 0.3178625795, 0.3421156810, 0.3831962926, 0.4554447355, 0.5978278703, 0.9395347294", \
+                        "0.3256405916, 0.3390548919, 0.3631845669, 0.4044269027, 0.4749108817, 0.6217126274, 0.9677732732");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.1413332871, 0.1506771018, 0.1706528752, 0.2165347696, 0.3304591296, 0.6274922910, 1.4115357088", \
+                        "0.1460238182, 0.1553883617, 0.1753594859, 0.2212238259, 0.3351362369, 0.6321693469, 1.4162115094", \
+                        "0.1569378585, 0.1663057066, 0.1864889266, 0.2322092205, 0.3460797283, 0.6430965289, 1.4271354023", \
+                        "0.1771292620, 0.1865361539, 0.2066177015, 0.2533132127, 0.3676077630, 0.6645530374, 1.4485671154", \
+                        "0.2038593966, 0.2132293845, 0.2333784904, 0.2796236692, 0.3969724134, 0.7034619538, 1.4871584083", \
+                        "0.2330163807, 0.2424340213, 0.2625052100, 0.3090334211, 0.4234995554, 0.7265350928, 1.5037049329", \
+                        "0.2468703136, 0.2562669514, 0.2764602028, 0.3227309316, 0.4376884235, 0.7443423712, 1.5325482940");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.0351764288, 0.0429511455, 0.0574790103, 0.0849311111, 0.1428409762, 0.2971941681, 0.7347854960", \
+                        "0.0352442247, 0.0430059294, 0.0575445698, 0.0850061572, 0.1429014173, 0.2972070443, 0.7347891525", \
+                        "0.0352107946, 0.0429957136, 0.0578383145, 0.0852201770, 0.1431722342, 0.2972470836, 0.7348004863", \
+                        "0.0352268246, 0.0430178770, 0.0577868060, 0.0854886015, 0.1449257682, 0.2979234728, 0.7349765559", \
+                        "0.0352628265, 0.0430075790, 0.0577885432, 0.0854729168, 0.1456509398, 0.3000524136, 0.7357917739", \
+                        "0.0353353409, 0.0431608902, 0.0578001046, 0.0858177155, 0.1446761194, 0.2991787582, 0.7399727602", \
+                        "0.0353718615, 0.0432293967, 0.0582759574, 0.0862415921, 0.1458727942, 0.3015615145, 0.7367081790");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
+                    values("0.0190309106, 0.0276367501, 0.0493767118, 0.1079736441, 0.2653511565, 0.6867727959, 1.8035862899", \
+                        "0.0193322596, 0.0278319451, 0.0494699806, 0.1080062293, 0.2653663975, 0.6867771736, 1.8035879567", \
+                        "0.0191503020, 0.0278112071, 0.0500718403, 0.1081480131, 0.2653845256, 0.6867952955, 1.8035938395", \
+                        "0.0193259224, 0.0280461956, 0.0496687175, 0.1083307036, 0.2658305013, 0.6869083449, 1.8035994847", \
+                        "0.0193374060, 0.0279180393, 0.0497819204, 0.1082253460, 0.2659157865, 0.6874294909, 1.8037728504", \
+                        "0.0193867760, 0.0281070366, 0.0497284038, 0.1084430026, 0.2656006246, 0.6872600936, 1.8053251780", \
+                        "0.0192712162, 0.0279757373, 0.0499502411, 0.1086081792, 0.2654830989, 0.6875167781, 1.8051807012");
+                }
+            }
+        }
+    }
+}

@@ -1,0 +1,89 @@
+# a scan flop read without error: each rule just met (SCE decides with D unlike SCD, a when naming a function-IQ_N output)
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+footprint = "sky130_fd_sc_hd__sdfxtp"
+kind = "ff"
+constraint_load_pf = 0.0034410100
+aux_slew_ns = 0.05
+cap_slew_ns = 0.1224745
+
+[storage]
+iq = "IQ"
+iq_n = "IQ_N"
+clocked_on = "CLK"
+next_state = "(D&!SCE) | (SCD&SCE)"
+
+[[pin]]
+name = "CLK"
+direction = "input"
+clock = true
+
+[[pin]]
+name = "D"
+direction = "input"
+
+[[pin]]
+name = "SCD"
+direction = "input"
+
+[[pin]]
+name = "SCE"
+direction = "input"
+
+[[pin]]
+name = "Q"
+direction = "output"
+function = "IQ"
+
+[[pin]]
+name = "Q_N"
+direction = "output"
+function = "IQ_N"
+
+[[arc]]
+bench = "flop_delay"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+timing_sense = "non_unate"
+side_states = [{ SCD = 0, SCE = 0 }, { D = 0, SCE = 1 }, { D = 1, SCD = 0 }]
+
+[[arc]]
+bench = "flop_setup"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+output = "Q"
+when = "!SCE"
+
+[[arc]]
+bench = "flop_hold"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+output = "Q"
+when = "D&!SCD"
+
+[[arc]]
+bench = "flop_setup"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+output = "Q_N"
+when = "!D & SCD & Q_N"
+
+[[arc]]
+bench = "flop_setup"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+output = "Q"
+side = { SCE = 1 }
+
+[[arc]]
+bench = "flop_pulse"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+data = "D"
+output = "Q"
+side = { SCD = 0, SCE = 0 }

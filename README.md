@@ -5,9 +5,10 @@ own ngspice runs (libngspice's shared API), and writes Liberty (NLDM) that OpenS
 It follows the Memory Characterization Flow of the report on SRAM memory characterisation (cell
 list, PVT list, measure scripts, deck templates, a work folder a worker, a result database).
 
-Today it characterises `sky130_fd_sc_hd__dlxtp_1` (the register file's read-side latch) and the
-per-row clock gates `sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_2` at the three
-corners that the locked sign-off limits name: `tt_025C_1v80` (shipped by the kit, run for
+Today it characterises `sky130_fd_sc_hd__dlxtp_1` (the register file's read-side latch), the
+per-row clock gates `sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_2`, and the
+flip-flops of the rows and the scan chain, `sky130_fd_sc_hd__sdfxtp_1` (scan) and
+`sky130_fd_sc_hd__edfxtp_1` (data enable), at the three corners that the locked sign-off limits name: `tt_025C_1v80` (shipped by the kit, run for
 correlation), `tt_085C_1v50` and `ss_125C_1v60` (not shipped). What is not built yet is listed, with
 its reason, in `signoff/pending`.
 
@@ -16,7 +17,8 @@ its reason, in `signoff/pending`.
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
 sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
-    make          # the main job: the library at every corner, in build/lib/<corner>.lib
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib (about an
+                  # hour of simulation on 2 cores; `make SET=ci` builds CI's set alone)
     make test     # builds and passes the GoogleTest suite (ctest)
 
 Each installs the Debian packages it needs first (`tools/install-deps.sh`, apt-get as root).
@@ -52,26 +54,41 @@ has inside the whole cell.
 While a table is characterised, `decor char` checks it at points between its grid points against
 fresh entries: the middles of the first, central and last intervals of each axis, crossed. Delays
 and slews must agree within 5% or 2 ps, whichever is larger; setup, hold and min_pulse_width within
-8 ps. A table that misses gains the middle of each failing interval on both axes (a pulse width's
+8 ps. A setup or hold point is first checked by two runs at the table's value plus and minus 8 ps:
+where they bracket the threshold the point is within the bound and is not searched further (it has
+no error figure); otherwise it is searched to 1 ps and its error counts. A table that misses gains the middle of each failing interval on both axes (a pulse width's
 interval that ends on the ramp bound gains the bound's knee) and is checked again at the middle of
 every interval, at most 2 rounds and 9 points an axis. An arc whose table still misses is left out
 of the written library and named with its error in `build/cells/<corner>/<cell>.left-out`; it must
-then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE`.
+then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE` (with `/WHEN` for a
+group that has a when, as `SCE/CLK/setup_rising/D&!SCD`).
 
-    make verify      # decor verify: every written library against fresh ngspice runs
+    make verify      # decor verify: every written library against ngspice runs between grid points
     make accuracy    # reports/accuracy.md and reports/accuracy.png
 
 `decor verify` reads the written Liberty with the kit reader and builds each bench from the written
 group (related_pin, timing_type, `when`, the latch group; a clock gate's pin roles and statetable),
 never from `config/cells/`, in run folders of its own, one process a (cell, corner) under `make
-verify` (`--cell`); each cell's bench load comes from its own part of the merged header comment; it fails on a table that misses its bound, on an arc left out that the pending list does
-not hold, and on a `missed:arc:` row whose arc was written. `decor accuracy` turns the refinement
+verify` (`--cell`); each cell's bench load comes from its own part of the merged header comment. A
+point whose cache key (the rendered deck, the point's whole state, the measurement request, options,
+ngspice and kit versions, the source hash) `decor char` already stored is read from char's result
+file, opened read only (`--char-run-root`); a bench that differs from char's, such as a written
+`when` that disagrees with what was characterised, has another key and is simulated. It draws 2
+random points a table besides (seed 1), searched to 1 ps: a score, never a gate. It fails on a table
+that misses its bound, on an arc left out that the pending list does not hold, and on a
+`missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` turns the refinement
 rounds and verify's runs into error histograms per arc class and corner.
 
-CI runs `.ci/run`: installs, `make test`, `make` afresh, `make structure`, `make verify`, `make
-accuracy`, `signoff run signoff/decor.toml`, the planted faults' compile-cache summary,
-`signoff/pending`; it fails on a FAIL
-or ERROR verdict or when a pending row names an accuracy check. The build uses ccache when it is
+CI runs `.ci/run`: installs, `make test`, `make SET=ci` afresh (CI's set: the latch and the two
+clock gates), `make structure`, `make verify SET=ci`, `make accuracy`, `signoff run
+signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a
+FAIL or ERROR verdict or when a pending row names an accuracy check. The flip-flops are not in CI's
+set: with them the library alone takes about an hour on 2 cores (`reports/benchmark.md`), past
+what `.ci/run` may take. The whole library is signed off after `make` and `make verify` by
+
+    signoff run signoff/decor-release.toml   # all five cells, the three planted faults, every sample
+
+and `signoff/pending` holds the row (`unmet:budget:ci-set`). The build uses ccache when it is
 installed (`tools/install-deps.sh` installs it), with the cache in ccache's own folder outside the
 tree, so that a planted fault's copy of the project recompiles only the patched file and the
 source hash.
@@ -82,7 +99,10 @@ The project needs the machine's `signoff` command (`signoff help`); it is the pr
 its checks are not re-implemented here. `signoff run signoff/decor.toml` judges the written Liberty:
 OpenSTA and Yosys read it with no warning, delays and slews agree with fresh ngspice runs, the
 correlation corner's median against the kit's tables, the committed samples equal the rebuilt ones,
-and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is signed off**;
+and each planted fault is caught: the latch's setup measured against the opening edge, the clock
+gate's hold searched as a setup, and the scan flop's SCE `when` written inverted on one arc
+(`sce_when_inverted`: signoff's arcs check cannot see a select pin's state, so its entry runs `make
+verify-cell`, and the test `SceStates.*` first shows the two SCE states more than 8 ps apart). **Only `SIGNOFF PASS` on its last line is signed off**;
 `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 `signoff/decor.limits.toml` is the specification's locked part and is kept equal to the lock.
 
@@ -90,11 +110,11 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 
 | folder | holds |
 |---|---|
-| `src/kit/` | Liberty reader, statetable, shipped-corner scan, LEF size |
+| `src/kit/` | Liberty reader, statetable, Liberty functions and `when`s, shipped-corner scan, LEF size |
 | `src/config/` | cell list, PVT list and cell declarations (TOML) |
 | `src/spice/` | the ngspice session: load once, alter, tran, vectors, convergence |
-| `src/bench/` | deck rendering, stimuli, cached point runner; one file a bench kind (`delay`, `constraint`, `pulse`, `capacitance`, `gating`) beside the shared `common` part; `characterise` runs a cell |
-| `src/measure/`, `src/search/` | crossings, delay, slew, glitch, charge; bisection for constraints |
+| `src/bench/` | deck rendering, stimuli, cached point runner; one file a bench kind (`delay`, `constraint`, `pulse`, `capacitance`, `gating`, `flop`) beside the shared `common` part; `characterise` runs a cell |
+| `src/measure/`, `src/search/` | crossings, delay, slew, glitch, charge; the bracketed search for constraints |
 | `src/resultdb/` | SQLite result files, cache key |
 | `src/liberty/` | the Liberty writer and merge |
 | `src/report/`, `src/app/` | reports; the `decor` command |
@@ -111,7 +131,9 @@ and each planted fault is caught. **Only `SIGNOFF PASS` on its last line is sign
 ## Method (architecture section 4)
 
 Delay 50% to 50%, slew 20% to 80%, inputs as straight rail-to-rail ramps of slew / 0.6. Constraints
-by bisection to 1 ps with a watched output: setup against GATE's closing edge (Q takes the new value
+to a bracket of 1 ps (both ends checked and widened by doubling, then halving, or Brent's method on
+the measured pushout or excursion where both ends have one, at most one step more than halving;
+a probe 5 ps to the passing side) with a watched output: setup against GATE's closing edge (Q takes the new value
 within 1.10x its delay and keeps it), hold (Q keeps its old value, no glitch above 10% of the swing),
 GATE min_pulse_width with the ramp bound (slew / 0.6). Clock gates, against CLK's rising edge (which
 closes their latch), by data edge: an enable that rises before the edge must give a whole GCLK pulse
@@ -120,8 +142,15 @@ of the rail at the end of the window), one that falls must give no GCLK above 10
 keeps the pulse that the old enable chose. CLK min_pulse_width of a clock gate, high (the enable
 high: a whole GCLK pulse that ends low) and low (the enable changed while CLK is high: the latch
 takes it during the low pulse); CLK->GCLK in the slowest state of the enables that lets GCLK follow
-CLK (sdlclkp_2: each entry the slowest of GATE, SCE and both). The Liberty header comment states
-the criteria of each file.
+CLK (sdlclkp_2: each entry the slowest of GATE, SCE and both). Flip-flops, against CLK's rising
+edge: every point starts with CLK low and an init edge that stores the start value Q0; CLK->Q in
+every side state in which one input decides the next state (sdfxtp_1: D with SCE low, SCD with SCE
+high, SCE with D unlike SCD; edfxtp_1: D with DE high), each entry the slowest; setup and hold per
+`when` (D with `!SCE`, SCD with `SCE`, SCE with `D&!SCD` and `!D&SCD`; D with `DE`, DE with `D&!Q`
+and `!D&Q`) and per data edge: where the sampled value differs from Q0, Q must take it within
+1.10x the reference CLK->Q (so DE falling just after CLK with D unlike Q must still let Q change),
+else Q must stay still with no glitch above 10% of the swing; CLK min_pulse_width high and low. The
+Liberty header comment states the criteria of each file.
 
 OpenSTA reads a written clock gate as one: `sta/clock_gating.tcl` (run by the test
 `StaGating.*`) times a gate driving a flop's clock and finds "clock gating-check end-point" setup

@@ -37,8 +37,12 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        and just past), ``GatingPoint.*`` (an enable changing while CLK is high is no setup),
        planted fault ``gating_hold_as_setup``. Flip-flops (``src/bench/flop.cpp``): every point
        starts with an init edge that stores Q0; setup and hold by CLK->Q pushout (at most 1.10x
-       the reference with the data 2 ns before the ramps) where the sampled value differs from
-       Q0, else Q still; ``HandFlopSetup.DRiseAgainstClockRise``, ``HandFlopHold.DFallKeepsQ``,
+       the reference with the data 2 ns from CLK on the check's side) where the sampled value
+       differs from Q0, else Q still. Q0 is the when's Q, else what the levels that the check does
+       not sample store, so a hold starts from the new value and Q must take the old one: a hold
+       that started from the old value only had to stay, and signoff's arcs check found 15 such
+       flop holds 12-20 ps short of a cell that still failed from the new value (release sign-off
+       run on commit c82fbb2); the rule changed, and the flops were made again; ``HandFlopSetup.DRiseAgainstClockRise``, ``HandFlopHold.DFallStoresTheOldOne``,
        ``HandFlopHold.EnableFallingJustAfterClockLetsQRise``, ``HandFlopDelay.ClockToQSlowestSideState``
        (plain ``ngspice -b`` decks at the value ±3 ps and at half or twice it), ``FlopRule.*``,
        ``FlopCase.*``, ``FlopPoint.*``. Recovery and removal: pending (``notbuilt:arc:recovery_removal``).

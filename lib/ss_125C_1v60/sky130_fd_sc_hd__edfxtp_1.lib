@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -14,12 +14,13 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
      *     DE (D toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -37,6 +38,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 14.0 ps between grid points after refinement).
      * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
      */
     technology("cmos");
@@ -216,31 +218,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0512284988, 0.2082596796, 0.3752275369");
                 }
             }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "DE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2102701823, -0.2548014323, -0.3040201823, -0.4040201823, -0.5643518149, -0.6900533456", \
-                        "-0.1587076823, -0.2039596354, -0.2538990885, -0.3545592448, -0.5153194489, -0.6417046530", \
-                        "-0.1251139323, -0.1703658854, -0.2204342448, -0.3204420573, -0.4807896338, -0.6067622104", \
-                        "-0.0993326823, -0.1438033854, -0.1945240885, -0.2944029948, -0.4541164833, -0.5794549718", \
-                        "-0.0774576823, -0.1227096354, -0.1727779948, -0.2719889323, -0.4314914833, -0.5572727333", \
-                        "-0.0414085751, -0.0866605283, -0.1365999814, -0.2356976376, -0.3945311901, -0.5205522425", \
-                        "-0.0130125292, -0.0582644824, -0.1081690981, -0.2064506670, -0.3648377973, -0.4904124277", \
-                        "0.0114772667, -0.0345559364, -0.0844953896, -0.1820305458, -0.3394844745, -0.4649071532", \
-                        "0.0318694861, -0.0141637170, -0.0640683328, -0.1610992639, -0.3184965723, -0.4439755394");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1305175781, -0.2953613281, -0.4833396445", \
-                        "-0.0727050781, -0.2312988281, -0.4057407924", \
-                        "-0.0476891342, -0.2039391342, -0.3704729353");
-                }
-            }
         }
         pin ("DE") {
             direction : "input";
@@ -283,13 +260,13 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1818511613, -0.2851114477, -0.3291646952, -0.3725956668, -0.5181056770, -0.6341708347", \
-                        "-0.1361183989, -0.2403286852, -0.2855703492, -0.3282074161, -0.4734549124, -0.5895976969", \
-                        "-0.1135681307, -0.2085606537, -0.2538262962, -0.2964259865, -0.4422242945, -0.5586271616", \
-                        "-0.0900678625, -0.1831957888, -0.2284408838, -0.2712725847, -0.4168361718, -0.5345460293", \
-                        "-0.0703011613, -0.1632523951, -0.2078619141, -0.2498740079, -0.3963519419, -0.5131935720", \
-                        "-0.0090893393, -0.1029905731, -0.1463021361, -0.1880131057, -0.3332619613, -0.4511133375", \
-                        "0.0330219696, -0.0615312642, -0.1047737181, -0.1465508770, -0.2905251802, -0.4075081843");
+                    values("-0.1815431606, -0.2847993703, -0.3288949865, -0.3722594624, -0.5177124844, -0.6337709512", \
+                        "-0.1361162184, -0.2403224280, -0.2855198325, -0.3281885132, -0.4733888232, -0.5895656907", \
+                        "-0.1135885443, -0.2084086615, -0.2539395704, -0.2964387678, -0.4423371890, -0.5590861114", \
+                        "-0.0901108702, -0.1833012406, -0.2283920645, -0.2713740819, -0.4168564042, -0.5345901144", \
+                        "-0.0699931606, -0.1634722358, -0.2077796659, -0.2498388622, -0.3965090511, -0.5130753122", \
+                        "-0.0086278291, -0.1030569042, -0.1462013923, -0.1882274380, -0.3331379831, -0.4512403002", \
+                        "0.0333901527, -0.0610389224, -0.1049737961, -0.1464555488, -0.2898188251, -0.4075661792");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -306,14 +283,14 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1372550259, -0.2742160066, -0.3436798210, -0.4407424715, -0.5149549132", \
-                        "-0.1132801722, -0.2320975496, -0.3018649270, -0.3983908667, -0.4730089178", \
-                        "-0.1156833420, -0.2220007194, -0.2924200968, -0.3889739802, -0.4627654827", \
-                        "-0.1135590259, -0.2136264033, -0.2838263255, -0.3812887449, -0.4553258485", \
-                        "-0.1055400762, -0.2056074536, -0.2722727227, -0.3688514445, -0.4427863253", \
-                        "-0.0971699850, -0.1977336275, -0.2637559375, -0.3600453457, -0.4348367539", \
-                        "-0.0911581748, -0.1917218172, -0.2578600473, -0.3540822046, -0.4280275271", \
-                        "-0.0868592364, -0.1874228789, -0.2535416106, -0.3496613610, -0.4232857762");
+                    values("-0.1390625000, -0.2759639747, -0.3459070635, -0.4424365254, -0.5170407387", \
+                        "-0.1130835663, -0.2321959193, -0.3022582722, -0.3986905559, -0.4726995487", \
+                        "-0.1157856179, -0.2214479708, -0.2918604060, -0.3890852696, -0.4627515117", \
+                        "-0.1140625000, -0.2134748529, -0.2843570635, -0.3808289172, -0.4552314720", \
+                        "-0.1052882040, -0.2056505570, -0.2718441368, -0.3688845074, -0.4427713276", \
+                        "-0.0973103238, -0.1980638683, -0.2637982406, -0.3604500207, -0.4342325558", \
+                        "-0.0911717120, -0.1919252564, -0.2579044633, -0.3541122155, -0.4280547182", \
+                        "-0.0872287032, -0.1870322476, -0.2534495819, -0.3495058043, -0.4239258649");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,12 +16,13 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *     !SCD&!SCE (D toggles), SCD&!SCE (D toggles), !D&SCE (SCD toggles)
      *     D&SCE (SCD toggles), !D&SCD (SCE toggles), D&!SCD (SCE toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -39,9 +40,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 13.0 ps between grid points after refinement).
+     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint worst 10.9 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 12.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/D&!SCD (fall_constraint worst 9.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/hold_rising/D&!SCD (rise_constraint worst 8.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 14.3 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -222,31 +226,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0231436554, 0.0680467144, 0.1069679041, 0.1396390938, 0.1658616514, 0.2495029723, 0.2823189866, 0.3115669617");
                 }
             }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "!SCE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1869140625, -0.2306640625, -0.2806640625, -0.3767578125, -0.5252112564, -0.6423190370", \
-                        "-0.1353515625, -0.1789960938, -0.2296718750, -0.3263359375, -0.4752329401, -0.5928799426", \
-                        "-0.1009765625, -0.1454023438, -0.1954296875, -0.2922265625, -0.4405524554, -0.5576283482", \
-                        "-0.0751953125, -0.1196210938, -0.1702968750, -0.2653984375, -0.4134360651, -0.5310049426", \
-                        "-0.0541015625, -0.0977460938, -0.1485546875, -0.2439453125, -0.3909638074, -0.5079440370", \
-                        "-0.0180843431, -0.0625101244, -0.1124046556, -0.2067249681, -0.3542592409, -0.4705435138", \
-                        "0.0103117028, -0.0341140784, -0.0845786033, -0.1771251594, -0.3238081821, -0.4400224548", \
-                        "0.0340202487, -0.0104055325, -0.0603000638, -0.1530578763, -0.2984153315, -0.4148665367", \
-                        "0.0552256059, 0.0100185746, -0.0396647003, -0.1314931441, -0.2767106316, -0.3930205676");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1145670573, -0.2669108073, -0.4340664195", \
-                        "-0.0497233073, -0.1950358073, -0.3470606797", \
-                        "-0.0181703736, -0.1603578736, -0.3036614450");
-                }
-            }
         }
         pin ("SCD") {
             direction : "input";
@@ -282,30 +261,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0641423980, 0.1070591145, 0.1474856243, 0.1846717042, 0.2184948941, 0.2776457868, 0.3283243349, 0.3727528831, 0.4119531831");
                 }
             }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "SCE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2643880208, -0.3589192708, -0.4030598958, -0.4464192708, -0.6015213116, -0.7257241178", \
-                        "-0.1784505208, -0.2733880208, -0.3177317708, -0.3612942708, -0.5164441433, -0.6411890412", \
-                        "-0.1534505208, -0.2476067708, -0.2923411458, -0.3362942708, -0.4912429315, -0.6157228423", \
-                        "-0.1315755208, -0.2265130208, -0.2716380208, -0.3151692708, -0.4701915923, -0.5953191433", \
-                        "-0.0688523065, -0.1637898065, -0.2079353741, -0.2520809418, -0.4072669320, -0.5327654222", \
-                        "-0.0261546025, -0.1210921025, -0.1654358525, -0.2089671025, -0.3639894239, -0.4898663372");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1550130208, -0.2393880208, -0.3120442708, -0.4251660821, -0.5129849596", \
-                        "-0.1081380208, -0.1915208333, -0.2631848958, -0.3742818346, -0.4603787734", \
-                        "-0.0979817708, -0.1821458333, -0.2530286458, -0.3631633716, -0.4490793474", \
-                        "-0.0901692708, -0.1735520833, -0.2448567708, -0.3544390412, -0.4402330463", \
-                        "-0.0586163372, -0.1419991497, -0.2133038372, -0.3221048576, -0.4055551127");
-                }
-            }
         }
         pin ("SCE") {
             direction : "input";
@@ -339,28 +294,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0955076049, 0.1407605958, 0.1859087177, 0.2251846371, 0.2590506977, 0.3664398573, 0.4100488936, 0.4478790168", \
                         "0.0762706827, 0.1215236736, 0.1650697955, 0.2036657409, 0.2359603399, 0.3400198677, 0.3812474901, 0.4188673630", \
                         "0.0420134836, 0.0872664745, 0.1308125964, 0.1671587183, 0.1990315925, 0.2972996210, 0.3365985293, 0.3710392128");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "!D&SCD";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2005859375, -0.2927734375, -0.3365234375, -0.3787109375, -0.5173110651, -0.6266063457", \
-                        "-0.1146484375, -0.2070468750, -0.2516835938, -0.2931953125, -0.4321621492, -0.5416965880", \
-                        "-0.0888671875, -0.1820468750, -0.2255117188, -0.2674140625, -0.4066540179, -0.5162064732", \
-                        "-0.0669921875, -0.1601718750, -0.2036367188, -0.2458984375, -0.3848014987, -0.4938257334", \
-                        "-0.0034877232, -0.0966674107, -0.1395509407, -0.1808719707, -0.3190604859, -0.4283427511", \
-                        "0.0408043686, -0.0523753189, -0.0958401626, -0.1357581314, -0.2729073661, -0.3828085140");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1322265625, -0.2978515625, -0.4897680166", \
-                        "-0.0673828125, -0.2267578125, -0.4051379145", \
-                        "-0.0366111288, -0.1936423788, -0.3633330676");
                 }
             }
         }

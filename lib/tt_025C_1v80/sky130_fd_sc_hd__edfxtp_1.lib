@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -14,12 +14,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
      *     DE (D toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -197,26 +198,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 when : "DE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1356445313, -0.1809570313, -0.2317382813, -0.3254882813, -0.4707210619, -0.5855807557", \
-                        "-0.1051757813, -0.1509648438, -0.2030039063, -0.2961445313, -0.4409149394, -0.5567790976", \
-                        "-0.0895507813, -0.1353398438, -0.1869257813, -0.2811757813, -0.4258664700, -0.5432134088", \
-                        "-0.0786132813, -0.1251835938, -0.1772226562, -0.2703632812, -0.4154117506, -0.5338977200", \
-                        "-0.0715820313, -0.1181523438, -0.1697382813, -0.2629882813, -0.4087631537, -0.5262695313", \
-                        "-0.0592893017, -0.1060324458, -0.1574630899, -0.2509493782, -0.3956439716, -0.5145573150", \
-                        "-0.0619359853, -0.1086791295, -0.1608734853, -0.2525609853, -0.3974908323, -0.5173728476");
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.1059285584, -0.2897520964, -0.5217558570", \
+                        "-0.0543660584, -0.2418112204, -0.4931144675", \
+                        "-0.0500864665, -0.2375316285, -0.4937213850");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0650065104, -0.1361002604, -0.1583658854, -0.1759440104, -0.2180039594, -0.2375033216", \
-                        "-0.0462565104, -0.1134440104, -0.1329127604, -0.1484752604, -0.1869956686, -0.2044223267", \
-                        "-0.0493815104, -0.1150065104, -0.1337565104, -0.1486002604, -0.1857494951, -0.2026500053", \
-                        "-0.0564765359, -0.1221015359, -0.1400702859, -0.1549140359, -0.1907378561, -0.2078116762", \
-                        "-0.0662501329, -0.1321798204, -0.1495196641, -0.1637345079, -0.1990980283, -0.2159666507", \
-                        "-0.0783674798, -0.1435159173, -0.1612463861, -0.1750706048, -0.2093403752, -0.2264226456", \
-                        "-0.0909312553, -0.1560796928, -0.1738101616, -0.1878062553, -0.2214956686, -0.2378540869");
+                    values("-0.0454457206, -0.1199077360, -0.1395078361, -0.1546622949, -0.1885539917, -0.2000247554", \
+                        "-0.0344794452, -0.0975173094, -0.1170655267, -0.1313137440, -0.1644697331, -0.1765682207", \
+                        "-0.0371081408, -0.0990701561, -0.1165930633, -0.1308219199, -0.1648488852, -0.1783245302", \
+                        "-0.0429154832, -0.1058274986, -0.1232512349, -0.1364964233, -0.1699857380, -0.1847250528", \
+                        "-0.0525113727, -0.1148319890, -0.1319226099, -0.1449526054, -0.1783873843, -0.1938438966", \
+                        "-0.0630572621, -0.1253778785, -0.1425098448, -0.1555668111, -0.1885575130, -0.2040311953", \
+                        "-0.0755225768, -0.1378431931, -0.1545321110, -0.1678753187, -0.2004623910, -0.2155582311");
                 }
             }
         }
@@ -236,9 +233,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1285151682, -0.2993162725, -0.5359985520", \
-                        "-0.0688642936, -0.2422379801, -0.4870435586", \
-                        "-0.0613876565, -0.2357113430, -0.4808095823");
+                    values("-0.1285654797, -0.2993589079, -0.5360840621", \
+                        "-0.0688464065, -0.2422198405, -0.4870231268", \
+                        "-0.0613426379, -0.2356660718, -0.4807591625");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
@@ -284,10 +281,10 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.0909548083, -0.1884195970, -0.2472048083, -0.4153011093", \
-                        "-0.0784548083, -0.1687195970, -0.2276383568, -0.3955445781", \
-                        "-0.0928747062, -0.1835414805, -0.2417628328, -0.4095703290", \
-                        "-0.1154446042, -0.2061113784, -0.2646281527, -0.4315843741");
+                    values("-0.0909811340, -0.1884504064, -0.2472311340, -0.4153274350", \
+                        "-0.0784811340, -0.1687504064, -0.2276399984, -0.3954958443", \
+                        "-0.0929010319, -0.1835554642, -0.2417618557, -0.4096468444", \
+                        "-0.1154709299, -0.2061253621, -0.2646297944, -0.4315356402");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");

@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,12 +16,13 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *     !SCD&!SCE (D toggles), SCD&!SCE (D toggles), !D&SCE (SCD toggles)
      *     D&SCE (SCD toggles), !D&SCD (SCE toggles), D&!SCD (SCE toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -39,9 +40,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 8.5 ps between grid points after refinement).
+     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 8.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/D&!SCD (rise_constraint worst 8.0 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -258,24 +258,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1641276042, -0.2563151042, -0.3391276042, -0.4729764562, -0.5829892113", \
-                        "-0.1219401042, -0.2141119792, -0.2976901042, -0.4338827062, -0.5466378082", \
-                        "-0.1125651042, -0.2055182292, -0.2890963542, -0.4268458759, -0.5403766475", \
-                        "-0.1063151042, -0.1992682292, -0.2828776042, -0.4214777317, -0.5361779868", \
-                        "-0.1000491603, -0.1937835353, -0.2781741603, -0.4183686756, -0.5354445685");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1050291812, -0.2710871812, -0.3914841200, -0.4888152774", \
+                        "-0.0736187841, -0.2463063047, -0.3763700854, -0.4825058205", \
+                        "-0.0616077889, -0.2353158140, -0.3676188568, -0.4782620689", \
+                        "-0.0614427025, -0.2361007276, -0.3712546087, -0.4850828276");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0775390625, -0.1423828125, -0.1646484375, -0.1830078125, -0.2337252870, -0.2615314094", \
-                        "-0.0548828125, -0.1181640625, -0.1400000000, -0.1571484375, -0.2037045599, -0.2299481824", \
-                        "-0.0556640625, -0.1181640625, -0.1400390625, -0.1564453125, -0.2030970982, -0.2285275829", \
-                        "-0.0611487564, -0.1244300064, -0.1451331314, -0.1627112564, -0.2079261798, -0.2336098533", \
-                        "-0.0700613839, -0.1327488839, -0.1539363839, -0.1712176339, -0.2159720982, -0.2415141901", \
-                        "-0.0805365115, -0.1432240115, -0.1644115115, -0.1816927615, -0.2265344388, -0.2518448661", \
-                        "-0.0930524554, -0.1557399554, -0.1769274554, -0.1938337054, -0.2386200574, -0.2635722258");
+                    index_1("0.0100000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0438452257, -0.1197952257, -0.1613823600, -0.2062966843, -0.2272040628", \
+                        "-0.0491452257, -0.1096875313, -0.1479323600, -0.1934537277, -0.2169816300", \
+                        "-0.0571493073, -0.1192557831, -0.1554625497, -0.2004381583, -0.2241878780", \
+                        "-0.0680033890, -0.1298730901, -0.1667427912, -0.2097870792, -0.2342958517", \
+                        "-0.0798074706, -0.1416771717, -0.1785468728, -0.2218921465, -0.2455374203", \
+                        "-0.0924711951, -0.1543408962, -0.1920395795, -0.2353823716, -0.2586903638");
                 }
             }
         }
@@ -288,6 +286,29 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.0704730001, -0.1704730001, -0.2295876903, -0.3971115478", \
+                        "-0.0626510105, -0.1551250952, -0.2132861103, -0.3809780086", \
+                        "-0.0663980001, -0.1568900792, -0.2161376903, -0.3842288948", \
+                        "-0.0847797909, -0.1753852116, -0.2333332292, -0.4011057502", \
+                        "-0.1090316735, -0.1996370942, -0.2581734826, -0.4256570214");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    values("-0.1137257808, -0.1518627158, -0.1574693467, -0.1602790185, -0.1465366250", \
+                        "-0.0761230594, -0.1133099945, -0.1187451185, -0.1216658794, -0.1077437058", \
+                        "-0.0606007808, -0.0980690542, -0.1026025402, -0.1058566469, -0.0921085486", \
+                        "-0.0506718502, -0.0885623851, -0.0933891255, -0.0967496455, -0.0831870116", \
+                        "-0.0552681233, -0.0924871296, -0.0975533117, -0.1005239894, -0.0867355798");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -320,20 +341,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1282389323, -0.2954264323, -0.5202191619", \
-                        "-0.0641764323, -0.2329264323, -0.4632516874", \
-                        "-0.0545303864, -0.2232803864, -0.4543868915");
+                    values("-0.0837712039, -0.2412721616, -0.4399597407", \
+                        "-0.0272216001, -0.1900441910, -0.4119025083", \
+                        "-0.0200617785, -0.1859302366, -0.4100933015");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0650065104, -0.1368815104, -0.1595377604, -0.1775065104, -0.2211608472, -0.2422545972", \
-                        "-0.0423502604, -0.1095377604, -0.1299596354, -0.1456940104, -0.1856971992, -0.2046066380", \
-                        "-0.0431315104, -0.1095377604, -0.1286783854, -0.1439127604, -0.1818751329, -0.2003700308", \
-                        "-0.0493974543, -0.1150224543, -0.1337724543, -0.1478349543, -0.1859556494, -0.2037638446", \
-                        "-0.0583100818, -0.1226303943, -0.1415093006, -0.1564819568, -0.1933760895, -0.2110578497", \
-                        "-0.0687852094, -0.1338867719, -0.1523750531, -0.1661758344, -0.2027662362, -0.2198253880", \
-                        "-0.0813011533, -0.1456214658, -0.1637191220, -0.1781761533, -0.2137469441, -0.2313489849");
+                    values("-0.0419520743, -0.1143319955, -0.1333868592, -0.1478558572, -0.1783752675, -0.1889860264", \
+                        "-0.0329082153, -0.0954451438, -0.1130797605, -0.1271401536, -0.1585795129, -0.1718206558", \
+                        "-0.0367172294, -0.0983888354, -0.1144646455, -0.1277423540, -0.1594232330, -0.1724362620", \
+                        "-0.0446173554, -0.1062889614, -0.1219724678, -0.1348174156, -0.1664390292, -0.1793106428", \
+                        "-0.0547689471, -0.1161654361, -0.1326568056, -0.1449630434, -0.1751417917, -0.1886144572", \
+                        "-0.0660166335, -0.1274131226, -0.1434102875, -0.1562824524, -0.1868115224, -0.1997144350", \
+                        "-0.0791588724, -0.1405553614, -0.1570164139, -0.1692432885, -0.1987865475, -0.2124253006");
                 }
             }
         }

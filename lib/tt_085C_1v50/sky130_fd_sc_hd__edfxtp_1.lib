@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -14,12 +14,13 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
      *     DE (D toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -37,6 +38,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 13.0 ps between grid points after refinement).
      * Left out: DE/CLK/setup_rising/D&!Q (fall_constraint worst 8.0 ps between grid points after refinement).
      * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
      */
@@ -217,35 +219,6 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                         "0.0147612011, 0.1650012326, 0.3174806917");
                 }
             }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "DE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2034342448, -0.2487467448, -0.3003092448, -0.4042154948, -0.5756440662, -0.7116293979", \
-                        "-0.1542154948, -0.1998834635, -0.2518014323, -0.3564186198, -0.5281702142, -0.6639843086", \
-                        "-0.1229654948, -0.1686334635, -0.2208248698, -0.3249342448, -0.4959961070, -0.6319017193", \
-                        "-0.0979654948, -0.1444147135, -0.1963326823, -0.3009498698, -0.4708814706, -0.6072193213", \
-                        "-0.0776529948, -0.1241022135, -0.1755123698, -0.2799967448, -0.4502614132, -0.5866931734", \
-                        "-0.0440114132, -0.0896793819, -0.1423786007, -0.2454332882, -0.4161259162, -0.5516622943", \
-                        "-0.0164285050, -0.0628777237, -0.1156250930, -0.2179466810, -0.3877037484, -0.5238670658", \
-                        "0.0056856532, -0.0415448156, -0.0934627843, -0.1957362218, -0.3651369175, -0.5009438632", \
-                        "0.0243559338, -0.0228745350, -0.0748406542, -0.1772065662, -0.3454915907, -0.4815273570");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0974772135, -0.1443522135, -0.1888834635, -0.2263834635, -0.2584147135, -0.3571232595, -0.4282648411", \
-                        "-0.0545084635, -0.1017115885, -0.1450084635, -0.1802272135, -0.2099772135, -0.3032807850, -0.3715843564", \
-                        "-0.0373209635, -0.0845240885, -0.1271647135, -0.1612115885, -0.1904459635, -0.2808636931, -0.3482584635", \
-                        "-0.0260326982, -0.0732358232, -0.1157514482, -0.1496733232, -0.1773451982, -0.2666991523, -0.3333968564", \
-                        "-0.0189057850, -0.0661089100, -0.1078745350, -0.1410464100, -0.1694995350, -0.2575097391, -0.3225926472", \
-                        "-0.0133413717, -0.0605444967, -0.1022788717, -0.1362007467, -0.1638726217, -0.2508145860, -0.3158815503", \
-                        "-0.0098656064, -0.0570687314, -0.0988343564, -0.1320062314, -0.1598656064, -0.2470148411, -0.3113005554");
-                }
-            }
         }
         pin ("DE") {
             direction : "input";
@@ -263,12 +236,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1832164012, -0.2841664012, -0.3780697199, -0.5362741937, -0.6638631166", \
-                        "-0.1401039548, -0.2420039548, -0.3360245219, -0.4947594091, -0.6225421864", \
-                        "-0.1130167804, -0.2122257576, -0.3064924319, -0.4657041864, -0.5948123679", \
-                        "-0.0901476162, -0.1893565934, -0.2834218271, -0.4432791645, -0.5721286462", \
-                        "-0.0707164012, -0.1699253785, -0.2632337303, -0.4233739990, -0.5528166759", \
-                        "0.0261467356, -0.0753285356, -0.1676745934, -0.3252090007, -0.4553342942");
+                    values("-0.1831597597, -0.2841097597, -0.3780057548, -0.5362020614, -0.6637874357", \
+                        "-0.1401265640, -0.2420265640, -0.3360627685, -0.4947940313, -0.6225253000", \
+                        "-0.1130288708, -0.2127429692, -0.3066622626, -0.4657382057, -0.5949206721", \
+                        "-0.0901570470, -0.1889211455, -0.2834364293, -0.4432757389, -0.5721372268", \
+                        "-0.0706597597, -0.1694238582, -0.2632803686, -0.4235694340, -0.5526718478", \
+                        "0.0261794572, -0.0752929766, -0.1677451517, -0.3251439805, -0.4552969103");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -285,14 +258,14 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1138948937, -0.2441093048, -0.3171874231, -0.4231681689, -0.5065093087", \
-                        "-0.0870900302, -0.2014409203, -0.2747440182, -0.3805921772, -0.4627443362", \
-                        "-0.0829595422, -0.1901104323, -0.2632671643, -0.3691538326, -0.4514860383", \
-                        "-0.0773448937, -0.1815527480, -0.2546974398, -0.3602223209, -0.4432434113", \
-                        "-0.0653621401, -0.1705199943, -0.2407248700, -0.3466865255, -0.4290761886", \
-                        "-0.0560852151, -0.1610946846, -0.2315845135, -0.3369913071, -0.4202481007", \
-                        "-0.0492307036, -0.1542401732, -0.2250122621, -0.3303902933, -0.4129062443", \
-                        "-0.0452314499, -0.1502409194, -0.2204730259, -0.3253538553, -0.4082006914");
+                    values("-0.1151620773, -0.2448694922, -0.3178746056, -0.4236617030, -0.5065736430", \
+                        "-0.0871217916, -0.2012814556, -0.2747582072, -0.3800107614, -0.4631133157", \
+                        "-0.0829578449, -0.1899175088, -0.2636429775, -0.3692082325, -0.4515735860", \
+                        "-0.0767120773, -0.1816047308, -0.2544246056, -0.3604201862, -0.4430532349", \
+                        "-0.0649156127, -0.1698082663, -0.2407166690, -0.3467005119, -0.4291038150", \
+                        "-0.0554677622, -0.1611575947, -0.2316171342, -0.3369621127, -0.4201570913", \
+                        "-0.0492335465, -0.1539733789, -0.2253574506, -0.3304225070, -0.4129320531", \
+                        "-0.0451176895, -0.1501397088, -0.2203362299, -0.3260944362, -0.4082250879");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");

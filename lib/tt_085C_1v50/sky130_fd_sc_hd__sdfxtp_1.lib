@@ -2,7 +2,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T07:50:32Z-70e4fb631ded-8cores.
+     * Run 2026-12-21T08:36:32Z-c82fbb21d448-6cores.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,12 +16,13 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *     !SCD&!SCE (D toggles), SCD&!SCE (D toggles), !D&SCE (SCD toggles)
      *     D&SCE (SCD toggles), !D&SCD (SCE toggles), D&!SCD (SCE toggles).
      * Setup and hold (setup_rising, hold_rising), per data edge, the side pins at the when's levels,
-     *   Q0 the when's Q, else the value the old levels store. The sampled value is what the new
-     *   levels (setup) or the old levels (hold) store with IQ = Q0. When it differs from Q0, Q must
-     *   take it with CLK->Q at most 1.10x the reference, not back through 50%, within 10% of the rail
-     *   at the end; when it equals Q0, Q stays with no excursion above 10% of the swing. Reference:
-     *   the pin's edge 2 ns beyond the ramps before CLK, else the arc's other edge so, else either
-     *   edge as far after CLK, the first that changes Q; that edge ramps at the slew below.
+     *   Q0 the when's Q, else what the old levels (setup) or the new levels (hold) store. The
+     *   sampled value is what the new levels (setup) or the old levels (hold) store with IQ = Q0.
+     *   When it differs from Q0, Q must take it with CLK->Q at most 1.10x the reference, not back
+     *   through 50%, within 10% of the rail at the end; when it equals Q0, Q stays with
+     *   no excursion above 10% of the swing. Reference: the pin's edge 2 ns beyond the ramps
+     *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
+     *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
      *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
@@ -39,11 +40,10 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 11.1 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/D&!SCD (fall_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/!D&SCD (fall_constraint worst 9.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/hold_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 12.0 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -225,6 +225,32 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                         "-0.0100265779, 0.0726670005, 0.1270581667, 0.2044405591, 0.2347139522, 0.2608979515");
                 }
             }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0986012977, -0.1452132584, -0.1965943106, -0.2870326584, -0.4184757151, -0.5168710885", \
+                        "-0.0632821154, -0.1085677147, -0.1619193141, -0.2550184880, -0.3970987273, -0.5050571076", \
+                        "-0.0388277176, -0.0841133170, -0.1362475331, -0.2311622744, -0.3769976270, -0.4905183158", \
+                        "-0.0015677977, -0.0468533970, -0.0989876132, -0.1937883786, -0.3413868681, -0.4575313747", \
+                        "0.0533910156, 0.0061641053, -0.0452182297, -0.1400689107, -0.2876747291, -0.4073792458", \
+                        "0.0911562792, 0.0429793689, -0.0094170244, -0.1038697454, -0.2506716624, -0.3701945487");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0367758289, -0.1377258289, -0.1716832043, -0.1992773941, -0.2736025875, -0.3216784460", \
+                        "-0.0177206270, -0.0963479639, -0.1297562488, -0.1563901447, -0.2329920443, -0.2845939439", \
+                        "-0.0044895565, -0.0850106581, -0.1111828583, -0.1375626632, -0.2132128776, -0.2655994328", \
+                        "0.0064042218, -0.0754208798, -0.1038334306, -0.1268974399, -0.2008144014, -0.2532893630", \
+                        "0.0138556011, -0.0683675977, -0.0964601050, -0.1195631899, -0.1917859088, -0.2447323198", \
+                        "0.0187843285, -0.0625699984, -0.0907471619, -0.1144978991, -0.1864077718, -0.2386985896", \
+                        "0.0218599009, -0.0597888089, -0.0871631638, -0.1112132059, -0.1825414641, -0.2343223715");
+                }
+            }
         }
         pin ("SCD") {
             direction : "input";
@@ -265,22 +291,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2535644531, -0.3535644531, -0.4012207031, -0.4480957031, -0.6152034837, -0.7513482541", \
-                        "-0.2020019531, -0.3027832031, -0.3500371094, -0.3972910156, -0.5643828524, -0.7010059391", \
-                        "-0.1707519531, -0.2718300781, -0.3192441406, -0.3666582031, -0.5336224888, -0.6701180246", \
-                        "-0.1473144531, -0.2483925781, -0.2958066406, -0.3432207031, -0.5103522401, -0.6477962771", \
-                        "-0.1277832031, -0.2288613281, -0.2762753906, -0.3238769531, -0.4916065450, -0.6287557797", \
-                        "-0.0691575654, -0.1702356904, -0.2175131138, -0.2647905373, -0.4335408627, -0.5718224381", \
-                        "-0.0304617746, -0.1315398996, -0.1789539621, -0.2257742746, -0.3942213409, -0.5321837133");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1314440262, -0.3226806348, -0.4626053816, -0.5733985294", \
+                        "-0.0859959995, -0.2781826081, -0.4304116286, -0.5529888677", \
+                        "-0.0537247238, -0.2459113324, -0.4023817903, -0.5294904709", \
+                        "-0.0068496888, -0.1990362974, -0.3577244928, -0.4885752493", \
+                        "0.0263280973, -0.1668085113, -0.3251928954, -0.4566876567");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1168457031, -0.2715332031, -0.4614407286", \
-                        "-0.0504394531, -0.2027832031, -0.3840013154", \
-                        "-0.0164789939, -0.1680414939, -0.3476652184");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0204652385, -0.1504259839, -0.2315978499, -0.3423630830, -0.3831645462, -0.4181220428", \
+                        "-0.0324877699, -0.1066876723, -0.1891775344, -0.2989129672, -0.3402735993, -0.3758965135", \
+                        "-0.0304847615, -0.1046846639, -0.1713283632, -0.2822123211, -0.3228971695, -0.3587642849", \
+                        "-0.0226850475, -0.1051725098, -0.1639639721, -0.2708374251, -0.3117741516, -0.3475298393", \
+                        "-0.0161559829, -0.0986434452, -0.1638669317, -0.2628850395, -0.3034808898, -0.3394077613", \
+                        "-0.0109309183, -0.0945045659, -0.1599413404, -0.2575477524, -0.2988188296, -0.3350399691", \
+                        "-0.0083082859, -0.0911036993, -0.1576870629, -0.2565644151, -0.2953548964, -0.3317604471");
                 }
             }
         }

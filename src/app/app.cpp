@@ -514,11 +514,13 @@ int cmd_replay(const std::string& db_path, const std::string& key, const CharArg
   return r.converged ? 0 : 1;
 }
 
-// written timing groups against the kit's cells; every listed cell written or left out
+// written timing groups against the kit's cells; every listed cell written or left out: the cells
+// given, else config/cells.toml's list `cells`
 int cmd_structure(const std::vector<std::string>& libs, const std::string& pending_path,
-                  const std::string& config_dir, const std::string& cells_root) {
+                  const std::string& config_dir, const std::string& cells_root,
+                  const std::vector<std::string>& given_cells) {
   auto ccfg = config::read_corner_config(config_dir + "/corners.toml");
-  auto cells = config::read_cell_list(config_dir + "/cells.toml");
+  auto cells = given_cells.empty() ? config::read_cell_list(config_dir + "/cells.toml") : given_cells;
   auto pending = report::pending_keys(pending_path);
   if (libs.empty()) throw std::runtime_error("decor structure: no library given");
   int failures = 0;
@@ -633,6 +635,10 @@ int main(int argc, char** argv) {
   structure->add_option("--pending", st_pending);
   structure->add_option("--config-dir", ca.config_dir);
   structure->add_option("--cells-root", st_cells);
+  std::vector<std::string> st_cell_list;
+  structure->add_option("--cell", st_cell_list,
+                        "a cell every library must hold or leave out (repeatable); default: config/cells.toml's "
+                        "list cells");
 
   VerifyArgs va;
   auto* verify = app.add_subcommand("verify", "written libraries against fresh ngspice runs between grid points");
@@ -664,7 +670,7 @@ int main(int argc, char** argv) {
     if (*accuracy) return cmd_accuracy(acc_inputs, acc_md, acc_png);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
-    if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells);
+    if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells, st_cell_list);
     if (*merge) {
       resultdb::merge(merge_inputs, merge_out);
       return 0;

@@ -29,9 +29,11 @@
 //
 // Setup and hold (setup_rising, hold_rising against CLK, 3x3: index_1 the CLK slew, index_2 the
 // constrained pin's), per data edge (rise_constraint: the pin rises; fall_constraint: it falls),
-// by bisection to 1 ps. Side levels from the arc's `when`. Q0: the when's output literal if it
-// names one, else the value the old levels store. Old levels: side + pin at its old level; new:
-// side + pin at its new level. The sampled value: setup next_state(new, IQ = Q0), hold
+// to a 1 ps bracket. Side levels from the arc's `when`. Old levels: side + pin at its old level;
+// new: side + pin at its new level. Q0: the when's output literal if it names one, else for a
+// setup the value the old levels store and for a hold the value the new ones store, so that Q
+// must take the sampled value in both (a hold from the old value would only have to stay, which
+// holds some ps longer; signoff's check of a flop's hold starts from the new value too). The sampled value: setup next_state(new, IQ = Q0), hold
 // next_state(old, IQ = Q0). An arc whose pin does not decide the next state under its levels
 // (next_state(old) == next_state(new) with IQ = Q0) is refused. The pass rule per data edge:
 //   sampled != Q0 (pushout): Q takes the sampled value with CLK 50% -> Q 50% at most 1.10x the
@@ -40,11 +42,12 @@
 // So DE of edfxtp_1 under D&!Q (Q0 = 0, D = 1) falling just after CLK samples DE = 1, D = 1: Q must
 // rise within the pushout; a DE that falls too early leaves Q at 0, and that fails.
 // Offsets: setup x = the pin's 50% before CLK's 50% (x > 0: before); hold y = after (y > 0:
-// after); both pass at the larger offset. The reference: one run with the pin's edge far before
-// CLK (rt(s_rel)/2 + rt(aux)/2 + 2 ns; the pin ramps at the auxiliary slew there, so one reference
-// serves every constrained slew) if that changes Q; else the same far point of the arc's other
-// data edge; else the pin's edge far after CLK (that edge, then the other), each if it changes Q;
-// none changing Q is an error. The reference gives CLK->Q and Q's slew; its step
+// after); both pass at the larger offset. The reference: one run with the pin's edge far from
+// CLK on the check's own side (before it for a setup, after it for a hold; rt(s_rel)/2 +
+// rt(aux)/2 + 2 ns away; the pin ramps at the auxiliary slew there, so one reference serves every
+// constrained slew) if that changes Q; else the same far point of the arc's other data edge; else
+// the far points on the other side (that edge, then the other), each if it changes Q; none
+// changing Q is an error. The reference gives CLK->Q and Q's slew; its step
 // starts from the input edges and is made finer until it is at most a fifth of Q's slew.
 //
 // min_pulse_width of CLK (rise_constraint: the high pulse, fall_constraint: the low pulse), 1-D
@@ -261,10 +264,15 @@ FlopCase flop_case(const FlopLogic& f, const config::ArcDecl& a, Edge e, bool ho
   if (s.q) {
     k.q0 = *s.q;
   } else {
-    const int q_a = stored_value(f, k.old_levels, 0), q_b = stored_value(f, k.old_levels, 1);
+    // Q starts at the value that the levels the check does not sample store: a setup starts from
+    // what the old levels store, a hold from what the new ones store, so that Q must take the
+    // sampled value in both (a hold that started at the old value would only have to stay, which
+    // holds up to some ps longer)
+    const auto& start = hold ? k.new_levels : k.old_levels;
+    const int q_a = stored_value(f, start, 0), q_b = stored_value(f, start, 1);
     if (q_a != q_b)
-      throw std::runtime_error(fmt::format("{}: the old levels {} do not fix the stored value: the when must name {}",
-                                           arc_label(a), text_of(k.old_levels, f), a.output));
+      throw std::runtime_error(fmt::format("{}: the {} levels {} do not fix the stored value: the when must name {}",
+                                           arc_label(a), hold ? "new" : "old", text_of(start, f), a.output));
     k.q0 = q_a;
   }
   const int n_old = stored_value(f, k.old_levels, k.q0), n_new = stored_value(f, k.new_levels, k.q0);
@@ -498,7 +506,9 @@ Reference flop_reference(const Ctx& c, const FlopLogic& f, const config::ArcDecl
   const double s_con = c.aux;
   const double far = rt(c, s_rel) / 2 + rt(c, s_con) / 2 + 2.0 * kNs;
   const Edge other = measure::opposite(e);
-  const std::vector<std::pair<Edge, bool>> candidates = {{e, false}, {other, false}, {e, true}, {other, true}};
+  // a hold's reference from the hold side, so that Q moves the way the check watches it
+  const bool side = a.bench == "flop_hold";
+  const std::vector<std::pair<Edge, bool>> candidates = {{e, side}, {other, side}, {e, !side}, {other, !side}};
   for (const auto& [edge, hold] : candidates) {
     const FlopCase k = flop_case(f, a, edge, hold);
     if (k.sampled == k.q0) continue;

@@ -96,9 +96,10 @@ TEST(HandFlopSetup, DRiseAgainstClockRise) {
   EXPECT_NE(half, "") << "D " << factor_two(s) / kPs << " ps before CLK was stored in time";
 }
 
-// hold_rising fall_constraint H: D falling H + 3 ps after CLK's rise (before it when negative)
-// leaves Q high with no dip below 90% of 1.8 V to the end; H - 3 ps and 2H (H negative) do not.
-TEST(HandFlopHold, DFallKeepsQ) {
+// hold_rising fall_constraint H, from a stored 0 (what the new level of D stores): D falling H +
+// 3 ps after CLK's rise (before it when negative) lets Q rise to the 1 that D held, within 1.10x
+// the CLK->Q with D falling 2 ns after CLK, high to the end; H - 3 ps and 2H (H negative) do not.
+TEST(HandFlopHold, DFallStoresTheOldOne) {
   POINTS_OR_FAIL(pts);
   const double h = pts.at(kHold, "fall_constraint") * kNs;
   const double hr = pts.at(kHold, "rise_constraint") * kNs;
@@ -112,13 +113,16 @@ TEST(HandFlopHold, DFallKeepsQ) {
   EXPECT_NEAR(m.at("tp") - m.at("tk"), h + kOffset, 0.05 * kPs);
   EXPECT_NEAR(m.at("tf") - m.at("tk"), h - kOffset, 0.05 * kPs);
   EXPECT_NEAR(m.at("tt") - m.at("tk"), factor_two(h), 0.05 * kPs);
-  for (const char* k : {"z_p", "z_f", "z_t"}) EXPECT_GE(m.at(k), (1 - kGlitch) * kVdd) << k;
-  const double limit = (1 - kGlitch) * kVdd;
-  std::cout << "lowest Q: H+3 ps " << m.at("m_p") << " V, H-3 ps " << m.at("m_f") << " V, factor 2 " << m.at("m_t")
-            << " V (limit " << limit << " V)\n";
-  EXPECT_GE(m.at("m_p"), limit);
-  EXPECT_LT(m.at("m_f"), limit);
-  EXPECT_LT(m.at("m_t"), limit);
+  EXPECT_LE(m.at("z_r"), kGlitch * kVdd);
+  const double d_ref = m.at("d_r");
+  const std::string pass = takes_one(m, "p", d_ref), fail = takes_one(m, "f", d_ref), twice = takes_one(m, "t", d_ref);
+  std::cout << "reference CLK->Q " << d_ref / kPs << " ps; H+3 ps: " << delay_text(m, "p", d_ref) << ", "
+            << (pass.empty() ? "stored" : pass) << "; H-3 ps: " << delay_text(m, "f", d_ref) << ", "
+            << (fail.empty() ? "stored" : fail) << "; factor 2: " << delay_text(m, "t", d_ref) << ", "
+            << (twice.empty() ? "stored" : twice) << "\n";
+  EXPECT_EQ(pass, "") << "D falling " << (h + kOffset) / kPs << " ps after CLK";
+  EXPECT_NE(fail, "") << "D falling " << (h - kOffset) / kPs << " ps after CLK still let Q rise in time";
+  EXPECT_NE(twice, "") << "D falling " << factor_two(h) / kPs << " ps after CLK still let Q rise in time";
 }
 
 // CLK->Q at CLK slew 0.1224740 ns and load 0.0034410100 pF, the slowest of the six side states:

@@ -123,22 +123,23 @@ using R = bench::FlopRule;
 // every constraint arc of both cells, both data edges
 const std::vector<Expect> kScanCases = {
     {"flop_setup", "D", "!SCE", Edge::Rise, 0, 1, R::Pushout}, {"flop_setup", "D", "!SCE", Edge::Fall, 1, 0, R::Pushout},
-    {"flop_hold", "D", "!SCE", Edge::Rise, 0, 0, R::Still},    {"flop_hold", "D", "!SCE", Edge::Fall, 1, 1, R::Still},
+    // a hold starts from what the new levels store: Q must take the old value
+    {"flop_hold", "D", "!SCE", Edge::Rise, 1, 0, R::Pushout},  {"flop_hold", "D", "!SCE", Edge::Fall, 0, 1, R::Pushout},
     {"flop_setup", "SCD", "SCE", Edge::Rise, 0, 1, R::Pushout}, {"flop_setup", "SCD", "SCE", Edge::Fall, 1, 0, R::Pushout},
-    {"flop_hold", "SCD", "SCE", Edge::Rise, 0, 0, R::Still},    {"flop_hold", "SCD", "SCE", Edge::Fall, 1, 1, R::Still},
+    {"flop_hold", "SCD", "SCE", Edge::Rise, 1, 0, R::Pushout},  {"flop_hold", "SCD", "SCE", Edge::Fall, 0, 1, R::Pushout},
     // SCE with D high, SCD low: rising SCE selects SCD = 0
     {"flop_setup", "SCE", "D&!SCD", Edge::Rise, 1, 0, R::Pushout},
     {"flop_setup", "SCE", "D&!SCD", Edge::Fall, 0, 1, R::Pushout},
-    {"flop_hold", "SCE", "D&!SCD", Edge::Rise, 1, 1, R::Still},
-    {"flop_hold", "SCE", "D&!SCD", Edge::Fall, 0, 0, R::Still},
+    {"flop_hold", "SCE", "D&!SCD", Edge::Rise, 0, 1, R::Pushout},
+    {"flop_hold", "SCE", "D&!SCD", Edge::Fall, 1, 0, R::Pushout},
     {"flop_setup", "SCE", "!D&SCD", Edge::Rise, 0, 1, R::Pushout},
     {"flop_setup", "SCE", "!D&SCD", Edge::Fall, 1, 0, R::Pushout},
-    {"flop_hold", "SCE", "!D&SCD", Edge::Rise, 0, 0, R::Still},
-    {"flop_hold", "SCE", "!D&SCD", Edge::Fall, 1, 1, R::Still},
+    {"flop_hold", "SCE", "!D&SCD", Edge::Rise, 1, 0, R::Pushout},
+    {"flop_hold", "SCE", "!D&SCD", Edge::Fall, 0, 1, R::Pushout},
 };
 const std::vector<Expect> kEnableCases = {
     {"flop_setup", "D", "DE", Edge::Rise, 0, 1, R::Pushout}, {"flop_setup", "D", "DE", Edge::Fall, 1, 0, R::Pushout},
-    {"flop_hold", "D", "DE", Edge::Rise, 0, 0, R::Still},    {"flop_hold", "D", "DE", Edge::Fall, 1, 1, R::Still},
+    {"flop_hold", "D", "DE", Edge::Rise, 1, 0, R::Pushout},  {"flop_hold", "D", "DE", Edge::Fall, 0, 1, R::Pushout},
     // Q0 from the when's Q; DE falling just after CLK samples DE = 1: Q must change
     {"flop_setup", "DE", "D&!Q", Edge::Rise, 0, 1, R::Pushout},
     {"flop_setup", "DE", "D&!Q", Edge::Fall, 0, 0, R::Still},

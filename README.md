@@ -147,9 +147,11 @@ edge: every point starts with CLK low and an init edge that stores the start val
 every side state in which one input decides the next state (sdfxtp_1: D with SCE low, SCD with SCE
 high, SCE with D unlike SCD; edfxtp_1: D with DE high), each entry the slowest; setup and hold per
 `when` (D with `!SCE`, SCD with `SCE`, SCE with `D&!SCD` and `!D&SCD`; D with `DE`, DE with `D&!Q`
-and `!D&Q`) and per data edge: where the sampled value differs from Q0, Q must take it within
-1.10x the reference CLK->Q (so DE falling just after CLK with D unlike Q must still let Q change),
-else Q must stay still with no glitch above 10% of the swing; CLK min_pulse_width high and low. The
+and `!D&Q`) and per data edge; Q0 is the when's Q, else what the levels the check does not sample
+store (a setup starts from what the old levels store, a hold from what the new ones store): where
+the sampled value differs from Q0, Q must take it within 1.10x the reference CLK->Q (so DE falling
+just after CLK with D unlike Q must still let Q change), else Q must stay still with no glitch
+above 10% of the swing; CLK min_pulse_width high and low. The
 Liberty header comment states the criteria of each file.
 
 OpenSTA reads a written clock gate as one: `sta/clock_gating.tcl` (run by the test

@@ -78,7 +78,7 @@ cell:
 # Every written corner's timing groups against the kit's cells; fails on a group that is missing
 # and not listed in signoff/pending.
 structure:
-	$(DECOR) structure $(foreach cell,$(CELLS),--cell $(cell)) $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib) $(foreach cell,$(CELLS),--cell=$(cell))
 
 # Every written library against ngspice runs between its grid points, one process a (cell,
 # corner); fails on a missed gate or an arc left out that signoff/pending does not list. A point

@@ -636,9 +636,10 @@ int main(int argc, char** argv) {
   structure->add_option("--config-dir", ca.config_dir);
   structure->add_option("--cells-root", st_cells);
   std::vector<std::string> st_cell_list;
+  // a vector option takes the words after it too: give the cells after the libraries
   structure->add_option("--cell", st_cell_list,
-                        "a cell every library must hold or leave out (repeatable); default: config/cells.toml's "
-                        "list cells");
+                        "--cell=NAME: a cell every library must hold or leave out (repeatable); default: "
+                        "config/cells.toml's list cells");
 
   VerifyArgs va;
   auto* verify = app.add_subcommand("verify", "written libraries against fresh ngspice runs between grid points");

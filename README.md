@@ -17,8 +17,9 @@ its reason, in `signoff/pending`.
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
 sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
-    make          # the main job: the library at every corner, in build/lib/<corner>.lib (about an
-                  # hour of simulation on 2 cores; `make SET=ci` builds CI's set alone)
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib (150 to 170
+                  # simulator-minutes in all; make run 2026-12-21T07:50:32Z took 32 minutes with 7
+                  # workers on 8 cores; `make SET=ci` builds CI's set alone)
     make test     # builds and passes the GoogleTest suite (ctest)
 
 Each installs the Debian packages it needs first (`tools/install-deps.sh`, apt-get as root).
@@ -83,7 +84,7 @@ CI runs `.ci/run`: installs, `make test`, `make SET=ci` afresh (CI's set: the la
 clock gates), `make structure`, `make verify SET=ci`, `make accuracy`, `signoff run
 signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a
 FAIL or ERROR verdict or when a pending row names an accuracy check. The flip-flops are not in CI's
-set: with them the library alone takes about an hour on 2 cores (`reports/benchmark.md`), past
+set: with them the library alone would take over an hour on 2 cores (`reports/benchmark.md`), past
 what `.ci/run` may take. The whole library is signed off after `make` and `make verify` by
 
     signoff run signoff/decor-release.toml   # all five cells, the three planted faults, every sample

@@ -5,6 +5,7 @@
 #   make SET=ci     the same for CI's set, the list `ci` (what .ci/run characterises)
 #   make test       build and run the GoogleTest suite
 #   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
+#   make arcs       the list's arcs of cells outside it, each (cell, corner) a partial cell
 # Workers run under make -j N, N = min(cores, memory / peak worker RSS); one ngspice thread each.
 
 BUILD   ?= build
@@ -20,10 +21,18 @@ CELLS   := $(shell sed -n 's/^$(SET) = \[\(.*\)\]/\1/p' config/cells.toml | tr -
 ifeq ($(strip $(CELLS)),)
 $(error config/cells.toml holds no list "$(SET)")
 endif
+# SET_arcs: groups of cells outside the list, CELL/CORNER/PIN/RELATED/TYPE[/WHEN], characterised
+# alone (decor char --arc) into build/arcs/<corner>/<cell>.partial.lib
+ARCS    := $(shell sed -n 's/^$(SET)_arcs = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
+arc_cell   = $(word 1,$(subst /, ,$(1)))
+arc_corner = $(word 2,$(subst /, ,$(1)))
+# (cell, corner) pairs as CELL/CORNER, and the arc options of one pair
+ARC_PAIRS := $(sort $(foreach a,$(ARCS),$(call arc_cell,$(a))/$(call arc_corner,$(a))))
+arc_options = $(foreach a,$(filter $(1)/%,$(ARCS)),--arc='$(patsubst $(1)/%,%,$(a))')
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs test cell clean corners structure verify verify-cell accuracy
+.PHONY: all deps decor libs arcs arcs-done test cell clean corners structure verify verify-cell verify-arcs accuracy
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -54,13 +63,36 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(co
 
 # a corner's library: every cell written there; a cell left out has a .missing file instead
 $(BUILD)/lib/%.lib: $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).done)
-	$(DECOR) lib --corner $* -o $@ $(wildcard $(BUILD)/cells/$*/*.lib)
+	$(DECOR) lib --corner $* -o $@ $(filter-out %.partial.lib,$(wildcard $(BUILD)/cells/$*/*.lib))
 
-# workers in the cell list's order, each cell at every corner, then each corner's library: the
-# list puts the longest cells first, so that no long worker starts last
+# the partial cells first, then workers in the cell list's order, each cell at every corner, then
+# each corner's library: the list puts the longest cells first, so that no long worker starts last
 DONE = $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(BUILD)/cells/$(corner)/$(cell).done))
-libs: $(DONE) $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
+libs: arcs-done $(DONE) $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib)
 	@for c in $(CORNERS); do for m in $(BUILD)/cells/$$c/*.missing; do [ -f $$m ] && cat $$m; done; done; true
+
+# A partial cell: the pair's arcs alone, through the cell's own run folder and cache.
+define arcs_rule
+$(BUILD)/arcs/$(call arc_corner,$(1))/$(call arc_cell,$(1)).done: config/cells/$(call arc_cell,$(1)).toml $(DECOR) $(BUILD)/corners.toml
+	$(DECOR) char --cell $(call arc_cell,$(1)) --corner $(call arc_corner,$(1)) --out-root $(BUILD)/arcs $(call arc_options,$(1))
+	@touch $$@
+endef
+$(foreach p,$(ARC_PAIRS),$(eval $(call arcs_rule,$(p))))
+ARCS_DONE = $(foreach p,$(ARC_PAIRS),$(BUILD)/arcs/$(call arc_corner,$(p))/$(call arc_cell,$(p)).done)
+arcs-done: $(ARCS_DONE)
+	@for p in $(ARC_PAIRS); do m=$(BUILD)/arcs/$${p#*/}/$${p%%/*}.missing; [ -f $$m ] && cat $$m; done; true
+
+# The list's partial cells made again through the cache, as a planted fault's build remakes them;
+# prints the seconds of the compile and of the cells.
+arcs:
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor" || exit 1; \
+	t1=$$(date +%s); \
+	$(DECOR) corners >/dev/null || exit 1; \
+	rm -f $(ARCS_DONE); \
+	$(MAKE) --no-print-directory -j $(JOBS) arcs-done || exit 1; \
+	t2=$$(date +%s); \
+	echo "make arcs: compile $$((t1 - t0)) s, characterisation $$((t2 - t1)) s"
 
 # One (cell, corner) and its corner's library: what a planted fault's build remakes. Prints the
 # seconds of the compile and of the cell, and this build folder's ccache hits and misses.
@@ -84,7 +116,8 @@ structure:
 # corner); fails on a missed gate or an arc left out that signoff/pending does not list. A point
 # whose key (deck, complete state, request, options, versions, source hash) decor char already
 # stored is read from char's result file, opened read only; every other point is simulated.
-VERIFY_RUNS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json))
+VERIFY_RUNS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json)) \
+              $(foreach p,$(ARC_PAIRS),$(BUILD)/verify-arcs/$(call arc_corner,$(p))/$(call arc_cell,$(p)).json)
 verify:
 	@rm -rf $(BUILD)/verify
 	$(MAKE) --no-print-directory -j $(JOBS) $(VERIFY_RUNS)
@@ -94,6 +127,18 @@ $(BUILD)/verify/$(1)/$(2).json: $(BUILD)/lib/$(1).lib
 	$(DECOR) verify $$< --cell $(2) --out $(BUILD)/verify/$(1) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/cells --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call verify_rule,$(corner),$(cell)))))
+
+# a partial cell's arcs; the pending rows of its other arcs are not compared
+define verify_arcs_rule
+$(BUILD)/verify-arcs/$(call arc_corner,$(1))/$(call arc_cell,$(1)).json: $(BUILD)/arcs/$(call arc_corner,$(1))/$(call arc_cell,$(1)).done
+	$(DECOR) verify $(BUILD)/arcs/$(call arc_corner,$(1))/$(call arc_cell,$(1)).partial.lib --cell $(call arc_cell,$(1)) $(call arc_options,$(1)) --out $(BUILD)/verify-arcs/$(call arc_corner,$(1)) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/arcs --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
+endef
+$(foreach p,$(ARC_PAIRS),$(eval $(call verify_arcs_rule,$(p))))
+
+# The list's partial cells remade and verified: what the planted SCE fault's build and command run.
+verify-arcs:
+	@rm -rf $(BUILD)/verify-arcs
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach p,$(ARC_PAIRS),$(BUILD)/verify-arcs/$(call arc_corner,$(p))/$(call arc_cell,$(p)).json)
 
 # One (cell, corner) of the written library: what the planted SCE fault's entry runs.
 verify-cell:

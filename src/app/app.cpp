@@ -214,36 +214,6 @@ std::string progress_line(const std::string& cell, const std::string& corner, co
                      cell, corner, r.simulated() + r.cached(), r.simulated(), r.cached(), kinds);
 }
 
-// The tables of the selected arcs: pin, related_pin, timing_type, and each table's indices and
-// values (library units); pin capacitances by name.
-nlohmann::json partial_tables(const liberty::Cell& cell, const std::vector<std::string>& arcs,
-                              const std::string& run) {
-  nlohmann::json j;
-  j["cell"] = cell.name;
-  j["arcs"] = arcs;
-  j["run_id"] = run;
-  j["timing"] = nlohmann::json::array();
-  for (const auto& p : cell.pins) {
-    for (const auto& tg : p.timing) {
-      nlohmann::json g;
-      g["pin"] = p.name;
-      g["related_pin"] = tg.related_pin;
-      g["timing_type"] = tg.timing_type;
-      for (const auto& nt : tg.tables) {
-        // row-major, as Liberty prints them
-        std::vector<double> rows;
-        for (Eigen::Index i = 0; i < nt.table.values.rows(); ++i)
-          for (Eigen::Index k = 0; k < nt.table.values.cols(); ++k) rows.push_back(nt.table.values(i, k));
-        g["tables"][nt.name] = {{"index_1", nt.table.index_1}, {"index_2", nt.table.index_2}, {"values", rows}};
-      }
-      j["timing"].push_back(g);
-    }
-    if (p.rise_capacitance) j["capacitance"][p.name] = {{"rise_capacitance", *p.rise_capacitance},
-                                                        {"fall_capacitance", *p.fall_capacitance}};
-  }
-  return j;
-}
-
 // The refinement rounds' unseen-point checks, one stage a round, in the accuracy report's form.
 nlohmann::json refine_json(const bench::CharResult& res, const std::string& cell, const std::string& corner,
                            const std::string& run) {
@@ -317,7 +287,7 @@ int worker(const CharArgs& a) {
   const std::string out_lib = fmt::format("{}/{}/{}.lib", a.out_root, a.corner, a.cell);
   const std::string missing = fmt::format("{}/{}/{}.missing", a.out_root, a.corner, a.cell);
   fs::create_directories(fs::path(out_lib).parent_path());
-  const std::string partial = fmt::format("{}/{}/{}.partial.json", a.out_root, a.corner, a.cell);
+  const std::string partial = fmt::format("{}/{}/{}.partial.lib", a.out_root, a.corner, a.cell);
   const std::string left_out = fmt::format("{}/{}/{}.left-out", a.out_root, a.corner, a.cell);
   const std::string checks = fmt::format("{}/{}/{}.refine.json", a.out_root, a.corner, a.cell);
   for (const auto& f : {out_lib, missing, partial, left_out, checks}) fs::remove(f);
@@ -336,18 +306,21 @@ int worker(const CharArgs& a) {
     liberty::write_file_atomic(missing, text);
     std::cerr << text;
     stats["failures"] = res.failures.size();
-  } else if (!a.arcs.empty()) {
-    // a partial cell is no Liberty cell (the writer needs every arc of a latch or flop): its
-    // tables are written as JSON
-    liberty::write_file_atomic(partial, partial_tables(res.cell, a.arcs, rs.run_id).dump(1) + "\n");
-    stats["failures"] = 0;
   } else {
-    std::vector<std::string> comment = {
-        fmt::format("DECOR: {} at {} ({} process, {} V, {} C), from ngspice runs of the kit's netlist",
-                    a.cell, a.corner, corner.process, corner.vdd, corner.temp),
-        fmt::format("  with the kit's combined device models; grid indices of the kit's {} tables.",
-                    corner.index_corner),
-        fmt::format("Run {}.", rs.run_id)};
+    // A partial cell holds only the selected arcs' groups: its own file, which the merge refuses.
+    std::vector<std::string> comment;
+    if (!a.arcs.empty()) {
+      std::string names;
+      for (const auto& n : a.arcs) names += (names.empty() ? "" : ", ") + n;
+      comment.push_back(fmt::format("{} the groups of {} alone (decor char --arc), for decor verify --arc;",
+                                    liberty::kPartialMark, names));
+      comment.push_back("  not a whole cell, never merged into a library.");
+    }
+    comment.push_back(fmt::format("DECOR: {} at {} ({} process, {} V, {} C), from ngspice runs of the kit's netlist",
+                                  a.cell, a.corner, corner.process, corner.vdd, corner.temp));
+    comment.push_back(fmt::format("  with the kit's combined device models; grid indices of the kit's {} tables.",
+                                  corner.index_corner));
+    comment.push_back(fmt::format("Run {}.", rs.run_id));
     for (const auto& n : res.notes) comment.push_back(n);
     for (const auto& l : res.left_out)
       comment.push_back(fmt::format("Left out: {} ({} worst {:.1f} ps between grid points after refinement).", l.arc,
@@ -355,8 +328,8 @@ int worker(const CharArgs& a) {
     liberty::CornerFacts cf{corner.name, corner.vdd, corner.temp, 1.0};
     auto hdr = kit::parse_liberty_header(w->index_lib);
     const std::string text = liberty::write_library(
-        hdr, cf, fmt::format("{}__{}", ccfg.library, corner.name), {res.cell}, comment);
-    liberty::write_cell_file(out_lib, text);
+        hdr, cf, fmt::format("{}__{}", ccfg.library, corner.name), {res.cell}, comment, !a.arcs.empty());
+    liberty::write_cell_file(a.arcs.empty() ? out_lib : partial, text);
     stats["failures"] = 0;
   }
   liberty::write_file_atomic(run_dir + "/stats.json", stats.dump(2) + "\n");
@@ -590,7 +563,8 @@ int main(int argc, char** argv) {
   chr->add_option("--restart-after", ca.restart_after, "points a session runs before it restarts");
   chr->add_option("--max-restarts", max_restarts);
   chr->add_option("--progress-every", ca.progress_every, "points between progress lines on stderr (0: none)");
-  chr->add_option("--arc", ca.arcs, "only this arc (pin/related_pin/timing_type); repeatable");
+  chr->add_option("--arc", ca.arcs, "only this arc (PIN/RELATED/TYPE[/WHEN]), written as a partial cell "
+                                    "(<cell>.partial.lib); repeatable");
   bool no_refine = false;
   chr->add_flag("--no-refine", no_refine, "tables on the kit's grid only: no unseen-point check, no refinement "
                                           "(never what make writes)");
@@ -651,6 +625,7 @@ int main(int argc, char** argv) {
   verify->add_option("--cells-root", va.cells_root);
   verify->add_option("--pending", va.pending);
   verify->add_option("--cell", va.cell, "only this cell of each library");
+  verify->add_option("--arc", va.arcs, "only this arc of the cell (PIN/RELATED/TYPE[/WHEN]); repeatable, needs --cell");
   verify->add_option("--char-run-root", va.char_run_root,
                      "decor char's run folders, read only: a point stored there is not simulated again");
 

@@ -638,6 +638,7 @@ config::CellDecl written_cell(const kit::Group& cell, const std::string& file) {
 
 int cmd_verify(const VerifyArgs& a) {
   if (a.libs.empty()) throw std::runtime_error("decor verify: no library given");
+  if (!a.arcs.empty() && a.cell.empty()) throw std::runtime_error("decor verify: --arc needs --cell");
   auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
   const auto pending = report::pending_keys(a.pending);
   const std::string tmpl = bench::read_text("templates/cell_tran.sp");
@@ -663,6 +664,7 @@ int cmd_verify(const VerifyArgs& a) {
     score["stage"] = fmt::format("random points, a score (seed {})", kScoreSeed);
     std::mt19937 rng(kScoreSeed);
     bool found = a.cell.empty();
+    std::set<std::string> found_arcs;   // selected arcs written or left out
     for (const auto* cell : lib.children("cell")) {
       if (!a.cell.empty() && cell->name() != a.cell) continue;
       found = true;
@@ -697,7 +699,13 @@ int cmd_verify(const VerifyArgs& a) {
       cs.vdd = hdr.voltage;
       cs.ports = ports;
       const bench::Ctx c = bench::make_ctx(runner, cs);
+      auto selected = [&](const std::string& arc) {
+        return a.arcs.empty() || std::find(a.arcs.begin(), a.arcs.end(), arc) != a.arcs.end();
+      };
+      std::set<std::string> written;
       for (const auto& w : arcs) {
+        if (!selected(bench::arc_name(w.arc))) continue;
+        written.insert(bench::arc_name(w.arc));
         std::vector<bench::TableSet> sets;
         if (w.arc.bench == "delay" || w.arc.bench == "gate_delay" || w.arc.bench == "flop_delay") {
           sets.push_back(table_set(*w.timing, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}));
@@ -752,6 +760,7 @@ int cmd_verify(const VerifyArgs& a) {
             throw std::runtime_error(fmt::format("{}:{}: not \"{}PIN/RELATED/TYPE TABLE worst X ps: REASON\"",
                                                  lo_path, n, own));
           const std::string arc = m[1];
+          if (!selected(arc.substr(own.size()))) continue;
           left.insert(arc);
           const std::string key = "missed:arc:" + arc;
           if (!pending.count(key)) {
@@ -762,6 +771,8 @@ int cmd_verify(const VerifyArgs& a) {
                                      {"worst", std::stod(m[3]) / 1e3}, {"reason", m[4].str()}});
         }
       }
+      found_arcs.insert(written.begin(), written.end());
+      for (const auto& arc : left) found_arcs.insert(arc.substr(fmt::format("{}/{}/", decl.name, corner).size()));
       simulated += runner.simulated();
       from_own += runner.cached() - runner.read_only_hits();
       from_char += runner.read_only_hits();
@@ -771,11 +782,17 @@ int cmd_verify(const VerifyArgs& a) {
                                rs.read_only_db.empty() ? " (none read)" : " (" + rs.read_only_db + ")");
       const std::string prefix = fmt::format("missed:arc:{}/{}/", decl.name, corner);
       for (const auto& key : pending)
-        if (key.rfind(prefix, 0) == 0 && !left.count(key.substr(11))) {
+        if (key.rfind(prefix, 0) == 0 && selected(key.substr(prefix.size())) && !left.count(key.substr(11))) {
           std::cout << fmt::format("FAIL {}: {} is on {} but was not left out\n", corner, key, a.pending);
           ++misses;
         }
     }
+    // every selected arc written or left out
+    for (const auto& arc : a.arcs)
+      if (found_arcs.count(arc) == 0) {
+        std::cout << fmt::format("FAIL {}: {} {} is neither written in {} nor left out\n", corner, a.cell, arc, path);
+        ++misses;
+      }
     if (!found) {
       // a cell left out at this corner has its .missing file instead of a Liberty cell
       const std::string missing = fmt::format("{}/{}/{}.missing", a.cells_root, corner, a.cell);

@@ -29,6 +29,9 @@ std::string cell_comment(const std::vector<std::string>& lines, const std::strin
 struct VerifyArgs {
   std::vector<std::string> libs;
   std::string cell;   // only this cell (one ngspice circuit a process); empty: every cell
+  // only these arcs of the cell (PIN/RELATED/TYPE[/WHEN]), each of which must be written or left
+  // out; the pending rows of other arcs are not compared. Empty: every arc.
+  std::vector<std::string> arcs;
   std::string corners_file = "build/corners.toml", config_dir = "config", run_root = "build/verify-run",
               out_dir = "build/verify", cells_root = "build/cells", pending = "signoff/pending";
   // decor char's run folders: each (corner, cell)'s CHAR_RUN_ROOT/<corner>/<cell>/results.sqlite is

@@ -320,7 +320,7 @@ void check_sequential_arcs(const Cell& c) {
   }
 }
 
-kit::Group cell_group(const Cell& c, const HeaderIndex& index) {
+kit::Group cell_group(const Cell& c, const HeaderIndex& index, bool partial) {
   if (c.name.empty()) throw std::invalid_argument("liberty writer: a cell has no name");
   const std::string where = "cell " + c.name;
   kit::Group g = group("cell", {c.name});
@@ -334,7 +334,7 @@ kit::Group cell_group(const Cell& c, const HeaderIndex& index) {
   if (int(c.latch.has_value()) + int(c.ff.has_value()) + int(c.statetable.has_value()) > 1)
     throw std::invalid_argument("liberty writer: " + where +
                                 " has more than one of latch, ff and statetable");
-  check_sequential_arcs(c);
+  if (!partial) check_sequential_arcs(c);
   if (c.latch) {
     kit::Group l = group("latch", {c.latch->iq, c.latch->iqn});
     add_if(l, "data_in", c.latch->data_in);
@@ -532,14 +532,17 @@ std::string read_text(const std::string& path) {
 
 std::string write_library(const kit::Group& shipped_header, const CornerFacts& corner,
                           const std::string& library_name, const std::vector<Cell>& cells,
-                          const std::vector<std::string>& comment) {
+                          const std::vector<std::string>& comment, bool partial) {
+  if (partial && (comment.empty() || comment.front().rfind(kPartialMark, 0) != 0))
+    throw std::invalid_argument(std::string("liberty writer: a partial cell's comment must start with \"") +
+                                kPartialMark + "\"");
   HeaderIndex index;
   kit::Group lib = build_header(shipped_header, corner, library_name, index);
   std::set<std::string> names;
   for (const auto& c : cells) {
     if (!names.insert(c.name).second)
       throw std::invalid_argument("liberty writer: cell " + c.name + " is given twice");
-    lib.groups.push_back(cell_group(c, index));
+    lib.groups.push_back(cell_group(c, index, partial));
   }
   std::string out;
   print_group(out, lib, 0, comment);
@@ -619,6 +622,10 @@ std::string merge_libraries(const std::vector<std::string>& paths,
     }
     headings.push_back(heading.empty() ? "no cell" : heading);
     comments.push_back(read_header_comment(read_text(paths[i])));
+    for (const auto& line : comments.back())
+      if (line.rfind(kPartialMark, 0) == 0)
+        throw std::runtime_error("liberty merge: " + paths[i] + " holds a partial cell (" + line +
+                                 "); a partial cell is never merged into a library");
   }
   std::string out;
   print_group(out, merged, 0, merged_comment(comments, headings));

@@ -13,6 +13,9 @@ namespace decor::liberty {
 // largest file of one (cell, corner)
 constexpr std::size_t kMaxCellFileBytes = 50 * 1024;
 
+// how the header comment of a partial cell's file starts
+constexpr const char* kPartialMark = "Partial cell:";
+
 // library text from the kit's header (kit::parse_liberty_header) and the cells
 // `comment` lines go in the header comment: run id, criteria, what was measured and how.
 // The shipped attributes keep their order, less define(), the wire loads and those only the kit's
@@ -23,9 +26,12 @@ constexpr std::size_t kMaxCellFileBytes = 50 * 1024;
 // its indices, a template the header does not define, a count of indices that differs from the
 // template's count of variables, an index that does not rise, a pg_pin whose voltage_name the
 // header does not map, and a comment line holding "*/".
+// `partial`: the cells hold only the groups of some arcs (decor char --arc), so a latch or flop
+// output without its arc from the enable or clock is not refused; the comment must then start
+// with a line beginning kPartialMark, which the merge refuses.
 std::string write_library(const kit::Group& shipped_header, const CornerFacts& corner,
                           const std::string& library_name, const std::vector<Cell>& cells,
-                          const std::vector<std::string>& comment);
+                          const std::vector<std::string>& comment, bool partial = false);
 
 // through a temporary file and a rename; throws std::runtime_error
 void write_file_atomic(const std::string& path, const std::string& text);
@@ -37,7 +43,7 @@ void write_cell_file(const std::string& path, const std::string& text);
 // one corner's per-cell libraries merged into one library's text, cells in the inputs' order
 // The header comment names each input's cells over its own lines, then gives the lines common to
 // all once; a single input keeps its comment. Throws std::runtime_error for a missing or garbled
-// input, a cell in two inputs, or headers that differ (naming both files).
+// input, a partial cell's file, a cell in two inputs, or headers that differ (naming both files).
 std::string merge_libraries(const std::vector<std::string>& paths, const std::string& library_name);
 
 }  // namespace decor::liberty

@@ -17,6 +17,7 @@
 #include "decor_run.h"
 
 #include <nlohmann/json.hpp>
+#include "kit/liberty.h"
 #include "resultdb/resultdb.h"
 
 namespace fs = std::filesystem;
@@ -51,14 +52,22 @@ std::map<std::string, std::string> rows(const fs::path& db, const std::set<std::
   return out;
 }
 
-// the tables of one timing group in a partial run's JSON
-nlohmann::json tables(const fs::path& partial, const std::string& pin, const std::string& related,
-                      const std::string& type) {
-  const auto j = nlohmann::json::parse(read(partial));
-  for (const auto& g : j.at("timing"))
-    if (g.at("pin") == pin && g.at("related_pin") == related && g.at("timing_type") == type)
-      return g.at("tables");
-  return nlohmann::json();
+// the tables of one timing group in a partial cell's Liberty file: name -> indices and values as written
+std::map<std::string, std::vector<std::string>> tables(const fs::path& partial, const std::string& pin,
+                                                       const std::string& related, const std::string& type) {
+  std::map<std::string, std::vector<std::string>> out;
+  const auto lib = decor::kit::parse_liberty_file(partial.string());
+  const auto* cell = lib.child("cell", kCell);
+  const auto* p = cell ? cell->child("pin", pin) : nullptr;
+  if (!p) return out;
+  for (const auto* t : p->children("timing")) {
+    if (t->value("related_pin") != related || t->value("timing_type") != type) continue;
+    for (const auto& g : t->groups)
+      for (const char* a : {"index_1", "index_2", "values"})
+        if (const auto* at = g.attr(a))
+          for (const auto& v : at->values) out[g.type].push_back(std::string(a) + " " + v);
+  }
+  return out;
 }
 
 }  // namespace
@@ -90,7 +99,7 @@ TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
   for (const Outcome* o : {&o_whole, &o_setup, &o_pulse}) ASSERT_EQ(o->status, 0) << o->err;
   const fs::path whole = f.path() / "whole", setup = f.path() / "setup", pulse = f.path() / "pulse";
   const std::string db = std::string("run/") + kCorner + "/" + kCell + "/results.sqlite";
-  const std::string lib = std::string("cells/") + kCorner + "/" + kCell + ".partial.json";
+  const std::string lib = std::string("cells/") + kCorner + "/" + kCell + ".partial.lib";
 
   const auto whole_setup = rows(whole / db, {"setup", "setup_reference"});
   const auto whole_pulse = rows(whole / db, {"pulse", "pulse_reference"});
@@ -104,13 +113,15 @@ TEST(TableAlone, SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable) {
 
   const auto ws = tables(whole / lib, "D", "GATE", "setup_falling");
   ASSERT_EQ(ws.size(), 2u);
-  EXPECT_EQ(ws.at("rise_constraint").at("values").size(), 9u);
+  // index_1, index_2 and three rows of values
+  EXPECT_EQ(ws.at("rise_constraint").size(), 5u);
   EXPECT_EQ(ws, tables(setup / lib, "D", "GATE", "setup_falling"));
   const auto wp = tables(whole / lib, "GATE", "GATE", "min_pulse_width");
   ASSERT_EQ(wp.size(), 1u);
   EXPECT_EQ(wp, tables(pulse / lib, "GATE", "GATE", "min_pulse_width"));
-  // a partial run writes no Liberty
+  // a partial run writes its partial cell only, with the partial cell's mark first in its comment
   EXPECT_FALSE(fs::exists(setup / "cells" / kCorner / (std::string(kCell) + ".lib")));
+  EXPECT_NE(read(setup / lib).find("Partial cell: the groups of D/GATE/setup_falling alone"), std::string::npos);
 }
 
 TEST(ArcSelection, UnknownArcFailsListingTheDeclaredOnes) {

@@ -157,6 +157,48 @@ TEST(Verify, LeftOutArcsAndThePendingListAgreeBothWays) {
   EXPECT_NE(r.err.find(".left-out:2: not"), std::string::npos) << r.err;
 }
 
+// --arc: only the named arcs, each written or left out, and only their pending rows compared
+TEST(Verify, SelectedArcsAloneMeetThePendingList) {
+  VerifyFolder f("decor-verify-arcs");
+  f.corners();
+  const std::string lib = src("tests/cases/verify/no_timing.lib");
+  const std::string cells = (f.path() / "cells" / "tt_025C_1v80").string();
+  fs::create_directories(cells);
+  const std::string own = std::string(kCell) + "/tt_025C_1v80/";
+  const std::string setup = "D/GATE/setup_falling", hold = "D/GATE/hold_falling";
+  const std::string hold_listed = f.file("hold", "missed:arc:" + own + hold + "  left out: 9.1 ps\n");
+  const std::string both_listed =
+      f.file("both", "missed:arc:" + own + hold + "  left out: 9.1 ps\nmissed:arc:" + own + setup + "  left out: 9.3 ps\n");
+  const std::string cell = std::string(" --cell ") + kCell;
+  // --arc needs --cell
+  Outcome r = f.decor(f.verify(lib, hold_listed) + " --arc=" + setup);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.err.find("--arc needs --cell"), std::string::npos) << r.err;
+  // the setup selected, neither written nor left out
+  r = f.decor(f.verify(lib, hold_listed) + cell + " --arc=" + setup);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.out.find("FAIL tt_025C_1v80: " + std::string(kCell) + " " + setup + " is neither written"), std::string::npos)
+      << r.out;
+  // the setup left out and listed; the hold listed but not selected, so not compared
+  std::ofstream(fs::path(cells) / (std::string(kCell) + ".left-out"))
+      << own << setup << " rise_constraint worst 9.3 ps: worst unseen error 9.3 ps after 2 rounds of refinement\n";
+  r = f.decor(f.verify(lib, both_listed) + cell + " --arc=" + setup);
+  EXPECT_EQ(r.status, 0) << r.out << r.err;
+  // without --arc the hold row stands on the list but was not left out
+  r = f.decor(f.verify(lib, both_listed) + cell);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.out.find("missed:arc:" + own + hold + " is on"), std::string::npos) << r.out;
+  // a left-out arc outside the selection is not compared either; selected, it must be listed
+  std::ofstream(fs::path(cells) / (std::string(kCell) + ".left-out"), std::ios::app)
+      << own << hold << " fall_constraint worst 8.5 ps: worst unseen error 8.5 ps after 2 rounds of refinement\n";
+  const std::string setup_listed = f.file("setup", "missed:arc:" + own + setup + "  left out: 9.3 ps\n");
+  r = f.decor(f.verify(lib, setup_listed) + cell + " --arc=" + setup);
+  EXPECT_EQ(r.status, 0) << r.out << r.err;
+  r = f.decor(f.verify(lib, setup_listed) + cell + " --arc=" + setup + " --arc=" + hold);
+  EXPECT_NE(r.status, 0);
+  EXPECT_NE(r.out.find("left out but not on"), std::string::npos) << r.out;
+}
+
 // a clock gate's roles, statetable and internal pin reach the deck; its arcs meet the pending list
 TEST(Verify, AClockGateWithNoTimingGroupRuns) {
   VerifyFolder f("decor-verify-clock-gate");

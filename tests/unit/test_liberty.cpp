@@ -533,6 +533,21 @@ TEST(LibertyWriter, RefusesALatchWithoutItsEnableArc) {
   EXPECT_THROW(write_one(c, kTT), std::invalid_argument);
 }
 
+// a partial cell (decor char --arc) may lack the enable arc, and says so first in its comment
+TEST(LibertyWriter, PartialCellWithoutItsEnableArcIsWrittenWithItsMark) {
+  Cell c = dlxtp();
+  c.pins[2].timing.pop_back();  // GATE -> Q rising_edge
+  const std::vector<std::string> comment = {"Partial cell: the groups of D/GATE/setup_falling alone.",
+                                            kComment[0]};
+  const std::string text = liberty::write_library(shipped(), kTT, "decor_test_tt", {c}, comment, true);
+  EXPECT_EQ(liberty::read_header_comment(text).front(), comment.front());
+  EXPECT_NE(kit::parse_liberty_text(text, "partial.lib").child("cell", c.name), nullptr);
+  // without its mark, or without the partial flag, it is refused
+  EXPECT_THROW(liberty::write_library(shipped(), kTT, "decor_test_tt", {c}, kComment, true), std::invalid_argument);
+  EXPECT_THROW(liberty::write_library(shipped(), kTT, "decor_test_tt", {c}, {}, true), std::invalid_argument);
+  EXPECT_THROW(liberty::write_library(shipped(), kTT, "decor_test_tt", {c}, comment), std::invalid_argument);
+}
+
 TEST(LibertyWriter, RefusesWrongShape) {
   Cell c = dlxtp();
   Table& t = c.pins[2].timing[0].tables[0].table;
@@ -779,6 +794,23 @@ TEST(LibertyMerge, SameCellTwiceFails) {
   const std::string a = save("twice_a.lib", write_one(dlxtp(), kTT));
   const std::string b = save("twice_b.lib", write_one(dlxtp(), kTT));
   EXPECT_THROW(liberty::merge_libraries({a, b}, "x"), std::runtime_error);
+}
+
+TEST(LibertyMerge, PartialCellIsNeverMergedInEitherOrder) {
+  const std::string whole = save_with(inv(), {"Cell sky130_fd_sc_hd__inv_1."});
+  const std::string part = save("merge_partial.lib",
+                                liberty::write_library(shipped(), kTT, "decor_test_tt_085C_1v50", {dlxtp()},
+                                                       {"Partial cell: the groups of D/GATE/setup_falling alone."},
+                                                       true));
+  for (const auto& inputs : {std::vector<std::string>{whole, part}, std::vector<std::string>{part, whole},
+                             std::vector<std::string>{part}}) {
+    try {
+      liberty::merge_libraries(inputs, "x");
+      ADD_FAILURE() << "a partial cell was merged";
+    } catch (const std::runtime_error& e) {
+      EXPECT_NE(std::string(e.what()).find(part + " holds a partial cell"), std::string::npos) << e.what();
+    }
+  }
 }
 
 TEST(LibertyMerge, MissingOrGarbledFileFails) {

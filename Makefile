@@ -26,8 +26,9 @@ endif
 ARCS    := $(shell sed -n 's/^$(SET)_arcs = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
 arc_cell   = $(word 1,$(subst /, ,$(1)))
 arc_corner = $(word 2,$(subst /, ,$(1)))
-# (cell, corner) pairs as CELL/CORNER, and the arc options of one pair
-ARC_PAIRS := $(sort $(foreach a,$(ARCS),$(call arc_cell,$(a))/$(call arc_corner,$(a))))
+# (cell, corner) pairs as CELL/CORNER in the list's order, and the arc options of one pair
+uniq = $(if $(1),$(firstword $(1)) $(call uniq,$(filter-out $(firstword $(1)),$(1))))
+ARC_PAIRS := $(call uniq,$(foreach a,$(ARCS),$(call arc_cell,$(a))/$(call arc_corner,$(a))))
 arc_options = $(foreach a,$(filter $(1)/%,$(ARCS)),--arc='$(patsubst $(1)/%,%,$(a))')
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)

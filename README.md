@@ -43,7 +43,7 @@ planned per bench kind.
 One table, or one entry, can be characterised alone:
 
     build/cmake/decor char --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 --arc D/GATE/setup_falling \
-        --out-root build/partial      # the selected tables as JSON (a partial cell is no Liberty cell)
+        --out-root build/partial      # build/partial/<corner>/<cell>.partial.lib
     build/cmake/decor point --cell sky130_fd_sc_hd__dlxtp_1 --corner tt_025C_1v80 \
         --entry D/GATE/setup_falling@0.01,0.5 --entry Q/D/combinational@0.2,0.01   # index values in ns, pF
 
@@ -80,16 +80,25 @@ that misses its bound, on an arc left out that the pending list does not hold, a
 `missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` turns the refinement
 rounds and verify's runs into error histograms per arc class and corner.
 
-CI runs `.ci/run`: installs, `make test`, `make SET=ci` afresh (CI's set: the latch and the two
-clock gates), `make structure`, `make verify SET=ci`, `make accuracy`, `signoff run
-signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a
-FAIL or ERROR verdict or when a pending row names an accuracy check. The flip-flops are not in CI's
-set: with them the library alone would take over an hour on 2 cores (`reports/benchmark.md`), past
-what `.ci/run` may take. The whole library is signed off after `make` and `make verify` by
+A run of `--arc` writes the selected groups through the writer as a partial cell: the ff or latch
+group, the pins and the selected timing groups with their `when`, in its own file whose header
+comment opens with "Partial cell:". `decor lib` refuses to merge such a file, and `decor verify
+--cell CELL --arc ARC` checks the selected arcs alone (each must be written or left out, and only
+their rows of `signoff/pending` are compared).
+
+CI runs `.ci/run`: installs, `make test`, `make SET=ci` afresh, `make structure`, `make verify
+SET=ci`, `make accuracy`, `signoff run signoff/decor.toml`, the planted faults' compile-cache
+summary and `signoff/pending`. It fails on a FAIL or ERROR verdict or when a pending row names an
+accuracy check. CI's set (`config/cells.toml`) holds the cell of every planted fault and every
+bench kind: dlxtp_1 and dlclkp_1 whole at the three corners (list `ci`), and at tt_025C_1v80, as
+partial cells (list `ci_arcs`, `make arcs`, `make verify-arcs`), sdfxtp_1's four SCE setup and
+hold groups, which the SCE fault's build replays from the cache of CI's own run, and edfxtp_1's
+CLK->Q and CLK pulse widths (the flop delay and pulse kinds). The rest of the
+library is made by `make` and signed off after `make` and `make verify` by
 
     signoff run signoff/decor-release.toml   # all five cells, the three planted faults, every sample
 
-and `signoff/pending` holds the row (`unmet:budget:ci-set`). The build uses ccache when it is
+The build uses ccache when it is
 installed (`tools/install-deps.sh` installs it), with the cache in ccache's own folder outside the
 tree, so that a planted fault's copy of the project recompiles only the patched file and the
 source hash.

@@ -5,6 +5,9 @@
 #   make SET=ci     the same for CI's set, the list `ci` (what .ci/run characterises)
 #   make test       build and run the GoogleTest suite
 #   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
+#   make samples    the fresh cells over the committed samples lib/<corner>/<cell>.lib
+#   make release-record   reports/release-signoff.md from the last release sign-off's report.json
+#   make stamps     every committed sample and the release record against the tree's stamp
 # Workers run under make -j N, N = min(cores, memory / peak worker RSS); one ngspice thread each.
 
 BUILD   ?= build
@@ -23,7 +26,8 @@ endif
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs test cell clean corners structure verify verify-cell accuracy
+.PHONY: all deps decor libs test cell clean corners structure verify verify-cell accuracy samples stamps \
+        release-record
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -102,6 +106,25 @@ verify-cell:
 # reports/accuracy.md and reports/accuracy.png from the refinement checks and verify's runs
 accuracy:
 	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(wildcard $(BUILD)/verify/*/*.json)
+
+# Committed samples, the release sign-off's record and their stamps. `make samples` copies nothing
+# unless every sample has its fresh cell.
+SAMPLES := $(sort $(wildcard lib/*/*.lib))
+RELEASE_REPORT ?= $(BUILD)/signoff/decor-release/report.json
+RELEASE_RECORD := reports/release-signoff.md
+samples:
+	@[ -n "$(SAMPLES)" ] || { echo "make samples: no committed sample in lib/"; exit 1; }
+	@missing=0; for s in $(SAMPLES); do f=$(BUILD)/cells/$${s#lib/}; \
+	  [ -f $$f ] || { echo "make samples: no fresh $$f for $$s (make writes it)"; missing=1; }; done; \
+	  [ $$missing -eq 0 ]
+	@for s in $(SAMPLES); do cp $(BUILD)/cells/$${s#lib/} $$s; done
+	@echo "make samples: $(words $(SAMPLES)) samples copied from $(BUILD)/cells"
+
+release-record: decor
+	$(DECOR) record $(RELEASE_REPORT) -o $(RELEASE_RECORD)
+
+stamps: decor
+	$(DECOR) stamps --record $(RELEASE_RECORD) $(SAMPLES)
 
 test: deps decor
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(NPROC)

@@ -3,7 +3,7 @@
 # Tools that are not Debian packages come with this kind of machine: libngspice 45 (the machine's
 # own build, the one signoff simulates with), OpenSTA (sta), Yosys, the sky130A kit, signoff.
 set -euo pipefail
-pkgs="cmake ninja-build g++ pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev libsqlite3-dev
+pkgs="cmake ninja-build g++ pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev libsqlite3-dev libssl-dev
       libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev sqlite3 util-linux ccache gnuplot-nox"
 missing=""
 for p in $pkgs; do

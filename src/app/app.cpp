@@ -24,6 +24,8 @@
 #include <toml++/toml.hpp>
 
 #include "app/env.h"
+#include "app/record.h"
+#include "app/stamp.h"
 #include "app/verify.h"
 #include "bench/characterise.h"
 #include "bench/deck.h"
@@ -347,7 +349,7 @@ int worker(const CharArgs& a) {
                     a.cell, a.corner, corner.process, corner.vdd, corner.temp),
         fmt::format("  with the kit's combined device models; grid indices of the kit's {} tables.",
                     corner.index_corner),
-        fmt::format("Run {}.", rs.run_id)};
+        fmt::format("Run {}.", rs.run_id), stamp_line(tree_stamp())};
     for (const auto& n : res.notes) comment.push_back(n);
     for (const auto& l : res.left_out)
       comment.push_back(fmt::format("Left out: {} ({} worst {:.1f} ps between grid points after refinement).", l.arc,
@@ -661,6 +663,22 @@ int main(int argc, char** argv) {
   accuracy->add_option("--md", acc_md);
   accuracy->add_option("--png", acc_png);
 
+  auto* stamp = app.add_subcommand("stamp", "print the tree's stamp: the keyed source hash and the writer's hash");
+
+  std::vector<std::string> stamp_samples;
+  std::string stamp_record = "reports/release-signoff.md", stamp_release = "decor-release";
+  auto* stamps = app.add_subcommand("stamps", "committed samples and the release record against the tree's stamp");
+  stamps->add_option("samples", stamp_samples, "committed Liberty samples (lib/<corner>/<cell>.lib)");
+  stamps->add_option("--record", stamp_record, "the release sign-off record that decor record wrote");
+  stamps->add_option("--release", stamp_release, "the release sign-off's configuration name");
+
+  std::string record_report = "build/signoff/decor-release/report.json", record_out = "reports/release-signoff.md",
+              record_root = ".";
+  auto* record = app.add_subcommand("record", "the release sign-off's report.json into the committed record");
+  record->add_option("report", record_report, "signoff's report.json of the release run");
+  record->add_option("-o,--out", record_out);
+  record->add_option("--root", record_root, "the folder the report's inputs are named from");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*corners) return cmd_corners(cfg, out, report);
@@ -671,6 +689,12 @@ int main(int argc, char** argv) {
     if (*accuracy) return cmd_accuracy(acc_inputs, acc_md, acc_png);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
+    if (*stamp) {
+      std::cout << stamp_line(tree_stamp()) << "\n";
+      return 0;
+    }
+    if (*stamps) return check_stamps(stamp_samples, stamp_record, stamp_release, tree_stamp(), std::cout);
+    if (*record) return cmd_record(record_report, record_out, record_root);
     if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells, st_cell_list);
     if (*merge) {
       resultdb::merge(merge_inputs, merge_out);

@@ -1,0 +1,4 @@
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    technology("cmos");
+    delay_model : "table_lookup";
+}

@@ -80,7 +80,7 @@ that misses its bound, on an arc left out that the pending list does not hold, a
 `missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` turns the refinement
 rounds and verify's runs into error histograms per arc class and corner.
 
-CI runs `.ci/run`: installs, `make test`, `make SET=ci` afresh (CI's set: the latch and the two
+CI runs `.ci/run`: installs, `make test`, `make stamps`, `make SET=ci` afresh (CI's set: the latch and the two
 clock gates), `make structure`, `make verify SET=ci`, `make accuracy`, `signoff run
 signoff/decor.toml`, the planted faults' compile-cache summary, `signoff/pending`; it fails on a
 FAIL or ERROR verdict or when a pending row names an accuracy check. The flip-flops are not in CI's
@@ -107,6 +107,28 @@ verify-cell`, and the test `SceStates.*` first shows the two SCE states more tha
 `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 `signoff/decor.limits.toml` is the specification's locked part and is kept equal to the lock.
 
+## Stamps
+
+Every Liberty file that `decor char` writes names in its header comment the stamp of the tree that
+made it: the cache's source hash (the keyed folders) and a hash of the writer (`src/liberty/`), as in
+`Stamp: source 0123...cdef, writer 4567...89ab.` (`decor stamp` prints the tree's own). A writer
+change moves a written file without moving any cached point, so it moves the writer hash alone. A
+merged library gives the line once when its cells share it. CI characterises only its own set, so the
+other committed samples and the whole library's sign-off are remade outside CI, in this order:
+
+    make && make verify
+    make samples                              # each build/cells/<corner>/<cell>.lib over its lib/ sample
+    signoff run signoff/decor-release.toml
+    make release-record                       # reports/release-signoff.md from that run's report.json
+
+`make samples` copies nothing when a sample's fresh cell is missing. `make release-record` writes the
+stamp, the run, signoff's verdict line and each check's item counts; it refuses a run whose input
+files have changed since (their sha256 in report.json) or whose Liberty files do not carry the tree's
+stamp, which is why the samples are copied before the sign-off. `make stamps`, which CI runs after the
+unit tests, fails with one line a fault when a committed sample or the record does not carry the
+tree's stamp, or when the record's verdict is not `SIGNOFF PASS` or `SIGNOFF OPEN`; each line names
+the commands that remake the file.
+
 ## Layout
 
 | folder | holds |
@@ -126,7 +148,7 @@ verify-cell`, and the test `SceStates.*` first shows the two SCE states more tha
 | `tests/` | unit tests; `cases/` own inputs; `fixtures/` files from elsewhere; `faults/` planted patches |
 | `bench/` | the benchmark (not a test); `reports/benchmark.md` |
 | `lib/` | small committed Liberty samples, compared with the rebuilt ones by signoff |
-| `reports/` | short reports (corners, benchmark) |
+| `reports/` | short reports (corners, benchmark, the release sign-off's record) |
 | `doc/` | `design_review.rst`, the review table: every finding, its severity, fix and covering test or run |
 
 ## Method (architecture section 4)

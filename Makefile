@@ -7,7 +7,8 @@
 #   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
 #   make arcs       the list's arcs of cells outside it, each (cell, corner) a partial cell
 #   make samples    the fresh cells over the committed samples lib/<corner>/<cell>.lib
-#   make release-record   reports/release-signoff.md from the last release sign-off's report.json
+#   make release-signoff  signoff run signoff/decor-release.toml, its output in build/signoff-release.out
+#   make release-record   reports/release-signoff.md from that run's report.json and verdict line
 #   make stamps     every committed sample and the release record against the tree's stamp
 # Workers run under make -j N, N = min(cores, memory / peak worker RSS); one ngspice thread each.
 
@@ -37,7 +38,7 @@ RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12
 export DECOR_RUN_ID := $(RUN_ID)
 
 .PHONY: all deps decor libs arcs arcs-done test cell clean corners structure verify verify-cell verify-arcs \
-        accuracy samples stamps release-record
+        accuracy samples stamps release-signoff release-record
 all: deps decor
 	$(DECOR) corners
 	$(MAKE) --no-print-directory -j $(JOBS) libs
@@ -157,6 +158,7 @@ accuracy:
 # unless every sample has its fresh cell.
 SAMPLES := $(sort $(wildcard lib/*/*.lib))
 RELEASE_REPORT ?= $(BUILD)/signoff/decor-release/report.json
+RELEASE_PRINTED ?= $(BUILD)/signoff-release.out
 RELEASE_RECORD := reports/release-signoff.md
 samples:
 	@[ -n "$(SAMPLES)" ] || { echo "make samples: no committed sample in lib/"; exit 1; }
@@ -166,8 +168,14 @@ samples:
 	@for s in $(SAMPLES); do cp $(BUILD)/cells/$${s#lib/} $$s; done
 	@echo "make samples: $(words $(SAMPLES)) samples copied from $(BUILD)/cells"
 
+# the whole library's sign-off, its output kept for the record's verdict line
+release-signoff: SHELL := /bin/bash
+release-signoff: .SHELLFLAGS := -o pipefail -c
+release-signoff:
+	signoff run signoff/decor-release.toml | tee $(RELEASE_PRINTED)
+
 release-record: decor
-	$(DECOR) record $(RELEASE_REPORT) -o $(RELEASE_RECORD)
+	$(DECOR) record $(RELEASE_REPORT) --printed $(RELEASE_PRINTED) -o $(RELEASE_RECORD)
 
 stamps: decor
 	$(DECOR) stamps --record $(RELEASE_RECORD) $(SAMPLES)

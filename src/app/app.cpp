@@ -649,11 +649,12 @@ int main(int argc, char** argv) {
   stamps->add_option("--release", stamp_release, "the release sign-off's configuration name");
 
   std::string record_report = "build/signoff/decor-release/report.json", record_out = "reports/release-signoff.md",
-              record_root = ".";
+              record_root = ".", record_printed = "build/signoff-release.out";
   auto* record = app.add_subcommand("record", "the release sign-off's report.json into the committed record");
   record->add_option("report", record_report, "signoff's report.json of the release run");
   record->add_option("-o,--out", record_out);
   record->add_option("--root", record_root, "the folder the report's inputs are named from");
+  record->add_option("--printed", record_printed, "signoff's output of the same run; its last line is the verdict line");
 
   CLI11_PARSE(app, argc, argv);
   try {
@@ -670,7 +671,7 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (*stamps) return check_stamps(stamp_samples, stamp_record, stamp_release, tree_stamp(), std::cout);
-    if (*record) return cmd_record(record_report, record_out, record_root);
+    if (*record) return cmd_record(record_report, record_printed, record_out, record_root);
     if (*structure) return cmd_structure(st_libs, st_pending, ca.config_dir, st_cells, st_cell_list);
     if (*merge) {
       resultdb::merge(merge_inputs, merge_out);

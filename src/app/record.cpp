@@ -31,6 +31,7 @@ const char* kTableHead = "| check | result | items | passed | missed | pending |
 const char* kTableRule = "|---|---|---|---|---|---|";
 
 const std::set<std::string> kStatuses = {"pass", "fail", "error", "open", "n/a"};
+const std::set<std::string> kVerdicts = {"PASS", "OPEN", "PARTIAL", "FAIL"};
 
 bool ends_with(const std::string& s, const std::string& tail) {
   return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
@@ -57,7 +58,7 @@ struct CheckCounts {
 };
 
 struct ReadReport {
-  std::string name, version, verdict, line;
+  std::string name, version, verdict;
   bool release = false, early = false;
   std::vector<CheckCounts> checks;
   int inputs = 0, liberty = 0;
@@ -74,11 +75,8 @@ ReadReport read_report(const ordered_json& r) {
   out.verdict = member(r, "verdict", t::string, "").get<std::string>();
   out.release = member(r, "release", t::boolean, "").get<bool>();
   if (r.contains("early")) out.early = member(r, "early", t::boolean, "").get<bool>();
-  std::vector<std::string> not_run;
-  for (const auto& n : member(r, "not_run", t::array, "")) {
+  for (const auto& n : member(r, "not_run", t::array, ""))
     if (!n.is_string()) throw std::runtime_error("report.json: not_run holds a " + std::string(n.type_name()));
-    not_run.push_back(n.get<std::string>());
-  }
   for (const auto& [name, c] : member(r, "checks", t::object, "").items()) {
     const std::string at = "checks." + name + ".";
     CheckCounts k;
@@ -104,28 +102,9 @@ ReadReport read_report(const ordered_json& r) {
     out.liberty += ends_with(path, ".lib");
   }
 
-  // the verdict and its line as signoff's own conclusion gives them
-  std::vector<std::string> failed, open, passed, na;
-  for (const auto& c : out.checks) {
-    if (c.status == "fail" || c.status == "error") failed.push_back(c.name);
-    if (c.status == "open") open.push_back(c.name);
-    if (c.status == "pass") passed.push_back(c.name);
-    if (c.status == "n/a") na.push_back(c.name);
-  }
-  const std::string given = !failed.empty() || (passed.empty() && open.empty()) ? "FAIL"
-                            : !not_run.empty()                                   ? "PARTIAL"
-                            : !open.empty()                                      ? "OPEN"
-                                                                                 : "PASS";
-  if (out.verdict != given)
-    throw std::runtime_error(fmt::format("report.json: verdict \"{}\", but its checks give {}", out.verdict, given));
-  std::string parts = fmt::format("{} passed", passed.size());
-  if (out.verdict == "FAIL" && passed.empty() && failed.empty()) parts += ", and a run that judges nothing fails";
-  const std::pair<const char*, const std::vector<std::string>*> groups[] = {
-      {"failed", &failed}, {"open", &open}, {"not applicable", &na}, {"not run", &not_run}};
-  for (const auto& [words, names] : groups)
-    if (!names->empty()) parts += fmt::format("; {}: {}", words, join(*names));
-  out.line = fmt::format("SIGNOFF {} {}{}: {}", out.verdict, out.name, out.verdict == "PASS" ? "" : " (not signed off)",
-                         parts);
+  if (!kVerdicts.count(out.verdict))
+    throw std::runtime_error(fmt::format("report.json: verdict \"{}\" is unknown", out.verdict));
+  if (out.checks.empty()) throw std::runtime_error("report.json: checks is empty");
   return out;
 }
 
@@ -141,9 +120,14 @@ std::string utc_file_time(const std::string& path) {
 
 }  // namespace
 
-std::string record_markdown(const ordered_json& report, const std::string& report_path, const Stamp& stamp,
-                            const std::string& written) {
+std::string record_markdown(const ordered_json& report, const std::string& report_path, const std::string& verdict_line,
+                            const Stamp& stamp, const std::string& written) {
   const ReadReport r = read_report(report);
+  // signoff's last line names the verdict and the configuration, then ":" or " (not signed off)"
+  const std::string head = fmt::format("SIGNOFF {} {}", r.verdict, r.name);
+  if (verdict_line.rfind(head, 0) != 0 || (verdict_line.size() > head.size() && verdict_line[head.size()] != ':' &&
+                                           verdict_line[head.size()] != ' '))
+    throw std::runtime_error(fmt::format("the verdict line \"{}\" is not report.json's verdict ({})", verdict_line, head));
   std::vector<std::string> lines = {kTitle, ""};
   lines.insert(lines.end(), kNote.begin(), kNote.end());
   lines.push_back("");
@@ -155,7 +139,7 @@ std::string record_markdown(const ordered_json& report, const std::string& repor
   lines.push_back(fmt::format("Inputs: {} files unchanged since the run, {} of them Liberty with this stamp.", r.inputs,
                               r.liberty));
   lines.push_back("");
-  lines.push_back("Verdict: " + r.line);
+  lines.push_back("Verdict: " + verdict_line);
   lines.push_back("");
   lines.push_back(kTableHead);
   lines.push_back(kTableRule);
@@ -219,20 +203,20 @@ std::vector<std::string> input_faults(const ordered_json& report, const std::str
 
 std::vector<std::string> record_faults(const std::string& path, const std::string& release_name, const Stamp& tree) {
   const std::string remake =
-      fmt::format("remake: signoff run signoff/{}.toml, then make release-record", release_name);
+      fmt::format("remake: make release-signoff (signoff run signoff/{}.toml), then make release-record", release_name);
   auto fault = [&](const std::string& what) { return fmt::format("{}: {}; {}", path, what, remake); };
   std::ifstream in(path);
   if (!in) return {fault("no record (cannot read it)")};
 
   static const std::regex run_form(R"(^Run: ([^ ,]+), signoff ([^ ,]+), (with|without) --release(, --early)?; (.+) written (\S+)\.$)");
   static const std::regex inputs_form(R"(^Inputs: ([0-9]{1,9}) files unchanged since the run, ([0-9]{1,9}) of them Liberty with this stamp\.$)");
-  static const std::regex verdict_form(R"(^Verdict: SIGNOFF ([A-Z]+) ([^ :]+)( \(not signed off\))?: (.+)$)");
+  static const std::regex verdict_form(R"(^Verdict: SIGNOFF ([A-Z]+) ([^ :]+)[ :].*$)");
   static const std::regex row_form(R"(^\| ([^ |]+) \| ([a-z/]+) \| ([0-9]{1,9}) \| ([0-9]{1,9}) \| ([0-9]{1,9}) \| ([0-9]{1,9}) \|$)");
 
   std::vector<std::string> garbled;
   std::optional<Stamp> stamp;
   std::string run_name, verdict, verdict_name;
-  int stamps = 0, runs = 0, inputs = 0, verdicts = 0, rows = 0, open_rows = 0, failed_rows = 0;
+  int stamps = 0, runs = 0, inputs = 0, verdicts = 0, rows = 0;
   bool title = false, head = false;
   std::size_t note = 0;
   std::string line;
@@ -257,8 +241,6 @@ std::vector<std::string> record_faults(const std::string& path, const std::strin
       ++verdicts;
       verdict = m[1].str();
       verdict_name = m[2].str();
-      if ((verdict == "PASS") == m[3].matched)
-        garbled.push_back(fmt::format("line {}: \"(not signed off)\" disagrees with the verdict", n));
     } else if (line == kTableHead || line == kTableRule) {
       head = head || line == kTableHead;
     } else if (std::regex_match(line, m, row_form) && head) {
@@ -268,8 +250,6 @@ std::vector<std::string> record_faults(const std::string& path, const std::strin
                 pending = std::stoi(m[6].str());
       if (!kStatuses.count(status) || passed + missed != items || pending > missed)
         garbled.push_back(fmt::format("line {}: check row \"{}\" does not add up", n, line));
-      open_rows += status == "open";
-      failed_rows += status == "fail" || status == "error";
     } else {
       garbled.push_back(fmt::format("line {} is not one that decor record writes: \"{}\"", n, line));
     }
@@ -288,11 +268,6 @@ std::vector<std::string> record_faults(const std::string& path, const std::strin
   if (rows == 0) garbled.push_back("no check row");
   if (runs == 1 && verdicts == 1 && run_name != verdict_name)
     garbled.push_back(fmt::format("the run line names {}, the verdict line {}", run_name, verdict_name));
-  if (verdicts == 1 && rows > 0) {
-    if (failed_rows > 0 && verdict != "FAIL") garbled.push_back(fmt::format("verdict {} with a failed check", verdict));
-    if (verdict == "PASS" && open_rows > 0) garbled.push_back("verdict PASS with an open check");
-    if (verdict == "OPEN" && open_rows == 0) garbled.push_back("verdict OPEN with no open check");
-  }
 
   std::vector<std::string> faults;
   for (const auto& g : garbled) faults.push_back(fault("garbled record: " + g));
@@ -306,7 +281,13 @@ std::vector<std::string> record_faults(const std::string& path, const std::strin
   return faults;
 }
 
-int cmd_record(const std::string& report_path, const std::string& out, const std::string& root) {
+int cmd_record(const std::string& report_path, const std::string& printed, const std::string& out,
+               const std::string& root) {
+  std::ifstream said(printed);
+  if (!said) throw std::runtime_error("decor record: no output of the sign-off run " + printed);
+  std::string verdict_line;
+  for (std::string l; std::getline(said, l);)
+    if (!l.empty()) verdict_line = l;
   std::ifstream in(report_path);
   if (!in) throw std::runtime_error("decor record: no report " + report_path);
   ordered_json report;
@@ -317,7 +298,7 @@ int cmd_record(const std::string& report_path, const std::string& out, const std
   }
   std::string text;
   try {
-    text = record_markdown(report, report_path, tree_stamp(), utc_file_time(report_path));
+    text = record_markdown(report, report_path, verdict_line, tree_stamp(), utc_file_time(report_path));
   } catch (const std::exception& e) {
     throw std::runtime_error("decor record: " + report_path + ": " + e.what());
   }

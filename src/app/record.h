@@ -11,12 +11,12 @@
 namespace decor::app {
 
 // The record's text: the stamp, the run (configuration name, signoff version, --release,
-// `report_path` and `written`, its UTC file time), the inputs, the verdict line as signoff prints
-// it and each check's result and item counts. Throws std::runtime_error naming the key for a
-// garbled report: a missing key, a wrong type, an unknown verdict or status, or a verdict that the
-// checks' results and the checks not run do not give.
+// `report_path` and `written`, its UTC file time), the inputs, `verdict_line` (the last line that
+// signoff printed) and each check's result and item counts. Throws std::runtime_error naming the key
+// for a garbled report (a missing key, a wrong type, an unknown verdict or status, no check), and
+// for a verdict line that does not start with report.json's verdict and configuration name.
 std::string record_markdown(const nlohmann::ordered_json& report, const std::string& report_path,
-                            const Stamp& stamp, const std::string& written);
+                            const std::string& verdict_line, const Stamp& stamp, const std::string& written);
 
 // One line a fault of the run's inputs under `root`: a file missing or changed since the run (its
 // sha256 in report.json), no Liberty file, a Liberty file without a stamp line or with a stamp
@@ -28,12 +28,14 @@ std::vector<std::string> input_faults(const nlohmann::ordered_json& report, cons
 std::string sha256_file(const std::string& path);
 
 // One line a fault of a committed record: missing, garbled (no stamp, run or verdict line, no check,
-// an unparsed line, a verdict its checks do not give), another stamp than `tree`, another
+// an unparsed line, a check row that does not add up), another stamp than `tree`, another
 // configuration than `release_name`, or a verdict other than SIGNOFF PASS or SIGNOFF OPEN.
 std::vector<std::string> record_faults(const std::string& path, const std::string& release_name, const Stamp& tree);
 
-// decor record: report.json (its inputs read under `root`) into the record at `out`; 1, writing
-// nothing, for a garbled or missing report or a fault of its inputs
-int cmd_record(const std::string& report_path, const std::string& out, const std::string& root);
+// decor record: report.json (its inputs read under `root`) and the verdict line, the last line of
+// `printed` (signoff's output of the same run), into the record at `out`; 1, writing nothing, for a
+// garbled or missing report or output, or a fault of its inputs
+int cmd_record(const std::string& report_path, const std::string& printed, const std::string& out,
+               const std::string& root);
 
 }  // namespace decor::app

@@ -64,6 +64,19 @@ std::vector<std::string> keyed_folders() {
   return out;
 }
 
+std::string read_first_line(const std::string& path) {
+  std::ifstream in(path);
+  std::string line;
+  std::getline(in, line);
+  return line;
+}
+
+// the verdict line signoff prints for a case report
+std::string verdict_of(const std::string& report_case) {
+  return report_case == "report_open.json" ? "SIGNOFF OPEN decor-release (not signed off): 1 passed; open: arcs"
+                                           : "SIGNOFF PASS decor-release: 2 passed; not applicable: goals";
+}
+
 // a release: one stamped library under root, report.json from `report_case` naming it as its input
 // with its sha256, and decor record's run on it
 struct Release {
@@ -73,6 +86,7 @@ struct Release {
   fs::path report() const { return dir.path() / "report.json"; }
   fs::path record() const { return dir.path() / "release-signoff.md"; }
   fs::path lib() const { return root() / "build/lib/tt_025C_1v80.lib"; }
+  fs::path printed() const { return dir.path() / "signoff.out"; }
   nlohmann::ordered_json json;
 
   void make(const std::string& report_case, const std::vector<std::string>& lib_stamp) {
@@ -81,10 +95,12 @@ struct Release {
     json = nlohmann::ordered_json::parse(in);
     json["inputs"] = {{"build/lib/tt_025C_1v80.lib", decor::app::sha256_file(lib().string())}};
     save();
+    write(printed(), "Lines before the verdict.\n" + verdict_of(report_case) + "\n\n");
   }
   void save() const { write(report(), json.dump(1) + "\n"); }
   Outcome run() const {
-    return run_decor("record '" + report().string() + "' --root '" + root().string() + "' -o '" + record().string() + "'",
+    return run_decor("record '" + report().string() + "' --printed '" + printed().string() + "' --root '" +
+                         root().string() + "' -o '" + record().string() + "'",
                      dir.path(), "record");
   }
 };
@@ -237,8 +253,9 @@ TEST(SampleStamps, TheTreesStampPassesAndEveryOtherSampleFails) {
 TEST(Record, TheFixtureGivesTheVerdictLineSignoffPrintedAndEachCheck) {
   std::ifstream in(src("tests/fixtures/signoff/report.json"));
   const auto report = nlohmann::ordered_json::parse(in);
-  const std::string text = decor::app::record_markdown(report, "build/signoff/decor/report.json", kOther,
-                                                       "2026-12-21T12:32:10Z");
+  const std::string text = decor::app::record_markdown(
+      report, "build/signoff/decor/report.json", read_first_line(src("tests/fixtures/signoff/signoff.out")), kOther,
+      "2026-12-21T12:32:10Z");
   const std::vector<std::string> want = {
       "# Release sign-off record",
       "",
@@ -272,7 +289,8 @@ TEST(Record, OpenAndPassVerdictLinesAndPendingCounts) {
        "| arcs | open | 2 | 1 | 1 | 1 |"}};
   for (const auto& [name, verdict, row] : cases) {
     std::ifstream in(src("tests/cases/stamps/" + name));
-    const auto text = decor::app::record_markdown(nlohmann::ordered_json::parse(in), "report.json", kOther, "t");
+    const auto text = decor::app::record_markdown(nlohmann::ordered_json::parse(in), "report.json",
+                                                  verdict.substr(std::string("Verdict: ").size()), kOther, "t");
     const auto lines = lines_of(text);
     EXPECT_NE(std::find(lines.begin(), lines.end(), verdict), lines.end()) << text;
     EXPECT_NE(std::find(lines.begin(), lines.end(), row), lines.end()) << text;
@@ -299,15 +317,16 @@ TEST(Record, AGarbledReportFailsNamingWhat) {
   with("release is a string", [](auto& r) { r["release"] = "no"; });
   with("checks.lock.status \"passed\" is unknown", [](auto& r) { r["checks"]["lock"]["status"] = "passed"; });
   with("no checks.liberty.items[].status", [](auto& r) { r["checks"]["liberty"]["items"][0].erase("status"); });
-  with("verdict \"PASS\", but its checks give FAIL", [](auto& r) { r["checks"]["lock"]["status"] = "fail"; });
-  with("verdict \"PASS\", but its checks give PARTIAL", [](auto& r) { r["not_run"] = {"arcs"}; });
-  with("verdict \"PASS\", but its checks give OPEN", [](auto& r) { r["checks"]["lock"]["status"] = "open"; });
-  with("verdict \"ERROR\", but its checks give PASS", [](auto& r) { r["verdict"] = "ERROR"; });
+  with("verdict \"ERROR\" is unknown", [](auto& r) { r["verdict"] = "ERROR"; });
+  with("checks is empty", [](auto& r) { r["checks"] = nlohmann::ordered_json::object(); });
+  // the printed verdict line must name report.json's verdict and configuration
+  with("is not report.json's verdict (SIGNOFF FAIL decor-release)", [](auto& r) { r["verdict"] = "FAIL"; });
+  with("is not report.json's verdict (SIGNOFF PASS decor)", [](auto& r) { r["name"] = "decor"; });
   with("is no sha256", [](auto& r) { r["inputs"]["build/lib/tt_025C_1v80.lib"] = std::string(63, '0'); });
   with("not an object", [](auto& r) { r = nlohmann::ordered_json::array(); });
   for (const auto& c : cases) {
     try {
-      decor::app::record_markdown(c.report, "report.json", kOther, "t");
+      decor::app::record_markdown(c.report, "report.json", verdict_of("report_pass.json"), kOther, "t");
       ADD_FAILURE() << c.what << ": no error";
     } catch (const std::runtime_error& e) {
       EXPECT_NE(std::string(e.what()).find(c.what), std::string::npos) << c.what << ": " << e.what();
@@ -371,6 +390,24 @@ TEST(Record, InputsChangedMissingOrWithoutTheTreesStampWriteNothing) {
   }
 }
 
+TEST(Record, AMissingOutputOrAnotherVerdictLineWritesNothing) {
+  Release rel("decor_test_record_printed");
+  rel.make("report_pass.json", {decor::app::stamp_line(decor::app::tree_stamp())});
+  write(rel.printed(), "SIGNOFF FAIL decor-release (not signed off): 1 passed; failed: arcs\n");
+  Outcome r = rel.run();
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("is not report.json's verdict (SIGNOFF PASS decor-release)"), std::string::npos) << r.err;
+  write(rel.printed(), "");
+  r = rel.run();
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("is not report.json's verdict"), std::string::npos) << r.err;
+  fs::remove(rel.printed());
+  r = rel.run();
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("no output of the sign-off run"), std::string::npos) << r.err;
+  EXPECT_FALSE(fs::exists(rel.record()));
+}
+
 TEST(Record, AGarbledOrMissingReportJsonFails) {
   Release rel("decor_test_record_garbled");
   rel.make("report_pass.json", {decor::app::stamp_line(decor::app::tree_stamp())});
@@ -398,7 +435,7 @@ TEST(ReleaseRecord, PassAndOpenPassAndEveryOtherRecordFails) {
   auto record = [&](const std::string& report_case, const Stamp& stamp) {
     std::ifstream in(src("tests/cases/stamps/" + report_case));
     return decor::app::record_markdown(nlohmann::ordered_json::parse(in), "build/signoff/decor-release/report.json",
-                                       stamp, "2026-12-21T12:32:10Z");
+                                       verdict_of(report_case), stamp, "2026-12-21T12:32:10Z");
   };
   const std::string pass = record("report_pass.json", tree), open = record("report_open.json", tree);
   auto faults_of = [&](const std::string& name, const std::string& text) {
@@ -422,11 +459,8 @@ TEST(ReleaseRecord, PassAndOpenPassAndEveryOtherRecordFails) {
       {replaced(pass, "Run: ", "Run:  "), "garbled record: line 8 is not one that decor record writes"},
       {replaced(pass, "Inputs: 1 files", "Inputs: 1 file"), "garbled record: line 10 is not one that decor record writes"},
       {replaced(pass, row, "| liberty | pass | 2 | 2 | 1 | 0 |"), "does not add up"},
-      {replaced(pass, row, "| liberty | fail | 2 | 1 | 1 | 0 |"), "garbled record: verdict PASS with a failed check"},
-      {replaced(pass, row, "| liberty | open | 2 | 1 | 1 | 1 |"), "garbled record: verdict PASS with an open check"},
       {replaced(pass, "| check |", "| checks |"), "garbled record: line 14 is not one"},
       {pass + "Signed off by hand.\n", "garbled record: line 19 is not one that decor record writes"},
-      {replaced(pass, "decor-release: 2 passed", "decor-release (not signed off): 2 passed"), "disagrees with the verdict"},
       {replaced(pass, "Run: decor-release,", "Run: decor,"), "garbled record: the run line names decor, the verdict line decor-release"},
       {replaced(replaced(pass, "Run: decor-release,", "Run: decor,"), "PASS decor-release:", "PASS decor:"), "records a run of decor, not of decor-release"},
       {replaced(replaced(pass, verdict, "Verdict: SIGNOFF FAIL decor-release (not signed off): 1 passed; failed: liberty"), row,
@@ -441,7 +475,9 @@ TEST(ReleaseRecord, PassAndOpenPassAndEveryOtherRecordFails) {
     const auto f = faults_of("case" + std::to_string(i), cases[i].first);
     EXPECT_TRUE(any_holds(f, cases[i].second)) << "case " << i << " wants " << cases[i].second << ":\n" << joined(f);
     for (const auto& l : f)
-      EXPECT_NE(l.find("; remake: signoff run signoff/decor-release.toml, then make release-record"), std::string::npos) << l;
+      EXPECT_NE(l.find("; remake: make release-signoff (signoff run signoff/decor-release.toml), then make release-record"),
+                std::string::npos)
+          << l;
   }
   const auto missing = faults((d.path() / "no_such.md").string());
   ASSERT_EQ(missing.size(), 1u);

@@ -127,11 +127,12 @@ other committed samples and the whole library's sign-off are remade outside CI, 
 
     make && make verify
     make samples                              # each build/cells/<corner>/<cell>.lib over its lib/ sample
-    signoff run signoff/decor-release.toml
+    make release-signoff                      # signoff run signoff/decor-release.toml, its output kept
     make release-record                       # reports/release-signoff.md from that run's report.json
 
 `make samples` copies nothing when a sample's fresh cell is missing. `make release-record` writes the
-stamp, the run, signoff's verdict line and each check's item counts; it refuses a run whose input
+stamp, the run, signoff's verdict line (the last line it printed, which must name report.json's
+verdict and configuration) and each check's item counts; it refuses a run whose input
 files have changed since (their sha256 in report.json) or whose Liberty files do not carry the tree's
 stamp, which is why the samples are copied before the sign-off. `make stamps`, which CI runs after the
 unit tests, fails with one line a fault when a committed sample or the record does not carry the

@@ -1,8 +1,9 @@
 DECOR design review table
 =========================
 
-Every finding of the three reviews of the plan, in one table: the architecture review (R1-R12), the
-second review (cases 1-5) and the review of the cache key and planted-fault builds (F1-F5). Each row
+Every finding of the reviews of the plan, in one table: the architecture review (R1-R12), the
+earlier second review (cases 1-5), the review of the cache key and planted-fault builds (F1-F5) and
+the review of grid-line checks, held-out points and CI's sample (G1-G5). Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run that
 covers it. Tests are GoogleTest names (``Suite.Test``) under ``tests/unit/``; runs are steps of
 ``.ci/run``. A row whose part is not built names its row of ``signoff/pending``.
@@ -88,8 +89,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        char`` stored under the same key from char's result file, opened read only; a bench that
        differs, such as a written ``when`` that disagrees with what was measured, has another key
        and is simulated (``RunnerReadOnly.*``, ``Verify.ReadsTheCharacterisationsResultsAndSimulatesNoPointTheyHold``). The SCE fault ``sce_when_inverted``: the
-       writer labels SCE's setup group measured under ``!D&SCD`` as ``D&!SCD`` (the group of ``D&!SCD`` is left out at tt_025C_1v80, so the label is the only one of its name); its entry runs
-       ``make verify-cell`` on sdfxtp_1 at tt_025C_1v80, and ``SceStates.TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound``
+       writer labels SCE's setup group measured under ``!D&SCD`` as ``D&!SCD`` (the group of ``D&!SCD`` is left out at tt_025C_1v80, so the label is the only one of its name); in CI its
+       entry runs ``make verify-arcs SET=ci`` on the partial cell of sdfxtp_1's SCE groups at
+       tt_025C_1v80 (G3), in the release sign-off ``make verify-cell`` on the whole cell, and ``SceStates.TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound``
        first shows the two states apart (17.6 ps in fall_constraint at 0.5/0.5 ns, 3.9 ps in
        rise_constraint, one ``decor point`` run of the test)
    * - R5
@@ -122,12 +124,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        Points between grid points: a setup or hold point is checked by two runs at the table's value
        plus and minus 8 ps and searched only where that fails; steps inside a bracket by halving or
        Brent's method on the measured margins; a flop's reference CLK->Q is one a CLK slew (its data
-       edge at the auxiliary slew). CI's set (``config/cells.toml``, list ``ci``) is the latch and
-       the two clock gates: in make run ``2026-12-21T07:50:32Z-70e4fb631ded-8cores`` (7 workers on 8
-       cores) the flip-flops took 83.9 (sdfxtp_1) and 56.5 (edfxtp_1) simulator minutes over the
-       three corners against 29.4 for the other three cells together, so the library alone would
-       take over an hour on 2 cores, past the 60 minutes that all of ``.ci/run`` may take; the flip-flops are built by ``make`` and signed off by
-       ``signoff/decor-release.toml`` outside CI (pending as ``unmet:budget:ci-set``).
+       edge at the auxiliary slew). CI's set is a fixed sample chosen by count (G2): in make run
+       ``2026-12-21T07:50:32Z-70e4fb631ded-8cores`` (7 workers on 8 cores) the flip-flops took 83.9
+       (sdfxtp_1) and 56.5 (edfxtp_1) simulator minutes over the three corners against 29.4 for
+       the other three cells together, so the whole library does not fit ``.ci/run``.
      - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
        ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``, ``CheckOnly.*``, ``Interpolate.*``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
@@ -154,7 +154,8 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - medium
      - A fault's build is ``make cell CELL=... CORNER=tt_025C_1v80``; keys hold no absolute path.
      - ``signoff/decor.toml`` ``[[fault]]`` build lines (``latch_setup_opening_edge`` remakes
-       dlxtp_1, ``gating_hold_as_setup`` remakes dlclkp_1, each at tt_025C_1v80);
+       dlxtp_1, ``gating_hold_as_setup`` remakes dlclkp_1, each at tt_025C_1v80;
+       ``sce_when_inverted`` remakes CI's partial cells, replayed from the cache);
        ``DeckRender.RenderedDeckHoldsNoAbsolutePath``
    * - R11
      - abc maps to any cell of the library; the full ring about 2 hours; a whole-macro transient
@@ -254,6 +255,57 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        resolution) and nothing else.
      - ``TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable`` (equal keys and
        values)
+   * - G1
+     - A gate on the points that refinement used can never fail: char refines until every check
+       point passes, and ``decor verify`` read 792 of sdfxtp_1's points at tt_025C_1v80 from char's
+       file, while the fixed-seed random draw found 16 tables over 8 ps.
+     - high
+     - Refinement points (cell centres and edge middles) and held-out points (a third of each
+       interval on every grid line, (1/3, 2/3) inside each cell) disjoint; only the held-out points
+       gate, once, on the finished table.
+     - not built: ``notbuilt:gate:held-out-points``
+   * - G2
+     - The denser checks and the flops do not fit 60 minutes on 2 cores: build and tests 1064 s,
+       CI's set 1491 s and sign-off 610 s at commit 9440e96 before any flop table.
+     - medium
+     - CI's set (``config/cells.toml``) holds the cell of every planted fault and every bench kind:
+       dlxtp_1 and dlclkp_1 whole at the three corners (list ``ci``); at tt_025C_1v80, as partial
+       cells (list ``ci_arcs``), sdfxtp_1's four SCE setup and hold groups and edfxtp_1's CLK->Q and
+       CLK pulse widths. sdlclkp_2 leaves it. The unit tests link into one executable.
+     - ``.ci/run`` (each section's start time, the whole time at its end); ``reports/benchmark.md``
+   * - G3
+     - The SCE fault cannot act in an ``--arc`` build: ``decor char --arc`` wrote only JSON and never
+       called the writer, and ``make verify-cell`` read the committed sdfxtp_1 sample.
+     - high
+     - ``decor char --arc`` writes its groups through the writer as a partial cell
+       (``<cell>.partial.lib``, its comment opening with "Partial cell:", which ``decor lib``
+       refuses to merge); ``decor verify --arc`` checks the selected arcs alone, each written or
+       left out; CI's own run characterises the SCE groups first (``make SET=ci``), so the fault's
+       build (``make arcs SET=ci``) replays them from the cache and its command (``make verify-arcs
+       SET=ci``) prints the arc's MISS line.
+     - ``TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable``,
+       ``LibertyWriter.PartialCellWithoutItsEnableArcIsWrittenWithItsMark``,
+       ``LibertyMerge.PartialCellIsNeverMergedInEitherOrder``,
+       ``Verify.SelectedArcsAloneMeetThePendingList``; planted fault ``sce_when_inverted`` in
+       ``signoff/decor.toml``
+   * - G4
+     - An arc left out at one corner removes a check without a word: OpenSTA's hold report at the
+       macro's write pins simply has no check at a flop's D pin.
+     - medium
+     - The datasheet names every flop or latch data pin without a setup or hold check, with its
+       pending row.
+     - not built: ``notbuilt:step:macro-datasheet``
+   * - G5
+     - A stamp of the cache's source hash misses the writer: a writer change moves no point, so
+       committed samples would still match the tree while ``make`` writes another file.
+     - high
+     - Every written Liberty file names its stamp (the keyed source hash and a hash of
+       ``src/liberty/``); ``make release-record`` records the last ``signoff run
+       signoff/decor-release.toml`` (its verdict line and checks from report.json, with the stamp);
+       ``make stamps`` in ``.ci/run`` fails, naming the file and the command that remakes it, on a
+       sample or record without the tree's stamp or a record whose verdict is not PASS or OPEN.
+     - ``WriterHash.*``, ``StampLine.*``, ``SampleStamps.*``, ``Record.*``, ``ReleaseRecord.*``,
+       ``Stamps.*``; ``make stamps`` in ``.ci/run``
 
 Limits named in the code
 ------------------------

@@ -1,6 +1,6 @@
 # Corners
 
-Written by `decor corners` (run 2026-12-21T07:49:49Z-70e4fb631ded-8cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
+Written by `decor corners` (run 2026-12-21T13:16:06Z-53655eb44fa5-6cores) from config/corners.toml and the headers of the kit's files in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
 
 ## Corners run
 

@@ -111,9 +111,11 @@ OpenSTA and Yosys read it with no warning, delays and slews agree with fresh ngs
 correlation corner's median against the kit's tables, the committed samples equal the rebuilt ones,
 and each planted fault is caught: the latch's setup measured against the opening edge, the clock
 gate's hold searched as a setup, and the scan flop's SCE `when` written inverted on one arc
-(`sce_when_inverted`: signoff's arcs check cannot see a select pin's state, so its entry runs `make
-verify-cell`, and the test `SceStates.*` first shows the two SCE states more than 8 ps apart). **Only `SIGNOFF PASS` on its last line is signed off**;
-`SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+(`sce_when_inverted`: signoff's arcs check cannot see a select pin's state, so its entry runs `decor
+verify` on the written groups, `make verify-arcs SET=ci` in CI and `make verify-cell` in the release
+sign-off, and the test `SceStates.*` first shows the two SCE states more than 8 ps apart). **Only
+`SIGNOFF PASS` on its last line is signed off**; `SIGNOFF OPEN` means that everything that failed
+stands on `signoff/pending`.
 `signoff/decor.limits.toml` is the specification's locked part and is kept equal to the lock.
 
 ## Stamps

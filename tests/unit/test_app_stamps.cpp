@@ -187,6 +187,9 @@ TEST(StampLine, SurvivesTheMergeOfTwoCellsOnceOrOncePerCell) {
   auto stamped = [&](const std::string& cell, const std::string& line) {
     const fs::path p = d.path() / (cell + "." + std::to_string(line == tree) + ".lib");
     std::string text = read(src("lib/tt_025C_1v80/" + cell + ".lib"));
+    // the sample's own stamp line out first
+    for (auto at = text.find("     * Stamp: "); at != std::string::npos; at = text.find("     * Stamp: "))
+      text.erase(at, text.find('\n', at) + 1 - at);
     const auto run = text.find("     * Run ");
     EXPECT_NE(run, std::string::npos) << cell;
     text.insert(text.find('\n', run) + 1, "     * " + line + "\n");

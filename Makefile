@@ -89,11 +89,13 @@ arcs-done: $(ARCS_DONE)
 	@for p in $(ARC_PAIRS); do m=$(BUILD)/arcs/$${p#*/}/$${p%%/*}.missing; [ -f $$m ] && cat $$m; done; true
 
 # The list's partial cells made again through the cache, as a planted fault's build remakes them;
-# prints the seconds of the compile and of the cells.
+# prints the seconds of the compile and of the cells, and this build folder's ccache hits and misses.
 arcs:
 	@t0=$$(date +%s); \
 	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor" || exit 1; \
 	t1=$$(date +%s); \
+	if command -v ccache >/dev/null && [ -f $(CMAKE_DIR)/ccache-stats.log ]; then \
+	  echo "ccache, this build folder:"; CCACHE_STATSLOG=$(CMAKE_DIR)/ccache-stats.log ccache --show-log-stats -v; fi; \
 	$(DECOR) corners >/dev/null || exit 1; \
 	rm -f $(ARCS_DONE); \
 	$(MAKE) --no-print-directory -j $(JOBS) arcs-done || exit 1; \

@@ -1,4 +1,4 @@
-// For the tests that run another program: its exit status and its output (stdout and stderr).
+// Another program's exit status and output (stdout and stderr), for the tests that run one.
 #pragma once
 #include <sys/wait.h>
 

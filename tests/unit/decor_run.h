@@ -1,4 +1,4 @@
-// For the tests that run the decor command: a temporary folder, a file's text, one run.
+// For the tests that run decor: a temporary folder, a file's text, one run.
 #pragma once
 #include <sys/wait.h>
 #include <unistd.h>

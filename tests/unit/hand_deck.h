@@ -1,5 +1,4 @@
-// For the hand-deck tests (test_app_hand*.cpp): the values under test from `decor point`, and plain
-// `ngspice -b` runs of the decks in tests/cases/hand/, which share no code with src/bench.
+// Hand-deck tests: values from `decor point`, and plain `ngspice -b` runs of tests/cases/hand/.
 #pragma once
 #include <fcntl.h>
 #include <sys/file.h>
@@ -75,9 +74,9 @@ struct Points {
 };
 
 // `decor point` of `cell` at kCorner for `entries` (arc@index, as it takes them). One folder
-// `folder` next to the decor binary, under a file lock: ctest runs each test in its own process;
-// the first simulates, the others read every point from its result file. Entries come back keyed
-// arc@index with the index printed %.10g ("...@0.01,0.00342157").
+// `folder` next to the decor binary, under a file lock: ctest runs each test in its own process,
+// the file's HandPoints test first; the others read every point from its result file. Entries come
+// back keyed arc@index with the index printed %.10g ("...@0.01,0.00342157").
 inline Points make_points(const std::string& cell, const std::vector<std::string>& entries,
                           const std::string& folder) {
   Points out;
@@ -163,8 +162,14 @@ class TempDir {
 };
 
 // Fills the deck's fields ($PDK_ROOT, @NAME@), runs `ngspice -b` on one thread in a temporary
-// folder and reads the .meas results. Throws when ngspice fails or prints another error.
+// folder and reads the .meas results. Throws when ngspice fails or prints another error. The
+// decks share no code with src/bench. A deck with the same fields again in this process is not
+// run again: the tests of one suite, run in one process, share its run.
 inline Meas run_deck(const std::string& name, const std::map<std::string, std::string>& fields) {
+  static std::map<std::string, Meas> done;
+  std::string key = name;
+  for (const auto& [k, val] : fields) key += "\n" + k + "=" + val;
+  if (const auto it = done.find(key); it != done.end()) return it->second;
   std::string deck = read(std::string(DECOR_SOURCE_DIR) + "/tests/cases/hand/" + name);
   for (size_t at; (at = deck.find("$PDK_ROOT")) != std::string::npos;) deck.replace(at, 9, pdk_root());
   for (const auto& [k, val] : fields) {
@@ -202,6 +207,7 @@ inline Meas run_deck(const std::string& name, const std::map<std::string, std::s
     if (l.find("rror") != std::string::npos && l.find("Error: measure") == std::string::npos)
       throw std::runtime_error(name + ": ngspice: " + l + "\n" + m.output);
   }
+  done.emplace(key, m);
   return m;
 }
 

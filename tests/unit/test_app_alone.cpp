@@ -1,5 +1,4 @@
-// A table run alone equals the same table inside the cell: equal keys and equal values. Also the
-// command's arc selection, point entries and progress line.
+// A table run alone equals the same table inside the cell; arc selection, entries, progress line.
 #include <gtest/gtest.h>
 #include <unistd.h>
 

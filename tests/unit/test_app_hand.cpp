@@ -1,7 +1,4 @@
-// Constraint definitions and pin capacitance of dlxtp_1 against second simulations timed by hand.
-// The values under test come from `decor point` at tt_025C_1v80 (only the entries checked, one
-// session); the hand decks in tests/cases/hand/ are plain `ngspice -b` runs that share no code
-// with src/bench.
+// dlxtp_1's constraints and pin capacitance against hand-timed decks.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -36,6 +33,12 @@ const Points& points() {
 }
 
 }  // namespace
+
+// the set-up that the other tests read, which ctest runs first
+TEST(HandPoints, DecorPointAnswersEveryLatchEntry) {
+  POINTS_OR_FAIL(pts);
+  EXPECT_EQ(pts.values.size(), kEntries.size());
+}
 
 // setup_falling rise_constraint S at GATE slew 0.01 ns, D slew 0.01 ns: D rising S + 10 ps before
 // GATE's closing 50% point is stored (Q within 1.10x the reference D->Q delay, kept after the close);

@@ -1,13 +1,4 @@
-// Flop benches of sdfxtp_1 and edfxtp_1 against second simulations timed by hand. The values under test come
-// from `decor point` at tt_025C_1v80 (only the entries checked, one session); the decks in
-// tests/cases/hand/flop_*.sp are plain `ngspice -b` runs that share no code with src/bench. Q load
-// 0.0034410100 pF (sdfxtp_1), 0.0034980500 pF (edfxtp_1); CLK and constrained-pin slews 0.5 ns for
-// the constraints (ramps of slew / 0.6).
-//
-// A constraint value V is checked at V + 3 ps (must pass) and V - 3 ps (must fail), so a value off
-// by more than 3 ps either way fails: a factor of 2 or the other data edge's value (which differ
-// from V by more than 3 ps here, as each test first shows). One more run at the factor of 2 on the
-// failing side (half a positive value, twice a negative one) must fail too.
+// The flops sdfxtp_1 and edfxtp_1 against hand-timed decks.
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -42,6 +33,10 @@ const Points& enable_points() {
   return p;
 }
 
+// A constraint value V is checked at V + 3 ps (must pass) and V - 3 ps (must fail), so a value off
+// by more than 3 ps either way fails: a factor of 2 or the other data edge's value (which differ
+// from V by more than 3 ps here, as each test first shows). One more run at the factor of 2 on the
+// failing side (half a positive value, twice a negative one) must fail too.
 constexpr double kOffset = 3 * kPs;
 constexpr double kMinGap = 6 * kPs;   // a value this far from V fails the bracket around V
 
@@ -66,6 +61,18 @@ std::string delay_text(const Meas& m, const std::string& k, double d_ref) {
 double factor_two(double v) { return v > 0 ? v / 2 : 2 * v; }
 
 }  // namespace
+
+// the set-ups that the other tests read, which ctest runs first
+TEST(HandPoints, DecorPointAnswersEveryScanFlopEntry) {
+  POINTS_OR_FAIL(pts);
+  EXPECT_EQ(pts.values.size(), kEntries.size());
+}
+
+TEST(HandPoints, DecorPointAnswersTheEnableFlopEntry) {
+  const Points& pts = enable_points();
+  ASSERT_TRUE(pts.error.empty()) << pts.error;
+  EXPECT_EQ(pts.values.size(), 1u);
+}
 
 // setup_rising rise_constraint S: D rising S + 3 ps before CLK's rise is stored (Q within 1.10x
 // the CLK->Q with D 4 ns early, high to the end); S - 3 ps and S/2 are not.

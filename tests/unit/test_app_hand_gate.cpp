@@ -1,7 +1,4 @@
-// Constraint definitions of the clock gate dlclkp_1 against second simulations timed by hand.
-// The values under test come from `decor point` at tt_025C_1v80 (only the entries checked, one
-// session); the decks in tests/cases/hand/gating_*.sp are plain `ngspice -b` runs that share no
-// code with src/bench. GCLK load 0.0033686200 pF; slews 0.01 ns, ramps of slew / 0.6.
+// The clock gate dlclkp_1's constraints against hand-timed decks.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -57,6 +54,12 @@ void expect_reference(const Points& pts, double d_ref, const std::string& what) 
 }
 
 }  // namespace
+
+// the set-up that the other tests read, which ctest runs first
+TEST(HandPoints, DecorPointAnswersEveryClockGateEntry) {
+  POINTS_OR_FAIL(pts);
+  EXPECT_EQ(pts.values.size(), kEntries.size());
+}
 
 // setup_rising rise_constraint S: GATE rising S + 10 ps before CLK's rise gives a whole GCLK pulse;
 // S - 10 ps does not (no pulse, pushed out beyond 1.10x, or a runt).

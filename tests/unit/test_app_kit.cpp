@@ -1,5 +1,4 @@
-// A process, kit or library that the kit lacks fails in `decor corners` where the configuration
-// names it; a worker whose models do not load ends at once with the simulator's line.
+// A process, kit or library that the kit lacks, in `decor corners` and at a worker's first load.
 #include <gtest/gtest.h>
 #include <unistd.h>
 

@@ -1,6 +1,4 @@
-// A worker restarted after a fixed count of points resumes from its result file with the values of
-// a run without restarts. Runs the decor binary on a reduced declaration of dlxtp_1
-// (tests/cases/app/config: the two capacitance benches).
+// A restarted worker resumes from its result file with the values of a run without restarts.
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -46,6 +44,7 @@ double cap(const fs::path& lib, const std::string& pin, const std::string& attr)
 TEST(WorkerRestart, ResumesFromTheResultFileWithTheSameValues) {
   const fs::path t = fs::temp_directory_path() / ("decor_restart_" + std::to_string(::getpid()));
   fs::create_directories(t);
+  // a reduced declaration of dlxtp_1: its two capacitance benches
   const std::string cfg = "--config-dir tests/cases/app/config";
   ASSERT_EQ(run_decor("corners --config tests/cases/app/config/corners.toml --out " + (t / "corners.toml").string() +
                       " --report " + (t / "corners.md").string(), t / "e0").status, 0);

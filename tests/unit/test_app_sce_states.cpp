@@ -1,9 +1,4 @@
-// The planted fault sce_when_inverted (tests/faults/sce_when_inverted.patch) writes the when of
-// SCE's setup_rising group characterised under D&!SCD as "!D&SCD". decor verify, which builds its
-// bench from the written when, can see that only where the two states give values more than its
-// 8 ps bound apart. This test runs `decor point` for the arc in both states at one grid point
-// (CLK slew 0.5 ns, SCE slew 0.5 ns, tt_025C_1v80) and fails unless the two differ by more than
-// 8 ps in one of its two tables (rise_constraint, fall_constraint).
+// SCE's setup_rising of sdfxtp_1 in its two when states, against decor verify's bound.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -32,6 +27,11 @@ constexpr double kBoundNs = 0.008;   // decor verify's bound for constraints
 
 }  // namespace
 
+// The planted fault sce_when_inverted (tests/faults/sce_when_inverted.patch) writes the when of
+// SCE's setup_rising group characterised under D&!SCD as "!D&SCD". decor verify, which builds its
+// bench from the written when, can see that only where the two states give values more than its
+// 8 ps bound apart: at one grid point (CLK slew 0.5 ns, SCE slew 0.5 ns) one of the two tables
+// must differ by more.
 TEST(SceStates, TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound) {
   const Points& p = points();
   ASSERT_TRUE(p.error.empty()) << p.error;

@@ -1,5 +1,4 @@
-// decor structure: which cells each library must hold (written, or left out with a .missing file):
-// the cells given with --cell, else config/cells.toml's list `cells`.
+// decor structure: the cells each library must hold, written or left out with a .missing file.
 #include <gtest/gtest.h>
 
 #include <string>
@@ -21,6 +20,7 @@ std::string structure(const std::string& args, int* status = nullptr) {
 
 }  // namespace
 
+// the cells given with --cell, else config/cells.toml's list `cells`
 TEST(StructureCells, TheCellsGivenAreTheOnesRequired) {
   int status = -1;
   const std::string out = structure("--cell=sky130_fd_sc_hd__dlxtp_1", &status);

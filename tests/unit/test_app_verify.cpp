@@ -1,6 +1,4 @@
-// decor verify: arcs built from the written groups (latch, clock gates, flip-flops), garbled inputs,
-// the left-out list against the pending list, one table that misses its gate and one that meets it,
-// and the characterisation's results read as a second, read-only result file.
+// decor verify: benches from written groups, bad inputs, pending list, its gate, char's results.
 #include <gtest/gtest.h>
 #include <unistd.h>
 

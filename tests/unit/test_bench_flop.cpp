@@ -1,7 +1,4 @@
-// Flop benches: the stored-value logic (init levels, the case and pass rule of each data edge,
-// the side states of CLK->Q), the rules on Q just inside and just past each limit, the sources of
-// rendered points of every constraint arc of sdfxtp_1 and edfxtp_1, and a few simulated probes of
-// the edfxtp_1 DE case at tt_025C_1v80.
+// Flop benches: stored-value logic, the rules on Q, rendered points and simulated probes.
 #include <gtest/gtest.h>
 #include <unistd.h>
 

@@ -1,6 +1,4 @@
-// Clock-gate rules on the gated clock: synthetic waves just inside and just past each limit, a
-// runt, a missing clock edge; and simulated points of dlclkp_1 where the enable changes on the
-// wrong side of the clock's rise.
+// Clock-gate rules on synthetic gated clocks, and simulated points of dlclkp_1.
 #include <gtest/gtest.h>
 #include <unistd.h>
 

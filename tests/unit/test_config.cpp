@@ -1,5 +1,4 @@
-// Cell declarations: the clock gate's fields, the flops' storage and whens, and declarations that
-// must fail with file:line.
+// Cell declarations: clock gates, flops, and declarations that fail with file:line.
 #include <gtest/gtest.h>
 
 #include <regex>

@@ -1,5 +1,4 @@
-// Statetable reader: the kit's clock-gate tables, rows, N and the current value, garbled tables
-// and rows that disagree, each failing with FILE:LINE
+// Statetable reader: the kit's clock-gate tables, and bad tables that fail with FILE:LINE
 #include <gtest/gtest.h>
 
 #include <cstdlib>

@@ -1,5 +1,4 @@
-// Liberty writer: hand-made cells on the kit's header, read back by DECOR, OpenSTA and Yosys;
-// refusals, the per-cell file limit, the merge and its header comment.
+// Liberty writer: hand-made cells read back by DECOR, OpenSTA and Yosys; refusals; the merge.
 #include <stdexcept>
 #include <gtest/gtest.h>
 #include <sys/wait.h>

@@ -1,5 +1,4 @@
-// OpenSTA infers clock-gating checks from the written clock gate: sta/clock_gating.tcl on a gate
-// driving a flop's clock, against the written GATE setup_rising / hold_rising tables.
+// OpenSTA's clock-gating checks from a written clock gate (sta/clock_gating.tcl).
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

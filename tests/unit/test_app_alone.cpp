@@ -18,6 +18,8 @@
 #include <nlohmann/json.hpp>
 #include "resultdb/resultdb.h"
 
+namespace test_app_alone {
+
 namespace fs = std::filesystem;
 using decor_test::Folder;
 using decor_test::Outcome;
@@ -189,3 +191,5 @@ TEST(ProgressLine, OneLineEveryCountOfPoints) {
   // the result file is the same whatever the progress count
   EXPECT_EQ(rows(db, {"capacitance"}), stored);
 }
+
+}  // namespace test_app_alone

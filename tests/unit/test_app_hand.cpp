@@ -8,6 +8,8 @@
 
 #include "hand_deck.h"
 
+namespace test_app_hand {
+
 using namespace hand_deck;
 
 namespace {
@@ -195,3 +197,5 @@ TEST(HandDelay, UnseenPointAgainstAPlainDeck) {
   }
   EXPECT_GT(std::abs(m.at("d_rise") / m.at("d_fall") - 1), 0.1) << "rise and fall too close to tell a swap";
 }
+
+}  // namespace test_app_hand

@@ -9,6 +9,8 @@
 
 #include "hand_deck.h"
 
+namespace test_app_hand_flop {
+
 using namespace hand_deck;
 
 namespace {
@@ -185,3 +187,5 @@ TEST(HandFlopHold, EnableFallingJustAfterClockLetsQRise) {
   EXPECT_NE(fail, "") << "DE falling " << (h - kOffset) / kPs << " ps after CLK still let Q rise in time";
   EXPECT_NE(twice, "") << "DE falling " << factor_two(h) / kPs << " ps after CLK still let Q rise in time";
 }
+
+}  // namespace test_app_hand_flop

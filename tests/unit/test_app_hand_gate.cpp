@@ -8,6 +8,8 @@
 
 #include "hand_deck.h"
 
+namespace test_app_hand_gate {
+
 using namespace hand_deck;
 
 namespace {
@@ -208,3 +210,5 @@ TEST(HandGatePulse, LowPulseOfClk) {
   EXPECT_FALSE(nr.empty() && nf.empty()) << "a low pulse 10 ps narrower than W took both GATE edges";
   expect_reference(pts, d_ref, "wide low pulse");
 }
+
+}  // namespace test_app_hand_gate

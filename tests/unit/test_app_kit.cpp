@@ -11,6 +11,8 @@
 
 #include "decor_run.h"
 
+namespace test_app_kit {
+
 namespace fs = std::filesystem;
 using decor_test::Folder;
 using decor_test::Outcome;
@@ -90,3 +92,5 @@ TEST(CharLoadFailure, EndsAtOnceWithOneMessageAndNoRestart) {
   EXPECT_FALSE(fs::exists(f.path() / "cells/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.lib"));
   EXPECT_FALSE(fs::exists(f.path() / "cells/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.missing"));
 }
+
+}  // namespace test_app_kit

@@ -8,6 +8,8 @@
 
 #include "kit/liberty.h"
 
+namespace test_app_restart {
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -87,3 +89,5 @@ TEST(WorkerRestart, MissingDeclarationFailsWithItsName) {
   EXPECT_NE(r.err.find("nosuchcell"), std::string::npos) << r.err;
   fs::remove_all(t);
 }
+
+}  // namespace test_app_restart

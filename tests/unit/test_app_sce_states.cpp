@@ -8,6 +8,8 @@
 
 #include "hand_deck.h"
 
+namespace test_app_sce_states {
+
 using namespace hand_deck;
 
 namespace {
@@ -45,3 +47,5 @@ TEST(SceStates, TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound) {
   EXPECT_GT(largest, kBoundNs) << "the two SCE states are within decor verify's bound: the planted "
                                   "fault sce_when_inverted could not be caught by a value";
 }
+
+}  // namespace test_app_sce_states

@@ -5,6 +5,8 @@
 
 #include "command.h"
 
+namespace test_app_structure_cells {
+
 namespace {
 
 // the same sample twice, the cells after the libraries, as make structure gives them (a vector
@@ -38,3 +40,5 @@ TEST(StructureCells, WithoutCellsTheLibraryListIsRequired) {
       << out;
   EXPECT_EQ(out.find("cell sky130_fd_sc_hd__dlxtp_1 is not in the library"), std::string::npos) << out;
 }
+
+}  // namespace test_app_structure_cells

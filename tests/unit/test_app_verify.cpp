@@ -21,6 +21,8 @@
 #include "measure/measure.h"
 #include "resultdb/resultdb.h"
 
+namespace test_app_verify {
+
 namespace fs = std::filesystem;
 using decor_test::Outcome;
 using decor_test::read;
@@ -703,3 +705,5 @@ TEST(WrittenCell, RendersTheDeckOfTheDeclaration) {
     }
   }
 }
+
+}  // namespace test_app_verify

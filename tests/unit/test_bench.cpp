@@ -24,6 +24,8 @@
 #include "resultdb/srchash.h"
 #include "spice/session.h"
 
+namespace test_bench {
+
 namespace fs = std::filesystem;
 using namespace decor;
 using nlohmann::json;
@@ -551,3 +553,5 @@ TEST(PulseWidthValue, GreatestOfTheDataEdgesInBothOrders) {
   EXPECT_THROW(decor::bench::pulse_width_value({}), std::invalid_argument);
   EXPECT_THROW(decor::bench::pulse_width_value({1e-10, std::nan("")}), std::invalid_argument);
 }
+
+}  // namespace test_bench

@@ -13,6 +13,8 @@
 #include "bench/flop.h"
 #include "bench/unseen.h"
 
+namespace test_bench_flop {
+
 namespace fs = std::filesystem;
 using namespace decor;
 using measure::Edge;
@@ -564,3 +566,5 @@ TEST(FlopProbe, EnableRisingAfterClockKeepsQ) {
   ASSERT_TRUE(early.margin.has_value());
   EXPECT_LT(*early.margin, 0);
 }
+
+}  // namespace test_bench_flop

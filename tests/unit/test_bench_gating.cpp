@@ -12,6 +12,8 @@
 #include "bench/gating.h"
 #include "spice/session.h"
 
+namespace test_bench_gating {
+
 namespace fs = std::filesystem;
 using namespace decor;
 using measure::Edge;
@@ -233,3 +235,5 @@ TEST(RunnerCells, EachRunnerLoadsItsOwnCircuit) {
   std::error_code ec;
   for (const char* tail : {"", "-wal", "-shm"}) fs::remove(db.string() + tail, ec);
 }
+
+}  // namespace test_bench_gating

@@ -7,6 +7,8 @@
 
 #include "bench/unseen.h"
 
+namespace test_bench_refine {
+
 namespace fs = std::filesystem;
 using namespace decor;
 
@@ -169,3 +171,5 @@ TEST(GridSeed, ExtrapolatesFromTheEntriesBeforeIt) {
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 2)->centre, (0.57 + 0.07 * 0.8 / 0.19) * ns, 1e-15);
   EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 2)->half_width, bench::kGridSeedHalfWidth);
 }
+
+}  // namespace test_bench_refine

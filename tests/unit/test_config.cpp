@@ -7,6 +7,8 @@
 
 #include "config/cellspec.h"
 
+namespace test_config {
+
 using namespace decor;
 
 namespace {
@@ -198,3 +200,5 @@ TEST(CellDecl, GarbledFlopsAndWhensFailWithFileAndLine) {
     EXPECT_NE(e.find(k.says), std::string::npos) << k.file << ": " << e;
   }
 }
+
+}  // namespace test_config

@@ -12,6 +12,8 @@
 
 #include "kit/liberty.h"
 
+namespace test_kit {
+
 using namespace decor::kit;
 
 namespace {
@@ -483,3 +485,5 @@ TEST(LibertyKit, WholeTt025C1v80AndDlxtp1) {
   }
   EXPECT_EQ(dtypes, (std::vector<std::string>{"setup_falling", "hold_falling"}));
 }
+
+}  // namespace test_kit

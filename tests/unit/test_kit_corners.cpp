@@ -11,6 +11,8 @@
 #include "kit/corners.h"
 #include "kit/liberty.h"
 
+namespace test_kit_corners {
+
 using namespace decor::kit;
 
 namespace {
@@ -383,3 +385,5 @@ TEST(CheckProcess, KnownPassesUnknownFailsListingTheSections) {
   EXPECT_THROW(check_process("t", s, "test:1", "lib"), std::runtime_error);
   EXPECT_THROW(check_process("tt_mm", s, "test:1", "lib"), std::runtime_error);
 }
+
+}  // namespace test_kit_corners

@@ -8,6 +8,8 @@
 #include "kit/function.h"
 #include "kit/liberty.h"
 
+namespace test_kit_function {
+
 using decor::kit::decides;
 using decor::kit::Function;
 using decor::kit::when_levels;
@@ -106,3 +108,5 @@ TEST(When, TextFollowsTheOrderGiven) {
   EXPECT_EQ(when_text({{"Q", 0}, {"D", 1}}, {"D"}), "D&!Q");
   EXPECT_EQ(when_text({}, {"D"}), "");
 }
+
+}  // namespace test_kit_function

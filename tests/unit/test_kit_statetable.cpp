@@ -9,6 +9,8 @@
 #include "kit/liberty.h"
 #include "kit/statetable.h"
 
+namespace test_kit_statetable {
+
 using namespace decor::kit;
 
 namespace {
@@ -203,3 +205,5 @@ TEST(Statetable, GarbledTablesFailWithTheGroupsFileLine) {
   }
   EXPECT_EQ(seen, want.size());
 }
+
+}  // namespace test_kit_statetable

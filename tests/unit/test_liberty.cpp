@@ -21,6 +21,8 @@
 #include "liberty/printer.h"
 #include "liberty/writer.h"
 
+namespace test_liberty {
+
 namespace fs = std::filesystem;
 using namespace decor;
 using liberty::Cell;
@@ -792,3 +794,5 @@ TEST(LibertyMerge, MissingOrGarbledFileFails) {
   EXPECT_THROW(liberty::merge_libraries({a, case_file("garbled.lib")}, "x"), std::runtime_error);
   EXPECT_THROW(liberty::merge_libraries({}, "x"), std::runtime_error);
 }
+
+}  // namespace test_liberty

@@ -9,6 +9,8 @@
 
 #include "measure/measure.h"
 
+namespace test_measure {
+
 using namespace decor::measure;
 
 namespace {
@@ -291,3 +293,5 @@ TEST(Garbled, SingleSampleWaveIsValidButHasNoCrossing) {
   EXPECT_DOUBLE_EQ(value_at(one, 0), 0.5);
   EXPECT_DOUBLE_EQ(integral(one, 1 * ns, 1 * ns), 0.0);
 }
+
+}  // namespace test_measure

@@ -18,6 +18,8 @@
 
 #include "report/accuracy.h"
 
+namespace test_report_accuracy {
+
 using namespace decor;
 using report::ArcClass;
 namespace fs = std::filesystem;
@@ -445,3 +447,5 @@ TEST(AccuracyChecked, GarbledCheckedPointsFail) {
   p.erase("bracket_ns");
   EXPECT_NE(thrown([&] { report::parse_accuracy_run(checked_run(p), "in"); }).find("bracket_ns"), std::string::npos);
 }
+
+}  // namespace test_report_accuracy

@@ -10,6 +10,8 @@
 #include "kit/corners.h"
 #include "report/corners_report.h"
 
+namespace test_report_corners {
+
 using namespace decor;
 
 namespace {
@@ -139,3 +141,5 @@ TEST(CornersReport, NonFiniteTemperatureFails) {
   c.extrapolated = true;
   EXPECT_THROW(markdown({c}), std::invalid_argument);
 }
+
+}  // namespace test_report_corners

@@ -7,6 +7,8 @@
 #include "kit/liberty.h"
 #include "report/structure.h"
 
+namespace test_report_structure {
+
 using namespace decor;
 
 namespace {
@@ -359,3 +361,5 @@ TEST(StructureFlops, EveryGroupLeftOutIsListedOnlyWhenTheListedWhensCover) {
   EXPECT_EQ(failures(report::compare_structure(written_flops(edits), kit_flops(), {a}, "tt_025C_1v80")), 1);
   EXPECT_EQ(failures(report::compare_structure(written_flops(edits), kit_flops(), {b}, "tt_025C_1v80")), 1);
 }
+
+}  // namespace test_report_structure

@@ -18,6 +18,8 @@
 #include "resultdb/resultdb.h"
 #include "resultdb/srchash.h"
 
+namespace test_resultdb {
+
 namespace fs = std::filesystem;
 using namespace decor::resultdb;
 
@@ -564,3 +566,5 @@ TEST(HashSources, MissingFolderThrows) {
                std::runtime_error);
   EXPECT_THROW(hash_sources((d.path() / "no-such-root").string(), kFolders), std::runtime_error);
 }
+
+}  // namespace test_resultdb

@@ -11,6 +11,8 @@
 
 #include "search/search.h"
 
+namespace test_search {
+
 using namespace decor::search;
 
 namespace {
@@ -742,3 +744,5 @@ TEST(CheckOnly, WithoutTheFlagTheSameBracketIsSearched) {
   EXPECT_GT(res.simulations, 2);
   EXPECT_LE(res.value - 103 * ps, 1 * ps);
 }
+
+}  // namespace test_search

@@ -14,6 +14,8 @@
 
 #include "spice/session.h"
 
+namespace test_spice {
+
 using decor::spice::RunResult;
 using decor::spice::Session;
 using decor::spice::is_error_line;
@@ -243,3 +245,5 @@ TEST(SessionVersion, VersionLineNamesNgspice) {
   const std::string v = Session::get().version();
   EXPECT_EQ(v.rfind("ngspice-", 0), 0u) << v;
 }
+
+}  // namespace test_spice

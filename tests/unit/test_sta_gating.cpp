@@ -16,6 +16,8 @@
 #include "command.h"
 #include "kit/liberty.h"
 
+namespace test_sta_gating {
+
 namespace fs = std::filesystem;
 using decor::kit::Group;
 
@@ -195,3 +197,5 @@ TEST(StaGating, GateLibraryWithoutTheGateRefusesTheKitsCell) {
       << r->output;
   EXPECT_EQ(r->output.find("Endpoint:"), std::string::npos) << r->output;
 }
+
+}  // namespace test_sta_gating

@@ -8,6 +8,8 @@
 
 #include "table/table.h"
 
+namespace test_table {
+
 using decor::table::interval_midpoints;
 using decor::table::lookup;
 using decor::table::picked_midpoints;
@@ -318,3 +320,5 @@ TEST(TableValidate, EditedTableFailsAtLookup) {
   t.index_2.push_back(0.1);
   EXPECT_THROW(lookup(t, 0.2, 0.02), std::invalid_argument);
 }
+
+}  // namespace test_table

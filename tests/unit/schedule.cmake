@@ -15,7 +15,7 @@ function(decor_known name)
   endif()
 endfunction()
 
-# seconds on one core
+# seconds alone on one core, its own processes one after another
 function(decor_cost)
   set(args ${ARGN})
   while(args)
@@ -43,31 +43,31 @@ decor_points(HandPoints.DecorPointAnswersEveryScanFlopEntry
 decor_points(HandPoints.DecorPointAnswersTheEnableFlopEntry HandFlopHold.EnableFallingJustAfterClockLetsQRise)
 
 decor_cost(
-  TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable 100
-  HandPoints.DecorPointAnswersEveryScanFlopEntry 27
-  HandPoints.DecorPointAnswersEveryLatchEntry 20
-  HandPoints.DecorPointAnswersEveryClockGateEntry 16
-  HandPoints.DecorPointAnswersTheEnableFlopEntry 18
-  HandFlopDelay.ClockToQSlowestSideState 27
-  RunnerCache.PointAfterCachedPointEqualsPointAfterFreshLoad 20
-  RunnerCells.EachRunnerLoadsItsOwnCircuit 19
-  WorkerRestart.ResumesFromTheResultFileWithTheSameValues 18
-  Verify.UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate 18
-  SceStates.TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound 17
-  HandFlopSetup.DRiseAgainstClockRise 16
-  HandFlopHold.EnableFallingJustAfterClockLetsQRise 15
-  HandFlopHold.DFallStoresTheOldOne 15
-  HandPulse.MinPulseWidthOfGate 15
-  ProgressLine.OneLineEveryCountOfPoints 12
-  Verify.ReadsTheCharacterisationsResultsAndSimulatesNoPointTheyHold 11
-  HandGatePulse.* 11
-  HandCapacitance.* 10
-  HandGateSetup.* 9
-  HandGateHold.* 8
-  FlopProbe.* 8
-  GatingPoint.* 7
-  HandHold.HoldFallingRiseKeepsTheOldValue 7
-  HandSetup.SetupFallingRiseAgainstTheClosingEdge 7
-  HandDelay.UnseenPointAgainstAPlainDeck 7
-  CharLoadFailure.EndsAtOnceWithOneMessageAndNoRestart 5
-  SessionLoad.MissingModelSectionFailsAtOnceAndNoLoadFollows 5)
+  TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable 112
+  HandPoints.DecorPointAnswersEveryScanFlopEntry 26
+  HandPoints.DecorPointAnswersEveryClockGateEntry 20
+  HandPoints.DecorPointAnswersEveryLatchEntry 19
+  HandPoints.DecorPointAnswersTheEnableFlopEntry 15
+  RunnerCells.EachRunnerLoadsItsOwnCircuit 40
+  RunnerCache.PointAfterCachedPointEqualsPointAfterFreshLoad 39
+  HandFlopDelay.ClockToQSlowestSideState 35
+  WorkerRestart.ResumesFromTheResultFileWithTheSameValues 32
+  HandFlopHold.EnableFallingJustAfterClockLetsQRise 30
+  Verify.UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate 29
+  HandFlopHold.DFallStoresTheOldOne 25
+  SceStates.TheTwoStatesOfSceSetupDifferByMoreThanTheVerifyBound 22
+  HandFlopSetup.DRiseAgainstClockRise 21
+  HandPulse.MinPulseWidthOfGate 17
+  Verify.ReadsTheCharacterisationsResultsAndSimulatesNoPointTheyHold 15
+  HandGatePulse.* 14
+  HandGateHold.* 12
+  HandGateSetup.* 11
+  GatingPoint.* 10
+  FlopProbe.* 10
+  HandHold.HoldFallingRiseKeepsTheOldValue 9
+  HandSetup.SetupFallingRiseAgainstTheClosingEdge 9
+  HandCapacitance.* 8
+  SessionLoad.MissingModelSectionFailsAtOnceAndNoLoadFollows 8
+  ProgressLine.OneLineEveryCountOfPoints 8
+  HandDelay.UnseenPointAgainstAPlainDeck 8
+  CharLoadFailure.EndsAtOnceWithOneMessageAndNoRestart 7)

@@ -1,5 +1,4 @@
-// A table run alone equals the same table inside the cell: equal keys and equal values. Also the
-// command's arc selection, point entries and progress line.
+// A table run alone equals the same table inside the cell; arc selection, entries, progress line.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -19,6 +18,8 @@
 #include <nlohmann/json.hpp>
 #include "kit/liberty.h"
 #include "resultdb/resultdb.h"
+
+namespace test_app_alone {
 
 namespace fs = std::filesystem;
 using decor_test::Folder;
@@ -201,3 +202,5 @@ TEST(ProgressLine, OneLineEveryCountOfPoints) {
   // the result file is the same whatever the progress count
   EXPECT_EQ(rows(db, {"capacitance"}), stored);
 }
+
+}  // namespace test_app_alone

@@ -1,5 +1,4 @@
-// A process, kit or library that the kit lacks fails in `decor corners` where the configuration
-// names it; a worker whose models do not load ends at once with the simulator's line.
+// A process, kit or library that the kit lacks, in `decor corners` and at a worker's first load.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -11,6 +10,8 @@
 #include <string>
 
 #include "decor_run.h"
+
+namespace test_app_kit {
 
 namespace fs = std::filesystem;
 using decor_test::Folder;
@@ -91,3 +92,5 @@ TEST(CharLoadFailure, EndsAtOnceWithOneMessageAndNoRestart) {
   EXPECT_FALSE(fs::exists(f.path() / "cells/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.lib"));
   EXPECT_FALSE(fs::exists(f.path() / "cells/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.missing"));
 }
+
+}  // namespace test_app_kit

@@ -1,6 +1,4 @@
-// A worker restarted after a fixed count of points resumes from its result file with the values of
-// a run without restarts. Runs the decor binary on a reduced declaration of dlxtp_1
-// (tests/cases/app/config: the two capacitance benches).
+// A restarted worker resumes from its result file with the values of a run without restarts.
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -9,6 +7,8 @@
 #include <sstream>
 
 #include "kit/liberty.h"
+
+namespace test_app_restart {
 
 namespace fs = std::filesystem;
 
@@ -46,6 +46,7 @@ double cap(const fs::path& lib, const std::string& pin, const std::string& attr)
 TEST(WorkerRestart, ResumesFromTheResultFileWithTheSameValues) {
   const fs::path t = fs::temp_directory_path() / ("decor_restart_" + std::to_string(::getpid()));
   fs::create_directories(t);
+  // a reduced declaration of dlxtp_1: its two capacitance benches
   const std::string cfg = "--config-dir tests/cases/app/config";
   ASSERT_EQ(run_decor("corners --config tests/cases/app/config/corners.toml --out " + (t / "corners.toml").string() +
                       " --report " + (t / "corners.md").string(), t / "e0").status, 0);
@@ -88,3 +89,5 @@ TEST(WorkerRestart, MissingDeclarationFailsWithItsName) {
   EXPECT_NE(r.err.find("nosuchcell"), std::string::npos) << r.err;
   fs::remove_all(t);
 }
+
+}  // namespace test_app_restart

@@ -1,10 +1,11 @@
-// decor structure: which cells each library must hold (written, or left out with a .missing file):
-// the cells given with --cell, else config/cells.toml's list `cells`.
+// decor structure: the cells each library must hold, written or left out with a .missing file.
 #include <gtest/gtest.h>
 
 #include <string>
 
 #include "command.h"
+
+namespace test_app_structure_cells {
 
 namespace {
 
@@ -21,6 +22,7 @@ std::string structure(const std::string& args, int* status = nullptr) {
 
 }  // namespace
 
+// the cells given with --cell, else config/cells.toml's list `cells`
 TEST(StructureCells, TheCellsGivenAreTheOnesRequired) {
   int status = -1;
   const std::string out = structure("--cell=sky130_fd_sc_hd__dlxtp_1", &status);
@@ -38,3 +40,5 @@ TEST(StructureCells, WithoutCellsTheLibraryListIsRequired) {
       << out;
   EXPECT_EQ(out.find("cell sky130_fd_sc_hd__dlxtp_1 is not in the library"), std::string::npos) << out;
 }
+
+}  // namespace test_app_structure_cells

@@ -1,7 +1,4 @@
-// Flop benches: the stored-value logic (init levels, the case and pass rule of each data edge,
-// the side states of CLK->Q), the rules on Q just inside and just past each limit, the sources of
-// rendered points of every constraint arc of sdfxtp_1 and edfxtp_1, and a few simulated probes of
-// the edfxtp_1 DE case at tt_025C_1v80.
+// Flop benches: stored-value logic, the rules on Q, rendered points and simulated probes.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -15,6 +12,8 @@
 #include "bench/deck.h"
 #include "bench/flop.h"
 #include "bench/unseen.h"
+
+namespace test_bench_flop {
 
 namespace fs = std::filesystem;
 using namespace decor;
@@ -567,3 +566,5 @@ TEST(FlopProbe, EnableRisingAfterClockKeepsQ) {
   ASSERT_TRUE(early.margin.has_value());
   EXPECT_LT(*early.margin, 0);
 }
+
+}  // namespace test_bench_flop

@@ -1,6 +1,4 @@
-// Clock-gate rules on the gated clock: synthetic waves just inside and just past each limit, a
-// runt, a missing clock edge; and simulated points of dlclkp_1 where the enable changes on the
-// wrong side of the clock's rise.
+// Clock-gate rules on synthetic gated clocks, and simulated points of dlclkp_1.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -13,6 +11,8 @@
 #include "bench/delay.h"
 #include "bench/gating.h"
 #include "spice/session.h"
+
+namespace test_bench_gating {
 
 namespace fs = std::filesystem;
 using namespace decor;
@@ -235,3 +235,5 @@ TEST(RunnerCells, EachRunnerLoadsItsOwnCircuit) {
   std::error_code ec;
   for (const char* tail : {"", "-wal", "-shm"}) fs::remove(db.string() + tail, ec);
 }
+
+}  // namespace test_bench_gating

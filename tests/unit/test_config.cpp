@@ -1,5 +1,4 @@
-// Cell declarations: the clock gate's fields, the flops' storage and whens, and declarations that
-// must fail with file:line.
+// Cell declarations: clock gates, flops, and declarations that fail with file:line.
 #include <gtest/gtest.h>
 
 #include <regex>
@@ -7,6 +6,8 @@
 #include <string>
 
 #include "config/cellspec.h"
+
+namespace test_config {
 
 using namespace decor;
 
@@ -199,3 +200,5 @@ TEST(CellDecl, GarbledFlopsAndWhensFailWithFileAndLine) {
     EXPECT_NE(e.find(k.says), std::string::npos) << k.file << ": " << e;
   }
 }
+
+}  // namespace test_config

@@ -1,5 +1,4 @@
-// Statetable reader: the kit's clock-gate tables, rows, N and the current value, garbled tables
-// and rows that disagree, each failing with FILE:LINE
+// Statetable reader: the kit's clock-gate tables, and bad tables that fail with FILE:LINE
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -9,6 +8,8 @@
 
 #include "kit/liberty.h"
 #include "kit/statetable.h"
+
+namespace test_kit_statetable {
 
 using namespace decor::kit;
 
@@ -204,3 +205,5 @@ TEST(Statetable, GarbledTablesFailWithTheGroupsFileLine) {
   }
   EXPECT_EQ(seen, want.size());
 }
+
+}  // namespace test_kit_statetable

@@ -1,5 +1,4 @@
-// Liberty writer: hand-made cells on the kit's header, read back by DECOR, OpenSTA and Yosys;
-// refusals, the per-cell file limit, the merge and its header comment.
+// Liberty writer: hand-made cells read back by DECOR, OpenSTA and Yosys; refusals; the merge.
 #include <stdexcept>
 #include <gtest/gtest.h>
 #include <sys/wait.h>
@@ -21,6 +20,8 @@
 #include "liberty/model.h"
 #include "liberty/printer.h"
 #include "liberty/writer.h"
+
+namespace test_liberty {
 
 namespace fs = std::filesystem;
 using namespace decor;
@@ -825,3 +826,5 @@ TEST(LibertyMerge, MissingOrGarbledFileFails) {
   EXPECT_THROW(liberty::merge_libraries({a, case_file("garbled.lib")}, "x"), std::runtime_error);
   EXPECT_THROW(liberty::merge_libraries({}, "x"), std::runtime_error);
 }
+
+}  // namespace test_liberty

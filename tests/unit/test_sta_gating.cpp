@@ -1,5 +1,4 @@
-// OpenSTA infers clock-gating checks from the written clock gate: sta/clock_gating.tcl on a gate
-// driving a flop's clock, against the written GATE setup_rising / hold_rising tables.
+// OpenSTA's clock-gating checks from a written clock gate (sta/clock_gating.tcl).
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 
@@ -16,6 +15,8 @@
 
 #include "command.h"
 #include "kit/liberty.h"
+
+namespace test_sta_gating {
 
 namespace fs = std::filesystem;
 using decor::kit::Group;
@@ -196,3 +197,5 @@ TEST(StaGating, GateLibraryWithoutTheGateRefusesTheKitsCell) {
       << r->output;
   EXPECT_EQ(r->output.find("Endpoint:"), std::string::npos) << r->output;
 }
+
+}  // namespace test_sta_gating

@@ -46,12 +46,6 @@ const ordered_json& member(const ordered_json& j, const std::string& key, ordere
   return v;
 }
 
-std::string join(const std::vector<std::string>& names) {
-  std::string s;
-  for (const auto& n : names) s += (s.empty() ? "" : ", ") + n;
-  return s;
-}
-
 struct CheckCounts {
   std::string name, status;
   int items = 0, passed = 0, missed = 0, pending = 0;

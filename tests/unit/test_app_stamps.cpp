@@ -18,6 +18,8 @@
 #include "resultdb/resultdb.h"
 #include "resultdb/srchash.h"
 
+namespace test_app_stamps {
+
 namespace fs = std::filesystem;
 using decor::app::Stamp;
 using decor_test::Folder;
@@ -527,3 +529,5 @@ TEST(Stamps, TheStampCommandPrintsTheTreesStampLine) {
   EXPECT_EQ(r.status, 0) << r.err;
   EXPECT_EQ(r.out, decor::app::stamp_line(decor::app::tree_stamp()) + "\n");
 }
+
+}  // namespace test_app_stamps

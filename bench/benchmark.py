@@ -481,13 +481,19 @@ def ci_run_figures(clone, log):
     faults = []
     for name in sorted(os.listdir(os.path.join(out, "faults"))):
         d = os.path.join(out, "faults", name)
-        t = {k: os.stat(os.path.join(d, k)).st_mtime for k in ("patch.log.cmd", "patch.log", "build.log", "run.log")}
+        if not os.path.isdir(d):
+            continue
+        # a fault with its own command ends with command.log, one that signoff checks with run.log
+        last = "command.log" if os.path.exists(os.path.join(d, "command.log")) else "run.log"
+        t = {k: os.stat(os.path.join(d, f)).st_mtime
+             for k, f in (("patch.log.cmd", "patch.log.cmd"), ("patch.log", "patch.log"), ("build.log", "build.log"),
+                          ("run.log", last))}
         build_text = open(os.path.join(d, "build.log")).read()
         fig = dict(name=name, copy=t["patch.log.cmd"] - start, patch=t["patch.log"] - t["patch.log.cmd"],
                    build=t["build.log"] - t["patch.log"], check=t["run.log"] - t["build.log"],
                    total=t["run.log"] - start, compile=None, cell=None, derived=False,
                    hits=None, misses=None, sim=None, load=None, runs=None)
-        m = re.search(r"make cell: compile (\d+) s, characterisation and merge (\d+) s", build_text)
+        m = re.search(r"make (?:cell|arcs): compile (\d+) s, characterisation(?: and merge)? (\d+) s", build_text)
         if m:
             fig["compile"], fig["cell"] = int(m.group(1)), int(m.group(2))
         m = re.search(r": (\d+) simulated, \d+ cached, ([\d.]+) s simulator, ([\d.]+) s load", build_text)
@@ -516,16 +522,20 @@ def ci_run_figures(clone, log):
 
 def ci_section(runs):
     L = ["## 6. CI on 2 cores: the sign-off section and each planted fault's parts", ""]
-    L.append("Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -c 0,1` on "
-             "this 8-core machine while other work used the other cores. Section times are the spans "
-             "between the section lines `.ci/run` prints. A fault's parts come from signoff's folder "
-             "in the clone (`build/signoff/decor/faults/NAME/`): copy is from the start of the faults "
-             "check (report.json's time less its seconds) to the patch command; build is `make cell` "
-             "(compile, then the cell at tt_025C_1v80 and the merge); check is signoff's own run in "
-             "the copy. File times have a 1 s resolution. Recorded by `python3 bench/benchmark.py "
-             "--ci-run LABEL=CLONE:LOG`, kept in reports/ci-runs.json.")
+    L.append("Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` to the two "
+             "cores its row gives (0,1 where none is given) on this 8-core machine while other work used "
+             "the other cores. Section times are the spans between the section lines `.ci/run` prints; "
+             "the library column is the section that characterises CI's cells afresh. A fault's parts "
+             "come from signoff's folder in the clone (`build/signoff/decor/faults/NAME/`): copy is from "
+             "the start of the faults check (report.json's time less its seconds) to the patch command, "
+             "so it holds the wait for a free core where signoff runs two faults at a time; build is "
+             "`make cell` (compile, then the cell at tt_025C_1v80 and the merge) or `make arcs` "
+             "(compile, then CI's partial cells from the copied cache); check is signoff's own run in "
+             "the copy, or the fault's own command. File times have a 1 s resolution. Recorded by "
+             "`python3 bench/benchmark.py --ci-run LABEL=CLONE:LOG[:CORES]`, kept in "
+             "reports/ci-runs.json.")
     L.append("")
-    head = ["run", "commit run id", ".ci/run s", "build and tests s", "library s", "sign-off s"]
+    head = ["run", "commit run id", "cores", ".ci/run s", "build and tests s", "library s", "sign-off s"]
     rows = []
     for label, r in runs.items():
         sp = r["sections"]
@@ -534,8 +544,9 @@ def ci_section(runs):
                 if k.startswith(prefix):
                     return str(v)
             return "not run"
-        rows.append([label, f"`{r['run_id']}`", str(r["total"]), sec("build and unit tests"),
-                     sec("the library"), sec("sign-off")])
+        library = sec("the library")
+        rows.append([label, f"`{r['run_id']}`", r.get("cores", "0,1"), str(r["total"]), sec("build and unit tests"),
+                     library if library != "not run" else sec("CI's set"), sec("sign-off")])
     L.append(md_table(head, rows))
     L.append("")
     head = ["run", "fault", "total s", "copy s", "patch s", "build s", "of which compile s",
@@ -613,7 +624,7 @@ def main():
     ap.add_argument("--keep", action="store_true", help="keep the temporary run folder")
     ap.add_argument("--report", default="reports/benchmark.md")
     ap.add_argument("--json", default=None, help="also write the raw figures as JSON here")
-    ap.add_argument("--ci-run", action="append", default=[], metavar="LABEL=CLONE:LOG",
+    ap.add_argument("--ci-run", action="append", default=[], metavar="LABEL=CLONE:LOG[:CORES]",
                     help="record a clean clone's .ci/run (its folder and saved output) in reports/ci-runs.json")
     ap.add_argument("--ci-runs", default="reports/ci-runs.json")
     ap.add_argument("--ci-section-only", action="store_true",
@@ -627,10 +638,13 @@ def main():
             ci_runs = json.load(f)
     for spec in a.ci_run:
         label, _, where = spec.partition("=")
-        clone, _, log = where.partition(":")
+        clone, _, rest = where.partition(":")
+        log, _, cores = rest.partition(":")
         if not (label and clone and log):
-            raise SystemExit(f"--ci-run {spec}: not LABEL=CLONE:LOG")
+            raise SystemExit(f"--ci-run {spec}: not LABEL=CLONE:LOG[:CORES]")
         ci_runs[label] = ci_run_figures(clone, log)
+        if cores:
+            ci_runs[label]["cores"] = cores
     if a.ci_run:
         with open(a.ci_runs, "w") as f:
             json.dump(ci_runs, f, indent=1)
@@ -1381,12 +1395,12 @@ def main():
               ("; the stored means and these differ by more than the margin, so the verdict rests "
                "on which run's seconds are taken." if makespan / 60 > BUDGET_MIN else "."))))
     w("")
-    w(f"CI context (architecture section 7): all of `.ci/run` (packages, build, GoogleTest, `make`, "
-      f"`decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at "
-      f"2-3 minutes each) must finish in {CI_BUDGET_MIN:.0f} min on 2 cores, under the "
-      f"{SPEC_LIMIT_MIN:.0f} the specification allows; the {BUDGET_MIN:.0f} min here is the library's "
-      f"share (`make` and `make verify`), leaving {CI_BUDGET_MIN - BUDGET_MIN:.0f} min for the rest. "
-      f"The macro's combinational set (R11) is not in this projection.")
+    w(f"CI context (architecture section 7): all of `.ci/run` must finish in {CI_BUDGET_MIN:.0f} min on "
+      f"2 cores, under the {SPEC_LIMIT_MIN:.0f} the specification allows. CI characterises a fixed "
+      f"sample (config/cells.toml, lists ci and ci_arcs), and the whole library is made by `make` "
+      f"outside it; the {BUDGET_MIN:.0f} min here is the share of `make` and `make verify` that the "
+      f"budget held when CI made the whole library, kept as the bound that would let the library "
+      f"back into CI. The macro's combinational set (R11) is not in this projection.")
     w("")
     w("## 5. What was run and what was not; where the projection is weakest")
     w("")

@@ -267,7 +267,7 @@ The costliest kinds: flop_setup (36% of simulator time) and flop_hold (31%).
 Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks included, at ss_125C_1v60: sdfxtp_1 75.9 setup, 52.1 hold; edfxtp_1 73.5 setup, 72.0 hold; sdlclkp_2 57.8 setup, 43.5 hold; dlxtp_1 34.2 setup, 31.2 hold; dlclkp_1 51.3 setup, 11.7 hold. A grid entry's search checks both bracket ends, narrows the bracket to 1 ps by halving or by Brent's method on the measured margins, and ends with a probe to the passing side; a setup or hold table's gate points between grid points are first checked against the 8 ps bound by two runs (the table value plus and minus 8 ps) and searched to 1 ps only where that bracket fails.
 With the simulator seconds scaled by the fresh-versus-stored factor of section 3 (1.28x to 1.28x, both cores busy; measured on dlxtp_1, applied to every row): 146.5 to 146.5 min on 2 cores: over the budget in every repetition.
 
-CI context (architecture section 7): all of `.ci/run` (packages, build, GoogleTest, `make`, `decor verify`, the ring's CI sample, macro and paths, signoff with its planted faults at 2-3 minutes each) must finish in 45 min on 2 cores, under the 60 the specification allows; the 25 min here is the library's share (`make` and `make verify`), leaving 20 min for the rest. The macro's combinational set (R11) is not in this projection.
+CI context (architecture section 7): all of `.ci/run` must finish in 45 min on 2 cores, under the 60 the specification allows. CI characterises a fixed sample (config/cells.toml, lists ci and ci_arcs), and the whole library is made by `make` outside it; the 25 min here is the share of `make` and `make verify` that the budget held when CI made the whole library, kept as the bound that would let the library back into CI. The macro's combinational set (R11) is not in this projection.
 
 ## 5. What was run and what was not; where the projection is weakest
 
@@ -296,15 +296,16 @@ Run: the counted tables from the stored results of `make` run `2026-12-21T12:31:
 
 ## 6. CI on 2 cores: the sign-off section and each planted fault's parts
 
-Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -c 0,1` on this 8-core machine while other work used the other cores. Section times are the spans between the section lines `.ci/run` prints. A fault's parts come from signoff's folder in the clone (`build/signoff/decor/faults/NAME/`): copy is from the start of the faults check (report.json's time less its seconds) to the patch command; build is `make cell` (compile, then the cell at tt_025C_1v80 and the merge); check is signoff's own run in the copy. File times have a 1 s resolution. Recorded by `python3 bench/benchmark.py --ci-run LABEL=CLONE:LOG`, kept in reports/ci-runs.json.
+Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` to the two cores its row gives (0,1 where none is given) on this 8-core machine while other work used the other cores. Section times are the spans between the section lines `.ci/run` prints; the library column is the section that characterises CI's cells afresh. A fault's parts come from signoff's folder in the clone (`build/signoff/decor/faults/NAME/`): copy is from the start of the faults check (report.json's time less its seconds) to the patch command, so it holds the wait for a free core where signoff runs two faults at a time; build is `make cell` (compile, then the cell at tt_025C_1v80 and the merge) or `make arcs` (compile, then CI's partial cells from the copied cache); check is signoff's own run in the copy, or the fault's own command. File times have a 1 s resolution. Recorded by `python3 bench/benchmark.py --ci-run LABEL=CLONE:LOG[:CORES]`, kept in reports/ci-runs.json.
 
-| run | commit run id | .ci/run s | build and tests s | library s | sign-off s |
-|:---|---:|---:|---:|---:|---:|
-| before (ef09fee) | `2026-12-20T21:34:26Z-ef09fee432ef-2cores` | 700 | 205 | 199 | 290 |
-| after (b4465ce) | `2026-12-20T22:01:52Z-b4465ceaa85a-2cores` | 654 | 278 | 178 | 198 |
-| issues 3 and 13 (5452494) | `2026-12-20T22:48:51Z-54524947cbce-2cores` | 1313 | 390 | 306 | 507 |
-| clock gates (97fe2f3) | `2026-12-21T01:22:04Z-97fe2f329048-2cores` | 2881 | 446 | 1449 | 651 |
-| seeded brackets (b18c626) | `2026-12-21T02:14:15Z-b18c62672863-2cores` | 2340 | 525 | 1077 | 514 |
+| run | commit run id | cores | .ci/run s | build and tests s | library s | sign-off s |
+|:---|---:|---:|---:|---:|---:|---:|
+| before (ef09fee) | `2026-12-20T21:34:26Z-ef09fee432ef-2cores` | 0,1 | 700 | 205 | 199 | 290 |
+| after (b4465ce) | `2026-12-20T22:01:52Z-b4465ceaa85a-2cores` | 0,1 | 654 | 278 | 178 | 198 |
+| issues 3 and 13 (5452494) | `2026-12-20T22:48:51Z-54524947cbce-2cores` | 0,1 | 1313 | 390 | 306 | 507 |
+| clock gates (97fe2f3) | `2026-12-21T01:22:04Z-97fe2f329048-2cores` | 0,1 | 2881 | 446 | 1449 | 651 |
+| seeded brackets (b18c626) | `2026-12-21T02:14:15Z-b18c62672863-2cores` | 0,1 | 2340 | 525 | 1077 | 514 |
+| CI's sample and stamps (395abd2) | `2026-12-21T14:04:58Z-395abd20c25c-2cores` | 2,3 | 2514 | 854 | 1001 | 577 |
 
 | run | fault | total s | copy s | patch s | build s | of which compile s | of which cell and merge s | runs of the cell | compile cache hits | misses | check s |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -315,5 +316,8 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset -
 | clock gates (97fe2f3) | latch_setup_opening_edge | 633 | 1 | 0 | 623 | 11 | 612 | 2646 | 32 of 34 | 2 of 34 | 9 |
 | seeded brackets (b18c626) | gating_hold_as_setup | 146 | 2 | 0 | 135 | 17 | 118 | 1271 | 32 of 34 | 2 of 34 | 10 |
 | seeded brackets (b18c626) | latch_setup_opening_edge | 493 | 2 | 0 | 484 | 15 | 469 | 2367 | 32 of 34 | 2 of 34 | 8 |
+| CI's sample and stamps (395abd2) | gating_hold_as_setup | 113 | 1 | 0 | 101 | 18 | 83 | 837 | 37 of 39 | 2 of 39 | 10 |
+| CI's sample and stamps (395abd2) | latch_setup_opening_edge | 562 | 1 | 0 | 550 | 17 | 532 | 2080 | 37 of 39 | 2 of 39 | 10 |
+| CI's sample and stamps (395abd2) | sce_when_inverted | 278 | 115 | 0 | 26 | 25 | 1 | 0 | no compile cache | - | 137 |
 
 (derived): that build printed no compile time; it is the build span less the cell's simulator and load seconds from its `decor char` line, so it also holds the worker's start-up and the merge.

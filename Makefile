@@ -88,15 +88,19 @@ ARCS_DONE = $(foreach p,$(ARC_PAIRS),$(BUILD)/arcs/$(call arc_corner,$(p))/$(cal
 arcs-done: $(ARCS_DONE)
 	@for p in $(ARC_PAIRS); do m=$(BUILD)/arcs/$${p#*/}/$${p%%/*}.missing; [ -f $$m ] && cat $$m; done; true
 
-# The list's partial cells made again through the cache, as a planted fault's build remakes them;
-# prints the seconds of the compile and of the cells, and this build folder's ccache hits and misses.
-arcs:
-	@t0=$$(date +%s); \
+# A planted fault's build starts so: decor compiled (t0 to t1), this build folder's ccache hits
+# and misses, the corners resolved.
+compile_then_corners = t0=$$(date +%s); \
 	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor" || exit 1; \
 	t1=$$(date +%s); \
 	if command -v ccache >/dev/null && [ -f $(CMAKE_DIR)/ccache-stats.log ]; then \
 	  echo "ccache, this build folder:"; CCACHE_STATSLOG=$(CMAKE_DIR)/ccache-stats.log ccache --show-log-stats -v; fi; \
-	$(DECOR) corners >/dev/null || exit 1; \
+	$(DECOR) corners >/dev/null || exit 1
+
+# The list's partial cells made again through the cache, as a planted fault's build remakes them;
+# prints the seconds of the compile and of the cells, and this build folder's ccache hits and misses.
+arcs:
+	@$(compile_then_corners); \
 	rm -f $(ARCS_DONE); \
 	$(MAKE) --no-print-directory -j $(JOBS) arcs-done || exit 1; \
 	t2=$$(date +%s); \
@@ -105,12 +109,7 @@ arcs:
 # One (cell, corner) and its corner's library: what a planted fault's build remakes. Prints the
 # seconds of the compile and of the cell, and this build folder's ccache hits and misses.
 cell:
-	@t0=$$(date +%s); \
-	$(MAKE) --no-print-directory decor DECOR_TARGETS="--target decor" || exit 1; \
-	t1=$$(date +%s); \
-	if command -v ccache >/dev/null && [ -f $(CMAKE_DIR)/ccache-stats.log ]; then \
-	  echo "ccache, this build folder:"; CCACHE_STATSLOG=$(CMAKE_DIR)/ccache-stats.log ccache --show-log-stats -v; fi; \
-	$(DECOR) corners >/dev/null || exit 1; \
+	@$(compile_then_corners); \
 	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL) || exit 1; \
 	t2=$$(date +%s); \
 	echo "make cell: compile $$((t1 - t0)) s, characterisation and merge $$((t2 - t1)) s"

@@ -306,6 +306,7 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` 
 | clock gates (97fe2f3) | `2026-12-21T01:22:04Z-97fe2f329048-2cores` | 0,1 | 2881 | 446 | 1449 | 651 |
 | seeded brackets (b18c626) | `2026-12-21T02:14:15Z-b18c62672863-2cores` | 0,1 | 2340 | 525 | 1077 | 514 |
 | CI's sample and stamps (395abd2) | `2026-12-21T14:04:58Z-395abd20c25c-2cores` | 2,3 | 2514 | 854 | 1001 | 577 |
+| one test executable (8e08a8b) | `2026-12-21T15:37:22Z-8e08a8b360c4-2cores` | 0,1 | 2325 | 555 | 1103 | 577 |
 
 | run | fault | total s | copy s | patch s | build s | of which compile s | of which cell and merge s | runs of the cell | compile cache hits | misses | check s |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -319,5 +320,8 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` 
 | CI's sample and stamps (395abd2) | gating_hold_as_setup | 113 | 1 | 0 | 101 | 18 | 83 | 837 | 37 of 39 | 2 of 39 | 10 |
 | CI's sample and stamps (395abd2) | latch_setup_opening_edge | 562 | 1 | 0 | 550 | 17 | 532 | 2080 | 37 of 39 | 2 of 39 | 10 |
 | CI's sample and stamps (395abd2) | sce_when_inverted | 278 | 115 | 0 | 26 | 25 | 1 | 0 | no compile cache | - | 137 |
+| one test executable (8e08a8b) | gating_hold_as_setup | 118 | 1 | 0 | 106 | 17 | 90 | 837 | 37 of 39 | 2 of 39 | 10 |
+| one test executable (8e08a8b) | latch_setup_opening_edge | 559 | 1 | 0 | 550 | 17 | 533 | 2080 | 37 of 39 | 2 of 39 | 8 |
+| one test executable (8e08a8b) | sce_when_inverted | 252 | 119 | 0 | 18 | 18 | 1 | 0 | 37 of 39 | 2 of 39 | 114 |
 
 (derived): that build printed no compile time; it is the build span less the cell's simulator and load seconds from its `decor char` line, so it also holds the worker's start-up and the merge.

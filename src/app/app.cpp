@@ -336,6 +336,16 @@ int worker(const CharArgs& a) {
     stats["failures"] = 0;
   }
   liberty::write_file_atomic(run_dir + "/stats.json", stats.dump(2) + "\n");
+  {
+    // each searched entry's and checked point's points, for the benchmark's counts an entry
+    nlohmann::json entries = {{"cell", a.cell}, {"corner", a.corner}, {"run_id", rs.run_id},
+                              {"entries", nlohmann::json::array()}};
+    for (const auto& e : progress.entries)
+      entries["entries"].push_back({{"bench", e.bench}, {"arc", e.arc}, {"table", e.table}, {"role", e.role},
+                                    {"round", e.round}, {"x1", e.x1}, {"x2", e.x2}, {"points", e.points},
+                                    {"repeats", e.repeats}, {"checked", e.checked}});
+    liberty::write_file_atomic(run_dir + "/entries.json", entries.dump(1) + "\n");
+  }
   std::cout << fmt::format("{} {}: {} simulated, {} cached, {:.1f} s simulator, {:.1f} s load, {}\n",
                            a.cell, a.corner, runner.simulated(), runner.cached(), runner.sim_seconds(),
                            runner.load_seconds(),

@@ -237,6 +237,7 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
   Memo memo;
   pass = true;
   for (int round = 0;; ++round) {
+    if (c.progress) c.progress->round = round;
     const std::string err = measure_set(c, a, t, memo);
     if (!err.empty()) return err;
     if (!o.refine) return "";

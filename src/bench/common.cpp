@@ -25,6 +25,25 @@ void count_done(const Ctx& c, const std::string& bench) {
   if (c.progress) ++c.progress->done[bench];
 }
 
+EntryMeter::EntryMeter(const Ctx& c) : c_(c), distinct_(c.R.distinct()), requests_(c.R.requests()) {}
+
+void EntryMeter::record(const config::ArcDecl& a, const std::string& table, const std::string& role, double x1,
+                        double x2, bool checked) const {
+  if (!c_.progress) return;
+  EntryCount e;
+  e.bench = a.bench;
+  e.arc = arc_name(a);
+  e.table = table;
+  e.role = role;
+  e.round = c_.progress->round;
+  e.x1 = x1;
+  e.x2 = x2;
+  e.points = c_.R.distinct() - distinct_;
+  e.repeats = (c_.R.requests() - requests_) - e.points;
+  e.checked = checked;
+  c_.progress->entries.push_back(e);
+}
+
 measure::Wave wave(const spice::Vectors& v, const std::string& net) {
   return measure::Wave{v.at("time"), v.at(net)};
 }
@@ -109,9 +128,11 @@ std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::str
     for (size_t j = 0; j < nj; ++j) {
       const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
       if (!memo.count(at)) {
+        const EntryMeter meter(c);
         auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, grid_seed(T, t.index_1, t.index_2, i, j));
         if (!res.ok) return fmt::format("{} slews {} / {} ns: {}", name, t.index_1[i], t.index_2[j], res.reason);
         memo[at] = {{name, res.value / kNs}};
+        meter.record(a, name, c.progress && c.progress->round > 0 ? "refined" : "grid", t.index_1[i], t.index_2[j]);
         count_done(c, a.bench);
       }
       T(i, j) = memo.at(at).at(name);
@@ -159,9 +180,11 @@ std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::s
   for (size_t i = 0; i < t.index_1.size(); ++i) {
     const auto at = std::make_pair(t.index_1[i], 0.0);
     if (!memo.count(at)) {
+      const EntryMeter meter(c);
       auto res = entry(t.index_1[i] * kNs);
       if (!res.ok) return res.reason;
       memo[at] = {{name, res.value / kNs}};
+      meter.record(a, name, c.progress && c.progress->round > 0 ? "refined" : "grid", t.index_1[i], 0.0);
       count_done(c, a.bench);
     }
     vals(static_cast<Eigen::Index>(i), 0) = memo.at(at).at(name);

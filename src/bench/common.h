@@ -43,9 +43,23 @@ struct ArcFailure {
   std::string reason;
 };
 
-// Entries done against those planned, per bench kind, for the progress line.
+// The points one searched entry or one checked point asked the runner for: those new to the worker
+// (a fresh run simulates exactly these) and repeats of points asked for before (shared references).
+struct EntryCount {
+  std::string bench, arc, table;
+  std::string role;        // grid (the kit's grid), refined (a point a refinement round added), check
+  int round = 0;           // refinement round (0: the kit's grid)
+  double x1 = 0, x2 = 0;   // index values, ns or pF
+  int points = 0, repeats = 0;
+  bool checked = false;    // a check whose bracket at the bound held: no search to the resolution
+};
+
+// Entries done against those planned, per bench kind, for the progress line; and each searched
+// entry's and checked point's count of points (EntryCount), in the order they ended.
 struct Progress {
   std::map<std::string, int> planned, done;
+  int round = 0;           // the refinement round being measured
+  std::vector<EntryCount> entries;
 };
 
 struct Ctx {
@@ -61,6 +75,19 @@ struct Ctx {
 
 Ctx make_ctx(Runner& runner, const CharSetup& s, Progress* progress = nullptr);
 void count_done(const Ctx& c, const std::string& bench);
+
+// Counts the points asked for from its construction to record(), which appends them to the
+// progress's entries (nothing without a progress).
+class EntryMeter {
+ public:
+  explicit EntryMeter(const Ctx& c);
+  void record(const config::ArcDecl& a, const std::string& table, const std::string& role, double x1, double x2,
+              bool checked = false) const;
+
+ private:
+  const Ctx& c_;
+  int distinct_ = 0, requests_ = 0;
+};
 
 measure::Wave wave(const spice::Vectors& v, const std::string& net);
 std::string lower(std::string s);

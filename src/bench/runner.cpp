@@ -84,6 +84,8 @@ void Runner::tick() {
 PointResult Runner::run(const Point& p, const MeasureFn& measure) {
   PointResult r;
   const std::string key = key_of(p);
+  ++requests_;
+  keys_.insert(key);
   auto stored = db_->get(key);
   if (!stored && read_only_db_) {
     // another run's result under the same key: copied as it is (its run id names that run)

@@ -7,6 +7,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -66,6 +67,8 @@ class Runner {
   int simulated() const { return simulated_; }
   int cached() const { return cached_; }   // read back: from the own file or the read-only one
   int read_only_hits() const { return read_only_hits_; }   // of cached(), from the read-only file
+  int requests() const { return requests_; }   // calls of run()
+  int distinct() const { return static_cast<int>(keys_.size()); }   // of them, with a key not asked for before
   double sim_seconds() const { return sim_seconds_; }
   double load_seconds() const { return load_seconds_; }
   std::string key_of(const Point& p) const;
@@ -85,7 +88,8 @@ class Runner {
   std::vector<std::string> deck_lines_;   // the deck with the kit root filled in
   std::string deck_joined_;               // its lines joined, as the session reports a loaded deck
   void tick();
-  int simulated_ = 0, cached_ = 0, read_only_hits_ = 0;
+  int simulated_ = 0, cached_ = 0, read_only_hits_ = 0, requests_ = 0;
+  std::set<std::string> keys_;   // every key asked for in this process
   double sim_seconds_ = 0, load_seconds_ = 0;
   int every_ = 0;
   std::function<void(const Runner&)> progress_;

@@ -193,11 +193,15 @@ UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet&
     std::set<std::string> checked, missed;
     std::map<std::string, double> fresh;
     if (!memo.count(at)) {
+      const EntryMeter meter(c);
       const std::string err = fresh_entry(c, a, t, x1, x2, check, fresh, checked, missed);
       if (!err.empty()) {
         out.error = fmt::format("unseen point {} / {}: {}", x1, x2, err);
         return out;
       }
+      std::string names;
+      for (const auto& [name, m] : t.tables) names += (names.empty() ? "" : ",") + name;
+      meter.record(a, names, "check", x1, x2, !checked.empty());
       // only whole entries serve as grid entries later
       if (checked.empty()) memo[at] = fresh;
     }

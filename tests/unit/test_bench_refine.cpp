@@ -6,6 +6,7 @@
 #include <string>
 
 #include "bench/unseen.h"
+#include "resultdb/resultdb.h"
 
 namespace test_bench_refine {
 
@@ -170,6 +171,66 @@ TEST(GridSeed, ExtrapolatesFromTheEntriesBeforeIt) {
   // the last interval of the row: (0.2, 0.57) and ... from (0.01, 0.50), (0.2, 0.57) at 1.0
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 2)->centre, (0.57 + 0.07 * 0.8 / 0.19) * ns, 1e-15);
   EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 2)->half_width, bench::kGridSeedHalfWidth);
+}
+
+// Each entry's points: those new to the worker and those asked for again (a shared reference). The
+// points are stored beforehand under the runner's own keys, so nothing is simulated.
+TEST(EntryMeter, CountsNewPointsAndRepeatsOfEachEntry) {
+  Fixture f;
+  bench::Progress progress;
+  bench::Ctx c = bench::make_ctx(*f.runner, f.cs, &progress);
+  auto point = [&](double t_stop) {
+    bench::Point p = bench::base_point(c, "setup", "a stored point");
+    p.t_stop = t_stop;
+    p.t_max = 1e-12;
+    return p;
+  };
+  resultdb::ResultDb db(f.rs.db_path);
+  for (double t : {1e-9, 2e-9, 3e-9, 4e-9}) {
+    resultdb::Row r;
+    r.key = f.runner->key_of(point(t));
+    r.cell = "c";
+    r.corner = "tt_025C_1v80";
+    r.bench = "setup";
+    r.point = "{}";
+    r.values = "{}";
+    r.converged = true;
+    db.put(r);
+  }
+  bench::TableSet t;
+  t.index_1 = {0.1, 0.2};
+  t.index_2 = {0.3};
+  t.tables["rise_constraint"];
+  bench::Memo memo;
+  int calls = 0;
+  const auto a = arc("setup");
+  // every entry asks for the reference (1 ns) and one point of its own; the second asks for it twice
+  auto entry = [&](double, double, std::optional<bench::Seed>) {
+    ++calls;
+    const auto noop = [](const spice::Vectors&) { return nlohmann::json::object(); };
+    f.runner->run(point(1e-9), noop);
+    f.runner->run(point(1e-9 + calls * 1e-9), noop);
+    if (calls == 2) f.runner->run(point(1e-9 + calls * 1e-9), noop);
+    return bench::SearchedValue{true, 1e-11, ""};
+  };
+  ASSERT_EQ(bench::searched_grid(c, a, "rise_constraint", t, memo, entry), "");
+  ASSERT_EQ(progress.entries.size(), 2u);
+  EXPECT_EQ(progress.entries[0].points, 2);
+  EXPECT_EQ(progress.entries[0].repeats, 0);
+  EXPECT_EQ(progress.entries[1].points, 1);
+  EXPECT_EQ(progress.entries[1].repeats, 2);
+  EXPECT_EQ(progress.entries[1].role, "grid");
+  EXPECT_DOUBLE_EQ(progress.entries[1].x1, 0.2);
+  EXPECT_EQ(f.runner->simulated(), 0);
+  // a refinement round's new entry is named so; one already in the memo is not counted again
+  progress.round = 1;
+  t.index_1 = {0.1, 0.15, 0.2};
+  ASSERT_EQ(bench::searched_grid(c, a, "rise_constraint", t, memo, entry), "");
+  ASSERT_EQ(progress.entries.size(), 3u);
+  EXPECT_EQ(progress.entries[2].role, "refined");
+  EXPECT_DOUBLE_EQ(progress.entries[2].x1, 0.15);
+  EXPECT_EQ(progress.entries[2].points, 1);
+  EXPECT_EQ(progress.entries[2].repeats, 1);
 }
 
 }  // namespace test_bench_refine

@@ -168,6 +168,68 @@ def counted_run(run_root, cell, corner, run_id=None):
                 stats_from_run=stats_from_run)
 
 
+# ------------------------------------------------------------------ runs per constraint entry
+
+# bench kinds (of an arc's declaration) whose entries are searched: setup, hold and pulse width
+SEARCH_KINDS = ["setup", "hold", "pulse_width", "clock_gate_setup", "clock_gate_hold", "clock_gate_pulse",
+                "flop_setup", "flop_hold", "flop_pulse"]
+
+
+def nearest_rank(xs, q):
+    """The q-th percentile (0 < q <= 100) by nearest rank: the least value with at least q% of the
+    values at or below it. Fails on no values or a q outside (0, 100]."""
+    if not xs:
+        raise ValueError("percentile of no values")
+    if not 0 < q <= 100:
+        raise ValueError(f"percentile {q} outside (0, 100]")
+    s = sorted(xs)
+    return s[max(1, math.ceil(q / 100 * len(s))) - 1]
+
+
+def median(xs):
+    """The middle value, or the mean of the two middle ones. Fails on no values."""
+    if not xs:
+        raise ValueError("median of no values")
+    s = sorted(xs)
+    n = len(s)
+    return s[n // 2] if n % 2 else (s[n // 2 - 1] + s[n // 2]) / 2
+
+
+def load_entries(run_root, cell, corner, run_id):
+    """The worker's entries.json (src/app/app.cpp) of run run_id, or the reason there is none."""
+    path = os.path.join(run_root, corner, cell, "entries.json")
+    if not os.path.exists(path):
+        return None, "no entries.json"
+    with open(path) as f:
+        j = json.load(f)
+    if j.get("run_id") != run_id:
+        return None, f"entries.json of run {j.get('run_id')}"
+    for e in j["entries"]:
+        for k in ("bench", "role", "points", "repeats"):
+            if k not in e:
+                raise SystemExit(f"benchmark: {path}: an entry without {k}")
+    return j["entries"], ""
+
+
+def entry_counts(entries):
+    """Per bench kind: the points of each searched entry (grid and refined) and of each checked
+    point, and how many checked points their bracket at the bound settled."""
+    out = {}
+    for e in entries:
+        if e["bench"] not in SEARCH_KINDS:
+            continue
+        k = out.setdefault(e["bench"], dict(entry=[], grid=[], refined=[], check=[], bracket=0))
+        if e["role"] == "check":
+            k["check"].append(e["points"])
+            k["bracket"] += 1 if e.get("checked") else 0
+        elif e["role"] in ("grid", "refined"):
+            k["entry"].append(e["points"])
+            k[e["role"]].append(e["points"])
+        else:
+            raise SystemExit(f"benchmark: entry role {e['role']} unknown")
+    return out
+
+
 # ------------------------------------------------------------------ process runs with rusage
 
 def run_group(cmds, outdir, tag, env=None):
@@ -627,6 +689,9 @@ def main():
     ap.add_argument("--ci-run", action="append", default=[], metavar="LABEL=CLONE:LOG[:CORES]",
                     help="record a clean clone's .ci/run (its folder and saved output) in reports/ci-runs.json")
     ap.add_argument("--ci-runs", default="reports/ci-runs.json")
+    ap.add_argument("--before-run-root", default=None,
+                    help="run folders of an earlier make whose runs an entry and simulator minutes are shown beside")
+    ap.add_argument("--before-run-id", default=None, help="that make's run id")
     ap.add_argument("--ci-section-only", action="store_true",
                     help="rewrite only section 6 of the report from reports/ci-runs.json")
     a = ap.parse_args()
@@ -728,6 +793,24 @@ def main():
                 r["verify_other"] = len(vrows) - v["rows"] - r["verify_copied"]
     measured = [c for c in cell_list if c in runs]
     unlisted = [c for c in cell_list if c not in runs]
+    # runs per constraint entry of this make and, where named, of an earlier one (the before)
+    if bool(a.before_run_root) != bool(a.before_run_id):
+        raise SystemExit("benchmark: --before-run-root and --before-run-id go together")
+    counts, counts_missing = {}, []          # run label -> (cell, corner) -> kind -> counts
+    before_runs = {}
+    for label, root, rid in [("after", a.run_root, make_id)] + \
+            ([("before", a.before_run_root, a.before_run_id)] if a.before_run_root else []):
+        for cell in cell_list:
+            for c in corner_names:
+                if label == "before":
+                    br = counted_run(root, cell, c, rid)
+                    if br:
+                        before_runs.setdefault(cell, {})[c] = br
+                ents, why = load_entries(root, cell, c, rid)
+                if ents is None:
+                    counts_missing.append(f"{label}: {short(cell)} at {c} ({why})")
+                    continue
+                counts.setdefault(label, {})[(cell, c)] = entry_counts(ents)
     if not a.no_fresh and (a.cell not in runs or a.slow_corner not in runs[a.cell]):
         raise SystemExit(f"benchmark: no results of run {make_id} for {a.cell} at {a.slow_corner} (the fresh "
                          f"run's stored twin); run make first, or --no-fresh")
@@ -782,13 +865,14 @@ def main():
     src_units = units(struct[src])
     pcorners = list(runs[src])   # the projection's corners: where the rate source has a counted run
 
-    def rates_of(cell):
+    def rates_of(cell, rr=None):
         """Runs per kit table unit and mean seconds per run of a measured cell, per corner and kind,
-        from its counted runs; verify's from its own rows of verify's run (none: 0)."""
+        from its counted runs (rr: another make's; default this one's); verify's from its own rows of
+        verify's run (none: 0)."""
         u = units(struct[cell])
         rt, mn = {}, {}
         for c in pcorners:
-            r = runs[cell][c]
+            r = (rr or runs)[cell][c]
             rt[c], mn[c] = {}, {}
             for k in CHAR_KINDS + ["verify"]:
                 n = r["per"].get(k, {}).get("n", 0)
@@ -828,12 +912,12 @@ def main():
     def worker_secs(sim, nruns):
         return sim + nruns * per_run_over + fixed * max(1, math.ceil(nruns / restart_after))
 
-    def project(rt, mn):
+    def project(rt, mn, rr=None):
         pr = {}   # (cell, corner) -> runs and simulator seconds per kind, worker seconds, source
         for cell in SPEC_CELLS:
             u = units(struct[cell])
             for c in pcorners:
-                own = runs.get(cell, {}).get(c)
+                own = (rr or runs).get(cell, {}).get(c)
                 if own:
                     rk = {k: v["n"] for k, v in own["per"].items() if k != "verify"}
                     sk = {k: v["sum"] for k, v in own["per"].items() if k != "verify"}
@@ -863,6 +947,16 @@ def main():
     char_workers = [v["total"] for v in proj.values()]
     vworkers, char_make, ver_make = spans(proj)
     makespan = char_make + ver_make
+    # the earlier make's char workers the same way (its rate source its own), verify as this one's
+    before = None
+    if before_runs:
+        if any(c not in before_runs.get(src, {}) for c in pcorners):
+            raise SystemExit(f"benchmark: the before run has no rows of {short(src)} at every corner")
+        bproj = project(*rates_of(src, before_runs), before_runs)
+        bchar = lpt_makespan([v["total"] for v in bproj.values()], ncores)
+        before = dict(proj=bproj, char_make=bchar, makespan=bchar + ver_make,
+                      runs=sum(v["nruns"] for v in bproj.values()),
+                      cpu=sum(v["total"] for v in bproj.values()))
     total_cpu = sum(char_workers) + sum(vworkers.values())
     ideal = total_cpu / ncores
     all_kinds = [k for k in CHAR_KINDS if any(k in v["runs"] for v in proj.values())] + \
@@ -1027,6 +1121,54 @@ def main():
     w("Cache hits inside a fresh run are repeated points: the hold tables read the setup tables' "
       "reference points.")
     w("")
+
+    w("### Runs per constraint entry")
+    w("")
+    w("From each worker's entries.json (written by `decor char`): the points each searched entry and each "
+      "checked point asked for that were new to its worker, which is what a fresh run simulates; a point "
+      "asked for again (a reference shared by two tables or entries) counts once, at the first entry "
+      "that asked. An entry is one grid point of one table (grid: the kit's grid; refined: a point a "
+      "refinement round added), its reference included where it was new; a pulse-width entry holds "
+      "its data edges. A checked point is one unseen point of the gate; its bracket at the bound "
+      "settles it, or it is searched to 1 ps. Median and 90th percentile (nearest rank) of each "
+      "bench kind at each corner" + (f"; before: `make`'s run `{a.before_run_id}`." if before_runs else "."))
+    w("")
+    labels = ["before", "after"] if "before" in counts else ["after"]
+    rows = []
+    for k in SEARCH_KINDS:
+        for c in corner_names:
+            cells_row = []
+            for lab in labels:
+                xs = [p for (x, cc), kc in counts.get(lab, {}).items() if cc == c and k in kc for p in kc[k]["entry"]]
+                cells_row += [str(len(xs)), f"{median(xs):g}" if xs else "-",
+                              f"{nearest_rank(xs, 90):g}" if xs else "-"]
+            if any(v not in ("0", "-") for v in cells_row):
+                rows.append([k, c] + cells_row)
+    w(md_table(["bench kind", "corner"] + [f"{lab} {h}" for lab in labels for h in ("entries", "median", "p90")],
+               rows, ["l", "l"] + ["r"] * (3 * len(labels))))
+    w("")
+    rows = []
+    for k in SEARCH_KINDS:
+        for c in corner_names:
+            cells_row = []
+            for lab in labels:
+                kcs = [kc[k] for (x, cc), kc in counts.get(lab, {}).items() if cc == c and k in kc]
+                xs = [p for kc in kcs for p in kc["check"]]
+                br = sum(kc["bracket"] for kc in kcs)
+                cells_row += [str(len(xs)), f"{median(xs):g}" if xs else "-",
+                              f"{sum(xs) / len(xs):.2f}" if xs else "-", str(br)]
+            if any(v not in ("0", "-") for v in cells_row):
+                rows.append([k, c] + cells_row)
+    w("Checked points of the gate (a point settled by its bracket at the bound is 'bracket'; the rest "
+      "were searched):")
+    w("")
+    w(md_table(["bench kind", "corner"] + [f"{lab} {h}" for lab in labels for h in ("points", "median", "mean",
+                                                                                   "bracket")],
+               rows, ["l", "l"] + ["r"] * (4 * len(labels))))
+    w("")
+    if counts_missing:
+        w("Workers without counts of the named run (left out of the tables above): " + "; ".join(counts_missing) + ".")
+        w("")
 
     w(f"## 2. Slowest point of each bench kind at {a.slow_corner}, 2 cores")
     w("")
@@ -1336,6 +1478,21 @@ def main():
        " (verify left out)") + f". Budget {BUDGET_MIN:.0f} min: {verdict}"
       + (f", over by {makespan / 60 - BUDGET_MIN:.1f} min ({100 * (makespan / 60 / BUDGET_MIN - 1):.0f}%)"
          if makespan / 60 > BUDGET_MIN else f", {BUDGET_MIN - makespan / 60:.1f} min to spare") + ".**")
+    if before:
+        flop_cells = [x for x in measured if any(k in FLOP_KINDS for r in runs[x].values() for k in r["per"])]
+
+        def flop_min(rr):
+            return sum(v["sum"] for x in flop_cells for r in rr.get(x, {}).values()
+                       for k, v in r["per"].items() if k != "verify") / 60
+        w(f"Before and after: `make`'s run `{a.before_run_id}` projected the same way (its own rows and "
+          f"rate source, the same per-run and per-session costs, `make verify` as above) gives "
+          f"{before['runs']:.0f} char runs, {before['cpu'] / 60:.1f} char worker-minutes and "
+          f"{before['makespan'] / 60:.1f} min on {ncores} cores ({before['char_make'] / 60:.1f} min char); "
+          f"this run: {sum(v['nruns'] for v in proj.values()):.0f} char runs, "
+          f"{sum(char_workers) / 60:.1f} char worker-minutes, {makespan / 60:.1f} min "
+          f"({char_make / 60:.1f} min char). The flop cells' ({', '.join(short(x) for x in flop_cells)}) "
+          f"simulator minutes over the three corners: {flop_min(before_runs):.1f} before, "
+          f"{flop_min(runs):.1f} after.")
     w(f"Of the worker-minutes, the measured rows ({', '.join(short(x) for x in meas_spec)}) hold "
       f"{sum(proj[(x, c)]['total'] for x in meas_spec for c in pcorners) / 60:.1f} of char, the projected rows "
       f"{sum(proj[(x, c)]['total'] for x in proj_spec for c in pcorners) / 60:.1f}" +

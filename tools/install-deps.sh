@@ -4,7 +4,7 @@
 # own build, the one signoff simulates with), OpenSTA (sta), Yosys, the sky130A kit, signoff.
 set -euo pipefail
 pkgs="cmake ninja-build g++ pkg-config libeigen3-dev libgtest-dev libtomlplusplus-dev libsqlite3-dev libssl-dev
-      libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev sqlite3 util-linux ccache gnuplot-nox"
+      libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev sqlite3 util-linux ccache gnuplot-nox python3"
 missing=""
 for p in $pkgs; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || missing="$missing $p"

@@ -153,10 +153,15 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
     out.insert(out.end(), pulse_bound.begin(), pulse_bound.end());
   }
   out.insert(out.end(), {
-      "Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling",
-      "  at most 4 times, then halving, or Brent's method on the measured margin (pushout or",
-      "  excursion against its limit) where both ends have one, with at most one step more than",
-      "  halving; then a probe 5 ps to the passing side (monotonicity).",
+      "Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry",
+      "  from the whole window; on the kit's grid the plane through the three neighbours before it",
+      "  (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a",
+      "  refined grid the table before the round, interpolated, plus its neighbours' residuals",
+      "  (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then",
+      "  halving, or Brent's method on the measured margin (pushout or excursion against its limit)",
+      "  where both ends have one, with at most one step more than halving; then a probe 5 ps to the",
+      "  passing side (monotonicity). A pulse width's later data edge is tried at the value so far and",
+      "  5 ps beyond, and searched only where it fails there.",
       "Between grid points, a setup or hold table is checked at the gate's points against its 8 ps",
       "  bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,",
       "  the point is searched to 1 ps, and its error decides refinement.",
@@ -262,6 +267,10 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
       c.progress->planned[a.bench] += static_cast<int>(after - before);
     }
     for (const auto& [name, m] : t.tables) refined.tables[name];
+    // the tables before the round seed the entries it adds
+    refined.prev_index_1 = t.index_1;
+    refined.prev_index_2 = t.index_2;
+    refined.prev_tables = t.tables;
     t = refined;
   }
 }
@@ -428,7 +437,7 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
       }
     } else if (a.bench == "flop_pulse") {
       for (bool high : {true, false}) {
-        auto r = flop_pulse_entry(c, a, high, x1 * kNs);
+        auto r = flop_pulse_entry(c, a, high, x1 * kNs, std::nullopt);
         if (!r.ok) {
           out.error = r.reason;
           break;
@@ -460,7 +469,7 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
       }
     } else if (a.bench == "clock_gate_pulse") {
       for (bool high : {true, false}) {
-        auto r = gating_pulse_entry(c, a, high, x1 * kNs);
+        auto r = gating_pulse_entry(c, a, high, x1 * kNs, std::nullopt);
         if (!r.ok) {
           out.error = r.reason;
           break;
@@ -468,7 +477,7 @@ PointOutcome characterise_point(Runner& runner, const CharSetup& s, const config
         out.values[high ? "rise_constraint" : "fall_constraint"] = r.value / kNs;
       }
     } else if (a.bench == "pulse_width") {
-      auto r = pulse_entry(c, a, x1 * kNs);
+      auto r = pulse_entry(c, a, x1 * kNs, std::nullopt);
       out.error = r.reason;
       out.values = {{a.level == "low" ? "fall_constraint" : "rise_constraint", r.value / kNs}};
     } else if (a.bench == "capacitance") {

@@ -3,9 +3,11 @@
 #include <fmt/format.h>
 
 #include <cctype>
+#include <cmath>
 #include <stdexcept>
 
 #include "bench/stimulus.h"
+#include "table/table.h"
 
 namespace decor::bench {
 
@@ -110,9 +112,10 @@ std::optional<Seed> grid_seed(const Eigen::MatrixXd& T, const std::vector<double
   // value at x on the line through (x0, v0) and (x1, v1)
   auto line = [](double x0, double v0, double x1, double v1, double x) { return v1 + (v1 - v0) * (x - x1) / (x1 - x0); };
   const auto I = [](size_t k) { return static_cast<Eigen::Index>(k); };
+  if (i >= 1 && j >= 1)
+    return Seed{(T(I(i), I(j - 1)) + T(I(i - 1), I(j)) - T(I(i - 1), I(j - 1))) * kNs, kPlaneSeedHalfWidth};
   double centre = 0;
   if (j >= 2) centre = line(index_2[j - 2], T(I(i), I(j - 2)), index_2[j - 1], T(I(i), I(j - 1)), index_2[j]);
-  else if (j == 1 && i >= 1) centre = T(I(i), 0) + T(I(i - 1), 1) - T(I(i - 1), 0);
   else if (j == 1) centre = T(I(i), 0);
   else if (i >= 2) centre = line(index_1[i - 2], T(I(i - 2), 0), index_1[i - 1], T(I(i - 1), 0), index_1[i]);
   else if (i == 1) centre = T(0, 0);
@@ -120,22 +123,40 @@ std::optional<Seed> grid_seed(const Eigen::MatrixXd& T, const std::vector<double
   return Seed{centre * kNs, kGridSeedHalfWidth};
 }
 
+Seed refined_seed(const TableSet& t, const std::string& name, const Eigen::MatrixXd& T, size_t i, size_t j) {
+  const Eigen::MatrixXd& P = t.prev_tables.at(name);
+  const bool column = t.index_2.empty();
+  const table::Table before = column ? table::Table(t.prev_index_1, std::vector<double>(P.data(), P.data() + P.rows()))
+                                     : table::Table(t.prev_index_1, t.prev_index_2, P);
+  const auto I = [](size_t k) { return static_cast<Eigen::Index>(k); };
+  auto interp = [&](size_t a, size_t b) { return table::lookup(before, t.index_1[a], column ? 0.0 : t.index_2[b]); };
+  auto residual = [&](size_t a, size_t b) { return T(I(a), I(b)) - interp(a, b); };
+  double centre = interp(i, j);
+  if (i >= 1 && j >= 1) centre += residual(i, j - 1) + residual(i - 1, j) - residual(i - 1, j - 1);
+  else if (j >= 1) centre += residual(i, j - 1);
+  else if (i >= 1) centre += residual(i - 1, j);
+  return Seed{centre * kNs, kRefinedSeedHalfWidth};
+}
+
 std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                           Memo& memo, const SearchedEntry& entry) {
   const size_t ni = t.index_1.size(), nj = t.index_2.size();
   Eigen::MatrixXd& T = t.tables[name] = Eigen::MatrixXd(ni, nj);
+  const bool refined = t.prev_tables.count(name) > 0;
   for (size_t i = 0; i < ni; ++i) {
     for (size_t j = 0; j < nj; ++j) {
       const auto at = std::make_pair(t.index_1[i], t.index_2[j]);
       if (!memo.count(at)) {
         const EntryMeter meter(c);
-        auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, grid_seed(T, t.index_1, t.index_2, i, j));
+        const std::optional<Seed> seed =
+            refined ? std::optional<Seed>(refined_seed(t, name, T, i, j)) : grid_seed(T, t.index_1, t.index_2, i, j);
+        auto res = entry(t.index_1[i] * kNs, t.index_2[j] * kNs, seed);
         if (!res.ok) return fmt::format("{} slews {} / {} ns: {}", name, t.index_1[i], t.index_2[j], res.reason);
         memo[at] = {{name, res.value / kNs}};
-        meter.record(a, name, c.progress && c.progress->round > 0 ? "refined" : "grid", t.index_1[i], t.index_2[j]);
+        meter.record(a, name, refined ? "refined" : "grid", t.index_1[i], t.index_2[j]);
         count_done(c, a.bench);
       }
-      T(i, j) = memo.at(at).at(name);
+      T(static_cast<Eigen::Index>(i), static_cast<Eigen::Index>(j)) = memo.at(at).at(name);
     }
   }
   return "";
@@ -174,17 +195,103 @@ search::Request seeded_request(const Seed& seed, double far) {
   return q;
 }
 
+search::Result seeded_bisect(const std::function<search::Probe(double)>& f, const search::Request& seeded,
+                             const search::Request& whole) {
+  search::Result r = search::bisect(f, seeded);
+  if (r.ok || !r.unbracketed) return r;
+  const int before = r.simulations;
+  r = search::bisect(f, whole);
+  r.simulations += before;
+  return r;
+}
+
+search::Request pulse_request(double r, double wide, const std::optional<Seed>& seed) {
+  search::Request q = constraint_request(wide, r, r, 4 * wide);
+  q.fail_end_is_bound = true;
+  if (!seed) return q;
+  const double h = seed->half_width;
+  if (seed->centre - h <= r) {
+    // the bracket would reach below the bound: its fail end is the bound
+    q.pass_x = std::min(std::max(seed->centre + h, r + 2 * h), 4 * wide);
+    q.fail_x = r;
+  } else {
+    q.pass_x = std::min(seed->centre + h, 4 * wide);
+    q.fail_x = seed->centre - h;
+    q.fail_end_is_bound = false;
+    q.fail_window_is_bound = true;
+  }
+  return q;
+}
+
+SearchedValue greatest_pulse(const std::vector<std::function<search::Probe(double)>>& cases,
+                             const search::Request& q, const search::Request& whole,
+                             const std::vector<std::string>& where) {
+  if (cases.empty() || where.size() != cases.size())
+    throw std::invalid_argument("greatest_pulse: one name a case, and at least one case");
+  auto first = seeded_bisect(cases[0], q, whole);
+  if (!first.ok) return {false, 0, where[0] + ": " + first.reason};
+  double value = first.value;
+  for (size_t k = 1; k < cases.size(); ++k) {
+    const search::Probe at = cases[k](value);
+    if (at.outcome == search::Outcome::Error) return {false, 0, where[k] + ": " + at.reason};
+    if (at.outcome == search::Outcome::Pass) {
+      const double beyond = value + q.probe_step;
+      const search::Probe probe = cases[k](beyond);
+      if (probe.outcome == search::Outcome::Error) return {false, 0, where[k] + ": " + probe.reason};
+      if (probe.outcome != search::Outcome::Pass)
+        return {false, 0, fmt::format("{}: not monotonic: passes at x={:.6g} and fails at x={:.6g}", where[k],
+                                      value, beyond)};
+      continue;
+    }
+    // fails at the value: its own narrowest pulse is greater; the value is its fail end, the pass
+    // end a line seed's bracket beyond (widened by doubling where it fails), else the wide pulse
+    search::Request qk = q;
+    qk.fail_x = value;
+    qk.pass_x = std::min(value + 2 * kGridSeedHalfWidth, q.window_hi);
+    qk.fail_end_is_bound = false;
+    qk.fail_window_is_bound = false;
+    search::Request qw = qk;
+    qw.pass_x = std::max(whole.pass_x, qk.pass_x);
+    auto res = seeded_bisect(cases[k], qk, qw);
+    if (!res.ok) return {false, 0, where[k] + ": " + res.reason};
+    value = res.value;
+  }
+  return {true, value, ""};
+}
+
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry) {
   Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
+  const bool refined = t.prev_tables.count(name) > 0;
   for (size_t i = 0; i < t.index_1.size(); ++i) {
     const auto at = std::make_pair(t.index_1[i], 0.0);
     if (!memo.count(at)) {
       const EntryMeter meter(c);
-      auto res = entry(t.index_1[i] * kNs);
+      std::optional<Seed> seed;
+      if (refined) {
+        seed = refined_seed(t, name, vals, i, 0);
+        // between an entry off the ramp bound and one on it (a knee): the table bends onto the
+        // bound there, so the greater of the entry below and this slew's own bound
+        const auto I = [](size_t k) { return static_cast<Eigen::Index>(k); };
+        const auto on_bound = [&](size_t k) {
+          return std::abs(vals(I(k), 0) - rt(c, t.index_1[k] * kNs) / kNs) < 1e-9;
+        };
+        if (i >= 1 && i + 1 < t.index_1.size() && memo.count({t.index_1[i + 1], 0.0})) {
+          vals(I(i + 1), 0) = memo.at({t.index_1[i + 1], 0.0}).at(name);
+          if (on_bound(i + 1) && !on_bound(i - 1))
+            seed = Seed{std::max(vals(I(i - 1), 0) * kNs, rt(c, t.index_1[i] * kNs)), kTableSeedHalfWidth};
+        }
+      } else if (i >= 2) {
+        const double x0 = t.index_1[i - 2], x1 = t.index_1[i - 1];
+        const double v0 = vals(static_cast<Eigen::Index>(i - 2), 0), v1 = vals(static_cast<Eigen::Index>(i - 1), 0);
+        seed = Seed{(v1 + (v1 - v0) * (t.index_1[i] - x1) / (x1 - x0)) * kNs, kGridSeedHalfWidth};
+      } else if (i == 1) {
+        seed = Seed{vals(0, 0) * kNs, kGridSeedHalfWidth};
+      }
+      auto res = entry(t.index_1[i] * kNs, seed);
       if (!res.ok) return res.reason;
       memo[at] = {{name, res.value / kNs}};
-      meter.record(a, name, c.progress && c.progress->round > 0 ? "refined" : "grid", t.index_1[i], 0.0);
+      meter.record(a, name, refined ? "refined" : "grid", t.index_1[i], 0.0);
       count_done(c, a.bench);
     }
     vals(static_cast<Eigen::Index>(i), 0) = memo.at(at).at(name);

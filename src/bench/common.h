@@ -168,9 +168,14 @@ struct Seed {
   // where they bracket the threshold the search stops there (search::Request::check_only)
   bool check_only = false;
 };
-// centre extrapolated from the entries before it on the grid
+// Half widths by the seed's source (the study behind them: reports/benchmark.md, section on runs
+// an entry). A line along the first row or column of the kit's grid, from the entries before it:
 constexpr double kGridSeedHalfWidth = 50 * kPs;
-// centre at the table's own value between its grid points (an unseen-point check)
+// the plane through the three neighbours before it on the kit's grid:
+constexpr double kPlaneSeedHalfWidth = 2 * kPs;
+// a refined entry: the table before the round, interpolated, plus its neighbours' residuals:
+constexpr double kRefinedSeedHalfWidth = 1 * kPs;
+// centre at the table's own value between its grid points (an unseen-point search, not a check)
 constexpr double kTableSeedHalfWidth = 25 * kPs;
 
 // one searched entry, in seconds, or the reason it has none
@@ -187,6 +192,10 @@ struct TableSet {
   std::string template_name;
   std::vector<double> index_1, index_2;
   std::map<std::string, Eigen::MatrixXd> tables;
+  // the tables before the last refinement round, on their grid (empty on the kit's grid): the
+  // seeds of the entries the round adds
+  std::vector<double> prev_index_1, prev_index_2;
+  std::map<std::string, Eigen::MatrixXd> prev_tables;
 };
 
 // entries measured so far, by index values: each table's value
@@ -195,12 +204,20 @@ using Memo = std::map<std::pair<double, double>, std::map<std::string, double>>;
 liberty::Table make_table(const TableSet& t, const std::string& name);
 
 // A searched 2-D table `name` (index_1 related slew, index_2 constrained slew, ns) on t's grid,
-// entry by entry through `entry(s_rel, s_con, seed)` in seconds; the seed is extrapolated along the
-// row from the entries before it, else down the first column (grid_seed). Entries already in `memo`
-// are reused. Empty on success, else the reason.
+// entry by entry through `entry(s_rel, s_con, seed)` in seconds, row by row. An entry's seed: on a
+// refined grid, refined_seed; on the kit's grid, grid_seed. Entries already in `memo` are reused.
+// Empty on success, else the reason.
 using SearchedEntry = std::function<SearchedValue(double, double, std::optional<Seed>)>;
+// From the entries before (i, j) on the kit's grid: the plane through (i, j-1), (i-1, j) and
+// (i-1, j-1) (kPlaneSeedHalfWidth); in the first row or column the line through the two entries
+// before it, or the one entry before it (kGridSeedHalfWidth); none for the first entry.
 std::optional<Seed> grid_seed(const Eigen::MatrixXd& T, const std::vector<double>& index_1,
                               const std::vector<double>& index_2, size_t i, size_t j);
+// An entry a refinement round added, at (i, j) of t's grid (index_2 empty: a column): the table
+// before the round (t.prev_*), interpolated at the entry, plus the residuals (entry minus that
+// interpolation) of its neighbours before it: (i, j-1) + (i-1, j) - (i-1, j-1), or the one
+// neighbour in the first row or column (kRefinedSeedHalfWidth). T holds the entries before (i, j).
+Seed refined_seed(const TableSet& t, const std::string& name, const Eigen::MatrixXd& T, size_t i, size_t j);
 std::string searched_grid(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                           Memo& memo, const SearchedEntry& entry);
 
@@ -212,9 +229,32 @@ search::Request constraint_request(double pass_x, double fail_x, double window_l
 // bound (search::Request::check_only).
 search::Request seeded_request(const Seed& seed, double far);
 
+// A seeded search (`seeded`) whose ends still misbehave after their doublings starts again from
+// the unseeded request `whole` (the whole window, as a table's first entry): a seed is a guess,
+// never a limit. The simulations of both count in the result.
+search::Result seeded_bisect(const std::function<search::Probe(double)>& f, const search::Request& seeded,
+                             const search::Request& whole);
+
+// The request of a pulse-width search at ramp bound r (no full-swing pulse is narrower than its
+// ramp) with the wide pulse `wide`: unseeded, from wide down to the bound; seeded, the seed's
+// bracket, its fail end on the bound where it would lie below it, else inside the window [r,
+// 4 wide] whose lower edge is the bound (search::Request::fail_window_is_bound).
+search::Request pulse_request(double r, double wide, const std::optional<Seed>& seed);
+
+// The greatest of the narrowest pulses of an entry's cases (its data edges): the first case
+// searched by `q` (seeded_bisect, `whole` the unseeded request); each later case first tried at
+// the greatest value so far and at the probe step beyond it. Where both pass, that case's own value
+// is not greater (as every search, it takes the pass region to be monotonic) and it is not
+// searched; else it is searched with the value as its fail end. where[k] names case k in a reason.
+SearchedValue greatest_pulse(const std::vector<std::function<search::Probe(double)>>& cases,
+                             const search::Request& q, const search::Request& whole,
+                             const std::vector<std::string>& where);
+
 // A searched 1-D table `name` (index_1 the slew, ns) on t's grid, entry by entry through
-// `entry(slew)` in seconds; entries already in `memo` are reused. Empty on success, else the reason.
-using SearchedColumnEntry = std::function<SearchedValue(double)>;
+// `entry(slew, seed)` in seconds: on a refined grid refined_seed, else the line through the two
+// entries before it or the one entry before it (kGridSeedHalfWidth), none for the first. Entries
+// already in `memo` are reused. Empty on success, else the reason.
+using SearchedColumnEntry = std::function<SearchedValue(double, std::optional<Seed>)>;
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry);
 

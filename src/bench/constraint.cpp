@@ -141,8 +141,8 @@ SearchedValue constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge e, d
     q = constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far);
   }
   // setup and hold both pass on the larger offset, so one seeded bracket serves both
-  if (seed) q = seeded_request(*seed, far);
-  auto res = search::bisect(f, q);
+  // a seeded search starts again from q where its ends still misbehave after their doublings
+  auto res = seed ? seeded_bisect(f, seeded_request(*seed, far), q) : search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
   return {true, res.value, "", res.checked};
 }

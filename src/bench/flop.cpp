@@ -572,45 +572,42 @@ SearchedValue flop_constraint_entry(const Ctx& c, const config::ArcDecl& a, Edge
   // both pass on the larger offset: setup with the pin early, hold with it late
   search::Request q = a.bench == "flop_hold" ? constraint_request(rr / 2 + rc / 2 + 0.3 * kNs, -far, -4 * far, 4 * far)
                                              : constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
-  if (seed) q = seeded_request(*seed, far);
-  auto res = search::bisect(f, q);
+  // a seeded search starts again from q where its ends still misbehave after their doublings
+  auto res = seed ? seeded_bisect(f, seeded_request(*seed, far), q) : search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
   return {true, res.value, "", res.checked};
 }
 
 // ---- pulse width
 
-SearchedValue flop_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew) {
+SearchedValue flop_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew,
+                               std::optional<Seed> seed) {
   if (a.bench != "flop_pulse") throw std::runtime_error(a.origin + ": bench " + a.bench + " is no flop pulse width");
   const FlopLogic f = flop_logic(c.S.decl);
   const double r = rt(c, slew);
   const double wide = r + 2.0 * kNs;
   const std::string which = high ? "high" : "low";
-  std::vector<double> per_edge;
+  std::vector<std::function<search::Probe(double)>> cases;
+  std::vector<std::string> where;
   for (Edge e : {Edge::Rise, Edge::Fall}) {
     const FlopCase k = pulse_case(f, a, e);
-    const std::string where = fmt::format("{} pulse, {} {}, slew {} ns", which, a.data, measure::edge_name(e), slew / kNs);
+    where.push_back(fmt::format("{} pulse, {} {}, slew {} ns", which, a.data, measure::edge_name(e), slew / kNs));
     const Edge q_edge = k.q0 ? Edge::Fall : Edge::Rise;
     Reference ref = run_reference(c, std::min(slew, c.aux), [&](double tmax) {
       FlopPlan fp = flop_pulse_plan(c, a, k, e, high, slew, wide, 1.0 * kNs, 0.5 * kNs, tmax);
       fp.p.bench = "flop_pulse_reference";
       return ReferencePlan{fp.p, take_measure(c, "", a.output, q_edge, fp.t_from, fp.p.t_stop), fp.t_clk};
     });
-    if (!ref.ok) return {false, 0, where + ": " + ref.error};
-    auto probe = [&](double w) {
+    if (!ref.ok) return {false, 0, where.back() + ": " + ref.error};
+    cases.push_back([&c, &a, k, e, high, slew, ref](double w) {
       FlopPlan fp = flop_pulse_plan(c, a, k, e, high, slew, w, ref.d, ref.q_slew, ref.tmax);
       auto res = c.R.run(fp.p, q_measure(c, a.pin, a.output, k.q0, fp.t_from, fp.p.t_stop));
       if (!res.ok) return verdict(search::Outcome::Error, res.error);
       return judge_pushout(q_from_json(res.values), k.q0, ref.d, c.vdd);
-    };
-    // no full-swing pulse is narrower than its ramp: the fail end, and the value where it passes
-    search::Request q = constraint_request(wide, r, r, 4 * wide);
-    q.fail_end_is_bound = true;
-    auto res = search::bisect(probe, q);
-    if (!res.ok) return {false, 0, where + ": " + res.reason};
-    per_edge.push_back(res.value);
+    });
   }
-  return {true, *std::max_element(per_edge.begin(), per_edge.end()), ""};
+  // no full-swing pulse is narrower than its ramp: the fail end's bound, and the value where it passes
+  return greatest_pulse(cases, pulse_request(r, wide, seed), pulse_request(r, wide, std::nullopt), where);
 }
 
 // ---- CLK->Q
@@ -808,7 +805,9 @@ std::string flop_constraint_grid(const Ctx& c, const config::ArcDecl& a, const s
     throw std::runtime_error(a.origin + ": no flop constraint table " + table);
   if (a.bench == "flop_pulse") {
     const bool high = table == "rise_constraint";
-    return searched_column(c, a, table, t, memo, [&](double slew) { return flop_pulse_entry(c, a, high, slew); });
+    return searched_column(c, a, table, t, memo, [&](double slew, std::optional<Seed> seed) {
+      return flop_pulse_entry(c, a, high, slew, seed);
+    });
   }
   const Edge e = table == "rise_constraint" ? Edge::Rise : Edge::Fall;
   return searched_grid(c, a, table, t, memo, [&](double s_rel, double s_con, std::optional<Seed> seed) {

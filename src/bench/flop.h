@@ -131,8 +131,9 @@ SearchedValue flop_constraint_entry(const Ctx& c, const config::ArcDecl& a, meas
                                     double s_con, std::optional<Seed> seed);
 
 // CLK's narrowest high (rise_constraint) or low (fall_constraint) pulse at index slew `slew`: the
-// greater over the data edges.
-SearchedValue flop_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew);
+// greater over the data edges (greatest_pulse), searched from `seed` where given (pulse_request).
+SearchedValue flop_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew,
+                               std::optional<Seed> seed);
 
 // CLK->Q at CLK slew `slew` and Q load `load` (seconds, farads), each figure the slowest of the
 // arc's side states, in seconds. Empty on success, else the reason.

@@ -191,8 +191,8 @@ SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, Edge e, doubl
   // both pass on the larger offset: setup with the enable early, hold with it late
   auto f = [&](double x) { return probe_at(c, a, e, hold, s_rel, s_con, x, pr); };
   search::Request q = constraint_request(far, -(rr / 2 + rc / 2 + 0.3 * kNs), -4 * far, 4 * far);
-  if (seed) q = seeded_request(*seed, far);
-  auto res = search::bisect(f, q);
+  // a seeded search starts again from q where its ends still misbehave after their doublings
+  auto res = seed ? seeded_bisect(f, seeded_request(*seed, far), q) : search::bisect(f, q);
   if (!res.ok) return {false, 0, res.reason};
   return {true, res.value, "", res.checked};
 }
@@ -271,10 +271,10 @@ MeasureFn low_zero_measure(const Ctx& c, const config::ArcDecl& a, double t_from
 
 }  // namespace
 
-SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew) {
+SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew,
+                                 std::optional<Seed> seed) {
   const double r = rt(c, slew);
   const double wide = r + 2.0 * kNs;
-  std::vector<double> per_case;
   const std::vector<Edge> cases = high ? std::vector<Edge>{Edge::Rise} : std::vector<Edge>{Edge::Rise, Edge::Fall};
   // reference: a wide pulse that gives a whole out pulse (a rising enable for the low pulse)
   Reference ref = run_reference(c, std::min(slew, c.aux), [&](double tmax) {
@@ -285,8 +285,11 @@ SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool hi
   });
   const std::string which = high ? "high" : "low";
   if (!ref.ok) return {false, 0, fmt::format("{} pulse, slew {} ns: {}", which, slew / kNs, ref.error)};
+  std::vector<std::function<search::Probe(double)>> probes;
+  std::vector<std::string> where;
   for (Edge e : cases) {
-    auto f = [&](double w) {
+    where.push_back(fmt::format("{} pulse, {} {}, slew {} ns", which, a.data, measure::edge_name(e), slew / kNs));
+    probes.push_back([&c, &a, high, e, slew, r, ref](double w) {
       PulsePlan pp = plan_clock_pulse(c, a, high, e, slew, w, ref.d, ref.q_slew, ref.tmax);
       if (!high && e == Edge::Fall) {
         auto res = c.R.run(pp.p, low_zero_measure(c, a, pp.t_from, pp.p.t_stop));
@@ -311,23 +314,17 @@ SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool hi
         return search::Probe{search::Outcome::Pass, "", kPushout - (*g.t_out - *g.t_clk) / ref.d};
       }
       return judge_whole_pulse(g, ref.d, c.vdd);
-    };
-    // no full-swing pulse is narrower than its ramp: the fail end, and the value where it passes
-    search::Request q = constraint_request(wide, r, r, 4 * wide);
-    q.fail_end_is_bound = true;
-    auto res = search::bisect(f, q);
-    if (!res.ok)
-      return {false, 0, fmt::format("{} pulse, {} {}, slew {} ns: {}", which, a.data, measure::edge_name(e),
-                                    slew / kNs, res.reason)};
-    per_case.push_back(res.value);
+    });
   }
-  return {true, *std::max_element(per_case.begin(), per_case.end()), ""};
+  // no full-swing pulse is narrower than its ramp: the fail end's bound, and the value where it passes
+  return greatest_pulse(probes, pulse_request(r, wide, seed), pulse_request(r, wide, std::nullopt), where);
 }
+
 
 std::string gating_grid(const Ctx& c, const config::ArcDecl& a, const std::string& table, TableSet& t, Memo& memo) {
   if (a.bench == "clock_gate_pulse") {
     const bool high = table == "rise_constraint";
-    return searched_column(c, a, table, t, memo, [&](double slew) { return gating_pulse_entry(c, a, high, slew); });
+    return searched_column(c, a, table, t, memo, [&](double slew, std::optional<Seed> seed) { return gating_pulse_entry(c, a, high, slew, seed); });
   }
   const Edge e = table == "rise_constraint" ? Edge::Rise : Edge::Fall;
   return searched_grid(c, a, table, t, memo, [&](double s_rel, double s_con, std::optional<Seed> seed) {

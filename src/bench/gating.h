@@ -39,8 +39,10 @@ search::Probe gating_probe(const Ctx& c, const config::ArcDecl& a, measure::Edge
 SearchedValue gating_entry(const Ctx& c, const config::ArcDecl& a, measure::Edge data_edge,
                            double s_rel, double s_con, std::optional<Seed> seed);
 
-// The clock's narrowest high (rise_constraint) or low (fall_constraint) pulse at index slew `slew`.
-SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew);
+// The clock's narrowest high (rise_constraint) or low (fall_constraint) pulse at index slew `slew`,
+// the greatest over its cases (greatest_pulse), searched from `seed` where given (pulse_request).
+SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool high, double slew,
+                                 std::optional<Seed> seed);
 
 // One table of the set on its grid; entries already in `memo` are reused. Empty on success.
 std::string gating_grid(const Ctx& c, const config::ArcDecl& a, const std::string& table, TableSet& t,

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 
 namespace decor::bench {
@@ -47,22 +48,22 @@ PulsePoint plan_pulse(const Ctx& c, const config::ArcDecl& a, Edge data_edge, do
 
 }  // namespace
 
-SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew) {
+SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew, std::optional<Seed> seed) {
   const double r = rt(c, slew);
-  std::vector<double> per_edge;
+  const double wide = r + 2.0 * kNs;   // the reference's pulse
+  std::vector<std::function<search::Probe(double)>> cases;
+  std::vector<std::string> where;
   for (Edge e : {Edge::Rise, Edge::Fall}) {
-    const std::string where = fmt::format("{} data, slew {} ns", measure::edge_name(e), slew / kNs);
-    // reference: a wide pulse
-    const double wide = r + 2.0 * kNs;
+    where.push_back(fmt::format("{} data, slew {} ns", measure::edge_name(e), slew / kNs));
     Reference ref = run_reference(c, std::min(slew, c.aux), [&](double tmax) {
       PulsePoint pp = plan_pulse(c, a, e, slew, wide, 1.0 * kNs, 0.5 * kNs, tmax);
       pp.p.bench = "pulse_reference";
       MeasureFn m = take_measure(c, "", a.output, e, pp.t_rise - r / 2, pp.p.t_stop);
       return ReferencePlan{pp.p, m, pp.t_rise};
     });
-    if (!ref.ok) return {false, 0, where + ": " + ref.error};
+    if (!ref.ok) return {false, 0, where.back() + ": " + ref.error};
     const double v_new = e == Edge::Rise ? c.vdd : 0.0;
-    auto f = [&](double w) {
+    cases.push_back([&c, &a, e, slew, r, ref, v_new](double w) {
       PulsePoint pp = plan_pulse(c, a, e, slew, w, ref.d, ref.q_slew, ref.tmax);
       auto res = c.R.run(pp.p, take_measure(c, "", a.output, e, pp.t_rise - r / 2, pp.p.t_stop));
       if (!res.ok) return search::Probe{search::Outcome::Error, res.error};
@@ -73,16 +74,11 @@ SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew) {
       if (v["back"].get<bool>() || std::abs(v["q_end"].get<double>() - v_new) > kGlitch * c.vdd)
         return search::Probe{search::Outcome::Fail, "output did not keep the value"};
       return search::Probe{search::Outcome::Pass, "", kPushout - d / ref.d};
-    };
-    // no full-swing pulse is narrower than its ramp: that is the fail end, and the value where it
-    // passes
-    search::Request q = constraint_request(wide, r, r, 4 * wide);
-    q.fail_end_is_bound = true;
-    auto res = search::bisect(f, q);
-    if (!res.ok) return {false, 0, where + ": " + res.reason};
-    per_edge.push_back(res.value);
+    });
   }
-  return {true, pulse_width_value(per_edge), ""};
+  // no full-swing pulse is narrower than its ramp: that is the fail end's bound, and the value
+  // where it passes
+  return greatest_pulse(cases, pulse_request(r, wide, seed), pulse_request(r, wide, std::nullopt), where);
 }
 
 std::string pulse_table_name(const config::ArcDecl& a) {
@@ -90,17 +86,7 @@ std::string pulse_table_name(const config::ArcDecl& a) {
 }
 
 std::string pulse_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo) {
-  return searched_column(c, a, pulse_table_name(a), t, memo, [&](double slew) { return pulse_entry(c, a, slew); });
-}
-
-double pulse_width_value(const std::vector<double>& per_data_edge) {
-  if (per_data_edge.empty()) throw std::invalid_argument("pulse width: no data edge was searched");
-  double worst = per_data_edge.front();
-  for (double v : per_data_edge) {
-    if (!std::isfinite(v)) throw std::invalid_argument("pulse width: a non-finite value");
-    worst = std::max(worst, v);
-  }
-  return worst;
+  return searched_column(c, a, pulse_table_name(a), t, memo, [&](double slew, std::optional<Seed> seed) { return pulse_entry(c, a, slew, seed); });
 }
 
 }  // namespace decor::bench

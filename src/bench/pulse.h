@@ -2,6 +2,7 @@
 // the data and propagates it within 10% pushout, for both data edges; the ramp bound (slew / 0.6)
 // is the value where it passes.
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -10,8 +11,8 @@
 namespace decor::bench {
 
 // The pulse width at index slew `slew` (seconds, need not be a grid value): the greatest over the
-// data edges.
-SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew);
+// data edges (greatest_pulse), searched from `seed` where given (pulse_request).
+SearchedValue pulse_entry(const Ctx& c, const config::ArcDecl& a, double slew, std::optional<Seed> seed);
 
 // rise_constraint (a high pulse) or fall_constraint (a low one)
 std::string pulse_table_name(const config::ArcDecl& a);
@@ -19,9 +20,5 @@ std::string pulse_table_name(const config::ArcDecl& a);
 // The one-dimensional table on t's index_1; entries already in `memo` are reused. Empty on
 // success, else the reason.
 std::string pulse_grid(const Ctx& c, const config::ArcDecl& a, TableSet& t, Memo& memo);
-
-// The greatest of the per-data-edge widths (min_pulse_width_mode "max"). Throws on an empty list
-// or a non-finite value.
-double pulse_width_value(const std::vector<double>& per_data_edge);
 
 }  // namespace decor::bench

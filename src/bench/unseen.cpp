@@ -56,6 +56,10 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
     const double v = table::lookup(as_table(t, name), x1, x2) * kNs;
     return check ? Seed{v, kConstraintAbsNs * kNs, true} : Seed{v, kTableSeedHalfWidth};
   };
+  // a pulse width is searched, from a bracket around the table's value
+  auto pulse_seed = [&](const std::string& name) {
+    return Seed{table::lookup(as_table(t, name), x1, x2) * kNs, kTableSeedHalfWidth};
+  };
   if (a.bench == "flop_delay") {
     FlopDelay e;
     const std::string err = flop_delay_entry(c, a, x1 * kNs, x2 * kPf, FlopDelayHint{}, e);
@@ -79,7 +83,7 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
   }
   if (a.bench == "flop_pulse") {
     for (const auto& [name, m] : t.tables) {
-      auto r = flop_pulse_entry(c, a, name == "rise_constraint", x1 * kNs);
+      auto r = flop_pulse_entry(c, a, name == "rise_constraint", x1 * kNs, pulse_seed(name));
       if (!r.ok) return r.reason;
       out[name] = r.value / kNs;
     }
@@ -110,14 +114,14 @@ std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& 
   }
   if (a.bench == "clock_gate_pulse") {
     for (const auto& [name, m] : t.tables) {
-      auto r = gating_pulse_entry(c, a, name == "rise_constraint", x1 * kNs);
+      auto r = gating_pulse_entry(c, a, name == "rise_constraint", x1 * kNs, pulse_seed(name));
       if (!r.ok) return r.reason;
       out[name] = r.value / kNs;
     }
     return "";
   }
   if (a.bench == "pulse_width") {
-    auto r = pulse_entry(c, a, x1 * kNs);
+    auto r = pulse_entry(c, a, x1 * kNs, pulse_seed(pulse_table_name(a)));
     if (!r.ok) return r.reason;
     out[pulse_table_name(a)] = r.value / kNs;
     return "";

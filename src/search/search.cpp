@@ -126,15 +126,23 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
                    fmt_x(fail) + " passes");
 
   // widening by doubling
-  // The last misbehaving position becomes the other end: it lies across the threshold.
+  // The last misbehaving position becomes the other end: it lies across the threshold. A fail end
+  // that passes on the fail side's window edge, where that edge is a bound, stops there (on_bound).
+  const double fail_edge = req.pass_x > req.fail_x ? req.window_lo : req.window_hi;
+  bool on_bound = false;
   auto widen = [&](double& end, std::optional<double>& m_end, double& other, std::optional<double>& m_other,
                    Outcome wanted, const char* name) -> bool {
     const double anchor = other;
     Outcome got = wanted == Outcome::Pass ? Outcome::Fail : Outcome::Pass;
     int n = 0;
     while (got != wanted) {
+      if (wanted == Outcome::Fail && req.fail_window_is_bound && end == fail_edge) {
+        on_bound = true;
+        return true;
+      }
       const double next = clamp(anchor + 2.0 * (end - anchor));
       if (n >= req.max_widen || next == end) {
+        res.unbracketed = true;
         error = std::string(name) + " end " + (wanted == Outcome::Pass ? "fails" : "passes") +
                 " after " + std::to_string(n) + " widenings";
         if (next == end && n < req.max_widen) error += " (at the window edge x=" + fmt_x(end) + ")";
@@ -184,6 +192,13 @@ Result bisect(const std::function<Probe(double)>& f, const Request& req) {
     return give_up(error);
   if (at_fail == Outcome::Pass && !widen(fail, m_fail, pass, m_pass, Outcome::Fail, "fail"))
     return give_up(error);
+  if (on_bound) {
+    res.ok = true;
+    res.at_bound = true;
+    res.value = fail;
+    res.fail_side = fail;
+    return res;
+  }
 
   // bisection, or steps placed on the margins
   // The first step is the midpoint: a seeded bracket is centred on the expected value, and its ends

@@ -40,6 +40,10 @@ struct Request {
   // and the pass end both pass; with the pass end failing, that end is widened, and a pass found
   // there fails the search as not monotonic.
   bool fail_end_is_bound = false;
+  // Set where the window's edge on the fail side is such a bound and the fail end starts inside
+  // the window (a seeded bracket): a fail end widened onto that edge that still passes there
+  // makes the edge the value (at_bound), as fail_end_is_bound does for a fail end that starts on it.
+  bool fail_window_is_bound = false;
   // A check of an expected value against a bound: pass_x and fail_x are the value plus and minus
   // the bound. Where the pass end passes and the fail end fails, the threshold lies between them
   // and the search stops there (Result::checked), with no step inside and no probe. Otherwise it
@@ -57,6 +61,8 @@ struct Result {
   bool at_bound = false;     // value is the fail end's bound
   bool checked = false;      // check_only, and both ends behaved: the threshold lies between
                              // fail_side and value, not searched to the resolution
+  bool unbracketed = false;  // an end still misbehaved after max_widen doublings or at the window's
+                             // edge: the threshold lies beyond the bracket, not across it
   std::string reason;        // e.g. "pass end fails after 4 widenings", "not monotonic: ..."
 };
 

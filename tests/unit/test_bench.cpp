@@ -8,7 +8,9 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
+#include <optional>
 #include <random>
 #include <regex>
 #include <stdexcept>
@@ -544,14 +546,118 @@ TEST(DeckRender, PinNotInTheNetlistFailsNamingTheDeclaration) {
                std::runtime_error);
 }
 
-// The pulse width is the greatest over the data edges: unequal values in both orders, and an empty
-// or garbled list fails.
-TEST(PulseWidthValue, GreatestOfTheDataEdgesInBothOrders) {
-  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({122e-12, 131e-12}), 131e-12);
-  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({131e-12, 122e-12}), 131e-12);
-  EXPECT_DOUBLE_EQ(decor::bench::pulse_width_value({2.5e-9}), 2.5e-9);
-  EXPECT_THROW(decor::bench::pulse_width_value({}), std::invalid_argument);
-  EXPECT_THROW(decor::bench::pulse_width_value({1e-10, std::nan("")}), std::invalid_argument);
+namespace {
+// a case that passes at and above thr, counting its calls
+std::function<decor::search::Probe(double)> pulse_case(double thr, int* calls) {
+  return [thr, calls](double w) {
+    ++*calls;
+    return w >= thr ? decor::search::Probe{decor::search::Outcome::Pass, ""}
+                    : decor::search::Probe{decor::search::Outcome::Fail, "pushout"};
+  };
+}
+}  // namespace
+
+// The pulse width is the greatest over its cases, unequal in both orders: a lesser later case is
+// tried at the value and the probe step beyond it only; a greater one is searched from there.
+TEST(GreatestPulse, GreatestOfTheCasesInBothOrders) {
+  const double ps = 1e-12;
+  const auto q = decor::bench::pulse_request(100 * ps, 2100 * ps, decor::bench::Seed{130 * ps, 50 * ps});
+  const auto whole = decor::bench::pulse_request(100 * ps, 2100 * ps, std::nullopt);
+  int a = 0, b = 0;
+  auto r = decor::bench::greatest_pulse({pulse_case(131.4 * ps, &a), pulse_case(122.2 * ps, &b)}, q, whole, {"a", "b"});
+  ASSERT_TRUE(r.ok) << r.reason;
+  EXPECT_GE(r.value, 131.4 * ps);
+  EXPECT_LE(r.value - 131.4 * ps, 1 * ps);
+  EXPECT_EQ(b, 2);
+  a = b = 0;
+  r = decor::bench::greatest_pulse({pulse_case(122.2 * ps, &a), pulse_case(131.4 * ps, &b)}, q, whole, {"a", "b"});
+  ASSERT_TRUE(r.ok) << r.reason;
+  EXPECT_GE(r.value, 131.4 * ps);
+  EXPECT_LE(r.value - 131.4 * ps, 1 * ps);
+  EXPECT_GT(b, 2);
+}
+
+// A later case that passes at the value but fails the probe beyond it is not monotonic; an error
+// in any case fails the entry with the case's name; no case at all is refused.
+TEST(GreatestPulse, NonMonotonicOrErringCaseFails) {
+  const double ps = 1e-12;
+  const auto q = decor::bench::pulse_request(100 * ps, 2100 * ps, std::nullopt);
+  const auto& whole = q;
+  int a = 0;
+  auto gap = [](double w) {   // passes from 120 ps, except between 130 and 140 ps
+    const bool ok = w >= 120e-12 && !(w > 130e-12 && w < 140e-12);
+    return decor::search::Probe{ok ? decor::search::Outcome::Pass : decor::search::Outcome::Fail, ok ? "" : "gap"};
+  };
+  auto r = decor::bench::greatest_pulse({pulse_case(128.5 * ps, &a), gap}, q, whole, {"a", "b"});
+  EXPECT_FALSE(r.ok);
+  EXPECT_EQ(r.reason.rfind("b: not monotonic", 0), 0u) << r.reason;
+  auto err = [](double) { return decor::search::Probe{decor::search::Outcome::Error, "no convergence"}; };
+  r = decor::bench::greatest_pulse({pulse_case(128.5 * ps, &a), err}, q, whole, {"a", "b"});
+  EXPECT_FALSE(r.ok);
+  EXPECT_EQ(r.reason, "b: no convergence");
+  EXPECT_THROW(decor::bench::greatest_pulse({}, q, whole, {}), std::invalid_argument);
+}
+
+// A seeded search whose bracket cannot be widened across the threshold within its doublings
+// starts again from the whole window; a seed within reach is searched from its own bracket.
+TEST(SeededBisect, FallsBackToTheWholeWindowWhenTheSeedIsOutOfReach) {
+  const double ps = 1e-12;
+  int calls = 0;
+  auto f = [&](double thr) {
+    return [&calls, thr](double x) {
+      ++calls;
+      return x >= thr ? decor::search::Probe{decor::search::Outcome::Pass, ""}
+                      : decor::search::Probe{decor::search::Outcome::Fail, "pushout"};
+    };
+  };
+  const auto whole = decor::bench::constraint_request(2000 * ps, -400 * ps, -8000 * ps, 8000 * ps);
+  // a seed 1 ps wide at 0: four doublings reach 31 ps, the threshold lies at 300 ps
+  const auto seeded = decor::bench::seeded_request(decor::bench::Seed{0, 1 * ps}, 2000 * ps);
+  auto r = decor::bench::seeded_bisect(f(300 * ps), seeded, whole);
+  ASSERT_TRUE(r.ok) << r.reason;
+  EXPECT_GE(r.value, 300 * ps);
+  EXPECT_LE(r.value - 300 * ps, 1 * ps);
+  EXPECT_EQ(r.simulations, calls);
+  EXPECT_GT(calls, 2 + 4);
+  // within reach (20 ps): no second search, and fewer runs than the whole window takes
+  calls = 0;
+  r = decor::bench::seeded_bisect(f(20 * ps), seeded, whole);
+  ASSERT_TRUE(r.ok) << r.reason;
+  EXPECT_LE(r.value - 20 * ps, 1 * ps);
+  const int near = calls;
+  calls = 0;
+  ASSERT_TRUE(decor::search::bisect(f(20 * ps), whole).ok);
+  EXPECT_LT(near, calls);
+  // an error is no reason to start again
+  auto err = [&](double) {
+    ++calls;
+    return decor::search::Probe{decor::search::Outcome::Error, "no convergence"};
+  };
+  calls = 0;
+  r = decor::bench::seeded_bisect(err, seeded, whole);
+  EXPECT_FALSE(r.ok);
+  EXPECT_EQ(calls, 1);
+}
+
+// The pulse request: unseeded from the wide pulse down to the bound; a seed reaching below the
+// bound puts its fail end on it; a seed above it has the bound as its window's edge.
+TEST(PulseRequest, SeedAgainstTheRampBound) {
+  const double ps = 1e-12;
+  auto q = decor::bench::pulse_request(833 * ps, 2833 * ps, std::nullopt);
+  EXPECT_DOUBLE_EQ(q.pass_x, 2833 * ps);
+  EXPECT_DOUBLE_EQ(q.fail_x, 833 * ps);
+  EXPECT_TRUE(q.fail_end_is_bound);
+  q = decor::bench::pulse_request(833 * ps, 2833 * ps, decor::bench::Seed{840 * ps, 50 * ps});
+  EXPECT_DOUBLE_EQ(q.fail_x, 833 * ps);
+  EXPECT_DOUBLE_EQ(q.pass_x, 933 * ps);
+  EXPECT_TRUE(q.fail_end_is_bound);
+  EXPECT_FALSE(q.fail_window_is_bound);
+  q = decor::bench::pulse_request(100 * ps, 2100 * ps, decor::bench::Seed{160 * ps, 50 * ps});
+  EXPECT_DOUBLE_EQ(q.fail_x, 110 * ps);
+  EXPECT_DOUBLE_EQ(q.pass_x, 210 * ps);
+  EXPECT_FALSE(q.fail_end_is_bound);
+  EXPECT_TRUE(q.fail_window_is_bound);
+  EXPECT_DOUBLE_EQ(q.window_lo, 100 * ps);
 }
 
 }  // namespace test_bench

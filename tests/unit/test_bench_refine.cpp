@@ -2,7 +2,10 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <cmath>
 #include <filesystem>
+#include <map>
+#include <optional>
 #include <string>
 
 #include "bench/unseen.h"
@@ -147,10 +150,11 @@ TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
   EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
 }
 
-// The first bracket of a grid entry: extrapolated along its row from the two entries before it,
-// along the row above's slope for the second column, down the first column from the two rows
-// above; none for the first entry. A table whose entries all differ; unequal index steps.
-TEST(GridSeed, ExtrapolatesFromTheEntriesBeforeIt) {
+// Seeds on the kit's grid from the entries before: the plane through the three neighbours where
+// there are three (half width kPlaneSeedHalfWidth), else the line along the first row or column
+// through the two entries before, or the one entry before (kGridSeedHalfWidth); none for the first
+// entry. A table whose entries all differ; unequal index steps; the last interval of each axis.
+TEST(GridSeed, PlaneOfNeighboursElseLineAlongTheFirstRowOrColumn) {
   const std::vector<double> i1 = {0.01, 0.5, 1.5}, i2 = {0.01, 0.2, 1.0};
   Eigen::MatrixXd T(3, 3);
   T << 0.10, 0.13, 0.30,
@@ -158,19 +162,75 @@ TEST(GridSeed, ExtrapolatesFromTheEntriesBeforeIt) {
        0.50, 0.57, 0.90;
   EXPECT_FALSE(bench::grid_seed(T, i1, i2, 0, 0).has_value());
   const double ns = 1e-9;
-  // row 0, column 1: no row above: the entry before it
+  // row 0, column 1: the entry before it
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 0, 1)->centre, 0.10 * ns, 1e-15);
-  // row 0, column 2: the line through (0.01, 0.10) and (0.2, 0.13) at 1.0
+  EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 0, 1)->half_width, bench::kGridSeedHalfWidth);
+  // row 0, column 2 (the last interval): the line through (0.01, 0.10) and (0.2, 0.13) at 1.0
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 0, 2)->centre, (0.13 + 0.03 * 0.8 / 0.19) * ns, 1e-15);
   // row 1, column 0: the entry above
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 1, 0)->centre, 0.10 * ns, 1e-15);
-  // row 2, column 0: the line through (0.01, 0.10) and (0.5, 0.20) at 1.5
+  // row 2, column 0 (the last interval): the line through (0.01, 0.10) and (0.5, 0.20) at 1.5
   EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 0)->centre, (0.20 + 0.10 * 1.0 / 0.49) * ns, 1e-15);
-  // row 2, column 1: its first entry plus the row above's step
-  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 1)->centre, (0.50 + 0.06) * ns, 1e-15);
-  // the last interval of the row: (0.2, 0.57) and ... from (0.01, 0.50), (0.2, 0.57) at 1.0
-  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 2)->centre, (0.57 + 0.07 * 0.8 / 0.19) * ns, 1e-15);
-  EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 2)->half_width, bench::kGridSeedHalfWidth);
+  EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 0)->half_width, bench::kGridSeedHalfWidth);
+  // interior and last entries: left + above - diagonal
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 1, 1)->centre, (0.20 + 0.13 - 0.10) * ns, 1e-15);
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 1)->centre, (0.50 + 0.26 - 0.20) * ns, 1e-15);
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 1, 2)->centre, (0.26 + 0.30 - 0.13) * ns, 1e-15);
+  EXPECT_NEAR(bench::grid_seed(T, i1, i2, 2, 2)->centre, (0.57 + 0.61 - 0.26) * ns, 1e-15);
+  EXPECT_DOUBLE_EQ(bench::grid_seed(T, i1, i2, 2, 2)->half_width, bench::kPlaneSeedHalfWidth);
+}
+
+// A refined entry's seed: the table before the round, interpolated (bilinear, as the table is
+// read), plus the residuals of the neighbours before it. The table before: 2x2 whose corners all
+// differ; the grown grid adds 0.3 on index_1 and 0.6 on index_2 (off the grid in both axes; the
+// entries at 1.0 lie in the last interval).
+TEST(RefinedSeed, InterpolationPlusTheNeighboursResiduals) {
+  bench::TableSet t;
+  t.prev_index_1 = {0.1, 1.0};
+  t.prev_index_2 = {0.2, 1.0};
+  Eigen::MatrixXd P(2, 2);
+  P << 0.10, 0.30,
+       0.50, 0.95;
+  t.prev_tables["rise_constraint"] = P;
+  t.index_1 = {0.1, 0.3, 1.0};
+  t.index_2 = {0.2, 0.6, 1.0};
+  // interpolation of P at (x1, x2)
+  auto bil = [&](double x1, double x2) {
+    const double u = (x1 - 0.1) / 0.9, v = (x2 - 0.2) / 0.8;
+    return (1 - u) * (1 - v) * 0.10 + (1 - u) * v * 0.30 + u * (1 - v) * 0.50 + u * v * 0.95;
+  };
+  Eigen::MatrixXd T = Eigen::MatrixXd::Zero(3, 3);
+  // measured so far: row 0, and (1, 0); each off its interpolation by a residual of its own
+  T(0, 0) = 0.10;
+  T(0, 1) = bil(0.1, 0.6) + 0.004;
+  T(0, 2) = 0.30;
+  T(1, 0) = bil(0.3, 0.2) - 0.003;
+  const double ns = 1e-9;
+  // (0, 1): first row, the residual of (0, 0) (zero: a point of the table before)
+  EXPECT_NEAR(bench::refined_seed(t, "rise_constraint", T, 0, 1).centre, bil(0.1, 0.6) * ns, 1e-16);
+  // (1, 0): first column, the residual of (0, 0)
+  EXPECT_NEAR(bench::refined_seed(t, "rise_constraint", T, 1, 0).centre, bil(0.3, 0.2) * ns, 1e-16);
+  // (1, 1): residuals of (1, 0), (0, 1) and (0, 0): -0.003 + 0.004 - 0
+  EXPECT_NEAR(bench::refined_seed(t, "rise_constraint", T, 1, 1).centre, (bil(0.3, 0.6) + 0.001) * ns, 1e-16);
+  EXPECT_DOUBLE_EQ(bench::refined_seed(t, "rise_constraint", T, 1, 1).half_width, bench::kRefinedSeedHalfWidth);
+  // (1, 2), the last interval: residuals of (1, 1), (0, 2), (0, 1)
+  T(1, 1) = bil(0.3, 0.6) + 0.002;
+  EXPECT_NEAR(bench::refined_seed(t, "rise_constraint", T, 1, 2).centre, (bil(0.3, 1.0) + 0.002 + 0 - 0.004) * ns,
+              1e-16);
+  // a column: the residual of the entry before
+  bench::TableSet col;
+  col.prev_index_1 = {0.1, 1.0};
+  Eigen::MatrixXd C(2, 1);
+  C << 0.2, 0.8;
+  col.prev_tables["fall_constraint"] = C;
+  col.index_1 = {0.1, 0.4, 1.0};
+  Eigen::MatrixXd V(3, 1);
+  V << 0.2, 0.0, 0.0;
+  EXPECT_NEAR(bench::refined_seed(col, "fall_constraint", V, 1, 0).centre, (0.2 + 0.6 * 0.3 / 0.9) * ns, 1e-16);
+  V(1, 0) = 0.45;
+  EXPECT_NEAR(bench::refined_seed(col, "fall_constraint", V, 2, 0).centre, (0.8 + 0.45 - 0.4) * ns, 1e-16);
+  // no table before: refused
+  EXPECT_THROW(bench::refined_seed(col, "rise_constraint", V, 1, 0), std::out_of_range);
 }
 
 // Each entry's points: those new to the worker and those asked for again (a shared reference). The
@@ -224,6 +284,9 @@ TEST(EntryMeter, CountsNewPointsAndRepeatsOfEachEntry) {
   EXPECT_EQ(f.runner->simulated(), 0);
   // a refinement round's new entry is named so; one already in the memo is not counted again
   progress.round = 1;
+  t.prev_index_1 = t.index_1;
+  t.prev_index_2 = t.index_2;
+  t.prev_tables = t.tables;
   t.index_1 = {0.1, 0.15, 0.2};
   ASSERT_EQ(bench::searched_grid(c, a, "rise_constraint", t, memo, entry), "");
   ASSERT_EQ(progress.entries.size(), 3u);
@@ -231,6 +294,48 @@ TEST(EntryMeter, CountsNewPointsAndRepeatsOfEachEntry) {
   EXPECT_DOUBLE_EQ(progress.entries[2].x1, 0.15);
   EXPECT_EQ(progress.entries[2].points, 1);
   EXPECT_EQ(progress.entries[2].repeats, 1);
+}
+
+// A pulse-width column's seeds, recorded by an entry that simulates nothing: on the kit's grid the
+// entry before it (second) and the line through the two before it (third, the last interval); on a
+// refined grid the refined seed, except between an entry off the ramp bound and one on it (a
+// knee), where the greater of the entry below and the slew's own bound.
+TEST(ColumnSeed, NeighboursOnTheGridAndTheKneeOnARefinedOne) {
+  Fixture f;
+  bench::TableSet t;
+  t.index_1 = {0.01, 0.2, 0.5};
+  t.tables["rise_constraint"];
+  bench::Memo memo;
+  const auto a = arc("pulse_width");
+  const double ns = 1e-9;
+  const double bound_05 = bench::rt(*f.c, 0.5 * ns);   // 0.5 ns / 0.6
+  std::vector<std::optional<bench::Seed>> seeds;
+  std::map<double, double> value = {{0.01, 0.14 * ns}, {0.2, 0.19 * ns}, {0.5, bound_05}};
+  auto entry = [&](double slew, std::optional<bench::Seed> seed) {
+    seeds.push_back(seed);
+    return bench::SearchedValue{true, value.at(std::round(slew / ns * 1000) / 1000), ""};
+  };
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  ASSERT_EQ(seeds.size(), 3u);
+  EXPECT_FALSE(seeds[0].has_value());
+  EXPECT_NEAR(seeds[1]->centre, 0.14 * ns, 1e-18);
+  EXPECT_NEAR(seeds[2]->centre, (0.19 + 0.05 * 0.3 / 0.19) * ns, 1e-18);
+  EXPECT_DOUBLE_EQ(seeds[2]->half_width, bench::kGridSeedHalfWidth);
+  // refined: 0.1 (between two entries off the bound) and 0.3 (below 0.5, which is on its bound)
+  t.prev_index_1 = t.index_1;
+  t.prev_tables = t.tables;
+  t.index_1 = {0.01, 0.1, 0.2, 0.3, 0.5};
+  value[0.1] = 0.16 * ns;
+  value[0.3] = 0.52 * ns;
+  seeds.clear();
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  ASSERT_EQ(seeds.size(), 2u);
+  // 0.1: interpolation of the column before (0.14 + 0.05 * 0.09 / 0.19) plus the residual of 0.01 (0)
+  EXPECT_NEAR(seeds[0]->centre, (0.14 + 0.05 * 0.09 / 0.19) * ns, 1e-18);
+  EXPECT_DOUBLE_EQ(seeds[0]->half_width, bench::kRefinedSeedHalfWidth);
+  // 0.3: the knee rule: max(0.19 ns, 0.3 ns / 0.6)
+  EXPECT_NEAR(seeds[1]->centre, std::max(0.19 * ns, bench::rt(*f.c, 0.3 * ns)), 1e-18);
+  EXPECT_DOUBLE_EQ(seeds[1]->half_width, bench::kTableSeedHalfWidth);
 }
 
 }  // namespace test_bench_refine

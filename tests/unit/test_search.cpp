@@ -137,6 +137,8 @@ TEST(Bisect, WideningClampsAtTheWindow) {
   EXPECT_EQ(s.widenings, 2);
   EXPECT_TRUE(starts_with(s.reason, "pass end fails after 2 widenings")) << s.reason;
   EXPECT_EQ(s.simulations, 2 + 2);
+  EXPECT_TRUE(s.unbracketed);
+  EXPECT_FALSE(r.unbracketed);
 }
 
 TEST(Bisect, FailEndIsBoundPassingIsTheValue) {
@@ -155,6 +157,33 @@ TEST(Bisect, FailEndIsBoundPassingIsTheValue) {
   ASSERT_TRUE(s.ok) << s.reason;
   EXPECT_FALSE(s.at_bound);
   EXPECT_LE(s.value - 1500 * ps, 1 * ps);
+}
+
+// A seeded bracket above the ramp bound (the window's lower edge): a fail end that widens onto the
+// bound and passes there makes the bound the value; a threshold just above the bound is searched.
+TEST(Bisect, FailEndWidenedOntoTheBoundThatPassesIsTheValue) {
+  Request q = req(1030 * ps, 1010 * ps);
+  q.window_lo = 1000 * ps;
+  q.window_hi = 8000 * ps;
+  q.max_widen = 8;
+  q.fail_window_is_bound = true;
+  // every width passes: 1010 passes, widened to 990 -> clamped onto 1000, which passes
+  const Result r = bisect(above(0), q);
+  ASSERT_TRUE(r.ok) << r.reason;
+  EXPECT_TRUE(r.at_bound);
+  EXPECT_DOUBLE_EQ(r.value, 1000 * ps);
+  EXPECT_EQ(r.simulations, 3);
+  // threshold 1.5 ps above the bound: the bound fails there, and the search goes on to 1 ps
+  const Result s = bisect(above(1001.5 * ps), q);
+  ASSERT_TRUE(s.ok) << s.reason;
+  EXPECT_FALSE(s.at_bound);
+  EXPECT_GE(s.value, 1001.5 * ps);
+  EXPECT_LE(s.value - 1001.5 * ps, 1 * ps);
+  // without the flag the window edge is no value: the widening stops there as an error
+  q.fail_window_is_bound = false;
+  const Result t = bisect(above(0), q);
+  EXPECT_FALSE(t.ok);
+  EXPECT_NE(t.reason.find("at the window edge"), std::string::npos) << t.reason;
 }
 
 TEST(Bisect, InvertedBracketFails) {

@@ -166,9 +166,11 @@ the commands that remake the file.
 ## Method (architecture section 4)
 
 Delay 50% to 50%, slew 20% to 80%, inputs as straight rail-to-rail ramps of slew / 0.6. Constraints
-to a bracket of 1 ps (both ends checked and widened by doubling, then halving, or Brent's method on
-the measured pushout or excursion where both ends have one, at most one step more than halving;
-a probe 5 ps to the passing side) with a watched output: setup against GATE's closing edge (Q takes the new value
+to a bracket of 1 ps, each entry from a seed (the plane through its three neighbours on the kit's
+grid, the line along the first row or column, the table before a refinement round interpolated plus
+the neighbours' residuals; both ends checked and widened by doubling, then halving, or Brent's
+method on the measured pushout or excursion where both ends have one, at most one step more than
+halving; a probe 5 ps to the passing side; a pulse width's later data edge tried at the value so far) with a watched output: setup against GATE's closing edge (Q takes the new value
 within 1.10x its delay and keeps it), hold (Q keeps its old value, no glitch above 10% of the swing),
 GATE min_pulse_width with the ramp bound (slew / 0.6). Clock gates, against CLK's rising edge (which
 closes their latch), by data edge: an enable that rises before the edge must give a whole GCLK pulse

@@ -952,7 +952,17 @@ def main():
     if before_runs:
         if any(c not in before_runs.get(src, {}) for c in pcorners):
             raise SystemExit(f"benchmark: the before run has no rows of {short(src)} at every corner")
-        bproj = project(*rates_of(src, before_runs), before_runs)
+        # the before run's counts at this run's mean seconds a run of each kind (cell and corner),
+        # so that the machine's load during either make does not enter the comparison
+        at_after = {}
+        for x, per_c in before_runs.items():
+            for c, br in per_c.items():
+                per = {}
+                for k, v in br["per"].items():
+                    m = runs.get(x, {}).get(c, {}).get("per", {}).get(k, {}).get("mean", v["mean"])
+                    per[k] = dict(v, sum=v["n"] * m, mean=m)
+                at_after.setdefault(x, {})[c] = dict(br, per=per)
+        bproj = project(*rates_of(src, at_after), at_after)
         bchar = lpt_makespan([v["total"] for v in bproj.values()], ncores)
         before = dict(proj=bproj, char_make=bchar, makespan=bchar + ver_make,
                       runs=sum(v["nruns"] for v in bproj.values()),
@@ -1484,15 +1494,17 @@ def main():
         def flop_min(rr):
             return sum(v["sum"] for x in flop_cells for r in rr.get(x, {}).values()
                        for k, v in r["per"].items() if k != "verify") / 60
-        w(f"Before and after: `make`'s run `{a.before_run_id}` projected the same way (its own rows and "
-          f"rate source, the same per-run and per-session costs, `make verify` as above) gives "
+        w(f"Before and after: `make`'s run `{a.before_run_id}` projected the same way (its own counts and "
+          f"rate source at this run's mean seconds a run of each kind, cell and corner, the same per-run "
+          f"and per-session costs, `make verify` as above) gives "
           f"{before['runs']:.0f} char runs, {before['cpu'] / 60:.1f} char worker-minutes and "
           f"{before['makespan'] / 60:.1f} min on {ncores} cores ({before['char_make'] / 60:.1f} min char); "
           f"this run: {sum(v['nruns'] for v in proj.values()):.0f} char runs, "
           f"{sum(char_workers) / 60:.1f} char worker-minutes, {makespan / 60:.1f} min "
           f"({char_make / 60:.1f} min char). The flop cells' ({', '.join(short(x) for x in flop_cells)}) "
-          f"simulator minutes over the three corners: {flop_min(before_runs):.1f} before, "
-          f"{flop_min(runs):.1f} after.")
+          f"simulator minutes over the three corners, as each make measured them: {flop_min(before_runs):.1f} "
+          f"before, {flop_min(runs):.1f} after; the before run's counts at this run's seconds a run: "
+          f"{flop_min(at_after):.1f}.")
     w(f"Of the worker-minutes, the measured rows ({', '.join(short(x) for x in meas_spec)}) hold "
       f"{sum(proj[(x, c)]['total'] for x in meas_spec for c in pcorners) / 60:.1f} of char, the projected rows "
       f"{sum(proj[(x, c)]['total'] for x in proj_spec for c in pcorners) / 60:.1f}" +

@@ -1,69 +1,6 @@
-// Rising-edge flip-flops (kind ff), as a library engineer reads the tables:
-//
-// The stored value. next_state (a Liberty function of the inputs and IQ) is what CLK's rising
-// edge (clocked_on) stores; Q = IQ (an output of function IQ_N reads !IQ). Inputs that a `when`
-// leaves free are held low.
-//
-// The init edge. Every point starts with CLK low: the DC point fixes the master, which is
-// transparent, but the slave holds whatever the operating point left in it. So CLK first rises
-// (aux slew) with the inputs at init levels that store the wanted start value Q0 whatever IQ
-// held, stays high kFlopInitHigh (0.5 ns), falls; then the inputs move (aux-slew ramps, only
-// those that change) to the point's own levels, and only then comes the measured event. Init levels: the point's own
-// levels if they store Q0 whatever IQ held, else the assignment of the non-clock inputs nearest to
-// them (fewest pins changed; among equals the first in binary order, the first non-clock input of
-// the declaration the most significant bit) that does. A measured window that opens with Q more
-// than 10% of the swing away from Q0 is an error, never a result.
-//
-// CLK->Q (rising_edge, non_unate, cell_rise/cell_fall and rise/fall_transition, 7x7 on the
-// shipped indices). Per side state of the arc (each names every non-clock input but one, the data
-// pin, which then decides next_state whatever IQ holds): the data pin starts at the level that
-// stores 0, the init edge stores 0, the data moves to the level that stores 1 (its ramp ends 1 ns
-// before CLK's ramp starts, beyond the setup time), CLK rises at the entry's slew (Q rises:
-// cell_rise, rise_transition), CLK falls, the data moves back, CLK rises again (Q falls:
-// cell_fall, fall_transition). Both edges in one run at the entry's Q load, 50% to 50%, slew
-// 20-80%; the window after each CLK edge is doubled while Q has not settled within 2% of the
-// rail, the data's first move waits (the entry's settling time, then doubled) while the init
-// edge's Q is more than 10% of the swing from 0 as the measured window opens (a large load), and
-// the step is made finer while an output edge is faster than five steps. Each entry of
-// each table is the slowest of the side states.
-//
-// Setup and hold (setup_rising, hold_rising against CLK, 3x3: index_1 the CLK slew, index_2 the
-// constrained pin's), per data edge (rise_constraint: the pin rises; fall_constraint: it falls),
-// to a 1 ps bracket. Side levels from the arc's `when`. Old levels: side + pin at its old level;
-// new: side + pin at its new level. Q0: the when's output literal if it names one, else for a
-// setup the value the old levels store and for a hold the value the new ones store, so that Q
-// must take the sampled value in both (a hold from the old value would only have to stay, which
-// holds some ps longer; signoff's check of a flop's hold starts from the new value too). The sampled value: setup next_state(new, IQ = Q0), hold
-// next_state(old, IQ = Q0). An arc whose pin does not decide the next state under its levels
-// (next_state(old) == next_state(new) with IQ = Q0) is refused. The pass rule per data edge:
-//   sampled != Q0 (pushout): Q takes the sampled value with CLK 50% -> Q 50% at most 1.10x the
-//     reference CLK->Q, does not cross back through 50%, and ends within 10% of the rail;
-//   sampled == Q0 (still): Q stays at Q0 with no excursion above 10% of the swing in the window.
-// So DE of edfxtp_1 under D&!Q (Q0 = 0, D = 1) falling just after CLK samples DE = 1, D = 1: Q must
-// rise within the pushout; a DE that falls too early leaves Q at 0, and that fails.
-// Offsets: setup x = the pin's 50% before CLK's 50% (x > 0: before); hold y = after (y > 0:
-// after); both pass at the larger offset. The reference: one run with the pin's edge far from
-// CLK on the check's own side (before it for a setup, after it for a hold; rt(s_rel)/2 +
-// rt(aux)/2 + 2 ns away; the pin ramps at the auxiliary slew there, so one reference serves every
-// constrained slew) if that changes Q; else the same far point of the arc's other data edge; else
-// the far points on the other side (that edge, then the other), each if it changes Q; none
-// changing Q is an error. The reference gives CLK->Q and Q's slew; its step
-// starts from the input edges and is made finer until it is at most a fifth of Q's slew.
-//
-// min_pulse_width of CLK (rise_constraint: the high pulse, fall_constraint: the low pulse), 1-D
-// on the CLK slew, with the arc's data pin written under the arc's side, per data edge, the
-// greater. High: the init edge stores Q0 (the value the old levels store), the data is set to its
-// new level (its ramp ends 1 ns before CLK's starts), CLK is high for w and falls: Q takes the
-// new value within 1.10x the wide-pulse reference (w = ramp + 2 ns) and keeps it after CLK fell.
-// Low: the init edge stores Q0 and CLK stays high, the data changes while CLK is high, CLK falls
-// and is low for w, then rises: the master must have taken the data in the low phase, so Q takes
-// it within 1.10x the wide-low-pulse reference after CLK rises, and keeps it. No full-swing pulse
-// is narrower than its ramp (slew / 0.6): that bound is the fail end, and the value where it
-// passes.
-//
-// Loads: Q at the constraint load in constraint and pulse points, at the entry's load in CLK->Q
-// points. Windows end 0.3 ns + 3 output slews after the latest event's expected output time; the
-// maximum step is a fifth of the fastest edge the point measures.
+// Rising-edge flip-flops (kind ff): CLK->Q, setup_rising and hold_rising per `when` and data edge,
+// and CLK's narrowest high and low pulses, with Q watched. Every point first stores a known start
+// value with an init edge of CLK, then moves the inputs to its own levels before the measured edge.
 #include "bench/flop.h"
 
 #include <fmt/format.h>
@@ -142,9 +79,10 @@ struct Prefix {
   double t_init = 0, t_move = 0, t_base = 0;
 };
 
-// The point's inputs start at `init` (base_point); CLK rises at t_init, and with clk_falls falls
-// kInitHigh later; the inputs then move to `own` at t_move. t_base: the earliest start of the
-// point's own ramps.
+// The DC point leaves the slave holding whatever it settled to, so CLK first rises with inputs
+// that store the wanted value. The point's inputs start at `init` (base_point); CLK rises at
+// t_init, and with clk_falls falls kInitHigh later; the inputs then move to `own` at t_move.
+// t_base: the earliest start of the point's own ramps.
 Prefix init_edge(const Ctx& c, const std::map<std::string, int>& init, const std::map<std::string, int>& own,
                  bool clk_falls, Point& p) {
   Prefix x;
@@ -498,10 +436,11 @@ FlopPlan flop_pulse_plan(const Ctx& c, const config::ArcDecl& a, const FlopCase&
 
 namespace {
 
-// The reference of the arc's data edge e: the first of (e far before CLK, the other edge far
-// before, e far after, the other far after) that changes Q. The data edge, 2 ns away from CLK's
-// ramp, ramps at the auxiliary slew whatever the entry's constrained slew: CLK->Q with the data
-// settled does not depend on it, so the reference is one a CLK slew and data edge.
+// The reference of the arc's data edge e: the first of (e far on the check's side of CLK, the
+// other edge there, e far on the other side, the other edge there) that changes Q. The data edge,
+// 2 ns away from CLK's ramp, ramps at the auxiliary slew whatever the entry's constrained slew:
+// CLK->Q with the data settled does not depend on it, so the reference is one a CLK slew and data
+// edge.
 Reference flop_reference(const Ctx& c, const FlopLogic& f, const config::ArcDecl& a, Edge e, double s_rel) {
   const double s_con = c.aux;
   const double far = rt(c, s_rel) / 2 + rt(c, s_con) / 2 + 2.0 * kNs;

@@ -53,13 +53,8 @@ has inside the whole cell.
 ## Accuracy between grid points
 
 While a table is characterised, `decor char` checks it at points between its grid points against
-fresh entries: the middles of the first, central and last intervals of each axis, crossed. Delays
-and slews must agree within 5% or 2 ps, whichever is larger; setup, hold and min_pulse_width within
-8 ps. A setup or hold point is first checked by two runs at the table's value plus and minus 8 ps:
-where they bracket the threshold the point is within the bound and is not searched further (it has
-no error figure); otherwise it is searched to 1 ps and its error counts. A table that misses gains the middle of each failing interval on both axes (a pulse width's
-interval that ends on the ramp bound gains the bound's knee) and is checked again at the middle of
-every interval, at most 2 rounds and 9 points an axis. An arc whose table still misses is left out
+fresh entries and refines its grid where it misses, as the last row of the method's table and the
+sentences below it say (`doc/method.md`). An arc whose table still misses is left out
 of the written library and named with its error in `build/cells/<corner>/<cell>.left-out`; it must
 then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE` (with `/WHEN` for a
 group that has a when, as `SCE/CLK/setup_rising/D&!SCD`).
@@ -161,35 +156,15 @@ the commands that remake the file.
 | `bench/` | the benchmark (not a test); `reports/benchmark.md` |
 | `lib/` | small committed Liberty samples, compared with the rebuilt ones by signoff |
 | `reports/` | short reports (corners, benchmark, the release sign-off's record) |
-| `doc/` | `design_review.rst`, the review table: every finding, its severity, fix and covering test or run |
+| `doc/` | `method.md`, the measurement method, and `design_review.rst`, the review table (every finding, its severity, fix and covering test or run) |
 
-## Method (architecture section 4)
+## Method
 
-Delay 50% to 50%, slew 20% to 80%, inputs as straight rail-to-rail ramps of slew / 0.6. Constraints
-to a bracket of 1 ps, each entry from a seed (the plane through its three neighbours on the kit's
-grid, the line along the first row or column, the table before a refinement round interpolated plus
-the neighbours' residuals; both ends checked and widened by doubling, then halving, or Brent's
-method on the measured pushout or excursion where both ends have one, at most one step more than
-halving; a probe 5 ps to the passing side; a pulse width's later data edge tried at the value so far) with a watched output: setup against GATE's closing edge (Q takes the new value
-within 1.10x its delay and keeps it), hold (Q keeps its old value, no glitch above 10% of the swing),
-GATE min_pulse_width with the ramp bound (slew / 0.6). Clock gates, against CLK's rising edge (which
-closes their latch), by data edge: an enable that rises before the edge must give a whole GCLK pulse
-(GCLK within 1.10x the CLK->GCLK delay with the enable held high, never back through 50%, within 10%
-of the rail at the end of the window), one that falls must give no GCLK above 10% of the swing; hold
-keeps the pulse that the old enable chose. CLK min_pulse_width of a clock gate, high (the enable
-high: a whole GCLK pulse that ends low) and low (the enable changed while CLK is high: the latch
-takes it during the low pulse); CLK->GCLK in the slowest state of the enables that lets GCLK follow
-CLK (sdlclkp_2: each entry the slowest of GATE, SCE and both). Flip-flops, against CLK's rising
-edge: every point starts with CLK low and an init edge that stores the start value Q0; CLK->Q in
-every side state in which one input decides the next state (sdfxtp_1: D with SCE low, SCD with SCE
-high, SCE with D unlike SCD; edfxtp_1: D with DE high), each entry the slowest; setup and hold per
-`when` (D with `!SCE`, SCD with `SCE`, SCE with `D&!SCD` and `!D&SCD`; D with `DE`, DE with `D&!Q`
-and `!D&Q`) and per data edge; Q0 is the when's Q, else what the levels the check does not sample
-store (a setup starts from what the old levels store, a hold from what the new ones store): where
-the sampled value differs from Q0, Q must take it within 1.10x the reference CLK->Q (so DE falling
-just after CLK with D unlike Q must still let Q change), else Q must stay still with no glitch
-above 10% of the swing; CLK min_pulse_width high and low. The
-Liberty header comment states the criteria of each file.
+The measurement method follows the architecture's section 4 and is written once, in
+`doc/method.md`: what every bench shares (thresholds, ramps, the search and its resolution, the
+pushout and glitch rules), a table with the edge, watched output, pass rule and reference of every
+check, and the few exceptions. The Liberty header comment of each written file states the criteria
+of its own cells.
 
 OpenSTA reads a written clock gate as one: `sta/clock_gating.tcl` (run by the test
 `StaGating.*`) times a gate driving a flop's clock and finds "clock gating-check end-point" setup

@@ -1,6 +1,4 @@
-// Shared by the bench kinds: the worker's context, the kit's grids, base points, the measurement
-// of an output taking a value, and the bisection request of a constraint. A kind's file uses these
-// and never another kind's file.
+// Shared by the bench kinds, whose files never use each other
 #pragma once
 #include <Eigen/Dense>
 #include <functional>

@@ -1,6 +1,4 @@
-// Setup and hold tables (3x3, related x constrained slew) against the enable's closing edge, by
-// bisection with the watched output: setup passes when the output takes the new value within 10%
-// pushout and keeps it; hold passes when the output keeps its old value with no glitch above 10%.
+// Latch setup and hold tables against the enable's closing edge
 #pragma once
 #include <optional>
 #include <string>

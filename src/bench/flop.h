@@ -1,7 +1,4 @@
-// Rising-edge flip-flops (kind ff: a next_state function of the inputs and IQ, stored at
-// clocked_on's rise, Q = IQ): CLK->Q in the slowest side state, setup_rising and hold_rising of
-// each data pin per data edge under the arc's `when`, CLK's narrowest high and low pulses. The
-// definitions are stated in full in flop.cpp's header comment.
+// Rising-edge flip-flops: CLK->Q, setup and hold per data edge, CLK's pulse widths
 #pragma once
 #include <map>
 #include <optional>

@@ -1,8 +1,4 @@
-// Clock gates (a latch open while the clock is low holds the enable; out = clock & node): the
-// enable's setup and hold against the clock's rising edge and the clock's narrowest pulses, with
-// the gated clock watched. Per data edge: an enable that rises must give a whole out pulse (at most
-// 10% pushout of clock->out, never back through 50%, ending within 10% of the rail); an enable that
-// falls must give no pulse above 10% of the swing. Hold keeps the pulse the old enable chose.
+// Clock gates: the enable's setup and hold, the clock's pulse widths
 #pragma once
 #include <optional>
 #include <string>

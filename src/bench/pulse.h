@@ -1,6 +1,4 @@
-// min_pulse_width of an enable: the narrowest full-swing pulse after which the cell still stores
-// the data and propagates it within 10% pushout, for both data edges; the ramp bound (slew / 0.6)
-// is the value where it passes.
+// min_pulse_width of a latch's enable
 #pragma once
 #include <optional>
 #include <string>

@@ -1,8 +1,5 @@
-// One worker's points through the cache. Each point applies its complete state by alter (every
-// source's PWL, every load) and its tran command, is measured, and is stored under its key; a
-// point already stored under its key is read back, never simulated again. A second result file
-// (another run's, e.g. decor char's for decor verify) may be read too: never written, opened
-// read-only; a point found there under its key is copied into the runner's own file.
+// One worker's points through the cache. A point sets its whole state by alter and its tran
+// command, and one already stored under its key is read back, never simulated again.
 #pragma once
 #include <functional>
 #include <map>

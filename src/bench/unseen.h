@@ -1,6 +1,4 @@
-// Unseen points: each table of a set is checked at points between its grid points against fresh
-// entries, and a table that misses gains index points in its failing intervals. Delay and slew
-// must agree within 5% or 2 ps, whichever is larger; constraints and pulse widths within 8 ps.
+// Checks of a table between its grid points, and the grid's refinement where it misses
 #pragma once
 #include <map>
 #include <random>

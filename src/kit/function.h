@@ -1,8 +1,4 @@
-// Liberty boolean functions and `when` conditions: a flip-flop's next_state ("(D&!SCE) | (SCD&SCE)"),
-// a pin's function ("IQ"), a timing group's when ("D&!SCD").
-// Operators as Liberty writes them: ! (prefix) and ' (postfix) for NOT, & or * or a space between
-// two operands for AND, | or + for OR, ^ for XOR, parentheses, the constants 0 and 1. Precedence:
-// NOT, then AND, then XOR, then OR.
+// Liberty boolean functions and `when` conditions
 #pragma once
 #include <map>
 #include <memory>
@@ -15,6 +11,10 @@ namespace decor::kit {
 class Function {
  public:
   Function() = default;
+  // A flip-flop's next_state ("(D&!SCE) | (SCD&SCE)"), a pin's function ("IQ") or a timing group's
+  // when ("D&!SCD"), with the operators as Liberty writes them: ! (prefix) and ' (postfix) for NOT,
+  // & or * or a space between two operands for AND, | or + for OR, ^ for XOR, parentheses, the
+  // constants 0 and 1. Precedence: NOT, then AND, then XOR, then OR.
   // Throws LibertyError starting with `where` for a garbled expression: an unknown character, an
   // operator without an operand, unbalanced parentheses, nothing at all.
   static Function parse(const std::string& text, const std::string& where);

@@ -1,7 +1,4 @@
 // Liberty statetable: input names, one internal node, and rows
-//   "in1 in2 ... : current : next"  with inputs L H -, current L H -, next L H N -
-// ('-' in an input or current field matches either level; next N keeps the current value, next
-// '-' leaves it unspecified). Other Liberty symbols (R, F, L/H, X) are not read.
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -34,6 +31,9 @@ struct Statetable {
   int next_named(const std::map<std::string, int>& levels, int current) const;
 };
 
+// Rows "in1 in2 ... : current : next"  with inputs L H -, current L H -, next L H N -
+// ('-' in an input or current field matches either level; next N keeps the current value, next
+// '-' leaves it unspecified). Other Liberty symbols (R, F, L/H, X) are not read.
 // inputs "CLK GATE", node "M0", table "L L : - : L,L H : - : H,H - : - : N"
 // Throws LibertyError starting with `where` for a garbled table: a row without three fields, an
 // unknown symbol, a row whose input count differs from the names, no rows, no or repeated names.

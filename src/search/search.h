@@ -1,8 +1,6 @@
-// Bisection for constraint values (setup, hold, pulse width). Both bracket ends are simulated; an
-// end that misbehaves is widened outward by doubling, a bounded number of times within a window.
-// The bracket is then narrowed to a resolution, by halving or, where the probes carry margins, by
-// Brent's interpolation on them (bounded to one step more than halving needs), and a probe a fixed
-// step to the passing side checks monotonicity. Every limit is a count, never a time.
+// Bisection for constraint values (setup, hold, pulse width). Both ends of the bracket are
+// simulated and widened by doubling where they misbehave, then the bracket is narrowed by halving
+// or by Brent's interpolation on the probes' margins, and a last probe checks monotonicity.
 #pragma once
 #include <functional>
 #include <optional>
@@ -29,11 +27,13 @@ struct Request {
   double resolution = 1e-12; // stop when |pass - fail| <= resolution (1 ps)
   double window_lo = -1e-8;  // physical window for every end
   double window_hi = 1e-8;
+  // every limit is a count, never a time
   int max_widen = 4;         // doublings per end
   int max_iterations = 40;   // steps inside the bracket
   double probe_step = 5e-12; // monotonicity probe to the passing side
   // Place the steps after the first by Brent's interpolation on the probes' margins where both
-  // ends have one; false: every step at the midpoint (pure bisection).
+  // ends have one, bounded to one step more than halving needs; false: every step at the midpoint
+  // (pure bisection).
   bool interpolate = true;
   // Set where nothing lies beyond the fail end (the pulse-width ramp bound: no full-swing pulse is
   // narrower than its ramp). The bound is never widened. It is the value (at_bound) only when it

@@ -1,7 +1,5 @@
 // One ngspice session a process, through libngspice's shared API. Models and netlist load once
-// (ngSpice_Circ); each point sets its whole state by alter and runs tran (ngSpice_Command).
-// Vectors arrive through SendData and each point's plot is destroyed once read. Convergence is
-// judged on every point.
+// (ngSpice_Circ), and each point sets its whole state by alter and runs tran (ngSpice_Command).
 #pragma once
 #include <map>
 #include <stdexcept>
@@ -40,7 +38,7 @@ class Session {
   // process throws too: the shared library's state is not trusted again.
   void load(const std::vector<std::string>& deck_lines);
 
-  // one point: alters, tran, vectors, plot destroyed
+  // one point: alters, tran, vectors (through SendData), plot destroyed once read
   // Not converged, with the reason: an alter or tran that prints an error, a tran returning
   // non-zero, or a run stopping short of t_stop.
   RunResult run(const std::vector<std::string>& alters, const std::string& tran_command,

@@ -1,17 +1,4 @@
 // NLDM lookup after OpenSTA's liberty/TableModel.cc, and the bounds for comparing it with SPICE.
-//
-// Followed from OpenSTA:
-// - TableAxis::findAxisIndex: a value at or below the first point takes interval 0, at or above
-//   the last point the last interval, otherwise the interval whose lower point is the largest
-//   point <= value. A one-point axis has index 0.
-// - Table2::findValue: dx = (x - xl) / (xu - xl) on that interval and the bilinear sum
-//   (1-dx1)(1-dx2) y00 + dx1 (1-dx2) y10 + dx1 dx2 y11 + (1-dx1) dx2 y01. dx is not clipped, so
-//   a point past either end extrapolates with the end interval's slope, in both axes at once.
-//   A one-point axis drops out: the table is linear in the other axis alone, or constant.
-// - Table1::findValue: the same in one axis.
-// On a one-point axis Table1::findValue reads value(x) with x cast to an index, the single value
-// only for 0 <= x < 1; this returns the single value for every x, as Table2::findValue does.
-// OpenSTA sums in float; this sums in double, a difference far below any bound here.
 #include "table/table.h"
 
 #include <algorithm>
@@ -48,6 +35,9 @@ struct Place {
   bool single = true;  // one-point axis: no upper point
 };
 
+// As OpenSTA's TableAxis::findAxisIndex: a value at or below the first point takes interval 0, at
+// or above the last point the last interval, otherwise the interval whose lower point is the
+// largest point <= value. A one-point axis has index 0.
 Place place(const std::vector<double>& axis, double x) {
   Place p;
   const std::size_t n = axis.size();
@@ -62,6 +52,7 @@ Place place(const std::vector<double>& axis, double x) {
     p.lo = static_cast<std::size_t>(std::upper_bound(axis.begin(), axis.end(), x) - axis.begin()) - 1;
   }
   const double xl = axis[p.lo], xu = axis[p.lo + 1];
+  // not clipped, as in OpenSTA: a point past either end extrapolates with the end interval's slope
   p.dx = (x - xl) / (xu - xl);
   return p;
 }
@@ -90,6 +81,8 @@ void Table::validate() const {
   if (!values.allFinite()) throw std::invalid_argument("a table value is not finite");
 }
 
+// OpenSTA's Table2::findValue, and Table1::findValue in one axis. OpenSTA sums in float and this
+// sums in double, a difference far below any bound here.
 double lookup(const Table& t, double x1, double x2) {
   t.validate();
   check_finite(x1, "x1");
@@ -101,7 +94,9 @@ double lookup(const Table& t, double x1, double x2) {
   }
   const auto r0 = static_cast<Eigen::Index>(p1.lo);
   const auto c0 = static_cast<Eigen::Index>(p2.lo);
-  // corners that a one-point axis lacks carry zero weight
+  // Corners that a one-point axis lacks carry zero weight, so the table is linear in the other
+  // axis alone, or constant. OpenSTA's Table1::findValue returns the single value only for
+  // 0 <= x < 1, and this returns it for every x, as Table2::findValue does.
   const double y00 = t.values(r0, c0);
   const double y10 = p1.single ? 0.0 : t.values(r0 + 1, c0);
   const double y01 = p2.single ? 0.0 : t.values(r0, c0 + 1);

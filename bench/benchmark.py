@@ -1,19 +1,8 @@
 #!/usr/bin/env python3
-"""DECOR benchmark (design review R8; architecture section 7): counted run tables of every listed
-cell (char's and verify's own runs), 2-core runs of each bench kind's slowest point, a fresh 2-core
-run of one cell, and the projection for the specification's six cells at the three locked corners
-(measured cells from their own runs, the rest from a measured flop's rates). Writes
-reports/benchmark.md.
-
-Run from the project's root after `make` (and `make verify`) for the cells of config/cells.toml:
-
-    python3 bench/benchmark.py --cores 6,7 --run-id MAKE_RUN --verify-run-id VERIFY_RUN
-    python3 bench/benchmark.py --no-replay --no-fresh --report /tmp/b.md   # stored runs only
-
-Standard library only. Nothing under build/ is written or removed: results files are opened
-read-only, replays read a copy, fresh runs go to a temporary folder that is removed afterwards
-(--keep leaves it).
-"""
+"""DECOR benchmark: counted run tables of every listed cell from its char and verify runs, 2-core
+runs of each bench kind's slowest point and of one fresh cell, and a projection for the
+specification's cells. It writes reports/benchmark.md, opens results read only, and makes its
+replays and fresh runs in a temporary folder that it removes afterwards."""
 
 import argparse
 import datetime

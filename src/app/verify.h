@@ -1,7 +1,4 @@
-// decor verify: the written Liberty against fresh ngspice runs at points between its grid points.
-// Each bench is built from the written group (related_pin, timing_type, when, the latch group; for a
-// clock gate the clock_gate_*_pin roles, the statetable and the out pin's state_function), never
-// from the cell declarations.
+// decor verify: the written Liberty against fresh ngspice runs between its grid points
 #pragma once
 #include <string>
 #include <vector>
@@ -12,9 +9,12 @@
 namespace decor::app {
 
 // The arcs a written cell's timing groups describe, in the benches' terms; origin is the group's
-// FILE:LINE. Throws naming the group for one that cannot be built (an unknown timing_type, a
-// `when` that names no pin, a side state the cell does not tell; on a clock gate a missing role
-// pin, a garbled statetable, an out pin that is not clock AND node, a `when`).
+// FILE:LINE. Each bench is built from the written group (related_pin, timing_type, when, the latch
+// group; for a clock gate the clock_gate_*_pin roles, the statetable and the out pin's
+// state_function), never from the cell declarations. Throws naming the group for one that cannot
+// be built (an unknown timing_type, a `when` that names no pin, a side state the cell does not
+// tell; on a clock gate a missing role pin, a garbled statetable, an out pin that is not clock AND
+// node, a `when`).
 std::vector<config::ArcDecl> written_arcs(const kit::Group& cell);
 
 // The cell as decor verify builds its benches from the written groups: pins with their direction,

@@ -1,6 +1,4 @@
-// Liberty writer: a header matched to the kit's shipped one at the corner's operating conditions,
-// then the cells. Files are written through a temporary file and a rename, one a (cell, corner),
-// and the merge joins one corner's files into its library.
+// Liberty writer, and the merge of one corner's cell files into its library
 #pragma once
 #include <string>
 #include <vector>

@@ -1,8 +1,4 @@
 // reports/accuracy.md and reports/accuracy.png from the error checks of the written tables
-// Each input is one corner's JSON from `decor verify` or a refinement round of `decor char`: for
-// each written table, table minus simulated at points between its grid points. The markdown gives
-// per arc class the counts, worst and median |error| and a text histogram; the PNG draws the same
-// histograms with gnuplot. An input that cannot be read whole throws; nothing partial is written.
 #pragma once
 #include <array>
 #include <cstddef>
@@ -61,6 +57,8 @@ struct AccuracyStats {
   std::array<std::size_t, kErrorBins> bins{};
 };
 
+// One corner's JSON from `decor verify` or a refinement round of `decor char`: for each written
+// table, table minus simulated at points between its grid points.
 // Throws std::runtime_error naming `origin` and the field for a missing or mistyped field, an
 // unknown class, a table without points, or numbers that disagree with each other (error against
 // table minus simulated, worst against the points) by more than 1 fs. A point with "checked": true
@@ -72,21 +70,23 @@ nlohmann::json read_accuracy_json(const std::string& path);
 
 AccuracyStats accuracy_stats(const AccuracyRun& run, ArcClass c);
 
-// reports/accuracy.md; png_name is the plot's path as the markdown links it.
+// reports/accuracy.md: per arc class the counts, worst and median |error| and a text histogram;
+// png_name is the plot's path as the markdown links it.
 // Throws for any run that does not parse, a corner and stage given twice, or no table at all.
 // The _parsed forms take runs already parsed; a distinct name, since json converts to any type.
 std::string accuracy_markdown(const std::vector<nlohmann::json>& runs, const std::string& png_name);
 std::string accuracy_markdown_parsed(const std::vector<AccuracyRun>& runs, const std::string& png_name);
 
-// reports/accuracy.png: writes accuracy.dat and accuracy.gp into work_dir and runs gnuplot from
-// PATH. Throws std::runtime_error when gnuplot is missing, fails, or leaves no PNG; png_path is
-// replaced only by a whole PNG.
+// reports/accuracy.png, the same histograms: writes accuracy.dat and accuracy.gp into work_dir
+// and runs gnuplot from PATH. Throws std::runtime_error when gnuplot is missing, fails, or leaves
+// no PNG; png_path is replaced only by a whole PNG.
 void accuracy_png(const std::vector<nlohmann::json>& runs, const std::string& png_path,
                   const std::string& work_dir);
 void accuracy_png_parsed(const std::vector<AccuracyRun>& runs, const std::string& png_path,
                          const std::string& work_dir);
 
-// both from the corners' JSON files: the plot first, the markdown only when the plot was made
+// both from the corners' JSON files: the plot first, the markdown only when the plot was made; an
+// input that cannot be read whole throws, and nothing partial is written
 void write_accuracy_report(const std::vector<std::string>& json_paths, const std::string& md_path,
                            const std::string& png_path, const std::string& work_dir);
 

@@ -1,6 +1,4 @@
-// Completeness of the written library: each written cell's timing groups (pin, related_pin,
-// timing_type, when) and their tables against the shipped cell's, structure only; no value is
-// read. A shipped group or table that the written cell lacks fails unless signoff/pending lists it.
+// Completeness of the written cells' timing groups and tables against the kit's, no value read
 #pragma once
 #include <set>
 #include <string>
@@ -20,9 +18,10 @@ struct StructureFinding {
 // Throws std::runtime_error naming the file when it cannot be read.
 std::set<std::string> pending_keys(const std::string& path);
 
-// Written cells against the shipped cells of the same name. A missing group is also accepted when
-// the pending list holds missed:arc:CELL/CORNER/PIN/RELATED/TYPE, an arc left out because it
-// missed its accuracy gate.
+// Written cells against the shipped cells of the same name: each timing group (pin, related_pin,
+// timing_type, when) and its tables. A shipped group or table that the written cell lacks fails
+// unless the pending list holds it. A missing group is also accepted when the pending list holds
+// missed:arc:CELL/CORNER/PIN/RELATED/TYPE, an arc left out because it missed its accuracy gate.
 // A shipped group without a when on a non-clock input of a written flip-flop (a cell with an ff
 // group) is covered by the written groups of the same pin, related_pin and timing_type whose whens
 // together hold every state (an assignment of the other non-clock inputs and of IQ) in which

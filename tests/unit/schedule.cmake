@@ -1,7 +1,4 @@
-# ctest's order of the slow tests, read after the discovered ones. ctest starts the tests of
-# highest COST first, so that no long test starts last on few cores. A hand-deck file's HandPoints
-# test simulates the points that its other tests read and runs before them as a fixture, so that
-# they do not wait on its lock with a core idle.
+# ctest's order of the slow tests, read after the discovered ones
 cmake_policy(VERSION 3.25)
 if(NOT DEFINED decor_tests_TESTS)
   return()
@@ -15,7 +12,8 @@ function(decor_known name)
   endif()
 endfunction()
 
-# seconds alone on one core, its own processes one after another
+# Seconds alone on one core, its own processes one after another. ctest starts the tests of
+# highest COST first, so that no long test starts last on few cores.
 function(decor_cost)
   set(args ${ARGN})
   while(args)
@@ -25,6 +23,8 @@ function(decor_cost)
   endwhile()
 endfunction()
 
+# A hand-deck file's HandPoints test simulates the points that its other tests read and runs before
+# them as a fixture, so that they do not wait on its lock with a core idle.
 function(decor_points setup)
   decor_known(${setup})
   set_tests_properties(${setup} PROPERTIES FIXTURES_SETUP ${setup})

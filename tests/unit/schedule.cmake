@@ -43,6 +43,9 @@ decor_points(HandPoints.DecorPointAnswersEveryScanFlopEntry
 decor_points(HandPoints.DecorPointAnswersTheEnableFlopEntry HandFlopHold.EnableFallingJustAfterClockLetsQRise)
 
 decor_cost(
+  SearchValues.FlopKindsWithinTheResolutionOfTheSearchesBefore 150
+  SearchValues.LatchKindsWithinTheResolutionOfTheSearchesBefore 60
+  SearchValues.ClockGateKindsWithinTheResolutionOfTheSearchesBefore 50
   TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable 112
   HandPoints.DecorPointAnswersEveryScanFlopEntry 26
   HandPoints.DecorPointAnswersEveryClockGateEntry 20

@@ -90,7 +90,8 @@ int compare_cell(const std::string& cell, const std::string& tag) {
     t.i2 = g.at("index_2").get<std::vector<double>>();
     t.v = g.at("values").get<std::vector<std::vector<double>>>();
     before[arc + " " + g.at("table").get<std::string>()] = t;
-    if (arcs.find(" " + arc + " ") == std::string::npos) arcs += " --arc " + arc + " ";
+    // quoted: a when holds & and !
+    if (arcs.find("'" + arc + "'") == std::string::npos) arcs += " --arc '" + arc + "'";
   }
   Folder f("decor-search-values-" + tag);
   const std::string corners = (f.path() / "corners.toml").string();

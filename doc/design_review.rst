@@ -68,7 +68,12 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        iteration count just past); ``Interpolate.*`` (steps placed by Brent's method on the
        measured margins stay within one step of halving, a misleading or garbled margin);
        ``CheckOnly.*`` (a check against the bound: the threshold between the ends stops after two
-       runs, just past either end is searched to 1 ps); GATE pulse width at 1.5 ns is 2.5 ns in
+       runs, just past either end is searched to 1 ps);
+       ``Bisect.FailEndWidenedOntoTheBoundThatPassesIsTheValue`` (a seeded pulse bracket above the
+       bound widens onto it; a threshold 1.5 ps above it is searched); ``SeededBisect.*`` (a seed
+       out of reach of its doublings starts again from the whole window); ``GreatestPulse.*`` (a
+       later data edge that passes at the value and 5 ps beyond is not searched, one that fails
+       there is; not monotonic or erring fails); GATE pulse width at 1.5 ns is 2.5 ns in
        ``HandPulse.MinPulseWidthOfGate``
    * - R4
      - The SCE ``when`` fault changes bench and label together, so a check built from the
@@ -117,10 +122,17 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - About 19,000 runs at 0.4 s on 2 cores: CI over 60 minutes.
      - high
      - Counted run table and 2-core benchmark; 45-minute budget; CI's set a fixed named list.
-       Brackets seeded from the entries before them on the grid (extrapolated along the row, 50 ps
-       half width) and, at an unseen point, from the table's own value (25 ps half width): one run
-       of dlxtp_1 and of dlclkp_1 at tt_025C_1v80 took 10% fewer runs (2945 to 2639, 1714 to 1544)
-       with the same refinement and values within 0.69 ps.
+       Every search after a table's first starts from a seed: on the kit's grid the plane through
+       the three neighbours before it (2 ps half width), along the first row or column the line
+       through the entries before it (50 ps); on a refined grid the table before the round,
+       interpolated, plus the neighbours' residuals (1 ps); a seed out of reach of its 4 doublings
+       starts again from the whole window. A pulse width's later data edge is tried at the value so
+       far and 5 ps beyond, and searched only where it fails there. Make run
+       ``2026-12-21T18:22:08Z-d8d3ba665e86-7cores`` against make run
+       ``2026-12-21T17:27:47Z-07b167bbf7b0-6cores`` (the searches before): 44,556 runs against
+       58,513; the median runs a setup or hold entry 5 to 6 at every corner against 8 to 11
+       (clock-gate hold at tt_025C_1v80: 7), pulse widths 7 to 11 against 7 to 15; every
+       constraint value at a common index point within 0.99 ps.
        Points between grid points: a setup or hold point is checked by two runs at the table's value
        plus and minus 8 ps and searched only where that fails; steps inside a bracket by halving or
        Brent's method on the measured margins; a flop's reference CLK->Q is one a CLK slew (its data
@@ -128,12 +140,18 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        ``2026-12-21T07:50:32Z-70e4fb631ded-8cores`` (7 workers on 8 cores) the flip-flops took 83.9
        (sdfxtp_1) and 56.5 (edfxtp_1) simulator minutes over the three corners against 29.4 for
        the other three cells together, so the whole library does not fit ``.ci/run``.
-     - ``reports/benchmark.md`` (run table, projection, sign-off section before and after);
-       ``GridSeed.ExtrapolatesFromTheEntriesBeforeIt``, ``CheckOnly.*``, ``Interpolate.*``;
+     - ``reports/benchmark.md`` (run table, runs per constraint entry before and after,
+       projection, sign-off section before and after); ``GridSeed.*``, ``RefinedSeed.*``,
+       ``ColumnSeed.*``, ``SeededBisect.*``, ``GreatestPulse.*``, ``PulseRequest.*``,
+       ``EntryMeter.*``, ``BenchmarkCounts`` (the percentile, median and counts of the report);
+       ``SearchValues.*`` (one arc of each searched bench kind at tt_025C_1v80 on the kit's grid
+       within 1 ps of the searches before); ``CheckOnly.*``, ``Interpolate.*``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
-       six-cell projection is 53.6 min on 2 cores against the library's 25 min (benchmark run
-       ``2026-12-21T02:49:23Z-b18c62672863-8cores`` on CI's make run, the latch and both clock
-       gates at their own counts): pending as ``unmet:budget:library-projection``
+       six-cell projection is 119.8 min on 2 cores against the library's 25 min (benchmark run
+       ``2026-12-21T18:59:26Z-d8d3ba665e86-8cores`` on make run
+       ``2026-12-21T18:22:08Z-d8d3ba665e86-7cores``, the five built cells at their own counts;
+       152.4 min for the searches before at the same seconds a run): pending as
+       ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium

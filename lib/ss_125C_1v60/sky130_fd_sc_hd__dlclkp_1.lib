@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -15,10 +15,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -162,12 +167,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "GCLK";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1418359375, 0.1541406250, 0.5000000000, 1.5000000000");
-                    values("0.2363932292, 0.2569010417, 0.2608072917, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1420012607, 0.1541887607, 0.5000000000, 1.5000000000");
+                    values("0.2366687679, 0.2569812679, 0.2608875179, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0891015625, 0.5000000000, 1.5000000000");
-                    values("0.1485026042, 0.1631510417, 0.8333333333, 2.5000000000");
+                    values("0.1485026042, 0.1625651042, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -187,22 +192,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1709635417, 0.2155616016, 0.2553385417, 0.2935529817, 0.3297260417, 0.4500274342, 0.5482623937", \
-                        "0.0976251231, 0.1422231830, 0.1819666514, 0.2205575680, 0.2554586809, 0.3747474003, 0.4714536649", \
-                        "0.0717876455, 0.1173357054, 0.1564727343, 0.1942555895, 0.2301588602, 0.3504757285, 0.4465741705", \
-                        "0.0502072611, 0.0944770463, 0.1345487894, 0.1724458068, 0.2089697611, 0.3292135018, 0.4260208072", \
-                        "-0.0181759402, 0.0282617025, 0.0684493452, 0.1072342153, 0.1439727915, 0.2649383387, 0.3626563528", \
-                        "-0.0642715986, -0.0162305475, 0.0245623581, 0.0640245890, 0.1008559525, 0.2210133414, 0.3189806835");
+                    values("0.1709635417, 0.2161541667, 0.2553447917, 0.2935354167, 0.3297260417, 0.4499942177, 0.5482623937", \
+                        "0.0977631770, 0.1428649142, 0.1819666514, 0.2206572764, 0.2553479014, 0.3751160774, 0.4708842534", \
+                        "0.0719852191, 0.1170869563, 0.1561886935, 0.1951737624, 0.2301588313, 0.3501770073, 0.4461951833", \
+                        "0.0502072611, 0.0943089983, 0.1344107355, 0.1726902483, 0.2089697611, 0.3292379371, 0.4255061132", \
+                        "-0.0180321687, 0.0280695685, 0.0691713057, 0.1079008185, 0.1436803313, 0.2654485073, 0.3622166833", \
+                        "-0.0642715986, -0.0161698614, 0.0239318758, 0.0641613886, 0.1004909014, 0.2217590775, 0.3190272535");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1432465670, 0.1844401643, 0.2229458510, 0.2555394575, 0.2848722839, 0.3770740681, 0.4120742191, 0.4434770664", \
-                        "0.0948090670, 0.1367885228, 0.1754627951, 0.2085627304, 0.2376813113, 0.3293069745, 0.3653977017, 0.3961268132", \
-                        "0.0737207120, 0.1147501679, 0.1514409612, 0.1829722327, 0.2111918256, 0.3004379921, 0.3357973469, 0.3656341586", \
-                        "0.0595501200, 0.0996295758, 0.1334545725, 0.1628206286, 0.1891203515, 0.2741695304, 0.3076336261, 0.3366378636", \
-                        "0.0587282055, 0.0978576613, 0.1300130152, 0.1577810489, 0.1820000793, 0.2625808882, 0.2946389070, 0.3230285593", \
-                        "0.0706615871, 0.1091866373, 0.1404443001, 0.1679373410, 0.1913852466, 0.2702341414, 0.3015441791, 0.3295140926");
+                    values("0.1432465670, 0.1846613807, 0.2220761943, 0.2554742391, 0.2848722839, 0.3761886996, 0.4128328830, 0.4434770664", \
+                        "0.0948224553, 0.1367406816, 0.1757089080, 0.2094069528, 0.2380549976, 0.3293130809, 0.3655072418, 0.3967014027", \
+                        "0.0743983435, 0.1148699826, 0.1514416218, 0.1833896666, 0.2112377114, 0.3004374622, 0.3351816006, 0.3659257389", \
+                        "0.0595501200, 0.1005217591, 0.1335933983, 0.1634346176, 0.1891758368, 0.2745754976, 0.3075778782, 0.3365802588", \
+                        "0.0591058535, 0.0982059580, 0.1304060625, 0.1578757471, 0.1822454317, 0.2623825925, 0.2947537231, 0.3231248537", \
+                        "0.0706615871, 0.1088901569, 0.1412187267, 0.1683168767, 0.1913150266, 0.2701896874, 0.3019295680, 0.3296694486");
                 }
             }
             timing () {
@@ -212,15 +217,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.1516523433, -0.3076732161, -0.5135099449", \
-                        "-0.0286737312, -0.1895663456, -0.4054186199", \
-                        "0.0829619902, -0.0841806242, -0.3015956802");
+                        "-0.0286737312, -0.1896946040, -0.4055313329", \
+                        "0.0829619902, -0.0840588826, -0.3018956114");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.0705729167, -0.2096354167, -0.3567176871", \
-                        "-0.0268229167, -0.1447916667, -0.2746067177", \
-                        "-0.0172247024, -0.1297247024, -0.2444727891");
+                        "-0.0268229167, -0.1448854167, -0.2749676871", \
+                        "-0.0172247024, -0.1292872024, -0.2443694728");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -12,10 +12,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -161,18 +166,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0865180273, 0.2473214564, 0.4174162773", \
-                        "-0.0957523679, 0.0666287356, 0.2341360424", \
-                        "-0.2747397893, -0.1139709446, 0.0503247386");
+                        "-0.0957523679, 0.0660510613, 0.2341458822", \
+                        "-0.2747397893, -0.1139363601, 0.0501584607");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2288634017, 0.2977858839, 0.3182592297, 0.3349876420, 0.3618739736, 0.3823515974, 0.3992712211, 0.4140677242", \
-                        "0.1847811927, 0.2546536749, 0.2748416040, 0.2914715331, 0.3182051207, 0.3390350225, 0.3562856984, 0.3699783743", \
-                        "0.1641767648, 0.2337057550, 0.2535301951, 0.2700597505, 0.2971573969, 0.3174214931, 0.3341275894, 0.3486808885", \
-                        "0.1504586350, 0.2165644589, 0.2364287156, 0.2525133413, 0.2778940060, 0.2975114957, 0.3135709854, 0.3271935311", \
-                        "0.1520523824, 0.2148705022, 0.2328376961, 0.2476029718, 0.2714158910, 0.2894039302, 0.3041877050, 0.3157028667", \
-                        "0.1637773065, 0.2214664214, 0.2387065279, 0.2527327261, 0.2740265954, 0.2908610298, 0.3038432940, 0.3147790006");
+                    values("0.2288634017, 0.2979255219, 0.3184565819, 0.3349876420, 0.3617576626, 0.3825276831, 0.3992977037, 0.4140677242", \
+                        "0.1842139717, 0.2544364109, 0.2748355938, 0.2911166539, 0.3181711456, 0.3389558408, 0.3563103181, 0.3700803387", \
+                        "0.1643403802, 0.2337231385, 0.2538723214, 0.2697852587, 0.2968544251, 0.3173839985, 0.3347384758, 0.3489240396", \
+                        "0.1504586350, 0.2168413933, 0.2368302571, 0.2525828753, 0.2776520417, 0.2981816152, 0.3135067431, 0.3276629575", \
+                        "0.1521179707, 0.2149300909, 0.2332939547, 0.2474215729, 0.2708657393, 0.2897703127, 0.3034704407, 0.3160016551", \
+                        "0.1637773065, 0.2223394266, 0.2387386095, 0.2529015467, 0.2742207131, 0.2910002866, 0.3045754145, 0.3149816290");
                 }
             }
         }
@@ -191,7 +196,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.1204445223, 0.5000000000, 1.5000000000");
-                    values("0.2007408705, 0.2026939955, 0.8333333333, 2.5000000000");
+                    values("0.2007408705, 0.2025783698, 0.8333333333, 2.5000000000");
                 }
             }
         }

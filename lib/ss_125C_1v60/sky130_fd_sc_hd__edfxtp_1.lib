@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -28,10 +28,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -176,12 +181,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1507260665, 0.5000000000, 1.5000000000");
-                    values("0.2512101109, 0.2588468096, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1511611329, 0.5000000000, 1.5000000000");
+                    values("0.2519352215, 0.2588787976, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.2010156250, 0.5000000000, 1.5000000000");
-                    values("0.3350260417, 0.3360026042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.2011850500, 0.5000000000, 1.5000000000");
+                    values("0.3353084167, 0.3360896667, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -201,22 +206,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2630307274, 0.3071149785, 0.3564224065, 0.4556036008, 0.6164929265, 0.7426700202", \
-                        "0.2056900967, 0.2514393292, 0.3011030073, 0.4004303634, 0.5620905540, 0.6892415064", \
-                        "0.1658487595, 0.2106479920, 0.2605653238, 0.3604478692, 0.5225919956, 0.6494206667", \
-                        "0.1378101853, 0.1816594178, 0.2318992569, 0.3314289352, 0.4929606320, 0.6198282150", \
-                        "0.1138119774, 0.1586112099, 0.2085285417, 0.3078149897, 0.4688776767, 0.5956735045", \
-                        "0.0745965044, 0.1193957370, 0.1688128918, 0.2676472016, 0.4281682335, 0.5547997603", \
-                        "0.0429179784, 0.0877172110, 0.1375279284, 0.2357933687, 0.3961390831, 0.5225820423", \
-                        "0.0166936823, 0.0614929148, 0.1119269672, 0.2091724006, 0.3687242333, 0.4946998729", \
-                        "-0.0058381048, 0.0399111278, 0.0897218452, 0.1871566575, 0.3458857450, 0.4720544624");
+                    values("0.2630307274, 0.3066739457, 0.3563171641, 0.4556036008, 0.6162875913, 0.7426700202", \
+                        "0.2056107050, 0.2514411332, 0.3002812266, 0.4001864133, 0.5621883730, 0.6899395519", \
+                        "0.1663713524, 0.2113986557, 0.2604452891, 0.3609692258, 0.5223399355, 0.6495106452", \
+                        "0.1370916649, 0.1821783432, 0.2322843516, 0.3311520383, 0.4929576112, 0.6199970709", \
+                        "0.1138119774, 0.1589580307, 0.2081234141, 0.3073348508, 0.4690091737, 0.5953512702", \
+                        "0.0743494568, 0.1195530484, 0.1687759700, 0.2678624068, 0.4281678461, 0.5548786926", \
+                        "0.0429869363, 0.0872480660, 0.1375285260, 0.2364899627, 0.3961641520, 0.5219813821", \
+                        "0.0165744158, 0.0620230455, 0.1114910054, 0.2095873657, 0.3687023280, 0.4953883080", \
+                        "-0.0058381048, 0.0392980250, 0.0894534849, 0.1866847687, 0.3456684810, 0.4716511881");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1426613600, 0.3085925408, 0.5006478730", \
-                        "0.0779639761, 0.2376451569, 0.4135251178", \
-                        "0.0512284988, 0.2082596796, 0.3752275369");
+                        "0.0779639761, 0.2369451569, 0.4140504891", \
+                        "0.0512284988, 0.2082096796, 0.3753150117");
                 }
             }
         }
@@ -236,22 +241,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1977376302, 0.2539876302, 0.3008626302, 0.3461751302, 0.3891438802, 0.5364015333, 0.6547688802", \
-                        "0.1243001302, 0.1727376302, 0.2199173177, 0.2647532552, 0.3077220052, 0.4549796583, 0.5731397348", \
-                        "0.1008626302, 0.1485188802, 0.1938313802, 0.2391438802, 0.2821126302, 0.4288162335, 0.5473948368", \
-                        "0.0805501302, 0.1282063802, 0.1730423177, 0.2178782552, 0.2602376302, 0.4081330384, 0.5261655639", \
-                        "0.0179544669, 0.0664046423, 0.1117298177, 0.1552483923, 0.1972044669, 0.3434537511, 0.4615780352", \
-                        "-0.0250142831, 0.0242171423, 0.0690404044, 0.1130824166, 0.1546732169, 0.2994315859, 0.4174761506");
+                    values("0.1977376302, 0.2545891927, 0.3014407552, 0.3462923177, 0.3891438802, 0.5369563802, 0.6547688802", \
+                        "0.1251438802, 0.1726204427, 0.2200970052, 0.2650735677, 0.3080501302, 0.4546126302, 0.5731751302", \
+                        "0.1008470052, 0.1486360677, 0.1944251302, 0.2394641927, 0.2825032552, 0.4289407552, 0.5473782552", \
+                        "0.0805501302, 0.1286516927, 0.1727532552, 0.2178548177, 0.2609563802, 0.4082688802, 0.5255813802", \
+                        "0.0177679236, 0.0664944861, 0.1112210486, 0.1554476111, 0.1976741736, 0.3434866736, 0.4612991736", \
+                        "-0.0250142831, 0.0243372794, 0.0696888419, 0.1130404044, 0.1543919669, 0.2997044669, 0.4170169669");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1451046190, 0.1879534341, 0.2280351451, 0.2638643107, 0.2958858690, 0.4006361067, 0.4817850992", \
-                        "0.1101468643, 0.1531290276, 0.1926416346, 0.2289025189, 0.2603852001, 0.3629359397, 0.4430696513", \
-                        "0.0967543769, 0.1397365402, 0.1784219694, 0.2140024144, 0.2452670921, 0.3469280216, 0.4256972421", \
-                        "0.0873821138, 0.1303642771, 0.1696128074, 0.2043121429, 0.2352336478, 0.3364072107, 0.4138428656", \
-                        "0.0807950090, 0.1228271723, 0.1624626015, 0.1975474129, 0.2277023807, 0.3284672423, 0.4054634180", \
-                        "0.0544310863, 0.0964632495, 0.1351486788, 0.1695882196, 0.2003884580, 0.2992481082, 0.3746392221");
+                    values("0.1451046190, 0.1872999315, 0.2274952440, 0.2636905565, 0.2958858690, 0.4007854841, 0.4817850992", \
+                        "0.1100164114, 0.1530107793, 0.1929739943, 0.2288881540, 0.2598334665, 0.3632330816, 0.4427326967", \
+                        "0.0969282039, 0.1396904743, 0.1783904390, 0.2140545986, 0.2457810640, 0.3466806791, 0.4256802942", \
+                        "0.0878616064, 0.1306238769, 0.1693238415, 0.2044700986, 0.2356786615, 0.3364089513, 0.4139085664", \
+                        "0.0807950090, 0.1235572794, 0.1622572441, 0.1968855987, 0.2275762590, 0.3288065488, 0.4054754892", \
+                        "0.0544310863, 0.0966933567, 0.1348933213, 0.1700216759, 0.2012123363, 0.2989676260, 0.3741615665");
                 }
             }
             timing () {
@@ -261,20 +266,20 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1815431606, -0.2847993703, -0.3288949865, -0.3722594624, -0.5177124844, -0.6337709512", \
-                        "-0.1361162184, -0.2403224280, -0.2855198325, -0.3281885132, -0.4733888232, -0.5895656907", \
-                        "-0.1135885443, -0.2084086615, -0.2539395704, -0.2964387678, -0.4423371890, -0.5590861114", \
-                        "-0.0901108702, -0.1833012406, -0.2283920645, -0.2713740819, -0.4168564042, -0.5345901144", \
-                        "-0.0699931606, -0.1634722358, -0.2077796659, -0.2498388622, -0.3965090511, -0.5130753122", \
-                        "-0.0086278291, -0.1030569042, -0.1462013923, -0.1882274380, -0.3331379831, -0.4512403002", \
-                        "0.0333901527, -0.0610389224, -0.1049737961, -0.1464555488, -0.2898188251, -0.4075661792");
+                    values("-0.1815431606, -0.2849013115, -0.3295803870, -0.3722594624, -0.5170152068, -0.6337709512", \
+                        "-0.1356974440, -0.2406950615, -0.2854397620, -0.3281844624, -0.4731402068, -0.5901459512", \
+                        "-0.1137517274, -0.2083888115, -0.2531991370, -0.2960094624, -0.4422152068, -0.5585209512", \
+                        "-0.0908724440, -0.1836407781, -0.2282626203, -0.2708844624, -0.4175054620, -0.5340612064", \
+                        "-0.0699931606, -0.1628927448, -0.2073261036, -0.2497594624, -0.3966304620, -0.5132709512", \
+                        "-0.0090214435, -0.1029210276, -0.1461344469, -0.1880678058, -0.3331888054, -0.4510792945", \
+                        "0.0333901527, -0.0615094314, -0.1052228507, -0.1463761491, -0.2897471487, -0.4068876379");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.1333658854, -0.2833658854, -0.4660508344", \
-                        "-0.0755533854, -0.2224283854, -0.3987357834", \
-                        "-0.0505374415, -0.1966311915, -0.3697817017");
+                        "-0.0755533854, -0.2225533854, -0.3982383344", \
+                        "-0.0505374415, -0.1965374415, -0.3702223905");
                 }
             }
             timing () {
@@ -284,24 +289,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1390625000, -0.2759639747, -0.3459070635, -0.4424365254, -0.5170407387", \
-                        "-0.1130835663, -0.2321959193, -0.3022582722, -0.3986905559, -0.4726995487", \
-                        "-0.1157856179, -0.2214479708, -0.2918604060, -0.3890852696, -0.4627515117", \
-                        "-0.1140625000, -0.2134748529, -0.2843570635, -0.3808289172, -0.4552314720", \
-                        "-0.1052882040, -0.2056505570, -0.2718441368, -0.3688845074, -0.4427713276", \
-                        "-0.0973103238, -0.1980638683, -0.2637982406, -0.3604500207, -0.4342325558", \
-                        "-0.0911717120, -0.1919252564, -0.2579044633, -0.3541122155, -0.4280547182", \
-                        "-0.0872287032, -0.1870322476, -0.2534495819, -0.3495058043, -0.4239258649");
+                    values("-0.1390625000, -0.2755946855, -0.3459070635, -0.4426500316, -0.5170407387", \
+                        "-0.1131083034, -0.2321991976, -0.3018651968, -0.3986081649, -0.4729988721", \
+                        "-0.1155854017, -0.2220079253, -0.2919866159, -0.3890391010, -0.4634298082", \
+                        "-0.1140625000, -0.2138166530, -0.2841080349, -0.3811605201, -0.4552417102", \
+                        "-0.1048540508, -0.2059266405, -0.2722180224, -0.3688849532, -0.4425973934", \
+                        "-0.0976456016, -0.1980366279, -0.2643280098, -0.3606261907, -0.4339866851", \
+                        "-0.0914371524, -0.1918281787, -0.2578011239, -0.3541345651, -0.4286263095", \
+                        "-0.0872287032, -0.1876197295, -0.2532742381, -0.3497389293, -0.4234579133");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2461588542, -0.2922526042, -0.3211588542, -0.3602213542, -0.4102532419, -0.4437832164", \
-                        "-0.1617838542, -0.2086588542, -0.2375651042, -0.2758463542, -0.3259786884, -0.3597047725", \
-                        "-0.1149088542, -0.1610026042, -0.1891276042, -0.2281901042, -0.2782219919, -0.3117200787", \
-                        "-0.0504955889, -0.0973705889, -0.1255037202, -0.1637931016, -0.2138096963, -0.2474200409", \
-                        "-0.0268827062, -0.0746605283, -0.1021258503, -0.1406502445, -0.1903652070, -0.2236739195", \
-                        "-0.0064267113, -0.0534232834, -0.0822160927, -0.1204892113, -0.1704726167, -0.2032698236");
+                    values("-0.2461588542, -0.2926744792, -0.3211901042, -0.3602213542, -0.4100022853, -0.4437832164", \
+                        "-0.1615338542, -0.2084244792, -0.2373151042, -0.2760963542, -0.3258772853, -0.3596582164", \
+                        "-0.1149088542, -0.1611744792, -0.1894401042, -0.2279713542, -0.2787522853, -0.3115332164", \
+                        "-0.0506677827, -0.0970584077, -0.1254490327, -0.1642302827, -0.2137612139, -0.2472921450", \
+                        "-0.0265472470, -0.0742503720, -0.1019534970, -0.1403597470, -0.1907656781, -0.2231716093", \
+                        "-0.0064267113, -0.0534423363, -0.0824579613, -0.1204892113, -0.1697701424, -0.2030510736");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -30,10 +30,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -41,12 +46,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: D/CLK/setup_rising/!SCE (rise_constraint worst 8.0 ps between grid points after refinement).
      * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 13.0 ps between grid points after refinement).
-     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint worst 10.9 ps between grid points after refinement).
+     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint worst 10.8 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 12.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/D&!SCD (rise_constraint worst 8.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 14.3 ps between grid points after refinement).
+     * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 13.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 14.5 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -182,12 +187,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1385025706, 0.5000000000, 1.5000000000");
-                    values("0.2308376177, 0.2423802911, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1381783495, 0.5000000000, 1.5000000000");
+                    values("0.2302972491, 0.2421847491, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.1031800000, 0.5000000000, 1.5000000000");
-                    values("0.1719666667, 0.1807291667, 0.8333333333, 2.5000000000");
+                    values("0.1719666667, 0.1805602084, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -200,33 +205,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                when : "!SCE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2121719954, 0.2564560201, 0.3062138816, 0.4018804634, 0.5515308259, 0.6699252263", \
-                        "0.1569247768, 0.2013814490, 0.2517425176, 0.3483520672, 0.4990405725, 0.6184790779", \
-                        "0.1204773311, 0.1649340033, 0.2146625878, 0.3111184760, 0.4618159800, 0.5807659789", \
-                        "0.0934673888, 0.1379240610, 0.1884246734, 0.2842032073, 0.4339955076, 0.5525378079", \
-                        "0.0709697123, 0.1154263844, 0.1651549689, 0.2616281803, 0.4102299922, 0.5287805618", \
-                        "0.0339931700, 0.0784498422, 0.1288775230, 0.2234144978, 0.3717066344, 0.4905073093", \
-                        "0.0048492616, 0.0493059338, 0.0990083902, 0.1931675187, 0.3412593743, 0.4592902034", \
-                        "-0.0195283677, 0.0249283045, 0.0749431683, 0.1678087601, 0.3153685005, 0.4331237017", \
-                        "-0.0409954665, 0.0042712354, 0.0539612613, 0.1461050015, 0.2929576807, 0.4106110159");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1351284752, 0.1810954752, 0.2225047852, 0.2589310952, 0.2904284752, 0.3925564684, 0.4326333152, 0.4675277784", \
-                        "0.0940300101, 0.1398830692, 0.1816177973, 0.2170646331, 0.2481342873, 0.3463912023, 0.3856383363, 0.4193707215", \
-                        "0.0776155813, 0.1225186404, 0.1640478301, 0.1983646316, 0.2270774418, 0.3219321800, 0.3592295369, 0.3927369183", \
-                        "0.0581582308, 0.1030612899, 0.1432864796, 0.1760259000, 0.2044761391, 0.2937108516, 0.3298485269, 0.3614963274", \
-                        "0.0231436554, 0.0680467144, 0.1069679041, 0.1396390938, 0.1658616514, 0.2495029723, 0.2823189866, 0.3115669617");
-                }
-            }
         }
         pin ("SCD") {
             direction : "input";
@@ -244,22 +222,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2914710391, 0.3405210391, 0.3856670552, 0.4298630714, 0.4739353058, 0.6297719769, 0.7544176591", \
-                        "0.2370270728, 0.2860770728, 0.3309979363, 0.3759071301, 0.4196393518, 0.5758427052, 0.7017460586", \
-                        "0.1991480412, 0.2481980412, 0.2939097694, 0.3386423450, 0.3821163898, 0.5385665421, 0.6644516847", \
-                        "0.1722210925, 0.2212710925, 0.2667630925, 0.3113050925, 0.3548970925, 0.5114795206, 0.6368119487", \
-                        "0.1496936714, 0.1987436714, 0.2444553996, 0.2892171279, 0.3329666349, 0.4890486937, 0.6149770285", \
-                        "0.0842311436, 0.1334434936, 0.1790978437, 0.2235312574, 0.2670146712, 0.4242307822, 0.5502576397", \
-                        "0.0403315876, 0.0895439377, 0.1350933158, 0.1796926940, 0.2226545511, 0.3791411115, 0.5055677656");
+                    values("0.2914710391, 0.3405871058, 0.3857031724, 0.4298192391, 0.4739353058, 0.6291764825, 0.7544176591", \
+                        "0.2371731871, 0.2864657939, 0.3317584008, 0.3754838425, 0.4196592842, 0.5762692108, 0.7018791375", \
+                        "0.1989753351, 0.2484444821, 0.2939136291, 0.3386984458, 0.3823832625, 0.5383619392, 0.6643406158", \
+                        "0.1723345033, 0.2208630253, 0.2663915473, 0.3111185738, 0.3547456004, 0.5114778752, 0.6373253018", \
+                        "0.1496936714, 0.1992815684, 0.2448694654, 0.2895387018, 0.3331079382, 0.4887089630, 0.6145402915", \
+                        "0.0840126295, 0.1335255265, 0.1789884235, 0.2235250287, 0.2669692651, 0.4238077899, 0.5498766184", \
+                        "0.0403315876, 0.0897194846, 0.1350073816, 0.1794189868, 0.2227458544, 0.3788218792, 0.5051282077");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1761440786, 0.2198266333, 0.2609943050, 0.2998126456, 0.3350860786, 0.3973284331, 0.4511389877, 0.4981013325, 0.5412440493", \
-                        "0.1344749649, 0.1783416815, 0.2189065362, 0.2580549324, 0.2927782116, 0.3536821561, 0.4064818379, 0.4541364780, 0.4966719916", \
-                        "0.1180755580, 0.1619422746, 0.2023687843, 0.2398448378, 0.2741620106, 0.3344991388, 0.3863415473, 0.4331290678, 0.4740213276", \
-                        "0.0985651973, 0.1414819139, 0.1819084236, 0.2201065019, 0.2538683707, 0.3133636547, 0.3647325722, 0.4097273472, 0.4509676907", \
-                        "0.0641423980, 0.1070591145, 0.1474856243, 0.1846717042, 0.2184948941, 0.2776457868, 0.3283243349, 0.3727528831, 0.4119531831");
+                    values("0.1761440786, 0.2203795786, 0.2606150786, 0.2998505786, 0.3350860786, 0.3967776672, 0.4504692559, 0.4988566526, 0.5412440493", \
+                        "0.1342996743, 0.1782962485, 0.2194513838, 0.2580384214, 0.2925239214, 0.3536337867, 0.4067911896, 0.4533629613, 0.4959347330", \
+                        "0.1182461478, 0.1611623572, 0.2023956889, 0.2402327266, 0.2738666889, 0.3344423684, 0.3871131233, 0.4328692700, 0.4746254167", \
+                        "0.0985651973, 0.1419814068, 0.1817147384, 0.2197125055, 0.2535071973, 0.3129516269, 0.3644911318, 0.4095531499, 0.4506151680", \
+                        "0.0641423980, 0.1078211074, 0.1478169390, 0.1850772062, 0.2181343980, 0.2778163275, 0.3275933324, 0.3728928505, 0.4121923686");
                 }
             }
         }
@@ -274,27 +252,54 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0919373470, -0.2395507813, -0.3120194919, -0.4094795337, -0.4841751695", \
+                        "-0.0837163135, -0.2000230209, -0.2725648767, -0.3700249184, -0.4447205542", \
+                        "-0.0876057967, -0.1916345997, -0.2638595328, -0.3618619058, -0.4355575417", \
+                        "-0.0874952800, -0.1852461785, -0.2571541890, -0.3551565620, -0.4293098665", \
+                        "-0.0814854195, -0.1814400378, -0.2474730484, -0.3452078244, -0.4191111289", \
+                        "-0.0754755591, -0.1756338972, -0.2417919078, -0.3382766837, -0.4129475853", \
+                        "-0.0704656986, -0.1707490368, -0.2369533275, -0.3337986109, -0.4082195125", \
+                        "-0.0674558382, -0.1678641763, -0.2341147472, -0.3307100306, -0.4042704247");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.1525111194, -0.2010666485, -0.2295221775, -0.2668055620, -0.3469345265", \
+                        "-0.0940152444, -0.1396388551, -0.1671624657, -0.2034458502, -0.2845748147", \
+                        "-0.0535193694, -0.0996429801, -0.1276665907, -0.1638138120, -0.2439427765", \
+                        "0.0025613857, -0.0436372797, -0.0717359451, -0.1081331664, -0.1882621309", \
+                        "0.0236017632, -0.0227344022, -0.0505205676, -0.0868427341, -0.1669716986", \
+                        "0.0426421408, -0.0038815246, -0.0324051900, -0.0686523018, -0.1487812663");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "setup_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2262686904, 0.2742521904, 0.3182540532, 0.3622559159, 0.4037612894, 0.5439771725, 0.6543082202", \
-                        "0.1709061873, 0.2188896873, 0.2633151873, 0.3074428494, 0.3493354478, 0.4904683831, 0.6014217096", \
-                        "0.1341631168, 0.1821466168, 0.2268829043, 0.2706691917, 0.3128731508, 0.4538842084, 0.5648037490", \
-                        "0.1070875852, 0.1550710852, 0.1994965852, 0.2439220852, 0.2851081115, 0.4262193880, 0.5370306645", \
-                        "0.0845056503, 0.1324891503, 0.1772254377, 0.2210117252, 0.2625904228, 0.4036828497, 0.5142976564", \
-                        "0.0185376369, 0.0671959915, 0.1115044011, 0.1547715036, 0.1960532074, 0.3357683926, 0.4464618545", \
-                        "-0.0271761555, 0.0224321990, 0.0662290335, 0.1090758680, 0.1499586170, 0.2884984580, 0.3987871044");
+                    values("0.2262686904, 0.2741418402, 0.3180149899, 0.3618881397, 0.4037612894, 0.5440347548, 0.6543082202", \
+                        "0.1705646117, 0.2186744790, 0.2637843463, 0.3073706257, 0.3493031505, 0.4909453659, 0.6015875813", \
+                        "0.1341680423, 0.1825146271, 0.2268612120, 0.2705068664, 0.3128450115, 0.4538559769, 0.5648669424", \
+                        "0.1073368463, 0.1547428062, 0.2001487660, 0.2436764529, 0.2858966304, 0.4262108708, 0.5370905862", \
+                        "0.0845056503, 0.1329709852, 0.1774363200, 0.2208460394, 0.2629482493, 0.4031312397, 0.5144451802", \
+                        "0.0186147474, 0.0672550823, 0.1118454171, 0.1542263818, 0.1959535918, 0.3353865821, 0.4459505226", \
+                        "-0.0271761555, 0.0215891793, 0.0662545142, 0.1092604789, 0.1502664435, 0.2889494339, 0.3987633743");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1543067103, 0.1993237103, 0.2447599274, 0.2861631445, 0.3213131379, 0.4358062080, 0.4813107420, 0.5216185882", \
-                        "0.1119177492, 0.1581207401, 0.2033737309, 0.2437976785, 0.2788060715, 0.3906514409, 0.4344359176, 0.4741873942", \
-                        "0.0955076049, 0.1407605958, 0.1859087177, 0.2251846371, 0.2590506977, 0.3664398573, 0.4100488936, 0.4478790168", \
-                        "0.0762706827, 0.1215236736, 0.1650697955, 0.2036657409, 0.2359603399, 0.3400198677, 0.3812474901, 0.4188673630", \
-                        "0.0420134836, 0.0872664745, 0.1308125964, 0.1671587183, 0.1990315925, 0.2972996210, 0.3365985293, 0.3710392128");
+                    values("0.1543067103, 0.1995583172, 0.2448099241, 0.2860615310, 0.3213131379, 0.4354158630, 0.4805172256, 0.5216185882", \
+                        "0.1118577061, 0.1580371230, 0.2033926672, 0.2437536491, 0.2780646310, 0.3899693561, 0.4348957187, 0.4748720813", \
+                        "0.0950564474, 0.1413398016, 0.1859754103, 0.2253957672, 0.2587161241, 0.3664228492, 0.4102242118, 0.4481255744", \
+                        "0.0762706827, 0.1216727869, 0.1654271456, 0.2038771279, 0.2362271103, 0.3404338355, 0.3814331980, 0.4185325606", \
+                        "0.0420134836, 0.0871530878, 0.1306449465, 0.1678324288, 0.1989199112, 0.2971266363, 0.3361259989, 0.3712253615");
                 }
             }
         }

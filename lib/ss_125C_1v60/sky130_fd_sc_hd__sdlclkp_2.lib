@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,10 +16,15 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -27,7 +32,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: CLK/CLK/min_pulse_width (fall_constraint worst 16.1 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -159,6 +163,19 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "GCLK";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1244572245, 0.5000000000, 1.5000000000");
+                    values("0.2074287074, 0.2179308554, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1025781250, 0.1217968750, 0.5000000000, 1.5000000000");
+                    values("0.1709635417, 0.2029947917, 0.2131510417, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("GATE") {
             direction : "input";
@@ -174,26 +191,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1965983073, 0.2419108073, 0.2926920573, 0.3419108073, 0.3880045573, 0.5362985624, 0.6528483073", \
-                        "0.1473795573, 0.1932760417, 0.2430787760, 0.2933424479, 0.3396998698, 0.4890700866, 0.6064090535", \
-                        "0.1176920573, 0.1635885417, 0.2141217448, 0.2646549479, 0.3105514323, 0.4596027716, 0.5767982435", \
-                        "0.0950358073, 0.1417135417, 0.1922975260, 0.2428815104, 0.2887779948, 0.4374808009, 0.5541523570", \
-                        "0.0770670573, 0.1229635417, 0.1742779948, 0.2248111979, 0.2708170573, 0.4187523251, 0.5357564706", \
-                        "0.0466461389, 0.0933238733, 0.1446891077, 0.1944918420, 0.2403883264, 0.3878711070, 0.5048851376", \
-                        "0.0238463940, 0.0705241284, 0.1211198315, 0.1709342847, 0.2160495190, 0.3634745828, 0.4808613813", \
-                        "0.0049528991, 0.0516306335, 0.1022146179, 0.1512361023, 0.1963513366, 0.3430484030, 0.4608392193", \
-                        "-0.0114055192, 0.0360534651, 0.0866491683, 0.1349011214, 0.1800007308, 0.3265807690, 0.4432819808");
+                    values("0.1965983073, 0.2419498698, 0.2933014323, 0.3426529948, 0.3880045573, 0.5364264323, 0.6528483073", \
+                        "0.1472154948, 0.1924420573, 0.2436686198, 0.2936451823, 0.3396217448, 0.4891686198, 0.6067154948", \
+                        "0.1178326823, 0.1639342448, 0.2140358073, 0.2646373698, 0.3112389323, 0.4599108073, 0.5765826823", \
+                        "0.0954498698, 0.1419264323, 0.1924029948, 0.2426295573, 0.2888561198, 0.4376529948, 0.5544498698", \
+                        "0.0770670573, 0.1229186198, 0.1747701823, 0.2246217448, 0.2704733073, 0.4183951823, 0.5363170573", \
+                        "0.0238307690, 0.0706823315, 0.1215338940, 0.1708854565, 0.2162370190, 0.3636588940, 0.4810807690", \
+                        "-0.0114055192, 0.0354460433, 0.0862976058, 0.1351491683, 0.1800007308, 0.3259226058, 0.4438444808");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1423379454, 0.1885609589, 0.2272506585, 0.2601026172, 0.2885352702, 0.3788869257, 0.4445464911", \
-                        "0.0931191954, 0.1409343514, 0.1792920867, 0.2121125481, 0.2407241824, 0.3303548421, 0.3961519009", \
-                        "0.0711455355, 0.1179524415, 0.1550032664, 0.1867727181, 0.2138609973, 0.3001537518, 0.3651428464", \
-                        "0.0536936383, 0.0995505443, 0.1355348692, 0.1651268569, 0.1904721123, 0.2721544353, 0.3338386477", \
-                        "0.0477868891, 0.0926937951, 0.1273706154, 0.1555382983, 0.1794639761, 0.2551415271, 0.3123877796");
+                    values("0.1423379454, 0.1888622766, 0.2273866078, 0.2599609390, 0.2885352702, 0.3784908807, 0.4445464911", \
+                        "0.0936768686, 0.1409329782, 0.1791890878, 0.2121477940, 0.2401565002, 0.3302688064, 0.3966994168", \
+                        "0.0710157919, 0.1180036798, 0.1549915677, 0.1863846489, 0.2138777301, 0.3001467321, 0.3649523426", \
+                        "0.0536936383, 0.0995502762, 0.1354069141, 0.1650739386, 0.1908409631, 0.2728599652, 0.3338521840", \
+                        "0.0477868891, 0.0928935270, 0.1280001649, 0.1559171894, 0.1799342139, 0.2552549072, 0.3115488173");
                 }
             }
             timing () {
@@ -202,23 +217,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1541265476, -0.1996600096, -0.2499861606, -0.3414231464, -0.4814885088, -0.5878098511", \
-                        "-0.1166471479, -0.1622197189, -0.2136247488, -0.3071022326, -0.4478726077, -0.5576782351", \
-                        "-0.0939022350, -0.1394748060, -0.1908639323, -0.2854894369, -0.4270402116, -0.5395473462", \
-                        "-0.0592448200, -0.1057673910, -0.1571565173, -0.2515311165, -0.3953084442, -0.5094617713", \
-                        "-0.0135154016, -0.0600379726, -0.1114270989, -0.2045472598, -0.3499469707, -0.4647941146", \
-                        "0.0193557503, -0.0281168207, -0.0785559470, -0.1711241961, -0.3164302405, -0.4318707988");
+                    values("-0.1541265476, -0.1989506973, -0.2497748470, -0.3414231464, -0.4806664987, -0.5878098511", \
+                        "-0.1160525967, -0.1621860090, -0.2133194212, -0.3070927207, -0.4477984959, -0.5574042712", \
+                        "-0.0939786459, -0.1394213207, -0.1908639955, -0.2847622949, -0.4269304931, -0.5389986912", \
+                        "-0.0592448200, -0.1053124948, -0.1573801696, -0.2515414188, -0.3956344628, -0.5096275067", \
+                        "-0.0129445348, -0.0602622097, -0.1105798845, -0.2042411337, -0.3499966776, -0.4647522216", \
+                        "0.0193557503, -0.0282119245, -0.0787795994, -0.1709408485, -0.3164588925, -0.4320769365");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0705729167, -0.1557291667, -0.1873697917, -0.2143229167, -0.2993356718, -0.3592527636", \
-                        "-0.0385416667, -0.1197916667, -0.1486354167, -0.1727916667, -0.2510761054, -0.3082667942", \
-                        "-0.0276041667, -0.1088541667, -0.1361979167, -0.1596354167, -0.2349861820, -0.2900244473", \
-                        "-0.0219122024, -0.1023809524, -0.1293340774, -0.1523809524, -0.2259409014, -0.2799696003", \
-                        "-0.0189147534, -0.0986647534, -0.1252585034, -0.1487272534, -0.2202993197, -0.2733764881", \
-                        "-0.0174798044, -0.0964485544, -0.1234329294, -0.1465110544, -0.2177196003, -0.2701781463", \
-                        "-0.0172565901, -0.0962253401, -0.1232097151, -0.1461628401, -0.2164115646, -0.2686118197");
+                    values("-0.0705729167, -0.1554479167, -0.1868854167, -0.2143229167, -0.2987878401, -0.3592527636", \
+                        "-0.0385885417, -0.1204635417, -0.1484010417, -0.1728385417, -0.2508034651, -0.3077683886", \
+                        "-0.0276041667, -0.1084791667, -0.1364166667, -0.1593541667, -0.2348190901, -0.2902840136", \
+                        "-0.0220172725, -0.1015172725, -0.1292672725, -0.1520172725, -0.2258571960, -0.2796971195", \
+                        "-0.0184303784, -0.0985553784, -0.1251178784, -0.1486803784, -0.2198953019, -0.2731102253", \
+                        "-0.0168434843, -0.0960934843, -0.1237184843, -0.1463434843, -0.2179334077, -0.2705233312", \
+                        "-0.0172565901, -0.0956315901, -0.1233190901, -0.1460065901, -0.2159715136, -0.2679364371");
                 }
             }
         }
@@ -238,22 +253,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2136881510, 0.2629069010, 0.3082194010, 0.3519694010, 0.3941569010, 0.5327570286, 0.6421479725", \
-                        "0.1636881510, 0.2135104167, 0.2586451823, 0.3029596354, 0.3449303385, 0.4849893309, 0.5953608232", \
-                        "0.1347819010, 0.1838229167, 0.2293522135, 0.2741002604, 0.3161100260, 0.4563284572, 0.5663172964", \
-                        "0.1121256510, 0.1619479167, 0.2078639323, 0.2522174479, 0.2942272135, 0.4340972709, 0.5442798283", \
-                        "0.0941569010, 0.1431979167, 0.1895084635, 0.2334752604, 0.2754069010, 0.4160877046, 0.5265548602", \
-                        "0.0411275643, 0.0909498299, 0.1360845956, 0.1804167065, 0.2216238175, 0.3624723572, 0.4736333968", \
-                        "0.0064655745, 0.0570690901, 0.1018171370, 0.1457839339, 0.1869343245, 0.3267701026, 0.4380503959");
+                    values("0.2136881510, 0.2628053385, 0.3079225260, 0.3520397135, 0.3941569010, 0.5331524368, 0.6421479725", \
+                        "0.1643053385, 0.2134850260, 0.2586647135, 0.3028444010, 0.3450240885, 0.4846446243, 0.5952651600", \
+                        "0.1349225260, 0.1841647135, 0.2294069010, 0.2736490885, 0.3158912760, 0.4561368118, 0.5663823475", \
+                        "0.1125397135, 0.1618444010, 0.2071490885, 0.2524537760, 0.2937584635, 0.4341289993, 0.5444995350", \
+                        "0.0941569010, 0.1435240885, 0.1888912760, 0.2332584635, 0.2756256510, 0.4161211868, 0.5266167225", \
+                        "0.0408112378, 0.0913034253, 0.1367956128, 0.1802878003, 0.2222799878, 0.3627755235, 0.4742710592", \
+                        "0.0064655745, 0.0565827620, 0.1016999495, 0.1458171370, 0.1869343245, 0.3264298602, 0.4379253959");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1505999014, 0.1989595058, 0.2417782886, 0.2773777503, 0.3082093359, 0.4076200658, 0.4806424930", \
-                        "0.1021624014, 0.1511445576, 0.1929786348, 0.2292586380, 0.2603062279, 0.3587272399, 0.4321482520", \
-                        "0.0792382985, 0.1282204548, 0.1691617421, 0.2036164891, 0.2340851856, 0.3295601420, 0.4015992078", \
-                        "0.0617474230, 0.1107295793, 0.1506626166, 0.1830897663, 0.2114642836, 0.3030056564, 0.3713855442", \
-                        "0.0554158346, 0.1029438659, 0.1420982207, 0.1740826960, 0.2011197271, 0.2877638784, 0.3515996099");
+                    values("0.1505999014, 0.1989772600, 0.2413546186, 0.2777819772, 0.3082093359, 0.4067736030, 0.4806424930", \
+                        "0.1018867818, 0.1510231994, 0.1932096170, 0.2291369756, 0.2600643342, 0.3591150281, 0.4329839181", \
+                        "0.0791736622, 0.1281191388, 0.1691646154, 0.2035919740, 0.2340193326, 0.3295564533, 0.4014253433", \
+                        "0.0617474230, 0.1101928996, 0.1507383762, 0.1830476169, 0.2113568575, 0.3028939782, 0.3717900147", \
+                        "0.0554158346, 0.1035988112, 0.1418817877, 0.1749285284, 0.2019752691, 0.2870185515, 0.3514207497");
                 }
             }
             timing () {
@@ -262,21 +277,21 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1708333333, -0.3485526412, -0.4783363736, -0.5787624985", \
-                        "-0.0761645589, -0.2574418667, -0.3945013700, -0.5023955562", \
-                        "-0.0305137686, -0.2111122981, -0.3494956994, -0.4591060002", \
-                        "0.0018456778, -0.1784816301, -0.3173136040, -0.4276637448");
+                    values("-0.1708333333, -0.3485526412, -0.4776575698, -0.5787624985", \
+                        "-0.0761645589, -0.2569338667, -0.3945637954, -0.5021937241", \
+                        "-0.0302094406, -0.2109787484, -0.3493211771, -0.4597136057", \
+                        "0.0018456778, -0.1789236301, -0.3170285587, -0.4272334874");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0785481771, -0.1699544271, -0.2047200521, -0.2347981771, -0.3286597842, -0.3982069781", \
-                        "-0.0465169271, -0.1347981771, -0.1663763021, -0.1948294271, -0.2828396312, -0.3481935852", \
-                        "-0.0355794271, -0.1230794271, -0.1551106771, -0.1816731771, -0.2674352944, -0.3306049373", \
-                        "-0.0298874628, -0.1166062128, -0.1482468378, -0.1744187128, -0.2586212000, -0.3209486873", \
-                        "-0.0268900138, -0.1126712638, -0.1446243888, -0.1711087638, -0.2534270036, -0.3150979220", \
-                        "-0.0254550648, -0.1112363148, -0.1424081898, -0.1688925648, -0.2510952115, -0.3114228582", \
-                        "-0.0252318506, -0.1110131006, -0.1421849756, -0.1682006006, -0.2501680750, -0.3099735597");
+                    values("-0.0785481771, -0.1696731771, -0.2042356771, -0.2347981771, -0.3285025776, -0.3982069781", \
+                        "-0.0465638021, -0.1341888021, -0.1665013021, -0.1943138021, -0.2822682026, -0.3482226031", \
+                        "-0.0355794271, -0.1237044271, -0.1552669271, -0.1818294271, -0.2670338276, -0.3302382281", \
+                        "-0.0302425330, -0.1172425330, -0.1478675330, -0.1744925330, -0.2585719335, -0.3206513340", \
+                        "-0.0269056388, -0.1127806388, -0.1444681388, -0.1711556388, -0.2531100393, -0.3150644398", \
+                        "-0.0250687447, -0.1115687447, -0.1421937447, -0.1688187447, -0.2511481452, -0.3114775457", \
+                        "-0.0252318506, -0.1103568506, -0.1419193506, -0.1684818506, -0.2501862511, -0.3098906516");
                 }
             }
         }

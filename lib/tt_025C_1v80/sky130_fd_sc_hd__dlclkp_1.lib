@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -15,10 +15,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -162,12 +167,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "GCLK";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0932031250, 0.1049218750, 0.5000000000, 1.5000000000");
-                    values("0.1553385417, 0.1748697917, 0.1797526042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0928325786, 0.1050200786, 0.5000000000, 1.5000000000");
+                    values("0.1547209644, 0.1750334644, 0.1797209644, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0551171875, 0.5000000000, 1.5000000000");
-                    values("0.0918619792, 0.0938151042, 0.8333333333, 2.5000000000");
+                    values("0.0918619792, 0.0934244792, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -188,17 +193,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1124423797, 0.2640048797, 0.4764411042", \
-                        "0.0528046746, 0.2062888036, 0.4182521905", \
-                        "0.0429372740, 0.2010323429, 0.4134540239");
+                        "0.0528046746, 0.2063671746, 0.4178033991", \
+                        "0.0429372740, 0.2004997740, 0.4139359985");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0866405335, 0.1188642911, 0.1428905335, 0.1599039555, 0.1731344169, 0.1914587353, 0.2031902368, 0.2101837824, 0.2148350957", \
-                        "0.0572872906, 0.0898197257, 0.1132047363, 0.1295932594, 0.1425260385, 0.1602408323, 0.1707879193, 0.1774327084, 0.1810033432", \
-                        "0.0565738549, 0.0880980400, 0.1093739807, 0.1250572659, 0.1371741064, 0.1537026076, 0.1636645690, 0.1695304935, 0.1722409322", \
-                        "0.0731004404, 0.1020601779, 0.1225002119, 0.1370201313, 0.1488205320, 0.1645098035, 0.1743349268, 0.1791023490, 0.1818682315", \
-                        "0.1819496419, 0.2098884651, 0.2296639318, 0.2431400130, 0.2542386419, 0.2699054656, 0.2797973428, 0.2841328074, 0.2858048158");
+                    values("0.0866405335, 0.1194665008, 0.1422924681, 0.1597134425, 0.1731344169, 0.1910595866, 0.2029847563, 0.2109099260, 0.2148350957", \
+                        "0.0577555102, 0.0897092789, 0.1127130475, 0.1294255715, 0.1421380955, 0.1603703024, 0.1706025094, 0.1777334681, 0.1808644268", \
+                        "0.0568704869, 0.0880020569, 0.1092336270, 0.1252377005, 0.1372417741, 0.1537810183, 0.1643202625, 0.1696570102, 0.1729937579", \
+                        "0.0731004404, 0.1028151096, 0.1226297787, 0.1374444479, 0.1482591171, 0.1652099393, 0.1741607616, 0.1797065909, 0.1812524202", \
+                        "0.1819496419, 0.2094018111, 0.2289539803, 0.2435061495, 0.2540583187, 0.2697591409, 0.2794599631, 0.2837557924, 0.2860516218");
                 }
             }
             timing () {
@@ -208,17 +213,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.1022481114, -0.2514668614, -0.4493168996", \
-                        "-0.0372356114, -0.1936543614, -0.4052372243", \
-                        "-0.0278678085, -0.1885490585, -0.4019628377");
+                        "-0.0372356114, -0.1934869022, -0.4053369404", \
+                        "-0.0278678085, -0.1881190994, -0.4019691376");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0386718750, -0.0933593750, -0.1089843750, -0.1207031250, -0.1521763393", \
-                        "-0.0300781250, -0.0746093750, -0.0868281250, -0.0967031250, -0.1202841199", \
-                        "-0.0394531250, -0.0808593750, -0.0921875000, -0.1003906250, -0.1208466199", \
-                        "-0.0668128189, -0.1071487564, -0.1163792251, -0.1232659439, -0.1406128827", \
-                        "-0.0996412628, -0.1391959503, -0.1480357940, -0.1551100128, -0.1690927934");
+                    values("-0.0386718750, -0.0936875000, -0.1091953125, -0.1207031250, -0.1521763393", \
+                        "-0.0305625000, -0.0748281250, -0.0869609375, -0.0965937500, -0.1205669643", \
+                        "-0.0394531250, -0.0809687500, -0.0922265625, -0.1004843750, -0.1209575893", \
+                        "-0.0665471939, -0.1065628189, -0.1165706314, -0.1235784439, -0.1400516582", \
+                        "-0.0996412628, -0.1391568878, -0.1484147003, -0.1546725128, -0.1691457270");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -12,10 +12,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -159,23 +164,23 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0378520833, 0.1274241394, 0.1858213917, 0.2775346763, 0.3171413186, 0.3543745720", \
-                        "-0.0139807858, 0.0741026278, 0.1318860415, 0.2226363755, 0.2617615425, 0.2988560350", \
-                        "-0.0573050544, 0.0314327400, 0.0886159900, 0.1793519797, 0.2184699745, 0.2554129693", \
-                        "-0.0903569623, -0.0020974596, 0.0549120430, 0.1446427778, 0.1832581452, 0.2203428524", \
-                        "-0.1188729167, -0.0306134140, 0.0257894509, 0.1151298816, 0.1535500969, 0.1907187724", \
-                        "-0.2118665673, -0.1245570646, -0.0684975620, 0.0199255175, 0.0580591474, 0.0941302775", \
-                        "-0.2869573529, -0.2005978503, -0.1449490813, -0.0575414350, -0.0200876118, 0.0159293707");
+                    values("0.0378520833, 0.1278367375, 0.1858213917, 0.2770979818, 0.3167362769, 0.3543745720", \
+                        "-0.0144595307, 0.0740893088, 0.1314427129, 0.2224161592, 0.2618044542, 0.2991927493", \
+                        "-0.0567711448, 0.0311464447, 0.0886731636, 0.1793434659, 0.2184817610, 0.2556200561", \
+                        "-0.0908220307, -0.0021972194, 0.0546982494, 0.1448685518, 0.1836584188, 0.2204482858", \
+                        "-0.1188729167, -0.0308793554, 0.0260463917, 0.1157166940, 0.1541581330, 0.1905995720", \
+                        "-0.2113314837, -0.1241004224, -0.0679371754, 0.0194706270, 0.0581971649, 0.0945073538", \
+                        "-0.2869573529, -0.2004887916, -0.1450880446, -0.0579427422, -0.0193474544, 0.0164151357");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1453525306, 0.1828525306, 0.1881525306, 0.1911244801, 0.1902060097, 0.1846493301, 0.1776836087", \
-                        "0.1069025306, 0.1444025306, 0.1503813147, 0.1538803486, 0.1522755497, 0.1471350679, 0.1399412014", \
-                        "0.0882469997, 0.1257469997, 0.1310469997, 0.1338012485, 0.1326673006, 0.1267728223, 0.1199833528", \
-                        "0.0691195091, 0.1043963315, 0.1091460315, 0.1113640984, 0.1089918453, 0.1039828141, 0.0966275459", \
-                        "0.0464326438, 0.0785842307, 0.0835764830, 0.0856218658, 0.0808784281, 0.0753935756, 0.0677468175", \
-                        "0.0296951233, 0.0583443766, 0.0626319366, 0.0641581918, 0.0586726718, 0.0522187811, 0.0449146380");
+                    values("0.1453525306, 0.1822885054, 0.1887064927, 0.1911244801, 0.1903540444, 0.1850188265, 0.1776836087", \
+                        "0.1070197833, 0.1450745080, 0.1503518704, 0.1535792328, 0.1525113128, 0.1463198450, 0.1400783771", \
+                        "0.0887870359, 0.1259605107, 0.1310472481, 0.1340339854, 0.1326685813, 0.1265708634, 0.1203731456", \
+                        "0.0691195091, 0.1035304839, 0.1087359713, 0.1118414586, 0.1088510545, 0.1034258208, 0.0959005872", \
+                        "0.0464073162, 0.0786272380, 0.0832621989, 0.0857971598, 0.0810442556, 0.0752377720, 0.0673312884", \
+                        "0.0296951233, 0.0587739921, 0.0623634265, 0.0638528610, 0.0593374568, 0.0521497232, 0.0448619896");
                 }
             }
             timing () {
@@ -184,22 +189,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0302571615, -0.1208821615, -0.1802571615, -0.2725243808, -0.3504421104", \
-                        "0.0634928385, -0.0263509115, -0.0841634115, -0.1748489982, -0.2514720849", \
-                        "0.1252115885, 0.0353678385, -0.0216634115, -0.1114912176, -0.1870333094", \
-                        "0.2175744712, 0.1283922327, 0.0720224942, -0.0164552885, -0.0908705712", \
-                        "0.2932760018, 0.2048750133, 0.1487447518, 0.0615369478, -0.0134044829");
+                    values("-0.0302571615, -0.1212571615, -0.1802571615, -0.2723496359, -0.3504421104", \
+                        "0.0634772135, -0.0257727865, -0.0840227865, -0.1748652609, -0.2517077354", \
+                        "0.1252115885, 0.0352115885, -0.0217884115, -0.1113808859, -0.1869733604", \
+                        "0.2172437952, 0.1284937952, 0.0722437952, -0.0165986793, -0.0914411538", \
+                        "0.2932760018, 0.2052760018, 0.1492760018, 0.0611835273, -0.0129089472");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1379231771, -0.1644856771, -0.1762044271, -0.1847981771, -0.1835864424, -0.1701364424", \
-                        "-0.0762044271, -0.1035481771, -0.1144856771, -0.1230794271, -0.1214077753, -0.1078486235", \
-                        "-0.0472981771, -0.0746419271, -0.0848164906, -0.0933919271, -0.0905803179, -0.0773045546", \
-                        "-0.0233814846, -0.0509165150, -0.0612640454, -0.0694591062, -0.0658712199, -0.0513458337", \
-                        "-0.0008058301, -0.0278156281, -0.0387455623, -0.0469977944, -0.0435265845, -0.0283366246", \
-                        "0.0217698244, -0.0054223799, -0.0162083341, -0.0244989926, -0.0211062039, -0.0059946651", \
-                        "0.0439008025, 0.0167085983, 0.0059610704, -0.0021929475, 0.0014786997, 0.0162381750");
+                    values("-0.1379231771, -0.1646419271, -0.1753606771, -0.1847981771, -0.1834673097, -0.1701364424", \
+                        "-0.0756106771, -0.1027669271, -0.1139231771, -0.1232356771, -0.1214048097, -0.1085739424", \
+                        "-0.0472981771, -0.0743919271, -0.0854856771, -0.0936731771, -0.0903423097, -0.0770114424", \
+                        "-0.0229984322, -0.0510328072, -0.0610671822, -0.0693859322, -0.0659300648, -0.0514741975", \
+                        "-0.0006986873, -0.0276736873, -0.0386486873, -0.0470986873, -0.0435178199, -0.0279369526", \
+                        "0.0216010576, -0.0053145674, -0.0162301924, -0.0243114424, -0.0211055750, -0.0058997077", \
+                        "0.0439008025, 0.0170445525, 0.0061883025, -0.0015241975, 0.0013066699, 0.0161375372");
                 }
             }
         }

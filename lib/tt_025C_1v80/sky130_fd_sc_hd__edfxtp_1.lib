@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -28,10 +28,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -39,7 +44,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/setup_rising/DE (rise_constraint worst 9.5 ps between grid points after refinement).
+     * Left out: D/CLK/setup_rising/DE (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: DE/CLK/setup_rising/D&!Q (rise_constraint worst 8.9 ps between grid points after refinement).
      */
     technology("cmos");
@@ -176,12 +181,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0943755554, 0.5000000000, 1.5000000000");
-                    values("0.1572925924, 0.1687621543, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0940418510, 0.5000000000, 1.5000000000");
+                    values("0.1567364184, 0.1689632827, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1148987500, 0.5000000000, 1.5000000000");
-                    values("0.1914979167, 0.1914979167, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1151193312, 0.5000000000, 1.5000000000");
+                    values("0.1918655520, 0.1918655520, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -202,19 +207,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.1059285584, -0.2897520964, -0.5217558570", \
-                        "-0.0543660584, -0.2418112204, -0.4931144675", \
-                        "-0.0500864665, -0.2375316285, -0.4937213850");
+                        "-0.0543660584, -0.2421895964, -0.4933717146", \
+                        "-0.0500864665, -0.2369600046, -0.4931421227");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0454457206, -0.1199077360, -0.1395078361, -0.1546622949, -0.1885539917, -0.2000247554", \
-                        "-0.0344794452, -0.0975173094, -0.1170655267, -0.1313137440, -0.1644697331, -0.1765682207", \
-                        "-0.0371081408, -0.0990701561, -0.1165930633, -0.1308219199, -0.1648488852, -0.1783245302", \
-                        "-0.0429154832, -0.1058274986, -0.1232512349, -0.1364964233, -0.1699857380, -0.1847250528", \
-                        "-0.0525113727, -0.1148319890, -0.1319226099, -0.1449526054, -0.1783873843, -0.1938438966", \
-                        "-0.0630572621, -0.1253778785, -0.1425098448, -0.1555668111, -0.1885575130, -0.2040311953", \
-                        "-0.0755225768, -0.1378431931, -0.1545321110, -0.1678753187, -0.2004623910, -0.2155582311");
+                    values("-0.0454457206, -0.1198194159, -0.1402408554, -0.1546622949, -0.1883435252, -0.2000247554", \
+                        "-0.0342769307, -0.0976506260, -0.1170220655, -0.1304435050, -0.1638872353, -0.1763309655", \
+                        "-0.0371081408, -0.0994818360, -0.1168532756, -0.1303247151, -0.1645309453, -0.1787371756", \
+                        "-0.0432117498, -0.1055839910, -0.1228960555, -0.1363081200, -0.1700143503, -0.1842205806", \
+                        "-0.0523153588, -0.1146861459, -0.1319388354, -0.1452915250, -0.1779977552, -0.1937039855", \
+                        "-0.0629189678, -0.1251710049, -0.1423056715, -0.1555403380, -0.1887465683, -0.2044527985", \
+                        "-0.0755225768, -0.1376558639, -0.1546725075, -0.1677891511, -0.2009953813, -0.2162016116");
                 }
             }
         }
@@ -235,19 +240,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.1285654797, -0.2993589079, -0.5360840621", \
-                        "-0.0688464065, -0.2422198405, -0.4870231268", \
-                        "-0.0613426379, -0.2356660718, -0.4807591625");
+                        "-0.0688464065, -0.2426898347, -0.4874831770", \
+                        "-0.0613426379, -0.2361442560, -0.4809375982");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0667154948, -0.1268717448, -0.1475748698, -0.1635904948, -0.2063041428, -0.2269195764", \
-                        "-0.0479654948, -0.1073404948, -0.1256608073, -0.1408561198, -0.1802215535, -0.2000557371", \
-                        "-0.0503092448, -0.1096842448, -0.1276529948, -0.1424967448, -0.1812084795, -0.2009469999", \
-                        "-0.0581695764, -0.1167633264, -0.1351227014, -0.1495758264, -0.1877253800, -0.2071249336", \
-                        "-0.0679431734, -0.1263572359, -0.1454080171, -0.1597712984, -0.1973031861, -0.2156864769", \
-                        "-0.0800605203, -0.1384745828, -0.1567441141, -0.1711073953, -0.2078903991, -0.2274859030", \
-                        "-0.0926083519, -0.1510224144, -0.1692919457, -0.1840146019, -0.2214508264, -0.2400892193");
+                    values("-0.0667154948, -0.1271529948, -0.1473717448, -0.1635904948, -0.2062550356, -0.2269195764", \
+                        "-0.0485123698, -0.1071998698, -0.1255436198, -0.1408873698, -0.1803019106, -0.1997164514", \
+                        "-0.0503092448, -0.1092467448, -0.1277154948, -0.1421842448, -0.1813487856, -0.2005133264", \
+                        "-0.0583840216, -0.1161965216, -0.1348527716, -0.1495090216, -0.1876735624, -0.2063381032", \
+                        "-0.0674587984, -0.1261462984, -0.1449900484, -0.1598337984, -0.1964983392, -0.2161628800", \
+                        "-0.0800335751, -0.1385960751, -0.1561273251, -0.1706585751, -0.2078231160, -0.2274876568", \
+                        "-0.0926083519, -0.1510458519, -0.1692646019, -0.1834833519, -0.2206478928, -0.2398124336");
                 }
             }
             timing () {
@@ -257,22 +262,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("0.0951985677, 0.1928548177, 0.2244954427, 0.2514485677, 0.4203261187", \
-                        "0.0795735677, 0.1717610677, 0.2038001302, 0.2303704427, 0.3980522029", \
-                        "0.0819173177, 0.1725423177, 0.2037923177, 0.2303548177, 0.3981322412", \
-                        "0.0957087718, 0.1862243968, 0.2174197093, 0.2447087718, 0.4123267565", \
-                        "0.1180939759, 0.2086096009, 0.2398049134, 0.2665314759, 0.4343088993");
+                    values("0.0951985677, 0.1933235677, 0.2243860677, 0.2514485677, 0.4203261187", \
+                        "0.0795579427, 0.1719329427, 0.2031204427, 0.2303079427, 0.3981854937", \
+                        "0.0819173177, 0.1725423177, 0.2038548177, 0.2311673177, 0.3980448687", \
+                        "0.0960056468, 0.1863806468, 0.2175681468, 0.2447556468, 0.4121331978", \
+                        "0.1180939759, 0.2092189759, 0.2397814759, 0.2663439759, 0.4342215269");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1891680454, 0.2292972772, 0.2382180454, 0.2398827160, 0.2382690658, 0.2332692693, 0.2267675289", \
-                        "0.1517872306, 0.1919164624, 0.2014006593, 0.2028085686, 0.2004678086, 0.1955887127, 0.1891350727", \
-                        "0.1357488092, 0.1768280410, 0.1855905627, 0.1873626809, 0.1853566007, 0.1800869877, 0.1740772200", \
-                        "0.1262909412, 0.1657374813, 0.1753407915, 0.1770740877, 0.1745822583, 0.1700739290, 0.1635490996", \
-                        "0.1184127617, 0.1588093018, 0.1684127617, 0.1701302824, 0.1674166699, 0.1626865574, 0.1560482367", \
-                        "0.1079287268, 0.1483252669, 0.1574624029, 0.1589090906, 0.1565760369, 0.1518025672, 0.1450125975", \
-                        "0.1146493133, 0.1550458534, 0.1646493133, 0.1660527525, 0.1636029444, 0.1589128373, 0.1521424178");
+                    values("0.1891680454, 0.2286930454, 0.2382180454, 0.2403304163, 0.2384427871, 0.2336051580, 0.2267675289", \
+                        "0.1514542245, 0.1923479745, 0.2012417245, 0.2030165953, 0.2008414662, 0.1955927655, 0.1886926364", \
+                        "0.1357404036, 0.1770029036, 0.1862654036, 0.1877527744, 0.1853401453, 0.1800289446, 0.1734148871", \
+                        "0.1260765826, 0.1657460293, 0.1758772793, 0.1775521502, 0.1753270211, 0.1699283204, 0.1632267628", \
+                        "0.1184127617, 0.1589509584, 0.1684127617, 0.1702751326, 0.1682375035, 0.1627513027, 0.1559622452", \
+                        "0.1075310375, 0.1480692342, 0.1575310375, 0.1591434084, 0.1568557793, 0.1519681501, 0.1454290926", \
+                        "0.1146493133, 0.1541875100, 0.1646493133, 0.1660116842, 0.1634740550, 0.1588364259, 0.1521987968");
                 }
             }
             timing () {
@@ -282,19 +287,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.0909811340, -0.1884504064, -0.2472311340, -0.4153274350", \
-                        "-0.0784811340, -0.1687504064, -0.2276399984, -0.3954958443", \
-                        "-0.0929010319, -0.1835554642, -0.2417618557, -0.4096468444", \
-                        "-0.1154709299, -0.2061253621, -0.2646297944, -0.4315356402");
+                    values("-0.0909811340, -0.1881248393, -0.2472311340, -0.4153274350", \
+                        "-0.0784811340, -0.1690998393, -0.2276811340, -0.3948274350", \
+                        "-0.0929760319, -0.1835760319, -0.2411573267, -0.4093036277", \
+                        "-0.1154709299, -0.2060709299, -0.2646709299, -0.4318172309");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.1578613281, -0.1977050781, -0.2035644531, -0.2070800781, -0.1950265067", \
-                        "-0.1117675781, -0.1523925781, -0.1587519531, -0.1619863281, -0.1501081393", \
-                        "-0.0945800781, -0.1344238281, -0.1402832031, -0.1437988281, -0.1317452567", \
-                        "-0.0823511240, -0.1230776865, -0.1293784678, -0.1325542490, -0.1204528460", \
-                        "-0.0849659200, -0.1256924825, -0.1319932637, -0.1349659200, -0.1229442363");
+                    values("-0.1578613281, -0.1974707031, -0.2032753906, -0.2070800781, -0.1950265067", \
+                        "-0.1122207031, -0.1528300781, -0.1586347656, -0.1614394531, -0.1493858817", \
+                        "-0.0945800781, -0.1341894531, -0.1409941406, -0.1437988281, -0.1317452567", \
+                        "-0.0827729990, -0.1226323740, -0.1285620615, -0.1324917490, -0.1204381776", \
+                        "-0.0849659200, -0.1260752950, -0.1316299825, -0.1351846700, -0.1231310985");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -30,10 +30,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -42,6 +47,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
      * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 8.0 ps between grid points after refinement).
+     * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 8.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 9.0 ps between grid points after refinement).
      */
     technology("cmos");
@@ -178,12 +184,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0856908591, 0.5000000000, 1.5000000000");
-                    values("0.1428180985, 0.1584430985, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0859592068, 0.5000000000, 1.5000000000");
+                    values("0.1432653447, 0.1585973416, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0597748507, 0.5000000000, 1.5000000000");
-                    values("0.0996247512, 0.1015778762, 0.8333333333, 2.5000000000");
+                    values("0.0996247512, 0.1011872512, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -203,23 +209,23 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1316443403, 0.1777112353, 0.2284386088, 0.3164517417, 0.4532703803, 0.5604047247", \
-                        "0.0984562063, 0.1446518621, 0.1955369591, 0.2838571532, 0.4203524470, 0.5291187409", \
-                        "0.0832068403, 0.1284524962, 0.1800054974, 0.2685263397, 0.4054311199, 0.5155375058", \
-                        "0.0722039993, 0.1183850025, 0.1696273496, 0.2579672395, 0.3955073151, 0.5062683906", \
-                        "0.0655085726, 0.1116895757, 0.1623072296, 0.2503159740, 0.3876310672, 0.4993404653", \
-                        "0.0529008759, 0.0997316794, 0.1503553901, 0.2372621215, 0.3739977979, 0.4874513090", \
-                        "0.0555376179, 0.1031564497, 0.1541396658, 0.2393950193, 0.3768355367, 0.4896142058");
+                    values("0.1316443403, 0.1773461907, 0.2290480410, 0.3164517417, 0.4524028460, 0.5604047247", \
+                        "0.0990853984, 0.1446508972, 0.1963465826, 0.2842502833, 0.4200763876, 0.5289532663", \
+                        "0.0826264564, 0.1291857904, 0.1800054974, 0.2684091981, 0.4051103024, 0.5158621810", \
+                        "0.0720675145, 0.1186268484, 0.1704465554, 0.2583625860, 0.3955073994, 0.5066342781", \
+                        "0.0655085726, 0.1110679065, 0.1628876135, 0.2503159740, 0.3878357873, 0.4992689569", \
+                        "0.0535230952, 0.1000310446, 0.1509757516, 0.2376541121, 0.3746739254, 0.4876070950", \
+                        "0.0555376179, 0.1031705672, 0.1534166588, 0.2393450193, 0.3768648327, 0.4902980022");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0651958333, 0.1320925648, 0.1520909305, 0.1676106416, 0.1904629780, 0.2052702813, 0.2160909981, 0.2223797981", \
-                        "0.0426176274, 0.1052773170, 0.1239351934, 0.1377437121, 0.1578632686, 0.1720907535, 0.1809277295, 0.1862067055", \
-                        "0.0380208333, 0.0986675648, 0.1155409305, 0.1293700025, 0.1485108637, 0.1612021492, 0.1689939662, 0.1737432879", \
-                        "0.0380208333, 0.0973852842, 0.1132746645, 0.1254869446, 0.1432099652, 0.1553301815, 0.1623477235, 0.1674392124", \
-                        "0.0515820252, 0.1095653234, 0.1245585591, 0.1362986216, 0.1530579326, 0.1641455965, 0.1706606818, 0.1749812307", \
-                        "0.0737650256, 0.1317483237, 0.1456965628, 0.1567884901, 0.1731750763, 0.1838477846, 0.1901578216, 0.1940241320");
+                    values("0.0651958333, 0.1314032375, 0.1525069395, 0.1676106416, 0.1908029307, 0.2059952199, 0.2151875090, 0.2223797981", \
+                        "0.0427220937, 0.1055607478, 0.1239107610, 0.1375800880, 0.1580777789, 0.1715754699, 0.1809619056, 0.1860916947", \
+                        "0.0376097262, 0.0990796303, 0.1159952684, 0.1295495344, 0.1483526271, 0.1611557199, 0.1694796556, 0.1732902981", \
+                        "0.0380208333, 0.0967532375, 0.1128001256, 0.1254856416, 0.1436637343, 0.1558418270, 0.1628049592, 0.1672547981", \
+                        "0.0518429294, 0.1096526376, 0.1246995258, 0.1363850417, 0.1534381345, 0.1644912272, 0.1708293593, 0.1746541982", \
+                        "0.0737650256, 0.1315747337, 0.1460829699, 0.1572298338, 0.1736579265, 0.1840860193, 0.1902991514, 0.1939989903");
                 }
             }
         }
@@ -239,19 +245,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1786516032, 0.2255450719, 0.2705181426, 0.3135990645, 0.3527016032, 0.4873038019, 0.5970848326", \
-                        "0.1452495338, 0.1925210212, 0.2376176186, 0.2808482024, 0.3199413118, 0.4553270127, 0.5657127135", \
-                        "0.1321301770, 0.1794016645, 0.2245841622, 0.2677307233, 0.3075889018, 0.4443253444, 0.5571153031", \
-                        "0.1228713490, 0.1701428365, 0.2155950711, 0.2591018097, 0.2990505483, 0.4369992013, 0.5510504439", \
-                        "0.1161516032, 0.1634230906, 0.2086055883, 0.2527399208, 0.2931689413, 0.4321559408, 0.5464171009", \
-                        "0.1118215828, 0.1600430702, 0.2042755679, 0.2485080656, 0.2888389209, 0.4299729481, 0.5465407947");
+                    values("0.1786516032, 0.2256641032, 0.2706766032, 0.3136891032, 0.3527016032, 0.4872260460, 0.5970848326", \
+                        "0.1450016032, 0.1923909417, 0.2376802802, 0.2808302802, 0.3200302802, 0.4549155633, 0.5661351901", \
+                        "0.1314516032, 0.1791177802, 0.2245839572, 0.2679214572, 0.3073589572, 0.4446050806, 0.5571855477", \
+                        "0.1228016032, 0.1704052802, 0.2158089572, 0.2584946187, 0.2992802802, 0.4369972194, 0.5514385267", \
+                        "0.1161516032, 0.1636927802, 0.2090339572, 0.2530677802, 0.2932016032, 0.4317793826, 0.5464715547", \
+                        "0.1118215828, 0.1593627598, 0.2047039368, 0.2477377598, 0.2888715828, 0.4299243622, 0.5470915343");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0864361574, 0.1942021308, 0.2775826887", \
-                        "0.0592611574, 0.1607771308, 0.2334944283", \
-                        "0.0957920781, 0.1963580514, 0.2663615769");
+                        "0.0592611574, 0.1610271308, 0.2335284626", \
+                        "0.0957920781, 0.1965580514, 0.2661093832");
                 }
             }
             timing () {
@@ -261,20 +267,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1050291812, -0.2710871812, -0.3914841200, -0.4888152774", \
-                        "-0.0736187841, -0.2463063047, -0.3763700854, -0.4825058205", \
-                        "-0.0616077889, -0.2353158140, -0.3676188568, -0.4782620689", \
-                        "-0.0614427025, -0.2361007276, -0.3712546087, -0.4850828276");
+                    values("-0.1050291812, -0.2710871812, -0.3909512293, -0.4888152774", \
+                        "-0.0743184850, -0.2459014850, -0.3760665586, -0.4832316322", \
+                        "-0.0616077889, -0.2347157889, -0.3681818879, -0.4776479870", \
+                        "-0.0614427025, -0.2365507025, -0.3710168015, -0.4854829006");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0438452257, -0.1197952257, -0.1613823600, -0.2062966843, -0.2272040628", \
-                        "-0.0491452257, -0.1096875313, -0.1479323600, -0.1934537277, -0.2169816300", \
-                        "-0.0571493073, -0.1192557831, -0.1554625497, -0.2004381583, -0.2241878780", \
-                        "-0.0680033890, -0.1298730901, -0.1667427912, -0.2097870792, -0.2342958517", \
-                        "-0.0798074706, -0.1416771717, -0.1785468728, -0.2218921465, -0.2455374203", \
-                        "-0.0924711951, -0.1543408962, -0.1920395795, -0.2353823716, -0.2586903638");
+                    values("-0.0438452257, -0.1195937976, -0.1613823600, -0.2063429588, -0.2272040628", \
+                        "-0.0491452257, -0.1102959941, -0.1474867531, -0.1934473519, -0.2173084558", \
+                        "-0.0579767181, -0.1193848904, -0.1557006493, -0.2004365007, -0.2246726046", \
+                        "-0.0678082104, -0.1294737866, -0.1669145456, -0.2100253970, -0.2342362483", \
+                        "-0.0791397028, -0.1419302790, -0.1783636340, -0.2218494854, -0.2459353368", \
+                        "-0.0924711951, -0.1543867713, -0.1918127225, -0.2351735738, -0.2586344252");
                 }
             }
         }
@@ -294,20 +300,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.0704730001, -0.1704730001, -0.2295876903, -0.3971115478", \
-                        "-0.0626510105, -0.1551250952, -0.2132861103, -0.3809780086", \
-                        "-0.0663980001, -0.1568900792, -0.2161376903, -0.3842288948", \
-                        "-0.0847797909, -0.1753852116, -0.2333332292, -0.4011057502", \
-                        "-0.1090316735, -0.1996370942, -0.2581734826, -0.4256570214");
+                    values("-0.0704730001, -0.1705165658, -0.2295876903, -0.3971115478", \
+                        "-0.0624855001, -0.1549688452, -0.2135399696, -0.3815594431", \
+                        "-0.0663980001, -0.1573813452, -0.2155126903, -0.3840277797", \
+                        "-0.0847148368, -0.1752221819, -0.2333535270, -0.4013936165", \
+                        "-0.1090316735, -0.1995390186, -0.2581463637, -0.4257114532");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.1137257808, -0.1518627158, -0.1574693467, -0.1602790185, -0.1465366250", \
-                        "-0.0761230594, -0.1133099945, -0.1187451185, -0.1216658794, -0.1077437058", \
-                        "-0.0606007808, -0.0980690542, -0.1026025402, -0.1058566469, -0.0921085486", \
-                        "-0.0506718502, -0.0885623851, -0.0933891255, -0.0967496455, -0.0831870116", \
-                        "-0.0552681233, -0.0924871296, -0.0975533117, -0.1005239894, -0.0867355798");
+                    values("-0.1137257808, -0.1520023996, -0.1571407091, -0.1602790185, -0.1465366250", \
+                        "-0.0761632808, -0.1137023996, -0.1187448226, -0.1210143821, -0.1082719886", \
+                        "-0.0606007808, -0.0974023996, -0.1025760726, -0.1062040185, -0.0924616250", \
+                        "-0.0509344520, -0.0884985709, -0.0930534939, -0.0960626898, -0.0828202963", \
+                        "-0.0552681233, -0.0925947422, -0.0970309152, -0.0999213611, -0.0871789676");
                 }
             }
             timing () {
@@ -317,22 +323,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1415627517, 0.1868930705, 0.2306930054, 0.3087684107, 0.4327120745, 0.5341672468", \
-                        "0.1079628251, 0.1537978894, 0.1981341265, 0.2757021658, 0.4005069416, 0.5026567534", \
-                        "0.0923440017, 0.1381790661, 0.1825917989, 0.2612895962, 0.3863682539, 0.4898992060", \
-                        "0.0816914578, 0.1275265222, 0.1716350515, 0.2509533386, 0.3773965288, 0.4806766456", \
-                        "0.0751862630, 0.1200713274, 0.1644840603, 0.2438340638, 0.3698805238, 0.4745632492", \
-                        "0.0655604405, 0.1123944665, 0.1567430732, 0.2347293241, 0.3613427429, 0.4674719435");
+                    values("0.1415627517, 0.1873391664, 0.2311155812, 0.3087684107, 0.4334178288, 0.5341672468", \
+                        "0.1079936295, 0.1539042584, 0.1978148873, 0.2760864668, 0.4004858849, 0.5029853029", \
+                        "0.0924245074, 0.1384693504, 0.1825141934, 0.2614045229, 0.3865539410, 0.4898033590", \
+                        "0.0818053852, 0.1276596032, 0.1725138212, 0.2513732225, 0.3773226405, 0.4813220586", \
+                        "0.0751862630, 0.1208498561, 0.1645134491, 0.2433419221, 0.3700413401, 0.4747407581", \
+                        "0.0655604405, 0.1122240336, 0.1568876266, 0.2357160996, 0.3614155176, 0.4671149356");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0743737221, 0.1467268901, 0.1704034740, 0.1890436457, 0.2361543944, 0.2504303010, 0.2599387460", \
-                        "0.0513017242, 0.1208193754, 0.1423419419, 0.1595491605, 0.2034787059, 0.2165297724, 0.2254869328", \
-                        "0.0467237221, 0.1145236513, 0.1349736159, 0.1510735805, 0.1931866242, 0.2054539106, 0.2138680627", \
-                        "0.0471987221, 0.1133500762, 0.1329269055, 0.1482816707, 0.1883206391, 0.1991347345, 0.2074824346", \
-                        "0.0606681099, 0.1259830761, 0.1451905592, 0.1600480423, 0.1972732166, 0.2080909943, 0.2157483909", \
-                        "0.0837743828, 0.1484768490, 0.1670102571, 0.1804775288, 0.2169902430, 0.2278128426, 0.2350308880");
+                    values("0.0743737221, 0.1467086839, 0.1698761648, 0.1890436457, 0.2364411958, 0.2501899709, 0.2599387460", \
+                        "0.0513115292, 0.1211464910, 0.1422074148, 0.1589998957, 0.2027911958, 0.2162588326, 0.2253169827", \
+                        "0.0467862221, 0.1141211839, 0.1348071078, 0.1509561457, 0.1931411958, 0.2049182076, 0.2138762460", \
+                        "0.0471987221, 0.1130336839, 0.1327196078, 0.1478686457, 0.1882911958, 0.1994119576, 0.2077137460", \
+                        "0.0604865525, 0.1261090142, 0.1449136881, 0.1591814760, 0.1971040262, 0.2079747879, 0.2160265763", \
+                        "0.0837743828, 0.1486343446, 0.1662827684, 0.1813943064, 0.2168168565, 0.2274376183, 0.2352394066");
                 }
             }
             timing () {
@@ -343,19 +349,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.0837712039, -0.2412721616, -0.4399597407", \
-                        "-0.0272216001, -0.1900441910, -0.4119025083", \
-                        "-0.0200617785, -0.1859302366, -0.4100933015");
+                        "-0.0272216001, -0.1907225579, -0.4114101370", \
+                        "-0.0200617785, -0.1855627363, -0.4093003154");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0419520743, -0.1143319955, -0.1333868592, -0.1478558572, -0.1783752675, -0.1889860264", \
-                        "-0.0329082153, -0.0954451438, -0.1130797605, -0.1271401536, -0.1585795129, -0.1718206558", \
-                        "-0.0367172294, -0.0983888354, -0.1144646455, -0.1277423540, -0.1594232330, -0.1724362620", \
-                        "-0.0446173554, -0.1062889614, -0.1219724678, -0.1348174156, -0.1664390292, -0.1793106428", \
-                        "-0.0547689471, -0.1161654361, -0.1326568056, -0.1449630434, -0.1751417917, -0.1886144572", \
-                        "-0.0660166335, -0.1274131226, -0.1434102875, -0.1562824524, -0.1868115224, -0.1997144350", \
-                        "-0.0791588724, -0.1405553614, -0.1570164139, -0.1692432885, -0.1987865475, -0.2124253006");
+                    values("-0.0419520743, -0.1146547561, -0.1342553067, -0.1478558572, -0.1784709418, -0.1889860264", \
+                        "-0.0333846519, -0.0953373336, -0.1130128842, -0.1267384348, -0.1593535193, -0.1718686039", \
+                        "-0.0367172294, -0.0979199111, -0.1147204617, -0.1276210123, -0.1592360969, -0.1727511815", \
+                        "-0.0443276401, -0.1060158847, -0.1225070603, -0.1350982358, -0.1664133204, -0.1796784050", \
+                        "-0.0539380509, -0.1161118582, -0.1322936588, -0.1445754594, -0.1756405440, -0.1887056286", \
+                        "-0.0665484616, -0.1271035190, -0.1434237881, -0.1558440573, -0.1866591419, -0.1994742265", \
+                        "-0.0791588724, -0.1400951797, -0.1565539175, -0.1691126553, -0.1986777398, -0.2122428244");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,10 +16,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -27,6 +32,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: SCE/CLK/hold_rising (rise_constraint worst 8.0 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -163,8 +169,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "GCLK";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0756250000, 0.5000000000, 1.5000000000");
-                    values("0.1260416667, 0.1406901042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0754508121, 0.5000000000, 1.5000000000");
+                    values("0.1257513536, 0.1401674144, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0597379843, 0.5000000000, 1.5000000000");
@@ -189,17 +195,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1208333333, 0.3083333333, 0.5511426446", \
-                        "0.0716145833, 0.2606770833, 0.5082376701", \
-                        "0.0774181548, 0.2649181548, 0.5155399660");
+                        "0.0716145833, 0.2601145833, 0.5089238946", \
+                        "0.0774181548, 0.2649181548, 0.5157274660");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0825177282, 0.1433707310, 0.1603938662, 0.1728820437, 0.1911252550, 0.2022240982, 0.2087890157, 0.2122216375", \
-                        "0.0512411741, 0.1101005990, 0.1265063044, 0.1387561071, 0.1568874844, 0.1671296744, 0.1727894646, 0.1758901237", \
-                        "0.0459677282, 0.1022626346, 0.1182007874, 0.1290732428, 0.1460958567, 0.1553705529, 0.1602580238, 0.1625994423", \
-                        "0.0546229845, 0.1099096409, 0.1242845794, 0.1352277820, 0.1494948485, 0.1587743431, 0.1628102014, 0.1651507485", \
-                        "0.1467449361, 0.2005237228, 0.2139365015, 0.2250657757, 0.2391461110, 0.2472354092, 0.2521996822, 0.2530526366");
+                    values("0.0825177282, 0.1436998859, 0.1602909648, 0.1728820437, 0.1913925847, 0.2019031256, 0.2090623815, 0.2122216375", \
+                        "0.0510440423, 0.1109512000, 0.1265002085, 0.1397162874, 0.1569435775, 0.1675037972, 0.1727903293, 0.1763245852", \
+                        "0.0455703563, 0.1022025141, 0.1183765226, 0.1298846719, 0.1451616406, 0.1551044687, 0.1607660009, 0.1629229805", \
+                        "0.0546229845, 0.1097551422, 0.1237041508, 0.1349873000, 0.1495142688, 0.1587070969, 0.1632692715, 0.1643268938", \
+                        "0.1467449361, 0.2008770939, 0.2143261024, 0.2251092516, 0.2388862204, 0.2473290485, 0.2521412232, 0.2534488454");
                 }
             }
             timing () {
@@ -208,20 +214,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0957649205, -0.2742818209, -0.3929919233, -0.4878207757", \
-                        "-0.0717149205, -0.2567626602, -0.3888329580, -0.4940973550", \
-                        "-0.0635926729, -0.2507527829, -0.3854824869, -0.4944764527", \
-                        "-0.0628158337, -0.2499759437, -0.3860022469, -0.4970285501", \
-                        "-0.0729350247, -0.2591122275, -0.3956459880, -0.5076675244");
+                    values("-0.0957649205, -0.2742818209, -0.3933296660, -0.4878207757", \
+                        "-0.0716787967, -0.2564753922, -0.3887580364, -0.4947991461", \
+                        "-0.0635926729, -0.2506689636, -0.3854516078, -0.4942079184", \
+                        "-0.0632638488, -0.2498651395, -0.3858846169, -0.4968909275", \
+                        "-0.0729350247, -0.2590613154, -0.3953307928, -0.5076002702");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0352539062, -0.0946289062, -0.1102539062, -0.1219726562, -0.1497309471", \
-                        "-0.0243164062, -0.0766601562, -0.0892929687, -0.0995820312, -0.1218556282", \
-                        "-0.0305664062, -0.0813476562, -0.0942382812, -0.1032226562, -0.1241569675", \
-                        "-0.0531269930, -0.1031894930, -0.1149394930, -0.1235644930, -0.1434465083", \
-                        "-0.0827188297, -0.1327813297, -0.1437500797, -0.1522500797, -0.1707130899");
+                    values("-0.0352539062, -0.0946132812, -0.1102929687, -0.1219726562, -0.1497309471", \
+                        "-0.0249101562, -0.0770195312, -0.0900742187, -0.0991289062, -0.1218871971", \
+                        "-0.0305664062, -0.0814257812, -0.0938554687, -0.1022851562, -0.1240434471", \
+                        "-0.0536426180, -0.1040019930, -0.1146816805, -0.1233613680, -0.1436196588", \
+                        "-0.0827188297, -0.1325782047, -0.1435078922, -0.1524375797, -0.1711958705");
                 }
             }
         }
@@ -242,40 +248,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1327962240, 0.3023274740, 0.5272158668", \
-                        "0.0835774740, 0.2562337240, 0.4882809178", \
-                        "0.0901622954, 0.2628185454, 0.4972094893");
+                        "0.0835774740, 0.2561087240, 0.4879971168", \
+                        "0.0901622954, 0.2626935454, 0.4975819382");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0873817116, 0.1529908690, 0.1729046941, 0.1873817116, 0.2093048968, 0.2232497000, 0.2328595917, 0.2389688523", \
-                        "0.0558037675, 0.1204629249, 0.1391125962, 0.1535215394, 0.1745832244, 0.1883024764, 0.1972811033, 0.2031654903", \
-                        "0.0498817116, 0.1131349574, 0.1311979749, 0.1443447017, 0.1641270524, 0.1773567844, 0.1855278048, 0.1902074678", \
-                        "0.0591082181, 0.1203449639, 0.1376329007, 0.1506681882, 0.1692048156, 0.1808580697, 0.1883167396, 0.1926083854", \
-                        "0.0996452443, 0.1594267325, 0.1759057487, 0.1882421803, 0.2066369879, 0.2191427189, 0.2256352552, 0.2302499044", \
-                        "0.1514072111, 0.2111886993, 0.2273736554, 0.2405233127, 0.2583723077, 0.2703524528, 0.2778327566, 0.2812524815");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1073693477, -0.2693323005, -0.3827588200, -0.4739093000", \
-                        "-0.0833193477, -0.2528741815, -0.3754185990, -0.4753213924", \
-                        "-0.0755326196, -0.2469359947, -0.3718373978, -0.4752968010", \
-                        "-0.0846097050, -0.2574054429, -0.3846776243, -0.4899516973");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0398111979, -0.1054361979, -0.1234049479, -0.1366861979, -0.1682391316, -0.1789215295", \
-                        "-0.0288736979, -0.0882486979, -0.1036393229, -0.1151236979, -0.1424674479, -0.1518424479", \
-                        "-0.0351236979, -0.0929361979, -0.1077799479, -0.1194986979, -0.1454553306, -0.1534113255", \
-                        "-0.0576842847, -0.1146061597, -0.1297858472, -0.1402780347, -0.1651345398, -0.1731861979", \
-                        "-0.0720895780, -0.1290114530, -0.1434098905, -0.1539020780, -0.1784894505, -0.1858893229", \
-                        "-0.0872761214, -0.1441979964, -0.1585964339, -0.1685261214, -0.1926492081, -0.1999674479");
+                    values("0.0873817116, 0.1533817116, 0.1723817116, 0.1873817116, 0.2092765293, 0.2231713470, 0.2330700997, 0.2389688523", \
+                        "0.0558133382, 0.1211820882, 0.1391093718, 0.1535437468, 0.1746185147, 0.1886861911, 0.1972758592, 0.2036089869", \
+                        "0.0502449649, 0.1129824649, 0.1313441234, 0.1447199649, 0.1649675915, 0.1772010352, 0.1852250783, 0.1907360406", \
+                        "0.0591082181, 0.1205832181, 0.1368136267, 0.1500582181, 0.1686745948, 0.1812767885, 0.1891926141, 0.1925953589", \
+                        "0.0992577146, 0.1592813304, 0.1762617389, 0.1882563304, 0.2067477071, 0.2192249008, 0.2260157264, 0.2302934711", \
+                        "0.1514072111, 0.2119308269, 0.2276369275, 0.2403572111, 0.2592235878, 0.2700757815, 0.2772416071, 0.2818943518");
                 }
             }
         }

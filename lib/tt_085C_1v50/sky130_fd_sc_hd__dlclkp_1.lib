@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -15,10 +15,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -26,6 +31,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Left out: GATE/CLK/hold_rising (rise_constraint worst 8.5 ps between grid points after refinement).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -162,12 +168,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "GCLK";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1336328125, 0.1465234375, 0.5000000000, 1.5000000000");
-                    values("0.2227213542, 0.2442057292, 0.2490885417, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1335823023, 0.1462385523, 0.5000000000, 1.5000000000");
+                    values("0.2226371705, 0.2437309205, 0.2484184205, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0779687500, 0.5000000000, 1.5000000000");
-                    values("0.1299479167, 0.1387369792, 0.8333333333, 2.5000000000");
+                    values("0.1299479167, 0.1393229167, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -187,40 +193,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1618489583, 0.2097424844, 0.2535444265, 0.2967338685, 0.3362364583, 0.4709090188, 0.5827543155", \
-                        "0.0910952491, 0.1389887752, 0.1823060727, 0.2255495673, 0.2651504459, 0.3997037865, 0.5095407448", \
-                        "0.0666257634, 0.1145192895, 0.1587304504, 0.2011046500, 0.2416790302, 0.3766349298, 0.4871855734", \
-                        "0.0462239583, 0.0950674844, 0.1381274893, 0.1811874942, 0.2211149158, 0.3576793380, 0.4679304197", \
-                        "-0.0170035023, 0.0334922428, 0.0786879879, 0.1215139755, 0.1619265018, 0.2989123005, 0.4102866181", \
-                        "-0.0575454294, -0.0063735546, 0.0391629530, 0.0831931279, 0.1238505440, 0.2603853103, 0.3723482101");
+                    values("0.1618489583, 0.2099458333, 0.2540427083, 0.2961395833, 0.3362364583, 0.4714953869, 0.5827543155", \
+                        "0.0910364583, 0.1387270833, 0.1824177083, 0.2256333333, 0.2648489583, 0.3996078869, 0.5103668155", \
+                        "0.0666302083, 0.1146302083, 0.1586302083, 0.2009177083, 0.2412052083, 0.3766499898, 0.4876589184", \
+                        "0.0462239583, 0.0945333333, 0.1388427083, 0.1812020833, 0.2215614583, 0.3572562398, 0.4680793155", \
+                        "-0.0166607355, 0.0337736395, 0.0782080145, 0.1218923895, 0.1626267645, 0.2988215459, 0.4101446216", \
+                        "-0.0575454294, -0.0059860544, 0.0395733206, 0.0836326956, 0.1237920706, 0.2604868520, 0.3723099277");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1233843727, 0.1656367368, 0.2026654170, 0.2348944911, 0.2617224660, 0.3485740853, 0.3811746351, 0.4107949529", \
-                        "0.0773202818, 0.1202593656, 0.1569390671, 0.1887269818, 0.2161290352, 0.3018013012, 0.3343801633, 0.3628807405", \
-                        "0.0592255077, 0.1001073527, 0.1354773218, 0.1653601421, 0.1912427223, 0.2743367145, 0.3065076832, 0.3346241506", \
-                        "0.0478615882, 0.0877934333, 0.1201676229, 0.1478328964, 0.1729408604, 0.2513385926, 0.2824985753, 0.3088393511", \
-                        "0.0510955478, 0.0910273928, 0.1226168803, 0.1484892398, 0.1713436006, 0.2461630956, 0.2751826434, 0.3013978440", \
-                        "0.0681010411, 0.1069939975, 0.1379244482, 0.1637463604, 0.1862342724, 0.2603425087, 0.2890277781, 0.3142101210");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1437254159, -0.3160274800, -0.5491221781", \
-                        "-0.0268311448, -0.2029119184, -0.4488104361", \
-                        "0.0757100328, -0.1083313655, -0.3547796814");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0574707031, -0.1926269531, -0.3286122848", \
-                        "-0.0184082031, -0.1332519531, -0.2527832031", \
-                        "-0.0183763154, -0.1277513154, -0.2329968511");
+                    values("0.1233843727, 0.1654688961, 0.2035534194, 0.2346379427, 0.2617224660, 0.3482087095, 0.3815018312, 0.4107949529", \
+                        "0.0772074936, 0.1193452324, 0.1574737344, 0.1890822466, 0.2167917699, 0.3022246972, 0.3350178189, 0.3638109406", \
+                        "0.0589470660, 0.1001287835, 0.1352920271, 0.1655255393, 0.1919610738, 0.2743406849, 0.3066338066, 0.3349269283", \
+                        "0.0478615882, 0.0882933057, 0.1207065493, 0.1483521043, 0.1721996815, 0.2515792926, 0.2824257305, 0.3092721684", \
+                        "0.0509813146, 0.0906630321, 0.1223262757, 0.1482218307, 0.1713194079, 0.2459365190, 0.2759017069, 0.3018668948", \
+                        "0.0681010411, 0.1070327585, 0.1379460022, 0.1640915572, 0.1864391344, 0.2602937455, 0.2893776834, 0.3144616212");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -12,10 +12,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * min_pulse_width: the narrowest full-swing pulse after which the cell stores and propagates
      *   with at most 10% pushout; no full-swing pulse is narrower than its ramp (slew / 0.6), and
      *   where that bound passes it is the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -160,18 +165,18 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0579214438, 0.2312835418, 0.4207946775", \
-                        "-0.1272790626, 0.0442488805, 0.2288198670", \
-                        "-0.3201437198, -0.1511581516, 0.0283239787");
+                        "-0.1272790626, 0.0435830354, 0.2281441711", \
+                        "-0.3201437198, -0.1512816218, 0.0282795139");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2100980811, 0.2748128172, 0.2937201853, 0.3091480811, 0.3338368072, 0.3528047994, 0.3670053628, 0.3789003657", \
-                        "0.1640891769, 0.2296104593, 0.2490962908, 0.2640992767, 0.2888977233, 0.3071742558, 0.3223845409, 0.3337665894", \
-                        "0.1418308490, 0.2074170848, 0.2264973847, 0.2415390059, 0.2657954469, 0.2840990067, 0.2988445666, 0.3101487107", \
-                        "0.1262447963, 0.1888167589, 0.2069161650, 0.2217367963, 0.2443968063, 0.2619806505, 0.2758905343, 0.2868107837", \
-                        "0.1254994587, 0.1840895261, 0.2002038122, 0.2132736247, 0.2343891168, 0.2498866332, 0.2620832251, 0.2709967561", \
-                        "0.1338986450, 0.1866674561, 0.2023437269, 0.2144778668, 0.2331246986, 0.2475338672, 0.2585935848, 0.2664004150");
+                    values("0.2100980811, 0.2746230811, 0.2938855811, 0.3091480811, 0.3340861523, 0.3530242234, 0.3669622945, 0.3789003657", \
+                        "0.1637676776, 0.2296707290, 0.2491118589, 0.2643743589, 0.2890166702, 0.3074975292, 0.3223839696, 0.3335121763", \
+                        "0.1421174387, 0.2073985414, 0.2258396713, 0.2419235414, 0.2661086406, 0.2839708351, 0.2990474110, 0.3106075196", \
+                        "0.1262447963, 0.1895258990, 0.2075889776, 0.2212947963, 0.2448601666, 0.2621026323, 0.2758541747, 0.2860892499", \
+                        "0.1260217206, 0.1838345228, 0.2010165025, 0.2138412223, 0.2349065927, 0.2496490583, 0.2619006007, 0.2706356759", \
+                        "0.1338986450, 0.1869492493, 0.2026031815, 0.2138998537, 0.2339652240, 0.2477076897, 0.2579592321, 0.2666943073");
                 }
             }
             timing () {
@@ -181,19 +186,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.0433593750, -0.2207031250, -0.4115353954", \
-                        "0.1386718750, -0.0355468750, -0.2215640944", \
-                        "0.3320392219, 0.1593829719, -0.0218829719");
+                        "0.1386718750, -0.0356718750, -0.2215041454", \
+                        "0.3320392219, 0.1596954719, -0.0221367985");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1971679688, -0.2377929688, -0.2635742188, -0.2831054688, -0.2987304688, -0.3423529177, -0.3691133769", \
-                        "-0.1502929688, -0.1924804688, -0.2174804688, -0.2371054688, -0.2528242188, -0.2966698820, -0.3241092953", \
-                        "-0.1252929688, -0.1666992188, -0.1924804688, -0.2120117188, -0.2276367188, -0.2709641103, -0.2978852519", \
-                        "-0.0987304688, -0.1401367188, -0.1659179688, -0.1846679688, -0.2002929688, -0.2423210300, -0.2677196269", \
-                        "-0.0632712851, -0.1046775351, -0.1299965402, -0.1481155453, -0.1639092953, -0.2049939996, -0.2296724539", \
-                        "-0.0463229432, -0.0878483259, -0.1130358024, -0.1319732790, -0.1468357555, -0.1887489251, -0.2134745947", \
-                        "-0.0297001116, -0.0712254943, -0.0964253667, -0.1161564892, -0.1312626116, -0.1726715298, -0.1969400724");
+                    values("-0.1971679688, -0.2375585938, -0.2639492188, -0.2833398438, -0.2987304688, -0.3429219228, -0.3691133769", \
+                        "-0.1500585938, -0.1916992188, -0.2173398438, -0.2367304688, -0.2531210938, -0.2969375478, -0.3242540019", \
+                        "-0.1249492188, -0.1668398438, -0.1927304688, -0.2111210938, -0.2275117188, -0.2709531728, -0.2973946269", \
+                        "-0.0987304688, -0.1401210938, -0.1655117188, -0.1849023437, -0.2002929688, -0.2419844228, -0.2676758769", \
+                        "-0.0632152902, -0.1046059152, -0.1299965402, -0.1488871652, -0.1637777902, -0.2052192443, -0.2296606983", \
+                        "-0.0464577009, -0.0878483259, -0.1132389509, -0.1323795759, -0.1475202009, -0.1888366550, -0.2126531091", \
+                        "-0.0297001116, -0.0710907366, -0.0964813616, -0.1158719866, -0.1312626116, -0.1724540657, -0.1976455198");
                 }
             }
         }

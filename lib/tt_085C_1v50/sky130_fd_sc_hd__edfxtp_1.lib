@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -28,10 +28,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -39,8 +44,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 13.0 ps between grid points after refinement).
-     * Left out: DE/CLK/setup_rising/D&!Q (fall_constraint worst 8.0 ps between grid points after refinement).
+     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 12.9 ps between grid points after refinement).
+     * Left out: DE/CLK/setup_rising/D&!Q (fall_constraint worst 8.5 ps between grid points after refinement).
      * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
      */
     technology("cmos");
@@ -177,12 +182,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1427898759, 0.5000000000, 1.5000000000");
-                    values("0.2379831264, 0.2486519740, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1427318579, 0.5000000000, 1.5000000000");
+                    values("0.2378864298, 0.2485757735, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1703264960, 0.5000000000, 1.5000000000");
-                    values("0.2838774934, 0.2838774934, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1703205827, 0.5000000000, 1.5000000000");
+                    values("0.2838676379, 0.2838676379, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -202,22 +207,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2526039546, 0.2976363544, 0.3489770780, 0.4015155292, 0.4535539546, 0.6247349811, 0.7609262934", \
-                        "0.1963358777, 0.2416350466, 0.2934135363, 0.3459074952, 0.3984014540, 0.5715282658, 0.7079153770", \
-                        "0.1609178039, 0.2062169727, 0.2583519613, 0.3114369500, 0.3629349683, 0.5363265037, 0.6726978469", \
-                        "0.1349598808, 0.1802590496, 0.2321693342, 0.2853794985, 0.3370781013, 0.5086045964, 0.6467632310", \
-                        "0.1127749680, 0.1590241369, 0.2102091255, 0.2630470850, 0.3146749680, 0.4862466212, 0.6239106022", \
-                        "0.0768500496, 0.1221492184, 0.1743904154, 0.2266316124, 0.2774186845, 0.4494389389, 0.5871490918", \
-                        "0.0473792585, 0.0936284273, 0.1451368419, 0.1975333323, 0.2486230442, 0.4198108329, 0.5570855755", \
-                        "0.0235983259, 0.0698474947, 0.1219980558, 0.1741486170, 0.2242826781, 0.3947154859, 0.5315589848", \
-                        "0.0033596893, 0.0496088582, 0.1020672727, 0.1545256873, 0.2038055643, 0.3741675470, 0.5108622786");
+                    values("0.2526039546, 0.2978164546, 0.3490289546, 0.4022914546, 0.4535539546, 0.6245465213, 0.7609262934", \
+                        "0.1965717080, 0.2416368754, 0.2931712504, 0.3459074927, 0.3982293677, 0.5709719344, 0.7081017065", \
+                        "0.1606394613, 0.2070265037, 0.2583519613, 0.3111475786, 0.3631144613, 0.5356070280, 0.6734868001", \
+                        "0.1347072147, 0.1801536321, 0.2325384647, 0.2851309570, 0.3368947147, 0.5087012004, 0.6463309725", \
+                        "0.1127749680, 0.1582807605, 0.2107249680, 0.2631143353, 0.3146749680, 0.4872314537, 0.6240473068", \
+                        "0.0769211484, 0.1224540417, 0.1739253501, 0.2272522174, 0.2777503501, 0.4494431016, 0.5870089547", \
+                        "0.0470673287, 0.0936273229, 0.1451257322, 0.1983900995, 0.2488257322, 0.4192684837, 0.5571980711", \
+                        "0.0232135090, 0.0699610032, 0.1216469126, 0.1745091790, 0.2245427108, 0.3947519811, 0.5324315685", \
+                        "0.0033596893, 0.0492946835, 0.1021680929, 0.1546282584, 0.2042596893, 0.3742189597, 0.5116320281");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.1087326725, 0.2721826725, 0.4477106029", \
-                        "0.0428880275, 0.1964837236, 0.3573913140", \
-                        "0.0147612011, 0.1650012326, 0.3174806917");
+                        "0.0428880275, 0.1963380275, 0.3569159580", \
+                        "0.0147612011, 0.1651612011, 0.3169457721");
                 }
             }
         }
@@ -237,19 +242,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1831597597, -0.2841097597, -0.3780057548, -0.5362020614, -0.6637874357", \
-                        "-0.1401265640, -0.2420265640, -0.3360627685, -0.4947940313, -0.6225253000", \
-                        "-0.1130288708, -0.2127429692, -0.3066622626, -0.4657382057, -0.5949206721", \
-                        "-0.0901570470, -0.1889211455, -0.2834364293, -0.4432757389, -0.5721372268", \
-                        "-0.0706597597, -0.1694238582, -0.2632803686, -0.4235694340, -0.5526718478", \
-                        "0.0261794572, -0.0752929766, -0.1677451517, -0.3251439805, -0.4552969103");
+                    values("-0.1831597597, -0.2846327572, -0.3780057548, -0.5358965952, -0.6637874357", \
+                        "-0.1400597597, -0.2424369389, -0.3360599364, -0.4946507769, -0.6222916174", \
+                        "-0.1129597597, -0.2122411206, -0.3061141181, -0.4654549586, -0.5948957991", \
+                        "-0.0898097597, -0.1888411206, -0.2838099364, -0.4432573152, -0.5719481557", \
+                        "-0.0706597597, -0.1694411206, -0.2635057548, -0.4232031335, -0.5532874357", \
+                        "0.0261794572, -0.0751019037, -0.1676665378, -0.3248639165, -0.4544482188");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.0991861979, -0.2468424479, -0.4184942336", \
-                        "-0.0398111979, -0.1835611979, -0.3480222949", \
-                        "-0.0123877285, -0.1561377285, -0.3174738255");
+                        "-0.0398111979, -0.1834674479, -0.3481192336", \
+                        "-0.0123877285, -0.1560439785, -0.3176957642");
                 }
             }
             timing () {
@@ -259,24 +264,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1151620773, -0.2448694922, -0.3178746056, -0.4236617030, -0.5065736430", \
-                        "-0.0871217916, -0.2012814556, -0.2747582072, -0.3800107614, -0.4631133157", \
-                        "-0.0829578449, -0.1899175088, -0.2636429775, -0.3692082325, -0.4515735860", \
-                        "-0.0767120773, -0.1816047308, -0.2544246056, -0.3604201862, -0.4430532349", \
-                        "-0.0649156127, -0.1698082663, -0.2407166690, -0.3467005119, -0.4291038150", \
-                        "-0.0554677622, -0.1611575947, -0.2316171342, -0.3369621127, -0.4201570913", \
-                        "-0.0492335465, -0.1539733789, -0.2253574506, -0.3304225070, -0.4129320531", \
-                        "-0.0451176895, -0.1501397088, -0.2203362299, -0.3260944362, -0.4082250879");
+                    values("-0.1151620773, -0.2450125753, -0.3178746056, -0.4240704029, -0.5065736430", \
+                        "-0.0869370773, -0.2012635050, -0.2749531195, -0.3799114168, -0.4631771569", \
+                        "-0.0828245773, -0.1905647971, -0.2638440308, -0.3692081912, -0.4513551813", \
+                        "-0.0767120773, -0.1818660891, -0.2547349421, -0.3599803526, -0.4424839796", \
+                        "-0.0653134803, -0.1705096015, -0.2410034545, -0.3466966266, -0.4294502537", \
+                        "-0.0559148834, -0.1611531139, -0.2312719669, -0.3372151390, -0.4200210044", \
+                        "-0.0495162864, -0.1543795170, -0.2247062607, -0.3304836998, -0.4130395652", \
+                        "-0.0451176895, -0.1496059200, -0.2201405544, -0.3256679936, -0.4078895918");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2336263021, -0.2773763021, -0.3039388021, -0.3398763021, -0.3843118888, -0.4129630368", \
-                        "-0.1531575521, -0.1976888021, -0.2242513021, -0.2594075521, -0.3049196694, -0.3332442868", \
-                        "-0.1086263021, -0.1531575521, -0.1789388021, -0.2148763021, -0.2593118888, -0.2879630368", \
-                        "-0.0482149500, -0.0927462000, -0.1193487192, -0.1545449883, -0.1990303590, -0.2278907297", \
-                        "-0.0258217740, -0.0713896152, -0.0974262064, -0.1323118888, -0.1769446590, -0.2059524292", \
-                        "-0.0074305113, -0.0522171025, -0.0785642804, -0.1144617613, -0.1588156763, -0.1867991337");
+                    values("-0.2336263021, -0.2776888021, -0.3037513021, -0.3398763021, -0.3844196694, -0.4129630368", \
+                        "-0.1531263021, -0.1976888021, -0.2242513021, -0.2593763021, -0.3049196694, -0.3324630368", \
+                        "-0.1086263021, -0.1526888021, -0.1787513021, -0.2148763021, -0.2594196694, -0.2879630368", \
+                        "-0.0485284067, -0.0929034067, -0.1192784067, -0.1545284067, -0.1990717740, -0.2276151414", \
+                        "-0.0259794590, -0.0713857090, -0.0967919590, -0.1323544590, -0.1768978263, -0.2054411937", \
+                        "-0.0074305113, -0.0523680113, -0.0783055113, -0.1141805113, -0.1587238786, -0.1872672460");
                 }
             }
         }

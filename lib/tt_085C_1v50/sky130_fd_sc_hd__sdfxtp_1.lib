@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -30,10 +30,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -43,7 +48,6 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
      * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 11.1 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
      * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 12.0 ps between grid points after refinement).
      */
     technology("cmos");
@@ -180,12 +184,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1333124028, 0.5000000000, 1.5000000000");
-                    values("0.2221873380, 0.2349458380, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1331274374, 0.5000000000, 1.5000000000");
+                    values("0.2218790623, 0.2353290623, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.0895541202, 0.5000000000, 1.5000000000");
-                    values("0.1492568670, 0.1548797357, 0.8333333333, 2.5000000000");
+                    values("0.1492568670, 0.1551561961, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -205,25 +209,25 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2086281413, 0.2540735809, 0.3051326506, 0.3570211561, 0.4066116413, 0.5674734621, 0.6955714755", \
-                        "0.1536203114, 0.1994032004, 0.2517859883, 0.3035274956, 0.3532391921, 0.5156446452, 0.6446827081", \
-                        "0.1210003346, 0.1658332237, 0.2185137660, 0.2702443084, 0.3200519246, 0.4820297648, 0.6111245634", \
-                        "0.0949779499, 0.1403590629, 0.1931167528, 0.2458744427, 0.2947225955, 0.4563130600, 0.5853536244", \
-                        "0.0739460075, 0.1193271206, 0.1724094389, 0.2245417573, 0.2728692740, 0.4350445119, 0.5643614889", \
-                        "0.0395900995, 0.0849712126, 0.1370354510, 0.1890996894, 0.2376059278, 0.3988052277, 0.5282072741", \
-                        "0.0114781273, 0.0575234288, 0.1096432896, 0.1608131505, 0.2091486988, 0.3698866511, 0.4986772342", \
-                        "-0.0108693460, 0.0351759555, 0.0876485194, 0.1383138037, 0.1856527464, 0.3454236789, 0.4751693488", \
-                        "-0.0306077163, 0.0162298001, 0.0681575534, 0.1191353067, 0.1664906227, 0.3254026733, 0.4544343225");
+                    values("0.2086281413, 0.2541240163, 0.3056198913, 0.3571157663, 0.4066116413, 0.5671415584, 0.6955714755", \
+                        "0.1536929456, 0.1993898711, 0.2510774523, 0.3035733579, 0.3531286079, 0.5164085250, 0.6445884421", \
+                        "0.1207577498, 0.1656463815, 0.2185163244, 0.2710716050, 0.3197455744, 0.4817754915, 0.6117054086", \
+                        "0.0953518787, 0.1402998854, 0.1932292033, 0.2457115277, 0.2943125410, 0.4563254932, 0.5860054103", \
+                        "0.0739460075, 0.1199533893, 0.1719420822, 0.2243514504, 0.2728795075, 0.4346424597, 0.5638393417", \
+                        "0.0397325766, 0.0847485198, 0.1377457742, 0.1887801425, 0.2379331996, 0.3988075761, 0.5276232081", \
+                        "0.0116191456, 0.0576436503, 0.1096494662, 0.1613088345, 0.2090868916, 0.3695800182, 0.4985217258", \
+                        "-0.0114942853, 0.0349052194, 0.0872860352, 0.1384368420, 0.1857063376, 0.3454671601, 0.4750276177", \
+                        "-0.0306077163, 0.0161667884, 0.0689226043, 0.1195648496, 0.1663257837, 0.3257053561, 0.4542356179");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1016541667, 0.1895938314, 0.2548777543, 0.3486982165, 0.3848690398, 0.4156207035", \
-                        "0.0628501667, 0.1498398314, 0.2127794961, 0.3028309343, 0.3372957848, 0.3682026354", \
-                        "0.0463541667, 0.1317418314, 0.1913859068, 0.2781000420, 0.3111136278, 0.3407641773", \
-                        "0.0343062205, 0.1197054986, 0.1779359297, 0.2622284203, 0.2948615531, 0.3231501592", \
-                        "0.0257041667, 0.1101534448, 0.1673777543, 0.2503926396, 0.2825744985, 0.3103239560", \
-                        "-0.0100265779, 0.0726670005, 0.1270581667, 0.2044405591, 0.2347139522, 0.2608979515");
+                    values("0.1016541667, 0.1902159605, 0.2548777543, 0.3491992289, 0.3844099662, 0.4156207035", \
+                        "0.0628511897, 0.1504751843, 0.2121991788, 0.3026983709, 0.3378152285, 0.3679320860", \
+                        "0.0460482127, 0.1317344080, 0.1915206033, 0.2781975129, 0.3112204907, 0.3402434685", \
+                        "0.0343761897, 0.1196745858, 0.1775229818, 0.2620121319, 0.2947584914, 0.3235048510", \
+                        "0.0257041667, 0.1100647635, 0.1674253603, 0.2497267509, 0.2821964921, 0.3106662334", \
+                        "-0.0100265779, 0.0728590189, 0.1267446157, 0.2045359230, 0.2347506226, 0.2609653223");
                 }
             }
             timing () {
@@ -231,25 +235,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0986012977, -0.1452132584, -0.1965943106, -0.2870326584, -0.4184757151, -0.5168710885", \
-                        "-0.0632821154, -0.1085677147, -0.1619193141, -0.2550184880, -0.3970987273, -0.5050571076", \
-                        "-0.0388277176, -0.0841133170, -0.1362475331, -0.2311622744, -0.3769976270, -0.4905183158", \
-                        "-0.0015677977, -0.0468533970, -0.0989876132, -0.1937883786, -0.3413868681, -0.4575313747", \
-                        "0.0533910156, 0.0061641053, -0.0452182297, -0.1400689107, -0.2876747291, -0.4073792458", \
-                        "0.0911562792, 0.0429793689, -0.0094170244, -0.1038697454, -0.2506716624, -0.3701945487");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0986012977, -0.2870326584, -0.4189518734, -0.5168710885", \
+                        "-0.0390845477, -0.2320409084, -0.3769987354, -0.4897334490", \
+                        "-0.0015677977, -0.1930491584, -0.3408724839, -0.4581495828", \
+                        "0.0911562792, -0.1033750815, -0.2511984071, -0.3704755060");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0367758289, -0.1377258289, -0.1716832043, -0.1992773941, -0.2736025875, -0.3216784460", \
-                        "-0.0177206270, -0.0963479639, -0.1297562488, -0.1563901447, -0.2329920443, -0.2845939439", \
-                        "-0.0044895565, -0.0850106581, -0.1111828583, -0.1375626632, -0.2132128776, -0.2655994328", \
-                        "0.0064042218, -0.0754208798, -0.1038334306, -0.1268974399, -0.2008144014, -0.2532893630", \
-                        "0.0138556011, -0.0683675977, -0.0964601050, -0.1195631899, -0.1917859088, -0.2447323198", \
-                        "0.0187843285, -0.0625699984, -0.0907471619, -0.1144978991, -0.1864077718, -0.2386985896", \
-                        "0.0218599009, -0.0597888089, -0.0871631638, -0.1112132059, -0.1825414641, -0.2343223715");
+                    values("-0.0367758289, -0.1381436385, -0.1717105163, -0.1992773941, -0.2734779200, -0.3216784460", \
+                        "-0.0176326927, -0.0965755022, -0.1297575462, -0.1560619240, -0.2332624499, -0.2849629759", \
+                        "-0.0044895565, -0.0849073660, -0.1108269100, -0.1369911216, -0.2136916476, -0.2653921735", \
+                        "0.0065978078, -0.0756141331, -0.1032836770, -0.1261978887, -0.2003484146, -0.2530489406", \
+                        "0.0136851722, -0.0683209001, -0.0957404441, -0.1194046557, -0.1925551817, -0.2438057076", \
+                        "0.0187725365, -0.0627335358, -0.0912560140, -0.1140231600, -0.1861736859, -0.2384242119", \
+                        "0.0218599009, -0.0591461714, -0.0877715840, -0.1106416643, -0.1827921902, -0.2350427162");
                 }
             }
         }
@@ -269,22 +271,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2798946276, 0.3314571276, 0.3798946276, 0.4273821276, 0.4741678362, 0.6425849661, 0.7796280907", \
-                        "0.2256033128, 0.2779054061, 0.3259425077, 0.3742129964, 0.4201778993, 0.5900556405, 0.7271207112", \
-                        "0.1917433996, 0.2430954930, 0.2920889698, 0.3400850837, 0.3869005519, 0.5557176095, 0.6932205528", \
-                        "0.1667151757, 0.2190172690, 0.2674637851, 0.3149603012, 0.3624568173, 0.5312893768, 0.6688719364", \
-                        "0.1459649967, 0.1982670900, 0.2463105668, 0.2943540436, 0.3413745367, 0.5109515872, 0.6489488933", \
-                        "0.0853203884, 0.1377932113, 0.1862172029, 0.2334979813, 0.2807787597, 0.4505964900, 0.5897243341", \
-                        "0.0446355479, 0.0980583707, 0.1462617337, 0.1935150968, 0.2400450879, 0.4101020638, 0.5492567356");
+                    values("0.2798946276, 0.3319629297, 0.3800312319, 0.4280995340, 0.4741678362, 0.6428979635, 0.7796280907", \
+                        "0.2256056003, 0.2778566284, 0.3260576565, 0.3741355463, 0.4202634362, 0.5894935635, 0.7277236908", \
+                        "0.1914165730, 0.2438003270, 0.2920840811, 0.3402215587, 0.3864590363, 0.5561891636, 0.6939192908", \
+                        "0.1666907848, 0.2191341266, 0.2674774683, 0.3156013955, 0.3618253226, 0.5312831436, 0.6690132709", \
+                        "0.1459649967, 0.1984679261, 0.2468708556, 0.2949812322, 0.3411916089, 0.5106494299, 0.6486518635", \
+                        "0.0852502723, 0.1378719517, 0.1863936312, 0.2336564632, 0.2809855899, 0.4506809109, 0.5899208445", \
+                        "0.0446355479, 0.0973759773, 0.1460164068, 0.1943979888, 0.2408121601, 0.4097449811, 0.5492224147");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1325644233, 0.1768792184, 0.2174389453, 0.2551172337, 0.2893559035, 0.3482757111, 0.3986252061, 0.4439450383, 0.4843385163", \
-                        "0.0934333243, 0.1373723224, 0.1789068141, 0.2148996899, 0.2477963224, 0.3055429993, 0.3561493611, 0.3999445967, 0.4400083008", \
-                        "0.0763144233, 0.1202534213, 0.1612794977, 0.1983953500, 0.2303784131, 0.2865235984, 0.3358124746, 0.3784501073, 0.4168021897", \
-                        "0.0559624233, 0.0999014213, 0.1409274977, 0.1767289020, 0.2091432406, 0.2653405530, 0.3128637331, 0.3552756707, 0.3924122379", \
-                        "0.0215382857, 0.0645272837, 0.1054367395, 0.1412529051, 0.1732292506, 0.2286392622, 0.2759440157, 0.3169987693, 0.3533649140");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1325644233, 0.1762622933, 0.2179601634, 0.2556580335, 0.2893559035, 0.3987972099, 0.4435678631, 0.4843385163", \
+                        "0.0934200004, 0.1375088480, 0.1780441634, 0.2155690335, 0.2485169035, 0.3563684849, 0.3999625255, 0.4395565662", \
+                        "0.0764366419, 0.1203629349, 0.1611821634, 0.1979570335, 0.2295779035, 0.3358397598, 0.3782571879, 0.4166746161", \
+                        "0.0559624233, 0.0998887162, 0.1407079447, 0.1773079241, 0.2087539035, 0.3133093097, 0.3551100128, 0.3929107158", \
+                        "0.0215382857, 0.0652145786, 0.1057838071, 0.1411337865, 0.1733297659, 0.2758851721, 0.3166858751, 0.3534865782");
                 }
             }
             timing () {
@@ -292,24 +294,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1314440262, -0.3226806348, -0.4626053816, -0.5733985294", \
-                        "-0.0859959995, -0.2781826081, -0.4304116286, -0.5529888677", \
-                        "-0.0537247238, -0.2459113324, -0.4023817903, -0.5294904709", \
-                        "-0.0068496888, -0.1990362974, -0.3577244928, -0.4885752493", \
-                        "0.0263280973, -0.1668085113, -0.3251928954, -0.4566876567");
+                    values("-0.1314440262, -0.3226806348, -0.4620395821, -0.5733985294", \
+                        "-0.0855843750, -0.2783209836, -0.4304079777, -0.5530294250", \
+                        "-0.0537247238, -0.2459613324, -0.4023108265, -0.5297292270", \
+                        "0.0263280973, -0.1669085113, -0.3252580053, -0.4566764058");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0204652385, -0.1504259839, -0.2315978499, -0.3423630830, -0.3831645462, -0.4181220428", \
-                        "-0.0324877699, -0.1066876723, -0.1891775344, -0.2989129672, -0.3402735993, -0.3758965135", \
-                        "-0.0304847615, -0.1046846639, -0.1713283632, -0.2822123211, -0.3228971695, -0.3587642849", \
-                        "-0.0226850475, -0.1051725098, -0.1639639721, -0.2708374251, -0.3117741516, -0.3475298393", \
-                        "-0.0161559829, -0.0986434452, -0.1638669317, -0.2628850395, -0.3034808898, -0.3394077613", \
-                        "-0.0109309183, -0.0945045659, -0.1599413404, -0.2575477524, -0.2988188296, -0.3350399691", \
-                        "-0.0083082859, -0.0911036993, -0.1576870629, -0.2565644151, -0.2953548964, -0.3317604471");
+                    values("0.0204652385, -0.1506757400, -0.2315978499, -0.3417968324, -0.3829594376, -0.4181220428", \
+                        "-0.0327680189, -0.1073726244, -0.1892074917, -0.2986564741, -0.3402768271, -0.3765644323", \
+                        "-0.0304847615, -0.1050754663, -0.1714947582, -0.2821937407, -0.3229390937, -0.3590189511", \
+                        "-0.0229406426, -0.1044240423, -0.1645524452, -0.2706517346, -0.3113314626, -0.3473456950", \
+                        "-0.0153965237, -0.0986390343, -0.1634429641, -0.2629425605, -0.3035566635, -0.3395052709", \
+                        "-0.0108524048, -0.0941347359, -0.1601977766, -0.2580661230, -0.2985988225, -0.3344660264", \
+                        "-0.0083082859, -0.0908497279, -0.1573911699, -0.2556282664, -0.2960795624, -0.3318653628");
                 }
             }
         }
@@ -324,28 +325,56 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0787954767, -0.2154257741, -0.2901586862, -0.3959752226, -0.4784804123", \
+                        "-0.0620964767, -0.1755151706, -0.2507480827, -0.3568145112, -0.4395695931", \
+                        "-0.0597469767, -0.1654156706, -0.2407543844, -0.3467626155, -0.4296426435", \
+                        "-0.0553974767, -0.1593161706, -0.2327606862, -0.3388938633, -0.4220819809", \
+                        "-0.0454417563, -0.1501568787, -0.2204826443, -0.3273633751, -0.4103014927", \
+                        "-0.0374860359, -0.1429975868, -0.2142046024, -0.3198353332, -0.4025258971", \
+                        "-0.0325803154, -0.1379731164, -0.2091462034, -0.3146174592, -0.3970580231", \
+                        "-0.0295745950, -0.1348486459, -0.2059878044, -0.3112090602, -0.3933090992");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.1444413089, -0.1894257156, -0.2146337085, -0.2487579188, -0.3185457816", \
+                        "-0.0888815280, -0.1319782635, -0.1572985853, -0.1906727956, -0.2594606584", \
+                        "-0.0681103899, -0.1123814185, -0.1367642403, -0.1697761218, -0.2400639845", \
+                        "-0.0513392517, -0.0946727804, -0.1200063091, -0.1526558617, -0.2224437245", \
+                        "0.0016628473, -0.0427346135, -0.0681320744, -0.1012816271, -0.1700694898", \
+                        "0.0211638969, -0.0228585640, -0.0483810249, -0.0814666453, -0.1507545081", \
+                        "0.0386649464, -0.0064825144, -0.0316299753, -0.0646516635, -0.1344395263");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "setup_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2205469816, 0.2705469816, 0.3185304816, 0.3655639816, 0.4110088259, 0.5651928145, 0.6880408406", \
-                        "0.1668516744, 0.2168455950, 0.2646931432, 0.3120904771, 0.3573801859, 0.5119361402, 0.6361920945", \
-                        "0.1335708790, 0.1826147997, 0.2309340379, 0.2783032761, 0.3240885630, 0.4781807242, 0.6021655492", \
-                        "0.1077418268, 0.1575666433, 0.2054853112, 0.2534039792, 0.2980762536, 0.4532385434, 0.5771508333", \
-                        "0.0865253108, 0.1363501274, 0.1845283672, 0.2317566070, 0.2769871552, 0.4322435731, 0.5561978996", \
-                        "0.0249272865, 0.0749012538, 0.1230299172, 0.1700321759, 0.2149576849, 0.3687905378, 0.4930994892", \
-                        "-0.0176506516, 0.0339235515, 0.0820019886, 0.1283014258, 0.1728111927, 0.3259257110, 0.4495715838");
+                    values("0.2205469816, 0.2706624427, 0.3187779038, 0.3658933648, 0.4110088259, 0.5645248333, 0.6880408406", \
+                        "0.1668734985, 0.2168397346, 0.2648059708, 0.3121714319, 0.3575368930, 0.5123029003, 0.6360689076", \
+                        "0.1333000154, 0.1831170266, 0.2309340379, 0.2785494990, 0.3241649601, 0.4781809674, 0.6021969747", \
+                        "0.1079126631, 0.1579796744, 0.2060466856, 0.2533113716, 0.2985760576, 0.4532368144, 0.5775028217", \
+                        "0.0865253108, 0.1368423221, 0.1851593334, 0.2315732443, 0.2769871552, 0.4318979119, 0.5560191698", \
+                        "0.0243873296, 0.0750543409, 0.1226213521, 0.1701852630, 0.2143491740, 0.3687599307, 0.4923811886", \
+                        "-0.0176506516, 0.0342163596, 0.0819833709, 0.1282972818, 0.1728111927, 0.3257219495, 0.4498432074");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1148369302, 0.2069647081, 0.2793976289, 0.3844933522, 0.4257185906, 0.4613230725", \
-                        "0.0760329302, 0.1672107081, 0.2375166940, 0.3393066355, 0.3791081595, 0.4145919605", \
-                        "0.0595369302, 0.1497647081, 0.2169225574, 0.3151629235, 0.3534289936, 0.3874532897", \
-                        "0.0483140987, 0.1378460691, 0.2034398271, 0.2998046392, 0.3375400361, 0.3707503068", \
-                        "0.0388869302, 0.1284189006, 0.1935851599, 0.2879904964, 0.3258943447, 0.3583458329", \
-                        "0.0039769950, 0.0918132757, 0.1551068996, 0.2443441030, 0.2794310040, 0.3109205115");
+                    values("0.1148369302, 0.2067902549, 0.2793976289, 0.3843313280, 0.4258272002, 0.4613230725", \
+                        "0.0759296186, 0.1671329433, 0.2369903173, 0.3397265893, 0.3791565866, 0.4145865838", \
+                        "0.0590223070, 0.1494756317, 0.2165830057, 0.3151218507, 0.3534859729, 0.3878500952", \
+                        "0.0474546186, 0.1376726452, 0.2030300191, 0.2999371141, 0.3375181999, 0.3710992857", \
+                        "0.0388869302, 0.1283549568, 0.1934476289, 0.2887229738, 0.3255210232, 0.3583190725", \
+                        "0.0039769950, 0.0914450216, 0.1545376937, 0.2445219005, 0.2796743807, 0.3108268610");
                 }
             }
         }

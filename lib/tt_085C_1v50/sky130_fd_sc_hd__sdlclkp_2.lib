@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T13:17:12Z-53655eb44fa5-6cores.
-     * Stamp: source bf4f3fcc43b7007805c451c8b055bc1f, writer 9a6e3941278c2208c714d7fc0678a13a.
+     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
+     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -16,10 +16,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   none above 10% of the swing); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
-     * Constraints are searched to a bracket of 1 ps: both ends checked first and widened by doubling
-     *   at most 4 times, then halving, or Brent's method on the measured margin (pushout or
-     *   excursion against its limit) where both ends have one, with at most one step more than
-     *   halving; then a probe 5 ps to the passing side (monotonicity).
+     * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
+     *   from the whole window; on the kit's grid the plane through the three neighbours before it
+     *   (+-2 ps), in its first row or column the line through the entries before it (+-50 ps); on a
+     *   refined grid the table before the round, interpolated, plus its neighbours' residuals
+     *   (+-1 ps). Both ends are checked first and widened by doubling, a bounded number of times, then
+     *   halving, or Brent's method on the measured margin (pushout or excursion against its limit)
+     *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
+     *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
+     *   5 ps beyond, and searched only where it fails there.
      * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
      *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
      *   the point is searched to 1 ps, and its error decides refinement.
@@ -163,12 +168,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "GCLK";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1160546875, 0.5000000000, 1.5000000000");
-                    values("0.1934244792, 0.2061197917, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1159271653, 0.5000000000, 1.5000000000");
+                    values("0.1932119422, 0.2057119422, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0855859375, 0.1010340625, 0.5000000000, 1.5000000000");
-                    values("0.1426432292, 0.1683901042, 0.1762026042, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0855859375, 0.1010546875, 0.5000000000, 1.5000000000");
+                    values("0.1426432292, 0.1684244792, 0.1762369792, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -188,25 +193,25 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1874837240, 0.2351399740, 0.2874837240, 0.3390462240, 0.3882649740, 0.5469703311, 0.6738038770", \
-                        "0.1398274740, 0.1878548177, 0.2405696615, 0.2934251302, 0.3423743490, 0.5023233286, 0.6286785581", \
-                        "0.1140462240, 0.1612923177, 0.2144055990, 0.2667376302, 0.3155462240, 0.4757024740, 0.6025838515", \
-                        "0.0929524740, 0.1401985677, 0.1936946615, 0.2464095052, 0.2952180990, 0.4553781755, 0.5819445020", \
-                        "0.0757649740, 0.1230110677, 0.1769055990, 0.2292376302, 0.2781087240, 0.4377388260, 0.5652739025", \
-                        "0.0477196933, 0.0957470371, 0.1492431308, 0.2011767246, 0.2499853183, 0.4096127360, 0.5372089036", \
-                        "0.0265462240, 0.0745735677, 0.1279849995, 0.1798339312, 0.2278612750, 0.3871724995, 0.5152070424", \
-                        "0.0092790046, 0.0580875983, 0.1108024421, 0.1627360358, 0.2099821296, 0.3690590051, 0.4968858806", \
-                        "-0.0053574750, 0.0442323687, 0.0968625505, 0.1479302322, 0.1954237750, 0.3541187198, 0.4817439280");
+                    values("0.1874837240, 0.2351790365, 0.2868743490, 0.3395696615, 0.3882649740, 0.5470344255, 0.6738038770", \
+                        "0.1405540365, 0.1873743490, 0.2401946615, 0.2930149740, 0.3418352865, 0.5019797380, 0.6291241895", \
+                        "0.1136243490, 0.1615696615, 0.2135149740, 0.2664602865, 0.3154055990, 0.4759250505, 0.6024445020", \
+                        "0.0926946615, 0.1410149740, 0.1933352865, 0.2461555990, 0.2949759115, 0.4553703630, 0.5817648145", \
+                        "0.0757649740, 0.1234602865, 0.1771555990, 0.2298509115, 0.2785462240, 0.4378156755, 0.5650851270", \
+                        "0.0479843617, 0.0958046742, 0.1496249867, 0.2019452992, 0.2502656117, 0.4097850632, 0.5373045148", \
+                        "0.0262037495, 0.0751490620, 0.1280943745, 0.1800396870, 0.2279849995, 0.3867544510, 0.5155239025", \
+                        "0.0094231372, 0.0574934497, 0.1115637622, 0.1621340747, 0.2107043872, 0.3692238388, 0.4967432903", \
+                        "-0.0053574750, 0.0438378375, 0.0970331500, 0.1482284625, 0.1954237750, 0.3536932265, 0.4819626780");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1169835712, 0.2018956216, 0.2335066617, 0.2604959052, 0.3458213351, 0.3776785806, 0.4065032196", \
-                        "0.0690941342, 0.1546717743, 0.1864484195, 0.2130372042, 0.2975128563, 0.3294386090, 0.3574341674", \
-                        "0.0465849832, 0.1299553649, 0.1601606342, 0.1854467861, 0.2667869349, 0.2986648661, 0.3259004058", \
-                        "0.0283964167, 0.1097502985, 0.1378485621, 0.1620432829, 0.2388053474, 0.2690495747, 0.2950258448", \
-                        "0.0197302631, 0.0996300198, 0.1270901925, 0.1499268394, 0.2233785984, 0.2518642759, 0.2773754121", \
-                        "0.0253634958, 0.1042352970, 0.1315579651, 0.1538236938, 0.2259943554, 0.2545404644, 0.2796315560");
+                    values("0.1169835712, 0.2017397382, 0.2341178217, 0.2604959052, 0.3454495624, 0.3779763910, 0.4065032196", \
+                        "0.0691181435, 0.1551012163, 0.1865960331, 0.2133491166, 0.2971208100, 0.3300851385, 0.3580494671", \
+                        "0.0467361826, 0.1299461610, 0.1598159779, 0.1862023280, 0.2667920575, 0.2981938861, 0.3255957147", \
+                        "0.0283964167, 0.1101063952, 0.1377493063, 0.1619087508, 0.2392484803, 0.2690822727, 0.2949160651", \
+                        "0.0198799563, 0.1003399347, 0.1273578458, 0.1498922903, 0.2237103878, 0.2517833643, 0.2768563407", \
+                        "0.0253634958, 0.1045734742, 0.1309663854, 0.1538758298, 0.2261722954, 0.2544844558, 0.2787966163");
                 }
             }
             timing () {
@@ -215,23 +220,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1450800938, -0.1918442571, -0.2437891286, -0.3399355252, -0.4845901610, -0.5929555097", \
-                        "-0.1123754510, -0.1594144751, -0.2123433618, -0.3108007299, -0.4601716342, -0.5752947778", \
-                        "-0.0919550938, -0.1399441179, -0.1928335843, -0.2917378894, -0.4448334839, -0.5652262676", \
-                        "-0.0605690187, -0.1085580429, -0.1623975092, -0.2617496996, -0.4167916422, -0.5404932012", \
-                        "-0.0177019461, -0.0656909702, -0.1195304366, -0.2184869799, -0.3747293985, -0.5007976304", \
-                        "0.0119025631, -0.0376884611, -0.0899259274, -0.1884574666, -0.3450396982, -0.4723554864");
+                    values("-0.1450800938, -0.1912939516, -0.2435078095, -0.3399355252, -0.4844955174, -0.5929555097", \
+                        "-0.1119273250, -0.1595934665, -0.2122596081, -0.3100668911, -0.4597897638, -0.5759126366", \
+                        "-0.0927745562, -0.1398929814, -0.1930114066, -0.2921982570, -0.4450840102, -0.5648697634", \
+                        "-0.0605690187, -0.1090670113, -0.1615650038, -0.2624609889, -0.4176645536, -0.5407840171", \
+                        "-0.0173332278, -0.0662062204, -0.1190792129, -0.2187251980, -0.3750867121, -0.5014561756", \
+                        "0.0119025631, -0.0373454295, -0.0905934220, -0.1889894071, -0.3456009212, -0.4723124353");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0512044271, -0.1363606771, -0.1664388021, -0.1918294271, -0.2704646312, -0.3241317230", \
-                        "-0.0183919271, -0.0980794271, -0.1257513021, -0.1487356771, -0.2206744526, -0.2723007281", \
-                        "-0.0058919271, -0.0847981771, -0.1109700521, -0.1340169271, -0.2038670546, -0.2533090189", \
-                        "0.0013944250, -0.0775118250, -0.1036837000, -0.1251680750, -0.1943040763, -0.2431275776", \
-                        "0.0044078178, -0.0729749947, -0.0991664009, -0.1206703072, -0.1881288531, -0.2372200521", \
-                        "0.0058587107, -0.0715241018, -0.0969342581, -0.1184381643, -0.1851363467, -0.2338657791", \
-                        "0.0061138127, -0.0712689998, -0.0966791560, -0.1181049373, -0.1844633557, -0.2325500903");
+                    values("-0.0512044271, -0.1355169271, -0.1666731771, -0.1918294271, -0.2699805750, -0.3241317230", \
+                        "-0.0185481771, -0.0981106771, -0.1253919271, -0.1486731771, -0.2208243250, -0.2719754730", \
+                        "-0.0058919271, -0.0847044271, -0.1111106771, -0.1335169271, -0.2036680750, -0.2538192230", \
+                        "0.0051109428, -0.0729515572, -0.0989828072, -0.1210140572, -0.1881652051, -0.2373163531", \
+                        "0.0066123778, -0.0710751222, -0.0969188722, -0.1187626222, -0.1854137702, -0.2340649182", \
+                        "0.0061138127, -0.0711986873, -0.0968549373, -0.1185111873, -0.1846623352, -0.2328134832");
                 }
             }
         }
@@ -251,22 +255,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2034342448, 0.2549967448, 0.3034342448, 0.3503092448, 0.3964029948, 0.5486032499, 0.6706855203", \
-                        "0.1557779948, 0.2080846354, 0.2564850260, 0.3041979167, 0.3487858073, 0.5026521976, 0.6252685879", \
-                        "0.1292154948, 0.1815221354, 0.2302545573, 0.2774244792, 0.3226998698, 0.4762473825, 0.5992464259", \
-                        "0.1089029948, 0.1604283854, 0.2096100260, 0.2572291667, 0.3025045573, 0.4567744871, 0.5797944170", \
-                        "0.0917154948, 0.1432408854, 0.1927545573, 0.2399244792, 0.2854654948, 0.4400971912, 0.5636861581", \
-                        "0.0426561836, 0.0949628242, 0.1441444648, 0.1911347391, 0.2365625133, 0.3907320000, 0.5152139866", \
-                        "0.0113742958, 0.0644621864, 0.1131946083, 0.1603645302, 0.2051242958, 0.3589109667, 0.4833449591");
+                    values("0.2034342448, 0.2556764323, 0.3039186198, 0.3511608073, 0.3964029948, 0.5485442575, 0.6706855203", \
+                        "0.1565045573, 0.2078092448, 0.2571139323, 0.3044186198, 0.3497233073, 0.5023645700, 0.6250058328", \
+                        "0.1295748698, 0.1809420573, 0.2303092448, 0.2776764323, 0.3230436198, 0.4761848825, 0.5993261453", \
+                        "0.1086451823, 0.1610748698, 0.2095045573, 0.2569342448, 0.3023639323, 0.4570051950, 0.5796464578", \
+                        "0.0917154948, 0.1432076823, 0.1926998698, 0.2401920573, 0.2856842448, 0.4398255075, 0.5639667703", \
+                        "0.0425448953, 0.0952870828, 0.1440292703, 0.1907714578, 0.2360136453, 0.3911549081, 0.5152961708", \
+                        "0.0113742958, 0.0643664833, 0.1133586708, 0.1608508583, 0.2053430458, 0.3594843086, 0.4836255713");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1231394507, 0.2131877176, 0.2474603726, 0.2769035604, 0.3703327146, 0.4374903442", \
-                        "0.0762644507, 0.1663127176, 0.2004999516, 0.2294112362, 0.3224164795, 0.3894782279", \
-                        "0.0528100421, 0.1415847390, 0.1745656808, 0.2023237892, 0.2920565900, 0.3577393907", \
-                        "0.0346395505, 0.1224059975, 0.1529113258, 0.1796563943, 0.2651516091, 0.3275999728", \
-                        "0.0316188070, 0.1167809122, 0.1471699451, 0.1721152810, 0.2531979931, 0.3130632107");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1231394507, 0.1725554782, 0.2139715056, 0.2474375330, 0.2769035604, 0.3695671837, 0.4374903442", \
+                        "0.0754519365, 0.1249102257, 0.1667742961, 0.2006917063, 0.2296091165, 0.3218069792, 0.3897301397", \
+                        "0.0529528598, 0.1018591920, 0.1415770866, 0.1739458795, 0.2023146725, 0.2920467747, 0.3579699352", \
+                        "0.0346395505, 0.0839486483, 0.1220693084, 0.1528475465, 0.1796257846, 0.2653578868, 0.3282125683", \
+                        "0.0316188070, 0.0794279048, 0.1160485649, 0.1463268030, 0.1726050411, 0.2532516438, 0.3130208258");
                 }
             }
             timing () {
@@ -275,22 +279,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1605530795, -0.3483431366, -0.4883122708, -0.5971427078", \
-                        "-0.1084775976, -0.3003006547, -0.4482981415, -0.5651987578", \
-                        "-0.0762276748, -0.2697453564, -0.4207703784, -0.5417613651", \
-                        "-0.0339269223, -0.2274446039, -0.3800451325, -0.5023797638", \
-                        "-0.0041350121, -0.1986026937, -0.3511994261, -0.4742711148");
+                    values("-0.1605530795, -0.3483431366, -0.4877429222, -0.5971427078", \
+                        "-0.1084357561, -0.3002258132, -0.4481620646, -0.5650936949", \
+                        "-0.0762276748, -0.2700177319, -0.4204858281, -0.5409446821", \
+                        "-0.0332313434, -0.2270214006, -0.3796348757, -0.5023437297", \
+                        "-0.0041350121, -0.1979250692, -0.3507885443, -0.4738520194");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0574707031, -0.1473144531, -0.1805175781, -0.2090332031, -0.2957360092, -0.3581881776", \
-                        "-0.0246582031, -0.1105957031, -0.1404160156, -0.1671113281, -0.2479467873, -0.3069072465", \
-                        "-0.0121582031, -0.0973144531, -0.1273925781, -0.1520019531, -0.2313546317, -0.2889598613", \
-                        "-0.0048718511, -0.0900281011, -0.1193249761, -0.1439343511, -0.2223252950, -0.2788412388", \
-                        "-0.0018584582, -0.0854912707, -0.1148076770, -0.1394365832, -0.2165252312, -0.2729027822", \
-                        "-0.0004075654, -0.0840403779, -0.1133567841, -0.1379856904, -0.2137594467, -0.2700019531", \
-                        "-0.0001524633, -0.0837852758, -0.1131016821, -0.1376524633, -0.2136409837, -0.2690459582");
+                    values("-0.0574707031, -0.1472519531, -0.1801425781, -0.2090332031, -0.2956106904, -0.3581881776", \
+                        "-0.0243144531, -0.1110957031, -0.1404863281, -0.1663769531, -0.2479544404, -0.3065319276", \
+                        "-0.0121582031, -0.0979394531, -0.1273300781, -0.1517207031, -0.2312981904, -0.2888756776", \
+                        "-0.0046567682, -0.0896880182, -0.1192036432, -0.1437192682, -0.2222967554, -0.2788742427", \
+                        "-0.0011553332, -0.0854365832, -0.1150772082, -0.1397178332, -0.2162953205, -0.2728728077", \
+                        "0.0003461017, -0.0836851483, -0.1132007733, -0.1377163983, -0.2137938855, -0.2698713728", \
+                        "-0.0001524633, -0.0839337133, -0.1133243383, -0.1377149633, -0.2132924506, -0.2688699378");
                 }
             }
         }

@@ -17,8 +17,8 @@ its reason, in `signoff/pending`.
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
 sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
-    make          # the main job: the library at every corner, in build/lib/<corner>.lib (150 to 170
-                  # simulator-minutes in all; make run 2026-12-21T07:50:32Z took 32 minutes with 7
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib (175
+                  # simulator-minutes in all; make run 2026-12-21T18:22:08Z took 30 minutes with 7
                   # workers on 8 cores; `make SET=ci` builds CI's set alone)
     make test     # builds and passes the GoogleTest suite (ctest)
 
@@ -38,7 +38,8 @@ non-zero status; it is not restarted, and no second load follows a fatal error i
 
 `make` prints, for each worker, a progress line on stderr every 50 points: the cell, the corner,
 the points so far and how many came from the cache, and the table entries done against those
-planned per bench kind.
+planned per bench kind. Each worker also writes `entries.json` in its run folder: the points each
+searched entry and each checked point asked for, which `reports/benchmark.md` counts.
 
 One table, or one entry, can be characterised alone:
 

@@ -290,10 +290,11 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        dlxtp_1 and dlclkp_1 whole at the three corners (list ``ci``); at tt_025C_1v80, as partial
        cells (list ``ci_arcs``), sdfxtp_1's four SCE setup and hold groups and edfxtp_1's CLK->Q and
        CLK pulse widths. sdlclkp_2 leaves it. The unit tests link into one executable.
-     - ``.ci/run`` (each section's start time, the whole time at its end): commit 8e08a8b took
-       2325 s on 2 cores (build and tests 555 s, CI's set 1103 s, verify 87 s, sign-off 577 s with
-       the three faults in 559 s), ``reports/benchmark.md`` section 6. Build and tests stay over
-       their 480 s: pending as ``unmet:budget:build-and-tests``
+     - ``.ci/run`` (each section's start time, the whole time at its end): commit 58415a7 took
+       2270 s on 2 cores (build and tests 713 s, CI's set 1009 s, verify 82 s, sign-off 463 s with
+       the three faults), ``reports/benchmark.md`` section 6; commit 8e08a8b took 2325 s. Build and
+       tests stay over their 480 s, more so with the SearchValues tests: pending as
+       ``unmet:budget:build-and-tests``
    * - G3
      - The SCE fault cannot act in an ``--arc`` build: ``decor char --arc`` wrote only JSON and never
        called the writer, and ``make verify-cell`` read the committed sdfxtp_1 sample.

@@ -350,6 +350,7 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` 
 | seeded brackets (b18c626) | `2026-12-21T02:14:15Z-b18c62672863-2cores` | 0,1 | 2340 | 525 | 1077 | 514 |
 | CI's sample and stamps (395abd2) | `2026-12-21T14:04:58Z-395abd20c25c-2cores` | 2,3 | 2514 | 854 | 1001 | 577 |
 | one test executable (8e08a8b) | `2026-12-21T15:37:22Z-8e08a8b360c4-2cores` | 0,1 | 2325 | 555 | 1103 | 577 |
+| seeded searches (58415a7) | `2026-12-21T19:29:18Z-58415a75c3e0-2cores` | 0,1 | 2270 | 713 | 1009 | 463 |
 
 | run | fault | total s | copy s | patch s | build s | of which compile s | of which cell and merge s | runs of the cell | compile cache hits | misses | check s |
 |:---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -366,5 +367,8 @@ Each run is a clean clone's `.ci/run` with an empty HOME, pinned with `taskset` 
 | one test executable (8e08a8b) | gating_hold_as_setup | 118 | 1 | 0 | 106 | 17 | 90 | 837 | 37 of 39 | 2 of 39 | 10 |
 | one test executable (8e08a8b) | latch_setup_opening_edge | 559 | 1 | 0 | 550 | 17 | 533 | 2080 | 37 of 39 | 2 of 39 | 8 |
 | one test executable (8e08a8b) | sce_when_inverted | 252 | 119 | 0 | 18 | 18 | 1 | 0 | 37 of 39 | 2 of 39 | 114 |
+| seeded searches (58415a7) | gating_hold_as_setup | 91 | 1 | 0 | 81 | 15 | 66 | 710 | 37 of 39 | 2 of 39 | 9 |
+| seeded searches (58415a7) | latch_setup_opening_edge | 446 | 1 | 0 | 435 | 14 | 421 | 1691 | 37 of 39 | 2 of 39 | 10 |
+| seeded searches (58415a7) | sce_when_inverted | 221 | 92 | 0 | 15 | 14 | 1 | 0 | 37 of 39 | 2 of 39 | 114 |
 
 (derived): that build printed no compile time; it is the build span less the cell's simulator and load seconds from its `decor char` line, so it also holds the worker's start-up and the merge.

@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import sqlite3
+import statistics
 import subprocess
 import sys
 import tempfile
@@ -173,15 +174,6 @@ def nearest_rank(xs, q):
         raise ValueError(f"percentile {q} outside (0, 100]")
     s = sorted(xs)
     return s[max(1, math.ceil(q / 100 * len(s))) - 1]
-
-
-def median(xs):
-    """The middle value, or the mean of the two middle ones. Fails on no values."""
-    if not xs:
-        raise ValueError("median of no values")
-    s = sorted(xs)
-    n = len(s)
-    return s[n // 2] if n % 2 else (s[n // 2 - 1] + s[n // 2]) / 2
 
 
 def load_entries(run_root, cell, corner, run_id):
@@ -1139,7 +1131,7 @@ def main():
             cells_row = []
             for lab in labels:
                 xs = [p for (x, cc), kc in counts.get(lab, {}).items() if cc == c and k in kc for p in kc[k]["entry"]]
-                cells_row += [str(len(xs)), f"{median(xs):g}" if xs else "-",
+                cells_row += [str(len(xs)), f"{statistics.median(xs):g}" if xs else "-",
                               f"{nearest_rank(xs, 90):g}" if xs else "-"]
             if any(v not in ("0", "-") for v in cells_row):
                 rows.append([k, c] + cells_row)
@@ -1154,7 +1146,7 @@ def main():
                 kcs = [kc[k] for (x, cc), kc in counts.get(lab, {}).items() if cc == c and k in kc]
                 xs = [p for kc in kcs for p in kc["check"]]
                 br = sum(kc["bracket"] for kc in kcs)
-                cells_row += [str(len(xs)), f"{median(xs):g}" if xs else "-",
+                cells_row += [str(len(xs)), f"{statistics.median(xs):g}" if xs else "-",
                               f"{sum(xs) / len(xs):.2f}" if xs else "-", str(br)]
             if any(v not in ("0", "-") for v in cells_row):
                 rows.append([k, c] + cells_row)

@@ -1,4 +1,4 @@
-"""Tests of bench/benchmark.py's runs-per-entry figures: the percentile, the median, a worker's
+"""Tests of bench/benchmark.py's runs-per-entry figures: the percentile, a worker's
 entries.json and its counts per bench kind. Run by ctest (BenchmarkCounts)."""
 import json
 import os
@@ -21,14 +21,7 @@ class Percentiles(unittest.TestCase):
         self.assertEqual(benchmark.nearest_rank([5], 90), 5)
         self.assertEqual(benchmark.nearest_rank([5, 7], 100), 7)
 
-    def test_median_odd_and_even(self):
-        self.assertEqual(benchmark.median([7, 3, 5]), 5)
-        self.assertEqual(benchmark.median([3, 7, 5]), 5)
-        self.assertEqual(benchmark.median([8, 4, 6, 5]), 5.5)
-
     def test_no_values_or_a_wrong_percentile_fails(self):
-        with self.assertRaises(ValueError):
-            benchmark.median([])
         with self.assertRaises(ValueError):
             benchmark.nearest_rank([], 90)
         with self.assertRaises(ValueError):

@@ -143,7 +143,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - ``reports/benchmark.md`` (run table, runs per constraint entry before and after,
        projection, sign-off section before and after); ``GridSeed.*``, ``RefinedSeed.*``,
        ``ColumnSeed.*``, ``SeededBisect.*``, ``GreatestPulse.*``, ``PulseRequest.*``,
-       ``EntryMeter.*``, ``BenchmarkCounts`` (the percentile, median and counts of the report);
+       ``EntryMeter.*``, ``BenchmarkCounts`` (the percentile and counts of the report);
        ``SearchValues.*`` (one arc of each searched bench kind at tt_025C_1v80 on the kit's grid
        within 1 ps of the searches before); ``CheckOnly.*``, ``Interpolate.*``;
        ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the

@@ -216,24 +216,30 @@ std::string progress_line(const std::string& cell, const std::string& corner, co
                      cell, corner, r.simulated() + r.cached(), r.simulated(), r.cached(), kinds);
 }
 
-// The refinement rounds' unseen-point checks, one stage a round, in the accuracy report's form.
+// The refinement rounds' checks, one stage a round, and the held-out check, in the accuracy
+// report's form; the arcs left out go with the held-out stage (else the last).
 nlohmann::json refine_json(const bench::CharResult& res, const std::string& cell, const std::string& corner,
                            const std::string& run) {
   std::map<int, nlohmann::json> stages;
+  nlohmann::json held;
+  auto stage = [&](const std::string& name) {
+    nlohmann::json st;
+    st["corner"] = corner;
+    st["run_id"] = run;
+    st["library"] = "(during characterisation)";
+    st["stage"] = name;
+    st["tables"] = nlohmann::json::array();
+    st["left_out"] = nlohmann::json::array();
+    return st;
+  };
   for (const auto& r : res.checks) {
-    auto& st = stages[r.round];
-    if (st.is_null()) {
-      st["corner"] = corner;
-      st["run_id"] = run;
-      st["library"] = "(during characterisation)";
-      st["stage"] = fmt::format("refinement round {}", r.round);
-      st["tables"] = nlohmann::json::array();
-      st["left_out"] = nlohmann::json::array();
-    }
+    auto& st = r.held_out ? held : stages[r.round];
+    if (st.is_null()) st = stage(r.held_out ? "held-out points" : fmt::format("refinement round {}", r.round));
     st["tables"].push_back(bench::unseen_json(r.table, cell, r.pin, r.related_pin, r.timing_type));
   }
   nlohmann::json out = nlohmann::json::array();
   for (auto& [round, st] : stages) out.push_back(st);
+  if (!held.is_null()) out.push_back(held);
   if (!out.empty())
     for (const auto& l : res.left_out)
       out.back()["left_out"].push_back({{"cell", cell}, {"arc", l.arc}, {"worst", l.worst}, {"reason", l.reason}});
@@ -326,8 +332,7 @@ int worker(const CharArgs& a) {
     comment.push_back(stamp_line(tree_stamp()));
     for (const auto& n : res.notes) comment.push_back(n);
     for (const auto& l : res.left_out)
-      comment.push_back(fmt::format("Left out: {} ({} worst {:.1f} ps between grid points after refinement).", l.arc,
-                                    l.table, l.worst * 1e3));
+      comment.push_back(fmt::format("Left out: {} ({} {}).", l.arc, l.table, l.reason));
     liberty::CornerFacts cf{corner.name, corner.vdd, corner.temp, 1.0};
     auto hdr = kit::parse_liberty_header(w->index_lib);
     const std::string text = liberty::write_library(

@@ -578,16 +578,6 @@ bench::TableSet table_set(const kit::Group& timing, const std::vector<std::strin
   return t;
 }
 
-// a grid larger than its template's has been refined: every interval is checked
-bench::PointRule rule_for(const bench::TableSet& t, const kit::HeaderFacts& h) {
-  const auto* tmpl = h.find_template(t.template_name);
-  if (!tmpl) return bench::PointRule::EveryInterval;
-  const size_t n1 = tmpl->index.size() > 0 ? tmpl->index[0].size() : 0;
-  const size_t n2 = tmpl->index.size() > 1 ? tmpl->index[1].size() : 0;
-  const bool refined = t.index_1.size() != n1 || (!t.index_2.empty() && t.index_2.size() != n2);
-  return refined ? bench::PointRule::EveryInterval : bench::PointRule::Picked;
-}
-
 double comment_number(const std::string& comment, const std::string& pattern, const std::string& file) {
   std::smatch m;
   if (!std::regex_search(comment, m, std::regex(pattern)))
@@ -716,7 +706,8 @@ int cmd_verify(const VerifyArgs& a) {
         }
         for (const auto& t : sets) {
           bench::Memo memo;
-          const auto chk = bench::check_unseen(c, w.arc, t, rule_for(t, hdr), memo);
+          // the gate's held-out points of the written grid, at the whole bound
+          const auto chk = bench::check_points(c, w.arc, t, bench::held_out_points(t), memo, true, 1.0);
           if (!chk.error.empty())
             throw std::runtime_error(fmt::format("{}: {}: {}", w.arc.origin, bench::arc_name(w.arc), chk.error));
           for (const auto& u : chk.tables) {

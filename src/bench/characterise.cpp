@@ -235,31 +235,43 @@ std::string measure_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, Mem
   return "no tables for bench " + a.bench;
 }
 
-// One table set through its refinement rounds. Empty on success (t holds the final tables, pass
-// says whether they met their bounds), else why a table could not be measured.
+// One table set through its refinement rounds, then its held-out check. Empty on success (t holds
+// the final tables; pass says whether they are written, else worst, worst_table and reason say
+// why not), else why a table could not be measured.
 std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, const CharOptions& o,
-                       std::vector<CheckRecord>& log, bool& pass, double& worst, std::string& worst_table) {
+                       std::vector<CheckRecord>& log, bool& pass, double& worst, std::string& worst_table,
+                       std::string& reason) {
   Memo memo;
   pass = true;
-  for (int round = 0;; ++round) {
-    if (c.progress) c.progress->round = round;
-    const std::string err = measure_set(c, a, t, memo);
-    if (!err.empty()) return err;
-    if (!o.refine) return "";
-    UnseenCheck chk = check_unseen(c, a, t, round == 0 ? PointRule::Picked : PointRule::EveryInterval, memo);
-    if (!chk.error.empty()) return chk.error;
+  auto record = [&](const UnseenCheck& chk, int round, bool held_out) {
     worst = 0;
     for (const auto& u : chk.tables) {
-      log.push_back({round, a.pin, a.related_pin, a.timing_type, u});
+      log.push_back({round, held_out, a.pin, a.related_pin, a.timing_type, u});
       if (!u.pass && u.worst >= worst) {
         worst = u.worst;
         worst_table = u.table;
       }
     }
-    pass = chk.pass();
-    if (pass || round >= o.max_rounds) return "";
+  };
+  int round = 0;
+  for (;; ++round) {
+    if (c.progress) c.progress->round = round;
+    const std::string err = measure_set(c, a, t, memo);
+    if (!err.empty()) return err;
+    if (!o.refine) return "";
+    const UnseenCheck chk = check_points(c, a, t, refinement_points(a, t, round == 0), memo, true, kRefineAim);
+    if (!chk.error.empty()) return chk.error;
+    record(chk, round, false);
     TableSet refined;
-    if (!refine_grid(c, a, t, chk, o.max_points, refined)) return "";
+    const RoundOutcome next = round_outcome(c, a, t, chk, o.max_points, refined);
+    if (next == RoundOutcome::Done) break;
+    if (next == RoundOutcome::LeftOut) {
+      // every axis that could grow is at its cap, and a point misses the bound itself
+      pass = false;
+      reason = fmt::format("misses its refinement points by {:.1f} ps at {}x{} points, the cap of {} an axis",
+                           worst * 1e3, t.index_1.size(), std::max<size_t>(1, t.index_2.size()), o.max_points);
+      return "";
+    }
     // entries the refined grid adds
     if (c.progress) {
       const size_t before = t.index_1.size() * std::max<size_t>(1, t.index_2.size());
@@ -273,6 +285,15 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
     refined.prev_tables = t.tables;
     t = refined;
   }
+  // the gate: the finished table once at its held-out points, at the whole bound; never grown here
+  const UnseenCheck held = check_points(c, a, t, held_out_points(t), memo, true, 1.0);
+  if (!held.error.empty()) return held.error;
+  record(held, round, true);
+  pass = held.pass();
+  if (!pass)
+    reason = fmt::format("misses a held-out point by {:.1f} ps at {}x{} points", worst * 1e3, t.index_1.size(),
+                         std::max<size_t>(1, t.index_2.size()));
+  return "";
 }
 
 }  // namespace
@@ -372,17 +393,15 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
       for (auto& t : sets) {
         bool pass = true;
         double worst = 0;
-        std::string worst_table;
-        const std::string err = refine_set(c, a, t, o, out.checks, pass, worst, worst_table);
+        std::string worst_table, reason;
+        const std::string err = refine_set(c, a, t, o, out.checks, pass, worst, worst_table, reason);
         if (!err.empty()) {
           out.failures.push_back({arc_name(a), err});
           failed = true;
           break;
         }
         if (!pass) {
-          out.left_out.push_back({arc_name(a), worst_table, worst,
-                                  fmt::format("worst unseen error {:.1f} ps after {} rounds of refinement",
-                                              worst * 1e3, o.max_rounds)});
+          out.left_out.push_back({arc_name(a), worst_table, worst, reason});
           missed = true;
         }
         for (const auto& [name, m] : t.tables) tg.tables.push_back({name, make_table(t, name)});
@@ -411,9 +430,13 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
   out.notes.push_back(fmt::format("Constraint and pulse-width benches load the watched output with {} pF;",
                                   s.decl.constraint_load_pf));
   out.notes.push_back(fmt::format("  edges no table indexes have a slew of {} ns.", s.decl.aux_slew_ns));
-  if (o.refine)
-    out.notes.push_back(fmt::format("Tables are checked between grid points and gain index points where they miss "
-                                    "(at most {} rounds, {} points an axis).", o.max_rounds, o.max_points));
+  if (o.refine) {
+    out.notes.push_back(fmt::format("Tables gain index points where they miss {:g} of their bound at their refinement "
+                                    "points", kRefineAim));
+    out.notes.push_back(fmt::format("  (up to {} points an axis, no round limit below that), then are checked once "
+                                    "at held-out points", o.max_points));
+    out.notes.push_back("  at the whole bound; an arc that misses there is not written.");
+  }
   return out;
 }
 

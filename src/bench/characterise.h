@@ -12,14 +12,17 @@
 
 namespace decor::bench {
 
-// one table's unseen-point check in one round of refinement (round 0: the kit's grid)
+// one table's check at its refinement points in one round (round 0: the kit's grid), or at its
+// held-out points once it is finished (held_out)
 struct CheckRecord {
   int round = 0;
+  bool held_out = false;
   std::string pin, related_pin, timing_type;
   UnseenTable table;
 };
 
-// an arc whose tables still miss after the last round: not written
+// an arc not written: a table missed a held-out point, or still missed its refinement points with
+// every axis that could grow at its cap
 struct LeftOut {
   std::string arc;        // pin/related_pin/timing_type
   std::string table;
@@ -36,9 +39,8 @@ struct CharResult {
 };
 
 struct CharOptions {
-  bool refine = true;      // unseen-point check and grid refinement of every table
-  int max_rounds = 2;      // refinement rounds after the kit's grid
-  size_t max_points = 9;   // points an axis
+  bool refine = true;      // refinement and the held-out check of every table
+  size_t max_points = 9;   // points an axis; refinement has no round limit below it
 };
 
 // `progress`, when given, gets the entries planned per bench kind before the first point and one

@@ -29,10 +29,6 @@ bool is_pulse(const config::ArcDecl& a) {
   return a.bench == "pulse_width" || a.bench == "clock_gate_pulse" || a.bench == "flop_pulse";
 }
 
-std::vector<double> axis_points(const std::vector<double>& index, PointRule rule) {
-  return rule == PointRule::Picked ? table::picked_midpoints(index) : table::interval_midpoints(index);
-}
-
 table::Table as_table(const TableSet& t, const std::string& name) {
   const Eigen::MatrixXd& m = t.tables.at(name);
   if (t.index_2.empty()) {
@@ -45,16 +41,16 @@ table::Table as_table(const TableSet& t, const std::string& name) {
 
 // entry at (x1, x2) for every table of the set: no hint from the grid; a constraint search
 // starts from the table's value. With `check`, a setup or hold table is first checked against its
-// bound: runs at the table's value plus and minus the bound; where they bracket the threshold the
+// aim: runs at the table's value plus and minus the aim; where they bracket the threshold the
 // table's name goes to `checked` and its value is not searched further; where they do not, the
-// threshold lies outside the bound, and the name goes to `missed`: the value searched from there
-// can come back on the bound itself (within the 1 ps resolution), where rounding would decide.
+// threshold lies outside the aim, and the name goes to `missed`: the value searched from there
+// can come back on the aim itself (within the 1 ps resolution), where rounding would decide.
 std::string fresh_entry(const Ctx& c, const config::ArcDecl& a, const TableSet& t, double x1, double x2,
-                        bool check, std::map<std::string, double>& out, std::set<std::string>& checked,
+                        bool check, double aim, std::map<std::string, double>& out, std::set<std::string>& checked,
                         std::set<std::string>& missed) {
   auto seed_of = [&](const std::string& name) {
     const double v = table::lookup(as_table(t, name), x1, x2) * kNs;
-    return check ? Seed{v, kConstraintAbsNs * kNs, true} : Seed{v, kTableSeedHalfWidth};
+    return check ? Seed{v, aim * kConstraintAbsNs * kNs, true} : Seed{v, kTableSeedHalfWidth};
   };
   // a pulse width is searched, from a bracket around the table's value
   auto pulse_seed = [&](const std::string& name) {
@@ -146,6 +142,13 @@ bool UnseenCheck::pass() const {
   return true;
 }
 
+bool UnseenCheck::pass_aim() const {
+  if (!error.empty()) return false;
+  for (const auto& t : tables)
+    if (!t.pass_aim) return false;
+  return true;
+}
+
 std::string table_class(const config::ArcDecl& a, const std::string& table) {
   if (table == "cell_rise" || table == "cell_fall") return "delay";
   if (table == "rise_transition" || table == "fall_transition") return "slew";
@@ -157,15 +160,16 @@ std::string table_class(const config::ArcDecl& a, const std::string& table) {
   return a.bench;
 }
 
-UnseenCheck check_unseen(const Ctx& c, const config::ArcDecl& a, const TableSet& t, PointRule rule,
-                         Memo& memo) {
-  const auto p1 = axis_points(t.index_1, rule);
-  const auto p2 = t.index_2.empty() ? std::vector<double>{0.0} : axis_points(t.index_2, rule);
-  std::vector<std::pair<double, double>> points;
-  for (double x1 : p1)
-    for (double x2 : p2) points.emplace_back(x1, x2);
-  return check_points(c, a, t, points, memo, true);
+table::Points refinement_points(const config::ArcDecl& a, const TableSet& t, bool kit_grid) {
+  if (t.index_2.empty() || !(is_delay(a) || a.bench == "flop_delay"))
+    return table::cell_and_edge_midpoints(t.index_1, t.index_2);
+  auto mids = [&](const std::vector<double>& index) {
+    return kit_grid ? table::picked_midpoints(index) : table::interval_midpoints(index);
+  };
+  return table::crossed_and_edge_points(mids(t.index_1), mids(t.index_2), t.index_1, t.index_2);
 }
+
+table::Points held_out_points(const TableSet& t) { return table::held_out_points(t.index_1, t.index_2); }
 
 std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, std::mt19937& rng) {
   std::vector<std::pair<double, double>> out;
@@ -179,8 +183,8 @@ std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, s
   return out;
 }
 
-UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet& t,
-                         const std::vector<std::pair<double, double>>& points, Memo& memo, bool check) {
+UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet& t, const table::Points& points,
+                         Memo& memo, bool check, double aim) {
   UnseenCheck out;
   for (const auto& [name, m] : t.tables) {
     UnseenTable u;
@@ -188,6 +192,7 @@ UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet&
     u.cls = table_class(a, name);
     u.pct = (u.cls == "delay" || u.cls == "slew") ? kDelayPct : 0.0;
     u.abs_ns = (u.cls == "delay" || u.cls == "slew") ? kDelayAbsNs : kConstraintAbsNs;
+    u.aim = aim;
     u.grid.push_back(t.index_1.size());
     if (!t.index_2.empty()) u.grid.push_back(t.index_2.size());
     out.tables.push_back(u);
@@ -198,7 +203,7 @@ UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet&
     std::map<std::string, double> fresh;
     if (!memo.count(at)) {
       const EntryMeter meter(c);
-      const std::string err = fresh_entry(c, a, t, x1, x2, check, fresh, checked, missed);
+      const std::string err = fresh_entry(c, a, t, x1, x2, check, aim, fresh, checked, missed);
       if (!err.empty()) {
         out.error = fmt::format("unseen point {} / {}: {}", x1, x2, err);
         return out;
@@ -216,33 +221,65 @@ UnseenCheck check_points(const Ctx& c, const config::ArcDecl& a, const TableSet&
       p.x2 = t.index_2.empty() ? 0.0 : x2;
       p.table = table::lookup(as_table(t, u.table), x1, x2);
       if (checked.count(u.table)) {
-        // within the bound by the bracket; no simulated value to report
+        // within the aim by the bracket; no simulated value to report
         p.checked = true;
         p.simulated = p.table;
         p.within = true;
+        p.within_aim = true;
         ++u.checked;
         u.points.push_back(p);
         continue;
       }
-      p.simulated = v.at(u.table);
-      // a point whose check at the bound failed is outside it, whatever its searched value rounds to
-      p.within = !missed.count(u.table) && (u.pct > 0 ? table::within(p.table, p.simulated, u.pct, u.abs_ns)
-                                                      : table::within_abs(p.table, p.simulated, u.abs_ns));
+      p = judge_point(x1, p.x2, p.table, v.at(u.table), u.pct, u.abs_ns, aim, missed.count(u.table) > 0);
       u.worst = std::max(u.worst, std::abs(p.table - p.simulated));
       u.pass = u.pass && p.within;
+      u.pass_aim = u.pass_aim && p.within_aim;
       u.points.push_back(p);
     }
   }
   return out;
 }
 
+UnseenPoint judge_point(double x1, double x2, double table, double simulated, double pct, double abs_ns,
+                        double aim, bool bracket_missed) {
+  UnseenPoint p;
+  p.x1 = x1;
+  p.x2 = x2;
+  p.table = table;
+  p.simulated = simulated;
+  auto inside = [&](double f) {
+    return pct > 0 ? table::within(table, simulated, f * pct, f * abs_ns)
+                   : table::within_abs(table, simulated, f * abs_ns);
+  };
+  p.within_aim = !bracket_missed && inside(aim);
+  p.within = aim >= 1.0 ? p.within_aim : inside(1.0);
+  return p;
+}
+
+RoundOutcome round_outcome(const Ctx& c, const config::ArcDecl& a, const TableSet& t, const UnseenCheck& check,
+                           size_t max_points, TableSet& refined) {
+  if (check.pass_aim()) return RoundOutcome::Done;
+  if (refine_grid(c, a, t, check, max_points, refined)) return RoundOutcome::Grow;
+  return check.pass() ? RoundOutcome::Done : RoundOutcome::LeftOut;
+}
+
 bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, const UnseenCheck& check,
                  size_t max_points, TableSet& refined) {
-  std::set<double> add1, add2;
+  // candidate index points with the error of the miss that asks for them, worst first
+  struct Add {
+    double error;
+    int axis;
+    double x;
+  };
+  std::vector<Add> adds;
+  auto on_grid = [](const std::vector<double>& index, double x) {
+    return std::find(index.begin(), index.end(), x) != index.end();
+  };
   for (const auto& u : check.tables) {
     const Eigen::MatrixXd& m = t.tables.at(u.table);
     for (const auto& p : u.points) {
-      if (p.within) continue;
+      if (p.within_aim) continue;
+      const double err = std::max(std::abs(p.table - p.simulated), u.aim * u.abs_ns);
       const size_t i = interval_of(t.index_1, p.x1);
       if (t.index_2.empty()) {
         const double lo = t.index_1[i], hi = t.index_1[i + 1];
@@ -255,26 +292,25 @@ bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, cons
           const double knee = m(static_cast<Eigen::Index>(i), 0) * (hi / bound_hi);
           if (hi_on_bound && lo_above && knee > lo && knee < hi) x = knee;
         }
-        add1.insert(x);
+        adds.push_back({err, 1, x});
         continue;
       }
-      const size_t j = interval_of(t.index_2, p.x2);
-      add1.insert(0.5 * (t.index_1[i] + t.index_1[i + 1]));
-      add2.insert(0.5 * (t.index_2[j] + t.index_2[j + 1]));
+      // a point on a grid line of one axis is the middle of an edge along the other
+      const bool line_1 = on_grid(t.index_1, p.x1), line_2 = on_grid(t.index_2, p.x2);
+      if (!line_1) adds.push_back({err, 1, 0.5 * (t.index_1[i] + t.index_1[i + 1])});
+      if (!line_2) {
+        const size_t j = interval_of(t.index_2, p.x2);
+        adds.push_back({err, 2, 0.5 * (t.index_2[j] + t.index_2[j + 1])});
+      }
     }
   }
-  auto grow = [&](const std::vector<double>& index, const std::set<double>& add) {
-    std::vector<double> out = index;
-    for (double x : add) {
-      if (out.size() >= max_points) break;
-      if (std::find(out.begin(), out.end(), x) == out.end()) out.push_back(x);
-    }
-    std::sort(out.begin(), out.end());
-    return out;
-  };
+  std::stable_sort(adds.begin(), adds.end(), [](const Add& x, const Add& y) { return x.error > y.error; });
   refined = t;
-  refined.index_1 = grow(t.index_1, add1);
-  if (!t.index_2.empty()) refined.index_2 = grow(t.index_2, add2);
+  for (const auto& add : adds) {
+    std::vector<double>& index = add.axis == 1 ? refined.index_1 : refined.index_2;
+    if (index.size() >= max_points || on_grid(index, add.x)) continue;
+    index.insert(std::upper_bound(index.begin(), index.end(), add.x), add.x);
+  }
   refined.tables.clear();
   return refined.index_1.size() != t.index_1.size() || refined.index_2.size() != t.index_2.size();
 }
@@ -289,12 +325,13 @@ nlohmann::json unseen_json(const UnseenTable& u, const std::string& cell, const 
   j["table"] = u.table;
   j["class"] = u.cls;
   j["bound"] = {{"pct", u.pct}, {"abs_ns", u.abs_ns}};
+  j["aim"] = u.aim;
   j["grid"] = u.grid;
   j["points"] = nlohmann::json::array();
   for (const auto& p : u.points) {
     if (p.checked)
       j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"checked", true},
-                             {"bracket_ns", u.abs_ns}, {"within", p.within}});
+                             {"bracket_ns", u.aim * u.abs_ns}, {"within", p.within}});
     else
       j["points"].push_back({{"x1", p.x1}, {"x2", p.x2}, {"table", p.table}, {"simulated", p.simulated},
                              {"error", p.table - p.simulated}, {"within", p.within}});

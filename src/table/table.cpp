@@ -125,6 +125,64 @@ std::vector<double> picked_midpoints(const std::vector<double>& index) {
   return out;
 }
 
+Points cell_and_edge_midpoints(const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  const std::vector<double> m1 = interval_midpoints(index_1);
+  Points out;
+  if (index_2.empty()) {
+    for (double x : m1) out.emplace_back(x, 0.0);
+    return out;
+  }
+  const std::vector<double> m2 = interval_midpoints(index_2);
+  for (double x1 : m1)
+    for (double x2 : m2) out.emplace_back(x1, x2);
+  for (double x1 : m1)
+    for (double g2 : index_2) out.emplace_back(x1, g2);
+  for (double g1 : index_1)
+    for (double x2 : m2) out.emplace_back(g1, x2);
+  return out;
+}
+
+Points crossed_and_edge_points(const std::vector<double>& mids_1, const std::vector<double>& mids_2,
+                               const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  check_index(index_1, "index_1");
+  check_index(index_2, "index_2");
+  Points out;
+  for (double x1 : mids_1)
+    for (double x2 : mids_2) out.emplace_back(x1, x2);
+  for (double x1 : mids_1)
+    for (double g2 : {index_2.front(), index_2.back()}) out.emplace_back(x1, g2);
+  for (double g1 : {index_1.front(), index_1.back()})
+    for (double x2 : mids_2) out.emplace_back(g1, x2);
+  // a one-point axis has one grid line
+  std::sort(out.begin(), out.end());
+  out.erase(std::unique(out.begin(), out.end()), out.end());
+  return out;
+}
+
+Points held_out_points(const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  check_index(index_1, "index_1");
+  auto thirds = [](const std::vector<double>& index, double f) {
+    std::vector<double> out;
+    for (std::size_t i = 0; i + 1 < index.size(); ++i) out.push_back(index[i] + f * (index[i + 1] - index[i]));
+    return out;
+  };
+  const std::vector<double> a1 = thirds(index_1, 1.0 / 3.0);
+  Points out;
+  if (index_2.empty()) {
+    for (double x : a1) out.emplace_back(x, 0.0);
+    return out;
+  }
+  check_index(index_2, "index_2");
+  const std::vector<double> a2 = thirds(index_2, 1.0 / 3.0), b2 = thirds(index_2, 2.0 / 3.0);
+  for (double x1 : a1)
+    for (double g2 : index_2) out.emplace_back(x1, g2);
+  for (double g1 : index_1)
+    for (double x2 : a2) out.emplace_back(g1, x2);
+  for (double x1 : a1)
+    for (double x2 : b2) out.emplace_back(x1, x2);
+  return out;
+}
+
 double worst_error(const std::vector<double>& table_values, const std::vector<double>& simulated) {
   if (table_values.size() != simulated.size())
     throw std::invalid_argument("worst_error: " + std::to_string(table_values.size()) +

@@ -4,9 +4,12 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <map>
 #include <optional>
 #include <string>
+
+#include <nlohmann/json.hpp>
 
 #include "bench/unseen.h"
 #include "resultdb/resultdb.h"
@@ -58,7 +61,10 @@ bench::UnseenCheck check_with(std::vector<bench::UnseenPoint> pts, const std::st
   u.cls = "setup";
   u.abs_ns = 0.008;
   u.points = pts;
-  for (const auto& p : pts) u.pass = u.pass && p.within;
+  for (const auto& p : pts) {
+    u.pass = u.pass && p.within;
+    u.pass_aim = u.pass_aim && p.within_aim;
+  }
   c.tables.push_back(u);
   return c;
 }
@@ -68,6 +74,7 @@ bench::UnseenPoint pt(double x1, double x2, bool within) {
   p.x1 = x1;
   p.x2 = x2;
   p.within = within;
+  p.within_aim = within;
   return p;
 }
 
@@ -122,6 +129,194 @@ TEST(RefineGrid, AnAxisStopsAtNinePoints) {
   EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5}));
   const auto nine = grid2({0, 1, 2, 3, 4, 5, 6, 7, 8}, {0, 1, 2, 3, 4, 5, 6, 7, 8});
   EXPECT_FALSE(bench::refine_grid(*f.c, arc("setup"), nine, check_with({pt(0.5, 0.5, false)}), 9, r));
+}
+
+// A miss at the middle of a cell edge adds the middle of that edge's interval on its own axis only;
+// a miss at a centre adds both (architecture section 4).
+TEST(RefineGrid, EdgeMissGrowsItsOwnAxisOnly) {
+  Fixture f;
+  const auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  bench::TableSet r;
+  // on the grid line index_1 = 0.5: the edge runs along index_2
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({pt(0.5, 0.255, false)}), 9, r));
+  EXPECT_EQ(r.index_1, t.index_1);
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5, 1.5}));
+  // on the last grid line of index_2: the edge runs along index_1
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("hold"), t, check_with({pt(1.0, 1.5, false)}), 9, r));
+  EXPECT_EQ(r.index_1, (std::vector<double>{0.01, 0.5, 1.0, 1.5}));
+  EXPECT_EQ(r.index_2, t.index_2);
+  // a centre: both
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({pt(1.0, 0.255, false)}), 9, r));
+  EXPECT_EQ(r.index_1, (std::vector<double>{0.01, 0.5, 1.0, 1.5}));
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5, 1.5}));
+  // within the bound but outside the aim: it grows as a miss does
+  bench::UnseenPoint p = pt(0.5, 1.0, true);
+  p.within_aim = false;
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({p}), 9, r));
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.5, 1.0, 1.5}));
+}
+
+// An axis with room for one more point takes the worse miss's, whichever comes first.
+TEST(RefineGrid, WorseMissFirstAtTheCap) {
+  Fixture f;
+  const std::vector<double> eight = {0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0};
+  const auto t = grid2(eight, {0.01, 0.5});
+  auto miss = [](double x1, double err_ps) {
+    bench::UnseenPoint p = pt(x1, 0.01, false);
+    p.table = 0.1;
+    p.simulated = 0.1 - err_ps * 1e-3;
+    return p;
+  };
+  bench::TableSet r;
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({miss(0.5, 9.0), miss(6.5, 12.0)}), 9, r));
+  EXPECT_EQ(r.index_1.size(), 9u);
+  EXPECT_EQ(r.index_1[7], 6.5);
+  ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({miss(0.5, 12.0), miss(6.5, 9.0)}), 9, r));
+  EXPECT_EQ(r.index_1[1], 0.5);
+  EXPECT_EQ(r.index_1.back(), 7.0);
+}
+
+// After a round: done within the aim; grow while an axis can; at the cap, left out only for a miss
+// of the bound itself (a table at 9 points that still misses), done for a miss of the aim alone.
+TEST(RoundOutcome, GrowUntilTheCapThenLeftOutOnlyForAMissOfTheBound) {
+  Fixture f;
+  bench::TableSet r;
+  const auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), t, check_with({pt(1.0, 0.255, true)}), 9, r),
+            bench::RoundOutcome::Done);
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), t, check_with({pt(1.0, 0.255, false)}), 9, r),
+            bench::RoundOutcome::Grow);
+  const auto nine = grid2({0, 1, 2, 3, 4, 5, 6, 7, 8}, {0, 1, 2, 3, 4, 5, 6, 7, 8});
+  auto missed = check_with({pt(0.5, 0.5, false)});
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), nine, missed, 9, r), bench::RoundOutcome::LeftOut);
+  // the same miss with room left on one axis: an edge middle along it grows
+  const auto eight_nine = grid2({0, 1, 2, 3, 4, 5, 6, 7}, {0, 1, 2, 3, 4, 5, 6, 7, 8});
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), eight_nine, check_with({pt(0.5, 3.0, false)}), 9, r),
+            bench::RoundOutcome::Grow);
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), eight_nine, check_with({pt(3.0, 0.5, false)}), 9, r),
+            bench::RoundOutcome::LeftOut);
+  bench::UnseenPoint aim_only = pt(0.5, 0.5, true);
+  aim_only.within_aim = false;
+  auto c2 = check_with({aim_only});
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), nine, c2, 9, r), bench::RoundOutcome::Done);
+}
+
+// A point against its bound (8 ps for a constraint; a delay: 5% or 2 ps), just inside and just
+// past it, either sign; with the refinement aim (0.75) a point can be within the bound and not the
+// aim; a point whose bracket failed is outside the aim, and outside the bound where the aim is it.
+TEST(JudgePoint, JustInsideAndJustPastTheBound) {
+  const double ns = 1e-3;   // 1 ps in ns
+  for (double sign : {1.0, -1.0}) {
+    EXPECT_TRUE(bench::judge_point(0, 0, 0.2 + sign * 7.99 * ns, 0.2, 0, 0.008, 1.0, false).within);
+    EXPECT_FALSE(bench::judge_point(0, 0, 0.2 + sign * 8.01 * ns, 0.2, 0, 0.008, 1.0, false).within);
+    const auto p = bench::judge_point(0, 0, 0.2 + sign * 6.01 * ns, 0.2, 0, 0.008, bench::kRefineAim, false);
+    EXPECT_TRUE(p.within);
+    EXPECT_FALSE(p.within_aim);
+    EXPECT_TRUE(bench::judge_point(0, 0, 0.2 + sign * 5.99 * ns, 0.2, 0, 0.008, bench::kRefineAim, false).within_aim);
+    // a delay of 1 ns: 5% is 50 ps
+    EXPECT_TRUE(bench::judge_point(0, 0, 1.0 + sign * 49.9 * ns, 1.0, 5, 0.002, 1.0, false).within);
+    EXPECT_FALSE(bench::judge_point(0, 0, 1.0 + sign * 50.1 * ns, 1.0, 5, 0.002, 1.0, false).within);
+  }
+  EXPECT_FALSE(bench::judge_point(0, 0, 0.2, 0.2 + 7.99 * ns, 0, 0.008, 1.0, true).within);
+  const auto m = bench::judge_point(0, 0, 0.2, 0.2 + 7.0 * ns, 0, 0.008, bench::kRefineAim, true);
+  EXPECT_TRUE(m.within);
+  EXPECT_FALSE(m.within_aim);
+}
+
+// On a table refined from the kit's grid by halving, no held-out point is a grid point or a
+// refinement point of this round or of any round before.
+TEST(HeldOutPoints, DisjointFromGridAndRefinementPoints) {
+  Fixture f;
+  auto t = grid2({0.01, 0.5, 1.5}, {0.01, 0.5, 1.5});
+  std::vector<std::pair<double, double>> used;
+  auto note = [&](const bench::TableSet& s, bool kit) {
+    for (const auto& p : bench::refinement_points(arc("setup"), s, kit)) used.push_back(p);
+    for (double x1 : s.index_1)
+      for (double x2 : s.index_2) used.emplace_back(x1, x2);
+  };
+  note(t, true);
+  // three rounds: a centre, an edge middle on each axis
+  for (const auto& miss : {pt(1.0, 0.255, false), pt(0.255, 1.5, false), pt(0.5, 0.3775, false)}) {
+    bench::TableSet r;
+    ASSERT_TRUE(bench::refine_grid(*f.c, arc("setup"), t, check_with({miss}), 9, r));
+    r.tables["rise_constraint"] = Eigen::MatrixXd::Zero(static_cast<Eigen::Index>(r.index_1.size()),
+                                                        static_cast<Eigen::Index>(r.index_2.size()));
+    t = r;
+    note(t, false);
+  }
+  ASSERT_EQ(t.index_1, (std::vector<double>{0.01, 0.255, 0.5, 1.0, 1.5}));
+  ASSERT_EQ(t.index_2, (std::vector<double>{0.01, 0.255, 0.3775, 0.5, 1.5}));
+  const auto held = bench::held_out_points(t);
+  EXPECT_EQ(held.size(), 4u * 5 * 2 + 16u);
+  for (const auto& h : held)
+    for (const auto& u : used)
+      EXPECT_FALSE(std::abs(h.first - u.first) < 1e-9 && std::abs(h.second - u.second) < 1e-9)
+          << h.first << "," << h.second;
+}
+
+// The case of the second review (G1): dlxtp_1's D/GATE/setup_falling fall_constraint at
+// tt_085C_1v50 as commit 9440e96 wrote it on the kit's 3x3 grid, against decor point's values
+// (tests/cases/refine/, with its generator). The old check's points, the cell centres, all pass it
+// (worst 5.1 ps); the new refinement points catch it on the grid lines (16.8 ps at GATE 0.5 ns, D
+// 0.255 ns) and grow both axes by their middles.
+TEST(RefineCase, GridLinePointsCatchWhatTheCentresPass) {
+  std::ifstream in(std::string(DECOR_SOURCE_DIR) + "/tests/cases/refine/dlxtp_1_setup_falling.json");
+  ASSERT_TRUE(in.good());
+  const auto j = nlohmann::json::parse(in);
+  bench::TableSet t;
+  t.index_1 = j.at("index_1").get<std::vector<double>>();
+  t.index_2 = j.at("index_2").get<std::vector<double>>();
+  const auto rows = j.at("values").get<std::vector<std::vector<double>>>();
+  Eigen::MatrixXd m(3, 3);
+  for (Eigen::Index r = 0; r < 3; ++r)
+    for (Eigen::Index k = 0; k < 3; ++k) m(r, k) = rows.at(static_cast<size_t>(r)).at(static_cast<size_t>(k));
+  t.tables["fall_constraint"] = m;
+  const table::Table tab(t.index_1, t.index_2, m);
+  std::map<std::pair<double, double>, double> sim;
+  for (const auto& p : j.at("simulated")) sim[{p.at("x1").get<double>(), p.at("x2").get<double>()}] = p.at("value");
+  auto judged = [&](const table::Points& points, double aim) {
+    bench::UnseenCheck c;
+    bench::UnseenTable u;
+    u.table = "fall_constraint";
+    u.abs_ns = 0.008;
+    u.aim = aim;
+    for (const auto& [x1, x2] : points) {
+      const auto p = bench::judge_point(x1, x2, table::lookup(tab, x1, x2), sim.at({x1, x2}), 0, 0.008, aim, false);
+      u.pass = u.pass && p.within;
+      u.pass_aim = u.pass_aim && p.within_aim;
+      u.worst = std::max(u.worst, std::abs(p.table - p.simulated));
+      u.points.push_back(p);
+    }
+    c.tables.push_back(u);
+    return c;
+  };
+  // the centres (the old rule on a refined grid: the middle of every interval, crossed)
+  table::Points centres;
+  for (double x1 : table::interval_midpoints(t.index_1))
+    for (double x2 : table::interval_midpoints(t.index_2)) centres.emplace_back(x1, x2);
+  const auto old_check = judged(centres, 1.0);
+  EXPECT_TRUE(old_check.pass());
+  EXPECT_NEAR(old_check.tables[0].worst, 0.0051, 0.0002);
+  // the refinement points: 4 centres, 12 edge middles
+  const auto points = bench::refinement_points(arc("setup"), t, true);
+  ASSERT_EQ(points.size(), 16u);
+  const auto new_check = judged(points, bench::kRefineAim);
+  EXPECT_FALSE(new_check.pass());
+  EXPECT_NEAR(new_check.tables[0].worst, 0.0168, 0.0002);
+  int misses = 0;
+  for (const auto& p : new_check.tables[0].points) misses += !p.within;
+  EXPECT_EQ(misses, 12);
+  Fixture f;
+  bench::TableSet r;
+  ASSERT_EQ(bench::round_outcome(*f.c, arc("setup"), t, new_check, 9, r), bench::RoundOutcome::Grow);
+  EXPECT_EQ(r.index_1, (std::vector<double>{0.01, 0.255, 0.5, 1.0, 1.5}));
+  EXPECT_EQ(r.index_2, (std::vector<double>{0.01, 0.255, 0.5, 1.0, 1.5}));
+  // the centres alone would have grown nothing: every one is within the aim too
+  EXPECT_EQ(bench::round_outcome(*f.c, arc("setup"), t, judged(centres, bench::kRefineAim), 9, r),
+            bench::RoundOutcome::Done);
+  // the two other points of the case on the grid line GATE = 0.5 ns, quarter points of D
+  EXPECT_GT(std::abs(table::lookup(tab, 0.5, 0.1325) - sim.at({0.5, 0.1325})), 0.008);
+  EXPECT_GT(std::abs(table::lookup(tab, 0.5, 0.3775) - sim.at({0.5, 0.3775})), 0.008);
 }
 
 // An interval whose upper end sits on the ramp bound (slew / 0.6) and whose lower end lies above

@@ -1,6 +1,7 @@
 // Table lookup against hand arithmetic, the midpoint picks, the error bounds and garbled tables.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -226,6 +227,65 @@ TEST(TableMidpoints, GarbledAxisFails) {
   EXPECT_THROW(interval_midpoints({0.1, 0.1}), std::invalid_argument);
   EXPECT_THROW(picked_midpoints({0.3, 0.1}), std::invalid_argument);
   EXPECT_THROW(picked_midpoints({0.1, kNaN}), std::invalid_argument);
+}
+
+// check points between grid points (architecture sections 4 and 6), on unequal intervals
+TEST(TableCheckPoints, CellCentresAndEdgeMiddles) {
+  using decor::table::cell_and_edge_midpoints;
+  const auto p = cell_and_edge_midpoints({0.0, 1.0, 3.0}, {0.0, 2.0, 6.0});
+  // (n1-1)(n2-1) centres, (n1-1) n2 and n1 (n2-1) edge middles: 4 + 6 + 6
+  ASSERT_EQ(p.size(), 16u);
+  auto has = [&](double x1, double x2) { return std::count(p.begin(), p.end(), std::make_pair(x1, x2)) == 1; };
+  EXPECT_TRUE(has(0.5, 1.0));   // a centre
+  EXPECT_TRUE(has(2.0, 4.0));   // the last cell's centre
+  EXPECT_TRUE(has(2.0, 6.0));   // the middle of an edge on the last grid line of index_2
+  EXPECT_TRUE(has(1.0, 4.0));   // the middle of an edge on an inner grid line of index_1
+  EXPECT_TRUE(has(0.0, 1.0));
+  EXPECT_FALSE(has(1.0, 2.0));  // a grid point is none
+  // one axis: the middle of every interval
+  const auto q = cell_and_edge_midpoints({0.0, 1.0, 3.0}, {});
+  ASSERT_EQ(q.size(), 2u);
+  EXPECT_EQ(q[1], std::make_pair(2.0, 0.0));
+  EXPECT_THROW(cell_and_edge_midpoints({0.0, 1.0}, {2.0, 1.0}), std::invalid_argument);
+}
+
+TEST(TableCheckPoints, DelayMiddlesCrossedAndOnTheOuterGridLines) {
+  using decor::table::crossed_and_edge_points;
+  const std::vector<double> i1 = {0, 1, 2, 4, 8, 16, 32}, i2 = {0, 3, 5, 9, 17, 33, 65};
+  const auto p = crossed_and_edge_points(picked_midpoints(i1), picked_midpoints(i2), i1, i2);
+  // 3x3 crossed, 3 on each of the two outer lines of each axis
+  ASSERT_EQ(p.size(), 21u);
+  auto has = [&](double x1, double x2) { return std::count(p.begin(), p.end(), std::make_pair(x1, x2)) == 1; };
+  EXPECT_TRUE(has(24.0, 49.0));  // last intervals crossed
+  EXPECT_TRUE(has(6.0, 0.0));    // first grid line of index_2
+  EXPECT_TRUE(has(32.0, 13.0));  // last grid line of index_1
+  EXPECT_TRUE(has(0.5, 65.0));
+  EXPECT_FALSE(has(6.0, 3.0));   // an inner grid line is not checked
+  EXPECT_THROW(crossed_and_edge_points({0.5}, {0.5}, {}, {0.0, 1.0}), std::invalid_argument);
+}
+
+TEST(TableCheckPoints, HeldOutThirds) {
+  using decor::table::held_out_points;
+  const auto p = held_out_points({0.0, 3.0, 9.0}, {0.0, 6.0});
+  // a third of each interval on every grid line of the other axis, and (1/3, 2/3) in each cell:
+  // 2 x 2 + 3 x 1 + 2 x 1
+  ASSERT_EQ(p.size(), 9u);
+  auto has = [&](double x1, double x2) {
+    return std::count_if(p.begin(), p.end(), [&](const auto& q) {
+             return std::abs(q.first - x1) < kTol && std::abs(q.second - x2) < kTol;
+           }) == 1;
+  };
+  EXPECT_TRUE(has(1.0, 0.0));
+  EXPECT_TRUE(has(5.0, 6.0));   // the last interval, on the last grid line
+  EXPECT_TRUE(has(9.0, 2.0));
+  EXPECT_TRUE(has(1.0, 4.0));   // (1/3, 2/3) of the first cell
+  EXPECT_TRUE(has(5.0, 4.0));
+  EXPECT_FALSE(has(4.0, 2.0));  // (2/3, 1/3) is not one
+  const auto q = held_out_points({0.0, 3.0, 9.0}, {});
+  ASSERT_EQ(q.size(), 2u);
+  EXPECT_NEAR(q[1].first, 5.0, kTol);
+  EXPECT_THROW(held_out_points({1.0, 1.0}, {}), std::invalid_argument);
+  EXPECT_THROW(held_out_points({0.0, 1.0}, {kNaN, 1.0}), std::invalid_argument);
 }
 
 // error bounds

@@ -431,8 +431,10 @@ CharResult characterise(Runner& runner, const CharSetup& s, Progress* progress, 
                                   s.decl.constraint_load_pf));
   out.notes.push_back(fmt::format("  edges no table indexes have a slew of {} ns.", s.decl.aux_slew_ns));
   if (o.refine) {
-    out.notes.push_back(fmt::format("Tables gain index points where they miss {:g} of their bound at their refinement "
-                                    "points", kRefineAim));
+    out.notes.push_back(kRefineAim < 1 ? fmt::format("Tables gain index points where they miss {:g} of their bound at "
+                                                     "their refinement points", kRefineAim)
+                                       : std::string("Tables gain index points where they miss their bound at their "
+                                                     "refinement points"));
     out.notes.push_back(fmt::format("  (up to {} points an axis, no round limit below that), then are checked once "
                                     "at held-out points", o.max_points));
     out.notes.push_back("  at the whole bound; an arc that misses there is not written.");

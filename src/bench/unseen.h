@@ -10,9 +10,12 @@
 
 namespace decor::bench {
 
-// Refinement aims inside the bound at its own points (architecture section 4): a table there
-// within kRefineAim times its bound is done; the held-out points judge it at the whole bound.
-constexpr double kRefineAim = 0.75;
+// Refinement may aim inside the bound at its own points (architecture section 4): a table there
+// within kRefineAim times its bound is done; the held-out points judge it at the whole bound. The
+// whole bound: dlclkp_1 at tt_025C_1v80 took 3670 runs aiming at 0.75 and 2717 at 1, and passed
+// every held-out point either way (decor char runs 2026-12-21T21:48:54Z-e49cb96cbeb2-8cores and
+// 2026-12-21T21:57:16Z-de25629a901c-8cores, from a working tree of this change).
+constexpr double kRefineAim = 1.0;
 
 struct UnseenPoint {
   double x1 = 0, x2 = 0;          // library units

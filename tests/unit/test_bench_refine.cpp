@@ -202,23 +202,23 @@ TEST(RoundOutcome, GrowUntilTheCapThenLeftOutOnlyForAMissOfTheBound) {
 }
 
 // A point against its bound (8 ps for a constraint; a delay: 5% or 2 ps), just inside and just
-// past it, either sign; with the refinement aim (0.75) a point can be within the bound and not the
-// aim; a point whose bracket failed is outside the aim, and outside the bound where the aim is it.
+// past it, either sign; with an aim of 0.75 a point can be within the bound and not the aim; a
+// point whose bracket failed is outside the aim, and outside the bound where the aim is it.
 TEST(JudgePoint, JustInsideAndJustPastTheBound) {
   const double ns = 1e-3;   // 1 ps in ns
   for (double sign : {1.0, -1.0}) {
     EXPECT_TRUE(bench::judge_point(0, 0, 0.2 + sign * 7.99 * ns, 0.2, 0, 0.008, 1.0, false).within);
     EXPECT_FALSE(bench::judge_point(0, 0, 0.2 + sign * 8.01 * ns, 0.2, 0, 0.008, 1.0, false).within);
-    const auto p = bench::judge_point(0, 0, 0.2 + sign * 6.01 * ns, 0.2, 0, 0.008, bench::kRefineAim, false);
+    const auto p = bench::judge_point(0, 0, 0.2 + sign * 6.01 * ns, 0.2, 0, 0.008, 0.75, false);
     EXPECT_TRUE(p.within);
     EXPECT_FALSE(p.within_aim);
-    EXPECT_TRUE(bench::judge_point(0, 0, 0.2 + sign * 5.99 * ns, 0.2, 0, 0.008, bench::kRefineAim, false).within_aim);
+    EXPECT_TRUE(bench::judge_point(0, 0, 0.2 + sign * 5.99 * ns, 0.2, 0, 0.008, 0.75, false).within_aim);
     // a delay of 1 ns: 5% is 50 ps
     EXPECT_TRUE(bench::judge_point(0, 0, 1.0 + sign * 49.9 * ns, 1.0, 5, 0.002, 1.0, false).within);
     EXPECT_FALSE(bench::judge_point(0, 0, 1.0 + sign * 50.1 * ns, 1.0, 5, 0.002, 1.0, false).within);
   }
   EXPECT_FALSE(bench::judge_point(0, 0, 0.2, 0.2 + 7.99 * ns, 0, 0.008, 1.0, true).within);
-  const auto m = bench::judge_point(0, 0, 0.2, 0.2 + 7.0 * ns, 0, 0.008, bench::kRefineAim, true);
+  const auto m = bench::judge_point(0, 0, 0.2, 0.2 + 7.0 * ns, 0, 0.008, 0.75, true);
   EXPECT_TRUE(m.within);
   EXPECT_FALSE(m.within_aim);
 }

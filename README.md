@@ -53,19 +53,22 @@ has inside the whole cell.
 
 ## Accuracy between grid points
 
-While a table is characterised, `decor char` checks it at points between its grid points against
-fresh entries and refines its grid where it misses, as the last row of the method's table and the
-sentences below it say (`doc/method.md`). An arc whose table still misses is left out
-of the written library and named with its error in `build/cells/<corner>/<cell>.left-out`; it must
+While a table is characterised, `decor char` checks it at its refinement points (grid-cell centres
+and edge middles) against fresh entries and grows its grid where it misses, up to 9 points an axis
+with no round limit below that; then it checks the finished table once at its held-out points (a
+third of each interval on every grid line, (1/3, 2/3) inside each cell), which refinement never
+uses. The last two rows of the method's table and the sentences below it say how
+(`doc/method.md`). An arc whose table misses a held-out point, or still misses its refinement
+points at 9 points an axis, is left out of the written library and named with its error in `build/cells/<corner>/<cell>.left-out`; it must
 then stand on `signoff/pending` as `missed:arc:CELL/CORNER/PIN/RELATED/TYPE` (with `/WHEN` for a
 group that has a when, as `SCE/CLK/setup_rising/D&!SCD`).
 
-    make verify      # decor verify: every written library against ngspice runs between grid points
+    make verify      # decor verify: every written library against ngspice runs at its held-out points
     make accuracy    # reports/accuracy.md and reports/accuracy.png
 
 `decor verify` reads the written Liberty with the kit reader and builds each bench from the written
 group (related_pin, timing_type, `when`, the latch group; a clock gate's pin roles and statetable),
-never from `config/cells/`, in run folders of its own, one process a (cell, corner) under `make
+never from `config/cells/`, and checks each written table at its held-out points, in run folders of its own, one process a (cell, corner) under `make
 verify` (`--cell`); each cell's bench load comes from its own part of the merged header comment. A
 point whose cache key (the rendered deck, the point's whole state, the measurement request, options,
 ngspice and kit versions, the source hash) `decor char` already stored is read from char's result
@@ -74,7 +77,7 @@ file, opened read only (`--char-run-root`); a bench that differs from char's, su
 random points a table besides (seed 1), searched to 1 ps: a score, never a gate. It fails on a table
 that misses its bound, on an arc left out that the pending list does not hold, and on a
 `missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` turns the refinement
-rounds and verify's runs into error histograms per arc class and corner.
+rounds, char's held-out checks and verify's runs into error histograms per arc class and corner.
 
 A run of `--arc` writes the selected groups through the writer as a partial cell: the ff or latch
 group, the pins and the selected timing groups with their `when`, in its own file whose header

@@ -64,7 +64,8 @@ the entry is an error.
 | Flop CLK low pulse (`min_pulse_width`, `fall_constraint`) | CLK's rising edge that ends the low pulse, the data changed while CLK was high | Q | Pushout counted from that rising 50%, per data edge, the greater | A low pulse 2 ns wider than its ramp |
 | Capacitance | The pin's own rise and fall at `cap_slew_ns`, with the other inputs low (a latch's GATE closed first) | None (the pin's source current) | The charge over each ramp, divided by the swing, positive on both edges | None |
 | Delay and slew tables (latch D->Q and GATE->Q) | D's rise and fall with GATE high, or GATE's opening edge on a D written while GATE was closed | Q at the entry's load | None. The output must settle within 2% of the rail, and the window is doubled until it does | None |
-| The gate between grid points | The middles of the first, central and last intervals of each axis, crossed, and after a refinement round the middle of every interval | Every table of the set | Delay and slew within 5% or 2 ps, whichever is larger. Setup, hold and min_pulse_width within 8 ps | Fresh entries at the point, with no hint from the grid |
+| Refinement points (grow the grid; prove nothing) | Setup and hold: the centre of every grid cell and the middle of every cell edge. Pulse width: the middle of every interval. Delay and slew: the middles of the first, central and last intervals of each axis (of every interval once grown), crossed, and each on the first and last grid line of the other axis | Every table of the set | Within the bound below, else the grid grows | Fresh entries at the point, with no hint from the grid |
+| The gate: held-out points | A third of each interval on every grid line, and (1/3, 2/3) inside every grid cell; a pulse width: a third of each interval. No refinement point is one | Every table of the finished set, once | Delay and slew within 5% or 2 ps, whichever is larger. Setup, hold and min_pulse_width within 8 ps | Fresh entries at the point, with no hint from the grid |
 
 ## Exceptions
 
@@ -78,10 +79,20 @@ clock gates' states are GATE high on dlclkp_1, and GATE high, SCE high and both 
 The kit's clock gates carry only the low pulse's table, so both CLK pulse tables take its indices.
 
 Between grid points, a setup or hold point is first checked by two runs at the table's value plus
-and minus 8 ps. Where they bracket the threshold, the point is within the bound and has no error
-figure. Otherwise it is searched to 1 ps and its error counts. A table that misses gains the middle
-of each failing interval on both axes (a pulse width's interval that ends on the ramp bound gains
-the bound's knee) and is checked again, at most 2 rounds and 9 points an axis.
+and minus 8 ps, the bound. Where they bracket the threshold, the point is within and has no error
+figure. Otherwise it is searched to 1 ps and its error counts. A refinement point outside the bound
+grows the grid: a point on a grid line (an edge's middle) adds its interval's middle on its own axis, and a
+point inside a cell (a centre) adds the middles on both axes; a pulse width's interval that ends on
+the ramp bound gains the bound's knee. The worst misses go first. The grown table is measured
+(each new entry seeded by the table before, interpolated) and checked again, with no round limit,
+until every refinement point is within the bound or no axis can grow past 9 points. An arc whose
+refinement points still miss there is left out. (Refinement may aim inside the bound; it aims at
+the whole bound: dlclkp_1 at tt_025C_1v80 passed every held-out point either way, and took 3670
+runs aiming at 0.75, `decor char` run 2026-12-21T21:48:54Z-e49cb96cbeb2-8cores, against 2717, run
+2026-12-21T21:57:16Z-de25629a901c-8cores; both from a working tree of this change.) A finished table is
+then checked once at its held-out points against the whole bound; an arc that misses one is left
+out with its error, and its grid is never grown for it. `decor verify` checks the written tables
+at the same held-out points.
 
 ## Flip-flop points
 

@@ -151,9 +151,12 @@ verify-arcs:
 verify-cell:
 	$(DECOR) verify $(BUILD)/lib/$(CORNER).lib --cell $(CELL) --out $(BUILD)/verify-cell/$(CORNER) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/cells --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
 
-# reports/accuracy.md and reports/accuracy.png from the refinement checks and verify's runs
+# reports/accuracy.md and reports/accuracy.png from char's refinement rounds and held-out points and
+# verify's runs, with each corner's written library against the kit's groups; a corner's library
+# that is not there fails
 accuracy:
-	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(wildcard $(BUILD)/verify/*/*.json)
+	$(DECOR) accuracy $(wildcard $(BUILD)/cells/*/*.refine.json) $(wildcard $(BUILD)/verify/*/*.json) \
+	  $(foreach corner,$(CORNERS),--lib $(BUILD)/lib/$(corner).lib) --corners $(BUILD)/corners.toml
 
 # Committed samples, the release sign-off's record and their stamps. `make samples` copies nothing
 # unless every sample has its fresh cell.

@@ -647,12 +647,15 @@ int main(int argc, char** argv) {
   verify->add_option("--char-run-root", va.char_run_root,
                      "decor char's run folders, read only: a point stored there is not simulated again");
 
-  std::vector<std::string> acc_inputs;
-  std::string acc_md = "reports/accuracy.md", acc_png = "reports/accuracy.png";
-  auto* accuracy = app.add_subcommand("accuracy", "error histograms of the unseen-point checks");
-  accuracy->add_option("inputs", acc_inputs)->required();
-  accuracy->add_option("--md", acc_md);
-  accuracy->add_option("--png", acc_png);
+  AccuracyArgs aa;
+  auto* accuracy = app.add_subcommand("accuracy", "error histograms of the refinement and held-out checks");
+  accuracy->add_option("inputs", aa.inputs)->required();
+  accuracy->add_option("--lib", aa.libs, "a corner's written library, compared with the kit's groups; repeatable")
+      ->allow_extra_args(false);
+  accuracy->add_option("--corners", aa.corners_file);
+  accuracy->add_option("--config-dir", aa.config_dir);
+  accuracy->add_option("--md", aa.md);
+  accuracy->add_option("--png", aa.png);
 
   auto* stamp = app.add_subcommand("stamp", "print the tree's stamp: the keyed source hash and the writer's hash");
 
@@ -678,7 +681,7 @@ int main(int argc, char** argv) {
     if (*chr) return cmd_char(ca, as_worker, max_restarts);
     if (*pnt) return cmd_point(pa, point_entries);
     if (*verify) return cmd_verify(va);
-    if (*accuracy) return cmd_accuracy(acc_inputs, acc_md, acc_png);
+    if (*accuracy) return cmd_accuracy(aa);
     if (*lib) return cmd_lib(lib_corner, lib_out, lib_inputs, lib_config);
     if (*replay) return cmd_replay(replay_db, replay_key, ca);
     if (*stamp) {

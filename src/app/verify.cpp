@@ -803,14 +803,15 @@ int cmd_verify(const VerifyArgs& a) {
   return misses ? 1 : 0;
 }
 
-int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, const std::string& png) {
-  if (inputs.empty()) throw std::runtime_error("decor accuracy: no input");
-  // runs of one corner and stage merged across cells
+int cmd_accuracy(const AccuracyArgs& a) {
+  if (a.inputs.empty()) throw std::runtime_error("decor accuracy: no input");
+  // runs of one corner and stage merged across cells, with every run id they came from
   std::map<std::pair<std::string, std::string>, nlohmann::json> merged;
   std::vector<std::pair<std::string, std::string>> order;
+  std::map<std::pair<std::pair<std::string, std::string>, std::string>, std::vector<std::string>> named;
   auto add = [&](const nlohmann::json& r, const std::string& from) {
-    if (!r.is_object() || !r.contains("corner") || !r.contains("stage"))
-      throw std::runtime_error(from + ": not a run of unseen-point checks");
+    // each run whole before it is merged, so that an error names its file
+    report::parse_accuracy_run(r, from);
     const auto k = std::make_pair(r.at("corner").get<std::string>(), r.at("stage").get<std::string>());
     auto it = merged.find(k);
     if (it == merged.end()) {
@@ -818,10 +819,17 @@ int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, 
       order.push_back(k);
       return;
     }
+    for (const char* f : {"run_id", "library"}) {
+      auto& seen = named[{k, f}];
+      if (seen.empty()) seen.push_back(it->second.at(f).get<std::string>());
+      const std::string v = r.at(f).get<std::string>();
+      if (std::find(seen.begin(), seen.end(), v) == seen.end()) seen.push_back(v);
+      it->second[f] = fmt::format("{}", fmt::join(seen, ", "));
+    }
     for (const auto& t : r.at("tables")) it->second["tables"].push_back(t);
     for (const auto& l : r.at("left_out")) it->second["left_out"].push_back(l);
   };
-  for (const auto& path : inputs) {
+  for (const auto& path : a.inputs) {
     nlohmann::json j;
     try {
       j = nlohmann::json::parse(bench::read_text(path));
@@ -833,24 +841,44 @@ int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, 
     else
       add(j, path);
   }
-  // corners in name order; within a corner, stages in name order
   std::sort(order.begin(), order.end());
-  std::vector<nlohmann::json> runs;
-  for (const auto& k : order) runs.push_back(merged.at(k));
+  std::vector<report::AccuracyRun> runs;
+  for (const auto& k : order)
+    runs.push_back(report::parse_accuracy_run(merged.at(k), fmt::format("{}, {}", k.first, k.second)));
+
+  // each corner's written library and the kit's library of its index corner
+  auto ccfg = config::read_corner_config(a.config_dir + "/corners.toml");
+  std::vector<report::LibraryPair> pairs;
+  for (const auto& lib : a.libs) {
+    std::string corner;
+    try {
+      corner = kit::read_header(kit::parse_liberty_header(lib)).operating_conditions;
+    } catch (const std::exception& e) {
+      throw std::runtime_error(fmt::format("decor accuracy: the written library {} cannot be read: {}", lib, e.what()));
+    }
+    const std::string index = find_corner(a.corners_file, corner).index_corner;
+    pairs.push_back({corner, lib, fmt::format("{}/{}__{}.lib", lib_dir(ccfg.pdk, ccfg.library), ccfg.library, index)});
+  }
+  for (const auto& r : runs) {
+    bool given = false;
+    for (const auto& p : pairs) given = given || p.corner == r.corner;
+    if (!given)
+      throw std::runtime_error(fmt::format("decor accuracy: corner {} has runs but no written library (--lib)", r.corner));
+  }
+  const auto kit = report::kit_groups_of_files(pairs, runs);
+
   const fs::path work = fs::path("build") / "accuracy";
   fs::create_directories(work);
-  // the plot: before refinement and the written library, per corner; the text holds every stage
-  std::vector<nlohmann::json> plotted;
-  for (const auto& r : runs) {
-    const std::string st = r.at("stage").get<std::string>();
-    if (st == "refinement round 0" || st == "verify") plotted.push_back(r);
-  }
-  report::accuracy_png(plotted.empty() ? runs : plotted, png, work.string());
-  std::string text = report::accuracy_markdown(runs, fs::path(png).filename().string());
-  text = "<!-- Written by `decor accuracy` (make accuracy) from build/cells/*/*.refine.json and "
-         "build/verify/*/*.json; not edited. -->\n" + text;
-  liberty::write_file_atomic(md, text);
-  std::cout << "wrote " << md << " and " << png << "\n";
+  // the plot: refinement round 0, char's held-out points and verify, per corner
+  std::vector<report::AccuracyRun> plotted;
+  for (const auto& r : runs)
+    if (report::plotted_stage(r.stage)) plotted.push_back(r);
+  report::accuracy_png_parsed(plotted.empty() ? runs : plotted, a.png, work.string());
+  std::string text = report::accuracy_markdown_parsed(runs, fs::path(a.png).filename().string(), kit);
+  text = "<!-- Written by `decor accuracy` (make accuracy) from build/cells/*/*.refine.json, "
+         "build/verify/*/*.json and build/lib/*.lib; not edited. -->\n" + text;
+  liberty::write_file_atomic(a.md, text);
+  std::cout << "wrote " << a.md << " and " << a.png << "\n";
   return 0;
 }
 

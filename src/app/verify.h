@@ -47,7 +47,17 @@ struct VerifyArgs {
 // points simulated, read from the own run folder and read from decor char's results.
 int cmd_verify(const VerifyArgs& a);
 
-// reports/accuracy.md and its plot from the refinement checks and the verify runs
-int cmd_accuracy(const std::vector<std::string>& inputs, const std::string& md, const std::string& png);
+struct AccuracyArgs {
+  std::vector<std::string> inputs;   // refine.json and verify's JSON
+  // written libraries, one a corner; every corner of the inputs needs one. Each is compared with
+  // the kit's library of its corner's index corner in CORNERS_FILE.
+  std::vector<std::string> libs;
+  std::string corners_file = "build/corners.toml", config_dir = "config";
+  std::string md = "reports/accuracy.md", png = "reports/accuracy.png";
+};
+
+// reports/accuracy.md and its plot from the refinement checks, the held-out checks and the verify
+// runs, with the written libraries' arcs against the kit's groups
+int cmd_accuracy(const AccuracyArgs& a);
 
 }  // namespace decor::app

@@ -9,13 +9,16 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
+#include "decor_run.h"
 #include "report/accuracy.h"
 
 namespace test_report_accuracy {
@@ -60,7 +63,8 @@ std::vector<std::string> lines_of(const std::string& s) {
   return v;
 }
 
-// the text-histogram rows of `cls` in the first fenced block after `heading`: label -> (count, bar)
+// the text-histogram rows of `cls` in the first fenced block after `heading`: label -> (count, bar);
+// a searched bin's label is "[a,b)", a bracket's "<= 8 ps (bracket)"
 std::map<std::string, std::pair<int, std::string>> histogram(const std::string& md, const std::string& heading,
                                                              const std::string& cls) {
   std::map<std::string, std::pair<int, std::string>> rows;
@@ -69,13 +73,9 @@ std::map<std::string, std::pair<int, std::string>> histogram(const std::string& 
   while (i < lines.size() && lines[i] != "## Histograms of |error|") ++i;
   while (i < lines.size() && lines[i] != heading) ++i;
   while (i < lines.size() && lines[i].rfind(cls + ":", 0) != 0) ++i;
-  for (++i; i < lines.size() && lines[i].rfind("  [", 0) == 0; ++i) {
-    std::istringstream in(lines[i]);
-    std::string label, bar;
-    int count = -1;
-    in >> label >> count >> bar;
-    rows[label] = {count, bar};
-  }
+  static const std::regex row(R"(^  (\[\S+\)|<= \S+ ps \(bracket\)) +([0-9]+)(?:  (#+))?$)");
+  std::smatch m;
+  for (++i; i < lines.size() && std::regex_match(lines[i], m, row); ++i) rows[m[1]] = {std::stoi(m[2]), m[3]};
   return rows;
 }
 
@@ -132,9 +132,9 @@ TEST(AccuracyStats, MedianOddAndEvenCount) {
   EXPECT_NEAR(s.worst_ps, 30.0, 1e-9);
 
   const std::string md = report::accuracy_markdown({load("medians.json")}, "accuracy.png");
-  EXPECT_NE(md.find("| delay | 1 | 3 | 3.00 | 2.00 | 1 |"), std::string::npos) << md;
-  EXPECT_NE(md.find("| slew | 2 | 6 | 30.00 | 6.50 | 1 |"), std::string::npos) << md;
-  EXPECT_NE(md.find("| setup | 0 | 0 | - | - | 0 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| delay | 1 | 3 | 0 | 3.00 | 2.00 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| slew | 2 | 6 | 0 | 30.00 | 6.50 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| setup | 0 | 0 | 0 | - | - | 0 |"), std::string::npos) << md;
 }
 
 TEST(AccuracyStats, WorstLargestFirstAndLast) {
@@ -225,7 +225,7 @@ TEST(AccuracyBounds, OverCountIsTheFailedTables) {
   EXPECT_NE(md.find("| sky130_fd_sc_hd__dfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 7x7 | 7.90 | 8 ps | pass |"),
             std::string::npos)
       << md;
-  EXPECT_NE(md.find("| min_pulse_width | 2 | 2 | 8.10 | 8.00 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| min_pulse_width | 2 | 2 | 0 | 8.10 | 8.00 | 1 |"), std::string::npos) << md;
 }
 
 // the whole markdown
@@ -233,17 +233,30 @@ TEST(AccuracyBounds, OverCountIsTheFailedTables) {
 TEST(AccuracyMarkdown, SectionsInOrderAndRunsNamed) {
   const std::string md =
       report::accuracy_markdown({load("tt_025C_1v80.json"), load("ss_100C_1v60.json")}, "accuracy.png");
+  // corners in name order, whatever the input order
   const std::vector<std::string> order = {
-      "# Accuracy of the written tables at unseen points",
-      "- tt_025C_1v80, verify: run 2026-12-20T22:01:52Z-b4465ceaa85a-2cores, library build/lib/tt_025C_1v80.lib",
+      "# Accuracy of the written tables between grid points",
       "- ss_100C_1v60, verify: run 2026-12-20T22:01:52Z-b4465ceaa85a-2cores, library build/lib/ss_100C_1v60.lib",
+      "- tt_025C_1v80, verify: run 2026-12-20T22:01:52Z-b4465ceaa85a-2cores, library build/lib/tt_025C_1v80.lib",
       "](accuracy.png)",
+      "## Worst held-out error per arc class and corner",
+      "| corner | class | char: worst (ps) | char: checked by a bracket | verify: worst (ps) | verify: checked by a bracket |",
+      "| ss_100C_1v60 | setup | no run | - | 11.06, 1 table over | 0 |",
+      "| tt_025C_1v80 | delay | no run | - | 2.82 | 0 |",
       "## Summary",
-      "### tt_025C_1v80, verify",
-      "| class | tables | points | worst \\|error\\| (ps) | median \\|error\\| (ps) | tables over their bound |",
-      "### ss_100C_1v60, verify",
+      "### ss_100C_1v60",
+      "#### Held-out points, char",
+      "No table of this corner reached char's held-out check.",
+      "#### Held-out points, verify",
+      "| class | tables | points searched | points checked by a bracket | worst \\|error\\| (ps) | median \\|error\\| (ps) | "
+      "tables over their bound |",
+      "### tt_025C_1v80",
       "## Histograms of |error|",
+      "### ss_100C_1v60, verify",
       "```text",
+      "### tt_025C_1v80, verify",
+      "## Arcs written against the kit's groups",
+      "No written library was given, so no cell was compared with the kit's.",
       "## Tables",
       "| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |",
       "| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 |",
@@ -386,7 +399,7 @@ namespace {
 nlohmann::json checked_run(nlohmann::json point) {
   nlohmann::json t = {{"cell", "sky130_fd_sc_hd__sdfxtp_1"}, {"pin", "D"}, {"related_pin", "CLK"},
                       {"timing_type", "setup_rising"}, {"table", "rise_constraint"}, {"class", "setup"},
-                      {"bound", {{"pct", 0}, {"abs_ns", 0.008}}}, {"grid", {3, 3}}, {"pass", true}};
+                      {"bound", {{"pct", 0}, {"abs_ns", 0.008}}}, {"aim", 1}, {"grid", {3, 3}}, {"pass", true}};
   t["points"] = nlohmann::json::array(
       {{{"x1", 0.25}, {"x2", 0.25}, {"table", 0.1}, {"simulated", 0.097}, {"error", 0.003}, {"within", true}},
        point});
@@ -411,10 +424,11 @@ TEST(AccuracyChecked, CountedApartFromTheErrors) {
   EXPECT_EQ(st.checked, 1u);
   EXPECT_NEAR(st.worst_ps, 3.0, 1e-9);
   const std::string md = report::accuracy_markdown({checked_run(checked_point())}, "a.png");
-  EXPECT_NE(md.find("Points checked against the bound only (within it, no error figure; not in the counts "
-                    "above): setup 1."),
-            std::string::npos)
-      << md;
+  EXPECT_NE(md.find("| setup | 1 | 1 | 1 | 3.00 | 3.00 | 0 |"), std::string::npos) << md;
+  const auto h = histogram(md, "### tt_025C_1v80, verify", "setup");
+  ASSERT_EQ(h.size(), report::kErrorBins + 1) << md;
+  EXPECT_EQ(h.at("[2,4)").first, 1);
+  EXPECT_EQ(h.at("<= 8 ps (bracket)").first, 1);
 }
 
 TEST(AccuracyChecked, AllPointsCheckedStillCountsTheTable) {
@@ -422,8 +436,14 @@ TEST(AccuracyChecked, AllPointsCheckedStillCountsTheTable) {
   run["tables"][0]["points"].erase(0);
   run["tables"][0]["worst"] = 0.0;
   const std::string md = report::accuracy_markdown({run}, "a.png");
-  EXPECT_NE(md.find("| setup | 1 | 0 | - | - | 0 |"), std::string::npos) << md;
-  EXPECT_NE(md.find("setup: 1 table, every point checked against the bound only (1)"), std::string::npos) << md;
+  EXPECT_NE(md.find("| setup | 1 | 0 | 1 | - | - | 0 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("setup: 1 table, 0 points searched, 1 checked by a bracket\n"), std::string::npos) << md;
+  // the held-out histogram is not empty: the bracket's bin holds the point
+  const auto h = histogram(md, "### tt_025C_1v80, verify", "setup");
+  ASSERT_EQ(h.size(), report::kErrorBins + 1) << md;
+  EXPECT_EQ(h.at("<= 8 ps (bracket)").first, 1);
+  EXPECT_EQ(h.at("<= 8 ps (bracket)").second, std::string(40, '#'));
+  EXPECT_EQ(h.at("[0,1)").first, 0);
 }
 
 TEST(AccuracyChecked, GarbledCheckedPointsFail) {
@@ -446,6 +466,377 @@ TEST(AccuracyChecked, GarbledCheckedPointsFail) {
   auto p = checked_point();
   p.erase("bracket_ns");
   EXPECT_NE(thrown([&] { report::parse_accuracy_run(checked_run(p), "in"); }).find("bracket_ns"), std::string::npos);
+}
+
+// Refinement rounds and held-out points apart
+
+namespace {
+
+// char's refine.json (rounds 0 and 1, the held-out points) and verify's run of the same corner
+std::vector<nlohmann::json> char_and_verify() {
+  std::vector<nlohmann::json> v;
+  for (const auto& r : load("char_stages.json")) v.push_back(r);
+  v.push_back(load("verify_tt_085C_1v50.json"));
+  return v;
+}
+
+// the text under `heading` up to the next heading of any level
+std::string section(const std::string& md, const std::string& heading) {
+  const auto at = md.find("\n" + heading + "\n");
+  if (at == std::string::npos) return "";
+  const auto from = at + heading.size() + 2;
+  const auto end = md.find("\n#", from);
+  return md.substr(from, end == std::string::npos ? std::string::npos : end - from);
+}
+
+std::vector<report::AccuracyRun> runs_of(const std::vector<nlohmann::json>& js) {
+  std::vector<report::AccuracyRun> v;
+  for (const auto& j : js) v.push_back(report::parse_accuracy_run(j, "case"));
+  return v;
+}
+
+}  // namespace
+
+TEST(AccuracyStages, RefinementAndHeldOutApart) {
+  const std::string md = report::accuracy_markdown(char_and_verify(), "a.png");
+  const std::string rounds = section(md, "#### Refinement, rounds 0 to 1 together (2 rounds, aim 0.75 of the bound)");
+  const std::string held = section(md, "#### Held-out points, char");
+  const std::string ver = section(md, "#### Held-out points, verify");
+  ASSERT_FALSE(rounds.empty()) << md;
+  // rounds 0 and 1 together: setup's worst in round 0, delay's in round 1
+  EXPECT_NE(rounds.find("| setup | 2 | 3 | 5 | 9.00 | 7.00 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(rounds.find("| delay | 2 | 4 | 0 | 4.00 | 2.00 | 0 |"), std::string::npos) << md;
+  EXPECT_NE(rounds.find("| hold | 1 | 0 | 3 | - | - | 0 |"), std::string::npos) << md;
+  // char's held-out stage and verify, each with its own figures
+  EXPECT_NE(held.find("| setup | 1 | 0 | 4 | - | - | 0 |"), std::string::npos) << md;
+  EXPECT_NE(held.find("| hold | 1 | 1 | 3 | 9.50 | 9.50 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(held.find("| delay | 1 | 2 | 0 | 2.50 | 2.00 | 0 |"), std::string::npos) << md;
+  EXPECT_NE(ver.find("| setup | 1 | 0 | 2 | - | - | 0 |"), std::string::npos) << md;
+  EXPECT_NE(ver.find("| delay | 1 | 2 | 0 | 3.10 | 2.10 | 0 |"), std::string::npos) << md;
+  EXPECT_NE(ver.find("| hold | 0 | 0 | 0 | - | - | 0 |"), std::string::npos) << md;
+  // near the top, char's held-out stage and verify side by side
+  const auto top = md.find("## Worst held-out error per arc class and corner");
+  ASSERT_NE(top, std::string::npos) << md;
+  EXPECT_LT(top, md.find("## Summary"));
+  EXPECT_NE(md.find("| tt_085C_1v50 | delay | 2.50 | 0 | 3.10 | 0 |", top), std::string::npos) << md;
+  EXPECT_NE(md.find("| tt_085C_1v50 | setup | - | 4 (<= 8 ps) | - | 2 (<= 8 ps) |", top), std::string::npos) << md;
+  EXPECT_NE(md.find("| tt_085C_1v50 | hold | 9.50, 1 table over | 3 (<= 8 ps) | - | - |", top), std::string::npos)
+      << md;
+  // the runs named, in round order, then the held-out stage and verify
+  const std::vector<std::string> order = {
+      "- tt_085C_1v50, refinement round 0: run 2026-12-22T08:00:00Z-de25629a901c-2cores, library (during "
+      "characterisation)",
+      "- tt_085C_1v50, refinement round 1: run 2026-12-22T08:00:00Z-de25629a901c-2cores",
+      "- tt_085C_1v50, held-out points: run 2026-12-22T08:00:00Z-de25629a901c-2cores",
+      "- tt_085C_1v50, verify: run 2026-12-22T09:00:00Z-de25629a901c-2cores, library build/lib/tt_085C_1v50.lib",
+      "#### Refinement, rounds 0 to 1",
+      "#### Held-out points, char",
+      "#### Held-out points, verify",
+      "| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | 9.50 | misses a held-out "
+      "point by 9.50 ps at 3x3 points |",
+  };
+  std::size_t at = 0;
+  for (const auto& part : order) {
+    const auto found = md.find(part, at);
+    ASSERT_NE(found, std::string::npos) << "not found after offset " << at << ": " << part << "\n" << md;
+    at = found + part.size();
+  }
+}
+
+TEST(AccuracyStages, CheckedPointsInTheirBracketsBin) {
+  const auto runs = runs_of(char_and_verify());
+  // rounds 0 and 1 together: 6 ps brackets only
+  const auto pooled = report::accuracy_stats({&runs[0], &runs[1]}, ArcClass::setup);
+  EXPECT_EQ(pooled.checked, 5u);
+  EXPECT_EQ(pooled.bracket_bins, (std::map<double, std::size_t>{{6.0, 5}}));
+  EXPECT_EQ(report::accuracy_stats(runs[2], ArcClass::setup).bracket_bins, (std::map<double, std::size_t>{{8.0, 4}}));
+  EXPECT_EQ(report::bracket_bin_label(6), "<= 6 ps (bracket)");
+
+  const std::string md = report::accuracy_markdown(char_and_verify(), "a.png");
+  // round 0: the 6 ps bin beside the searched ones (7 and 9 ps)
+  const auto r0 = histogram(md, "### tt_085C_1v50, refinement round 0", "setup");
+  ASSERT_EQ(r0.size(), report::kErrorBins + 1) << md;
+  EXPECT_EQ(r0.at("<= 6 ps (bracket)").first, 3);
+  EXPECT_EQ(r0.count("<= 8 ps (bracket)"), 0u);
+  EXPECT_EQ(r0.at("[4,8)").first, 1);
+  EXPECT_EQ(r0.at("[8,16)").first, 1);
+  EXPECT_EQ(r0.at("<= 6 ps (bracket)").second, std::string(40, '#'));
+  EXPECT_EQ(r0.at("[8,16)").second, std::string(13, '#'));
+  // the held-out stage: the 8 ps bin
+  const auto h = histogram(md, "### tt_085C_1v50, held-out points", "hold");
+  ASSERT_EQ(h.size(), report::kErrorBins + 1) << md;
+  EXPECT_EQ(h.at("<= 8 ps (bracket)").first, 3);
+  EXPECT_EQ(h.count("<= 6 ps (bracket)"), 0u);
+  EXPECT_EQ(h.at("[8,16)").first, 1);
+  // later rounds have no histogram
+  const auto hist = md.find("## Histograms of |error|");
+  EXPECT_EQ(md.find("### tt_085C_1v50, refinement round 1", hist), md.find("### tt_085C_1v50, refinement round 1",
+                                                                          md.find("## Tables")));
+}
+
+TEST(AccuracyStages, HeldOutHistogramOfCheckedPointsOnly) {
+  const std::string md = report::accuracy_markdown(char_and_verify(), "a.png");
+  for (const std::string heading : {"### tt_085C_1v50, held-out points", "### tt_085C_1v50, verify"}) {
+    const auto h = histogram(md, heading, "setup");
+    ASSERT_EQ(h.size(), report::kErrorBins + 1) << heading << "\n" << md;
+    int searched = 0;
+    for (const auto& [label, row] : h)
+      if (label[0] == '[') searched += row.first;
+    EXPECT_EQ(searched, 0) << heading;
+    EXPECT_GT(h.at("<= 8 ps (bracket)").first, 0) << heading;
+    EXPECT_EQ(h.at("<= 8 ps (bracket)").second, std::string(40, '#')) << heading;
+  }
+  EXPECT_NE(md.find("setup: 1 table, 0 points searched, 4 checked by a bracket\n"), std::string::npos) << md;
+}
+
+TEST(AccuracyStages, PlotHasTheBracketBins) {
+  TempDir t("stages");
+  std::vector<nlohmann::json> plotted;
+  for (const auto& r : char_and_verify())
+    if (report::plotted_stage(r["stage"])) plotted.push_back(r);
+  ASSERT_EQ(plotted.size(), 3u);
+  EXPECT_FALSE(report::plotted_stage("refinement round 1"));
+  report::accuracy_png(plotted, (t.path() / "accuracy.png").string(), (t.path() / "work").string());
+  const std::string dat = read(t.path() / "work" / "accuracy.dat");
+  // setup, then hold: columns round 0, held-out points, verify
+  const auto setup = dat.find("# setup"), hold = dat.find("# hold");
+  ASSERT_NE(setup, std::string::npos) << dat;
+  ASSERT_NE(hold, std::string::npos) << dat;
+  EXPECT_EQ(dat.find("\"<= 6 ps (bracket)\" 3 0 0\n", setup), dat.find("\"<= 6 ps (bracket)\"", setup)) << dat;
+  EXPECT_LT(dat.find("\"<= 8 ps (bracket)\" 0 4 2\n", setup), hold) << dat;
+  EXPECT_NE(dat.find("\"<= 6 ps (bracket)\" 3 0 0\n", hold), std::string::npos) << dat;
+  EXPECT_NE(dat.find("\"<= 8 ps (bracket)\" 0 3 0\n", hold), std::string::npos) << dat;
+  EXPECT_EQ(read(t.path() / "accuracy.png").substr(0, 4), std::string("\x89PNG", 4));
+}
+
+TEST(AccuracyStages, RoundsInNumberOrder) {
+  const auto stages = load("char_stages.json");
+  auto r2 = stages[1], r10 = stages[1];
+  r2["stage"] = "refinement round 2";
+  r10["stage"] = "refinement round 10";
+  const std::string md = report::accuracy_markdown({r10, stages[0], r2}, "a.png");
+  const auto a = md.find("- tt_085C_1v50, refinement round 0:"), b = md.find("- tt_085C_1v50, refinement round 2:"),
+             c = md.find("- tt_085C_1v50, refinement round 10:");
+  ASSERT_NE(c, std::string::npos) << md;
+  EXPECT_LT(a, b);
+  EXPECT_LT(b, c);
+  EXPECT_NE(md.find("#### Refinement, rounds 0, 2, 10 together (3 rounds, aim 0.75 of the bound)"), std::string::npos)
+      << md;
+  // no held-out stage or verify run of the corner: said, not left blank
+  EXPECT_NE(md.find("No table of this corner reached char's held-out check."), std::string::npos) << md;
+  EXPECT_NE(md.find("No verify run of this corner."), std::string::npos) << md;
+  EXPECT_NE(md.find("No table reached a held-out check at tt_085C_1v50."), std::string::npos) << md;
+}
+
+TEST(AccuracyInputs, StagesAimsAndBracketsChecked) {
+  const auto stages = load("char_stages.json");
+  auto with = [&](std::size_t run, const std::function<void(nlohmann::json&)>& change) {
+    auto j = stages[run];
+    change(j);
+    return thrown([&] { report::parse_accuracy_run(j, "in"); });
+  };
+  EXPECT_EQ(with(0, [](nlohmann::json&) {}), "no exception");
+  for (const char* stage : {"refinement", "refinement round x", "refinement round -1", "held-out", "Verify"})
+    EXPECT_NE(with(0, [&](nlohmann::json& j) { j["stage"] = stage; }).find("stage is"), std::string::npos) << stage;
+  // the aim: present, in (0, 1], and 1 at the held-out points
+  EXPECT_NE(with(0, [](nlohmann::json& j) { j["tables"][2].erase("aim"); }).find("tables[2].aim is missing"),
+            std::string::npos);
+  EXPECT_NE(with(0, [](nlohmann::json& j) { j["tables"][2]["aim"] = 0; }).find("tables[2].aim"), std::string::npos);
+  EXPECT_NE(with(0, [](nlohmann::json& j) { j["tables"][2]["aim"] = 1.01; }).find("tables[2].aim"), std::string::npos);
+  EXPECT_NE(with(2, [](nlohmann::json& j) { j["tables"][2]["aim"] = 0.75; }).find("whole bound"), std::string::npos);
+  auto verify = load("verify_tt_085C_1v50.json");
+  verify["tables"][1]["aim"] = 0.75;
+  EXPECT_NE(thrown([&] { report::parse_accuracy_run(verify, "in"); }).find("whole bound"), std::string::npos);
+  // a bracket other than aim x bound; a bracket wider than the bound, with the aim to match
+  EXPECT_NE(with(0, [](nlohmann::json& j) { j["tables"][0]["points"][0]["bracket_ns"] = 0.008; }).find("aim x bound"),
+            std::string::npos);
+  EXPECT_NE(with(2, [](nlohmann::json& j) { j["tables"][0]["points"][0]["bracket_ns"] = 0.006; }).find("aim x bound"),
+            std::string::npos);
+  EXPECT_NE(with(2,
+                 [](nlohmann::json& j) {
+                   j["tables"][0]["bound"]["abs_ns"] = 0.006;
+                   j["tables"][0]["points"][0]["bracket_ns"] = 0.008;
+                 })
+                .find("not within the table's bound of 0.006 ns"),
+            std::string::npos);
+}
+
+// the written groups against the kit's
+
+namespace {
+
+report::LibraryPair pair_of(const std::string& corner, const std::string& written, const std::string& kit) {
+  return {corner, case_path(written), case_path(kit)};
+}
+
+std::vector<report::AccuracyRun> left_out_runs() {
+  std::vector<nlohmann::json> v;
+  for (const auto& r : load("kit_groups_left_out.json")) v.push_back(r);
+  return runs_of(v);
+}
+
+using Names = std::vector<std::string>;
+
+}  // namespace
+
+TEST(AccuracyKitGroups, WrittenAgainstTheKitCell) {
+  const auto runs = left_out_runs();
+  const auto rows =
+      report::kit_groups_of_files({pair_of("tt_025C_1v80", "kit_groups_written.lib", "kit_groups_kit.lib")}, runs);
+  ASSERT_EQ(rows.size(), 3u);
+  // c1: its D hold left out; a GATE pulse width the kit's cell lacks; not the arc left out at ss_100C_1v60
+  const auto& c1 = rows[0];
+  EXPECT_EQ(c1.cell, "c1");
+  EXPECT_TRUE(c1.in_library);
+  EXPECT_EQ(c1.kit, 4u);
+  EXPECT_EQ(c1.written, 4u);
+  EXPECT_EQ(c1.kit_written, 3u);
+  EXPECT_EQ(c1.kit_left_out, Names{"D/GATE/hold_falling"});
+  EXPECT_TRUE(c1.kit_in_part.empty());
+  EXPECT_TRUE(c1.kit_neither.empty());
+  EXPECT_EQ(c1.not_in_kit, Names{"GATE/GATE/min_pulse_width"});
+  EXPECT_EQ(c1.left_out, Names{"D/GATE/hold_falling"});
+  EXPECT_EQ(c1.kit_library, "kit_groups_kit.lib");
+  // c2: kit groups without a when against written groups and arcs left out with whens
+  const auto& c2 = rows[1];
+  EXPECT_EQ(c2.cell, "c2");
+  EXPECT_EQ(c2.kit, 5u);
+  EXPECT_EQ(c2.written, 3u);
+  EXPECT_EQ(c2.kit_written, 2u);
+  EXPECT_EQ(c2.kit_in_part, Names{"SCE/CLK/setup_rising (left out: SCE/CLK/setup_rising/!D&SCD)"});
+  EXPECT_EQ(c2.kit_left_out, Names{"D/CLK/hold_rising"});
+  EXPECT_EQ(c2.kit_neither, Names{"CLK/CLK/min_pulse_width"});
+  EXPECT_TRUE(c2.not_in_kit.empty());
+  EXPECT_EQ(c2.left_out, (Names{"D/CLK/hold_rising/!SCE", "SCE/CLK/setup_rising/!D&SCD"}));
+  // c3: not written, an arc left out
+  const auto& c3 = rows[2];
+  EXPECT_EQ(c3.cell, "c3");
+  EXPECT_FALSE(c3.in_library);
+  EXPECT_EQ(c3.kit, 2u);
+  EXPECT_EQ(c3.written, 0u);
+  EXPECT_EQ(c3.kit_written, 0u);
+  EXPECT_EQ(c3.kit_left_out, Names{"D/CLK/setup_rising"});
+  EXPECT_EQ(c3.kit_neither, Names{"Q/CLK/rising_edge"});
+
+  const std::string md = report::accuracy_markdown_parsed(runs, "a.png", rows);
+  const std::string kit = section(md, "## Arcs written against the kit's groups");
+  EXPECT_NE(kit.find("| tt_025C_1v80 | c1 | 4 | 4 | 3 | 0 | 1 | 0 | 1 | D/GATE/hold_falling |"), std::string::npos)
+      << md;
+  EXPECT_NE(kit.find("| tt_025C_1v80 | c2 | 5 | 3 | 2 | 1 | 1 | 1 | 0 | D/CLK/hold_rising/!SCE, "
+                     "SCE/CLK/setup_rising/!D&SCD |"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(kit.find("| tt_025C_1v80 | c3 | 2 | not in the library | 0 | 0 | 1 | 1 | 0 | D/CLK/setup_rising |"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(kit.find("- tt_025C_1v80 c2, kit's groups neither written nor left out: CLK/CLK/min_pulse_width\n"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(kit.find("- tt_025C_1v80 c1, written groups the kit lacks: GATE/GATE/min_pulse_width\n"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(kit.find("against the kit's kit_groups_kit.lib"), std::string::npos) << md;
+}
+
+TEST(AccuracyKitGroups, AnArcLeftOutAtAnotherCornerCountsThere) {
+  const auto rows =
+      report::kit_groups_of_files({pair_of("ss_100C_1v60", "kit_groups_written.lib", "kit_groups_kit.lib")},
+                                  left_out_runs());
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].left_out, Names{"Q/D/combinational"});
+  EXPECT_TRUE(rows[1].left_out.empty());
+}
+
+TEST(AccuracyKitGroups, AnArcWrittenAndLeftOutIsNamed) {
+  auto js = load("kit_groups_left_out.json");
+  js[0]["left_out"].push_back(
+      {{"cell", "c1"}, {"arc", "Q/D/combinational"}, {"worst", 0.003}, {"reason", "misses a held-out point"}});
+  const auto runs = runs_of({js[0]});
+  const auto rows =
+      report::kit_groups_of_files({pair_of("tt_025C_1v80", "kit_groups_written.lib", "kit_groups_kit.lib")}, runs);
+  ASSERT_EQ(rows.size(), 3u);
+  EXPECT_EQ(rows[0].written_and_left_out, Names{"Q/D/combinational"});
+  EXPECT_EQ(rows[0].kit_written, 3u);
+  EXPECT_TRUE(rows[1].written_and_left_out.empty());
+  const std::string md = report::accuracy_markdown_parsed(runs, "a.png", rows);
+  EXPECT_NE(md.find("- tt_025C_1v80 c1, arcs written and left out as well: Q/D/combinational\n"), std::string::npos)
+      << md;
+}
+
+TEST(AccuracyKitGroups, MissingOrGarbledInputsFail) {
+  const auto runs = left_out_runs();
+  std::string m = thrown([&] {
+    report::kit_groups_of_files({pair_of("tt_025C_1v80", "kit_groups_written.lib", "absent_kit.lib")}, runs);
+  });
+  EXPECT_NE(m.find("the kit's library for tt_025C_1v80 " + case_path("absent_kit.lib") + " cannot be read"),
+            std::string::npos)
+      << m;
+  m = thrown([&] {
+    report::kit_groups_of_files({pair_of("tt_025C_1v80", "absent_written.lib", "kit_groups_kit.lib")}, runs);
+  });
+  EXPECT_NE(m.find("the written library " + case_path("absent_written.lib") + " cannot be read"), std::string::npos)
+      << m;
+  // a written cell the kit's library lacks
+  m = thrown([&] {
+    report::kit_groups_of_files(
+        {{"tt_025C_1v80", case_path("kit_groups_written.lib"), std::string(DECOR_SOURCE_DIR) + "/tests/cases/structure/kit.lib"}},
+        {});
+  });
+  EXPECT_NE(m.find("has no cell c2"), std::string::npos) << m;
+  // one corner twice
+  m = thrown([&] {
+    report::kit_groups_of_files({pair_of("tt_025C_1v80", "kit_groups_written.lib", "kit_groups_kit.lib"),
+                                 pair_of("tt_025C_1v80", "kit_groups_written.lib", "kit_groups_kit.lib")},
+                                runs);
+  });
+  EXPECT_NE(m.find("two written libraries"), std::string::npos) << m;
+  // an arc left out that is not PIN/RELATED/TYPE[/WHEN]
+  for (const char* arc : {"D/GATE", "D//hold_falling", "D/GATE/hold_falling/SCE/x"}) {
+    auto bad = load("kit_groups_left_out.json");
+    bad[0]["left_out"][0]["arc"] = arc;
+    const auto r = report::parse_accuracy_run(bad[0], "in");
+    m = thrown([&] { report::kit_groups_of_files({pair_of("tt_025C_1v80", "kit_groups_written.lib", "kit_groups_kit.lib")}, {r}); });
+    EXPECT_NE(m.find("is not PIN/RELATED/TYPE[/WHEN]"), std::string::npos) << arc << ": " << m;
+  }
+}
+
+// decor accuracy: the kit's library of the corner's index corner, found under $PDK_ROOT
+
+TEST(AccuracyCommand, KitLibraryOfTheIndexCorner) {
+  decor_test::Folder f("decor-accuracy-command");
+  const std::string inputs = case_path("char_stages.json") + " " + case_path("verify_tt_085C_1v50.json");
+  const std::string out = " --corners " + case_path("corners.toml") + " --md " + (f.path() / "a.md").string() +
+                          " --png " + (f.path() / "a.png").string();
+  const std::string lib = " --lib lib/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.lib";
+  auto r = decor_test::run_decor("accuracy " + inputs + lib + out, f.path(), "ok");
+  ASSERT_EQ(r.status, 0) << r.out << r.err;
+  const std::string md = read(f.path() / "a.md");
+  EXPECT_NE(md.find("- tt_085C_1v50: lib/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.lib against the kit's "
+                    "sky130_fd_sc_hd__tt_025C_1v80.lib\n"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(md.find("| tt_085C_1v50 | sky130_fd_sc_hd__dlxtp_1 | "), std::string::npos) << md;
+
+  // no library for a corner of the runs, a library that is not there
+  r = decor_test::run_decor("accuracy " + inputs + out, f.path(), "nolib");
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("corner tt_085C_1v50 has runs but no written library (--lib)"), std::string::npos) << r.err;
+  r = decor_test::run_decor("accuracy " + inputs + " --lib build/lib/absent.lib" + out, f.path(), "absent");
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("the written library build/lib/absent.lib cannot be read"), std::string::npos) << r.err;
+
+  // a kit root without the index corner's library
+  const fs::path root = f.path() / "empty-root";
+  fs::create_directories(root);
+  const std::string old = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "";
+  ::setenv("PDK_ROOT", root.c_str(), 1);
+  r = decor_test::run_decor("accuracy " + inputs + lib + out, f.path(), "nokit");
+  ::setenv("PDK_ROOT", old.c_str(), 1);
+  EXPECT_EQ(r.status, 1);
+  EXPECT_NE(r.err.find("the kit's library for tt_085C_1v50 " + root.string() +
+                       "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib cannot be read"),
+            std::string::npos)
+      << r.err;
 }
 
 }  // namespace test_report_accuracy

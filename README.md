@@ -73,8 +73,13 @@ file, opened read only (`--char-run-root`); a bench that differs from char's, su
 `when` that disagrees with what was characterised, has another key and is simulated. It draws 2
 random points a table besides (seed 1), searched to 1 ps: a score, never a gate. It fails on a table
 that misses its bound, on an arc left out that the pending list does not hold, and on a
-`missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` turns the refinement
-rounds and verify's runs into error histograms per arc class and corner.
+`missed:arc:` row whose arc was written. `make verify-cell CELL=... CORNER=...` runs one. `decor accuracy` gives the errors of
+char's refinement rounds (which prove nothing, since the grid is fitted to their points), of char's
+held-out points and of verify's runs apart, per arc class and corner, with their histograms; a
+point checked by a bracket counts in a bin as wide as its bracket. It also counts each written
+cell's timing groups (`make accuracy` passes `build/lib/<corner>.lib` of every corner) against
+the kit's cell of the same name at the corner, or at a target corner's index corner, with the
+arcs left out.
 
 A run of `--arc` writes the selected groups through the writer as a partial cell: the ff or latch
 group, the pins and the selected timing groups with their `when`, in its own file whose header

@@ -162,9 +162,12 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
       "  where both ends have one, with at most one step more than halving; then a probe 5 ps to the",
       "  passing side (monotonicity). A pulse width's later data edge is tried at the value so far and",
       "  5 ps beyond, and searched only where it fails there.",
-      "Between grid points, a setup or hold table is checked at the gate's points against its 8 ps",
-      "  bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,",
-      "  the point is searched to 1 ps, and its error decides refinement.",
+      "Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its",
+      "  value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to",
+      "  1 ps and has its error. Refinement points (the centre of every grid cell and the middle of",
+      "  every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid",
+      "  lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)",
+      "  in each cell) then judge the finished table once.",
       "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall."});
   return out;
 }

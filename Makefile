@@ -59,13 +59,27 @@ corners: decor
 
 # corners from build/corners.toml, which `decor corners` writes
 CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(BUILD)/corners.toml 2>/dev/null)
+# SET_corners: the corners at which the list's cells are characterised (every corner when the list
+# has none); at the others each corner's library takes the committed samples of the list's cells
+# (lib/<corner>/<cell>.lib, stamped), so that every corner's library holds every cell of the list
+SET_CORNERS := $(shell sed -n 's/^$(SET)_corners = \[\(.*\)\]/\1/p' config/cells.toml | tr -d '",')
+CHAR_CORNERS = $(if $(strip $(SET_CORNERS)),$(filter $(SET_CORNERS),$(CORNERS)),$(CORNERS))
+SAMPLE_CORNERS = $(filter-out $(CHAR_CORNERS),$(CORNERS))
 
 define cell_rule
 $(BUILD)/cells/$(1)/$(2).done: config/cells/$(2).toml $(DECOR) $(BUILD)/corners.toml
 	$(DECOR) char --cell $(2) --corner $(1)
 	@touch $$@
 endef
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(corner),$(cell)))))
+$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(corner),$(cell)))))
+
+define sample_rule
+$(BUILD)/cells/$(1)/$(2).done: lib/$(1)/$(2).lib
+	@mkdir -p $(BUILD)/cells/$(1)
+	cp $$< $(BUILD)/cells/$(1)/$(2).lib
+	@touch $$@
+endef
+$(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(CELLS),$(eval $(call sample_rule,$(corner),$(cell)))))
 
 # a corner's library: every cell written there; a cell left out has a .missing file instead
 $(BUILD)/lib/%.lib: $(foreach cell,$(CELLS),$(BUILD)/cells/%/$(cell).done)
@@ -119,11 +133,13 @@ cell:
 structure:
 	$(DECOR) structure $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner).lib) $(foreach cell,$(CELLS),--cell=$(cell))
 
-# Every written library against ngspice runs between its grid points, one process a (cell,
+# Every written library against ngspice runs at its held-out points, one process a (cell,
 # corner); fails on a missed gate or an arc left out that signoff/pending does not list. A point
 # whose key (deck, complete state, request, options, versions, source hash) decor char already
-# stored is read from char's result file, opened read only; every other point is simulated.
-VERIFY_RUNS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json)) \
+# stored is read from char's result file, opened read only; every other point is simulated. Only
+# the corners at which the list is characterised: a committed sample was verified by the make
+# that wrote it.
+VERIFY_RUNS = $(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json)) \
               $(foreach p,$(ARC_PAIRS),$(BUILD)/verify-arcs/$(call arc_corner,$(p))/$(call arc_cell,$(p)).json)
 verify:
 	@rm -rf $(BUILD)/verify

@@ -1007,7 +1007,8 @@ def main():
     w("Points (transient runs) and simulator seconds per bench kind, from each (cell, corner)'s "
       "results.sqlite, rows of the counted run only. Seconds are the wall time of each `tran` as the "
       "worker measured it under `make` (unpinned, beside the other workers). The constraint, gating, "
-      "flop and pulse kinds hold the grid refinement's entries and unseen-point checks. The clock gates' "
+      "flop and pulse kinds hold the grid refinement's entries, its checks at the refinement points and "
+      "the checks at the held-out points. The clock gates' "
       "kinds: gating_reference (the enable held high, the clock's whole GCLK pulse), gating_setup and "
       "gating_hold (the enable against CLK's rising edge, GCLK watched for a whole pulse or no glitch), "
       "gating_pulse_reference and gating_pulse (the narrowest CLK pulses). The flops' kinds: flop_delay "
@@ -1120,7 +1121,8 @@ def main():
       "asked for again (a reference shared by two tables or entries) counts once, at the first entry "
       "that asked. An entry is one grid point of one table (grid: the kit's grid; refined: a point a "
       "refinement round added), its reference included where it was new; a pulse-width entry holds "
-      "its data edges. A checked point is one unseen point of the gate; its bracket at the bound "
+      "its data edges. A checked point is one refinement or held-out point of a table's check; its "
+      "bracket at the bound "
       "settles it, or it is searched to 1 ps. Median and 90th percentile (nearest rank) of each "
       "bench kind at each corner" + (f"; before: `make`'s run `{a.before_run_id}`." if before_runs else "."))
     w("")
@@ -1527,10 +1529,11 @@ def main():
         if s["setup_tables"] and s["hold_tables"]:
             ent.append(f"{short(cell)} {sn / (9 * s['setup_tables']):.1f} setup, {hn / (9 * s['hold_tables']):.1f} hold")
     if ent:
-        w(f"Runs per entry of the kit's 3x3 grid (one edge), refinement entries and unseen-point checks "
+        w(f"Runs per entry of the kit's 3x3 grid (one edge), refinement entries and the checks at the "
+          f"refinement and held-out points "
           f"included, at {c0}: " + "; ".join(ent) + ". A grid entry's search checks both bracket ends, "
           f"narrows the bracket to 1 ps by halving or by Brent's method on the measured margins, and ends "
-          f"with a probe to the passing side; a setup or hold table's gate points between grid points are "
+          f"with a probe to the passing side; a setup or hold table's check points between grid points are "
           f"first checked against the 8 ps bound by two runs (the table value plus and minus 8 ps) and "
           f"searched to 1 ps only where that bracket fails.")
     if factors:

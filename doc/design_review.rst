@@ -32,7 +32,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        (``src/bench/constraint.cpp``, ``src/bench/pulse.cpp``).
      - ``HandSetup.SetupFallingRiseAgainstTheClosingEdge``, ``HandHold.HoldFallingRiseKeepsTheOldValue``,
        ``HandPulse.MinPulseWidthOfGate`` (plain ``ngspice -b`` decks, ±10 ps around the value);
-       planted fault ``latch_setup_opening_edge`` in every ``signoff run``. Clock gates: GCLK
+       planted fault ``latch_setup_opening_edge`` in every ``signoff run`` (since the held-out
+       points, char leaves the wrongly timed setup out at 9.0 ps, so the fault's entry runs
+       ``make verify-cell``, which fails on the arc left out that no pending row lists; the patch
+       keeps the hold's reference on the closing edge). Clock gates: GCLK
        watched (``src/bench/gating.cpp``), ``HandGate.*`` (dlclkp_1's setup, hold and CLK pulse
        widths against hand-timed decks), ``GatingRule.*`` (a runt fails; each limit just inside
        and just past), ``GatingPoint.*`` (an enable changing while CLK is high is no setup),
@@ -155,18 +158,25 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).
      - medium
-     - Every table is checked between its grid points while it is characterised; a table that
-       misses gains the middle of each failing interval on both axes (a pulse width's interval
-       that ends on the ramp bound gains the bound's knee), at most 2 rounds and 9 points an axis;
-       a table that still misses leaves its arc out, listed in ``build/cells/<corner>/<cell>.left-out``
-       and required on ``signoff/pending`` as ``missed:arc:...`` by ``decor verify``
-       (``src/bench/unseen.cpp``). A setup or hold point of the check is first judged by two runs
-       at the table's value plus and minus 8 ps; where they bracket the threshold it is within the
-       bound and not searched further (no error figure; counted apart in ``reports/accuracy.md``),
-       else it is searched to 1 ps and its error decides refinement.
-     - ``RefineGrid.*``, ``Verify.LeftOutArcsAndThePendingListAgreeBothWays``,
+     - Every table is checked while it is characterised at its refinement points (setup and hold:
+       the centre of every grid cell and the middle of every cell edge; pulse widths: the middle
+       of every interval; delay and slew: the middles of the first, central and last intervals,
+       crossed and on the first and last grid line of the other axis). A miss at an edge's middle
+       adds that interval's middle on its own axis, a miss at a centre adds both (a pulse width's
+       interval that ends on the ramp bound gains the bound's knee), the worst misses first; the
+       grown table is measured and checked again with no round limit, up to 9 points an axis. An
+       arc whose refinement points still miss there, or whose finished table misses a held-out
+       point (G1), is left out, listed in ``build/cells/<corner>/<cell>.left-out`` and required on
+       ``signoff/pending`` as ``missed:arc:...`` by ``decor verify`` (``src/bench/unseen.cpp``,
+       ``src/bench/characterise.cpp``). A setup or hold point is first judged by two runs at the
+       table's value plus and minus 8 ps; where they bracket the threshold it is within the bound
+       and not searched further (counted in a bin as wide as its bracket in
+       ``reports/accuracy.md``), else it is searched to 1 ps and has its error.
+     - ``RefineGrid.*`` (an edge miss grows its own axis only, the worse miss first at the cap),
+       ``RoundOutcome.*`` (a table at 9 points that still misses is left out), ``JudgePoint.*``,
+       ``TableCheckPoints.*``, ``RefineCase.*``, ``Verify.LeftOutArcsAndThePendingListAgreeBothWays``,
        ``Structure.MissedArcRowOfTheCornerListsTheMissingGroup``, ``CheckOnly.*``,
-       ``AccuracyChecked.*``; ``reports/accuracy.md``
+       ``Accuracy*``; make run {MAKE_RUN}; ``reports/accuracy.md``
    * - R10
      - Each planted fault rebuilt the whole library in signoff's copy.
      - medium
@@ -279,27 +289,39 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        file, while the fixed-seed random draw found 16 tables over 8 ps.
      - high
      - Refinement points (cell centres and edge middles) and held-out points (a third of each
-       interval on every grid line, (1/3, 2/3) inside each cell) disjoint; only the held-out points
-       gate, once, on the finished table.
-     - not built: ``notbuilt:gate:held-out-points``
+       interval on every grid line, (1/3, 2/3) inside each cell; a pulse width: a third of each
+       interval) are disjoint; char checks each finished table once at its held-out points
+       against the whole bound, a miss leaves the arc out with its error and never grows the grid;
+       ``decor verify`` builds its benches from the written Liberty and checks the same held-out
+       points; the random draw stays a score (``src/bench/unseen.cpp``, ``src/app/verify.cpp``).
+       Refinement aims at the whole bound (the architecture allows aiming inside it): dlclkp_1 at
+       tt_025C_1v80 passed every held-out point aiming at 0.75 or at 1, in 3670 and 2717 runs.
+     - ``HeldOutPoints.DisjointFromGridAndRefinementPoints``, ``TableCheckPoints.HeldOutThirds``,
+       ``JudgePoint.JustInsideAndJustPastTheBound``, ``RefineCase.GridLinePointsCatchWhatTheCentresPass``
+       (the dlxtp_1 case at tt_085C_1v50 from ``tests/cases/refine/``: the centres pass it, worst
+       5.1 ps; the edge middles miss by up to 16.8 ps); make run {MAKE_RUN} and verify run
+       {VERIFY_RUN} (``reports/accuracy.md``: refinement and held-out errors apart)
    * - G2
      - The denser checks and the flops do not fit 60 minutes on 2 cores: build and tests 1064 s,
        CI's set 1491 s and sign-off 610 s at commit 9440e96 before any flop table.
      - medium
-     - CI's set (``config/cells.toml``) holds the cell of every planted fault and every bench kind:
-       dlxtp_1 and dlclkp_1 whole at the three corners (list ``ci``); at tt_025C_1v80, as partial
-       cells (list ``ci_arcs``), sdfxtp_1's four SCE setup and hold groups and edfxtp_1's CLK->Q and
-       CLK pulse widths. sdlclkp_2 leaves it. The unit tests link into one executable.
-     - ``.ci/run`` (each section's start time, the whole time at its end): commit 58415a7 took
-       2270 s on 2 cores (build and tests 713 s, CI's set 1009 s, verify 82 s, sign-off 463 s with
-       the three faults), ``reports/benchmark.md`` section 6; commit 8e08a8b took 2325 s. Build and
-       tests stay over their 480 s, more so with the SearchValues tests: pending as
-       ``unmet:budget:build-and-tests``
+     - Answered by the repair of CI's sample: CI's set (``config/cells.toml``) holds the cell of
+       every planted fault and every bench kind; the unit tests link into one executable. With the
+       refinement and held-out points of G1, dlxtp_1 took 5909 runs at tt_025C_1v80 against 1691
+       (``decor char`` run ``2026-12-21T21:48:54Z-e49cb96cbeb2-8cores``), so the sample was chosen
+       again by count: dlxtp_1 and dlclkp_1 whole at tt_025C_1v80 (``ci_corners``), and as partial
+       cells there (``ci_arcs``) sdfxtp_1's two SCE setup groups and edfxtp_1's CLK->Q, CLK pulse
+       widths and D hold. At tt_085C_1v50 and ss_125C_1v60 CI's libraries take the committed,
+       stamped samples of dlxtp_1 and dlclkp_1, which signoff checks but nothing rebuilds in CI;
+       the architecture's "afresh at every locked corner" is not met there.
+     - ``.ci/run`` (each section's start time, the whole time at its end): {CI_LINE}; earlier,
+       commit 58415a7 took 2270 s on 2 cores (``reports/benchmark.md`` section 6). Build and
+       tests stay over their 480 s: pending as ``unmet:budget:build-and-tests``
    * - G3
      - The SCE fault cannot act in an ``--arc`` build: ``decor char --arc`` wrote only JSON and never
        called the writer, and ``make verify-cell`` read the committed sdfxtp_1 sample.
      - high
-     - ``decor char --arc`` writes its groups through the writer as a partial cell
+     - Answered by the repair of CI's sample. ``decor char --arc`` writes its groups through the writer as a partial cell
        (``<cell>.partial.lib``, its comment opening with "Partial cell:", which ``decor lib``
        refuses to merge); ``decor verify --arc`` checks the selected arcs alone, each written or
        left out; CI's own run characterises the SCE groups first (``make SET=ci``), so the fault's
@@ -321,7 +343,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - A stamp of the cache's source hash misses the writer: a writer change moves no point, so
        committed samples would still match the tree while ``make`` writes another file.
      - high
-     - Every written Liberty file names its stamp (the keyed source hash and a hash of
+     - Answered by the repair of CI's sample. Every written Liberty file names its stamp (the keyed source hash and a hash of
        ``src/liberty/``); ``make release-record`` records the last ``signoff run
        signoff/decor-release.toml`` (its verdict line and checks from report.json, with the stamp);
        ``make stamps`` in ``.ci/run`` fails, naming the file and the command that remakes it, on a

@@ -94,10 +94,12 @@ CI runs `.ci/run`: installs, `make test`, `make stamps`, `make SET=ci` afresh, `
 SET=ci`, `make accuracy`, `signoff run signoff/decor.toml`, the planted faults' compile-cache
 summary and `signoff/pending`. It fails on a FAIL or ERROR verdict or when a pending row names an
 accuracy check. CI's set (`config/cells.toml`) holds the cell of every planted fault and every
-bench kind: dlxtp_1 and dlclkp_1 whole at the three corners (list `ci`), and at tt_025C_1v80, as
-partial cells (list `ci_arcs`, `make arcs`, `make verify-arcs`), sdfxtp_1's four SCE setup and
-hold groups, which the SCE fault's build replays from the cache of CI's own run, and edfxtp_1's
-CLK->Q and CLK pulse widths (the flop delay and pulse kinds). The rest of the
+bench kind, made afresh at tt_025C_1v80 (list `ci_corners`): dlxtp_1 and dlclkp_1 whole (list
+`ci`), and as partial cells (list `ci_arcs`, `make arcs`, `make verify-arcs`) sdfxtp_1's two SCE
+setup groups, which the SCE fault's build replays from the cache of CI's own run, and edfxtp_1's
+CLK->Q, CLK pulse widths and D hold (the flop delay, pulse and hold kinds). At the other corners
+CI's libraries take the committed samples of dlxtp_1 and dlclkp_1 (`make` copies
+`lib/<corner>/<cell>.lib`), which signoff checks but nothing rebuilds in CI. The rest of the
 library is made by `make` and signed off after `make` and `make verify` by
 
     signoff run signoff/decor-release.toml   # all five cells, the three planted faults, every sample
@@ -113,8 +115,10 @@ The project needs the machine's `signoff` command (`signoff help`); it is the pr
 its checks are not re-implemented here. `signoff run signoff/decor.toml` judges the written Liberty:
 OpenSTA and Yosys read it with no warning, delays and slews agree with fresh ngspice runs, the
 correlation corner's median against the kit's tables, the committed samples equal the rebuilt ones,
-and each planted fault is caught: the latch's setup measured against the opening edge, the clock
-gate's hold searched as a setup, and the scan flop's SCE `when` written inverted on one arc
+and each planted fault is caught: the latch's setup measured against the opening edge (its table
+misses a held-out point, so `decor char` leaves the arc out and the entry's `make verify-cell`
+fails on an arc left out that no pending row lists), the clock gate's hold searched as a setup,
+and the scan flop's SCE `when` written inverted on one arc
 (`sce_when_inverted`: signoff's arcs check cannot see a select pin's state, so its entry runs `decor
 verify` on the written groups, `make verify-arcs SET=ci` in CI and `make verify-cell` in the release
 sign-off, and the test `SceStates.*` first shows the two SCE states more than 8 ps apart). **Only

@@ -248,13 +248,28 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
   pass = true;
   auto record = [&](const UnseenCheck& chk, int round, bool held_out) {
     worst = 0;
-    for (const auto& u : chk.tables) {
+    for (auto u : chk.tables) {
+      // a check that could not run at a point fails its tables
+      if (!chk.error.empty()) u.pass = false;
       log.push_back({round, held_out, a.pin, a.related_pin, a.timing_type, u});
       if (!u.pass && u.worst >= worst) {
         worst = u.worst;
         worst_table = u.table;
       }
     }
+  };
+  auto grid_text = [&] {
+    return t.index_2.empty() ? fmt::format("{} points", t.index_1.size())
+                             : fmt::format("{}x{} points", t.index_1.size(), t.index_2.size());
+  };
+  // A point of the check that could not be measured (a bracket that stays inverted, a run that
+  // does not converge) leaves the arc out with the reason; the figure is over the points before it.
+  auto unchecked = [&](const UnseenCheck& chk, const char* kind) {
+    size_t before = 0;
+    for (const auto& u : chk.tables) before = std::max(before, u.points.size());
+    pass = false;
+    reason = fmt::format("a {} point could not be checked at {} ({}); the worst error is over the {} points "
+                         "before it", kind, grid_text(), chk.error, before);
   };
   int round = 0;
   for (;; ++round) {
@@ -263,16 +278,19 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
     if (!err.empty()) return err;
     if (!o.refine) return "";
     const UnseenCheck chk = check_points(c, a, t, refinement_points(a, t, round == 0), memo, true, kRefineAim);
-    if (!chk.error.empty()) return chk.error;
     record(chk, round, false);
+    if (!chk.error.empty()) {
+      unchecked(chk, "refinement");
+      return "";
+    }
     TableSet refined;
     const RoundOutcome next = round_outcome(c, a, t, chk, o.max_points, refined);
     if (next == RoundOutcome::Done) break;
     if (next == RoundOutcome::LeftOut) {
       // every axis that could grow is at its cap, and a point misses the bound itself
       pass = false;
-      reason = fmt::format("misses its refinement points by {:.1f} ps at {}x{} points, the cap of {} an axis",
-                           worst * 1e3, t.index_1.size(), std::max<size_t>(1, t.index_2.size()), o.max_points);
+      reason = fmt::format("misses its refinement points by {:.1f} ps at {}, the cap of {} an axis", worst * 1e3,
+                           grid_text(), o.max_points);
       return "";
     }
     // entries the refined grid adds
@@ -290,12 +308,13 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
   }
   // the gate: the finished table once at its held-out points, at the whole bound; never grown here
   const UnseenCheck held = check_points(c, a, t, held_out_points(t), memo, true, 1.0);
-  if (!held.error.empty()) return held.error;
   record(held, round, true);
+  if (!held.error.empty()) {
+    unchecked(held, "held-out");
+    return "";
+  }
   pass = held.pass();
-  if (!pass)
-    reason = fmt::format("misses a held-out point by {:.1f} ps at {}x{} points", worst * 1e3, t.index_1.size(),
-                         std::max<size_t>(1, t.index_2.size()));
+  if (!pass) reason = fmt::format("misses a held-out point by {:.1f} ps at {}", worst * 1e3, grid_text());
   return "";
 }
 

@@ -91,7 +91,9 @@ the whole bound: dlclkp_1 at tt_025C_1v80 passed every held-out point either way
 runs aiming at 0.75, `decor char` run 2026-12-21T21:48:54Z-e49cb96cbeb2-8cores, against 2717, run
 2026-12-21T21:57:16Z-de25629a901c-8cores; both from a working tree of this change.) A finished table is
 then checked once at its held-out points against the whole bound; an arc that misses one is left
-out with its error, and its grid is never grown for it. `decor verify` checks the written tables
+out with its error, and its grid is never grown for it. A refinement or held-out point that cannot
+be measured (a bracket that stays inverted, a run that does not converge) leaves its arc out with
+the reason; an entry of the table itself that cannot be measured leaves the cell out. `decor verify` checks the written tables
 at the same held-out points.
 
 ## Flip-flop points

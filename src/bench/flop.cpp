@@ -632,12 +632,14 @@ std::string one_state(const Ctx& c, const FlopLogic& f, const config::ArcDecl& a
     auto r = c.R.run(dp.p, delay_measure(c, a, dp));
     if (!r.ok) return r.error;
     const json& v = r.values;
-    if (std::abs(v["q_start"].get<double>()) > kGlitch * c.vdd) {
+    // the measured rise starts from the rail: a Q still on its way down from the init edge into a
+    // large load (within 10% of the swing but not 2%) shortened cell_rise by up to 0.23 ns
+    if (std::abs(v["q_start"].get<double>()) > kSettled * c.vdd) {
       if (attempt < attempts) {
         init_wait = init_wait > 0 ? 2 * init_wait : settle;
         continue;
       }
-      return fmt::format("{} at {:.3g} V before the first measured edge: the init edge did not store 0", a.pin,
+      return fmt::format("{} at {:.3g} V before the first measured edge: the init edge did not settle at 0", a.pin,
                          v["q_start"].get<double>());
     }
     bool missing = false;

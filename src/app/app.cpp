@@ -292,6 +292,8 @@ int worker(const CharArgs& a) {
     for (const auto& row : resultdb::ResultDb(rs.db_path).all()) per_bench[row.bench]++;
     stats["points_per_bench"] = per_bench;
   }
+  if (a.arcs.empty())
+    for (auto& f : clock_arcs_left_out(res)) res.failures.push_back(f);
   const std::string out_lib = fmt::format("{}/{}/{}.lib", a.out_root, a.corner, a.cell);
   const std::string missing = fmt::format("{}/{}/{}.missing", a.out_root, a.corner, a.cell);
   fs::create_directories(fs::path(out_lib).parent_path());
@@ -700,6 +702,21 @@ int main(int argc, char** argv) {
     return 1;
   }
   return 2;
+}
+
+std::vector<bench::ArcFailure> clock_arcs_left_out(const bench::CharResult& res) {
+  std::vector<bench::ArcFailure> out;
+  if (!res.cell.ff && !res.cell.latch) return out;
+  for (const auto& l : res.left_out) {
+    // PIN/RELATED/TYPE[/WHEN]
+    std::vector<std::string> parts;
+    std::stringstream ss(l.arc);
+    for (std::string p; std::getline(ss, p, '/');) parts.push_back(p);
+    if (parts.size() >= 3 && (parts[2] == "rising_edge" || parts[2] == "falling_edge"))
+      out.push_back({l.arc, fmt::format("left out ({} worst {:.1f} ps: {}); a {} is not written without its clock arc",
+                                        l.table, l.worst * 1e3, l.reason, res.cell.ff ? "flip-flop" : "latch")});
+  }
+  return out;
 }
 
 }  // namespace decor::app

@@ -18,6 +18,7 @@
 #include <nlohmann/json.hpp>
 #include "kit/liberty.h"
 #include "resultdb/resultdb.h"
+#include "app/app.h"
 
 namespace test_app_alone {
 
@@ -204,3 +205,35 @@ TEST(ProgressLine, OneLineEveryCountOfPoints) {
 }
 
 }  // namespace test_app_alone
+
+namespace test_app_clock_arc {
+
+namespace app = decor::app;
+namespace bench = decor::bench;
+namespace liberty = decor::liberty;
+
+// A flip-flop or latch whose clock arc was left out is not written: one failure naming the arc;
+// a left-out constraint or a combinational cell gives none.
+TEST(ClockArcLeftOut, SequentialCellWithoutItsClockArcFails) {
+  bench::CharResult res;
+  res.left_out.push_back({"Q/CLK/rising_edge", "cell_rise", 0.1132, "misses a held-out point by 113.2 ps at 7x8 points"});
+  res.left_out.push_back({"D/CLK/hold_rising/DE", "rise_constraint", 0.009, "misses a held-out point by 9.0 ps"});
+  EXPECT_TRUE(app::clock_arcs_left_out(res).empty());   // no ff or latch group
+  res.cell.ff = liberty::Ff{};
+  auto f = app::clock_arcs_left_out(res);
+  ASSERT_EQ(f.size(), 1u);
+  EXPECT_EQ(f[0].arc, "Q/CLK/rising_edge");
+  EXPECT_NE(f[0].reason.find("cell_rise worst 113.2 ps"), std::string::npos);
+  EXPECT_NE(f[0].reason.find("flip-flop"), std::string::npos);
+  res.cell.ff.reset();
+  res.cell.latch = liberty::Latch{};
+  res.left_out[0].arc = "Q/GATE/rising_edge";
+  f = app::clock_arcs_left_out(res);
+  ASSERT_EQ(f.size(), 1u);
+  EXPECT_NE(f[0].reason.find("latch"), std::string::npos);
+  // a garbled arc name is no clock arc
+  res.left_out[0].arc = "Q";
+  EXPECT_TRUE(app::clock_arcs_left_out(res).empty());
+}
+
+}  // namespace test_app_clock_arc

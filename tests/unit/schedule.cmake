@@ -51,6 +51,7 @@ decor_cost(
   HandPoints.DecorPointAnswersEveryClockGateEntry 20
   HandPoints.DecorPointAnswersEveryLatchEntry 19
   HandPoints.DecorPointAnswersTheEnableFlopEntry 15
+  FlopDelayLoad.CellRiseAtLargeLoadsStartsFromTheRail 43
   RunnerCells.EachRunnerLoadsItsOwnCircuit 40
   RunnerCache.PointAfterCachedPointEqualsPointAfterFreshLoad 39
   HandFlopDelay.ClockToQSlowestSideState 35

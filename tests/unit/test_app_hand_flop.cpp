@@ -4,9 +4,13 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
+#include "decor_run.h"
 #include "hand_deck.h"
 
 namespace test_app_hand_flop {
@@ -186,6 +190,32 @@ TEST(HandFlopHold, EnableFallingJustAfterClockLetsQRise) {
   EXPECT_EQ(pass, "") << "DE falling " << (h + kOffset) / kPs << " ps after CLK";
   EXPECT_NE(fail, "") << "DE falling " << (h - kOffset) / kPs << " ps after CLK still let Q rise in time";
   EXPECT_NE(twice, "") << "DE falling " << factor_two(h) / kPs << " ps after CLK still let Q rise in time";
+}
+
+// CLK->Q rise of edfxtp_1 at ss_125C_1v60 (slew 0.01 ns) against load, across the held-out point
+// that found the bench's fault: nearly straight in the load, each step of 8.88 fF within 10 ps of
+// the one before. The bench once took Q as started when it was within 10% of the rail after a slow
+// init edge into the load; its steps were 47, 35 and 231 ps here (decor point, commit d41a5bf).
+TEST(FlopDelayLoad, CellRiseAtLargeLoadsStartsFromTheRail) {
+  decor_test::Folder f("decor-flop-delay-load");
+  const std::vector<double> loads = {0.1179723, 0.12684845, 0.1357246, 0.14460075};
+  std::string args = "point --cell sky130_fd_sc_hd__edfxtp_1 --corner ss_125C_1v60 --run-root '" + f.path().string() + "'";
+  for (double l : loads) args += " --entry 'Q/CLK/rising_edge@0.01," + num(l) + "'";
+  const auto r = decor_test::run_decor(args, f.path());
+  ASSERT_EQ(r.status, 0) << r.err;
+  std::vector<double> rise;
+  std::istringstream ss(r.out);
+  for (std::string line; std::getline(ss, line);)
+    if (!line.empty() && line[0] == '{') rise.push_back(nlohmann::json::parse(line).at("values").at("cell_rise"));
+  ASSERT_EQ(rise.size(), loads.size()) << r.out;
+  std::cout << "cell_rise (ns) at loads 0.118 to 0.1446 pF:";
+  for (double v : rise) std::cout << " " << v;
+  std::cout << "\n";
+  for (size_t i = 2; i < rise.size(); ++i) {
+    const double step = rise[i] - rise[i - 1], before = rise[i - 1] - rise[i - 2];
+    EXPECT_GT(step, 0);
+    EXPECT_NEAR(step, before, 0.010) << "load " << loads[i];
+  }
 }
 
 }  // namespace test_app_hand_flop

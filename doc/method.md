@@ -115,8 +115,11 @@ next_state whatever IQ holds. These are D with SCE low, SCD with SCE high and SC
 on sdfxtp_1, and D with DE high on edfxtp_1. The init edge stores 0, the data pin moves to the level
 that stores 1 with its ramp ending 1 ns before CLK's starts, and CLK rises at the entry's slew
 (cell_rise, rise_transition). CLK then falls, the data moves back and CLK rises again (cell_fall,
-fall_transition). The data's first move waits while the init edge's Q is still more than 10% of the
-swing from 0, as it can be with a large load.
+fall_transition). The data's first move waits while the init edge's Q is still more than 2% of the
+swing from 0, as it can be with a large load, so that the measured rise starts from the rail. (It
+once waited only past 10%: at ss_125C_1v60 edfxtp_1's cell_rise at slew 0.01 ns then stepped by 47,
+35 and 231 ps over loads 0.118 to 0.145 pF, 0.15 ns short at 0.136 pF, which a held-out point of
+make run 2026-12-21T22:08:25Z-d41a5bfcd54d-7cores found.)
 
 Setup and hold are taken per `when` (D with `!SCE`, SCD with `SCE`, SCE with `D&!SCD` and
 `!D&SCD`, D with `DE`, DE with `D&!Q` and `!D&Q`) and per data edge. The old levels are the side

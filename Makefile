@@ -6,7 +6,6 @@
 #   make test       build and run the GoogleTest suite
 #   make cell CELL=... CORNER=...   one (cell, corner) and its corner's merged library
 #   make arcs       the list's arcs of cells outside it, each (cell, corner) a partial cell
-#   make arc ARC=CELL/CORNER/PIN/RELATED/TYPE[/WHEN]   one arc alone as a partial cell (make verify-arc checks it)
 #   make samples    the fresh cells over the committed samples lib/<corner>/<cell>.lib
 #   make release-signoff  signoff run signoff/decor-release.toml, its output in build/signoff-release.out
 #   make release-record   reports/release-signoff.md from that run's report.json and verdict line
@@ -38,7 +37,7 @@ arc_options = $(foreach a,$(filter $(1)/%,$(ARCS)),--arc='$(patsubst $(1)/%,%,$(
 RUN_ID  := $(shell date -u +%Y-%m-%dT%H:%M:%SZ)-$(shell git rev-parse --short=12 HEAD 2>/dev/null || echo no-git)-$(NPROC)cores
 export DECOR_RUN_ID := $(RUN_ID)
 
-.PHONY: all deps decor libs arcs arcs-done arc verify-arc test cell clean corners structure verify verify-cell verify-arcs \
+.PHONY: all deps decor libs arcs arcs-done test cell clean corners structure verify verify-cell verify-arcs \
         accuracy samples stamps release-signoff release-record
 all: deps decor
 	$(DECOR) corners
@@ -128,22 +127,6 @@ cell:
 	$(MAKE) --no-print-directory $(BUILD)/lib/$(CORNER).lib CELLS=$(CELL) || exit 1; \
 	t2=$$(date +%s); \
 	echo "make cell: compile $$((t1 - t0)) s, characterisation and merge $$((t2 - t1)) s"
-
-# One arc of a cell alone as a partial cell, ARC=CELL/CORNER/PIN/RELATED/TYPE[/WHEN], through the
-# cell's own run folder and cache: what the latch fault's build makes. Prints the seconds of the
-# compile and of the arc.
-ARC_ONE_OPTION = --arc='$(patsubst $(call arc_cell,$(ARC))/$(call arc_corner,$(ARC))/%,%,$(ARC))'
-arc:
-	@[ -n "$(ARC)" ] || { echo "make arc: no ARC=CELL/CORNER/PIN/RELATED/TYPE[/WHEN]"; exit 1; }
-	@$(compile_then_corners); \
-	$(DECOR) char --cell $(call arc_cell,$(ARC)) --corner $(call arc_corner,$(ARC)) --out-root $(BUILD)/arcs $(ARC_ONE_OPTION) || exit 1; \
-	t2=$$(date +%s); \
-	echo "make arc: compile $$((t1 - t0)) s, characterisation $$((t2 - t1)) s"
-
-# That arc's partial cell checked by decor verify: the latch fault's command.
-verify-arc:
-	@[ -n "$(ARC)" ] || { echo "make verify-arc: no ARC=CELL/CORNER/PIN/RELATED/TYPE[/WHEN]"; exit 1; }
-	$(DECOR) verify $(BUILD)/arcs/$(call arc_corner,$(ARC))/$(call arc_cell,$(ARC)).partial.lib --cell $(call arc_cell,$(ARC)) $(ARC_ONE_OPTION) --out $(BUILD)/verify-arc/$(call arc_corner,$(ARC)) --corners $(BUILD)/corners.toml --cells-root $(BUILD)/arcs --run-root $(BUILD)/verify-run --char-run-root $(BUILD)/run
 
 # Every written corner's timing groups against the kit's cells; fails on a group that is missing
 # and not listed in signoff/pending.

@@ -32,11 +32,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        (``src/bench/constraint.cpp``, ``src/bench/pulse.cpp``).
      - ``HandSetup.SetupFallingRiseAgainstTheClosingEdge``, ``HandHold.HoldFallingRiseKeepsTheOldValue``,
        ``HandPulse.MinPulseWidthOfGate`` (plain ``ngspice -b`` decks, ±10 ps around the value);
-       planted fault ``latch_setup_opening_edge`` in every ``signoff run`` (since the held-out
-       points, char leaves the wrongly timed setup out at 9.0 ps, so the fault's build makes that arc
-       alone, ``make arc``, and its entry runs ``make verify-arc``, which fails on the arc left out
-       that no pending row lists; the patch keeps the hold's reference on the closing edge). Clock
-       gates: GCLK
+       planted fault ``latch_setup_opening_edge`` in every ``signoff run``, at tt_085C_1v50 since
+       the held-out points (at tt_025C_1v80 the product's own setup table misses a held-out point
+       and is listed, so signoff has none to judge there; the patch keeps the hold's reference on
+       the closing edge). Clock gates: GCLK
        watched (``src/bench/gating.cpp``), ``HandGate.*`` (dlclkp_1's setup, hold and CLK pulse
        widths against hand-timed decks), ``GatingRule.*`` (a runt fails; each limit just inside
        and just past), ``GatingPoint.*`` (an enable changing while CLK is high is no setup),
@@ -183,8 +182,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - medium
      - A fault's build is ``make cell CELL=... CORNER=tt_025C_1v80``; keys hold no absolute path.
      - ``signoff/decor.toml`` ``[[fault]]`` build lines (``latch_setup_opening_edge`` remakes
-       dlxtp_1's D/GATE/setup_falling alone, ``gating_hold_as_setup`` remakes dlclkp_1, each at
-       tt_025C_1v80;
+       dlxtp_1 at tt_085C_1v50, ``gating_hold_as_setup`` remakes dlclkp_1 at tt_025C_1v80;
        ``sce_when_inverted`` remakes CI's partial cells, replayed from the cache);
        ``DeckRender.RenderedDeckHoldsNoAbsolutePath``
    * - R11

@@ -115,10 +115,8 @@ The project needs the machine's `signoff` command (`signoff help`); it is the pr
 its checks are not re-implemented here. `signoff run signoff/decor.toml` judges the written Liberty:
 OpenSTA and Yosys read it with no warning, delays and slews agree with fresh ngspice runs, the
 correlation corner's median against the kit's tables, the committed samples equal the rebuilt ones,
-and each planted fault is caught: the latch's setup measured against the opening edge (its table
-misses a held-out point, so `decor char` leaves the arc out; the fault's build makes that arc
-alone, `make arc ARC=...`, and its entry's `make verify-arc` fails on an arc left out that no
-pending row lists), the clock gate's hold searched as a setup,
+and each planted fault is caught: the latch's setup measured against the opening edge (at
+tt_085C_1v50, where the product writes the setup table), the clock gate's hold searched as a setup,
 and the scan flop's SCE `when` written inverted on one arc
 (`sce_when_inverted`: signoff's arcs check cannot see a select pin's state, so its entry runs `decor
 verify` on the written groups, `make verify-arcs SET=ci` in CI and `make verify-cell` in the release

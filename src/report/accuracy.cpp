@@ -107,7 +107,9 @@ AccuracyTable parse_table(const json& t, Stage kind, const std::string& origin, 
     a.grid.push_back(n.get<int>());
   }
   const json& points = array(t, "points", origin, where);
-  if (points.empty()) bad(origin, where + ".points", "is empty");
+  // a check that could not run at its first point has none; it failed, so its table is over
+  if (points.empty() && (!t.contains("pass") || !t.at("pass").is_boolean() || t.at("pass").get<bool>()))
+    bad(origin, where + ".points", "is empty, and the table is not failed (a check that could not run)");
   double largest = 0;
   for (std::size_t i = 0; i < points.size(); ++i) {
     const json& p = points[i];

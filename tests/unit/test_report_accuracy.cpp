@@ -278,6 +278,17 @@ TEST(AccuracyMarkdown, SectionsInOrderAndRunsNamed) {
   EXPECT_NE(alone.find("No arc was left out."), std::string::npos);
 }
 
+// A check that could not run at its first point (a refinement point whose bracket stayed inverted)
+// leaves its table with no points and failed: it counts as a table over its bound.
+TEST(AccuracyInputs, FailedTableWithoutPointsCountsAsOver) {
+  const auto j = load("empty_points_failed.json");
+  const auto r = report::parse_accuracy_run(j, "empty_points_failed.json");
+  ASSERT_EQ(r.tables.size(), 1u);
+  EXPECT_TRUE(r.tables[0].errors_ns.empty());
+  EXPECT_FALSE(r.tables[0].pass);
+  EXPECT_NO_THROW(report::accuracy_markdown({j}, "accuracy.png"));
+}
+
 // inputs that cannot make a report
 
 TEST(AccuracyInputs, GarbledOrMissingFail) {
@@ -292,7 +303,8 @@ TEST(AccuracyInputs, GarbledOrMissingFail) {
                        Bad{"unknown_class.json", "\"recovery\""},
                        Bad{"error_sign.json", "table - simulated"},
                        Bad{"worst_mismatch.json", "tables[0].worst"},
-                       Bad{"no_left_out.json", "left_out is missing"}}) {
+                       Bad{"no_left_out.json", "left_out is missing"},
+                       Bad{"empty_points_passed.json", "tables[0].points is empty, and the table is not failed"}}) {
     const auto j = load(b.file);
     const std::string m = thrown([&] { report::accuracy_markdown({j}, "accuracy.png"); });
     EXPECT_NE(m.find(b.says), std::string::npos) << b.file << ": " << m;

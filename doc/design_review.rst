@@ -176,7 +176,7 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        ``RoundOutcome.*`` (a table at 9 points that still misses is left out), ``JudgePoint.*``,
        ``TableCheckPoints.*``, ``RefineCase.*``, ``Verify.LeftOutArcsAndThePendingListAgreeBothWays``,
        ``Structure.MissedArcRowOfTheCornerListsTheMissingGroup``, ``CheckOnly.*``,
-       ``Accuracy*``; make run {MAKE_RUN}; ``reports/accuracy.md``
+       ``Accuracy*``; make run ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores``; ``reports/accuracy.md``
    * - R10
      - Each planted fault rebuilt the whole library in signoff's copy.
      - medium
@@ -299,19 +299,20 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
      - ``HeldOutPoints.DisjointFromGridAndRefinementPoints``, ``TableCheckPoints.HeldOutThirds``,
        ``JudgePoint.JustInsideAndJustPastTheBound``, ``RefineCase.GridLinePointsCatchWhatTheCentresPass``
        (the dlxtp_1 case at tt_085C_1v50 from ``tests/cases/refine/``: the centres pass it, worst
-       5.1 ps; the edge middles miss by up to 16.8 ps); make run {MAKE_RUN} and verify run
-       {VERIFY_RUN} (``reports/accuracy.md``: refinement and held-out errors apart)
+       5.1 ps; the edge middles miss by up to 16.8 ps); make run ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores`` and verify run
+       ``2026-12-22T00:25:48Z-06b7359eed4e-8cores`` (``reports/accuracy.md``: refinement and held-out errors apart)
    * - G2
      - The denser checks and the flops do not fit 60 minutes on 2 cores: build and tests 1064 s,
        CI's set 1491 s and sign-off 610 s at commit 9440e96 before any flop table.
      - medium
      - Answered by the repair of CI's sample: CI's set (``config/cells.toml``) holds the cell of
        every planted fault and every bench kind; the unit tests link into one executable. With the
-       refinement and held-out points of G1, dlxtp_1 took 5909 runs at tt_025C_1v80 against 1691
-       (``decor char`` run ``2026-12-21T21:48:54Z-e49cb96cbeb2-8cores``), so the sample was chosen
+       refinement and held-out points of G1, dlxtp_1 took 4401 runs at tt_025C_1v80 against 1691
+       (make run ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores``; the library 103,366 runs and 350
+       simulator-minutes against 44,556 and 175), so the sample was chosen
        again by count: dlxtp_1 and dlclkp_1 whole at tt_025C_1v80 (``ci_corners``), and as partial
        cells there (``ci_arcs``) sdfxtp_1's two SCE setup groups and edfxtp_1's CLK->Q, CLK pulse
-       widths and D hold. At tt_085C_1v50 and ss_125C_1v60 CI's libraries take the committed,
+       widths and D hold (the last two left out there at 8.2 and 9.0 ps, and listed). At tt_085C_1v50 and ss_125C_1v60 CI's libraries take the committed,
        stamped samples of dlxtp_1 and dlclkp_1, which signoff checks but nothing rebuilds in CI;
        the architecture's "afresh at every locked corner" is not met there.
      - ``.ci/run`` (each section's start time, the whole time at its end): {CI_LINE}; earlier,

@@ -17,8 +17,8 @@ its reason, in `signoff/pending`.
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
 sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
-    make          # the main job: the library at every corner, in build/lib/<corner>.lib (175
-                  # simulator-minutes in all; make run 2026-12-21T18:22:08Z took 30 minutes with 7
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib (350
+                  # simulator-minutes in all; make run 2026-12-21T23:19:27Z took 66 minutes with 8
                   # workers on 8 cores; `make SET=ci` builds CI's set alone)
     make test     # builds and passes the GoogleTest suite (ctest)
 

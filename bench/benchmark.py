@@ -316,9 +316,11 @@ def fresh_char(decor, cell, corners, corners_file, cores, tmp, tag, env):
     for c in corners:
         root = os.path.join(tmp, f"{tag}-{c}")
         dirs.append(root)
+        # one session, so that its stats.json holds the whole run (the projection adds a session's
+        # start-up a restart_after points itself)
         cmds.append(pinned(cores, [decor, "char", "--cell", cell, "--corner", c, "--corners",
                                    corners_file, "--run-root", os.path.join(root, "run"),
-                                   "--out-root", os.path.join(root, "cells")]))
+                                   "--out-root", os.path.join(root, "cells"), "--restart-after", "1000000"]))
     rs = run_group(cmds, tmp, tag, env=env)
     out = []
     for c, root, r in zip(corners, dirs, rs):

@@ -315,8 +315,9 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        widths and D hold (the last two left out there at 8.2 and 9.0 ps, and listed). At tt_085C_1v50 and ss_125C_1v60 CI's libraries take the committed,
        stamped samples of dlxtp_1 and dlclkp_1, which signoff checks but nothing rebuilds in CI;
        the architecture's "afresh at every locked corner" is not met there.
-     - ``.ci/run`` (each section's start time, the whole time at its end): {CI_LINE}; earlier,
-       commit 58415a7 took 2270 s on 2 cores (``reports/benchmark.md`` section 6). Build and
+     - ``.ci/run`` (each section's start time, the whole time at its end): commit 58415a7 took
+       2270 s on 2 cores (``reports/benchmark.md`` section 6); this sample's ``make SET=ci`` took
+       829 s on 2 cores (``taskset -c 4,5``, other work on the machine, commit 2a2e323). Build and
        tests stay over their 480 s: pending as ``unmet:budget:build-and-tests``
    * - G3
      - The SCE fault cannot act in an ``--arc`` build: ``decor char --arc`` wrote only JSON and never

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -24,13 +24,19 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: CLK/CLK/min_pulse_width (rise_constraint misses a held-out point by 9.4 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -162,19 +168,6 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "GCLK";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1420012607, 0.1541887607, 0.5000000000, 1.5000000000");
-                    values("0.2366687679, 0.2569812679, 0.2608875179, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0891015625, 0.5000000000, 1.5000000000");
-                    values("0.1485026042, 0.1625651042, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("GATE") {
             direction : "input";
@@ -190,42 +183,46 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1709635417, 0.2161541667, 0.2553447917, 0.2935354167, 0.3297260417, 0.4499942177, 0.5482623937", \
-                        "0.0977631770, 0.1428649142, 0.1819666514, 0.2206572764, 0.2553479014, 0.3751160774, 0.4708842534", \
-                        "0.0719852191, 0.1170869563, 0.1561886935, 0.1951737624, 0.2301588313, 0.3501770073, 0.4461951833", \
-                        "0.0502072611, 0.0943089983, 0.1344107355, 0.1726902483, 0.2089697611, 0.3292379371, 0.4255061132", \
-                        "-0.0180321687, 0.0280695685, 0.0691713057, 0.1079008185, 0.1436803313, 0.2654485073, 0.3622166833", \
-                        "-0.0642715986, -0.0161698614, 0.0239318758, 0.0641613886, 0.1004909014, 0.2217590775, 0.3190272535");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1709635417, 0.2553447917, 0.3297260417, 0.4499942177, 0.5482623937", \
+                        "0.1287616263, 0.2137057215, 0.2870086530, 0.4065268290, 0.5015733236", \
+                        "0.0984597109, 0.1819666514, 0.2561912643, 0.3749594403, 0.4708842534", \
+                        "0.0502072611, 0.1347142016, 0.2089697611, 0.3294655722, 0.4255061132", \
+                        "-0.0180821687, 0.0689247718, 0.1436803313, 0.2656761423, 0.3622666833", \
+                        "-0.0642715986, 0.0242353419, 0.1004909014, 0.2217590775, 0.3190272535");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1432465670, 0.1846613807, 0.2220761943, 0.2554742391, 0.2848722839, 0.3761886996, 0.4128328830, 0.4434770664", \
-                        "0.0948224553, 0.1367406816, 0.1757089080, 0.2094069528, 0.2380549976, 0.3293130809, 0.3655072418, 0.3967014027", \
-                        "0.0743983435, 0.1148699826, 0.1514416218, 0.1833896666, 0.2112377114, 0.3004374622, 0.3351816006, 0.3659257389", \
-                        "0.0595501200, 0.1005217591, 0.1335933983, 0.1634346176, 0.1891758368, 0.2745754976, 0.3075778782, 0.3365802588", \
-                        "0.0591058535, 0.0982059580, 0.1304060625, 0.1578757471, 0.1822454317, 0.2623825925, 0.2947537231, 0.3231248537", \
-                        "0.0706615871, 0.1088901569, 0.1412187267, 0.1683168767, 0.1913150266, 0.2701896874, 0.3019295680, 0.3296694486");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1432465670, 0.1839029962, 0.2225594255, 0.2557158547, 0.2848722839, 0.3762954885, 0.4434770664", \
+                        "0.0946517478, 0.1368489894, 0.1759505236, 0.2094743479, 0.2376072741, 0.3293164754, 0.3967528645", \
+                        "0.0743483435, 0.1149906901, 0.1514416218, 0.1832828411, 0.2110240604, 0.3004374622, 0.3660286626", \
+                        "0.0595501200, 0.0995747655, 0.1334079961, 0.1633419165, 0.1891758368, 0.2738067336, 0.3365802588", \
+                        "0.0591058535, 0.0980089644, 0.1307206603, 0.1585330460, 0.1822454317, 0.2626138285, 0.3226845844", \
+                        "0.0706615871, 0.1089206544, 0.1409883069, 0.1682016667, 0.1913150266, 0.2694922376, 0.3296694486");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1516523433, -0.3076732161, -0.5135099449", \
-                        "-0.0286737312, -0.1896946040, -0.4055313329", \
-                        "0.0829619902, -0.0840588826, -0.3018956114");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1516523433, -0.2356627797, -0.3076732161, -0.4225915805, -0.5135099449", \
+                        "-0.0782334934, -0.1634939298, -0.2367779279, -0.3551962923, -0.4504706389", \
+                        "-0.0286737312, -0.1151841676, -0.1896946040, -0.3092859103, -0.4055313329", \
+                        "0.0388278489, -0.0506825875, -0.1260492138, -0.2461405200, -0.3437134722", \
+                        "0.0829619902, -0.0085484462, -0.0840588826, -0.2042541810, -0.3018956114");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0705729167, -0.2096354167, -0.3567176871", \
-                        "-0.0268229167, -0.1448854167, -0.2749676871", \
-                        "-0.0172247024, -0.1292872024, -0.2443694728");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0705729167, -0.1491041667, -0.2096354167, -0.2951765519, -0.3567176871", \
+                        "-0.0446354167, -0.1200416667, -0.1764479167, -0.2583640519, -0.3172801871", \
+                        "-0.0366979167, -0.1089791667, -0.1612604167, -0.2395515519, -0.2978426871", \
+                        "-0.0268229167, -0.0968541667, -0.1448854167, -0.2189265519, -0.2749676871", \
+                        "-0.0172247024, -0.0847559524, -0.1292872024, -0.1938283376, -0.2443694728");
                 }
             }
         }

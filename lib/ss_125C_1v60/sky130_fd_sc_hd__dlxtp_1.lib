@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -21,14 +21,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/GATE/hold_falling (rise_constraint worst 9.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -163,21 +167,47 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0865180273, 0.2473214564, 0.4174162773", \
-                        "-0.0957523679, 0.0660510613, 0.2341458822", \
-                        "-0.2747397893, -0.1139363601, 0.0501584607");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.0865180273, 0.1828657597, 0.2473214564, 0.3431000069, 0.4174162773", \
+                        "-0.0206171703, 0.0759805621, 0.1406862589, 0.2359648093, 0.3093888989", \
+                        "-0.0957523679, 0.0020993467, 0.0660510613, 0.1607127635, 0.2341458822", \
+                        "-0.1995571325, -0.1009554179, -0.0376626893, 0.0554990128, 0.1282269793", \
+                        "-0.2747397893, -0.1772971374, -0.1139363601, -0.0211655831, 0.0501584607");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     values("0.2288634017, 0.2979255219, 0.3184565819, 0.3349876420, 0.3617576626, 0.3825276831, 0.3992977037, 0.4140677242", \
-                        "0.1842139717, 0.2544364109, 0.2748355938, 0.2911166539, 0.3181711456, 0.3389558408, 0.3563103181, 0.3700803387", \
-                        "0.1643403802, 0.2337231385, 0.2538723214, 0.2697852587, 0.2968544251, 0.3173839985, 0.3347384758, 0.3489240396", \
-                        "0.1504586350, 0.2168413933, 0.2368302571, 0.2525828753, 0.2776520417, 0.2981816152, 0.3135067431, 0.3276629575", \
-                        "0.1521179707, 0.2149300909, 0.2332939547, 0.2474215729, 0.2708657393, 0.2897703127, 0.3034704407, 0.3160016551", \
-                        "0.1637773065, 0.2223394266, 0.2387386095, 0.2529015467, 0.2742207131, 0.2910002866, 0.3045754145, 0.3149816290");
+                        "0.1843799600, 0.2538243302, 0.2748355938, 0.2913364503, 0.3181711456, 0.3393565102, 0.3563065276, 0.3705327909", \
+                        "0.1638965184, 0.2337231385, 0.2534844021, 0.2697852587, 0.2966346286, 0.3173839985, 0.3343193413, 0.3488653409", \
+                        "0.1504586350, 0.2174168647, 0.2367300735, 0.2525828753, 0.2784322452, 0.2981816152, 0.3141169579, 0.3276629575", \
+                        "0.1521179707, 0.2149300909, 0.2331182997, 0.2478461015, 0.2715704715, 0.2891948414, 0.3035051841, 0.3154261838", \
+                        "0.1637773065, 0.2215250962, 0.2389435250, 0.2529015467, 0.2740009167, 0.2910002866, 0.3041856294, 0.3149816290");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0667154948, -0.1673092448, -0.2339029948, -0.3311274846, -0.4063519744", \
+                        "0.0357845052, -0.0633092448, -0.1294029948, -0.2256274846, -0.2998519744", \
+                        "0.1082845052, 0.0086907552, -0.0569029948, -0.1521274846, -0.2253519744", \
+                        "0.2100121838, 0.1109184338, 0.0458246838, -0.0482748060, -0.1203742958", \
+                        "0.2857398624, 0.1870961124, 0.1225523624, 0.0285778726, -0.0433966172");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.2131184896, -0.2555169271, -0.2839153646, -0.3217122396, -0.3698190636, -0.4019258875", \
+                        "-0.1680716146, -0.2124700521, -0.2398684896, -0.2776653646, -0.3258971886, -0.3576290125", \
+                        "-0.1450247396, -0.1884231771, -0.2158216146, -0.2536184896, -0.3019753136, -0.3333321375", \
+                        "-0.1209309896, -0.1645794271, -0.1922278646, -0.2295247396, -0.2761315636, -0.3067383875", \
+                        "-0.0920496120, -0.1355730495, -0.1620964870, -0.1991433620, -0.2462501860, -0.2753570100", \
+                        "-0.0796089233, -0.1228198608, -0.1495307983, -0.1864526733, -0.2333094972, -0.2621663212", \
+                        "-0.0671682345, -0.1105666720, -0.1379651095, -0.1747619845, -0.2213688085, -0.2499756324");
                 }
             }
         }
@@ -211,7 +241,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "combinational";
                 timing_sense : "positive_unate";
                 cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
                     values("0.2304038287, 0.2387378565, 0.2543624102, 0.2863367710, 0.3607430838, 0.5512936876, 1.0488822032", \
                         "0.2356081390, 0.2435064811, 0.2591653272, 0.2912162865, 0.3657136688, 0.5563464671, 1.0539820423", \
@@ -219,10 +249,11 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.2807400519, 0.2886712557, 0.3044176427, 0.3366755671, 0.4112279574, 0.6017982879, 1.0994623799", \
                         "0.3386801617, 0.3465937304, 0.3623142605, 0.3949308255, 0.4716168650, 0.6670070823, 1.1644265309", \
                         "0.4286183591, 0.4365413912, 0.4522772625, 0.4844911072, 0.5601725190, 0.7684140915, 1.2599371826", \
+                        "0.5039380762, 0.5119648706, 0.5276375549, 0.5600478892, 0.6367691007, 0.8419778055, 1.4039275302", \
                         "0.5655266003, 0.5734511279, 0.5891371459, 0.6215557266, 0.6967996010, 0.8969711200, 1.3934961046");
                 }
                 cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
                     values("0.3277702579, 0.3381800568, 0.3612475998, 0.4168510312, 0.5585850887, 0.9263782733, 1.8871095247", \
                         "0.3327999550, 0.3431857448, 0.3662451358, 0.4218330016, 0.5635627550, 0.9313531615, 1.8920830354", \
@@ -230,10 +261,11 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.3678413439, 0.3782957781, 0.4015087626, 0.4574945846, 0.6004926592, 0.9681957479, 1.9288923648", \
                         "0.4035935520, 0.4140357522, 0.4371711589, 0.4932354535, 0.6367563002, 1.0157047574, 1.9761430150", \
                         "0.4538989655, 0.4643482525, 0.4875224651, 0.5432736001, 0.6867435424, 1.0660584903, 1.9957477839", \
+                        "0.4905945495, 0.5010563322, 0.5241502734, 0.5801532684, 0.7226172785, 1.1010047617, 2.0926029818", \
                         "0.5166736897, 0.5271201725, 0.5502179062, 0.6061913530, 0.7488111181, 1.1208798795, 2.0330549518");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
                     values("0.0154252798, 0.0212796599, 0.0351573049, 0.0701487089, 0.1645604386, 0.4181831663, 1.0845530663", \
                         "0.0154502359, 0.0215632496, 0.0353535034, 0.0702342774, 0.1645751482, 0.4181897472, 1.0845563117", \
@@ -241,10 +273,11 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0156052713, 0.0215879538, 0.0357091176, 0.0710152003, 0.1652119663, 0.4184231789, 1.0846647551", \
                         "0.0154934852, 0.0214140901, 0.0353375718, 0.0711134987, 0.1661540511, 0.4194701185, 1.0852657839", \
                         "0.0155866242, 0.0216302340, 0.0356300919, 0.0704216329, 0.1655784833, 0.4202963007, 1.0884590811", \
+                        "0.0154804484, 0.0216605692, 0.0355165732, 0.0711857428, 0.1662972807, 0.4209528913, 1.0957956184", \
                         "0.0156648505, 0.0216869948, 0.0354528069, 0.0704527164, 0.1655910471, 0.4196750274, 1.0926597633");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
                     values("0.0214599909, 0.0316521345, 0.0589729126, 0.1336600797, 0.3321488440, 0.8526524705, 2.2149813870", \
                         "0.0215517492, 0.0318383231, 0.0590119101, 0.1336764559, 0.3321566761, 0.8526572849, 2.2149817034", \
@@ -252,6 +285,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                         "0.0215413199, 0.0317798820, 0.0590963447, 0.1337316476, 0.3325710275, 0.8528026647, 2.2149923831", \
                         "0.0215188417, 0.0317520863, 0.0590998718, 0.1337459973, 0.3328182257, 0.8531628467, 2.2152898981", \
                         "0.0216143259, 0.0318477743, 0.0591492508, 0.1338150952, 0.3322781499, 0.8544448174, 2.2163747980", \
+                        "0.0215141723, 0.0318455282, 0.0591130838, 0.1339440357, 0.3324197327, 0.8541157048, 2.2176068798", \
                         "0.0215297208, 0.0318201360, 0.0590496491, 0.1339541920, 0.3325721692, 0.8533552771, 2.2177181413");
                 }
             }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -37,15 +37,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 14.0 ps between grid points after refinement).
-     * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -204,24 +207,49 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "setup_rising";
                 when : "DE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2630307274, 0.3066739457, 0.3563171641, 0.4556036008, 0.6162875913, 0.7426700202", \
-                        "0.2056107050, 0.2514411332, 0.3002812266, 0.4001864133, 0.5621883730, 0.6899395519", \
-                        "0.1663713524, 0.2113986557, 0.2604452891, 0.3609692258, 0.5223399355, 0.6495106452", \
-                        "0.1370916649, 0.1821783432, 0.2322843516, 0.3311520383, 0.4929576112, 0.6199970709", \
-                        "0.1138119774, 0.1589580307, 0.2081234141, 0.3073348508, 0.4690091737, 0.5953512702", \
-                        "0.0743494568, 0.1195530484, 0.1687759700, 0.2678624068, 0.4281678461, 0.5548786926", \
-                        "0.0429869363, 0.0872480660, 0.1375285260, 0.2364899627, 0.3961641520, 0.5219813821", \
-                        "0.0165744158, 0.0620230455, 0.1114910054, 0.2095873657, 0.3687023280, 0.4953883080", \
-                        "-0.0058381048, 0.0392980250, 0.0894534849, 0.1866847687, 0.3456684810, 0.4716511881");
+                    values("0.2630307274, 0.3066739457, 0.3563171641, 0.4556036008, 0.6163106425, 0.7426700202", \
+                        "0.2056760399, 0.2514536332, 0.3003812266, 0.3999607067, 0.5622864984, 0.6900917196", \
+                        "0.1664213524, 0.2113833207, 0.2604452891, 0.3603178126, 0.5222623543, 0.6495134190", \
+                        "0.1138119774, 0.1588926957, 0.2080734141, 0.3073348508, 0.4683791638, 0.5953512702", \
+                        "0.0429369363, 0.0871827311, 0.1375285260, 0.2359598098, 0.3962416227, 0.5224512291", \
+                        "-0.0058381048, 0.0392826901, 0.0895034849, 0.1866847687, 0.3461179784, 0.4716511881");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1426613600, 0.3085925408, 0.5006478730", \
-                        "0.0779639761, 0.2369451569, 0.4140504891", \
-                        "0.0512284988, 0.2082096796, 0.3753150117");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1426613600, 0.1886441552, 0.2346269504, 0.2746097456, 0.3085925408, 0.4183198921, 0.4624838825, 0.5006478730", \
+                        "0.1073523017, 0.1547584343, 0.1990637993, 0.2381447747, 0.2720660149, 0.3795205058, 0.4212689116, 0.4596057222", \
+                        "0.0943126681, 0.1405344256, 0.1855407585, 0.2236998588, 0.2558188489, 0.3598087002, 0.4015977309, 0.4382991810", \
+                        "0.0779639761, 0.1237919837, 0.1684045665, 0.2056949169, 0.2369451569, 0.3384478230, 0.3777929463, 0.4140504891", \
+                        "0.0512284988, 0.0975565063, 0.1406690892, 0.1774594396, 0.2082096796, 0.3032511910, 0.3418268916, 0.3753150117");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "DE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1639129969, -0.2169192968, -0.2679255967, -0.3659381964, -0.5202800917, -0.6409921535", \
+                        "-0.1171971094, -0.1714156702, -0.2236842310, -0.3213205482, -0.4769124434, -0.5979019209", \
+                        "-0.0963812219, -0.1408620436, -0.1934428654, -0.2907028999, -0.4455447952, -0.5668116884", \
+                        "-0.0547494469, -0.0989802686, -0.1493110904, -0.2467746464, -0.4014648593, -0.5238286035", \
+                        "0.0043432941, -0.0408380058, -0.0911193057, -0.1856819054, -0.3401346184, -0.4632608626", \
+                        "0.0454360350, 0.0002547351, -0.0500265647, -0.1445891645, -0.2974427101, -0.4206931216");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0570312500, -0.1299368865, -0.1842940809, -0.2635569119, -0.3662309650, -0.4369050182", \
+                        "-0.0428740703, -0.1100030082, -0.1642456145, -0.2429931893, -0.3444699780, -0.4134686469", \
+                        "-0.0487187500, -0.1000709893, -0.1541990075, -0.2324313262, -0.3327108504, -0.4020341352", \
+                        "-0.0544062500, -0.0884793131, -0.1405523763, -0.2177541827, -0.3171907358, -0.3871632522", \
+                        "-0.0507812500, -0.0946402788, -0.1316253538, -0.1995833873, -0.2976618385, -0.3679814936", \
+                        "-0.0351536990, -0.0792912102, -0.1205547676, -0.1845128011, -0.2764810352, -0.3456904731", \
+                        "-0.0255261480, -0.0696271542, -0.1108542067, -0.1743282853, -0.2659507474, -0.3342855229");
                 }
             }
         }
@@ -239,24 +267,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "setup_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1977376302, 0.2545891927, 0.3014407552, 0.3462923177, 0.3891438802, 0.5369563802, 0.6547688802", \
-                        "0.1251438802, 0.1726204427, 0.2200970052, 0.2650735677, 0.3080501302, 0.4546126302, 0.5731751302", \
-                        "0.1008470052, 0.1486360677, 0.1944251302, 0.2394641927, 0.2825032552, 0.4289407552, 0.5473782552", \
-                        "0.0805501302, 0.1286516927, 0.1727532552, 0.2178548177, 0.2609563802, 0.4082688802, 0.5255813802", \
-                        "0.0177679236, 0.0664944861, 0.1112210486, 0.1554476111, 0.1976741736, 0.3434866736, 0.4612991736", \
-                        "-0.0250142831, 0.0243372794, 0.0696888419, 0.1130404044, 0.1543919669, 0.2997044669, 0.4170169669");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1977376302, 0.3014407552, 0.3891438802, 0.5369563802, 0.6547688802", \
+                        "0.1484407552, 0.2527688802, 0.3405970052, 0.4887845052, 0.6069720052", \
+                        "0.1251438802, 0.2200970052, 0.3080501302, 0.4546126302, 0.5731751302", \
+                        "0.0805501302, 0.1727532552, 0.2609563802, 0.4082688802, 0.5255813802", \
+                        "0.0177679236, 0.1117210486, 0.1976741736, 0.3434866736, 0.4612991736", \
+                        "-0.0250142831, 0.0696888419, 0.1543919669, 0.2997044669, 0.4170169669");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1451046190, 0.1872999315, 0.2274952440, 0.2636905565, 0.2958858690, 0.4007854841, 0.4817850992", \
-                        "0.1100164114, 0.1530107793, 0.1929739943, 0.2288881540, 0.2598334665, 0.3632330816, 0.4427326967", \
-                        "0.0969282039, 0.1396904743, 0.1783904390, 0.2140545986, 0.2457810640, 0.3466806791, 0.4256802942", \
-                        "0.0878616064, 0.1306238769, 0.1693238415, 0.2044700986, 0.2356786615, 0.3364089513, 0.4139085664", \
-                        "0.0807950090, 0.1235572794, 0.1622572441, 0.1968855987, 0.2275762590, 0.3288065488, 0.4054754892", \
-                        "0.0544310863, 0.0966933567, 0.1348933213, 0.1700216759, 0.2012123363, 0.2989676260, 0.3741615665");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1451046190, 0.1872999315, 0.2274952440, 0.2636905565, 0.2958858690, 0.4012366051, 0.4435108521, 0.4817850992", \
+                        "0.1097457200, 0.1530109793, 0.1924483780, 0.2288756540, 0.2598395690, 0.3632063637, 0.4049246546, 0.4433327396", \
+                        "0.0969498140, 0.1389775733, 0.1783904390, 0.2145552149, 0.2457310640, 0.3470818001, 0.3882412960, 0.4253951141", \
+                        "0.0807950090, 0.1228227683, 0.1622356340, 0.1974004100, 0.2275762590, 0.3279651013, 0.3687231342, 0.4054754892", \
+                        "0.0544310863, 0.0959588456, 0.1348717113, 0.1705364872, 0.2012123363, 0.2988361102, 0.3385016772, 0.3741615665");
                 }
             }
             timing () {
@@ -264,22 +291,48 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "hold_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1815431606, -0.2849013115, -0.3295803870, -0.3722594624, -0.5170152068, -0.6337709512", \
-                        "-0.1356974440, -0.2406950615, -0.2854397620, -0.3281844624, -0.4731402068, -0.5901459512", \
-                        "-0.1137517274, -0.2083888115, -0.2531991370, -0.2960094624, -0.4422152068, -0.5585209512", \
-                        "-0.0908724440, -0.1836407781, -0.2282626203, -0.2708844624, -0.4175054620, -0.5340612064", \
-                        "-0.0699931606, -0.1628927448, -0.2073261036, -0.2497594624, -0.3966304620, -0.5132709512", \
-                        "-0.0090214435, -0.1029210276, -0.1461344469, -0.1880678058, -0.3331888054, -0.4510792945", \
-                        "0.0333901527, -0.0615094314, -0.1052228507, -0.1463761491, -0.2897471487, -0.4068876379");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1815431606, -0.2849013115, -0.3722594624, -0.5173725048, -0.6337709512", \
+                        "-0.1355604637, -0.2405498646, -0.3282559551, -0.4736189974, -0.5902169498", \
+                        "-0.1137681606, -0.2083888115, -0.2964428415, -0.4420558839, -0.5588533421", \
+                        "-0.0699931606, -0.1628763115, -0.2497594624, -0.3964389848, -0.5132709512", \
+                        "-0.0093015040, -0.1021846549, -0.1880678058, -0.3329973281, -0.4510792945", \
+                        "0.0333901527, -0.0614929982, -0.1463761491, -0.2904429644, -0.4068876379");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1333658854, -0.2833658854, -0.4660508344", \
-                        "-0.0755533854, -0.2225533854, -0.3982383344", \
-                        "-0.0505374415, -0.1965374415, -0.3702223905");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1333658854, -0.2153658854, -0.2833658854, -0.3867083599, -0.4660508344", \
+                        "-0.1019127604, -0.1855377604, -0.2521627604, -0.3541302349, -0.4325977094", \
+                        "-0.0904596354, -0.1727096354, -0.2389596354, -0.3395521099, -0.4171445844", \
+                        "-0.0755533854, -0.1570533854, -0.2225533854, -0.3223958599, -0.3982383344", \
+                        "-0.0505374415, -0.1315374415, -0.1965374415, -0.2953799160, -0.3702223905");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1453287760, 0.2280865885, 0.2828444010, 0.3523600260, 0.4502257786, 0.5240915311", \
+                        "0.1128834635, 0.1978912760, 0.2518990885, 0.3219147135, 0.4196554661, 0.4938962186", \
+                        "0.1194381510, 0.1826959635, 0.2379537760, 0.3084694010, 0.4050851536, 0.4797009061", \
+                        "0.1195475260, 0.1738053385, 0.2200631510, 0.2905787760, 0.3869445286, 0.4613102811", \
+                        "0.1027401281, 0.1579979406, 0.2032557531, 0.2697713781, 0.3658871306, 0.4400028832", \
+                        "0.0919327301, 0.1461905426, 0.1924483551, 0.2589639801, 0.3548297327, 0.4286954852");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2984816993, 0.3448857535, 0.3732898078, 0.4126413131, 0.4631307149, 0.4956201168", \
+                        "0.2424314564, 0.2890855106, 0.3177395649, 0.3565910702, 0.4069246447, 0.4407211955", \
+                        "0.2023812135, 0.2492852677, 0.2781893220, 0.3165408273, 0.3667185744, 0.3998222743", \
+                        "0.1502807277, 0.1967018031, 0.2251228785, 0.2644403415, 0.3146180887, 0.3474191452", \
+                        "0.0803631808, 0.1266593572, 0.1559555337, 0.1940231988, 0.2442009459, 0.2770020025", \
+                        "0.0325456339, 0.0785742185, 0.1076028030, 0.1457060560, 0.1956954579, 0.2286848597");
                 }
             }
             timing () {
@@ -287,25 +340,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "hold_rising";
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1390625000, -0.2755946855, -0.3459070635, -0.4426500316, -0.5170407387", \
-                        "-0.1131083034, -0.2321991976, -0.3018651968, -0.3986081649, -0.4729988721", \
-                        "-0.1155854017, -0.2220079253, -0.2919866159, -0.3890391010, -0.4634298082", \
-                        "-0.1140625000, -0.2138166530, -0.2841080349, -0.3811605201, -0.4552417102", \
-                        "-0.1048540508, -0.2059266405, -0.2722180224, -0.3688849532, -0.4425973934", \
-                        "-0.0976456016, -0.1980366279, -0.2643280098, -0.3606261907, -0.4339866851", \
-                        "-0.0914371524, -0.1918281787, -0.2578011239, -0.3541345651, -0.4286263095", \
-                        "-0.0872287032, -0.1876197295, -0.2532742381, -0.3497389293, -0.4234579133");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1390625000, -0.2217522787, -0.2756567832, -0.3459070635, -0.4429506738, -0.5170407387", \
+                        "-0.1066318339, -0.1908966097, -0.2463261115, -0.3163804274, -0.4124240377, -0.4864682584", \
+                        "-0.1133049257, -0.1770946987, -0.2321991976, -0.3020575492, -0.3991011595, -0.4730995360", \
+                        "-0.1140625000, -0.1680354488, -0.2133231234, -0.2841080349, -0.3812849254, -0.4552417102", \
+                        "-0.0976456016, -0.1521837518, -0.1980366279, -0.2638215394, -0.3607609300, -0.4344802147", \
+                        "-0.0872287032, -0.1415965853, -0.1872791933, -0.2532742381, -0.3494160757, -0.4234579133");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2461588542, -0.2926744792, -0.3211901042, -0.3602213542, -0.4100022853, -0.4437832164", \
+                    values("-0.2461588542, -0.2926744792, -0.3211901042, -0.3602213542, -0.4105022853, -0.4437832164", \
+                        "-0.1948463542, -0.2425494792, -0.2712526042, -0.3101588542, -0.3601897853, -0.3937207164", \
                         "-0.1615338542, -0.2084244792, -0.2373151042, -0.2760963542, -0.3258772853, -0.3596582164", \
                         "-0.1149088542, -0.1611744792, -0.1894401042, -0.2279713542, -0.2787522853, -0.3115332164", \
-                        "-0.0506677827, -0.0970584077, -0.1254490327, -0.1642302827, -0.2137612139, -0.2472921450", \
-                        "-0.0265472470, -0.0742503720, -0.1019534970, -0.1403597470, -0.1907656781, -0.2231716093", \
+                        "-0.0511677827, -0.0973084077, -0.1254490327, -0.1642302827, -0.2137612139, -0.2472921450", \
+                        "-0.0267972470, -0.0743753720, -0.1019534970, -0.1403597470, -0.1907656781, -0.2231716093", \
                         "-0.0064267113, -0.0534423363, -0.0824579613, -0.1204892113, -0.1697701424, -0.2030510736");
                 }
             }

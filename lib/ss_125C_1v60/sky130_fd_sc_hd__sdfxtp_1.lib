@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -39,19 +39,21 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/setup_rising/!SCE (rise_constraint worst 8.0 ps between grid points after refinement).
-     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 13.0 ps between grid points after refinement).
-     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint worst 10.8 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 13.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 14.5 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: D/CLK/hold_rising/!SCE (rise_constraint misses a held-out point by 9.0 ps at 5x5 points).
+     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint misses its refinement points by 45.7 ps at 9x9 points, the cap of 9 an axis).
+     * Left out: SCE/CLK/hold_rising/!D&SCD (fall_constraint misses a held-out point by 10.1 ps at 5x5 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -205,6 +207,31 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "!SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2121719954, 0.2560991124, 0.3060262294, 0.4018804634, 0.5519028448, 0.6699252263", \
+                        "0.1571763666, 0.2012853876, 0.2512944086, 0.3477673926, 0.4987147740, 0.6183172189", \
+                        "0.1202807378, 0.1645216628, 0.2146625878, 0.3117543218, 0.4615267033, 0.5807092116", \
+                        "0.0709697123, 0.1153293873, 0.1655890622, 0.2616281803, 0.4108919438, 0.5286729432", \
+                        "0.0044592712, 0.0497283041, 0.0989973369, 0.1930705909, 0.3405718544, 0.4585903538", \
+                        "-0.0409954665, 0.0043923163, 0.0537800991, 0.1466130015, 0.2929839749, 0.4106077644");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1351284752, 0.1809534752, 0.2227784752, 0.2596034752, 0.2904284752, 0.3921364623, 0.4318321204, 0.4675277784", \
+                        "0.0943609141, 0.1399159232, 0.1814046641, 0.2171450991, 0.2480841753, 0.3460911761, 0.3855520907, 0.4193232864", \
+                        "0.0775933530, 0.1228452371, 0.1640308530, 0.1978110436, 0.2278398754, 0.3219541584, 0.3592261954, 0.3925899638", \
+                        "0.0581582308, 0.1027371343, 0.1432497696, 0.1767046796, 0.2044082308, 0.2938580831, 0.3297092504, 0.3616521492", \
+                        "0.0356509431, 0.0793485965, 0.1189799818, 0.1520536418, 0.1793759431, 0.2638768115, 0.2982534869, 0.3287218937", \
+                        "0.0231436554, 0.0679767894, 0.1067436554, 0.1394193347, 0.1663436554, 0.2493420201, 0.2825209635, 0.3117916383");
+                }
+            }
         }
         pin ("SCD") {
             direction : "input";
@@ -220,24 +247,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "setup_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2914710391, 0.3405871058, 0.3857031724, 0.4298192391, 0.4739353058, 0.6291764825, 0.7544176591", \
-                        "0.2371731871, 0.2864657939, 0.3317584008, 0.3754838425, 0.4196592842, 0.5762692108, 0.7018791375", \
-                        "0.1989753351, 0.2484444821, 0.2939136291, 0.3386984458, 0.3823832625, 0.5383619392, 0.6643406158", \
-                        "0.1723345033, 0.2208630253, 0.2663915473, 0.3111185738, 0.3547456004, 0.5114778752, 0.6373253018", \
-                        "0.1496936714, 0.1992815684, 0.2448694654, 0.2895387018, 0.3331079382, 0.4887089630, 0.6145402915", \
-                        "0.0840126295, 0.1335255265, 0.1789884235, 0.2235250287, 0.2669692651, 0.4238077899, 0.5498766184", \
-                        "0.0403315876, 0.0897194846, 0.1350073816, 0.1794189868, 0.2227458544, 0.3788218792, 0.5051282077");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2914710391, 0.3857031724, 0.4298192391, 0.4739353058, 0.6297047949, 0.7544176591", \
+                        "0.2370845763, 0.3318084008, 0.3758483423, 0.4198882838, 0.5762765229, 0.7024483172", \
+                        "0.1987981136, 0.2939136291, 0.3388774455, 0.3818412619, 0.5388482510, 0.6644789753", \
+                        "0.1496936714, 0.2450466869, 0.2890773126, 0.3331079382, 0.4894346334, 0.6145402915", \
+                        "0.0839626295, 0.1790656450, 0.2240369709, 0.2670082968, 0.4235724920, 0.5496778315", \
+                        "0.0403315876, 0.1351846031, 0.1799652288, 0.2227458544, 0.3790827884, 0.5051282077");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1761440786, 0.2203795786, 0.2606150786, 0.2998505786, 0.3350860786, 0.3967776672, 0.4504692559, 0.4988566526, 0.5412440493", \
-                        "0.1342996743, 0.1782962485, 0.2194513838, 0.2580384214, 0.2925239214, 0.3536337867, 0.4067911896, 0.4533629613, 0.4959347330", \
-                        "0.1182461478, 0.1611623572, 0.2023956889, 0.2402327266, 0.2738666889, 0.3344423684, 0.3871131233, 0.4328692700, 0.4746254167", \
-                        "0.0985651973, 0.1419814068, 0.1817147384, 0.2197125055, 0.2535071973, 0.3129516269, 0.3644911318, 0.4095531499, 0.4506151680", \
-                        "0.0641423980, 0.1078211074, 0.1478169390, 0.1850772062, 0.2181343980, 0.2778163275, 0.3275933324, 0.3728928505, 0.4121923686");
+                    values("0.1761440786, 0.2203795786, 0.2606150786, 0.2998505786, 0.3350860786, 0.3969354533, 0.4507848280, 0.4980144386, 0.5412440493", \
+                        "0.1348885659, 0.1782922235, 0.2195053838, 0.2580579981, 0.2926981330, 0.3539088452, 0.4069060319, 0.4533316232, 0.4966642708", \
+                        "0.1182300478, 0.1615573657, 0.2023956889, 0.2403944687, 0.2746513507, 0.3350528187, 0.3871131233, 0.4326917516, 0.4741844924", \
+                        "0.0985651973, 0.1413925152, 0.1817308384, 0.2194899668, 0.2535071973, 0.3129547717, 0.3640611827, 0.4093811191, 0.4506151680", \
+                        "0.0641423980, 0.1072322159, 0.1478330390, 0.1848546674, 0.2181343980, 0.2772944723, 0.3281133833, 0.3721958197, 0.4121923686");
                 }
             }
         }
@@ -252,29 +278,54 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1928000000, 0.2941272373, 0.3298408559, 0.3615544746, 0.4142831532, 0.4590118317, 0.4986905103, 0.5343691889", \
+                        "0.1520543391, 0.2532565764, 0.2897594753, 0.3205588137, 0.3735374923, 0.4185161708, 0.4579989167, 0.4933735280", \
+                        "0.1353086782, 0.2363859155, 0.2728263144, 0.3035631528, 0.3567918314, 0.4020205099, 0.4412532558, 0.4763778671", \
+                        "0.1159173564, 0.2167445937, 0.2530599926, 0.2836718310, 0.3367218810, 0.3817719311, 0.4211833055, 0.4564865453", \
+                        "0.0933199817, 0.1936309620, 0.2299463610, 0.2605581993, 0.3136082494, 0.3586582994, 0.3980696738, 0.4333729136", \
+                        "0.0807226070, 0.1816347233, 0.2179076828, 0.2484770816, 0.3023105908, 0.3461440999, 0.3857720152, 0.4212917959");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.2730993654, 0.3184990634, 0.3458987614, 0.3821536979, 0.4301780895, 0.4471902853, 0.4622024811", \
+                        "0.2181301632, 0.2637798612, 0.2914295592, 0.3273134040, 0.3752142884, 0.3922039769, 0.4070936653", \
+                        "0.1812609609, 0.2271606590, 0.2550603570, 0.2905731101, 0.3383504873, 0.3552676685, 0.3700848496", \
+                        "0.1320531962, 0.1776174543, 0.2051817123, 0.2411075288, 0.2888849061, 0.3060706090, 0.3211563119", \
+                        "0.0650535338, 0.1107526675, 0.1384195499, 0.1748725647, 0.2226499420, 0.2396907957, 0.2546316495", \
+                        "0.0201538714, 0.0654164223, 0.0936789733, 0.1301582040, 0.1779355813, 0.1951212842, 0.2102069871");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0919373470, -0.2395507813, -0.3120194919, -0.4094795337, -0.4841751695", \
-                        "-0.0837163135, -0.2000230209, -0.2725648767, -0.3700249184, -0.4447205542", \
-                        "-0.0876057967, -0.1916345997, -0.2638595328, -0.3618619058, -0.4355575417", \
-                        "-0.0874952800, -0.1852461785, -0.2571541890, -0.3551565620, -0.4293098665", \
-                        "-0.0814854195, -0.1814400378, -0.2474730484, -0.3452078244, -0.4191111289", \
-                        "-0.0754755591, -0.1756338972, -0.2417919078, -0.3382766837, -0.4129475853", \
-                        "-0.0704656986, -0.1707490368, -0.2369533275, -0.3337986109, -0.4082195125", \
-                        "-0.0674558382, -0.1678641763, -0.2341147472, -0.3307100306, -0.4042704247");
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0919373470, -0.1834025499, -0.2395949311, -0.3120194919, -0.4095598624, -0.4841751695", \
+                        "-0.0733633172, -0.1639596605, -0.2197331821, -0.2921925577, -0.3897329281, -0.4641047452", \
+                        "-0.0728138102, -0.1544412940, -0.2117959560, -0.2842901462, -0.3818305167, -0.4559588438", \
+                        "-0.0837163135, -0.1425060781, -0.2000230209, -0.2725868405, -0.3701272109, -0.4447425180", \
+                        "-0.0874952800, -0.1422936547, -0.1858192077, -0.2571541890, -0.3553131335, -0.4293098665", \
+                        "-0.0754755591, -0.1301911390, -0.1756338972, -0.2412188786, -0.3388778230, -0.4123745561", \
+                        "-0.0674558382, -0.1223472694, -0.1679658788, -0.2341147472, -0.3308005083, -0.4042704247");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.1525111194, -0.2010666485, -0.2295221775, -0.2668055620, -0.3469345265", \
-                        "-0.0940152444, -0.1396388551, -0.1671624657, -0.2034458502, -0.2845748147", \
-                        "-0.0535193694, -0.0996429801, -0.1276665907, -0.1638138120, -0.2439427765", \
-                        "0.0025613857, -0.0436372797, -0.0717359451, -0.1081331664, -0.1882621309", \
-                        "0.0236017632, -0.0227344022, -0.0505205676, -0.0868427341, -0.1669716986", \
-                        "0.0426421408, -0.0038815246, -0.0324051900, -0.0686523018, -0.1487812663");
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1525111194, -0.2018391357, -0.2295053103, -0.2668055620, -0.3148700442, -0.3469345265", \
+                        "-0.0940152444, -0.1396388551, -0.1671624657, -0.2033096870, -0.2513741692, -0.2847470223", \
+                        "-0.0727673069, -0.1184984720, -0.1451796371, -0.1825117495, -0.2305762317, -0.2632948994", \
+                        "-0.0535193694, -0.0994580889, -0.1272968084, -0.1638138120, -0.2118782942, -0.2439427765", \
+                        "0.0025613857, -0.0436372797, -0.0717359451, -0.1075029487, -0.1555674309, -0.1876319132", \
+                        "0.0236017632, -0.0225492509, -0.0506502650, -0.0870276253, -0.1350921075, -0.1671565897", \
+                        "0.0426421408, -0.0035612221, -0.0316645850, -0.0686523018, -0.1167167840, -0.1487812663");
                 }
             }
             timing () {
@@ -282,24 +333,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "setup_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2262686904, 0.2741418402, 0.3180149899, 0.3618881397, 0.4037612894, 0.5440347548, 0.6543082202", \
-                        "0.1705646117, 0.2186744790, 0.2637843463, 0.3073706257, 0.3493031505, 0.4909453659, 0.6015875813", \
-                        "0.1341680423, 0.1825146271, 0.2268612120, 0.2705068664, 0.3128450115, 0.4538559769, 0.5648669424", \
-                        "0.1073368463, 0.1547428062, 0.2001487660, 0.2436764529, 0.2858966304, 0.4262108708, 0.5370905862", \
-                        "0.0845056503, 0.1329709852, 0.1774363200, 0.2208460394, 0.2629482493, 0.4031312397, 0.5144451802", \
-                        "0.0186147474, 0.0672550823, 0.1118454171, 0.1542263818, 0.1959535918, 0.3353865821, 0.4459505226", \
-                        "-0.0271761555, 0.0215891793, 0.0662545142, 0.1092604789, 0.1502664435, 0.2889494339, 0.3987633743");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2262686904, 0.3180149899, 0.3618881397, 0.4037612894, 0.5444969940, 0.6543082202", \
+                        "0.1710287300, 0.2633881010, 0.3072605652, 0.3500830294, 0.4909374840, 0.6014444122", \
+                        "0.1338887697, 0.2268612120, 0.2706829907, 0.3124047694, 0.4533779740, 0.5645806041", \
+                        "0.0845056503, 0.1777155926, 0.2213819210, 0.2629482493, 0.4034632604, 0.5144451802", \
+                        "0.0183418591, 0.1113018014, 0.1544795739, 0.1955573464, 0.3353223575, 0.4458136658", \
+                        "-0.0271761555, 0.0665337868, 0.1094501152, 0.1502664435, 0.2887514180, 0.3987633743");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1543067103, 0.1995583172, 0.2448099241, 0.2860615310, 0.3213131379, 0.4354158630, 0.4805172256, 0.5216185882", \
-                        "0.1118577061, 0.1580371230, 0.2033926672, 0.2437536491, 0.2780646310, 0.3899693561, 0.4348957187, 0.4748720813", \
-                        "0.0950564474, 0.1413398016, 0.1859754103, 0.2253957672, 0.2587161241, 0.3664228492, 0.4102242118, 0.4481255744", \
-                        "0.0762706827, 0.1216727869, 0.1654271456, 0.2038771279, 0.2362271103, 0.3404338355, 0.3814331980, 0.4185325606", \
-                        "0.0420134836, 0.0871530878, 0.1306449465, 0.1678324288, 0.1989199112, 0.2971266363, 0.3361259989, 0.3712253615");
+                    values("0.1543067103, 0.1995583172, 0.2448099241, 0.2860615310, 0.3213131379, 0.4352372379, 0.4814279130, 0.5216185882", \
+                        "0.1123873157, 0.1582383807, 0.2033926672, 0.2438156394, 0.2782451325, 0.3898602380, 0.4348385624, 0.4740170023", \
+                        "0.0958614783, 0.1406152229, 0.1859754103, 0.2255730083, 0.2591771272, 0.3664228492, 0.4102190174, 0.4480755744", \
+                        "0.0762706827, 0.1214565682, 0.1652488965, 0.2037347430, 0.2362271103, 0.3404150516, 0.3814436117, 0.4185325606", \
+                        "0.0531920831, 0.0984967186, 0.1424077970, 0.1800123934, 0.2116235108, 0.3113114520, 0.3510650121, 0.3868789610", \
+                        "0.0420134836, 0.0869837667, 0.1305604925, 0.1677369414, 0.1989199112, 0.2970726363, 0.3361188045, 0.3712253615");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -25,13 +25,18 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -191,24 +196,24 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.1965983073, 0.2419498698, 0.2933014323, 0.3426529948, 0.3880045573, 0.5364264323, 0.6528483073", \
                         "0.1472154948, 0.1924420573, 0.2436686198, 0.2936451823, 0.3396217448, 0.4891686198, 0.6067154948", \
                         "0.1178326823, 0.1639342448, 0.2140358073, 0.2646373698, 0.3112389323, 0.4599108073, 0.5765826823", \
-                        "0.0954498698, 0.1419264323, 0.1924029948, 0.2426295573, 0.2888561198, 0.4376529948, 0.5544498698", \
                         "0.0770670573, 0.1229186198, 0.1747701823, 0.2246217448, 0.2704733073, 0.4183951823, 0.5363170573", \
-                        "0.0238307690, 0.0706823315, 0.1215338940, 0.1708854565, 0.2162370190, 0.3636588940, 0.4810807690", \
+                        "0.0238307690, 0.0699323315, 0.1220338940, 0.1711354565, 0.2162370190, 0.3636588940, 0.4810807690", \
                         "-0.0114055192, 0.0354460433, 0.0862976058, 0.1351491683, 0.1800007308, 0.3259226058, 0.4438444808");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1423379454, 0.1888622766, 0.2273866078, 0.2599609390, 0.2885352702, 0.3784908807, 0.4445464911", \
-                        "0.0936768686, 0.1409329782, 0.1791890878, 0.2121477940, 0.2401565002, 0.3302688064, 0.3966994168", \
-                        "0.0710157919, 0.1180036798, 0.1549915677, 0.1863846489, 0.2138777301, 0.3001467321, 0.3649523426", \
-                        "0.0536936383, 0.0995502762, 0.1354069141, 0.1650739386, 0.1908409631, 0.2728599652, 0.3338521840", \
-                        "0.0477868891, 0.0928935270, 0.1280001649, 0.1559171894, 0.1799342139, 0.2552549072, 0.3115488173");
+                    values("0.1423379454, 0.1888872766, 0.2274366078, 0.2599859390, 0.2885352702, 0.3785408807, 0.4445464911", \
+                        "0.0932570826, 0.1408829782, 0.1792140878, 0.2119829275, 0.2399295944, 0.3302938064, 0.3958619438", \
+                        "0.0709657919, 0.1173234658, 0.1549915677, 0.1860299160, 0.2131682644, 0.3001467321, 0.3651993375", \
+                        "0.0536936383, 0.1001378009, 0.1358923914, 0.1653166773, 0.1908409631, 0.2723465735, 0.3338521840", \
+                        "0.0442402637, 0.0900594263, 0.1251890168, 0.1534883027, 0.1778875885, 0.2555440446, 0.3127005006", \
+                        "0.0477868891, 0.0929012466, 0.1273260320, 0.1555801229, 0.1799342139, 0.2557415156, 0.3115488173");
                 }
             }
             timing () {
@@ -217,23 +222,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1541265476, -0.1989506973, -0.2497748470, -0.3414231464, -0.4806664987, -0.5878098511", \
-                        "-0.1160525967, -0.1621860090, -0.2133194212, -0.3070927207, -0.4477984959, -0.5574042712", \
-                        "-0.0939786459, -0.1394213207, -0.1908639955, -0.2847622949, -0.4269304931, -0.5389986912", \
-                        "-0.0592448200, -0.1053124948, -0.1573801696, -0.2515414188, -0.3956344628, -0.5096275067", \
-                        "-0.0129445348, -0.0602622097, -0.1105798845, -0.2042411337, -0.3499966776, -0.4647522216", \
-                        "0.0193557503, -0.0282119245, -0.0787795994, -0.1709408485, -0.3164588925, -0.4320769365");
+                    values("-0.1541265476, -0.1989506973, -0.2497748470, -0.3414231464, -0.4807126391, -0.5878098511", \
+                        "-0.1168523777, -0.1620858995, -0.2133194212, -0.3064572128, -0.4482091283, -0.5572642650", \
+                        "-0.0935782079, -0.1392211017, -0.1908639955, -0.2854912791, -0.4277056176, -0.5387186789", \
+                        "-0.0592448200, -0.1060127138, -0.1567806076, -0.2515414188, -0.3956344628, -0.5096275067", \
+                        "-0.0129445348, -0.0599624287, -0.1109803225, -0.2042411337, -0.3499966776, -0.4647522216", \
+                        "0.0193557503, -0.0279121435, -0.0791800373, -0.1709408485, -0.3162267848, -0.4320769365");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0705729167, -0.1554479167, -0.1868854167, -0.2143229167, -0.2987878401, -0.3592527636", \
-                        "-0.0385885417, -0.1204635417, -0.1484010417, -0.1728385417, -0.2508034651, -0.3077683886", \
-                        "-0.0276041667, -0.1084791667, -0.1364166667, -0.1593541667, -0.2348190901, -0.2902840136", \
-                        "-0.0220172725, -0.1015172725, -0.1292672725, -0.1520172725, -0.2258571960, -0.2796971195", \
-                        "-0.0184303784, -0.0985553784, -0.1251178784, -0.1486803784, -0.2198953019, -0.2731102253", \
-                        "-0.0168434843, -0.0960934843, -0.1237184843, -0.1463434843, -0.2179334077, -0.2705233312", \
-                        "-0.0172565901, -0.0956315901, -0.1233190901, -0.1460065901, -0.2159715136, -0.2679364371");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0705729167, -0.1554479167, -0.2143229167, -0.2987878401, -0.3592527636", \
+                        "-0.0470807292, -0.1304557292, -0.1845807292, -0.2657956526, -0.3245105761", \
+                        "-0.0385885417, -0.1204635417, -0.1728385417, -0.2508034651, -0.3077683886", \
+                        "-0.0276041667, -0.1084791667, -0.1593541667, -0.2348190901, -0.2902840136", \
+                        "-0.0184303784, -0.0985553784, -0.1486803784, -0.2198953019, -0.2731102253", \
+                        "-0.0172565901, -0.0956315901, -0.1460065901, -0.2159715136, -0.2679364371");
                 }
             }
         }
@@ -251,47 +255,47 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2136881510, 0.2628053385, 0.3079225260, 0.3520397135, 0.3941569010, 0.5331524368, 0.6421479725", \
-                        "0.1643053385, 0.2134850260, 0.2586647135, 0.3028444010, 0.3450240885, 0.4846446243, 0.5952651600", \
-                        "0.1349225260, 0.1841647135, 0.2294069010, 0.2736490885, 0.3158912760, 0.4561368118, 0.5663823475", \
-                        "0.1125397135, 0.1618444010, 0.2071490885, 0.2524537760, 0.2937584635, 0.4341289993, 0.5444995350", \
+                        "0.1643053385, 0.2134850260, 0.2586647135, 0.3028444010, 0.3450240885, 0.4853946243, 0.5952651600", \
+                        "0.1349225260, 0.1841647135, 0.2294069010, 0.2736490885, 0.3158912760, 0.4556368118, 0.5663823475", \
                         "0.0941569010, 0.1435240885, 0.1888912760, 0.2332584635, 0.2756256510, 0.4161211868, 0.5266167225", \
-                        "0.0408112378, 0.0913034253, 0.1367956128, 0.1802878003, 0.2222799878, 0.3627755235, 0.4742710592", \
-                        "0.0064655745, 0.0565827620, 0.1016999495, 0.1458171370, 0.1869343245, 0.3264298602, 0.4379253959");
+                        "0.0408112378, 0.0915534253, 0.1362956128, 0.1802878003, 0.2222799878, 0.3627755235, 0.4742710592", \
+                        "0.0064655745, 0.0565827620, 0.1016999495, 0.1453171370, 0.1869343245, 0.3264298602, 0.4379253959");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1505999014, 0.1989772600, 0.2413546186, 0.2777819772, 0.3082093359, 0.4067736030, 0.4806424930", \
-                        "0.1018867818, 0.1510231994, 0.1932096170, 0.2291369756, 0.2600643342, 0.3591150281, 0.4329839181", \
-                        "0.0791736622, 0.1281191388, 0.1691646154, 0.2035919740, 0.2340193326, 0.3295564533, 0.4014253433", \
-                        "0.0617474230, 0.1101928996, 0.1507383762, 0.1830476169, 0.2113568575, 0.3028939782, 0.3717900147", \
-                        "0.0554158346, 0.1035988112, 0.1418817877, 0.1749285284, 0.2019752691, 0.2870185515, 0.3514207497");
+                    values("0.1505999014, 0.1990022600, 0.2414046186, 0.2778069772, 0.3082093359, 0.4068887741, 0.4806424930", \
+                        "0.1016069429, 0.1510231994, 0.1930481621, 0.2290045014, 0.2597743858, 0.3591726137, 0.4328690889", \
+                        "0.0791236622, 0.1283489776, 0.1691646154, 0.2034884805, 0.2334394358, 0.3295564533, 0.4011956849", \
+                        "0.0617474230, 0.1102630693, 0.1503690378, 0.1830494026, 0.2113568575, 0.3025659221, 0.3717900147", \
+                        "0.0525816288, 0.1007160250, 0.1404407436, 0.1722398584, 0.1996660633, 0.2871282087, 0.3525553822", \
+                        "0.0554158346, 0.1029518344, 0.1420781565, 0.1742131677, 0.2019752691, 0.2869906123, 0.3514207497");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1708333333, -0.3485526412, -0.4776575698, -0.5787624985", \
-                        "-0.0761645589, -0.2569338667, -0.3945637954, -0.5021937241", \
-                        "-0.0302094406, -0.2109787484, -0.3493211771, -0.4597136057", \
-                        "0.0018456778, -0.1789236301, -0.3170285587, -0.4272334874");
+                    values("-0.1708333333, -0.3485526412, -0.4782575622, -0.5787624985", \
+                        "-0.1109904632, -0.2906184763, -0.4250858973, -0.5304781113", \
+                        "-0.0761645589, -0.2569338667, -0.3946137954, -0.5021937241", \
+                        "-0.0302094406, -0.2109787484, -0.3493211771, -0.4596636057", \
+                        "0.0018456778, -0.1789236301, -0.3168941218, -0.4272334874");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0785481771, -0.1696731771, -0.2042356771, -0.2347981771, -0.3285025776, -0.3982069781", \
-                        "-0.0465638021, -0.1341888021, -0.1665013021, -0.1943138021, -0.2822682026, -0.3482226031", \
-                        "-0.0355794271, -0.1237044271, -0.1552669271, -0.1818294271, -0.2670338276, -0.3302382281", \
-                        "-0.0302425330, -0.1172425330, -0.1478675330, -0.1744925330, -0.2585719335, -0.3206513340", \
-                        "-0.0269056388, -0.1127806388, -0.1444681388, -0.1711556388, -0.2531100393, -0.3150644398", \
-                        "-0.0250687447, -0.1115687447, -0.1421937447, -0.1688187447, -0.2511481452, -0.3114775457", \
-                        "-0.0252318506, -0.1103568506, -0.1419193506, -0.1684818506, -0.2501862511, -0.3098906516");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0785481771, -0.1696731771, -0.2347981771, -0.3285025776, -0.3982069781", \
+                        "-0.0545559896, -0.1449309896, -0.2055559896, -0.2963853901, -0.3632147906", \
+                        "-0.0465638021, -0.1341888021, -0.1943138021, -0.2822682026, -0.3482226031", \
+                        "-0.0355794271, -0.1237044271, -0.1818294271, -0.2670338276, -0.3302382281", \
+                        "-0.0269056388, -0.1127806388, -0.1711556388, -0.2536100393, -0.3150644398", \
+                        "-0.0252318506, -0.1108568506, -0.1684818506, -0.2501862511, -0.3098906516");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -24,13 +24,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -190,40 +195,45 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1124423797, 0.2640048797, 0.4764411042", \
-                        "0.0528046746, 0.2063671746, 0.4178033991", \
-                        "0.0429372740, 0.2004997740, 0.4139359985");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1124423797, 0.2640048797, 0.3792229919, 0.4764411042", \
+                        "0.0865329534, 0.2375954534, 0.3511885656, 0.4461433757", \
+                        "0.0706235271, 0.2231860271, 0.3371541394, 0.4328456473", \
+                        "0.0528046746, 0.2063671746, 0.3220852868, 0.4178033991", \
+                        "0.0398709743, 0.1964334743, 0.3126515866, 0.4088696988", \
+                        "0.0429372740, 0.2004997740, 0.3162178863, 0.4139359985");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0866405335, 0.1194665008, 0.1422924681, 0.1597134425, 0.1731344169, 0.1910595866, 0.2029847563, 0.2109099260, 0.2148350957", \
-                        "0.0577555102, 0.0897092789, 0.1127130475, 0.1294255715, 0.1421380955, 0.1603703024, 0.1706025094, 0.1777334681, 0.1808644268", \
-                        "0.0568704869, 0.0880020569, 0.1092336270, 0.1252377005, 0.1372417741, 0.1537810183, 0.1643202625, 0.1696570102, 0.1729937579", \
-                        "0.0731004404, 0.1028151096, 0.1226297787, 0.1374444479, 0.1482591171, 0.1652099393, 0.1741607616, 0.1797065909, 0.1812524202", \
-                        "0.1819496419, 0.2094018111, 0.2289539803, 0.2435061495, 0.2540583187, 0.2697591409, 0.2794599631, 0.2837557924, 0.2860516218");
+                    values("0.0866405335, 0.1185753679, 0.1424596323, 0.1597970246, 0.1731344169, 0.1910595866, 0.2029847563, 0.2109099260, 0.2148350957", \
+                        "0.0571364862, 0.0897510699, 0.1127228654, 0.1293311108, 0.1420067699, 0.1602340506, 0.1707790692, 0.1777334681, 0.1806682140", \
+                        "0.0568704869, 0.0876210810, 0.1092336270, 0.1250389612, 0.1366967670, 0.1533673367, 0.1643202625, 0.1694804504, 0.1729937579", \
+                        "0.0731004404, 0.1024591336, 0.1226797787, 0.1375432122, 0.1482591171, 0.1648912649, 0.1738057687, 0.1793525346, 0.1812524202", \
+                        "0.1819496419, 0.2099608483, 0.2288340066, 0.2435199269, 0.2540583187, 0.2694154664, 0.2790549702, 0.2843767361, 0.2860516218");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1022481114, -0.2514668614, -0.4493168996", \
-                        "-0.0372356114, -0.1934869022, -0.4053369404", \
-                        "-0.0278678085, -0.1881190994, -0.4019691376");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1022481114, -0.1848574864, -0.2514668614, -0.3594418805, -0.4493168996", \
+                        "-0.0567918614, -0.1411593716, -0.2104768818, -0.3249519009, -0.4193269200", \
+                        "-0.0372356114, -0.1223612568, -0.1934869022, -0.3086013354, -0.4053369404", \
+                        "-0.0278678085, -0.1179934539, -0.1881190994, -0.3043922783, -0.4019691376");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0386718750, -0.0936875000, -0.1091953125, -0.1207031250, -0.1521763393", \
-                        "-0.0305625000, -0.0748281250, -0.0869609375, -0.0965937500, -0.1205669643", \
-                        "-0.0394531250, -0.0809687500, -0.0922265625, -0.1004843750, -0.1209575893", \
-                        "-0.0665471939, -0.1065628189, -0.1165706314, -0.1235784439, -0.1400516582", \
-                        "-0.0996412628, -0.1391568878, -0.1484147003, -0.1546725128, -0.1691457270");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0386718750, -0.0936875000, -0.1207031250, -0.1454397321, -0.1521763393", \
+                        "-0.0288671875, -0.0757578125, -0.1001484375, -0.1220100446, -0.1263716518", \
+                        "-0.0300625000, -0.0748281250, -0.0965937500, -0.1165803571, -0.1205669643", \
+                        "-0.0394531250, -0.0809687500, -0.1004843750, -0.1177209821, -0.1209575893", \
+                        "-0.0665471939, -0.1065628189, -0.1235784439, -0.1383150510, -0.1400516582", \
+                        "-0.0996412628, -0.1391568878, -0.1546725128, -0.1679091199, -0.1691457270");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -21,13 +21,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: D/GATE/setup_falling (rise_constraint misses a held-out point by 9.0 ps at 6x7 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -160,46 +166,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "GATE";
-                timing_type : "setup_falling";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0378520833, 0.1278367375, 0.1858213917, 0.2770979818, 0.3167362769, 0.3543745720", \
-                        "-0.0144595307, 0.0740893088, 0.1314427129, 0.2224161592, 0.2618044542, 0.2991927493", \
-                        "-0.0567711448, 0.0311464447, 0.0886731636, 0.1793434659, 0.2184817610, 0.2556200561", \
-                        "-0.0908220307, -0.0021972194, 0.0546982494, 0.1448685518, 0.1836584188, 0.2204482858", \
-                        "-0.1188729167, -0.0308793554, 0.0260463917, 0.1157166940, 0.1541581330, 0.1905995720", \
-                        "-0.2113314837, -0.1241004224, -0.0679371754, 0.0194706270, 0.0581971649, 0.0945073538", \
-                        "-0.2869573529, -0.2004887916, -0.1450880446, -0.0579427422, -0.0193474544, 0.0164151357");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1453525306, 0.1822885054, 0.1887064927, 0.1911244801, 0.1903540444, 0.1850188265, 0.1776836087", \
-                        "0.1070197833, 0.1450745080, 0.1503518704, 0.1535792328, 0.1525113128, 0.1463198450, 0.1400783771", \
-                        "0.0887870359, 0.1259605107, 0.1310472481, 0.1340339854, 0.1326685813, 0.1265708634, 0.1203731456", \
-                        "0.0691195091, 0.1035304839, 0.1087359713, 0.1118414586, 0.1088510545, 0.1034258208, 0.0959005872", \
-                        "0.0464073162, 0.0786272380, 0.0832621989, 0.0857971598, 0.0810442556, 0.0752377720, 0.0673312884", \
-                        "0.0296951233, 0.0587739921, 0.0623634265, 0.0638528610, 0.0593374568, 0.0521497232, 0.0448619896");
-                }
-            }
-            timing () {
-                related_pin : "GATE";
                 timing_type : "hold_falling";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.0302571615, -0.1212571615, -0.1802571615, -0.2723496359, -0.3504421104", \
                         "0.0634772135, -0.0257727865, -0.0840227865, -0.1748652609, -0.2517077354", \
-                        "0.1252115885, 0.0352115885, -0.0217884115, -0.1113808859, -0.1869733604", \
+                        "0.1252115885, 0.0357115885, -0.0217884115, -0.1113808859, -0.1869733604", \
                         "0.2172437952, 0.1284937952, 0.0722437952, -0.0165986793, -0.0914411538", \
-                        "0.2932760018, 0.2052760018, 0.1492760018, 0.0611835273, -0.0129089472");
+                        "0.2932760018, 0.2047760018, 0.1492760018, 0.0611835273, -0.0129089472");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1379231771, -0.1646419271, -0.1753606771, -0.1847981771, -0.1834673097, -0.1701364424", \
-                        "-0.0756106771, -0.1027669271, -0.1139231771, -0.1232356771, -0.1214048097, -0.1085739424", \
+                    values("-0.1379231771, -0.1651419271, -0.1753606771, -0.1847981771, -0.1834673097, -0.1701364424", \
+                        "-0.0980169271, -0.1254544271, -0.1358919271, -0.1450169271, -0.1434360597, -0.1313551924", \
+                        "-0.0761106771, -0.1032669271, -0.1144231771, -0.1232356771, -0.1214048097, -0.1085739424", \
                         "-0.0472981771, -0.0743919271, -0.0854856771, -0.0936731771, -0.0903423097, -0.0770114424", \
                         "-0.0229984322, -0.0510328072, -0.0610671822, -0.0693859322, -0.0659300648, -0.0514741975", \
                         "-0.0006986873, -0.0276736873, -0.0386486873, -0.0470986873, -0.0435178199, -0.0279369526", \

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -37,15 +37,21 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/setup_rising/DE (rise_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: DE/CLK/setup_rising/D&!Q (rise_constraint worst 8.9 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.0 ps at 5x5 points).
+     * Left out: DE/CLK/hold_rising/!D&Q (fall_constraint misses a held-out point by 9.0 ps at 5x5 points).
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 8.2 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -176,19 +182,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "Q";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0940418510, 0.5000000000, 1.5000000000");
-                    values("0.1567364184, 0.1689632827, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1151193312, 0.5000000000, 1.5000000000");
-                    values("0.1918655520, 0.1918655520, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("D") {
             direction : "input";
@@ -201,25 +194,27 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
-                timing_type : "hold_rising";
+                timing_type : "setup_rising";
                 when : "DE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1059285584, -0.2897520964, -0.5217558570", \
-                        "-0.0543660584, -0.2421895964, -0.4933717146", \
-                        "-0.0500864665, -0.2369600046, -0.4931421227");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1665332651, 0.2122050025, 0.2638767399, 0.3135484773, 0.3572202147, 0.5010996053, 0.5620144596, 0.6169293138", \
+                        "0.1289864334, 0.1746654329, 0.2266095106, 0.2762242206, 0.3198152055, 0.4652030632, 0.5260854620, 0.5815474591", \
+                        "0.1135396016, 0.1593584024, 0.2114422813, 0.2609499639, 0.3043576464, 0.4504745370, 0.5117404723, 0.5678383917", \
+                        "0.0957643479, 0.1415831488, 0.1936670277, 0.2431091626, 0.2864512975, 0.4325430874, 0.4944107500, 0.5511103966", \
+                        "0.0845263650, 0.1312201659, 0.1821790448, 0.2314961797, 0.2747133146, 0.4203051045, 0.4814477671, 0.5394224137", \
+                        "0.0913883822, 0.1379571830, 0.1887910619, 0.2369831968, 0.2810753318, 0.4244999069, 0.4867011768, 0.5437344308");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0454457206, -0.1198194159, -0.1402408554, -0.1546622949, -0.1883435252, -0.2000247554", \
-                        "-0.0342769307, -0.0976506260, -0.1170220655, -0.1304435050, -0.1638872353, -0.1763309655", \
-                        "-0.0371081408, -0.0994818360, -0.1168532756, -0.1303247151, -0.1645309453, -0.1787371756", \
-                        "-0.0432117498, -0.1055839910, -0.1228960555, -0.1363081200, -0.1700143503, -0.1842205806", \
-                        "-0.0523153588, -0.1146861459, -0.1319388354, -0.1452915250, -0.1779977552, -0.1937039855", \
-                        "-0.0629189678, -0.1251710049, -0.1423056715, -0.1555403380, -0.1887465683, -0.2044527985", \
-                        "-0.0755225768, -0.1376558639, -0.1546725075, -0.1677891511, -0.2009953813, -0.2162016116");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0718246580, 0.1440746580, 0.1843246580, 0.2290826652, 0.2414616688, 0.2498406724", \
+                        "0.0528996580, 0.1215809080, 0.1593234872, 0.2000737670, 0.2115154131, 0.2196446196", \
+                        "0.0499746580, 0.1169871580, 0.1527608616, 0.1920188688, 0.2029961573, 0.2109194459", \
+                        "0.0521246580, 0.1188496580, 0.1516746580, 0.1894326652, 0.2008386688, 0.2071906724", \
+                        "0.0686976172, 0.1346351172, 0.1667226172, 0.2024806244, 0.2123866279, 0.2192386315", \
+                        "0.0931705763, 0.1589109469, 0.1897705763, 0.2245285835, 0.2344345871, 0.2412865907");
                 }
             }
         }
@@ -234,25 +229,48 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1373535156, 0.2292910156, 0.3092285156, 0.4409236687, 0.5506188217", \
+                        "0.0928847656, 0.1850722656, 0.2672597656, 0.4002049187, 0.5111500717", \
+                        "0.0764160156, 0.1678535156, 0.2492910156, 0.3844861687, 0.4956813217", \
+                        "0.0684600207, 0.1618975207, 0.2433350207, 0.3765301738, 0.4897253268");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0737138019, 0.1343521006, 0.1723757771, 0.2164051962, 0.2297241778, 0.2390431593", \
+                        "0.0547347082, 0.1145042569, 0.1493668716, 0.1907640513, 0.2033811777, 0.2115188944", \
+                        "0.0517556145, 0.1106564132, 0.1449539779, 0.1851277258, 0.1970405874, 0.2049486295", \
+                        "0.0537974271, 0.1126034147, 0.1455094023, 0.1841817510, 0.1964703351, 0.2047540998", \
+                        "0.0705245957, 0.1286805833, 0.1623365709, 0.2002714196, 0.2106912537, 0.2191062683", \
+                        "0.0953517643, 0.1536577519, 0.1860637395, 0.2232627001, 0.2348129782, 0.2423584369");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1285654797, -0.2993589079, -0.5360840621", \
-                        "-0.0688464065, -0.2426898347, -0.4874831770", \
-                        "-0.0613426379, -0.2361442560, -0.4809375982");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1285654797, -0.2993589079, -0.4284224673, -0.5360840621", \
+                        "-0.0857559431, -0.2590243713, -0.3921049778, -0.5017836195", \
+                        "-0.0688464065, -0.2426898347, -0.3761735272, -0.4874831770", \
+                        "-0.0613426379, -0.2361442560, -0.3688696483, -0.4809375982");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0667154948, -0.1271529948, -0.1473717448, -0.1635904948, -0.2062550356, -0.2269195764", \
-                        "-0.0485123698, -0.1071998698, -0.1255436198, -0.1408873698, -0.1803019106, -0.1997164514", \
-                        "-0.0503092448, -0.1092467448, -0.1277154948, -0.1421842448, -0.1813487856, -0.2005133264", \
-                        "-0.0583840216, -0.1161965216, -0.1348527716, -0.1495090216, -0.1876735624, -0.2063381032", \
-                        "-0.0674587984, -0.1261462984, -0.1449900484, -0.1598337984, -0.1964983392, -0.2161628800", \
-                        "-0.0800335751, -0.1385960751, -0.1561273251, -0.1706585751, -0.2078231160, -0.2274876568", \
-                        "-0.0926083519, -0.1510458519, -0.1692646019, -0.1834833519, -0.2206478928, -0.2398124336");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0667154948, -0.1271529948, -0.1635904948, -0.2062550356, -0.2269195764", \
+                        "-0.0506139323, -0.1099264323, -0.1442389323, -0.1852784731, -0.2043180139", \
+                        "-0.0485123698, -0.1066998698, -0.1408873698, -0.1803019106, -0.1997164514", \
+                        "-0.0503092448, -0.1092467448, -0.1421842448, -0.1813487856, -0.2005133264", \
+                        "-0.0674587984, -0.1261462984, -0.1598337984, -0.1964983392, -0.2161628800", \
+                        "-0.0926083519, -0.1510458519, -0.1834833519, -0.2206478928, -0.2398124336");
                 }
             }
             timing () {
@@ -260,46 +278,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("0.0951985677, 0.1933235677, 0.2243860677, 0.2514485677, 0.4203261187", \
-                        "0.0795579427, 0.1719329427, 0.2031204427, 0.2303079427, 0.3981854937", \
-                        "0.0819173177, 0.1725423177, 0.2038548177, 0.2311673177, 0.3980448687", \
-                        "0.0960056468, 0.1863806468, 0.2175681468, 0.2447556468, 0.4121331978", \
-                        "0.1180939759, 0.2092189759, 0.2397814759, 0.2663439759, 0.4342215269");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("0.0951985677, 0.1542610677, 0.1933235677, 0.2514485677, 0.4203261187", \
+                        "0.0793782552, 0.1370032552, 0.1766282552, 0.2348782552, 0.4022558062", \
+                        "0.0795579427, 0.1327454427, 0.1719329427, 0.2303079427, 0.3981854937", \
+                        "0.0819173177, 0.1342298177, 0.1725423177, 0.2311673177, 0.3980448687", \
+                        "0.0960056468, 0.1481931468, 0.1863806468, 0.2447556468, 0.4121331978", \
+                        "0.1180939759, 0.1706564759, 0.2092189759, 0.2663439759, 0.4342215269");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1891680454, 0.2286930454, 0.2382180454, 0.2403304163, 0.2384427871, 0.2336051580, 0.2267675289", \
-                        "0.1514542245, 0.1923479745, 0.2012417245, 0.2030165953, 0.2008414662, 0.1955927655, 0.1886926364", \
-                        "0.1357404036, 0.1770029036, 0.1862654036, 0.1877527744, 0.1853401453, 0.1800289446, 0.1734148871", \
-                        "0.1260765826, 0.1657460293, 0.1758772793, 0.1775521502, 0.1753270211, 0.1699283204, 0.1632267628", \
-                        "0.1184127617, 0.1589509584, 0.1684127617, 0.1702751326, 0.1682375035, 0.1627513027, 0.1559622452", \
-                        "0.1075310375, 0.1480692342, 0.1575310375, 0.1591434084, 0.1568557793, 0.1519681501, 0.1454290926", \
-                        "0.1146493133, 0.1541875100, 0.1646493133, 0.1660116842, 0.1634740550, 0.1588364259, 0.1521987968");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "!D&Q";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.0909811340, -0.1881248393, -0.2472311340, -0.4153274350", \
-                        "-0.0784811340, -0.1690998393, -0.2276811340, -0.3948274350", \
-                        "-0.0929760319, -0.1835760319, -0.2411573267, -0.4093036277", \
-                        "-0.1154709299, -0.2060709299, -0.2646709299, -0.4318172309");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.1578613281, -0.1974707031, -0.2032753906, -0.2070800781, -0.1950265067", \
-                        "-0.1122207031, -0.1528300781, -0.1586347656, -0.1614394531, -0.1493858817", \
-                        "-0.0945800781, -0.1341894531, -0.1409941406, -0.1437988281, -0.1317452567", \
-                        "-0.0827729990, -0.1226323740, -0.1285620615, -0.1324917490, -0.1204381776", \
-                        "-0.0849659200, -0.1260752950, -0.1316299825, -0.1351846700, -0.1231310985");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1891680454, 0.2168190520, 0.2284700586, 0.2353440520, 0.2382180454, 0.2403304163, 0.2384427871, 0.2336051580, 0.2267675289", \
+                        "0.1514947131, 0.1804550947, 0.1915241828, 0.1981784697, 0.2009414630, 0.2028914646, 0.2008414662, 0.1955916348, 0.1891189839", \
+                        "0.1359213808, 0.1651911374, 0.1764608940, 0.1820041809, 0.1857648807, 0.1875525130, 0.1853401453, 0.1800667018, 0.1735704390", \
+                        "0.1184127617, 0.1477008178, 0.1589888738, 0.1645921113, 0.1684127617, 0.1700753940, 0.1677380263, 0.1634615455, 0.1559622452", \
+                        "0.1075033747, 0.1367914307, 0.1480794867, 0.1536715557, 0.1574810375, 0.1591436698, 0.1568063021, 0.1525298213, 0.1450305210", \
+                        "0.1146493133, 0.1435101599, 0.1543710065, 0.1604014534, 0.1646493133, 0.1663119456, 0.1639745779, 0.1586980970, 0.1521987968");
                 }
             }
         }

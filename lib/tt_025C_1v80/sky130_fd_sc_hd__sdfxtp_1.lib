@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -39,16 +39,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/!SCE (rise_constraint worst 8.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 8.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 9.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 10.2 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -179,19 +182,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "Q";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0859592068, 0.5000000000, 1.5000000000");
-                    values("0.1432653447, 0.1585973416, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0597748507, 0.5000000000, 1.5000000000");
-                    values("0.0996247512, 0.1011872512, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("D") {
             direction : "input";
@@ -207,25 +197,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1316443403, 0.1773461907, 0.2290480410, 0.3164517417, 0.4524028460, 0.5604047247", \
-                        "0.0990853984, 0.1446508972, 0.1963465826, 0.2842502833, 0.4200763876, 0.5289532663", \
-                        "0.0826264564, 0.1291857904, 0.1800054974, 0.2684091981, 0.4051103024, 0.5158621810", \
-                        "0.0720675145, 0.1186268484, 0.1704465554, 0.2583625860, 0.3955073994, 0.5066342781", \
-                        "0.0655085726, 0.1110679065, 0.1628876135, 0.2503159740, 0.3878357873, 0.4992689569", \
-                        "0.0535230952, 0.1000310446, 0.1509757516, 0.2376541121, 0.3746739254, 0.4876070950", \
-                        "0.0555376179, 0.1031705672, 0.1534166588, 0.2393450193, 0.3768648327, 0.4902980022");
+                    values("0.1316443403, 0.1773461907, 0.2290480410, 0.3164517417, 0.4525232509, 0.5604047247", \
+                        "0.0981603984, 0.1446500788, 0.1955767692, 0.2843927998, 0.4201393090, 0.5293888530", \
+                        "0.0825764564, 0.1290724719, 0.1800054974, 0.2683338578, 0.4056553670, 0.5162729812", \
+                        "0.0655085726, 0.1110045880, 0.1629376135, 0.2503159740, 0.3877424654, 0.4992689569", \
+                        "0.0535230952, 0.0998941107, 0.1507021362, 0.2368304966, 0.3747569881, 0.4877834796", \
+                        "0.0555376179, 0.1032836333, 0.1534666588, 0.2393450193, 0.3770195139, 0.4902980022");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0651958333, 0.1314032375, 0.1525069395, 0.1676106416, 0.1908029307, 0.2059952199, 0.2151875090, 0.2223797981", \
-                        "0.0427220937, 0.1055607478, 0.1239107610, 0.1375800880, 0.1580777789, 0.1715754699, 0.1809619056, 0.1860916947", \
-                        "0.0376097262, 0.0990796303, 0.1159952684, 0.1295495344, 0.1483526271, 0.1611557199, 0.1694796556, 0.1732902981", \
-                        "0.0380208333, 0.0967532375, 0.1128001256, 0.1254856416, 0.1436637343, 0.1558418270, 0.1628049592, 0.1672547981", \
-                        "0.0518429294, 0.1096526376, 0.1246995258, 0.1363850417, 0.1534381345, 0.1644912272, 0.1708293593, 0.1746541982", \
-                        "0.0737650256, 0.1315747337, 0.1460829699, 0.1572298338, 0.1736579265, 0.1840860193, 0.1902991514, 0.1939989903");
+                    values("0.0651958333, 0.1320093093, 0.1518099755, 0.1676106416, 0.1905049395, 0.2053992375, 0.2158895178, 0.2223797981", \
+                        "0.0420804140, 0.1056165757, 0.1240267541, 0.1374983682, 0.1579149234, 0.1722234787, 0.1809325853, 0.1860359111", \
+                        "0.0379169946, 0.0989929706, 0.1156280970, 0.1294940948, 0.1483789073, 0.1611557199, 0.1687537624, 0.1736920242", \
+                        "0.0380208333, 0.0968032375, 0.1135290038, 0.1254856416, 0.1434819307, 0.1553702199, 0.1626423994, 0.1672547981", \
+                        "0.0518429294, 0.1096526376, 0.1243784040, 0.1363350417, 0.1532063309, 0.1639696200, 0.1706167995, 0.1746041982", \
+                        "0.0737650256, 0.1314974297, 0.1457481960, 0.1572298338, 0.1734761230, 0.1836144121, 0.1901365916, 0.1939989903");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0764021181, -0.1730343039, -0.2515664897, -0.3673249881, -0.4590447990", \
+                        "-0.0357768584, -0.1324090442, -0.2151536864, -0.3427158688, -0.4452893636", \
+                        "-0.0195765117, -0.1162086975, -0.1987408832, -0.3280874057, -0.4334339282", \
+                        "-0.0115483263, -0.1096289669, -0.1917096075, -0.3220195518, -0.4294526525");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0363327341, -0.0778464111, -0.1033600881, -0.1322874421, -0.1559273080, -0.1593113255", \
+                        "-0.0257327341, -0.0616401611, -0.0835475881, -0.1107363764, -0.1356262422, -0.1431863255", \
+                        "-0.0291327341, -0.0648589111, -0.0865850881, -0.1120374421, -0.1360493838, -0.1440613255", \
+                        "-0.0474226576, -0.0822738346, -0.1031250116, -0.1278273657, -0.1518393074, -0.1598512490", \
+                        "-0.0717125812, -0.1066887582, -0.1276649352, -0.1516172892, -0.1756292309, -0.1836411726");
                 }
             }
         }
@@ -243,21 +254,23 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1786516032, 0.2256641032, 0.2706766032, 0.3136891032, 0.3527016032, 0.4872260460, 0.5970848326", \
-                        "0.1450016032, 0.1923909417, 0.2376802802, 0.2808302802, 0.3200302802, 0.4549155633, 0.5661351901", \
-                        "0.1314516032, 0.1791177802, 0.2245839572, 0.2679214572, 0.3073589572, 0.4446050806, 0.5571855477", \
-                        "0.1228016032, 0.1704052802, 0.2158089572, 0.2584946187, 0.2992802802, 0.4369972194, 0.5514385267", \
-                        "0.1161516032, 0.1636927802, 0.2090339572, 0.2530677802, 0.2932016032, 0.4317793826, 0.5464715547", \
-                        "0.1118215828, 0.1593627598, 0.2047039368, 0.2477377598, 0.2888715828, 0.4299243622, 0.5470915343");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1786516032, 0.2256641032, 0.2706766032, 0.3136891032, 0.3527016032, 0.4878392179, 0.5444620252, 0.5970848326", \
+                        "0.1455077064, 0.1926159417, 0.2377976946, 0.2809659417, 0.3205979796, 0.4549960581, 0.5125985659, 0.5659930736", \
+                        "0.1323516032, 0.1795116770, 0.2245839572, 0.2670753658, 0.3079016032, 0.4442608984, 0.5027391065, 0.5570093146", \
+                        "0.1161516032, 0.1636866770, 0.2091339572, 0.2530003658, 0.2932016032, 0.4325178000, 0.4915986773, 0.5464715547", \
+                        "0.1069865930, 0.1545216668, 0.1999689470, 0.2428353556, 0.2840365930, 0.4242997459, 0.4851446452, 0.5407815445", \
+                        "0.1118215828, 0.1593566566, 0.2048039368, 0.2486703454, 0.2888715828, 0.4300816918, 0.4906906131, 0.5470915343");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0864361574, 0.1942021308, 0.2775826887", \
-                        "0.0592611574, 0.1610271308, 0.2335284626", \
-                        "0.0957920781, 0.1965580514, 0.2661093832");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.0864361574, 0.1513691441, 0.1747856375, 0.1942021308, 0.2468057491, 0.2641942189, 0.2775826887", \
+                        "0.0637234117, 0.1278250726, 0.1494333896, 0.1676101930, 0.2176623797, 0.2336942568, 0.2460872199", \
+                        "0.0591146660, 0.1225476527, 0.1442144676, 0.1616146308, 0.2094984426, 0.2256340108, 0.2366901469", \
+                        "0.0592611574, 0.1221441441, 0.1437189633, 0.1610271308, 0.2074398291, 0.2220238620, 0.2335284626", \
+                        "0.0957920781, 0.1581750647, 0.1794998839, 0.1965580514, 0.2413337173, 0.2562612664, 0.2661093832");
                 }
             }
             timing () {
@@ -266,21 +279,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1050291812, -0.2710871812, -0.3909512293, -0.4888152774", \
-                        "-0.0743184850, -0.2459014850, -0.3760665586, -0.4832316322", \
-                        "-0.0616077889, -0.2347157889, -0.3681818879, -0.4776479870", \
-                        "-0.0614427025, -0.2365507025, -0.3710168015, -0.4854829006");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1050291812, -0.1960581812, -0.2710871812, -0.3910012293, -0.4888152774", \
+                        "-0.0743184850, -0.1661099850, -0.2459014850, -0.3760665586, -0.4831816322", \
+                        "-0.0616077889, -0.1531617889, -0.2347157889, -0.3681818879, -0.4776479870", \
+                        "-0.0614427025, -0.1539967025, -0.2365507025, -0.3709025106, -0.4854829006");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0438452257, -0.1195937976, -0.1613823600, -0.2063429588, -0.2272040628", \
-                        "-0.0491452257, -0.1102959941, -0.1474867531, -0.1934473519, -0.2173084558", \
-                        "-0.0579767181, -0.1193848904, -0.1557006493, -0.2004365007, -0.2246726046", \
-                        "-0.0678082104, -0.1294737866, -0.1669145456, -0.2100253970, -0.2342362483", \
-                        "-0.0791397028, -0.1419302790, -0.1783636340, -0.2218494854, -0.2459353368", \
-                        "-0.0924711951, -0.1543867713, -0.1918127225, -0.2351735738, -0.2586344252");
+                    values("-0.0438452257, -0.1201145899, -0.1613823600, -0.2058197005, -0.2272040628", \
+                        "-0.0434952257, -0.1030156881, -0.1454345566, -0.1908718970, -0.2142562593", \
+                        "-0.0491452257, -0.1103159894, -0.1474867531, -0.1930814212, -0.2173084558", \
+                        "-0.0678082104, -0.1294737866, -0.1668945503, -0.2097392184, -0.2342162530", \
+                        "-0.0924711951, -0.1541419588, -0.1918127225, -0.2348950681, -0.2586344252");
                 }
             }
         }
@@ -295,25 +307,50 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("0.1036317641, 0.1950223891, 0.2544130141, 0.4246298508", \
+                        "0.0807100904, 0.1725017154, 0.2318227575, 0.4013302366", \
+                        "0.0767404167, 0.1678810417, 0.2271325009, 0.3961037026", \
+                        "0.0764567641, 0.1673473891, 0.2262380141, 0.3955048508", \
+                        "0.0903132735, 0.1812538985, 0.2401445235, 0.4094113602", \
+                        "0.1122697829, 0.2041104079, 0.2620510329, 0.4313178696");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1735352485, 0.1996273636, 0.2097194788, 0.2145939620, 0.2174684452, 0.2155192379, 0.2105446342, 0.2035700305", \
+                        "0.1401594770, 0.1665015922, 0.1768437073, 0.1816556906, 0.1845676738, 0.1827049324, 0.1776370957, 0.1706692591", \
+                        "0.1246837056, 0.1522758207, 0.1618679359, 0.1666674191, 0.1695669024, 0.1677906269, 0.1626795573, 0.1556684876", \
+                        "0.1078321627, 0.1339147318, 0.1439973009, 0.1488313302, 0.1517653595, 0.1499890840, 0.1448780144, 0.1378669447", \
+                        "0.0952881976, 0.1219895168, 0.1326908359, 0.1376436151, 0.1406963944, 0.1381576190, 0.1331652993, 0.1262729797", \
+                        "0.0987442326, 0.1257909505, 0.1358376685, 0.1416825489, 0.1436274294, 0.1423261539, 0.1374525843, 0.1306790146");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.0704730001, -0.1705165658, -0.2295876903, -0.3971115478", \
-                        "-0.0624855001, -0.1549688452, -0.2135399696, -0.3815594431", \
-                        "-0.0663980001, -0.1573813452, -0.2155126903, -0.3840277797", \
-                        "-0.0847148368, -0.1752221819, -0.2333535270, -0.4013936165", \
-                        "-0.1090316735, -0.1995390186, -0.2581463637, -0.4257114532");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0704730001, -0.1306634850, -0.1708061702, -0.2295876903, -0.3212996190, -0.3971115478", \
+                        "-0.0624855001, -0.1147510724, -0.1549688452, -0.2135501903, -0.3045057635, -0.3815613368", \
+                        "-0.0663980001, -0.1187005724, -0.1569553452, -0.2155126903, -0.3077202350, -0.3840277797", \
+                        "-0.0847148368, -0.1369924091, -0.1752221819, -0.2327795270, -0.3247995717, -0.4008196165", \
+                        "-0.1090316735, -0.1613342459, -0.1995890186, -0.2581463637, -0.3489289085, -0.4257114532");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.1137257808, -0.1520023996, -0.1571407091, -0.1602790185, -0.1465366250", \
-                        "-0.0761632808, -0.1137023996, -0.1187448226, -0.1210143821, -0.1082719886", \
-                        "-0.0606007808, -0.0974023996, -0.1025760726, -0.1062040185, -0.0924616250", \
-                        "-0.0509344520, -0.0884985709, -0.0930534939, -0.0960626898, -0.0828202963", \
-                        "-0.0552681233, -0.0925947422, -0.0970309152, -0.0999213611, -0.0871789676");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.1137257808, -0.1413890902, -0.1520523996, -0.1602790185, -0.1465366250", \
+                        "-0.0767302186, -0.1032747780, -0.1138193374, -0.1209636662, -0.1074991250", \
+                        "-0.0606007808, -0.0873082263, -0.0980156718, -0.1062040185, -0.0924616250", \
+                        "-0.0509344520, -0.0786665115, -0.0884985709, -0.0964494176, -0.0832070241", \
+                        "-0.0552681233, -0.0818468065, -0.0924254898, -0.0999213611, -0.0871789676");
                 }
             }
             timing () {
@@ -321,24 +358,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1415627517, 0.1873391664, 0.2311155812, 0.3087684107, 0.4334178288, 0.5341672468", \
-                        "0.1079936295, 0.1539042584, 0.1978148873, 0.2760864668, 0.4004858849, 0.5029853029", \
-                        "0.0924245074, 0.1384693504, 0.1825141934, 0.2614045229, 0.3865539410, 0.4898033590", \
-                        "0.0818053852, 0.1276596032, 0.1725138212, 0.2513732225, 0.3773226405, 0.4813220586", \
-                        "0.0751862630, 0.1208498561, 0.1645134491, 0.2433419221, 0.3700413401, 0.4747407581", \
-                        "0.0655604405, 0.1122240336, 0.1568876266, 0.2357160996, 0.3614155176, 0.4671149356");
+                    values("0.1415627517, 0.1873391664, 0.2311155812, 0.3087684107, 0.4333657161, 0.5341672468", \
+                        "0.1080186295, 0.1538917584, 0.1978648873, 0.2759367885, 0.4010400975, 0.5030995006", \
+                        "0.0923745074, 0.1383943504, 0.1825141934, 0.2610051664, 0.3871024718, 0.4900634908", \
+                        "0.0751862630, 0.1208248561, 0.1645634491, 0.2433419221, 0.3699713768, 0.4747407581", \
+                        "0.0633733518, 0.1092619448, 0.1532505378, 0.2315290108, 0.3581584656, 0.4639278469", \
+                        "0.0655604405, 0.1121990336, 0.1569376266, 0.2357160996, 0.3614155176, 0.4671149356");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0743737221, 0.1467086839, 0.1698761648, 0.1890436457, 0.2364411958, 0.2501899709, 0.2599387460", \
-                        "0.0513115292, 0.1211464910, 0.1422074148, 0.1589998957, 0.2027911958, 0.2162588326, 0.2253169827", \
-                        "0.0467862221, 0.1141211839, 0.1348071078, 0.1509561457, 0.1931411958, 0.2049182076, 0.2138762460", \
-                        "0.0471987221, 0.1130336839, 0.1327196078, 0.1478686457, 0.1882911958, 0.1994119576, 0.2077137460", \
-                        "0.0604865525, 0.1261090142, 0.1449136881, 0.1591814760, 0.1971040262, 0.2079747879, 0.2160265763", \
-                        "0.0837743828, 0.1486343446, 0.1662827684, 0.1813943064, 0.2168168565, 0.2274376183, 0.2352394066");
+                    values("0.0743737221, 0.1463923587, 0.1697180022, 0.1890436457, 0.2364911958, 0.2502149709, 0.2599387460", \
+                        "0.0514388020, 0.1209310914, 0.1422181077, 0.1590638957, 0.2036807113, 0.2165283474, 0.2256583040", \
+                        "0.0469376442, 0.1144562808, 0.1352114417, 0.1509801457, 0.1931411958, 0.2053009878, 0.2138373696", \
+                        "0.0471987221, 0.1135336839, 0.1331943932, 0.1478686457, 0.1881616821, 0.1997494191, 0.2077137460", \
+                        "0.0604865525, 0.1261090142, 0.1453884735, 0.1596814760, 0.1974745124, 0.2083122495, 0.2155265763", \
+                        "0.0837743828, 0.1485843446, 0.1664825539, 0.1813943064, 0.2168168565, 0.2278398366, 0.2352394066");
                 }
             }
             timing () {
@@ -346,22 +383,21 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0837712039, -0.2412721616, -0.4399597407", \
-                        "-0.0272216001, -0.1907225579, -0.4114101370", \
-                        "-0.0200617785, -0.1855627363, -0.4093003154");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0837712039, -0.1715716827, -0.2412721616, -0.3512773458, -0.4399597407", \
+                        "-0.0427734220, -0.1310739009, -0.2059973598, -0.3245025439, -0.4227349388", \
+                        "-0.0272216001, -0.1160220790, -0.1907225579, -0.3117573515, -0.4114101370", \
+                        "-0.0200617785, -0.1108122574, -0.1855627363, -0.3075595320, -0.4093003154");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0419520743, -0.1146547561, -0.1342553067, -0.1478558572, -0.1784709418, -0.1889860264", \
-                        "-0.0333846519, -0.0953373336, -0.1130128842, -0.1267384348, -0.1593535193, -0.1718686039", \
-                        "-0.0367172294, -0.0979199111, -0.1147204617, -0.1276210123, -0.1592360969, -0.1727511815", \
-                        "-0.0443276401, -0.1060158847, -0.1225070603, -0.1350982358, -0.1664133204, -0.1796784050", \
-                        "-0.0539380509, -0.1161118582, -0.1322936588, -0.1445754594, -0.1756405440, -0.1887056286", \
-                        "-0.0665484616, -0.1271035190, -0.1434237881, -0.1558440573, -0.1866591419, -0.1994742265", \
-                        "-0.0791588724, -0.1400951797, -0.1565539175, -0.1691126553, -0.1986777398, -0.2122428244");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0419520743, -0.0864280201, -0.1149039658, -0.1478558572, -0.1784103001, -0.1889860264", \
+                        "-0.0333846519, -0.0694855976, -0.0955865433, -0.1270439633, -0.1585984062, -0.1718686039", \
+                        "-0.0367172294, -0.0744431751, -0.0981691208, -0.1276210123, -0.1596159724, -0.1727511815", \
+                        "-0.0539380509, -0.0910249546, -0.1161118582, -0.1443262497, -0.1748212098, -0.1884564188", \
+                        "-0.0791588724, -0.1156473181, -0.1401357638, -0.1691126553, -0.1996277398, -0.2122428244");
                 }
             }
         }

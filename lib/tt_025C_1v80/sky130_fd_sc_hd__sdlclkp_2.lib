@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -25,14 +25,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: SCE/CLK/hold_rising (rise_constraint worst 8.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: SCE/CLK/setup_rising (fall_constraint misses a held-out point by 8.0 ps at 4x4 points).
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 9.6 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -164,19 +170,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "GCLK";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0754508121, 0.5000000000, 1.5000000000");
-                    values("0.1257513536, 0.1401674144, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0597379843, 0.5000000000, 1.5000000000");
-                    values("0.0995633071, 0.1112820571, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("GATE") {
             direction : "input";
@@ -192,20 +185,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1208333333, 0.3083333333, 0.5511426446", \
-                        "0.0716145833, 0.2601145833, 0.5089238946", \
-                        "0.0774181548, 0.2649181548, 0.5157274660");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1208333333, 0.3083333333, 0.4437379889, 0.5511426446", \
+                        "0.0955286458, 0.2822786458, 0.4179333014, 0.5275879571", \
+                        "0.0842239583, 0.2722239583, 0.4081286139, 0.5180332696", \
+                        "0.0716145833, 0.2601145833, 0.3975192389, 0.5089238946", \
+                        "0.0774181548, 0.2649181548, 0.4023228104, 0.5157274660");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0825177282, 0.1436998859, 0.1602909648, 0.1728820437, 0.1913925847, 0.2019031256, 0.2090623815, 0.2122216375", \
-                        "0.0510440423, 0.1109512000, 0.1265002085, 0.1397162874, 0.1569435775, 0.1675037972, 0.1727903293, 0.1763245852", \
-                        "0.0455703563, 0.1022025141, 0.1183765226, 0.1298846719, 0.1451616406, 0.1551044687, 0.1607660009, 0.1629229805", \
-                        "0.0546229845, 0.1097551422, 0.1237041508, 0.1349873000, 0.1495142688, 0.1587070969, 0.1632692715, 0.1643268938", \
-                        "0.1467449361, 0.2008770939, 0.2143261024, 0.2251092516, 0.2388862204, 0.2473290485, 0.2521412232, 0.2534488454");
+                    values("0.0825177282, 0.1436998859, 0.1602909648, 0.1728820437, 0.1907169421, 0.2025518406, 0.2093867390, 0.2122216375", \
+                        "0.0506566487, 0.1103681793, 0.1265054670, 0.1389333578, 0.1568807562, 0.1668281547, 0.1727865461, 0.1757229515", \
+                        "0.0455703563, 0.1022025141, 0.1177398018, 0.1289846719, 0.1460445703, 0.1551044687, 0.1606753602, 0.1632242656", \
+                        "0.0546229845, 0.1094560912, 0.1243679044, 0.1349873000, 0.1495721984, 0.1581570969, 0.1627529884, 0.1643268938", \
+                        "0.1467449361, 0.2008036804, 0.2141026749, 0.2251092516, 0.2394441501, 0.2477790485, 0.2521249400, 0.2534488454");
                 }
             }
             timing () {
@@ -213,21 +208,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0957649205, -0.2742818209, -0.3933296660, -0.4878207757", \
-                        "-0.0716787967, -0.2564753922, -0.3887580364, -0.4947991461", \
-                        "-0.0635926729, -0.2506689636, -0.3854516078, -0.4942079184", \
-                        "-0.0632638488, -0.2498651395, -0.3858846169, -0.4968909275", \
-                        "-0.0729350247, -0.2590613154, -0.3953307928, -0.5076002702");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0957649205, -0.1930233707, -0.2742818209, -0.3930512983, -0.4878207757", \
+                        "-0.0716787967, -0.1720770945, -0.2564753922, -0.3887580364, -0.4940275138", \
+                        "-0.0635926729, -0.1641308183, -0.2506689636, -0.3855389613, -0.4942079184", \
+                        "-0.0632638488, -0.1635644942, -0.2498651395, -0.3858846169, -0.4968035739", \
+                        "-0.0729350247, -0.1739981701, -0.2590613154, -0.3957054772, -0.5076002702");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    values("-0.0352539062, -0.0946132812, -0.1102929687, -0.1219726562, -0.1497309471", \
-                        "-0.0249101562, -0.0770195312, -0.0900742187, -0.0991289062, -0.1218871971", \
-                        "-0.0305664062, -0.0814257812, -0.0938554687, -0.1022851562, -0.1240434471", \
-                        "-0.0536426180, -0.1040019930, -0.1146816805, -0.1233613680, -0.1436196588", \
-                        "-0.0827188297, -0.1325782047, -0.1435078922, -0.1524375797, -0.1711958705");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0352539062, -0.0719335937, -0.0946132812, -0.1219726562, -0.1448518017, -0.1497309471", \
+                        "-0.0250820312, -0.0588242187, -0.0785664062, -0.1018007812, -0.1229299267, -0.1268090721", \
+                        "-0.0249101562, -0.0587148437, -0.0765195312, -0.0996289062, -0.1190080517, -0.1218871971", \
+                        "-0.0305664062, -0.0632460937, -0.0819257812, -0.1022851562, -0.1211643017, -0.1240434471", \
+                        "-0.0536426180, -0.0858223055, -0.1040019930, -0.1238613680, -0.1409905134, -0.1431196588", \
+                        "-0.0827188297, -0.1146485172, -0.1325782047, -0.1524375797, -0.1688167251, -0.1711958705");
                 }
             }
         }
@@ -243,23 +239,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
-                timing_type : "setup_rising";
+                timing_type : "hold_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1327962240, 0.3023274740, 0.5272158668", \
-                        "0.0835774740, 0.2561087240, 0.4879971168", \
-                        "0.0901622954, 0.2626935454, 0.4975819382");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1073693477, -0.1983508241, -0.2693323005, -0.3826708002, -0.4739093000", \
+                        "-0.0834509837, -0.1756949600, -0.2529889364, -0.3754011501, -0.4757633638", \
+                        "-0.0755326196, -0.1680390960, -0.2465455723, -0.3718193265, -0.4756174275", \
+                        "-0.0846097050, -0.1791161814, -0.2576226577, -0.3843866177, -0.4897445129");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0873817116, 0.1533817116, 0.1723817116, 0.1873817116, 0.2092765293, 0.2231713470, 0.2330700997, 0.2389688523", \
-                        "0.0558133382, 0.1211820882, 0.1391093718, 0.1535437468, 0.1746185147, 0.1886861911, 0.1972758592, 0.2036089869", \
-                        "0.0502449649, 0.1129824649, 0.1313441234, 0.1447199649, 0.1649675915, 0.1772010352, 0.1852250783, 0.1907360406", \
-                        "0.0591082181, 0.1205832181, 0.1368136267, 0.1500582181, 0.1686745948, 0.1812767885, 0.1891926141, 0.1925953589", \
-                        "0.0992577146, 0.1592813304, 0.1762617389, 0.1882563304, 0.2067477071, 0.2192249008, 0.2260157264, 0.2302934711", \
-                        "0.1514072111, 0.2119308269, 0.2276369275, 0.2403572111, 0.2592235878, 0.2700757815, 0.2772416071, 0.2818943518");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0398111979, -0.0795299479, -0.1052486979, -0.1366861979, -0.1678038637, -0.1789215295", \
+                        "-0.0291393229, -0.0672955729, -0.0894518229, -0.1180143229, -0.1466319887, -0.1564996545", \
+                        "-0.0284674479, -0.0660611979, -0.0876549479, -0.1153424479, -0.1424601137, -0.1510777795", \
+                        "-0.0351236979, -0.0710924479, -0.0930611979, -0.1189986979, -0.1451163637, -0.1532340295", \
+                        "-0.0581999097, -0.0944186597, -0.1146374097, -0.1400749097, -0.1644425755, -0.1728102413", \
+                        "-0.0872761214, -0.1227448714, -0.1442136214, -0.1691511214, -0.1927687872, -0.2003864530");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlclkp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Clock gate, against CLK's rising edge (which closes its latch), per data edge: an enable
@@ -24,14 +24,18 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00336862 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: GATE/CLK/hold_rising (rise_constraint worst 8.5 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -191,24 +195,47 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1618489583, 0.2099458333, 0.2540427083, 0.2961395833, 0.3362364583, 0.4714953869, 0.5827543155", \
-                        "0.0910364583, 0.1387270833, 0.1824177083, 0.2256333333, 0.2648489583, 0.3996078869, 0.5103668155", \
-                        "0.0666302083, 0.1146302083, 0.1586302083, 0.2009177083, 0.2412052083, 0.3766499898, 0.4876589184", \
-                        "0.0462239583, 0.0945333333, 0.1388427083, 0.1812020833, 0.2215614583, 0.3572562398, 0.4680793155", \
-                        "-0.0166607355, 0.0337736395, 0.0782080145, 0.1218923895, 0.1626267645, 0.2988215459, 0.4101446216", \
-                        "-0.0575454294, -0.0059860544, 0.0395733206, 0.0836326956, 0.1237920706, 0.2604868520, 0.3723099277");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1618489583, 0.2540427083, 0.3362364583, 0.4714953869, 0.5827543155", \
+                        "0.1202809902, 0.2122302083, 0.2948283184, 0.4285872470, 0.5385605655", \
+                        "0.0907130220, 0.1824177083, 0.2654201785, 0.3996791071, 0.5103668155", \
+                        "0.0462239583, 0.1381661446, 0.2215614583, 0.3578517592, 0.4680793155", \
+                        "-0.0167107355, 0.0787314508, 0.1619392141, 0.2987295150, 0.4100545725", \
+                        "-0.0575454294, 0.0393967569, 0.1237920706, 0.2609660660, 0.3723099277");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1233843727, 0.1654688961, 0.2035534194, 0.2346379427, 0.2617224660, 0.3482087095, 0.3815018312, 0.4107949529", \
-                        "0.0772074936, 0.1193452324, 0.1574737344, 0.1890822466, 0.2167917699, 0.3022246972, 0.3350178189, 0.3638109406", \
-                        "0.0589470660, 0.1001287835, 0.1352920271, 0.1655255393, 0.1919610738, 0.2743406849, 0.3066338066, 0.3349269283", \
-                        "0.0478615882, 0.0882933057, 0.1207065493, 0.1483521043, 0.1721996815, 0.2515792926, 0.2824257305, 0.3092721684", \
-                        "0.0509813146, 0.0906630321, 0.1223262757, 0.1482218307, 0.1713194079, 0.2459365190, 0.2759017069, 0.3018668948", \
-                        "0.0681010411, 0.1070327585, 0.1379460022, 0.1640915572, 0.1864391344, 0.2602937455, 0.2893776834, 0.3144616212");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1233843727, 0.1660172653, 0.2026501578, 0.2351863119, 0.2617224660, 0.3482587095, 0.4107949529", \
+                        "0.0773756164, 0.1193264171, 0.1569710925, 0.1888439312, 0.2158875862, 0.3022496972, 0.3628892568", \
+                        "0.0586333584, 0.0999323801, 0.1352920271, 0.1655515504, 0.1919110738, 0.2743406849, 0.3349835606", \
+                        "0.0478615882, 0.0879906335, 0.1201803042, 0.1481399928, 0.1721996815, 0.2512215519, 0.3092721684", \
+                        "0.0509813146, 0.0903603599, 0.1218000306, 0.1485097193, 0.1713194079, 0.2460787783, 0.3010560503", \
+                        "0.0681010411, 0.1068449034, 0.1376493911, 0.1639942627, 0.1864391344, 0.2604503778, 0.3144616212");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1437254159, -0.2358764479, -0.3160274800, -0.4453826347, -0.5491221781", \
+                        "-0.0732782803, -0.1654293124, -0.2475803445, -0.3811854992, -0.4901750425", \
+                        "-0.0268311448, -0.1199821768, -0.2031332089, -0.3387389929, -0.4492279069", \
+                        "0.0364394440, -0.0605429979, -0.1445185921, -0.2813743762, -0.3921201379", \
+                        "0.0757100328, -0.0241038191, -0.1079176709, -0.2441247235, -0.3550123689");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0574707031, -0.1360488281, -0.1926269531, -0.2726196189, -0.3286122848", \
+                        "-0.0347050781, -0.1076582031, -0.1606113281, -0.2371039939, -0.2905966598", \
+                        "-0.0269394531, -0.0972675781, -0.1465957031, -0.2195883689, -0.2725810348", \
+                        "-0.0184082031, -0.0879863281, -0.1325644531, -0.2015571189, -0.2525497848", \
+                        "-0.0143922592, -0.0822203842, -0.1245485092, -0.1877911751, -0.2360338409", \
+                        "-0.0183763154, -0.0844544404, -0.1275325654, -0.1880252312, -0.2325178970");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -21,13 +21,18 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -162,43 +167,47 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0579214438, 0.2312835418, 0.4207946775", \
-                        "-0.1272790626, 0.0435830354, 0.2281441711", \
-                        "-0.3201437198, -0.1512816218, 0.0282795139");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.0579214438, 0.1602339599, 0.2312835418, 0.3370070216, 0.4207946775", \
+                        "-0.0497157185, 0.0519717976, 0.1214332886, 0.2269192684, 0.3084694243", \
+                        "-0.1272790626, -0.0248980136, 0.0435830354, 0.1473696650, 0.2281441711", \
+                        "-0.2377958914, -0.1359148424, -0.0675773431, 0.0339592865, 0.1138874590", \
+                        "-0.3201437198, -0.2187626708, -0.1512816218, -0.0507685862, 0.0282795139");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2100980811, 0.2746230811, 0.2938855811, 0.3091480811, 0.3340861523, 0.3530242234, 0.3669622945, 0.3789003657", \
-                        "0.1637676776, 0.2296707290, 0.2491118589, 0.2643743589, 0.2890166702, 0.3074975292, 0.3223839696, 0.3335121763", \
-                        "0.1421174387, 0.2073985414, 0.2258396713, 0.2419235414, 0.2661086406, 0.2839708351, 0.2990474110, 0.3106075196", \
-                        "0.1262447963, 0.1895258990, 0.2075889776, 0.2212947963, 0.2448601666, 0.2621026323, 0.2758541747, 0.2860892499", \
-                        "0.1260217206, 0.1838345228, 0.2010165025, 0.2138412223, 0.2349065927, 0.2496490583, 0.2619006007, 0.2706356759", \
-                        "0.1338986450, 0.1869492493, 0.2026031815, 0.2138998537, 0.2339652240, 0.2477076897, 0.2579592321, 0.2666943073");
+                    values("0.2100980811, 0.2752209490, 0.2941845151, 0.3091480811, 0.3338361523, 0.3525242234, 0.3677122945, 0.3789003657", \
+                        "0.1642518126, 0.2303166628, 0.2491022800, 0.2644721076, 0.2887161446, 0.3076000035, 0.3223848572, 0.3343071447", \
+                        "0.1424055441, 0.2073985414, 0.2261580998, 0.2412214387, 0.2653087892, 0.2839708351, 0.2987926464, 0.3104948078", \
+                        "0.1262447963, 0.1895328646, 0.2072619402, 0.2212947963, 0.2442624179, 0.2618047349, 0.2755068173, 0.2860892499", \
+                        "0.1260217206, 0.1838345228, 0.2006824996, 0.2138342567, 0.2348018784, 0.2503441953, 0.2620462778, 0.2706287103", \
+                        "0.1338986450, 0.1867488289, 0.2021724511, 0.2138998537, 0.2333674753, 0.2474097923, 0.2586118747, 0.2666943073");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0433593750, -0.2207031250, -0.4115353954", \
-                        "0.1386718750, -0.0356718750, -0.2215041454", \
-                        "0.3320392219, 0.1596954719, -0.0221367985");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0433593750, -0.1485312500, -0.2207031250, -0.3281192602, -0.4115353954", \
+                        "0.0626562500, -0.0422656250, -0.1121875000, -0.2183536352, -0.3010197704", \
+                        "0.1386718750, 0.0345000000, -0.0356718750, -0.1395880102, -0.2215041454", \
+                        "0.2483555485, 0.1446836735, 0.0750117985, -0.0279043367, -0.1078204719", \
+                        "0.3320392219, 0.2278673469, 0.1596954719, 0.0577793367, -0.0221367985");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.1971679688, -0.2375585938, -0.2639492188, -0.2833398438, -0.2987304688, -0.3429219228, -0.3691133769", \
-                        "-0.1500585938, -0.1916992188, -0.2173398438, -0.2367304688, -0.2531210938, -0.2969375478, -0.3242540019", \
-                        "-0.1249492188, -0.1668398438, -0.1927304688, -0.2111210938, -0.2275117188, -0.2709531728, -0.2973946269", \
-                        "-0.0987304688, -0.1401210938, -0.1655117188, -0.1849023437, -0.2002929688, -0.2419844228, -0.2676758769", \
-                        "-0.0632152902, -0.1046059152, -0.1299965402, -0.1488871652, -0.1637777902, -0.2052192443, -0.2296606983", \
-                        "-0.0464577009, -0.0878483259, -0.1132389509, -0.1323795759, -0.1475202009, -0.1888366550, -0.2126531091", \
-                        "-0.0297001116, -0.0710907366, -0.0964813616, -0.1158719866, -0.1312626116, -0.1724540657, -0.1976455198");
+                        "-0.1501085938, -0.1917492188, -0.2173898438, -0.2367304688, -0.2531210937, -0.2969375478, -0.3242540019", \
+                        "-0.1249492188, -0.1668398438, -0.1927304688, -0.2120710938, -0.2275117187, -0.2709531728, -0.2973946269", \
+                        "-0.0987304688, -0.1403710938, -0.1660117188, -0.1851023438, -0.2002929688, -0.2419844228, -0.2676758769", \
+                        "-0.0632152902, -0.1046059152, -0.1299965402, -0.1485871652, -0.1632777902, -0.2047192443, -0.2291606983", \
+                        "-0.0464577009, -0.0879733259, -0.1124889509, -0.1323295759, -0.1472702009, -0.1885866550, -0.2134031091", \
+                        "-0.0297001116, -0.0713407366, -0.0969813616, -0.1160719866, -0.1312626116, -0.1724540657, -0.1976455198");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
@@ -37,16 +37,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: D/CLK/hold_rising/DE (rise_constraint worst 12.9 ps between grid points after refinement).
-     * Left out: DE/CLK/setup_rising/D&!Q (fall_constraint worst 8.5 ps between grid points after refinement).
-     * Left out: DE/CLK/setup_rising/!D&Q (rise_constraint worst 9.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.1 ps at 6x5 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -205,24 +208,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "setup_rising";
                 when : "DE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2526039546, 0.2978164546, 0.3490289546, 0.4022914546, 0.4535539546, 0.6245465213, 0.7609262934", \
-                        "0.1965717080, 0.2416368754, 0.2931712504, 0.3459074927, 0.3982293677, 0.5709719344, 0.7081017065", \
-                        "0.1606394613, 0.2070265037, 0.2583519613, 0.3111475786, 0.3631144613, 0.5356070280, 0.6734868001", \
-                        "0.1347072147, 0.1801536321, 0.2325384647, 0.2851309570, 0.3368947147, 0.5087012004, 0.6463309725", \
-                        "0.1127749680, 0.1582807605, 0.2107249680, 0.2631143353, 0.3146749680, 0.4872314537, 0.6240473068", \
-                        "0.0769211484, 0.1224540417, 0.1739253501, 0.2272522174, 0.2777503501, 0.4494431016, 0.5870089547", \
-                        "0.0470673287, 0.0936273229, 0.1451257322, 0.1983900995, 0.2488257322, 0.4192684837, 0.5571980711", \
-                        "0.0232135090, 0.0699610032, 0.1216469126, 0.1745091790, 0.2245427108, 0.3947519811, 0.5324315685", \
-                        "0.0033596893, 0.0492946835, 0.1021680929, 0.1546282584, 0.2042596893, 0.3742189597, 0.5116320281");
+                    values("0.2526039546, 0.2978164546, 0.3490289546, 0.4022914546, 0.4535539546, 0.6245745794, 0.7609262934", \
+                        "0.1957953034, 0.2416367289, 0.2931559562, 0.3458729783, 0.3975734507, 0.5712761233, 0.7088245025", \
+                        "0.1606894613, 0.2068402618, 0.2583519613, 0.3109890037, 0.3625570425, 0.5360776672, 0.6727227115", \
+                        "0.1127749680, 0.1590445185, 0.2106749680, 0.2632094698, 0.3146749680, 0.4863273155, 0.6240473068", \
+                        "0.0470173287, 0.0933910809, 0.1451257322, 0.1983060322, 0.2484173287, 0.4195696762, 0.5567896675", \
+                        "0.0033596893, 0.0496084416, 0.1022180929, 0.1547733929, 0.2042596893, 0.3739458587, 0.5116320281");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1087326725, 0.2721826725, 0.4477106029", \
-                        "0.0428880275, 0.1963380275, 0.3569159580", \
-                        "0.0147612011, 0.1651612011, 0.3169457721");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1087326725, 0.1570455934, 0.2013585143, 0.2387705934, 0.2721826725, 0.3737488558, 0.4127297293, 0.4477106029", \
+                        "0.0751549008, 0.1226198217, 0.1670307426, 0.2026271269, 0.2342336358, 0.3330203079, 0.3712029431, 0.4043142483", \
+                        "0.0606311292, 0.1087210501, 0.1517569710, 0.1870106605, 0.2172103500, 0.3130390333, 0.3500497935, 0.3823132804", \
+                        "0.0428880275, 0.0903762596, 0.1328104917, 0.1671012596, 0.1963380275, 0.2886269927, 0.3251451120, 0.3569159580", \
+                        "0.0147612011, 0.0613632011, 0.1029112011, 0.1365632011, 0.1651612011, 0.2520811046, 0.2868870750, 0.3169457721");
                 }
             }
         }
@@ -237,24 +239,74 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2000162760, 0.3020631510, 0.3961100260, 0.5565181893, 0.6869263526", \
+                        "0.1533287760, 0.2550006510, 0.3491725260, 0.5097056893, 0.6402388526", \
+                        "0.1246412760, 0.2249381510, 0.3182350260, 0.4788931893, 0.6095513526", \
+                        "0.0812662760, 0.1798131510, 0.2743600260, 0.4352681893, 0.5661763526", \
+                        "0.0224678067, 0.1222646817, 0.2145615567, 0.3747197199, 0.5058778832", \
+                        "-0.0173306627, 0.0837162123, 0.1767630873, 0.3351712505, 0.4655794138");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1111872910, 0.1546997910, 0.1942122910, 0.2292247910, 0.2602372910, 0.3605727953, 0.4004832549, 0.4363937145", \
+                        "0.0774316788, 0.1204711788, 0.1595066788, 0.1941144881, 0.2234824052, 0.3217150731, 0.3614848536, 0.3966861884", \
+                        "0.0627300665, 0.1057695665, 0.1457550665, 0.1784811851, 0.2082533037, 0.3039023994, 0.3430089766, 0.3770705053", \
+                        "0.0451193164, 0.0889088164, 0.1276443164, 0.1603838164, 0.1901693164, 0.2838247111, 0.3222249328, 0.3555801059", \
+                        "0.0165367151, 0.0590762151, 0.0985617151, 0.1310512151, 0.1605867151, 0.2527171099, 0.2893548315, 0.3229475046");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1831597597, -0.2846327572, -0.3780057548, -0.5358965952, -0.6637874357", \
-                        "-0.1400597597, -0.2424369389, -0.3360599364, -0.4946507769, -0.6222916174", \
-                        "-0.1129597597, -0.2122411206, -0.3061141181, -0.4654549586, -0.5948957991", \
-                        "-0.0898097597, -0.1888411206, -0.2838099364, -0.4432573152, -0.5719481557", \
-                        "-0.0706597597, -0.1694411206, -0.2635057548, -0.4232031335, -0.5532874357", \
-                        "0.0261794572, -0.0751019037, -0.1676665378, -0.3248639165, -0.4544482188");
+                    values("-0.1831597597, -0.2846327572, -0.3780057548, -0.5359465952, -0.6637874357", \
+                        "-0.1130084473, -0.2122411206, -0.3067825617, -0.4657234022, -0.5952087637", \
+                        "-0.0706597597, -0.1693924331, -0.2635057548, -0.4233694846, -0.5532874357", \
+                        "-0.0132401513, -0.1132228246, -0.2055861463, -0.3646998761, -0.4948678273", \
+                        "0.0261794572, -0.0760532161, -0.1676665378, -0.3255229738, -0.4544482188");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0991861979, -0.2468424479, -0.4184942336", \
-                        "-0.0398111979, -0.1834674479, -0.3481192336", \
-                        "-0.0123877285, -0.1560439785, -0.3176957642");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0991861979, -0.1820143229, -0.2468424479, -0.3446683408, -0.4184942336", \
+                        "-0.0698424479, -0.1526705729, -0.2154986979, -0.3114495908, -0.3844004836", \
+                        "-0.0564986979, -0.1393268229, -0.2011549479, -0.2962308408, -0.3683067336", \
+                        "-0.0398111979, -0.1216393229, -0.1834674479, -0.2767933408, -0.3481192336", \
+                        "-0.0123877285, -0.0932158535, -0.1560439785, -0.2478698714, -0.3176957642");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1219726563, 0.1992539063, 0.2525351563, 0.3250976563, 0.4314774394, 0.5138572226", \
+                        "0.0922070313, 0.1686132813, 0.2220195313, 0.2958320313, 0.4017118144, 0.4845915976", \
+                        "0.0924414063, 0.1539726563, 0.2075039063, 0.2805664063, 0.3859461894, 0.4693259726", \
+                        "0.0829101563, 0.1401914063, 0.1874726563, 0.2600351563, 0.3664149394, 0.4487947226", \
+                        "0.0614879624, 0.1181442124, 0.1668004624, 0.2371129624, 0.3432427455, 0.4253725287", \
+                        "0.0500657685, 0.1073470185, 0.1546282685, 0.2261907685, 0.3310705517, 0.4139503348");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.2814640285, 0.3258911700, 0.3523183114, 0.3723069278, 0.3882955442, 0.4338798914, 0.4496720649, 0.4614642385", \
+                        "0.2255929488, 0.2712075902, 0.2978848355, 0.3170748731, 0.3337164691, 0.3776359736, 0.3930626650, 0.4057933520", \
+                        "0.1906287233, 0.2364308647, 0.2622330062, 0.2822336416, 0.2974526305, 0.3424730014, 0.3580179599, 0.3705304165", \
+                        "0.1437934181, 0.1877262970, 0.2136591759, 0.2340328781, 0.2496249338, 0.2946453047, 0.3102357173, 0.3227936280", \
+                        "0.0781740883, 0.1227257172, 0.1492773461, 0.1692489108, 0.1844388288, 0.2294591997, 0.2450496123, 0.2576075231", \
+                        "0.0345712081, 0.0791117178, 0.1056522275, 0.1258932989, 0.1413527238, 0.1863730947, 0.2019635073, 0.2145214181");
                 }
             }
             timing () {
@@ -262,26 +314,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1151620773, -0.2450125753, -0.3178746056, -0.4240704029, -0.5065736430", \
-                        "-0.0869370773, -0.2012635050, -0.2749531195, -0.3799114168, -0.4631771569", \
-                        "-0.0828245773, -0.1905647971, -0.2638440308, -0.3692081912, -0.4513551813", \
-                        "-0.0767120773, -0.1818660891, -0.2547349421, -0.3599803526, -0.4424839796", \
-                        "-0.0653134803, -0.1705096015, -0.2410034545, -0.3466966266, -0.4294502537", \
-                        "-0.0559148834, -0.1611531139, -0.2312719669, -0.3372151390, -0.4200210044", \
-                        "-0.0495162864, -0.1543795170, -0.2247062607, -0.3304836998, -0.4130395652", \
-                        "-0.0451176895, -0.1496059200, -0.2201405544, -0.3256679936, -0.4078895918");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1151620773, -0.1923062360, -0.2453251481, -0.3178746056, -0.4243355996, -0.5065736430", \
+                        "-0.0868592866, -0.1629192846, -0.2159040359, -0.2896993991, -0.3950416430, -0.4784436189", \
+                        "-0.0874370773, -0.1474629145, -0.2012635050, -0.2743047739, -0.3805282678, -0.4630941762", \
+                        "-0.0767120773, -0.1343304168, -0.1817235097, -0.2547349421, -0.3605173707, -0.4424839796", \
+                        "-0.0559148834, -0.1126466220, -0.1611531139, -0.2314145464, -0.3371969749, -0.4201635838", \
+                        "-0.0451176895, -0.1015325533, -0.1497221704, -0.2201405544, -0.3257391350, -0.4078895918");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("-0.2336263021, -0.2776888021, -0.3037513021, -0.3398763021, -0.3844196694, -0.4129630368", \
+                        "-0.1833763021, -0.2286888021, -0.2560013021, -0.2916263021, -0.3366696694, -0.3647130368", \
                         "-0.1531263021, -0.1976888021, -0.2242513021, -0.2593763021, -0.3049196694, -0.3324630368", \
                         "-0.1086263021, -0.1526888021, -0.1787513021, -0.2148763021, -0.2594196694, -0.2879630368", \
                         "-0.0485284067, -0.0929034067, -0.1192784067, -0.1545284067, -0.1990717740, -0.2276151414", \
-                        "-0.0259794590, -0.0713857090, -0.0967919590, -0.1323544590, -0.1768978263, -0.2054411937", \
-                        "-0.0074305113, -0.0523680113, -0.0783055113, -0.1141805113, -0.1587238786, -0.1872672460");
+                        "-0.0074305113, -0.0521180113, -0.0788055113, -0.1141805113, -0.1592238786, -0.1872672460");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -39,16 +39,20 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (rise_constraint worst 9.0 ps between grid points after refinement).
-     * Left out: SCE/CLK/setup_rising/D&!SCD (fall_constraint worst 11.1 ps between grid points after refinement).
-     * Left out: SCE/CLK/hold_rising/!D&SCD (rise_constraint worst 12.0 ps between grid points after refinement).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint a refinement point could not be checked at 9x9 points (unseen point 0.0253125 / 0.017656250000000002: bracket inverted: pass end x=-9.37646e-12 fails and fail end x=-2.53765e-11 passes); the worst error is over the 0 points before it).
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 9.0 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -179,19 +183,6 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "Q";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1331274374, 0.5000000000, 1.5000000000");
-                    values("0.2218790623, 0.2353290623, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0895541202, 0.5000000000, 1.5000000000");
-                    values("0.1492568670, 0.1551561961, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("D") {
             direction : "input";
@@ -207,27 +198,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "setup_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2086281413, 0.2541240163, 0.3056198913, 0.3571157663, 0.4066116413, 0.5671415584, 0.6955714755", \
-                        "0.1536929456, 0.1993898711, 0.2510774523, 0.3035733579, 0.3531286079, 0.5164085250, 0.6445884421", \
-                        "0.1207577498, 0.1656463815, 0.2185163244, 0.2710716050, 0.3197455744, 0.4817754915, 0.6117054086", \
-                        "0.0953518787, 0.1402998854, 0.1932292033, 0.2457115277, 0.2943125410, 0.4563254932, 0.5860054103", \
-                        "0.0739460075, 0.1199533893, 0.1719420822, 0.2243514504, 0.2728795075, 0.4346424597, 0.5638393417", \
-                        "0.0397325766, 0.0847485198, 0.1377457742, 0.1887801425, 0.2379331996, 0.3988075761, 0.5276232081", \
-                        "0.0116191456, 0.0576436503, 0.1096494662, 0.1613088345, 0.2090868916, 0.3695800182, 0.4985217258", \
-                        "-0.0114942853, 0.0349052194, 0.0872860352, 0.1384368420, 0.1857063376, 0.3454671601, 0.4750276177", \
-                        "-0.0306077163, 0.0161667884, 0.0689226043, 0.1195648496, 0.1663257837, 0.3257053561, 0.4542356179");
+                    values("0.2086281413, 0.2541240163, 0.3056198913, 0.3571157663, 0.4066116413, 0.5680415584, 0.6955714755", \
+                        "0.1536106165, 0.1994139249, 0.2510730103, 0.3036863229, 0.3530661828, 0.5160344550, 0.6454541618", \
+                        "0.1202955802, 0.1664061372, 0.2185163244, 0.2703019770, 0.3201974345, 0.4821273516, 0.6113368481", \
+                        "0.0739460075, 0.1191753145, 0.1724042518, 0.2245869772, 0.2728795075, 0.4343594246, 0.5638393417", \
+                        "0.0115767980, 0.0576133170, 0.1096494662, 0.1612499027, 0.2089601441, 0.3696775612, 0.4985863199", \
+                        "-0.0306077163, 0.0156788027, 0.0679649519, 0.1190904654, 0.1663257837, 0.3258311775, 0.4542356179");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1016541667, 0.1902159605, 0.2548777543, 0.3491992289, 0.3844099662, 0.4156207035", \
-                        "0.0628511897, 0.1504751843, 0.2121991788, 0.3026983709, 0.3378152285, 0.3679320860", \
-                        "0.0460482127, 0.1317344080, 0.1915206033, 0.2781975129, 0.3112204907, 0.3402434685", \
-                        "0.0343761897, 0.1196745858, 0.1775229818, 0.2620121319, 0.2947584914, 0.3235048510", \
-                        "0.0257041667, 0.1100647635, 0.1674253603, 0.2497267509, 0.2821964921, 0.3106662334", \
-                        "-0.0100265779, 0.0728590189, 0.1267446157, 0.2045359230, 0.2347506226, 0.2609653223");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1016541667, 0.1479600636, 0.1902659605, 0.2245718574, 0.2548777543, 0.3489270844, 0.3852738940, 0.4156207035", \
+                        "0.0628045155, 0.1096094728, 0.1501424701, 0.1831555629, 0.2120229577, 0.3025122987, 0.3372276977, 0.3675787342", \
+                        "0.0463907844, 0.0924768420, 0.1321269797, 0.1637432685, 0.1911515573, 0.2781975129, 0.3117315014, 0.3401654899", \
+                        "0.0257041667, 0.0712927623, 0.1104454380, 0.1410393992, 0.1674253603, 0.2503106452, 0.2820384393, 0.3106662334", \
+                        "0.0018887944, 0.0478086401, 0.0853925657, 0.1153677769, 0.1411349880, 0.2197652313, 0.2503405046, 0.2778157778", \
+                        "-0.0100265779, 0.0346669061, 0.0730244701, 0.1029885429, 0.1267446157, 0.2049146586, 0.2344899904, 0.2609653223");
                 }
             }
             timing () {
@@ -235,23 +223,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0986012977, -0.2870326584, -0.4189518734, -0.5168710885", \
-                        "-0.0390845477, -0.2320409084, -0.3769987354, -0.4897334490", \
-                        "-0.0015677977, -0.1930491584, -0.3408724839, -0.4581495828", \
-                        "0.0911562792, -0.1033750815, -0.2511984071, -0.3704755060");
+                    values("-0.0986012977, -0.2870326584, -0.4189228417, -0.5168710885", \
+                        "-0.0394460149, -0.2314023756, -0.3769987354, -0.4897624808", \
+                        "-0.0015677977, -0.1930491584, -0.3406493706, -0.4581495828", \
+                        "0.0532942408, -0.1397121199, -0.2878123322, -0.4068125444", \
+                        "0.0911562792, -0.1033750815, -0.2508001469, -0.3704755060");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0367758289, -0.1381436385, -0.1717105163, -0.1992773941, -0.2734779200, -0.3216784460", \
-                        "-0.0176326927, -0.0965755022, -0.1297575462, -0.1560619240, -0.2332624499, -0.2849629759", \
-                        "-0.0044895565, -0.0849073660, -0.1108269100, -0.1369911216, -0.2136916476, -0.2653921735", \
-                        "0.0065978078, -0.0756141331, -0.1032836770, -0.1261978887, -0.2003484146, -0.2530489406", \
-                        "0.0136851722, -0.0683209001, -0.0957404441, -0.1194046557, -0.1925551817, -0.2438057076", \
-                        "0.0187725365, -0.0627335358, -0.0912560140, -0.1140231600, -0.1861736859, -0.2384242119", \
-                        "0.0218599009, -0.0591461714, -0.0877715840, -0.1106416643, -0.1827921902, -0.2350427162");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0367758289, -0.1376229720, -0.1992773941, -0.2735968272, -0.3216784460", \
+                        "-0.0176326927, -0.0970298358, -0.1560293467, -0.2333487799, -0.2850353098", \
+                        "-0.0044895565, -0.0848841346, -0.1369911216, -0.2131916476, -0.2653921735", \
+                        "0.0136851722, -0.0683209001, -0.1194278872, -0.1916284131, -0.2438289391", \
+                        "0.0218599009, -0.0598119392, -0.1106416643, -0.1824804130, -0.2350427162");
                 }
             }
         }
@@ -269,48 +256,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "setup_rising";
                 when : "SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2798946276, 0.3319629297, 0.3800312319, 0.4280995340, 0.4741678362, 0.6428979635, 0.7796280907", \
-                        "0.2256056003, 0.2778566284, 0.3260576565, 0.3741355463, 0.4202634362, 0.5894935635, 0.7277236908", \
-                        "0.1914165730, 0.2438003270, 0.2920840811, 0.3402215587, 0.3864590363, 0.5561891636, 0.6939192908", \
-                        "0.1666907848, 0.2191341266, 0.2674774683, 0.3156013955, 0.3618253226, 0.5312831436, 0.6690132709", \
-                        "0.1459649967, 0.1984679261, 0.2468708556, 0.2949812322, 0.3411916089, 0.5106494299, 0.6486518635", \
-                        "0.0852502723, 0.1378719517, 0.1863936312, 0.2336564632, 0.2809855899, 0.4506809109, 0.5899208445", \
-                        "0.0446355479, 0.0973759773, 0.1460164068, 0.1943979888, 0.2408121601, 0.4097449811, 0.5492224147");
+                        "0.2253331490, 0.2773039635, 0.3257191492, 0.3741305739, 0.4202166286, 0.5892836186, 0.7273590339", \
+                        "0.1912059134, 0.2433621187, 0.2920840811, 0.3395501210, 0.3864391464, 0.5556692737, 0.6931899771", \
+                        "0.1459649967, 0.1982403774, 0.2470815152, 0.2944250693, 0.3411916089, 0.5109217362, 0.6486518635", \
+                        "0.0850153644, 0.1374094951, 0.1863693829, 0.2336766627, 0.2804069280, 0.4503745553, 0.5898871391", \
+                        "0.0446355479, 0.0971484286, 0.1462270664, 0.1938081205, 0.2408121601, 0.4098062922, 0.5492224147");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1325644233, 0.1762622933, 0.2179601634, 0.2556580335, 0.2893559035, 0.3987972099, 0.4435678631, 0.4843385163", \
-                        "0.0934200004, 0.1375088480, 0.1780441634, 0.2155690335, 0.2485169035, 0.3563684849, 0.3999625255, 0.4395565662", \
-                        "0.0764366419, 0.1203629349, 0.1611821634, 0.1979570335, 0.2295779035, 0.3358397598, 0.3782571879, 0.4166746161", \
-                        "0.0559624233, 0.0998887162, 0.1407079447, 0.1773079241, 0.2087539035, 0.3133093097, 0.3551100128, 0.3929107158", \
-                        "0.0215382857, 0.0652145786, 0.1057838071, 0.1411337865, 0.1733297659, 0.2758851721, 0.3166858751, 0.3534865782");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "SCE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1314440262, -0.3226806348, -0.4620395821, -0.5733985294", \
-                        "-0.0855843750, -0.2783209836, -0.4304079777, -0.5530294250", \
-                        "-0.0537247238, -0.2459613324, -0.4023108265, -0.5297292270", \
-                        "0.0263280973, -0.1669085113, -0.3252580053, -0.4566764058");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0204652385, -0.1506757400, -0.2315978499, -0.3417968324, -0.3829594376, -0.4181220428", \
-                        "-0.0327680189, -0.1073726244, -0.1892074917, -0.2986564741, -0.3402768271, -0.3765644323", \
-                        "-0.0304847615, -0.1050754663, -0.1714947582, -0.2821937407, -0.3229390937, -0.3590189511", \
-                        "-0.0229406426, -0.1044240423, -0.1645524452, -0.2706517346, -0.3113314626, -0.3473456950", \
-                        "-0.0153965237, -0.0986390343, -0.1634429641, -0.2629425605, -0.3035566635, -0.3395052709", \
-                        "-0.0108524048, -0.0941347359, -0.1601977766, -0.2580661230, -0.2985988225, -0.3344660264", \
-                        "-0.0083082859, -0.0908497279, -0.1573911699, -0.2556282664, -0.2960795624, -0.3318653628");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1325644233, 0.1762622933, 0.2179601634, 0.2556580335, 0.2893559035, 0.3482201220, 0.3990843404, 0.4437114284, 0.4843385163", \
+                        "0.0932293871, 0.1374655433, 0.1785171634, 0.2149122835, 0.2483976948, 0.3055712268, 0.3563780959, 0.4001250740, 0.4396380979", \
+                        "0.0762634233, 0.1203803295, 0.1611821634, 0.1979340335, 0.2300049035, 0.2872050404, 0.3358397598, 0.3785726739, 0.4170376795", \
+                        "0.0559624233, 0.1000678295, 0.1408581634, 0.1771465335, 0.2087539035, 0.2650758154, 0.3128323097, 0.3550054670, 0.3929107158", \
+                        "0.0215382857, 0.0648936919, 0.1049340258, 0.1414723959, 0.1733297659, 0.2286516778, 0.2754081721, 0.3165813294, 0.3534865782");
                 }
             }
         }
@@ -325,30 +287,54 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
+                timing_type : "setup_rising";
+                when : "D&!SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1556304437, 0.2610251533, 0.2997725081, 0.3325198629, 0.4405381836, 0.4845195352, 0.5245008869", \
+                        "0.1164440396, 0.2227305134, 0.2613788864, 0.2945899257, 0.4016355765, 0.4453602885, 0.4851083869", \
+                        "0.0994784437, 0.2061106533, 0.2448226545, 0.2778598759, 0.3843781965, 0.4279736553, 0.4678238869", \
+                        "0.0793264437, 0.1852124030, 0.2240265228, 0.2571658629, 0.3636327448, 0.4072624294, 0.4471468869", \
+                        "0.0553344226, 0.1612041322, 0.2000182520, 0.2331575921, 0.3396244740, 0.3832541586, 0.4231386161", \
+                        "0.0433424014, 0.1490188840, 0.1879377422, 0.2211818207, 0.3281723327, 0.3715402022, 0.4111628447");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.2611341888, 0.3043644892, 0.3295947896, 0.3477725364, 0.3619502831, 0.3862495658, 0.4045488486, 0.4188481314, 0.4311474142", \
+                        "0.2068780048, 0.2511083052, 0.2754248928, 0.2944277953, 0.3080892148, 0.3317202097, 0.3499704852, 0.3649703944, 0.3767450621", \
+                        "0.1744096936, 0.2176399940, 0.2428702944, 0.2608907035, 0.2752958142, 0.2987246874, 0.3170858928, 0.3319895431, 0.3432994222", \
+                        "0.1276851983, 0.1710004260, 0.1962156538, 0.2141661223, 0.2285012925, 0.2519301657, 0.2702913712, 0.2857917830, 0.2976984236", \
+                        "0.0648513431, 0.1092353208, 0.1336192985, 0.1518241470, 0.1664136970, 0.1898425702, 0.2082037756, 0.2234568706, 0.2351161944", \
+                        "0.0230458905, 0.0667822604, 0.0925186303, 0.1104729567, 0.1248119848, 0.1487408579, 0.1676020634, 0.1816024752, 0.1940091159");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
                 timing_type : "hold_rising";
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0787954767, -0.2154257741, -0.2901586862, -0.3959752226, -0.4784804123", \
-                        "-0.0620964767, -0.1755151706, -0.2507480827, -0.3568145112, -0.4395695931", \
-                        "-0.0597469767, -0.1654156706, -0.2407543844, -0.3467626155, -0.4296426435", \
-                        "-0.0553974767, -0.1593161706, -0.2327606862, -0.3388938633, -0.4220819809", \
-                        "-0.0454417563, -0.1501568787, -0.2204826443, -0.3273633751, -0.4103014927", \
-                        "-0.0374860359, -0.1429975868, -0.2142046024, -0.3198353332, -0.4025258971", \
-                        "-0.0325803154, -0.1379731164, -0.2091462034, -0.3146174592, -0.3970580231", \
-                        "-0.0295745950, -0.1348486459, -0.2059878044, -0.3112090602, -0.3933090992");
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0787954767, -0.1610859134, -0.2152937606, -0.2901586862, -0.3960290924, -0.4784804123", \
+                        "-0.0609779538, -0.1438834417, -0.1987063401, -0.2725141922, -0.3784470716, -0.4609594408", \
+                        "-0.0601604308, -0.1336809700, -0.1891189197, -0.2638696983, -0.3698650507, -0.4524384694", \
+                        "-0.0620964767, -0.1199796215, -0.1755151706, -0.2501518023, -0.3562721008, -0.4389676183", \
+                        "-0.0553974767, -0.1124870769, -0.1591290814, -0.2327606862, -0.3391265382, -0.4220819809", \
+                        "-0.0374860359, -0.0954656091, -0.1429975868, -0.2133916915, -0.3202575436, -0.4027129863", \
+                        "-0.0295745950, -0.0874258580, -0.1348295255, -0.2059878044, -0.3114912209, -0.3933090992");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.1444413089, -0.1894257156, -0.2146337085, -0.2487579188, -0.3185457816", \
-                        "-0.0888815280, -0.1319782635, -0.1572985853, -0.1906727956, -0.2594606584", \
-                        "-0.0681103899, -0.1123814185, -0.1367642403, -0.1697761218, -0.2400639845", \
-                        "-0.0513392517, -0.0946727804, -0.1200063091, -0.1526558617, -0.2224437245", \
-                        "0.0016628473, -0.0427346135, -0.0681320744, -0.1012816271, -0.1700694898", \
-                        "0.0211638969, -0.0228585640, -0.0483810249, -0.0814666453, -0.1507545081", \
-                        "0.0386649464, -0.0064825144, -0.0316299753, -0.0646516635, -0.1344395263");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1444413089, -0.1894527612, -0.2144642135, -0.2487579188, -0.2916518502, -0.3185457816", \
+                        "-0.0888902803, -0.1321444328, -0.1572985853, -0.1907068903, -0.2326008217, -0.2602384369", \
+                        "-0.0681147660, -0.1123984741, -0.1366321822, -0.1706313760, -0.2130253074, -0.2392910807", \
+                        "-0.0513392517, -0.0947525154, -0.1200657791, -0.1526558617, -0.1955497931, -0.2224437245", \
+                        "0.0016628473, -0.0422846135, -0.0681320744, -0.1012221571, -0.1431160884, -0.1700100198", \
+                        "0.0211638969, -0.0227984369, -0.0477607706, -0.0809369103, -0.1233308417, -0.1502247731", \
+                        "0.0386649464, -0.0063622602, -0.0313894668, -0.0646516635, -0.1075455949, -0.1344395263");
                 }
             }
             timing () {
@@ -356,25 +342,46 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "setup_rising";
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2205469816, 0.2706624427, 0.3187779038, 0.3658933648, 0.4110088259, 0.5645248333, 0.6880408406", \
-                        "0.1668734985, 0.2168397346, 0.2648059708, 0.3121714319, 0.3575368930, 0.5123029003, 0.6360689076", \
-                        "0.1333000154, 0.1831170266, 0.2309340379, 0.2785494990, 0.3241649601, 0.4781809674, 0.6021969747", \
-                        "0.1079126631, 0.1579796744, 0.2060466856, 0.2533113716, 0.2985760576, 0.4532368144, 0.5775028217", \
-                        "0.0865253108, 0.1368423221, 0.1851593334, 0.2315732443, 0.2769871552, 0.4318979119, 0.5560191698", \
-                        "0.0243873296, 0.0750543409, 0.1226213521, 0.1701852630, 0.2143491740, 0.3687599307, 0.4923811886", \
-                        "-0.0176506516, 0.0342163596, 0.0819833709, 0.1282972818, 0.1728111927, 0.3257219495, 0.4498432074");
+                    values("0.2205469816, 0.2706624427, 0.3187779038, 0.3658933648, 0.4110088259, 0.5650754971, 0.6880408406", \
+                        "0.1661998821, 0.2168987674, 0.2642614558, 0.3121511511, 0.3570525458, 0.5116681021, 0.6361595614", \
+                        "0.1335361462, 0.1830267738, 0.2309340379, 0.2780534524, 0.3240838369, 0.4786505080, 0.6023782822", \
+                        "0.0865253108, 0.1365159385, 0.1849232025, 0.2324996939, 0.2769871552, 0.4322063968, 0.5560191698", \
+                        "0.0243641559, 0.0753547835, 0.1227620476, 0.1700443914, 0.2142377051, 0.3689569468, 0.4925125918", \
+                        "-0.0176506516, 0.0333399760, 0.0817472401, 0.1288237314, 0.1728111927, 0.3258578566, 0.4498432074");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1148369302, 0.2067902549, 0.2793976289, 0.3843313280, 0.4258272002, 0.4613230725", \
-                        "0.0759296186, 0.1671329433, 0.2369903173, 0.3397265893, 0.3791565866, 0.4145865838", \
-                        "0.0590223070, 0.1494756317, 0.2165830057, 0.3151218507, 0.3534859729, 0.3878500952", \
-                        "0.0474546186, 0.1376726452, 0.2030300191, 0.2999371141, 0.3375181999, 0.3710992857", \
-                        "0.0388869302, 0.1283549568, 0.1934476289, 0.2887229738, 0.3255210232, 0.3583190725", \
-                        "0.0039769950, 0.0914450216, 0.1545376937, 0.2445219005, 0.2796743807, 0.3108268610");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1148369302, 0.1619771049, 0.2071172795, 0.2462574542, 0.2793976289, 0.3847253106, 0.4260241915, 0.4613230725", \
+                        "0.0757954302, 0.1230876049, 0.1673257795, 0.2051449542, 0.2374944059, 0.3388980412, 0.3792478265, 0.4137790819", \
+                        "0.0588619302, 0.1057791049, 0.1496422795, 0.1860864542, 0.2164226289, 0.3151218507, 0.3534970010, 0.3878210725", \
+                        "0.0388869302, 0.0860541049, 0.1281672795, 0.1638614542, 0.1934476289, 0.2878833507, 0.3261267510, 0.3583190725", \
+                        "0.0154819626, 0.0621491373, 0.1037623119, 0.1389564866, 0.1680426613, 0.2593328140, 0.2949784298, 0.3265729667", \
+                        "0.0039769950, 0.0501191697, 0.0922073443, 0.1264265190, 0.1545376937, 0.2440732086, 0.2794755742, 0.3108268610");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!D&SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1039938055, -0.2034002355, -0.2867066654, -0.4146457231, -0.5131855401", \
+                        "-0.0469857359, -0.1433921658, -0.2306985957, -0.3694880330, -0.4805278500", \
+                        "-0.0099776662, -0.1053840961, -0.1926905260, -0.3354175902, -0.4491694007", \
+                        "0.0809420059, -0.0189644240, -0.1067708539, -0.2481189644, -0.3652497286");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0415859747, -0.1493920133, -0.2175359747, -0.3022328460, -0.3579021406", \
+                        "-0.0263225300, -0.1085485779, -0.1747598410, -0.2604567123, -0.3194787145", \
+                        "-0.0150590854, -0.0981883800, -0.1566891225, -0.2410875835, -0.3010552884", \
+                        "0.0031911916, -0.0825873269, -0.1393380695, -0.2204990305, -0.2792292354", \
+                        "0.0114414686, -0.0739201368, -0.1311885685, -0.2119506514, -0.2706047344");
                 }
             }
         }
@@ -394,7 +401,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                     values("0.2105043377, 0.2179198600, 0.2321961482, 0.2608937217, 0.3271811515, 0.4972999674, 0.9431136733", \
                         "0.2158508233, 0.2232755164, 0.2375462832, 0.2662446053, 0.3325272227, 0.5026411347, 0.9484536564", \
                         "0.2283441044, 0.2357909170, 0.2501822007, 0.2791966960, 0.3454352988, 0.5155341501, 0.9613431894", \
-                        "0.2562194953, 0.2636544842, 0.2780565146, 0.3072164969, 0.3743886322, 0.5443811968, 0.9901418957", \
+                        "0.2562194953, 0.2636544842, 0.2780565146, 0.3072164969, 0.3743886322, 0.5443811968, 0.9901418958", \
                         "0.3035081889, 0.3109496568, 0.3253423896, 0.3544376396, 0.4227947614, 0.5958562077, 1.0415650776", \
                         "0.3744139561, 0.3818688976, 0.3962739944, 0.4252338114, 0.4934234721, 0.6701563387, 1.1414624604", \
                         "0.4711460454, 0.4785739394, 0.4929174820, 0.5218926303, 0.5904238542, 0.7694987551, 1.2203122318");
@@ -424,13 +431,13 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.0201067068, 0.0303542714, 0.0579199366, 0.1331438264, 0.3330859354, 0.8586010735, 2.2377159477", \
+                    values("0.0201067068, 0.0303542714, 0.0579199366, 0.1331438264, 0.3330859354, 0.8586010735, 2.2377148665", \
                         "0.0202276162, 0.0304428424, 0.0579993288, 0.1331701303, 0.3330933753, 0.8586015389, 2.2377153359", \
-                        "0.0201379445, 0.0304176119, 0.0580377606, 0.1332826081, 0.3331337949, 0.8586242350, 2.2377228269", \
-                        "0.0201442895, 0.0304304927, 0.0581133168, 0.1332625863, 0.3333648742, 0.8587348416, 2.2377711489", \
-                        "0.0201213561, 0.0304324887, 0.0580852584, 0.1333928895, 0.3335989623, 0.8593077642, 2.2380211505", \
+                        "0.0201379445, 0.0304176119, 0.0580377606, 0.1332826081, 0.3331337949, 0.8586242350, 2.2377216097", \
+                        "0.0201442895, 0.0304304927, 0.0581133168, 0.1332625863, 0.3333648742, 0.8587348416, 2.2377710529", \
+                        "0.0201213561, 0.0304324887, 0.0580852584, 0.1333928895, 0.3335989623, 0.8593077642, 2.2380219817", \
                         "0.0201941364, 0.0305204160, 0.0581233151, 0.1332608125, 0.3333429476, 0.8593198394, 2.2392590606", \
-                        "0.0202701453, 0.0304604062, 0.0579798772, 0.1332555496, 0.3331713163, 0.8596141640, 2.2408154721");
+                        "0.0202701453, 0.0304604062, 0.0579798772, 0.1332555496, 0.3331713163, 0.8596141640, 2.2408138874");
                 }
             }
         }

@@ -2,8 +2,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
      *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T18:22:08Z-d8d3ba665e86-7cores.
-     * Stamp: source 94b4736ddd9f1fceb7e32da742bff9e1, writer 98faf186e02e540bdc5868fa6064dfae.
+     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
+     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -25,13 +25,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   where both ends have one, with at most one step more than halving; then a probe 5 ps to the
      *   passing side (monotonicity). A pulse width's later data edge is tried at the value so far and
      *   5 ps beyond, and searched only where it fails there.
-     * Between grid points, a setup or hold table is checked at the gate's points against its 8 ps
-     *   bound by two runs at its value plus and minus 8 ps; where they do not bracket the threshold,
-     *   the point is searched to 1 ps, and its error decides refinement.
+     * Between grid points, a setup or hold table is checked against its 8 ps bound by two runs at its
+     *   value plus and minus 8 ps; where they do not bracket the threshold, the point is searched to
+     *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
+     *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
+     *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
+     *   in each cell) then judge the finished table once.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
-     * Tables are checked between grid points and gain index points where they miss (at most 2 rounds, 9 points an axis).
+     * Tables gain index points where they miss their bound at their refinement points
+     *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
+     *   at the whole bound; an arc that misses there is not written.
+     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 8.3 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -163,19 +169,6 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "min_pulse_width";
-                related_output_pin : "GCLK";
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1159271653, 0.5000000000, 1.5000000000");
-                    values("0.1932119422, 0.2057119422, 0.8333333333, 2.5000000000");
-                }
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.0855859375, 0.1010546875, 0.5000000000, 1.5000000000");
-                    values("0.1426432292, 0.1684244792, 0.1762369792, 0.8333333333, 2.5000000000");
-                }
-            }
         }
         pin ("GATE") {
             direction : "input";
@@ -191,27 +184,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.1874837240, 0.2351790365, 0.2868743490, 0.3395696615, 0.3882649740, 0.5470344255, 0.6738038770", \
-                        "0.1405540365, 0.1873743490, 0.2401946615, 0.2930149740, 0.3418352865, 0.5019797380, 0.6291241895", \
-                        "0.1136243490, 0.1615696615, 0.2135149740, 0.2664602865, 0.3154055990, 0.4759250505, 0.6024445020", \
-                        "0.0926946615, 0.1410149740, 0.1933352865, 0.2461555990, 0.2949759115, 0.4553703630, 0.5817648145", \
-                        "0.0757649740, 0.1234602865, 0.1771555990, 0.2298509115, 0.2785462240, 0.4378156755, 0.5650851270", \
-                        "0.0479843617, 0.0958046742, 0.1496249867, 0.2019452992, 0.2502656117, 0.4097850632, 0.5373045148", \
+                        "0.1405540365, 0.1873743490, 0.2401946615, 0.2930149740, 0.3418352865, 0.5022297380, 0.6291241895", \
+                        "0.1136243490, 0.1615696615, 0.2135149740, 0.2664602865, 0.3154055990, 0.4754250505, 0.6024445020", \
+                        "0.0757649740, 0.1234602865, 0.1771555990, 0.2298509115, 0.2785462240, 0.4373156755, 0.5650851270", \
                         "0.0262037495, 0.0751490620, 0.1280943745, 0.1800396870, 0.2279849995, 0.3867544510, 0.5155239025", \
-                        "0.0094231372, 0.0574934497, 0.1115637622, 0.1621340747, 0.2107043872, 0.3692238388, 0.4967432903", \
                         "-0.0053574750, 0.0438378375, 0.0970331500, 0.1482284625, 0.1954237750, 0.3536932265, 0.4819626780");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1169835712, 0.2017397382, 0.2341178217, 0.2604959052, 0.3454495624, 0.3779763910, 0.4065032196", \
-                        "0.0691181435, 0.1551012163, 0.1865960331, 0.2133491166, 0.2971208100, 0.3300851385, 0.3580494671", \
-                        "0.0467361826, 0.1299461610, 0.1598159779, 0.1862023280, 0.2667920575, 0.2981938861, 0.3255957147", \
-                        "0.0283964167, 0.1101063952, 0.1377493063, 0.1619087508, 0.2392484803, 0.2690822727, 0.2949160651", \
-                        "0.0198799563, 0.1003399347, 0.1273578458, 0.1498922903, 0.2237103878, 0.2517833643, 0.2768563407", \
-                        "0.0253634958, 0.1045734742, 0.1309663854, 0.1538758298, 0.2261722954, 0.2544844558, 0.2787966163");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1169835712, 0.2018729266, 0.2341844159, 0.2604959052, 0.3454995624, 0.4065032196", \
+                        "0.0692757933, 0.1548595438, 0.1861168302, 0.2130186138, 0.2970958100, 0.3580814310", \
+                        "0.0466358825, 0.1299461610, 0.1595992445, 0.1861523280, 0.2667920575, 0.3256596423", \
+                        "0.0283964167, 0.1104499387, 0.1377293447, 0.1619087508, 0.2386939869, 0.2949160651", \
+                        "0.0198799563, 0.0996834782, 0.1273378842, 0.1498922903, 0.2236558944, 0.2766739821", \
+                        "0.0253634958, 0.1038939855, 0.1314349076, 0.1538758298, 0.2263362230, 0.2787966163");
                 }
             }
             timing () {
@@ -220,22 +210,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1450800938, -0.1912939516, -0.2435078095, -0.3399355252, -0.4844955174, -0.5929555097", \
-                        "-0.1119273250, -0.1595934665, -0.2122596081, -0.3100668911, -0.4597897638, -0.5759126366", \
-                        "-0.0927745562, -0.1398929814, -0.1930114066, -0.2921982570, -0.4450840102, -0.5648697634", \
-                        "-0.0605690187, -0.1090670113, -0.1615650038, -0.2624609889, -0.4176645536, -0.5407840171", \
-                        "-0.0173332278, -0.0662062204, -0.1190792129, -0.2187251980, -0.3750867121, -0.5014561756", \
-                        "0.0119025631, -0.0373454295, -0.0905934220, -0.1889894071, -0.3456009212, -0.4723124353");
+                    values("-0.1450800938, -0.1912939516, -0.2435078095, -0.3399355252, -0.4844950369, -0.5929555097", \
+                        "-0.1118900469, -0.1600748275, -0.2127596081, -0.3105668911, -0.4602895236, -0.5754128768", \
+                        "-0.0927000000, -0.1403557033, -0.1930114066, -0.2921982570, -0.4450840102, -0.5648702440", \
+                        "-0.0605690187, -0.1086042894, -0.1616395601, -0.2624609889, -0.4176225030, -0.5407840171", \
+                        "-0.0173332278, -0.0657434985, -0.1191537692, -0.2187251980, -0.3750867121, -0.5014982262", \
+                        "0.0119025631, -0.0373827076, -0.0906679783, -0.1889894071, -0.3450043835, -0.4723124353");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0512044271, -0.1355169271, -0.1666731771, -0.1918294271, -0.2699805750, -0.3241317230", \
-                        "-0.0185481771, -0.0981106771, -0.1253919271, -0.1486731771, -0.2208243250, -0.2719754730", \
-                        "-0.0058919271, -0.0847044271, -0.1111106771, -0.1335169271, -0.2036680750, -0.2538192230", \
-                        "0.0051109428, -0.0729515572, -0.0989828072, -0.1210140572, -0.1881652051, -0.2373163531", \
-                        "0.0066123778, -0.0710751222, -0.0969188722, -0.1187626222, -0.1854137702, -0.2340649182", \
-                        "0.0061138127, -0.0711986873, -0.0968549373, -0.1185111873, -0.1846623352, -0.2328134832");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0512044271, -0.1355169271, -0.1918294271, -0.2699805750, -0.3241317230", \
+                        "-0.0283763021, -0.1095638021, -0.1612513021, -0.2364024500, -0.2883035980", \
+                        "-0.0185481771, -0.0986106771, -0.1486731771, -0.2208243250, -0.2724754730", \
+                        "-0.0058919271, -0.0852044271, -0.1335169271, -0.2036680750, -0.2538192230", \
+                        "0.0051109428, -0.0729515572, -0.1205140572, -0.1881652051, -0.2368163531", \
+                        "0.0061138127, -0.0711986873, -0.1185111873, -0.1846623352, -0.2328134832");
                 }
             }
         }
@@ -253,24 +243,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2034342448, 0.2556764323, 0.3039186198, 0.3511608073, 0.3964029948, 0.5485442575, 0.6706855203", \
                         "0.1565045573, 0.2078092448, 0.2571139323, 0.3044186198, 0.3497233073, 0.5023645700, 0.6250058328", \
                         "0.1295748698, 0.1809420573, 0.2303092448, 0.2776764323, 0.3230436198, 0.4761848825, 0.5993261453", \
-                        "0.1086451823, 0.1610748698, 0.2095045573, 0.2569342448, 0.3023639323, 0.4570051950, 0.5796464578", \
                         "0.0917154948, 0.1432076823, 0.1926998698, 0.2401920573, 0.2856842448, 0.4398255075, 0.5639667703", \
-                        "0.0425448953, 0.0952870828, 0.1440292703, 0.1907714578, 0.2360136453, 0.3911549081, 0.5152961708", \
-                        "0.0113742958, 0.0643664833, 0.1133586708, 0.1608508583, 0.2053430458, 0.3594843086, 0.4836255713");
+                        "0.0425448953, 0.0955370828, 0.1445292703, 0.1915214578, 0.2365136453, 0.3906549081, 0.5147961708", \
+                        "0.0113742958, 0.0643664833, 0.1133586708, 0.1603508583, 0.2053430458, 0.3594843086, 0.4836255713");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1231394507, 0.1725554782, 0.2139715056, 0.2474375330, 0.2769035604, 0.3695671837, 0.4374903442", \
-                        "0.0754519365, 0.1249102257, 0.1667742961, 0.2006917063, 0.2296091165, 0.3218069792, 0.3897301397", \
-                        "0.0529528598, 0.1018591920, 0.1415770866, 0.1739458795, 0.2023146725, 0.2920467747, 0.3579699352", \
-                        "0.0346395505, 0.0839486483, 0.1220693084, 0.1528475465, 0.1796257846, 0.2653578868, 0.3282125683", \
-                        "0.0316188070, 0.0794279048, 0.1160485649, 0.1463268030, 0.1726050411, 0.2532516438, 0.3130208258");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1231394507, 0.2131872616, 0.2480454110, 0.2769035604, 0.3697163703, 0.4374903442", \
+                        "0.0756116517, 0.1663321741, 0.2004831453, 0.2293952555, 0.3218315725, 0.3896459002", \
+                        "0.0528409539, 0.1415770866, 0.1739708795, 0.2022646725, 0.2920467747, 0.3578014562", \
+                        "0.0346395505, 0.1224327464, 0.1530792655, 0.1796257846, 0.2648275551, 0.3282125683", \
+                        "0.0261291788, 0.1119223746, 0.1420688937, 0.1681154128, 0.2502744336, 0.3115666971", \
+                        "0.0316188070, 0.1162838768, 0.1464944589, 0.1726050411, 0.2531144520, 0.3130208258");
                 }
             }
             timing () {
@@ -279,22 +269,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1605530795, -0.3483431366, -0.4877429222, -0.5971427078", \
-                        "-0.1084357561, -0.3002258132, -0.4481620646, -0.5650936949", \
-                        "-0.0762276748, -0.2700177319, -0.4204858281, -0.5409446821", \
-                        "-0.0332313434, -0.2270214006, -0.3796348757, -0.5023437297", \
-                        "-0.0041350121, -0.1979250692, -0.3507885443, -0.4738520194");
+                    values("-0.1605530795, -0.3483431366, -0.4877929222, -0.5971427078", \
+                        "-0.1083903771, -0.3006804342, -0.4481620646, -0.5650436949", \
+                        "-0.0762276748, -0.2700177319, -0.4205312070, -0.5409446821", \
+                        "-0.0332313434, -0.2270214006, -0.3796348757, -0.5022983508", \
+                        "-0.0041350121, -0.1979250692, -0.3506570675, -0.4738520194");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0574707031, -0.1472519531, -0.1801425781, -0.2090332031, -0.2956106904, -0.3581881776", \
-                        "-0.0243144531, -0.1110957031, -0.1404863281, -0.1663769531, -0.2479544404, -0.3065319276", \
-                        "-0.0121582031, -0.0979394531, -0.1273300781, -0.1517207031, -0.2312981904, -0.2888756776", \
-                        "-0.0046567682, -0.0896880182, -0.1192036432, -0.1437192682, -0.2222967554, -0.2788742427", \
-                        "-0.0011553332, -0.0854365832, -0.1150772082, -0.1397178332, -0.2162953205, -0.2728728077", \
-                        "0.0003461017, -0.0836851483, -0.1132007733, -0.1377163983, -0.2137938855, -0.2698713728", \
-                        "-0.0001524633, -0.0839337133, -0.1133243383, -0.1377149633, -0.2132924506, -0.2688699378");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0574707031, -0.1472519531, -0.2090332031, -0.2956106904, -0.3581881776", \
+                        "-0.0346425781, -0.1219238281, -0.1797050781, -0.2627825654, -0.3233600526", \
+                        "-0.0238144531, -0.1105957031, -0.1663769531, -0.2479544404, -0.3065319276", \
+                        "-0.0121582031, -0.0979394531, -0.1517207031, -0.2312981904, -0.2888756776", \
+                        "-0.0011553332, -0.0854365832, -0.1397178332, -0.2167953205, -0.2728728077", \
+                        "-0.0001524633, -0.0839337133, -0.1377149633, -0.2132924506, -0.2688699378");
                 }
             }
         }

@@ -149,11 +149,10 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        ``EntryMeter.*``, ``BenchmarkCounts`` (the percentile and counts of the report);
        ``SearchValues.*`` (one arc of each searched bench kind at tt_025C_1v80 on the kit's grid
        within 1 ps of the searches before); ``CheckOnly.*``, ``Interpolate.*``;
-       ``.ci/run`` prints each section's start time. With grid refinement and ``decor verify`` the
-       six-cell projection is 119.8 min on 2 cores against the library's 25 min (benchmark run
-       ``2026-12-21T18:59:26Z-d8d3ba665e86-8cores`` on make run
-       ``2026-12-21T18:22:08Z-d8d3ba665e86-7cores``, the five built cells at their own counts;
-       152.4 min for the searches before at the same seconds a run): pending as
+       ``.ci/run`` prints each section's start time. With the refinement and held-out points of G1
+       and ``decor verify`` the six-cell projection is 225.5 min on 2 cores against the library's
+       25 min (make run ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores``, 103,366 runs; 119.8 min and
+       44,556 runs on make run ``2026-12-21T18:22:08Z-d8d3ba665e86-7cores`` before): pending as
        ``unmet:budget:library-projection``
    * - R9
      - Refinement had no cap (27 ps misses at constraint midpoints, 112 ps on pulse tables).

@@ -137,8 +137,8 @@ structure:
 # corner); fails on a missed gate or an arc left out that signoff/pending does not list. A point
 # whose key (deck, complete state, request, options, versions, source hash) decor char already
 # stored is read from char's result file, opened read only; every other point is simulated. Only
-# the corners at which the list is characterised: a committed sample was verified by the make
-# that wrote it.
+# the corners at which the list is characterised: a committed sample had its `make verify` with
+# the make that wrote it.
 VERIFY_RUNS = $(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CELLS),$(BUILD)/verify/$(corner)/$(cell).json)) \
               $(foreach p,$(ARC_PAIRS),$(BUILD)/verify-arcs/$(call arc_corner,$(p))/$(call arc_cell,$(p)).json)
 verify:

@@ -193,7 +193,7 @@ TEST(HandFlopHold, EnableFallingJustAfterClockLetsQRise) {
 }
 
 // CLK->Q rise of edfxtp_1 at ss_125C_1v60 (slew 0.01 ns) against load, across the held-out point
-// that found the bench's fault: nearly straight in the load, each step of 8.88 fF within 10 ps of
+// that found the bench's bug: nearly straight in the load, each step of 8.88 fF within 10 ps of
 // the one before. The bench once took Q as started when it was within 10% of the rail after a slow
 // init edge into the load; its steps were 47, 35 and 231 ps here (decor point, commit d41a5bf).
 TEST(FlopDelayLoad, CellRiseAtLargeLoadsStartsFromTheRail) {

@@ -198,8 +198,12 @@ TEST(HandFlopHold, EnableFallingJustAfterClockLetsQRise) {
 // init edge into the load; its steps were 47, 35 and 231 ps here (decor point, commit d41a5bf).
 TEST(FlopDelayLoad, CellRiseAtLargeLoadsStartsFromTheRail) {
   decor_test::Folder f("decor-flop-delay-load");
+  const auto corners = decor_test::run_decor("corners --out '" + (f.path() / "corners.toml").string() + "' --report '" +
+                                             (f.path() / "corners.md").string() + "'", f.path(), "corners");
+  ASSERT_EQ(corners.status, 0) << corners.err;
   const std::vector<double> loads = {0.1179723, 0.12684845, 0.1357246, 0.14460075};
-  std::string args = "point --cell sky130_fd_sc_hd__edfxtp_1 --corner ss_125C_1v60 --run-root '" + f.path().string() + "'";
+  std::string args = "point --cell sky130_fd_sc_hd__edfxtp_1 --corner ss_125C_1v60 --run-root '" + f.path().string() +
+                     "' --corners '" + (f.path() / "corners.toml").string() + "'";
   for (double l : loads) args += " --entry 'Q/CLK/rising_edge@0.01," + num(l) + "'";
   const auto r = decor_test::run_decor(args, f.path());
   ASSERT_EQ(r.status, 0) << r.err;

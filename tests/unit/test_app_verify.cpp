@@ -61,7 +61,8 @@ const char* kCell = "sky130_fd_sc_hd__dlxtp_1";
 }  // namespace
 
 TEST(WrittenArcs, TheLatchsGroupsGiveItsBenches) {
-  auto lib = decor::kit::parse_liberty_file(src("lib/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.lib"));
+  // the committed sample at tt_085C_1v50, where every arc of the latch is written
+  auto lib = decor::kit::parse_liberty_file(src("lib/tt_085C_1v50/sky130_fd_sc_hd__dlxtp_1.lib"));
   const auto* cell = lib.child("cell", kCell);
   ASSERT_NE(cell, nullptr);
   const auto arcs = decor::app::written_arcs(*cell);
@@ -239,11 +240,11 @@ TEST(Verify, OneCellByNameAndACellLeftOutAtTheCorner) {
 TEST(Verify, UnrefinedPulseTableMissesAndTheRefinedOneMeetsTheGate) {
   VerifyFolder f("decor-verify-pulse");
   f.corners();
-  Outcome miss = f.decor(f.verify(src("tests/cases/verify/pulse_kit_grid.lib"), src("signoff/pending")));
+  Outcome miss = f.decor(f.verify(src("tests/cases/verify/pulse_kit_grid.lib"), src("tests/cases/verify/pending_none")));
   EXPECT_NE(miss.status, 0) << miss.out << miss.err;
   EXPECT_NE(miss.out.find("MISS tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 GATE/GATE/min_pulse_width rise_constraint 3x1"), std::string::npos)
       << miss.out;
-  Outcome pass = f.decor(f.verify(src("tests/cases/verify/pulse_refined.lib"), src("signoff/pending")));
+  Outcome pass = f.decor(f.verify(src("tests/cases/verify/pulse_refined.lib"), src("tests/cases/verify/pending_none")));
   EXPECT_EQ(pass.status, 0) << pass.out << pass.err;
   EXPECT_NE(pass.out.find("pass tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 GATE/GATE/min_pulse_width rise_constraint 4x1"), std::string::npos)
       << pass.out;
@@ -666,7 +667,7 @@ TEST(Verify, ReadsTheCharacterisationsResultsAndSimulatesNoPointTheyHold) {
   a.libs = {src("tests/cases/verify/pulse_refined.lib")};
   a.corners_file = (f.path() / "corners.toml").string();
   a.cells_root = (f.path() / "cells").string();
-  a.pending = src("signoff/pending");
+  a.pending = src("tests/cases/verify/pending_none");
   a.run_root = (f.path() / "first").string();
   a.out_dir = (f.path() / "out1").string();
   std::string out1, out2, out3;

@@ -328,7 +328,8 @@ int worker(const CharArgs& a) {
     }
     comment.push_back(fmt::format("DECOR: {} at {} ({} process, {} V, {} C), from ngspice runs of the kit's netlist",
                                   a.cell, a.corner, corner.process, corner.vdd, corner.temp));
-    comment.push_back(fmt::format("  with the kit's combined device models; grid indices of the kit's {} tables.",
+    comment.push_back("  (no wiring parasitics) with the kit's combined device models;");
+    comment.push_back(fmt::format("  grid indices of the kit's {} tables.",
                                   corner.index_corner));
     comment.push_back(fmt::format("Run {}.", rs.run_id));
     comment.push_back(stamp_line(tree_stamp()));

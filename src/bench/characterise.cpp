@@ -96,7 +96,8 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
         "  falling, no GCLK above 10% of the swing. Hold keeps the pulse the old enable chose.",
         "min_pulse_width of CLK: high, the enable high, a whole GCLK pulse that ends low; low, the",
         "  enable changed while CLK is high, the latch takes it (a whole GCLK pulse after CLK rises, or",
-        "  none above 10% of the swing); both with the ramp bound below.",
+        "  GCLK below 10% of the swing by the end of CLK's rise and no rise through 10% after CLK",
+        "  falls); both with the ramp bound below.",
         "  No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is",
         "  the value."});
   } else if (decl.kind == "ff") {
@@ -106,6 +107,9 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
         fmt::format("  own levels when they do, else the nearest levels that do), stays high {:g} ns and falls;",
                     kFlopInitHigh / kNs),
         "  the inputs then move to the point's levels. Inputs a when leaves free are held low.",
+        fmt::format("  A setup, hold or pulse-width point holds those levels {:g} ns before its first measured",
+                    kFlopOldHold / kNs),
+        "  ramp.",
         "CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that",
         fmt::format("  stores 0 and moves to store 1 (its ramp ending {0:g} ns before CLK's starts; Q rises), then",
                     kFlopDataLead / kNs),
@@ -139,7 +143,7 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
         "  else either edge on the other side, the first that changes Q; it ramps at the slew below.",
         "min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:",
         fmt::format("  high, the data set {:g} ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q",
-                    kFlopDataLead / kNs),
+                    kFlopOldHold / kNs),
         "  and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x",
         "  the wide-low-pulse CLK->Q after CLK rises and keeps it.",
         "  No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is",
@@ -167,7 +171,8 @@ std::vector<std::string> criteria_text(const config::CellDecl& decl) {
       "  1 ps and has its error. Refinement points (the centre of every grid cell and the middle of",
       "  every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid",
       "  lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)",
-      "  in each cell) then judge the finished table once.",
+      "  in each cell) then judge the finished table once. A pulse width's knee, where its width meets",
+      "  the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.",
       "Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall."});
   return out;
 }

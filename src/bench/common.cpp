@@ -2,8 +2,10 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <optional>
 #include <stdexcept>
 
 #include "bench/stimulus.h"
@@ -259,10 +261,95 @@ SearchedValue greatest_pulse(const std::vector<std::function<search::Probe(doubl
   return {true, value, ""};
 }
 
+Knee search_knee(const SearchedColumnEntry& entry, double ramp_per_slew, double lo, double w_lo, double hi,
+                 int max_entries) {
+  const double k = ramp_per_slew;
+  if (!(k > 0) || !(hi > lo) || !(w_lo > k * lo))
+    throw std::invalid_argument(fmt::format("knee search: slews {} to {} s, width {} s at the lower one, ramp {} a "
+                                            "unit of slew: no knee between them",
+                                            lo, hi, w_lo, k));
+  // an entry is on its bound when the search returned the bound itself
+  constexpr double kOnBound = 1e-15;
+  Knee out;
+  double a = lo, wa = w_lo, b = hi;
+  std::optional<std::pair<double, double>> before;   // the entry above the bound before a
+  bool halve = false;                                 // the last step left over half the excess
+  for (int n = 0;; ++n) {
+    if (wa - k * a <= kKneeTolerance) {
+      out.ok = true;
+      out.slew = a;
+      out.width = wa;
+      return out;
+    }
+    if (k * b - k * a <= kKneeTolerance) {
+      out.ok = true;
+      out.slew = b;
+      out.width = k * b;
+      return out;
+    }
+    if (n == max_entries)
+      return {false, 0, 0,
+              fmt::format("no knee within {} entries: {} ns is {:.2f} ps above its bound, {} ns on it", max_entries,
+                          a / kNs, (wa - k * a) / kPs, b / kNs),
+              out.entries};
+    // aimed at half the tolerance above the bound: a step aimed at the bound itself lands on it
+    // and leaves the bracket to halving
+    const double aim = 0.5 * kKneeTolerance;
+    double s = (wa - aim) / k;
+    if (before) {
+      const double g0 = before->second - k * before->first, g1 = wa - k * a;
+      if (g0 > g1) s = a + (g1 - aim) * (a - before->first) / (g0 - g1);
+    }
+    if (halve || !(s > a && s < b)) s = 0.5 * (a + b);
+    const SearchedValue r = entry(s, Seed{std::max(wa, k * s), kTableSeedHalfWidth});
+    if (!r.ok) return {false, 0, 0, fmt::format("knee entry at {} ns: {}", s / kNs, r.reason), out.entries};
+    out.entries.emplace_back(s, r.value);
+    if (r.value - k * s <= kOnBound) {
+      b = s;
+    } else {
+      halve = r.value - k * s > 0.5 * (wa - k * a);
+      before = std::make_pair(a, wa);
+      a = s;
+      wa = r.value;
+    }
+  }
+}
+
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry) {
-  Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
   const bool refined = t.prev_tables.count(name) > 0;
+  // knees first: each moves its index onto the searched knee
+  for (const double x : t.knees) {
+    const auto at = std::find(t.index_1.begin(), t.index_1.end(), x);
+    if (!refined || at == t.index_1.end() || at == t.index_1.begin() || at + 1 == t.index_1.end())
+      throw std::logic_error(fmt::format("{}: knee estimate {} ns is no inner index of a refined column", name, x));
+    const double lo = *(at - 1), hi = *(at + 1);
+    if (!memo.count({lo, 0.0}) || !memo.count({hi, 0.0}))
+      throw std::logic_error(fmt::format("{}: the knee's neighbours {} and {} ns are not measured", name, lo, hi));
+    const EntryMeter meter(c);
+    const Knee knee = search_knee(entry, rt(c, kNs) / kNs, lo * kNs, memo.at({lo, 0.0}).at(name) * kNs, hi * kNs);
+    if (!knee.ok) return fmt::format("{} knee between {} and {} ns: {}", name, lo, hi, knee.reason);
+    double s = knee.slew / kNs, w = knee.width / kNs;
+    // a knee on the upper neighbour itself: the greatest entry above the bound takes the index; a
+    // knee on the lower one (or no entry above): the estimate stays, measured as any added entry
+    if (s >= hi) {
+      s = x;
+      for (const auto& [slew, width] : knee.entries)
+        if (width - rt(c, slew) > 1e-15 && slew / kNs > lo && (s == x || slew / kNs > s)) {
+          s = slew / kNs;
+          w = width / kNs;
+        }
+    }
+    if (s <= lo) s = x;
+    meter.record(a, name, "refined", s, 0.0);
+    if (s != x) {
+      count_done(c, a.bench);
+      *at = s;
+      memo[{s, 0.0}] = {{name, w}};
+    }
+  }
+  t.knees.clear();
+  Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
   for (size_t i = 0; i < t.index_1.size(); ++i) {
     const auto at = std::make_pair(t.index_1[i], 0.0);
     if (!memo.count(at)) {

@@ -194,6 +194,9 @@ struct TableSet {
   // seeds of the entries the round adds
   std::vector<double> prev_index_1, prev_index_2;
   std::map<std::string, Eigen::MatrixXd> prev_tables;
+  // index_1 values that a refinement round placed as a pulse width's knee estimate; the column's
+  // measurement searches each knee and moves the index onto it (search_knee)
+  std::vector<double> knees;
 };
 
 // entries measured so far, by index values: each table's value
@@ -253,6 +256,27 @@ SearchedValue greatest_pulse(const std::vector<std::function<search::Probe(doubl
 // entries before it or the one entry before it (kGridSeedHalfWidth), none for the first. Entries
 // already in `memo` are reused. Empty on success, else the reason.
 using SearchedColumnEntry = std::function<SearchedValue(double, std::optional<Seed>)>;
+
+// A pulse-width knee between slews lo and hi, seconds: lo's width w_lo lies above its ramp bound
+// (ramp_per_slew times the slew) and hi's width is its own bound. The knee is the slew at which the
+// searched width meets its own bound, to kKneeTolerance of width: an entry within it above its
+// bound, or a slew on the bound within it of the greatest slew seen above. Each entry is measured
+// where the secant of width less bound through the last two entries above it, or else the last
+// width above taken as flat, reaches half the tolerance; mid-bracket where that falls outside the
+// bracket or the last step did not halve the width's excess. At most max_entries entries.
+constexpr double kKneeTolerance = 1 * kPs;
+constexpr int kKneeEntries = 16;
+struct Knee {
+  bool ok = false;
+  double slew = 0, width = 0;
+  std::string reason;
+  std::vector<std::pair<double, double>> entries;   // (slew, width) of every entry measured
+};
+Knee search_knee(const SearchedColumnEntry& entry, double ramp_per_slew, double lo, double w_lo, double hi,
+                 int max_entries = kKneeEntries);
+
+// On a refined column, each of t.knees is first searched (search_knee) between its neighbours and
+// its index moved onto the knee, or dropped where the knee is the upper neighbour itself.
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry);
 

@@ -20,6 +20,7 @@ namespace {
 constexpr double kGap = 0.15 * kNs;        // between events that no table indexes
 constexpr double kInitHigh = kFlopInitHigh;
 constexpr double kDataLead = kFlopDataLead;
+constexpr double kOldHold = kFlopOldHold;
 constexpr double kSettled = 0.02;          // CLK->Q points: Q within 2% of the rail
 constexpr int kSettleRetries = 3;          // window doublings while Q has not settled
 
@@ -373,7 +374,9 @@ FlopPlan flop_constraint_plan(const Ctx& c, const config::ArcDecl& a, const Flop
                     k.init);
   Prefix pre = init_edge(c, k.init, k.old_levels, true, fp.p);
   fp.t_init = pre.t_init;
-  fp.t_clk = std::max(pre.t_base + rc / 2 + before, pre.t_base + rr / 2) + 0.1 * kNs;
+  // the old levels stand kOldHold before the earlier of the two measured ramps
+  const double t_first = pre.t_move + rt(c, c.aux) / 2 + kOldHold;
+  fp.t_clk = std::max(t_first + rc / 2 + before, t_first + rr / 2);
   fp.t_data = fp.t_clk - before;
   pre.clk.ramp(fp.t_clk, c.vdd, s_rel, c.th, c.vdd);
   fp.p.sources.at(a.related_pin) = pre.clk;
@@ -404,7 +407,7 @@ FlopPlan flop_pulse_plan(const Ctx& c, const config::ArcDecl& a, const FlopCase&
     Prefix pre = init_edge(c, init, k.new_levels, true, fp.p);
     fp.t_init = pre.t_init;
     fp.t_data = pre.t_move;
-    fp.t_clk = std::max(pre.t_base + r / 2, pre.t_move + ra / 2 + kDataLead + r / 2);
+    fp.t_clk = pre.t_move + ra / 2 + kOldHold + r / 2;
     pre.clk.ramp(fp.t_clk, c.vdd, slew, c.th, c.vdd).ramp(fp.t_clk + w, 0.0, slew, c.th, c.vdd);
     fp.p.sources.at(a.pin) = pre.clk;
     fp.t_from = fp.t_clk - r / 2;
@@ -419,7 +422,7 @@ FlopPlan flop_pulse_plan(const Ctx& c, const config::ArcDecl& a, const FlopCase&
                       k.init);
     Prefix pre = init_edge(c, k.init, k.old_levels, false, fp.p);
     fp.t_init = pre.t_init;
-    fp.t_data = pre.t_base + ra / 2;
+    fp.t_data = pre.t_move + ra / 2 + kOldHold + ra / 2;
     fp.p.sources.at(k.pin).ramp(fp.t_data, level_v(c, k.new_levels.at(k.pin)), c.aux, c.th, c.vdd);
     const double t_down = fp.t_data + ra / 2 + kGap + r / 2;
     fp.t_clk = t_down + w;

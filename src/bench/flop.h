@@ -11,7 +11,10 @@
 namespace decor::bench {
 
 constexpr double kFlopInitHigh = 0.5 * kNs;   // CLK high in the init edge, 50% to 50%
-constexpr double kFlopDataLead = 1.0 * kNs;   // from a data ramp's end to the CLK ramp that samples it
+constexpr double kFlopDataLead = 1.0 * kNs;   // CLK->Q: from a data ramp's end to the CLK ramp that samples it
+// The levels a point moves to after the init edge stand this long before its first measured ramp:
+// a master that has just been leaving the old value is still moving 0.25 ns later at the slow corners.
+constexpr double kFlopOldHold = 2.0 * kNs;
 
 // ---- the flop's logic, from the declaration
 

@@ -234,7 +234,9 @@ PulsePlan plan_clock_pulse(const Ctx& c, const config::ArcDecl& a, bool high, Ed
                                   measure::edge_name(data_edge), a.pin, a.output,
                                   data_edge == Edge::Rise
                                       ? fmt::format("a whole pulse within {}x the wide-pulse delay", kPushout)
-                                      : fmt::format("no rise above {} of the swing, low at the end", kGlitch)),
+                                      : fmt::format("below {0} of the swing by the end of {1}'s rise, no rise "
+                                                    "through {0} after {1} falls, low at the end",
+                                                    kGlitch, a.pin)),
                       levels);
     Pwl d(v_old);
     const double t_up = kLead + ra / 2;                       // clock rises: the node holds the old enable
@@ -254,9 +256,9 @@ PulsePlan plan_clock_pulse(const Ctx& c, const config::ArcDecl& a, bool high, Ed
   return pp;
 }
 
-// out after a low pulse that writes 0: no rise through 10% of the swing after the clock falls, and
-// low at the end
-MeasureFn low_zero_measure(const Ctx& c, const config::ArcDecl& a, double t_from, double t_stop) {
+// out after a low pulse that writes 0: no rise through 10% of the swing after the clock falls, out
+// at the end of the clock's rising ramp (t_ramp_end), and low at the end
+MeasureFn low_zero_measure(const Ctx& c, const config::ArcDecl& a, double t_from, double t_ramp_end, double t_stop) {
   const double vdd = c.vdd;
   const std::string out = lower(a.output);
   return [=](const spice::Vectors& v) {
@@ -264,6 +266,7 @@ MeasureFn low_zero_measure(const Ctx& c, const config::ArcDecl& a, double t_from
     json j;
     const auto up = measure::cross(wo, kGlitch * vdd, Edge::Rise, t_from);
     j["rise_10"] = num_or_null(up && *up <= t_stop ? up : std::nullopt);
+    j["at_ramp_end"] = measure::value_at(wo, t_ramp_end);
     j["end"] = measure::value_at(wo, t_stop);
     return j;
   };
@@ -292,9 +295,13 @@ SearchedValue gating_pulse_entry(const Ctx& c, const config::ArcDecl& a, bool hi
     probes.push_back([&c, &a, high, e, slew, r, ref](double w) {
       PulsePlan pp = plan_clock_pulse(c, a, high, e, slew, w, ref.d, ref.q_slew, ref.tmax);
       if (!high && e == Edge::Fall) {
-        auto res = c.R.run(pp.p, low_zero_measure(c, a, pp.t_from, pp.p.t_stop));
+        auto res = c.R.run(pp.p, low_zero_measure(c, a, pp.t_from, pp.t_rise + r / 2, pp.p.t_stop));
         if (!res.ok) return search::Probe{search::Outcome::Error, res.error};
         if (!res.values["rise_10"].is_null()) return search::Probe{search::Outcome::Fail, "out rose again"};
+        // near the knee out is still falling from the high phase when the clock rises again, and
+        // can climb back without a rising crossing of 10%
+        if (res.values["at_ramp_end"].get<double>() >= kGlitch * c.vdd)
+          return search::Probe{search::Outcome::Fail, "out not below 10% of the swing as the clock's rise ends"};
         if (res.values["end"].get<double>() > kGlitch * c.vdd)
           return search::Probe{search::Outcome::Fail, "out did not end low"};
         return search::Probe{search::Outcome::Pass, ""};

@@ -8,6 +8,9 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <tuple>
+#include <iostream>
+#include <functional>
 
 #include <nlohmann/json.hpp>
 
@@ -334,15 +337,128 @@ TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
   ASSERT_EQ(r.index_1.size(), 4u);
   EXPECT_NEAR(r.index_1[1], 0.072, 1e-12);
   EXPECT_TRUE(r.index_2.empty());
-  // both ends on the bound, or neither: the middle
+  ASSERT_EQ(r.knees.size(), 1u);
+  EXPECT_EQ(r.knees[0], r.index_1[1]);
+  // both ends on the bound, or neither: the middle, no knee
   m << 0.01 / 0.6, 0.5 / 0.6, 1.5 / 0.6;
   t.tables["rise_constraint"] = m;
   ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
   EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
+  EXPECT_TRUE(r.knees.empty());
   m << 0.12, 0.9, 2.6;
   t.tables["rise_constraint"] = m;
   ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
   EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
+  EXPECT_TRUE(r.knees.empty());
+  // the lower value above the upper end's bound (a width falling with slew): the middle holds
+  // the knee's place
+  m << 0.9, 0.5 / 0.6, 1.5 / 0.6;
+  t.tables["rise_constraint"] = m;
+  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
+  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
+  ASSERT_EQ(r.knees.size(), 1u);
+}
+
+namespace {
+
+// A pulse width as its search returns it: the cell's own width below the knee, else the ramp
+// bound itself; seconds.
+struct PulseCurve {
+  double w0, slope;                       // width at 0.1 ns and its slope
+  std::vector<double> asked;
+  double width(double s) const { return std::max(w0 + slope * (s - 0.1e-9), s / 0.6); }
+  bench::SearchedValue operator()(double s, std::optional<bench::Seed>) {
+    asked.push_back(s);
+    return {true, width(s), ""};
+  }
+};
+
+}  // namespace
+
+// The knee between 0.1 ns (above its bound) and 0.5 ns (on it) where the width rises with slew
+// (0.2 ns + 0.5 (s - 0.1 ns): the knee at 0.15 / (1/0.6 - 0.5) = 0.128571 ns) and where it falls
+// (0.3 ns - 0.2 (s - 0.1 ns): at 0.32 / (1/0.6 + 0.2) = 0.171429 ns). Each ends within 1 ps of
+// width above its bound, within 1 ps of the true knee's bound, in a few entries; the estimate
+// from the lower width alone (flat) would sit 47 ps and 9 ps of bound away.
+TEST(KneeSearch, WidthMeetsItsOwnBoundWithinOnePs) {
+  const double ns = 1e-9, ps = 1e-12;
+  for (const auto& [w0, slope, knee] : std::vector<std::tuple<double, double, double>>{
+           {0.2e-9, 0.5, 0.15e-9 / (1 / 0.6 - 0.5)}, {0.3e-9, -0.2, 0.32e-9 / (1 / 0.6 + 0.2)}}) {
+    PulseCurve w{w0, slope, {}};
+    const bench::Knee k = bench::search_knee(std::ref(w), 1 / 0.6, 0.1 * ns, w.width(0.1 * ns), 0.5 * ns);
+    ASSERT_TRUE(k.ok) << k.reason;
+    std::cout << "knee " << k.slew / ns << " ns (true " << knee / ns << "), width " << k.width / ps << " ps, "
+              << w.asked.size() << " entries\n";
+    EXPECT_DOUBLE_EQ(k.width, w.width(k.slew));
+    EXPECT_LE(k.width - k.slew / 0.6, 1 * ps);
+    EXPECT_NEAR(k.slew / 0.6, knee / 0.6, 1 * ps);
+    EXPECT_LE(w.asked.size(), 4u);
+    EXPECT_EQ(k.entries.size(), w.asked.size());
+  }
+}
+
+// A width that jumps onto the bound (20 ps above it up to 0.3 ns, on it from there): halving finds
+// the jump, the greatest slew above within 1 ps of bound of the least slew on it.
+TEST(KneeSearch, JumpOntoTheBoundIsFoundByHalving) {
+  const double ns = 1e-9, ps = 1e-12;
+  std::vector<double> asked;
+  auto entry = [&](double s, std::optional<bench::Seed>) {
+    asked.push_back(s);
+    return bench::SearchedValue{true, s < 0.3 * ns ? s / 0.6 + 20 * ps : s / 0.6, ""};
+  };
+  const bench::Knee k = bench::search_knee(entry, 1 / 0.6, 0.1 * ns, 0.1 * ns / 0.6 + 20 * ps, 0.5 * ns);
+  ASSERT_TRUE(k.ok) << k.reason;
+  EXPECT_GE(k.slew, 0.3 * ns);
+  EXPECT_LE((k.slew - 0.3 * ns) / 0.6, 1 * ps);
+  EXPECT_DOUBLE_EQ(k.width, k.slew / 0.6);
+  EXPECT_LE(asked.size(), static_cast<size_t>(bench::kKneeEntries));
+}
+
+// Past the count of entries, a failed entry, and a lower width already on its bound: no knee.
+TEST(KneeSearch, CountFailedEntryAndGarbledBracketFail) {
+  const double ns = 1e-9;
+  PulseCurve w{0.2e-9, 0.5, {}};
+  const bench::Knee one = bench::search_knee(std::ref(w), 1 / 0.6, 0.1 * ns, w.width(0.1 * ns), 0.5 * ns, 1);
+  EXPECT_FALSE(one.ok);
+  EXPECT_NE(one.reason.find("no knee within 1 entries"), std::string::npos) << one.reason;
+  auto fails = [](double, std::optional<bench::Seed>) { return bench::SearchedValue{false, 0, "no convergence"}; };
+  const bench::Knee failed = bench::search_knee(fails, 1 / 0.6, 0.1 * ns, 0.3 * ns, 0.5 * ns);
+  EXPECT_FALSE(failed.ok);
+  EXPECT_NE(failed.reason.find("no convergence"), std::string::npos) << failed.reason;
+  EXPECT_THROW(bench::search_knee(std::ref(w), 1 / 0.6, 0.1 * ns, 0.1 * ns / 0.6, 0.5 * ns), std::invalid_argument);
+  EXPECT_THROW(bench::search_knee(std::ref(w), 1 / 0.6, 0.5 * ns, 0.9 * ns, 0.1 * ns), std::invalid_argument);
+  EXPECT_THROW(bench::search_knee(std::ref(w), 0, 0.1 * ns, 0.3 * ns, 0.5 * ns), std::invalid_argument);
+}
+
+// A refined column with a knee estimate: the measurement moves the index onto the searched knee,
+// whose entry lies within 1 ps of its bound, and measures the other added entry as before.
+TEST(KneeSearch, RefinedColumnMovesTheEstimateOntoTheKnee) {
+  Fixture f;
+  const double ns = 1e-9, ps = 1e-12;
+  PulseCurve w{0.2e-9, 0.5, {}};
+  bench::TableSet t;
+  t.index_1 = {0.01, 0.1, 0.5, 1.5};
+  bench::Memo memo;
+  const auto a = arc("pulse_width");
+  auto entry = [&](double s, std::optional<bench::Seed> seed) { return w(s, seed); };
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  t.prev_index_1 = t.index_1;
+  t.prev_tables = t.tables;
+  // the flat estimate where the bound reaches the width at 0.1 ns, and a middle of the last interval
+  t.index_1 = {0.01, 0.1, 0.12, 0.5, 1.0, 1.5};
+  t.knees = {0.12};
+  w.asked.clear();
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  EXPECT_TRUE(t.knees.empty());
+  ASSERT_EQ(t.index_1.size(), 6u);
+  const double knee = t.index_1[2] * ns;
+  EXPECT_NEAR(knee / 0.6, 0.15e-9 / (1 / 0.6 - 0.5) / 0.6, 1 * ps);
+  const Eigen::MatrixXd& v = t.tables.at("rise_constraint");
+  EXPECT_LE(v(2, 0) * ns - knee / 0.6, 1 * ps);
+  EXPECT_DOUBLE_EQ(v(4, 0), 1.0 / 0.6);
+  EXPECT_DOUBLE_EQ(t.index_1[4], 1.0);
+  EXPECT_EQ(w.asked.back(), 1.0 * ns);
+  EXPECT_TRUE(memo.count({t.index_1[2], 0.0}));
 }
 
 // Seeds on the kit's grid from the entries before: the plane through the three neighbours where

@@ -12,6 +12,10 @@ flip-flops of the rows and the scan chain, `sky130_fd_sc_hd__sdfxtp_1` (scan) an
 correlation), `tt_085C_1v50` and `ss_125C_1v60` (not shipped). What is not built yet is listed, with
 its reason, in `signoff/pending`.
 
+The kit's SPICE netlists carry no wiring parasitics, so every delay and setup here is smaller than
+the drawn cell's. The kit's own tables include them, and the specification bounds the median
+difference at tt_025C_1v80 by 25%.
+
 ## Two commands
 
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the

@@ -55,14 +55,14 @@ the entry is an error.
 | Clock-gate setup (`setup_rising`) | CLK's rising edge, which closes the gate's latch | GCLK | A rising enable gives a whole GCLK pulse (pushout counted from CLK's 50%), a falling enable no GCLK above 10% of the swing | CLK->GCLK at the entry's CLK slew with the enable high from the start |
 | Clock-gate hold (`hold_rising`) | CLK's rising edge | GCLK | A falling enable gives the whole pulse that the old enable chose, a rising enable no GCLK above 10% of the swing | As the setup |
 | Clock-gate CLK high pulse (`min_pulse_width`, `rise_constraint`) | CLK's rising edge, the enable high | GCLK | GCLK crosses 50% within 1.10x the reference, reaches 90% of the rail and ends below 10% of it | A high pulse 2 ns wider than its ramp |
-| Clock-gate CLK low pulse (`min_pulse_width`, `fall_constraint`) | CLK's rising edge that ends the low pulse, the enable changed while CLK was high | GCLK | A new enable high gives a whole GCLK pulse after CLK rises, and a new enable low keeps GCLK below 10% of the swing after CLK falls, the greater of the two | A low pulse 2 ns wider than its ramp, with a rising enable |
+| Clock-gate CLK low pulse (`min_pulse_width`, `fall_constraint`) | CLK's rising edge that ends the low pulse, the enable changed while CLK was high | GCLK | A new enable high gives a whole GCLK pulse after CLK rises. A new enable low leaves GCLK below 10% of the swing by the end of CLK's rising ramp, with no rise through 10% after CLK falls and GCLK low at the end. The greater of the two | A low pulse 2 ns wider than its ramp, with a rising enable |
 | CLK->GCLK delay (`combinational`) | CLK's rising and falling edges at the entry's slew | GCLK at the entry's load | None. Each entry is the slowest of the enable states that let GCLK follow CLK | None |
 | Flop CLK->Q (`rising_edge`) | CLK's rising edge at the entry's slew, twice a run (Q rises, then falls) | Q at the entry's load | None. Each entry is the slowest of the side states in which one input decides the next state | None |
 | Flop setup (`setup_rising`) | CLK's rising edge, per `when` and data edge | Q | Pushout counted from CLK's 50% where the sampled value differs from Q0, else glitch | CLK->Q with the pin's edge 2 ns beyond both ramps before CLK, at the auxiliary slew |
 | Flop hold (`hold_rising`) | CLK's rising edge, per `when` and data edge | Q | As the setup | As the setup, with the pin's edge after CLK |
 | Flop CLK high pulse (`min_pulse_width`, `rise_constraint`) | CLK's rising edge, the data set at least 1 ns before it | Q | Pushout counted from CLK's rising 50%, Q keeping the value after CLK falls, per data edge, the greater | A high pulse 2 ns wider than its ramp |
 | Flop CLK low pulse (`min_pulse_width`, `fall_constraint`) | CLK's rising edge that ends the low pulse, the data changed while CLK was high | Q | Pushout counted from that rising 50%, per data edge, the greater | A low pulse 2 ns wider than its ramp |
-| Capacitance | The pin's own rise and fall at `cap_slew_ns`, with the other inputs low (a latch's GATE closed first) | None (the pin's source current) | The charge over each ramp, divided by the swing, positive on both edges | None |
+| Capacitance | The pin's own rise and fall at `cap_slew_ns`, with the other inputs low (a latch's GATE closed first). The pin's rise starts 0.33 ns into the deck (0.2 ns after a latch's GATE has closed), before a flip-flop has settled from its DC operating point | None (the pin's source current) | The charge over each ramp, divided by the swing, positive on both edges | None |
 | Delay and slew tables (latch D->Q and GATE->Q) | D's rise and fall with GATE high, or GATE's opening edge on a D written while GATE was closed | Q at the entry's load | None. The output must settle within 2% of the rail, and the window is doubled until it does | None |
 | Refinement points (grow the grid; prove nothing) | Setup and hold: the centre of every grid cell and the middle of every cell edge. Pulse width: the middle of every interval. Delay and slew: the middles of the first, central and last intervals of each axis (of every interval once grown), crossed, and each on the first and last grid line of the other axis | Every table of the set | Within the bound below, else the grid grows | Fresh entries at the point, with no hint from the grid |
 | The gate: held-out points | A third of each interval on every grid line, and (1/3, 2/3) inside every grid cell; a pulse width: a third of each interval. No refinement point is one | Every table of the finished set, once | Delay and slew within 5% or 2 ps, whichever is larger. Setup, hold and min_pulse_width within 8 ps | Fresh entries at the point, with no hint from the grid |
@@ -74,6 +74,18 @@ pulse-width search, and where the bound itself passes it is the value. A pulse w
 edges is searched for the first, and the later edge is tried at the value so far and 5 ps beyond
 it, so it is searched only where it fails there.
 
+A pulse-width table bends onto the ramp bound at its knee, the slew at which the searched width
+meets its own bound. Refinement places the knee as an index, so that the straight segment below it
+ends on the bound. The knee is searched between an entry above its bound and one on it. Each
+step measures a whole entry where the secant of the width's excess over its bound, through the
+last two entries above it, reaches 0.5 ps. Without two such entries, the step goes where the last
+width above, taken as flat, meets the bound. A step that falls outside the bracket, or that
+follows a step which did not halve the excess, goes to the bracket's middle. The search stops
+at an entry within 1 ps above its own bound, or where the least slew seen on the bound lies
+within 1 ps of ramp of the greatest slew seen above it, and at most 16 entries are measured. The
+index goes to the slew found, or to the greatest slew above the bound where the search ends on
+the interval's upper end. A table whose width never meets its bound has no knee.
+
 A delay arc with several side states takes the slowest of them in each entry of each table. The
 clock gates' states are GATE high on dlclkp_1, and GATE high, SCE high and both high on sdlclkp_2.
 The kit's clock gates carry only the low pulse's table, so both CLK pulse tables take its indices.
@@ -83,7 +95,7 @@ and minus 8 ps, the bound. Where they bracket the threshold, the point is within
 figure. Otherwise it is searched to 1 ps and its error counts. A refinement point outside the bound
 grows the grid: a point on a grid line (an edge's middle) adds its interval's middle on its own axis, and a
 point inside a cell (a centre) adds the middles on both axes; a pulse width's interval that ends on
-the ramp bound gains the bound's knee. The worst misses go first. The grown table is measured
+the ramp bound gains the knee. The worst misses go first. The grown table is measured
 (each new entry seeded by the table before, interpolated) and checked again, with no round limit,
 until every refinement point is within the bound or no axis can grow past 9 points. An arc whose
 refinement points still miss there is left out. (Refinement may aim inside the bound; it aims at
@@ -109,6 +121,15 @@ levels when they store Q0 whatever IQ held, else the assignment of the non-clock
 them (fewest pins changed, and among equals the first in binary order, with the declaration's first
 non-clock input as the most significant bit). A window that opens with Q more than 10% of the swing
 away from Q0 is an error, never a result.
+
+Every setup, hold and pulse-width point holds the levels it moved to for 2 ns before its first
+measured ramp, because at the slow corners the master settles slowly on a value it has just been
+leaving. That ramp is the earlier of CLK's and the constrained pin's for a setup or hold (the
+references included), CLK's rise for a high pulse, and the data's change for a low pulse. A CLK->Q
+point sets its data 1 ns before CLK. With 2 ns there, edfxtp_1's CLK->Q at ss_125C_1v60 moved by
+at most 0.4 ps at (0.01 ns, 0.0017 pF) and (1.5 ns, 0.15 pF) (`decor point` runs
+2026-12-22T17:03:22Z-5bc4b9d20eb2-8cores with 1 ns and 2026-12-22T17:03:22Z-no-git-8cores with 2 ns,
+both from a working tree of this change).
 
 For CLK->Q, each side state names every non-clock input but one, the data pin, which then decides
 next_state whatever IQ holds. These are D with SCE low, SCD with SCE high and SCE with D unlike SCD

@@ -250,6 +250,7 @@ std::string refine_set(const Ctx& c, const config::ArcDecl& a, TableSet& t, cons
                        std::vector<CheckRecord>& log, bool& pass, double& worst, std::string& worst_table,
                        std::string& reason) {
   Memo memo;
+  t.max_points = o.max_points;
   pass = true;
   auto record = [&](const UnseenCheck& chk, int round, bool held_out) {
     worst = 0;

@@ -315,40 +315,55 @@ Knee search_knee(const SearchedColumnEntry& entry, double ramp_per_slew, double 
   }
 }
 
+namespace {
+
+// The knees of a measured pulse-width column (searched_column), as new indices with their entries.
+std::string add_knees(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t, Memo& memo,
+                      const SearchedColumnEntry& entry) {
+  const double k = rt(c, kNs) / kNs;
+  const auto width = [&](double x) { return memo.at({x, 0.0}).at(name); };
+  // an entry is on its bound when the search returned the bound itself
+  const auto on_bound = [&](double x) { return std::abs(width(x) - k * x) < 1e-9; };
+  const double tol = kKneeTolerance / kNs;
+  bool added = false;
+  for (size_t i = 0; i + 1 < t.index_1.size() && t.index_1.size() < t.max_points; ++i) {
+    const double lo = t.index_1[i], hi = t.index_1[i + 1];
+    if (!(width(lo) - k * lo > tol) || !on_bound(hi) || !(k * (hi - lo) > tol)) continue;
+    const EntryMeter meter(c);
+    const Knee knee = search_knee(entry, k, lo * kNs, width(lo) * kNs, hi * kNs);
+    if (!knee.ok) return fmt::format("{} knee between {} and {} ns: {}", name, lo, hi, knee.reason);
+    // the knee, and where the search ended on the bound, the greatest entry above it
+    std::vector<std::pair<double, double>> adds;
+    if (knee.width - k * knee.slew > 1e-15) {
+      adds.emplace_back(knee.slew / kNs, knee.width / kNs);
+    } else {
+      std::optional<std::pair<double, double>> above;
+      for (const auto& [slew, w] : knee.entries)
+        if (w - k * slew > 1e-15 && (!above || slew > above->first)) above = std::make_pair(slew, w);
+      if (above) adds.emplace_back(above->first / kNs, above->second / kNs);
+      if (knee.slew / kNs < hi) adds.emplace_back(knee.slew / kNs, knee.width / kNs);
+    }
+    for (const auto& [x, w] : adds) {
+      if (t.index_1.size() >= t.max_points) break;
+      t.index_1.insert(std::upper_bound(t.index_1.begin(), t.index_1.end(), x), x);
+      memo[{x, 0.0}] = {{name, w}};
+      meter.record(a, name, t.prev_tables.count(name) ? "refined" : "grid", x, 0.0);
+      count_done(c, a.bench);
+      added = true;
+    }
+  }
+  if (added) {
+    Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
+    for (size_t i = 0; i < t.index_1.size(); ++i) vals(static_cast<Eigen::Index>(i), 0) = width(t.index_1[i]);
+  }
+  return "";
+}
+
+}  // namespace
+
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry) {
   const bool refined = t.prev_tables.count(name) > 0;
-  // knees first: each moves its index onto the searched knee
-  for (const double x : t.knees) {
-    const auto at = std::find(t.index_1.begin(), t.index_1.end(), x);
-    if (!refined || at == t.index_1.end() || at == t.index_1.begin() || at + 1 == t.index_1.end())
-      throw std::logic_error(fmt::format("{}: knee estimate {} ns is no inner index of a refined column", name, x));
-    const double lo = *(at - 1), hi = *(at + 1);
-    if (!memo.count({lo, 0.0}) || !memo.count({hi, 0.0}))
-      throw std::logic_error(fmt::format("{}: the knee's neighbours {} and {} ns are not measured", name, lo, hi));
-    const EntryMeter meter(c);
-    const Knee knee = search_knee(entry, rt(c, kNs) / kNs, lo * kNs, memo.at({lo, 0.0}).at(name) * kNs, hi * kNs);
-    if (!knee.ok) return fmt::format("{} knee between {} and {} ns: {}", name, lo, hi, knee.reason);
-    double s = knee.slew / kNs, w = knee.width / kNs;
-    // a knee on the upper neighbour itself: the greatest entry above the bound takes the index; a
-    // knee on the lower one (or no entry above): the estimate stays, measured as any added entry
-    if (s >= hi) {
-      s = x;
-      for (const auto& [slew, width] : knee.entries)
-        if (width - rt(c, slew) > 1e-15 && slew / kNs > lo && (s == x || slew / kNs > s)) {
-          s = slew / kNs;
-          w = width / kNs;
-        }
-    }
-    if (s <= lo) s = x;
-    meter.record(a, name, "refined", s, 0.0);
-    if (s != x) {
-      count_done(c, a.bench);
-      *at = s;
-      memo[{s, 0.0}] = {{name, w}};
-    }
-  }
-  t.knees.clear();
   Eigen::MatrixXd& vals = t.tables[name] = Eigen::MatrixXd(t.index_1.size(), 1);
   for (size_t i = 0; i < t.index_1.size(); ++i) {
     const auto at = std::make_pair(t.index_1[i], 0.0);
@@ -383,7 +398,7 @@ std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::s
     }
     vals(static_cast<Eigen::Index>(i), 0) = memo.at(at).at(name);
   }
-  return "";
+  return add_knees(c, a, name, t, memo, entry);
 }
 
 search::Request constraint_request(double pass_x, double fail_x, double window_lo, double window_hi) {

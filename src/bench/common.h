@@ -194,9 +194,8 @@ struct TableSet {
   // seeds of the entries the round adds
   std::vector<double> prev_index_1, prev_index_2;
   std::map<std::string, Eigen::MatrixXd> prev_tables;
-  // index_1 values that a refinement round placed as a pulse width's knee estimate; the column's
-  // measurement searches each knee and moves the index onto it (search_knee)
-  std::vector<double> knees;
+  // no axis grows past this many points (refinement and a pulse width's knee)
+  size_t max_points = 9;
 };
 
 // entries measured so far, by index values: each table's value
@@ -275,8 +274,10 @@ struct Knee {
 Knee search_knee(const SearchedColumnEntry& entry, double ramp_per_slew, double lo, double w_lo, double hi,
                  int max_entries = kKneeEntries);
 
-// On a refined column, each of t.knees is first searched (search_knee) between its neighbours and
-// its index moved onto the knee, or dropped where the knee is the upper neighbour itself.
+// A pulse-width column's knee: after its entries, each interval from an entry more than
+// kKneeTolerance above its ramp bound to one on it gains the searched knee (search_knee) as an
+// index while the column has fewer than t.max_points. Where the search ends on the bound next to
+// an entry above it (a jump), both become indices.
 std::string searched_column(const Ctx& c, const config::ArcDecl& a, const std::string& name, TableSet& t,
                             Memo& memo, const SearchedColumnEntry& entry);
 

@@ -270,33 +270,19 @@ bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, cons
     double error;
     int axis;
     double x;
-    bool knee = false;
   };
   std::vector<Add> adds;
   auto on_grid = [](const std::vector<double>& index, double x) {
     return std::find(index.begin(), index.end(), x) != index.end();
   };
   for (const auto& u : check.tables) {
-    const Eigen::MatrixXd& m = t.tables.at(u.table);
     for (const auto& p : u.points) {
       if (p.within_aim) continue;
       const double err = std::max(std::abs(p.table - p.simulated), u.aim * u.abs_ns);
       const size_t i = interval_of(t.index_1, p.x1);
       if (t.index_2.empty()) {
         const double lo = t.index_1[i], hi = t.index_1[i + 1];
-        double x = 0.5 * (lo + hi);
-        bool knee = false;
-        // an interval that ends on the ramp bound holds the knee, which the column's measurement
-        // searches; the estimate here, where the bound meets the lower value, only places it
-        if (is_pulse(a)) {
-          const double bound_hi = rt(c, hi * kNs) / kNs, bound_lo = rt(c, lo * kNs) / kNs;
-          const bool hi_on_bound = std::abs(m(static_cast<Eigen::Index>(i + 1), 0) - bound_hi) < 1e-9;
-          const bool lo_above = m(static_cast<Eigen::Index>(i), 0) > bound_lo + 1e-9;
-          const double estimate = m(static_cast<Eigen::Index>(i), 0) * (hi / bound_hi);
-          knee = hi_on_bound && lo_above;
-          if (knee && estimate > lo && estimate < hi) x = estimate;
-        }
-        adds.push_back({err, 1, x, knee});
+        adds.push_back({err, 1, 0.5 * (lo + hi)});
         continue;
       }
       // a point on a grid line of one axis is the middle of an edge along the other
@@ -310,12 +296,10 @@ bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, cons
   }
   std::stable_sort(adds.begin(), adds.end(), [](const Add& x, const Add& y) { return x.error > y.error; });
   refined = t;
-  refined.knees.clear();
   for (const auto& add : adds) {
     std::vector<double>& index = add.axis == 1 ? refined.index_1 : refined.index_2;
     if (index.size() >= max_points || on_grid(index, add.x)) continue;
     index.insert(std::upper_bound(index.begin(), index.end(), add.x), add.x);
-    if (add.knee) refined.knees.push_back(add.x);
   }
   refined.tables.clear();
   return refined.index_1.size() != t.index_1.size() || refined.index_2.size() != t.index_2.size();

@@ -80,8 +80,8 @@ std::vector<std::pair<double, double>> random_points(const TableSet& t, int n, s
 
 // The grid with index points added where `check` missed its aim (architecture section 4): a point
 // on a grid line (a cell edge's middle) adds its interval's middle on its own axis, a point inside
-// a cell (a centre) adds the middles on both; a pulse width's interval that ends on the ramp bound
-// gains the bound's knee instead. The worst misses go first; no axis grows past `max_points`.
+// a cell (a centre) adds the middles on both. The worst misses go first; no axis grows past
+// `max_points`.
 // Returns false when nothing could be added.
 bool refine_grid(const Ctx& c, const config::ArcDecl& a, const TableSet& t, const UnseenCheck& check,
                  size_t max_points, TableSet& refined);

@@ -322,9 +322,9 @@ TEST(RefineCase, GridLinePointsCatchWhatTheCentresPass) {
   EXPECT_GT(std::abs(table::lookup(tab, 0.5, 0.3775) - sim.at({0.5, 0.3775})), 0.008);
 }
 
-// An interval whose upper end sits on the ramp bound (slew / 0.6) and whose lower end lies above
-// its own bound gains the knee, where the bound reaches the lower value: 0.12 * 0.6 = 0.072 ns.
-TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
+// A pulse-width interval that misses gains its middle, also where its upper end sits on the ramp
+// bound (slew / 0.6) and its lower end above its own: the knee there is the column's own index.
+TEST(RefineGrid, PulseIntervalGainsItsMiddle) {
   Fixture f;
   bench::TableSet t;
   t.index_1 = {0.01, 0.5, 1.5};
@@ -335,28 +335,12 @@ TEST(RefineGrid, PulseIntervalEndingOnTheRampBoundGainsTheKnee) {
   auto a = arc("pulse_width");
   ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
   ASSERT_EQ(r.index_1.size(), 4u);
-  EXPECT_NEAR(r.index_1[1], 0.072, 1e-12);
+  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
   EXPECT_TRUE(r.index_2.empty());
-  ASSERT_EQ(r.knees.size(), 1u);
-  EXPECT_EQ(r.knees[0], r.index_1[1]);
-  // both ends on the bound, or neither: the middle, no knee
-  m << 0.01 / 0.6, 0.5 / 0.6, 1.5 / 0.6;
-  t.tables["rise_constraint"] = m;
-  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
-  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
-  EXPECT_TRUE(r.knees.empty());
-  m << 0.12, 0.9, 2.6;
-  t.tables["rise_constraint"] = m;
-  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
-  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
-  EXPECT_TRUE(r.knees.empty());
-  // the lower value above the upper end's bound (a width falling with slew): the middle holds
-  // the knee's place
-  m << 0.9, 0.5 / 0.6, 1.5 / 0.6;
-  t.tables["rise_constraint"] = m;
-  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(0.255, 0, false)}), 9, r));
-  EXPECT_DOUBLE_EQ(r.index_1[1], 0.255);
-  ASSERT_EQ(r.knees.size(), 1u);
+  // the last interval
+  ASSERT_TRUE(bench::refine_grid(*f.c, a, t, check_with({pt(1.2, 0, false)}), 9, r));
+  ASSERT_EQ(r.index_1.size(), 4u);
+  EXPECT_DOUBLE_EQ(r.index_1[2], 1.0);
 }
 
 namespace {
@@ -430,35 +414,66 @@ TEST(KneeSearch, CountFailedEntryAndGarbledBracketFail) {
   EXPECT_THROW(bench::search_knee(std::ref(w), 0, 0.1 * ns, 0.3 * ns, 0.5 * ns), std::invalid_argument);
 }
 
-// A refined column with a knee estimate: the measurement moves the index onto the searched knee,
-// whose entry lies within 1 ps of its bound, and measures the other added entry as before.
-TEST(KneeSearch, RefinedColumnMovesTheEstimateOntoTheKnee) {
+// A pulse-width column gains its knee as an index between the entry above its bound (0.1 ns) and
+// the one on it (0.5 ns): within 1 ps of its own bound and of the true knee (0.128571 ns), the
+// other entries as measured. At the cap of points it gains none.
+TEST(KneeSearch, ColumnGainsTheSearchedKnee) {
   Fixture f;
   const double ns = 1e-9, ps = 1e-12;
   PulseCurve w{0.2e-9, 0.5, {}};
+  const auto a = arc("pulse_width");
+  auto entry = [&](double s, std::optional<bench::Seed> seed) { return w(s, seed); };
   bench::TableSet t;
   t.index_1 = {0.01, 0.1, 0.5, 1.5};
   bench::Memo memo;
-  const auto a = arc("pulse_width");
-  auto entry = [&](double s, std::optional<bench::Seed> seed) { return w(s, seed); };
   ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
-  t.prev_index_1 = t.index_1;
-  t.prev_tables = t.tables;
-  // the flat estimate where the bound reaches the width at 0.1 ns, and a middle of the last interval
-  t.index_1 = {0.01, 0.1, 0.12, 0.5, 1.0, 1.5};
-  t.knees = {0.12};
-  w.asked.clear();
-  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
-  EXPECT_TRUE(t.knees.empty());
-  ASSERT_EQ(t.index_1.size(), 6u);
+  ASSERT_EQ(t.index_1.size(), 5u);
   const double knee = t.index_1[2] * ns;
+  EXPECT_GT(knee, 0.1 * ns);
+  EXPECT_LT(knee, 0.5 * ns);
   EXPECT_NEAR(knee / 0.6, 0.15e-9 / (1 / 0.6 - 0.5) / 0.6, 1 * ps);
   const Eigen::MatrixXd& v = t.tables.at("rise_constraint");
+  ASSERT_EQ(v.rows(), 5);
   EXPECT_LE(v(2, 0) * ns - knee / 0.6, 1 * ps);
-  EXPECT_DOUBLE_EQ(v(4, 0), 1.0 / 0.6);
-  EXPECT_DOUBLE_EQ(t.index_1[4], 1.0);
-  EXPECT_EQ(w.asked.back(), 1.0 * ns);
+  EXPECT_GE(v(2, 0) * ns - knee / 0.6, 0.0);
+  EXPECT_DOUBLE_EQ(v(1, 0) * ns, w.width(0.1 * ns));
+  EXPECT_DOUBLE_EQ(v(3, 0), 0.5 / 0.6);
+  EXPECT_DOUBLE_EQ(v(4, 0), 1.5 / 0.6);
   EXPECT_TRUE(memo.count({t.index_1[2], 0.0}));
+  // measured again from the memo: nothing added, nothing asked
+  w.asked.clear();
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  EXPECT_EQ(t.index_1.size(), 5u);
+  EXPECT_TRUE(w.asked.empty());
+  // at the cap
+  bench::TableSet capped;
+  capped.index_1 = {0.01, 0.1, 0.5, 1.5};
+  capped.max_points = 4;
+  bench::Memo memo2;
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", capped, memo2, entry), "");
+  EXPECT_EQ(capped.index_1.size(), 4u);
+}
+
+// A width that jumps onto the bound at 0.3 ns: the greatest slew seen above it and the least on it
+// both become indices, within 1 ps of ramp of each other.
+TEST(KneeSearch, ColumnWithAJumpGainsBothSides) {
+  Fixture f;
+  const double ns = 1e-9, ps = 1e-12;
+  const auto a = arc("pulse_width");
+  auto entry = [&](double s, std::optional<bench::Seed>) {
+    return bench::SearchedValue{true, s < 0.3 * ns ? s / 0.6 + 20 * ps : s / 0.6, ""};
+  };
+  bench::TableSet t;
+  t.index_1 = {0.1, 0.5, 1.5};
+  bench::Memo memo;
+  ASSERT_EQ(bench::searched_column(*f.c, a, "rise_constraint", t, memo, entry), "");
+  ASSERT_EQ(t.index_1.size(), 5u);
+  const Eigen::MatrixXd& v = t.tables.at("rise_constraint");
+  EXPECT_LT(t.index_1[1], 0.3);
+  EXPECT_GE(t.index_1[2], 0.3);
+  EXPECT_LE((t.index_1[2] - t.index_1[1]) * ns / 0.6, 1 * ps);
+  EXPECT_NEAR(v(1, 0) * ns - t.index_1[1] * ns / 0.6, 20 * ps, 1e-6 * ps);
+  EXPECT_DOUBLE_EQ(v(2, 0), t.index_1[2] / 0.6);
 }
 
 // Seeds on the kit's grid from the entries before: the plane through the three neighbours where
@@ -636,6 +651,7 @@ TEST(ColumnSeed, NeighboursOnTheGridAndTheKneeOnARefinedOne) {
   t.prev_index_1 = t.index_1;
   t.prev_tables = t.tables;
   t.index_1 = {0.01, 0.1, 0.2, 0.3, 0.5};
+  t.max_points = 5;   // no knee: this entry measures only the listed slews
   value[0.1] = 0.16 * ns;
   value[0.3] = 0.52 * ns;
   seeds.clear();

@@ -75,16 +75,18 @@ edges is searched for the first, and the later edge is tried at the value so far
 it, so it is searched only where it fails there.
 
 A pulse-width table bends onto the ramp bound at its knee, the slew at which the searched width
-meets its own bound. Refinement places the knee as an index, so that the straight segment below it
-ends on the bound. The knee is searched between an entry above its bound and one on it. Each
-step measures a whole entry where the secant of the width's excess over its bound, through the
-last two entries above it, reaches 0.5 ps. Without two such entries, the step goes where the last
-width above, taken as flat, meets the bound. A step that falls outside the bracket, or that
-follows a step which did not halve the excess, goes to the bracket's middle. The search stops
-at an entry within 1 ps above its own bound, or where the least slew seen on the bound lies
-within 1 ps of ramp of the greatest slew seen above it, and at most 16 entries are measured. The
-index goes to the slew found, or to the greatest slew above the bound where the search ends on
-the interval's upper end. A table whose width never meets its bound has no knee.
+meets its own bound. Every pulse-width table gains its knee as an index, on the kit's grid and on
+every refined one, so that the straight segment below the knee ends on the bound. After a
+table's entries are measured, each interval from an entry more than 1 ps above its bound to one
+on its bound is searched for the knee. Each step measures a whole entry where the secant of the
+width's excess over its bound, through the last two entries above it, reaches 0.5 ps. Without
+two such entries, the step goes where the last width above, taken as flat, meets the bound. A
+step that falls outside the bracket, or that follows a step which did not halve the excess, goes
+to the bracket's middle. The search stops at an entry within 1 ps above its own bound, which
+becomes the index. It also stops where the least slew seen on the bound lies within 1 ps of ramp
+of the greatest slew seen above it (the width jumps onto the bound there), and both become
+indices. At most 16 entries are measured, and a table at 9 points gains no knee. A table whose
+width never meets its bound has none.
 
 A delay arc with several side states takes the slowest of them in each entry of each table. The
 clock gates' states are GATE high on dlclkp_1, and GATE high, SCE high and both high on sdlclkp_2.
@@ -94,8 +96,7 @@ Between grid points, a setup or hold point is first checked by two runs at the t
 and minus 8 ps, the bound. Where they bracket the threshold, the point is within and has no error
 figure. Otherwise it is searched to 1 ps and its error counts. A refinement point outside the bound
 grows the grid: a point on a grid line (an edge's middle) adds its interval's middle on its own axis, and a
-point inside a cell (a centre) adds the middles on both axes; a pulse width's interval that ends on
-the ramp bound gains the knee. The worst misses go first. The grown table is measured
+point inside a cell (a centre) adds the middles on both axes. The worst misses go first. The grown table is measured
 (each new entry seeded by the table before, interpolated) and checked again, with no round limit,
 until every refinement point is within the bound or no axis can grow past 9 points. An arc whose
 refinement points still miss there is left out. (Refinement may aim inside the bound; it aims at

@@ -2,11 +2,13 @@ DECOR design review table
 =========================
 
 Every finding of the reviews of the plan, in one table: the architecture review (R1-R12), the
-earlier second review (cases 1-5), the review of the cache key and planted-fault builds (F1-F5) and
-the review of grid-line checks, held-out points and CI's sample (G1-G5). Each row
-gives the failing case, its severity, the fix (or the reason for none) and the test or run that
-covers it. Tests are GoogleTest names (``Suite.Test``) under ``tests/unit/``; runs are steps of
-``.ci/run``. A row whose part is not built names its row of ``signoff/pending``.
+earlier second review (cases 1-5), the review of the cache key and planted-fault builds (F1-F5),
+the review of grid-line checks, held-out points and CI's sample (G1-G5) and the third review, of
+the old value first, the aim, searches, listed misses and CI's corners (G6-G14). One row (I37) is
+a repair that no review found. Each row gives the failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it. Tests are GoogleTest names (``Suite.Test``)
+under ``tests/unit/``; runs are steps of ``.ci/run``. A row whose part is not built names its row
+of ``signoff/pending``.
 
 Severity: **high**, a wrong value could be written or a check could pass wrongly; **medium**, the
 flow stops, slows or costs beyond its budget, or a value is less accurate than it could be;
@@ -351,6 +353,117 @@ flow stops, slows or costs beyond its budget, or a value is less accurate than i
        sample or record without the tree's stamp or a record whose verdict is not PASS or OPEN.
      - ``WriterHash.*``, ``StampLine.*``, ``SampleStamps.*``, ``Record.*``, ``ReleaseRecord.*``,
        ``Stamps.*``; ``make stamps`` in ``.ci/run``
+   * - G6
+     - Measured edges began 0.25 ns after a flop point's levels moved, so holds were judged on a
+       runt of the old value.
+     - high
+     - Setup, hold and pulse-width points, references included, hold those levels 2 ns before their
+       first measured ramp (``src/bench/flop.cpp``).
+     - ``HandSamples.EnableSetupUnderNotDAndQKeepsQ``,
+       ``HandSamples.DataHoldUnderEnableStoresTheOldZero`` (written samples against plain decks
+       with the old levels held 4 ns)
+   * - G7
+     - A flop whose clock arc misses a held-out point is left out whole (``.left-out`` and
+       ``.missing`` written, no cell). Verify's loop runs over the library's cells only, so the arc
+       need not stand on the pending list, a stale row of the cell is never flagged, and verify
+       exits 0.
+     - high
+     - Not built. ``decor verify`` compares a ``.left-out`` file with ``signoff/pending`` only for a
+       cell that the library holds (``src/app/verify.cpp``). ``make verify`` runs it with
+       ``--cell`` for each (cell, corner), and a cell with a ``.missing`` file gets a note, with
+       neither its ``.left-out`` file nor the pending list read. The fix compares every (cell,
+       corner) of verify's set, a cell left out whole included.
+     - not built: ``notbuilt:step:verify-cells-left-out``.
+       ``Verify.OneCellByNameAndACellLeftOutAtTheCorner`` requires today's exit status 0 for a cell
+       with a ``.missing`` file and an empty pending list.
+   * - G8
+     - A refinement point whose bracket missed is searched and its value stored. In the next round,
+       with the axis at its cap, the point is read from the memo with no bracket flag and judged
+       within 8 ps, so the table can end as done where it should be left out.
+     - medium
+     - Not built. ``check_points`` (``src/bench/unseen.cpp``) stores only the searched values in
+       the memo and judges a memo hit as a point whose bracket did not miss. The held-out points
+       still judge the finished table.
+     - not built: ``notbuilt:step:memo-bracket-miss``
+   * - G9
+     - sdfxtp_1's SCD hold under SCE at tt_085C_1v50 came back with its pass end failing and its
+       fail end passing. A grid entry's error leaves the whole cell out, and a restart from the
+       whole window would forget the offsets or widths seen to fail, so it could write an
+       optimistic hold, or a ramp bound although a wider pulse failed.
+     - high
+     - Built in part. A refinement or held-out point that cannot be measured, an inverted bracket
+       included, leaves its arc out with the reason (``refine_set`` in
+       ``src/bench/characterise.cpp``). The restart between the greatest offset or width seen to
+       fail and the window's passing end is not built. An inverted bracket still ends the search
+       (``search::bisect``), and ``seeded_bisect`` (``src/bench/common.cpp``) restarts from the
+       whole window, keeping nothing it saw, only when a bracket stays unbracketed, so a pulse's
+       restart can still take a passing ramp bound after a wider pulse failed. A grid entry that
+       cannot be measured still leaves the cell out (G12).
+     - make run ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores`` left out the case's arc and wrote the
+       cell (the committed sample at tt_085C_1v50), the arc's row
+       ``missed:arc:sky130_fd_sc_hd__sdfxtp_1/tt_085C_1v50/SCD/CLK/hold_rising/SCE`` naming the
+       inverted bracket at a refinement point; ``Bisect.InvertedBracketFails``,
+       ``Bisect.InvertedBracketWithoutBoundFailsInBothOrientations`` (an inverted bracket ends the
+       search); ``AccuracyInputs.FailedTableWithoutPointsCountsAsOver`` (a check that could not
+       run counts as over its bound). The restart: not built, ``notbuilt:step:restart-from-seen-fail``
+   * - G10
+     - ``decor verify``'s fixed draw (seed 1) finds written pulse-width tables over 8 ps. A score
+       keeps them written, nothing grows a grid for a random point, the cache replays the same
+       miss, and no release could be cut.
+     - high
+     - Not built. Char checks no fixed-seed point. ``decor verify`` draws two points a table from
+       seed 1 as a score that never fails (``src/app/verify.cpp``).
+     - not built: ``notbuilt:step:seeded-points-in-char``
+   * - G11
+     - With its constraint tables at 9x9, written to ten decimals, and the power groups,
+       sdfxtp_1 at tt_025C_1v80 would pass the 50 KB that a cell file may hold.
+     - medium
+     - Not built. ``format_number`` (``src/liberty/printer.cpp``) writes ten decimals. Refinement
+       aims at the whole bound (``kRefineAim`` is 1), so no growth aims inside it and none is
+       stopped at a projected size. The writer refuses a cell file past 50 KB.
+     - not built: ``notbuilt:step:values-to-1e-5-ns``
+   * - G12
+     - The architecture's section 8 left a cell out where its section 4 leaves an arc out (the
+       SCD hold of G9), so verify cannot agree with both. A clock gate's GATE or SCE check left out
+       goes unnamed in the datasheet, which named only flop and latch data pins.
+     - medium
+     - Built in part. A check point that cannot be measured leaves its arc out (G9). A flip-flop or
+       latch whose ``rising_edge`` arc is left out is not written, and its ``.missing`` file names
+       the arc (``clock_arcs_left_out`` in ``src/app/app.cpp``). An arc whose grid entry cannot be
+       measured is still a failure, and any failure leaves the whole cell out.
+       ``clock_arcs_left_out`` looks at flip-flops and latches only, so a clock gate whose
+       CLK->GCLK is left out is still written. The datasheet is not built.
+     - ``ClockArcLeftOut.SequentialCellWithoutItsClockArcFails``. The grid entry and the clock
+       gate's CLK->GCLK: not built, ``notbuilt:step:arc-out-not-cell``. The datasheet: not built,
+       ``notbuilt:step:macro-datasheet``, whose text names flop and latch data pins only
+   * - G13
+     - A new ngspice or kit moves every key, but the stamp (source and writer hashes) still
+       matches the committed samples that each target corner's library takes, so CI passes on
+       stale samples.
+     - high
+     - Not built. The stamp holds the source and writer hashes only (``tree_stamp`` in
+       ``src/app/stamp.cpp``), although the cache key holds ngspice's version line and the kit's
+       record (R2). CI characterises at tt_025C_1v80 alone (``ci_corners``, ``ci_arcs``), so it
+       has no fresh group at a target corner to compare.
+     - not built: ``notbuilt:step:stamp-simulator-kit``
+   * - G14
+     - A knee placed as if the width were flat sat above its ramp bound, overstating the segment
+       beyond it.
+     - medium
+     - Every pulse-width table gains its knee as an index, searched until its entry lies within
+       1 ps of its own bound (``search_knee``, ``src/bench/common.cpp``).
+     - ``KneeSearch.*`` (a width rising or falling with slew ends within 1 ps of its bound in at
+       most 4 entries, a jump onto the bound is found by halving, the entry count, a failed entry
+       and a garbled bracket fail, a column gains its knee, none at the cap, both sides of a jump),
+       ``HandSamples.ScanFlopLowPulseNearItsRampBound``
+   * - I37
+     - GCLK failed only by a 10% rise after CLK fell or ending high, so sdlclkp_2's ss_125C_1v60
+       low pulse at 0.1245 ns was written 22 ps short.
+     - high
+     - GCLK above 10% as CLK's rise ends fails (``low_zero_measure``).
+     - ``HandSamples.ClockGateLowPulseAtItsEntry``,
+       ``HandSamples.ClockGateLowPulseBetweenEntries``; runs ``2026-12-21T23:19:27Z-cec6ec7e7c57-8cores``,
+       ``2026-12-22T17:01:07Z-5bc4b9d20eb2-8cores``
 
 Limits named in the code
 ------------------------

@@ -47,6 +47,11 @@ decor_cost(
   SearchValues.LatchKindsWithinTheResolutionOfTheSearchesBefore 60
   SearchValues.ClockGateKindsWithinTheResolutionOfTheSearchesBefore 50
   TableAlone.SetupAndPulseTablesAloneEqualTheSameTablesAfterTheDelayTable 112
+  HandSamples.ScanFlopLowPulseNearItsRampBound 79
+  HandSamples.EnableSetupUnderNotDAndQKeepsQ 52
+  HandSamples.ClockGateLowPulseBetweenEntries 49
+  HandSamples.ClockGateLowPulseAtItsEntry 47
+  HandSamples.DataHoldUnderEnableStoresTheOldZero 44
   HandPoints.DecorPointAnswersEveryScanFlopEntry 26
   HandPoints.DecorPointAnswersEveryClockGateEntry 20
   HandPoints.DecorPointAnswersEveryLatchEntry 19

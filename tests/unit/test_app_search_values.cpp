@@ -1,10 +1,11 @@
-// The seeded searches give, on the kit's grid, the values of the searches before them within the
-// 1 ps resolution: one arc of each searched bench kind at tt_025C_1v80 (tests/cases/search).
+// The seeded searches give, on the kit's grid, the values of unseeded searches within the 1 ps
+// resolution: one arc of each searched bench kind at tt_025C_1v80 (tests/cases/search/values.json).
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <map>
 #include <string>
 #include <vector>
@@ -74,7 +75,7 @@ size_t index_of(const std::vector<double>& xs, double x) {
 }
 
 // Runs the cell's arcs on the kit's grid and compares every entry with the fixture's table at the
-// same index values; returns the entries compared.
+// same index values, except a pulse width's knee; returns the entries compared.
 int compare_cell(const std::string& cell, const std::string& tag) {
   std::ifstream in(std::string(DECOR_SOURCE_DIR) + "/tests/cases/search/values.json");
   const auto fixture = nlohmann::json::parse(in);
@@ -115,6 +116,13 @@ int compare_cell(const std::string& cell, const std::string& tag) {
     const Table& b = it->second;
     for (size_t i = 0; i < t.i1.size(); ++i) {
       const size_t bi = index_of(b.i1, t.i1[i]);
+      // a pulse width's knee, an index of the column's own, within 1 ps above its ramp bound
+      const bool pulse = name.find("min_pulse_width") != std::string::npos && t.i2.empty();
+      const double excess = pulse ? t.v.at(0).at(i) - t.i1[i] / 0.6 : -1;
+      if (bi == b.i1.size() && excess >= -kPrintNs && excess <= kResolutionNs + kPrintNs) {
+        std::cout << name << ": knee at " << t.i1[i] << " ns, " << excess * 1e3 << " ps above its bound\n";
+        continue;
+      }
       if (bi == b.i1.size()) {
         ADD_FAILURE() << name << ": index_1 " << t.i1[i] << " not in the fixture";
         continue;

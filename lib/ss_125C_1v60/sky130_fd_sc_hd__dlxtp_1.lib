@@ -1,9 +1,10 @@
 library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Setup (latch, against the closing edge): the output takes the new value within 1.10x its
@@ -26,7 +27,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00342157 pF;
      *   edges no table indexes have a slew of 0.05 ns.
@@ -225,8 +227,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1204445223, 0.5000000000, 1.5000000000");
-                    values("0.2007408705, 0.2025783698, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1211587767, 0.5000000000, 1.5000000000");
+                    values("0.2007408705, 0.2027125445, 0.8333333333, 2.5000000000");
                 }
             }
         }

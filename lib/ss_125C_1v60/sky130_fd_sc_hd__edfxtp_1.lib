@@ -1,15 +1,18 @@
 library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -23,7 +26,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -42,13 +45,16 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
+     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.0 ps at 4x5 points).
+     * Left out: DE/CLK/hold_rising/!D&Q (fall_constraint misses a held-out point by 8.5 ps at 5x5 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -184,12 +190,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1511611329, 0.5000000000, 1.5000000000");
-                    values("0.2519352215, 0.2588787976, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1556209536, 0.5000000000, 1.5000000000");
+                    values("0.2523494502, 0.2601495061, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.2011850500, 0.5000000000, 1.5000000000");
-                    values("0.3353084167, 0.3360896667, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.2008162750, 0.5000000000, 1.5000000000");
+                    values("0.3351937917, 0.3354750417, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -209,47 +215,21 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2630307274, 0.3066739457, 0.3563171641, 0.4556036008, 0.6163106425, 0.7426700202", \
-                        "0.2056760399, 0.2514536332, 0.3003812266, 0.3999607067, 0.5622864984, 0.6900917196", \
-                        "0.1664213524, 0.2113833207, 0.2604452891, 0.3603178126, 0.5222623543, 0.6495134190", \
-                        "0.1138119774, 0.1588926957, 0.2080734141, 0.3073348508, 0.4683791638, 0.5953512702", \
-                        "0.0429369363, 0.0871827311, 0.1375285260, 0.2359598098, 0.3962416227, 0.5224512291", \
-                        "-0.0058381048, 0.0392826901, 0.0895034849, 0.1866847687, 0.3461179784, 0.4716511881");
+                    values("0.2630322858, 0.3066750905, 0.3563178951, 0.4556035044, 0.6163105961, 0.7426700590", \
+                        "0.2056775983, 0.2514547780, 0.3003819576, 0.3999611255, 0.5622869671, 0.6900914666", \
+                        "0.1664229108, 0.2113844655, 0.2604460201, 0.3603187465, 0.5222633382, 0.6495128742", \
+                        "0.1138135358, 0.1588938405, 0.2080741451, 0.3073347544, 0.4683791178, 0.5953513090", \
+                        "0.0429376548, 0.0871830288, 0.1375284028, 0.2359588734, 0.3962407368, 0.5224504280", \
+                        "-0.0058382262, 0.0392821478, 0.0895025218, 0.1866829924, 0.3461162697, 0.4716495470");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1426613600, 0.1886441552, 0.2346269504, 0.2746097456, 0.3085925408, 0.4183198921, 0.4624838825, 0.5006478730", \
-                        "0.1073523017, 0.1547584343, 0.1990637993, 0.2381447747, 0.2720660149, 0.3795205058, 0.4212689116, 0.4596057222", \
-                        "0.0943126681, 0.1405344256, 0.1855407585, 0.2236998588, 0.2558188489, 0.3598087002, 0.4015977309, 0.4382991810", \
-                        "0.0779639761, 0.1237919837, 0.1684045665, 0.2056949169, 0.2369451569, 0.3384478230, 0.3777929463, 0.4140504891", \
-                        "0.0512284988, 0.0975565063, 0.1406690892, 0.1774594396, 0.2082096796, 0.3032511910, 0.3418268916, 0.3753150117");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "DE";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1639129969, -0.2169192968, -0.2679255967, -0.3659381964, -0.5202800917, -0.6409921535", \
-                        "-0.1171971094, -0.1714156702, -0.2236842310, -0.3213205482, -0.4769124434, -0.5979019209", \
-                        "-0.0963812219, -0.1408620436, -0.1934428654, -0.2907028999, -0.4455447952, -0.5668116884", \
-                        "-0.0547494469, -0.0989802686, -0.1493110904, -0.2467746464, -0.4014648593, -0.5238286035", \
-                        "0.0043432941, -0.0408380058, -0.0911193057, -0.1856819054, -0.3401346184, -0.4632608626", \
-                        "0.0454360350, 0.0002547351, -0.0500265647, -0.1445891645, -0.2974427101, -0.4206931216");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0570312500, -0.1299368865, -0.1842940809, -0.2635569119, -0.3662309650, -0.4369050182", \
-                        "-0.0428740703, -0.1100030082, -0.1642456145, -0.2429931893, -0.3444699780, -0.4134686469", \
-                        "-0.0487187500, -0.1000709893, -0.1541990075, -0.2324313262, -0.3327108504, -0.4020341352", \
-                        "-0.0544062500, -0.0884793131, -0.1405523763, -0.2177541827, -0.3171907358, -0.3871632522", \
-                        "-0.0507812500, -0.0946402788, -0.1316253538, -0.1995833873, -0.2976618385, -0.3679814936", \
-                        "-0.0351536990, -0.0792912102, -0.1205547676, -0.1845128011, -0.2764810352, -0.3456904731", \
-                        "-0.0255261480, -0.0696271542, -0.1108542067, -0.1743282853, -0.2659507474, -0.3342855229");
+                    values("0.1428992793, 0.1895689810, 0.2342386827, 0.3085780861, 0.4183418778, 0.5006448805", \
+                        "0.1077602153, 0.1547271340, 0.1992861709, 0.2721161610, 0.3795559062, 0.4595034353", \
+                        "0.0945195854, 0.1413615041, 0.1853589888, 0.2561732031, 0.3598067267, 0.4379546503", \
+                        "0.0781398915, 0.1245148999, 0.1680454743, 0.2378186982, 0.3375915592, 0.4133644202", \
+                        "0.0512778755, 0.0973447942, 0.1405672788, 0.2079566822, 0.3038532345, 0.3757497868");
                 }
             }
         }
@@ -269,21 +249,21 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1977376302, 0.3014407552, 0.3891438802, 0.5369563802, 0.6547688802", \
-                        "0.1484407552, 0.2527688802, 0.3405970052, 0.4887845052, 0.6069720052", \
-                        "0.1251438802, 0.2200970052, 0.3080501302, 0.4546126302, 0.5731751302", \
-                        "0.0805501302, 0.1727532552, 0.2609563802, 0.4082688802, 0.5255813802", \
-                        "0.0177679236, 0.1117210486, 0.1976741736, 0.3434866736, 0.4612991736", \
-                        "-0.0250142831, 0.0696888419, 0.1543919669, 0.2997044669, 0.4170169669");
+                    values("0.2114095052, 0.3046438802, 0.3918782552, 0.5390769159, 0.6562755766", \
+                        "0.1621829427, 0.2565423177, 0.3439016927, 0.4906003534, 0.6082990141", \
+                        "0.1299563802, 0.2234407552, 0.3109251302, 0.4571237909, 0.5753224516", \
+                        "0.0825032552, 0.1762376302, 0.2639720052, 0.4101706659, 0.5283693266", \
+                        "0.0190912654, 0.1135756404, 0.2000600154, 0.3460086761, 0.4639573368", \
+                        "-0.0243207244, 0.0709136506, 0.1561480256, 0.3018466863, 0.4195453470");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1451046190, 0.1872999315, 0.2274952440, 0.2636905565, 0.2958858690, 0.4012366051, 0.4435108521, 0.4817850992", \
-                        "0.1097457200, 0.1530109793, 0.1924483780, 0.2288756540, 0.2598395690, 0.3632063637, 0.4049246546, 0.4433327396", \
-                        "0.0969498140, 0.1389775733, 0.1783904390, 0.2145552149, 0.2457310640, 0.3470818001, 0.3882412960, 0.4253951141", \
-                        "0.0807950090, 0.1228227683, 0.1622356340, 0.1974004100, 0.2275762590, 0.3279651013, 0.3687231342, 0.4054754892", \
-                        "0.0544310863, 0.0959588456, 0.1348717113, 0.1705364872, 0.2012123363, 0.2988361102, 0.3385016772, 0.3741615665");
+                    values("0.1456713982, 0.1888667107, 0.2280620232, 0.2642573357, 0.2964526482, 0.4016889259, 0.4439408528, 0.4821927796", \
+                        "0.1106748306, 0.1535868297, 0.1930521542, 0.2293087047, 0.2604360025, 0.3636736391, 0.4054266673, 0.4437807256", \
+                        "0.0973678862, 0.1401017603, 0.1790460112, 0.2148619367, 0.2456741362, 0.3477538439, 0.3889102276, 0.4258711196", \
+                        "0.0810643741, 0.1239169982, 0.1629799991, 0.1973896746, 0.2287956241, 0.3287131873, 0.3694090774, 0.4059094759", \
+                        "0.0545133046, 0.0971159286, 0.1359289296, 0.1700886050, 0.2012445546, 0.2993974244, 0.3394506612, 0.3753084063");
                 }
             }
             timing () {
@@ -291,23 +271,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "hold_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1815431606, -0.2849013115, -0.3722594624, -0.5173725048, -0.6337709512", \
-                        "-0.1355604637, -0.2405498646, -0.3282559551, -0.4736189974, -0.5902169498", \
-                        "-0.1137681606, -0.2083888115, -0.2964428415, -0.4420558839, -0.5588533421", \
-                        "-0.0699931606, -0.1628763115, -0.2497594624, -0.3964389848, -0.5132709512", \
-                        "-0.0093015040, -0.1021846549, -0.1880678058, -0.3329973281, -0.4510792945", \
-                        "0.0333901527, -0.0614929982, -0.1463761491, -0.2904429644, -0.4068876379");
+                    values("-0.1949178805, -0.2883333947, -0.3757489089, -0.5206412579, -0.6364582413", \
+                        "-0.1179847516, -0.2118003429, -0.2993078838, -0.4444502329, -0.5609886556", \
+                        "-0.0718154720, -0.1658685633, -0.2535965003, -0.3989514436, -0.5153058328", \
+                        "-0.0105132485, -0.1043288397, -0.1906430512, -0.3357604944, -0.4530536092", \
+                        "0.0327889751, -0.0627891162, -0.1480420533, -0.2928558299, -0.4088013857");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1333658854, -0.2153658854, -0.2833658854, -0.3867083599, -0.4660508344", \
-                        "-0.1019127604, -0.1855377604, -0.2521627604, -0.3541302349, -0.4325977094", \
-                        "-0.0904596354, -0.1727096354, -0.2389596354, -0.3395521099, -0.4171445844", \
-                        "-0.0755533854, -0.1570533854, -0.2225533854, -0.3223958599, -0.3982383344", \
-                        "-0.0505374415, -0.1315374415, -0.1965374415, -0.2953799160, -0.3702223905");
+                    values("-0.1339355469, -0.2159355469, -0.2839355469, -0.3872780214, -0.4666204959", \
+                        "-0.1034824219, -0.1856074219, -0.2527324219, -0.3546998964, -0.4331673709", \
+                        "-0.0910292969, -0.1732792969, -0.2395292969, -0.3401217714, -0.4177142459", \
+                        "-0.0761230469, -0.1576230469, -0.2231230469, -0.3229655214, -0.3988079959", \
+                        "-0.0511071030, -0.1311071030, -0.1971071030, -0.2959495775, -0.3707920520");
                 }
             }
             timing () {
@@ -316,49 +295,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1453287760, 0.2280865885, 0.2828444010, 0.3523600260, 0.4502257786, 0.5240915311", \
-                        "0.1128834635, 0.1978912760, 0.2518990885, 0.3219147135, 0.4196554661, 0.4938962186", \
-                        "0.1194381510, 0.1826959635, 0.2379537760, 0.3084694010, 0.4050851536, 0.4797009061", \
-                        "0.1195475260, 0.1738053385, 0.2200631510, 0.2905787760, 0.3869445286, 0.4613102811", \
-                        "0.1027401281, 0.1579979406, 0.2032557531, 0.2697713781, 0.3658871306, 0.4400028832", \
-                        "0.0919327301, 0.1461905426, 0.1924483551, 0.2589639801, 0.3548297327, 0.4286954852");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1869140625, 0.2870078125, 0.3541015625, 0.4505448023, 0.5249880421", \
+                        "0.1557890625, 0.2568828125, 0.3234765625, 0.4202948023, 0.4946130421", \
+                        "0.1426640625, 0.2427578125, 0.3098515625, 0.4060448023, 0.4802380421", \
+                        "0.1244140625, 0.2250078125, 0.2916015625, 0.3875448023, 0.4614880421", \
+                        "0.1032948023, 0.2038885523, 0.2704823023, 0.3664255421, 0.4403687819", \
+                        "0.0921755421, 0.1922692921, 0.2593630421, 0.3553062819, 0.4292495217");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2984816993, 0.3448857535, 0.3732898078, 0.4126413131, 0.4631307149, 0.4956201168", \
-                        "0.2424314564, 0.2890855106, 0.3177395649, 0.3565910702, 0.4069246447, 0.4407211955", \
-                        "0.2023812135, 0.2492852677, 0.2781893220, 0.3165408273, 0.3667185744, 0.3998222743", \
-                        "0.1502807277, 0.1967018031, 0.2251228785, 0.2644403415, 0.3146180887, 0.3474191452", \
-                        "0.0803631808, 0.1266593572, 0.1559555337, 0.1940231988, 0.2442009459, 0.2770020025", \
-                        "0.0325456339, 0.0785742185, 0.1076028030, 0.1457060560, 0.1956954579, 0.2286848597");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "!D&Q";
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1390625000, -0.2217522787, -0.2756567832, -0.3459070635, -0.4429506738, -0.5170407387", \
-                        "-0.1066318339, -0.1908966097, -0.2463261115, -0.3163804274, -0.4124240377, -0.4864682584", \
-                        "-0.1133049257, -0.1770946987, -0.2321991976, -0.3020575492, -0.3991011595, -0.4730995360", \
-                        "-0.1140625000, -0.1680354488, -0.2133231234, -0.2841080349, -0.3812849254, -0.4552417102", \
-                        "-0.0976456016, -0.1521837518, -0.1980366279, -0.2638215394, -0.3607609300, -0.4344802147", \
-                        "-0.0872287032, -0.1415965853, -0.1872791933, -0.2532742381, -0.3494160757, -0.4234579133");
-                }
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2461588542, -0.2926744792, -0.3211901042, -0.3602213542, -0.4105022853, -0.4437832164", \
-                        "-0.1948463542, -0.2425494792, -0.2712526042, -0.3101588542, -0.3601897853, -0.3937207164", \
-                        "-0.1615338542, -0.2084244792, -0.2373151042, -0.2760963542, -0.3258772853, -0.3596582164", \
-                        "-0.1149088542, -0.1611744792, -0.1894401042, -0.2279713542, -0.2787522853, -0.3115332164", \
-                        "-0.0511677827, -0.0973084077, -0.1254490327, -0.1642302827, -0.2137612139, -0.2472921450", \
-                        "-0.0267972470, -0.0743753720, -0.1019534970, -0.1403597470, -0.1907656781, -0.2231716093", \
-                        "-0.0064267113, -0.0534423363, -0.0824579613, -0.1204892113, -0.1697701424, -0.2030510736");
+                    values("0.3006910127, 0.3466652127, 0.3746394128, 0.4137411308, 0.4635580586, 0.4963749863", \
+                        "0.2443863252, 0.2916699002, 0.3189534753, 0.3577618103, 0.4075929778, 0.4414799235", \
+                        "0.2040816377, 0.2516745877, 0.2792675378, 0.3177824898, 0.3676278971, 0.4005848606", \
+                        "0.1514722627, 0.1979687090, 0.2264651553, 0.2654723808, 0.3153177881, 0.3481062363", \
+                        "0.0811761911, 0.1271726374, 0.1561690837, 0.1951763093, 0.2450217165, 0.2778101648", \
+                        "0.0329801195, 0.0795755899, 0.1081710603, 0.1469802377, 0.1968256450, 0.2296140932");
                 }
             }
         }

@@ -1,9 +1,10 @@
 library ("sky130_fd_sc_hd__ss_125C_1v60") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at ss_125C_1v60 (ss process, 1.6 V, 125 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -11,6 +12,8 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -25,7 +28,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -44,16 +47,14 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: D/CLK/hold_rising/!SCE (rise_constraint misses a held-out point by 9.0 ps at 5x5 points).
-     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint misses its refinement points by 45.7 ps at 9x9 points, the cap of 9 an axis).
-     * Left out: SCE/CLK/hold_rising/!D&SCD (fall_constraint misses a held-out point by 10.1 ps at 5x5 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -189,12 +190,12 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1381783495, 0.5000000000, 1.5000000000");
-                    values("0.2302972491, 0.2421847491, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.0786422177, 0.1472844354, 0.5000000000, 1.5000000000");
+                    values("0.2305600663, 0.2302965818, 0.2462553091, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1031800000, 0.5000000000, 1.5000000000");
-                    values("0.1719666667, 0.1805602084, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1086948939, 0.5000000000, 1.5000000000");
+                    values("0.1719666667, 0.1819394066, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -214,22 +215,45 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2121719954, 0.2560991124, 0.3060262294, 0.4018804634, 0.5519028448, 0.6699252263", \
-                        "0.1571763666, 0.2012853876, 0.2512944086, 0.3477673926, 0.4987147740, 0.6183172189", \
-                        "0.1202807378, 0.1645216628, 0.2146625878, 0.3117543218, 0.4615267033, 0.5807092116", \
-                        "0.0709697123, 0.1153293873, 0.1655890622, 0.2616281803, 0.4108919438, 0.5286729432", \
-                        "0.0044592712, 0.0497283041, 0.0989973369, 0.1930705909, 0.3405718544, 0.4585903538", \
-                        "-0.0409954665, 0.0043923163, 0.0537800991, 0.1466130015, 0.2929839749, 0.4106077644");
+                    values("0.2122591523, 0.2561751518, 0.3060911514, 0.4019231504, 0.5519398943, 0.6699566382", \
+                        "0.1572721287, 0.2013664972, 0.2513608657, 0.3478116148, 0.4987533587, 0.6183479514", \
+                        "0.1203851051, 0.1646078426, 0.2147305801, 0.3118000792, 0.4615668231, 0.5807392646", \
+                        "0.0710630098, 0.1154044973, 0.1656459848, 0.2616770079, 0.4109568522, 0.5287104957", \
+                        "0.0045500065, 0.0498210062, 0.0990920058, 0.1931104737, 0.3406278179, 0.4586189614", \
+                        "-0.0409200588, 0.0044696909, 0.0538594405, 0.1466439394, 0.2930777150, 0.4106274271");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1351284752, 0.1809534752, 0.2227784752, 0.2596034752, 0.2904284752, 0.3921364623, 0.4318321204, 0.4675277784", \
-                        "0.0943609141, 0.1399159232, 0.1814046641, 0.2171450991, 0.2480841753, 0.3460911761, 0.3855520907, 0.4193232864", \
-                        "0.0775933530, 0.1228452371, 0.1640308530, 0.1978110436, 0.2278398754, 0.3219541584, 0.3592261954, 0.3925899638", \
-                        "0.0581582308, 0.1027371343, 0.1432497696, 0.1767046796, 0.2044082308, 0.2938580831, 0.3297092504, 0.3616521492", \
-                        "0.0356509431, 0.0793485965, 0.1189799818, 0.1520536418, 0.1793759431, 0.2638768115, 0.2982534869, 0.3287218937", \
-                        "0.0231436554, 0.0679767894, 0.1067436554, 0.1394193347, 0.1663436554, 0.2493420201, 0.2825209635, 0.3117916383");
+                    values("0.1352405270, 0.1810519304, 0.2228633338, 0.2596747372, 0.2904861405, 0.3921372624, 0.4318289200, 0.4675205776", \
+                        "0.0944463300, 0.1399738458, 0.1814628868, 0.2171626393, 0.2481158841, 0.3460915030, 0.3850559220, 0.4193231426", \
+                        "0.0776521330, 0.1228765239, 0.1640624398, 0.1978022876, 0.2278456277, 0.3219628649, 0.3597414847, 0.3926029832", \
+                        "0.0581637390, 0.1027313023, 0.1432603907, 0.1766581255, 0.2043593526, 0.2938581140, 0.3302303120, 0.3616853888", \
+                        "0.0356652737, 0.0793515870, 0.1189994254, 0.1520159102, 0.1793358873, 0.2638724433, 0.2987635386, 0.3287375128", \
+                        "0.0231668084, 0.0679724492, 0.1067396152, 0.1393742724, 0.1663124219, 0.2493423825, 0.2820245702, 0.3117896367");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1025200186, -0.1960323900, -0.2835447615, -0.4088732620, -0.5022017624", \
+                        "-0.0380359343, -0.1320483058, -0.2220606773, -0.3567868289, -0.4614629805", \
+                        "0.0024481499, -0.0910642216, -0.1805765930, -0.3176408665, -0.4246241987", \
+                        "0.0608893272, -0.0339230442, -0.1236854157, -0.2602496891, -0.3687330214", \
+                        "0.1013305046, 0.0062681331, -0.0826942384, -0.2193991340, -0.3287418440");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0876766729, -0.1735134254, -0.2345516729, -0.3200542302, -0.3796308666", \
+                        "-0.0516996189, -0.1360363714, -0.1942156209, -0.2782181781, -0.3393910095", \
+                        "-0.0368954229, -0.1208237408, -0.1777704229, -0.2597081034, -0.3208496166", \
+                        "-0.0199394659, -0.1038269659, -0.1602736481, -0.2409738286, -0.2998778418", \
+                        "-0.0129835089, -0.0955268355, -0.1518585089, -0.2317948484, -0.2899877026");
                 }
             }
         }
@@ -249,21 +273,44 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2914710391, 0.3857031724, 0.4298192391, 0.4739353058, 0.6297047949, 0.7544176591", \
-                        "0.2370845763, 0.3318084008, 0.3758483423, 0.4198882838, 0.5762765229, 0.7024483172", \
-                        "0.1987981136, 0.2939136291, 0.3388774455, 0.3818412619, 0.5388482510, 0.6644789753", \
-                        "0.1496936714, 0.2450466869, 0.2890773126, 0.3331079382, 0.4894346334, 0.6145402915", \
-                        "0.0839626295, 0.1790656450, 0.2240369709, 0.2670082968, 0.4235724920, 0.5496778315", \
-                        "0.0403315876, 0.1351846031, 0.1799652288, 0.2227458544, 0.3790827884, 0.5051282077");
+                    values("0.2915176250, 0.3857454787, 0.4298594055, 0.4739733323, 0.6297290076, 0.7544350688", \
+                        "0.2371641782, 0.3318678230, 0.3759022134, 0.4199366039, 0.5763110292, 0.7024814250", \
+                        "0.1989107314, 0.2939901672, 0.3389450213, 0.3818998754, 0.5388930507, 0.6645277812", \
+                        "0.1498030498, 0.2451199856, 0.2891643714, 0.3332087571, 0.4894788584, 0.6146204936", \
+                        "0.0840785825, 0.1791455183, 0.2241239772, 0.2671024360, 0.4236100373, 0.5497347759", \
+                        "0.0404541151, 0.1352710509, 0.1800654367, 0.2228598224, 0.3791620987, 0.5052215590");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1761440786, 0.2203795786, 0.2606150786, 0.2998505786, 0.3350860786, 0.3969354533, 0.4507848280, 0.4980144386, 0.5412440493", \
-                        "0.1348885659, 0.1782922235, 0.2195053838, 0.2580579981, 0.2926981330, 0.3539088452, 0.4069060319, 0.4533316232, 0.4966642708", \
-                        "0.1182300478, 0.1615573657, 0.2023956889, 0.2403944687, 0.2746513507, 0.3350528187, 0.3871131233, 0.4326917516, 0.4741844924", \
-                        "0.0985651973, 0.1413925152, 0.1817308384, 0.2194899668, 0.2535071973, 0.3129547717, 0.3640611827, 0.4093811191, 0.4506151680", \
-                        "0.0641423980, 0.1072322159, 0.1478330390, 0.1848546674, 0.2181343980, 0.2772944723, 0.3281133833, 0.3721958197, 0.4121923686");
+                    values("0.1763688408, 0.2195998080, 0.2608307752, 0.3000617425, 0.3352927097, 0.3970398465, 0.4507869833, 0.4980072310, 0.5412274788", \
+                        "0.1351114878, 0.1784410922, 0.2196368254, 0.2580997616, 0.2927112079, 0.3539658847, 0.4069082540, 0.4533271488, 0.4966564573", \
+                        "0.1183378773, 0.1615782477, 0.2024428755, 0.2403483964, 0.2746751486, 0.3351646442, 0.3871086974, 0.4326866530, 0.4741854358", \
+                        "0.0985910471, 0.1413314175, 0.1816960453, 0.2193948650, 0.2535149161, 0.3134838296, 0.3649073006, 0.4096930792, 0.4503996851", \
+                        "0.0639108560, 0.1071512264, 0.1480158542, 0.1852146739, 0.2188347249, 0.2775661384, 0.3277521095, 0.3722503881, 0.4126694940");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1470873812, -0.3219672850, -0.4509946290, -0.5508601313", \
+                        "-0.0952745418, -0.2746544456, -0.4149774490, -0.5256054513", \
+                        "-0.0594617025, -0.2393416063, -0.3843630294, -0.4992844526", \
+                        "-0.0081373479, -0.1880172517, -0.3347511748, -0.4534350980", \
+                        "0.0291870067, -0.1506928971, -0.2980018927, -0.4176857434");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1260167314, -0.2801047874, -0.3880906500, -0.4695702079", \
+                        "-0.0900613489, -0.2429912805, -0.3512162649, -0.4341184009", \
+                        "-0.0752354814, -0.2283735374, -0.3354030764, -0.4187954449", \
+                        "-0.0595678793, -0.2122309354, -0.3192043891, -0.4013592576", \
+                        "-0.0519002773, -0.2040883333, -0.3114613035, -0.3935602408");
                 }
             }
         }
@@ -283,22 +330,22 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1928000000, 0.2941272373, 0.3298408559, 0.3615544746, 0.4142831532, 0.4590118317, 0.4986905103, 0.5343691889", \
-                        "0.1520543391, 0.2532565764, 0.2897594753, 0.3205588137, 0.3735374923, 0.4185161708, 0.4579989167, 0.4933735280", \
-                        "0.1353086782, 0.2363859155, 0.2728263144, 0.3035631528, 0.3567918314, 0.4020205099, 0.4412532558, 0.4763778671", \
-                        "0.1159173564, 0.2167445937, 0.2530599926, 0.2836718310, 0.3367218810, 0.3817719311, 0.4211833055, 0.4564865453", \
-                        "0.0933199817, 0.1936309620, 0.2299463610, 0.2605581993, 0.3136082494, 0.3586582994, 0.3980696738, 0.4333729136", \
-                        "0.0807226070, 0.1816347233, 0.2179076828, 0.2484770816, 0.3023105908, 0.3461440999, 0.3857720152, 0.4212917959");
+                    values("0.1928000000, 0.2941277209, 0.3298415814, 0.3615554419, 0.4142837630, 0.4590120842, 0.4986904054, 0.5343687266", \
+                        "0.1520554981, 0.2532582191, 0.2897617785, 0.3205609400, 0.3735392612, 0.4185175823, 0.4579995367, 0.4933742247", \
+                        "0.1353109962, 0.2363887172, 0.2728297766, 0.3035664381, 0.3567947593, 0.4020230804, 0.4412550348, 0.4763797228", \
+                        "0.1159219925, 0.2167497134, 0.2530657728, 0.2836774343, 0.3367246763, 0.3817719183, 0.4211849518, 0.4564907190", \
+                        "0.0933222195, 0.1936316399, 0.2299476994, 0.2605593608, 0.3136066028, 0.3586538448, 0.3980668784, 0.4333726455", \
+                        "0.0807224466, 0.1816339290, 0.2179081077, 0.2484778885, 0.3023107962, 0.3461437039, 0.3857710717, 0.4212911732");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2730993654, 0.3184990634, 0.3458987614, 0.3821536979, 0.4301780895, 0.4471902853, 0.4622024811", \
-                        "0.2181301632, 0.2637798612, 0.2914295592, 0.3273134040, 0.3752142884, 0.3922039769, 0.4070936653", \
-                        "0.1812609609, 0.2271606590, 0.2550603570, 0.2905731101, 0.3383504873, 0.3552676685, 0.3700848496", \
-                        "0.1320531962, 0.1776174543, 0.2051817123, 0.2411075288, 0.2888849061, 0.3060706090, 0.3211563119", \
-                        "0.0650535338, 0.1107526675, 0.1384195499, 0.1748725647, 0.2226499420, 0.2396907957, 0.2546316495", \
-                        "0.0201538714, 0.0654164223, 0.0936789733, 0.1301582040, 0.1779355813, 0.1951212842, 0.2102069871");
+                    values("0.2731685888, 0.3185600528, 0.3459515167, 0.3821943393, 0.4302089887, 0.4472163134, 0.4622236381", \
+                        "0.2182161810, 0.2638576450, 0.2914991089, 0.3273624939, 0.3752528104, 0.3922369678, 0.4071211252", \
+                        "0.1813637732, 0.2272552372, 0.2551467011, 0.2906306485, 0.3383966320, 0.3553076221, 0.3701186123", \
+                        "0.1321522819, 0.1777166691, 0.2052810564, 0.2411780324, 0.2889440159, 0.3061256735, 0.3212073312", \
+                        "0.0651830911, 0.1108662284, 0.1385493656, 0.1749636529, 0.2227296363, 0.2397713884, 0.2547131404", \
+                        "0.0203139004, 0.0655317538, 0.0937496071, 0.1302896509, 0.1780556344, 0.1952372920, 0.2103189497");
                 }
             }
             timing () {
@@ -306,26 +353,23 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 timing_type : "hold_rising";
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0919373470, -0.1834025499, -0.2395949311, -0.3120194919, -0.4095598624, -0.4841751695", \
-                        "-0.0733633172, -0.1639596605, -0.2197331821, -0.2921925577, -0.3897329281, -0.4641047452", \
-                        "-0.0728138102, -0.1544412940, -0.2117959560, -0.2842901462, -0.3818305167, -0.4559588438", \
-                        "-0.0837163135, -0.1425060781, -0.2000230209, -0.2725868405, -0.3701272109, -0.4447425180", \
-                        "-0.0874952800, -0.1422936547, -0.1858192077, -0.2571541890, -0.3553131335, -0.4293098665", \
-                        "-0.0754755591, -0.1301911390, -0.1756338972, -0.2412188786, -0.3388778230, -0.4123745561", \
-                        "-0.0674558382, -0.1223472694, -0.1679658788, -0.2341147472, -0.3308005083, -0.4042704247");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1435213192, -0.2443137149, -0.3109560442, -0.4072191748, -0.4818326620", \
+                        "-0.1074980181, -0.2080529138, -0.2744900986, -0.3707532291, -0.4451788662", \
+                        "-0.0927400692, -0.1930605079, -0.2592247942, -0.3561515120, -0.4301014120", \
+                        "-0.0756429670, -0.1764343164, -0.2425986027, -0.3395253205, -0.4134752205", \
+                        "-0.0685458648, -0.1687382273, -0.2350305898, -0.3315968992, -0.4059072076");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1525111194, -0.2018391357, -0.2295053103, -0.2668055620, -0.3148700442, -0.3469345265", \
-                        "-0.0940152444, -0.1396388551, -0.1671624657, -0.2033096870, -0.2513741692, -0.2847470223", \
-                        "-0.0727673069, -0.1184984720, -0.1451796371, -0.1825117495, -0.2305762317, -0.2632948994", \
-                        "-0.0535193694, -0.0994580889, -0.1272968084, -0.1638138120, -0.2118782942, -0.2439427765", \
-                        "0.0025613857, -0.0436372797, -0.0717359451, -0.1075029487, -0.1555674309, -0.1876319132", \
-                        "0.0236017632, -0.0225492509, -0.0506502650, -0.0870276253, -0.1350921075, -0.1671565897", \
-                        "0.0426421408, -0.0035612221, -0.0316645850, -0.0686523018, -0.1167167840, -0.1487812663");
+                    values("-0.1572165215, -0.2027847971, -0.2302530728, -0.2666814258, -0.3151372259, -0.3475930261", \
+                        "-0.0957030181, -0.1407712938, -0.1677395695, -0.2051875231, -0.2524058233, -0.2854103010", \
+                        "-0.0554516184, -0.1009814498, -0.1284112813, -0.1649165227, -0.2128973229, -0.2448781231", \
+                        "0.0017056563, -0.0444513884, -0.0725084331, -0.1082592480, -0.1562400482, -0.1892208484", \
+                        "0.0227842936, -0.0233007593, -0.0513358122, -0.0878806107, -0.1348614109, -0.1673422111", \
+                        "0.0418629309, -0.0042501301, -0.0322631912, -0.0696019734, -0.1175827736, -0.1495635737");
                 }
             }
             timing () {
@@ -335,22 +379,43 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2262686904, 0.3180149899, 0.3618881397, 0.4037612894, 0.5444969940, 0.6543082202", \
-                        "0.1710287300, 0.2633881010, 0.3072605652, 0.3500830294, 0.4909374840, 0.6014444122", \
-                        "0.1338887697, 0.2268612120, 0.2706829907, 0.3124047694, 0.4533779740, 0.5645806041", \
-                        "0.0845056503, 0.1777155926, 0.2213819210, 0.2629482493, 0.4034632604, 0.5144451802", \
-                        "0.0183418591, 0.1113018014, 0.1544795739, 0.1955573464, 0.3353223575, 0.4458136658", \
-                        "-0.0271761555, 0.0665337868, 0.1094501152, 0.1502664435, 0.2887514180, 0.3987633743");
+                    values("0.2263558160, 0.3180745004, 0.3619338425, 0.4037931847, 0.5445229061, 0.6543221834", \
+                        "0.1711241751, 0.2634592539, 0.3073129847, 0.3500667156, 0.4909651869, 0.6014673107", \
+                        "0.1339925343, 0.2269440074, 0.2707421269, 0.3124402465, 0.4534074678, 0.5646124381", \
+                        "0.0845999396, 0.1777889127, 0.2214381105, 0.2629873083, 0.4035211238, 0.5144663070", \
+                        "0.0184321680, 0.1113711411, 0.1545364803, 0.1956018195, 0.3356356350, 0.4460688196", \
+                        "-0.0270950352, 0.0665939379, 0.1094931357, 0.1502923335, 0.2887130255, 0.3997713322");
                 }
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1543067103, 0.1995583172, 0.2448099241, 0.2860615310, 0.3213131379, 0.4352372379, 0.4814279130, 0.5216185882", \
-                        "0.1123873157, 0.1582383807, 0.2033926672, 0.2438156394, 0.2782451325, 0.3898602380, 0.4348385624, 0.4740170023", \
-                        "0.0958614783, 0.1406152229, 0.1859754103, 0.2255730083, 0.2591771272, 0.3664228492, 0.4102190174, 0.4480755744", \
-                        "0.0762706827, 0.1214565682, 0.1652488965, 0.2037347430, 0.2362271103, 0.3404150516, 0.3814436117, 0.4185325606", \
-                        "0.0531920831, 0.0984967186, 0.1424077970, 0.1800123934, 0.2116235108, 0.3113114520, 0.3510650121, 0.3868789610", \
-                        "0.0420134836, 0.0869837667, 0.1305604925, 0.1677369414, 0.1989199112, 0.2970726363, 0.3361188045, 0.3712253615");
+                    values("0.1544200877, 0.1996473141, 0.2448745405, 0.2861017668, 0.3213289932, 0.4352375375, 0.4814191086, 0.5216006797", \
+                        "0.1125083526, 0.1582952613, 0.2034310514, 0.2438317752, 0.2782589517, 0.3898622257, 0.4348031943, 0.4740183684", \
+                        "0.0958988545, 0.1415943269, 0.1859875623, 0.2255750099, 0.2591889102, 0.3663693583, 0.4101285021, 0.4480052016", \
+                        "0.0762791315, 0.1213949763, 0.1652085842, 0.2036600842, 0.2361380370, 0.3404143792, 0.3813532735, 0.4184097235", \
+                        "0.0418077922, 0.0868469877, 0.1305839461, 0.1676120956, 0.1986666977, 0.2968025410, 0.3358116848, 0.3709383842");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!D&SCD";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1130390721, -0.2809091621, -0.3976727118, -0.4862255656", \
+                        "-0.0488136770, -0.2202087670, -0.3462437490, -0.4440680352", \
+                        "-0.0085882819, -0.1795083719, -0.3084786471, -0.4099105047", \
+                        "0.0495150684, -0.1239300216, -0.2526627968, -0.3558571544", \
+                        "0.0896184187, -0.0843516713, -0.2134110002, -0.3178038041");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1008323408, -0.1894264308, -0.2559125207, -0.3506047573, -0.4181257888", \
+                        "-0.0646208027, -0.1519773926, -0.2158561372, -0.3087983738, -0.3777101638", \
+                        "-0.0500510908, -0.1364428278, -0.2001812707, -0.2909375983, -0.3593945388", \
+                        "-0.0253924280, -0.1118484842, -0.1745726078, -0.2636907527, -0.3297858759");
                 }
             }
         }

@@ -1,15 +1,18 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -23,7 +26,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -42,16 +45,14 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.0 ps at 5x5 points).
-     * Left out: DE/CLK/hold_rising/!D&Q (fall_constraint misses a held-out point by 9.0 ps at 5x5 points).
-     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 8.2 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -182,6 +183,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "Q";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1035726231, 0.5000000000, 1.5000000000");
+                    values("0.1569062051, 0.1734022885, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1097131951, 0.5000000000, 1.5000000000");
+                    values("0.1918319736, 0.1836365751, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -199,22 +213,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1665332651, 0.2122050025, 0.2638767399, 0.3135484773, 0.3572202147, 0.5010996053, 0.5620144596, 0.6169293138", \
-                        "0.1289864334, 0.1746654329, 0.2266095106, 0.2762242206, 0.3198152055, 0.4652030632, 0.5260854620, 0.5815474591", \
-                        "0.1135396016, 0.1593584024, 0.2114422813, 0.2609499639, 0.3043576464, 0.4504745370, 0.5117404723, 0.5678383917", \
-                        "0.0957643479, 0.1415831488, 0.1936670277, 0.2431091626, 0.2864512975, 0.4325430874, 0.4944107500, 0.5511103966", \
-                        "0.0845263650, 0.1312201659, 0.1821790448, 0.2314961797, 0.2747133146, 0.4203051045, 0.4814477671, 0.5394224137", \
-                        "0.0913883822, 0.1379571830, 0.1887910619, 0.2369831968, 0.2810753318, 0.4244999069, 0.4867011768, 0.5437344308");
+                    values("0.1666828395, 0.2123287102, 0.2639745809, 0.3136204517, 0.3572663224, 0.5011146915, 0.5620137239, 0.6169127562", \
+                        "0.1291141299, 0.1747664378, 0.2263357443, 0.2761242352, 0.3198519872, 0.4652210136, 0.5260441673, 0.5815512438", \
+                        "0.1136454203, 0.1592626646, 0.2107969076, 0.2606780188, 0.3044591300, 0.4503074991, 0.5115646925, 0.5678417224", \
+                        "0.0958524927, 0.1415884871, 0.1932414800, 0.2433637279, 0.2873859757, 0.4326321265, 0.4943223497, 0.5510324095", \
+                        "0.0846068751, 0.1315928695, 0.1824958624, 0.2313681102, 0.2751403580, 0.4201365088, 0.4822267320, 0.5393367918", \
+                        "0.0914612574, 0.1371972518, 0.1888502447, 0.2374724926, 0.2809947404, 0.4245616206, 0.4865914791, 0.5436411742");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0718246580, 0.1440746580, 0.1843246580, 0.2290826652, 0.2414616688, 0.2498406724", \
-                        "0.0528996580, 0.1215809080, 0.1593234872, 0.2000737670, 0.2115154131, 0.2196446196", \
-                        "0.0499746580, 0.1169871580, 0.1527608616, 0.1920188688, 0.2029961573, 0.2109194459", \
-                        "0.0521246580, 0.1188496580, 0.1516746580, 0.1894326652, 0.2008386688, 0.2071906724", \
-                        "0.0686976172, 0.1346351172, 0.1667226172, 0.2024806244, 0.2123866279, 0.2192386315", \
-                        "0.0931705763, 0.1589109469, 0.1897705763, 0.2245285835, 0.2344345871, 0.2412865907");
+                    values("0.0718386730, 0.1440886730, 0.1843386730, 0.2290919315, 0.2414685608, 0.2498451901", \
+                        "0.0529136730, 0.1215949230, 0.1593252031, 0.2000736756, 0.2115163755, 0.2196444155", \
+                        "0.0499886730, 0.1170011730, 0.1527561611, 0.1920094197, 0.2029911901, 0.2109189606", \
+                        "0.0521386730, 0.1179136730, 0.1516886730, 0.1894419315, 0.2008455608, 0.2071951901", \
+                        "0.0687116322, 0.1346491322, 0.1666866322, 0.2024398907, 0.2123435200, 0.2191931493", \
+                        "0.0931845913, 0.1588962021, 0.1897845913, 0.2245378499, 0.2344414792, 0.2412911085");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "DE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1077908808, -0.2909792809, -0.4205641051, -0.5228990092", \
+                        "-0.0713401636, -0.2586810515, -0.3947592417, -0.5025875117", \
+                        "-0.0562283808, -0.2443828221, -0.3831923435, -0.4942760143", \
+                        "-0.0471455467, -0.2342999880, -0.3760090841, -0.4898552549", \
+                        "-0.0500627126, -0.2382171539, -0.3800330712, -0.4951603461");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0544553558, -0.1212743885, -0.1560934212, -0.1885144185, -0.2010180445", \
+                        "-0.0391597872, -0.1036038199, -0.1360541645, -0.1687251618, -0.1809287878", \
+                        "-0.0357642186, -0.0998332513, -0.1319149079, -0.1648359052, -0.1778395312", \
+                        "-0.0370983292, -0.1004173619, -0.1317363946, -0.1650616382, -0.1786610179", \
+                        "-0.0524265569, -0.1152455896, -0.1460646223, -0.1786398659, -0.1944892456", \
+                        "-0.0757547845, -0.1380738172, -0.1683928500, -0.2014051616, -0.2163174732");
                 }
             }
         }
@@ -232,22 +270,23 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "D&!Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1373535156, 0.2292910156, 0.3092285156, 0.4409236687, 0.5506188217", \
-                        "0.0928847656, 0.1850722656, 0.2672597656, 0.4002049187, 0.5111500717", \
-                        "0.0764160156, 0.1678535156, 0.2492910156, 0.3844861687, 0.4956813217", \
-                        "0.0684600207, 0.1618975207, 0.2433350207, 0.3765301738, 0.4897253268");
+                    values("0.1390625000, 0.2300000000, 0.3109375000, 0.4422420281, 0.5515465561", \
+                        "0.0952031250, 0.1866406250, 0.2680781250, 0.4016326531, 0.5121871811", \
+                        "0.0773437500, 0.1692812500, 0.2512187500, 0.3850232781, 0.4968278061", \
+                        "0.0663498087, 0.1585373087, 0.2397248087, 0.3745293367, 0.4863338648", \
+                        "0.0693558673, 0.1627933673, 0.2442308673, 0.3780353954, 0.4898399235");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0737138019, 0.1343521006, 0.1723757771, 0.2164051962, 0.2297241778, 0.2390431593", \
-                        "0.0547347082, 0.1145042569, 0.1493668716, 0.1907640513, 0.2033811777, 0.2115188944", \
-                        "0.0517556145, 0.1106564132, 0.1449539779, 0.1851277258, 0.1970405874, 0.2049486295", \
-                        "0.0537974271, 0.1126034147, 0.1455094023, 0.1841817510, 0.1964703351, 0.2047540998", \
-                        "0.0705245957, 0.1286805833, 0.1623365709, 0.2002714196, 0.2106912537, 0.2191062683", \
-                        "0.0953517643, 0.1536577519, 0.1860637395, 0.2232627001, 0.2348129782, 0.2423584369");
+                    values("0.0739169652, 0.1347880795, 0.1725741738, 0.2166071547, 0.2299096411, 0.2392121275", \
+                        "0.0549146751, 0.1139670394, 0.1495767162, 0.1909722992, 0.2035805198, 0.2116915945", \
+                        "0.0519123851, 0.1110459993, 0.1451734973, 0.1853777354, 0.1972715443, 0.2051250616", \
+                        "0.0539078049, 0.1127114092, 0.1456150135, 0.1852765046, 0.1961273960, 0.2049379957", \
+                        "0.0705402944, 0.1289438987, 0.1618475030, 0.2005089941, 0.2108598855, 0.2191704852", \
+                        "0.0952727838, 0.1531263881, 0.1869799924, 0.2236881570, 0.2350157117, 0.2423029747");
                 }
             }
             timing () {
@@ -257,20 +296,20 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1285654797, -0.2993589079, -0.4284224673, -0.5360840621", \
-                        "-0.0857559431, -0.2590243713, -0.3921049778, -0.5017836195", \
-                        "-0.0688464065, -0.2426898347, -0.3761735272, -0.4874831770", \
-                        "-0.0613426379, -0.2361442560, -0.3688696483, -0.4809375982");
+                    values("-0.1299479167, -0.3009384990, -0.4295419022, -0.5366736792", \
+                        "-0.0869974590, -0.2604630413, -0.3932200101, -0.5025053526", \
+                        "-0.0699470013, -0.2439875836, -0.3773285873, -0.4883370261", \
+                        "-0.0617449266, -0.2367855089, -0.3698168388, -0.4821349513");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0667154948, -0.1271529948, -0.1635904948, -0.2062550356, -0.2269195764", \
-                        "-0.0506139323, -0.1099264323, -0.1442389323, -0.1852784731, -0.2043180139", \
-                        "-0.0485123698, -0.1066998698, -0.1408873698, -0.1803019106, -0.1997164514", \
-                        "-0.0503092448, -0.1092467448, -0.1421842448, -0.1813487856, -0.2005133264", \
-                        "-0.0674587984, -0.1261462984, -0.1598337984, -0.1964983392, -0.2161628800", \
-                        "-0.0926083519, -0.1510458519, -0.1834833519, -0.2206478928, -0.2398124336");
+                    values("-0.0667154948, -0.1275436198, -0.1643717448, -0.2060522295, -0.2277327142", \
+                        "-0.0505592448, -0.1106373698, -0.1449654948, -0.1850209795, -0.2050764642", \
+                        "-0.0484029948, -0.1077311198, -0.1415592448, -0.1799897295, -0.2004202142", \
+                        "-0.0510904948, -0.1099186198, -0.1427467448, -0.1809272295, -0.2011077142", \
+                        "-0.0678653672, -0.1266934922, -0.1595216172, -0.1969521019, -0.2163825866", \
+                        "-0.0926402397, -0.1514683647, -0.1842964897, -0.2209769744, -0.2396574591");
                 }
             }
             timing () {
@@ -278,24 +317,47 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("0.0951985677, 0.1542610677, 0.1933235677, 0.2514485677, 0.4203261187", \
-                        "0.0793782552, 0.1370032552, 0.1766282552, 0.2348782552, 0.4022558062", \
-                        "0.0795579427, 0.1327454427, 0.1719329427, 0.2303079427, 0.3981854937", \
-                        "0.0819173177, 0.1342298177, 0.1725423177, 0.2311673177, 0.3980448687", \
-                        "0.0960056468, 0.1481931468, 0.1863806468, 0.2447556468, 0.4121331978", \
-                        "0.1180939759, 0.1706564759, 0.2092189759, 0.2663439759, 0.4342215269");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("0.1031738281, 0.1937832031, 0.2523925781, 0.4202018893", \
+                        "0.0816269531, 0.1732363281, 0.2308457031, 0.3986550143", \
+                        "0.0820800781, 0.1726894531, 0.2312988281, 0.3991081393", \
+                        "0.0963995934, 0.1867589684, 0.2451183434, 0.4129276547", \
+                        "0.1187191087, 0.2088284837, 0.2669378587, 0.4347471700");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1891680454, 0.2168190520, 0.2284700586, 0.2353440520, 0.2382180454, 0.2403304163, 0.2384427871, 0.2336051580, 0.2267675289", \
-                        "0.1514947131, 0.1804550947, 0.1915241828, 0.1981784697, 0.2009414630, 0.2028914646, 0.2008414662, 0.1955916348, 0.1891189839", \
-                        "0.1359213808, 0.1651911374, 0.1764608940, 0.1820041809, 0.1857648807, 0.1875525130, 0.1853401453, 0.1800667018, 0.1735704390", \
-                        "0.1184127617, 0.1477008178, 0.1589888738, 0.1645921113, 0.1684127617, 0.1700753940, 0.1677380263, 0.1634615455, 0.1559622452", \
-                        "0.1075033747, 0.1367914307, 0.1480794867, 0.1536715557, 0.1574810375, 0.1591436698, 0.1568063021, 0.1525298213, 0.1450305210", \
-                        "0.1146493133, 0.1435101599, 0.1543710065, 0.1604014534, 0.1646493133, 0.1663119456, 0.1639745779, 0.1586980970, 0.1521987968");
+                    values("0.1901556577, 0.2177091245, 0.2292625913, 0.2359820620, 0.2387015327, 0.2408098522, 0.2389181716, 0.2340764911, 0.2272348105", \
+                        "0.1524307366, 0.1812935784, 0.1922940690, 0.1988228862, 0.2015935386, 0.2034180869, 0.2013468214, 0.1960796755, 0.1895969627", \
+                        "0.1368058155, 0.1659780323, 0.1771502491, 0.1836260616, 0.1863771719, 0.1880221352, 0.1858754712, 0.1805750766, 0.1740591150", \
+                        "0.1190202570, 0.1483942257, 0.1597681945, 0.1660045144, 0.1685161320, 0.1711610953, 0.1680144314, 0.1631397040, 0.1570494098", \
+                        "0.1079544980, 0.1373284668, 0.1487024355, 0.1544387554, 0.1584503730, 0.1599703364, 0.1576986724, 0.1521989451, 0.1454836508", \
+                        "0.1149887391, 0.1432205834, 0.1554524278, 0.1608308721, 0.1644846141, 0.1663795774, 0.1644829135, 0.1588581861, 0.1520178919");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "!D&Q";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.0991186912, -0.1893212645, -0.2475238378, -0.4158603532", \
+                        "-0.0781283821, -0.1693309554, -0.2274835287, -0.3948700442", \
+                        "-0.0790380731, -0.1692406463, -0.2274432196, -0.3957797351", \
+                        "-0.0935672939, -0.1838127197, -0.2420152930, -0.4098768085", \
+                        "-0.1161822198, -0.2063847931, -0.2645873663, -0.4319738818");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("-0.1584309896, -0.1869856771, -0.1985403646, -0.2076497396, -0.1955961682", \
+                        "-0.1127903646, -0.1418450521, -0.1528997396, -0.1630091146, -0.1499555432", \
+                        "-0.0951497396, -0.1242044271, -0.1352591146, -0.1443684896, -0.1323149182", \
+                        "-0.0823426605, -0.1117723480, -0.1232020355, -0.1325614105, -0.1205078391", \
+                        "-0.0829391210, -0.1121813085, -0.1234234960, -0.1331578710, -0.1211042995", \
+                        "-0.0855355814, -0.1145902689, -0.1256449564, -0.1357543314, -0.1237007600");
                 }
             }
         }

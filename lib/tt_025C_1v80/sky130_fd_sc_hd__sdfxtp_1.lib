@@ -1,9 +1,10 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_025C_1v80 (tt process, 1.8 V, 25 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -11,6 +12,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -25,7 +28,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -44,14 +47,14 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 10.2 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -182,6 +185,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "Q";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0984694319, 0.5000000000, 1.5000000000");
+                    values("0.1433760630, 0.1648969698, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0603118846, 0.5000000000, 1.5000000000");
+                    values("0.0996292724, 0.1013010576, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -199,22 +215,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1316443403, 0.1773461907, 0.2290480410, 0.3164517417, 0.4525232509, 0.5604047247", \
-                        "0.0981603984, 0.1446500788, 0.1955767692, 0.2843927998, 0.4201393090, 0.5293888530", \
-                        "0.0825764564, 0.1290724719, 0.1800054974, 0.2683338578, 0.4056553670, 0.5162729812", \
-                        "0.0655085726, 0.1110045880, 0.1629376135, 0.2503159740, 0.3877424654, 0.4992689569", \
-                        "0.0535230952, 0.0998941107, 0.1507021362, 0.2368304966, 0.3747569881, 0.4877834796", \
-                        "0.0555376179, 0.1032836333, 0.1534666588, 0.2393450193, 0.3770195139, 0.4902980022");
+                    values("0.1316638295, 0.1773647559, 0.2290656824, 0.3164675354, 0.4525312305, 0.5604093226", \
+                        "0.0986581025, 0.1446763362, 0.1955993135, 0.2844118084, 0.4201505035, 0.5293978012", \
+                        "0.0835523755, 0.1293402883, 0.1800329446, 0.2683560814, 0.4056697765, 0.5162862799", \
+                        "0.0655409215, 0.1108288343, 0.1630214905, 0.2503446274, 0.3877655210, 0.4992864146", \
+                        "0.0535685663, 0.0997314791, 0.1507991354, 0.2368722722, 0.3747931658, 0.4878140594", \
+                        "0.0555962112, 0.1031341240, 0.1535767803, 0.2393999171, 0.3770484886, 0.4903417043");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0651958333, 0.1320093093, 0.1518099755, 0.1676106416, 0.1905049395, 0.2053992375, 0.2158895178, 0.2223797981", \
-                        "0.0420804140, 0.1056165757, 0.1240267541, 0.1374983682, 0.1579149234, 0.1722234787, 0.1809325853, 0.1860359111", \
-                        "0.0379169946, 0.0989929706, 0.1156280970, 0.1294940948, 0.1483789073, 0.1611557199, 0.1687537624, 0.1736920242", \
-                        "0.0380208333, 0.0968032375, 0.1135290038, 0.1254856416, 0.1434819307, 0.1553702199, 0.1626423994, 0.1672547981", \
-                        "0.0518429294, 0.1096526376, 0.1243784040, 0.1363350417, 0.1532063309, 0.1639696200, 0.1706167995, 0.1746041982", \
-                        "0.0737650256, 0.1314974297, 0.1457481960, 0.1572298338, 0.1734761230, 0.1836144121, 0.1901365916, 0.1939989903");
+                    values("0.0651958333, 0.1319973580, 0.1517999274, 0.1676024968, 0.1904944840, 0.2053864712, 0.2158749065, 0.2223633419", \
+                        "0.0426148819, 0.1056290714, 0.1240243893, 0.1374971220, 0.1579080337, 0.1722109453, 0.1809265228, 0.1860264452", \
+                        "0.0379339305, 0.0989979552, 0.1161174365, 0.1294997472, 0.1483755833, 0.1611434193, 0.1687513115, 0.1736895484", \
+                        "0.0380208333, 0.0967991651, 0.1130069162, 0.1254774968, 0.1434717081, 0.1553579193, 0.1626329582, 0.1672383419", \
+                        "0.0518454743, 0.1096608054, 0.1248685565, 0.1363391371, 0.1532083484, 0.1639695596, 0.1706195985, 0.1745999822", \
+                        "0.0737701153, 0.1314984471, 0.1462311982, 0.1572267788, 0.1734709901, 0.1836072013, 0.1901322402, 0.1939876239");
                 }
             }
             timing () {
@@ -222,21 +238,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0764021181, -0.1730343039, -0.2515664897, -0.3673249881, -0.4590447990", \
-                        "-0.0357768584, -0.1324090442, -0.2151536864, -0.3427158688, -0.4452893636", \
-                        "-0.0195765117, -0.1162086975, -0.1987408832, -0.3280874057, -0.4334339282", \
-                        "-0.0115483263, -0.1096289669, -0.1917096075, -0.3220195518, -0.4294526525");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0772651935, -0.1235487558, -0.1738323182, -0.2522994428, -0.3681776827, -0.4595121966", \
+                        "-0.0366578596, -0.0829414219, -0.1332249842, -0.2158220476, -0.3436298699, -0.4459439660", \
+                        "-0.0203104031, -0.0670689654, -0.1178275278, -0.1993446524, -0.3288316664, -0.4342757354", \
+                        "-0.0090048339, -0.0558883962, -0.1067719585, -0.1885390832, -0.3187778609, -0.4259951662", \
+                        "-0.0116992646, -0.0602078269, -0.1097163893, -0.1917335139, -0.3227240554, -0.4297145969");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0363327341, -0.0778464111, -0.1033600881, -0.1322874421, -0.1559273080, -0.1593113255", \
-                        "-0.0257327341, -0.0616401611, -0.0835475881, -0.1107363764, -0.1356262422, -0.1431863255", \
-                        "-0.0291327341, -0.0648589111, -0.0865850881, -0.1120374421, -0.1360493838, -0.1440613255", \
-                        "-0.0474226576, -0.0822738346, -0.1031250116, -0.1278273657, -0.1518393074, -0.1598512490", \
-                        "-0.0717125812, -0.1066887582, -0.1276649352, -0.1516172892, -0.1756292309, -0.1836411726");
+                    values("-0.0427615849, -0.0808471761, -0.1049327673, -0.1323632407, -0.1564865228, -0.1604051152", \
+                        "-0.0270365849, -0.0632471761, -0.0854577673, -0.1112987643, -0.1364220465, -0.1431801152", \
+                        "-0.0293115849, -0.0659619989, -0.0866124128, -0.1119132407, -0.1368841779, -0.1439551152", \
+                        "-0.0475485792, -0.0824489932, -0.1033494071, -0.1281502350, -0.1518836723, -0.1597171095", \
+                        "-0.0717855736, -0.1069359875, -0.1280864014, -0.1523872293, -0.1759331666, -0.1834791039");
                 }
             }
         }
@@ -256,21 +273,21 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1786516032, 0.2256641032, 0.2706766032, 0.3136891032, 0.3527016032, 0.4878392179, 0.5444620252, 0.5970848326", \
-                        "0.1455077064, 0.1926159417, 0.2377976946, 0.2809659417, 0.3205979796, 0.4549960581, 0.5125985659, 0.5659930736", \
-                        "0.1323516032, 0.1795116770, 0.2245839572, 0.2670753658, 0.3079016032, 0.4442608984, 0.5027391065, 0.5570093146", \
-                        "0.1161516032, 0.1636866770, 0.2091339572, 0.2530003658, 0.2932016032, 0.4325178000, 0.4915986773, 0.5464715547", \
-                        "0.1069865930, 0.1545216668, 0.1999689470, 0.2428353556, 0.2840365930, 0.4242997459, 0.4851446452, 0.5407815445", \
-                        "0.1118215828, 0.1593566566, 0.2048039368, 0.2486703454, 0.2888715828, 0.4300816918, 0.4906906131, 0.5470915343");
+                    values("0.1786516041, 0.2256641041, 0.2706766041, 0.3136891041, 0.3527016041, 0.4878392229, 0.5444620323, 0.5970848417", \
+                        "0.1455077085, 0.1926159421, 0.2377976922, 0.2809659421, 0.3205979764, 0.4549960631, 0.5125985726, 0.5659930821", \
+                        "0.1323516041, 0.1795116756, 0.2245839560, 0.2670753679, 0.3079016041, 0.4442609033, 0.5027391130, 0.5570093226", \
+                        "0.1161516041, 0.1636866756, 0.2091339560, 0.2530003679, 0.2932016041, 0.4325178031, 0.4915986832, 0.5464715633", \
+                        "0.1069865939, 0.1545216654, 0.1999689458, 0.2428353577, 0.2840365939, 0.4242997491, 0.4851446511, 0.5407815531", \
+                        "0.1118215837, 0.1593566552, 0.2048039356, 0.2486703474, 0.2888715837, 0.4300816951, 0.4906906190, 0.5470915429");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0864361574, 0.1513691441, 0.1747856375, 0.1942021308, 0.2468057491, 0.2641942189, 0.2775826887", \
-                        "0.0637234117, 0.1278250726, 0.1494333896, 0.1676101930, 0.2176623797, 0.2336942568, 0.2460872199", \
-                        "0.0591146660, 0.1225476527, 0.1442144676, 0.1616146308, 0.2094984426, 0.2256340108, 0.2366901469", \
-                        "0.0592611574, 0.1221441441, 0.1437189633, 0.1610271308, 0.2074398291, 0.2220238620, 0.2335284626", \
-                        "0.0957920781, 0.1581750647, 0.1794998839, 0.1965580514, 0.2413337173, 0.2562612664, 0.2661093832");
+                    values("0.0864618734, 0.1513775090, 0.1747853268, 0.1941931446, 0.2468030950, 0.2641529884, 0.2775028817", \
+                        "0.0637365586, 0.1278297256, 0.1494267944, 0.1676145492, 0.2171098651, 0.2336824123, 0.2460856457", \
+                        "0.0591152438, 0.1225308794, 0.1441927306, 0.1616056446, 0.2095246351, 0.2252158363, 0.2366990374", \
+                        "0.0592868734, 0.1221525090, 0.1437097955, 0.1610181446, 0.2074392325, 0.2226056373, 0.2335640422", \
+                        "0.0951123309, 0.1579779665, 0.1795352529, 0.1968436021, 0.2416042669, 0.2560885993, 0.2663649317");
                 }
             }
             timing () {
@@ -280,19 +297,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1050291812, -0.1960581812, -0.2710871812, -0.3910012293, -0.4888152774", \
-                        "-0.0743184850, -0.1661099850, -0.2459014850, -0.3760665586, -0.4831816322", \
-                        "-0.0616077889, -0.1531617889, -0.2347157889, -0.3681818879, -0.4776479870", \
-                        "-0.0614427025, -0.1539967025, -0.2365507025, -0.3709025106, -0.4854829006");
+                    values("-0.1077426851, -0.1984980364, -0.2732533877, -0.3926598660, -0.4899663443", \
+                        "-0.0767530310, -0.1686312731, -0.2485095153, -0.3786294936, -0.4841994719", \
+                        "-0.0637633768, -0.1557645099, -0.2377656429, -0.3706491212, -0.4795325995", \
+                        "-0.0624596864, -0.1559608194, -0.2374619525, -0.3730009873, -0.4872289091");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0438452257, -0.1201145899, -0.1613823600, -0.2058197005, -0.2272040628", \
-                        "-0.0434952257, -0.1030156881, -0.1454345566, -0.1908718970, -0.2142562593", \
-                        "-0.0491452257, -0.1103159894, -0.1474867531, -0.1930814212, -0.2173084558", \
-                        "-0.0678082104, -0.1294737866, -0.1668945503, -0.2097392184, -0.2342162530", \
-                        "-0.0924711951, -0.1541419588, -0.1918127225, -0.2348950681, -0.2586344252");
+                    values("-0.0637726309, -0.1260740708, -0.1637726309, -0.2071640877, -0.2284475445", \
+                        "-0.0479707744, -0.1100347143, -0.1474957744, -0.1918872312, -0.2151706880", \
+                        "-0.0502689180, -0.1127439180, -0.1493189180, -0.1934542810, -0.2179938315", \
+                        "-0.0674121764, -0.1299871764, -0.1665621764, -0.2104600394, -0.2347620899", \
+                        "-0.0925554348, -0.1550304348, -0.1916054348, -0.2352722909, -0.2593303484");
                 }
             }
         }
@@ -312,22 +329,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("0.1036317641, 0.1950223891, 0.2544130141, 0.4246298508", \
-                        "0.0807100904, 0.1725017154, 0.2318227575, 0.4013302366", \
-                        "0.0767404167, 0.1678810417, 0.2271325009, 0.3961037026", \
-                        "0.0764567641, 0.1673473891, 0.2262380141, 0.3955048508", \
-                        "0.0903132735, 0.1812538985, 0.2401445235, 0.4094113602", \
-                        "0.1122697829, 0.2041104079, 0.2620510329, 0.4313178696");
+                    values("0.1036381105, 0.1950287355, 0.2544193605, 0.4246361972", \
+                        "0.0807134354, 0.1725050604, 0.2318260109, 0.4013303125", \
+                        "0.0767407603, 0.1678813853, 0.2271326613, 0.3961027761", \
+                        "0.0764631105, 0.1673537355, 0.2262443605, 0.3955111972", \
+                        "0.0903167413, 0.1812573663, 0.2401479913, 0.4094148280", \
+                        "0.1122703721, 0.2041109971, 0.2620516221, 0.4313184588");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1735352485, 0.1996273636, 0.2097194788, 0.2145939620, 0.2174684452, 0.2155192379, 0.2105446342, 0.2035700305", \
-                        "0.1401594770, 0.1665015922, 0.1768437073, 0.1816556906, 0.1845676738, 0.1827049324, 0.1776370957, 0.1706692591", \
-                        "0.1246837056, 0.1522758207, 0.1618679359, 0.1666674191, 0.1695669024, 0.1677906269, 0.1626795573, 0.1556684876", \
-                        "0.1078321627, 0.1339147318, 0.1439973009, 0.1488313302, 0.1517653595, 0.1499890840, 0.1448780144, 0.1378669447", \
-                        "0.0952881976, 0.1219895168, 0.1326908359, 0.1376436151, 0.1406963944, 0.1381576190, 0.1331652993, 0.1262729797", \
-                        "0.0987442326, 0.1257909505, 0.1358376685, 0.1416825489, 0.1436274294, 0.1423261539, 0.1374525843, 0.1306790146");
+                    values("0.1735625208, 0.1996511651, 0.2097398094, 0.2146120348, 0.2174842602, 0.2155233615, 0.2105429122, 0.2035624629", \
+                        "0.1401887862, 0.1665274305, 0.1768660748, 0.1816758002, 0.1845855256, 0.1827133972, 0.1776385628, 0.1706637284", \
+                        "0.1247150517, 0.1518036960, 0.1618923402, 0.1666895656, 0.1695867910, 0.1678034330, 0.1626842134, 0.1556649938", \
+                        "0.1078675826, 0.1344497122, 0.1440318418, 0.1488605818, 0.1517893219, 0.1500059638, 0.1448867443, 0.1378675247", \
+                        "0.0953319313, 0.1225328109, 0.1327336905, 0.1376811806, 0.1407286707, 0.1381828126, 0.1331823430, 0.1262818735", \
+                        "0.0987962801, 0.1263306541, 0.1358650281, 0.1417165238, 0.1436680195, 0.1423596614, 0.1374779418, 0.1306962222");
                 }
             }
             timing () {
@@ -336,21 +353,21 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0704730001, -0.1306634850, -0.1708061702, -0.2295876903, -0.3212996190, -0.3971115478", \
-                        "-0.0624855001, -0.1147510724, -0.1549688452, -0.2135501903, -0.3045057635, -0.3815613368", \
-                        "-0.0663980001, -0.1187005724, -0.1569553452, -0.2155126903, -0.3077202350, -0.3840277797", \
-                        "-0.0847148368, -0.1369924091, -0.1752221819, -0.2327795270, -0.3247995717, -0.4008196165", \
-                        "-0.1090316735, -0.1613342459, -0.1995890186, -0.2581463637, -0.3489289085, -0.4257114532");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0805013273, -0.1715013273, -0.2305013273, -0.3211689458, -0.3978365643", \
+                        "-0.0649516366, -0.1557141366, -0.2144266366, -0.3050942551, -0.3818118737", \
+                        "-0.0674019460, -0.1579269460, -0.2164519460, -0.3081195645, -0.3837871830", \
+                        "-0.0844102304, -0.1749352304, -0.2334602304, -0.3251278489, -0.4017954674", \
+                        "-0.1094185147, -0.1999435147, -0.2584685147, -0.3491361333, -0.4258037518");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("-0.1137257808, -0.1413890902, -0.1520523996, -0.1602790185, -0.1465366250", \
-                        "-0.0767302186, -0.1032747780, -0.1138193374, -0.1209636662, -0.1074991250", \
-                        "-0.0606007808, -0.0873082263, -0.0980156718, -0.1062040185, -0.0924616250", \
-                        "-0.0509344520, -0.0786665115, -0.0884985709, -0.0964494176, -0.0832070241", \
-                        "-0.0552681233, -0.0818468065, -0.0924254898, -0.0999213611, -0.0871789676");
+                    values("-0.1152866045, -0.1421066715, -0.1529267385, -0.1609156253, -0.1467242368", \
+                        "-0.0777299343, -0.1039312512, -0.1141325682, -0.1216394380, -0.1079480495", \
+                        "-0.0616842299, -0.0882617440, -0.0988392581, -0.1063632507, -0.0931718622", \
+                        "-0.0516632671, -0.0783330223, -0.0890027775, -0.0965267701, -0.0833353816", \
+                        "-0.0556423042, -0.0821891316, -0.0927359590, -0.1003213250, -0.0871299365");
                 }
             }
             timing () {
@@ -360,22 +377,22 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1415627517, 0.1873391664, 0.2311155812, 0.3087684107, 0.4333657161, 0.5341672468", \
-                        "0.1080186295, 0.1538917584, 0.1978648873, 0.2759367885, 0.4010400975, 0.5030995006", \
-                        "0.0923745074, 0.1383943504, 0.1825141934, 0.2610051664, 0.3871024718, 0.4900634908", \
-                        "0.0751862630, 0.1208248561, 0.1645634491, 0.2433419221, 0.3699713768, 0.4747407581", \
-                        "0.0633733518, 0.1092619448, 0.1532505378, 0.2315290108, 0.3581584656, 0.4639278469", \
-                        "0.0655604405, 0.1121990336, 0.1569376266, 0.2357160996, 0.3614155176, 0.4671149356");
+                    values("0.1415627599, 0.1873391744, 0.2311155888, 0.3087684178, 0.4333653998, 0.5341672547", \
+                        "0.1080186377, 0.1538917662, 0.1978648948, 0.2759367956, 0.4010401814, 0.5030995079", \
+                        "0.0923745155, 0.1383943581, 0.1825142007, 0.2610051734, 0.3871021554, 0.4900634980", \
+                        "0.0751862711, 0.1208248637, 0.1645634563, 0.2433419289, 0.3699713838, 0.4747407659", \
+                        "0.0633733595, 0.1092619521, 0.1532505447, 0.2315290174, 0.3581584723, 0.4639278543", \
+                        "0.0655604479, 0.1121990405, 0.1569376331, 0.2357161058, 0.3614155243, 0.4671149427");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0743737221, 0.1463923587, 0.1697180022, 0.1890436457, 0.2364911958, 0.2502149709, 0.2599387460", \
-                        "0.0514388020, 0.1209310914, 0.1422181077, 0.1590638957, 0.2036807113, 0.2165283474, 0.2256583040", \
-                        "0.0469376442, 0.1144562808, 0.1352114417, 0.1509801457, 0.1931411958, 0.2053009878, 0.2138373696", \
-                        "0.0471987221, 0.1135336839, 0.1331943932, 0.1478686457, 0.1881616821, 0.1997494191, 0.2077137460", \
-                        "0.0604865525, 0.1261090142, 0.1453884735, 0.1596814760, 0.1974745124, 0.2083122495, 0.2155265763", \
-                        "0.0837743828, 0.1485843446, 0.1664825539, 0.1813943064, 0.2168168565, 0.2278398366, 0.2352394066");
+                    values("0.0743796159, 0.1463939520, 0.1697171856, 0.1890404191, 0.2364902703, 0.2502151959, 0.2599401215", \
+                        "0.0514422561, 0.1209326858, 0.1422165293, 0.1590606691, 0.2036802180, 0.2162604057, 0.2256585255", \
+                        "0.0469404907, 0.1144548269, 0.1352075766, 0.1509769191, 0.1931402703, 0.2050322930, 0.2138374616", \
+                        "0.0472046159, 0.1135350175, 0.1331919219, 0.1478654191, 0.1881619020, 0.1994819388, 0.2077151215", \
+                        "0.0604877782, 0.1261056798, 0.1453813342, 0.1596735814, 0.1974700643, 0.2080401011, 0.2155232838", \
+                        "0.0837709404, 0.1485763421, 0.1664707465, 0.1813817437, 0.2168065949, 0.2275624476, 0.2352314461");
                 }
             }
             timing () {
@@ -385,19 +402,19 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0837712039, -0.1715716827, -0.2412721616, -0.3512773458, -0.4399597407", \
-                        "-0.0427734220, -0.1310739009, -0.2059973598, -0.3245025439, -0.4227349388", \
-                        "-0.0272216001, -0.1160220790, -0.1907225579, -0.3117573515, -0.4114101370", \
-                        "-0.0200617785, -0.1108122574, -0.1855627363, -0.3075595320, -0.4093003154");
+                    values("-0.0859725833, -0.1736317655, -0.2431909477, -0.3527465022, -0.4409150470", \
+                        "-0.0445359513, -0.1336951335, -0.2076652497, -0.3268867128, -0.4237211663", \
+                        "-0.0289211872, -0.1175803694, -0.1921395516, -0.3132948876, -0.4125272856", \
+                        "-0.0205676016, -0.1117017838, -0.1868359660, -0.3079798329, -0.4112236999");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0419520743, -0.0864280201, -0.1149039658, -0.1478558572, -0.1784103001, -0.1889860264", \
-                        "-0.0333846519, -0.0694855976, -0.0955865433, -0.1270439633, -0.1585984062, -0.1718686039", \
-                        "-0.0367172294, -0.0744431751, -0.0981691208, -0.1276210123, -0.1596159724, -0.1727511815", \
-                        "-0.0539380509, -0.0910249546, -0.1161118582, -0.1443262497, -0.1748212098, -0.1884564188", \
-                        "-0.0791588724, -0.1156473181, -0.1401357638, -0.1691126553, -0.1996277398, -0.2122428244");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0498792656, -0.1160925938, -0.1481179487, -0.1789464117, -0.1898085545", \
+                        "-0.0346292656, -0.0970925938, -0.1275096034, -0.1590919200, -0.1715662619", \
+                        "-0.0373792656, -0.0989986072, -0.1286179487, -0.1599209590, -0.1733239693", \
+                        "-0.0545062767, -0.1156256182, -0.1447449598, -0.1757979701, -0.1889509804", \
+                        "-0.0796332877, -0.1402526292, -0.1688719708, -0.1996749811, -0.2125779914");
                 }
             }
         }

@@ -1,15 +1,18 @@
 library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__edfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * Flip-flop, against CLK's rising edge. Every point starts with CLK low and an init edge: CLK
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -23,7 +26,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -42,14 +45,15 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00349805 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.1 ps at 6x5 points).
+     * Left out: D/CLK/hold_rising/DE (rise_constraint misses a held-out point by 9.0 ps at 5x5 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -185,12 +189,12 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "min_pulse_width";
                 related_output_pin : "Q";
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1427318579, 0.5000000000, 1.5000000000");
-                    values("0.2378864298, 0.2485757735, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1503413416, 0.5000000000, 1.5000000000");
+                    values("0.2382273491, 0.2513501527, 0.8333333333, 2.5000000000");
                 }
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.0100000000, 0.1703205827, 0.5000000000, 1.5000000000");
-                    values("0.2838676379, 0.2838676379, 0.8333333333, 2.5000000000");
+                    index_1("0.0100000000, 0.1673585145, 0.5000000000, 1.5000000000");
+                    values("0.2844528713, 0.2797121076, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -210,21 +214,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2526039546, 0.2978164546, 0.3490289546, 0.4022914546, 0.4535539546, 0.6245745794, 0.7609262934", \
-                        "0.1957953034, 0.2416367289, 0.2931559562, 0.3458729783, 0.3975734507, 0.5712761233, 0.7088245025", \
-                        "0.1606894613, 0.2068402618, 0.2583519613, 0.3109890037, 0.3625570425, 0.5360776672, 0.6727227115", \
-                        "0.1127749680, 0.1590445185, 0.2106749680, 0.2632094698, 0.3146749680, 0.4863273155, 0.6240473068", \
-                        "0.0470173287, 0.0933910809, 0.1451257322, 0.1983060322, 0.2484173287, 0.4195696762, 0.5567896675", \
-                        "0.0033596893, 0.0496084416, 0.1022180929, 0.1547733929, 0.2042596893, 0.3739458587, 0.5116320281");
+                    values("0.2528351766, 0.2980476766, 0.3492601766, 0.4025226766, 0.4537851766, 0.6245928720, 0.7609079010", \
+                        "0.1960329931, 0.2418095327, 0.2932880125, 0.3460100745, 0.3976486049, 0.5712204086, 0.7088184396", \
+                        "0.1608852898, 0.2069712044, 0.2585477898, 0.3111617168, 0.3626402499, 0.5359479453, 0.6727289783", \
+                        "0.1129354031, 0.1591400677, 0.2108354031, 0.2634031001, 0.3148354031, 0.4863709165, 0.6239581275", \
+                        "0.0471055322, 0.0934211185, 0.1452273755, 0.1984341508, 0.2485055322, 0.4195410456, 0.5566282566", \
+                        "0.0033756612, 0.0495662475, 0.1022475046, 0.1548292799, 0.2042756612, 0.3747870235, 0.5113983857");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1087326725, 0.1570455934, 0.2013585143, 0.2387705934, 0.2721826725, 0.3737488558, 0.4127297293, 0.4477106029", \
-                        "0.0751549008, 0.1226198217, 0.1670307426, 0.2026271269, 0.2342336358, 0.3330203079, 0.3712029431, 0.4043142483", \
-                        "0.0606311292, 0.1087210501, 0.1517569710, 0.1870106605, 0.2172103500, 0.3130390333, 0.3500497935, 0.3823132804", \
-                        "0.0428880275, 0.0903762596, 0.1328104917, 0.1671012596, 0.1963380275, 0.2886269927, 0.3251451120, 0.3569159580", \
-                        "0.0147612011, 0.0613632011, 0.1029112011, 0.1365632011, 0.1651612011, 0.2520811046, 0.2868870750, 0.3169457721");
+                    values("0.1093710715, 0.1563624651, 0.2013538588, 0.2396124651, 0.2718710715, 0.3736696592, 0.4134010264, 0.4471323936", \
+                        "0.0748844064, 0.1230371751, 0.1662359438, 0.2026559251, 0.2342936824, 0.3330860561, 0.3708382364, 0.4043625544", \
+                        "0.0613517414, 0.1081888851, 0.1520720287, 0.1871763851, 0.2173267414, 0.3123878292, 0.3502181345, 0.3821630636", \
+                        "0.0434324114, 0.0907469114, 0.1331074114, 0.1674719114, 0.1968824114, 0.2890380724, 0.3250585911, 0.3571937335", \
+                        "0.0141637173, 0.0611471529, 0.1031765886, 0.1373690129, 0.1646074373, 0.2523352451, 0.2866964769, 0.3171723325");
                 }
             }
         }
@@ -244,21 +248,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2000162760, 0.3020631510, 0.3961100260, 0.5565181893, 0.6869263526", \
-                        "0.1533287760, 0.2550006510, 0.3491725260, 0.5097056893, 0.6402388526", \
-                        "0.1246412760, 0.2249381510, 0.3182350260, 0.4788931893, 0.6095513526", \
-                        "0.0812662760, 0.1798131510, 0.2743600260, 0.4352681893, 0.5661763526", \
-                        "0.0224678067, 0.1222646817, 0.2145615567, 0.3747197199, 0.5058778832", \
-                        "-0.0173306627, 0.0837162123, 0.1767630873, 0.3351712505, 0.4655794138");
+                    values("0.2057128906, 0.3051972656, 0.3986816406, 0.5596354034, 0.6885891661", \
+                        "0.1585488281, 0.2581582031, 0.3520175781, 0.5125963409, 0.6424251036", \
+                        "0.1273847656, 0.2271191406, 0.3213535156, 0.4815572784, 0.6122610411", \
+                        "0.0830566406, 0.1830410156, 0.2770253906, 0.4374791534, 0.5679329161", \
+                        "0.0237878268, 0.1247722018, 0.2172565768, 0.3774603396, 0.5086641024", \
+                        "-0.0164809869, 0.0855033881, 0.1774877631, 0.3374415258, 0.4673952886");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1111872910, 0.1546997910, 0.1942122910, 0.2292247910, 0.2602372910, 0.3605727953, 0.4004832549, 0.4363937145", \
-                        "0.0774316788, 0.1204711788, 0.1595066788, 0.1941144881, 0.2234824052, 0.3217150731, 0.3614848536, 0.3966861884", \
-                        "0.0627300665, 0.1057695665, 0.1457550665, 0.1784811851, 0.2082533037, 0.3039023994, 0.3430089766, 0.3770705053", \
-                        "0.0451193164, 0.0889088164, 0.1276443164, 0.1603838164, 0.1901693164, 0.2838247111, 0.3222249328, 0.3555801059", \
-                        "0.0165367151, 0.0590762151, 0.0985617151, 0.1310512151, 0.1605867151, 0.2527171099, 0.2893548315, 0.3229475046");
+                    values("0.1120023466, 0.1553075966, 0.1946128466, 0.2294180966, 0.2602233466, 0.3604942650, 0.4016297242, 0.4367651834", \
+                        "0.0779509261, 0.1207831761, 0.1605614261, 0.1943936761, 0.2239025859, 0.3220454941, 0.3618941927, 0.3971075964", \
+                        "0.0629535057, 0.1067857557, 0.1455640057, 0.1788962557, 0.2091745057, 0.3048080088, 0.3437643039, 0.3775093135", \
+                        "0.0459046647, 0.0884869147, 0.1280151647, 0.1605974147, 0.1901256647, 0.2841441659, 0.3227366459, 0.3561178404", \
+                        "0.0172614363, 0.0601186863, 0.0979219363, 0.1317291863, 0.1604824363, 0.2531556031, 0.2898957503, 0.3234246120");
                 }
             }
             timing () {
@@ -268,20 +272,20 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1831597597, -0.2846327572, -0.3780057548, -0.5359465952, -0.6637874357", \
-                        "-0.1130084473, -0.2122411206, -0.3067825617, -0.4657234022, -0.5952087637", \
-                        "-0.0706597597, -0.1693924331, -0.2635057548, -0.4233694846, -0.5532874357", \
-                        "-0.0132401513, -0.1132228246, -0.2055861463, -0.3646998761, -0.4948678273", \
-                        "0.0261794572, -0.0760532161, -0.1676665378, -0.3255229738, -0.4544482188");
+                    values("-0.1887379592, -0.2880190099, -0.3813000605, -0.5388355221, -0.6662709837", \
+                        "-0.1161848552, -0.2154005810, -0.3096756173, -0.4682110789, -0.5973820952", \
+                        "-0.0725301857, -0.1729959115, -0.2660922869, -0.4256277485, -0.5550632101", \
+                        "-0.0146786533, -0.1153943791, -0.2077407545, -0.3670350945, -0.4972278327", \
+                        "0.0251728792, -0.0767928467, -0.1693892221, -0.3276881467, -0.4573956589");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0991861979, -0.1820143229, -0.2468424479, -0.3446683408, -0.4184942336", \
-                        "-0.0698424479, -0.1526705729, -0.2154986979, -0.3114495908, -0.3844004836", \
-                        "-0.0564986979, -0.1393268229, -0.2011549479, -0.2962308408, -0.3683067336", \
-                        "-0.0398111979, -0.1216393229, -0.1834674479, -0.2767933408, -0.3481192336", \
-                        "-0.0123877285, -0.0932158535, -0.1560439785, -0.2478698714, -0.3176957642");
+                    values("-0.0997558594, -0.1821933594, -0.2466308594, -0.3448314334, -0.4190320073", \
+                        "-0.0704121094, -0.1529746094, -0.2160371094, -0.3122376834, -0.3846882573", \
+                        "-0.0570683594, -0.1397558594, -0.2014433594, -0.2966439334, -0.3683445073", \
+                        "-0.0403808594, -0.1223183594, -0.1842558594, -0.2774564334, -0.3486570073", \
+                        "-0.0129573900, -0.0943948900, -0.1558323900, -0.2480329640, -0.3182335379");
                 }
             }
             timing () {
@@ -290,23 +294,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.1219726563, 0.1992539063, 0.2525351563, 0.3250976563, 0.4314774394, 0.5138572226", \
-                        "0.0922070313, 0.1686132813, 0.2220195313, 0.2958320313, 0.4017118144, 0.4845915976", \
-                        "0.0924414063, 0.1539726563, 0.2075039063, 0.2805664063, 0.3859461894, 0.4693259726", \
-                        "0.0829101563, 0.1401914063, 0.1874726563, 0.2600351563, 0.3664149394, 0.4487947226", \
-                        "0.0614879624, 0.1181442124, 0.1668004624, 0.2371129624, 0.3432427455, 0.4253725287", \
-                        "0.0500657685, 0.1073470185, 0.1546282685, 0.2261907685, 0.3310705517, 0.4139503348");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1498860677, 0.2551673177, 0.3264485677, 0.4316768840, 0.5149052004", \
+                        "0.1194251302, 0.2257063802, 0.2962376302, 0.4024659465, 0.4851942629", \
+                        "0.1049641927, 0.2102454427, 0.2820266927, 0.3872550090, 0.4694833254", \
+                        "0.0850423177, 0.1903235677, 0.2616048177, 0.3668331340, 0.4500614504", \
+                        "0.0617033509, 0.1677346009, 0.2377658509, 0.3439941672, 0.4262224835", \
+                        "0.0503643840, 0.1551456340, 0.2259268840, 0.3311552004, 0.4143835167");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2814640285, 0.3258911700, 0.3523183114, 0.3723069278, 0.3882955442, 0.4338798914, 0.4496720649, 0.4614642385", \
-                        "0.2255929488, 0.2712075902, 0.2978848355, 0.3170748731, 0.3337164691, 0.3776359736, 0.3930626650, 0.4057933520", \
-                        "0.1906287233, 0.2364308647, 0.2622330062, 0.2822336416, 0.2974526305, 0.3424730014, 0.3580179599, 0.3705304165", \
-                        "0.1437934181, 0.1877262970, 0.2136591759, 0.2340328781, 0.2496249338, 0.2946453047, 0.3102357173, 0.3227936280", \
-                        "0.0781740883, 0.1227257172, 0.1492773461, 0.1692489108, 0.1844388288, 0.2294591997, 0.2450496123, 0.2576075231", \
-                        "0.0345712081, 0.0791117178, 0.1056522275, 0.1258932989, 0.1413527238, 0.1863730947, 0.2019635073, 0.2145214181");
+                    values("0.2835089379, 0.3275882557, 0.3536675735, 0.3735295058, 0.3893914381, 0.4343898182, 0.4503890083, 0.4623881983", \
+                        "0.2276459450, 0.2719752628, 0.2992524370, 0.3182668903, 0.3339112114, 0.3785256598, 0.3948461738, 0.4065277805", \
+                        "0.1922576914, 0.2378370092, 0.2634163270, 0.2832937881, 0.2985922226, 0.3433428191, 0.3586439981, 0.3712638595", \
+                        "0.1450064449, 0.1890566492, 0.2151068535, 0.2352874127, 0.2508889452, 0.2956395417, 0.3111032824, 0.3238857053", \
+                        "0.0789721149, 0.1236410692, 0.1503100234, 0.1701093326, 0.1853296151, 0.2300802116, 0.2455439523, 0.2583263753", \
+                        "0.0350377848, 0.0796586020, 0.1062794192, 0.1263643654, 0.1418702851, 0.1873686652, 0.2024585141, 0.2148670453");
                 }
             }
             timing () {
@@ -314,24 +318,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "!D&Q";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1151620773, -0.1923062360, -0.2453251481, -0.3178746056, -0.4243355996, -0.5065736430", \
-                        "-0.0868592866, -0.1629192846, -0.2159040359, -0.2896993991, -0.3950416430, -0.4784436189", \
-                        "-0.0874370773, -0.1474629145, -0.2012635050, -0.2743047739, -0.3805282678, -0.4630941762", \
-                        "-0.0767120773, -0.1343304168, -0.1817235097, -0.2547349421, -0.3605173707, -0.4424839796", \
-                        "-0.0559148834, -0.1126466220, -0.1611531139, -0.2314145464, -0.3371969749, -0.4201635838", \
-                        "-0.0451176895, -0.1015325533, -0.1497221704, -0.2201405544, -0.3257391350, -0.4078895918");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1427323006, -0.2476573006, -0.3186823006, -0.4242966907, -0.5072561401", \
+                        "-0.0990914482, -0.2040164482, -0.2754094013, -0.3810237914, -0.4636152878", \
+                        "-0.0794505959, -0.1844787345, -0.2554005959, -0.3612261369, -0.4439744355", \
+                        "-0.0564375893, -0.1616472061, -0.2325690676, -0.3381571086, -0.4206679072", \
+                        "-0.0453245827, -0.1502495827, -0.2212745827, -0.3266115025, -0.4088984223");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.2336263021, -0.2776888021, -0.3037513021, -0.3398763021, -0.3844196694, -0.4129630368", \
-                        "-0.1833763021, -0.2286888021, -0.2560013021, -0.2916263021, -0.3366696694, -0.3647130368", \
-                        "-0.1531263021, -0.1976888021, -0.2242513021, -0.2593763021, -0.3049196694, -0.3324630368", \
-                        "-0.1086263021, -0.1526888021, -0.1787513021, -0.2148763021, -0.2594196694, -0.2879630368", \
-                        "-0.0485284067, -0.0929034067, -0.1192784067, -0.1545284067, -0.1990717740, -0.2276151414", \
-                        "-0.0074305113, -0.0521180113, -0.0788055113, -0.1141805113, -0.1592238786, -0.1872672460");
+                    values("-0.2353352865, -0.2792024740, -0.3050696615, -0.3408040365, -0.3858314599, -0.4138588834", \
+                        "-0.1858899740, -0.2310696615, -0.2572493490, -0.2926087240, -0.3373861474, -0.3651635709", \
+                        "-0.1544446615, -0.1999368490, -0.2254290365, -0.2604134115, -0.3059408349, -0.3334682584", \
+                        "-0.1095540365, -0.1541712240, -0.1807884115, -0.2160227865, -0.2605502099, -0.2890776334", \
+                        "-0.0490495722, -0.0935417597, -0.1200339472, -0.1555183222, -0.2000457456, -0.2285731691", \
+                        "-0.0075451079, -0.0529122954, -0.0792794829, -0.1150138579, -0.1600412814, -0.1880687048");
                 }
             }
         }

@@ -1,9 +1,10 @@
 library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdfxtp_1 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -11,6 +12,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   rises with the inputs at levels that store the start value Q0 whatever IQ held (the point's
      *   own levels when they do, else the nearest levels that do), stays high 0.5 ns and falls;
      *   the inputs then move to the point's levels. Inputs a when leaves free are held low.
+     *   A setup, hold or pulse-width point holds those levels 2 ns before its first measured
+     *   ramp.
      * CLK->Q (rising_edge, non_unate): the input a side state leaves free starts at the level that
      *   stores 0 and moves to store 1 (its ramp ending 1 ns before CLK's starts; Q rises), then
      *   back before the next rise (Q falls); each entry of each table the slowest of the side states:
@@ -25,7 +28,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   on the check's side of CLK (before for setup, after for hold), else the arc's other edge so,
      *   else either edge on the other side, the first that changes Q; it ramps at the slew below.
      * min_pulse_width of CLK, the data written under the arc's side, per data edge, the greater:
-     *   high, the data set 1 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
+     *   high, the data set 2 ns before CLK rises, Q takes it within 1.10x the wide-pulse CLK->Q
      *   and keeps it after CLK falls; low, the data changed while CLK is high, Q takes it within 1.10x
      *   the wide-low-pulse CLK->Q after CLK rises and keeps it.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
@@ -44,15 +47,14 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00344101 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: SCD/CLK/hold_rising/SCE (rise_constraint a refinement point could not be checked at 9x9 points (unseen point 0.0253125 / 0.017656250000000002: bracket inverted: pass end x=-9.37646e-12 fails and fail end x=-2.53765e-11 passes); the worst error is over the 0 points before it).
-     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 9.0 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -183,6 +185,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "Q";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0769512452, 0.1439024905, 0.5000000000, 1.5000000000");
+                    values("0.2216272198, 0.2213232022, 0.2406187342, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0928148212, 0.5000000000, 1.5000000000");
+                    values("0.1491795142, 0.1554726187, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             direction : "input";
@@ -200,22 +215,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2086281413, 0.2541240163, 0.3056198913, 0.3571157663, 0.4066116413, 0.5680415584, 0.6955714755", \
-                        "0.1536106165, 0.1994139249, 0.2510730103, 0.3036863229, 0.3530661828, 0.5160344550, 0.6454541618", \
-                        "0.1202955802, 0.1664061372, 0.2185163244, 0.2703019770, 0.3201974345, 0.4821273516, 0.6113368481", \
-                        "0.0739460075, 0.1191753145, 0.1724042518, 0.2245869772, 0.2728795075, 0.4343594246, 0.5638393417", \
-                        "0.0115767980, 0.0576133170, 0.1096494662, 0.1612499027, 0.2089601441, 0.3696775612, 0.4985863199", \
-                        "-0.0306077163, 0.0156788027, 0.0679649519, 0.1190904654, 0.1663257837, 0.3258311775, 0.4542356179");
+                    values("0.2087063101, 0.2532021851, 0.3056980601, 0.3571939351, 0.4066898101, 0.5680807782, 0.6955717464", \
+                        "0.1536918647, 0.1994752863, 0.2511200057, 0.3037538675, 0.3531005171, 0.5160553716, 0.6454629185", \
+                        "0.1203741550, 0.1664632511, 0.2185886029, 0.2703871257, 0.3202389968, 0.4821299650, 0.6113540905", \
+                        "0.0740123957, 0.1192202418, 0.1724643436, 0.2246784454, 0.2729458957, 0.4343868638, 0.5638278320", \
+                        "0.0116420900, 0.0576612158, 0.1097165973, 0.1613466394, 0.2090300299, 0.3697185222, 0.4986227393", \
+                        "-0.0305500412, 0.0167190847, 0.0680244662, 0.1191772883, 0.1663834588, 0.3259035876, 0.4542554916");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1016541667, 0.1479600636, 0.1902659605, 0.2245718574, 0.2548777543, 0.3489270844, 0.3852738940, 0.4156207035", \
-                        "0.0628045155, 0.1096094728, 0.1501424701, 0.1831555629, 0.2120229577, 0.3025122987, 0.3372276977, 0.3675787342", \
-                        "0.0463907844, 0.0924768420, 0.1321269797, 0.1637432685, 0.1911515573, 0.2781975129, 0.3117315014, 0.3401654899", \
-                        "0.0257041667, 0.0712927623, 0.1104454380, 0.1410393992, 0.1674253603, 0.2503106452, 0.2820384393, 0.3106662334", \
-                        "0.0018887944, 0.0478086401, 0.0853925657, 0.1153677769, 0.1411349880, 0.2197652313, 0.2503405046, 0.2778157778", \
-                        "-0.0100265779, 0.0346669061, 0.0730244701, 0.1029885429, 0.1267446157, 0.2049146586, 0.2344899904, 0.2609653223");
+                    values("0.1016541667, 0.1479606614, 0.1902671561, 0.2245736508, 0.2548801456, 0.3489278329, 0.3852779039, 0.4156279750", \
+                        "0.0628379009, 0.1096147339, 0.1501482620, 0.1831595207, 0.2120289495, 0.3025140904, 0.3377303679, 0.3675779709", \
+                        "0.0464002448, 0.0924581112, 0.1321373680, 0.1637493905, 0.1911534130, 0.2782003479, 0.3112328319, 0.3401653159", \
+                        "0.0257041667, 0.0712665321, 0.1104502878, 0.1410424841, 0.1674266804, 0.2503111909, 0.2825388907, 0.3106665904", \
+                        "0.0018887937, 0.0477824091, 0.0853974148, 0.1153708611, 0.1411363074, 0.2197654294, 0.2508404349, 0.2778154404", \
+                        "-0.0100265793, 0.0346380993, 0.0730241683, 0.1029890514, 0.1267459345, 0.2049148113, 0.2349895508, 0.2609642904");
                 }
             }
             timing () {
@@ -223,22 +238,23 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "!SCE";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0986012977, -0.2870326584, -0.4189228417, -0.5168710885", \
-                        "-0.0394460149, -0.2314023756, -0.3769987354, -0.4897624808", \
-                        "-0.0015677977, -0.1930491584, -0.3406493706, -0.4581495828", \
-                        "0.0532942408, -0.1397121199, -0.2878123322, -0.4068125444", \
-                        "0.0911562792, -0.1033750815, -0.2508001469, -0.3704755060");
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1008781708, -0.1456820620, -0.1984859532, -0.2880561718, -0.4201215211, -0.5179844665", \
+                        "-0.0648350204, -0.1093818226, -0.1629786248, -0.2563082343, -0.3981686479, -0.5058369064", \
+                        "-0.0406918700, -0.0850315832, -0.1374712963, -0.2325602968, -0.3782157747, -0.4916893462", \
+                        "-0.0018864208, -0.0479761340, -0.1001658471, -0.1950644218, -0.3422998214, -0.4594352210", \
+                        "0.0522246681, 0.0054197597, -0.0461949534, -0.1408435281, -0.2895063584, -0.4082143273", \
+                        "0.0903357569, 0.0426558486, -0.0094436693, -0.1038422440, -0.2519325050, -0.3722130433");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0367758289, -0.1376229720, -0.1992773941, -0.2735968272, -0.3216784460", \
-                        "-0.0176326927, -0.0970298358, -0.1560293467, -0.2333487799, -0.2850353098", \
-                        "-0.0044895565, -0.0848841346, -0.1369911216, -0.2131916476, -0.2653921735", \
-                        "0.0136851722, -0.0683209001, -0.1194278872, -0.1916284131, -0.2438289391", \
-                        "0.0218599009, -0.0598119392, -0.1106416643, -0.1824804130, -0.2350427162");
+                    values("-0.0615432024, -0.1464469478, -0.2019833904, -0.2745807755, -0.3223134637", \
+                        "-0.0231421159, -0.1055458613, -0.1587388603, -0.2338362455, -0.2854313938", \
+                        "-0.0057790627, -0.0880491567, -0.1402192507, -0.2144092877, -0.2665493240", \
+                        "0.0128481207, -0.0683989733, -0.1200690673, -0.1927591043, -0.2443991406", \
+                        "0.0214753041, -0.0601485832, -0.1109648839, -0.1837755687, -0.2352949572");
                 }
             }
         }
@@ -258,21 +274,43 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2798946276, 0.3319629297, 0.3800312319, 0.4280995340, 0.4741678362, 0.6428979635, 0.7796280907", \
-                        "0.2253331490, 0.2773039635, 0.3257191492, 0.3741305739, 0.4202166286, 0.5892836186, 0.7273590339", \
-                        "0.1912059134, 0.2433621187, 0.2920840811, 0.3395501210, 0.3864391464, 0.5556692737, 0.6931899771", \
-                        "0.1459649967, 0.1982403774, 0.2470815152, 0.2944250693, 0.3411916089, 0.5109217362, 0.6486518635", \
-                        "0.0850153644, 0.1374094951, 0.1863693829, 0.2336766627, 0.2804069280, 0.4503745553, 0.5898871391", \
-                        "0.0446355479, 0.0971484286, 0.1462270664, 0.1938081205, 0.2408121601, 0.4098062922, 0.5492224147");
+                    values("0.2799657854, 0.3320312393, 0.3800966931, 0.4281621470, 0.4742276008, 0.6429321512, 0.7796367015", \
+                        "0.2254093269, 0.2778757411, 0.3257693723, 0.3741883196, 0.4202519887, 0.5893104766, 0.7273682949", \
+                        "0.1912957531, 0.2439416853, 0.2921447326, 0.3396158327, 0.3864842517, 0.5556888021, 0.6931998883", \
+                        "0.1460421590, 0.1978068411, 0.2471286385, 0.2944926470, 0.3412539744, 0.5109585248, 0.6486630751", \
+                        "0.0850830164, 0.1379664485, 0.1864069958, 0.2337435212, 0.2804773655, 0.4504194158, 0.5899003975", \
+                        "0.0447168037, 0.0977189858, 0.1462782831, 0.1938797917, 0.2408786191, 0.4098902458, 0.5492377198");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1325644233, 0.1762622933, 0.2179601634, 0.2556580335, 0.2893559035, 0.3482201220, 0.3990843404, 0.4437114284, 0.4843385163", \
-                        "0.0932293871, 0.1374655433, 0.1785171634, 0.2149122835, 0.2483976948, 0.3055712268, 0.3563780959, 0.4001250740, 0.4396380979", \
-                        "0.0762634233, 0.1203803295, 0.1611821634, 0.1979340335, 0.2300049035, 0.2872050404, 0.3358397598, 0.3785726739, 0.4170376795", \
-                        "0.0559624233, 0.1000678295, 0.1408581634, 0.1771465335, 0.2087539035, 0.2650758154, 0.3128323097, 0.3550054670, 0.3929107158", \
-                        "0.0215382857, 0.0648936919, 0.1049340258, 0.1414723959, 0.1733297659, 0.2286516778, 0.2754081721, 0.3165813294, 0.3534865782");
+                    values("0.1326473100, 0.1763276233, 0.2180079366, 0.2556882498, 0.2893685631, 0.3482281189, 0.3990876746, 0.4436477648, 0.4842078551", \
+                        "0.0933400828, 0.1375308733, 0.1785649366, 0.2149424998, 0.2484098115, 0.3055727132, 0.3563792382, 0.4000854637, 0.4395685642", \
+                        "0.0763463100, 0.1204178505, 0.1612299366, 0.1979642498, 0.2300175631, 0.2872005590, 0.3358170518, 0.3785462876, 0.4170292734", \
+                        "0.0560453100, 0.1003553505, 0.1414059366, 0.1774267498, 0.2087665631, 0.2650894804, 0.3128458944, 0.3550086851, 0.3929252258", \
+                        "0.0215752404, 0.0651352808, 0.1054358669, 0.1417066801, 0.1732964934, 0.2286194107, 0.2753758247, 0.3165386154, 0.3534551561");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                when : "SCE";
+                fall_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1386734917, -0.3265799095, -0.4659667120, -0.5761766696", \
+                        "-0.0903905706, -0.2822969884, -0.4344817453, -0.5562519440", \
+                        "-0.0581076495, -0.2500140673, -0.4069829297, -0.5338517920", \
+                        "-0.0097051701, -0.2026115879, -0.3612929502, -0.4919243125", \
+                        "0.0246973094, -0.1692091084, -0.3289946275, -0.4600968331");
+                }
+                rise_constraint ("vio_3_3_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.0902990258, -0.1742490258, -0.2402990258, -0.3386707064, -0.4127734655", \
+                        "-0.0522221317, -0.1359346317, -0.2018781593, -0.3020123399, -0.3774004583", \
+                        "-0.0354530114, -0.1189280114, -0.1845030114, -0.2840461869, -0.3600274511", \
+                        "-0.0081014965, -0.0920764965, -0.1581514965, -0.2575162389, -0.3327259363");
                 }
             }
         }
@@ -292,22 +330,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1556304437, 0.2610251533, 0.2997725081, 0.3325198629, 0.4405381836, 0.4845195352, 0.5245008869", \
-                        "0.1164440396, 0.2227305134, 0.2613788864, 0.2945899257, 0.4016355765, 0.4453602885, 0.4851083869", \
-                        "0.0994784437, 0.2061106533, 0.2448226545, 0.2778598759, 0.3843781965, 0.4279736553, 0.4678238869", \
-                        "0.0793264437, 0.1852124030, 0.2240265228, 0.2571658629, 0.3636327448, 0.4072624294, 0.4471468869", \
-                        "0.0553344226, 0.1612041322, 0.2000182520, 0.2331575921, 0.3396244740, 0.3832541586, 0.4231386161", \
-                        "0.0433424014, 0.1490188840, 0.1879377422, 0.2211818207, 0.3281723327, 0.3715402022, 0.4111628447");
+                    values("0.1556729748, 0.2610427186, 0.2997775905, 0.3325124624, 0.4405390489, 0.4845173187, 0.5244955884", \
+                        "0.1164803907, 0.2227334068, 0.2613891769, 0.2945941179, 0.4016500148, 0.4453632801, 0.4851030884", \
+                        "0.0995209748, 0.2061282186, 0.2448528251, 0.2778733081, 0.3843998946, 0.4279786984, 0.4678185884", \
+                        "0.0793689748, 0.1852137186, 0.2240381523, 0.2571584624, 0.3636311434, 0.4072558228, 0.4471415884", \
+                        "0.0553332083, 0.1611779521, 0.2000023858, 0.2331226959, 0.3395953769, 0.3842200563, 0.4231058219", \
+                        "0.0432974418, 0.1490415379, 0.1879162954, 0.2210869293, 0.3280784923, 0.3714437308, 0.4110700553");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.2611341888, 0.3043644892, 0.3295947896, 0.3477725364, 0.3619502831, 0.3862495658, 0.4045488486, 0.4188481314, 0.4311474142", \
-                        "0.2068780048, 0.2511083052, 0.2754248928, 0.2944277953, 0.3080892148, 0.3317202097, 0.3499704852, 0.3649703944, 0.3767450621", \
-                        "0.1744096936, 0.2176399940, 0.2428702944, 0.2608907035, 0.2752958142, 0.2987246874, 0.3170858928, 0.3319895431, 0.3432994222", \
-                        "0.1276851983, 0.1710004260, 0.1962156538, 0.2141661223, 0.2285012925, 0.2519301657, 0.2702913712, 0.2857917830, 0.2976984236", \
-                        "0.0648513431, 0.1092353208, 0.1336192985, 0.1518241470, 0.1664136970, 0.1898425702, 0.2082037756, 0.2234568706, 0.2351161944", \
-                        "0.0230458905, 0.0667822604, 0.0925186303, 0.1104729567, 0.1248119848, 0.1487408579, 0.1676020634, 0.1816024752, 0.1940091159");
+                    values("0.2611939928, 0.3044130228, 0.3296320527, 0.3478055488, 0.3619790449, 0.3862624898, 0.4045459347, 0.4188293796, 0.4311128245", \
+                        "0.2069491665, 0.2511681964, 0.2754754019, 0.2944666077, 0.3081322454, 0.3317466613, 0.3499988350, 0.3649747592, 0.3767655325", \
+                        "0.1744759153, 0.2176949452, 0.2429139751, 0.2609252786, 0.2753413581, 0.2987587889, 0.3171203075, 0.3320044249, 0.3433199702", \
+                        "0.1277578377, 0.1710747355, 0.1962916333, 0.2142148735, 0.2285428897, 0.2529603205, 0.2703218391, 0.2857835403, 0.2976766694", \
+                        "0.0649183178, 0.1093075462, 0.1336967746, 0.1518840406, 0.1664760826, 0.1898935134, 0.2082550320, 0.2234942257, 0.2351648473", \
+                        "0.0231083984, 0.0668453005, 0.0925822026, 0.1105247610, 0.1248720954, 0.1487895262, 0.1676510448, 0.1826127460, 0.1940058750");
                 }
             }
             timing () {
@@ -315,26 +353,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 timing_type : "hold_rising";
                 when : "D&!SCD";
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0787954767, -0.1610859134, -0.2152937606, -0.2901586862, -0.3960290924, -0.4784804123", \
-                        "-0.0609779538, -0.1438834417, -0.1987063401, -0.2725141922, -0.3784470716, -0.4609594408", \
-                        "-0.0601604308, -0.1336809700, -0.1891189197, -0.2638696983, -0.3698650507, -0.4524384694", \
-                        "-0.0620964767, -0.1199796215, -0.1755151706, -0.2501518023, -0.3562721008, -0.4389676183", \
-                        "-0.0553974767, -0.1124870769, -0.1591290814, -0.2327606862, -0.3391265382, -0.4220819809", \
-                        "-0.0374860359, -0.0954656091, -0.1429975868, -0.2133916915, -0.3202575436, -0.4027129863", \
-                        "-0.0295745950, -0.0874258580, -0.1348295255, -0.2059878044, -0.3114912209, -0.3933090992");
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1132576046, -0.2191753780, -0.2897721285, -0.3957185385, -0.4785197387", \
+                        "-0.0751634265, -0.1800812000, -0.2517228120, -0.3574317220, -0.4398626569", \
+                        "-0.0578400843, -0.1624691793, -0.2343546082, -0.3399877869, -0.4221522184", \
+                        "-0.0382166878, -0.1438166661, -0.2144645950, -0.3203477737, -0.4027622053", \
+                        "-0.0304932914, -0.1354060578, -0.2060578153, -0.3123873107, -0.3948554255");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1444413089, -0.1894527612, -0.2144642135, -0.2487579188, -0.2916518502, -0.3185457816", \
-                        "-0.0888902803, -0.1321444328, -0.1572985853, -0.1907068903, -0.2326008217, -0.2602384369", \
-                        "-0.0681147660, -0.1123984741, -0.1366321822, -0.1706313760, -0.2130253074, -0.2392910807", \
-                        "-0.0513392517, -0.0947525154, -0.1200657791, -0.1526558617, -0.1955497931, -0.2224437245", \
-                        "0.0016628473, -0.0422846135, -0.0681320744, -0.1012221571, -0.1431160884, -0.1700100198", \
-                        "0.0211638969, -0.0227984369, -0.0477607706, -0.0809369103, -0.1233308417, -0.1502247731", \
-                        "0.0386649464, -0.0063622602, -0.0313894668, -0.0646516635, -0.1075455949, -0.1344395263");
+                    values("-0.1468964201, -0.1903328568, -0.2156692934, -0.2496363340, -0.2920783536, -0.3185203732", \
+                        "-0.0896578023, -0.1329754890, -0.1581931756, -0.1916824166, -0.2331244362, -0.2608067555", \
+                        "-0.0700384934, -0.1133781871, -0.1376678808, -0.1708957575, -0.2138377771, -0.2398999466", \
+                        "-0.0524191845, -0.0958808853, -0.1212425861, -0.1542090984, -0.1966511180, -0.2230931377", \
+                        "0.0005402821, -0.0432288406, -0.0688979633, -0.1021144756, -0.1437939952, -0.1704735148", \
+                        "0.0210200154, -0.0237095829, -0.0484391812, -0.0817023204, -0.1245005900, -0.1507988596", \
+                        "0.0374997487, -0.0062903253, -0.0319803992, -0.0652901652, -0.1072071848, -0.1351242044");
                 }
             }
             timing () {
@@ -344,22 +380,22 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("0.2205469816, 0.2706624427, 0.3187779038, 0.3658933648, 0.4110088259, 0.5650754971, 0.6880408406", \
-                        "0.1661998821, 0.2168987674, 0.2642614558, 0.3121511511, 0.3570525458, 0.5116681021, 0.6361595614", \
-                        "0.1335361462, 0.1830267738, 0.2309340379, 0.2780534524, 0.3240838369, 0.4786505080, 0.6023782822", \
-                        "0.0865253108, 0.1365159385, 0.1849232025, 0.2324996939, 0.2769871552, 0.4322063968, 0.5560191698", \
-                        "0.0243641559, 0.0753547835, 0.1227620476, 0.1700443914, 0.2142377051, 0.3689569468, 0.4925125918", \
-                        "-0.0176506516, 0.0333399760, 0.0817472401, 0.1288237314, 0.1728111927, 0.3258578566, 0.4498432074");
+                    values("0.2206053530, 0.2707140104, 0.3188226678, 0.3659313252, 0.4110399826, 0.5650911859, 0.6880484546", \
+                        "0.1662806744, 0.2169556931, 0.2643109918, 0.3121966015, 0.3570884477, 0.5116911217, 0.6361734963", \
+                        "0.1335999532, 0.1830693545, 0.2309947985, 0.2781096191, 0.3241289571, 0.4786801604, 0.6023985380", \
+                        "0.0865945535, 0.1365639548, 0.1849893987, 0.2325570323, 0.2770291831, 0.4322446650, 0.5560376551", \
+                        "0.0244299106, 0.0753993119, 0.1228247559, 0.1701136346, 0.2143070306, 0.3690225125, 0.4925582858", \
+                        "-0.0175936523, 0.0338757490, 0.0818011930, 0.1288688265, 0.1728409774, 0.3259501901, 0.4498494493");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.1148369302, 0.1619771049, 0.2071172795, 0.2462574542, 0.2793976289, 0.3847253106, 0.4260241915, 0.4613230725", \
-                        "0.0757954302, 0.1230876049, 0.1673257795, 0.2051449542, 0.2374944059, 0.3388980412, 0.3792478265, 0.4137790819", \
-                        "0.0588619302, 0.1057791049, 0.1496422795, 0.1860864542, 0.2164226289, 0.3151218507, 0.3534970010, 0.3878210725", \
-                        "0.0388869302, 0.0860541049, 0.1281672795, 0.1638614542, 0.1934476289, 0.2878833507, 0.3261267510, 0.3583190725", \
-                        "0.0154819626, 0.0621491373, 0.1037623119, 0.1389564866, 0.1680426613, 0.2593328140, 0.2949784298, 0.3265729667", \
-                        "0.0039769950, 0.0501191697, 0.0922073443, 0.1264265190, 0.1545376937, 0.2440732086, 0.2794755742, 0.3108268610");
+                    values("0.1148912940, 0.1620051574, 0.2071190207, 0.2462328841, 0.2793467474, 0.3846911911, 0.4259913471, 0.4612915031", \
+                        "0.0758497940, 0.1231156574, 0.1673275207, 0.2051203841, 0.2374871211, 0.3388870417, 0.3792132056, 0.4137557760", \
+                        "0.0589162940, 0.1058071574, 0.1496440207, 0.1860618841, 0.2163717474, 0.3150806252, 0.3534339306, 0.3877895031", \
+                        "0.0389412940, 0.0860821574, 0.1281690207, 0.1638368841, 0.1933967474, 0.2878421252, 0.3260636806, 0.3582875031", \
+                        "0.0155052235, 0.0621460869, 0.1037329502, 0.1389008136, 0.1679606769, 0.2592945053, 0.2949352859, 0.3265783336", \
+                        "0.0039691530, 0.0500850164, 0.0921468798, 0.1263397431, 0.1544246065, 0.2440792454, 0.2794730712, 0.3108691642");
                 }
             }
             timing () {
@@ -368,20 +404,20 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
                 when : "!D&SCD";
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1039938055, -0.2034002355, -0.2867066654, -0.4146457231, -0.5131855401", \
-                        "-0.0469857359, -0.1433921658, -0.2306985957, -0.3694880330, -0.4805278500", \
-                        "-0.0099776662, -0.1053840961, -0.1926905260, -0.3354175902, -0.4491694007", \
-                        "0.0809420059, -0.0189644240, -0.1067708539, -0.2481189644, -0.3652497286");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1102662567, -0.2902513731, -0.4178718845, -0.5165489897", \
+                        "-0.0504219345, -0.2342596231, -0.3729584314, -0.4841355367", \
+                        "-0.0122827567, -0.1962678731, -0.3387405894, -0.4525654897", \
+                        "0.0800321761, -0.1089029404, -0.2508358431, -0.3682005570");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.0415859747, -0.1493920133, -0.2175359747, -0.3022328460, -0.3579021406", \
-                        "-0.0263225300, -0.1085485779, -0.1747598410, -0.2604567123, -0.3194787145", \
-                        "-0.0150590854, -0.0981883800, -0.1566891225, -0.2410875835, -0.3010552884", \
-                        "0.0031911916, -0.0825873269, -0.1393380695, -0.2204990305, -0.2792292354", \
-                        "0.0114414686, -0.0739201368, -0.1311885685, -0.2119506514, -0.2706047344");
+                    values("-0.0716705967, -0.1601152150, -0.2208893467, -0.3028153310, -0.3591356472", \
+                        "-0.0333581270, -0.1203027453, -0.1780233940, -0.2617118784, -0.3199480065", \
+                        "-0.0162453153, -0.1016905822, -0.1594640653, -0.2417189711, -0.3007603658", \
+                        "0.0032118519, -0.0830600231, -0.1405960062, -0.2213509119, -0.2798923067", \
+                        "0.0107690192, -0.0742067905, -0.1314997308, -0.2122018811, -0.2707960313");
                 }
             }
         }

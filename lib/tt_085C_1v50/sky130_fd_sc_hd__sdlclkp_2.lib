@@ -1,9 +1,10 @@
 library ("sky130_fd_sc_hd__tt_085C_1v50") {
     /*
      * DECOR: sky130_fd_sc_hd__sdlclkp_2 at tt_085C_1v50 (tt process, 1.5 V, 85 C), from ngspice runs of the kit's netlist
-     *   with the kit's combined device models; grid indices of the kit's tt_025C_1v80 tables.
-     * Run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores.
-     * Stamp: source 23549106edb8b1f4c5c6cc316f527464, writer 98faf186e02e540bdc5868fa6064dfae.
+     *   (no wiring parasitics) with the kit's combined device models;
+     *   grid indices of the kit's tt_025C_1v80 tables.
+     * Run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores.
+     * Stamp: source 0da8f6255d5d1494222d568f19adba2c, writer 98faf186e02e540bdc5868fa6064dfae.
      * Delay: 50% of the input to 50% of the output; slew: 20% to 80% times slew_derate_from_library.
      * Inputs are straight rail-to-rail ramps of slew / (0.8 - 0.2), the header's driver waveform.
      * A delay arc with several side states takes, in each entry of each table, the slowest of them.
@@ -13,7 +14,8 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   falling, no GCLK above 10% of the swing. Hold keeps the pulse the old enable chose.
      * min_pulse_width of CLK: high, the enable high, a whole GCLK pulse that ends low; low, the
      *   enable changed while CLK is high, the latch takes it (a whole GCLK pulse after CLK rises, or
-     *   none above 10% of the swing); both with the ramp bound below.
+     *   GCLK below 10% of the swing by the end of CLK's rise and no rise through 10% after CLK
+     *   falls); both with the ramp bound below.
      *   No full-swing pulse is narrower than its ramp (slew / 0.6); where that bound passes it is
      *   the value.
      * Constraints are searched to a bracket of 1 ps, each entry from a seed: a table's first entry
@@ -30,14 +32,14 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
      *   1 ps and has its error. Refinement points (the centre of every grid cell and the middle of
      *   every cell edge; delay and slew: the middles of picked intervals, crossed and on the outer grid
      *   lines) grow the grid; held-out points (a third of each interval on every grid line, (1/3, 2/3)
-     *   in each cell) then judge the finished table once.
+     *   in each cell) then judge the finished table once. A pulse width's knee, where its width meets
+     *   the ramp bound, is an index searched until its entry lies within 1 ps of its own bound.
      * Capacitance: charge delivered by the pin's source during its ramp, over the swing; rise and fall.
      * Constraint and pulse-width benches load the watched output with 0.00422286 pF;
      *   edges no table indexes have a slew of 0.05 ns.
      * Tables gain index points where they miss their bound at their refinement points
      *   (up to 9 points an axis, no round limit below that), then are checked once at held-out points
      *   at the whole bound; an arc that misses there is not written.
-     * Left out: CLK/CLK/min_pulse_width (fall_constraint misses a held-out point by 8.3 ps at 4 points).
      */
     technology("cmos");
     delay_model : "table_lookup";
@@ -169,6 +171,19 @@ library ("sky130_fd_sc_hd__tt_085C_1v50") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                related_output_pin : "GCLK";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.0825458765, 0.1550917529, 0.5000000000, 1.5000000000");
+                    values("0.1932119422, 0.2056035682, 0.2592675049, 0.8333333333, 2.5000000000");
+                }
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.1072485036, 0.5000000000, 1.5000000000");
+                    values("0.1426432292, 0.1795287560, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("GATE") {
             direction : "input";

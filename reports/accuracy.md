@@ -9,30 +9,25 @@ A constraint point may be checked by a bracket only. Two runs at the table value
 
 Runs:
 
-- ss_125C_1v60, refinement round 0: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, refinement round 1: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, refinement round 2: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, refinement round 3: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, refinement round 4: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, held-out points: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- ss_125C_1v60, verify: run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/ss_125C_1v60.lib
-- ss_125C_1v60, random points, a score (seed 1): run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/ss_125C_1v60.lib
-- tt_025C_1v80, refinement round 0: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_025C_1v80, refinement round 1: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_025C_1v80, refinement round 2: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_025C_1v80, refinement round 3: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_025C_1v80, held-out points: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_025C_1v80, verify: run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/tt_025C_1v80.lib
-- tt_025C_1v80, random points, a score (seed 1): run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/tt_025C_1v80.lib
-- tt_085C_1v50, refinement round 0: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, refinement round 1: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, refinement round 2: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, refinement round 3: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, refinement round 4: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, refinement round 5: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, held-out points: run 2026-12-21T23:19:27Z-cec6ec7e7c57-8cores, library (during characterisation)
-- tt_085C_1v50, verify: run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/tt_085C_1v50.lib
-- tt_085C_1v50, random points, a score (seed 1): run 2026-12-22T00:25:48Z-06b7359eed4e-8cores, library build/lib/tt_085C_1v50.lib
+- ss_125C_1v60, refinement round 0: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- ss_125C_1v60, refinement round 1: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- ss_125C_1v60, refinement round 2: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- ss_125C_1v60, held-out points: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- ss_125C_1v60, verify: run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/ss_125C_1v60.lib
+- ss_125C_1v60, random points, a score (seed 1): run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/ss_125C_1v60.lib
+- tt_025C_1v80, refinement round 0: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_025C_1v80, refinement round 1: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_025C_1v80, refinement round 2: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_025C_1v80, refinement round 3: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_025C_1v80, held-out points: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_025C_1v80, verify: run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/tt_025C_1v80.lib
+- tt_025C_1v80, random points, a score (seed 1): run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/tt_025C_1v80.lib
+- tt_085C_1v50, refinement round 0: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_085C_1v50, refinement round 1: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_085C_1v50, refinement round 2: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_085C_1v50, held-out points: run 2026-12-22T17:27:45Z-1d537cf9a2c2-8cores, library (during characterisation)
+- tt_085C_1v50, verify: run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/tt_085C_1v50.lib
+- tt_085C_1v50, random points, a score (seed 1): run 2026-12-22T19:04:17Z-af19d4e1cc4f-8cores, library build/lib/tt_085C_1v50.lib
 
 ![|error| histograms per arc class and corner](accuracy.png)
 
@@ -44,19 +39,19 @@ The worst |error| over the held-out points searched to 1 ps, from char's check o
 |---|---|---:|---:|---:|---:|
 | ss_125C_1v60 | delay | 55.10 | 0 | 55.10 | 0 |
 | ss_125C_1v60 | slew | 5.38 | 0 | 5.38 | 0 |
-| ss_125C_1v60 | setup | - | 2076 (<= 8 ps) | - | 2076 (<= 8 ps) |
-| ss_125C_1v60 | hold | 10.11, 2 tables over | 1544 (<= 8 ps) | - | 1234 (<= 8 ps) |
-| ss_125C_1v60 | min_pulse_width | 9.38, 1 table over | 0 | 7.92 | 0 |
+| ss_125C_1v60 | setup | - | 2012 (<= 8 ps) | - | 2012 (<= 8 ps) |
+| ss_125C_1v60 | hold | 9.00, 2 tables over | 1354 (<= 8 ps) | - | 1072 (<= 8 ps) |
+| ss_125C_1v60 | min_pulse_width | 5.47 | 0 | 5.47 | 0 |
 | tt_025C_1v80 | delay | 29.81 | 0 | 29.81 | 0 |
 | tt_025C_1v80 | slew | 4.24 | 0 | 4.24 | 0 |
-| tt_025C_1v80 | setup | 9.00, 2 tables over | 1890 (<= 8 ps) | - | 1588 (<= 8 ps) |
-| tt_025C_1v80 | hold | 9.05, 2 tables over | 1302 (<= 8 ps) | - | 1104 (<= 8 ps) |
-| tt_025C_1v80 | min_pulse_width | 10.22, 3 tables over | 0 | 3.13 | 0 |
+| tt_025C_1v80 | setup | 9.00, 2 tables over | 1877 (<= 8 ps) | - | 1575 (<= 8 ps) |
+| tt_025C_1v80 | hold | - | 1328 (<= 8 ps) | - | 1328 (<= 8 ps) |
+| tt_025C_1v80 | min_pulse_width | 6.34 | 0 | 6.34 | 0 |
 | tt_085C_1v50 | delay | 66.75 | 0 | 66.75 | 0 |
 | tt_085C_1v50 | slew | 7.39 | 0 | 7.39 | 0 |
-| tt_085C_1v50 | setup | - | 2156 (<= 8 ps) | - | 2156 (<= 8 ps) |
-| tt_085C_1v50 | hold | 9.05, 1 table over | 1435 (<= 8 ps) | - | 1249 (<= 8 ps) |
-| tt_085C_1v50 | min_pulse_width | 8.97, 2 tables over | 0 | 7.13 | 0 |
+| tt_085C_1v50 | setup | - | 2140 (<= 8 ps) | - | 2140 (<= 8 ps) |
+| tt_085C_1v50 | hold | 9.00, 1 table over | 1433 (<= 8 ps) | - | 1293 (<= 8 ps) |
+| tt_085C_1v50 | min_pulse_width | 5.64 | 0 | 5.64 | 0 |
 
 ## Summary
 
@@ -64,15 +59,15 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 
 ### ss_125C_1v60
 
-#### Refinement, rounds 0 to 4 together (5 rounds, aim 1 of the bound)
+#### Refinement, rounds 0 to 2 together (3 rounds, aim 1 of the bound)
 
 | class | tables | points searched | points checked by a bracket | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 14 | 388 | 0 | 78.20 | 1.41 | 1 |
 | slew | 14 | 388 | 0 | 8.23 | 0.12 | 0 |
-| setup | 65 | 372 | 3193 | 34.00 | 11.09 | 43 |
-| hold | 66 | 288 | 3254 | 59.60 | 11.49 | 45 |
-| min_pulse_width | 20 | 53 | 0 | 159.32 | 3.38 | 11 |
+| setup | 65 | 364 | 3124 | 27.05 | 11.05 | 43 |
+| hold | 53 | 246 | 1941 | 22.00 | 11.30 | 31 |
+| min_pulse_width | 11 | 35 | 0 | 20.35 | 0.39 | 2 |
 
 #### Held-out points, char
 
@@ -80,9 +75,9 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1478 | 0 | 55.10 | 0.69 | 0 |
 | slew | 12 | 1478 | 0 | 5.38 | 0.13 | 0 |
-| setup | 22 | 0 | 2076 | - | - | 0 |
-| hold | 21 | 2 | 1544 | 10.11 | 9.55 | 2 |
-| min_pulse_width | 9 | 29 | 0 | 9.38 | 2.61 | 1 |
+| setup | 22 | 0 | 2012 | - | - | 0 |
+| hold | 22 | 3 | 1354 | 9.00 | 9.00 | 2 |
+| min_pulse_width | 9 | 29 | 0 | 5.47 | 0.52 | 0 |
 
 #### Held-out points, verify
 
@@ -90,19 +85,19 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1478 | 0 | 55.10 | 0.69 | 0 |
 | slew | 12 | 1478 | 0 | 5.38 | 0.13 | 0 |
-| setup | 22 | 0 | 2076 | - | - | 0 |
-| hold | 16 | 0 | 1234 | - | - | 0 |
-| min_pulse_width | 7 | 22 | 0 | 7.92 | 2.86 | 0 |
+| setup | 22 | 0 | 2012 | - | - | 0 |
+| hold | 18 | 0 | 1072 | - | - | 0 |
+| min_pulse_width | 9 | 29 | 0 | 5.47 | 0.52 | 0 |
 
 #### Random points, a score (seed 1)
 
 | class | tables | points searched | points checked by a bracket | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|---:|
-| delay | 12 | 24 | 0 | 35.63 | 2.96 | 0 |
-| slew | 12 | 24 | 0 | 7.15 | 0.42 | 0 |
+| delay | 12 | 24 | 0 | 35.63 | 2.93 | 0 |
+| slew | 12 | 24 | 0 | 7.15 | 0.45 | 0 |
 | setup | 22 | 44 | 0 | 5.22 | 1.56 | 0 |
-| hold | 16 | 32 | 0 | 4.78 | 1.74 | 0 |
-| min_pulse_width | 7 | 14 | 0 | 9.83 | 0.00 | 2 |
+| hold | 18 | 36 | 0 | 7.21 | 1.67 | 0 |
+| min_pulse_width | 9 | 18 | 0 | 0.69 | 0.00 | 0 |
 
 ### tt_025C_1v80
 
@@ -112,9 +107,9 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 252 | 0 | 22.44 | 1.38 | 0 |
 | slew | 12 | 252 | 0 | 4.89 | 0.09 | 0 |
-| setup | 64 | 318 | 2974 | 25.05 | 11.05 | 42 |
-| hold | 55 | 205 | 2016 | 20.78 | 10.68 | 33 |
-| min_pulse_width | 19 | 49 | 0 | 87.60 | 0.78 | 10 |
+| setup | 63 | 316 | 2920 | 25.05 | 11.05 | 41 |
+| hold | 54 | 212 | 1989 | 17.37 | 10.23 | 32 |
+| min_pulse_width | 10 | 31 | 0 | 9.04 | 0.39 | 1 |
 
 #### Held-out points, char
 
@@ -122,9 +117,9 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1440 | 0 | 29.81 | 0.64 | 0 |
 | slew | 12 | 1440 | 0 | 4.24 | 0.10 | 0 |
-| setup | 22 | 5 | 1890 | 9.00 | 8.00 | 2 |
-| hold | 22 | 3 | 1302 | 9.05 | 9.00 | 2 |
-| min_pulse_width | 9 | 28 | 0 | 10.22 | 1.00 | 3 |
+| setup | 22 | 5 | 1877 | 9.00 | 8.00 | 2 |
+| hold | 22 | 0 | 1328 | - | - | 0 |
+| min_pulse_width | 9 | 28 | 0 | 6.34 | 0.52 | 0 |
 
 #### Held-out points, verify
 
@@ -132,31 +127,31 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1440 | 0 | 29.81 | 0.64 | 0 |
 | slew | 12 | 1440 | 0 | 4.24 | 0.10 | 0 |
-| setup | 18 | 0 | 1588 | - | - | 0 |
-| hold | 18 | 0 | 1104 | - | - | 0 |
-| min_pulse_width | 3 | 10 | 0 | 3.13 | 0.52 | 0 |
+| setup | 18 | 0 | 1575 | - | - | 0 |
+| hold | 22 | 0 | 1328 | - | - | 0 |
+| min_pulse_width | 9 | 28 | 0 | 6.34 | 0.52 | 0 |
 
 #### Random points, a score (seed 1)
 
 | class | tables | points searched | points checked by a bracket | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|---:|
-| delay | 12 | 24 | 0 | 28.79 | 4.71 | 0 |
-| slew | 12 | 24 | 0 | 2.54 | 0.30 | 0 |
-| setup | 18 | 36 | 0 | 6.25 | 1.58 | 0 |
-| hold | 18 | 36 | 0 | 5.72 | 1.56 | 0 |
-| min_pulse_width | 3 | 6 | 0 | 3.55 | 0.00 | 0 |
+| delay | 12 | 24 | 0 | 28.79 | 3.83 | 0 |
+| slew | 12 | 24 | 0 | 3.40 | 0.26 | 0 |
+| setup | 18 | 36 | 0 | 5.23 | 1.01 | 0 |
+| hold | 22 | 44 | 0 | 5.45 | 1.36 | 0 |
+| min_pulse_width | 9 | 18 | 0 | 0.60 | 0.00 | 0 |
 
 ### tt_085C_1v50
 
-#### Refinement, rounds 0 to 5 together (6 rounds, aim 1 of the bound)
+#### Refinement, rounds 0 to 2 together (3 rounds, aim 1 of the bound)
 
 | class | tables | points searched | points checked by a bracket | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 252 | 0 | 46.41 | 1.63 | 0 |
 | slew | 12 | 252 | 0 | 5.43 | 0.12 | 0 |
-| setup | 65 | 386 | 3259 | 29.00 | 11.03 | 43 |
-| hold | 61 | 263 | 2748 | 44.70 | 11.71 | 40 |
-| min_pulse_width | 20 | 53 | 0 | 133.60 | 2.77 | 11 |
+| setup | 65 | 385 | 3244 | 26.99 | 11.02 | 43 |
+| hold | 54 | 251 | 2069 | 23.00 | 11.05 | 32 |
+| min_pulse_width | 11 | 35 | 0 | 20.64 | 0.39 | 2 |
 
 #### Held-out points, char
 
@@ -164,9 +159,9 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1440 | 0 | 66.75 | 0.63 | 0 |
 | slew | 12 | 1440 | 0 | 7.39 | 0.11 | 0 |
-| setup | 22 | 0 | 2156 | - | - | 0 |
-| hold | 21 | 1 | 1435 | 9.05 | 9.05 | 1 |
-| min_pulse_width | 9 | 29 | 0 | 8.97 | 2.34 | 2 |
+| setup | 22 | 0 | 2140 | - | - | 0 |
+| hold | 22 | 1 | 1433 | 9.00 | 9.00 | 1 |
+| min_pulse_width | 9 | 29 | 0 | 5.64 | 0.52 | 0 |
 
 #### Held-out points, verify
 
@@ -174,19 +169,19 @@ Per corner, the refinement rounds together (a table checked in several rounds co
 |---|---:|---:|---:|---:|---:|---:|
 | delay | 12 | 1440 | 0 | 66.75 | 0.63 | 0 |
 | slew | 12 | 1440 | 0 | 7.39 | 0.11 | 0 |
-| setup | 22 | 0 | 2156 | - | - | 0 |
-| hold | 18 | 0 | 1249 | - | - | 0 |
-| min_pulse_width | 5 | 16 | 0 | 7.13 | 0.89 | 0 |
+| setup | 22 | 0 | 2140 | - | - | 0 |
+| hold | 20 | 0 | 1293 | - | - | 0 |
+| min_pulse_width | 9 | 29 | 0 | 5.64 | 0.52 | 0 |
 
 #### Random points, a score (seed 1)
 
 | class | tables | points searched | points checked by a bracket | worst \|error\| (ps) | median \|error\| (ps) | tables over their bound |
 |---|---:|---:|---:|---:|---:|---:|
-| delay | 12 | 24 | 0 | 36.81 | 1.74 | 0 |
-| slew | 12 | 24 | 0 | 6.22 | 0.68 | 0 |
-| setup | 22 | 44 | 0 | 5.30 | 1.63 | 0 |
-| hold | 18 | 36 | 0 | 5.83 | 0.95 | 0 |
-| min_pulse_width | 5 | 10 | 0 | 8.95 | 0.00 | 1 |
+| delay | 12 | 24 | 0 | 36.81 | 0.99 | 0 |
+| slew | 12 | 24 | 0 | 2.54 | 0.32 | 0 |
+| setup | 22 | 44 | 0 | 5.49 | 1.53 | 0 |
+| hold | 20 | 40 | 0 | 5.83 | 1.56 | 0 |
+| min_pulse_width | 9 | 18 | 0 | 0.68 | 0.00 | 0 |
 
 ## Histograms of |error|
 
@@ -211,31 +206,31 @@ slew: 12 tables, 252 points searched, worst 8.23 ps, median 0.13 ps
   [8,16)                   1  #
   [16,inf)                 0
 
-setup: 22 tables, 230 points searched, worst 34.00 ps, median 13.71 ps, 122 checked by a bracket
+setup: 22 tables, 227 points searched, worst 27.05 ps, median 13.77 ps, 125 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
-  [4,8)                    2  #
-  [8,16)                 145  ########################################
-  [16,inf)                83  #######################
-  <= 8 ps (bracket)      122  ##################################
+  [4,8)                    3  #
+  [8,16)                 139  ########################################
+  [16,inf)                85  ########################
+  <= 8 ps (bracket)      125  ####################################
 
-hold: 22 tables, 205 points searched, worst 59.60 ps, median 12.27 ps, 147 checked by a bracket
+hold: 22 tables, 204 points searched, worst 22.00 ps, median 12.00 ps, 148 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
-  [4,8)                    4  #
-  [8,16)                 160  ########################################
-  [16,inf)                41  ##########
-  <= 8 ps (bracket)      147  #####################################
+  [4,8)                    1  #
+  [8,16)                 165  ########################################
+  [16,inf)                38  #########
+  <= 8 ps (bracket)      148  ####################################
 
-min_pulse_width: 9 tables, 18 points searched, worst 159.32 ps, median 32.96 ps
-  [0,1)                    9  ########################################
+min_pulse_width: 9 tables, 27 points searched, worst 20.35 ps, median 0.39 ps
+  [0,1)                   18  ########################################
   [1,2)                    0
-  [2,4)                    0
-  [4,8)                    0
-  [8,16)                   0
-  [16,inf)                 9  ########################################
+  [2,4)                    2  ####
+  [4,8)                    5  ###########
+  [8,16)                   1  ##
+  [16,inf)                 1  ##
 ```
 
 ### ss_125C_1v60, held-out points
@@ -257,30 +252,30 @@ slew: 12 tables, 1478 points searched, worst 5.38 ps, median 0.13 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 0 points searched, 2076 checked by a bracket
+setup: 22 tables, 0 points searched, 2012 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     2076  ########################################
+  <= 8 ps (bracket)     2012  ########################################
 
-hold: 21 tables, 2 points searched, worst 10.11 ps, median 9.55 ps, 1544 checked by a bracket
+hold: 22 tables, 3 points searched, worst 9.00 ps, median 9.00 ps, 1354 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
-  [8,16)                   2  #
+  [8,16)                   3  #
   [16,inf)                 0
-  <= 8 ps (bracket)     1544  ########################################
+  <= 8 ps (bracket)     1354  ########################################
 
-min_pulse_width: 9 tables, 29 points searched, worst 9.38 ps, median 2.61 ps
-  [0,1)                   12  ########################################
-  [1,2)                    1  ###
-  [2,4)                    9  ##############################
-  [4,8)                    6  ####################
-  [8,16)                   1  ###
+min_pulse_width: 9 tables, 29 points searched, worst 5.47 ps, median 0.52 ps
+  [0,1)                   19  ########################################
+  [1,2)                    0
+  [2,4)                    6  #############
+  [4,8)                    4  ########
+  [8,16)                   0
   [16,inf)                 0
 ```
 
@@ -303,29 +298,29 @@ slew: 12 tables, 1478 points searched, worst 5.38 ps, median 0.13 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 0 points searched, 2076 checked by a bracket
+setup: 22 tables, 0 points searched, 2012 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     2076  ########################################
+  <= 8 ps (bracket)     2012  ########################################
 
-hold: 16 tables, 0 points searched, 1234 checked by a bracket
+hold: 18 tables, 0 points searched, 1072 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     1234  ########################################
+  <= 8 ps (bracket)     1072  ########################################
 
-min_pulse_width: 7 tables, 22 points searched, worst 7.92 ps, median 2.86 ps
-  [0,1)                    9  ########################################
-  [1,2)                    1  ####
-  [2,4)                    6  ###########################
-  [4,8)                    6  ###########################
+min_pulse_width: 9 tables, 29 points searched, worst 5.47 ps, median 0.52 ps
+  [0,1)                   19  ########################################
+  [1,2)                    0
+  [2,4)                    6  #############
+  [4,8)                    4  ########
   [8,16)                   0
   [16,inf)                 0
 ```
@@ -333,44 +328,44 @@ min_pulse_width: 7 tables, 22 points searched, worst 7.92 ps, median 2.86 ps
 ### ss_125C_1v60, random points, a score (seed 1)
 
 ```text
-delay: 12 tables, 24 points searched, worst 35.63 ps, median 2.96 ps
-  [0,1)                    8  ########################################
-  [1,2)                    1  #####
-  [2,4)                    4  ####################
-  [4,8)                    5  #########################
-  [8,16)                   3  ###############
-  [16,inf)                 3  ###############
+delay: 12 tables, 24 points searched, worst 35.63 ps, median 2.93 ps
+  [0,1)                    9  ########################################
+  [1,2)                    2  #########
+  [2,4)                    3  #############
+  [4,8)                    2  #########
+  [8,16)                   5  ######################
+  [16,inf)                 3  #############
 
-slew: 12 tables, 24 points searched, worst 7.15 ps, median 0.42 ps
-  [0,1)                   14  ########################################
-  [1,2)                    3  #########
-  [2,4)                    5  ##############
-  [4,8)                    2  ######
+slew: 12 tables, 24 points searched, worst 7.15 ps, median 0.45 ps
+  [0,1)                   16  ########################################
+  [1,2)                    3  ########
+  [2,4)                    3  ########
+  [4,8)                    2  #####
   [8,16)                   0
   [16,inf)                 0
 
 setup: 22 tables, 44 points searched, worst 5.22 ps, median 1.56 ps
   [0,1)                   17  ########################################
-  [1,2)                   12  ############################
-  [2,4)                   10  ########################
+  [1,2)                   13  ###############################
+  [2,4)                    9  #####################
   [4,8)                    5  ############
   [8,16)                   0
   [16,inf)                 0
 
-hold: 16 tables, 32 points searched, worst 4.78 ps, median 1.74 ps
-  [0,1)                    6  ##################
-  [1,2)                   11  ##################################
-  [2,4)                   13  ########################################
-  [4,8)                    2  ######
+hold: 18 tables, 36 points searched, worst 7.21 ps, median 1.67 ps
+  [0,1)                   13  ########################################
+  [1,2)                    7  ######################
+  [2,4)                   12  #####################################
+  [4,8)                    4  ############
   [8,16)                   0
   [16,inf)                 0
 
-min_pulse_width: 7 tables, 14 points searched, worst 9.83 ps, median 0.00 ps
-  [0,1)                   11  ########################################
+min_pulse_width: 9 tables, 18 points searched, worst 0.69 ps, median 0.00 ps
+  [0,1)                   18  ########################################
   [1,2)                    0
   [2,4)                    0
-  [4,8)                    1  ####
-  [8,16)                   2  #######
+  [4,8)                    0
+  [8,16)                   0
   [16,inf)                 0
 ```
 
@@ -393,31 +388,31 @@ slew: 12 tables, 252 points searched, worst 4.89 ps, median 0.09 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 193 points searched, worst 25.05 ps, median 12.95 ps, 159 checked by a bracket
+setup: 22 tables, 194 points searched, worst 25.05 ps, median 12.81 ps, 158 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    3  #
-  [8,16)                 147  #####################################
-  [16,inf)                43  ###########
-  <= 8 ps (bracket)      159  ########################################
+  [8,16)                 155  #######################################
+  [16,inf)                36  #########
+  <= 8 ps (bracket)      158  ########################################
 
-hold: 22 tables, 167 points searched, worst 20.78 ps, median 12.00 ps, 185 checked by a bracket
+hold: 22 tables, 175 points searched, worst 17.37 ps, median 11.17 ps, 177 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
-  [4,8)                    4  #
-  [8,16)                 139  ##############################
-  [16,inf)                24  #####
-  <= 8 ps (bracket)      185  ########################################
+  [4,8)                    8  ##
+  [8,16)                 149  ##################################
+  [16,inf)                18  ####
+  <= 8 ps (bracket)      177  ########################################
 
-min_pulse_width: 9 tables, 18 points searched, worst 87.60 ps, median 18.80 ps
-  [0,1)                    9  ########################################
-  [1,2)                    0
-  [2,4)                    0
-  [4,8)                    0
-  [8,16)                   0
-  [16,inf)                 9  ########################################
+min_pulse_width: 9 tables, 27 points searched, worst 9.04 ps, median 0.39 ps
+  [0,1)                   21  ########################################
+  [1,2)                    1  ##
+  [2,4)                    2  ####
+  [4,8)                    2  ####
+  [8,16)                   1  ##
+  [16,inf)                 0
 ```
 
 ### tt_025C_1v80, held-out points
@@ -439,30 +434,30 @@ slew: 12 tables, 1440 points searched, worst 4.24 ps, median 0.10 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 5 points searched, worst 9.00 ps, median 8.00 ps, 1890 checked by a bracket
+setup: 22 tables, 5 points searched, worst 9.00 ps, median 8.00 ps, 1877 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   5  #
   [16,inf)                 0
-  <= 8 ps (bracket)     1890  ########################################
+  <= 8 ps (bracket)     1877  ########################################
 
-hold: 22 tables, 3 points searched, worst 9.05 ps, median 9.00 ps, 1302 checked by a bracket
+hold: 22 tables, 0 points searched, 1328 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
-  [8,16)                   3  #
+  [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     1302  ########################################
+  <= 8 ps (bracket)     1328  ########################################
 
-min_pulse_width: 9 tables, 28 points searched, worst 10.22 ps, median 1.00 ps
-  [0,1)                   14  ########################################
-  [1,2)                    4  ###########
-  [2,4)                    5  ##############
-  [4,8)                    2  ######
-  [8,16)                   3  #########
+min_pulse_width: 9 tables, 28 points searched, worst 6.34 ps, median 0.52 ps
+  [0,1)                   23  ########################################
+  [1,2)                    0
+  [2,4)                    2  ###
+  [4,8)                    3  #####
+  [8,16)                   0
   [16,inf)                 0
 ```
 
@@ -485,29 +480,29 @@ slew: 12 tables, 1440 points searched, worst 4.24 ps, median 0.10 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 18 tables, 0 points searched, 1588 checked by a bracket
+setup: 18 tables, 0 points searched, 1575 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     1588  ########################################
+  <= 8 ps (bracket)     1575  ########################################
 
-hold: 18 tables, 0 points searched, 1104 checked by a bracket
+hold: 22 tables, 0 points searched, 1328 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     1104  ########################################
+  <= 8 ps (bracket)     1328  ########################################
 
-min_pulse_width: 3 tables, 10 points searched, worst 3.13 ps, median 0.52 ps
-  [0,1)                    6  ########################################
-  [1,2)                    2  #############
-  [2,4)                    2  #############
-  [4,8)                    0
+min_pulse_width: 9 tables, 28 points searched, worst 6.34 ps, median 0.52 ps
+  [0,1)                   23  ########################################
+  [1,2)                    0
+  [2,4)                    2  ###
+  [4,8)                    3  #####
   [8,16)                   0
   [16,inf)                 0
 ```
@@ -515,42 +510,42 @@ min_pulse_width: 3 tables, 10 points searched, worst 3.13 ps, median 0.52 ps
 ### tt_025C_1v80, random points, a score (seed 1)
 
 ```text
-delay: 12 tables, 24 points searched, worst 28.79 ps, median 4.71 ps
-  [0,1)                    1  ######
-  [1,2)                    4  #######################
-  [2,4)                    6  ##################################
-  [4,8)                    7  ########################################
-  [8,16)                   5  #############################
-  [16,inf)                 1  ######
+delay: 12 tables, 24 points searched, worst 28.79 ps, median 3.83 ps
+  [0,1)                    5  #################################
+  [1,2)                    4  ###########################
+  [2,4)                    3  ####################
+  [4,8)                    6  ########################################
+  [8,16)                   5  #################################
+  [16,inf)                 1  #######
 
-slew: 12 tables, 24 points searched, worst 2.54 ps, median 0.30 ps
+slew: 12 tables, 24 points searched, worst 3.40 ps, median 0.26 ps
   [0,1)                   20  ########################################
-  [1,2)                    3  ######
-  [2,4)                    1  ##
+  [1,2)                    1  ##
+  [2,4)                    3  ######
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
 
-setup: 18 tables, 36 points searched, worst 6.25 ps, median 1.58 ps
-  [0,1)                   12  ########################################
-  [1,2)                   10  #################################
-  [2,4)                   10  #################################
-  [4,8)                    4  #############
+setup: 18 tables, 36 points searched, worst 5.23 ps, median 1.01 ps
+  [0,1)                   18  ########################################
+  [1,2)                    8  ##################
+  [2,4)                    7  ################
+  [4,8)                    3  #######
   [8,16)                   0
   [16,inf)                 0
 
-hold: 18 tables, 36 points searched, worst 5.72 ps, median 1.56 ps
-  [0,1)                   13  ########################################
-  [1,2)                   10  ###############################
-  [2,4)                    8  #########################
-  [4,8)                    5  ###############
+hold: 22 tables, 44 points searched, worst 5.45 ps, median 1.36 ps
+  [0,1)                   19  ########################################
+  [1,2)                   12  #########################
+  [2,4)                    9  ###################
+  [4,8)                    4  ########
   [8,16)                   0
   [16,inf)                 0
 
-min_pulse_width: 3 tables, 6 points searched, worst 3.55 ps, median 0.00 ps
-  [0,1)                    5  ########################################
+min_pulse_width: 9 tables, 18 points searched, worst 0.60 ps, median 0.00 ps
+  [0,1)                   18  ########################################
   [1,2)                    0
-  [2,4)                    1  ########
+  [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
@@ -575,31 +570,31 @@ slew: 12 tables, 252 points searched, worst 5.43 ps, median 0.12 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 235 points searched, worst 29.00 ps, median 13.88 ps, 117 checked by a bracket
+setup: 22 tables, 235 points searched, worst 26.99 ps, median 14.00 ps, 117 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
-  [8,16)                 153  ########################################
-  [16,inf)                82  #####################
-  <= 8 ps (bracket)      117  ###############################
+  [8,16)                 154  ########################################
+  [16,inf)                81  #####################
+  <= 8 ps (bracket)      117  ##############################
 
-hold: 22 tables, 207 points searched, worst 44.70 ps, median 12.10 ps, 145 checked by a bracket
+hold: 22 tables, 208 points searched, worst 23.00 ps, median 12.00 ps, 144 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
-  [4,8)                    4  #
-  [8,16)                 164  ########################################
-  [16,inf)                39  ##########
-  <= 8 ps (bracket)      145  ###################################
+  [4,8)                    2  #
+  [8,16)                 171  ########################################
+  [16,inf)                35  ########
+  <= 8 ps (bracket)      144  ##################################
 
-min_pulse_width: 9 tables, 18 points searched, worst 133.60 ps, median 28.32 ps
-  [0,1)                    9  ########################################
-  [1,2)                    0
-  [2,4)                    0
-  [4,8)                    0
-  [8,16)                   0
-  [16,inf)                 9  ########################################
+min_pulse_width: 9 tables, 27 points searched, worst 20.64 ps, median 0.39 ps
+  [0,1)                   18  ########################################
+  [1,2)                    1  ##
+  [2,4)                    3  #######
+  [4,8)                    3  #######
+  [8,16)                   1  ##
+  [16,inf)                 1  ##
 ```
 
 ### tt_085C_1v50, held-out points
@@ -621,30 +616,30 @@ slew: 12 tables, 1440 points searched, worst 7.39 ps, median 0.11 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 0 points searched, 2156 checked by a bracket
+setup: 22 tables, 0 points searched, 2140 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     2156  ########################################
+  <= 8 ps (bracket)     2140  ########################################
 
-hold: 21 tables, 1 point searched, worst 9.05 ps, median 9.05 ps, 1435 checked by a bracket
+hold: 22 tables, 1 point searched, worst 9.00 ps, median 9.00 ps, 1433 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   1  #
   [16,inf)                 0
-  <= 8 ps (bracket)     1435  ########################################
+  <= 8 ps (bracket)     1433  ########################################
 
-min_pulse_width: 9 tables, 29 points searched, worst 8.97 ps, median 2.34 ps
-  [0,1)                   13  ########################################
-  [1,2)                    1  ###
-  [2,4)                    6  ##################
-  [4,8)                    7  ######################
-  [8,16)                   2  ######
+min_pulse_width: 9 tables, 29 points searched, worst 5.64 ps, median 0.52 ps
+  [0,1)                   19  ########################################
+  [1,2)                    2  ####
+  [2,4)                    5  ###########
+  [4,8)                    3  ######
+  [8,16)                   0
   [16,inf)                 0
 ```
 
@@ -667,29 +662,29 @@ slew: 12 tables, 1440 points searched, worst 7.39 ps, median 0.11 ps
   [8,16)                   0
   [16,inf)                 0
 
-setup: 22 tables, 0 points searched, 2156 checked by a bracket
+setup: 22 tables, 0 points searched, 2140 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     2156  ########################################
+  <= 8 ps (bracket)     2140  ########################################
 
-hold: 18 tables, 0 points searched, 1249 checked by a bracket
+hold: 20 tables, 0 points searched, 1293 checked by a bracket
   [0,1)                    0
   [1,2)                    0
   [2,4)                    0
   [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
-  <= 8 ps (bracket)     1249  ########################################
+  <= 8 ps (bracket)     1293  ########################################
 
-min_pulse_width: 5 tables, 16 points searched, worst 7.13 ps, median 0.89 ps
-  [0,1)                    8  ########################################
-  [1,2)                    1  #####
-  [2,4)                    3  ###############
-  [4,8)                    4  ####################
+min_pulse_width: 9 tables, 29 points searched, worst 5.64 ps, median 0.52 ps
+  [0,1)                   19  ########################################
+  [1,2)                    2  ####
+  [2,4)                    5  ###########
+  [4,8)                    3  ######
   [8,16)                   0
   [16,inf)                 0
 ```
@@ -697,44 +692,44 @@ min_pulse_width: 5 tables, 16 points searched, worst 7.13 ps, median 0.89 ps
 ### tt_085C_1v50, random points, a score (seed 1)
 
 ```text
-delay: 12 tables, 24 points searched, worst 36.81 ps, median 1.74 ps
-  [0,1)                   10  ########################################
-  [1,2)                    2  ########
-  [2,4)                    3  ############
-  [4,8)                    3  ############
-  [8,16)                   2  ########
-  [16,inf)                 4  ################
+delay: 12 tables, 24 points searched, worst 36.81 ps, median 0.99 ps
+  [0,1)                   12  ########################################
+  [1,2)                    2  #######
+  [2,4)                    1  ###
+  [4,8)                    4  #############
+  [8,16)                   2  #######
+  [16,inf)                 3  ##########
 
-slew: 12 tables, 24 points searched, worst 6.22 ps, median 0.68 ps
-  [0,1)                   15  ########################################
-  [1,2)                    3  ########
-  [2,4)                    5  #############
-  [4,8)                    1  ###
-  [8,16)                   0
-  [16,inf)                 0
-
-setup: 22 tables, 44 points searched, worst 5.30 ps, median 1.63 ps
-  [0,1)                   17  ########################################
-  [1,2)                   11  ##########################
-  [2,4)                   10  ########################
-  [4,8)                    6  ##############
-  [8,16)                   0
-  [16,inf)                 0
-
-hold: 18 tables, 36 points searched, worst 5.83 ps, median 0.95 ps
+slew: 12 tables, 24 points searched, worst 2.54 ps, median 0.32 ps
   [0,1)                   19  ########################################
-  [1,2)                    5  ###########
-  [2,4)                    9  ###################
-  [4,8)                    3  ######
+  [1,2)                    2  ####
+  [2,4)                    3  ######
+  [4,8)                    0
   [8,16)                   0
   [16,inf)                 0
 
-min_pulse_width: 5 tables, 10 points searched, worst 8.95 ps, median 0.00 ps
-  [0,1)                    8  ########################################
+setup: 22 tables, 44 points searched, worst 5.49 ps, median 1.53 ps
+  [0,1)                   16  ########################################
+  [1,2)                   16  ########################################
+  [2,4)                    7  ##################
+  [4,8)                    5  #############
+  [8,16)                   0
+  [16,inf)                 0
+
+hold: 20 tables, 40 points searched, worst 5.83 ps, median 1.56 ps
+  [0,1)                   15  ########################################
+  [1,2)                    8  #####################
+  [2,4)                   14  #####################################
+  [4,8)                    3  ########
+  [8,16)                   0
+  [16,inf)                 0
+
+min_pulse_width: 9 tables, 18 points searched, worst 0.68 ps, median 0.00 ps
+  [0,1)                   18  ########################################
   [1,2)                    0
-  [2,4)                    1  #####
+  [2,4)                    0
   [4,8)                    0
-  [8,16)                   1  #####
+  [8,16)                   0
   [16,inf)                 0
 ```
 
@@ -748,35 +743,29 @@ Each written cell's timing groups against those of the kit's cell of the same na
 
 | corner | cell | kit's groups | written groups | kit's groups written | written in part | left out | neither written nor left out | written groups the kit lacks | arcs left out |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| ss_125C_1v60 | sky130_fd_sc_hd__dlclkp_1 | 4 | 3 | 3 | 0 | 1 | 0 | 0 | CLK/CLK/min_pulse_width |
+| ss_125C_1v60 | sky130_fd_sc_hd__dlclkp_1 | 4 | 4 | 4 | 0 | 0 | 0 | 0 | - |
 | ss_125C_1v60 | sky130_fd_sc_hd__dlxtp_1 | 5 | 5 | 5 | 0 | 0 | 0 | 0 | - |
-| ss_125C_1v60 | sky130_fd_sc_hd__edfxtp_1 | 6 | 8 | 6 | 0 | 0 | 0 | 0 | - |
-| ss_125C_1v60 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 7 | 5 | 1 | 2 | 0 | 0 | D/CLK/hold_rising/!SCE, SCD/CLK/hold_rising/SCE, SCE/CLK/hold_rising/!D&SCD |
+| ss_125C_1v60 | sky130_fd_sc_hd__edfxtp_1 | 6 | 6 | 4 | 1 | 1 | 0 | 0 | D/CLK/hold_rising/DE, DE/CLK/hold_rising/!D&Q |
+| ss_125C_1v60 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 10 | 8 | 0 | 0 | 0 | 0 | - |
 | ss_125C_1v60 | sky130_fd_sc_hd__sdlclkp_2 | 6 | 6 | 6 | 0 | 0 | 0 | 0 | - |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlclkp_1 | 4 | 4 | 4 | 0 | 0 | 0 | 0 | - |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlxtp_1 | 5 | 4 | 4 | 0 | 1 | 0 | 0 | D/GATE/setup_falling |
-| tt_025C_1v80 | sky130_fd_sc_hd__edfxtp_1 | 6 | 5 | 3 | 1 | 2 | 0 | 0 | CLK/CLK/min_pulse_width, D/CLK/hold_rising/DE, DE/CLK/hold_rising/!D&Q |
-| tt_025C_1v80 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 9 | 7 | 0 | 1 | 0 | 0 | CLK/CLK/min_pulse_width |
-| tt_025C_1v80 | sky130_fd_sc_hd__sdlclkp_2 | 6 | 4 | 4 | 0 | 2 | 0 | 0 | CLK/CLK/min_pulse_width, SCE/CLK/setup_rising |
+| tt_025C_1v80 | sky130_fd_sc_hd__edfxtp_1 | 6 | 8 | 6 | 0 | 0 | 0 | 0 | - |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 10 | 8 | 0 | 0 | 0 | 0 | - |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdlclkp_2 | 6 | 5 | 5 | 0 | 1 | 0 | 0 | SCE/CLK/setup_rising |
 | tt_085C_1v50 | sky130_fd_sc_hd__dlclkp_1 | 4 | 4 | 4 | 0 | 0 | 0 | 0 | - |
 | tt_085C_1v50 | sky130_fd_sc_hd__dlxtp_1 | 5 | 5 | 5 | 0 | 0 | 0 | 0 | - |
 | tt_085C_1v50 | sky130_fd_sc_hd__edfxtp_1 | 6 | 7 | 5 | 0 | 1 | 0 | 0 | D/CLK/hold_rising/DE |
-| tt_085C_1v50 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 8 | 6 | 0 | 2 | 0 | 0 | CLK/CLK/min_pulse_width, SCD/CLK/hold_rising/SCE |
-| tt_085C_1v50 | sky130_fd_sc_hd__sdlclkp_2 | 6 | 5 | 5 | 0 | 1 | 0 | 0 | CLK/CLK/min_pulse_width |
+| tt_085C_1v50 | sky130_fd_sc_hd__sdfxtp_1 | 8 | 10 | 8 | 0 | 0 | 0 | 0 | - |
+| tt_085C_1v50 | sky130_fd_sc_hd__sdlclkp_2 | 6 | 6 | 6 | 0 | 0 | 0 | 0 | - |
 
 Kit groups not written whole, written groups the kit lacks, and arcs both written and left out:
 
-- ss_125C_1v60 sky130_fd_sc_hd__dlclkp_1, kit's groups left out: CLK/CLK/min_pulse_width
-- ss_125C_1v60 sky130_fd_sc_hd__sdfxtp_1, kit's groups written in part: SCE/CLK/hold_rising (left out: SCE/CLK/hold_rising/!D&SCD)
-- ss_125C_1v60 sky130_fd_sc_hd__sdfxtp_1, kit's groups left out: D/CLK/hold_rising, SCD/CLK/hold_rising
+- ss_125C_1v60 sky130_fd_sc_hd__edfxtp_1, kit's groups written in part: DE/CLK/hold_rising (left out: DE/CLK/hold_rising/!D&Q)
+- ss_125C_1v60 sky130_fd_sc_hd__edfxtp_1, kit's groups left out: D/CLK/hold_rising
 - tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1, kit's groups left out: D/GATE/setup_falling
-- tt_025C_1v80 sky130_fd_sc_hd__edfxtp_1, kit's groups written in part: DE/CLK/hold_rising (left out: DE/CLK/hold_rising/!D&Q)
-- tt_025C_1v80 sky130_fd_sc_hd__edfxtp_1, kit's groups left out: CLK/CLK/min_pulse_width, D/CLK/hold_rising
-- tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1, kit's groups left out: CLK/CLK/min_pulse_width
-- tt_025C_1v80 sky130_fd_sc_hd__sdlclkp_2, kit's groups left out: CLK/CLK/min_pulse_width, SCE/CLK/setup_rising
+- tt_025C_1v80 sky130_fd_sc_hd__sdlclkp_2, kit's groups left out: SCE/CLK/setup_rising
 - tt_085C_1v50 sky130_fd_sc_hd__edfxtp_1, kit's groups left out: D/CLK/hold_rising
-- tt_085C_1v50 sky130_fd_sc_hd__sdfxtp_1, kit's groups left out: CLK/CLK/min_pulse_width, SCD/CLK/hold_rising
-- tt_085C_1v50 sky130_fd_sc_hd__sdlclkp_2, kit's groups left out: CLK/CLK/min_pulse_width
 
 ## Tables
 
@@ -792,8 +781,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 16.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 65.92 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 110.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.47 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 77.21 | 5% or 2 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 78.20 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 5.24 | 5% or 2 ps | pass |
@@ -806,47 +795,47 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 17.04 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 22.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 17.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 92.04 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.54 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 11.83 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 18.87 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 5.27 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.24 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 19.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 24.50 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 24.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 16.81 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.24 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.61 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.41 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.18 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 14.92 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.38 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 34.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 19.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 33.17 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 159.32 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 117.63 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.41 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.71 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.19 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 14.49 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 12.83 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 8.23 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.90 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 21.14 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.13 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.75 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.78 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 59.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 3x3 | 14.90 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.49 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.63 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.75 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.25 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.60 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 19.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 19.85 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 37.62 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.39 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.08 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.50 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 21.75 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 13.77 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 77.65 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 106.82 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.49 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.59 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 14.11 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.53 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.11 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 17.29 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.62 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.52 | 5% or 2 ps | pass |
@@ -859,8 +848,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 19.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 77.15 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 95.38 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 20.35 | 8 ps | MISS |
 
 ### ss_125C_1v60, refinement round 1
 
@@ -870,8 +859,6 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 4x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 7.03 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.16 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 8x7 | 30.63 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 8x7 | 37.04 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 8x7 | 2.93 | 5% or 2 ps | pass |
@@ -880,39 +867,35 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 11.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.46 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 4x5 | 11.13 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.95 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.10 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 12.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 4x5 | 11.28 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 4x5 | 10.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 12.10 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 19.50 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 19.55 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.09 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.71 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 10.19 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 4x5 | 11.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 4x5 | 9.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 9.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x5 | 12.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 12.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 4x5 | 12.30 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 4x5 | 12.27 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 48.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x5 | 10.63 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 9.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 12.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.83 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 17.64 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 12.70 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 9.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 8.50 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.30 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 4x5 | 12.65 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 9.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.02 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x5 | 13.39 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
@@ -921,8 +904,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 16.02 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 5.86 | 8 ps | pass |
 
 ### ss_125C_1v60, refinement round 2
 
@@ -931,35 +913,26 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.92 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x6 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 7x7 | 44.08 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 6x6 | 9.01 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
@@ -967,22 +940,6 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 5.08 | 8 ps | pass |
-
-### ss_125C_1v60, refinement round 3
-
-| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
-|---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 8x8 | 37.08 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-
-### ss_125C_1v60, refinement round 4
-
-| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
-|---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 9x9 | 45.66 | 8 ps | MISS |
 
 ### ss_125C_1v60, held-out points
 
@@ -996,8 +953,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 9.38 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.81 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.39 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 8x7 | 42.72 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 8x7 | 30.78 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 8x7 | 3.09 | 5% or 2 ps | pass |
@@ -1010,46 +967,47 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.11 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.16 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 11.86 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 26.19 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 5.38 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.70 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 4x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.61 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.63 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 8.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.57 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.03 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 21.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 55.10 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.24 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 10.11 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.73 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.92 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.90 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.27 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 24.79 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 9.79 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 4.95 | 5% or 2 ps | pass |
@@ -1062,13 +1020,15 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 6.77 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.93 | 8 ps | pass |
 
 ### ss_125C_1v60, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.39 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
@@ -1081,7 +1041,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.11 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.16 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 8x7 | 42.72 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 8x7 | 30.78 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 8x7 | 3.09 | 5% or 2 ps | pass |
@@ -1090,42 +1050,44 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 29.83 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 2.08 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 1.44 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.61 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.63 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.57 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 4.03 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 11.86 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 26.19 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 5.38 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.70 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.73 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.92 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.90 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.27 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 21.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 55.10 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.24 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.99 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 6.77 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.93 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
@@ -1143,14 +1105,16 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 2.29 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 1.91 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 2.34 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 3.26 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 4.65 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.61 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.50 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.37 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.68 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 1.73 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 2.85 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 5.47 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 10.82 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 13.19 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.56 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.07 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 1.78 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 2.72 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x6 | 2.34 | 8 ps | pass |
@@ -1165,41 +1129,43 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.64 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 2.42 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.95 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 2.79 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.68 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x6 | 1.83 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 5.22 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 7x6 | 2.09 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 1.74 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 4.45 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 5.07 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.78 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 4.69 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x5 | 1.75 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 1.56 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 7x6 | 2.34 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 3.09 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 10.13 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 2.98 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 5.71 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.93 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 3.12 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 2.95 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 1.11 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 1.31 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.43 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.44 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.83 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 0.66 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.27 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 4.64 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 4.75 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x6 | 1.61 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 1.43 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 4.78 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 1.41 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 3.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 3.56 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 0.31 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 1.46 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.07 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.01 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.36 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 1.60 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 5.18 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x6 | 1.82 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x4 | 7.21 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.44 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x8 | 1.60 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 3.19 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 5.30 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x8 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 2.05 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 4x5 | 4.23 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.28 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 9.31 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 3.86 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.92 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.80 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 0.69 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 2.73 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.69 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.78 | 8 ps | pass |
@@ -1225,8 +1191,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 14.28 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 37.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 69.03 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.56 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 3.71 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 11.76 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 22.44 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 2.17 | 5% or 2 ps | pass |
@@ -1239,47 +1205,47 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 17.48 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 16.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 17.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 52.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 12.25 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 16.51 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.89 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.71 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 17.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.61 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 20.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 13.62 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.87 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 13.86 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 16.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 14.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 13.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 14.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 17.87 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 20.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 19.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 87.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 70.03 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.08 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 16.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.47 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.63 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 17.85 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 12.45 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 2.38 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.90 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.13 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 16.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 19.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.21 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.87 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.11 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 15.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 17.37 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.27 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.83 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 3x3 | 15.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 17.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 12.95 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 16.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 16.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 20.78 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 14.83 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 16.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 19.99 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 16.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 20.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.72 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 41.48 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 63.30 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 17.09 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.91 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.08 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 12.03 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 8.26 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.60 | 5% or 2 ps | pass |
@@ -1292,8 +1258,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 12.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 17.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 11.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 41.45 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 54.54 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.04 | 8 ps | MISS |
 
 ### tt_025C_1v80, refinement round 1
 
@@ -1303,45 +1269,38 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 5x4 | 8.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.78 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.16 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 5x5 | 9.58 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.60 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.74 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 14.18 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 14.01 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 8.50 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.48 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 11.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x4 | 10.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x4 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x4 | 9.39 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.79 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.11 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x5 | 12.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 11.17 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 11.40 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 8.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 4x5 | 11.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 4x5 | 11.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x4 | 9.48 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x4 | 8.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 10.02 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x4 | 8.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 11.23 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 9.19 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 8.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.67 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 4x5 | 13.39 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 4x4 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
@@ -1350,8 +1309,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 4x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 8.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 5.86 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.21 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.15 | 8 ps | pass |
 
 ### tt_025C_1v80, refinement round 2
 
@@ -1360,29 +1318,26 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 2.74 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 8x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 5x8 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
@@ -1407,8 +1362,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.04 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.12 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 3.04 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 26.94 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 13.62 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 1.34 | 5% or 2 ps | pass |
@@ -1421,25 +1376,25 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 8x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.71 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 17.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 17.21 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.24 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.77 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 9.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.74 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.15 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.52 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.18 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 29.81 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 11.79 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 2.32 | 5% or 2 ps | pass |
@@ -1447,7 +1402,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
@@ -1455,13 +1410,13 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.04 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.22 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.34 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 10.82 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 8.98 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.00 | 5% or 2 ps | pass |
@@ -1474,15 +1429,15 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 4x4 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 7.81 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.61 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.78 | 8 ps | pass |
 
 ### tt_025C_1v80, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.04 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 3.04 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
@@ -1493,7 +1448,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.80 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 8x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.71 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 26.94 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 13.62 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 1.34 | 5% or 2 ps | pass |
@@ -1502,22 +1457,30 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 11.69 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 1.56 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.72 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.52 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.18 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 17.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 17.21 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.24 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.77 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.34 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
@@ -1525,15 +1488,17 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 29.81 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 11.79 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 2.32 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.51 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.34 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.78 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
@@ -1550,7 +1515,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
 | sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.55 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.60 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 5x9 | 1.52 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x4 | 2.36 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.78 | 8 ps | pass |
@@ -1570,48 +1535,58 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 9.87 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 0.94 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.84 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x6 | 1.60 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x8 | 2.88 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 3.12 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 4x5 | 5.47 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 1.56 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 4x4 | 4.44 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x9 | 2.27 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 6.25 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 2.74 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 1.40 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.85 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.53 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.66 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 2.03 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x6 | 2.52 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 4.96 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x7 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x8 | 3.75 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.14 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x5 | 5.72 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.50 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x4 | 4.07 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.80 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x6 | 4.07 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 2.28 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 1.96 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x6 | 1.01 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 5.06 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 5.34 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 5.00 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.16 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.06 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x8 | 2.12 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x4 | 2.34 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 2.34 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 1.30 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 1.56 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 2.26 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 8.46 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 4.99 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.54 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.50 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.59 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x6 | 1.36 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x8 | 3.68 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 1.72 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x6 | 2.69 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 4x4 | 4.47 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x9 | 5.23 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x4 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x5 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.12 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 4.78 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 2.62 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 2.49 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.27 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.58 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.60 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x6 | 3.50 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x6 | 1.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x7 | 4.52 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x8 | 1.32 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 5.45 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x5 | 1.68 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 4.23 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x4 | 0.88 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.94 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 4.71 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x7 | 1.17 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.24 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 5.22 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 12.39 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 2.12 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.79 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.21 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 0.59 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x8 | 2.37 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 1.75 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x6 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 2.14 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 4.46 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 5.90 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.40 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.92 | 5% or 2 ps | pass |
 
 ### tt_085C_1v50, refinement round 0
 
@@ -1625,8 +1600,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 3x3 | 15.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 3x3 | 12.81 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 56.64 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 102.99 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.68 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 9.93 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 39.14 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 4.68 | 5% or 2 ps | pass |
@@ -1639,47 +1614,47 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 3x3 | 16.95 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 3x3 | 23.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 3x3 | 18.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 3 | 81.18 | 8 ps | MISS |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.78 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 10.91 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 22.26 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 5.43 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.79 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 20.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 25.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 20.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.59 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.92 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.98 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.81 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 18.93 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 29.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 3x3 | 17.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 28.81 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 133.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 110.61 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.08 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.95 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 28.68 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 32.84 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 4.57 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.77 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.98 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 19.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 16.97 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.59 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.72 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 44.70 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 3x3 | 15.40 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.10 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.54 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 3x3 | 21.71 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 3x3 | 12.13 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.12 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 21.07 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 18.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.40 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 30.82 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 18.09 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 17.66 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 3x3 | 22.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 20.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 19.83 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 14.70 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 66.30 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 102.61 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 13.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 14.47 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.82 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 9.80 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 16.96 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 10.65 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 3.82 | 5% or 2 ps | pass |
@@ -1692,8 +1667,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 3x3 | 18.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 3x3 | 17.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 3x3 | 15.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 3 | 62.99 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 3 | 88.27 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 20.64 | 8 ps | MISS |
 
 ### tt_085C_1v50, refinement round 1
 
@@ -1703,45 +1678,39 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.69 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 10.55 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 5x5 | 12.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 5x5 | 10.95 | 8 ps | MISS |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.13 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.70 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.53 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 10.46 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.76 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 9.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.48 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.57 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x5 | 10.89 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 4x5 | 10.80 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 4x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.54 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 15.00 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.34 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 5x5 | 8.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 14.44 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 4.39 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.58 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x5 | 11.22 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.85 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x5 | 11.19 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.87 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 4x5 | 10.71 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 4x5 | 11.28 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.34 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 5x5 | 34.60 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.35 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 10.89 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 11.11 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 14.04 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 11.12 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 5x5 | 11.05 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.84 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.82 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.53 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.61 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 5x5 | 12.53 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 5x5 | 13.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 5x5 | 10.00 | 8 ps | MISS |
@@ -1750,8 +1719,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 5x5 | 10.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 12.89 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 6.25 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 7.05 | 8 ps | pass |
 
 ### tt_085C_1v50, refinement round 2
 
@@ -1760,29 +1728,25 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.38 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 7x6 | 31.05 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 6x6 | 8.50 | 8 ps | MISS |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
@@ -1792,26 +1756,6 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 3.91 | 8 ps | pass |
-
-### tt_085C_1v50, refinement round 3
-
-| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
-|---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 8x7 | 29.32 | 8 ps | MISS |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-
-### tt_085C_1v50, refinement round 4
-
-| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
-|---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 9x8 | 25.71 | 8 ps | MISS |
-
-### tt_085C_1v50, refinement round 5
-
-| cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
-|---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 9x9 | 0.00 | 8 ps | MISS |
 
 ### tt_085C_1v50, held-out points
 
@@ -1825,8 +1769,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 6.25 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.15 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.12 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.25 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 41.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 53.95 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 4.48 | 5% or 2 ps | pass |
@@ -1839,25 +1783,25 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.78 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.84 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 9.46 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 19.48 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 7.22 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.84 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 6x5 | 9.05 | 8 ps | MISS |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 9.00 | 8 ps | MISS |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.17 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.13 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.89 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.64 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 25.36 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 12.69 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 7.39 | 5% or 2 ps | pass |
@@ -1865,20 +1809,21 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.93 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.97 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.74 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.48 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 19.40 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 12.87 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 4.57 | 5% or 2 ps | pass |
@@ -1891,15 +1836,15 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 5 | 5.21 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.33 | 8 ps | MISS |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.69 | 8 ps | pass |
 
 ### tt_085C_1v50, verify
 
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 6.25 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.15 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.25 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
@@ -1912,7 +1857,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | fall_constraint | setup | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | rise_constraint | hold | 7x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | D/GATE/hold_falling | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.78 | 8 ps | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE/GATE/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.84 | 8 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_fall | delay | 7x7 | 41.99 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | cell_rise | delay | 7x7 | 53.95 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/D/combinational | fall_transition | slew | 7x7 | 4.48 | 5% or 2 ps | pass |
@@ -1921,8 +1866,8 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | cell_rise | delay | 7x7 | 66.75 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 2.78 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 1.56 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.17 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 7.13 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 1.89 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 5.64 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 0.00 | 8 ps | pass |
@@ -1930,31 +1875,37 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 9.46 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 19.48 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 7.22 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.84 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 2.74 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.48 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x9 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 25.36 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 12.69 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 7.39 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.16 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 3.91 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 4.69 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x6 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 0.00 | 8 ps | pass |
 | sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.00 | 8 ps | pass |
@@ -1973,7 +1924,7 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | cell | arc (pin/related_pin/timing_type) | table | class | grid | worst (ps) | bound | result |
 |---|---|---|---|---|---:|---|---|
 | sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 3.96 | 8 ps | pass |
+| sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.67 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | rise_constraint | setup | 6x7 | 1.80 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/setup_rising | fall_constraint | setup | 6x5 | 3.01 | 8 ps | pass |
 | sky130_fd_sc_hd__dlclkp_1 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.78 | 8 ps | pass |
@@ -1996,83 +1947,69 @@ Kit groups not written whole, written groups the kit lacks, and arcs both writte
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | fall_transition | slew | 7x7 | 0.92 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__dlxtp_1 | Q/GATE/rising_edge | rise_transition | slew | 7x7 | 0.19 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 8.95 | 8 ps | MISS |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 2.20 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 5.22 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 4 | 0.67 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 5x8 | 2.55 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 5.20 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 5x8 | 5.30 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 0.78 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 3.12 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 5x5 | 3.13 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x8 | 2.58 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x6 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | rise_constraint | setup | 6x8 | 2.30 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/setup_rising | fall_constraint | setup | 6x5 | 1.56 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | rise_constraint | hold | 6x6 | 2.34 | 8 ps | pass |
-| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 6x6 | 1.48 | 8 ps | pass |
+| sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising | fall_constraint | hold | 5x5 | 1.30 | 8 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 0.89 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 2.18 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 2.54 | 5% or 2 ps | pass |
 | sky130_fd_sc_hd__edfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.03 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.78 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 2.38 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 4.16 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 5x4 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 3.30 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.58 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x9 | 1.78 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.38 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 0.95 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 7x6 | 2.35 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.36 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.73 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 3.47 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x5 | 4.71 | 8 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 10.37 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 19.99 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 6.22 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 1.62 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x6 | 2.06 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 3.12 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 3.12 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 0.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x6 | 1.00 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.69 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.78 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 5.83 | 8 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 5.87 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 4.19 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 2.51 | 5% or 2 ps | pass |
-| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 1.25 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 0.66 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.55 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/setup_rising | fall_constraint | setup | 6x7 | 5.49 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | rise_constraint | hold | 5x5 | 0.95 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising | fall_constraint | hold | 6x6 | 2.07 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | rise_constraint | setup | 5x9 | 5.30 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/setup_rising | fall_constraint | setup | 6x7 | 1.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | rise_constraint | hold | 4x5 | 5.83 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising | fall_constraint | hold | 5x4 | 2.49 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x9 | 1.59 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 1.36 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 7x6 | 3.69 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 5x5 | 4.60 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | rise_constraint | setup | 6x8 | 1.05 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 1.97 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | rise_constraint | hold | 5x5 | 1.35 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising | fall_constraint | hold | 4x4 | 3.80 | 8 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_fall | delay | 7x7 | 7.63 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | cell_rise | delay | 7x7 | 4.61 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | fall_transition | slew | 7x7 | 0.28 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | Q/CLK/rising_edge | rise_transition | slew | 7x7 | 0.35 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | rise_constraint | min_pulse_width | 4 | 0.00 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | fall_constraint | min_pulse_width | 5 | 0.68 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | rise_constraint | setup | 6x6 | 2.44 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/setup_rising | fall_constraint | setup | 6x7 | 4.69 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | rise_constraint | hold | 6x5 | 0.78 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GATE/CLK/hold_rising | fall_constraint | hold | 6x6 | 2.87 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | rise_constraint | setup | 6x6 | 3.11 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | fall_constraint | setup | 6x7 | 1.56 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | rise_constraint | hold | 6x5 | 3.13 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/hold_rising | fall_constraint | hold | 5x4 | 3.56 | 8 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_fall | delay | 7x7 | 10.79 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | cell_rise | delay | 7x7 | 7.33 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | fall_transition | slew | 7x7 | 1.81 | 5% or 2 ps | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | GCLK/CLK/combinational | rise_transition | slew | 7x7 | 0.40 | 5% or 2 ps | pass |
 
 ## Left out
 
 | corner | stage | cell | arc | worst (ps) | reason |
 |---|---|---|---|---:|---|
-| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | 9.38 | misses a held-out point by 9.4 ps at 4 points |
-| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising/!SCE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
-| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising/SCE | 45.66 | misses its refinement points by 45.7 ps at 9x9 points, the cap of 9 an axis |
-| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising/!D&SCD | 10.11 | misses a held-out point by 10.1 ps at 5x5 points |
-| ss_125C_1v60 | verify | sky130_fd_sc_hd__dlclkp_1 | CLK/CLK/min_pulse_width | 9.40 | misses a held-out point by 9.4 ps at 4 points |
-| ss_125C_1v60 | verify | sky130_fd_sc_hd__sdfxtp_1 | D/CLK/hold_rising/!SCE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
-| ss_125C_1v60 | verify | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising/SCE | 45.70 | misses its refinement points by 45.7 ps at 9x9 points, the cap of 9 an axis |
-| ss_125C_1v60 | verify | sky130_fd_sc_hd__sdfxtp_1 | SCE/CLK/hold_rising/!D&SCD | 10.10 | misses a held-out point by 10.1 ps at 5x5 points |
+| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 4x5 points |
+| ss_125C_1v60 | held-out points | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising/!D&Q | 8.50 | misses a held-out point by 8.5 ps at 5x5 points |
+| ss_125C_1v60 | verify | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 4x5 points |
+| ss_125C_1v60 | verify | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising/!D&Q | 8.50 | misses a held-out point by 8.5 ps at 5x5 points |
 | tt_025C_1v80 | held-out points | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | 9.00 | misses a held-out point by 9.0 ps at 6x7 points |
-| tt_025C_1v80 | held-out points | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
-| tt_025C_1v80 | held-out points | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising/!D&Q | 9.05 | misses a held-out point by 9.0 ps at 5x5 points |
-| tt_025C_1v80 | held-out points | sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | 8.15 | misses a held-out point by 8.2 ps at 4 points |
-| tt_025C_1v80 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | 10.22 | misses a held-out point by 10.2 ps at 4 points |
 | tt_025C_1v80 | held-out points | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 8.00 | misses a held-out point by 8.0 ps at 4x4 points |
-| tt_025C_1v80 | held-out points | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 9.61 | misses a held-out point by 9.6 ps at 4 points |
 | tt_025C_1v80 | verify | sky130_fd_sc_hd__dlxtp_1 | D/GATE/setup_falling | 9.00 | misses a held-out point by 9.0 ps at 6x7 points |
-| tt_025C_1v80 | verify | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
-| tt_025C_1v80 | verify | sky130_fd_sc_hd__edfxtp_1 | DE/CLK/hold_rising/!D&Q | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
-| tt_025C_1v80 | verify | sky130_fd_sc_hd__edfxtp_1 | CLK/CLK/min_pulse_width | 8.20 | misses a held-out point by 8.2 ps at 4 points |
-| tt_025C_1v80 | verify | sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | 10.20 | misses a held-out point by 10.2 ps at 4 points |
 | tt_025C_1v80 | verify | sky130_fd_sc_hd__sdlclkp_2 | SCE/CLK/setup_rising | 8.00 | misses a held-out point by 8.0 ps at 4x4 points |
-| tt_025C_1v80 | verify | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 9.60 | misses a held-out point by 9.6 ps at 4 points |
-| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.05 | misses a held-out point by 9.1 ps at 6x5 points |
-| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising/SCE | 0.00 | a refinement point could not be checked at 9x9 points (unseen point 0.0253125 / 0.017656250000000002: bracket inverted: pass end x=-9.37646e-12 fails and fail end x=-2.53765e-11 passes); the worst error is over the 0 points before it |
-| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | 8.97 | misses a held-out point by 9.0 ps at 4 points |
-| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 8.33 | misses a held-out point by 8.3 ps at 4 points |
-| tt_085C_1v50 | verify | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.10 | misses a held-out point by 9.1 ps at 6x5 points |
-| tt_085C_1v50 | verify | sky130_fd_sc_hd__sdfxtp_1 | SCD/CLK/hold_rising/SCE | 0.00 | a refinement point could not be checked at 9x9 points (unseen point 0.0253125 / 0.017656250000000002: bracket inverted: pass end x=-9.37646e-12 fails and fail end x=-2.53765e-11 passes); the worst error is over the 0 points before it |
-| tt_085C_1v50 | verify | sky130_fd_sc_hd__sdfxtp_1 | CLK/CLK/min_pulse_width | 9.00 | misses a held-out point by 9.0 ps at 4 points |
-| tt_085C_1v50 | verify | sky130_fd_sc_hd__sdlclkp_2 | CLK/CLK/min_pulse_width | 8.30 | misses a held-out point by 8.3 ps at 4 points |
+| tt_085C_1v50 | held-out points | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |
+| tt_085C_1v50 | verify | sky130_fd_sc_hd__edfxtp_1 | D/CLK/hold_rising/DE | 9.00 | misses a held-out point by 9.0 ps at 5x5 points |

@@ -21,8 +21,8 @@ difference at tt_025C_1v80 by 25%.
 On a fresh machine of this kind (Debian 13 with the machine's ngspice 45, OpenSTA, Yosys, the
 sky130A kit in the folder `$PDK_ROOT` names, which must be set, and `signoff`), from the project's root:
 
-    make          # the main job: the library at every corner, in build/lib/<corner>.lib (350
-                  # simulator-minutes in all; make run 2026-12-21T23:19:27Z took 66 minutes with 8
+    make          # the main job: the library at every corner, in build/lib/<corner>.lib (489
+                  # simulator-minutes in all; make run 2026-12-22T17:27:45Z took 95 minutes with 8
                   # workers on 8 cores; `make SET=ci` builds CI's set alone)
     make test     # builds and passes the GoogleTest suite (ctest)
 
